@@ -1,0 +1,476 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py    block benches at a corner, then the loop model
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import dco, noise, spice, tdc  # noqa: E402
+from model import calibration, jitter, measure, zdomain  # noqa: E402
+
+F_REF         = 312.5e6
+T_REF         = 1 / F_REF
+F_TARGET_HZ   = 5.0e9
+DIVIDERS      = range(10, 17)
+
+# ring levels around the lock VRING
+DELTA_V       = 0.005
+SUPPLY_STEP   = 0.01
+SPAN_BELOW_V  = 0.07
+SPAN_ABOVE_V  = 0.03
+LOG_SLOPE     = 10.0
+BAND_STEP     = 0.6
+EDGE_GUARD_V  = 0.02
+
+# DCR network sweeps
+SWEEP_BELOW_V = 0.16
+SWEEP_ABOVE_V = 0.08
+SWEEP_STEP_V  = 0.005
+ROW_CODES     = 256
+
+# TDC line
+TDC_EDGE_PS   = 600.0
+TDC_STOP_PS   = 500.0
+
+# ripple
+RIPPLE_VPP    = 0.010
+RIPPLE_HZ     = noise.RIPPLE_HZ
+
+OFFSETS       = np.geomspace(jitter.F_LOW, jitter.F_HIGH, 400)
+
+NOTE = ("random jitter is an estimate from .noise at the ring's bias points over a cycle, "
+        "weighted by its ISF from charge kicks, and from .noise of the DCR, shunt and SSA on VRING; "
+        "ngspice devices are silent in transient")
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+# ===========================================================================
+# Settled 5 GHz code
+# ===========================================================================
+
+def settled_code(corner, workdir):
+    """Band, code, frequency, DCO gain and VRING of the 5 GHz code, by the shared settled search."""
+    try:
+        from bench import settle
+    except ImportError:
+        settle = None
+    if settle is not None:
+        lock = settle.lock_code(spice.corner(corner), workdir, f_target_hz=F_TARGET_HZ)
+        return {"band": lock["band"], "code": lock["code"], "f_hz": lock["f_hz"],
+                "kdco_hz": lock["kdco_hz"], "vring": lock["vring_v"], "search": "settled"}
+
+    # The DCO bench's search, until the settled one is in place.
+    band, code = dco.find_code(F_TARGET_HZ / 1e9, corner, workdir)
+    result = dco.dco_run(code, band, corner, workdir)
+    return {"band": band, "code": code, "f_hz": result["f_ghz"] * 1e9,
+            "kdco_hz": dco.dco_gain(code, band, corner, workdir), "vring": result["vring"],
+            "search": "dco"}
+
+
+# ===========================================================================
+# TDC from its Vernier line
+# ===========================================================================
+
+def tdc_line_deck(corner, text):
+    """One edge pair into both inputs; the taps' arrival times give the thresholds."""
+    taps = [f"{side}{k}" for side in "rd" for k in range(7)]
+    edge = tdc.pwl_clock(TDC_EDGE_PS, tdc.T_REF_PS, [0.0], tdc.DIV_HIGH_PS)
+    loads = "\n".join(f"Xload{k} vss vdd {name} load{k} INVx1_ASAP7_75t_R"
+                      for k, name in enumerate(tdc.OUTPUTS))
+    probes = " ".join(f"v(xdut.{tap})" for tap in taps)
+    return f"""* pfd_tdc Vernier line delays from one edge pair
+{spice.header(corner)}
+{text}
+
+* supply
+Vdd     vdd     0  {{vdd}}
+Vss     vss     0  0
+
+* the same edge on both inputs, each through a kit buffer
+Vref    refsrc  0  PWL(
+{edge}
++ )
+Rref    refsrc  refin  {tdc.SOURCE_OHMS}
+Xrefbuf vss vdd refin ref BUFx2_ASAP7_75t_R
+Vdiv    divsrc  0  PWL(
+{edge}
++ )
+Rdiv    divsrc  divin  {tdc.SOURCE_OHMS}
+Xdivbuf vss vdd divin div BUFx2_ASAP7_75t_R
+
+* block and its logic loads
+Xdut ref div early tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 vdd vss pfd_tdc
+{loads}
+
+* Start from rest, as the transfer bench does, with the edge well after it.
+.options method=trap
+.tran 1p {TDC_EDGE_PS + TDC_STOP_PS:.0f}p 0 1p uic
+
+.control
+run
+set wr_vecnames
+wrdata taps.txt {probes}
+echo run_done
+.endc
+.end
+"""
+
+
+def line_thresholds(time, waves, vdd, after):
+    """Thresholds (s) as the ref tap's arrival less the div tap's, pair by pair."""
+    arrivals = {}
+    for side in "rd":
+        for k in range(7):
+            name = f"v(xdut.{side}{k})"
+            if name not in waves:
+                raise ModelBenchError(f"{name} missing from the TDC line record")
+            edges = measure.crossings(time, waves[name], vdd / 2, "rising")
+            edges = edges[edges > after]
+            if edges.size == 0:
+                raise ModelBenchError(f"no rising edge on {side}{k} after the stimulus")
+            arrivals[side, k] = edges[0]
+    return np.array([arrivals["r", k] - arrivals["d", k] for k in range(7)])
+
+
+def tdc_curve(corner, workdir):
+    spice.run(tdc_line_deck(corner, tdc.block_netlist()), workdir, "tdc_line")
+    time, waves = measure.read_wrdata(Path(workdir) / "taps.txt")
+    return line_thresholds(time, waves, spice.corner(corner)["vdd"], TDC_EDGE_PS * 1e-12)
+
+
+# ===========================================================================
+# DCO near each N's lock code
+# ===========================================================================
+
+class RingCurve:
+    """f(V) and I(V) of one band at a held VRING, fitted in log."""
+
+    def __init__(self, points, reference=None):
+        v = np.array([p["vring"] for p in points])
+        f = np.array([p["f_hz"] for p in points])
+        i = np.array([p["i_ring"] for p in points])
+        if reference is None:
+            self.f, self.f_slope = calibration.fit_log(v, f, degree=min(2, len(v) - 1))
+            self.i, self.i_slope = calibration.fit_log(v, i, degree=min(2, len(v) - 1))
+        else:
+            # two points: the reference band's shape with a linear correction
+            f_fit, f_d = calibration.fit_log(v, f / reference.f(v), degree=1)
+            i_fit, i_d = calibration.fit_log(v, i / reference.i(v), degree=1)
+            self.f = lambda x: reference.f(x) * f_fit(x)
+            self.f_slope = lambda x: reference.f_slope(x) * f_fit(x) + reference.f(x) * f_d(x)
+            self.i = lambda x: reference.i(x) * i_fit(x)
+            self.i_slope = lambda x: reference.i_slope(x) * i_fit(x) + reference.i(x) * i_d(x)
+
+
+class Network:
+    """Current that the DCR and shunt deliver into VRING, against code and VRING."""
+
+    def __init__(self, codes, levels, table):
+        self.codes = np.asarray(codes, float)
+        self.levels = np.asarray(levels, float)
+        self.table = np.asarray(table, float)
+        if np.any(np.diff(self.table, axis=0) <= 0):
+            raise ModelBenchError("network current does not rise with code at every VRING")
+
+    def current(self, code, v):
+        by_code = np.array([np.interp(v, self.levels, row) for row in self.table])
+        return float(np.interp(code, self.codes, by_code))
+
+    def slope_v(self, code, v):
+        step = self.levels[1] - self.levels[0]
+        return (self.current(code, v + step) - self.current(code, v - step)) / (2 * step)
+
+    def code_at(self, v, target):
+        by_code = np.array([np.interp(v, self.levels, row) for row in self.table])
+        if not by_code[0] <= target <= by_code[-1]:
+            raise ModelBenchError(f"{target * 1e3:.3f} mA lies outside the codes' currents at {v:.3f} V")
+        return float(np.interp(target, by_code, self.codes))
+
+
+def fine_code_pair(code):
+    """A code and the next, differing in exactly one fine line."""
+    for low in (code, code - 1):
+        if 0 <= low < dco.CODE_MAX:
+            before, after = dco.line_levels(low), dco.line_levels(low + 1)
+            changed = [line for line in before if before[line] != after[line]]
+            if len(changed) == 1 and changed[0].startswith("fine"):
+                return low, low + 1
+    raise ModelBenchError(f"no single fine step next to code {code}")
+
+
+def lock_points(corner, workdir, text, lock, figures):
+    """Band, VRING, code and k_dco at every N from the ring's curves and the network."""
+    vdd = spice.corner(corner)["vdd"]
+    v16, band16 = lock["vring"], lock["band"]
+
+    # ring at a held VRING: the lock band over the span, the others at two levels
+    levels16 = [(v16 - SPAN_BELOW_V, 1.0), (v16 - SPAN_BELOW_V / 2, 1.0), (v16, 1.0),
+                (v16 + DELTA_V, 1.0), (v16, 1 + SUPPLY_STEP), (v16 + SPAN_ABOVE_V, 1.0)]
+    points16 = noise.ring_levels(corner, Path(workdir) / f"ring_b{band16}", text, band16, levels16,
+                                 [frequency_floor(lock, band16, v) for v, _ in levels16])
+    base, up, supply = points16[2], points16[3], points16[4]
+    ring = {band16: RingCurve([p for p in points16 if p["vdd_scale"] == 1.0])}
+    local = {"f_hz": base["f_hz"], "i_ring": base["i_ring"], "vring": v16,
+             "k_vring": (up["f_hz"] - base["f_hz"]) / DELTA_V,
+             "g_ring": (up["i_ring"] - base["i_ring"]) / DELTA_V,
+             "df_dvdd_held": (supply["f_hz"] - base["f_hz"]) / (SUPPLY_STEP * vdd)}
+
+    # network sweeps at row starts, the top code, and one fine pair
+    sweep = np.arange(v16 - SWEEP_BELOW_V, v16 + SWEEP_ABOVE_V + SWEEP_STEP_V / 2, SWEEP_STEP_V)
+    pair = fine_code_pair(lock["code"])
+    codes = sorted(set(list(range(0, dco.CODE_MAX, ROW_CODES)) + [dco.CODE_MAX]) | set(pair))
+    table = noise.dc_currents(corner, Path(workdir) / "network_dc", text, codes, sweep)
+    grid = [c for c in codes if c % ROW_CODES == 0 or c == dco.CODE_MAX]
+    network = Network(grid, sweep, [table[codes.index(c)] for c in grid])
+    fine_current = table[codes.index(pair[1])] - table[codes.index(pair[0])]
+    low, high = sweep[1], sweep[-2]
+
+    def vring_at(code, curve):
+        return calibration.settle_vring(lambda v: network.current(code, v), curve.i, low, high)
+
+    # Slower bands at two levels inside their span. A faster band is never
+    # the slowest to hold a target under 5 GHz, so it is not run.
+    span = (vring_at(0, ring[band16]), vring_at(dco.CODE_MAX, ring[band16]))
+    for band in range(band16):
+        pair_levels = [(span[0] + EDGE_GUARD_V, 1.0), (span[1] - EDGE_GUARD_V, 1.0)]
+        points = noise.ring_levels(corner, Path(workdir) / f"ring_b{band}", text, band, pair_levels,
+                                   [frequency_floor(lock, band, v) for v, _ in pair_levels])
+        ring[band] = RingCurve(points, reference=ring[band16])
+
+    edges = []
+    for band in range(band16 + 1):
+        curve = ring[band]
+        edges.append((curve.f(vring_at(0, curve)) / 1e9, curve.f(vring_at(dco.CODE_MAX, curve)) / 1e9))
+
+    results = {}
+    for n_div in DIVIDERS:
+        target = n_div * F_REF
+        band = band16 if n_div == 16 else dco.choose_band(edges, target / 1e9)
+        curve = ring[band]
+        v_low, v_high = vring_at(0, curve), vring_at(dco.CODE_MAX, curve)
+        if not curve.f(v_low) <= target <= curve.f(v_high):
+            raise ModelBenchError(f"N = {n_div}: {target / 1e9:.4f} GHz is outside band {band}")
+        v_n = _solve(lambda v: curve.f(v) - target, v_low, v_high)
+        code = network.code_at(v_n, curve.i(v_n))
+        di_dcode = float(np.interp(v_n, sweep, fine_current))
+        k_dco = calibration.dco_gain(curve.f_slope(v_n), curve.i_slope(v_n), di_dcode,
+                                     network.slope_v(code, v_n))
+        results[n_div] = {"band": band, "vring": v_n, "code": code, "kdco_hz": k_dco}
+
+    for band, (low, high) in enumerate(edges):
+        figures[f"model.band{band}_low_ghz"] = low
+        figures[f"model.band{band}_high_ghz"] = high
+    return results, local, ring
+
+
+def frequency_floor(lock, band, vring):
+    """A frequency under the ring's at a held VRING, to size a level's run."""
+    scale = np.exp(LOG_SLOPE * min(vring - lock["vring"], 0.0)) * BAND_STEP ** max(lock["band"] - band, 0)
+    return 0.9 * lock["f_hz"] * scale
+
+
+def _solve(function, low, high):
+    a, b = function(low), function(high)
+    if not a < 0 < b:
+        raise ModelBenchError(f"no root between {low:.4f} and {high:.4f} V")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# ===========================================================================
+# Loop after normalisation
+# ===========================================================================
+
+def loop_at_every_n(points, lsb_mean, lsb_central, figures):
+    """Bandwidth and margin at each N with gains as normalisation sets them.
+
+    Normalisation sees the loop gain through the TDC's mean step, while the
+    locked loop works on the two bins about zero.
+    """
+    loops = {}
+    for n_div, point in points.items():
+        f_n = n_div * F_REF
+        k_seen = calibration.loop_gain_lsb(point["kdco_hz"], f_n, n_div, lsb_mean)
+        k_true = calibration.loop_gain_lsb(point["kdco_hz"], f_n, n_div, lsb_central)
+        loops[n_div] = calibration.loop_figures(k_seen, k_true)
+        figures[f"model.n{n_div}_band"] = point["band"]
+        figures[f"model.n{n_div}_code"] = point["code"]
+        figures[f"model.n{n_div}_kdco_mhz"] = point["kdco_hz"] / 1e6
+        figures[f"model.n{n_div}_bw_mhz"] = loops[n_div]["bw_hz"] / 1e6
+        figures[f"model.n{n_div}_pm_deg"] = loops[n_div]["pm_deg"]
+    figures["model.bw_min_mhz"] = min(loop["bw_hz"] for loop in loops.values()) / 1e6
+    figures["model.bw_max_mhz"] = max(loop["bw_hz"] for loop in loops.values()) / 1e6
+    figures["model.pm_min_deg"] = min(loop["pm_deg"] for loop in loops.values())
+    return loops
+
+
+# ===========================================================================
+# Random jitter
+# ===========================================================================
+
+def ring_noise(corner, workdir, text, lock, local):
+    """S_tdot of the ring at the lock VRING, from its ISF and its devices' noise."""
+    time, waves, kicks = noise.ring_isf(corner, Path(workdir) / "isf", text, lock["band"], lock["vring"],
+                                        local["f_hz"])
+    dph = waves["ph0"] - waves["ph4"]
+    rising = measure.crossings(time, dph, 0.0, "rising")
+    falling = measure.crossings(time, dph, 0.0, "falling")
+    period = 1 / local["f_hz"]
+    first = kicks[0][0]
+    window = lambda edges: edges[edges > first - 2.5 * period]
+    centres = np.array([t for t, _ in kicks]) + noise.KICK_BASE_PS * 0.5e-12
+    charges = np.array([q for _, q in kicks])
+    phases, isf = jitter.isf_from_kicks(window(rising), window(falling), centres, charges)
+
+    start = rising[rising < first - period][-1]
+    snapshots = noise.bias_snapshots(time, {node: waves[node] for node in noise.RING_NODES}, start, period)
+    devices = noise.node_devices(text, "ring", noise.KICK_NODE)
+    supplies = {"vring": lock["vring"], "vss": 0.0, "0": 0.0, "vdd": spice.corner(corner)["vdd"]}
+    spectra = noise.device_noise(corner, Path(workdir) / "device_noise", text, devices, snapshots, supplies)
+    tdot = jitter.ring_timing_psd(OFFSETS, phases, isf, noise.NOISE_GRID, spectra,
+                                  nodes=len(noise.RING_NODES), white_from=noise.WHITE_FROM)
+    return tdot, phases, isf
+
+
+def random_jitter(corner, workdir, text, lock, local, loop, lsb_mean, figures):
+    f0 = local["f_hz"]
+    error = np.abs(zdomain.error_transfer(OFFSETS, loop["alpha"], loop["beta"])) ** 2
+    closed = np.abs(zdomain.closed_loop(OFFSETS, loop["alpha"], loop["beta"])) ** 2
+
+    tdot_ring, phases, isf = ring_noise(corner, workdir, text, lock, local)
+    grid, vring_psd = noise.network_noise(corner, Path(workdir) / "network_noise", text, lock["code"], local)
+    tdot_vring = jitter.vring_timing_psd(OFFSETS, grid, vring_psd, local["k_vring"], f0)
+
+    sources = {
+        "ring":  jitter.timing_psd(OFFSETS, tdot_ring) * error,
+        "vring": jitter.timing_psd(OFFSETS, tdot_vring) * error,
+        "tdc_q": jitter.tdc_quantization_psd(OFFSETS, lsb_mean, T_REF) * closed,
+        "dsm_q": jitter.dsm_quantization_psd(OFFSETS, lock["kdco_hz"], f0, T_REF) * error,
+    }
+    shares = {name: jitter.rms_jitter(OFFSETS, psd) for name, psd in sources.items()}
+    for name, value in shares.items():
+        figures[f"model.rj_{name}_ps"] = value * 1e12
+    figures["model.rj_ps"] = float(np.sqrt(sum(value ** 2 for value in shares.values()))) * 1e12
+
+    free = jitter.timing_psd(OFFSETS, tdot_ring + tdot_vring)
+    at = int(np.argmin(np.abs(OFFSETS - 1e6)))
+    figures["model.pn_free_1mhz_dbc"] = float(jitter.phase_noise_dbc(OFFSETS[at:at + 1], free[at:at + 1], f0)[0])
+    figures["model.isf_peak_ps_per_fc"] = float(np.max(np.abs(isf))) * 1e-3
+    return sources
+
+
+# ===========================================================================
+# Ripple
+# ===========================================================================
+
+def ripple(corner, workdir, text, lock, local, loop, figures):
+    """Ripple jitter with the shunt on and off, through the loop's error transfer at RIPPLE_HZ."""
+    vdd = spice.corner(corner)["vdd"]
+    error_gain = float(np.abs(zdomain.error_transfer(RIPPLE_HZ, loop["alpha"], loop["beta"])))
+    jitters = {}
+    for state, shunt_on in (("on", True), ("off", False)):
+        transfer, vring_dc = noise.network_transfer(corner, Path(workdir) / f"network_{state}", text,
+                                                    lock["code"], local, shunt_on)
+        df_dvdd = abs(local["k_vring"] * transfer + local["df_dvdd_held"])
+        jitters[state] = jitter.ripple_jitter(df_dvdd, RIPPLE_VPP, local["f_hz"], RIPPLE_HZ, error_gain)
+        figures[f"model.supply_sens_{state}"] = df_dvdd * vdd / local["f_hz"]
+        figures[f"model.vring_transfer_{state}"] = abs(transfer)
+        if shunt_on:
+            figures["model.vring_static_error_mv"] = (vring_dc - lock["vring"]) * 1e3
+    figures["model.ripple_jitter_ps"] = jitters["on"] * 1e12
+    figures["model.ripple_jitter_off_ps"] = jitters["off"] * 1e12
+    figures["model.ripple_ratio"] = jitters["on"] / jitters["off"]
+    figures["model.error_transfer_1mhz"] = error_gain
+
+
+# ===========================================================================
+# Bench
+# ===========================================================================
+
+def measure_corner(corner, workdir, figures, cpu):
+    text = noise.netlist()
+
+    started = cpu_seconds()
+    lock = settled_code(corner, Path(workdir) / "settle")
+    cpu["settle"] = cpu_seconds() - started
+    figures["model.n16_band"] = lock["band"]
+    figures["model.n16_f_ghz"] = lock["f_hz"] / 1e9
+    figures["model.n16_vring_v"] = lock["vring"]
+    figures["model.n16_kdco_settled_mhz"] = lock["kdco_hz"] / 1e6
+
+    started = cpu_seconds()
+    points, local, _ = lock_points(corner, workdir, text, lock, figures)
+    figures["model.n16_kdco_ratio"] = points[16]["kdco_hz"] / lock["kdco_hz"]
+    figures["model.n16_code_static"] = points[16]["code"]
+    figures["model.k_vring_ghz_per_v"] = local["k_vring"] / 1e9
+    figures["model.g_ring_ms"] = local["g_ring"] * 1e3
+    cpu["dco"] = cpu_seconds() - started
+
+    # N = 16 takes the settled search's code and gain
+    points[16] = dict(points[16], code=lock["code"], kdco_hz=lock["kdco_hz"])
+
+    started = cpu_seconds()
+    thresholds = tdc_curve(corner, Path(workdir) / "tdc")
+    lsb_mean, lsb_central = calibration.tdc_lsb(thresholds)
+    figures["model.tdc_lsb_ps"] = lsb_mean * 1e12
+    figures["model.tdc_lsb_central_ps"] = lsb_central * 1e12
+    cpu["tdc"] = cpu_seconds() - started
+
+    loops = loop_at_every_n(points, lsb_mean, lsb_central, figures)
+
+    started = cpu_seconds()
+    random_jitter(corner, workdir, text, lock, local, loops[16], lsb_mean, figures)
+    cpu["noise"] = cpu_seconds() - started
+
+    started = cpu_seconds()
+    ripple(corner, workdir, text, lock, local, loops[16], figures)
+    cpu["ripple"] = cpu_seconds() - started
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="block benches at a corner, then the loop model")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_25c"))
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args(argv)
+    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/kavrel/model/{args.corner}")
+
+    figures, cpu = {}, {}
+    status = 0
+    try:
+        measure_corner(args.corner, workdir, figures, cpu)
+    except (spice.SimulationError, ModelBenchError, calibration.CalibrationError, jitter.JitterError,
+            measure.MeasurementError, zdomain.LoopError, noise.BenchError, KeyError, ValueError,
+            OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        status = 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in cpu.items():
+        print(f"model.cpu_{name}_s = {value:.1f}")
+    print(f"model.cpu_s = {cpu_seconds():.1f}")
+    if "model.rj_ps" in figures:
+        print(f"note: {NOTE}", file=sys.stderr)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

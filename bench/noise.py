@@ -1,0 +1,400 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# noise.py    ring ISF, device noise and VRING network decks
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import dco, spice  # noqa: E402
+from model import jitter, measure  # noqa: E402
+
+KIT_CELLS   = ["INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"]
+RING_NODES  = [f"ph{k}" for k in range(8)]
+KICK_NODE   = "ph0"
+
+# ring runs
+MAX_STEP_PS = 1.0
+START_KICK  = "Ikick ph0 0 pwl(0 0 5p 2m 10p 0)"
+SETTLE_S    = 0.6e-9
+LEVEL_S     = 0.15e-9
+LEVEL_EDGES = 3
+
+# ISF kicks
+KICKS        = 24
+KICK_SPACING = 3
+KICK_FC      = 2.0
+KICK_BASE_PS = 2.0
+
+# device noise
+SNAPSHOTS   = 32
+NOISE_GRID  = np.array([1e4, 1e5, 1e6, 1e7, 1e8, 1e9, 1e10])
+WHITE_FROM  = 1e9
+
+# VRING network
+VRING_STOP  = 1e8
+RIPPLE_HZ   = 1e6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ===========================================================================
+# Netlist helpers
+# ===========================================================================
+
+def netlist():
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return spice.netlist()
+    return dco.block_netlist()
+
+
+def ports(text, names):
+    found = {name: dco.subckt_ports(text, name) for name in names}
+    missing = [name for name, value in found.items() if value is None]
+    if missing:
+        raise KeyError(f"no .subckt {', '.join(missing)} in the netlist")
+    return found
+
+
+def subckt_body(text, name):
+    """Device lines of one .subckt, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?$(.*?)^\.ends", text, re.M | re.I | re.S)
+    if not match:
+        raise KeyError(f"no .subckt {name} in the netlist")
+    joined = re.sub(r"\n\+", " ", match.group(1))
+    return [line.split() for line in joined.splitlines()
+            if line.strip() and not line.lstrip().startswith(("*", "+"))]
+
+
+def node_devices(text, subckt, node):
+    """Transistors of a subckt whose drain or source is on a node: (name, d, g, s, b, model, params)."""
+    devices = []
+    for fields in subckt_body(text, subckt):
+        if not fields[0].upper().startswith(("N", "M")) or len(fields) < 6:
+            continue
+        if "mos" not in fields[5].lower():
+            continue
+        d, g, s, b = fields[1:5]
+        if node in (d, s):
+            params = [f for f in fields[6:] if not f.startswith("$")]
+            if "$" in fields:
+                params = fields[6:fields.index("$")]
+            devices.append((fields[0], d, g, s, b, fields[5], params))
+    if not devices:
+        raise KeyError(f"no transistor of {subckt} has {node} as drain or source")
+    return devices
+
+
+def phase_load(found, nets):
+    """Two mux inputs and one buffer on every phase, as the product loads them."""
+    lines = []
+    for mux, select in (("clk", 0), ("strobe", 2)):
+        mux_nets = dict(nets, out=f"mux_{mux}")
+        mux_nets.update({f"sel{bit}": ("vdd" if select >> bit & 1 else "0") for bit in range(3)})
+        lines += [dco.instance(f"Xmux_{mux}", "phase_mux", found["phase_mux"], mux_nets),
+                  f"Cmux_{mux} mux_{mux} 0 {{cwire}}"]
+    for k in range(8):
+        buffer_nets = dict(nets, **{"in": f"ph{k}", "out": f"buf{k}"})
+        lines += [dco.instance(f"Xbuf{k}", "acbuf", found["acbuf"], buffer_nets),
+                  f"Cbuf{k} buf{k} 0 {{3f*cscale}}"]
+    return lines
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(levels, holds_s, ramp_s=10e-12):
+    """PWL points of a staircase, level k held for holds_s[k]."""
+    points = [(0.0, levels[0])]
+    t = 0.0
+    for k in range(1, len(levels)):
+        t += holds_s[k - 1]
+        points += [(t, levels[k - 1]), (t + ramp_s, levels[k])]
+    return points
+
+
+# ===========================================================================
+# Ring at a held VRING
+# ===========================================================================
+
+def ring_deck(corner, text, band, vring, stop_s, title, vdd=None, kicks=(), probes=("ph0", "ph4")):
+    """Ring with its product load and VRING held by a source.
+
+    vring and vdd are a level or a list of PWL points. kicks are (time, charge)
+    pairs pushed into ph0 as triangles of KICK_BASE_PS.
+    """
+    if band not in range(dco.BANDS):
+        raise ValueError(f"band {band} outside 0..{dco.BANDS - 1}")
+    found = ports(text, ["ring", "phase_mux", "acbuf"])
+    nets = {"vdd": "vdd", "vss": "0", "vring": "vring", "band0": "band0", "band1": "band1"}
+    nets.update({node: node for node in RING_NODES})
+    supply = "{vdd}" if vdd is None else pwl(vdd)
+    held = f"{vring:.6f}" if np.isscalar(vring) else pwl(vring)
+
+    lines = [f"* ring at a held VRING, {title}", spice.header(corner), text, "",
+             f"Vdd    vdd    0  {supply}",
+             f"Vring  vring  0  {held}", "",
+             f"Xband0 0  vdd  {'vdd' if band & 1 else '0'}  band0  BUFx2_ASAP7_75t_R",
+             f"Xband1 0  vdd  {'vdd' if band & 2 else '0'}  band1  BUFx2_ASAP7_75t_R",
+             dco.instance("Xring", "ring", found["ring"], nets), ""]
+    lines += phase_load(found, nets)
+    lines += ["", START_KICK]
+
+    if kicks:
+        base = KICK_BASE_PS * 1e-12
+        points = [(0.0, 0.0)]
+        for t, charge in kicks:
+            peak = 2 * charge / base
+            points += [(t, 0.0), (t + base / 2, peak), (t + base, 0.0)]
+        lines.append(f"Iisf   0  {KICK_NODE}  {pwl(points)}")
+
+    saved = " ".join(f"v({node})" for node in probes) + " i(vring)"
+    lines += ["", ".options method=trap rshunt=1e12",
+              f".tran 1p {stop_s * 1e9:.4f}n 0 {MAX_STEP_PS:g}p",
+              ".control", "run", "set wr_vecnames", f"wrdata ring.txt {saved}",
+              "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_ring(workdir, probes=("ph0", "ph4")):
+    time, waves = measure.read_wrdata(Path(workdir) / "ring.txt")
+    names = {name.lower(): name for name in waves}
+    out = {}
+    for node in probes:
+        key = names.get(f"v({node})") or names.get(node)
+        if key is None:
+            raise BenchError(f"v({node}) missing from ring.txt")
+        out[node] = waves[key]
+    key = names.get("i(vring)") or names.get("vring#branch")
+    if key is None:
+        raise BenchError("i(vring) missing from ring.txt")
+    out["i_vring"] = waves[key]
+    return time, out
+
+
+def ring_levels(corner, workdir, text, band, levels, f_guess_hz):
+    """Frequency and ring current at each (VRING, VDD scale) level of one staircase run.
+
+    f_guess_hz gives a frequency at or under each level's, which sets its length.
+    """
+    if len(f_guess_hz) != len(levels):
+        raise ValueError("one frequency guess a level is needed")
+    holds = [LEVEL_S + (LEVEL_EDGES + 0.5) / f for f in f_guess_hz]
+    starts = SETTLE_S + np.concatenate([[0.0], np.cumsum(holds)])
+    vdd_nominal = spice.corner(corner)["vdd"]
+    shifted = lambda points: [(0.0, points[0][1])] + [(t + SETTLE_S, v) for t, v in points]
+    vring_points = shifted(steps([v for v, _ in levels], holds))
+    vdd_points = shifted(steps([vdd_nominal * scale for _, scale in levels], holds))
+    deck = ring_deck(corner, text, band, vring_points, starts[-1],
+                     f"band {band}, {len(levels)} levels", vdd=vdd_points)
+    spice.run(deck, workdir, "ring")
+    time, waves = read_ring(workdir)
+    edges = measure.crossings(time, waves["ph0"] - waves["ph4"], 0.0, "rising")
+    results = []
+    for k, (vring, scale) in enumerate(levels):
+        inside = edges[(edges > starts[k] + LEVEL_S) & (edges < starts[k + 1])]
+        if len(inside) < LEVEL_EDGES:
+            raise BenchError(f"band {band} level {k}: {len(inside)} edges, {LEVEL_EDGES} needed")
+        inside = inside[:LEVEL_EDGES]
+        window = (time >= inside[0]) & (time <= inside[-1])
+        current = np.trapezoid(waves["i_vring"][window], time[window]) / (inside[-1] - inside[0])
+        results.append({"vring": vring, "vdd_scale": scale, "f_hz": measure.frequency(inside),
+                        "i_ring": -current})
+    return results
+
+
+def ring_isf(corner, workdir, text, band, vring, f_hz):
+    """Kick times, their charge and the ring's edges from one transient, with the bias waveforms."""
+    period = 1 / f_hz
+    first = SETTLE_S + 2 * period
+    kicks = [(first + k * (KICK_SPACING + 1 / KICKS) * period, KICK_FC * 1e-15) for k in range(KICKS)]
+    stop = kicks[-1][0] + (KICK_SPACING + 1) * period
+    probes = RING_NODES
+    deck = ring_deck(corner, text, band, vring, stop, f"ISF from {KICKS} kicks", kicks=kicks, probes=probes)
+    spice.run(deck, workdir, "isf")
+    time, waves = read_ring(workdir, probes)
+    return time, waves, kicks
+
+
+# ===========================================================================
+# Device noise at the cycle's bias points
+# ===========================================================================
+
+def bias_snapshots(time, waves, t_start, period, count=SNAPSHOTS):
+    """Node voltages at count phases of one cycle starting at a rising edge."""
+    instants = t_start + period * (np.arange(count) + 0.5) / count
+    if instants[-1] > time[-1]:
+        raise BenchError("snapshot cycle runs past the record")
+    return {node: np.interp(instants, time, wave) for node, wave in waves.items()}
+
+
+def device_noise_deck(corner, text, devices, snapshots, supplies):
+    """Each device copied once a snapshot, its terminals held at that snapshot's levels.
+
+    The drain current noise leaves through a 0 V source and a 1 V/A CCVS, so
+    one noise analysis an output reads one device at one bias.
+    """
+    lines = ["* ring device noise at the cycle's bias points", spice.header(corner), text, "",
+             "Vin   in  0  dc 0 ac 1", "Rin   in  0  1k", ""]
+    outputs = []
+    count = len(next(iter(snapshots.values())))
+    for j in range(count):
+        for name, d, g, s, b, model, params in devices:
+            tag = f"{name.lower()}_{j}"
+            levels = {}
+            for role, node in (("d", d), ("g", g), ("s", s), ("b", b)):
+                if node in snapshots:
+                    levels[role] = snapshots[node][j]
+                elif node in supplies:
+                    levels[role] = supplies[node]
+                else:
+                    raise KeyError(f"{name}: no level for node {node}")
+            lines += [f"Vd_{tag} nd_{tag} 0 {levels['d']:.6f}",
+                      f"Vm_{tag} nd_{tag} xd_{tag} 0",
+                      f"Vg_{tag} xg_{tag} 0 {levels['g']:.6f}",
+                      f"Vs_{tag} xs_{tag} 0 {levels['s']:.6f}",
+                      f"Vb_{tag} xb_{tag} 0 {levels['b']:.6f}",
+                      f"N{tag} xd_{tag} xg_{tag} xs_{tag} xb_{tag} {model} {' '.join(params)}",
+                      f"H_{tag} o_{tag} 0 Vm_{tag} 1",
+                      f"Ro_{tag} o_{tag} 0 1g noisy=0"]
+            outputs.append((name, j, f"o_{tag}"))
+    grid = NOISE_GRID
+    lines += ["", ".control", "set wr_vecnames"]
+    for _, _, node in outputs:
+        lines += [f"noise v({node}) Vin dec 1 {grid[0]:g} {grid[-1]:g}",
+                  "setplot noise1", f"wrdata {node}.txt onoise_spectrum", "destroy all"]
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines), outputs
+
+
+def device_noise(corner, workdir, text, devices, snapshots, supplies):
+    """Drain current noise (A^2/Hz) of each device at each snapshot on NOISE_GRID."""
+    deck, outputs = device_noise_deck(corner, text, devices, snapshots, supplies)
+    spice.run(deck, workdir, "device_noise")
+    count = len(next(iter(snapshots.values())))
+    spectra = {name: np.zeros((count, len(NOISE_GRID))) for name, *_ in devices}
+    for name, j, node in outputs:
+        frequency, waves = measure.read_wrdata(Path(workdir) / f"{node}.txt")
+        if len(frequency) != len(NOISE_GRID) or not np.allclose(frequency, NOISE_GRID, rtol=1e-3):
+            raise BenchError(f"{node}: noise grid {frequency} differs from {NOISE_GRID}")
+        spectra[name][j] = next(iter(waves.values())) ** 2
+    return spectra
+
+
+# ===========================================================================
+# VRING network: DCR, shunt and SSA at a code
+# ===========================================================================
+
+def network_deck(corner, text, code, ring_load, shunt_on=True, analysis="ac"):
+    """DCR, shunt and SSA at one code, each line through its own kit inverter.
+
+    The ring is its measured small-signal load, a noiseless conductance to a
+    level that gives its current at the lock VRING, since .noise needs a DC
+    operating point that a running ring does not have.
+    """
+    found = ports(text, ["dcr", "shunt", "ssa"])
+    levels = dco.line_levels(code)
+    vdd = spice.corner(corner)["vdd"]
+    nets = {"vdd": "vdd", "vss": "0", "vring": "vring", "vg": "vg", "en": "en"}
+    lines = [f"* DCR, shunt and SSA at code {code}, shunt {'on' if shunt_on else 'off'}, {analysis}",
+             spice.header(corner), text, "",
+             "Vsup   vdd  0  dc {vdd} ac 1", ""]
+
+    # one driver a line, as in the product, so their noise is not correlated
+    for line, on in levels.items():
+        nets[line] = line
+        lines.append(f"Xd_{line} 0 vdd {'vdd' if on else '0'} {line} INVx1_ASAP7_75t_R")
+    lines.append(f"Xen    0  vdd  {'vdd' if shunt_on else '0'}  en  BUFx2_ASAP7_75t_R")
+    lines += [dco.instance("Xdcr", "dcr", found["dcr"], nets),
+              dco.instance("Xssa", "ssa", found["ssa"], nets),
+              dco.instance("Xshunt", "shunt", found["shunt"], nets), ""]
+
+    g_ring, i_ring, v_ring = ring_load["g_ring"], ring_load["i_ring"], ring_load["vring"]
+    lines += [f"Rring  vring  vx  {1 / g_ring:.6g}  noisy=0",
+              f"Vx     vx     0   {v_ring - i_ring / g_ring:.6f}",
+              f".nodeset v(vring)={v_ring:.4f}", ""]
+
+    lines += [".control", "op", "let vring_dc = v(vring)", "print vring_dc"]
+    if analysis == "ac":
+        lines += [f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}",
+                  "let h_re = real(v(vring))", "let h_im = imag(v(vring))",
+                  "print h_re h_im"]
+    elif analysis == "noise":
+        lines += [f"noise v(vring) Vsup dec 6 1e4 {VRING_STOP:g}",
+                  "set wr_vecnames", "setplot noise1", "wrdata vring_noise.txt onoise_spectrum"]
+    else:
+        raise ValueError(f"unknown analysis {analysis!r}")
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def network_transfer(corner, workdir, text, code, ring_load, shunt_on):
+    """Complex VRING/VDD at RIPPLE_HZ and the VRING operating point."""
+    name = f"network_{'on' if shunt_on else 'off'}"
+    log = spice.run(network_deck(corner, text, code, ring_load, shunt_on, "ac"), workdir, name)
+    values = spice.figures(log)
+    for key in ("vring_dc", "h_re", "h_im"):
+        if key not in values:
+            raise BenchError(f"{key} missing from {name}.log")
+    return complex(values["h_re"], values["h_im"]), values["vring_dc"]
+
+
+def network_noise(corner, workdir, text, code, ring_load):
+    """VRING noise (V^2/Hz) from the DCR, shunt and SSA with the shunt on."""
+    spice.run(network_deck(corner, text, code, ring_load, True, "noise"), workdir, "network_noise")
+    frequency, waves = measure.read_wrdata(Path(workdir) / "vring_noise.txt")
+    return frequency, next(iter(waves.values())) ** 2
+
+
+def dc_deck(corner, text, codes, vring_levels):
+    """Current the DCR and shunt deliver into a held VRING, for a list of codes."""
+    found = ports(text, ["dcr", "shunt", "ssa"])
+    nets = {"vdd": "vdd", "vss": "0", "vring": "vring", "vg": "vg", "en": "en"}
+    first = dco.line_levels(codes[0])
+    lines = ["* DCR and shunt current into a held VRING", spice.header(corner), text, "",
+             "Vsup   vdd    0  {vdd}",
+             f"Vring  vring  0  {vring_levels[0]:.6f}", ""]
+    for line, on in first.items():
+        nets[line] = line
+        lines += [f"Vi_{line} i_{line} 0 {{vdd}}" if on else f"Vi_{line} i_{line} 0 0",
+                  f"Xd_{line} 0 vdd i_{line} {line} INVx1_ASAP7_75t_R"]
+    lines += ["Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R",
+              dco.instance("Xdcr", "dcr", found["dcr"], nets),
+              dco.instance("Xssa", "ssa", found["ssa"], nets),
+              dco.instance("Xshunt", "shunt", found["shunt"], nets), ""]
+
+    vdd = spice.corner(corner)["vdd"]
+    lines += [".control", "set wr_vecnames"]
+    sweep = f"dc Vring {vring_levels[0]:.5f} {vring_levels[-1]:.5f} {vring_levels[1] - vring_levels[0]:.5f}"
+    state = dict(first)
+    for code in codes:
+        target = dco.line_levels(code)
+        for line, on in target.items():
+            if state[line] != on:
+                lines.append(f"alter Vi_{line} dc = {vdd if on else 0:g}")
+        state = target
+        lines += [sweep, f"wrdata dc_{code}.txt i(vring)", "destroy all"]
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def dc_currents(corner, workdir, text, codes, vring_levels):
+    """I_net[code index, level index]: current into VRING from DCR less shunt."""
+    vring_levels = np.asarray(vring_levels, float)
+    spice.run(dc_deck(corner, text, list(codes), vring_levels), workdir, "dc")
+    table = np.zeros((len(codes), len(vring_levels)))
+    for k, code in enumerate(codes):
+        sweep, waves = measure.read_wrdata(Path(workdir) / f"dc_{code}.txt")
+        current = next(iter(waves.values()))
+        if len(sweep) != len(vring_levels):
+            raise BenchError(f"dc_{code}.txt has {len(sweep)} points, not {len(vring_levels)}")
+        table[k] = current
+    return table

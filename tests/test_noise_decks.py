@@ -1,0 +1,62 @@
+# -----------------------------------------------------------------------------
+# test_noise_decks.py    netlist parsing and deck helpers of the noise bench
+# -----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from bench import noise
+
+RING = """
+.subckt ring vring band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+Nmnph0  ph0  ph3  vss    vss    nmos_rvt   l=40n  nfin=256  $ main
+Nmpph0  ph0  ph3  vring  vring  pmos_rvt   l=40n
++ nfin=384
+Nmnph5  ph5  ph0  vss    vss    nmos_rvt   l=40n  nfin=256
+Nlnph0  vss  ph4  ph0    vss    nmos_slvt  l=20n  nfin=64
+Cfph0   ph0  vss  16f
+.ends
+.subckt other a b
+Nx a b a a nmos_rvt l=20n nfin=1
+.ends
+"""
+
+
+def test_devices_on_a_node_by_drain_or_source():
+    devices = noise.node_devices(RING, "ring", "ph0")
+    assert [d[0] for d in devices] == ["Nmnph0", "Nmpph0", "Nlnph0"]
+    assert devices[1] == ("Nmpph0", "ph0", "ph3", "vring", "vring", "pmos_rvt", ["l=40n", "nfin=384"])
+    assert devices[0][6] == ["l=40n", "nfin=256"]
+
+
+def test_devices_refuse_a_missing_subckt_or_node():
+    with pytest.raises(KeyError):
+        noise.node_devices(RING, "dcr", "ph0")
+    with pytest.raises(KeyError):
+        noise.node_devices(RING, "ring", "ph9")
+
+
+def test_staircase_holds_each_level():
+    points = noise.steps([0.5, 0.6, 0.55], [1e-9, 2e-9], ramp_s=1e-11)
+    expected = [(0.0, 0.5), (1e-9, 0.5), (1.01e-9, 0.6), (3e-9, 0.6), (3.01e-9, 0.55)]
+    assert np.array(points) == pytest.approx(np.array(expected), abs=1e-15)
+
+
+def test_snapshots_sample_one_cycle_at_mid_slots():
+    time = np.linspace(0, 1e-9, 1001)
+    waves = {"ph0": time * 1e9}
+    snapshots = noise.bias_snapshots(time, waves, 0.2e-9, 0.4e-9, count=4)
+    assert snapshots["ph0"] == pytest.approx([0.25, 0.35, 0.45, 0.55])
+    with pytest.raises(noise.BenchError):
+        noise.bias_snapshots(time, waves, 0.8e-9, 0.4e-9, count=4)
+
+
+def test_device_noise_deck_holds_every_terminal():
+    devices = noise.node_devices(RING, "ring", "ph0")[:1]
+    snapshots = {"ph0": np.array([0.1, 0.4]), "ph3": np.array([0.5, 0.2])}
+    deck, outputs = noise.device_noise_deck("tt_25c", "", devices, snapshots, {"vss": 0.0, "vring": 0.52})
+    assert [o[2] for o in outputs] == ["o_nmnph0_0", "o_nmnph0_1"]
+    assert "Vd_nmnph0_1 nd_nmnph0_1 0 0.400000" in deck
+    assert "Vg_nmnph0_1 xg_nmnph0_1 0 0.200000" in deck
+    assert "Nnmnph0_0 xd_nmnph0_0 xg_nmnph0_0 xs_nmnph0_0 xb_nmnph0_0 nmos_rvt l=40n nfin=256" in deck
+    with pytest.raises(KeyError):
+        noise.device_noise_deck("tt_25c", "", devices, {"ph0": np.array([0.1])}, {"vss": 0.0})
