@@ -3,6 +3,7 @@
 # model.py    block benches at a corner, then the loop model
 # ---------------------------------------------------------------------------
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -271,8 +272,8 @@ def lock_points(corner, workdir, text, lock, figures):
         results[n_div] = {"band": band, "vring": v_n, "code": code, "kdco_hz": k_dco}
 
     for band, (low, high) in enumerate(edges):
-        figures[f"model.band{band}_low_ghz"] = low
-        figures[f"model.band{band}_high_ghz"] = high
+        figures[f"band{band}_low_ghz"] = low
+        figures[f"band{band}_high_ghz"] = high
     return results, local, ring
 
 
@@ -311,14 +312,14 @@ def loop_at_every_n(points, lsb_mean, lsb_central, figures):
         k_seen = calibration.loop_gain_lsb(point["kdco_hz"], f_n, n_div, lsb_mean)
         k_true = calibration.loop_gain_lsb(point["kdco_hz"], f_n, n_div, lsb_central)
         loops[n_div] = calibration.loop_figures(k_seen, k_true)
-        figures[f"model.n{n_div}_band"] = point["band"]
-        figures[f"model.n{n_div}_code"] = point["code"]
-        figures[f"model.n{n_div}_kdco_mhz"] = point["kdco_hz"] / 1e6
-        figures[f"model.n{n_div}_bw_mhz"] = loops[n_div]["bw_hz"] / 1e6
-        figures[f"model.n{n_div}_pm_deg"] = loops[n_div]["pm_deg"]
-    figures["model.bw_min_mhz"] = min(loop["bw_hz"] for loop in loops.values()) / 1e6
-    figures["model.bw_max_mhz"] = max(loop["bw_hz"] for loop in loops.values()) / 1e6
-    figures["model.pm_min_deg"] = min(loop["pm_deg"] for loop in loops.values())
+        figures[f"n{n_div}_band"] = point["band"]
+        figures[f"n{n_div}_code"] = point["code"]
+        figures[f"n{n_div}_kdco_mhz"] = point["kdco_hz"] / 1e6
+        figures[f"n{n_div}_bw_mhz"] = loops[n_div]["bw_hz"] / 1e6
+        figures[f"n{n_div}_pm_deg"] = loops[n_div]["pm_deg"]
+    figures["bw_min_mhz"] = min(loop["bw_hz"] for loop in loops.values()) / 1e6
+    figures["bw_max_mhz"] = max(loop["bw_hz"] for loop in loops.values()) / 1e6
+    figures["pm_min_deg"] = min(loop["pm_deg"] for loop in loops.values())
     return loops
 
 
@@ -367,13 +368,21 @@ def random_jitter(corner, workdir, text, lock, local, loop, lsb_mean, figures):
     }
     shares = {name: jitter.rms_jitter(OFFSETS, psd) for name, psd in sources.items()}
     for name, value in shares.items():
-        figures[f"model.rj_{name}_ps"] = value * 1e12
-    figures["model.rj_ps"] = float(np.sqrt(sum(value ** 2 for value in shares.values()))) * 1e12
+        figures[f"rj_{name}_ps"] = value * 1e12
+    figures["rj_ps"] = float(np.sqrt(sum(value ** 2 for value in shares.values()))) * 1e12
 
     free = jitter.timing_psd(OFFSETS, tdot_ring + tdot_vring)
     at = int(np.argmin(np.abs(OFFSETS - 1e6)))
-    figures["model.pn_free_1mhz_dbc"] = float(jitter.phase_noise_dbc(OFFSETS[at:at + 1], free[at:at + 1], f0)[0])
-    figures["model.isf_peak_ps_per_fc"] = float(np.max(np.abs(isf))) * 1e-3
+    figures["pn_free_1mhz_dbc"] = float(jitter.phase_noise_dbc(OFFSETS[at:at + 1], free[at:at + 1], f0)[0])
+    figures["isf_peak_ps_per_fc"] = float(np.max(np.abs(isf))) * 1e-3
+
+    # record for the phase-noise plot
+    record = {"corner": corner, "f0_hz": f0, "offsets_hz": OFFSETS.tolist(),
+              "free_dbc": jitter.phase_noise_dbc(OFFSETS, free, f0).tolist(),
+              "sources_dbc": {name: jitter.phase_noise_dbc(OFFSETS, np.maximum(psd, 1e-60), f0).tolist()
+                              for name, psd in sources.items()},
+              "rj_ps": {name: value * 1e12 for name, value in shares.items()}}
+    (Path(workdir) / "phase_noise.json").write_text(json.dumps(record, indent=1))
     return sources
 
 
@@ -391,14 +400,14 @@ def ripple(corner, workdir, text, lock, local, loop, figures):
                                                     lock["code"], local, shunt_on)
         df_dvdd = abs(local["k_vring"] * transfer + local["df_dvdd_held"])
         jitters[state] = jitter.ripple_jitter(df_dvdd, RIPPLE_VPP, local["f_hz"], RIPPLE_HZ, error_gain)
-        figures[f"model.supply_sens_{state}"] = df_dvdd * vdd / local["f_hz"]
-        figures[f"model.vring_transfer_{state}"] = abs(transfer)
+        figures[f"supply_sens_{state}"] = df_dvdd * vdd / local["f_hz"]
+        figures[f"vring_transfer_{state}"] = abs(transfer)
         if shunt_on:
-            figures["model.vring_static_error_mv"] = (vring_dc - lock["vring"]) * 1e3
-    figures["model.ripple_jitter_ps"] = jitters["on"] * 1e12
-    figures["model.ripple_jitter_off_ps"] = jitters["off"] * 1e12
-    figures["model.ripple_ratio"] = jitters["on"] / jitters["off"]
-    figures["model.error_transfer_1mhz"] = error_gain
+            figures["vring_static_error_mv"] = (vring_dc - lock["vring"]) * 1e3
+    figures["ripple_jitter_ps"] = jitters["on"] * 1e12
+    figures["ripple_jitter_off_ps"] = jitters["off"] * 1e12
+    figures["ripple_ratio"] = jitters["on"] / jitters["off"]
+    figures["error_transfer_1mhz"] = error_gain
 
 
 # ===========================================================================
@@ -411,17 +420,17 @@ def measure_corner(corner, workdir, figures, cpu):
     started = cpu_seconds()
     lock = settled_code(corner, Path(workdir) / "settle")
     cpu["settle"] = cpu_seconds() - started
-    figures["model.n16_band"] = lock["band"]
-    figures["model.n16_f_ghz"] = lock["f_hz"] / 1e9
-    figures["model.n16_vring_v"] = lock["vring"]
-    figures["model.n16_kdco_settled_mhz"] = lock["kdco_hz"] / 1e6
+    figures["n16_band"] = lock["band"]
+    figures["n16_f_ghz"] = lock["f_hz"] / 1e9
+    figures["n16_vring_v"] = lock["vring"]
+    figures["n16_kdco_settled_mhz"] = lock["kdco_hz"] / 1e6
 
     started = cpu_seconds()
     points, local, _ = lock_points(corner, workdir, text, lock, figures)
-    figures["model.n16_kdco_ratio"] = points[16]["kdco_hz"] / lock["kdco_hz"]
-    figures["model.n16_code_static"] = points[16]["code"]
-    figures["model.k_vring_ghz_per_v"] = local["k_vring"] / 1e9
-    figures["model.g_ring_ms"] = local["g_ring"] * 1e3
+    figures["n16_kdco_ratio"] = points[16]["kdco_hz"] / lock["kdco_hz"]
+    figures["n16_code_static"] = points[16]["code"]
+    figures["k_vring_ghz_per_v"] = local["k_vring"] / 1e9
+    figures["g_ring_ms"] = local["g_ring"] * 1e3
     cpu["dco"] = cpu_seconds() - started
 
     # N = 16 takes the settled search's code and gain
@@ -430,8 +439,8 @@ def measure_corner(corner, workdir, figures, cpu):
     started = cpu_seconds()
     thresholds = tdc_curve(corner, Path(workdir) / "tdc")
     lsb_mean, lsb_central = calibration.tdc_lsb(thresholds)
-    figures["model.tdc_lsb_ps"] = lsb_mean * 1e12
-    figures["model.tdc_lsb_central_ps"] = lsb_central * 1e12
+    figures["tdc_lsb_ps"] = lsb_mean * 1e12
+    figures["tdc_lsb_central_ps"] = lsb_central * 1e12
     cpu["tdc"] = cpu_seconds() - started
 
     loops = loop_at_every_n(points, lsb_mean, lsb_central, figures)
@@ -465,9 +474,9 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in cpu.items():
-        print(f"model.cpu_{name}_s = {value:.1f}")
-    print(f"model.cpu_s = {cpu_seconds():.1f}")
-    if "model.rj_ps" in figures:
+        print(f"cpu_{name}_s = {value:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    if "rj_ps" in figures:
         print(f"note: {NOTE}", file=sys.stderr)
     return status
 

@@ -92,6 +92,16 @@ def node_devices(text, subckt, node):
     return devices
 
 
+def code_levels(code, found):
+    """DCR and shunt line levels at a code; lines the code does not reach are off."""
+    levels = dco.line_levels(code)
+    for name in ("dcr", "shunt"):
+        for port in found.get(name) or []:
+            if re.fullmatch(r"(row|col|fine)_n\d+", port):
+                levels.setdefault(port, False)
+    return levels
+
+
 def phase_load(found, nets):
     """Two mux inputs and one buffer on every phase, as the product loads them."""
     lines = []
@@ -301,8 +311,7 @@ def network_deck(corner, text, code, ring_load, shunt_on=True, analysis="ac"):
     operating point that a running ring does not have.
     """
     found = ports(text, ["dcr", "shunt", "ssa"])
-    levels = dco.line_levels(code)
-    vdd = spice.corner(corner)["vdd"]
+    levels = code_levels(code, found)
     nets = {"vdd": "vdd", "vss": "0", "vring": "vring", "vg": "vg", "en": "en"}
     lines = [f"* DCR, shunt and SSA at code {code}, shunt {'on' if shunt_on else 'off'}, {analysis}",
              spice.header(corner), text, "",
@@ -358,7 +367,7 @@ def dc_deck(corner, text, codes, vring_levels):
     """Current the DCR and shunt deliver into a held VRING, for a list of codes."""
     found = ports(text, ["dcr", "shunt", "ssa"])
     nets = {"vdd": "vdd", "vss": "0", "vring": "vring", "vg": "vg", "en": "en"}
-    first = dco.line_levels(codes[0])
+    first = code_levels(codes[0], found)
     lines = ["* DCR and shunt current into a held VRING", spice.header(corner), text, "",
              "Vsup   vdd    0  {vdd}",
              f"Vring  vring  0  {vring_levels[0]:.6f}", ""]
@@ -376,7 +385,7 @@ def dc_deck(corner, text, codes, vring_levels):
     sweep = f"dc Vring {vring_levels[0]:.5f} {vring_levels[-1]:.5f} {vring_levels[1] - vring_levels[0]:.5f}"
     state = dict(first)
     for code in codes:
-        target = dco.line_levels(code)
+        target = code_levels(code, found)
         for line, on in target.items():
             if state[line] != on:
                 lines.append(f"alter Vi_{line} dc = {vdd if on else 0:g}")

@@ -60,3 +60,11 @@ def test_device_noise_deck_holds_every_terminal():
     assert "Nnmnph0_0 xd_nmnph0_0 xg_nmnph0_0 xs_nmnph0_0 xb_nmnph0_0 nmos_rvt l=40n nfin=256" in deck
     with pytest.raises(KeyError):
         noise.device_noise_deck("tt_25c", "", devices, {"ph0": np.array([0.1])}, {"vss": 0.0})
+
+
+def test_code_levels_turn_off_lines_the_code_does_not_name():
+    found = {"dcr": ["vdd", "vring", "row_n0", "fine_n0", "fine_n14"], "shunt": ["col_n40"]}
+    levels = noise.code_levels(7, found)
+    assert levels["fine_n0"] is True
+    assert levels["fine_n14"] is False and levels["col_n40"] is False
+    assert levels["row_n0"] is False
