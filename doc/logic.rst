@@ -28,17 +28,17 @@ The modules are listed below, one a file in ``rtl/``.
    * - kavrel_logic
      - Top, reference clock domain
    * - loop_filter
-     - PI filter with saturation hold, acquisition and anti-windup
+     - PI filter with saturation persistence and anti-windup
    * - dsm2
-     - Second-order error-feedback modulator on the fractional code
+     - Coarse/fine split and second-order error-feedback modulator on the fine bank
    * - thermo_decode
-     - Code to row, column and fine thermometer lines, registered
+     - Coarse and fine counts to row, column and fine thermometer lines, registered
    * - registers
      - Configuration registers with range-checked writes
 
 Reset is asynchronous and active low. While it is asserted the lines show the
-preset code, and the integrator holds the preset integrator with the loop marked
-as acquired. The loop runs from the first edge after release. Band search, gain
+preset code and the integrator holds the preset integrator. The loop runs from the
+first edge after release. Band search, gain
 normalisation, the sequencer and lock detection are not yet part of the logic.
 
 The ports of ``kavrel_logic`` are given in the following table.
@@ -68,7 +68,7 @@ The ports of ``kavrel_logic`` are given in the following table.
    * - write_error
      - out
      - Last write was refused
-   * - row[30:0], col[30:0], fine[6:0]
+   * - row[30:0], col[30:0], fine[14:0]
      - out
      - DCR thermometer lines, active high
    * - band[1:0], shunt_en, n[4:0]
@@ -77,12 +77,17 @@ The ports of ``kavrel_logic`` are given in the following table.
    * - sel_clk[2:0], sel_strobe[2:0]
      - out
      - Phase selects of the clock and strobe muxes
-   * - code[12:0]
+   * - code[13:0]
      - out
-     - Registered DCO code, 256·row + 8·column + fine, for benches
+     - Registered conductance index K = 256·row + 8·column + fine, for benches
 
 2 Loop filter
 =============
+
+The DCO's conductance index is K = 8·C + F, where C = 32·row + column is the
+coarse count (0 to 1023) and F is the number of fine lines on (0 to 15). A fine
+cell is an eighth of a column cell, so K counts fine steps, and the filter works
+in these fine codes.
 
 The phase error is taken from the number of ones in the thermometer, in half LSB
 so that it stays an integer: e2 = 2·ones − 7, which is odd and lies between −7
@@ -93,22 +98,64 @@ and +7. With e = e2/2 in LSB, the filter is
    I[n] = I[n-1] + k_i\,e[n], \qquad y[n] = I[n] + k_p\,e[n],
 
 so that D(z) = kp + ki/(1 − z⁻¹), the form of the loop analysis with
-α = kp·K and β = ki·K. K is the loop gain in TDC LSB per fine code per reference
+α = kp·G and β = ki·G. G is the loop gain in TDC LSB per fine code per reference
 cycle, as measured by the benches. The design values are α = 0.197 and
 β = 0.0095.
 
 When the TDC is saturated (ones = 0 or 7) the error is set to ±3.5 LSB by the
-early/late sign, with early = 1 giving −3.5 LSB. Once the loop has acquired, a
-saturated sample holds the integrator and only the proportional term acts, so that
-a phase step beyond the TDC range does not wind the integrator up. Before
-acquisition the integrator takes the saturated value, because a held integrator
-cannot remove a frequency error. The loop is acquired at a preset start (reset or
-a restarting register write) and after the first sample inside the linear range.
+early/late sign, with early = 1 giving −3.5 LSB. The proportional term always
+takes it. The integrator takes a saturated error only from the eighth
+consecutive saturated cycle of one sign (parameter PERSISTENCE = 8). A change of
+sign, a sample inside the linear range or a preset load starts the count again,
+and an unsaturated error is always integrated. A phase step then passes through
+saturation without winding the integrator up, while a frequency error beyond the
+proportional path's reach is still integrated away. The persistence was chosen
+with the edge-by-edge model, as the table below shows (tt_25c DCO gain of
+0.536 MHz a fine code, gains on the register grid, lock counted as the first cycle
+after which the TDC stays within ±1 LSB for the rest of a 300-cycle run).
 
-Both the integrator and the output y are clamped to fine codes 8 to 8168
-(columns 1 to 1021) and never wrap. The integrator also holds when the present
-output I[n−1] + kp·e[n] already sits at a clamp and the increment points further
-out.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Persistence
+     - Lock from ±20 ps at LSB 2, 3, 4.75 ps (cycles)
+     - Worst lock from ±20 ps with ±200 to ±300 ppm, LSB 2 ps (cycles)
+     - Return from ±1500 ppm at LSB 2, 3, 4.75 ps (cycles)
+   * - 1
+     - 33, 26, 6
+     - 45
+     - 148, 82, 33
+   * - 6
+     - 33, 10, 7
+     - 47
+     - 186, 98, 38
+   * - 7
+     - 39, 10, 7
+     - 36
+     - 197, 102, 39
+   * - 8
+     - 28, 10, 7
+     - 37
+     - 211, 101, 40
+   * - 10
+     - 15, 10, 7
+     - 37
+     - 219, 103, 42
+   * - held
+     - 16, 10, 7
+     - 59
+     - runs away
+
+A persistence of 8 locks every 20 ps start within ±300 ppm of the preset inside
+37 cycles at a 2 ps LSB, where 6 takes 47 and 7 leaves one cycle of margin. Each
+further cycle of persistence slows the return from a large frequency error by
+about 4 %.
+
+Both the integrator and the output y are clamped to fine codes 1 to 8198, one fine
+step inside both ends of K, and never wrap. The integrator also holds when the
+present output I[n−1] + kp·e[n] already sits at a clamp and the increment points
+further out.
 
 Each gain is a 5-bit mantissa m from 16 to 31 and a 4-bit shift s from 0 to 15,
 worth m·2^(s−14) fine codes per LSB. The range is 0.000977 to 62 fine codes per
@@ -119,15 +166,28 @@ for given kp and ki, and ``gains`` returns the values of a pair.
 3 Modulator and decode
 ======================
 
-The modulator quantizes the filter output y to an integer fine code with the
-noise transfer function (1 − z⁻¹)². It keeps the dropped fraction r of the last
-two cycles and adds 2·r[n−1] − r[n−2] before truncating, so that the output lies
-between floor(y) − 1 and floor(y) + 2 and its mean equals y. Its output is
-clamped to codes 1 to 8190. A restarting register write clears both residues.
+The modulator dithers the fine bank alone. It holds the coarse count C while the
+fine target t = y − 8·C stays within 1 ≤ t < 14. Outside that window, C is set
+to floor((y − 3)/8), clamped to 0 to 1023, which places t between 3 and 11. For
+any departure of less than 5 fine codes beyond the window this is a move of one
+column, and a move back needs 5 fine codes of travel the other way, so a locked
+loop settles on one column and toggles fine lines only.
 
-The decode turns the 13-bit code into 31 row lines with code >> 8 on,
-31 column lines with (code >> 3) & 31 on and 7 fine lines with code & 7 on, lowest
-index first. The lines and the code are registered together.
+The second-order modulator quantizes t to a whole number of fine lines with the
+noise transfer function (1 − z⁻¹)². It keeps the dropped fraction r of the last
+two cycles and adds 2·r[n−1] − r[n−2] before truncating, so that its output lies
+between floor(t) − 1 and floor(t) + 2, inside 0 to 15 for any t in the window,
+and its mean equals t. A move of C leaves the residues in place, so K = 8·C + F
+carries the same shaped error as a modulator on the whole of y. F is clamped so
+that K stays within 1 to 8198 (F of at least 1 at C = 0 and at most 14 at
+C = 1023).
+
+A restarting register write clears both residues and loads the preset code as it
+stands: C = floor((K − 3)/8) and F = K − 8·C, so that the preset code 5887 shows
+735 columns and 7 fine lines.
+
+The decode registers 31 row lines with C >> 5 on, 31 column lines with C & 31 on
+and 15 fine lines with F on, lowest index first, together with K.
 
 4 Registers
 ===========
@@ -136,8 +196,11 @@ Every register resets to a parameter of ``kavrel_logic``, so that a bench can se
 the preset without writing. A write outside the legal values leaves the register
 unchanged and asserts write_error, which stays asserted until the next accepted
 write. An accepted write to a register marked as restarting reloads the preset at
-the next edge: the code takes the preset code for one cycle and the integrator
-takes the preset integrator, with the loop acquired. The registers are listed
+the next edge: the code takes the preset code for one cycle, the integrator takes
+the preset integrator and the persistence count starts again. The preset code and
+the preset integrator are in fine codes of K. Their legal range, 8 to 8168, fits
+the registers' 13 and 28 bits, so PRESET_CODE and PRESET_INTEGRATOR keep those
+widths. The registers are listed
 below.
 
 .. list-table::
@@ -207,13 +270,13 @@ below.
 
 Writes to addresses 9 to 15, and writes with bits set above a field, are refused.
 The default gains (16, 10) and (24, 5) give kp = 1.0 and ki = 0.047 fine codes per
-LSB, the design values at K = 0.2.
+LSB, the design values at G = 0.2.
 
 5 Fixed-point formats
 =====================
 
 The formats used along the loop are listed below. Fine codes are the units of the
-13-bit DCO code.
+14-bit conductance index K.
 
 .. list-table::
    :header-rows: 1
@@ -228,13 +291,22 @@ The formats used along the loop are listed below. Fine codes are the units of th
    * - kp·e and ki·e terms
      - signed 26 bits
      - 2⁻¹⁵ fine code, (e2·m) << s
-   * - Integrator, filter output, preset integrator
+   * - Integrator, filter output
+     - unsigned Q14.15
+     - fine code
+   * - Preset integrator
      - unsigned Q13.15
      - fine code
    * - Modulator residues
      - unsigned Q0.15
      - fine code
-   * - Code, preset code
+   * - Coarse count C, fine count F
+     - unsigned 10 bits, unsigned 4 bits
+     - column, fine code
+   * - Code K
+     - unsigned 14 bits
+     - fine code
+   * - Preset code
      - unsigned 13 bits
      - fine code
 
@@ -328,18 +400,29 @@ with read_slang, ngspice 45). All passed.
    * - Test
      - Checks
    * - test_rtl_loop_filter
-     - Step response against a sequence worked by hand (kp = 4, ki = 0.3125), hold
-       while saturated after acquisition, sign integration before it, both clamps
+     - Step response against a sequence worked by hand (kp = 4, ki = 0.3125), the
+       saturated error integrated from the eighth cycle of one sign, the count
+       restarted by a change of sign, a linear sample and a load, both clamps
        reached without wrapping with the integrator holding there
    * - test_rtl_dsm2
-     - Mean within 2/256 of the input over 256 cycles, output within −1 to +2 codes,
-       clamps at 1 and 8190
+     - Mean within 2/256 of the input over 256 cycles, output within −1 to +2 codes
+       with the column held, preset split, a column move at t = 14 and back below
+       t = 1, the model's modulator bit for bit, clamps at 1 and 8198
    * - test_rtl_thermo_decode
-     - All 8192 codes decoded and registered
+     - Every coarse count and every fine count decoded and registered, reset value
    * - test_rtl_kavrel_logic
      - No x or z on any output in and after reset, one cycle from comparison to
        code, both clamps through the modulator without wrapping, refused and
-       accepted writes, restart from the preset
+       accepted writes, restart from the preset. Closed loop around the model's
+       DCO, divider and TDC, with the codes equal to the model's own run bit for
+       bit: ±20 ps starts at LSB of 2, 3 and 4.75 ps locking within 40 cycles with
+       no row or column line toggling from 32 cycles after lock, and a preset
+       1500 ppm off and a 1 % supply step in lock (0.15 %/%) at the loop gains of
+       ff_m40c (1.83 ps, 1.64 times) and ss_125c (4.75 ps, 0.63 times) returning
+       within ±1 LSB with the edge never beyond 120 ps
+   * - test_loop_model
+     - The same cases on the model alone, the filter's persistence and clamps, the
+       modulator's window and hysteresis, and a held integrator running away
    * - test_rtl_cosim
      - ngspice with the wrapper in d_cosim: static fields, code 2000, 2007, 2003
        after reset, a saturated late sample and a sample of +1.5 LSB, and lines

@@ -6,13 +6,27 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-F_REF    = 312.5e6
-T_REF    = 1 / F_REF
-F_POLE   = 300e6
-LSB      = 3e-12
-CODE_MAX = 8191
+from model import registers
+
+F_REF  = 312.5e6
+T_REF  = 1 / F_REF
+F_POLE = 300e6
+LSB    = 3e-12
 
 TDC_STEPS = np.arange(7) - 3
+
+# Fixed point of the logic, in fine codes of the conductance index K = 8 C + F
+FRAC_BITS   = 15
+SCALE       = 2 ** FRAC_BITS
+GAIN_SCALE  = 2 ** 14
+CODE_LOW    = 1
+CODE_HIGH   = 8198
+COARSE_MAX  = 1023
+FINE_MAX    = 15
+WINDOW_LOW  = 1
+WINDOW_HIGH = 14
+RECENTRE    = 3
+PERSISTENCE = 8
 
 
 class ModelError(ValueError):
@@ -32,13 +46,24 @@ def pi_gains(alpha, beta, k_dco, f_dco, lsb=LSB, t_ref=T_REF):
     return alpha / gain, beta / gain
 
 
+def register_gains(alpha, beta, k_dco, f_dco, lsb=LSB, t_ref=T_REF):
+    """kp and ki rounded to the logic's gain registers, in fine codes per LSB."""
+    return registers.gains(*registers.gain_registers(*pi_gains(alpha, beta, k_dco, f_dco,
+                                                               lsb, t_ref)))
+
+
 def linear_dco(f_center, k_dco, code_center):
     return lambda code: f_center + k_dco * (code - code_center)
 
 
 # -----------------------------------------------------------------------------
-# TDC
+# Plant: DCO with supply, divider and TDC
 # -----------------------------------------------------------------------------
+
+def dco_frequency(f_of_code, code, supply=0.0, sensitivity=0.0):
+    """DCO frequency at a code and a relative supply change (0.01 for +1 %)."""
+    return f_of_code(code) * (1 + sensitivity * supply)
+
 
 class Tdc:
     def __init__(self, lsb=LSB, thresholds=None, ideal=False):
@@ -48,62 +73,23 @@ class Tdc:
         if self.thresholds.shape != (7,) or np.any(np.diff(self.thresholds) <= 0):
             raise ModelError("TDC needs seven increasing thresholds")
 
+    def ones(self, dt):
+        return int(np.sum(dt > self.thresholds))
+
+    def lines(self, dt):
+        """Thermometer word and early sign as the logic receives them."""
+        return (1 << self.ones(dt)) - 1, int(dt < 0)
+
     def sample(self, dt):
         if self.ideal:
             return dt / self.lsb, False
 
-        ones = int(np.sum(dt > self.thresholds))
+        ones = self.ones(dt)
         return ones - 3.5, ones in (0, 7)
 
 
-# -----------------------------------------------------------------------------
-# Loop filter
-# -----------------------------------------------------------------------------
-
-class LoopFilter:
-    def __init__(self, kp, ki, preset_code, acquired, code_low=1, code_high=CODE_MAX - 1):
-        self.kp, self.ki = kp, ki
-        self.code_low, self.code_high = code_low, code_high
-        self.integrator = float(np.clip(preset_code, code_low, code_high))
-        self.acquired = acquired
-
-    def update(self, e, saturated):
-        if not saturated:
-            self.acquired = True
-
-        # Once acquired, a saturated TDC holds the integrator to avoid windup
-        # on a large phase step. Before that it integrates the early/late sign
-        # at full scale, because a held integrator cannot pull in frequency.
-        if not (self.acquired and saturated):
-            self.integrator = float(np.clip(self.integrator + self.ki * e,
-                                            self.code_low, self.code_high))
-
-        return float(np.clip(self.integrator + self.kp * e, self.code_low, self.code_high))
-
-
-# -----------------------------------------------------------------------------
-# Delta-sigma modulator
-# -----------------------------------------------------------------------------
-
-class Dsm2:
-    def __init__(self, code_low=1, code_high=CODE_MAX - 1):
-        self.code_low, self.code_high = code_low, code_high
-        self.error = [0.0, 0.0]
-
-    # error feedback, NTF = (1 - z^-1)^2
-    def update(self, code):
-        shaped = code - 2 * self.error[0] + self.error[1]
-        output = int(np.floor(shaped + 0.5))
-        self.error = [output - shaped, self.error[0]]
-        return int(np.clip(output, self.code_low, self.code_high))
-
-
-# -----------------------------------------------------------------------------
-# DCO and divider
-# -----------------------------------------------------------------------------
-
 # Phase is kept in DCO cycles. Over each reference cycle the code is fixed and
-# the frequency relaxes towards f_of_code(code) through the VRING pole.
+# the frequency relaxes towards its final value through the VRING pole.
 
 @dataclass
 class Segment:
@@ -139,57 +125,200 @@ def edge_time(segments, target_phase, t_ref=T_REF):
     return t_end + (target_phase - current.phase_at(t_end)) / current.frequency_at(t_end)
 
 
+class Plant:
+    """DCO, VRING pole and divider, started settled at a code with the divided
+    edge 0 late by phase_error."""
+
+    def __init__(self, f_of_code, n_div, code, phase_error=0.0, f_pole=F_POLE,
+                 sensitivity=0.0, supply=0.0, t_ref=T_REF):
+        if n_div not in range(10, 17):
+            raise ModelError(f"N must be 10 to 16, not {n_div}")
+        self.f_of_code, self.n_div, self.t_ref = f_of_code, n_div, t_ref
+        self.sensitivity = sensitivity
+        self.tau = 0.0 if f_pole is None else 1 / (2 * np.pi * f_pole)
+        self.cycle = 0
+
+        f_dco = dco_frequency(f_of_code, code, supply, sensitivity)
+        start = Segment(0.0, -phase_error * f_dco, f_dco, f_dco, self.tau)
+        self.segments = [Segment(-t_ref, start.phase - f_dco * t_ref, f_dco, f_dco, self.tau),
+                         start]
+
+    def edge_error(self):
+        """Divided edge of this cycle less its reference edge (s)."""
+        target = self.cycle * self.n_div
+        return edge_time(self.segments, target, self.t_ref) - self.cycle * self.t_ref
+
+    def advance(self, code, supply=0.0):
+        """Apply a code and a relative supply change from the next reference edge."""
+        current = self.segments[1]
+        t_next = (self.cycle + 1) * self.t_ref
+        f_final = dco_frequency(self.f_of_code, code, supply, self.sensitivity)
+        self.segments = [current, Segment(t_next, current.phase_at(t_next),
+                                          current.frequency_at(t_next), f_final, self.tau)]
+        self.cycle += 1
+
+
+# -----------------------------------------------------------------------------
+# Loop filter, as rtl/loop_filter.sv
+# -----------------------------------------------------------------------------
+
+# Words are in 2^-15 fine codes and the error in half LSB, so with gains on the
+# register grid every product is an integer, as in the logic. Other gains, or an
+# ideal TDC, give the same equations in floating point.
+
+def exact(value):
+    return int(value) if float(value).is_integer() else float(value)
+
+
+class LoopFilter:
+    def __init__(self, kp, ki, preset_integrator, persistence=PERSISTENCE,
+                 code_low=CODE_LOW, code_high=CODE_HIGH):
+        if not (isinstance(persistence, int) and persistence >= 1):
+            raise ModelError(f"persistence must be a whole number of cycles, not {persistence!r}")
+        self.kp_word = exact(kp * GAIN_SCALE)
+        self.ki_word = exact(ki * GAIN_SCALE)
+        self.low, self.high = code_low * SCALE, code_high * SCALE
+        self.persistence = persistence
+        self.integrator_word = exact(preset_integrator * SCALE)
+        self.run = 0
+        self.run_early = False
+
+    @property
+    def integrator(self):
+        return self.integrator_word / SCALE
+
+    def update(self, e, saturated):
+        """Filter output y in 2^-15 fine codes for an error e in LSB."""
+        e2 = exact(2 * e)
+        early = e < 0
+
+        # saturation of one sign reaches the integrator after `persistence` cycles
+        if not saturated:
+            self.run = 0
+        elif self.run > 0 and early == self.run_early:
+            self.run = min(self.run + 1, self.persistence)
+        else:
+            self.run = 1
+        self.run_early = early
+        integrate = not saturated or self.run >= self.persistence
+
+        proportional = e2 * self.kp_word
+        increment = e2 * self.ki_word
+        present = self.integrator_word + proportional
+        windup = (increment > 0 and present >= self.high) or (increment < 0 and present <= self.low)
+
+        if integrate and not windup:
+            self.integrator_word = min(max(self.integrator_word + increment, self.low), self.high)
+
+        return min(max(self.integrator_word + proportional, self.low), self.high)
+
+
+# -----------------------------------------------------------------------------
+# Coarse/fine split and modulator, as rtl/dsm2.sv
+# -----------------------------------------------------------------------------
+
+def coarse_of(y_word):
+    """Coarse count that places the fine target RECENTRE to RECENTRE + 8 codes up."""
+    return min(max((int(y_word) - RECENTRE * SCALE) >> (FRAC_BITS + 3), 0), COARSE_MAX)
+
+
+class Modulator:
+    def __init__(self, code):
+        self.load(code)
+
+    def load(self, code):
+        self.coarse = coarse_of(code * SCALE)
+        self.fine = min(max(code - 8 * self.coarse, self.fine_low()), self.fine_high())
+        self.residue = [0, 0]
+        return 8 * self.coarse + self.fine
+
+    def fine_low(self):
+        return CODE_LOW if self.coarse == 0 else 0
+
+    def fine_high(self):
+        return CODE_HIGH - 8 * COARSE_MAX if self.coarse == COARSE_MAX else FINE_MAX
+
+    def update(self, y_word):
+        """Code K for a filter output word, the coarse count kept inside its window."""
+        y_word = int(y_word)
+        target = y_word - 8 * self.coarse * SCALE
+        if not WINDOW_LOW * SCALE <= target < WINDOW_HIGH * SCALE:
+            self.coarse = coarse_of(y_word)
+            target = y_word - 8 * self.coarse * SCALE
+
+        # error feedback on the fine target, NTF = (1 - z^-1)^2
+        shaped = target + 2 * self.residue[0] - self.residue[1]
+        self.residue = [shaped & (SCALE - 1), self.residue[0]]
+        self.fine = min(max(shaped >> FRAC_BITS, self.fine_low()), self.fine_high())
+        return 8 * self.coarse + self.fine
+
+
 # -----------------------------------------------------------------------------
 # Closed loop
 # -----------------------------------------------------------------------------
 
 @dataclass
 class LoopRun:
-    e_lsb:     np.ndarray
-    dt:        np.ndarray
-    code:      np.ndarray
-    saturated: np.ndarray
+    e_lsb:      np.ndarray
+    dt:         np.ndarray
+    code:       np.ndarray
+    coarse:     np.ndarray
+    fine:       np.ndarray
+    integrator: np.ndarray
+    saturated:  np.ndarray
+
+
+def supply_at(supply, k):
+    if supply is None:
+        return 0.0
+    if callable(supply):
+        return float(supply(k))
+    return float(supply[k])
 
 
 def simulate(f_of_code, n_div, preset_code, kp, ki, cycles=64, phase_error=20e-12,
-             lsb=LSB, thresholds=None, f_pole=F_POLE, acquired=True, dsm=True,
-             ideal_tdc=False, t_ref=T_REF):
-    if n_div not in range(10, 17):
-        raise ModelError(f"N must be 10 to 16, not {n_div}")
+             lsb=LSB, thresholds=None, f_pole=F_POLE, dsm=True, ideal_tdc=False,
+             t_ref=T_REF, preset_integrator=None, persistence=PERSISTENCE,
+             supply=None, sensitivity=0.0):
+    """Closed loop from a preset. supply gives the relative supply change of each
+    cycle (callable or sequence), applied to the DCO through sensitivity."""
     if cycles < 2:
         raise ModelError(f"at least two cycles are needed, not {cycles}")
+    if dsm and not float(preset_code).is_integer():
+        raise ModelError(f"a modulated loop needs a whole preset code, not {preset_code}")
 
     tdc = Tdc(lsb, thresholds, ideal_tdc)
-    loop_filter = LoopFilter(kp, ki, preset_code, acquired)
-    modulator = Dsm2()
-    quantize = modulator.update if dsm else (lambda code: code)
-    tau = 0.0 if f_pole is None else 1 / (2 * np.pi * f_pole)
+    loop_filter = LoopFilter(kp, ki, preset_code if preset_integrator is None else preset_integrator,
+                             persistence)
+    modulator = Modulator(int(preset_code)) if dsm else None
+    code = modulator.load(int(preset_code)) if dsm else preset_code
+    plant = Plant(f_of_code, n_div, code, phase_error, f_pole, sensitivity,
+                  supply_at(supply, 0), t_ref)
 
-    # start settled at the preset code, divided edge 0 late by phase_error
-    code = quantize(loop_filter.integrator)
-    f_dco = f_of_code(code)
-    start = Segment(0.0, -phase_error * f_dco, f_dco, f_dco, tau)
-    segments = [Segment(-t_ref, start.phase - f_dco * t_ref, f_dco, f_dco, tau), start]
-
-    e_lsb = np.empty(cycles)
-    dt = np.empty(cycles)
-    codes = np.empty(cycles)
-    saturated = np.zeros(cycles, dtype=bool)
-
+    run = LoopRun(*(np.empty(cycles) for _ in range(6)), np.zeros(cycles, dtype=bool))
     for k in range(cycles):
-        t_ref_edge = k * t_ref
-        codes[k] = code
+        run.code[k] = code
+        run.coarse[k] = modulator.coarse if dsm else np.nan
+        run.fine[k] = modulator.fine if dsm else np.nan
 
         # divided edge k against reference edge k
-        dt[k] = edge_time(segments, k * n_div, t_ref) - t_ref_edge
-        e_lsb[k], saturated[k] = tdc.sample(dt[k])
+        run.dt[k] = plant.edge_error()
+        run.e_lsb[k], run.saturated[k] = tdc.sample(run.dt[k])
 
         # filter and modulator, applied from the next reference edge
-        code = quantize(loop_filter.update(e_lsb[k], saturated[k]))
+        y_word = loop_filter.update(run.e_lsb[k], run.saturated[k])
+        run.integrator[k] = loop_filter.integrator
+        code = modulator.update(y_word) if dsm else y_word / SCALE
+        plant.advance(code, supply_at(supply, k + 1))
 
-        current = segments[1]
-        t_next = t_ref_edge + t_ref
-        segments = [current, Segment(t_next, current.phase_at(t_next),
-                                     current.frequency_at(t_next), f_of_code(code), tau)]
+    return run
 
-    return LoopRun(e_lsb, dt, codes, saturated)
+
+def phase_step(k_dco, lsb, kp, ki, phase_error=20e-12, preset_error_ppm=0.0, cycles=80,
+               f_dco=5e9, n_div=16, preset_code=5000, **options):
+    """Edge error per reference cycle after a phase step, from a preset that runs
+    preset_error_ppm off the lock frequency, on a linear DCO (k_dco in Hz a fine code)."""
+    lock_code = preset_code - preset_error_ppm * 1e-6 * f_dco / k_dco
+    dco = linear_dco(f_dco, k_dco, lock_code)
+    return simulate(dco, n_div, preset_code, kp, ki, cycles=cycles, phase_error=phase_error,
+                    lsb=lsb, **options)

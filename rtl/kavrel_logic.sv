@@ -27,13 +27,13 @@ module kavrel_logic #(
 
   output logic [30:0] row,
   output logic [30:0] col,
-  output logic [6:0]  fine,
+  output logic [14:0] fine,
   output logic [1:0]  band,
   output logic        shunt_en,
   output logic [4:0]  n,
   output logic [2:0]  sel_clk,
   output logic [2:0]  sel_strobe,
-  output logic [12:0] code
+  output logic [13:0] code
 );
 
   // ------------------------------------------------------------------------
@@ -82,23 +82,19 @@ module kavrel_logic #(
   // Start-up control
   // ------------------------------------------------------------------------
   // The sequencer, band search, gain normalisation and lock detection take
-  // over load and load_acquired. Here the loop starts from the preset when
-  // reset is released, and a restarting register write reloads the preset
-  // as a preset start.
+  // over load. Here the loop starts from the preset when reset is released,
+  // and a restarting register write reloads the preset.
   logic load;
-  logic load_acquired;
 
-  assign load          = restart;
-  assign load_acquired = 1'b1;
+  assign load = restart;
 
   // ------------------------------------------------------------------------
   // Loop filter
   // ------------------------------------------------------------------------
-  logic [27:0] filter_code;
+  logic [28:0] filter_code;
 
   loop_filter #(
-    .RESET_INTEGRATOR (PRESET_INTEGRATOR),
-    .RESET_ACQUIRED   (1'b1)
+    .RESET_INTEGRATOR ({1'b0, PRESET_INTEGRATOR})
   ) u_loop_filter (
     .clk             (clk),
     .rst_n           (rst_n),
@@ -109,40 +105,55 @@ module kavrel_logic #(
     .ki_mantissa     (ki_mantissa),
     .ki_shift        (ki_shift),
     .load            (load),
-    .load_integrator (preset_integrator),
-    .load_acquired   (load_acquired),
+    .load_integrator ({1'b0, preset_integrator}),
     .code_out        (filter_code),
     .integrator      (),
-    .acquired        (),
-    .saturated       ()
+    .saturated       (),
+    .persistent      ()
   );
 
   // ------------------------------------------------------------------------
   // Modulator and decode
   // ------------------------------------------------------------------------
-  logic [12:0] modulated_code;
-  logic [12:0] next_code;
+  // A preset K is split as the modulator recentres a code, three to ten fine
+  // lines on, and clamped one fine step inside the ends.
+  localparam int PRESET_SPLIT  = (int'(PRESET_CODE) - 3) >>> 3;
+  localparam int PRESET_COUNT  = (PRESET_SPLIT < 0) ? 0 : (PRESET_SPLIT > 1023) ? 1023 : PRESET_SPLIT;
+  localparam int PRESET_REST   = int'(PRESET_CODE) - 8 * PRESET_COUNT;
+  localparam int PRESET_LINES  = (PRESET_COUNT == 0 && PRESET_REST < 1) ? 1 : PRESET_REST;
 
-  dsm2 u_dsm2 (
+  localparam logic [9:0] PRESET_COARSE = 10'(PRESET_COUNT);
+  localparam logic [3:0] PRESET_FINE   = 4'(PRESET_LINES);
+
+  logic [28:0] modulator_in;
+  logic [9:0]  coarse;
+  logic [3:0]  fine_count;
+
+  assign modulator_in = load ? {1'b0, preset_code, 15'd0} : filter_code;
+
+  dsm2 #(
+    .RESET_COARSE (PRESET_COARSE)
+  ) u_dsm2 (
     .clk     (clk),
     .rst_n   (rst_n),
     .clear   (load),
-    .code_in (filter_code),
-    .code    (modulated_code)
+    .code_in (modulator_in),
+    .coarse  (coarse),
+    .fine    (fine_count)
   );
 
-  assign next_code = load ? preset_code : modulated_code;
-
   thermo_decode #(
-    .RESET_CODE (PRESET_CODE)
+    .RESET_COARSE (PRESET_COARSE),
+    .RESET_FINE   (PRESET_FINE)
   ) u_thermo_decode (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .code_in (next_code),
-    .row     (row),
-    .col     (col),
-    .fine    (fine),
-    .code    (code)
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .coarse     (coarse),
+    .fine_count (fine_count),
+    .row        (row),
+    .col        (col),
+    .fine       (fine),
+    .code       (code)
   );
 
 endmodule

@@ -3,11 +3,11 @@
 // ---------------------------------------------------------------------------
 module loop_filter #(
   parameter int unsigned FRAC_BITS        = 15,
-  parameter int unsigned CODE_BITS        = 13,
-  parameter int unsigned CODE_LOW         = 8,
-  parameter int unsigned CODE_HIGH        = 8168,
-  parameter logic [CODE_BITS+FRAC_BITS-1:0] RESET_INTEGRATOR = '0,
-  parameter bit          RESET_ACQUIRED   = 1'b1
+  parameter int unsigned CODE_BITS        = 14,
+  parameter int unsigned CODE_LOW         = 1,
+  parameter int unsigned CODE_HIGH        = 8198,
+  parameter int unsigned PERSISTENCE      = 8,
+  parameter logic [CODE_BITS+FRAC_BITS-1:0] RESET_INTEGRATOR = '0
 ) (
   input  logic                           clk,
   input  logic                           rst_n,
@@ -22,23 +22,25 @@ module loop_filter #(
 
   input  logic                           load,
   input  logic [CODE_BITS+FRAC_BITS-1:0] load_integrator,
-  input  logic                           load_acquired,
 
   output logic [CODE_BITS+FRAC_BITS-1:0] code_out,
   output logic [CODE_BITS+FRAC_BITS-1:0] integrator,
-  output logic                           acquired,
-  output logic                           saturated
+  output logic                           saturated,
+  output logic                           persistent
 );
 
   localparam int unsigned WIDTH      = CODE_BITS + FRAC_BITS;
   localparam int unsigned SUM_WIDTH  = WIDTH + 2;
   localparam int unsigned TERM_WIDTH = 26;
+  localparam int unsigned RUN_WIDTH  = $clog2(PERSISTENCE + 1);
 
   localparam logic signed [SUM_WIDTH-1:0] LOW  = SUM_WIDTH'(CODE_LOW)  << FRAC_BITS;
   localparam logic signed [SUM_WIDTH-1:0] HIGH = SUM_WIDTH'(CODE_HIGH) << FRAC_BITS;
+  localparam logic [RUN_WIDTH-1:0]        RUN_FULL = RUN_WIDTH'(PERSISTENCE);
 
-  logic [WIDTH-1:0] integrator_q, integrator_d;
-  logic             acquired_q, acquired_d;
+  logic [WIDTH-1:0]     integrator_q, integrator_d;
+  logic [RUN_WIDTH-1:0] run_q, run_d;
+  logic                 run_early_q, run_early_d;
 
   // ------------------------------------------------------------------------
   // Phase error in half LSB
@@ -59,6 +61,27 @@ module loop_filter #(
                                : $signed({1'b0, ones, 1'b0}) - 5'sd7;
 
   // ------------------------------------------------------------------------
+  // Saturation persistence
+  // ------------------------------------------------------------------------
+  // A saturated error reaches the integrator only once saturation of one sign
+  // has lasted PERSISTENCE cycles. A phase step then leaves the integrator
+  // alone, while a frequency error beyond the proportional reach is still
+  // integrated away.
+  always_comb begin
+    run_d       = '0;
+    run_early_d = early;
+    if (saturated) begin
+      if ((run_q != '0) && (early == run_early_q)) begin
+        run_d = (run_q == RUN_FULL) ? RUN_FULL : run_q + 1'b1;
+      end else begin
+        run_d = RUN_WIDTH'(1);
+      end
+    end
+  end
+
+  assign persistent = (run_d == RUN_FULL);
+
+  // ------------------------------------------------------------------------
   // Proportional and integral terms, 2^-FRAC_BITS fine codes
   // ------------------------------------------------------------------------
   logic signed [TERM_WIDTH-1:0] error_wide, kp_wide, ki_wide;
@@ -71,11 +94,11 @@ module loop_filter #(
   assign increment    = (error_wide * ki_wide) <<< ki_shift;
 
   // ------------------------------------------------------------------------
-  // Integrator with hold and anti-windup
+  // Integrator with anti-windup
   // ------------------------------------------------------------------------
   logic signed [SUM_WIDTH-1:0] present, proportional_sum, increment_sum;
   logic signed [SUM_WIDTH-1:0] present_sum, candidate, output_sum;
-  logic                        hold_saturated, hold_windup;
+  logic                        integrate, hold_windup;
 
   assign present          = $signed({2'b00, integrator_q});
   assign proportional_sum = proportional;
@@ -83,21 +106,15 @@ module loop_filter #(
   assign present_sum      = present + proportional_sum;
   assign candidate        = present + increment_sum;
 
-  // Once acquired, a saturated TDC holds the integrator so that a large phase
-  // step does not wind it up. Before that the saturated sign is integrated,
-  // because a held integrator cannot remove a frequency error.
-  assign hold_saturated = saturated && acquired_q;
-  assign hold_windup    = ((increment > 0) && (present_sum >= HIGH)) ||
-                          ((increment < 0) && (present_sum <= LOW));
+  assign integrate   = !saturated || persistent;
+  assign hold_windup = ((increment > 0) && (present_sum >= HIGH)) ||
+                       ((increment < 0) && (present_sum <= LOW));
 
   always_comb begin
     integrator_d = integrator_q;
-    acquired_d   = acquired_q || !saturated;
-
     if (load) begin
       integrator_d = load_integrator;
-      acquired_d   = load_acquired;
-    end else if (!hold_saturated && !hold_windup) begin
+    end else if (integrate && !hold_windup) begin
       if (candidate > HIGH) begin
         integrator_d = WIDTH'(HIGH);
       end else if (candidate < LOW) begin
@@ -128,14 +145,15 @@ module loop_filter #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integrator_q <= RESET_INTEGRATOR;
-      acquired_q   <= RESET_ACQUIRED;
+      run_q        <= '0;
+      run_early_q  <= 1'b0;
     end else begin
       integrator_q <= integrator_d;
-      acquired_q   <= acquired_d;
+      run_q        <= load ? '0 : run_d;
+      run_early_q  <= run_early_d;
     end
   end
 
   assign integrator = integrator_q;
-  assign acquired   = acquired_q;
 
 endmodule

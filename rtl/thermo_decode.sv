@@ -2,23 +2,25 @@
 // thermo_decode.sv    DCO code to registered thermometer lines
 // ---------------------------------------------------------------------------
 module thermo_decode #(
-  parameter logic [12:0] RESET_CODE = 13'd4096
+  parameter logic [9:0] RESET_COARSE = 10'd512,
+  parameter logic [3:0] RESET_FINE   = 4'd0
 ) (
   input  logic        clk,
   input  logic        rst_n,
 
-  input  logic [12:0] code_in,
+  input  logic [9:0]  coarse,
+  input  logic [3:0]  fine_count,
 
   output logic [30:0] row,
   output logic [30:0] col,
-  output logic [6:0]  fine,
-  output logic [12:0] code
+  output logic [14:0] fine,
+  output logic [13:0] code
 );
 
   logic [30:0] row_q, row_d;
   logic [30:0] col_q, col_d;
-  logic [6:0]  fine_q, fine_d;
-  logic [12:0] code_q;
+  logic [14:0] fine_q, fine_d;
+  logic [13:0] code_q, code_d;
 
   // ------------------------------------------------------------------------
   // Decode
@@ -32,33 +34,38 @@ module thermo_decode #(
     return lines;
   endfunction
 
-  function automatic logic [6:0] thermometer7(logic [2:0] count);
-    logic [6:0] lines;
+  function automatic logic [14:0] thermometer15(logic [3:0] count);
+    logic [14:0] lines;
     lines = '0;
-    for (int k = 0; k < 7; k++) begin
-      lines[k] = (3'(k) < count);
+    for (int k = 0; k < 15; k++) begin
+      lines[k] = (4'(k) < count);
     end
     return lines;
   endfunction
 
-  assign row_d  = thermometer31(code_in[12:8]);
-  assign col_d  = thermometer31(code_in[7:3]);
-  assign fine_d = thermometer7(code_in[2:0]);
+  function automatic logic [13:0] conductance(logic [9:0] count, logic [3:0] lines);
+    return {1'b0, count, 3'b000} + 14'(lines);
+  endfunction
+
+  assign row_d  = thermometer31(coarse[9:5]);
+  assign col_d  = thermometer31(coarse[4:0]);
+  assign fine_d = thermometer15(fine_count);
+  assign code_d = conductance(coarse, fine_count);
 
   // ------------------------------------------------------------------------
   // Output register
   // ------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      row_q  <= thermometer31(RESET_CODE[12:8]);
-      col_q  <= thermometer31(RESET_CODE[7:3]);
-      fine_q <= thermometer7(RESET_CODE[2:0]);
-      code_q <= RESET_CODE;
+      row_q  <= thermometer31(RESET_COARSE[9:5]);
+      col_q  <= thermometer31(RESET_COARSE[4:0]);
+      fine_q <= thermometer15(RESET_FINE);
+      code_q <= conductance(RESET_COARSE, RESET_FINE);
     end else begin
       row_q  <= row_d;
       col_q  <= col_d;
       fine_q <= fine_d;
-      code_q <= code_in;
+      code_q <= code_d;
     end
   end
 

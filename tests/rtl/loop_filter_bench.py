@@ -5,11 +5,12 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-SCALE      = 2 ** 15
-LOW        = 8 * SCALE
-HIGH       = 8168 * SCALE
-PRESET     = 1000
-T_REF_PS   = 3200
+SCALE       = 2 ** 15
+LOW         = 1 * SCALE
+HIGH        = 8198 * SCALE
+PRESET      = 1000
+PERSISTENCE = 8
+T_REF_PS    = 3200
 
 KP_4       = (16, 12)
 KI_0P3125  = (20, 8)
@@ -28,7 +29,6 @@ async def start(dut, kp=KP_4, ki=KI_0P3125):
     dut.ki_mantissa.value, dut.ki_shift.value = ki
     dut.load.value = 0
     dut.load_integrator.value = PRESET * SCALE
-    dut.load_acquired.value = 0
     dut.rst_n.value = 0
     Clock(dut.clk, T_REF_PS, unit="ps").start()
     await Timer(2 * T_REF_PS, unit="ps")
@@ -49,12 +49,6 @@ async def step(dut, ones, early=0, load=0):
     integrator = dut.integrator.value.to_unsigned()
     await FallingEdge(dut.clk)
     return code, integrator
-
-
-async def load_unacquired(dut):
-    _, integrator = await step(dut, 4, load=1)
-    assert integrator == PRESET * SCALE
-    assert dut.acquired.value == 0
 
 
 # ---------------------------------------------------------------------------
@@ -83,33 +77,59 @@ async def step_response(dut):
 # ---------------------------------------------------------------------------
 
 @cocotb.test()
-async def saturation_holds_once_acquired(dut):
+async def saturation_integrates_after_persistence(dut):
+    """ki times 3.5 LSB is 1.09375 fine codes, taken from the eighth saturated cycle of one sign."""
     await start(dut)
-    assert dut.acquired.value == 1
-    for _ in range(5):
-        assert await step(dut, 7) == ((PRESET + 14) * SCALE, PRESET * SCALE)
-        assert dut.saturated.value == 1
-    for _ in range(5):
-        assert await step(dut, 0, early=1) == ((PRESET - 14) * SCALE, PRESET * SCALE)
+    integrator = PRESET
+    for cycle in range(1, 11):
+        if cycle >= PERSISTENCE:
+            integrator += 1.09375
+        got = await step(dut, 7)
+        assert got == ((integrator + 14) * SCALE, integrator * SCALE), cycle
+
+    # a change of sign starts the count again
+    for cycle in range(1, 11):
+        if cycle >= PERSISTENCE:
+            integrator -= 1.09375
+        got = await step(dut, 0, early=1)
+        assert got == ((integrator - 14) * SCALE, integrator * SCALE), cycle
 
 
 @cocotb.test()
-async def acquisition_integrates_the_sign(dut):
-    """ki times 3.5 LSB is 1.09375 fine codes a cycle until the first linear sample."""
+async def linear_sample_restarts_the_count(dut):
     await start(dut)
-    await load_unacquired(dut)
-    integrator = PRESET
-    for ones, early, change in ((7, 0, 1.09375),) * 4 + ((0, 1, -1.09375),) * 2:
-        integrator += change
-        _, got = await step(dut, ones, early)
-        assert got == integrator * SCALE
-        assert dut.acquired.value == 0
-    _, got = await step(dut, 4)
-    assert got == (integrator + 0.15625) * SCALE
-    assert dut.acquired.value == 1
-    for _ in range(3):
-        _, held = await step(dut, 7)
-        assert held == got
+    for _ in range(PERSISTENCE - 1):
+        assert await step(dut, 7) == ((PRESET + 14) * SCALE, PRESET * SCALE)
+    assert await step(dut, 6) == ((PRESET + 10.78125) * SCALE, (PRESET + 0.78125) * SCALE)
+    for _ in range(PERSISTENCE - 1):
+        assert await step(dut, 7) == ((PRESET + 14.78125) * SCALE, (PRESET + 0.78125) * SCALE)
+
+
+@cocotb.test()
+async def persistent_flag(dut):
+    """Read before each rising edge, the flag rises with the eighth saturated cycle."""
+    await start(dut)
+    flags = []
+    for ones, early in [(7, 0)] * 9 + [(0, 1)] * 2 + [(4, 0)] + [(0, 1)] * 8:
+        dut.tdc.value = thermometer(ones)
+        dut.early.value = early
+        await Timer(T_REF_PS // 4, unit="ps")
+        flags.append((int(dut.saturated.value), int(dut.persistent.value)))
+        await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
+    assert flags == ([(1, 0)] * 7 + [(1, 1)] * 2 + [(1, 0)] * 2 + [(0, 0)]
+                     + [(1, 0)] * 7 + [(1, 1)])
+
+
+@cocotb.test()
+async def load_restarts_the_count(dut):
+    await start(dut)
+    for _ in range(PERSISTENCE - 1):
+        await step(dut, 7)
+    _, integrator = await step(dut, 7, load=1)
+    assert integrator == PRESET * SCALE
+    for _ in range(PERSISTENCE - 1):
+        assert await step(dut, 7) == ((PRESET + 14) * SCALE, PRESET * SCALE)
 
 
 # ---------------------------------------------------------------------------
@@ -127,17 +147,20 @@ async def run_to_clamp(dut, ones, early, cycles):
 
 @cocotb.test()
 async def integrator_reaches_both_clamps_without_wrapping(dut):
+    """ki times 3.5 LSB is 217 fine codes a cycle once saturation has persisted."""
     await start(dut, kp=KP_SMALL, ki=GAIN_LARGE)
-    await load_unacquired(dut)
 
     codes, integrators = await run_to_clamp(dut, 7, 0, 60)
+    assert integrators[:PERSISTENCE - 1] == [PRESET * SCALE] * (PERSISTENCE - 1)
+    assert integrators[PERSISTENCE - 1] == (PRESET + 217) * SCALE
     assert integrators == sorted(integrators)
     assert max(integrators) == HIGH and integrators[-20:] == [HIGH] * 20
     assert all(LOW <= code <= HIGH for code in codes)
     assert codes[-1] == HIGH
 
-    codes, integrators = await run_to_clamp(dut, 0, 1, 60)
-    assert integrators[0] == HIGH - 217 * SCALE
+    codes, integrators = await run_to_clamp(dut, 0, 1, 70)
+    assert integrators[:PERSISTENCE - 1] == [HIGH] * (PERSISTENCE - 1)
+    assert integrators[PERSISTENCE - 1] == HIGH - 217 * SCALE
     assert integrators == sorted(integrators, reverse=True)
     assert min(integrators) == LOW and integrators[-20:] == [LOW] * 20
     assert all(LOW <= code <= HIGH for code in codes)
@@ -148,7 +171,6 @@ async def integrator_reaches_both_clamps_without_wrapping(dut):
 async def proportional_path_stops_the_integrator_at_the_clamp(dut):
     """With kp times 3.5 LSB at 217 fine codes the code reaches the clamp first."""
     await start(dut, kp=GAIN_LARGE, ki=GAIN_LARGE)
-    await load_unacquired(dut)
 
     codes, integrators = await run_to_clamp(dut, 7, 0, 60)
     top = integrators[-1]
@@ -157,9 +179,12 @@ async def proportional_path_stops_the_integrator_at_the_clamp(dut):
     assert codes[-20:] == [HIGH] * 20
 
     code, integrator = await step(dut, 0, early=1)
-    assert integrator == top - 217 * SCALE
-    assert code == top - 434 * SCALE
+    assert integrator == top
+    assert code == top - 217 * SCALE
 
-    codes, integrators = await run_to_clamp(dut, 0, 1, 60)
+    codes, integrators = await run_to_clamp(dut, 0, 1, 70)
     assert all(LOW <= value <= HIGH for value in codes + integrators)
     assert codes[-20:] == [LOW] * 20
+    bottom = integrators[-1]
+    assert integrators[-20:] == [bottom] * 20
+    assert LOW < bottom <= LOW + 217 * SCALE

@@ -12,23 +12,31 @@ def thermometer(ones):
     return (1 << ones) - 1
 
 
+def expected(coarse, fine):
+    return (8 * coarse + fine, thermometer(coarse >> 5), thermometer(coarse & 31),
+            thermometer(fine))
+
+
 @cocotb.test()
-async def every_code_decodes(dut):
-    """Row lines on = code >> 8, column lines on = (code >> 3) & 31, fine lines on = code & 7."""
-    dut.code_in.value = 0
+async def every_count_decodes(dut):
+    """Row lines on = coarse >> 5, column lines on = coarse & 31, fine lines on = fine count."""
+    dut.coarse.value = 0
+    dut.fine_count.value = 0
     dut.rst_n.value = 0
     Clock(dut.clk, T_REF_PS, unit="ps").start()
     await Timer(2 * T_REF_PS, unit="ps")
-    assert dut.code.value == 4096
-    assert dut.row.value == thermometer(16) and dut.col.value == 0 and dut.fine.value == 0
+    got = (dut.code.value, dut.row.value, dut.col.value, dut.fine.value)
+    assert got == expected(512, 0)
 
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
-    for code in range(8192):
-        dut.code_in.value = code
+    cases = [(coarse, (coarse * 7) % 16) for coarse in range(1024)]
+    cases += [(coarse, fine) for coarse in (0, 31, 32, 735, 1023) for fine in range(16)]
+    for coarse, fine in cases:
+        dut.coarse.value = coarse
+        dut.fine_count.value = fine
         await RisingEdge(dut.clk)
         await ReadOnly()
         got = (dut.code.value, dut.row.value, dut.col.value, dut.fine.value)
-        assert got == (code, thermometer(code >> 8), thermometer((code >> 3) & 31),
-                       thermometer(code & 7)), code
+        assert got == expected(coarse, fine), (coarse, fine)
         await FallingEdge(dut.clk)
