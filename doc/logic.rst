@@ -391,7 +391,9 @@ edges, so the logic would be clocked twice a cycle.
 ==============
 
 The checks below run under pytest (cocotb 2.1 with Icarus Verilog 13, Yosys 0.69
-with read_slang, ngspice 45). All passed.
+with read_slang, ngspice 45). All passed except the lines check of
+test_rtl_cosim, which reads the wrapper's 7 fine lines and 13-bit code and fails
+until the wrapper carries the 15 fine lines and the 14-bit code.
 
 .. list-table::
    :header-rows: 1
