@@ -13,8 +13,10 @@ from bench import dco, spice  # noqa: E402
 
 F_TARGET_HZ = 5.0e9
 SUPPLY_STEP = 0.01
-ROWS, COLUMNS, FINES = 31, 31, 7
-CODE_MAX = 256 * ROWS + 8 * COLUMNS + FINES
+ROWS, COLUMNS, FINE_CELLS = 31, 31, 15
+
+# Static codes use fine cells 0 to 6 only and hold the rest off.
+CODE_MAX = 256 * ROWS + 8 * COLUMNS + 7
 
 # latched start level
 VRING_DROP_GUESS = 0.2
@@ -58,7 +60,7 @@ def code_lines(code):
     return {
         "row_n":  [k < row for k in range(ROWS)],
         "col_n":  [k < column for k in range(COLUMNS)],
-        "fine_n": [k < fine for k in range(FINES)],
+        "fine_n": [k < fine for k in range(FINE_CELLS)],
     }
 
 

@@ -10,8 +10,8 @@
 + col_n8  col_n9  col_n10 col_n11 col_n12 col_n13 col_n14 col_n15
 + col_n16 col_n17 col_n18 col_n19 col_n20 col_n21 col_n22 col_n23
 + col_n24 col_n25 col_n26 col_n27 col_n28 col_n29 col_n30
-+ fine_n0 fine_n1 fine_n2 fine_n3 fine_n4 fine_n5 fine_n6
-+ params: companion=6
++ fine_n0 fine_n1 fine_n2 fine_n3 fine_n4 fine_n5 fine_n6 fine_n7
++ fine_n8 fine_n9 fine_n10 fine_n11 fine_n12 fine_n13 fine_n14
 
 * ---------------------------------------------------------------------------
 * Base segment
@@ -23,39 +23,39 @@ Rbase  vdd  vring  {180*rscale}    $ code 0 at VRING 0.43 V, 2 GHz in band 0
 * ---------------------------------------------------------------------------
 * Row cells
 * ---------------------------------------------------------------------------
-* The companion fins carry the standing current of the row's own shunt cell,
-* so stepping into a new row never lowers the frequency.
-Nrow0   vring  row_n0   vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}  $ 32 column units and the shunt companion
-Nrow1   vring  row_n1   vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow2   vring  row_n2   vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow3   vring  row_n3   vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow4   vring  row_n4   vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow5   vring  row_n5   vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow6   vring  row_n6   vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow7   vring  row_n7   vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow8   vring  row_n8   vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow9   vring  row_n9   vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow10  vring  row_n10  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow11  vring  row_n11  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow12  vring  row_n12  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow13  vring  row_n13  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow14  vring  row_n14  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow15  vring  row_n15  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow16  vring  row_n16  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow17  vring  row_n17  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow18  vring  row_n18  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow19  vring  row_n19  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow20  vring  row_n20  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow21  vring  row_n21  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow22  vring  row_n22  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow23  vring  row_n23  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow24  vring  row_n24  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow25  vring  row_n25  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow26  vring  row_n26  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow27  vring  row_n27  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow28  vring  row_n28  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow29  vring  row_n29  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
-Nrow30  vring  row_n30  vdd  vdd  pmos_rvt  l=220n  nfin={32+companion}
+* A row cell is exactly 32 column fins, and its shunt cell exactly 32 column
+* shunt units, so a row step equals 32 column steps at every drop.
+Nrow0   vring  row_n0   vdd  vdd  pmos_rvt  l=220n  nfin=32  $ 32 column units
+Nrow1   vring  row_n1   vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow2   vring  row_n2   vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow3   vring  row_n3   vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow4   vring  row_n4   vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow5   vring  row_n5   vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow6   vring  row_n6   vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow7   vring  row_n7   vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow8   vring  row_n8   vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow9   vring  row_n9   vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow10  vring  row_n10  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow11  vring  row_n11  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow12  vring  row_n12  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow13  vring  row_n13  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow14  vring  row_n14  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow15  vring  row_n15  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow16  vring  row_n16  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow17  vring  row_n17  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow18  vring  row_n18  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow19  vring  row_n19  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow20  vring  row_n20  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow21  vring  row_n21  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow22  vring  row_n22  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow23  vring  row_n23  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow24  vring  row_n24  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow25  vring  row_n25  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow26  vring  row_n26  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow27  vring  row_n27  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow28  vring  row_n28  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow29  vring  row_n29  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow30  vring  row_n30  vdd  vdd  pmos_rvt  l=220n  nfin=32
 
 * ---------------------------------------------------------------------------
 * Column cells
@@ -95,11 +95,19 @@ Ncol30  vring  col_n30  vdd  vdd  pmos_rvt  l=220n  nfin=1
 * ---------------------------------------------------------------------------
 * Fine cells
 * ---------------------------------------------------------------------------
-Nfine0  vring  fine_n0  vdd  vdd  pmos_rvt  l=2.1u  nfin=1  $ 0.113 to 0.120 of a column over corners, so seven never outweigh one
+Nfine0  vring  fine_n0  vdd  vdd  pmos_rvt  l=2.1u  nfin=1  $ 0.113 to 0.120 of a column over corners
 Nfine1  vring  fine_n1  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
 Nfine2  vring  fine_n2  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
 Nfine3  vring  fine_n3  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
 Nfine4  vring  fine_n4  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
 Nfine5  vring  fine_n5  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
 Nfine6  vring  fine_n6  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
+Nfine7  vring  fine_n7  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
+Nfine8  vring  fine_n8  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
+Nfine9  vring  fine_n9  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
+Nfine10 vring  fine_n10 vdd  vdd  pmos_rvt  l=2.1u  nfin=1
+Nfine11 vring  fine_n11 vdd  vdd  pmos_rvt  l=2.1u  nfin=1
+Nfine12 vring  fine_n12 vdd  vdd  pmos_rvt  l=2.1u  nfin=1
+Nfine13 vring  fine_n13 vdd  vdd  pmos_rvt  l=2.1u  nfin=1
+Nfine14 vring  fine_n14 vdd  vdd  pmos_rvt  l=2.1u  nfin=1
 .ends

@@ -12,7 +12,8 @@
 + col8          col9          col10         col11         col12         col13         col14         col15
 + col16         col17         col18         col19         col20         col21         col22         col23
 + col24         col25         col26         col27         col28         col29         col30         fine0
-+ fine1         fine2         fine3         fine4         fine5         fine6         band0         band1
++ fine1         fine2         fine3         fine4         fine5         fine6         fine7         fine8
++ fine9         fine10        fine11        fine12        fine13        fine14        band0         band1
 + en            n0            n1            n2            n3            n4            sel_clk0      sel_clk1
 + sel_clk2      sel_strobe0   sel_strobe1   sel_strobe2   ref           div           outq          early
 + tdc0          tdc1          tdc2          tdc3          tdc4          tdc5          tdc6          clk
@@ -97,6 +98,14 @@ Xinv_fine3   vss  vdd_if  fine3        fine_n3      INVx1_ASAP7_75t_R
 Xinv_fine4   vss  vdd_if  fine4        fine_n4      INVx1_ASAP7_75t_R
 Xinv_fine5   vss  vdd_if  fine5        fine_n5      INVx1_ASAP7_75t_R
 Xinv_fine6   vss  vdd_if  fine6        fine_n6      INVx1_ASAP7_75t_R
+Xinv_fine7   vss  vdd_if  fine7        fine_n7      INVx1_ASAP7_75t_R
+Xinv_fine8   vss  vdd_if  fine8        fine_n8      INVx1_ASAP7_75t_R
+Xinv_fine9   vss  vdd_if  fine9        fine_n9      INVx1_ASAP7_75t_R
+Xinv_fine10  vss  vdd_if  fine10       fine_n10     INVx1_ASAP7_75t_R
+Xinv_fine11  vss  vdd_if  fine11       fine_n11     INVx1_ASAP7_75t_R
+Xinv_fine12  vss  vdd_if  fine12       fine_n12     INVx1_ASAP7_75t_R
+Xinv_fine13  vss  vdd_if  fine13       fine_n13     INVx1_ASAP7_75t_R
+Xinv_fine14  vss  vdd_if  fine14       fine_n14     INVx1_ASAP7_75t_R
 
 * static controls
 Xbuf_band0   vss  vdd_if  band0        band_b0      BUFx2_ASAP7_75t_R
@@ -127,14 +136,19 @@ Xdcr vdd_osc vring
 + col_n9        col_n10       col_n11       col_n12       col_n13       col_n14       col_n15       col_n16
 + col_n17       col_n18       col_n19       col_n20       col_n21       col_n22       col_n23       col_n24
 + col_n25       col_n26       col_n27       col_n28       col_n29       col_n30       fine_n0       fine_n1
-+ fine_n2       fine_n3       fine_n4       fine_n5       fine_n6
++ fine_n2       fine_n3       fine_n4       fine_n5       fine_n6       fine_n7       fine_n8       fine_n9
++ fine_n10      fine_n11      fine_n12      fine_n13      fine_n14
 + dcr
 
 Xshunt vring vg en_b
 + row_n0        row_n1        row_n2        row_n3        row_n4        row_n5        row_n6        row_n7
 + row_n8        row_n9        row_n10       row_n11       row_n12       row_n13       row_n14       row_n15
 + row_n16       row_n17       row_n18       row_n19       row_n20       row_n21       row_n22       row_n23
-+ row_n24       row_n25       row_n26       row_n27       row_n28       row_n29       row_n30       vss
++ row_n24       row_n25       row_n26       row_n27       row_n28       row_n29       row_n30       col_n0
++ col_n1        col_n2        col_n3        col_n4        col_n5        col_n6        col_n7        col_n8
++ col_n9        col_n10       col_n11       col_n12       col_n13       col_n14       col_n15       col_n16
++ col_n17       col_n18       col_n19       col_n20       col_n21       col_n22       col_n23       col_n24
++ col_n25       col_n26       col_n27       col_n28       col_n29       col_n30       vss
 + shunt
 
 Xssa vdd_osc vg en_b vss ssa
@@ -244,50 +258,58 @@ Cw67    fine_n3      vss  {cwire}
 Cw68    fine_n4      vss  {cwire}
 Cw69    fine_n5      vss  {cwire}
 Cw70    fine_n6      vss  {cwire}
-Cw71    band_b0      vss  {cwire}
-Cw72    band_b1      vss  {cwire}
-Cw73    en_b         vss  {cwire}
-Cw74    n_b0         vss  {cwire}
-Cw75    n_b1         vss  {cwire}
-Cw76    n_b2         vss  {cwire}
-Cw77    n_b3         vss  {cwire}
-Cw78    n_b4         vss  {cwire}
-Cw79    sel_clk_b0   vss  {cwire}
-Cw80    sel_clk_b1   vss  {cwire}
-Cw81    sel_clk_b2   vss  {cwire}
-Cw82    sel_strobe_b0 vss  {cwire}
-Cw83    sel_strobe_b1 vss  {cwire}
-Cw84    sel_strobe_b2 vss  {cwire}
-Cw85    vring        vss  {cwire}
-Cw86    vg           vss  {cwire}
-Cw87    ph0          vss  {cwire}
-Cw88    ph1          vss  {cwire}
-Cw89    ph2          vss  {cwire}
-Cw90    ph3          vss  {cwire}
-Cw91    ph4          vss  {cwire}
-Cw92    ph5          vss  {cwire}
-Cw93    ph6          vss  {cwire}
-Cw94    ph7          vss  {cwire}
-Cw95    mux_clk      vss  {cwire}
-Cw96    mux_strobe   vss  {cwire}
-Cw97    dclk         vss  {cwire}
-Cw98    dummy1       vss  {cwire}
-Cw99    dummy2       vss  {cwire}
-Cw100   dummy3       vss  {cwire}
-Cw101   dummy4       vss  {cwire}
-Cw102   dummy5       vss  {cwire}
-Cw103   dummy6       vss  {cwire}
-Cw104   dummy7       vss  {cwire}
-Cw105   clk          vss  {cwire}
-Cw106   strobe       vss  {cwire}
-Cw107   div          vss  {cwire}
-Cw108   outq         vss  {cwire}
-Cw109   early        vss  {cwire}
-Cw110   tdc0         vss  {cwire}
-Cw111   tdc1         vss  {cwire}
-Cw112   tdc2         vss  {cwire}
-Cw113   tdc3         vss  {cwire}
-Cw114   tdc4         vss  {cwire}
-Cw115   tdc5         vss  {cwire}
-Cw116   tdc6         vss  {cwire}
+Cw71    fine_n7      vss  {cwire}
+Cw72    fine_n8      vss  {cwire}
+Cw73    fine_n9      vss  {cwire}
+Cw74    fine_n10     vss  {cwire}
+Cw75    fine_n11     vss  {cwire}
+Cw76    fine_n12     vss  {cwire}
+Cw77    fine_n13     vss  {cwire}
+Cw78    fine_n14     vss  {cwire}
+Cw79    band_b0      vss  {cwire}
+Cw80    band_b1      vss  {cwire}
+Cw81    en_b         vss  {cwire}
+Cw82    n_b0         vss  {cwire}
+Cw83    n_b1         vss  {cwire}
+Cw84    n_b2         vss  {cwire}
+Cw85    n_b3         vss  {cwire}
+Cw86    n_b4         vss  {cwire}
+Cw87    sel_clk_b0   vss  {cwire}
+Cw88    sel_clk_b1   vss  {cwire}
+Cw89    sel_clk_b2   vss  {cwire}
+Cw90    sel_strobe_b0 vss  {cwire}
+Cw91    sel_strobe_b1 vss  {cwire}
+Cw92    sel_strobe_b2 vss  {cwire}
+Cw93    vring        vss  {cwire}
+Cw94    vg           vss  {cwire}
+Cw95    ph0          vss  {cwire}
+Cw96    ph1          vss  {cwire}
+Cw97    ph2          vss  {cwire}
+Cw98    ph3          vss  {cwire}
+Cw99    ph4          vss  {cwire}
+Cw100   ph5          vss  {cwire}
+Cw101   ph6          vss  {cwire}
+Cw102   ph7          vss  {cwire}
+Cw103   mux_clk      vss  {cwire}
+Cw104   mux_strobe   vss  {cwire}
+Cw105   dclk         vss  {cwire}
+Cw106   dummy1       vss  {cwire}
+Cw107   dummy2       vss  {cwire}
+Cw108   dummy3       vss  {cwire}
+Cw109   dummy4       vss  {cwire}
+Cw110   dummy5       vss  {cwire}
+Cw111   dummy6       vss  {cwire}
+Cw112   dummy7       vss  {cwire}
+Cw113   clk          vss  {cwire}
+Cw114   strobe       vss  {cwire}
+Cw115   div          vss  {cwire}
+Cw116   outq         vss  {cwire}
+Cw117   early        vss  {cwire}
+Cw118   tdc0         vss  {cwire}
+Cw119   tdc1         vss  {cwire}
+Cw120   tdc2         vss  {cwire}
+Cw121   tdc3         vss  {cwire}
+Cw122   tdc4         vss  {cwire}
+Cw123   tdc5         vss  {cwire}
+Cw124   tdc6         vss  {cwire}
 .ends

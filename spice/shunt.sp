@@ -2,16 +2,21 @@
 * shunt.sp    NMOS shunt array from VRING to ground
 * ---------------------------------------------------------------------------
 .subckt shunt vring vg en
-+ row_n0  row_n1  row_n2  row_n3  row_n4  row_n5  row_n6  row_n7
-+ row_n8  row_n9  row_n10 row_n11 row_n12 row_n13 row_n14 row_n15
-+ row_n16 row_n17 row_n18 row_n19 row_n20 row_n21 row_n22 row_n23
-+ row_n24 row_n25 row_n26 row_n27 row_n28 row_n29 row_n30
++ row_n0   row_n1   row_n2   row_n3   row_n4   row_n5   row_n6   row_n7
++ row_n8   row_n9   row_n10  row_n11  row_n12  row_n13  row_n14  row_n15
++ row_n16  row_n17  row_n18  row_n19  row_n20  row_n21  row_n22  row_n23
++ row_n24  row_n25  row_n26  row_n27  row_n28  row_n29  row_n30
++ col_n0   col_n1   col_n2   col_n3   col_n4   col_n5   col_n6   col_n7
++ col_n8   col_n9   col_n10  col_n11  col_n12  col_n13  col_n14  col_n15
++ col_n16  col_n17  col_n18  col_n19  col_n20  col_n21  col_n22  col_n23
++ col_n24  col_n25  col_n26  col_n27  col_n28  col_n29  col_n30
 + vss
 
-* Each cell's g_m is half the supply transconductance of the DCR cell it
-* follows (dI/dVDD at fixed VRING, 0.82 mS for a 36-fin row cell at a 0.18 V
-* drop, 5.6 mS for the 180 ohm base). One fin gives 34 uS at the SSA's TT
-* level for vg of 0.336 V, where gm/ID is near 24 S/A.
+* Every unit is one nmos_rvt fin at l=80n beside one DCR column fin, with half
+* that fin's supply transconductance (11 uS at tt_25c and a 0.18 V drop).
+* The kit's devices are drawn at l=20n, so every other length here is an
+* extrapolation of the models. The SSA's replica uses the same unit, so the
+* match does not rest on the extrapolated level itself.
 
 * ---------------------------------------------------------------------------
 * Base cell
@@ -19,9 +24,9 @@
 * en is inverted locally from vring, so the array needs no vdd port.
 Nmpen    enb      en       vring  vring  pmos_rvt  l=20n  nfin=1
 Nmnen    enb      en       vss    vss    nmos_rvt  l=20n  nfin=1
-Nmpbase  gbase    enb      vg     vring  pmos_rvt  l=20n  nfin=1    $ pass gate, pole near 1 GHz
+Nmpbase  gbase    enb      vg     vring  pmos_rvt  l=20n  nfin=4    $ pass gate, pole near 0.4 GHz on the long gate
 Nmnbase  gbase    enb      vss    vss    nmos_rvt  l=20n  nfin=1
-Nmbase   vring    gbase    vss    vss    nmos_rvt  l=20n  nfin=81   $ 2.79 mS against the 180 ohm base
+Nmbase   vring    gbase    vss    vss    nmos_rvt  l=80n  nfin=243  $ 2.7 mS against the 180 ohm base
 Cwbase   gbase    vss      {cwire}
 Cwen     enb      vss      {cwire}
 
@@ -31,157 +36,316 @@ Cwen     enb      vss      {cwire}
 * row_n is low for an active row. The pass gate then puts vg on the cell, and
 * a high row_n grounds the cell gate through the pull-down.
 Nmprow0   grow0    row_n0   vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff0   grow0    row_n0   vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow0    vring    grow0    vss    vss    nmos_rvt  l=20n  nfin=12    $ 0.41 mS, half a DCR row cell
+Nmnrow0   grow0    row_n0   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow0    vring    grow0    vss    vss    nmos_rvt  l=80n  nfin=32    $ exactly 32 column units
 Cwrow0    grow0    vss      {cwire}
 
 Nmprow1   grow1    row_n1   vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff1   grow1    row_n1   vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow1    vring    grow1    vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow1   grow1    row_n1   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow1    vring    grow1    vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow1    grow1    vss      {cwire}
 
 Nmprow2   grow2    row_n2   vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff2   grow2    row_n2   vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow2    vring    grow2    vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow2   grow2    row_n2   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow2    vring    grow2    vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow2    grow2    vss      {cwire}
 
 Nmprow3   grow3    row_n3   vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff3   grow3    row_n3   vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow3    vring    grow3    vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow3   grow3    row_n3   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow3    vring    grow3    vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow3    grow3    vss      {cwire}
 
 Nmprow4   grow4    row_n4   vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff4   grow4    row_n4   vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow4    vring    grow4    vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow4   grow4    row_n4   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow4    vring    grow4    vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow4    grow4    vss      {cwire}
 
 Nmprow5   grow5    row_n5   vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff5   grow5    row_n5   vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow5    vring    grow5    vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow5   grow5    row_n5   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow5    vring    grow5    vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow5    grow5    vss      {cwire}
 
 Nmprow6   grow6    row_n6   vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff6   grow6    row_n6   vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow6    vring    grow6    vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow6   grow6    row_n6   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow6    vring    grow6    vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow6    grow6    vss      {cwire}
 
 Nmprow7   grow7    row_n7   vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff7   grow7    row_n7   vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow7    vring    grow7    vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow7   grow7    row_n7   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow7    vring    grow7    vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow7    grow7    vss      {cwire}
 
 Nmprow8   grow8    row_n8   vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff8   grow8    row_n8   vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow8    vring    grow8    vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow8   grow8    row_n8   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow8    vring    grow8    vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow8    grow8    vss      {cwire}
 
 Nmprow9   grow9    row_n9   vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff9   grow9    row_n9   vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow9    vring    grow9    vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow9   grow9    row_n9   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow9    vring    grow9    vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow9    grow9    vss      {cwire}
 
 Nmprow10  grow10   row_n10  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff10  grow10   row_n10  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow10   vring    grow10   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow10  grow10   row_n10  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow10   vring    grow10   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow10   grow10   vss      {cwire}
 
 Nmprow11  grow11   row_n11  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff11  grow11   row_n11  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow11   vring    grow11   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow11  grow11   row_n11  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow11   vring    grow11   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow11   grow11   vss      {cwire}
 
 Nmprow12  grow12   row_n12  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff12  grow12   row_n12  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow12   vring    grow12   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow12  grow12   row_n12  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow12   vring    grow12   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow12   grow12   vss      {cwire}
 
 Nmprow13  grow13   row_n13  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff13  grow13   row_n13  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow13   vring    grow13   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow13  grow13   row_n13  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow13   vring    grow13   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow13   grow13   vss      {cwire}
 
 Nmprow14  grow14   row_n14  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff14  grow14   row_n14  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow14   vring    grow14   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow14  grow14   row_n14  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow14   vring    grow14   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow14   grow14   vss      {cwire}
 
 Nmprow15  grow15   row_n15  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff15  grow15   row_n15  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow15   vring    grow15   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow15  grow15   row_n15  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow15   vring    grow15   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow15   grow15   vss      {cwire}
 
 Nmprow16  grow16   row_n16  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff16  grow16   row_n16  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow16   vring    grow16   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow16  grow16   row_n16  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow16   vring    grow16   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow16   grow16   vss      {cwire}
 
 Nmprow17  grow17   row_n17  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff17  grow17   row_n17  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow17   vring    grow17   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow17  grow17   row_n17  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow17   vring    grow17   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow17   grow17   vss      {cwire}
 
 Nmprow18  grow18   row_n18  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff18  grow18   row_n18  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow18   vring    grow18   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow18  grow18   row_n18  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow18   vring    grow18   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow18   grow18   vss      {cwire}
 
 Nmprow19  grow19   row_n19  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff19  grow19   row_n19  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow19   vring    grow19   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow19  grow19   row_n19  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow19   vring    grow19   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow19   grow19   vss      {cwire}
 
 Nmprow20  grow20   row_n20  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff20  grow20   row_n20  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow20   vring    grow20   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow20  grow20   row_n20  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow20   vring    grow20   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow20   grow20   vss      {cwire}
 
 Nmprow21  grow21   row_n21  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff21  grow21   row_n21  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow21   vring    grow21   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow21  grow21   row_n21  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow21   vring    grow21   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow21   grow21   vss      {cwire}
 
 Nmprow22  grow22   row_n22  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff22  grow22   row_n22  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow22   vring    grow22   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow22  grow22   row_n22  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow22   vring    grow22   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow22   grow22   vss      {cwire}
 
 Nmprow23  grow23   row_n23  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff23  grow23   row_n23  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow23   vring    grow23   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow23  grow23   row_n23  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow23   vring    grow23   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow23   grow23   vss      {cwire}
 
 Nmprow24  grow24   row_n24  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff24  grow24   row_n24  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow24   vring    grow24   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow24  grow24   row_n24  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow24   vring    grow24   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow24   grow24   vss      {cwire}
 
 Nmprow25  grow25   row_n25  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff25  grow25   row_n25  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow25   vring    grow25   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow25  grow25   row_n25  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow25   vring    grow25   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow25   grow25   vss      {cwire}
 
 Nmprow26  grow26   row_n26  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff26  grow26   row_n26  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow26   vring    grow26   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow26  grow26   row_n26  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow26   vring    grow26   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow26   grow26   vss      {cwire}
 
 Nmprow27  grow27   row_n27  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff27  grow27   row_n27  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow27   vring    grow27   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow27  grow27   row_n27  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow27   vring    grow27   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow27   grow27   vss      {cwire}
 
 Nmprow28  grow28   row_n28  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff28  grow28   row_n28  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow28   vring    grow28   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow28  grow28   row_n28  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow28   vring    grow28   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow28   grow28   vss      {cwire}
 
 Nmprow29  grow29   row_n29  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff29  grow29   row_n29  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow29   vring    grow29   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow29  grow29   row_n29  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow29   vring    grow29   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow29   grow29   vss      {cwire}
 
 Nmprow30  grow30   row_n30  vg     vring  pmos_rvt  l=20n  nfin=1
-Nmnoff30  grow30   row_n30  vss    vss    nmos_rvt  l=20n  nfin=1
-Nmrow30   vring    grow30   vss    vss    nmos_rvt  l=20n  nfin=12
+Nmnrow30  grow30   row_n30  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmrow30   vring    grow30   vss    vss    nmos_rvt  l=80n  nfin=32
 Cwrow30   grow30   vss      {cwire}
+
+* ---------------------------------------------------------------------------
+* Column cells
+* ---------------------------------------------------------------------------
+* Each column carries its own unit, switched by its own DCR column line.
+Nmpcol0   gcol0    col_n0   vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol0   gcol0    col_n0   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol0    vring    gcol0    vss    vss    nmos_rvt  l=80n  nfin=1    $ one unit
+Cwcol0    gcol0    vss      {cwire}
+
+Nmpcol1   gcol1    col_n1   vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol1   gcol1    col_n1   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol1    vring    gcol1    vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol1    gcol1    vss      {cwire}
+
+Nmpcol2   gcol2    col_n2   vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol2   gcol2    col_n2   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol2    vring    gcol2    vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol2    gcol2    vss      {cwire}
+
+Nmpcol3   gcol3    col_n3   vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol3   gcol3    col_n3   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol3    vring    gcol3    vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol3    gcol3    vss      {cwire}
+
+Nmpcol4   gcol4    col_n4   vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol4   gcol4    col_n4   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol4    vring    gcol4    vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol4    gcol4    vss      {cwire}
+
+Nmpcol5   gcol5    col_n5   vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol5   gcol5    col_n5   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol5    vring    gcol5    vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol5    gcol5    vss      {cwire}
+
+Nmpcol6   gcol6    col_n6   vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol6   gcol6    col_n6   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol6    vring    gcol6    vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol6    gcol6    vss      {cwire}
+
+Nmpcol7   gcol7    col_n7   vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol7   gcol7    col_n7   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol7    vring    gcol7    vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol7    gcol7    vss      {cwire}
+
+Nmpcol8   gcol8    col_n8   vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol8   gcol8    col_n8   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol8    vring    gcol8    vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol8    gcol8    vss      {cwire}
+
+Nmpcol9   gcol9    col_n9   vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol9   gcol9    col_n9   vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol9    vring    gcol9    vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol9    gcol9    vss      {cwire}
+
+Nmpcol10  gcol10   col_n10  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol10  gcol10   col_n10  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol10   vring    gcol10   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol10   gcol10   vss      {cwire}
+
+Nmpcol11  gcol11   col_n11  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol11  gcol11   col_n11  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol11   vring    gcol11   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol11   gcol11   vss      {cwire}
+
+Nmpcol12  gcol12   col_n12  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol12  gcol12   col_n12  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol12   vring    gcol12   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol12   gcol12   vss      {cwire}
+
+Nmpcol13  gcol13   col_n13  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol13  gcol13   col_n13  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol13   vring    gcol13   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol13   gcol13   vss      {cwire}
+
+Nmpcol14  gcol14   col_n14  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol14  gcol14   col_n14  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol14   vring    gcol14   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol14   gcol14   vss      {cwire}
+
+Nmpcol15  gcol15   col_n15  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol15  gcol15   col_n15  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol15   vring    gcol15   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol15   gcol15   vss      {cwire}
+
+Nmpcol16  gcol16   col_n16  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol16  gcol16   col_n16  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol16   vring    gcol16   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol16   gcol16   vss      {cwire}
+
+Nmpcol17  gcol17   col_n17  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol17  gcol17   col_n17  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol17   vring    gcol17   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol17   gcol17   vss      {cwire}
+
+Nmpcol18  gcol18   col_n18  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol18  gcol18   col_n18  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol18   vring    gcol18   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol18   gcol18   vss      {cwire}
+
+Nmpcol19  gcol19   col_n19  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol19  gcol19   col_n19  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol19   vring    gcol19   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol19   gcol19   vss      {cwire}
+
+Nmpcol20  gcol20   col_n20  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol20  gcol20   col_n20  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol20   vring    gcol20   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol20   gcol20   vss      {cwire}
+
+Nmpcol21  gcol21   col_n21  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol21  gcol21   col_n21  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol21   vring    gcol21   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol21   gcol21   vss      {cwire}
+
+Nmpcol22  gcol22   col_n22  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol22  gcol22   col_n22  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol22   vring    gcol22   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol22   gcol22   vss      {cwire}
+
+Nmpcol23  gcol23   col_n23  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol23  gcol23   col_n23  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol23   vring    gcol23   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol23   gcol23   vss      {cwire}
+
+Nmpcol24  gcol24   col_n24  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol24  gcol24   col_n24  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol24   vring    gcol24   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol24   gcol24   vss      {cwire}
+
+Nmpcol25  gcol25   col_n25  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol25  gcol25   col_n25  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol25   vring    gcol25   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol25   gcol25   vss      {cwire}
+
+Nmpcol26  gcol26   col_n26  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol26  gcol26   col_n26  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol26   vring    gcol26   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol26   gcol26   vss      {cwire}
+
+Nmpcol27  gcol27   col_n27  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol27  gcol27   col_n27  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol27   vring    gcol27   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol27   gcol27   vss      {cwire}
+
+Nmpcol28  gcol28   col_n28  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol28  gcol28   col_n28  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol28   vring    gcol28   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol28   gcol28   vss      {cwire}
+
+Nmpcol29  gcol29   col_n29  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol29  gcol29   col_n29  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol29   vring    gcol29   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol29   gcol29   vss      {cwire}
+
+Nmpcol30  gcol30   col_n30  vg     vring  pmos_rvt  l=20n  nfin=1
+Nmncol30  gcol30   col_n30  vss    vss    nmos_rvt  l=20n  nfin=1
+Nmcol30   vring    gcol30   vss    vss    nmos_rvt  l=80n  nfin=1
+Cwcol30   gcol30   vss      {cwire}
 .ends

@@ -66,10 +66,10 @@ Nmnq2     gcx    nbias  vss    vss  nmos_rvt   l=40n   nfin=1
 * where the shunt fins' g_m equals the DCR replica's supply transconductance.
 Nmrpx     x      vss    vdd    vdd  pmos_rvt   l=220n  nfin=4    $ DCR row cell device, gate at ground
 Rrx       vdd    x      {13.3k*rscale}                            $ base share, a DCR with 8 rows on
-Nmrnx     x      vgh    vss    vss  nmos_rvt   l=20n   nfin=5    $ 1.5 DCR row fins per shunt fin
+Nmrnx     x      vgh    vss    vss  nmos_rvt   l=80n   nfin=15   $ shunt units of 15 DCR fins
 Nmrpy     y      gstep  vdd    vdd  pmos_rvt   l=220n  nfin=4
 Rry       vdd    y      {13.3k*rscale}
-Nmrny     y      vgl    vss    vss  nmos_rvt   l=20n   nfin=5
+Nmrny     y      vgl    vss    vss  nmos_rvt   l=80n   nfin=15
 
 Nmcasx    hold   gcx    x      vdd  pmos_lvt   l=40n   nfin=20   $ source-gate 0.23 to 0.33 V over corners
 Nmcasy    dy     gcy    y      vdd  pmos_lvt   l=40n   nfin=20

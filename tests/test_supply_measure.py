@@ -23,7 +23,8 @@ def test_code_lines_splits_row_column_fine():
 def test_code_lines_ends():
     assert not any(any(bus) for bus in supply.code_lines(0).values())
     top = supply.code_lines(supply.CODE_MAX)
-    assert all(all(bus) for bus in top.values())
+    assert all(top["row_n"]) and all(top["col_n"])
+    assert top["fine_n"] == [True] * 7 + [False] * 8
 
 
 @pytest.mark.parametrize("code", [-1, supply.CODE_MAX + 1])
@@ -172,7 +173,7 @@ FAKE_NETLIST = """
 .ends
 .subckt dcr vdd vring {rows} {cols} {fines}
 .ends
-.subckt shunt vring vg en {rows} vss
+.subckt shunt vring vg en {rows} {cols} vss
 .ends
 .subckt ssa vdd vg en vss
 .ends
@@ -182,7 +183,7 @@ FAKE_NETLIST = """
 .ends
 """.format(rows=" ".join(f"row_n{k}" for k in range(31)),
            cols=" ".join(f"col_n{k}" for k in range(31)),
-           fines=" ".join(f"fine_n{k}" for k in range(7)))
+           fines=" ".join(f"fine_n{k}" for k in range(15)))
 
 
 @pytest.fixture
@@ -204,14 +205,21 @@ def test_deck_scales_supply_and_switches_enable(fake_netlist):
     assert instance_line(off, "Xen").split()[3] == "0"
 
 
-def test_deck_drives_dcr_and_shunt_rows_alike(fake_netlist):
-    deck = supply.dco_deck("tt_25c", 1, 2 * 256 + 8, 1.0, True, supply.MEASURE_TIMING)
+def test_deck_drives_dcr_and_shunt_rows_and_columns_alike(fake_netlist):
+    deck = supply.dco_deck("tt_25c", 1, 2 * 256 + 8 + 3, 1.0, True, supply.MEASURE_TIMING)
     dcr = instance_line(deck, "Xdcr").split()[1:-1]
     shunt = instance_line(deck, "Xshunt").split()[1:-1]
     assert dcr[0] == "vdd_dcr" and shunt[-1] == "vss_shunt"
-    assert dcr[2:33] == shunt[3:34]
+    assert dcr[2:64] == shunt[3:65]
     assert dcr[2:5] == ["line_on", "line_on", "line_off"]
     assert dcr[33:35] == ["line_on", "line_off"]
+
+
+def test_deck_holds_the_upper_fine_cells_off(fake_netlist):
+    deck = supply.dco_deck("tt_25c", 1, supply.CODE_MAX, 1.0, True, supply.MEASURE_TIMING)
+    fines = instance_line(deck, "Xdcr").split()[1:-1][64:]
+    assert len(fines) == 15
+    assert fines == ["line_on"] * 7 + ["line_off"] * 8
 
 
 def test_deck_refuses_netlist_without_shunt(monkeypatch):
