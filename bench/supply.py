@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import dco, spice  # noqa: E402
 
 F_TARGET_HZ = 5.0e9
+REFERENCE_HZ = 312.5e6
 SUPPLY_STEP = 0.01
 ROWS, COLUMNS, FINE_CELLS = 31, 31, 15
 
@@ -89,6 +90,60 @@ def match(gain, gm_shunt, r_dcr):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"gain, g_m and R_dcr must be positive, got {value!r}")
     return gain * gm_shunt * r_dcr
+
+
+def row_codes(code):
+    """The first and last codes of a code's row."""
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise TypeError(f"code must be an integer, not {code!r}")
+    if not 0 <= code <= CODE_MAX:
+        raise ValueError(f"code {code} outside 0..{CODE_MAX}")
+    first = code - code % 256
+    return first, min(first + 255, CODE_MAX)
+
+
+def worst_sensitivity(values):
+    """Largest magnitude among signed sensitivities, since a negative one misses the limit alike."""
+    values = list(values)
+    if not values:
+        raise ValueError("no sensitivities to judge")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"bad sensitivity {value!r}")
+    return max(abs(value) for value in values)
+
+
+def boundary_codes(row):
+    """Codes around the step into a row: a column step and seven fine steps just below it."""
+    if isinstance(row, bool) or not isinstance(row, int) or not 1 <= row <= ROWS:
+        raise ValueError(f"row {row!r} outside 1..{ROWS}")
+    first = 256 * row
+    return first - 9, first - 8, first - 1, first
+
+
+def boundary_steps(row, currents):
+    """Row and column steps into a row, in fine codes, from the net current into VRING at each code.
+
+    currents maps code to DCR current less shunt current at one VRING and vg.
+    The column step (256r - 9 to 256r - 8) and the row step (256r - 1 to 256r)
+    each turn seven fine cells off, so with a row of exactly 32 columns the two
+    are equal.
+    """
+    codes = boundary_codes(row)
+    missing = [code for code in codes if code not in currents]
+    if missing:
+        raise ValueError(f"row {row}: no current at codes {missing}")
+    for code in codes:
+        value = currents[code]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"row {row}: bad current {value!r} at code {code}")
+    column_before, column_after, row_before, row_after = (currents[code] for code in codes)
+    fine = (row_before - column_after) / 7
+    if not fine > 0:
+        raise ValueError(f"row {row}: the fine cells do not raise the current")
+    column = (column_after - column_before) / fine
+    step = (row_after - row_before) / fine
+    return {"row_fine": step, "column_fine": column, "excess_fine": step - column}
 
 
 def next_code(points, target=F_TARGET_HZ):
@@ -330,6 +385,35 @@ def static_deck(corner, code, vring, vg):
         "echo run_done", ".endc", ".end", ""])
 
 
+def row_step_deck(corner, codes, vring, vg):
+    """Net current into VRING at several codes, every DCR and shunt copy at one VRING and vg."""
+    text = netlist()
+    ports = {name: dco.subckt_ports(text, name) for name in ("dcr", "shunt")}
+    missing = [name for name, found in ports.items() if found is None]
+    if missing:
+        raise KeyError(f"no .subckt {', '.join(missing)} in the netlist")
+    lines = [f"* supply bench, net VRING current at codes {' '.join(map(str, codes))}",
+             spice.header(corner), text, "",
+             "Vsup   vdd    0  {vdd}",
+             f"Vring  vring  0  {vring:.6f}",
+             f"Vg     vg     0  {vg:.6f}",
+             "Xon    0  vdd  vdd  line_on   INVx1_ASAP7_75t_R",
+             "Xoff   0  vdd  0    line_off  INVx1_ASAP7_75t_R",
+             "Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R", ""]
+    for code in codes:
+        nets = {"vdd": f"vdd_{code}", "vss": f"vss_{code}", "vring": "vring", "vg": "vg", "en": "en"}
+        nets.update(line_nets(code))
+        lines += [f"Vdcr{code}    vdd  vdd_{code}  0",
+                  f"Vshunt{code}  vss_{code}  0  0",
+                  dco.instance(f"Xdcr{code}", "dcr", ports["dcr"], nets),
+                  dco.instance(f"Xshunt{code}", "shunt", ports["shunt"], nets), ""]
+    lines += [".control", "op"]
+    for code in codes:
+        lines += [f"let i_net_{code} = i(vdcr{code}) - i(vshunt{code})", f"print i_net_{code}"]
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -365,33 +449,35 @@ def dco_runs(corner, workdir, band, code, cases, state=None):
                 raise
 
 
-def find_code(corner, workdir, state=None):
-    """Band and code of the target, in the slowest band whose top code clears it by the band margin."""
+def find_code(corner, workdir, state=None, target=F_TARGET_HZ):
+    """Band, code and run figures of the target, in the slowest band whose top code clears it by the band margin."""
     for band in range(dco.BANDS):
-        top = dco_runs(corner, workdir, band, CODE_MAX, [(1.0, True, BAND_TIMING)], state)[0]["f_hz"]
-        if top >= dco.BAND_MARGIN * F_TARGET_HZ:
+        top = dco_runs(corner, workdir, band, CODE_MAX, [(1.0, True, BAND_TIMING)], state)[0]
+        if top["f_hz"] >= dco.BAND_MARGIN * target:
             break
     else:
-        raise spice.SimulationError(f"the fastest band tops out at {top / 1e9:.3f} GHz")
-    points = [(CODE_MAX, top)]
-    code = next_code(points)
+        raise spice.SimulationError(f"the fastest band tops out at {top['f_hz'] / 1e9:.3f} GHz")
+    runs = {CODE_MAX: top}
+    code = next_code([(CODE_MAX, top["f_hz"])], target)
     for _ in range(SEARCH_RUNS):
-        figures = dco_runs(corner, workdir, band, code, [(1.0, True, SEARCH_TIMING)], state)[0]
-        points.append((code, figures["f_hz"]))
-        code = next_code(points)
+        runs[code] = dco_runs(corner, workdir, band, code, [(1.0, True, SEARCH_TIMING)], state)[0]
+        code = next_code([(c, r["f_hz"]) for c, r in runs.items()], target)
         if code is None:
-            code, freq = min(points, key=lambda p: abs(p[1] / F_TARGET_HZ - 1))
-            return band, code, freq
-    raise spice.SimulationError(f"no 5 GHz code in band {band} after {SEARCH_RUNS} runs: {points}")
+            code = min(runs, key=lambda c: abs(runs[c]["f_hz"] / target - 1))
+            return band, code, runs[code]
+    points = {c: round(r["f_hz"] / 1e9, 4) for c, r in runs.items()}
+    raise spice.SimulationError(f"no {target / 1e9:g} GHz code in band {band} after {SEARCH_RUNS} runs: {points}")
 
 
-def measure(corner, workdir):
+def supply_point(corner, workdir, band, code, state, shunt_off=False):
+    """Sensitivity, drop, match and shunt share at one code, from runs at VDD -1 % and +1 %."""
     vdd = spice.corner(corner)["vdd"]
-    state = ssa_state(corner, workdir)
-    band, code, f_search = find_code(corner, workdir, state)
     low, high = 1 - SUPPLY_STEP, 1 + SUPPLY_STEP
+
     # The shunt-off figure is ten times larger, so its runs take the coarser step.
-    cases = [(scale, on, MEASURE_TIMING if on else SEARCH_TIMING) for on in (True, False) for scale in (low, high)]
+    cases = [(scale, True, MEASURE_TIMING) for scale in (low, high)]
+    if shunt_off:
+        cases += [(scale, False, SEARCH_TIMING) for scale in (low, high)]
     results = dco_runs(corner, workdir, band, code, cases, state)
     runs = {(on, scale): result for (scale, on, _), result in zip(cases, results)}
 
@@ -405,24 +491,74 @@ def measure(corner, workdir):
     log = spice.run(static_deck(corner, code, vring, vg), workdir, f"static_{code}")
     static = require(spice.figures(log), ("r_dcr_ohm", "gm_shunt_s"), "static")
 
-    return {
-        "band":            band,
-        "code":            code,
-        "f_search_ghz":    f_search / 1e9,
-        "f_ghz":           0.5 * (on_low["f_hz"] + on_high["f_hz"]) / 1e9,
-        "sensitivity":     sensitivity(on_low["f_hz"], on_high["f_hz"]),
-        "sensitivity_off": sensitivity(runs[(False, low)]["f_hz"], runs[(False, high)]["f_hz"]),
-        "drop_v":          vdd - vring,
-        "vring_off_v":     0.5 * (runs[(False, low)]["vring_v"] + runs[(False, high)]["vring_v"]),
-        "vg_v":            vg,
-        "ssa_gain":        gain,
-        "gm_shunt_ms":     static["gm_shunt_s"] * 1e3,
-        "r_dcr_ohm":       static["r_dcr_ohm"],
-        "match":           match(gain, static["gm_shunt_s"], static["r_dcr_ohm"]),
-        "shunt_share":     i_shunt / i_dcr,
-        "i_dcr_ma":        i_dcr * 1e3,
-        "hold_v":          state[HOLD_NODE],
+    point = {
+        "f_ghz":       0.5 * (on_low["f_hz"] + on_high["f_hz"]) / 1e9,
+        "sensitivity": sensitivity(on_low["f_hz"], on_high["f_hz"]),
+        "drop_v":      vdd - vring,
+        "vg_v":        vg,
+        "ssa_gain":    gain,
+        "gm_shunt_ms": static["gm_shunt_s"] * 1e3,
+        "r_dcr_ohm":   static["r_dcr_ohm"],
+        "match":       match(gain, static["gm_shunt_s"], static["r_dcr_ohm"]),
+        "shunt_share": i_shunt / i_dcr,
+        "i_dcr_ma":    i_dcr * 1e3,
     }
+    if shunt_off:
+        point["sensitivity_off"] = sensitivity(runs[(False, low)]["f_hz"], runs[(False, high)]["f_hz"])
+        point["vring_off_v"] = 0.5 * (runs[(False, low)]["vring_v"] + runs[(False, high)]["vring_v"])
+    return point
+
+
+def measure(corner, workdir):
+    state = ssa_state(corner, workdir)
+    band, code, search = find_code(corner, workdir, state)
+    lock = supply_point(corner, workdir, band, code, state, shunt_off=True)
+
+    # The loop may sit anywhere in the lock code's row, and the match moves
+    # across a row, so both ends of the row are judged as well.
+    first, last = row_codes(code)
+    ends = {}
+    for label, end in (("first", first), ("last", last)):
+        ends[label] = lock if end == code else supply_point(corner, workdir, band, end, state)
+
+    worst = worst_sensitivity([lock["sensitivity"]] + [point["sensitivity"] for point in ends.values()])
+    results = {"sensitivity": worst, "band": band, "code": code, "f_search_ghz": search["f_hz"] / 1e9}
+    results.update({("sensitivity_code" if name == "sensitivity" else name): value for name, value in lock.items()})
+    results["hold_v"] = state[HOLD_NODE]
+    for label, end in (("first", first), ("last", last)):
+        results[f"{label}_code"] = end
+        for name in ("sensitivity", "drop_v", "match", "shunt_share", "f_ghz"):
+            results[f"{label}_{name}"] = ends[label][name]
+    return results
+
+
+def row_steps(corner, workdir, dividers=range(10, 17)):
+    """Steps into the lock row and out of it, against a column step, at each divider's lock code."""
+    state = ssa_state(corner, workdir)
+    results = {}
+    for divider in dividers:
+        band, code, run = find_code(corner, workdir, state, divider * REFERENCE_HZ)
+        row = code // 256
+        rows = [r for r in (row, row + 1) if 1 <= r <= ROWS]
+        codes = sorted({c for r in rows for c in boundary_codes(r)})
+        log = spice.run(row_step_deck(corner, codes, run["vring_v"], run["vg_v"]), workdir, f"row_step_n{divider}")
+        currents = require(spice.figures(log), [f"i_net_{c}" for c in codes], f"row_step_n{divider}")
+        currents = {c: currents[f"i_net_{c}"] for c in codes}
+        results[f"n{divider}_band"] = band
+        results[f"n{divider}_code"] = code
+        results[f"n{divider}_f_ghz"] = run["f_hz"] / 1e9
+        results[f"n{divider}_drop_v"] = spice.corner(corner)["vdd"] - run["vring_v"]
+        for side, r in zip(("into", "out"), (row, row + 1)):
+            if r in rows:
+                steps = boundary_steps(r, currents)
+                results[f"n{divider}_{side}_row_fine"] = steps["row_fine"]
+                results[f"n{divider}_{side}_column_fine"] = steps["column_fine"]
+                results[f"n{divider}_{side}_excess_fine"] = steps["excess_fine"]
+    excess = [abs(v) for name, v in results.items() if name.endswith("_excess_fine")]
+    if not excess:
+        raise ValueError("no row boundary measured")
+    results["row_excess_max_fine"] = max(excess)
+    return results
 
 
 # ---------------------------------------------------------------------------
@@ -433,10 +569,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="DCO supply sensitivity at the 5 GHz code, shunt on and off")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_25c"))
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--row-steps", action="store_true",
+                        help="row and column steps at the lock rows of N = 10 to 16 instead")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/kavrel/supply/{args.corner}")
     try:
-        results = measure(args.corner, workdir)
+        results = row_steps(args.corner, workdir) if args.row_steps else measure(args.corner, workdir)
     except (spice.SimulationError, ValueError, KeyError, OSError) as error:
         print(f"supply bench failed: {error}", file=sys.stderr)
         return 1

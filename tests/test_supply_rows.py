@@ -1,0 +1,152 @@
+# ---------------------------------------------------------------------------
+# test_supply_rows.py    row ends, worst sensitivity and row steps
+# ---------------------------------------------------------------------------
+import math
+
+import pytest
+
+from bench import supply
+from tests.test_supply_measure import FAKE_NETLIST
+
+
+# ---------------------------------------------------------------------------
+# Row ends
+# ---------------------------------------------------------------------------
+
+def test_row_codes_known_answer():
+    assert supply.row_codes(7038) == (6912, 7167)
+    assert supply.row_codes(6912) == (6912, 7167)
+    assert supply.row_codes(255) == (0, 255)
+
+
+def test_row_codes_top_row():
+    assert supply.row_codes(supply.CODE_MAX) == (7936, supply.CODE_MAX)
+
+
+@pytest.mark.parametrize("code", [-1, supply.CODE_MAX + 1])
+def test_row_codes_out_of_range(code):
+    with pytest.raises(ValueError):
+        supply.row_codes(code)
+
+
+@pytest.mark.parametrize("code", [7038.0, "7038", None, True])
+def test_row_codes_not_integer(code):
+    with pytest.raises(TypeError):
+        supply.row_codes(code)
+
+
+# ---------------------------------------------------------------------------
+# Worst sensitivity
+# ---------------------------------------------------------------------------
+
+def test_worst_sensitivity_either_order():
+    assert supply.worst_sensitivity([0.03, 0.12, 0.05]) == pytest.approx(0.12)
+    assert supply.worst_sensitivity([0.12, 0.05, 0.03]) == pytest.approx(0.12)
+
+
+def test_worst_sensitivity_takes_magnitude():
+    # a shunt that over-cancels is as bad as one that under-cancels
+    assert supply.worst_sensitivity([0.10, -0.20]) == pytest.approx(0.20)
+    assert supply.worst_sensitivity([-0.20, 0.10]) == pytest.approx(0.20)
+    assert supply.worst_sensitivity([-0.05, 0.07]) == pytest.approx(0.07)
+
+
+@pytest.mark.parametrize("values", [[], [0.1, math.nan], [0.1, None], ["0.1"], [True]])
+def test_worst_sensitivity_rejects_garbage(values):
+    with pytest.raises(ValueError):
+        supply.worst_sensitivity(values)
+
+
+# ---------------------------------------------------------------------------
+# Row steps
+# ---------------------------------------------------------------------------
+
+def net_currents(row, column_ua, fine_ua, row_extra_ua=0.0, start_ua=4000.0):
+    """Currents at the four boundary codes of a row, from a column and a fine unit."""
+    low = start_ua
+    after_column = low + column_ua - 7 * fine_ua
+    before_row = after_column + 7 * fine_ua
+    after_row = before_row + column_ua - 7 * fine_ua + row_extra_ua
+    codes = supply.boundary_codes(row)
+    return {code: value * 1e-6 for code, value in zip(codes, (low, after_column, before_row, after_row))}
+
+
+def test_boundary_codes_known_answer():
+    assert supply.boundary_codes(27) == (6903, 6904, 6911, 6912)
+
+
+@pytest.mark.parametrize("row", [0, supply.ROWS + 1, 2.0, True])
+def test_boundary_codes_refuse_bad_rows(row):
+    with pytest.raises(ValueError):
+        supply.boundary_codes(row)
+
+
+def test_boundary_steps_equal_for_a_matched_row():
+    steps = supply.boundary_steps(27, net_currents(27, column_ua=3.5, fine_ua=0.4))
+    assert steps["column_fine"] == pytest.approx(3.5 / 0.4 - 7)
+    assert steps["row_fine"] == pytest.approx(3.5 / 0.4 - 7)
+    assert steps["excess_fine"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_boundary_steps_sign_of_a_heavy_and_a_light_row():
+    # a row that carries a fine unit's worth too much, and one too little
+    heavy = supply.boundary_steps(10, net_currents(10, 3.5, 0.4, row_extra_ua=0.8))
+    light = supply.boundary_steps(10, net_currents(10, 3.5, 0.4, row_extra_ua=-0.8))
+    assert heavy["excess_fine"] == pytest.approx(2.0)
+    assert light["excess_fine"] == pytest.approx(-2.0)
+
+
+def test_boundary_steps_scale_with_the_fine_unit():
+    # halving the fine unit doubles every step counted in fine codes
+    coarse = supply.boundary_steps(5, net_currents(5, 3.6, 0.4, row_extra_ua=0.4))
+    fine = supply.boundary_steps(5, net_currents(5, 3.6, 0.2, row_extra_ua=0.4))
+    assert coarse["excess_fine"] == pytest.approx(1.0)
+    assert fine["excess_fine"] == pytest.approx(2.0)
+
+
+def test_boundary_steps_refuse_missing_or_garbled_currents():
+    currents = net_currents(8, 3.5, 0.4)
+    with pytest.raises(ValueError):
+        supply.boundary_steps(8, {code: value for code, value in currents.items() if code != 2048})
+    with pytest.raises(ValueError):
+        supply.boundary_steps(8, {**currents, 2047: math.nan})
+    with pytest.raises(ValueError):
+        supply.boundary_steps(9, currents)
+
+
+def test_boundary_steps_refuse_falling_fine_cells():
+    currents = net_currents(8, 3.5, -0.4)
+    with pytest.raises(ValueError):
+        supply.boundary_steps(8, currents)
+
+
+# ---------------------------------------------------------------------------
+# Row-step deck
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def fake_netlist(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(supply, "netlist", lambda: FAKE_NETLIST)
+
+
+def test_row_step_deck_one_copy_a_code(fake_netlist):
+    codes = supply.boundary_codes(27)
+    deck = supply.row_step_deck("tt_25c", codes, 0.52, 0.336)
+    for code in codes:
+        dcr = next(line for line in deck.splitlines() if line.startswith(f"Xdcr{code} ")).split()[1:-1]
+        shunt = next(line for line in deck.splitlines() if line.startswith(f"Xshunt{code} ")).split()[1:-1]
+        levels = supply.code_lines(code)
+        on = [net == "line_on" for net in dcr[2:]]
+        assert on == levels["row_n"] + levels["col_n"] + levels["fine_n"]
+        assert shunt[3:65] == dcr[2:64]
+        assert dcr[0] == f"vdd_{code}" and shunt[-1] == f"vss_{code}"
+        assert f"let i_net_{code} = i(vdcr{code}) - i(vshunt{code})" in deck
+    assert "Vring  vring  0  0.520000" in deck
+    assert "Vg     vg     0  0.336000" in deck
+
+
+def test_row_step_deck_refuses_netlist_without_shunt(monkeypatch):
+    monkeypatch.setattr(supply, "netlist", lambda: FAKE_NETLIST.replace(".subckt shunt", ".subckt other"))
+    with pytest.raises(KeyError):
+        supply.row_step_deck("tt_25c", (100,), 0.52, 0.336)
