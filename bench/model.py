@@ -19,20 +19,28 @@ T_REF         = 1 / F_REF
 F_TARGET_HZ   = 5.0e9
 DIVIDERS      = range(10, 17)
 
-# ring levels around the lock VRING
-DELTA_V       = 0.005
-SUPPLY_STEP   = 0.01
-SPAN_BELOW_V  = 0.07
-SPAN_ABOVE_V  = 0.03
-LOG_SLOPE     = 10.0
-BAND_STEP     = 0.6
-EDGE_GUARD_V  = 0.02
+# ring at a held VRING
+DROP_MIN_V     = 0.15
+CEILING_SPAN_V = 0.06
+SPAN_BELOW_V   = 0.05
+SPAN_ABOVE_V   = 0.025
+DELTA_V        = 0.005
+SUPPLY_STEP    = 0.01
+LOG_SLOPE      = 10.0
+
+# frequency against band 3's at a fixed VRING, band 0 to band 3 (dco bench, tt_25c)
+BAND_RATIOS    = (0.50, 0.60, 0.77, 1.0)
 
 # DCR network sweeps
-SWEEP_BELOW_V = 0.16
-SWEEP_ABOVE_V = 0.08
-SWEEP_STEP_V  = 0.005
-ROW_CODES     = 256
+SWEEP_LOW      = 0.40
+SWEEP_TOP_V    = 0.02
+SWEEP_STEP_V   = 0.005
+ROW_CODES      = 256
+
+# settled reading at the 5 GHz code
+SETTLE_RUNS    = 3
+AIM_PPM        = 300.0
+TOLERANCE_PPM  = 1000.0
 
 # TDC line
 TDC_EDGE_PS   = 600.0
@@ -56,29 +64,6 @@ class ModelBenchError(RuntimeError):
 def cpu_seconds():
     usage = os.times()
     return usage.children_user + usage.children_system
-
-
-# ===========================================================================
-# Settled 5 GHz code
-# ===========================================================================
-
-def settled_code(corner, workdir):
-    """Band, code, frequency, DCO gain and VRING of the 5 GHz code, by the shared settled search."""
-    try:
-        from bench import settle
-    except ImportError:
-        settle = None
-    if settle is not None:
-        lock = settle.lock_code(spice.corner(corner), workdir, f_target_hz=F_TARGET_HZ)
-        return {"band": lock["band"], "code": lock["code"], "f_hz": lock["f_hz"],
-                "kdco_hz": lock["kdco_hz"], "vring": lock["vring_v"], "search": "settled"}
-
-    # The DCO bench's search, until the settled one is in place.
-    band, code = dco.find_code(F_TARGET_HZ / 1e9, corner, workdir)
-    result = dco.dco_run(code, band, corner, workdir)
-    return {"band": band, "code": code, "f_hz": result["f_ghz"] * 1e9,
-            "kdco_hz": dco.dco_gain(code, band, corner, workdir), "vring": result["vring"],
-            "search": "dco"}
 
 
 # ===========================================================================
@@ -212,80 +197,16 @@ def fine_code_pair(code):
     raise ModelBenchError(f"no single fine step next to code {code}")
 
 
-def lock_points(corner, workdir, text, lock, figures):
-    """Band, VRING, code and k_dco at every N from the ring's curves and the network."""
-    vdd = spice.corner(corner)["vdd"]
-    v16, band16 = lock["vring"], lock["band"]
-
-    # ring at a held VRING: the lock band over the span, the others at two levels
-    levels16 = [(v16 - SPAN_BELOW_V, 1.0), (v16 - SPAN_BELOW_V / 2, 1.0), (v16, 1.0),
-                (v16 + DELTA_V, 1.0), (v16, 1 + SUPPLY_STEP), (v16 + SPAN_ABOVE_V, 1.0)]
-    points16 = noise.ring_levels(corner, Path(workdir) / f"ring_b{band16}", text, band16, levels16,
-                                 [frequency_floor(lock, band16, v) for v, _ in levels16])
-    base, up, supply = points16[2], points16[3], points16[4]
-    ring = {band16: RingCurve([p for p in points16 if p["vdd_scale"] == 1.0])}
-    local = {"f_hz": base["f_hz"], "i_ring": base["i_ring"], "vring": v16,
-             "k_vring": (up["f_hz"] - base["f_hz"]) / DELTA_V,
-             "g_ring": (up["i_ring"] - base["i_ring"]) / DELTA_V,
-             "df_dvdd_held": (supply["f_hz"] - base["f_hz"]) / (SUPPLY_STEP * vdd)}
-
-    # network sweeps at row starts, the top code, and one fine pair
-    sweep = np.arange(v16 - SWEEP_BELOW_V, v16 + SWEEP_ABOVE_V + SWEEP_STEP_V / 2, SWEEP_STEP_V)
-    pair = fine_code_pair(lock["code"])
-    codes = sorted(set(list(range(0, dco.CODE_MAX, ROW_CODES)) + [dco.CODE_MAX]) | set(pair))
-    table = noise.dc_currents(corner, Path(workdir) / "network_dc", text, codes, sweep)
-    grid = [c for c in codes if c % ROW_CODES == 0 or c == dco.CODE_MAX]
-    network = Network(grid, sweep, [table[codes.index(c)] for c in grid])
-    fine_current = table[codes.index(pair[1])] - table[codes.index(pair[0])]
-    low, high = sweep[1], sweep[-2]
-
-    def vring_at(code, curve):
-        return calibration.settle_vring(lambda v: network.current(code, v), curve.i, low, high)
-
-    # Slower bands at two levels inside their span. A faster band is never
-    # the slowest to hold a target under 5 GHz, so it is not run.
-    span = (vring_at(0, ring[band16]), vring_at(dco.CODE_MAX, ring[band16]))
-    for band in range(band16):
-        pair_levels = [(span[0] + EDGE_GUARD_V, 1.0), (span[1] - EDGE_GUARD_V, 1.0)]
-        points = noise.ring_levels(corner, Path(workdir) / f"ring_b{band}", text, band, pair_levels,
-                                   [frequency_floor(lock, band, v) for v, _ in pair_levels])
-        ring[band] = RingCurve(points, reference=ring[band16])
-
-    edges = []
-    for band in range(band16 + 1):
-        curve = ring[band]
-        edges.append((curve.f(vring_at(0, curve)) / 1e9, curve.f(vring_at(dco.CODE_MAX, curve)) / 1e9))
-
-    results = {}
-    for n_div in DIVIDERS:
-        target = n_div * F_REF
-        band = band16 if n_div == 16 else dco.choose_band(edges, target / 1e9)
-        curve = ring[band]
-        v_low, v_high = vring_at(0, curve), vring_at(dco.CODE_MAX, curve)
-        if not curve.f(v_low) <= target <= curve.f(v_high):
-            raise ModelBenchError(f"N = {n_div}: {target / 1e9:.4f} GHz is outside band {band}")
-        v_n = _solve(lambda v: curve.f(v) - target, v_low, v_high)
-        code = network.code_at(v_n, curve.i(v_n))
-        di_dcode = float(np.interp(v_n, sweep, fine_current))
-        k_dco = calibration.dco_gain(curve.f_slope(v_n), curve.i_slope(v_n), di_dcode,
-                                     network.slope_v(code, v_n))
-        results[n_div] = {"band": band, "vring": v_n, "code": code, "kdco_hz": k_dco}
-
-    for band, (low, high) in enumerate(edges):
-        figures[f"band{band}_low_ghz"] = low
-        figures[f"band{band}_high_ghz"] = high
-    return results, local, ring
-
-
-def frequency_floor(lock, band, vring):
+def frequency_floor(f_hz, band, reference_band, vring, reference_vring):
     """A frequency under the ring's at a held VRING, to size a level's run."""
-    scale = np.exp(LOG_SLOPE * min(vring - lock["vring"], 0.0)) * BAND_STEP ** max(lock["band"] - band, 0)
-    return 0.9 * lock["f_hz"] * scale
+    scale = np.exp(LOG_SLOPE * min(vring - reference_vring, 0.0))
+    scale *= min(BAND_RATIOS[band] / BAND_RATIOS[reference_band], 1.0)
+    return 0.8 * f_hz * scale
 
 
-def _solve(function, low, high):
-    a, b = function(low), function(high)
-    if not a < 0 < b:
+def solve(function, low, high):
+    """Root of a rising function between two VRING levels, by bisection."""
+    if not function(low) < 0 < function(high):
         raise ModelBenchError(f"no root between {low:.4f} and {high:.4f} V")
     for _ in range(60):
         middle = 0.5 * (low + high)
@@ -294,6 +215,97 @@ def _solve(function, low, high):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def lock_band(corner, workdir, text, runs):
+    """Slowest band whose ceiling (VRING at VDD less the least drop) clears 5 GHz by the band margin."""
+    vdd = spice.corner(corner)["vdd"]
+    ceiling = vdd - DROP_MIN_V
+    for band in range(dco.BANDS):
+        levels = [(ceiling - CEILING_SPAN_V, 1.0), (ceiling, 1.0)]
+        floors = [frequency_floor(F_TARGET_HZ, band, dco.BANDS - 1, v, ceiling) for v, _ in levels]
+        runs[band] = noise.ring_levels(corner, Path(workdir) / f"ring_b{band}", text, band, levels, floors)
+        if runs[band][1]["f_hz"] >= dco.BAND_MARGIN * F_TARGET_HZ:
+            return band
+    raise ModelBenchError(f"no band reaches {F_TARGET_HZ / 1e9:.3f} GHz x {dco.BAND_MARGIN} at a "
+                          f"{DROP_MIN_V} V drop")
+
+
+def settled_check(corner, workdir, band, code, k_dco):
+    """Settled frequency at the 5 GHz code, the code moved by k_dco until within AIM_PPM."""
+    from bench import settle
+
+    readings = []
+    for _ in range(SETTLE_RUNS):
+        reading = settle.settled_frequency(corner, workdir, band, code)
+        error = (reading["f_hz"] / F_TARGET_HZ - 1) * 1e6
+        readings.append((code, reading, error))
+        if abs(error) <= AIM_PPM:
+            break
+        code = int(round(code - error * 1e-6 * F_TARGET_HZ / k_dco))
+    code, reading, error = min(readings, key=lambda entry: abs(entry[2]))
+    if abs(error) > TOLERANCE_PPM:
+        raise ModelBenchError(f"code {code} settles {error:+.0f} ppm from {F_TARGET_HZ / 1e9:.3f} GHz")
+    return code, reading, error
+
+
+def lock_points(corner, workdir, text, figures):
+    """Band, VRING, code and k_dco at every N from the ring's curves and the DCR network."""
+    vdd = spice.corner(corner)["vdd"]
+
+    # network current against code and VRING
+    sweep = np.arange(SWEEP_LOW * vdd, vdd - SWEEP_TOP_V, SWEEP_STEP_V)
+    grid = sorted(set(range(0, dco.CODE_MAX, ROW_CODES)) | {dco.CODE_MAX})
+    pair = fine_code_pair(grid[len(grid) // 2])
+    codes = sorted(set(grid) | set(pair))
+    table = noise.dc_currents(corner, Path(workdir) / "network_dc", text, codes, sweep)
+    network = Network(grid, sweep, [table[codes.index(c)] for c in grid])
+    fine_current = table[codes.index(pair[1])] - table[codes.index(pair[0])]
+    low, high = sweep[1], sweep[-2]
+
+    # lock band at its ceiling, then its curve about the 5 GHz VRING
+    runs = {}
+    band16 = lock_band(corner, workdir, text, runs)
+    first = RingCurve(runs[band16])
+    v16 = solve(lambda v: first.f(v) - F_TARGET_HZ, low, high)
+    levels = [(v16 - SPAN_BELOW_V, 1.0), (v16, 1.0), (v16 + DELTA_V, 1.0), (v16, 1 + SUPPLY_STEP),
+              (v16 + SPAN_ABOVE_V, 1.0)]
+    floors = [frequency_floor(F_TARGET_HZ, band16, band16, v, v16) for v, _ in levels]
+    points = noise.ring_levels(corner, Path(workdir) / f"ring_b{band16}_lock", text, band16, levels, floors)
+    base, up, supply = points[1], points[2], points[3]
+    ring = {band16: RingCurve([p for p in points + runs[band16] if p["vdd_scale"] == 1.0])}
+    for band in range(band16):
+        ring[band] = RingCurve(runs[band], reference=ring[band16])
+
+    def vring_at(code, curve):
+        return calibration.settle_vring(lambda v: network.current(code, v), curve.i, low, high)
+
+    def point(band, target):
+        curve = ring[band]
+        v_low, v_high = vring_at(0, curve), vring_at(dco.CODE_MAX, curve)
+        if not curve.f(v_low) <= target <= curve.f(v_high):
+            raise ModelBenchError(f"{target / 1e9:.4f} GHz is outside band {band}")
+        v = solve(lambda x: curve.f(x) - target, v_low, v_high)
+        code = network.code_at(v, curve.i(v))
+        k_dco = calibration.dco_gain(curve.f_slope(v), curve.i_slope(v),
+                                     float(np.interp(v, sweep, fine_current)), network.slope_v(code, v))
+        return {"band": band, "vring": v, "code": code, "kdco_hz": k_dco}
+
+    edges = [tuple(ring[b].f(vring_at(c, ring[b])) / 1e9 for c in (0, dco.CODE_MAX)) for b in sorted(ring)]
+    results = {16: point(band16, F_TARGET_HZ)}
+    for n_div in DIVIDERS:
+        if n_div != 16:
+            results[n_div] = point(dco.choose_band(edges, n_div * F_REF / 1e9), n_div * F_REF)
+
+    local = {"band": band16, "vring": results[16]["vring"], "f_hz": float(ring[band16].f(results[16]["vring"])),
+             "i_ring": float(ring[band16].i(results[16]["vring"])),
+             "k_vring": (up["f_hz"] - base["f_hz"]) / DELTA_V,
+             "g_ring": (up["i_ring"] - base["i_ring"]) / DELTA_V,
+             "df_dvdd_held": (supply["f_hz"] - base["f_hz"]) / (SUPPLY_STEP * vdd),
+             "kdco_hz": results[16]["kdco_hz"], "code": int(round(results[16]["code"]))}
+    for band, (f_low, f_high) in enumerate(edges):
+        figures[f"band{band}_low_ghz"], figures[f"band{band}_high_ghz"] = f_low, f_high
+    return results, local
 
 
 # ===========================================================================
@@ -327,9 +339,9 @@ def loop_at_every_n(points, lsb_mean, lsb_central, figures):
 # Random jitter
 # ===========================================================================
 
-def ring_noise(corner, workdir, text, lock, local):
+def ring_noise(corner, workdir, text, local):
     """S_tdot of the ring at the lock VRING, from its ISF and its devices' noise."""
-    time, waves, kicks = noise.ring_isf(corner, Path(workdir) / "isf", text, lock["band"], lock["vring"],
+    time, waves, kicks = noise.ring_isf(corner, Path(workdir) / "isf", text, local["band"], local["vring"],
                                         local["f_hz"])
     dph = waves["ph0"] - waves["ph4"]
     rising = measure.crossings(time, dph, 0.0, "rising")
@@ -344,27 +356,27 @@ def ring_noise(corner, workdir, text, lock, local):
     start = rising[rising < first - period][-1]
     snapshots = noise.bias_snapshots(time, {node: waves[node] for node in noise.RING_NODES}, start, period)
     devices = noise.node_devices(text, "ring", noise.KICK_NODE)
-    supplies = {"vring": lock["vring"], "vss": 0.0, "0": 0.0, "vdd": spice.corner(corner)["vdd"]}
+    supplies = {"vring": local["vring"], "vss": 0.0, "0": 0.0, "vdd": spice.corner(corner)["vdd"]}
     spectra = noise.device_noise(corner, Path(workdir) / "device_noise", text, devices, snapshots, supplies)
     tdot = jitter.ring_timing_psd(OFFSETS, phases, isf, noise.NOISE_GRID, spectra,
                                   nodes=len(noise.RING_NODES), white_from=noise.WHITE_FROM)
     return tdot, phases, isf
 
 
-def random_jitter(corner, workdir, text, lock, local, loop, lsb_mean, figures):
+def random_jitter(corner, workdir, text, local, loop, lsb_mean, figures):
     f0 = local["f_hz"]
     error = np.abs(zdomain.error_transfer(OFFSETS, loop["alpha"], loop["beta"])) ** 2
     closed = np.abs(zdomain.closed_loop(OFFSETS, loop["alpha"], loop["beta"])) ** 2
 
-    tdot_ring, phases, isf = ring_noise(corner, workdir, text, lock, local)
-    grid, vring_psd = noise.network_noise(corner, Path(workdir) / "network_noise", text, lock["code"], local)
+    tdot_ring, phases, isf = ring_noise(corner, workdir, text, local)
+    grid, vring_psd = noise.network_noise(corner, Path(workdir) / "network_noise", text, local["code"], local)
     tdot_vring = jitter.vring_timing_psd(OFFSETS, grid, vring_psd, local["k_vring"], f0)
 
     sources = {
         "ring":  jitter.timing_psd(OFFSETS, tdot_ring) * error,
         "vring": jitter.timing_psd(OFFSETS, tdot_vring) * error,
         "tdc_q": jitter.tdc_quantization_psd(OFFSETS, lsb_mean, T_REF) * closed,
-        "dsm_q": jitter.dsm_quantization_psd(OFFSETS, lock["kdco_hz"], f0, T_REF) * error,
+        "dsm_q": jitter.dsm_quantization_psd(OFFSETS, local["kdco_hz"], f0, T_REF) * error,
     }
     shares = {name: jitter.rms_jitter(OFFSETS, psd) for name, psd in sources.items()}
     for name, value in shares.items():
@@ -390,20 +402,20 @@ def random_jitter(corner, workdir, text, lock, local, loop, lsb_mean, figures):
 # Ripple
 # ===========================================================================
 
-def ripple(corner, workdir, text, lock, local, loop, figures):
+def ripple(corner, workdir, text, local, loop, figures):
     """Ripple jitter with the shunt on and off, through the loop's error transfer at RIPPLE_HZ."""
     vdd = spice.corner(corner)["vdd"]
     error_gain = float(np.abs(zdomain.error_transfer(RIPPLE_HZ, loop["alpha"], loop["beta"])))
     jitters = {}
     for state, shunt_on in (("on", True), ("off", False)):
         transfer, vring_dc = noise.network_transfer(corner, Path(workdir) / f"network_{state}", text,
-                                                    lock["code"], local, shunt_on)
+                                                    local["code"], local, shunt_on)
         df_dvdd = abs(local["k_vring"] * transfer + local["df_dvdd_held"])
         jitters[state] = jitter.ripple_jitter(df_dvdd, RIPPLE_VPP, local["f_hz"], RIPPLE_HZ, error_gain)
         figures[f"supply_sens_{state}"] = df_dvdd * vdd / local["f_hz"]
         figures[f"vring_transfer_{state}"] = abs(transfer)
         if shunt_on:
-            figures["vring_static_error_mv"] = (vring_dc - lock["vring"]) * 1e3
+            figures["vring_network_error_mv"] = (vring_dc - local["vring"]) * 1e3
     figures["ripple_jitter_ps"] = jitters["on"] * 1e12
     figures["ripple_jitter_off_ps"] = jitters["off"] * 1e12
     figures["ripple_ratio"] = jitters["on"] / jitters["off"]
@@ -418,23 +430,29 @@ def measure_corner(corner, workdir, figures, cpu):
     text = noise.netlist()
 
     started = cpu_seconds()
-    lock = settled_code(corner, Path(workdir) / "settle")
-    cpu["settle"] = cpu_seconds() - started
-    figures["n16_band"] = lock["band"]
-    figures["n16_f_ghz"] = lock["f_hz"] / 1e9
-    figures["n16_vring_v"] = lock["vring"]
-    figures["n16_kdco_settled_mhz"] = lock["kdco_hz"] / 1e6
-
-    started = cpu_seconds()
-    points, local, _ = lock_points(corner, workdir, text, lock, figures)
-    figures["n16_kdco_ratio"] = points[16]["kdco_hz"] / lock["kdco_hz"]
+    points, local = lock_points(corner, workdir, text, figures)
     figures["n16_code_static"] = points[16]["code"]
+    figures["n16_vring_v"] = local["vring"]
     figures["k_vring_ghz_per_v"] = local["k_vring"] / 1e9
     figures["g_ring_ms"] = local["g_ring"] * 1e3
     cpu["dco"] = cpu_seconds() - started
 
-    # N = 16 takes the settled search's code and gain
-    points[16] = dict(points[16], code=lock["code"], kdco_hz=lock["kdco_hz"])
+    # The settled reading checks the code that the curves give, and the
+    # network decks then work at the code it settles on.
+    started = cpu_seconds()
+    try:
+        from bench import settle  # noqa: F401
+    except ImportError:
+        print("no settled reading: bench/settle.py is not in place", file=sys.stderr)
+    else:
+        code, reading, error = settled_check(spice.corner(corner), Path(workdir) / "settle", local["band"],
+                                             local["code"], local["kdco_hz"])
+        local["code"] = code
+        figures["n16_code"] = code
+        figures["n16_settled_f_ghz"] = reading["f_hz"] / 1e9
+        figures["n16_settled_error_ppm"] = error
+        figures["n16_settled_vring_v"] = reading["vring_v"]
+    cpu["settle"] = cpu_seconds() - started
 
     started = cpu_seconds()
     thresholds = tdc_curve(corner, Path(workdir) / "tdc")
@@ -446,11 +464,11 @@ def measure_corner(corner, workdir, figures, cpu):
     loops = loop_at_every_n(points, lsb_mean, lsb_central, figures)
 
     started = cpu_seconds()
-    random_jitter(corner, workdir, text, lock, local, loops[16], lsb_mean, figures)
+    random_jitter(corner, workdir, text, local, loops[16], lsb_mean, figures)
     cpu["noise"] = cpu_seconds() - started
 
     started = cpu_seconds()
-    ripple(corner, workdir, text, lock, local, loops[16], figures)
+    ripple(corner, workdir, text, local, loops[16], figures)
     cpu["ripple"] = cpu_seconds() - started
 
 

@@ -3,8 +3,9 @@
 # -----------------------------------------------------------------------------
 import numpy as np
 
-F_LOW  = 1e4
-F_HIGH = 4e7
+F_LOW     = 1e4
+F_HIGH    = 4e7
+PHASE_GAP = 0.125
 
 
 class JitterError(ValueError):
@@ -88,6 +89,12 @@ def isf_from_kicks(rising, falling, kick_times, charges, settle_periods=1.0):
     return phases, shifts / charges
 
 
+def phase_gap(phases):
+    """Widest gap between phases on a cycle of 1."""
+    ordered = np.sort(_vector(phases, "phases", minimum=1) % 1.0)
+    return float(np.max(np.diff(np.concatenate([ordered, ordered[:1] + 1]))))
+
+
 def periodic_interp(phases, values, at):
     """Linear interpolation of a function of phase with period 1."""
     phases = _vector(phases, "phases", minimum=2)
@@ -146,6 +153,8 @@ def ring_timing_psd(f, isf_phases, isf_s_per_c, grid, spectra, nodes=8, white_fr
         raise JitterError("no device spectra")
     if isinstance(nodes, bool) or not isinstance(nodes, int) or nodes < 1:
         raise JitterError(f"nodes must be a whole number, not {nodes!r}")
+    if phase_gap(isf_phases) > PHASE_GAP:
+        raise JitterError(f"the ISF leaves {phase_gap(isf_phases):.2f} of a cycle without a kick")
     total = np.zeros_like(f)
     for name, spectrum in spectra.items():
         spectrum = np.asarray(spectrum, float)

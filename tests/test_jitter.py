@@ -255,3 +255,15 @@ def test_quantization_refuses_bad_input():
         jitter.tdc_quantization_psd(np.array([2e8]), 3e-12, T_REF)
     with pytest.raises(jitter.JitterError):
         jitter.dsm_quantization_psd(np.array([1e6]), 0.5e6, F0, T_REF, order=0)
+
+
+def test_ring_refuses_an_isf_that_misses_part_of_the_cycle():
+    phases = np.linspace(0.6, 0.72, 24)
+    with pytest.raises(jitter.JitterError):
+        jitter.ring_timing_psd(np.array([1e6]), phases, np.ones(24), GRID, {"mn": np.full((8, 4), 1e-22)})
+
+
+def test_phase_gap_wraps_the_cycle():
+    assert jitter.phase_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert jitter.phase_gap([0.05, 0.95]) == pytest.approx(0.9)
+    assert jitter.phase_gap(np.arange(16) / 16) == pytest.approx(1 / 16)

@@ -93,8 +93,16 @@ def test_fine_pair_steps_back_at_a_full_fine_bank():
     assert high == full and low == full - 1
 
 
-def test_frequency_floor_stays_under_the_lock_frequency():
-    lock = {"f_hz": 5e9, "vring": 0.52, "band": 2}
-    assert bench.frequency_floor(lock, 2, 0.52) == pytest.approx(4.5e9)
-    assert bench.frequency_floor(lock, 2, 0.45) < 4.5e9 * np.exp(-0.6)
-    assert bench.frequency_floor(lock, 0, 0.52) == pytest.approx(4.5e9 * bench.BAND_STEP ** 2)
+def test_frequency_floor_stays_under_the_ring_frequency():
+    assert bench.frequency_floor(5e9, 2, 2, 0.52, 0.52) == pytest.approx(4.0e9)
+    assert bench.frequency_floor(5e9, 2, 2, 0.45, 0.52) < 4.0e9 * np.exp(-0.6)
+    assert bench.frequency_floor(5e9, 2, 2, 0.60, 0.52) == pytest.approx(4.0e9)
+    slower = bench.BAND_RATIOS[0] / bench.BAND_RATIOS[2]
+    assert bench.frequency_floor(5e9, 0, 2, 0.52, 0.52) == pytest.approx(4.0e9 * slower)
+    assert bench.frequency_floor(5e9, 3, 2, 0.52, 0.52) == pytest.approx(4.0e9)
+
+
+def test_solve_finds_a_rising_root_and_refuses_none():
+    assert bench.solve(lambda v: v - 0.47, 0.4, 0.6) == pytest.approx(0.47, abs=1e-12)
+    with pytest.raises(bench.ModelBenchError):
+        bench.solve(lambda v: v - 0.7, 0.4, 0.6)
