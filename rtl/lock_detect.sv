@@ -1,0 +1,90 @@
+// ---------------------------------------------------------------------------
+// lock_detect.sv    lock and loss-of-lock detector
+// ---------------------------------------------------------------------------
+module lock_detect #(
+  parameter int unsigned LOCK_CYCLES = 32,
+  parameter int unsigned LOSS_CYCLES = 16
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+
+  input  logic       enable,
+  input  logic [6:0] tdc,
+
+  output logic       lock,
+  output logic       loss
+);
+
+  localparam int unsigned COUNT_BITS = $clog2(LOCK_CYCLES + 1);
+
+  logic [COUNT_BITS-1:0] inside_q, inside_d;
+  logic [COUNT_BITS-1:0] saturated_q, saturated_d;
+  logic                  lock_q, lock_d;
+  logic                  loss_d;
+
+  // ------------------------------------------------------------------------
+  // TDC classes
+  // ------------------------------------------------------------------------
+  // Within +/-1 LSB means the two central bins (3 or 4 ones), and a saturated
+  // sample has no ones or all seven.
+  logic [2:0] ones;
+  logic       within_one_lsb, saturated;
+
+  always_comb begin
+    ones = '0;
+    for (int k = 0; k < 7; k++) begin
+      ones = ones + 3'(tdc[k]);
+    end
+  end
+
+  assign within_one_lsb = (ones == 3'd3) || (ones == 3'd4);
+  assign saturated      = (ones == 3'd0) || (ones == 3'd7);
+
+  // ------------------------------------------------------------------------
+  // Lock and loss of lock
+  // ------------------------------------------------------------------------
+  // Loss of lock is armed only while lock is asserted, so the saturated
+  // cycles of a normal pull-in never restart calibration.
+  always_comb begin
+    inside_d    = '0;
+    saturated_d = '0;
+    lock_d      = lock_q;
+    loss_d      = 1'b0;
+
+    if (!enable) begin
+      lock_d = 1'b0;
+    end else if (!lock_q) begin
+      if (within_one_lsb) begin
+        inside_d = inside_q + 1'b1;
+      end
+      if (inside_d == COUNT_BITS'(LOCK_CYCLES)) begin
+        lock_d = 1'b1;
+      end
+    end else begin
+      if (saturated) begin
+        saturated_d = saturated_q + 1'b1;
+      end
+      if (saturated_d == COUNT_BITS'(LOSS_CYCLES)) begin
+        lock_d      = 1'b0;
+        loss_d      = 1'b1;
+        saturated_d = '0;
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      inside_q    <= '0;
+      saturated_q <= '0;
+      lock_q      <= 1'b0;
+    end else begin
+      inside_q    <= inside_d;
+      saturated_q <= saturated_d;
+      lock_q      <= lock_d;
+    end
+  end
+
+  assign lock = lock_q;
+  assign loss = loss_d;
+
+endmodule

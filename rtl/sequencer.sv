@@ -1,0 +1,434 @@
+// ---------------------------------------------------------------------------
+// sequencer.sv    start-up calibration sequence
+// ---------------------------------------------------------------------------
+module sequencer #(
+  parameter int unsigned COARSE_BITS   = 10,
+  parameter bit          CALIBRATE     = 1'b0,
+  parameter logic [1:0]  RESET_BAND    = 2'd0,
+  parameter int unsigned SETTLE        = 16,
+  parameter int unsigned BAND_WINDOW   = 1024,
+  parameter int unsigned PERIODS       = 64,
+  parameter int unsigned ALIGN_CYCLES  = 512,
+  parameter int unsigned CLOSE_CYCLES  = 64,
+  parameter int unsigned CLOSE_TIMEOUT = 4096,
+  parameter int unsigned NORM_CYCLES   = 1024,
+  parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd16,
+  parameter logic [COARSE_BITS-1:0] PARK      = 10'd16,
+  parameter logic [COARSE_BITS-1:0] CEILING_0 = 10'd720,
+  parameter logic [COARSE_BITS-1:0] CEILING_1 = 10'd720,
+  parameter logic [COARSE_BITS-1:0] CEILING_2 = 10'd720,
+  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd720
+) (
+  input  logic                   clk,
+  input  logic                   rst_n,
+
+  input  logic                   restart,
+  input  logic                   calibrate,
+  input  logic [1:0]             preset_band,
+  input  logic                   loss,
+
+  input  logic                   outq,
+  input  logic [6:0]             tdc,
+  input  logic                   early,
+
+  output logic                   open_loop,
+  output logic [COARSE_BITS-1:0] open_code,
+  output logic                   load_preset,
+  output logic                   load_found,
+  output logic [COARSE_BITS-1:0] found_code,
+  output logic                   safe_gains,
+  output logic                   hold,
+  output logic                   release_hold,
+  output logic                   normalising,
+  output logic                   offset_up,
+  output logic                   gains_write,
+  output logic [4:0]             kp_mantissa,
+  output logic [3:0]             kp_shift,
+  output logic [4:0]             ki_mantissa,
+  output logic [3:0]             ki_shift,
+
+  output logic [1:0]             band,
+  output logic                   lock_enable,
+  output logic                   cal_fail,
+  output logic [2:0]             step
+);
+
+  localparam int unsigned TIMER_BITS  = $clog2(CLOSE_TIMEOUT + 1);
+  localparam int unsigned PERIOD_BITS = $clog2(PERIODS + 1);
+  localparam int unsigned TARGET      = 16 * PERIODS;
+
+  // Step numbers, also reported with cal_fail
+  localparam logic [2:0] STEP_START = 3'd0;
+  localparam logic [2:0] STEP_BAND  = 3'd1;
+  localparam logic [2:0] STEP_CODE  = 3'd2;
+  localparam logic [2:0] STEP_CLOSE = 3'd3;
+  localparam logic [2:0] STEP_NORM  = 3'd4;
+  localparam logic [2:0] STEP_TRACK = 3'd5;
+
+  typedef enum logic [3:0] {
+    START,
+    BAND_SEARCH,
+    CODE_SETTLE,
+    CODE_WAIT,
+    CODE_COUNT,
+    CODE_DECIDE,
+    ALIGN,
+    CLOSE,
+    NORMALISE,
+    TRACK,
+    FAILED
+  } state_e;
+
+  localparam state_e RESET_STATE = CALIBRATE ? START : TRACK;
+
+  state_e                 state_q, state_d;
+  logic [2:0]             fail_step_q, fail_step_d;
+  logic [1:0]             band_q, band_d;
+  logic [COARSE_BITS-1:0] low_q, low_d, high_q, high_d;
+  logic [TIMER_BITS-1:0]  timer_q, timer_d;
+  logic [TIMER_BITS-1:0]  run_q, run_d;
+  logic [PERIOD_BITS-1:0] periods_q, periods_d;
+  logic [COARSE_BITS-1:0] align_q, align_d;
+
+  // ------------------------------------------------------------------------
+  // Divided clock synchroniser
+  // ------------------------------------------------------------------------
+  logic [2:0] outq_sync_q;
+  logic       outq_rise;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      outq_sync_q <= '0;
+    end else begin
+      outq_sync_q <= {outq_sync_q[1:0], outq};
+    end
+  end
+
+  assign outq_rise = outq_sync_q[1] && !outq_sync_q[2];
+
+  // ------------------------------------------------------------------------
+  // Band search and gain normalisation
+  // ------------------------------------------------------------------------
+  logic                   band_start, band_busy, band_done, band_fail;
+  logic [1:0]             search_band;
+  logic [COARSE_BITS-1:0] band_probe, band_ceiling;
+  logic                   norm_start, norm_busy, norm_done, norm_fail;
+
+  band_search #(
+    .COARSE_BITS (COARSE_BITS),
+    .WINDOW      (BAND_WINDOW),
+    .SETTLE      (SETTLE),
+    .FLOOR       (FLOOR),
+    .CEILING_0   (CEILING_0),
+    .CEILING_1   (CEILING_1),
+    .CEILING_2   (CEILING_2),
+    .CEILING_3   (CEILING_3)
+  ) u_band_search (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .start     (band_start),
+    .outq_rise (outq_rise),
+    .busy      (band_busy),
+    .done      (band_done),
+    .fail      (band_fail),
+    .band      (search_band),
+    .probe     (band_probe),
+    .ceiling   (band_ceiling)
+  );
+
+  gain_norm #(
+    .CYCLES (NORM_CYCLES)
+  ) u_gain_norm (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (norm_start),
+    .tdc         (tdc),
+    .early       (early),
+    .busy        (norm_busy),
+    .done        (norm_done),
+    .fail        (norm_fail),
+    .offset_up   (offset_up),
+    .kp_mantissa (kp_mantissa),
+    .kp_shift    (kp_shift),
+    .ki_mantissa (ki_mantissa),
+    .ki_shift    (ki_shift)
+  );
+
+  // ------------------------------------------------------------------------
+  // TDC classes
+  // ------------------------------------------------------------------------
+  logic [2:0] ones;
+  logic       saturated;
+
+  always_comb begin
+    ones = '0;
+    for (int k = 0; k < 7; k++) begin
+      ones = ones + 3'(tdc[k]);
+    end
+  end
+
+  assign saturated = (ones == 3'd0) || (ones == 3'd7);
+
+  // ------------------------------------------------------------------------
+  // Sequence
+  // ------------------------------------------------------------------------
+  // Code search halves [FLOOR, ceiling] by timing PERIODS periods of outq in
+  // reference cycles, 16 * PERIODS at the target for every N, which resolves
+  // 1/(16 * PERIODS) of frequency where a count of outq alone would give
+  // 1/PERIODS. A run that passes twice the target is taken as slow, so a
+  // stopped outq can't hang the search.
+  logic [COARSE_BITS-1:0] middle;
+
+  assign middle = COARSE_BITS'(({1'b0, low_q} + {1'b0, high_q}) >> 1);
+
+  always_comb begin
+    state_d     = state_q;
+    fail_step_d = fail_step_q;
+    band_d      = band_q;
+    low_d       = low_q;
+    high_d      = high_q;
+    timer_d     = timer_q;
+    run_d       = run_q;
+    periods_d   = periods_q;
+    align_d     = align_q;
+    band_start  = 1'b0;
+    norm_start  = 1'b0;
+    load_found  = 1'b0;
+    hold        = 1'b0;
+    release_hold = 1'b0;
+    gains_write = 1'b0;
+
+    case (state_q)
+      START: begin
+        state_d    = BAND_SEARCH;
+        band_start = 1'b1;
+      end
+
+      BAND_SEARCH: begin
+        band_d = search_band;
+        if (!band_busy && !band_start) begin
+          if (band_done) begin
+            state_d = CODE_SETTLE;
+            low_d   = FLOOR;
+            high_d  = band_ceiling;
+            timer_d = '0;
+          end else begin
+            state_d     = FAILED;
+            fail_step_d = STEP_BAND;
+            band_d      = 2'd0;
+          end
+        end
+      end
+
+      CODE_SETTLE: begin
+        timer_d = timer_q + 1'b1;
+        if (low_q == high_q) begin
+          state_d = ALIGN;
+          align_d = low_q - 1'b1;
+          timer_d = '0;
+          run_d   = '0;
+        end else if (timer_q == TIMER_BITS'(SETTLE - 1)) begin
+          state_d = CODE_WAIT;
+          timer_d = '0;
+        end
+      end
+
+      CODE_WAIT: begin
+        timer_d = timer_q + 1'b1;
+        if (outq_rise) begin
+          state_d   = CODE_COUNT;
+          timer_d   = '0;
+          periods_d = '0;
+        end else if (timer_q == TIMER_BITS'(2 * TARGET)) begin
+          state_d = CODE_DECIDE;
+        end
+      end
+
+      CODE_COUNT: begin
+        timer_d = timer_q + 1'b1;
+        if (outq_rise) begin
+          periods_d = periods_q + 1'b1;
+        end
+        if (periods_d == PERIOD_BITS'(PERIODS) || timer_q == TIMER_BITS'(2 * TARGET)) begin
+          state_d = CODE_DECIDE;
+        end
+      end
+
+      CODE_DECIDE: begin
+        state_d = CODE_SETTLE;
+        timer_d = '0;
+        if (timer_q >= TIMER_BITS'(TARGET)) begin
+          low_d = middle + 1'b1;
+        end else begin
+          high_d = middle;
+        end
+      end
+
+      // The loop is closed when the divided edge passes through the TDC's
+      // range, so that it starts with a small phase error and no cycle of
+      // the bang-bang pull-in from up to half a reference period. The code
+      // sits half a column under the code found, within half a column of the
+      // target, so the edge passes the 6-LSB window in steps of at most
+      // 4 K LSB. A phase that doesn't move is nudged by a column towards
+      // the nearer crossing.
+      ALIGN: begin
+        timer_d = timer_q + 1'b1;
+        run_d   = run_q + 1'b1;
+        if (!saturated) begin
+          state_d    = CLOSE;
+          load_found = 1'b1;
+          timer_d    = '0;
+          run_d      = '0;
+        end else if (timer_q == TIMER_BITS'(CLOSE_TIMEOUT - 1)) begin
+          state_d     = FAILED;
+          fail_step_d = STEP_CLOSE;
+          band_d      = 2'd0;
+        end else if (run_q == TIMER_BITS'(ALIGN_CYCLES - 1) && align_q == found_code) begin
+          align_d = early ? found_code - 1'b1 : found_code + 1'b1;
+        end
+      end
+
+      // Safe gains until the TDC has stayed out of saturation for
+      // CLOSE_CYCLES cycles in a row.
+      CLOSE: begin
+        timer_d = timer_q + 1'b1;
+        run_d   = saturated ? '0 : run_q + 1'b1;
+        if (run_d == TIMER_BITS'(CLOSE_CYCLES)) begin
+          state_d    = NORMALISE;
+          norm_start = 1'b1;
+          hold       = 1'b1;
+        end else if (timer_q == TIMER_BITS'(CLOSE_TIMEOUT - 1)) begin
+          state_d     = FAILED;
+          fail_step_d = STEP_CLOSE;
+          band_d      = 2'd0;
+        end
+      end
+
+      NORMALISE: begin
+        if (!norm_busy && !norm_start) begin
+          if (norm_done) begin
+            state_d      = TRACK;
+            gains_write  = 1'b1;
+            release_hold = 1'b1;
+          end else begin
+            state_d     = FAILED;
+            fail_step_d = STEP_NORM;
+            band_d      = 2'd0;
+          end
+        end
+      end
+
+      TRACK: begin
+        if (loss) begin
+          state_d    = BAND_SEARCH;
+          band_start = 1'b1;
+        end
+      end
+
+      FAILED: begin
+      end
+
+      default: begin
+        state_d = FAILED;
+      end
+    endcase
+
+    if (restart) begin
+      if (calibrate) begin
+        state_d = START;
+      end else begin
+        state_d = TRACK;
+      end
+      fail_step_d = STEP_START;
+      band_d      = preset_band;
+      band_start  = 1'b0;
+      norm_start  = 1'b0;
+      load_found  = 1'b0;
+      hold        = 1'b0;
+      release_hold = 1'b0;
+      gains_write = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q     <= RESET_STATE;
+      fail_step_q <= STEP_START;
+      band_q      <= RESET_BAND;
+      low_q       <= FLOOR;
+      high_q      <= FLOOR;
+      timer_q     <= '0;
+      run_q       <= '0;
+      periods_q   <= '0;
+      align_q     <= FLOOR;
+    end else begin
+      state_q     <= state_d;
+      fail_step_q <= fail_step_d;
+      band_q      <= band_d;
+      low_q       <= low_d;
+      high_q      <= high_d;
+      timer_q     <= timer_d;
+      run_q       <= run_d;
+      periods_q   <= periods_d;
+      align_q     <= align_d;
+    end
+  end
+
+  // ------------------------------------------------------------------------
+  // Outputs
+  // ------------------------------------------------------------------------
+  // Band search, code search and a failed calibration drive the DCR open
+  // loop. A failed calibration parks it at PARK in band 0.
+  always_comb begin
+    open_loop = 1'b0;
+    open_code = PARK;
+    step      = STEP_START;
+    case (state_q)
+      START: begin
+        open_loop = 1'b1;
+        open_code = PARK;
+        step      = STEP_START;
+      end
+      BAND_SEARCH: begin
+        open_loop = 1'b1;
+        open_code = band_probe;
+        step      = STEP_BAND;
+      end
+      CODE_SETTLE, CODE_WAIT, CODE_COUNT, CODE_DECIDE: begin
+        open_loop = 1'b1;
+        open_code = middle;
+        step      = STEP_CODE;
+      end
+      ALIGN: begin
+        open_loop = 1'b1;
+        open_code = align_q;
+        step      = STEP_CLOSE;
+      end
+      CLOSE: begin
+        step = STEP_CLOSE;
+      end
+      NORMALISE: begin
+        step = STEP_NORM;
+      end
+      TRACK: begin
+        step = STEP_TRACK;
+      end
+      FAILED: begin
+        open_loop = 1'b1;
+        open_code = PARK;
+        step      = fail_step_q;
+      end
+      default: begin
+      end
+    endcase
+  end
+
+  assign load_preset = restart && !calibrate;
+  assign found_code  = low_q - 1'b1;
+  assign safe_gains  = (state_q == CLOSE) || (state_q == NORMALISE);
+  assign normalising = (state_q == NORMALISE);
+  assign band        = band_q;
+  assign lock_enable = (state_q == TRACK) && !restart;
+  assign cal_fail    = (state_q == FAILED);
+
+endmodule
