@@ -35,11 +35,20 @@ The modules are listed below, one a file in ``rtl/``.
      - Coarse and fine counts to row, column and fine thermometer lines, registered
    * - registers
      - Configuration registers with range-checked writes
+   * - sequencer
+     - Start-up: preset start, or band search, code search, loop closed at a safe
+       gain, gain normalisation and final gains; cal_fail with the failing step
+   * - band_search
+     - Band choice by counting outq over a window of reference cycles
+   * - gain_norm
+     - Closed-loop measurement of the loop gain and the gains that follow from it
+   * - lock_detect
+     - Lock after 32 cycles within ±1 LSB, loss of lock once locked
 
 Reset is asynchronous and active low. While it is asserted the lines show the
-preset code and the integrator holds the preset integrator. The loop runs from the
-first edge after release. Band search, gain
-normalisation, the sequencer and lock detection are not yet part of the logic.
+preset code and the integrator holds the preset integrator. From the first edge
+after release the logic either runs the loop from the preset or calibrates, as
+section 4 describes.
 
 The ports of ``kavrel_logic`` are given in the following table.
 
@@ -62,6 +71,9 @@ The ports of ``kavrel_logic`` are given in the following table.
    * - tdc[6:0]
      - in
      - TDC thermometer, tdc[k] = 1 when dt > (k - 3) LSB
+   * - outq
+     - in
+     - Divided clock ÷16 from the divider, f/(16·N), asynchronous
    * - we, addr[3:0], wdata[31:0]
      - in
      - Register write, taken at the rising edge while we is 1
@@ -80,6 +92,15 @@ The ports of ``kavrel_logic`` are given in the following table.
    * - code[13:0]
      - out
      - Registered conductance index K = 256·row + 8·column + fine, for benches
+   * - lock
+     - out
+     - Lock, section 5
+   * - cal_fail
+     - out
+     - Calibration failed, DCR parked
+   * - step[2:0]
+     - out
+     - Start-up step in progress, or the step that failed while cal_fail is 1
 
 2 Loop filter
 =============
@@ -189,7 +210,182 @@ stands: C = floor((K − 3)/8) and F = K − 8·C, so that the preset code 5887 
 The decode registers 31 row lines with C >> 5 on, 31 column lines with C & 31 on
 and 15 fine lines with F on, lowest index first, together with K.
 
-4 Registers
+4 Start-up and calibration
+==========================
+
+The calibrate register (reset parameter CALIBRATE) selects one of two starts,
+which the sequencer runs after reset and after every restarting register write.
+
+With calibrate clear the start is a preset start, as the co-simulation wrapper
+uses it. The loop closes at the first edge on the preset band, code, integrator
+and gains, and a restarting write reloads them. The preset stands for a
+calibration made before at the same corner, so lock detection is enabled at once.
+This is the preset path's rule: an explicit preset start is the only start that
+skips calibration, and its lock is still asserted only after 32 cycles within
+±1 LSB. With calibrate set, lock stays low through every step below, even though
+the TDC stays in range for 64 cycles while the loop runs at the safe gains.
+
+With calibrate set the sequencer runs the steps in the table below. The step
+output gives the step in progress, and the step that failed once cal_fail is
+asserted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 44 30
+
+   * - Step
+     - Name
+     - Action
+     - Failure
+   * - 1
+     - Band search
+     - DCR open loop at each band's ceiling code, slowest band first, and then at
+       the floor code of the band taken (section 4.1)
+     - No band reaches the target with margin, or the floor of the band taken
+       runs above it
+   * - 2
+     - Code search
+     - Binary search of the coarse count between the floor and the band's
+       ceiling by timing outq (section 4.2)
+     - None, the search always ends
+   * - 3
+     - Loop closed at a safe gain
+     - DCR held half a column under the code found until the divided edge passes
+       through the TDC's range, then the loop closed at the safe gains until the
+       TDC stays out of saturation for 64 cycles (section 4.3)
+     - 4096 cycles without either
+   * - 4
+     - Gain normalisation
+     - Loop gain measured over 1024 cycles, kp and ki computed (section 4.4)
+     - No traversal of the TDC range either way, or a gain outside the registers'
+       range
+   * - 5
+     - Tracking
+     - Normalised gains written to the kp and ki registers, integrator reloaded
+       with the value held through step 4, lock detection enabled
+     -
+
+A failed step parks the DCR at coarse count 16 (K = 132) in band 0 and holds
+cal_fail and the failing step until a restarting write or a reset. A write of N,
+band, preset code, preset integrator, shunt enable or calibrate drops lock at the
+next edge and restarts the selected start, because each of them moves the
+frequency or the code that the loop needs. Loss of lock (section 5) re-enters band
+search in either start. With calibrate set, a cold start at every N takes 13 600
+to 17 000 reference cycles (44 to 54 µs) in the logic bench, about 10 400 of them
+in code search.
+
+4.1 Band search
+---------------
+
+Band search counts the rising edges of outq, synchronised by two flops, over a
+window of 1024 reference cycles at one code. Because outq runs at f/(16·N), the
+target gives 64 edges in the window at every N, and outq stays below half the
+reference rate up to 25 GHz at N = 10, so no band top can alias. The bands are
+tried from band 0, the slowest, at each band's ceiling code, and the first whose
+ceiling gives at least 68 edges (the target plus 6.25 %) is taken. Its floor code
+(coarse count 16) must then give at most 60 edges. The target therefore lands as
+high in its band's codes as the margin allows, where the DCO step a code is
+smallest.
+
+The ceilings are the parameters CEILING_0 to CEILING_3, in coarse counts. They
+keep the lock code where the DCR drops at least 0.15 V. The default of 720
+(K = 5764) for every band lies two rows under the N = 16 code that the dco bench
+found at ss_m40c (6315, at a 0.145 V drop), because the tuning curves at tt_25c
+lose about 2.5 mV of drop a row near the top of the codes. The ceilings must be
+set from the dco bench's drop in each band at the slow corners, and the dco,
+supply and model benches must then take the band and code that band search
+selects.
+
+4.2 Code search
+---------------
+
+Code search halves the range of coarse counts from the floor to the band's
+ceiling, about ten probes. Each probe settles for 16 cycles, waits for a rising
+edge of outq and then counts the reference cycles that 64 periods of outq take,
+which is 1024 at the target for every N. Timing outq in reference cycles resolves
+1/1024 of frequency in 1024 cycles, where counting outq over the same window
+resolves 1/64. A probe that reaches twice the target's cycles is taken as slow,
+so a stopped outq cannot hang the search. The result C is the lowest coarse count
+that runs at or above the target, within the resolution.
+
+4.3 Closing the loop
+--------------------
+
+The DCR is held at K = 8·C − 4, half a column under the code found, so that it
+runs within half a column of the target and the divided edge slides past the
+reference edge by at most 4·G LSB a cycle (with G the loop gain of section 2).
+The loop is closed at the first sample inside the TDC's range, which is 6 LSB wide
+and cannot be stepped over for G up to about 1.3. A divided edge that has not
+arrived after 512 cycles is nudged by one column towards the nearer crossing,
+which the early/late sign gives. Closing at a crossing matters at low loop gain:
+in the logic bench, with the loop closed at an arbitrary phase and G = 0.05, the
+bang-bang pull-in from up to half a reference period swung by ±1.4 ns and had not
+settled after 4096 cycles.
+
+The integrator is loaded with K = 8·C − 4 and the filter runs with the safe gains,
+kp = 0.5 and ki = 0.0234 fine codes per LSB (pairs (16, 9) and (24, 4)), half the
+design gains at G = 0.2. The loop is then stable up to four times that loop gain
+(α = 0.4), and it still pulls in a residual of about 1000 ppm at a quarter of it.
+
+4.4 Gain normalisation
+----------------------
+
+Normalisation measures G, the loop gain in TDC LSB per fine code per reference
+cycle, with the loop closed around the TDC. At the start of the step the
+integrator's value is held, and the code becomes that value plus a known offset
+of ±1 fine code, through the modulator, so that the DCR runs one fine code fast
+or slow of the frequency the loop had found. The sign of the offset turns when the
+TDC passes +2 LSB (offset up) or −2 LSB (offset down), so the phase runs a
+triangle inside the TDC's range at G LSB a cycle either way, whatever G is. The
+offset stays inside the code range, because the held value lies within the
+filter's clamps and the modulator's window keeps the coarse count. Each traversal
+is timed from the first sample within ±2 LSB after a turn to the next turn, which
+is exactly 4 LSB of phase. The cycle of each turn, in which the VRING pole takes
+part of the step, falls outside the timed traversals.
+
+Over 1024 cycles the traversals up (n_up in t_up cycles) and down (n_down in
+t_down cycles) give
+
+.. math::
+
+   G = 2\left(\frac{n_{up}}{t_{up}} + \frac{n_{down}}{t_{down}}\right),
+
+the mean of the two rates, so that a held value slightly off the centre, which
+speeds one direction and slows the other, cancels to first order. The gains
+follow as kp = α/G and ki = β/G (α = 0.197, β = 0.0095). The logic computes them
+with one sequential 28-bit divider (four divisions of 28 cycles) and rounds each
+to the nearest mantissa and shift, as ``gain_pair`` in ``model/registers.py``
+does. A measurement with no traversal in one direction, or a gain outside
+0.000977 to 62 fine codes per LSB, fails the step.
+
+A direct correlation of the TDC code with an alternating offset was tried first in
+a model of this step, and read the gain 0.3 to 9 times too high or low: a 1 LSB
+TDC quantizes the small swings that keep a loop of 4 times the nominal gain in
+range, and the VRING pole removes up to a third of a one-cycle step. Timing
+whole traversals between thresholds avoids both. The gain errors that the logic
+bench measured are given in section 9.
+
+5 Lock detection
+================
+
+Lock detection is enabled only while the sequencer is tracking, after step 5 or
+after a preset start, and any disable clears lock and its counts. Lock is asserted
+at the edge that samples the 32nd consecutive TDC code within ±1 LSB, which means
+the two central bins (3 or 4 ones). Once asserted it holds until loss of lock.
+
+Loss of lock is armed only while lock is asserted, so the saturated cycles of a
+normal pull-in can never restart calibration. It counts the saturated cycles
+(0 or 7 ones) in which the integrator can't act: those before a saturation of
+one sign has lasted the filter's persistence, and those with the filter output at
+a code clamp. Sixteen such cycles with no unsaturated cycle between them drop lock
+and re-enter band search. A count of every saturated cycle would not do, because
+a 1 % supply step at 0.139 to 0.15 %/% saturates the TDC for 61 to 70 cycles in a
+row while the integrator removes it (edge-by-edge model, loop gains of ff_m40c,
+tt_25c and ss_125c), and that step must return within ±1 LSB with lock held. A
+frequency jump that slips cycles breaks the saturation of one sign every few
+cycles, and a clamped code never moves, so both lose lock.
+
+6 Registers
 ===========
 
 Every register resets to a parameter of ``kavrel_logic``, so that a bench can set
@@ -267,12 +463,21 @@ below.
      - 0 to 7
      - SEL_STROBE
      - no
+   * - 9
+     - Calibrate
+     - wdata[0]
+     - 0 or 1
+     - CALIBRATE
+     - yes
 
-Writes to addresses 9 to 15, and writes with bits set above a field, are refused.
+Writes to addresses 10 to 15, and writes with bits set above a field, are refused.
+Normalisation writes its gains into the kp and ki registers when it ends, so they
+read back the gains in use. A restart in a preset start reloads the preset as
+section 4 describes, and a restart with calibrate set starts band search.
 The default gains (16, 10) and (24, 5) give kp = 1.0 and ki = 0.047 fine codes per
 LSB, the design values at G = 0.2.
 
-5 Fixed-point formats
+7 Fixed-point formats
 =====================
 
 The formats used along the loop are listed below. Fine codes are the units of the
@@ -310,7 +515,7 @@ The formats used along the loop are listed below. Fine codes are the units of th
      - unsigned 13 bits
      - fine code
 
-6 Co-simulation wrapper
+8 Co-simulation wrapper
 =======================
 
 ``bench/cosim/kavrel_cosim.sv`` wraps the logic for ngspice's d_cosim model with
@@ -387,7 +592,7 @@ The input bridges must have equal thresholds. Between unequal thresholds the
 bridge gives an unknown state, and Verilog counts both 0 to x and x to 1 as rising
 edges, so the logic would be clocked twice a cycle.
 
-7 Verification
+9 Verification
 ==============
 
 The checks below run under pytest (cocotb 2.1 with Icarus Verilog 13, Yosys 0.69
@@ -413,7 +618,8 @@ until the wrapper carries the 15 fine lines and the 14-bit code.
    * - test_rtl_thermo_decode
      - Every coarse count and every fine count decoded and registered, reset value
    * - test_rtl_kavrel_logic
-     - No x or z on any output in and after reset, one cycle from comparison to
+     - Preset start (CALIBRATE = 0): no x or z on any output, status outputs
+       included, in and after reset, one cycle from comparison to
        code, both clamps through the modulator without wrapping, refused and
        accepted writes, restart from the preset. Closed loop around the model's
        DCO, divider and TDC, with the codes equal to the model's own run bit for
@@ -434,6 +640,91 @@ until the wrapper carries the 15 fine lines and the 14-bit code.
        after synthesis
    * - test_rtl_registers
      - Gain and preset encodings of ``model/registers.py``
+   * - test_logic_bench
+     - The logic bench's reading of cocotb results (passed, failed and errored
+       cases, a missing, empty or cut-off file refused), and a short run of the
+       bench: both reset cases, the calibration that can't succeed and the
+       refused writes
+   * - test_logic_plant
+     - The bench's plant: outq at f/(16·N) at 5, 9 and 10 GHz, a new N taken at
+       the next divided edge, TDC codes and early sign for late, early and
+       half-LSB edges, pairing with the nearest divided edge, supply step, loop
+       gain of a linear band, row step, refused inputs
+   * - test_logic_measure
+     - Lock cycle, hold, worst gain error in both orders and the band band search
+       may take, on known sequences, and refused inputs
 
-Synthesis with the PDK's cells, timing and the closed-loop bench around the model
-have not been run on this logic yet.
+Synthesis with the PDK's cells and timing have not been run on this logic yet.
+
+9.1 Logic bench
+---------------
+
+The logic bench (``bench/logic.py``, cases in ``tests/logic/``) closes the loop
+between kavrel_logic under Icarus and a plant built from the model's equations:
+the DCO segments with the VRING pole, the supply sensitivity and the TDC of
+``model/loop.py``. Its own divider loads a new N at each divided edge, gives outq
+as the divided clock ÷16, and pairs each reference edge with the nearest divided
+edge, so that an open-loop search leaves the phase anywhere within half a
+reference period. Band curves are the dco bench's tuning curves at tt_25c
+(nine codes a band, interpolated monotonically), or linear bands where a case
+sets the loop gain. With the shunt off, the plant runs 8 % faster, an assumption
+of the bench. The bench prints logic.failures, logic.cases and
+logic.unknown_after_reset (output bits that are x or z in reset or in the 64
+cycles after it, in both builds), and a line for each failed case. It runs two
+builds of the logic, one with CALIBRATE = 1 and one with CALIBRATE = 0, as the
+wrapper has it.
+
+Every calibrated case must reach lock through all five steps, with lock never
+asserted outside tracking, then hold the TDC within ±1 LSB with lock asserted for
+64 cycles, take the band that section 4.1 predicts from the plant, lock below its
+band's ceiling, and set kp and ki within ±8 % of α/G and β/G at the plant's own
+loop gain at the lock code. The last full run gave the results below
+(31 cases, no failure, no unknown bit, 83 s of CPU on a shared machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Case
+     - Result
+   * - Cold start, N = 10 to 16 (tuning curves, 3 ps)
+     - Bands 0, 0, 0, 1, 1, 1, 2; G from 0.081 to 0.137; gain errors +1.3,
+       −1.9, +1.2, +2.4, −2.5, −2.0 and −0.4 %; 13 649 to 16 985 cycles to lock
+   * - Target no band reaches (curves at half frequency)
+     - cal_fail in band search, DCR parked at K = 132 in band 0, no lock
+   * - N written 12 to 16 and 16 to 10 in lock
+     - Lock dropped at the next edge, calibrated again and locked at each N
+   * - Shunt enable off and on again in lock
+     - Lock dropped at the next edge, calibrated again and locked each time
+   * - Loop gain 0.25 and 4 times nominal (G = 0.05 and 0.80)
+     - Gain errors −1.7 and −1.6 %
+   * - TDC LSB of 2 and 4.5 ps
+     - G = 0.182 and 0.081, gain errors +3.8 and +2.5 %
+   * - N = 10 with band 0 reaching 6.34 GHz at its ceiling
+     - Band 0 taken from a count at 6.34 GHz, gain error −2.5 %
+   * - Lock code at the first code of row 20, 2 fine codes of step a row
+     - Gain error +1.5 %, no row line toggling in lock
+   * - ±20 ps from a preset at LSB 2, 3 and 4.75 ps
+     - Lock cycles 32, 26, 11, 11, 7 and 7, lock flag 31 cycles later, no loss of
+       lock
+   * - Preset ±1500 ppm off
+     - Back within ±1 LSB for 32 cycles from cycles 99 and 100, worst edge 69 ps
+   * - 1 % supply step in lock, up and down (0.139 %/%)
+     - Back within ±1 LSB from cycles 87 and 90 after the step with lock held,
+       code moved by −12.3 and +12.3 fine codes as the sensitivity predicts
+   * - 4 % frequency jump in lock
+     - Loss of lock after 16 saturated cycles the integrator can't act on, band
+       search, calibrated again and locked
+   * - Preset lock rule
+     - Lock 31 cycles after the TDC lock cycle from a preset; with calibrate then
+       set, lock low until tracking
+   * - 15 out-of-range writes in lock
+     - Each refused with write_error, no register changed, lock held; a phase
+       select write accepted with lock held; a write of N drops lock
+   * - Reset, both builds
+     - No unknown output bit
+
+The bench's fault, ``tests/faults/logic_lock_late.patch``, makes lock_detect
+compare the registered in-range count instead of the count that includes the
+present cycle, so lock comes one cycle late. Applied to a copy of the project it
+gave logic.failures = 7 (the six phase-step cases and the preset lock rule).

@@ -12,13 +12,19 @@ module kavrel_logic #(
   parameter logic [3:0]  KI_SHIFT          = 4'd5,
   parameter logic        SHUNT_EN          = 1'b1,
   parameter logic [2:0]  SEL_CLK           = 3'd0,
-  parameter logic [2:0]  SEL_STROBE        = 3'd2
+  parameter logic [2:0]  SEL_STROBE        = 3'd2,
+  parameter logic        CALIBRATE         = 1'b0,
+  parameter logic [9:0]  CEILING_0         = 10'd720,
+  parameter logic [9:0]  CEILING_1         = 10'd720,
+  parameter logic [9:0]  CEILING_2         = 10'd720,
+  parameter logic [9:0]  CEILING_3         = 10'd720
 ) (
   input  logic        clk,
   input  logic        rst_n,
 
   input  logic        early,
   input  logic [6:0]  tdc,
+  input  logic        outq,
 
   input  logic        we,
   input  logic [3:0]  addr,
@@ -33,8 +39,21 @@ module kavrel_logic #(
   output logic [4:0]  n,
   output logic [2:0]  sel_clk,
   output logic [2:0]  sel_strobe,
-  output logic [13:0] code
+  output logic [13:0] code,
+
+  output logic        lock,
+  output logic        cal_fail,
+  output logic [2:0]  step
 );
+
+  // The safe gains are half the design gains at K = 0.2 LSB a fine code, so
+  // the loop stays stable up to four times that K. The open-loop codes sit
+  // half way up a column's fine codes.
+  localparam logic [4:0] SAFE_KP_MANTISSA = 5'd16;
+  localparam logic [3:0] SAFE_KP_SHIFT    = 4'd9;
+  localparam logic [4:0] SAFE_KI_MANTISSA = 5'd24;
+  localparam logic [3:0] SAFE_KI_SHIFT    = 4'd4;
+  localparam logic [2:0] OPEN_FINE        = 3'd4;
 
   // ------------------------------------------------------------------------
   // Registers
@@ -44,6 +63,11 @@ module kavrel_logic #(
   logic [4:0]  kp_mantissa, ki_mantissa;
   logic [3:0]  kp_shift, ki_shift;
   logic        restart;
+  logic        calibrate;
+  logic [1:0]  preset_band;
+  logic        gains_write;
+  logic [4:0]  norm_kp_mantissa, norm_ki_mantissa;
+  logic [3:0]  norm_kp_shift, norm_ki_shift;
 
   registers #(
     .RESET_N                 (N),
@@ -56,7 +80,8 @@ module kavrel_logic #(
     .RESET_KI_SHIFT          (KI_SHIFT),
     .RESET_SHUNT_EN          (SHUNT_EN),
     .RESET_SEL_CLK           (SEL_CLK),
-    .RESET_SEL_STROBE        (SEL_STROBE)
+    .RESET_SEL_STROBE        (SEL_STROBE),
+    .RESET_CALIBRATE         (CALIBRATE)
   ) u_registers (
     .clk               (clk),
     .rst_n             (rst_n),
@@ -65,8 +90,13 @@ module kavrel_logic #(
     .wdata             (wdata),
     .write_error       (write_error),
     .restart           (restart),
+    .gains_write       (gains_write),
+    .kp_mantissa_in    (norm_kp_mantissa),
+    .kp_shift_in       (norm_kp_shift),
+    .ki_mantissa_in    (norm_ki_mantissa),
+    .ki_shift_in       (norm_ki_shift),
     .n                 (n),
-    .band              (band),
+    .band              (preset_band),
     .preset_code       (preset_code),
     .preset_integrator (preset_integrator),
     .kp_mantissa       (kp_mantissa),
@@ -75,23 +105,116 @@ module kavrel_logic #(
     .ki_shift          (ki_shift),
     .shunt_en          (shunt_en),
     .sel_clk           (sel_clk),
-    .sel_strobe        (sel_strobe)
+    .sel_strobe        (sel_strobe),
+    .calibrate         (calibrate)
   );
 
   // ------------------------------------------------------------------------
-  // Start-up control
+  // Start-up sequence and lock
   // ------------------------------------------------------------------------
-  // The sequencer, band search, gain normalisation and lock detection take
-  // over load. Here the loop starts from the preset when reset is released,
-  // and a restarting register write reloads the preset.
-  logic load;
+  logic        open_loop, load_preset, load_found, safe_gains;
+  logic        hold, release_hold, normalising, offset_up;
+  logic [9:0]  open_coarse, found_coarse;
+  logic        lock_enable, loss;
 
-  assign load = restart;
+  sequencer #(
+    .CALIBRATE  (CALIBRATE),
+    .RESET_BAND (BAND),
+    .CEILING_0  (CEILING_0),
+    .CEILING_1  (CEILING_1),
+    .CEILING_2  (CEILING_2),
+    .CEILING_3  (CEILING_3)
+  ) u_sequencer (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .restart      (restart),
+    .calibrate    (calibrate),
+    .preset_band  (preset_band),
+    .loss         (loss),
+    .outq         (outq),
+    .tdc          (tdc),
+    .early        (early),
+    .open_loop    (open_loop),
+    .open_code    (open_coarse),
+    .load_preset  (load_preset),
+    .load_found   (load_found),
+    .found_code   (found_coarse),
+    .safe_gains   (safe_gains),
+    .hold         (hold),
+    .release_hold (release_hold),
+    .normalising  (normalising),
+    .offset_up    (offset_up),
+    .gains_write  (gains_write),
+    .kp_mantissa  (norm_kp_mantissa),
+    .kp_shift     (norm_kp_shift),
+    .ki_mantissa  (norm_ki_mantissa),
+    .ki_shift     (norm_ki_shift),
+    .band         (band),
+    .lock_enable  (lock_enable),
+    .cal_fail     (cal_fail),
+    .step         (step)
+  );
+
+  logic integrating;
+
+  lock_detect u_lock_detect (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .enable      (lock_enable),
+    .tdc         (tdc),
+    .integrating (integrating),
+    .lock        (lock),
+    .loss        (loss)
+  );
+
+  // ------------------------------------------------------------------------
+  // Filter load and gains
+  // ------------------------------------------------------------------------
+  // The integrator is loaded with the preset at a preset start, with the code
+  // found when the loop closes at the safe gains, and with the integrator held
+  // through normalisation when the final gains take over.
+  logic [13:0] found_code, open_code;
+  logic        load;
+  logic [28:0] load_integrator, filter_integrator;
+  logic [28:0] held_q;
+  logic [4:0]  loop_kp_mantissa, loop_ki_mantissa;
+  logic [3:0]  loop_kp_shift, loop_ki_shift;
+
+  assign found_code = {1'b0, found_coarse, OPEN_FINE};
+  assign open_code  = {1'b0, open_coarse, OPEN_FINE};
+  assign load       = load_preset || load_found || release_hold;
+
+  always_comb begin
+    load_integrator = held_q;
+    if (load_preset) begin
+      load_integrator = {1'b0, preset_integrator};
+    end else if (load_found) begin
+      load_integrator = {found_code, 15'd0};
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      held_q <= {1'b0, PRESET_INTEGRATOR};
+    end else if (hold) begin
+      held_q <= filter_integrator;
+    end
+  end
+
+  assign loop_kp_mantissa = safe_gains ? SAFE_KP_MANTISSA : kp_mantissa;
+  assign loop_kp_shift    = safe_gains ? SAFE_KP_SHIFT    : kp_shift;
+  assign loop_ki_mantissa = safe_gains ? SAFE_KI_MANTISSA : ki_mantissa;
+  assign loop_ki_shift    = safe_gains ? SAFE_KI_SHIFT    : ki_shift;
 
   // ------------------------------------------------------------------------
   // Loop filter
   // ------------------------------------------------------------------------
+  localparam int unsigned LOOP_CODE_LOW  = 1;
+  localparam int unsigned LOOP_CODE_HIGH = 8198;
+
   logic [28:0] filter_code;
+  logic        persistent;
+  logic        filter_clamped;
 
   loop_filter #(
     .RESET_INTEGRATOR ({1'b0, PRESET_INTEGRATOR})
@@ -100,17 +223,22 @@ module kavrel_logic #(
     .rst_n           (rst_n),
     .tdc             (tdc),
     .early           (early),
-    .kp_mantissa     (kp_mantissa),
-    .kp_shift        (kp_shift),
-    .ki_mantissa     (ki_mantissa),
-    .ki_shift        (ki_shift),
+    .kp_mantissa     (loop_kp_mantissa),
+    .kp_shift        (loop_kp_shift),
+    .ki_mantissa     (loop_ki_mantissa),
+    .ki_shift        (loop_ki_shift),
     .load            (load),
-    .load_integrator ({1'b0, preset_integrator}),
+    .load_integrator (load_integrator),
     .code_out        (filter_code),
-    .integrator      (),
+    .integrator      (filter_integrator),
     .saturated       (),
-    .persistent      ()
+    .persistent      (persistent)
   );
+
+  // the filter output sits at a clamp when the integrator can't move further
+  assign filter_clamped = (filter_code == 29'(LOOP_CODE_LOW) << 15) ||
+                          (filter_code == 29'(LOOP_CODE_HIGH) << 15);
+  assign integrating    = persistent && !filter_clamped;
 
   // ------------------------------------------------------------------------
   // Modulator and decode
@@ -125,18 +253,37 @@ module kavrel_logic #(
   localparam logic [9:0] PRESET_COARSE = 10'(PRESET_COUNT);
   localparam logic [3:0] PRESET_FINE   = 4'(PRESET_LINES);
 
+  // Open-loop codes and loaded codes pass the modulator's clear whole. During
+  // normalisation the modulator takes the held integrator with its known
+  // offset of one fine code, which stays inside the clamps because the
+  // integrator is clamped at K = 1 to 8198 and the modulator's fine window
+  // keeps the coarse count.
   logic [28:0] modulator_in;
+  logic        modulator_clear;
   logic [9:0]  coarse;
   logic [3:0]  fine_count;
 
-  assign modulator_in = load ? {1'b0, preset_code, 15'd0} : filter_code;
+  always_comb begin
+    modulator_in = filter_code;
+    if (open_loop) begin
+      modulator_in = {open_code, 15'd0};
+    end else if (load_preset) begin
+      modulator_in = {1'b0, preset_code, 15'd0};
+    end else if (load_found) begin
+      modulator_in = {found_code, 15'd0};
+    end else if (normalising) begin
+      modulator_in = offset_up ? held_q + 29'(1 << 15) : held_q - 29'(1 << 15);
+    end
+  end
+
+  assign modulator_clear = open_loop || load_preset || load_found;
 
   dsm2 #(
     .RESET_COARSE (PRESET_COARSE)
   ) u_dsm2 (
     .clk     (clk),
     .rst_n   (rst_n),
-    .clear   (load),
+    .clear   (modulator_clear),
     .code_in (modulator_in),
     .coarse  (coarse),
     .fine    (fine_count)

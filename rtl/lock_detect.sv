@@ -10,6 +10,7 @@ module lock_detect #(
 
   input  logic       enable,
   input  logic [6:0] tdc,
+  input  logic       integrating,
 
   output logic       lock,
   output logic       loss
@@ -44,7 +45,14 @@ module lock_detect #(
   // Lock and loss of lock
   // ------------------------------------------------------------------------
   // Loss of lock is armed only while lock is asserted, so the saturated
-  // cycles of a normal pull-in never restart calibration.
+  // cycles of a normal pull-in never restart calibration. It counts the
+  // saturated cycles that the integrator can't act on: those before a
+  // saturation of one sign has persisted long enough to reach it, and those
+  // with the filter at a code clamp. A 1 % supply step saturates the TDC for
+  // 60 to 70 cycles while the integrator removes it, and keeps lock, whereas
+  // cycle slips keep breaking the saturation of one sign and a clamped code
+  // never moves, and both lose lock. The count restarts at every
+  // unsaturated cycle.
   always_comb begin
     inside_d    = '0;
     saturated_d = '0;
@@ -62,7 +70,7 @@ module lock_detect #(
       end
     end else begin
       if (saturated) begin
-        saturated_d = saturated_q + 1'b1;
+        saturated_d = integrating ? saturated_q : saturated_q + 1'b1;
       end
       if (saturated_d == COUNT_BITS'(LOSS_CYCLES)) begin
         lock_d      = 1'b0;

@@ -12,7 +12,8 @@ module registers #(
   parameter logic [3:0]  RESET_KI_SHIFT          = 4'd5,
   parameter logic        RESET_SHUNT_EN          = 1'b1,
   parameter logic [2:0]  RESET_SEL_CLK           = 3'd0,
-  parameter logic [2:0]  RESET_SEL_STROBE        = 3'd2
+  parameter logic [2:0]  RESET_SEL_STROBE        = 3'd2,
+  parameter logic        RESET_CALIBRATE         = 1'b0
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -22,6 +23,12 @@ module registers #(
   input  logic [31:0] wdata,
   output logic        write_error,
   output logic        restart,
+
+  input  logic        gains_write,
+  input  logic [4:0]  kp_mantissa_in,
+  input  logic [3:0]  kp_shift_in,
+  input  logic [4:0]  ki_mantissa_in,
+  input  logic [3:0]  ki_shift_in,
 
   output logic [4:0]  n,
   output logic [1:0]  band,
@@ -33,7 +40,8 @@ module registers #(
   output logic [3:0]  ki_shift,
   output logic        shunt_en,
   output logic [2:0]  sel_clk,
-  output logic [2:0]  sel_strobe
+  output logic [2:0]  sel_strobe,
+  output logic        calibrate
 );
 
   // ------------------------------------------------------------------------
@@ -48,6 +56,7 @@ module registers #(
   localparam logic [3:0] ADDR_SHUNT_EN          = 4'd6;
   localparam logic [3:0] ADDR_SEL_CLK           = 4'd7;
   localparam logic [3:0] ADDR_SEL_STROBE        = 4'd8;
+  localparam logic [3:0] ADDR_CALIBRATE         = 4'd9;
 
   localparam logic [31:0] N_MIN        = 32'd10;
   localparam logic [31:0] N_MAX        = 32'd16;
@@ -63,6 +72,7 @@ module registers #(
   logic [3:0]  kp_shift_q, ki_shift_q;
   logic        shunt_en_q;
   logic [2:0]  sel_clk_q, sel_strobe_q;
+  logic        calibrate_q;
   logic        write_error_q, write_error_d;
   logic        restart_q, restart_d;
 
@@ -105,7 +115,7 @@ module registers #(
       ADDR_KP, ADDR_KI: begin
         legal    = fits_nine_bits && (32'(mantissa) >= MANTISSA_MIN);
       end
-      ADDR_SHUNT_EN: begin
+      ADDR_SHUNT_EN, ADDR_CALIBRATE: begin
         legal    = fits_one_bit;
         restarts = 1'b1;
       end
@@ -137,6 +147,7 @@ module registers #(
       shunt_en_q          <= RESET_SHUNT_EN;
       sel_clk_q           <= RESET_SEL_CLK;
       sel_strobe_q        <= RESET_SEL_STROBE;
+      calibrate_q         <= RESET_CALIBRATE;
       write_error_q       <= 1'b0;
       restart_q           <= 1'b0;
     end else begin
@@ -153,8 +164,12 @@ module registers #(
           ADDR_SHUNT_EN:          shunt_en_q          <= wdata[0];
           ADDR_SEL_CLK:           sel_clk_q           <= wdata[2:0];
           ADDR_SEL_STROBE:        sel_strobe_q        <= wdata[2:0];
+          ADDR_CALIBRATE:         calibrate_q         <= wdata[0];
           default:                ;
         endcase
+      end else if (gains_write) begin
+        {kp_shift_q, kp_mantissa_q} <= {kp_shift_in, kp_mantissa_in};
+        {ki_shift_q, ki_mantissa_q} <= {ki_shift_in, ki_mantissa_in};
       end
     end
   end
@@ -175,5 +190,6 @@ module registers #(
   assign shunt_en          = shunt_en_q;
   assign sel_clk           = sel_clk_q;
   assign sel_strobe        = sel_strobe_q;
+  assign calibrate         = calibrate_q;
 
 endmodule

@@ -109,10 +109,10 @@ module sequencer #(
   // ------------------------------------------------------------------------
   // Band search and gain normalisation
   // ------------------------------------------------------------------------
-  logic                   band_start, band_busy, band_done, band_fail;
+  logic                   band_start, band_busy, band_done;
   logic [1:0]             search_band;
   logic [COARSE_BITS-1:0] band_probe, band_ceiling;
-  logic                   norm_start, norm_busy, norm_done, norm_fail;
+  logic                   norm_start, norm_busy, norm_done;
 
   band_search #(
     .COARSE_BITS (COARSE_BITS),
@@ -130,7 +130,7 @@ module sequencer #(
     .outq_rise (outq_rise),
     .busy      (band_busy),
     .done      (band_done),
-    .fail      (band_fail),
+    .fail      (),
     .band      (search_band),
     .probe     (band_probe),
     .ceiling   (band_ceiling)
@@ -146,7 +146,7 @@ module sequencer #(
     .early       (early),
     .busy        (norm_busy),
     .done        (norm_done),
-    .fail        (norm_fail),
+    .fail        (),
     .offset_up   (offset_up),
     .kp_mantissa (kp_mantissa),
     .kp_shift    (kp_shift),

@@ -21,10 +21,10 @@ DESIGN    = (0.197, 0.0095)
 CORNERS   = {"ff_m40c": (1.83e-12, 1.64), "ss_125c": (4.75e-12, 0.63)}
 
 OUTPUTS = ("row", "col", "fine", "band", "shunt_en", "n", "sel_clk", "sel_strobe",
-           "code", "write_error")
+           "code", "write_error", "lock", "cal_fail", "step")
 
 ADDR_N, ADDR_BAND, ADDR_PRESET_CODE, ADDR_PRESET_INTEGRATOR = 0, 1, 2, 3
-ADDR_KP, ADDR_KI, ADDR_SHUNT_EN, ADDR_SEL_CLK, ADDR_SEL_STROBE = 4, 5, 6, 7, 8
+ADDR_KP, ADDR_KI, ADDR_SHUNT_EN, ADDR_SEL_CLK, ADDR_SEL_STROBE, ADDR_CALIBRATE = 4, 5, 6, 7, 8, 9
 
 
 def thermometer(ones):
@@ -46,6 +46,7 @@ def unknown_outputs(dut):
 async def start(dut, ones=4, early=0):
     dut.tdc.value = thermometer(ones)
     dut.early.value = early
+    dut.outq.value = 0
     dut.we.value = 0
     dut.addr.value = 0
     dut.wdata.value = 0
@@ -149,7 +150,7 @@ async def out_of_range_writes_are_refused(dut):
         (ADDR_PRESET_CODE, 8169), (ADDR_PRESET_INTEGRATOR, 8 * 2 ** 15 - 1),
         (ADDR_PRESET_INTEGRATOR, 8168 * 2 ** 15 + 1), (ADDR_KP, gain_word(15, 3)),
         (ADDR_KI, gain_word(16, 3) | 1 << 9), (ADDR_SHUNT_EN, 2), (ADDR_SEL_CLK, 8),
-        (ADDR_SEL_STROBE, 1 << 31), (9, 0), (15, 1),
+        (ADDR_SEL_STROBE, 1 << 31), (ADDR_CALIBRATE, 2), (10, 0), (15, 1),
     ]
     for addr, wdata in refused:
         assert not await write(dut, addr, wdata), (addr, wdata)

@@ -12,7 +12,8 @@ BUILD     = ROOT / "build" / "cocotb"
 SEED      = 1
 
 RTL_SOURCES = [RTL / name for name in (
-    "loop_filter.sv", "dsm2.sv", "thermo_decode.sv", "registers.sv", "kavrel_logic.sv")]
+    "loop_filter.sv", "dsm2.sv", "thermo_decode.sv", "registers.sv", "lock_detect.sv",
+    "band_search.sv", "gain_norm.sv", "sequencer.sv", "kavrel_logic.sv")]
 
 
 def run_cocotb(toplevel, test_module, parameters=None, name=None):
