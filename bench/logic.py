@@ -106,11 +106,11 @@ def main():
     misses = [name for name, passed in cases.items() if not passed]
     for name in misses:
         print(f"miss: {name}")
-    print(f"logic.failures = {len(misses)}")
-    print(f"logic.cases = {len(cases)}")
+    print(f"failures = {len(misses)}")
+    print(f"cases = {len(cases)}")
     if unknown is not None:
-        print(f"logic.unknown_after_reset = {unknown}")
-    print(f"logic.cpu_s = {cpu_seconds():.1f}")
+        print(f"unknown_after_reset = {unknown}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

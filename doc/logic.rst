@@ -668,9 +668,10 @@ edge, so that an open-loop search leaves the phase anywhere within half a
 reference period. Band curves are the dco bench's tuning curves at tt_25c
 (nine codes a band, interpolated monotonically), or linear bands where a case
 sets the loop gain. With the shunt off, the plant runs 8 % faster, an assumption
-of the bench. The bench prints logic.failures, logic.cases and
-logic.unknown_after_reset (output bits that are x or z in reset or in the 64
-cycles after it, in both builds), and a line for each failed case. It runs two
+of the bench. The bench prints failures, cases and unknown_after_reset (output
+bits that are x or z in reset or in the 64 cycles after it, in both builds),
+which signoff reads as logic.failures, logic.cases and logic.unknown_after_reset,
+and a line for each failed case. It runs two
 builds of the logic, one with CALIBRATE = 1 and one with CALIBRATE = 0, as the
 wrapper has it.
 

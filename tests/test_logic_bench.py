@@ -49,6 +49,6 @@ def test_short_run_prints_its_figures(tmp_path):
         cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr[-2000:]
     values = figures(result.stdout)
-    assert values["logic.failures"] == 0, result.stdout
-    assert values["logic.cases"] == 4
-    assert values["logic.unknown_after_reset"] == 0
+    assert values["failures"] == 0, result.stdout
+    assert values["cases"] == 4
+    assert values["unknown_after_reset"] == 0
