@@ -217,7 +217,9 @@ The calibrate register (reset parameter CALIBRATE) selects one of two starts,
 which the sequencer runs after reset and after every restarting register write.
 
 With calibrate clear the start is a preset start, as the co-simulation wrapper
-uses it. The loop closes at the first edge on the preset band, code, integrator
+uses it. Only band search and code search read outq, so a preset start runs the
+same whether or not outq is connected, and the wrapper may leave outq, lock,
+cal_fail and step unconnected. The loop closes at the first edge on the preset band, code, integrator
 and gains, and a restarting write reloads them. The preset stands for a
 calibration made before at the same corner, so lock detection is enabled at once.
 This is the preset path's rule: an explicit preset start is the only start that

@@ -46,9 +46,9 @@ module kavrel_logic #(
   output logic [2:0]  step
 );
 
-  // The safe gains are half the design gains at K = 0.2 LSB a fine code, so
-  // the loop stays stable up to four times that K. The open-loop codes sit
-  // half way up a column's fine codes.
+  // The safe gains are half the design gains at a loop gain of 0.2 LSB a fine
+  // code, so the loop stays stable up to four times that gain. Open-loop codes
+  // sit half way up a column's fine codes.
   localparam logic [4:0] SAFE_KP_MANTISSA = 5'd16;
   localparam logic [3:0] SAFE_KP_SHIFT    = 4'd9;
   localparam logic [4:0] SAFE_KI_MANTISSA = 5'd24;
