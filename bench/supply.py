@@ -311,7 +311,13 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
     if state is not None:
         presets = slow_presets(state, spice.corner(corner)["vdd"], scale, preset)
         lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets.items()))
-    lines += [f".options method=trap reltol={timing['reltol']:g}",
+    # With the shunt off, the gates of the enabled shunt units float at DC,
+    # and at ss_m40c the operating point failed on line_on. A nodeset on the
+    # line drivers and a 1 Gohm rshunt, which leaks under 1 nA a node, cure
+    # it, where a 1 Tohm rshunt did not.
+    vdd = spice.corner(corner)["vdd"] * scale
+    lines += [f".nodeset v(line_on)=0 v(line_off)={vdd:.4g}",
+              f".options method=trap reltol={timing['reltol']:g} rshunt=1e9",
               f".tran 1p {stop * 1e9:.4f}n 0 {timing['max_step'] * 1e12:g}p",
               ".control", "run",
               "let dph = v(ph0) - v(ph4)",
