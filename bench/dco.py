@@ -44,6 +44,7 @@ PERIODS        = 3
 PAIR_PERIODS   = 6
 SETTLE_NS      = 0.05
 STARTUP_NS     = 2.0
+LINE_EDGE_PS   = 20
 
 
 # ---------------------------------------------------------------------------
@@ -158,12 +159,41 @@ def instance(name, subckt, ports, nets):
 # Deck
 # ---------------------------------------------------------------------------
 
+def schedule_levels(schedule):
+    """Levels of every DCR line over a code schedule [(t_ns, code), ...] starting at 0 ns."""
+    if not schedule or schedule[0][0] != 0:
+        raise ValueError(f"a code schedule must start at 0 ns: {schedule!r}")
+    times = [t for t, _ in schedule]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError(f"schedule times must rise: {times}")
+    per_code = [line_levels(code) for _, code in schedule]
+    return {line: [levels[line] for levels in per_code] for line in per_code[0]}
+
+
+def line_pwl(times_ns, levels, vdd, edge_ps=LINE_EDGE_PS):
+    """PWL input of a line's inverter: high where the line must be on (pulled low)."""
+    points = [f"0 {vdd if levels[0] else 0:g}"]
+    for time, before, after in zip(times_ns[1:], levels, levels[1:]):
+        if before != after:
+            points.append(f"{time:.4f}n {vdd if before else 0:g}")
+            points.append(f"{time + edge_ps / 1000:.4f}n {vdd if after else 0:g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
 def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=None,
-             periods=PERIODS):
-    """One DCO transient: DCR and ring with product load, lines held through kit cells."""
+             periods=PERIODS, record=None, max_step_ps=1.0, schedule=None):
+    """One DCO transient: DCR and ring with product load, lines held through kit cells.
+
+    With a schedule [(t_ns, code), ...] the code steps during the run, and every
+    line that changes gets its own kit inverter driven by a PWL source.
+    """
     if band not in range(BANDS):
         raise ValueError(f"band {band} outside 0..{BANDS - 1}")
-    levels = line_levels(code)
+    if schedule is None:
+        schedule = [(0, code)]
+    elif schedule[0][1] != code:
+        raise ValueError(f"schedule starts at code {schedule[0][1]}, not {code}")
+    levels = schedule_levels(schedule)
     vdd = spice.corner(corner)["vdd"]
     ports = {name: subckt_ports(netlist, name) for name in BLOCKS}
     for name in ("ring", "dcr"):
@@ -173,16 +203,31 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
     nets = {"vdd": "vdd", "vss": "0", "vring": "vring", "vg": "vg", "en": "en_buf",
             "band0": "band0", "band1": "band1"}
     nets.update({f"ph{k}": f"ph{k}" for k in range(8)})
-    nets.update({line: ("line_on" if on else "line_off") for line, on in levels.items()})
+    # DCR and shunt lines outside the static code (the fine bank's upper
+    # cells) are held off
+    for name in ("dcr", "shunt"):
+        for port in ports[name] or []:
+            if re.fullmatch(r"(row|col|fine)_n\d+", port) and port not in levels:
+                levels[port] = [False] * len(schedule)
+    nets.update({line: f"ln_{line}" for line in levels})
 
     lines = [f"* dco bench, code {code}, band {band}", spice.header(corner), netlist, "",
              "Vdd    vdd  0  {vdd}", ""]
 
-    # line drivers
-    lines += ["Xon    0  vdd  vdd  line_on   INVx1_ASAP7_75t_R",
-              "Xoff   0  vdd  0    line_off  INVx1_ASAP7_75t_R",
-              f"Xband0 0  vdd  {'vdd' if band & 1 else '0'}  band0  BUFx2_ASAP7_75t_R",
-              f"Xband1 0  vdd  {'vdd' if band & 2 else '0'}  band1  BUFx2_ASAP7_75t_R", ""]
+    # Line drivers, one kit inverter a line as in the product. A single
+    # inverter shared by every line settled with a 0.9 ns time constant under
+    # the DCR's gate load and held the frequency 6000 ppm off at the start.
+    lines += [f"Xband0 0  vdd  {'vdd' if band & 1 else '0'}  band0  BUFx2_ASAP7_75t_R",
+              f"Xband1 0  vdd  {'vdd' if band & 2 else '0'}  band1  BUFx2_ASAP7_75t_R"]
+    times = [t for t, _ in schedule]
+    for line, steps in levels.items():
+        if len(set(steps)) > 1:
+            lines.append(f"Vin_{line} in_{line} 0 {line_pwl(times, steps, vdd)}")
+            source = f"in_{line}"
+        else:
+            source = "vdd" if steps[0] else "0"
+        lines.append(f"X_{line} 0 vdd {source} ln_{line} INVx1_ASAP7_75t_R")
+    lines.append("")
 
     # oscillator
     lines += [instance("Xdcr", "dcr", ports["dcr"], nets),
@@ -238,14 +283,16 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
     else:
         raise ValueError(f"unknown start {start!r}")
 
-    # the nodeset on the shared line drivers and rshunt at 1 Tohm only help the
+    # the nodeset on the line drivers and rshunt at 1 Tohm only help the
     # operating point converge, which at some codes it otherwise does not
-    lines += [f".nodeset v(line_on)=0 v(line_off)={vdd:g}",
+    lines += [".nodeset " + " ".join(f"v(ln_{line})={0 if steps[0] else vdd:g}" for line, steps in levels.items()),
               ".options method=trap rshunt=1e12",
-              f".tran 1p {tstop_ns:.4f}n 0 1p",
+              f".tran 1p {tstop_ns:.4f}n 0 {max_step_ps:.4g}p",
               ".control", "run",
               "let dph = v(ph0) - v(ph4)"]
-    if start in ("latched", "low"):
+    if record is not None:
+        lines += ["set wr_vecnames", f"wrdata {record} dph v(vring) i(vdd)"]
+    elif start in ("latched", "low"):
         late = tstop_ns * 0.8
         lines += [f"meas tran swing pp dph from={late:.4f}n to={tstop_ns:.4f}n",
                   f"meas tran vring_avg avg v(vring) from={late:.4f}n to={tstop_ns:.4f}n",
@@ -468,7 +515,7 @@ def startup(band, start, corner, workdir, code=CODE_MAX):
 
 
 def lock_point(divider, corner, workdir):
-    """Lock band, code, drop and fine step for one divider."""
+    """Lock band, code, drop and fine step for one divider, from single runs."""
     target = divider * REFERENCE_GHZ
     band = choose_band(band_edges(corner, workdir), target)
     band, code = find_code(target, corner, workdir, band=band, runs=LOCK_RUNS)
@@ -476,6 +523,88 @@ def lock_point(divider, corner, workdir):
     low, high = dco_pair(column, column + FINES, band, corner, workdir)
     return {"band": band, "code": code, "f_ghz": _known(corner, band)[code], "drop": low["drop"],
             "power_mw": low["power_mw"], "fine_step_pct": step_pct(low["f_ghz"], high["f_ghz"], FINES)}
+
+
+# ---------------------------------------------------------------------------
+# Settled figures
+# ---------------------------------------------------------------------------
+
+def step_codes(code):
+    """Codes read around a lock code: the steps into and out of its row, and its column's fine steps.
+
+    Returns (into, column, out), where into and out are (last code before, first
+    code of) a row and column is (first, first + 7, first + 8) of the code's
+    column, moved down one column in the row's last column so the column step
+    stays inside the row. A row at either end of the code has no step beyond it.
+    """
+    row, column, _ = split_code(code)
+    column = min(column, COLUMNS - 1)
+    first = 256 * row + 8 * column
+    into = (256 * row - 1, 256 * row) if row > 0 else None
+    out = (256 * row + 255, 256 * row + 256) if 256 * row + 256 <= CODE_MAX else None
+    return into, (first, first + FINES, first + FINES + 1), out
+
+
+def row_steps(frequencies, code):
+    """Row steps into and out of a code's row and its column step, in fine codes, with the fine gain in Hz."""
+    into, column, out = step_codes(code)
+    needed = [c for pair in (into, out) if pair for c in pair] + list(column)
+    missing = [c for c in needed if c not in frequencies]
+    if missing:
+        raise KeyError(f"codes {missing} were not read")
+    first, last, next_first = column
+    fine_hz = (frequencies[last] - frequencies[first]) / FINES
+    if not fine_hz > 0:
+        raise ValueError(f"frequency does not rise over the fine steps of code {first}")
+    result = {"fine_hz": fine_hz, "column_fine": (frequencies[next_first] - frequencies[last]) / fine_hz}
+    for side, pair in (("into", into), ("out", out)):
+        result[f"{side}_fine"] = None if pair is None else (frequencies[pair[1]] - frequencies[pair[0]]) / fine_hz
+    sides = [result[f"{side}_fine"] for side in ("into", "out") if result[f"{side}_fine"] is not None]
+    if not sides:
+        raise ValueError(f"code {code} has no row step on either side")
+    result["error_fine"] = max(abs(step - result["column_fine"]) for step in sides)
+    return result
+
+
+def band_table(corner, workdir):
+    """Code 0 and ceiling readings of every band, top band first, so its ceiling seeds the others."""
+    from bench import settle
+    table = {}
+    ceiling = CODE_MAX
+    for band in reversed(range(BANDS)):
+        ceiling, top = settle.band_ceiling(corner, workdir, band, first=ceiling)
+        bottom = settle.settled_frequency(corner, workdir, band, 0)
+        table[band] = {"ceiling": ceiling, "low": bottom, "high": top}
+    return table
+
+
+def lock_figures(divider, corner, workdir, table):
+    """Settled lock code for one divider, with its drop, fine step and row steps."""
+    from bench import settle
+    target = divider * REFERENCE_GHZ * 1e9
+    edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
+    band = choose_band(edges, target / 1e9)
+    lock = settle.lock_code(corner, workdir, target, band=band)
+    into, column, out = step_codes(lock["code"])
+    codes = [c for c in (into or ()) + column + (out or ())]
+    readings = settle.settled_codes(corner, workdir, band, codes)
+    frequencies = {c: r["f_hz"] for c, r in zip(codes, readings)}
+    steps = row_steps(frequencies, lock["code"])
+    lock.update(steps=steps, fine_step_pct=steps["fine_hz"] / lock["f_hz"] * 100)
+    return lock
+
+
+def drift_figure(band, corner, workdir, f_target_hz=5.0e9, tail_windows=None):
+    """Frequency change over the windows after settling, at the band's code nearest the target."""
+    from bench import settle
+    tail_windows = tail_windows or settle.DRIFT_WINDOWS
+    name = settle.corner_name(corner)
+    points = {c: r["f_hz"] for (n, b, c), r in settle._cache.items() if (n, b) == (name, band)}
+    code = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
+    if abs(points[code] / f_target_hz - 1) > 1e-3:
+        code = settle.next_code(points, f_target_hz)
+    reading = settle.settled_frequency(corner, workdir, band, code, tail_windows=tail_windows)
+    return code, reading
 
 
 # ---------------------------------------------------------------------------
@@ -489,33 +618,56 @@ def main():
     parser.add_argument("--startup", action="store_true", help="start-up check in every band")
     args = parser.parse_args()
 
-    corner = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt_25c"
-    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/kavrel/dco/{corner}")
+    from bench import settle
+    name = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt_25c"
+    corner = spice.corner(name)
+    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"build/dco/{name}")
     status = 0
     try:
-        # band edges
-        edges = band_edges(corner, workdir)
+        # band edges, each band up to its ceiling code
+        table = band_table(corner, workdir)
+        edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
         for band, (low, high) in enumerate(edges):
             print(f"band{band}_low_ghz = {low:.4f}")
             print(f"band{band}_high_ghz = {high:.4f}")
+            print(f"band{band}_ceiling_code = {table[band]['ceiling']}")
+            print(f"band{band}_ceiling_drop_v = {table[band]['high']['drop_v']:.4f}")
         print(f"f_low_ghz = {edges[0][0]:.4f}")
         print(f"f_high_ghz = {edges[-1][1]:.4f}")
         print(f"overlap_min_pct = {overlap_pct(edges):.2f}")
-        print(f"code_max_drop_v = {min(_results[(corner, b, CODE_MAX)]['drop'] for b in range(BANDS)):.4f}")
 
-        # lock codes
+        # lock codes, each with its frequency
+        errors = []
         for divider in sorted(DIVIDERS, reverse=True):
-            lock = lock_point(divider, corner, workdir)
+            lock = lock_figures(divider, corner, workdir, table)
+            steps = lock["steps"]
             print(f"n{divider}_band = {lock['band']}")
             print(f"n{divider}_code = {lock['code']}")
-            print(f"n{divider}_f_ghz = {lock['f_ghz']:.4f}")
-            print(f"n{divider}_drop_v = {lock['drop']:.4f}")
+            print(f"n{divider}_f_ghz = {lock['f_hz'] / 1e9:.5f}")
+            print(f"n{divider}_error_ppm = {lock['error_ppm']:.0f}")
+            print(f"n{divider}_drop_v = {lock['drop_v']:.4f}")
             print(f"n{divider}_fine_step_pct = {lock['fine_step_pct']:.5f}")
+            print(f"n{divider}_column_step_fine = {steps['column_fine']:.2f}")
+            for side in ("into", "out"):
+                if steps[f"{side}_fine"] is not None:
+                    print(f"n{divider}_row_{side}_fine = {steps[side + '_fine']:.2f}")
+            print(f"n{divider}_row_step_error_fine = {steps['error_fine']:.2f}")
             if divider == 16:
                 print(f"n16_power_mw = {lock['power_mw']:.3f}")
+            errors.append(steps["error_fine"])
+        print(f"row_step_error_fine = {max(errors):.2f}")
 
-        # row step, least at the top row where the conductance is highest
-        print(f"row_step_min_pct = {row_step_pct(ROWS, BANDS - 1, corner, workdir):.4f}")
+        # drift after settling at each band's 5 GHz code
+        drifts = []
+        for band in range(BANDS):
+            if edges[band][1] * 1e9 < BAND_MARGIN * 5.0e9 or edges[band][0] * 1e9 > 5.0e9 / BAND_MARGIN:
+                continue
+            code, reading = drift_figure(band, corner, workdir)
+            print(f"drift_b{band}_code = {code}")
+            print(f"drift_b{band}_f_ghz = {reading['f_hz'] / 1e9:.5f}")
+            print(f"drift_b{band}_ppm = {reading['drift_ppm']:.1f}")
+            drifts.append(abs(reading["drift_ppm"]))
+        print(f"settle_drift_ppm = {max(drifts):.1f}")
 
         # start from the latched and the all-low state at the highest VRING
         cases = [(band, start) for band in range(BANDS) for start in ("latched", "low")] \
@@ -526,12 +678,12 @@ def main():
             ratios.append(swing / vring)
             print(f"start_b{band}_{start}_swing_v = {swing:.4f}")
         print(f"startup_swing_min = {min(ratios):.4f}")
-    except (spice.SimulationError, KeyError, ValueError) as error:
+    except (spice.SimulationError, KeyError, ValueError, RuntimeError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         status = 1
     finally:
-        if RUN_LOG:
-            seconds = [spent for _, spent in RUN_LOG]
+        if RUN_LOG or settle.RUN_LOG:
+            seconds = [spent for _, spent in RUN_LOG + settle.RUN_LOG]
             print(f"dco_runs = {len(seconds)}")
             print(f"dco_run_cpu_s = {sum(seconds) / len(seconds):.2f}")
             print(f"dco_cpu_s = {sum(seconds):.1f}")

@@ -51,14 +51,33 @@ def test_instance_raises_on_an_unknown_port():
 # Static deck
 # ---------------------------------------------------------------------------
 
-def test_dcr_lines_follow_the_code():
+def driver_input(deck, line):
+    match = re.search(rf"^X_{line} 0 vdd (\S+) ln_{line} INVx1_ASAP7_75t_R$", deck, re.M)
+    assert match, f"no driver for {line}"
+    return match.group(1)
+
+
+def test_every_dcr_line_has_its_own_inverter_set_by_the_code():
     deck = dco.dco_deck(256 * 2 + 8 * 3 + 5, 1, "tt_25c", NETLIST, 2.0)
     nets = dict(zip(DCR_PORTS, instance_nets(deck, "Xdcr")))
-    assert nets["row_n1"] == "line_on" and nets["row_n2"] == "line_off"
-    assert nets["col_n2"] == "line_on" and nets["col_n3"] == "line_off"
-    assert nets["fine_n4"] == "line_on" and nets["fine_n5"] == "line_off"
-    assert "Xon    0  vdd  vdd  line_on   INVx1_ASAP7_75t_R" in deck
-    assert "Xoff   0  vdd  0    line_off  INVx1_ASAP7_75t_R" in deck
+    assert all(nets[port] == f"ln_{port}" for port in DCR_PORTS[2:])
+    for on, off in (("row_n1", "row_n2"), ("col_n2", "col_n3"), ("fine_n4", "fine_n5")):
+        assert driver_input(deck, on) == "vdd" and driver_input(deck, off) == "0"
+    assert len(re.findall(r"^X_\w+ .*INVx1_ASAP7_75t_R$", deck, re.M)) == 69
+
+
+def test_a_schedule_drives_only_the_changing_lines_by_pwl():
+    schedule = [(0, 256 * 3 - 1), (2.0, 256 * 3)]
+    deck = dco.dco_deck(256 * 3 - 1, 1, "tt_25c", NETLIST, 4.0, schedule=schedule)
+    assert driver_input(deck, "row_n2") == "in_row_n2"
+    assert driver_input(deck, "col_n30") == "in_col_n30"
+    assert driver_input(deck, "row_n0") == "vdd" and driver_input(deck, "row_n3") == "0"
+    assert "Vin_row_n2 in_row_n2 0 pwl(0 0 2.0000n 0 2.0200n 0.7)" in deck
+    assert "Vin_col_n30 in_col_n30 0 pwl(0 0.7 2.0000n 0.7 2.0200n 0)" in deck
+    with pytest.raises(ValueError):
+        dco.dco_deck(5, 1, "tt_25c", NETLIST, 4.0, schedule=[(0, 6), (2.0, 5)])
+    with pytest.raises(ValueError):
+        dco.dco_deck(5, 1, "tt_25c", NETLIST, 4.0, schedule=[(0, 5), (2.0, 6), (1.0, 7)])
 
 
 @pytest.mark.parametrize("band, bit0, bit1", [(1, "vdd", "0"), (2, "0", "vdd")])
@@ -79,7 +98,7 @@ def test_shunt_only_when_both_blocks_exist():
     assert "Xshunt" not in dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0)
     deck = dco.dco_deck(256 * 3, 0, "tt_25c", WITH_SHUNT, 2.0)
     nets = dict(zip(SHUNT_PORTS, instance_nets(deck, "Xshunt")))
-    assert nets["row_n2"] == "line_on" and nets["row_n3"] == "line_off"
+    assert nets["row_n2"] == "ln_row_n2" and nets["row_n3"] == "ln_row_n3"
     assert nets["en"] == "en_buf"
 
 

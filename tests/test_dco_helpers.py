@@ -140,3 +140,59 @@ def test_interpolation_raises_outside_or_on_falling_points():
         dco.interpolate_code({0: 2.0, 8191: 1.5}, 1.8)
     with pytest.raises(ValueError):
         dco.interpolate_code({0: 2.0}, 2.0)
+
+
+# ---------------------------------------------------------------------------
+# Row and column steps around a lock code
+# ---------------------------------------------------------------------------
+
+def test_step_codes_known_answers():
+    into, column, out = dco.step_codes(256 * 23 + 8 * 12 + 5)
+    assert into == (256 * 23 - 1, 256 * 23)
+    assert out == (256 * 24 - 1, 256 * 24)
+    assert column == (256 * 23 + 96, 256 * 23 + 103, 256 * 23 + 104)
+
+
+def test_step_codes_at_the_ends():
+    into, column, out = dco.step_codes(5)
+    assert into is None and out == (255, 256) and column == (0, 7, 8)
+    into, column, out = dco.step_codes(8191)
+    assert out is None and into == (7935, 7936)
+    assert column == (8176, 8183, 8184)
+
+
+def frequencies_for(code, fine_hz, column_fine, into_fine, out_fine, f0=5e9):
+    into, column, out = dco.step_codes(code)
+    values = {column[0]: f0, column[1]: f0 + 7 * fine_hz, column[2]: f0 + (7 + column_fine) * fine_hz}
+    values.update({into[0]: f0, into[1]: f0 + into_fine * fine_hz})
+    values.update({out[0]: f0, out[1]: f0 + out_fine * fine_hz})
+    return values
+
+
+def test_row_steps_in_fine_codes():
+    steps = dco.row_steps(frequencies_for(6000, 250e3, 1.5, 3.0, 0.5), 6000)
+    assert steps["fine_hz"] == pytest.approx(250e3)
+    assert steps["column_fine"] == pytest.approx(1.5)
+    assert steps["into_fine"] == pytest.approx(3.0)
+    assert steps["out_fine"] == pytest.approx(0.5)
+    assert steps["error_fine"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("into, out", [(12.0, 2.0), (2.0, 12.0)])
+def test_row_step_error_is_the_worse_side_in_both_orders(into, out):
+    assert dco.row_steps(frequencies_for(6000, 250e3, 1.5, into, out), 6000)["error_fine"] == pytest.approx(10.5)
+
+
+def test_a_row_step_that_lowers_the_frequency_counts_in_full():
+    steps = dco.row_steps(frequencies_for(6000, 250e3, 1.5, -3.0, 1.5), 6000)
+    assert steps["into_fine"] == pytest.approx(-3.0)
+    assert steps["error_fine"] == pytest.approx(4.5)
+
+
+def test_row_steps_refuse_missing_or_falling_points():
+    values = frequencies_for(6000, 250e3, 1.5, 3.0, 0.5)
+    del values[dco.step_codes(6000)[2][1]]
+    with pytest.raises(KeyError):
+        dco.row_steps(values, 6000)
+    with pytest.raises(ValueError):
+        dco.row_steps(frequencies_for(6000, -250e3, 1.5, 3.0, 0.5), 6000)

@@ -1,0 +1,528 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# settle.py    settled DCO frequency and the settled code search
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import dco, spice  # noqa: E402
+from model import measure  # noqa: E402
+
+# Two-window rule. With one kit inverter a DCR line the deck loses 200 to
+# 300 ppm in its first nanosecond at tt_25c and then creeps up by 60 to
+# 80 ppm over the next 3 ns, which 0.5 ns windows pass as settled, so a
+# single run reads 1 ns windows from 1 ns on.
+WINDOW_NS      = 1.0
+SKIP_NS        = 1.0
+AGREE_PPM      = 50.0
+FIRST_WINDOWS  = 3
+MAX_WINDOWS    = 12
+SKIP_RISES     = 2
+
+# Codes stepped within one run. A step of a few codes moves the frequency
+# too little to start the creep, so its segment reads 0.5 ns windows. A
+# step across a row waits 1 ns first.
+STEP_WINDOW_NS = 0.5
+STEP_WINDOWS   = 2
+SMALL_STEP     = 16
+SMALL_GUARD_NS = 0.3
+LARGE_GUARD_NS = 1.0
+
+# A 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm,
+# against 10 ppm at 1 ps, so the settled runs keep the 1 ps step.
+MAX_STEP_PS    = 1.0
+
+# drift after settling, read over 4 ns
+DRIFT_WINDOWS  = 8
+
+# code search
+TOLERANCE_PPM  = 1000.0
+AIM_PPM        = 150.0
+SEARCH_RUNS    = 8
+DROP_MIN_V     = 0.15
+DROP_SPARE_V   = 0.002
+BAND_MARGIN    = dco.BAND_MARGIN
+BASE_CODES     = dco.BASE_CODES
+CODE_MAX       = dco.CODE_MAX
+FINES          = dco.FINES
+
+
+class NotSettled(RuntimeError):
+    pass
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Two-window rule
+# ---------------------------------------------------------------------------
+
+def window_frequencies(edges, window_s):
+    """Frequencies over successive windows of whole periods, each about window_s long."""
+    edges = measure.as_increasing(edges, "edges", minimum=3)
+    if not window_s > 0:
+        raise ValueError(f"window of {window_s} s")
+    periods = max(1, round(window_s / float(np.mean(np.diff(edges)))))
+    count = (len(edges) - 1) // periods
+    if count < 1:
+        raise NotSettled(f"{len(edges)} edges hold no window of {periods} periods")
+    starts = edges[0:count * periods:periods]
+    ends = edges[periods:count * periods + 1:periods]
+    return periods / (ends - starts), starts, ends
+
+
+def settle_index(frequencies, agree_ppm=AGREE_PPM):
+    """First window that agrees with the one before it within agree_ppm."""
+    values = measure.as_vector(frequencies, "frequencies", minimum=1)
+    if np.any(values <= 0):
+        raise ValueError("frequencies must be positive")
+    for index in range(1, len(values)):
+        if abs(values[index] / values[index - 1] - 1) * 1e6 <= agree_ppm:
+            return index
+    raise NotSettled(f"no two of {len(values)} windows agree within {agree_ppm:g} ppm")
+
+
+def settled_reading(time, dph, vring, window_s=WINDOW_NS * 1e-9, tail_windows=0, agree_ppm=AGREE_PPM,
+                    skip_s=0.0, supply_a=None):
+    """Settled frequency, VRING and supply current over its window, and the drift over the windows after it."""
+    time, dph = measure.as_waveform(time, dph)
+    vring = measure.as_vector(vring, "vring", minimum=len(time))
+    if len(vring) != len(time):
+        raise measure.MeasurementError(f"vring has {len(vring)} points, time {len(time)}")
+    if supply_a is not None:
+        supply_a = measure.as_vector(supply_a, "supply current", minimum=len(time))
+        if len(supply_a) != len(time):
+            raise measure.MeasurementError(f"supply current has {len(supply_a)} points, time {len(time)}")
+    edges = measure.crossings(time, dph, 0.0, "rising")[SKIP_RISES:]
+    edges = edges[edges >= time[0] + skip_s]
+    frequencies, starts, ends = window_frequencies(edges, window_s)
+    index = settle_index(frequencies, agree_ppm)
+    if len(frequencies) - 1 - index < tail_windows:
+        raise NotSettled(f"settled at window {index}, but {tail_windows} more are needed")
+    inside = (time >= starts[index]) & (time <= ends[index])
+    after = frequencies[index:index + tail_windows + 1]
+    drifts = (after / frequencies[index] - 1) * 1e6
+    return {"f_hz":       float(frequencies[index]),
+            "vring_v":    float(np.mean(vring[inside])),
+            "supply_a":   None if supply_a is None else float(-np.mean(supply_a[inside])),
+            "settled_ns": float(ends[index] * 1e9),
+            "drift_ppm":  float(drifts[np.argmax(np.abs(drifts))]),
+            "index":      int(index),
+            "windows":    [float(f) for f in frequencies]}
+
+
+# ---------------------------------------------------------------------------
+# Settled runs
+# ---------------------------------------------------------------------------
+
+def corner_name(corner):
+    """Name of a corner given as the dict of spice.corner(), checked."""
+    if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
+        raise ValueError(f"corner must be a dict with a name, not {corner!r}")
+    for key in ("vdd", "temp"):
+        value = corner.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"corner {corner['name']!r} has no usable {key}")
+    return corner["name"]
+
+
+_cache = {}
+RUN_LOG = []
+
+
+def _cpu_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def _deck(code, band, name, f_guess_hz, windows, start):
+    stop_ns = SKIP_NS + run_length_ns(windows, f_guess_hz)
+    return dco.dco_deck(code, band, name, dco._netlist(), stop_ns, start=start,
+                        vring_guess=dco._guess_vring(code, name), record="wave.txt", max_step_ps=MAX_STEP_PS)
+
+
+def _record(workdir, run):
+    time, values = measure.read_wrdata(Path(workdir) / f"{run}.txt")
+    for name in ("dph", "v(vring)"):
+        if name not in values:
+            raise measure.MeasurementError(f"{run}.txt holds no {name}")
+    return time, values
+
+
+def _supply(values, run):
+    for name in ("i(vdd)", "vdd#branch"):
+        if name in values:
+            return values[name]
+    raise measure.MeasurementError(f"{run}.txt holds no supply current")
+
+
+def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=None):
+    """Settled frequency, VRING and drop at one band and code.
+
+    The run is sized for FIRST_WINDOWS windows after the start. A run that has
+    not settled in them is repeated with twice the windows, up to MAX_WINDOWS,
+    and then the point is refused.
+    """
+    name = corner_name(corner)
+    if band not in range(dco.BANDS):
+        raise ValueError(f"band {band} outside 0..{dco.BANDS - 1}")
+    dco.split_code(code)
+    key = (name, band, code)
+    if key in _cache and len(_cache[key]["windows"]) - 1 - _cache[key]["index"] >= tail_windows:
+        return _cache[key]
+
+    # The edge start settles about 1 ns sooner than the kick, whose operating
+    # point is the fallback where the forced one does not converge.
+    guess = f_guess_hz or _guess_hz(name, band, code)
+    windows = FIRST_WINDOWS + tail_windows
+    start = "edge"
+    while True:
+        run = f"settle_{name}_b{band}_c{code}_w{windows}"
+        deck = _deck(code, band, name, guess, windows, start).replace("wave.txt", f"{run}.txt")
+        started = _cpu_seconds()
+        try:
+            spice.run(deck, workdir, run)
+        except spice.SimulationError:
+            RUN_LOG.append((run, _cpu_seconds() - started))
+            log = Path(workdir) / f"{run}.log"
+            if start == "edge" and log.exists() and "op failed" in log.read_text(errors="replace"):
+                start = "run"
+                continue
+            raise
+        RUN_LOG.append((run, _cpu_seconds() - started))
+        time, values = _record(workdir, run)
+        try:
+            reading = settled_reading(time, values["dph"], values["v(vring)"], tail_windows=tail_windows,
+                                      skip_s=SKIP_NS * 1e-9, supply_a=_supply(values, run))
+        except NotSettled:
+            if windows >= MAX_WINDOWS:
+                raise
+            windows = min(2 * windows, MAX_WINDOWS)
+            continue
+        break
+    vdd = spice.corner(name)["vdd"]
+    reading.update(band=band, code=code, drop_v=vdd - reading["vring_v"], power_mw=reading["supply_a"] * vdd * 1e3)
+    _cache[key] = reading
+    return reading
+
+
+def run_length_ns(windows, f_hz, window_ns=WINDOW_NS):
+    """Time that holds the skipped rises and the given windows of whole periods, with spare periods.
+
+    A window rounds to whole periods either way, so each is sized one period long.
+    """
+    if not f_hz > 0 or windows < 1:
+        raise ValueError(f"{windows} windows at {f_hz} Hz")
+    period_ns = 1e9 / f_hz
+    periods = max(1, round(window_ns / period_ns)) + 1
+    return (SKIP_RISES + 2 + windows * periods) * period_ns
+
+
+def schedule_times(codes, f_hz=5e9, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS):
+    """Start of every code's segment and its guard in ns, and the stop time, for codes stepped in one run."""
+    if len(codes) < 1:
+        raise ValueError("a schedule needs at least one code")
+    starts, guards = [0.0], [0.0]
+    stop = SKIP_NS + run_length_ns(first_windows, f_hz)
+    for before, after in zip(codes, codes[1:]):
+        guard = SMALL_GUARD_NS if abs(after - before) <= SMALL_STEP else LARGE_GUARD_NS
+        starts.append(stop)
+        guards.append(guard)
+        stop += guard + run_length_ns(step_windows, f_hz, STEP_WINDOW_NS)
+    return starts, guards, stop
+
+
+def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None):
+    """Settled reading of every segment of a stepped run; a segment that has not settled raises."""
+    time, dph = measure.as_waveform(time, dph)
+    if not len(starts) == len(guards) >= 1:
+        raise ValueError(f"{len(starts)} segment starts for {len(guards)} guards")
+    readings = []
+    bounds = list(starts[1:]) + [stop]
+    for index, (begin, guard, end) in enumerate(zip(starts, guards, bounds)):
+        if not end > begin + guard:
+            raise ValueError(f"segment {index} from {begin} to {end} ns is shorter than its guard")
+        inside = (time >= (begin + guard) * 1e-9) & (time <= end * 1e-9)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasurementError(f"segment {index} from {begin} to {end} ns holds no data")
+        try:
+            readings.append(settled_reading(
+                time[inside], dph[inside], np.asarray(vring)[inside],
+                window_s=(STEP_WINDOW_NS if index else WINDOW_NS) * 1e-9,
+                skip_s=0.0 if index else SKIP_NS * 1e-9,
+                supply_a=None if supply_a is None else np.asarray(supply_a)[inside]))
+        except NotSettled as error:
+            raise NotSettled(f"segment {index} from {begin:g} ns: {error}") from None
+    return readings
+
+
+def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS):
+    """Settled readings of several codes of one band, stepped in one run.
+
+    The first code settles from the start and each later one from the step
+    before it, which is far smaller than a start. A segment that has not
+    settled makes the run repeat once with twice the windows a segment.
+    """
+    name = corner_name(corner)
+    if band not in range(dco.BANDS):
+        raise ValueError(f"band {band} outside 0..{dco.BANDS - 1}")
+    codes = list(codes)
+    for code in codes:
+        dco.split_code(code)
+    if len(set(codes)) != len(codes):
+        raise ValueError(f"codes repeat in {codes}")
+    for attempt in range(2):
+        starts, guards, stop = schedule_times(codes, _guess_hz(name, band, min(codes)), first_windows,
+                                              step_windows)
+        run = f"steps_{name}_b{band}_c{codes[0]}_n{len(codes)}_w{step_windows}"
+        deck = dco.dco_deck(codes[0], band, name, dco._netlist(), stop, start="edge",
+                            vring_guess=dco._guess_vring(codes[0], name), record=f"{run}.txt",
+                            max_step_ps=MAX_STEP_PS, schedule=list(zip(starts, codes)))
+        started = _cpu_seconds()
+        try:
+            spice.run(deck, workdir, run)
+        finally:
+            RUN_LOG.append((run, _cpu_seconds() - started))
+        time, values = _record(workdir, run)
+        try:
+            readings = segment_readings(time, values["dph"], values["v(vring)"], starts, guards, stop,
+                                        supply_a=_supply(values, run))
+            break
+        except NotSettled:
+            if attempt:
+                raise
+            first_windows *= 2
+            step_windows *= 2
+    vdd = spice.corner(name)["vdd"]
+    for code, reading in zip(codes, readings):
+        reading.update(band=band, code=code, drop_v=vdd - reading["vring_v"],
+                       power_mw=reading["supply_a"] * vdd * 1e3)
+        _cache.setdefault((name, band, code), reading)
+    return readings
+
+
+def _guess_hz(name, band, code):
+    """Frequency of a code from settled points of the band, else the dco bench's guess."""
+    known = {c: r["f_hz"] for (n, b, c), r in _cache.items() if (n, b) == (name, band)}
+    if len(known) >= 2:
+        return _model_frequency(known, code)
+    if known:
+        return next(iter(known.values()))
+    return dco._guess_ghz(code, band, name) / dco.GUESS_SHARE * 1e9
+
+
+# ---------------------------------------------------------------------------
+# Code search
+# ---------------------------------------------------------------------------
+
+def _model_frequency(points, code, base=BASE_CODES):
+    """Frequency at a code, linear in log f against log(code + base) between the nearest points."""
+    ordered = sorted(points.items())
+    x = np.log(np.array([c for c, _ in ordered]) + base)
+    y = np.log(np.array([f for _, f in ordered]))
+    target = math.log(code + base)
+    index = int(np.clip(np.searchsorted(x, target), 1, len(x) - 1))
+    slope = (y[index] - y[index - 1]) / (x[index] - x[index - 1])
+    return float(math.exp(y[index - 1] + slope * (target - x[index - 1])))
+
+
+def next_code(points, f_target_hz, base=BASE_CODES):
+    """Code where the target falls on the log-log line through the nearest measured points.
+
+    Outside the measured codes the line through the two nearest is extended,
+    and the result is clamped to the code range. Only the pair used must
+    rise, so a row step elsewhere in the band does not stop the search.
+    """
+    if len(points) < 2:
+        raise ValueError("the search needs two measured codes")
+    if not f_target_hz > 0:
+        raise ValueError(f"target {f_target_hz} Hz")
+    ordered = sorted(points.items())
+    pairs = list(zip(ordered, ordered[1:]))
+    chosen = pairs[0] if f_target_hz < ordered[0][1] else pairs[-1]
+    for pair in pairs:
+        if pair[0][1] <= f_target_hz <= pair[1][1]:
+            chosen = pair
+            break
+    (code_a, f_a), (code_b, f_b) = chosen
+    if not f_b > f_a > 0:
+        raise SearchError(f"frequency does not rise from code {code_a} to {code_b}")
+    x_a, x_b = math.log(code_a + base), math.log(code_b + base)
+    x = x_a + math.log(f_target_hz / f_a) / math.log(f_b / f_a) * (x_b - x_a)
+    return int(min(max(round(math.exp(x) - base), 0), CODE_MAX))
+
+
+def search_code(points, f_target_hz, measure_code, runs=SEARCH_RUNS, aim_ppm=AIM_PPM,
+                tolerance_ppm=TOLERANCE_PPM):
+    """Code nearest the target, given two or more measured points and a measuring function.
+
+    Stops within aim_ppm or once the next code has been measured, and refuses
+    a best point further than tolerance_ppm from the target.
+    """
+    points = dict(points)
+
+    def error_ppm(code):
+        return (points[code] / f_target_hz - 1) * 1e6
+
+    for _ in range(runs):
+        best = min(points, key=lambda c: abs(error_ppm(c)))
+        if abs(error_ppm(best)) <= aim_ppm:
+            break
+        code = next_code(points, f_target_hz)
+        if code in points:
+            break
+        points[code] = measure_code(code)
+    best = min(points, key=lambda c: abs(error_ppm(c)))
+    if abs(error_ppm(best)) > tolerance_ppm:
+        raise SearchError(f"best code {best} is {error_ppm(best):+.0f} ppm from {f_target_hz / 1e9:.4f} GHz")
+    return best, points
+
+
+def ceiling_code(drops, drop_min=DROP_MIN_V, base=BASE_CODES):
+    """Highest code whose DCR drop stays at or above drop_min, from measured (code: drop) points.
+
+    The drop falls with the code, so the code is interpolated in log(code + base)
+    between the points either side of drop_min.
+    """
+    ordered = sorted(drops.items())
+    if len(ordered) < 2:
+        raise ValueError("the ceiling needs two measured codes")
+    for (code_a, drop_a), (code_b, drop_b) in zip(ordered, ordered[1:]):
+        if not drop_a > drop_b:
+            raise SearchError(f"drop does not fall from code {code_a} to {code_b}")
+    if ordered[-1][1] >= drop_min:
+        return ordered[-1][0]
+    if ordered[0][1] < drop_min:
+        raise SearchError(f"the drop is under {drop_min} V from code {ordered[0][0]}")
+    for (code_a, drop_a), (code_b, drop_b) in zip(ordered, ordered[1:]):
+        if drop_a >= drop_min > drop_b:
+            x_a, x_b = math.log(code_a + base), math.log(code_b + base)
+            x = x_a + (drop_a - drop_min) / (drop_a - drop_b) * (x_b - x_a)
+            return int(math.floor(math.exp(x) - base))
+    raise SearchError("no pair brackets the drop")
+
+
+def band_ceiling(corner, workdir, band, first=CODE_MAX, runs=5):
+    """Highest code of a band that keeps the DCR drop at or above DROP_MIN_V, with its reading.
+
+    A code within DROP_SPARE_V above the limit is taken as the ceiling, since
+    the next codes up would move the drop by less than the spare.
+    """
+    key = (corner_name(corner), band)
+    if key in _ceilings:
+        return _ceilings[key], settled_frequency(corner, workdir, band, _ceilings[key])
+    code, reading = _band_ceiling(corner, workdir, band, first, runs)
+    _ceilings[key] = code
+    return code, reading
+
+
+_ceilings = {}
+
+
+def _band_ceiling(corner, workdir, band, first, runs):
+    drops = {}
+    code = first
+    for _ in range(runs):
+        reading = settled_frequency(corner, workdir, band, code)
+        drops[code] = reading["drop_v"]
+        if reading["drop_v"] >= DROP_MIN_V and (code == CODE_MAX or reading["drop_v"] < DROP_MIN_V + DROP_SPARE_V):
+            return code, reading
+        near = [c for c in drops if drops[c] >= DROP_MIN_V]
+        if len(drops) == 1 or not any(drops[c] < DROP_MIN_V for c in drops):
+            step = 512 if reading["drop_v"] >= DROP_MIN_V else -max(code // 4, 256)
+            code = min(max(code + step, 0), CODE_MAX)
+            continue
+        found = ceiling_code(drops)
+        if near and found - max(near) <= FINES:
+            break
+        code = found
+    near = [c for c in drops if drops[c] >= DROP_MIN_V]
+    if not near:
+        raise SearchError(f"no code of band {band} keeps a {DROP_MIN_V} V drop: {drops}")
+    return max(near), settled_frequency(corner, workdir, band, max(near))
+
+
+def choose_band(corner, workdir, f_target_hz):
+    """Slowest band whose ceiling code clears the target by the band margin."""
+    for band in range(dco.BANDS):
+        ceiling, reading = band_ceiling(corner, workdir, band)
+        if reading["f_hz"] >= BAND_MARGIN * f_target_hz:
+            return band
+    raise SearchError(f"no band reaches {f_target_hz / 1e9:.3f} GHz x {BAND_MARGIN} under its ceiling")
+
+
+def fine_gain(corner, workdir, band, code):
+    """Settled Hz a fine code, over the seven fine steps of the code's column."""
+    first = min(code - code % 8, CODE_MAX - FINES)
+    low = settled_frequency(corner, workdir, band, first)
+    high = settled_frequency(corner, workdir, band, first + FINES)
+    return (high["f_hz"] - low["f_hz"]) / FINES
+
+
+def lock_code(corner, workdir, f_target_hz=5.0e9, band=None):
+    """Band and code whose settled frequency is nearest the target, refused beyond 1000 ppm."""
+    name = corner_name(corner)
+    if isinstance(f_target_hz, bool) or not isinstance(f_target_hz, (int, float)) or not f_target_hz > 0:
+        raise ValueError(f"target {f_target_hz!r} Hz")
+    workdir = Path(workdir)
+    if band is None:
+        band = choose_band(corner, workdir, f_target_hz)
+    ceiling, _ = band_ceiling(corner, workdir, band)
+
+    # start from the ceiling and one code well below it
+    points = {c: r["f_hz"] for (n, b, c), r in _cache.items() if (n, b) == (name, band)}
+    if len(points) < 2:
+        low = ceiling // 2
+        points[low] = settled_frequency(corner, workdir, band, low)["f_hz"]
+        points[ceiling] = settled_frequency(corner, workdir, band, ceiling)["f_hz"]
+
+    def measure_code(code):
+        return settled_frequency(corner, workdir, band, code)["f_hz"]
+
+    code, _ = search_code(points, f_target_hz, measure_code)
+    reading = settled_frequency(corner, workdir, band, code)
+    return {"corner":    name,
+            "band":      band,
+            "code":      code,
+            "f_hz":      reading["f_hz"],
+            "error_ppm": (reading["f_hz"] / f_target_hz - 1) * 1e6,
+            "kdco_hz":   fine_gain(corner, workdir, band, code),
+            "drift_ppm": reading["drift_ppm"],
+            "vring_v":   reading["vring_v"],
+            "drop_v":    reading["drop_v"],
+            "power_mw":  reading["power_mw"],
+            "ceiling":   ceiling,
+            "settled_ns": reading["settled_ns"]}
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settled lock code of the DCO at one corner.")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--target-ghz", type=float, default=5.0)
+    parser.add_argument("--band", type=int, default=None)
+    parser.add_argument("--workdir", type=Path, default=None)
+    args = parser.parse_args(argv)
+    name = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt_25c"
+    workdir = args.workdir or Path(os.environ.get("SIGNOFF_DIR") or f"build/settle/{name}")
+    result = lock_code(spice.corner(name), workdir, args.target_ghz * 1e9, args.band)
+    print(json.dumps(result, indent=1))
+    print(f"settle_runs = {len(RUN_LOG)}")
+    print(f"settle_cpu_s = {sum(spent for _, spent in RUN_LOG):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,338 @@
+# ---------------------------------------------------------------------------
+# test_settle.py    known answers for the settled frequency and code search
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from bench import settle, spice
+from model import measure
+
+CORNER = {"name": "tt_25c", "process": "tt", "vdd": 0.7, "temp": 25.0,
+          "rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16}
+
+
+def waveform(frequency_of_time, stop_s, step_s=1e-12):
+    """Sine of a given instantaneous frequency, with VRING at 0.5 V."""
+    time = np.arange(0, stop_s, step_s)
+    phase = 2 * np.pi * np.cumsum(frequency_of_time(time)) * step_s
+    return time, 0.3 * np.sin(phase), np.full(len(time), 0.5)
+
+
+def step_to(f_start, f_end, t_step):
+    return lambda t: np.where(t < t_step, f_start, f_end)
+
+
+# ---------------------------------------------------------------------------
+# Two-window rule
+# ---------------------------------------------------------------------------
+
+def test_windows_are_whole_periods_of_about_a_nanosecond():
+    edges = np.arange(0, 41) * 200e-12
+    frequencies, starts, ends = settle.window_frequencies(edges, 1e-9)
+    assert len(frequencies) == 8
+    assert np.allclose(frequencies, 5e9)
+    assert np.allclose(ends - starts, 1e-9)
+
+
+def test_settle_index_is_the_first_agreeing_pair():
+    assert settle.settle_index([5.1e9, 5.05e9, 5.0e9, 5.0001e9, 5.0e9]) == 3
+    assert settle.settle_index([5.0e9, 5.0002e9]) == 1
+    assert settle.settle_index([5.0e9, 5.0003e9, 5.0006e9, 5.00062e9]) == 3
+
+
+def test_settle_index_rule_is_50_ppm_either_way():
+    assert settle.settle_index([5e9, 5e9 * (1 + 49e-6)]) == 1
+    assert settle.settle_index([5e9, 5e9 * (1 - 49e-6)]) == 1
+    with pytest.raises(settle.NotSettled):
+        settle.settle_index([5e9, 5e9 * (1 + 51e-6)])
+    with pytest.raises(settle.NotSettled):
+        settle.settle_index([5e9 * (1 + 51e-6), 5e9])
+
+
+def test_a_run_that_never_settles_raises():
+    creeping = [5e9 * (1 + 80e-6 * k) for k in range(20)]
+    with pytest.raises(settle.NotSettled):
+        settle.settle_index(creeping)
+
+
+def test_reading_after_a_frequency_step():
+    time, dph, vring = waveform(step_to(5.1e9, 5.0e9, 2.05e-9), 8e-9)
+    reading = settle.settled_reading(time, dph, vring, window_s=1e-9)
+    assert reading["f_hz"] == pytest.approx(5.0e9, rel=20e-6)
+    assert 3.0 < reading["settled_ns"] < 5.0
+    assert settle.settled_reading(time, dph, vring, window_s=0.5e-9)["settled_ns"] < reading["settled_ns"]
+    assert reading["vring_v"] == pytest.approx(0.5)
+    assert abs(reading["drift_ppm"]) < 5
+
+
+def test_reading_at_half_the_frequency():
+    time, dph, vring = waveform(step_to(2.5e9, 2.5e9, 0), 10e-9)
+    assert settle.settled_reading(time, dph, vring)["f_hz"] == pytest.approx(2.5e9, rel=20e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_after_settling_keeps_its_sign(sign):
+    # flat to 6 ns, then 300 ppm more over the tail
+    time, dph, vring = waveform(step_to(5.0e9, 5.0e9 * (1 + sign * 300e-6), 6e-9), 12e-9)
+    reading = settle.settled_reading(time, dph, vring, window_s=1e-9, tail_windows=5)
+    assert reading["f_hz"] == pytest.approx(5.0e9, rel=20e-6)
+    assert reading["drift_ppm"] == pytest.approx(sign * 300, abs=30)
+
+
+def test_tail_windows_missing_raise():
+    time, dph, vring = waveform(step_to(5.0e9, 5.0e9, 0), 4e-9)
+    with pytest.raises(settle.NotSettled):
+        settle.settled_reading(time, dph, vring, window_s=1e-9, tail_windows=5)
+
+
+def test_garbled_waveforms_raise():
+    time, dph, vring = waveform(step_to(5.0e9, 5.0e9, 0), 4e-9)
+    broken = dph.copy()
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        settle.settled_reading(time, broken, vring)
+    with pytest.raises(measure.MeasurementError):
+        settle.settled_reading(time, dph, vring[:-5])
+    with pytest.raises(measure.MeasurementError):
+        settle.settled_reading(time, np.zeros(len(time)) + 0.1, vring)
+
+
+# ---------------------------------------------------------------------------
+# Settled runs, with ngspice replaced by written waveforms
+# ---------------------------------------------------------------------------
+
+def fake_run(frequency_of_time, calls):
+    def run(deck, workdir, name="deck", expect_end=True):
+        calls.append(name)
+        stop_ns = float(deck.split(".tran 1p ")[1].split("n")[0])
+        time, dph, vring = waveform(frequency_of_time, stop_ns * 1e-9)
+        rows = "\n".join(f"{t:.9e} {d:.9e} {t:.9e} {v:.9e} {t:.9e} -4e-3" for t, d, v in zip(time, dph, vring))
+        (workdir / f"{name}.txt").write_text(" time dph time v(vring) time i(vdd)\n" + rows + "\n")
+        return "run_done\n"
+    return run
+
+
+@pytest.fixture
+def quiet(monkeypatch, tmp_path):
+    settle._cache.clear()
+    monkeypatch.setattr(settle, "_deck", lambda code, band, name, f, windows, start:
+                        f".tran 1p {settle.SKIP_NS + settle.run_length_ns(windows, 5e9):.4f}n 0 4p\nwave.txt\n")
+    yield tmp_path
+    settle._cache.clear()
+
+
+def test_settled_run_reads_the_waveform(monkeypatch, quiet):
+    calls = []
+    monkeypatch.setattr(spice, "run", fake_run(step_to(5.02e9, 5.0e9, 1.0e-9), calls))
+    reading = settle.settled_frequency(CORNER, quiet, 1, 6000)
+    assert reading["f_hz"] == pytest.approx(5.0e9, rel=20e-6)
+    assert reading["drop_v"] == pytest.approx(0.2)
+    assert reading["power_mw"] == pytest.approx(2.8)
+    assert len(calls) == 1
+
+
+def test_a_run_that_never_settles_is_refused_after_the_window_limit(monkeypatch, quiet):
+    calls = []
+    monkeypatch.setattr(spice, "run", fake_run(lambda t: 5.0e9 * (1 + 2e5 * t), calls))
+    with pytest.raises(settle.NotSettled):
+        settle.settled_frequency(CORNER, quiet, 1, 6000)
+    assert [int(call.split("_w")[-1]) for call in calls] == [3, 6, 12]
+    assert settle.MAX_WINDOWS == 12
+
+
+def test_garbled_record_raises(monkeypatch, quiet):
+    def run(deck, workdir, name="deck", expect_end=True):
+        (workdir / f"{name}.txt").write_text(" time dph time v(vring)\n1e-12 0.1 1e-12\n")
+        return "run_done\n"
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(measure.MeasurementError):
+        settle.settled_frequency(CORNER, quiet, 1, 6000)
+
+
+@pytest.mark.parametrize("corner", [None, "tt_25c", {"vdd": 0.7, "temp": 25}, {"name": "tt_25c", "vdd": "x", "temp": 25}])
+def test_garbled_corner_raises(corner):
+    with pytest.raises(ValueError):
+        settle.corner_name(corner)
+
+
+# ---------------------------------------------------------------------------
+# Code search on a known tuning curve
+# ---------------------------------------------------------------------------
+
+def curve(code, f0=3.0e9, rise=0.55):
+    """A tuning curve of the DCO's shape: power law in code plus the base segment."""
+    return f0 * ((code + settle.BASE_CODES) / settle.BASE_CODES) ** rise
+
+
+def nearest_code(f_target):
+    codes = np.arange(0, settle.CODE_MAX + 1)
+    return int(codes[np.argmin(np.abs(curve(codes) / f_target - 1))])
+
+
+@pytest.mark.parametrize("target", [4.0e9, 5.0e9, 5.6e9])
+def test_search_lands_within_aim_of_the_target(target):
+    measured = []
+    points = {0: curve(0), settle.CODE_MAX: curve(settle.CODE_MAX)}
+
+    def measure_code(code):
+        measured.append(code)
+        return curve(code)
+
+    code, _ = settle.search_code(points, target, measure_code)
+    assert abs(curve(code) / target - 1) * 1e6 <= settle.AIM_PPM
+    assert abs(code - nearest_code(target)) <= 3
+    assert len(measured) <= 4
+
+
+def test_search_refuses_a_target_outside_the_band():
+    points = {0: curve(0), settle.CODE_MAX: curve(settle.CODE_MAX)}
+    with pytest.raises(settle.SearchError):
+        settle.search_code(points, 1.2 * curve(settle.CODE_MAX), curve)
+
+
+def test_search_refuses_a_point_beyond_1000_ppm():
+    # a curve with a 3000 ppm jump at code 4000 leaves no code near the target inside it
+    def jumpy(code):
+        return curve(code) * (1.003 if code >= 4000 else 1.0)
+    target = curve(4000) * 1.0015
+    points = {0: jumpy(0), settle.CODE_MAX: jumpy(settle.CODE_MAX)}
+    with pytest.raises(settle.SearchError):
+        settle.search_code(points, target, jumpy)
+
+
+def test_next_code_interpolates_and_extrapolates():
+    points = {1000: curve(1000), 7000: curve(7000)}
+    assert abs(settle.next_code(points, curve(4000)) - 4000) <= 1
+    assert abs(settle.next_code(points, curve(7800)) - 7800) <= 1
+    assert settle.next_code(points, 10 * curve(7000)) == settle.CODE_MAX
+    with pytest.raises(settle.SearchError):
+        settle.next_code({1000: 5e9, 7000: 4e9}, 4.5e9)
+    # a falling pair away from the target is left alone
+    dipped = {1000: curve(1000), 1001: curve(1000) * 0.999, 7000: curve(7000)}
+    assert 3900 <= settle.next_code(dipped, curve(4000)) <= 4100
+
+
+def test_ceiling_code_known_answer_in_both_orders():
+    # 0.15 V exactly at code 5000, falling 0.1 V for every e-fold of code + base
+    drops = {code: 0.15 + 0.1 * math.log(7500 / (code + settle.BASE_CODES)) for code in (2000, 6000, 8191)}
+    expected = 5000
+    assert abs(settle.ceiling_code(drops) - expected) <= 1
+    assert abs(settle.ceiling_code(dict(reversed(list(drops.items())))) - expected) <= 1
+    assert settle.ceiling_code({6000: 0.2, 8191: 0.16}) == 8191
+    with pytest.raises(settle.SearchError):
+        settle.ceiling_code({6000: 0.12, 8191: 0.10})
+
+
+def test_lock_code_on_a_known_curve(monkeypatch, tmp_path):
+    settle._cache.clear()
+
+    def fake(corner, workdir, band, code, tail_windows=0, f_guess_hz=None):
+        reading = {"f_hz": curve(code), "vring_v": 0.7 - 0.35 + 0.2 * code / settle.CODE_MAX,
+                   "drift_ppm": 3.0, "settled_ns": 3.0, "windows": [curve(code)] * 4, "index": 1,
+                   "power_mw": 3.0}
+        reading["drop_v"] = 0.7 - reading["vring_v"]
+        settle._cache[(corner["name"], band, code)] = reading
+        return reading
+
+    monkeypatch.setattr(settle, "settled_frequency", fake)
+    result = settle.lock_code(CORNER, tmp_path, 5.0e9, band=1)
+    assert result["band"] == 1
+    assert abs(result["error_ppm"]) <= settle.AIM_PPM
+    assert result["error_ppm"] == pytest.approx((curve(result["code"]) / 5e9 - 1) * 1e6)
+    first = result["code"] - result["code"] % 8
+    assert result["kdco_hz"] == pytest.approx((curve(first + 7) - curve(first)) / 7)
+    assert result["kdco_hz"] > 0
+    assert result["vring_v"] == pytest.approx(0.35 + 0.2 * result["code"] / settle.CODE_MAX)
+    settle._cache.clear()
+
+
+def test_lock_code_refuses_a_garbled_target(tmp_path):
+    for target in (None, -5e9, "5e9", True):
+        with pytest.raises(ValueError):
+            settle.lock_code(CORNER, tmp_path, target, band=1)
+
+
+# ---------------------------------------------------------------------------
+# Codes stepped within one run
+# ---------------------------------------------------------------------------
+
+def test_schedule_times_known_answer():
+    # 1 ns windows are 5 periods at 5 GHz and sized 6, 0.5 ns ones sized 3 or 4
+    starts, guards, stop = settle.schedule_times([6000, 6007, 6300], 5e9, first_windows=3, step_windows=2)
+    first = settle.SKIP_NS + (2 + 2 + 3 * 6) * 0.2
+    step = settle.run_length_ns(2, 5e9, settle.STEP_WINDOW_NS)
+    assert starts == pytest.approx([0, first, first + settle.SMALL_GUARD_NS + step])
+    assert guards == [0.0, settle.SMALL_GUARD_NS, settle.LARGE_GUARD_NS]
+    assert stop == pytest.approx(first + settle.SMALL_GUARD_NS + settle.LARGE_GUARD_NS + 2 * step)
+    assert settle.run_length_ns(2, 3e9) == pytest.approx((2 + 2 + 2 * 4) / 3)
+    with pytest.raises(ValueError):
+        settle.schedule_times([])
+
+
+def test_segments_read_each_code_in_order():
+    starts, guards, stop = settle.schedule_times([6000, 6001, 6200])
+    levels = [5.0e9, 5.0005e9, 4.98e9]
+
+    def frequency(t):
+        return np.select([t < starts[1] * 1e-9, t < starts[2] * 1e-9], levels[:2], levels[2])
+
+    time, dph, vring = waveform(frequency, stop * 1e-9)
+    readings = settle.segment_readings(time, dph, vring, starts, guards, stop)
+    assert [r["f_hz"] for r in readings] == pytest.approx(levels, rel=20e-6)
+    step_ppm = (readings[1]["f_hz"] / readings[0]["f_hz"] - 1) * 1e6
+    assert step_ppm == pytest.approx(100, abs=25)
+
+
+def test_a_segment_that_does_not_settle_raises():
+    starts, guards, stop = settle.schedule_times([6000, 6300])
+
+    def frequency(t):
+        return np.where(t < starts[1] * 1e-9, 5.0e9, 5.0e9 * (1 + 3e5 * (t - starts[1] * 1e-9)))
+
+    time, dph, vring = waveform(frequency, stop * 1e-9)
+    with pytest.raises(settle.NotSettled):
+        settle.segment_readings(time, dph, vring, starts, guards, stop)
+    with pytest.raises(ValueError):
+        settle.segment_readings(time, dph, vring, starts, guards[:1], stop)
+
+
+# ---------------------------------------------------------------------------
+# Band ceiling on a known drop curve
+# ---------------------------------------------------------------------------
+
+def fake_drops(monkeypatch, drop_of_code):
+    calls = []
+    settle._ceilings.clear()
+
+    def fake(corner, workdir, band, code, tail_windows=0, f_guess_hz=None):
+        calls.append(code)
+        return {"f_hz": curve(code), "drop_v": drop_of_code(code), "vring_v": 0.7 - drop_of_code(code)}
+
+    monkeypatch.setattr(settle, "settled_frequency", fake)
+    return calls
+
+
+def test_band_ceiling_finds_the_last_code_with_the_drop(monkeypatch, tmp_path):
+    def drop(code):
+        return 0.22 - 0.09 * code / 8191
+    calls = fake_drops(monkeypatch, drop)
+    code, reading = settle.band_ceiling(CORNER, tmp_path, 3)
+    assert drop(code) >= settle.DROP_MIN_V
+    assert drop(code) < settle.DROP_MIN_V + settle.DROP_SPARE_V + 0.09 * settle.FINES / 8191
+    assert abs(code - 6371) <= 200
+    assert reading["drop_v"] == pytest.approx(drop(code))
+    assert len(calls) <= 5
+
+
+def test_band_ceiling_is_the_top_code_where_the_drop_allows(monkeypatch, tmp_path):
+    calls = fake_drops(monkeypatch, lambda code: 0.30 - 0.1 * code / 8191)
+    assert settle.band_ceiling(CORNER, tmp_path, 3)[0] == settle.CODE_MAX
+    assert calls == [settle.CODE_MAX]
+
+
+def test_band_ceiling_refuses_a_band_without_the_drop(monkeypatch, tmp_path):
+    fake_drops(monkeypatch, lambda code: 0.12 - 0.01 * code / 8191)
+    with pytest.raises(settle.SearchError):
+        settle.band_ceiling(CORNER, tmp_path, 3)
