@@ -92,7 +92,7 @@ def settle_index(frequencies, agree_ppm=AGREE_PPM):
 
 
 def settled_reading(time, dph, vring, window_s=WINDOW_NS * 1e-9, tail_windows=0, agree_ppm=AGREE_PPM,
-                    skip_s=0.0, supply_a=None):
+                    skip_s=0.0, supply_a=None, skip_rises=SKIP_RISES):
     """Settled frequency, VRING and supply current over its window, and the drift over the windows after it."""
     time, dph = measure.as_waveform(time, dph)
     vring = measure.as_vector(vring, "vring", minimum=len(time))
@@ -102,7 +102,7 @@ def settled_reading(time, dph, vring, window_s=WINDOW_NS * 1e-9, tail_windows=0,
         supply_a = measure.as_vector(supply_a, "supply current", minimum=len(time))
         if len(supply_a) != len(time):
             raise measure.MeasurementError(f"supply current has {len(supply_a)} points, time {len(time)}")
-    edges = measure.crossings(time, dph, 0.0, "rising")[SKIP_RISES:]
+    edges = measure.crossings(time, dph, 0.0, "rising")[skip_rises:]
     edges = edges[edges >= time[0] + skip_s]
     frequencies, starts, ends = window_frequencies(edges, window_s)
     index = settle_index(frequencies, agree_ppm)
@@ -215,16 +215,15 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
     return reading
 
 
-def run_length_ns(windows, f_hz, window_ns=WINDOW_NS):
-    """Time that holds the skipped rises and the given windows of whole periods, with spare periods.
+def run_length_ns(windows, f_hz, window_ns=WINDOW_NS, skip_rises=SKIP_RISES):
+    """Time that holds the skipped rises and the given windows of whole periods, with two periods spare.
 
-    A window rounds to whole periods either way, so each is sized one period long.
+    A window rounds to whole periods, so each is sized to the next whole period.
     """
     if not f_hz > 0 or windows < 1:
         raise ValueError(f"{windows} windows at {f_hz} Hz")
     period_ns = 1e9 / f_hz
-    periods = max(1, round(window_ns / period_ns)) + 1
-    return (SKIP_RISES + 2 + windows * periods) * period_ns
+    return (skip_rises + windows * math.ceil(window_ns / period_ns) + 2) * period_ns
 
 
 def schedule_times(codes, f_hz=5e9, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS):
@@ -237,7 +236,7 @@ def schedule_times(codes, f_hz=5e9, first_windows=FIRST_WINDOWS, step_windows=ST
         guard = SMALL_GUARD_NS if abs(after - before) <= SMALL_STEP else LARGE_GUARD_NS
         starts.append(stop)
         guards.append(guard)
-        stop += guard + run_length_ns(step_windows, f_hz, STEP_WINDOW_NS)
+        stop += guard + run_length_ns(step_windows, f_hz, STEP_WINDOW_NS, skip_rises=0)
     return starts, guards, stop
 
 
@@ -258,7 +257,7 @@ def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None):
             readings.append(settled_reading(
                 time[inside], dph[inside], np.asarray(vring)[inside],
                 window_s=(STEP_WINDOW_NS if index else WINDOW_NS) * 1e-9,
-                skip_s=0.0 if index else SKIP_NS * 1e-9,
+                skip_s=0.0 if index else SKIP_NS * 1e-9, skip_rises=SKIP_RISES if index == 0 else 0,
                 supply_a=None if supply_a is None else np.asarray(supply_a)[inside]))
         except NotSettled as error:
             raise NotSettled(f"segment {index} from {begin:g} ns: {error}") from None

@@ -259,14 +259,14 @@ def test_lock_code_refuses_a_garbled_target(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_schedule_times_known_answer():
-    # 1 ns windows are 5 periods at 5 GHz and sized 6, 0.5 ns ones sized 3 or 4
+    # at 5 GHz a 1 ns window is 5 periods and a 0.5 ns one is sized 3
     starts, guards, stop = settle.schedule_times([6000, 6007, 6300], 5e9, first_windows=3, step_windows=2)
-    first = settle.SKIP_NS + (2 + 2 + 3 * 6) * 0.2
-    step = settle.run_length_ns(2, 5e9, settle.STEP_WINDOW_NS)
+    first = settle.SKIP_NS + (2 + 3 * 5 + 2) * 0.2
+    step = (2 * 3 + 2) * 0.2
     assert starts == pytest.approx([0, first, first + settle.SMALL_GUARD_NS + step])
     assert guards == [0.0, settle.SMALL_GUARD_NS, settle.LARGE_GUARD_NS]
     assert stop == pytest.approx(first + settle.SMALL_GUARD_NS + settle.LARGE_GUARD_NS + 2 * step)
-    assert settle.run_length_ns(2, 3e9) == pytest.approx((2 + 2 + 2 * 4) / 3)
+    assert settle.run_length_ns(2, 3e9) == pytest.approx((2 + 2 * 3 + 2) / 3)
     with pytest.raises(ValueError):
         settle.schedule_times([])
 
