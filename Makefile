@@ -37,7 +37,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 loop:
-	$(PYTHON) bench/loop.py --corner $(CORNER) --nominal-tdc --cycles 60
+	$(PYTHON) bench/loop.py --corner $(CORNER)
 
 dco:
 	$(PYTHON) bench/dco.py --corner $(CORNER)

@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import spice  # noqa: E402
 from bench.cosim import build  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 from model import measure, registers  # noqa: E402
 
 ROOT      = spice.ROOT
@@ -39,18 +41,25 @@ ALPHA           = 0.197
 BETA            = 0.0095
 LSB_DEFAULT     = 3e-12
 START_ERROR     = 20e-12
-CYCLES          = 64
+START_TOL       = 1e-12
 STEPS_PER_CYCLE = 50
-SETTLED         = 3e-9
-PRE_RUN         = SETTLED + 2.3 * T_REF
-PRE_EDGES       = 2
-FREQUENCY_TOL   = 5e-4
-CODE_PASSES     = 4
-START_CYCLES    = 2
 SAMPLE_LEAD     = 0.1e-9
-FINAL_EDGES     = 8
 SEL_CLK         = 0
 SEL_STROBE      = 2
+
+# held start: windows of one reference period, settled when two agree
+REF_FIRST       = 0.5e-9
+SETTLE_TOL      = 50e-6
+PRESET_TOL      = 200e-6
+PASS_CYCLES     = 8
+PASS_CYCLES_MAX = 12
+CODE_PASSES     = 4
+
+# lock and hold, in reference cycles after release
+LOCK_STAY       = 32
+HOLD_WINDOW     = 16
+LOCK_LIMIT      = 40
+MODEL_CYCLES    = 40
 
 # ---------------------------------------------------------------------------
 # Bench sources
@@ -61,14 +70,18 @@ LINE_OHMS   = 100
 INPUT_LOAD  = "0.6f"
 LOGIC_DELAY = "10p"
 SUPPLIES    = {"osc": "vdd_osc", "clk": "vdd_clk", "tdc": "vdd_tdc", "if": "vdd_if"}
-ANALOG      = ("osc", "clk", "tdc")
 
-# logic output fields as (name, lowest dout bit, width)
+# logic output fields as (name, lowest dout bit, width); the last is the
+# wrapper's run monitor, which reaches no block
 FIELDS = [("row", 0, 31), ("col", 31, 31), ("fine", 62, 7), ("band", 69, 2), ("en", 71, 1),
-          ("n", 72, 5), ("sel_clk", 77, 3), ("sel_strobe", 80, 3), ("code", 83, 13)]
+          ("n", 72, 5), ("sel_clk", 77, 3), ("sel_strobe", 80, 3), ("code", 83, 13), ("done", 96, 1)]
 DOUT_BITS = 97
+LINE_GROUPS = ("row", "col", "fine")
+MONITORS    = ("code", "done")
 
-WAVES = ["vref", "vdiv", "ones", "code", "i_osc", "i_clk", "i_tdc", "i_if"]
+HELD_WAVES = ["vref", "vdiv", "dph"]
+WAVES      = ["vref", "vdiv", "ones", "code", "rows", "cols", "fines",
+              "i_osc", "i_clk", "i_tdc", "i_if"]
 
 
 class LoopError(RuntimeError):
@@ -94,13 +107,19 @@ def loop_gains(k_lsb):
     return ALPHA / k_lsb, BETA / k_lsb
 
 
-def preset(band, code, kp, ki, n=N_DIVIDE):
+def preset(band, code, kp, ki, n=N_DIVIDE, integrator=None):
+    """Logic parameters for a preset start; the integrator may carry a fraction of a code."""
     (kp_mantissa, kp_shift), (ki_mantissa, ki_shift) = registers.gain_registers(kp, ki)
     return {"N": n, "BAND": band, "PRESET_CODE": code,
-            "PRESET_INTEGRATOR": registers.integrator_word(code),
+            "PRESET_INTEGRATOR": registers.integrator_word(code if integrator is None else integrator),
             "KP_MANTISSA": kp_mantissa, "KP_SHIFT": kp_shift,
             "KI_MANTISSA": ki_mantissa, "KI_SHIFT": ki_shift,
             "SHUNT_EN": 1, "SEL_CLK": SEL_CLK, "SEL_STROBE": SEL_STROBE}
+
+
+def register_gains(kp, ki):
+    """kp and ki as the logic applies them, after the mantissa's rounding."""
+    return registers.gains(*registers.gain_registers(kp, ki))
 
 
 def lsb_from_thresholds(thresholds):
@@ -217,15 +236,33 @@ def top_ports():
 
 
 def field_nets():
-    """dout bit of every analog interface line."""
+    """Net of every dout bit."""
     nets = {}
     for name, low, width in FIELDS:
         for bit in range(width):
-            nets[low + bit] = f"{name}{bit}" if name != "en" else "en"
+            nets[low + bit] = f"{name}{bit}" if name not in ("en", "done") else name
+    if sorted(nets) != list(range(DOUT_BITS)):
+        raise LoopError(f"the output fields do not cover dout[{DOUT_BITS - 1}:0] once each")
     return nets
 
 
-def deck(corner, netlist, vvp, ref_delay, release, stop, behavioural_params, initial="", options=""):
+def ref_pwl(edges, edge=EDGE):
+    """Reference source through the given rising-edge start times, half a gap high."""
+    edges = measure.as_increasing(edges, "reference edges", minimum=2)
+    gaps = np.diff(edges)
+    if edges[0] < edge or np.any(gaps < 4 * edge):
+        raise LoopError("reference edges are closer than four edge times")
+    points = ["0 0"]
+    for k, rise in enumerate(edges):
+        high = min(T_REF, gaps[k] if k < len(gaps) else T_REF) / 2 - edge
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}",
+                   f"{rise + edge + high:.6e} {{vdd}}", f"{rise + 2 * edge + high:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, initial="", options="",
+         held=False):
+    """The closed-loop deck; a held deck stays in reset and records the ring's phase."""
     vdd = corner["vdd"]
     half = vdd / 2
     max_step = 1 / (F_TARGET_GHZ * 1e9) / STEPS_PER_CYCLE
@@ -241,10 +278,10 @@ def deck(corner, netlist, vvp, ref_delay, release, stop, behavioural_params, ini
     lines.append("")
 
     # reference and reset
-    high = T_REF / 2 - EDGE
-    lines += [f"Vref   refsrc  0  pulse(0 {{vdd}} {ref_delay:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {T_REF:.6e})",
+    reset = "0" if held else f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})"
+    lines += [f"Vref   refsrc  0  {ref_pwl(ref_edges)}",
               f"Rref   refsrc  refin  {SOURCE_OHMS}",
-              f"Vrst   rstsrc  0  pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})",
+              f"Vrst   rstsrc  0  {reset}",
               f"Rrst   rstsrc  rst_n  {SOURCE_OHMS}",
               f"Crst   rst_n   0  {INPUT_LOAD}", ""]
 
@@ -265,7 +302,7 @@ def deck(corner, netlist, vvp, ref_delay, release, stop, behavioural_params, ini
     lines.append(f"+      [{' '.join(nets[bit] + '_d' for bit in sorted(nets))}] to_analog")
     for bit in sorted(nets):
         net = nets[bit]
-        if net.startswith("code"):
+        if net.startswith(MONITORS):
             lines.append(f"R{net:<12} {net}_d  0  1meg")
         else:
             lines.append(f"R{net:<12} {net}_d  {net}  {LINE_OHMS}")
@@ -281,7 +318,7 @@ def deck(corner, netlist, vvp, ref_delay, release, stop, behavioural_params, ini
                "clk": "clk", "strobe": "strobe", "vss": "0"}
     nets_of.update({f"tdc{k}": f"tdc{k}" for k in range(7)})
     nets_of.update({net: net for net in SUPPLIES.values()})
-    nets_of.update({net: net for net in nets.values() if not net.startswith("code")})
+    nets_of.update({net: net for net in nets.values() if not net.startswith(MONITORS)})
     ports = top_ports()
     unknown = [port for port in ports if port not in nets_of]
     if unknown:
@@ -292,20 +329,30 @@ def deck(corner, netlist, vvp, ref_delay, release, stop, behavioural_params, ini
         lines += [initial, ""]
 
     # run
-    ones = " + ".join(f"(v(tdc{k}) gt {half:.4g})" for k in range(7))
-    code = " + ".join(f"{1 << bit}*(v(code{bit}_d) gt {half:.4g})" for bit in range(13))
     # The kit cells' resting nodes carry only leakage, and the default abstol of
     # 1 pA held them to 25 Newton iterations a step, so it is relaxed to 100 pA.
-    lines += [f".options method=trap abstol=1e-10 {options}".rstrip(),
-              ".control",
-              f"tran 1p {stop:.6e} 0 {max_step:.3e}",
+    lines += [f".options method=trap abstol=1e-10 {options}".rstrip(), ".control"]
+    if not held:
+        lines.append(f"stop when v(done_d) > {half:.4g}")
+    lines += [f"tran 1p {stop:.6e} 0 {max_step:.3e}",
               "let vref = v(ref)",
-              "let vdiv = v(div)",
-              f"let ones = {ones}",
-              f"let code = {code}"]
-    lines += [f"let i_{group} = -i(v{group})" for group in SUPPLIES]
+              "let vdiv = v(div)"]
+    if held:
+        lines.append("let dph = v(xtop.ph0) - v(xtop.ph4)")
+        waves = HELD_WAVES
+    else:
+        lines.append("let ones = " + " + ".join(f"(v(tdc{k}) gt {half:.4g})" for k in range(7)))
+        code_bits = sum(width for name, _, width in FIELDS if name == "code")
+        lines.append("let code = " + " + ".join(f"{1 << bit}*(v(code{bit}_d) gt {half:.4g})"
+                                                for bit in range(code_bits)))
+        for group in LINE_GROUPS:
+            width = next(width for name, _, width in FIELDS if name == group)
+            lines.append(f"let {group}s = " + " + ".join(f"(v({group}{bit}_d) gt {half:.4g})"
+                                                        for bit in range(width)))
+        lines += [f"let i_{group} = -i(v{group})" for group in SUPPLIES]
+        waves = WAVES
     lines += ["set wr_vecnames", "option numdgt=12",
-              f"wrdata loop_waves.txt {' '.join(WAVES)}",
+              f"wrdata loop_waves.txt {' '.join(waves)}",
               "echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -357,30 +404,101 @@ def initial_conditions(behavioural, vdd):
 
 
 # ===========================================================================
-# Measurement
+# Start state
 # ===========================================================================
 
-def ref_start(div_edges, settled, source_to_ref, error=START_ERROR):
-    """Source delay that puts a reference edge `error` ahead of the first settled divided edge.
+def reset_levels(parameters, workdir):
+    """Level of every logic output while reset is held, from the wrapper under Icarus."""
+    vvp = Path(workdir) / "reset_levels.vvp"
+    build.compile_levels(parameters, vvp)
+    result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    match = re.search(r"^dout (\d+) ([01xzXZ]+)$", result.stdout, re.M)
+    if result.returncode != 0 or not match:
+        raise LoopError(f"no reset levels from the logic:\n{result.stdout}{result.stderr}")
+    width, bits = int(match.group(1)), match.group(2)
+    if width != DOUT_BITS or len(bits) != DOUT_BITS:
+        raise LoopError(f"the logic has {width} outputs, the bench {DOUT_BITS}")
+    if re.search(r"[xzXZ]", bits):
+        raise LoopError(f"the logic leaves outputs unknown in reset: {bits}")
+    nets = field_nets()
+    return {nets[bit]: int(level) for bit, level in enumerate(reversed(bits))}
 
-    source_to_ref is the time from the start of the source's edge to the crossing
-    of the buffered reference, half the source edge included.
+
+def interface_ic(levels, vdd):
+    """Initial voltages of the logic lines and their kit cells' outputs at the reset levels."""
+    values = {}
+    for net, level in levels.items():
+        values[f"{net}_d"] = level * vdd
+        if not net.startswith(MONITORS):
+            values[net] = level * vdd
+
+    # each interface cell's output, from the top's instances of the kit cells
+    top = re.sub(r"\n\+", " ", TOP.read_text())
+    for cell in KIT_CELLS:
+        order = [port.upper() for port in spice.kit_ports(cell)]
+        inverting = cell.upper().startswith("INV")
+        for line in top.splitlines():
+            words = line.split()
+            if len(words) != len(order) + 2 or words[-1] != cell or words[0][0] not in "Xx":
+                continue
+            source = words[1 + order.index("A")]
+            if source in levels:
+                level = 1 - levels[source] if inverting else levels[source]
+                values[f"xtop.{words[1 + order.index('Y')]}"] = level * vdd
+    return " ".join(f"v({node})={value:.4g}" for node, value in values.items())
+
+
+def held_frequency(time_s, dph, t_first=0.0):
+    """Settled DCO frequency of a held deck from its windows of one reference period."""
+    edges = measure.crossings(time_s, dph, 0.0, "rising")
+    count = int((edges[-1] - t_first) // T_REF)
+    if count < 2:
+        raise LoopError(f"the held run covers {count} windows, two needed")
+    values = measure.window_frequencies(edges, t_first, T_REF, count)
+    window = measure.settled_window(values, SETTLE_TOL)
+    return {"f_hz": float(np.mean(values[window:window + 2])),
+            "settled_s": t_first + (window + 2) * T_REF, "windows": values}
+
+
+def release_edges(schedule, ref_cross, div_cross, settled_s, f_hz, error=START_ERROR, count=100):
+    """Reference source edges stepped once so that the first compared edge leads div by `error`.
+
+    The held pass and the closed run share every source edge up to the first
+    one after settling, and the next edge is moved to `error` ahead of a
+    divided edge of the pass. Returns the edges and the index of the moved one.
     """
-    edges = measure.as_increasing(div_edges, "divided edges")
-    later = edges[edges >= settled]
+    schedule = measure.as_increasing(schedule, "source edges", minimum=2)
+    ref_cross = measure.as_increasing(ref_cross, "reference crossings")
+    div_cross = measure.as_increasing(div_cross, "divided crossings", minimum=2)
+    if not f_hz > 0:
+        raise LoopError(f"frequency {f_hz!r} is not positive")
+    later = np.flatnonzero(schedule >= settled_s)
     if len(later) == 0:
-        raise LoopError(f"no divided edge after {settled:g} s in the pre-run")
-    return later[0] - error - source_to_ref, later[0]
+        raise LoopError(f"no source edge after the deck settled at {settled_s:g} s")
+    last = int(later[0])
+
+    # source start to buffered crossing, from the pass itself
+    after = ref_cross[ref_cross > schedule[last]]
+    if len(after) == 0 or after[0] - schedule[last] > T_REF / 4:
+        raise LoopError("no buffered reference crossing follows the last held source edge")
+    delay = after[0] - schedule[last]
+
+    # first divided edge far enough after the last held edge, extrapolated when the pass ended
+    earliest = schedule[last] + 0.75 * T_REF + error + delay
+    period = N_DIVIDE / f_hz
+    target = div_cross[div_cross >= earliest]
+    if len(target):
+        edge = target[0]
+    else:
+        edge = div_cross[-1] + np.ceil((earliest - div_cross[-1]) / period) * period
+    first = edge - error - delay
+    edges = np.concatenate([schedule[:last + 1], first + T_REF * np.arange(count)])
+    return edges, last + 1
 
 
-def deck_frequency(div_edges, settled, n=N_DIVIDE, minimum=PRE_EDGES):
-    """DCO frequency of the deck from the settled divided edges of a pre-run."""
-    edges = measure.as_increasing(div_edges, "divided edges")
-    later = edges[edges >= settled]
-    if len(later) < minimum:
-        raise LoopError(f"{len(later)} divided edges after {settled:g} s, {minimum} needed")
-    return n * measure.frequency(later)
-
+# ===========================================================================
+# Measurement
+# ===========================================================================
 
 def next_code(passes, kdco_hz, f_target=F_TARGET_GHZ * 1e9):
     """Next preset code from the measured (code, frequency) passes, by secant when it can."""
@@ -413,54 +531,66 @@ def tdc_errors(ones):
     return np.round(ones) - 3.5
 
 
-def analyse(time_s, waves, corner, ref_first, start_cycles=START_CYCLES, supplies=tuple(SUPPLIES)):
+def analyse(time_s, waves, corner, ref_first, lsb, supplies=tuple(SUPPLIES)):
     """Every loop figure from the waveforms of one closed-loop run.
 
-    The logic leaves reset just before reference edge start_cycles, where it
-    takes the comparison of the edge before, so cycle 0 of the record is the
-    comparison at edge start_cycles - 1.
+    Cycle 0 is the comparison at the reference edge that crosses near
+    ref_first, the first one that the logic takes after reset.
     """
     vdd = corner["vdd"]
     ref = measure.crossings(time_s, waves["vref"], vdd / 2, "rising")
     div = measure.crossings(time_s, waves["vdiv"], vdd / 2, "rising")
     ref = ref[ref > ref_first - T_REF / 4]
+    if len(ref) < 2:
+        raise LoopError("no reference edge after the release")
     div = div[div > ref[0] - T_REF / 2]
-    if len(ref) < 20:
-        raise LoopError(f"only {len(ref)} reference edges in the closed-loop run")
-    if len(div) > len(ref):
-        div = div[:len(ref)]
+    count = min(len(div), len(ref) - 1)
+    if count < 1:
+        raise LoopError("no divided edge after the release")
+    ref, div = ref[:count + 1], div[:count]
 
-    dt = measure.phase_error(div, ref)[start_cycles - 1:]
-    e_lsb = tdc_errors(cycle_samples(time_s, waves["ones"], ref))[start_cycles - 1:]
-    codes = cycle_samples(time_s, waves["code"], ref)[start_cycles - 1:]
-    ref = ref[start_cycles - 1:]
-    div = div[start_cycles - 1:]
+    dt = measure.phase_error(div, ref)
+    e_lsb = tdc_errors(cycle_samples(time_s, waves["ones"], ref))
+    codes = cycle_samples(time_s, waves["code"], ref)
+    lines = {group: cycle_samples(time_s, waves[f"{group}s"], ref) for group in LINE_GROUPS}
 
-    lock_index = measure.lock_cycles(e_lsb)
-    hold = measure.tdc_hold(e_lsb, lock_index)
+    # lock, hold and the agreement of code and edge
+    lock = measure.lock_start(e_lsb, 1, LOCK_STAY)
+    hold = measure.edge_hold(dt, lsb, lock, LOCK_STAY, HOLD_WINDOW)
+    agreement = measure.code_agreement(e_lsb, dt, lsb)
 
-    # power over the whole reference cycles from lock to the last edge
-    t_lock = ref[lock_index]
-    cycles = len(ref) - 1 - lock_index
-    if cycles < 1:
-        raise LoopError("no whole reference cycle after lock")
+    # power and line toggles over the stay and the hold window
+    judged = LOCK_STAY + HOLD_WINDOW
     supply = np.full_like(time_s, vdd)
-    power = {group: measure.average_power(time_s, supply, waves[f"i_{group}"], t_lock, cycles)
+    power = {group: measure.average_power(time_s, supply, waves[f"i_{group}"], ref[lock], judged)
              for group in supplies}
     figures = {f"power_{group}_mw": 1e3 * power[group] for group in supplies}
-    if all(group in supplies for group in ANALOG):
-        figures["power_mw"] = 1e3 * sum(power[group] for group in ANALOG)
+    if set(supplies) == set(SUPPLIES):
+        figures["power_mw"] = 1e3 * sum(power.values())
+    toggles = measure.toggles_per_cycle(lines, lock, lock + judged)
 
+    hold_dt = dt[lock + LOCK_STAY:lock + judged]
     return {
-        "lock_cycles":          lock_index,
-        "tdc_hold_lsb":         hold,
+        "lock_cycles":            lock,
+        "tdc_hold_lsb":           hold,
+        "code_agreement_lsb":     agreement,
+        "start_error_ps":         1e12 * dt[0],
         **figures,
-        "phase_error_start_ps": 1e12 * dt[0],
-        "phase_error_end_ps":   1e12 * float(np.mean(dt[-FINAL_EDGES:])),
-        "phase_error_spread_ps": 1e12 * float(np.ptp(dt[-FINAL_EDGES:])),
-        "cycles":               len(e_lsb),
-        "record": {"t_ref": ref, "t_div": div, "dt": dt, "e_lsb": e_lsb, "code": codes},
+        "dcr_toggles_per_cycle":  toggles,
+        "hold_mean_ps":           1e12 * float(np.mean(hold_dt)),
+        "hold_spread_ps":         1e12 * float(np.ptp(hold_dt)),
+        "cycles":                 count,
+        "record": {"t_ref": ref[:count], "t_div": div, "dt": dt, "e_lsb": e_lsb, "code": codes},
     }
+
+
+def model_edges(f_hz, code, kdco_hz, integrator, kp, ki, thresholds, start_error, cycles=MODEL_CYCLES):
+    """Edge errors of the loop model from the transistor run's own start."""
+    f_of_code = loop_model.linear_dco(f_hz, kdco_hz, code)
+    lsb = lsb_from_thresholds(thresholds)
+    run = loop_model.simulate(f_of_code, N_DIVIDE, integrator, kp, ki, cycles=cycles,
+                              phase_error=start_error, lsb=lsb, thresholds=thresholds)
+    return run.dt
 
 
 def write_record(path, record):
@@ -481,18 +611,32 @@ def cpu_seconds():
     return usage.children_user + usage.children_system
 
 
-def oscillator_fit(corner_name, workdir, args):
-    """Band, code, frequency, gain and VRING of the 5 GHz code at the corner."""
+def oscillator_fit(corner, workdir, args):
+    """Band, code, settled frequency, gain and VRING of the 5 GHz code at the corner."""
+    if args.code is not None:
+        from bench import dco
+        band, code = args.band, args.code
+        result = dco.dco_run(code, band, corner["name"], Path(workdir) / "dco")
+        kdco = args.kdco if args.kdco is not None else \
+            dco.dco_gain(code, band, corner["name"], Path(workdir) / "dco")
+        return {"band": band, "code": code, "f_hz": result["f_ghz"] * 1e9, "kdco_hz": kdco,
+                "vring": result["vring"], "source": "dco bench at the given code"}
+    try:
+        from bench import settle
+    except ImportError:
+        settle = None
+    if settle is not None:
+        point = settle.lock_code(corner, Path(workdir) / "settle", f_target_hz=F_TARGET_GHZ * 1e9)
+        return {"band": point["band"], "code": point["code"], "f_hz": point["f_hz"],
+                "kdco_hz": args.kdco or point["kdco_hz"], "vring": point["vring_v"],
+                "source": "settled code search"}
     from bench import dco
     dco_dir = Path(workdir) / "dco"
-    if args.code is not None:
-        band, code = args.band, args.code
-    else:
-        band, code = dco.find_code(F_TARGET_GHZ, corner_name, dco_dir)
-    result = dco.dco_run(code, band, corner_name, dco_dir)
-    kdco = args.kdco if args.kdco is not None else dco.dco_gain(code, band, corner_name, dco_dir)
+    band, code = dco.find_code(F_TARGET_GHZ, corner["name"], dco_dir)
+    result = dco.dco_run(code, band, corner["name"], dco_dir)
+    kdco = args.kdco if args.kdco is not None else dco.dco_gain(code, band, corner["name"], dco_dir)
     return {"band": band, "code": code, "f_hz": result["f_ghz"] * 1e9, "kdco_hz": kdco,
-            "vring": result["vring"]}
+            "vring": result["vring"], "source": "dco bench code search"}
 
 
 def tdc_fit(corner_name, workdir, nominal=False):
@@ -500,31 +644,56 @@ def tdc_fit(corner_name, workdir, nominal=False):
     from bench import tdc
     have_block = (ROOT / "spice" / "pfd_tdc.sp").exists() or os.environ.get("SIGNOFF_NETLIST")
     if nominal or not have_block:
-        return [(k - 3) * LSB_DEFAULT for k in range(7)], "default"
+        return [(k - 3) * LSB_DEFAULT for k in range(7)], "nominal"
     thresholds = [t * 1e-12 for t in tdc.tdc_curve(corner_name, Path(workdir) / "tdc")]
     return thresholds, "measured"
+
+
+def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial, options):
+    """One run of the deck held in reset at a preset, with its settled frequency."""
+    vvp = workdir / "kavrel_cosim.vvp"
+    build.compile_logic(parameters, vvp)
+    levels = reset_levels(parameters, workdir)
+    start = f"{initial}\n.ic {interface_ic(levels, corner['vdd'])}".strip()
+    schedule = REF_FIRST + T_REF * np.arange(cycles + 1)
+    stop = schedule[-1]
+    text = deck(corner, netlist, vvp.name, schedule, None, stop, behavioural_params, start, options,
+                held=True)
+    started = cpu_seconds()
+    spice.run(text, workdir, "loop_held")
+    cpu = cpu_seconds() - started
+    time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
+    settled = held_frequency(time_s, waves["dph"])
+    half = corner["vdd"] / 2
+    return dict(settled, schedule=schedule, start=start, cpu_s=cpu, stop_s=stop,
+                ref=measure.crossings(time_s, waves["vref"], half, "rising"),
+                div=measure.crossings(time_s, waves["vdiv"], half, "rising"))
 
 
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop bench with the logic co-simulated.")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--behavioural", default="", help="groups to stand in: " + ",".join(GROUPS))
-    parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--workdir", type=Path, default=None)
     parser.add_argument("--band", type=int, default=None, help="skip the code search (with --code)")
-    parser.add_argument("--code", type=int, default=None, help="with --reuse-fit, the first preset code")
+    parser.add_argument("--code", type=int, default=None, help="first preset code (with --band)")
     parser.add_argument("--kdco", type=float, default=None, help="DCO gain in Hz a fine code")
     parser.add_argument("--reuse-fit", action="store_true", help="take the DCO and TDC fit from an earlier run")
-    parser.add_argument("--nominal-tdc", action="store_true", help="3 ps thresholds instead of the TDC bench")
-    parser.add_argument("--cpu-only", action="store_true",
-                        help="one pre-run at the first preset code, for its CPU time a reference cycle")
+    parser.add_argument("--nominal-tdc", action="store_true",
+                        help="3 ps thresholds instead of the TDC bench, for runs outside sign-off")
     args = parser.parse_args()
 
     if (args.code is None) != (args.band is None):
         parser.error("--band and --code go together")
     corner_name = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt_25c"
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or f"/tmp/kavrel/loop/{corner_name}")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or ROOT / "build" / "loop" / corner_name)
     workdir.mkdir(parents=True, exist_ok=True)
+    bench_started = cpu_seconds()
+    figures, failures = {}, []
+
+    def report(name, value):
+        figures[name] = value
+        print(f"{name} = {value:.6g}", flush=True)
 
     try:
         behavioural = parse_groups(args.behavioural)
@@ -535,22 +704,28 @@ def main():
         if args.reuse_fit and fit_file.exists():
             fit = json.loads(fit_file.read_text())
         else:
-            fit = oscillator_fit(corner_name, workdir, args)
+            fit = oscillator_fit(corner, workdir, args)
             fit["thresholds_s"], fit["tdc_source"] = tdc_fit(corner_name, workdir, args.nominal_tdc)
             fit_file.write_text(json.dumps(fit, indent=1))
-        start_band, start_code = fit["band"], fit["code"]
-        if args.code is not None and args.reuse_fit:
-            start_band, start_code = args.band, args.code
         if args.kdco is not None:
             fit["kdco_hz"] = args.kdco
-        thresholds, tdc_source = fit["thresholds_s"], fit["tdc_source"]
+        thresholds = fit["thresholds_s"]
         lsb = lsb_from_thresholds(thresholds)
         k_lsb = loop_gain_lsb(fit["kdco_hz"], F_TARGET_GHZ * 1e9, N_DIVIDE, lsb)
-        kp, ki = loop_gains(k_lsb)
-        print(f"band = {fit['band']}\ncode = {fit['code']}\nf_code_ghz = {fit['f_hz'] / 1e9:.5f}")
-        print(f"kdco_mhz = {fit['kdco_hz'] / 1e6:.5g}\nlsb_ps = {lsb * 1e12:.4g}\nk_lsb = {k_lsb:.5g}")
-        print(f"kp = {kp:.5g}\nki = {ki:.5g}")
-        print(f"# TDC thresholds {tdc_source}; behavioural groups: {','.join(sorted(behavioural)) or 'none'}")
+        kp, ki = register_gains(*loop_gains(k_lsb))
+        print(f"# first guess from the {fit['source']}; TDC thresholds {fit['tdc_source']};"
+              f" behavioural groups: {','.join(sorted(behavioural)) or 'none'}")
+        report("band", fit["band"])
+        report("fit_code", fit["code"])
+        report("fit_f_ghz", fit["f_hz"] / 1e9)
+        report("kdco_mhz", fit["kdco_hz"] / 1e6)
+        report("lsb_ps", lsb * 1e12)
+        report("k_lsb", k_lsb)
+        report("kp", kp)
+        report("ki", ki)
+        report("alpha", kp * k_lsb)
+        report("beta", ki * k_lsb)
+        report("fit_cpu_min", (cpu_seconds() - bench_started) / 60)
 
         behavioural_params = {}
         if "dco" in behavioural:
@@ -558,77 +733,101 @@ def main():
                                       behav_kdco=fit["kdco_hz"], behav_swing=fit["vring"])
         if "pfd_tdc" in behavioural:
             behavioural_params.update({f"behav_t{k}": t for k, t in enumerate(thresholds)})
-
         netlist = block_netlist(behavioural)
         initial, options = initial_conditions(behavioural, corner["vdd"])
         transistors = transistor_count(netlist)
-        vvp = workdir / "kavrel_cosim.vvp"
 
-        # Pre-runs in reset give the deck's own frequency at the preset code,
-        # which is moved by the measured gain until it is within tolerance, and
-        # then the divided edges and the reference buffer's delay for the start.
-        code = start_code
-        probe_delay = SETTLED / 2
-        passes = []
+        # Held passes: the deck stays in reset at its preset until two windows
+        # agree, and the code moves by the measured gain, then by the secant,
+        # until the settled deck is within PRESET_TOL of the target.
+        band, code = fit["band"], fit["code"]
+        passes, held, cycles = [], None, PASS_CYCLES
         for attempt in range(CODE_PASSES):
-            parameters = preset(start_band, code, kp, ki)
-            build.compile_logic(parameters, vvp)
-            pre = deck(corner, netlist, vvp.name, probe_delay, 2 * PRE_RUN, PRE_RUN,
-                       behavioural_params, initial, options)
-            started = cpu_seconds()
-            spice.run(pre, workdir, "loop_pre")
-            pre_cpu = cpu_seconds() - started
-            time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
-            div_pre = measure.crossings(time_s, waves["vdiv"], corner["vdd"] / 2, "rising")
-            f_deck = deck_frequency(div_pre, SETTLED)
-            error = f_deck / (F_TARGET_GHZ * 1e9) - 1
-            print(f"preset_code = {code}\npreset_error_ppm = {error * 1e6:.1f}")
-            if args.cpu_only:
-                print(f"pre_run_cpu_s = {pre_cpu:.1f}\ncpu_s_per_cycle = {pre_cpu / (PRE_RUN / T_REF):.4g}")
-                print(f"transistors = {transistors}")
-                return 0
-            if abs(error) < FREQUENCY_TOL:
-                break
-            passes.append((code, f_deck))
-            code = next_code(passes, fit["kdco_hz"])
             if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
                 raise LoopError(f"preset code {code} is outside the code range")
+            parameters = preset(band, code, kp, ki)
+            try:
+                held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params,
+                                 initial, options)
+            except measure.NotSettled as error:
+                if cycles >= PASS_CYCLES_MAX:
+                    raise
+                print(f"# code {code} not settled in {cycles} cycles: {error}")
+                cycles = PASS_CYCLES_MAX
+                held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params,
+                                 initial, options)
+            error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
+            print(f"# pass {attempt}: code {code}, {cycles} cycles, settled after"
+                  f" {held['settled_s'] * 1e9:.1f} ns at {held['f_hz'] / 1e9:.6f} GHz ({error * 1e6:+.0f} ppm),"
+                  f" {held['cpu_s']:.0f} s CPU")
+            passes.append((code, held["f_hz"]))
+            if abs(error) <= PRESET_TOL:
+                break
+            code = next_code(passes, fit["kdco_hz"])
+            cycles = min(PASS_CYCLES_MAX, max(PASS_CYCLES, int(np.ceil(held["settled_s"] / T_REF)) + 3))
         else:
-            raise LoopError(f"deck frequency still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
+            raise LoopError(f"the held deck is still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
+        held_rate = held["cpu_s"] / (held["stop_s"] / T_REF)
+        report("preset_code", code)
+        report("preset_error_ppm", error * 1e6)
+        report("preset_passes", len(passes))
+        report("settled_ns", held["settled_s"] * 1e9)
+        report("cpu_s_held_per_cycle", held_rate)
+
+        # The integrator starts on the fraction of a code that the settled pass
+        # puts at the target, within half a code so that the held code stands.
+        fraction = float(np.clip((F_TARGET_GHZ * 1e9 - held["f_hz"]) / fit["kdco_hz"], -0.49, 0.49))
+        integrator = code + fraction
+        parameters = preset(band, code, kp, ki, integrator=integrator)
+        vvp = workdir / "kavrel_cosim.vvp"
+        build.compile_logic(parameters, vvp)
         (workdir / "preset.json").write_text(json.dumps(parameters, indent=1))
 
-        ref_pre = measure.crossings(time_s, waves["vref"], corner["vdd"] / 2, "rising")
-        source_to_ref = ref_pre[0] - probe_delay
-        ref_delay, first_div = ref_start(div_pre, SETTLED, source_to_ref)
-        print(f"buffer_delay_ps = {(source_to_ref - EDGE / 2) * 1e12:.3f}")
-
-        # closed loop, released just before reference edge START_CYCLES
-        release = ref_delay + (START_CYCLES - 0.25) * T_REF
-        stop = ref_delay + (START_CYCLES + args.cycles - 0.1) * T_REF
-        main_deck = deck(corner, netlist, vvp.name, ref_delay, release, stop, behavioural_params,
-                         initial, options)
+        # closed run: the pass replayed to its last held edge, then the step and release
+        judged = LOCK_LIMIT + LOCK_STAY + HOLD_WINDOW + 3
+        edges, first = release_edges(held["schedule"], held["ref"], held["div"], held["settled_s"],
+                                     held["f_hz"], count=judged + 2)
+        release = edges[first + 1] - 0.25 * T_REF
+        stop = edges[first] + judged * T_REF
+        main_deck = deck(corner, netlist, vvp.name, edges, release, stop, behavioural_params,
+                         held["start"], options)
         started = cpu_seconds()
         spice.run(main_deck, workdir, "loop")
         cpu = cpu_seconds() - started
         time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
-
+        delay = held["ref"][held["ref"] > edges[first - 1]][0] - edges[first - 1]
+        ref_first = edges[first] + delay
         (workdir / "start.json").write_text(json.dumps(
-            {"ref_first": ref_delay + source_to_ref, "behavioural": sorted(behavioural)}))
-        figures = analyse(time_s, waves, corner, ref_delay + source_to_ref,
-                          supplies=measured_supplies(behavioural))
-        write_record(workdir / "loop_cycles.csv", figures.pop("record"))
-        simulated_cycles = stop / T_REF
+            {"ref_first": ref_first, "release": release, "behavioural": sorted(behavioural)}))
+
+        result = analyse(time_s, waves, corner, ref_first, lsb, supplies=measured_supplies(behavioural))
+        record = result.pop("record")
+        write_record(workdir / "loop_cycles.csv", record)
+        for name, value in result.items():
+            report(name, value)
+        if abs(record["dt"][0] - START_ERROR) > START_TOL:
+            failures.append(f"start error {record['dt'][0] * 1e12:.2f} ps, not 20 +- 1 ps")
+        if result["code_agreement_lsb"] > 1:
+            failures.append(f"TDC code and edge error differ by {result['code_agreement_lsb']:.2f} LSB")
+
+        # the model from the same start
+        modelled = model_edges(held["f_hz"], code, fit["kdco_hz"], integrator, kp, ki, thresholds,
+                               record["dt"][0])
+        report("model_error_pct", measure.rms_difference_pct(record["dt"], modelled, START_ERROR,
+                                                             MODEL_CYCLES))
+
+        closed = (time_s[-1] - edges[first]) / T_REF
+        report("cpu_s_per_cycle", (cpu - held_rate * edges[first] / T_REF) / closed)
+        report("cpu_min", (cpu_seconds() - bench_started) / 60)
+        report("transistors", transistors)
     except (LoopError, spice.SimulationError, measure.MeasurementError, build.BuildError,
-            registers.RegisterError, KeyError, OSError) as error:
+            registers.RegisterError, loop_model.ModelError, KeyError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_s_per_cycle = {cpu / simulated_cycles:.4g}")
-    print(f"transistors = {transistors}")
-    return 0
+    for failure in failures:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -17,6 +17,10 @@ class NotLocked(MeasurementError):
     pass
 
 
+class NotSettled(MeasurementError):
+    pass
+
+
 # -----------------------------------------------------------------------------
 # Input checks
 # -----------------------------------------------------------------------------
@@ -156,6 +160,107 @@ def tdc_hold(e_lsb_sequence, lock_index):
     if not 0 <= lock_index < len(e_lsb):
         raise MeasurementError(f"lock_index {lock_index} is outside the run of {len(e_lsb)}")
     return float(np.max(np.abs(e_lsb[lock_index:])))
+
+
+def lock_start(e_lsb_sequence, tolerance=1, stay=32):
+    """First cycle after which the TDC stays within +-tolerance LSB for `stay` cycles."""
+    e_lsb = as_vector(e_lsb_sequence, "e_lsb_sequence")
+    if not tolerance > 0:
+        raise MeasurementError(f"tolerance must be positive, not {tolerance}")
+    if isinstance(stay, bool) or not isinstance(stay, (int, np.integer)) or stay < 1:
+        raise MeasurementError(f"stay must be a whole number of cycles, not {stay!r}")
+
+    run = 0
+    for k, inside in enumerate(np.abs(e_lsb) <= tolerance):
+        run = run + 1 if inside else 0
+        if run == stay:
+            return k - stay + 1
+    raise NotLocked(f"no {stay} cycles in a row within +-{tolerance} LSB in {len(e_lsb)} cycles")
+
+
+def edge_hold(dt, lsb, lock, stay=32, window=16):
+    """Worst edge error in LSB over the window that follows the lock's stay."""
+    dt = as_vector(dt, "dt")
+    if not (isinstance(lsb, (int, float, np.floating)) and np.isfinite(lsb) and lsb > 0):
+        raise MeasurementError(f"lsb must be a positive number, not {lsb!r}")
+    if isinstance(lock, bool) or not isinstance(lock, (int, np.integer)) or lock < 0:
+        raise MeasurementError(f"lock must be a cycle index, not {lock!r}")
+    start, stop = lock + stay, lock + stay + window
+    if stop > len(dt):
+        raise MeasurementError(f"the record ends at cycle {len(dt)}, before the hold window ends at {stop}")
+    return float(np.max(np.abs(dt[start:stop]))) / lsb
+
+
+def code_agreement(e_lsb_sequence, dt, lsb, full_scale=3.5):
+    """Worst difference in LSB between the TDC code and its edge error, clipped to the code's range."""
+    e_lsb = as_vector(e_lsb_sequence, "e_lsb_sequence")
+    dt = as_vector(dt, "dt")
+    if len(dt) != len(e_lsb):
+        raise MeasurementError(f"{len(e_lsb)} TDC codes for {len(dt)} edge errors")
+    if not (isinstance(lsb, (int, float, np.floating)) and np.isfinite(lsb) and lsb > 0):
+        raise MeasurementError(f"lsb must be a positive number, not {lsb!r}")
+    if np.any(np.abs(e_lsb) > full_scale) or np.any(np.abs(e_lsb - np.floor(e_lsb) - 0.5) > 1e-9):
+        raise MeasurementError("TDC codes must be half-integers within the code range")
+    return float(np.max(np.abs(e_lsb - np.clip(dt / lsb, -full_scale, full_scale))))
+
+
+def toggles_per_cycle(counts, start, stop):
+    """Mean number of thermometer lines that change a cycle, from each group's count of lines on."""
+    if not counts:
+        raise MeasurementError("no line counts")
+    if isinstance(start, bool) or isinstance(stop, bool) or not (
+            isinstance(start, (int, np.integer)) and isinstance(stop, (int, np.integer))):
+        raise MeasurementError(f"window {start!r} to {stop!r} must be cycle indices")
+    total = None
+    for name, values in counts.items():
+        values = as_vector(values, f"{name} counts")
+        if np.any(np.abs(values - np.round(values)) > 1e-6) or np.any(values < 0):
+            raise MeasurementError(f"{name} counts are not whole numbers of lines")
+        if not 0 <= start < stop <= len(values):
+            raise MeasurementError(f"window {start} to {stop} is outside {len(values)} cycles")
+        changes = np.abs(np.diff(np.round(values[start:stop])))
+        total = changes if total is None else total + changes
+    if len(total) == 0:
+        raise MeasurementError("the window holds a single cycle, so no change")
+    return float(np.mean(total))
+
+
+def rms_difference_pct(measured, modelled, step, cycles=40):
+    """RMS difference of two edge-error sequences over their first cycles, in % of the step."""
+    measured = as_vector(measured, "measured", minimum=cycles)
+    modelled = as_vector(modelled, "modelled", minimum=cycles)
+    if not (isinstance(step, (int, float, np.floating)) and np.isfinite(step) and step != 0):
+        raise MeasurementError(f"step must be a non-zero number, not {step!r}")
+    difference = measured[:cycles] - modelled[:cycles]
+    return 100 * float(np.sqrt(np.mean(difference ** 2))) / abs(step)
+
+
+def window_frequencies(edges, t_start, window, count):
+    """Frequency in each of `count` windows from t_start, by a straight-line fit to its edges."""
+    edges = as_increasing(edges, "edges", minimum=2)
+    if not (window > 0 and count >= 1):
+        raise MeasurementError(f"window {window!r} and count {count!r} must be positive")
+    values = []
+    for k in range(count):
+        low, high = t_start + k * window, t_start + (k + 1) * window
+        inside = edges[(edges >= low) & (edges < high)]
+        if len(inside) < 3:
+            raise MeasurementError(f"window {k} from {low:g} s holds {len(inside)} edges, 3 needed")
+        slope = np.polyfit(np.arange(len(inside)), inside - inside[0], 1)[0]
+        values.append(1 / slope)
+    return np.array(values)
+
+
+def settled_window(frequencies, tolerance=50e-6):
+    """First window whose frequency the next one repeats within the tolerance."""
+    values = as_vector(frequencies, "frequencies", minimum=2)
+    if np.any(values <= 0):
+        raise MeasurementError("frequencies must be positive")
+    for k in range(len(values) - 1):
+        if abs(values[k + 1] / values[k] - 1) <= tolerance:
+            return k
+    raise NotSettled(f"no two windows in a row agree within {tolerance * 1e6:g} ppm: "
+                     + ", ".join(f"{v / 1e9:.5f}" for v in values) + " GHz")
 
 
 # -----------------------------------------------------------------------------

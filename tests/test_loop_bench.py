@@ -50,6 +50,19 @@ def test_preset_holds_code_and_integrator():
     assert parameters["N"] == 16
 
 
+def test_preset_integrator_carries_a_fraction():
+    parameters = loop.preset(band=1, code=4000, kp=0.4, ki=0.02, integrator=4000.25)
+    assert parameters["PRESET_CODE"] == 4000
+    assert parameters["PRESET_INTEGRATOR"] == 4000 * 2 ** 15 + 2 ** 13
+
+
+def test_register_gains_round_to_the_mantissa():
+    kp, ki = loop.register_gains(0.394, 0.019)
+    assert kp == pytest.approx(0.394, rel=0.035)
+    assert ki == pytest.approx(0.019, rel=0.035)
+    assert kp / ki == pytest.approx(0.394 / 0.019, rel=0.07)
+
+
 def test_lsb_from_thresholds():
     assert loop.lsb_from_thresholds([-9e-12, -6e-12, -3e-12, 0, 3e-12, 6e-12, 9.6e-12]) == pytest.approx(3.1e-12)
 
@@ -145,28 +158,96 @@ def test_every_phase_carries_the_same_load():
 
 
 # ===========================================================================
-# Start and cycle samples
+# Start
 # ===========================================================================
 
-def test_ref_start_is_ahead_of_the_first_settled_edge():
-    delay, edge = loop.ref_start([1e-9, 4.2e-9, 7.4e-9], settled=4e-9, source_to_ref=25e-12)
-    assert edge == 4.2e-9
-    assert delay == pytest.approx(4.2e-9 - 20e-12 - 25e-12)
+def test_field_nets_cover_the_output_vector():
+    nets = loop.field_nets()
+    assert sorted(nets) == list(range(loop.DOUT_BITS))
+    assert nets[0] == "row0"
+    assert nets[loop.DOUT_BITS - 1] == "done"
 
 
-def test_ref_start_needs_a_settled_edge():
+def test_interface_ic_follows_the_cells():
+    levels = {net: 0 for net in loop.field_nets().values()}
+    levels.update(row0=1, band1=1)
+    text = loop.interface_ic(levels, 0.7)
+    values = dict(item[2:].split(")=") for item in text.split())
+    assert float(values["row0"]) == 0.7 and float(values["row0_d"]) == 0.7
+    assert float(values["xtop.row_n0"]) == 0        # inverted by INVx1
+    assert float(values["xtop.row_n1"]) == 0.7
+    assert float(values["xtop.band_b1"]) == 0.7     # kept by BUFx2
+    assert float(values["xtop.band_b0"]) == 0
+    assert "done" not in values and float(values["done_d"]) == 0
+
+
+def test_ref_pwl_keeps_half_a_gap_high():
+    text = loop.ref_pwl([1e-9, 1e-9 + loop.T_REF, 1e-9 + 2.5 * loop.T_REF])
+    points = [float(word) for word in text[4:-1].replace("{vdd}", "1").split()]
+    times = points[0::2]
+    assert times == sorted(times)
+    assert times[1] == pytest.approx(1e-9)
+    assert times[3] - times[2] == pytest.approx(loop.T_REF / 2 - loop.EDGE)
+    assert times[7] - times[6] == pytest.approx(loop.T_REF / 2 - loop.EDGE)
+
+
+def test_ref_pwl_refuses_edges_too_close():
     with pytest.raises(loop.LoopError):
-        loop.ref_start([1e-9, 2e-9], settled=4e-9, source_to_ref=0)
+        loop.ref_pwl([1e-9, 1.05e-9])
 
 
-def test_deck_frequency_known_answer():
-    edges = 4e-9 + np.arange(4) * 16 / 5.001e9
-    assert loop.deck_frequency(np.concatenate(([1e-9], edges)), settled=4e-9) == pytest.approx(5.001e9)
+def settled_ring(f_final=5.001e9, stop=24e-9, step=1e-12):
+    """dph of a ring that starts 2000 ppm slow and settles with a 2 ns time constant."""
+    time = np.arange(0, stop, step)
+    f = f_final * (1 - 2e-3 * np.exp(-time / 2e-9))
+    phase = np.cumsum(f) * step
+    return time, np.sin(2 * np.pi * phase)
 
 
-def test_deck_frequency_needs_enough_edges():
+def test_held_frequency_waits_for_two_windows():
+    time, dph = settled_ring()
+    held = loop.held_frequency(time, dph)
+    assert held["f_hz"] == pytest.approx(5.001e9, rel=50e-6)
+    # 50 ppm of 2000 is reached after about 7.4 ns, so windows 2 and 3 agree
+    assert held["settled_s"] == pytest.approx(4 * loop.T_REF)
+
+
+def test_held_frequency_refuses_a_drifting_deck():
+    time, dph = settled_ring(stop=8e-9)
+    with pytest.raises(measure.NotSettled):
+        loop.held_frequency(time, dph)
+
+
+def test_release_edges_step_the_reference_once():
+    schedule = 0.5e-9 + T * np.arange(9)
+    delay = 30e-12
+    ref_cross = schedule + delay
+    div_cross = 1.3e-9 + 16 / 5e9 * np.arange(8)
+    edges, first = loop.release_edges(schedule, ref_cross, div_cross, settled_s=10e-9, f_hz=5e9)
+    # the last held edge is the first at or after 10 ns
+    assert first == 4
+    assert list(edges[:first]) == list(schedule[:first])
+    # the moved edge crosses 20 ps ahead of a divided edge, at least 3/4 of a period later
+    crossing = edges[first] + delay
+    assert np.min(np.abs(div_cross - (crossing + 20e-12))) < 1e-15
+    assert edges[first] - edges[first - 1] >= 0.75 * T
+    assert np.allclose(np.diff(edges[first:]), T)
+
+
+def test_release_edges_extrapolate_past_the_pass():
+    schedule = 0.5e-9 + T * np.arange(6)
+    div_cross = 1.3e-9 + 16 / 5e9 * np.arange(5)
+    edges, first = loop.release_edges(schedule, schedule + 30e-12, div_cross, settled_s=13e-9, f_hz=5e9)
+    crossing = edges[first] + 30e-12
+    assert crossing + 20e-12 > div_cross[-1]
+    periods = (crossing + 20e-12 - div_cross[-1]) / (16 / 5e9)
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+
+
+def test_release_edges_need_a_settled_edge():
+    schedule = 0.5e-9 + T * np.arange(4)
     with pytest.raises(loop.LoopError):
-        loop.deck_frequency([1e-9, 4.1e-9], settled=4e-9)
+        loop.release_edges(schedule, schedule + 30e-12, [1e-9, 4e-9], settled_s=20e-9, f_hz=5e9)
 
 
 def test_cycle_samples_take_the_value_before_each_edge():
@@ -188,60 +269,117 @@ def test_tdc_errors_refuse_a_fraction():
 # Analysis on a synthetic loop record
 # ===========================================================================
 
-def synthetic_run(errors_ps, lsb_ps=3.0, vdd=0.7, current_ma=(2.0, 1.5, 0.5, 0.25)):
+def pulse(time, start, edge=10e-12):
+    """A unit pulse with linear edges, so that a crossing is read exactly."""
+    return np.clip((time - start) / edge, 0, 1) - np.clip((time - start - T / 2) / edge, 0, 1)
+
+
+def synthetic_run(errors_ps, lsb_ps=3.0, vdd=0.7, current_ma=(2.0, 1.5, 0.5, 0.25), codes=None,
+                  offset_ps=0.0):
     """Square ref and div waves with given phase errors, and the TDC ones they give."""
     count = len(errors_ps)
-    t_ref = 5e-9 + np.arange(count) * T
-    t_div = t_ref + np.asarray(errors_ps) * 1e-12
-    time = np.arange(0, t_ref[-1] + 0.9 * T, 1e-12)
+    t_ref = 5e-9 + np.arange(count + 1) * T
+    t_div = t_ref[:count] + np.asarray(errors_ps) * 1e-12
+    time = np.arange(0, t_ref[-1] + 0.4 * T, 1e-12)
     ref = np.zeros_like(time)
     div = np.zeros_like(time)
     ones = np.zeros_like(time)
+    code = np.zeros_like(time)
+    codes = np.full(count, 4000) if codes is None else np.asarray(codes)
+    for k in range(count + 1):
+        ref += vdd * pulse(time, t_ref[k])
     for k in range(count):
-        ref[(time >= t_ref[k]) & (time < t_ref[k] + T / 2)] = vdd
-        div[(time >= t_div[k]) & (time < t_div[k] + T / 2)] = vdd
-        thresholds = (np.arange(7) - 3) * lsb_ps
+        div += vdd * pulse(time, t_div[k])
+        thresholds = (np.arange(7) - 3) * lsb_ps + offset_ps
         value = int(np.sum(errors_ps[k] > thresholds))
         ones[(time >= t_ref[k] + T / 2) & (time < t_ref[k] + 1.5 * T)] = value
-    waves = {"vref": ref, "vdiv": div, "ones": ones, "code": np.full_like(time, 4000.0)}
+        code[(time >= t_ref[k] + T / 2) & (time < t_ref[k] + 1.5 * T)] = codes[k]
+    waves = {"vref": ref, "vdiv": div, "ones": ones, "code": code,
+             "rows": np.floor(code / 256), "cols": np.floor(code / 8) % 32, "fines": code % 8}
     for group, value in zip(loop.SUPPLIES, current_ma):
         waves[f"i_{group}"] = np.full_like(time, value * 1e-3)
     return time, waves, t_ref
 
 
+def settling(lock, tail=50):
+    """Errors in ps that reach the central bins at cycle `lock` and then dither."""
+    head = list(np.linspace(20, 4, lock)) if lock else []
+    return head + [1.2, -1.2] * (tail // 2)
+
+
 def test_analyse_finds_lock_hold_and_power():
-    errors = [20, 14, 9, 5, 2, -1] + [1, -1] * 12
+    errors = settling(6)
     time, waves, t_ref = synthetic_run(errors)
-    figures = loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], start_cycles=1)
-    # |e| <= 1 LSB from cycle 4 (2 ps) on
-    assert figures["lock_cycles"] == 4
-    assert figures["tdc_hold_lsb"] == 0.5
-    assert figures["power_mw"] == pytest.approx(0.7 * 4.0, rel=1e-6)
+    figures = loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], 3e-12)
+    assert figures["lock_cycles"] == 6
+    assert figures["tdc_hold_lsb"] == pytest.approx(0.4, abs=0.01)
+    assert figures["code_agreement_lsb"] <= 1
+    assert figures["power_mw"] == pytest.approx(0.7 * 4.25, rel=1e-6)
     assert figures["power_if_mw"] == pytest.approx(0.7 * 0.25, rel=1e-6)
-    assert figures["phase_error_start_ps"] == pytest.approx(20, abs=1.5)
-    assert figures["phase_error_end_ps"] == pytest.approx(0, abs=1.5)
+    assert figures["start_error_ps"] == pytest.approx(20, abs=0.01)
+    assert figures["dcr_toggles_per_cycle"] == 0
+
+
+def test_analyse_reads_hold_from_edges_not_codes():
+    # a 2.5 ps offset keeps the code central while the edges sit 1.2 LSB late
+    errors = [20, 12, 8] + [3.6, 3.4] * 30
+    time, waves, t_ref = synthetic_run(errors, offset_ps=2.5)
+    figures = loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], 3e-12)
+    assert figures["lock_cycles"] == 3
+    assert figures["tdc_hold_lsb"] == pytest.approx(1.2, abs=0.01)
 
 
 def test_analyse_keeps_the_sign_of_a_late_edge():
-    errors = [-20, -14, -9, -5, -2] + [-2] * 20
+    errors = [-20, -14, -9, -5] + [-1.2, 1.2] * 25
     time, waves, t_ref = synthetic_run(errors)
-    figures = loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], start_cycles=1)
-    assert figures["phase_error_start_ps"] == pytest.approx(-20, abs=1.5)
-    assert figures["phase_error_end_ps"] == pytest.approx(-2, abs=1.5)
+    figures = loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], 3e-12)
+    assert figures["start_error_ps"] == pytest.approx(-20, abs=0.01)
+    # -5 ps is still in the bin below -1 LSB
+    assert figures["lock_cycles"] == 4
+
+
+def test_analyse_counts_dcr_toggles_in_lock():
+    errors = settling(4)
+    codes = [4000] * 4 + [4007, 4008] * 25
+    time, waves, t_ref = synthetic_run(errors, codes=codes)
+    figures = loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], 3e-12)
+    # 4007 to 4008 moves one column and seven fine lines
+    assert figures["dcr_toggles_per_cycle"] == pytest.approx(8.0)
 
 
 def test_analyse_refuses_a_loop_that_never_settles():
-    errors = [20, -20] * 15
+    errors = [20, -20] * 40
     time, waves, t_ref = synthetic_run(errors)
     with pytest.raises(measure.NotLocked):
-        loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], start_cycles=1)
+        loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], 3e-12)
+
+
+def test_analyse_refuses_a_record_that_ends_in_the_hold_window():
+    errors = settling(6, tail=40)
+    time, waves, t_ref = synthetic_run(errors)
+    with pytest.raises(measure.MeasurementError):
+        loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], 3e-12)
 
 
 def test_analyse_refuses_a_missing_wave():
-    time, waves, t_ref = synthetic_run([0] * 25)
+    time, waves, t_ref = synthetic_run(settling(2))
     del waves["ones"]
     with pytest.raises(KeyError):
-        loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], start_cycles=1)
+        loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], 3e-12)
+
+
+def test_analyse_refuses_a_garbled_count():
+    time, waves, t_ref = synthetic_run(settling(2))
+    waves["ones"] = waves["ones"] + 0.5
+    with pytest.raises(measure.MeasurementError):
+        loop.analyse(time, waves, {"vdd": 0.7}, t_ref[0], 3e-12)
+
+
+def test_model_edges_start_from_the_given_error():
+    dt = loop.model_edges(5e9, 4000, 0.5e6, 4000.0, 1.85, 0.089, [(k - 3) * 3e-12 for k in range(7)], 20e-12)
+    assert len(dt) == loop.MODEL_CYCLES
+    assert dt[0] == pytest.approx(20e-12, abs=1e-15)
+    assert abs(dt[-1]) < 3e-12
 
 
 def test_next_code_uses_the_gain_then_the_secant():

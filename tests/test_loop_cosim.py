@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_loop_cosim.py    d_cosim plumbing with the counter
 # ---------------------------------------------------------------------------
+import subprocess
+
 import pytest
 
 from bench import spice
@@ -71,3 +73,37 @@ def test_logic_preset_refuses_a_fraction(tmp_path):
     preset["KP_SHIFT"] = 2.5
     with pytest.raises(build.BuildError):
         build.compile_logic(preset, tmp_path / "logic.vvp")
+
+
+# ---------------------------------------------------------------------------
+# Run monitor of the wrapper
+# ---------------------------------------------------------------------------
+
+MONITOR_TB = spice.ROOT / "tests" / "cases" / "run_monitor_tb.sv"
+
+
+def monitor_done(tmp_path, **parameters):
+    """Cycle at whose edge the wrapper raises done, for a TDC held central over a span."""
+    vvp = tmp_path / "monitor.vvp"
+    build.compile_module("run_monitor_tb", [MONITOR_TB, build.WRAPPER] + build.rtl_sources(), vvp,
+                         parameters)
+    result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True)
+    word = result.stdout.split("done ")[1].split()[0]
+    return None if word == "never" else int(word)
+
+
+def test_monitor_ends_the_run_a_cycle_after_the_hold_window(tmp_path):
+    # central from cycle 5: lock at 5, stay to 36, hold window 37 to 52, done at 54
+    assert monitor_done(tmp_path, CENTRAL_FROM=5) == 5 + 32 + 16 + 1
+    assert monitor_done(tmp_path, CENTRAL_FROM=0) == 49
+
+
+def test_monitor_restarts_the_stay_on_a_code_outside(tmp_path):
+    assert monitor_done(tmp_path, CENTRAL_FROM=0, OUTSIDE_AT=20) == 21 + 49
+
+
+def test_monitor_gives_up_when_no_stay_can_start_by_cycle_40(tmp_path):
+    assert monitor_done(tmp_path, CENTRAL_FROM=41) == 72
+    assert monitor_done(tmp_path, CENTRAL_FROM=200) == 72
+    # a stay from cycle 40 still counts
+    assert monitor_done(tmp_path, CENTRAL_FROM=40) == 89

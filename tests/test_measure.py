@@ -303,3 +303,150 @@ def test_wrdata_refuses(tmp_path, text, names):
 def test_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# -----------------------------------------------------------------------------
+# Lock, hold and code agreement of the transistor loop
+# -----------------------------------------------------------------------------
+
+def test_lock_start_is_the_first_stay_of_32():
+    # out at 3, a stay of 10 from 4, out at 14, a stay of 40 from 15
+    e = [3.5, 2.5, 1.5, -1.5] + [0.5] * 10 + [1.5] + [-0.5, 0.5] * 20
+    assert measure.lock_start(e) == 15
+    assert measure.lock_start(-np.array(e)) == 15
+    assert measure.lock_start(e, stay=10) == 4
+    assert measure.lock_start(e, tolerance=1.5, stay=32) == 2
+
+
+def test_lock_start_ignores_a_later_excursion():
+    e = [3.5] * 5 + [0.5] * 32 + [2.5] + [0.5] * 10
+    assert measure.lock_start(e) == 5
+
+
+@pytest.mark.parametrize("sequence", [[3.5, -3.5] * 40, [0.5] * 31, [1.5] + [0.5] * 31])
+def test_lock_start_refuses_a_run_that_never_settles(sequence):
+    with pytest.raises(NotLocked):
+        measure.lock_start(sequence)
+
+
+@pytest.mark.parametrize("sequence", [None, [], "0.5", [[0.5, 0.5]], [0.5, np.nan] * 20])
+def test_lock_start_refuses_garbled_input(sequence):
+    with pytest.raises(MeasurementError):
+        measure.lock_start(sequence)
+
+
+def test_edge_hold_reads_the_16_cycles_after_the_stay():
+    lsb = 3e-12
+    dt = np.zeros(60)
+    dt[2 + 31] = 9e-12           # inside the stay, not judged
+    dt[2 + 32 + 5] = 2.4e-12
+    dt[2 + 32 + 9] = -1.2e-12
+    dt[2 + 48] = 12e-12          # after the window, not judged
+    assert measure.edge_hold(dt, lsb, 2) == pytest.approx(0.8)
+    dt[2 + 32 + 9] = -3.3e-12
+    assert measure.edge_hold(dt, lsb, 2) == pytest.approx(1.1)
+    assert measure.edge_hold(-dt, lsb, 2) == pytest.approx(1.1)
+    assert measure.edge_hold(dt, 2 * lsb, 2) == pytest.approx(0.55)
+
+
+def test_edge_hold_refuses_a_short_record_and_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.edge_hold(np.zeros(49), 3e-12, 2)
+    for lsb in (0, -3e-12, None, np.nan):
+        with pytest.raises(MeasurementError):
+            measure.edge_hold(np.zeros(60), lsb, 2)
+    for lock in (-1, 1.0, None, True):
+        with pytest.raises(MeasurementError):
+            measure.edge_hold(np.zeros(60), 3e-12, lock)
+
+
+def test_code_agreement_known_answers():
+    lsb = 3e-12
+    # 20 ps saturates the code, 1 ps is in the bin above zero, -2 ps below
+    e = [3.5, 0.5, -0.5]
+    assert measure.code_agreement(e, [20e-12, 1e-12, -2e-12], lsb) == pytest.approx(1 / 6)
+    # a code one cycle stale against a falling error
+    late = measure.code_agreement([3.5, 2.5, 1.5], [7.5e-12, 4.5e-12, 1.5e-12], lsb)
+    assert late == pytest.approx(1.0)
+    stale = measure.code_agreement([3.5, 3.5, 2.5], [7.5e-12, 4.5e-12, 1.5e-12], lsb)
+    assert stale == pytest.approx(2.0)
+    # a swapped sign is caught in both orders
+    assert measure.code_agreement([0.5, -2.5], [1e-12, 7e-12], lsb) > 4
+    assert measure.code_agreement([-2.5, 0.5], [7e-12, 1e-12], lsb) > 4
+
+
+def test_code_agreement_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.code_agreement([0.5, 0.5], [1e-12], 3e-12)
+    with pytest.raises(MeasurementError):
+        measure.code_agreement([0.4], [1e-12], 3e-12)
+    with pytest.raises(MeasurementError):
+        measure.code_agreement([4.5], [1e-12], 3e-12)
+    with pytest.raises(MeasurementError):
+        measure.code_agreement([0.5], [1e-12], 0)
+
+
+def test_toggles_per_cycle_counts_every_group():
+    rows = [22, 22, 22, 23, 22]
+    cols = [31, 31, 30, 0, 31]
+    fine = [7, 6, 8, 7, 6]
+    # changes a cycle: 1, 1 + 2, 1 + 30 + 1, 1 + 31 + 1
+    assert measure.toggles_per_cycle({"row": rows, "col": cols, "fine": fine}, 0, 5) == pytest.approx(17.25)
+    assert measure.toggles_per_cycle({"fine": fine}, 0, 5) == pytest.approx(1.25)
+    assert measure.toggles_per_cycle({"fine": fine}, 1, 3) == pytest.approx(2.0)
+
+
+def test_toggles_per_cycle_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.toggles_per_cycle({}, 0, 2)
+    with pytest.raises(MeasurementError):
+        measure.toggles_per_cycle({"fine": [1, 2.5, 3]}, 0, 3)
+    with pytest.raises(MeasurementError):
+        measure.toggles_per_cycle({"fine": [1, 2, 3]}, 0, 4)
+    with pytest.raises(MeasurementError):
+        measure.toggles_per_cycle({"fine": [1, 2, 3]}, 2, 3)
+
+
+def test_rms_difference_known_answer():
+    measured = np.full(40, 20e-12)
+    modelled = measured.copy()
+    modelled[:10] += 4e-12          # RMS of 2 ps over 40 cycles
+    assert measure.rms_difference_pct(measured, modelled, 20e-12) == pytest.approx(10.0)
+    assert measure.rms_difference_pct(modelled, measured, -20e-12) == pytest.approx(10.0)
+    longer = np.concatenate([modelled, np.full(20, 1e-9)])
+    assert measure.rms_difference_pct(measured, longer, 20e-12) == pytest.approx(10.0)
+
+
+def test_rms_difference_refuses_short_or_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.rms_difference_pct(np.zeros(39), np.zeros(40), 20e-12)
+    with pytest.raises(MeasurementError):
+        measure.rms_difference_pct(np.zeros(40), np.zeros(40), 0)
+    with pytest.raises(MeasurementError):
+        measure.rms_difference_pct(None, np.zeros(40), 20e-12)
+
+
+def test_window_frequencies_and_settling():
+    # 5 GHz falling to 4.99 GHz with a 3 ns time constant, then flat
+    t, edges, f = 0.0, [], []
+    while t < 20e-9:
+        freq = 4.99e9 + 0.01e9 * np.exp(-t / 3e-9) if t < 12e-9 else 4.99e9
+        t += 1 / freq
+        edges.append(t)
+    values = measure.window_frequencies(edges, 0, 3.2e-9, 6)
+    assert values[0] > values[1] > values[2]
+    assert values[-1] == pytest.approx(4.99e9, rel=1e-6)
+    k = measure.settled_window(values)
+    assert abs(values[k + 1] / values[k] - 1) <= 50e-6
+    assert abs(values[k - 1] / values[k] - 1) > 50e-6
+
+
+def test_settled_window_both_orders_and_refusals():
+    assert measure.settled_window([4.9e9, 4.95e9, 4.9999e9, 5.0e9]) == 2
+    assert measure.settled_window([5.1e9, 5.05e9, 5.0001e9, 5.0e9]) == 2
+    with pytest.raises(measure.NotSettled):
+        measure.settled_window([4.9e9, 4.95e9, 4.99e9])
+    with pytest.raises(MeasurementError):
+        measure.settled_window([5e9])
+    with pytest.raises(MeasurementError):
+        measure.window_frequencies([1e-9, 2e-9], 0, 3.2e-9, 1)

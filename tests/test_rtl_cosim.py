@@ -22,7 +22,7 @@ PRESET = dict(N=12, BAND=2, PRESET_CODE=2000, PRESET_INTEGRATOR=2000 * 2 ** 15,
 INPUTS  = [("clk", 0, 1), ("rst_n", 1, 1), ("early", 2, 1), ("tdc", 3, 7)]
 OUTPUTS = [("row", 0, 31), ("col", 31, 31), ("fine", 62, 7), ("band", 69, 2),
            ("shunt_en", 71, 1), ("n", 72, 5), ("sel_clk", 77, 3), ("sel_strobe", 80, 3),
-           ("code", 83, 13), ("lock", 96, 1)]
+           ("code", 83, 13), ("done", 96, 1)]
 
 
 def compile_wrapper(parameters, vvp):
@@ -109,7 +109,7 @@ def test_static_fields(figures):
         assert figures[f"shunt_en_{time}"] == 1
         assert figures[f"sel_clk_{time}"] == 5
         assert figures[f"sel_strobe_{time}"] == 3
-        assert figures[f"lock_{time}"] == 0
+        assert figures[f"done_{time}"] == 0
 
 
 def test_code_moves_one_cycle_after_the_comparison(figures):

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parent.parent.parent
 WRAPPER = ROOT / "bench" / "cosim" / "kavrel_cosim.sv"
 COUNTER = ROOT / "bench" / "cosim" / "counter.v"
+LEVELS  = ROOT / "bench" / "cosim" / "reset_levels.sv"
 
 PARAMETERS = ("N", "BAND", "PRESET_CODE", "PRESET_INTEGRATOR", "KP_MANTISSA", "KP_SHIFT",
               "KI_MANTISSA", "KI_SHIFT", "SHUNT_EN", "SEL_CLK", "SEL_STROBE")
@@ -50,6 +51,14 @@ def compile_logic(parameters, output):
     if missing or unknown:
         raise BuildError(f"preset parameters missing {missing}, unknown {unknown}")
     return compile_module("kavrel_cosim", [WRAPPER] + rtl_sources(), output, parameters)
+
+
+def compile_levels(parameters, output):
+    """The wrapper under a bench that prints its outputs held in reset."""
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise BuildError(f"preset parameters missing {missing}")
+    return compile_module("reset_levels", [LEVELS, WRAPPER] + rtl_sources(), output, parameters)
 
 
 def compile_counter(output):

@@ -18,7 +18,10 @@ module kavrel_cosim #(
   parameter int KI_SHIFT          = 5,
   parameter int SHUNT_EN          = 1,
   parameter int SEL_CLK           = 0,
-  parameter int SEL_STROBE        = 2
+  parameter int SEL_STROBE        = 2,
+  parameter int LOCK_STAY         = 32,
+  parameter int HOLD_WINDOW       = 16,
+  parameter int LOCK_LIMIT        = 40
 ) (
   input  wire [9:0]   din,
   output wire [96:96] dout3,
@@ -38,6 +41,7 @@ module kavrel_cosim #(
   wire [2:0]  sel_clk;
   wire [2:0]  sel_strobe;
   wire [12:0] code;
+  wire        done;
 
   kavrel_logic #(
     .N                 (5'(N)),
@@ -72,9 +76,48 @@ module kavrel_cosim #(
   );
 
   // ------------------------------------------------------------------------
+  // Run monitor
+  // ------------------------------------------------------------------------
+  // Raises done once the bench's lock and hold are decided, so that ngspice
+  // can stop the run: HOLD_WINDOW cycles after the first LOCK_STAY cycles in
+  // the two central bins, or once no such stay can start by cycle LOCK_LIMIT.
+  // It rises one cycle late so that the record holds the last divided edge,
+  // and the bench judges the record on its own.
+  logic [7:0] cycle_q;
+  logic [7:0] stay_q;
+  logic [7:0] after_q;
+  logic       locked_q;
+  logic       done_q;
+  logic       central;
+
+  assign central = (din[9:3] == 7'b0000111) || (din[9:3] == 7'b0001111);
+
+  always_ff @(posedge din[0] or negedge din[1]) begin
+    if (!din[1]) begin
+      cycle_q  <= '0;
+      stay_q   <= '0;
+      after_q  <= '0;
+      locked_q <= 1'b0;
+      done_q   <= 1'b0;
+    end else begin
+      if (cycle_q != 8'hff) cycle_q <= cycle_q + 8'd1;
+      if (!locked_q) begin
+        stay_q <= central ? stay_q + 8'd1 : 8'd0;
+        if (central && stay_q + 8'd1 == 8'(LOCK_STAY)) locked_q <= 1'b1;
+        if (cycle_q >= 8'(LOCK_LIMIT + LOCK_STAY)) done_q <= 1'b1;
+      end else begin
+        if (after_q != 8'hff) after_q <= after_q + 8'd1;
+        if (after_q > 8'(HOLD_WINDOW)) done_q <= 1'b1;
+      end
+    end
+  end
+
+  assign done = done_q;
+
+  // ------------------------------------------------------------------------
   // Output vector
   // ------------------------------------------------------------------------
-  assign dout = {1'b0, code, sel_strobe, sel_clk, n, shunt_en, band, fine, col, row};
+  assign dout = {done, code, sel_strobe, sel_clk, n, shunt_en, band, fine, col, row};
 
   assign dout3 = dout[96:96];
   assign dout2 = dout[95:64];
