@@ -73,9 +73,9 @@ SUPPLIES    = {"osc": "vdd_osc", "clk": "vdd_clk", "tdc": "vdd_tdc", "if": "vdd_
 
 # logic output fields as (name, lowest dout bit, width); the last is the
 # wrapper's run monitor, which reaches no block
-FIELDS = [("row", 0, 31), ("col", 31, 31), ("fine", 62, 7), ("band", 69, 2), ("en", 71, 1),
-          ("n", 72, 5), ("sel_clk", 77, 3), ("sel_strobe", 80, 3), ("code", 83, 13), ("done", 96, 1)]
-DOUT_BITS = 97
+FIELDS = [("row", 0, 31), ("col", 31, 31), ("fine", 62, 15), ("band", 77, 2), ("en", 79, 1),
+          ("n", 80, 5), ("sel_clk", 85, 3), ("sel_strobe", 88, 3), ("code", 91, 14), ("done", 105, 1)]
+DOUT_BITS = 106
 LINE_GROUPS = ("row", "col", "fine")
 MONITORS    = ("code", "done")
 
@@ -331,7 +331,8 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     # run
     # The kit cells' resting nodes carry only leakage, and the default abstol of
     # 1 pA held them to 25 Newton iterations a step, so it is relaxed to 100 pA.
-    lines += [f".options method=trap abstol=1e-10 {options}".rstrip(), ".control"]
+    # KLU saves about a tenth of the CPU time here, and the deck runs no .noise.
+    lines += [f".options method=trap abstol=1e-10 klu {options}".rstrip(), ".control"]
     if not held:
         lines.append(f"stop when v(done_d) > {half:.4g}")
     lines += [f"tran 1p {stop:.6e} 0 {max_step:.3e}",
@@ -588,8 +589,10 @@ def model_edges(f_hz, code, kdco_hz, integrator, kp, ki, thresholds, start_error
     """Edge errors of the loop model from the transistor run's own start."""
     f_of_code = loop_model.linear_dco(f_hz, kdco_hz, code)
     lsb = lsb_from_thresholds(thresholds)
-    run = loop_model.simulate(f_of_code, N_DIVIDE, integrator, kp, ki, cycles=cycles,
-                              phase_error=start_error, lsb=lsb, thresholds=thresholds)
+    word = registers.integrator_word(integrator)
+    run = loop_model.simulate(f_of_code, N_DIVIDE, code, kp, ki, cycles=cycles,
+                              phase_error=start_error, lsb=lsb, thresholds=thresholds,
+                              preset_integrator=word / 2 ** registers.FRAC_BITS)
     return run.dt
 
 

@@ -20,9 +20,10 @@ PRESET = dict(N=12, BAND=2, PRESET_CODE=2000, PRESET_INTEGRATOR=2000 * 2 ** 15,
 
 # din and dout fields as (name, lowest bit, width)
 INPUTS  = [("clk", 0, 1), ("rst_n", 1, 1), ("early", 2, 1), ("tdc", 3, 7)]
-OUTPUTS = [("row", 0, 31), ("col", 31, 31), ("fine", 62, 7), ("band", 69, 2),
-           ("shunt_en", 71, 1), ("n", 72, 5), ("sel_clk", 77, 3), ("sel_strobe", 80, 3),
-           ("code", 83, 13), ("done", 96, 1)]
+OUTPUTS = [("row", 0, 31), ("col", 31, 31), ("fine", 62, 15), ("band", 77, 2),
+           ("shunt_en", 79, 1), ("n", 80, 5), ("sel_clk", 85, 3), ("sel_strobe", 88, 3),
+           ("code", 91, 14), ("done", 105, 1)]
+DOUT_BITS = 106
 
 
 def compile_wrapper(parameters, vvp):
@@ -72,10 +73,10 @@ def deck(vvp, stop_ns):
         f"Ain [{' '.join(nets)}] [{' '.join('d_' + net for net in nets)}] to_digital",
     ]
     din = ["d_clk", "d_rst_n", "d_early"] + [f"d_tdc{k}" for k in range(7)]
-    dout = [f"dout{k}" for k in range(97)]
+    dout = [f"dout{k}" for k in range(DOUT_BITS)]
     lines.append(f"Alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] logic")
-    lines.append(f"Aout [{' '.join(dout)}] [{' '.join(f'v{k}' for k in range(97))}] to_analog")
-    lines += [f"Rv{k} v{k} 0 1meg" for k in range(97)]
+    lines.append(f"Aout [{' '.join(dout)}] [{' '.join(f'v{k}' for k in range(DOUT_BITS))}] to_analog")
+    lines += [f"Rv{k} v{k} 0 1meg" for k in range(DOUT_BITS)]
 
     lines += [".control", f"tran 2p {stop_ns}n 0 10p"]
     for name, low, width in OUTPUTS:
@@ -122,7 +123,8 @@ def test_code_moves_one_cycle_after_the_comparison(figures):
 
 @pytest.mark.parametrize("tag", ["3", "6", "12p5", "63"])
 def test_lines_match_code(figures, tag):
+    # K = 8 (32 row + col) + fine, with up to 15 fine lines on
     code = int(figures[f"code_{tag}"])
-    assert figures[f"row_{tag}"] == code >> 8
-    assert figures[f"col_{tag}"] == (code >> 3) & 31
-    assert figures[f"fine_{tag}"] == code & 7
+    coarse = 32 * figures[f"row_{tag}"] + figures[f"col_{tag}"]
+    assert 8 * coarse + figures[f"fine_{tag}"] == code
+    assert 0 <= figures[f"fine_{tag}"] <= 15

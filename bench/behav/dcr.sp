@@ -12,7 +12,8 @@
 + col_n8  col_n9  col_n10 col_n11 col_n12 col_n13 col_n14 col_n15
 + col_n16 col_n17 col_n18 col_n19 col_n20 col_n21 col_n22 col_n23
 + col_n24 col_n25 col_n26 col_n27 col_n28 col_n29 col_n30
-+ fine_n0 fine_n1 fine_n2 fine_n3 fine_n4 fine_n5 fine_n6
++ fine_n0 fine_n1 fine_n2 fine_n3 fine_n4 fine_n5 fine_n6 fine_n7
++ fine_n8 fine_n9 fine_n10 fine_n11 fine_n12 fine_n13 fine_n14
 
 * cells switched on, active low
 Brow   rows   0  V = 31 - (v(row_n0) + v(row_n1) + v(row_n2) + v(row_n3) + v(row_n4)
@@ -27,8 +28,9 @@ Bcol   cols   0  V = 31 - (v(col_n0) + v(col_n1) + v(col_n2) + v(col_n3) + v(col
 +                + v(col_n16) + v(col_n17) + v(col_n18) + v(col_n19) + v(col_n20)
 +                + v(col_n21) + v(col_n22) + v(col_n23) + v(col_n24) + v(col_n25)
 +                + v(col_n26) + v(col_n27) + v(col_n28) + v(col_n29) + v(col_n30)) / v(vdd)
-Bfine  fines  0  V = 7 - (v(fine_n0) + v(fine_n1) + v(fine_n2) + v(fine_n3) + v(fine_n4)
-+                + v(fine_n5) + v(fine_n6)) / v(vdd)
+Bfine  fines  0  V = 15 - (v(fine_n0) + v(fine_n1) + v(fine_n2) + v(fine_n3) + v(fine_n4)
++                + v(fine_n5) + v(fine_n6) + v(fine_n7) + v(fine_n8) + v(fine_n9) + v(fine_n10)
++                + v(fine_n11) + v(fine_n12) + v(fine_n13) + v(fine_n14)) / v(vdd)
 
 * code on vring
 Bcode  vring  0  V = 1e-4 * (256*v(rows) + 8*v(cols) + v(fines))

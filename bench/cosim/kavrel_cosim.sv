@@ -4,8 +4,8 @@
 `timescale 1ps/1ps
 
 // d_cosim maps the instance's digital nodes onto the ports in order, most
-// significant bit first, so the deck lists din[9] first and dout[96] first.
-// The Icarus shim passes at most 32 bits a port, so dout[96:0] leaves in
+// significant bit first, so the deck lists din[9] first and dout[105] first.
+// The Icarus shim passes at most 32 bits a port, so dout[105:0] leaves in
 // four words that keep its bit order.
 module kavrel_cosim #(
   parameter int N                 = 16,
@@ -24,23 +24,23 @@ module kavrel_cosim #(
   parameter int LOCK_LIMIT        = 40
 ) (
   input  wire [9:0]   din,
-  output wire [96:96] dout3,
+  output wire [105:96] dout3,
   output wire [95:64] dout2,
   output wire [63:32] dout1,
   output wire [31:0]  dout0
 );
 
-  wire [96:0] dout;
+  wire [105:0] dout;
 
   wire [30:0] row;
   wire [30:0] col;
-  wire [6:0]  fine;
+  wire [14:0] fine;
   wire [1:0]  band;
   wire        shunt_en;
   wire [4:0]  n;
   wire [2:0]  sel_clk;
   wire [2:0]  sel_strobe;
-  wire [12:0] code;
+  wire [13:0] code;
   wire        done;
 
   kavrel_logic #(
@@ -119,7 +119,7 @@ module kavrel_cosim #(
   // ------------------------------------------------------------------------
   assign dout = {done, code, sel_strobe, sel_clk, n, shunt_en, band, fine, col, row};
 
-  assign dout3 = dout[96:96];
+  assign dout3 = dout[105:96];
   assign dout2 = dout[95:64];
   assign dout1 = dout[63:32];
   assign dout0 = dout[31:0];

@@ -10,12 +10,12 @@ module run_monitor_tb #(
 );
 
   logic [9:0] din;
-  wire  [96:0] dout;
+  wire  [105:0] dout;
   int cycle;
 
   kavrel_cosim #(.PRESET_CODE(4000), .PRESET_INTEGRATOR(4000 * 32768)) dut (
     .din   (din),
-    .dout3 (dout[96:96]),
+    .dout3 (dout[105:96]),
     .dout2 (dout[95:64]),
     .dout1 (dout[63:32]),
     .dout0 (dout[31:0])
@@ -30,7 +30,7 @@ module run_monitor_tb #(
                  ? 7'b0001111 : 7'b1111111;
       #1000 din[0] = 1'b1;
       #10;
-      if (dout[96]) begin
+      if (dout[105]) begin
         $display("done %0d", cycle);
         $finish;
       end
