@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl kitcells tables test loop dco supply tdc signoff plots clean
+.PHONY: all build rtl kitcells tables test loop dco supply tdc logic signoff plots clean
 
 all: build
 
@@ -47,6 +47,9 @@ supply:
 
 tdc:
 	$(PYTHON) bench/tdc.py --corner $(CORNER)
+
+logic:
+	$(PYTHON) bench/logic.py
 
 signoff:
 	signoff run signoff/kavrel.toml
