@@ -14,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import dco, noise, spice, tdc  # noqa: E402
 from model import calibration, jitter, measure, zdomain  # noqa: E402
 
+ROOT          = spice.ROOT
+
 F_REF         = 312.5e6
 T_REF         = 1 / F_REF
 F_TARGET_HZ   = 5.0e9
@@ -218,13 +220,18 @@ def solve(function, low, high):
 
 
 def lock_band(corner, workdir, text, runs):
-    """Slowest band whose ceiling (VRING at VDD less the least drop) clears 5 GHz by the band margin."""
+    """Slowest band whose ceiling (VRING at VDD less the least drop) clears 5 GHz by the band margin.
+
+    Every band is run at its ceiling and a little below, since the cold starts
+    need all four curves.
+    """
     vdd = spice.corner(corner)["vdd"]
     ceiling = vdd - DROP_MIN_V
     for band in range(dco.BANDS):
         levels = [(ceiling - CEILING_SPAN_V, 1.0), (ceiling, 1.0)]
         floors = [frequency_floor(F_TARGET_HZ, band, dco.BANDS - 1, v, ceiling) for v, _ in levels]
         runs[band] = noise.ring_levels(corner, Path(workdir) / f"ring_b{band}", text, band, levels, floors)
+    for band in range(dco.BANDS):
         if runs[band][1]["f_hz"] >= dco.BAND_MARGIN * F_TARGET_HZ:
             return band
     raise ModelBenchError(f"no band reaches {F_TARGET_HZ / 1e9:.3f} GHz x {dco.BAND_MARGIN} at a "
@@ -274,8 +281,9 @@ def lock_points(corner, workdir, text, figures):
     points = noise.ring_levels(corner, Path(workdir) / f"ring_b{band16}_lock", text, band16, levels, floors)
     base, up, supply = points[1], points[2], points[3]
     ring = {band16: RingCurve([p for p in points + runs[band16] if p["vdd_scale"] == 1.0])}
-    for band in range(band16):
-        ring[band] = RingCurve(runs[band], reference=ring[band16])
+    for band in runs:
+        if band != band16:
+            ring[band] = RingCurve(runs[band], reference=ring[band16])
 
     def vring_at(code, curve):
         return calibration.settle_vring(lambda v: network.current(code, v), curve.i, low, high)
@@ -291,7 +299,8 @@ def lock_points(corner, workdir, text, figures):
                                      float(np.interp(v, sweep, fine_current)), network.slope_v(code, v))
         return {"band": band, "vring": v, "code": code, "kdco_hz": k_dco}
 
-    edges = [tuple(ring[b].f(vring_at(c, ring[b])) / 1e9 for c in (0, dco.CODE_MAX)) for b in sorted(ring)]
+    curves = {b: [float(ring[b].f(vring_at(c, ring[b]))) for c in grid] for b in sorted(ring)}
+    edges = [(curves[b][0] / 1e9, curves[b][-1] / 1e9) for b in sorted(ring)]
     results = {16: point(band16, F_TARGET_HZ)}
     for n_div in DIVIDERS:
         if n_div != 16:
@@ -302,7 +311,8 @@ def lock_points(corner, workdir, text, figures):
              "k_vring": (up["f_hz"] - base["f_hz"]) / DELTA_V,
              "g_ring": (up["i_ring"] - base["i_ring"]) / DELTA_V,
              "df_dvdd_held": (supply["f_hz"] - base["f_hz"]) / (SUPPLY_STEP * vdd),
-             "kdco_hz": results[16]["kdco_hz"], "code": int(round(results[16]["code"]))}
+             "kdco_hz": results[16]["kdco_hz"], "code": int(round(results[16]["code"])),
+             "curves": {"codes": grid, "f_hz": [curves[b] for b in sorted(curves)]}}
     for band, (f_low, f_high) in enumerate(edges):
         figures[f"band{band}_low_ghz"], figures[f"band{band}_high_ghz"] = f_low, f_high
     return results, local
@@ -423,6 +433,41 @@ def ripple(corner, workdir, text, local, loop, figures):
 
 
 # ===========================================================================
+# Cold start
+# ===========================================================================
+
+def cold_starts(workdir, local, lsb_mean, thresholds, figures):
+    """Cold starts at N = 10 to 16 of the logic under Icarus around the corner's plant."""
+    from cocotb_tools.runner import get_runner
+
+    from bench import logic
+
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    plant = {"codes": local["curves"]["codes"], "f_hz": local["curves"]["f_hz"], "lsb": lsb_mean,
+             "thresholds": [float(t - thresholds[3]) for t in thresholds]}
+    if len(plant["f_hz"]) != dco.BANDS:
+        raise ModelBenchError(f"the plant needs {dco.BANDS} band curves, not {len(plant['f_hz'])}")
+    (workdir / "plant.json").write_text(json.dumps(plant, indent=1))
+
+    results = workdir / "results.xml"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=logic.rtl_sources(), hdl_toplevel="kavrel_logic", parameters={"CALIBRATE": 1},
+                 build_args=["-Wall", "-Wno-timescale"], build_dir=workdir, timescale=("1ps", "1ps"),
+                 always=True, log_file=workdir / "build.log")
+    runner.test(hdl_toplevel="kavrel_logic", test_module="tests.model_cold_start", test_dir=ROOT,
+                build_dir=workdir, seed=logic.SEED, results_xml=str(results),
+                extra_env={"MODEL_PLANT": str(workdir / "plant.json"),
+                           "LOGIC_SUMMARY": str(workdir / "summary.json")},
+                log_file=workdir / "cases.log")
+    cases = logic.read_results(results)
+    if len(cases) != len(DIVIDERS):
+        raise ModelBenchError(f"{len(cases)} cold starts ran, {len(DIVIDERS)} expected")
+    figures["cold_start_failures"] = sum(not passed for passed in cases.values())
+
+
+# ===========================================================================
 # Bench
 # ===========================================================================
 
@@ -462,6 +507,10 @@ def measure_corner(corner, workdir, figures, cpu):
     cpu["tdc"] = cpu_seconds() - started
 
     loops = loop_at_every_n(points, lsb_mean, lsb_central, figures)
+
+    started = cpu_seconds()
+    cold_starts(Path(workdir) / "cold_start", local, lsb_mean, thresholds, figures)
+    cpu["cold_start"] = cpu_seconds() - started
 
     started = cpu_seconds()
     random_jitter(corner, workdir, text, local, loops[16], lsb_mean, figures)
