@@ -35,7 +35,7 @@ BAND_RATIOS    = (0.50, 0.60, 0.77, 1.0)
 
 # DCR network sweeps
 SWEEP_LOW      = 0.40
-SWEEP_TOP_V    = 0.02
+SWEEP_TOP_V    = 0.05
 SWEEP_STEP_V   = 0.005
 ROW_CODES      = 256
 
@@ -170,8 +170,9 @@ class Network:
         self.codes = np.asarray(codes, float)
         self.levels = np.asarray(levels, float)
         self.table = np.asarray(table, float)
-        if np.any(np.diff(self.table, axis=0) <= 0):
-            raise ModelBenchError("network current does not rise with code at every VRING")
+        if self.table.shape != (self.codes.size, self.levels.size) or not np.all(np.isfinite(self.table)):
+            raise ModelBenchError(f"network table of shape {self.table.shape} for {self.codes.size} codes"
+                                  f" and {self.levels.size} levels")
 
     def current(self, code, v):
         by_code = np.array([np.interp(v, self.levels, row) for row in self.table])
@@ -183,6 +184,8 @@ class Network:
 
     def code_at(self, v, target):
         by_code = np.array([np.interp(v, self.levels, row) for row in self.table])
+        if np.any(np.diff(by_code) <= 0):
+            raise ModelBenchError(f"network current does not rise with code at {v:.3f} V")
         if not by_code[0] <= target <= by_code[-1]:
             raise ModelBenchError(f"{target * 1e3:.3f} mA lies outside the codes' currents at {v:.3f} V")
         return float(np.interp(target, by_code, self.codes))
@@ -227,9 +230,14 @@ def lock_band(corner, workdir, text, runs):
     """
     vdd = spice.corner(corner)["vdd"]
     ceiling = vdd - DROP_MIN_V
-    for band in range(dco.BANDS):
-        levels = [(ceiling - CEILING_SPAN_V, 1.0), (ceiling, 1.0)]
-        floors = [frequency_floor(F_TARGET_HZ, band, dco.BANDS - 1, v, ceiling) for v, _ in levels]
+    levels = [(ceiling - CEILING_SPAN_V, 1.0), (ceiling, 1.0)]
+
+    # the fastest band first, whose frequencies size the slower bands' runs
+    top = dco.BANDS - 1
+    floors = [frequency_floor(F_TARGET_HZ, top, top, v, ceiling) for v, _ in levels]
+    runs[top] = noise.ring_levels(corner, Path(workdir) / f"ring_b{top}", text, top, levels, floors)
+    for band in range(top):
+        floors = [0.85 * point["f_hz"] * BAND_RATIOS[band] / BAND_RATIOS[top] for point in runs[top]]
         runs[band] = noise.ring_levels(corner, Path(workdir) / f"ring_b{band}", text, band, levels, floors)
     for band in range(dco.BANDS):
         if runs[band][1]["f_hz"] >= dco.BAND_MARGIN * F_TARGET_HZ:
@@ -493,7 +501,7 @@ def measure_corner(corner, workdir, figures, cpu):
         code, reading, error = settled_check(spice.corner(corner), Path(workdir) / "settle", local["band"],
                                              local["code"], local["kdco_hz"])
         local["code"] = code
-        figures["n16_code"] = code
+        points[16]["code"] = code
         figures["n16_settled_f_ghz"] = reading["f_hz"] / 1e9
         figures["n16_settled_error_ppm"] = error
         figures["n16_settled_vring_v"] = reading["vring_v"]

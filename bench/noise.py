@@ -190,10 +190,12 @@ def read_ring(workdir, probes=("ph0", "ph4")):
     return time, out
 
 
-def ring_levels(corner, workdir, text, band, levels, f_guess_hz):
+def ring_levels(corner, workdir, text, band, levels, f_guess_hz, retries=1):
     """Frequency and ring current at each (VRING, VDD scale) level of one staircase run.
 
-    f_guess_hz gives a frequency at or under each level's, which sets its length.
+    f_guess_hz gives a frequency at or under each level's, which sets its
+    length. A level that ends with too few edges is run again at half the
+    guesses.
     """
     if len(f_guess_hz) != len(levels):
         raise ValueError("one frequency guess a level is needed")
@@ -212,6 +214,8 @@ def ring_levels(corner, workdir, text, band, levels, f_guess_hz):
     for k, (vring, scale) in enumerate(levels):
         inside = edges[(edges > starts[k] + LEVEL_S) & (edges < starts[k + 1])]
         if len(inside) < LEVEL_EDGES:
+            if retries > 0:
+                return ring_levels(corner, workdir, text, band, levels, [f / 2 for f in f_guess_hz], retries - 1)
             raise BenchError(f"band {band} level {k}: {len(inside)} edges, {LEVEL_EDGES} needed")
         inside = inside[:LEVEL_EDGES]
         window = (time >= inside[0]) & (time <= inside[-1])

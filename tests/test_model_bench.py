@@ -72,8 +72,14 @@ def test_network_refuses_a_current_outside_its_codes():
 
 def test_network_refuses_a_falling_code_curve():
     levels = np.linspace(0.4, 0.6, 5)
+    network = bench.Network([0, 100], levels, [np.full(5, 2e-3), np.full(5, 1e-3)])
     with pytest.raises(bench.ModelBenchError):
-        bench.Network([0, 100], levels, [np.full(5, 2e-3), np.full(5, 1e-3)])
+        network.code_at(0.5, 1.5e-3)
+
+
+def test_network_refuses_a_table_of_the_wrong_shape():
+    with pytest.raises(bench.ModelBenchError):
+        bench.Network([0, 100], np.linspace(0.4, 0.6, 5), [np.ones(4), np.ones(4)])
 
 
 # -----------------------------------------------------------------------------
@@ -106,3 +112,9 @@ def test_solve_finds_a_rising_root_and_refuses_none():
     assert bench.solve(lambda v: v - 0.47, 0.4, 0.6) == pytest.approx(0.47, abs=1e-12)
     with pytest.raises(bench.ModelBenchError):
         bench.solve(lambda v: v - 0.7, 0.4, 0.6)
+
+
+def test_cold_starts_refuse_a_plant_without_four_bands(tmp_path):
+    local = {"curves": {"codes": [0, 4096, 8191], "f_hz": [[2e9, 3e9, 4e9]] * 3}}
+    with pytest.raises(bench.ModelBenchError):
+        bench.cold_starts(tmp_path, local, 3e-12, np.arange(7) * 3e-12, {})
