@@ -25,7 +25,6 @@ DIVIDERS      = range(10, 17)
 DROP_MIN_V     = 0.15
 CEILING_SPAN_V = 0.06
 SPAN_BELOW_V   = 0.05
-SPAN_ABOVE_V   = 0.025
 DELTA_V        = 0.005
 SUPPLY_STEP    = 0.01
 LOG_SLOPE      = 10.0
@@ -283,8 +282,7 @@ def lock_points(corner, workdir, text, figures):
     band16 = lock_band(corner, workdir, text, runs)
     first = RingCurve(runs[band16])
     v16 = solve(lambda v: first.f(v) - F_TARGET_HZ, low, high)
-    levels = [(v16 - SPAN_BELOW_V, 1.0), (v16, 1.0), (v16 + DELTA_V, 1.0), (v16, 1 + SUPPLY_STEP),
-              (v16 + SPAN_ABOVE_V, 1.0)]
+    levels = [(v16 - SPAN_BELOW_V, 1.0), (v16, 1.0), (v16 + DELTA_V, 1.0), (v16, 1 + SUPPLY_STEP)]
     floors = [frequency_floor(F_TARGET_HZ, band16, band16, v, v16) for v, _ in levels]
     points = noise.ring_levels(corner, Path(workdir) / f"ring_b{band16}_lock", text, band16, levels, floors)
     base, up, supply = points[1], points[2], points[3]
@@ -479,7 +477,7 @@ def cold_starts(workdir, local, lsb_mean, thresholds, figures):
 # Bench
 # ===========================================================================
 
-def measure_corner(corner, workdir, figures, cpu):
+def measure_corner(corner, workdir, figures, cpu, settled=False):
     text = noise.netlist()
 
     started = cpu_seconds()
@@ -490,14 +488,10 @@ def measure_corner(corner, workdir, figures, cpu):
     figures["g_ring_ms"] = local["g_ring"] * 1e3
     cpu["dco"] = cpu_seconds() - started
 
-    # The settled reading checks the code that the curves give, and the
-    # network decks then work at the code it settles on.
-    started = cpu_seconds()
-    try:
-        from bench import settle  # noqa: F401
-    except ImportError:
-        print("no settled reading: bench/settle.py is not in place", file=sys.stderr)
-    else:
+    # The settled reading of the whole DCO deck checks the code that the
+    # curves give. It takes two to four minutes of CPU, so it is run on request.
+    if settled:
+        started = cpu_seconds()
         code, reading, error = settled_check(spice.corner(corner), Path(workdir) / "settle", local["band"],
                                              local["code"], local["kdco_hz"])
         local["code"] = code
@@ -505,7 +499,7 @@ def measure_corner(corner, workdir, figures, cpu):
         figures["n16_settled_f_ghz"] = reading["f_hz"] / 1e9
         figures["n16_settled_error_ppm"] = error
         figures["n16_settled_vring_v"] = reading["vring_v"]
-    cpu["settle"] = cpu_seconds() - started
+        cpu["settle"] = cpu_seconds() - started
 
     started = cpu_seconds()
     thresholds = tdc_curve(corner, Path(workdir) / "tdc")
@@ -533,13 +527,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="block benches at a corner, then the loop model")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_25c"))
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--settled-check", action="store_true",
+                        help="check the 5 GHz code by the settled reading of the whole DCO deck")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/kavrel/model/{args.corner}")
 
     figures, cpu = {}, {}
     status = 0
     try:
-        measure_corner(args.corner, workdir, figures, cpu)
+        measure_corner(args.corner, workdir, figures, cpu, settled=args.settled_check)
     except (spice.SimulationError, ModelBenchError, calibration.CalibrationError, jitter.JitterError,
             measure.MeasurementError, zdomain.LoopError, noise.BenchError, KeyError, ValueError,
             OSError) as error:

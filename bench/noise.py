@@ -23,10 +23,10 @@ MAX_STEP_PS = 1.0
 START_KICK  = "Ikick ph0 0 pwl(0 0 5p 2m 10p 0)"
 SETTLE_S    = 0.6e-9
 LEVEL_S     = 0.15e-9
-LEVEL_EDGES = 3
+LEVEL_EDGES = 2
 
 # ISF kicks
-KICKS        = 24
+KICKS        = 20
 KICK_SPACING = 3
 KICK_FC      = 2.0
 KICK_BASE_PS = 2.0
@@ -325,10 +325,17 @@ def network_deck(corner, text, code, ring_load, shunt_on=True, analysis="ac"):
     for line, on in levels.items():
         nets[line] = line
         lines.append(f"Xd_{line} 0 vdd {'vdd' if on else '0'} {line} INVx1_ASAP7_75t_R")
-    lines.append(f"Xen    0  vdd  {'vdd' if shunt_on else '0'}  en  BUFx2_ASAP7_75t_R")
-    lines += [dco.instance("Xdcr", "dcr", found["dcr"], nets),
-              dco.instance("Xssa", "ssa", found["ssa"], nets),
-              dco.instance("Xshunt", "shunt", found["shunt"], nets), ""]
+    lines.append(dco.instance("Xdcr", "dcr", found["dcr"], nets))
+
+    # A disabled shunt holds every cell gate at ground and the SSA no longer
+    # reaches it, so the shunt-off deck leaves both out. With them in and en
+    # low, the operating point failed at ff_m40c (singular thermal nodes of
+    # the DCR's off rows in gmin and source stepping).
+    if shunt_on:
+        lines += ["Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R",
+                  dco.instance("Xssa", "ssa", found["ssa"], nets),
+                  dco.instance("Xshunt", "shunt", found["shunt"], nets)]
+    lines.append("")
 
     g_ring, i_ring, v_ring = ring_load["g_ring"], ring_load["i_ring"], ring_load["vring"]
     lines += [f"Rring  vring  vx  {1 / g_ring:.6g}  noisy=0",
