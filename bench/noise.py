@@ -23,7 +23,7 @@ MAX_STEP_PS = 1.0
 START_KICK  = "Ikick ph0 0 pwl(0 0 5p 2m 10p 0)"
 SETTLE_S    = 0.6e-9
 LEVEL_S     = 0.15e-9
-LEVEL_EDGES = 2
+LEVEL_EDGES = 3
 
 # ISF kicks
 KICKS        = 20
@@ -190,6 +190,15 @@ def read_ring(workdir, probes=("ph0", "ph4")):
     return time, out
 
 
+def window_mean(time, wave, t_start, t_stop):
+    """Mean of a waveform between two instants, its ends interpolated."""
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise BenchError(f"window {t_start:g} to {t_stop:g} s is outside the record")
+    inside = (time > t_start) & (time < t_stop)
+    points = np.concatenate([[t_start], time[inside], [t_stop]])
+    return np.trapezoid(np.interp(points, time, wave), points) / (t_stop - t_start)
+
+
 def ring_levels(corner, workdir, text, band, levels, f_guess_hz, retries=1):
     """Frequency and ring current at each (VRING, VDD scale) level of one staircase run.
 
@@ -218,8 +227,7 @@ def ring_levels(corner, workdir, text, band, levels, f_guess_hz, retries=1):
                 return ring_levels(corner, workdir, text, band, levels, [f / 2 for f in f_guess_hz], retries - 1)
             raise BenchError(f"band {band} level {k}: {len(inside)} edges, {LEVEL_EDGES} needed")
         inside = inside[:LEVEL_EDGES]
-        window = (time >= inside[0]) & (time <= inside[-1])
-        current = np.trapezoid(waves["i_vring"][window], time[window]) / (inside[-1] - inside[0])
+        current = window_mean(time, waves["i_vring"], inside[0], inside[-1])
         results.append({"vring": vring, "vdd_scale": scale, "f_hz": measure.frequency(inside),
                         "i_ring": -current})
     return results

@@ -68,3 +68,14 @@ def test_code_levels_turn_off_lines_the_code_does_not_name():
     assert levels["fine_n0"] is True
     assert levels["fine_n14"] is False and levels["col_n40"] is False
     assert levels["row_n0"] is False
+
+
+def test_window_mean_of_a_ramp_and_a_sine():
+    time = np.linspace(0, 1e-9, 101)
+    assert noise.window_mean(time, time * 1e9, 0.105e-9, 0.305e-9) == pytest.approx(0.205, rel=1e-9)
+    sine = np.sin(2 * np.pi * time / 0.2e-9)
+    assert noise.window_mean(time, sine, 0.2e-9, 0.6e-9) == pytest.approx(0.0, abs=2e-3)
+    with pytest.raises(noise.BenchError):
+        noise.window_mean(time, sine, 0.5e-9, 1.2e-9)
+    with pytest.raises(noise.BenchError):
+        noise.window_mean(time, sine, 0.5e-9, 0.4e-9)
