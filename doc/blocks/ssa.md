@@ -4,13 +4,13 @@
 
 The SSA drives the gates of the shunt array with vg = V0 + 2·ΔVDD. The supply reaches the non-inverting input p of a two-stage Miller OTA through a 2 pF capacitor, and the OTA closes its loop through Rf and Rg, so the ripple gain is the resistor ratio 1 + Rf/Rg. Rf is 201.5 kΩ against 200 kΩ to make up the OTA's own loss at 1 MHz. Nothing in the ripple path depends on a bias current, so the gain holds over corners.
 
-The DC level V0 is set by a replica loop below a few kilohertz. The loop drives the node hold, which sets p through two 400 MΩ resistors, and vg then settles at V0 = hold. The replica compares the transconductance of five shunt fins (nmos_rvt, l = 20 nm) with the supply transconductance of four DCR row fins (pmos_rvt, l = 220 nm, gate at ground, source at VDD) in parallel with a 13.3 kΩ resistor. It works by finite differences over a step δ = 2·Iq·Rq, 35 mV at tt_25c, taken from copies of the bias current:
+The DC level V0 is set by a replica loop below a few kilohertz. The loop drives the node hold, which sets p through two 400 MΩ resistors, and vg then settles at V0 = hold. The replica compares the transconductance of fifteen shunt units (nmos_rvt, l = 80 nm, the shunt array's own unit) with the supply transconductance of four DCR row fins (pmos_rvt, l = 220 nm, gate at ground, source at VDD) in parallel with a 13.3 kΩ resistor. It works by finite differences over a step δ = 2·Iq·Rq, 35 mV at tt_25c, taken from copies of the bias current:
 
 - Side x holds the DCR fins with their drain δ lower than on side y and their gate at 0 V, while the fins on side y have their gate at δ. The difference of the two currents is δ·(g_ds + g_m + 1/R), the current that a supply step of δ adds to the DCR.
 - The shunt fins on side x have their gate at vg + δ/2 and those on side y at vg − δ/2, so the difference of their currents is δ·g_m at vg.
 - Two PMOS cascodes with gates δ apart hold the drains, and an NMOS mirror compares the two cascode currents on hold. hold rises while the DCR side wins.
 
-One shunt fin stands for 1.5 fins of a DCR row cell (12 fins against 36), so at balance every row cell of the shunt has half the g_m of its DCR row cell, and the SSA's gain of 2 completes the match. The resistor gives the replica the DCR's base resistor in the proportion of a DCR with 8 rows on, because the base resistor does not follow the PMOS rows over corners. The cascode gates sit at 0.3·VDD, which puts the replica drop at 0.14 to 0.24 V over corners, close to the drop of the lock codes.
+At balance the fifteen units carry the supply transconductance of about 7.5 DCR fins, four fins and the resistor, so each unit has half the g_m of a DCR fin. The array places one unit beside every DCR fin, and the SSA's gain of 2 completes the match. The resistor gives the replica the DCR's base resistor in the proportion of a DCR with 8 rows on, because the base resistor does not follow the PMOS rows over corners. The cascode gates sit at 0.3·VDD, which puts the replica drop at 0.14 to 0.24 V over corners, close to the drop of the lock codes.
 
 When en is low, an NMOS pass gate opens and a pull-down holds vg at ground, so the shunt carries no current. The replica loop runs on the internal output vgi and keeps V0, so the enable can be toggled without a new settling of the loop.
 
