@@ -567,44 +567,59 @@ def row_steps(frequencies, code):
 
 
 def band_table(corner, workdir):
-    """Code 0 and ceiling readings of every band, top band first, so its ceiling seeds the others."""
+    """Ceiling and code 0 readings of every band, the top band first so its ceiling seeds the others.
+
+    The drop at a code barely moves with the band, so each lower band runs its
+    ceiling code and then code 0 in one run, and searches its own ceiling only
+    where the drop there falls short.
+    """
     from bench import settle
     table = {}
-    ceiling = CODE_MAX
-    for band in reversed(range(BANDS)):
-        ceiling, top = settle.band_ceiling(corner, workdir, band, first=ceiling)
-        bottom = settle.settled_frequency(corner, workdir, band, 0)
-        table[band] = {"ceiling": ceiling, "low": bottom, "high": top}
+    ceiling, top = settle.band_ceiling(corner, workdir, BANDS - 1)
+    table[BANDS - 1] = {"ceiling": ceiling, "high": top,
+                        "low": settle.settled_frequency(corner, workdir, BANDS - 1, 0)}
+    for band in reversed(range(BANDS - 1)):
+        high, low = settle.settled_codes(corner, workdir, band, [ceiling, 0])
+        if high["drop_v"] < settle.DROP_MIN_V:
+            ceiling, high = settle.band_ceiling(corner, workdir, band, first=ceiling)
+        table[band] = {"ceiling": ceiling, "high": high, "low": low}
     return table
 
 
-def lock_figures(divider, corner, workdir, table):
-    """Settled lock code for one divider, with its drop, fine step and row steps."""
+def lock_figures(corner, workdir, table):
+    """Settled lock code of every divider, and the row steps at its row from one run a band."""
     from bench import settle
-    target = divider * REFERENCE_GHZ * 1e9
     edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
-    band = choose_band(edges, target / 1e9)
-    lock = settle.lock_code(corner, workdir, target, band=band)
-    into, column, out = step_codes(lock["code"])
-    codes = [c for c in (into or ()) + column + (out or ())]
-    readings = settle.settled_codes(corner, workdir, band, codes)
-    frequencies = {c: r["f_hz"] for c, r in zip(codes, readings)}
-    steps = row_steps(frequencies, lock["code"])
-    lock.update(steps=steps, fine_step_pct=steps["fine_hz"] / lock["f_hz"] * 100)
-    return lock
+    locks = {}
+    for divider in sorted(DIVIDERS, reverse=True):
+        target = divider * REFERENCE_GHZ * 1e9
+        band = choose_band(edges, target / 1e9)
+        locks[divider] = settle.lock_code(corner, workdir, target, band=band)
+
+    for band in sorted({lock["band"] for lock in locks.values()}):
+        codes = []
+        for divider in sorted(locks, reverse=True):
+            if locks[divider]["band"] == band:
+                into, column, out = step_codes(locks[divider]["code"])
+                codes += [c for c in (into or ()) + column + (out or ()) if c not in codes]
+        readings = settle.settled_codes(corner, workdir, band, codes)
+        frequencies = {c: r["f_hz"] for c, r in zip(codes, readings)}
+        for lock in locks.values():
+            if lock["band"] == band:
+                lock["steps"] = row_steps(frequencies, lock["code"])
+                lock["fine_step_pct"] = lock["steps"]["fine_hz"] / lock["f_hz"] * 100
+    return locks
 
 
-def drift_figure(band, corner, workdir, f_target_hz=5.0e9, tail_windows=None):
-    """Frequency change over the windows after settling, at the band's code nearest the target."""
+def drift_figure(band, corner, workdir, f_target_hz=5.0e9):
+    """Largest frequency change over the windows after settling, at the band's code nearest the target."""
     from bench import settle
-    tail_windows = tail_windows or settle.DRIFT_WINDOWS
     name = settle.corner_name(corner)
     points = {c: r["f_hz"] for (n, b, c), r in settle._cache.items() if (n, b) == (name, band)}
     code = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
-    if abs(points[code] / f_target_hz - 1) > 1e-3:
+    if abs(points[code] / f_target_hz - 1) > settle.TOLERANCE_PPM * 1e-6:
         code = settle.next_code(points, f_target_hz)
-    reading = settle.settled_frequency(corner, workdir, band, code, tail_windows=tail_windows)
-    return code, reading
+    return code, settle.settled_frequency(corner, workdir, band, code, tail_windows=settle.DRIFT_WINDOWS)
 
 
 # ---------------------------------------------------------------------------
@@ -637,9 +652,9 @@ def main():
         print(f"overlap_min_pct = {overlap_pct(edges):.2f}")
 
         # lock codes, each with its frequency
-        errors = []
-        for divider in sorted(DIVIDERS, reverse=True):
-            lock = lock_figures(divider, corner, workdir, table)
+        locks = lock_figures(corner, workdir, table)
+        for divider in sorted(locks, reverse=True):
+            lock = locks[divider]
             steps = lock["steps"]
             print(f"n{divider}_band = {lock['band']}")
             print(f"n{divider}_code = {lock['code']}")
@@ -652,10 +667,11 @@ def main():
                 if steps[f"{side}_fine"] is not None:
                     print(f"n{divider}_row_{side}_fine = {steps[side + '_fine']:.2f}")
             print(f"n{divider}_row_step_error_fine = {steps['error_fine']:.2f}")
-            if divider == 16:
-                print(f"n16_power_mw = {lock['power_mw']:.3f}")
-            errors.append(steps["error_fine"])
-        print(f"row_step_error_fine = {max(errors):.2f}")
+        print(f"n16_power_mw = {locks[16]['power_mw']:.3f}")
+        print(f"row_step_error_fine = {max(lock['steps']['error_fine'] for lock in locks.values()):.2f}")
+        print(f"lock_error_ppm = {max(abs(lock['error_ppm']) for lock in locks.values()):.0f}")
+        print(f"lock_drop_min_v = {min(lock['drop_v'] for lock in locks.values()):.4f}")
+        print(f"fine_step_max_pct = {max(lock['fine_step_pct'] for lock in locks.values()):.5f}")
 
         # drift after settling at each band's 5 GHz code
         drifts = []

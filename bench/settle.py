@@ -15,36 +15,34 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import dco, spice  # noqa: E402
 from model import measure  # noqa: E402
 
-# Two-window rule. With one kit inverter a DCR line the deck loses 200 to
-# 300 ppm in its first nanosecond at tt_25c and then creeps up by 60 to
-# 80 ppm over the next 3 ns, which 0.5 ns windows pass as settled, so a
-# single run reads 1 ns windows from 1 ns on.
+# Two-window rule. After a kick start at tt_25c the deck falls by about
+# 4000 ppm with a 0.8 ns time constant, then rises by 300 to 450 ppm over
+# the next 6 ns while the SSA's output recovers from the start. Windows of
+# 1 ns from 3 ns on agree within 50 ppm only once that rise has slowed.
 WINDOW_NS      = 1.0
-SKIP_NS        = 1.0
+SKIP_NS        = 3.0
 AGREE_PPM      = 50.0
-FIRST_WINDOWS  = 3
+FIRST_WINDOWS  = 6
 MAX_WINDOWS    = 12
 SKIP_RISES     = 2
 
-# Codes stepped within one run. A step of a few codes moves the frequency
-# too little to start the creep, so its segment reads 0.5 ns windows. A
-# step across a row waits 1 ns first.
+# Codes stepped within one run. A step of a few percent disturbs the SSA
+# far less than a start, so its segment reads 0.5 ns windows after a guard
+# that grows with the step.
 STEP_WINDOW_NS = 0.5
 STEP_WINDOWS   = 2
-SMALL_STEP     = 16
-SMALL_GUARD_NS = 0.3
-LARGE_GUARD_NS = 1.0
+STEP_GUARDS_NS = ((16, 0.3), (1024, 1.0), (8191, 3.0))
 
 # A 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm,
 # against 10 ppm at 1 ps, so the settled runs keep the 1 ps step.
 MAX_STEP_PS    = 1.0
 
-# drift after settling, read over 4 ns
-DRIFT_WINDOWS  = 8
+# drift after settling, read over the next 4 ns
+DRIFT_WINDOWS  = 4
 
 # code search
 TOLERANCE_PPM  = 1000.0
-AIM_PPM        = 150.0
+AIM_PPM        = 100.0
 SEARCH_RUNS    = 8
 DROP_MIN_V     = 0.15
 DROP_SPARE_V   = 0.002
@@ -180,11 +178,14 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
     if key in _cache and len(_cache[key]["windows"]) - 1 - _cache[key]["index"] >= tail_windows:
         return _cache[key]
 
-    # The edge start settles about 1 ns sooner than the kick, whose operating
-    # point is the fallback where the forced one does not converge.
+    # The kick starts every ring node at its mid-level, so the held band
+    # plates start near their running mean. A start with forced nodes left
+    # them 0.3 V off, and their 5 ns relaxation moved the frequency by 100 ppm
+    # a nanosecond. The forced start is the fallback where the operating point
+    # fails.
     guess = f_guess_hz or _guess_hz(name, band, code)
     windows = FIRST_WINDOWS + tail_windows
-    start = "edge"
+    start = "run"
     while True:
         run = f"settle_{name}_b{band}_c{code}_w{windows}"
         deck = _deck(code, band, name, guess, windows, start).replace("wave.txt", f"{run}.txt")
@@ -194,8 +195,8 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
         except spice.SimulationError:
             RUN_LOG.append((run, _cpu_seconds() - started))
             log = Path(workdir) / f"{run}.log"
-            if start == "edge" and log.exists() and "op failed" in log.read_text(errors="replace"):
-                start = "run"
+            if start == "run" and log.exists() and "op failed" in log.read_text(errors="replace"):
+                start = "edge"
                 continue
             raise
         RUN_LOG.append((run, _cpu_seconds() - started))
@@ -233,7 +234,7 @@ def schedule_times(codes, f_hz=5e9, first_windows=FIRST_WINDOWS, step_windows=ST
     starts, guards = [0.0], [0.0]
     stop = SKIP_NS + run_length_ns(first_windows, f_hz)
     for before, after in zip(codes, codes[1:]):
-        guard = SMALL_GUARD_NS if abs(after - before) <= SMALL_STEP else LARGE_GUARD_NS
+        guard = next(ns for size, ns in STEP_GUARDS_NS if abs(after - before) <= size)
         starts.append(stop)
         guards.append(guard)
         stop += guard + run_length_ns(step_windows, f_hz, STEP_WINDOW_NS, skip_rises=0)
@@ -283,7 +284,7 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
         starts, guards, stop = schedule_times(codes, _guess_hz(name, band, min(codes)), first_windows,
                                               step_windows)
         run = f"steps_{name}_b{band}_c{codes[0]}_n{len(codes)}_w{step_windows}"
-        deck = dco.dco_deck(codes[0], band, name, dco._netlist(), stop, start="edge",
+        deck = dco.dco_deck(codes[0], band, name, dco._netlist(), stop, start="run",
                             vring_guess=dco._guess_vring(codes[0], name), record=f"{run}.txt",
                             max_step_ps=MAX_STEP_PS, schedule=list(zip(starts, codes)))
         started = _cpu_seconds()

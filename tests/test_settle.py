@@ -138,7 +138,7 @@ def test_a_run_that_never_settles_is_refused_after_the_window_limit(monkeypatch,
     monkeypatch.setattr(spice, "run", fake_run(lambda t: 5.0e9 * (1 + 2e5 * t), calls))
     with pytest.raises(settle.NotSettled):
         settle.settled_frequency(CORNER, quiet, 1, 6000)
-    assert [int(call.split("_w")[-1]) for call in calls] == [3, 6, 12]
+    assert [int(call.split("_w")[-1]) for call in calls] == [6, 12]
     assert settle.MAX_WINDOWS == 12
 
 
@@ -260,12 +260,12 @@ def test_lock_code_refuses_a_garbled_target(tmp_path):
 
 def test_schedule_times_known_answer():
     # at 5 GHz a 1 ns window is 5 periods and a 0.5 ns one is sized 3
-    starts, guards, stop = settle.schedule_times([6000, 6007, 6300], 5e9, first_windows=3, step_windows=2)
+    starts, guards, stop = settle.schedule_times([6000, 6007, 6300, 0], 5e9, first_windows=3, step_windows=2)
     first = settle.SKIP_NS + (2 + 3 * 5 + 2) * 0.2
     step = (2 * 3 + 2) * 0.2
-    assert starts == pytest.approx([0, first, first + settle.SMALL_GUARD_NS + step])
-    assert guards == [0.0, settle.SMALL_GUARD_NS, settle.LARGE_GUARD_NS]
-    assert stop == pytest.approx(first + settle.SMALL_GUARD_NS + settle.LARGE_GUARD_NS + 2 * step)
+    assert guards == [0.0, 0.3, 1.0, 3.0]
+    assert starts == pytest.approx([0, first, first + 0.3 + step, first + 1.3 + 2 * step])
+    assert stop == pytest.approx(first + 4.3 + 3 * step)
     assert settle.run_length_ns(2, 3e9) == pytest.approx((2 + 2 * 3 + 2) / 3)
     with pytest.raises(ValueError):
         settle.schedule_times([])
