@@ -71,16 +71,18 @@ INPUT_LOAD  = "0.6f"
 LOGIC_DELAY = "10p"
 SUPPLIES    = {"osc": "vdd_osc", "clk": "vdd_clk", "tdc": "vdd_tdc", "if": "vdd_if"}
 
-# logic output fields as (name, lowest dout bit, width); the last is the
-# wrapper's run monitor, which reaches no block
+# logic output fields as (name, lowest dout bit, width); code, lock, cal_fail,
+# step and the wrapper's run monitor (done) reach no block
 FIELDS = [("row", 0, 31), ("col", 31, 31), ("fine", 62, 15), ("band", 77, 2), ("en", 79, 1),
-          ("n", 80, 5), ("sel_clk", 85, 3), ("sel_strobe", 88, 3), ("code", 91, 14), ("done", 105, 1)]
-DOUT_BITS = 106
+          ("n", 80, 5), ("sel_clk", 85, 3), ("sel_strobe", 88, 3), ("code", 91, 14), ("lock", 105, 1),
+          ("cal_fail", 106, 1), ("step", 107, 3), ("done", 110, 1)]
+DOUT_BITS = 111
 LINE_GROUPS = ("row", "col", "fine")
-MONITORS    = ("code", "done")
+MONITORS    = ("code", "lock", "cal_fail", "step", "done")
+SINGLE_BITS = ("en", "lock", "cal_fail", "done")
 
 HELD_WAVES = ["vref", "vdiv", "dph"]
-WAVES      = ["vref", "vdiv", "ones", "code", "rows", "cols", "fines",
+WAVES      = ["vref", "vdiv", "ones", "code", "rows", "cols", "fines", "lock",
               "i_osc", "i_clk", "i_tdc", "i_if"]
 
 
@@ -240,7 +242,7 @@ def field_nets():
     nets = {}
     for name, low, width in FIELDS:
         for bit in range(width):
-            nets[low + bit] = f"{name}{bit}" if name not in ("en", "done") else name
+            nets[low + bit] = name if name in SINGLE_BITS else f"{name}{bit}"
     if sorted(nets) != list(range(DOUT_BITS)):
         raise LoopError(f"the output fields do not cover dout[{DOUT_BITS - 1}:0] once each")
     return nets
@@ -291,9 +293,9 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
               " t_rise=10p t_fall=10p input_load=1e-15",
               f".model logic      d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={LOGIC_DELAY}"
               " queue_size=4096", ""]
-    inputs = ["ref", "rst_n", "early"] + [f"tdc{k}" for k in range(7)]
+    inputs = ["ref", "rst_n", "early"] + [f"tdc{k}" for k in range(7)] + ["outq"]
     lines.append(f"Ain    [{' '.join(inputs)}] [{' '.join('d_' + n for n in inputs)}] to_digital")
-    din = ["d_ref", "d_rst_n", "d_early"] + [f"d_tdc{k}" for k in range(7)]
+    din = ["d_" + net for net in inputs]
     dout = [f"dout{bit}" for bit in range(DOUT_BITS)]
     lines.append(f"Alogic [{' '.join(reversed(din))}]")
     lines.append(f"+      [{' '.join(reversed(dout))}] logic")
@@ -309,7 +311,7 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     lines.append("")
 
     # loads of the logic inputs
-    for net in ["early"] + [f"tdc{k}" for k in range(7)]:
+    for net in ["early"] + [f"tdc{k}" for k in range(7)] + ["outq"]:
         lines.append(f"C{net:<6} {net}  0  {INPUT_LOAD}")
     lines.append("")
 
@@ -350,6 +352,7 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
             width = next(width for name, _, width in FIELDS if name == group)
             lines.append(f"let {group}s = " + " + ".join(f"(v({group}{bit}_d) gt {half:.4g})"
                                                         for bit in range(width)))
+        lines.append(f"let lock = v(lock_d) gt {half:.4g}")
         lines += [f"let i_{group} = -i(v{group})" for group in SUPPLIES]
         waves = WAVES
     lines += ["set wr_vecnames", "option numdgt=12",
@@ -554,6 +557,7 @@ def analyse(time_s, waves, corner, ref_first, lsb, supplies=tuple(SUPPLIES)):
     e_lsb = tdc_errors(cycle_samples(time_s, waves["ones"], ref))
     codes = cycle_samples(time_s, waves["code"], ref)
     lines = {group: cycle_samples(time_s, waves[f"{group}s"], ref) for group in LINE_GROUPS}
+    flag = np.flatnonzero(cycle_samples(time_s, waves["lock"], ref) > 0.5)
 
     # lock, hold and the agreement of code and edge
     lock = measure.lock_start(e_lsb, 1, LOCK_STAY)
@@ -578,6 +582,7 @@ def analyse(time_s, waves, corner, ref_first, lsb, supplies=tuple(SUPPLIES)):
         "start_error_ps":         1e12 * dt[0],
         **figures,
         "dcr_toggles_per_cycle":  toggles,
+        **({"logic_lock_cycles": int(flag[0])} if len(flag) else {}),
         "hold_mean_ps":           1e12 * float(np.mean(hold_dt)),
         "hold_spread_ps":         1e12 * float(np.ptp(hold_dt)),
         "cycles":                 count,

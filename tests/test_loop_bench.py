@@ -295,7 +295,8 @@ def synthetic_run(errors_ps, lsb_ps=3.0, vdd=0.7, current_ma=(2.0, 1.5, 0.5, 0.2
         ones[(time >= t_ref[k] + T / 2) & (time < t_ref[k] + 1.5 * T)] = value
         code[(time >= t_ref[k] + T / 2) & (time < t_ref[k] + 1.5 * T)] = codes[k]
     waves = {"vref": ref, "vdiv": div, "ones": ones, "code": code,
-             "rows": np.floor(code / 256), "cols": np.floor(code / 8) % 32, "fines": code % 8}
+             "rows": np.floor(code / 256), "cols": np.floor(code / 8) % 32, "fines": code % 8,
+             "lock": np.zeros_like(time)}
     for group, value in zip(loop.SUPPLIES, current_ma):
         waves[f"i_{group}"] = np.full_like(time, value * 1e-3)
     return time, waves, t_ref

@@ -19,11 +19,12 @@ PRESET = dict(N=12, BAND=2, PRESET_CODE=2000, PRESET_INTEGRATOR=2000 * 2 ** 15,
               SHUNT_EN=1, SEL_CLK=5, SEL_STROBE=3)
 
 # din and dout fields as (name, lowest bit, width)
-INPUTS  = [("clk", 0, 1), ("rst_n", 1, 1), ("early", 2, 1), ("tdc", 3, 7)]
+INPUTS  = [("clk", 0, 1), ("rst_n", 1, 1), ("early", 2, 1), ("tdc", 3, 7), ("outq", 10, 1)]
 OUTPUTS = [("row", 0, 31), ("col", 31, 31), ("fine", 62, 15), ("band", 77, 2),
            ("shunt_en", 79, 1), ("n", 80, 5), ("sel_clk", 85, 3), ("sel_strobe", 88, 3),
-           ("code", 91, 14), ("done", 105, 1)]
-DOUT_BITS = 106
+           ("code", 91, 14), ("lock", 105, 1), ("cal_fail", 106, 1), ("step", 107, 3),
+           ("done", 110, 1)]
+DOUT_BITS = 111
 
 
 def compile_wrapper(parameters, vvp):
@@ -53,7 +54,8 @@ def deck(vvp, stop_ns):
     lines = ["* kavrel_cosim wrapper clocked through XSPICE bridges",
              "Vclk clk_src 0 pulse(0 0.7 1.6n 20p 20p 1.58n 3.2n)",
              f"Vrst rst_n_src 0 {pwl(level_steps([(0, 0), (4.0, 1)]))}",
-             f"Vearly early_src 0 {pwl(level_steps([(0, 0)]))}"]
+             f"Vearly early_src 0 {pwl(level_steps([(0, 0)]))}",
+             f"Voutq outq_src 0 {pwl(level_steps([(0, 0)]))}"]
 
     # ones = 7 until 9.6 ns, then 5
     for k in range(7):
@@ -61,7 +63,7 @@ def deck(vvp, stop_ns):
         lines.append(f"Vtdc{k} tdc{k}_src 0 {pwl(level_steps([(0, 1), (9.6, level)]))}")
 
     # source impedance and load of each logic input
-    nets = ["clk", "rst_n", "early"] + [f"tdc{k}" for k in range(7)]
+    nets = ["clk", "rst_n", "early"] + [f"tdc{k}" for k in range(7)] + ["outq"]
     for net in nets:
         lines += [f"R{net} {net}_src {net} 100", f"C{net} {net} 0 1f"]
 
@@ -72,7 +74,7 @@ def deck(vvp, stop_ns):
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=10p queue_size=1024",
         f"Ain [{' '.join(nets)}] [{' '.join('d_' + net for net in nets)}] to_digital",
     ]
-    din = ["d_clk", "d_rst_n", "d_early"] + [f"d_tdc{k}" for k in range(7)]
+    din = ["d_" + net for net in nets]
     dout = [f"dout{k}" for k in range(DOUT_BITS)]
     lines.append(f"Alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] logic")
     lines.append(f"Aout [{' '.join(dout)}] [{' '.join(f'v{k}' for k in range(DOUT_BITS))}] to_analog")

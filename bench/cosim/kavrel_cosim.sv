@@ -4,8 +4,8 @@
 `timescale 1ps/1ps
 
 // d_cosim maps the instance's digital nodes onto the ports in order, most
-// significant bit first, so the deck lists din[9] first and dout[105] first.
-// The Icarus shim passes at most 32 bits a port, so dout[105:0] leaves in
+// significant bit first, so the deck lists din[10] first and dout[110] first.
+// The Icarus shim passes at most 32 bits a port, so dout[110:0] leaves in
 // four words that keep its bit order.
 module kavrel_cosim #(
   parameter int N                 = 16,
@@ -23,14 +23,14 @@ module kavrel_cosim #(
   parameter int HOLD_WINDOW       = 16,
   parameter int LOCK_LIMIT        = 40
 ) (
-  input  wire [9:0]   din,
-  output wire [105:96] dout3,
+  input  wire [10:0]  din,
+  output wire [110:96] dout3,
   output wire [95:64] dout2,
   output wire [63:32] dout1,
   output wire [31:0]  dout0
 );
 
-  wire [105:0] dout;
+  wire [110:0] dout;
 
   wire [30:0] row;
   wire [30:0] col;
@@ -41,6 +41,9 @@ module kavrel_cosim #(
   wire [2:0]  sel_clk;
   wire [2:0]  sel_strobe;
   wire [13:0] code;
+  wire        lock;
+  wire        cal_fail;
+  wire [2:0]  step;
   wire        done;
 
   kavrel_logic #(
@@ -60,6 +63,7 @@ module kavrel_cosim #(
     .rst_n       (din[1]),
     .early       (din[2]),
     .tdc         (din[9:3]),
+    .outq        (din[10]),
     .we          (1'b0),
     .addr        (4'd0),
     .wdata       (32'd0),
@@ -72,7 +76,10 @@ module kavrel_cosim #(
     .n           (n),
     .sel_clk     (sel_clk),
     .sel_strobe  (sel_strobe),
-    .code        (code)
+    .code        (code),
+    .lock        (lock),
+    .cal_fail    (cal_fail),
+    .step        (step)
   );
 
   // ------------------------------------------------------------------------
@@ -117,9 +124,9 @@ module kavrel_cosim #(
   // ------------------------------------------------------------------------
   // Output vector
   // ------------------------------------------------------------------------
-  assign dout = {done, code, sel_strobe, sel_clk, n, shunt_en, band, fine, col, row};
+  assign dout = {done, step, cal_fail, lock, code, sel_strobe, sel_clk, n, shunt_en, band, fine, col, row};
 
-  assign dout3 = dout[105:96];
+  assign dout3 = dout[110:96];
   assign dout2 = dout[95:64];
   assign dout1 = dout[63:32];
   assign dout0 = dout[31:0];

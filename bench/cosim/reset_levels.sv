@@ -19,7 +19,7 @@ module reset_levels #(
 
   localparam int WIDTH = $bits(dut.dout);
 
-  logic [9:0] din;
+  logic [10:0] din;
   wire  [WIDTH-1:0] dout;
 
   kavrel_cosim #(
