@@ -196,3 +196,53 @@ def test_row_steps_refuse_missing_or_falling_points():
         dco.row_steps(values, 6000)
     with pytest.raises(ValueError):
         dco.row_steps(frequencies_for(6000, -250e3, 1.5, 3.0, 0.5), 6000)
+
+
+# ---------------------------------------------------------------------------
+# Lock figures from settled readings
+# ---------------------------------------------------------------------------
+
+def band_base(band):
+    return 2.6e9 * 1.15 ** band
+
+
+def linear_band(band, code):
+    """A tuning curve with 45 ppm a fine code and 3 fine codes more at every row boundary."""
+    return band_base(band) * (1 + 45e-6 * (code + 3 * (code // 256)))
+
+
+def test_lock_figures_read_each_row_and_band(monkeypatch, tmp_path):
+    from bench import settle
+
+    def lock_code(corner, workdir, f_target_hz, band=None):
+        code = round((f_target_hz / band_base(band) - 1) / 45e-6)
+        code = min(max(code, 0), dco.CODE_MAX)
+        return {"band": band, "code": code, "f_hz": linear_band(band, code), "error_ppm": 10.0,
+                "drop_v": 0.18, "power_mw": 3.0}
+
+    runs = []
+
+    def settled_codes(corner, workdir, band, codes):
+        runs.append((band, list(codes)))
+        assert len(set(codes)) == len(codes)
+        return [{"f_hz": linear_band(band, code)} for code in codes]
+
+    monkeypatch.setattr(settle, "lock_code", lock_code)
+    monkeypatch.setattr(settle, "settled_codes", settled_codes)
+    table = {band: {"low": {"f_hz": linear_band(band, 0)}, "high": {"f_hz": linear_band(band, 8191)},
+                    "ceiling": 8191} for band in range(dco.BANDS)}
+    locks = dco.lock_figures({"name": "tt_25c"}, tmp_path, table)
+
+    assert sorted(locks) == list(dco.DIVIDERS)
+    assert [band for band, _ in runs] == sorted({lock["band"] for lock in locks.values()})
+    for divider, lock in locks.items():
+        target = divider * dco.REFERENCE_GHZ * 1e9
+        assert linear_band(lock["band"], 0) * 1.05 <= target <= linear_band(lock["band"], 8191) / 1.05
+        steps = lock["steps"]
+        assert steps["fine_hz"] == pytest.approx(45e-6 * band_base(lock["band"]))
+        assert steps["column_fine"] == pytest.approx(1.0)
+        for side in ("into", "out"):
+            if steps[f"{side}_fine"] is not None:
+                assert steps[f"{side}_fine"] == pytest.approx(4.0)
+        assert steps["error_fine"] == pytest.approx(3.0)
+        assert lock["fine_step_pct"] == pytest.approx(steps["fine_hz"] / lock["f_hz"] * 100)

@@ -7,23 +7,23 @@ from multiprocessing import Pool
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from bench import dco  # noqa: E402
+from bench import settle, spice  # noqa: E402
 
-CODES = (0, 1024, 2048, 3072, 4096, 5120, 6144, 7168, 8191)
+CODES = (8191, 7168, 6144, 5120, 4096, 3072, 2048, 1024, 0)
 BANDS = range(4)
+WORKERS = 2
 HERE = Path(__file__).resolve().parent
 
 
 def sweep(job):
     corner, band, workdir = job
-    return band, [(code, dco.dco_run(code, band, corner, f"{workdir}/b{band}")) for code in CODES]
+    readings = settle.settled_codes(spice.corner(corner), f"{workdir}/b{band}", band, list(CODES))
+    return band, sorted((reading["code"], reading["f_hz"] / 1e9, reading["vring_v"]) for reading in readings)
 
 
-def main(corner="tt_25c", workdir="/tmp/kavrel/plots/tuning"):
-    with Pool(len(BANDS)) as pool:
-        results = dict(pool.map(sweep, [(corner, band, workdir) for band in BANDS]))
-    table = {band: [(code, run["f_ghz"], run["vring"]) for code, run in points]
-             for band, points in results.items()}
+def main(corner="tt_25c", workdir="build/plots/tuning"):
+    with Pool(WORKERS) as pool:
+        table = dict(pool.map(sweep, [(corner, band, workdir) for band in BANDS]))
     (HERE / f"tuning_{corner}.json").write_text(json.dumps(table, indent=1))
     plot(table, corner)
 
@@ -40,7 +40,7 @@ def plot(table, corner):
     axis.axhspan(3.125, 5.0, color="0.9", zorder=0, label="3.125 to 5.0 GHz")
     axis.set_xlabel("DCO code (256 row + 8 column + fine)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"DCO tuning, schematic, {corner} (bench dco runs)", fontsize=9)
+    axis.set_title(f"DCO tuning, schematic, {corner} (settled, bench dco deck)", fontsize=9)
     axis.legend(fontsize=7, loc="upper left")
     axis.grid(alpha=0.3)
     figure.tight_layout()

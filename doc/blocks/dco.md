@@ -2,11 +2,11 @@
 
 ## 1 Design
 
-The oscillator is a four-stage pseudo-differential ring supplied from VRING. Each stage holds two main inverters (nmos_rvt and pmos_rvt at l=40n, 256 and 384 fins) and a cross-coupled pair of latch inverters at a quarter of their fins. The main inverters use twice the minimum length because flicker noise sets a ring's noise, and their width makes one DCR column unit small against the lock conductance, so the fine step stays far below 0.03 % a code. The latch inverters are slvt at l=20n, so their transconductance outweighs the main inverters' at each node and the alternating state of the eight-inverter loop decays. A same-flavour latch at a quarter width held that state with no oscillation, and the dco bench keeps a start from it.
+The oscillator is a four-stage pseudo-differential ring supplied from VRING. Each stage holds two main inverters (nmos_rvt and pmos_rvt at l=40n, 256 and 384 fins) and a cross-coupled pair of latch inverters at a quarter of their fins. The main inverters use twice the minimum length because flicker noise sets a ring's noise, and their width makes one DCR column unit small against the lock conductance. The latch inverters are slvt at l=20n, so their transconductance outweighs the main inverters' at each node and the alternating state of the eight-inverter loop decays. A same-flavour latch at a quarter width held that state with no oscillation, and the dco bench keeps a start from it.
 
-The band switch loads every ring node with a fixed 16 fF and two switched capacitors of 24 fF (band0) and 53 fF (band1), grounded through lvt switches of 32 and 64 fins. Band 3 (both bits high) is the fastest. At a fixed VRING the lower bands are about 1.25, 1.6 and 1.9 times slower than band 3.
+The band switch loads every ring node with a fixed 16 fF and two switched capacitors of 24 fF (band0) and 53 fF (band1), grounded through lvt switches of 32 and 64 fins. Band 3 (both bits high) is the fastest. At a fixed VRING the lower bands are about 1.25, 1.6 and 1.9 times slower than band 3. The bottom plate of every switched capacitor is held through 100 kΩ at 0.55 of its band line, from an 18 kΩ over 22 kΩ divider on that line. While a switch is off, its plate then swings between the rails and no switch conducts, and while it is on, the line is low and the resistors carry no current. A floating plate was pulled 0.25 V below ground by the ring and crept for tens of nanoseconds.
 
-The DCR feeds VRING from VDD through a base resistor (180 Ω, so code 0 still runs the ring) and 69 PMOS switches at l=220n: 31 row cells of 32 column units plus a companion of 6 units, 31 column cells of one fin, and 7 fine cells of one fin at l=2.1u, each 0.11 to 0.12 of a column unit over the corners. The code is 256·row + 8·column + fine. The companion carries the standing current of the row's own shunt cell, so a row step raises the frequency.
+The DCR feeds VRING from VDD through a base resistor (180 Ω, so code 0 still runs the ring) and PMOS switches at l=220n: 31 row cells of exactly 32 column fins, 31 column cells of one fin, and 15 fine cells of one fin at l=2.1u, each 0.11 to 0.12 of a column unit over the corners. The shunt carries one unit beside every column fin, so a row step equals 32 column steps at every drop. The static benches use the code K = 256·row + 8·column + fine with fine 0 to 7, and hold fine_n7 to fine_n14 off.
 
 ## 2 Ports
 
@@ -15,22 +15,30 @@ The table lists the ports in subcircuit order.
 | Block | Ports |
 |---|---|
 | ring | vring band0 band1 ph0 ... ph7 vdd vss |
-| dcr | vdd vring row_n0 ... row_n30 col_n0 ... col_n30 fine_n0 ... fine_n6 |
+| dcr | vdd vring row_n0 ... row_n30 col_n0 ... col_n30 fine_n0 ... fine_n14 |
 
-The ring has 52 transistors and the DCR 69 and one resistor.
+The ring has 52 transistors and 20 resistors, and the DCR 77 transistors and one resistor.
 
-## 3 Results
+## 3 Bench
 
-The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (bench/dco.py) on the schematic, with the DCR lines driven through kit INVx1 cells, the band bits through kit BUFx2 cells, the shunt and SSA (with its replica bias) enabled, and every phase loaded by two phase_mux inputs and one acbuf. Frequencies are in GHz. The lock code for N = 16 is found by one search run, so it lands within about 2 % of 5 GHz, and its drop is the DCR's drop there.
+The dco bench (bench/dco.py) runs the ring and the DCR with the shunt and SSA enabled, every phase loaded by two phase_mux inputs and one acbuf, every DCR line driven by its own kit INVx1 as in the product, and the band bits through kit BUFx2 cells. Every frequency is read by bench/settle.py, which the supply, model and loop benches share. A run is started by a 10 fC kick on ph0, and its frequency is taken from the rising differential crossings of ph0 and ph4 in windows of whole periods. It is read once two successive windows agree within 50 ppm. A run that has not settled is repeated with twice the windows, and a point is refused beyond 12 windows.
 
-| Corner | Lowest | Highest | Least overlap | N = 16 band, code | Drop at N = 16 (V) | Fine step at N = 16 (%/code) | Least row step (%) | Start from the latched state (swing/VRING) | Power at N = 16 (mW) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_25c | 1.927 | 9.182 | 75.5 % | 1, 6267 | 0.177 | 0.010 | +0.022 | 2.08 | 3.12 |
-| ss_m40c | 1.311 | 7.659 | 74.9 % | 2, 6315 | 0.145 | 0.015 | +0.014 | 2.07 | 2.19 |
-| ss_125c | 1.533 | 5.939 | 54.1 % | 3, 4349 | 0.200 | 0.005 | −0.046 | 2.05 | 1.64 |
-| ff_m40c | 2.524 | 14.15 | 85.8 % | 0, 3273 | 0.217 | 0.028 | +0.056 | 2.11 | 3.93 |
-| ff_125c | 2.799 | 10.40 | 75.7 % | 0, 4818 | 0.232 | 0.006 | +0.014 | 2.09 | 3.93 |
+The windows were chosen from runs at tt_25c. After the kick the deck falls by about 4000 ppm with a time constant of 0.8 ns, and then rises by 300 to 450 ppm over the next 6 ns while the SSA's output recovers from the start, so a single run reads 1 ns windows from 3 ns on. Several codes of one band are read in one run by stepping the code through PWL-driven line inverters. A step of a few percent disturbs the deck far less than a start, so each later code is read in 0.5 ns windows after a guard of 0.3 ns (up to 16 codes), 1 ns (up to 1024 codes) or 3 ns. The transient step is 1 ps, because a 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm.
 
-The tuning curves at tt_25c are plotted in doc/plots/tuning_tt_25c.png (nine codes a band, same deck). The range rows hold at every corner with wide margin, and the ring starts from the alternating state at every corner. Three plan targets are missed. The drop at the N = 16 code is 0.145 V at ss_m40c, under the 0.15 V the shunt needs, because the bench's search takes the slowest band that reaches 5 GHz. At ff_m40c the fine step at N = 10 is 0.032 %/code, just over 0.03. At ss_125c a step into the top row still lowers the frequency by 0.046 %, because the replica-biased shunt cell draws more than the six-unit companion there (project row row_step, pending).
+The bench prints the following figures.
 
-The bench takes about 18 minutes of CPU a corner (32 DCO runs), against the plan's 3 minutes.
+| Figure | Meaning |
+|---|---|
+| f_low_ghz, f_high_ghz | Band 0 at code 0, and band 3 at its ceiling code |
+| bandB_ceiling_code | Highest code of band B whose DCR drop is at least 0.15 V (0.152 V at most, or code 8191) |
+| overlap_min_pct | Least overlap of adjacent bands, each up to its ceiling, in % of the narrower span |
+| nN_code, nN_f_ghz, nN_error_ppm | Lock code of divider N, found within 1000 ppm of N × 312.5 MHz, and its settled frequency |
+| nN_drop_v, nN_fine_step_pct | DCR drop and DCO step a fine code at that lock code |
+| nN_row_into_fine, nN_row_out_fine, nN_column_step_fine | Steps from code 256·row − 1 to 256·row and from 256·row + 255 to 256·row + 256 at the lock code's row, and from the last fine code of its column to the next column, in fine codes |
+| row_step_error_fine | Worst of \|row step − column step\| over N and both sides |
+| settle_drift_ppm | Largest frequency change over the 4 ns after settling, at the code nearest 5 GHz of every band that reaches it |
+| startup_swing_min | Differential swing over VRING after a start from the alternating state, band 0, code 8191 |
+
+## 4 Results
+
+The results are given in the datasheet's DCO section.
