@@ -91,7 +91,11 @@ def settle_index(frequencies, agree_ppm=AGREE_PPM):
 
 def settled_reading(time, dph, vring, window_s=WINDOW_NS * 1e-9, tail_windows=0, agree_ppm=AGREE_PPM,
                     skip_s=0.0, supply_a=None, skip_rises=SKIP_RISES):
-    """Settled frequency, VRING and supply current over its window, and the drift over the windows after it."""
+    """Settled frequency, VRING and supply current over its window, and the drift over the windows after it.
+
+    The drift is the largest change from the settled window to any later one in
+    the run, of which tail_windows at least are required.
+    """
     time, dph = measure.as_waveform(time, dph)
     vring = measure.as_vector(vring, "vring", minimum=len(time))
     if len(vring) != len(time):
@@ -107,8 +111,7 @@ def settled_reading(time, dph, vring, window_s=WINDOW_NS * 1e-9, tail_windows=0,
     if len(frequencies) - 1 - index < tail_windows:
         raise NotSettled(f"settled at window {index}, but {tail_windows} more are needed")
     inside = (time >= starts[index]) & (time <= ends[index])
-    after = frequencies[index:index + tail_windows + 1]
-    drifts = (after / frequencies[index] - 1) * 1e6
+    drifts = (frequencies[index:] / frequencies[index] - 1) * 1e6
     return {"f_hz":       float(frequencies[index]),
             "vring_v":    float(np.mean(vring[inside])),
             "supply_a":   None if supply_a is None else float(-np.mean(supply_a[inside])),
