@@ -593,7 +593,12 @@ def lock_figures(corner, workdir, table):
     locks = {}
     for divider in sorted(DIVIDERS, reverse=True):
         target = divider * REFERENCE_GHZ * 1e9
-        band = choose_band(edges, target / 1e9)
+        try:
+            band = choose_band(edges, target / 1e9)
+        except ValueError:
+            # no band holds the target with margin below its ceiling, so the
+            # fastest band is searched over all its codes and the drop shows it
+            band = max(range(BANDS), key=lambda b: edges[b][1])
         locks[divider] = settle.lock_code(corner, workdir, target, band=band)
 
     for band in sorted({lock["band"] for lock in locks.values()}):
