@@ -230,17 +230,23 @@ def run_length_ns(windows, f_hz, window_ns=WINDOW_NS, skip_rises=SKIP_RISES):
     return (skip_rises + windows * math.ceil(window_ns / period_ns) + 2) * period_ns
 
 
-def schedule_times(codes, f_hz=5e9, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS):
-    """Start of every code's segment and its guard in ns, and the stop time, for codes stepped in one run."""
+def schedule_times(codes, f_hz, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS):
+    """Start of every code's segment and its guard in ns, and the stop time, for codes stepped in one run.
+
+    f_hz gives each code's expected frequency (one value for all), which sizes its segment.
+    """
     if len(codes) < 1:
         raise ValueError("a schedule needs at least one code")
+    guesses = list(f_hz) if isinstance(f_hz, (list, tuple)) else [f_hz] * len(codes)
+    if len(guesses) != len(codes):
+        raise ValueError(f"{len(guesses)} frequencies for {len(codes)} codes")
     starts, guards = [0.0], [0.0]
-    stop = SKIP_NS + run_length_ns(first_windows, f_hz)
-    for before, after in zip(codes, codes[1:]):
+    stop = SKIP_NS + run_length_ns(first_windows, guesses[0])
+    for before, after, guess in zip(codes, codes[1:], guesses[1:]):
         guard = next(ns for size, ns in STEP_GUARDS_NS if abs(after - before) <= size)
         starts.append(stop)
         guards.append(guard)
-        stop += guard + run_length_ns(step_windows, f_hz, STEP_WINDOW_NS, skip_rises=0)
+        stop += guard + run_length_ns(step_windows, guess, STEP_WINDOW_NS, skip_rises=0)
     return starts, guards, stop
 
 
@@ -284,8 +290,8 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
     if len(set(codes)) != len(codes):
         raise ValueError(f"codes repeat in {codes}")
     for attempt in range(2):
-        starts, guards, stop = schedule_times(codes, _guess_hz(name, band, min(codes)), first_windows,
-                                              step_windows)
+        guesses = [_guess_hz(name, band, code) for code in codes]
+        starts, guards, stop = schedule_times(codes, guesses, first_windows, step_windows)
         run = f"steps_{name}_b{band}_c{codes[0]}_n{len(codes)}_w{step_windows}"
         deck = dco.dco_deck(codes[0], band, name, dco._netlist(), stop, start="run",
                             vring_guess=dco._guess_vring(codes[0], name), record=f"{run}.txt",

@@ -266,13 +266,18 @@ def test_schedule_times_known_answer():
     assert guards == [0.0, 0.3, 1.0, 3.0]
     assert starts == pytest.approx([0, first, first + 0.3 + step, first + 1.3 + 2 * step])
     assert stop == pytest.approx(first + 4.3 + 3 * step)
+    # each segment sized by its own code's frequency: 0.5 ns is 2 periods at 2.5 GHz
+    starts, guards, stop = settle.schedule_times([8191, 0], [5e9, 2.5e9], first_windows=3, step_windows=2)
+    assert stop == pytest.approx(first + 3.0 + (2 * 2 + 2) * 0.4)
+    with pytest.raises(ValueError):
+        settle.schedule_times([8191, 0], [5e9])
     assert settle.run_length_ns(2, 3e9) == pytest.approx((2 + 2 * 3 + 2) / 3)
     with pytest.raises(ValueError):
-        settle.schedule_times([])
+        settle.schedule_times([], 5e9)
 
 
 def test_segments_read_each_code_in_order():
-    starts, guards, stop = settle.schedule_times([6000, 6001, 6200])
+    starts, guards, stop = settle.schedule_times([6000, 6001, 6200], 5e9)
     levels = [5.0e9, 5.0005e9, 4.98e9]
 
     def frequency(t):
@@ -286,7 +291,7 @@ def test_segments_read_each_code_in_order():
 
 
 def test_a_segment_that_does_not_settle_raises():
-    starts, guards, stop = settle.schedule_times([6000, 6300])
+    starts, guards, stop = settle.schedule_times([6000, 6300], 5e9)
 
     def frequency(t):
         return np.where(t < starts[1] * 1e-9, 5.0e9, 5.0e9 * (1 + 3e5 * (t - starts[1] * 1e-9)))
