@@ -14,12 +14,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import dco, noise, spice, tdc  # noqa: E402
 from model import calibration, jitter, measure, zdomain  # noqa: E402
 
-ROOT          = spice.ROOT
+ROOT           = spice.ROOT
 
-F_REF         = 312.5e6
-T_REF         = 1 / F_REF
-F_TARGET_HZ   = 5.0e9
-DIVIDERS      = range(10, 17)
+F_REF          = 312.5e6
+T_REF          = 1 / F_REF
+F_TARGET_HZ    = 5.0e9
+DIVIDERS       = range(10, 17)
 
 # ring at a held VRING
 DROP_MIN_V     = 0.15
@@ -44,14 +44,14 @@ AIM_PPM        = 300.0
 TOLERANCE_PPM  = 1000.0
 
 # TDC line
-TDC_EDGE_PS   = 600.0
-TDC_STOP_PS   = 500.0
+TDC_EDGE_PS    = 600.0
+TDC_STOP_PS    = 500.0
 
 # ripple
-RIPPLE_VPP    = 0.010
-RIPPLE_HZ     = noise.RIPPLE_HZ
+RIPPLE_VPP     = 0.010
+RIPPLE_HZ      = noise.RIPPLE_HZ
 
-OFFSETS       = np.geomspace(jitter.F_LOW, jitter.F_HIGH, 400)
+OFFSETS        = np.geomspace(jitter.F_LOW, jitter.F_HIGH, 400)
 
 NOTE = ("random jitter is an estimate from .noise at the ring's bias points over a cycle, "
         "weighted by its ISF from charge kicks, and from .noise of the DCR, shunt and SSA on VRING; "
