@@ -1,6 +1,6 @@
 # SSA output noise on VRING
 
-The model bench estimates random jitter from 10 kHz to 40 MHz at 5 GHz from .noise and the ring's ISF (ngspice devices are silent in transient, so no run can show it directly). At tt_25c, on the schematic with the fine bank of 15 and the column shunt units, it gave 11.5 ps against the specification's 5 ps. The ring's own devices gave 0.52 ps through the ISF, TDC quantization 0.35 ps and modulator quantization 0.02 ps. The remaining 11.5 ps came from noise on VRING, which was 27 nV/√Hz and flat from 0.3 to 30 MHz (model bench, network .noise at the 5 GHz code, shunt enabled). The ring turns VRING into frequency at 29.8 GHz/V there, so this noise alone puts the free-running DCO at −65 dBc/Hz at 1 MHz, against −92 dBc/Hz from the ring's devices.
+The model bench estimates random jitter from 10 kHz to 40 MHz at 5 GHz from .noise and the ring's ISF (ngspice devices are silent in transient, so no run can show it directly). At tt_25c, on the schematic with the fine bank of 15 and the column shunt units, it gave 11.6 ps against the specification's 5 ps, and 9.4 to 13.3 ps over the five corners (worst at ss_125c, plotted by source in doc/plots/phase_noise_ss_125c.png). At tt_25c the ring's own devices gave 0.51 ps through the ISF, TDC quantization 0.35 ps and modulator quantization 0.02 ps. The remaining 11.6 ps came from noise on VRING, which was 27 nV/√Hz and flat from 0.3 to 30 MHz (model bench, network .noise at the 5 GHz code, shunt enabled). The ring turns VRING into frequency at 29.8 GHz/V there, so this noise alone puts the free-running DCO at −65 dBc/Hz at 1 MHz, against −92 dBc/Hz from the ring's devices.
 
 .noise split by device at 1 MHz (before the merge of the fine bank of 15, same code region) gave the shares in the table below, which together make 27.2 nV/√Hz.
 
