@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import dco, spice  # noqa: E402
+from bench import dco, settle, spice  # noqa: E402
 
 F_TARGET_HZ = 5.0e9
 REFERENCE_HZ = 312.5e6
@@ -517,7 +517,8 @@ def supply_point(corner, workdir, band, code, state, shunt_off=False):
 
 def measure(corner, workdir):
     state = ssa_state(corner, workdir)
-    band, code, search = find_code(corner, workdir, state)
+    settled = settle.lock_code(spice.corner(corner), Path(workdir) / "settle")
+    band, code = settled["band"], settled["code"]
     lock = supply_point(corner, workdir, band, code, state, shunt_off=True)
 
     # The loop may sit anywhere in the lock code's row, and the match moves
@@ -528,7 +529,8 @@ def measure(corner, workdir):
         ends[label] = lock if end == code else supply_point(corner, workdir, band, end, state)
 
     worst = worst_sensitivity([lock["sensitivity"]] + [point["sensitivity"] for point in ends.values()])
-    results = {"sensitivity": worst, "band": band, "code": code, "f_search_ghz": search["f_hz"] / 1e9}
+    results = {"sensitivity": worst, "band": band, "code": code, "f_lock_ghz": settled["f_hz"] / 1e9,
+               "lock_error_ppm": settled["error_ppm"]}
     results.update({("sensitivity_code" if name == "sensitivity" else name): value for name, value in lock.items()})
     results["hold_v"] = state[HOLD_NODE]
     for label, end in (("first", first), ("last", last)):
@@ -581,7 +583,7 @@ def main(argv=None):
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/kavrel/supply/{args.corner}")
     try:
         results = row_steps(args.corner, workdir) if args.row_steps else measure(args.corner, workdir)
-    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+    except (spice.SimulationError, settle.NotSettled, settle.SearchError, ValueError, KeyError, OSError) as error:
         print(f"supply bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

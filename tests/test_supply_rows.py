@@ -150,3 +150,46 @@ def test_row_step_deck_refuses_netlist_without_shunt(monkeypatch):
     monkeypatch.setattr(supply, "netlist", lambda: FAKE_NETLIST.replace(".subckt shunt", ".subckt other"))
     with pytest.raises(KeyError):
         supply.row_step_deck("tt_25c", (100,), 0.52, 0.336)
+
+
+# ---------------------------------------------------------------------------
+# Judged codes
+# ---------------------------------------------------------------------------
+
+def fake_measure(monkeypatch, lock_code, sensitivities):
+    points = []
+
+    def fake_point(corner, workdir, band, code, state, shunt_off=False):
+        points.append((band, code, shunt_off))
+        return {"f_ghz": 5.0, "sensitivity": sensitivities[code], "drop_v": 0.18, "vg_v": 0.336,
+                "ssa_gain": 2.0, "gm_shunt_ms": 12.0, "r_dcr_ohm": 40.0, "match": 0.96, "shunt_share": 0.12,
+                "i_dcr_ma": 4.0}
+
+    monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"hold": 0.334, "p": 0.167})
+    monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir: {
+        "band": 1, "code": lock_code, "f_hz": 5.001e9, "error_ppm": 200.0})
+    monkeypatch.setattr(supply, "supply_point", fake_point)
+    return points
+
+
+def test_measure_judges_the_worst_of_the_row(monkeypatch, tmp_path):
+    points = fake_measure(monkeypatch, 7038, {7038: 0.03, 6912: -0.09, 7167: 0.05})
+    results = supply.measure("tt_25c", tmp_path)
+    assert points == [(1, 7038, True), (1, 6912, False), (1, 7167, False)]
+    assert results["sensitivity"] == pytest.approx(0.09)
+    assert results["sensitivity_code"] == pytest.approx(0.03)
+    assert results["first_sensitivity"] == pytest.approx(-0.09)
+    assert (results["first_code"], results["last_code"]) == (6912, 7167)
+    assert results["f_lock_ghz"] == pytest.approx(5.001)
+
+
+def test_measure_worst_at_the_last_column(monkeypatch, tmp_path):
+    fake_measure(monkeypatch, 7038, {7038: 0.03, 6912: 0.05, 7167: 0.16})
+    assert supply.measure("tt_25c", tmp_path)["sensitivity"] == pytest.approx(0.16)
+
+
+def test_measure_runs_a_row_end_once(monkeypatch, tmp_path):
+    points = fake_measure(monkeypatch, 6912, {6912: 0.04, 7167: 0.02})
+    results = supply.measure("tt_25c", tmp_path)
+    assert points == [(1, 6912, True), (1, 7167, False)]
+    assert results["sensitivity"] == pytest.approx(0.04)
