@@ -193,3 +193,68 @@ def test_measure_runs_a_row_end_once(monkeypatch, tmp_path):
     results = supply.measure("tt_25c", tmp_path)
     assert points == [(1, 6912, True), (1, 7167, False)]
     assert results["sensitivity"] == pytest.approx(0.04)
+
+
+# ---------------------------------------------------------------------------
+# Row-step check
+# ---------------------------------------------------------------------------
+
+def fake_row_steps(monkeypatch, codes, heavy_row=None):
+    """Lock codes by divider, and net currents of a DCR whose rows are 32 columns, one row heavier."""
+    decks = []
+
+    def current(code):
+        row, rest = divmod(code, 256)
+        column, fine = divmod(rest, 8)
+        extra = 0.8 * (row >= heavy_row) if heavy_row else 0.0
+        return 1000.0 + 32 * 3.5 * row + 3.5 * column + 0.4 * fine + extra
+
+    def fake_run(deck, workdir, name):
+        decks.append(deck)
+        listed = [int(word) for word in deck.splitlines()[0].split("codes ")[1].split()]
+        return "".join(f"i_net_{code} = {current(code) * 1e-6:.9e}\n" for code in listed)
+
+    monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"hold": 0.334, "p": 0.167})
+    monkeypatch.setattr(supply, "find_code", lambda corner, workdir, state, target: (
+        1, codes[round(target / supply.REFERENCE_HZ)], {"f_hz": target, "vring_v": 0.52, "vg_v": 0.336}))
+    monkeypatch.setattr(supply, "row_step_deck", lambda corner, listed, vring, vg: (
+        "* codes " + " ".join(map(str, listed))))
+    monkeypatch.setattr(supply.spice, "run", fake_run)
+    return decks
+
+
+def test_row_steps_both_boundaries_of_the_lock_row(monkeypatch, tmp_path):
+    fake_row_steps(monkeypatch, {16: 7038})
+    results = supply.row_steps("tt_25c", tmp_path, dividers=[16])
+    assert results["n16_code"] == 7038
+    assert results["n16_into_row_fine"] == pytest.approx(3.5 / 0.4 - 7)
+    assert results["n16_into_excess_fine"] == pytest.approx(0.0, abs=1e-6)
+    assert results["n16_out_excess_fine"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_row_steps_find_a_heavy_row_on_either_side(monkeypatch, tmp_path):
+    # row 28 carries two fine units too many: the step out of row 27 shows it
+    fake_row_steps(monkeypatch, {16: 7038}, heavy_row=28)
+    results = supply.row_steps("tt_25c", tmp_path, dividers=[16])
+    assert results["n16_into_excess_fine"] == pytest.approx(0.0, abs=1e-6)
+    assert results["n16_out_excess_fine"] == pytest.approx(2.0)
+    assert results["row_excess_max_fine"] == pytest.approx(2.0)
+
+    fake_row_steps(monkeypatch, {16: 7038}, heavy_row=27)
+    results = supply.row_steps("tt_25c", tmp_path, dividers=[16])
+    assert results["n16_into_excess_fine"] == pytest.approx(2.0)
+    assert results["n16_out_excess_fine"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_row_steps_at_the_ends_of_the_code(monkeypatch, tmp_path):
+    fake_row_steps(monkeypatch, {10: 100, 16: 8000})
+    results = supply.row_steps("tt_25c", tmp_path, dividers=[10, 16])
+    assert "n10_into_excess_fine" not in results and "n10_out_excess_fine" in results
+    assert "n16_into_excess_fine" in results and "n16_out_excess_fine" not in results
+
+
+def test_row_steps_refuse_a_missing_current(monkeypatch, tmp_path):
+    fake_row_steps(monkeypatch, {16: 7038})
+    monkeypatch.setattr(supply.spice, "run", lambda deck, workdir, name: "i_net_6903 = 1e-3\n")
+    with pytest.raises(supply.spice.SimulationError):
+        supply.row_steps("tt_25c", tmp_path, dividers=[16])
