@@ -13,6 +13,9 @@
 + fine_n0 fine_n1 fine_n2 fine_n3 fine_n4 fine_n5 fine_n6 fine_n7
 + fine_n8 fine_n9 fine_n10 fine_n11 fine_n12 fine_n13 fine_n14
 
+* The kit's devices are drawn at l=20n, so the figures of these 220 nm and
+* 2.1 um switches are extrapolations of the models.
+
 * ---------------------------------------------------------------------------
 * Base segment
 * ---------------------------------------------------------------------------
@@ -60,7 +63,7 @@ Nrow30  vring  row_n30  vdd  vdd  pmos_rvt  l=220n  nfin=32
 * ---------------------------------------------------------------------------
 * Column cells
 * ---------------------------------------------------------------------------
-Ncol0   vring  col_n0   vdd  vdd  pmos_rvt  l=220n  nfin=1  $ 18 uS at a 0.2 V drop, code max near a 0.16 V drop
+Ncol0   vring  col_n0   vdd  vdd  pmos_rvt  l=220n  nfin=1  $ 18 uS at a 0.2 V drop, code max near a 0.17 V drop at tt_25c
 Ncol1   vring  col_n1   vdd  vdd  pmos_rvt  l=220n  nfin=1
 Ncol2   vring  col_n2   vdd  vdd  pmos_rvt  l=220n  nfin=1
 Ncol3   vring  col_n3   vdd  vdd  pmos_rvt  l=220n  nfin=1
