@@ -515,9 +515,37 @@ def supply_point(corner, workdir, band, code, state, shunt_off=False):
     return point
 
 
+# A band whose top code runs short of the target by this much before settling
+# can't clear it under its ceiling, so its settled ceiling search is skipped.
+TOP_SHORTFALL = 0.98
+
+
+def first_band(corner, workdir, state, target=F_TARGET_HZ):
+    """Slowest band whose top code, read before settling, could clear the target by the band margin."""
+    for band in range(dco.BANDS):
+        top = dco_runs(corner, workdir, band, CODE_MAX, [(1.0, True, BAND_TIMING)], state)[0]["f_hz"]
+        if top >= TOP_SHORTFALL * dco.BAND_MARGIN * target:
+            return band
+    raise spice.SimulationError(f"the fastest band tops out at {top / 1e9:.3f} GHz")
+
+
+def settled_band(corner, workdir, start, target=F_TARGET_HZ):
+    """Slowest band from start whose settled ceiling code clears the target by the band margin."""
+    for band in range(start, dco.BANDS):
+        _, reading = settle.band_ceiling(spice.corner(corner), workdir, band)
+        if reading["f_hz"] >= settle.BAND_MARGIN * target:
+            return band
+    raise settle.SearchError(f"no band from {start} reaches {target / 1e9:.3f} GHz x {settle.BAND_MARGIN}")
+
+
 def measure(corner, workdir):
     state = ssa_state(corner, workdir)
-    settled = settle.lock_code(spice.corner(corner), Path(workdir) / "settle")
+    # The settled search of every bench chooses the band by its ceiling code,
+    # which costs several settled runs a band, so the bands that can't reach
+    # the target at all are ruled out by one short run each first.
+    settle_dir = Path(workdir) / "settle"
+    band = settled_band(corner, settle_dir, first_band(corner, workdir, state))
+    settled = settle.lock_code(spice.corner(corner), settle_dir, band=band)
     band, code = settled["band"], settled["code"]
     lock = supply_point(corner, workdir, band, code, state, shunt_off=True)
 
