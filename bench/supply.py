@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import dco, spice  # noqa: E402
+from bench import dco, settle, spice  # noqa: E402
 
 F_TARGET_HZ = 5.0e9
 REFERENCE_HZ = 312.5e6
@@ -515,9 +515,38 @@ def supply_point(corner, workdir, band, code, state, shunt_off=False):
     return point
 
 
+# A band whose top code runs short of the target by this much before settling
+# can't clear it under its ceiling, so its settled ceiling search is skipped.
+TOP_SHORTFALL = 0.98
+
+
+def first_band(corner, workdir, state, target=F_TARGET_HZ):
+    """Slowest band whose top code, read before settling, could clear the target by the band margin."""
+    for band in range(dco.BANDS):
+        top = dco_runs(corner, workdir, band, CODE_MAX, [(1.0, True, BAND_TIMING)], state)[0]["f_hz"]
+        if top >= TOP_SHORTFALL * dco.BAND_MARGIN * target:
+            return band
+    raise spice.SimulationError(f"the fastest band tops out at {top / 1e9:.3f} GHz")
+
+
+def settled_band(corner, workdir, start, target=F_TARGET_HZ):
+    """Slowest band from start whose settled ceiling code clears the target by the band margin."""
+    for band in range(start, dco.BANDS):
+        _, reading = settle.band_ceiling(spice.corner(corner), workdir, band)
+        if reading["f_hz"] >= settle.BAND_MARGIN * target:
+            return band
+    raise settle.SearchError(f"no band from {start} reaches {target / 1e9:.3f} GHz x {settle.BAND_MARGIN}")
+
+
 def measure(corner, workdir):
     state = ssa_state(corner, workdir)
-    band, code, search = find_code(corner, workdir, state)
+    # The settled search of every bench chooses the band by its ceiling code,
+    # which costs several settled runs a band, so the bands that can't reach
+    # the target at all are ruled out by one short run each first.
+    settle_dir = Path(workdir) / "settle"
+    band = settled_band(corner, settle_dir, first_band(corner, workdir, state))
+    settled = settle.lock_code(spice.corner(corner), settle_dir, band=band)
+    band, code = settled["band"], settled["code"]
     lock = supply_point(corner, workdir, band, code, state, shunt_off=True)
 
     # The loop may sit anywhere in the lock code's row, and the match moves
@@ -528,7 +557,8 @@ def measure(corner, workdir):
         ends[label] = lock if end == code else supply_point(corner, workdir, band, end, state)
 
     worst = worst_sensitivity([lock["sensitivity"]] + [point["sensitivity"] for point in ends.values()])
-    results = {"sensitivity": worst, "band": band, "code": code, "f_search_ghz": search["f_hz"] / 1e9}
+    results = {"sensitivity": worst, "band": band, "code": code, "f_lock_ghz": settled["f_hz"] / 1e9,
+               "lock_error_ppm": settled["error_ppm"]}
     results.update({("sensitivity_code" if name == "sensitivity" else name): value for name, value in lock.items()})
     results["hold_v"] = state[HOLD_NODE]
     for label, end in (("first", first), ("last", last)):
@@ -581,7 +611,7 @@ def main(argv=None):
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/kavrel/supply/{args.corner}")
     try:
         results = row_steps(args.corner, workdir) if args.row_steps else measure(args.corner, workdir)
-    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+    except (spice.SimulationError, settle.NotSettled, settle.SearchError, ValueError, KeyError, OSError) as error:
         print(f"supply bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
