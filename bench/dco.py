@@ -575,9 +575,11 @@ def band_table(corner, workdir):
     """
     from bench import settle
     table = {}
-    ceiling, top = settle.band_ceiling(corner, workdir, BANDS - 1)
-    table[BANDS - 1] = {"ceiling": ceiling, "high": top,
-                        "low": settle.settled_frequency(corner, workdir, BANDS - 1, 0)}
+    top, bottom = settle.settled_codes(corner, workdir, BANDS - 1, [CODE_MAX, 0])
+    ceiling = CODE_MAX
+    if top["drop_v"] < settle.DROP_MIN_V:
+        ceiling, top = settle.band_ceiling(corner, workdir, BANDS - 1)
+    table[BANDS - 1] = {"ceiling": ceiling, "high": top, "low": bottom}
     for band in reversed(range(BANDS - 1)):
         high, low = settle.settled_codes(corner, workdir, band, [ceiling, 0])
         if high["drop_v"] < settle.DROP_MIN_V:
@@ -586,33 +588,89 @@ def band_table(corner, workdir):
     return table
 
 
-def lock_figures(corner, workdir, table):
-    """Settled lock code of every divider, and the row steps at its row from one run a band."""
-    from bench import settle
-    edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
-    locks = {}
-    for divider in sorted(DIVIDERS, reverse=True):
-        target = divider * REFERENCE_GHZ * 1e9
+SEARCH_DECKS   = 2
+
+
+def lock_bands(edges):
+    """Band of every divider: the slowest that holds its target with margin, else the fastest."""
+    bands = {}
+    for divider in DIVIDERS:
         try:
-            band = choose_band(edges, target / 1e9)
+            bands[divider] = choose_band(edges, divider * REFERENCE_GHZ)
         except ValueError:
             # no band holds the target with margin below its ceiling, so the
             # fastest band is searched over all its codes and the drop shows it
-            band = max(range(BANDS), key=lambda b: edges[b][1])
-        locks[divider] = settle.lock_code(corner, workdir, target, band=band)
+            bands[divider] = max(range(BANDS), key=lambda b: edges[b][1])
+    return bands
 
-    for band in sorted({lock["band"] for lock in locks.values()}):
+
+def lock_figures(corner, workdir, table):
+    """Settled lock code of every divider, with the row steps at its row, from a few runs a band.
+
+    The dividers of a band are searched together: each search run steps
+    through every divider's next code, and the last run reads each lock code
+    with its row and column codes. A lock code still outside 1000 ppm after
+    that gets the shared single-run search.
+    """
+    from bench import settle
+    name = settle.corner_name(corner)
+    edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
+    bands = lock_bands(edges)
+    locks = {}
+
+    def points(band):
+        return {c: r["f_hz"] for (n, b, c), r in settle._cache.items() if (n, b) == (name, band)}
+
+    for band in sorted(set(bands.values())):
+        dividers = sorted((d for d in bands if bands[d] == band), reverse=True)
+        targets = {d: d * REFERENCE_GHZ * 1e9 for d in dividers}
+
+        # search runs
+        for _ in range(SEARCH_DECKS):
+            known = points(band)
+            codes = []
+            for divider in dividers:
+                best = min(known, key=lambda c: abs(known[c] / targets[divider] - 1))
+                if abs(known[best] / targets[divider] - 1) * 1e6 <= settle.AIM_PPM:
+                    continue
+                code = settle.next_code(known, targets[divider])
+                if code not in known and code not in codes:
+                    codes.append(code)
+            if not codes:
+                break
+            settle.settled_codes(corner, workdir, band, sorted(codes, reverse=True))
+
+        # lock codes with their row and column codes
+        known = points(band)
+        chosen = {}
+        for divider in dividers:
+            best = min(known, key=lambda c: abs(known[c] / targets[divider] - 1))
+            chosen[divider] = best if abs(known[best] / targets[divider] - 1) * 1e6 <= settle.AIM_PPM \
+                else settle.next_code(known, targets[divider])
         codes = []
-        for divider in sorted(locks, reverse=True):
-            if locks[divider]["band"] == band:
-                into, column, out = step_codes(locks[divider]["code"])
-                codes += [c for c in (into or ()) + column + (out or ()) if c not in codes]
-        readings = settle.settled_codes(corner, workdir, band, codes)
-        frequencies = {c: r["f_hz"] for c, r in zip(codes, readings)}
-        for lock in locks.values():
-            if lock["band"] == band:
-                lock["steps"] = row_steps(frequencies, lock["code"])
-                lock["fine_step_pct"] = lock["steps"]["fine_hz"] / lock["f_hz"] * 100
+        for divider in dividers:
+            into, column, out = step_codes(chosen[divider])
+            for code in (chosen[divider],) + (into or ()) + column + (out or ()):
+                if code not in codes:
+                    codes.append(code)
+        # The first code is the band's highest lock code, and at 5 GHz its
+        # segment runs on for the drift windows.
+        first_windows = settle.FIRST_WINDOWS + (settle.DRIFT_WINDOWS if 16 in dividers else 0)
+        readings = dict(zip(codes, settle.settled_codes(corner, workdir, band, codes, first_windows=first_windows)))
+        frequencies = {c: r["f_hz"] for c, r in readings.items()}
+
+        for divider in dividers:
+            reading = readings[chosen[divider]]
+            if abs(reading["f_hz"] / targets[divider] - 1) * 1e6 > settle.TOLERANCE_PPM:
+                found = settle.lock_code(corner, workdir, targets[divider], band=band)
+                reading = settle._cache[(name, band, found["code"])]
+            lock = {"band": band, "code": reading["code"], "f_hz": reading["f_hz"],
+                    "error_ppm": (reading["f_hz"] / targets[divider] - 1) * 1e6,
+                    "drop_v": reading["drop_v"], "power_mw": reading["power_mw"],
+                    "steps": row_steps(frequencies, chosen[divider])}
+            lock["fine_step_pct"] = lock["steps"]["fine_hz"] / lock["f_hz"] * 100
+            lock["drift_ppm"] = readings[codes[0]]["drift_ppm"] if divider == dividers[0] else None
+            locks[divider] = lock
     return locks
 
 
@@ -678,16 +736,21 @@ def main():
         print(f"lock_drop_min_v = {min(lock['drop_v'] for lock in locks.values()):.4f}")
         print(f"fine_step_max_pct = {max(lock['fine_step_pct'] for lock in locks.values()):.5f}")
 
-        # drift after settling at each band's 5 GHz code
+        # drift after settling at each band's 5 GHz code, the lock code's own
+        # run in the band of N = 16
         drifts = []
         for band in range(BANDS):
             if edges[band][1] * 1e9 < BAND_MARGIN * 5.0e9 or edges[band][0] * 1e9 > 5.0e9 / BAND_MARGIN:
                 continue
-            code, reading = drift_figure(band, corner, workdir)
+            if locks[16]["band"] == band:
+                code, f_hz, drift = locks[16]["code"], locks[16]["f_hz"], locks[16]["drift_ppm"]
+            else:
+                code, reading = drift_figure(band, corner, workdir)
+                f_hz, drift = reading["f_hz"], reading["drift_ppm"]
             print(f"drift_b{band}_code = {code}")
-            print(f"drift_b{band}_f_ghz = {reading['f_hz'] / 1e9:.5f}")
-            print(f"drift_b{band}_ppm = {reading['drift_ppm']:.1f}")
-            drifts.append(abs(reading["drift_ppm"]))
+            print(f"drift_b{band}_f_ghz = {f_hz / 1e9:.5f}")
+            print(f"drift_b{band}_ppm = {drift:.1f}")
+            drifts.append(abs(drift))
         print(f"settle_drift_ppm = {max(drifts):.1f}")
 
         # start from the latched and the all-low state at the highest VRING

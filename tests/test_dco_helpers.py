@@ -214,30 +214,39 @@ def linear_band(band, code):
 def test_lock_figures_read_each_row_and_band(monkeypatch, tmp_path):
     from bench import settle
 
-    def lock_code(corner, workdir, f_target_hz, band=None):
-        code = round((f_target_hz / band_base(band) - 1) / 45e-6)
-        code = min(max(code, 0), dco.CODE_MAX)
-        return {"band": band, "code": code, "f_hz": linear_band(band, code), "error_ppm": 10.0,
-                "drop_v": 0.18, "power_mw": 3.0}
-
     runs = []
 
-    def settled_codes(corner, workdir, band, codes):
+    def reading(band, code):
+        return {"band": band, "code": code, "f_hz": linear_band(band, code), "drop_v": 0.18, "power_mw": 3.0}
+
+    def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS):
         runs.append((band, list(codes)))
         assert len(set(codes)) == len(codes)
-        return [{"f_hz": linear_band(band, code)} for code in codes]
+        readings = [dict(reading(band, code), drift_ppm=5.0) for code in codes]
+        for code, value in zip(codes, readings):
+            settle._cache.setdefault((corner["name"], band, code), value)
+        return readings
 
-    monkeypatch.setattr(settle, "lock_code", lock_code)
+    def lock_code(*args, **kwargs):
+        raise AssertionError("every lock code should land within 1000 ppm of its target")
+
+    monkeypatch.setattr(settle, "_cache", {("tt_25c", band, code): reading(band, code)
+                                           for band in range(dco.BANDS) for code in (0, 8191)})
     monkeypatch.setattr(settle, "settled_codes", settled_codes)
+    monkeypatch.setattr(settle, "lock_code", lock_code)
     table = {band: {"low": {"f_hz": linear_band(band, 0)}, "high": {"f_hz": linear_band(band, 8191)},
                     "ceiling": 8191} for band in range(dco.BANDS)}
-    locks = dco.lock_figures({"name": "tt_25c"}, tmp_path, table)
+    locks = dco.lock_figures({"name": "tt_25c", "vdd": 0.7, "temp": 25.0}, tmp_path, table)
 
     assert sorted(locks) == list(dco.DIVIDERS)
-    assert [band for band, _ in runs] == sorted({lock["band"] for lock in locks.values()})
+    used = sorted({lock["band"] for lock in locks.values()})
+    assert sorted({band for band, _ in runs}) == used
+    assert len(runs) <= len(used) * (dco.SEARCH_DECKS + 1)
     for divider, lock in locks.items():
         target = divider * dco.REFERENCE_GHZ * 1e9
         assert linear_band(lock["band"], 0) * 1.05 <= target <= linear_band(lock["band"], 8191) / 1.05
+        assert abs(lock["error_ppm"]) <= 1000
+        assert lock["f_hz"] == pytest.approx(linear_band(lock["band"], lock["code"]))
         steps = lock["steps"]
         assert steps["fine_hz"] == pytest.approx(45e-6 * band_base(lock["band"]))
         assert steps["column_fine"] == pytest.approx(1.0)
@@ -246,3 +255,4 @@ def test_lock_figures_read_each_row_and_band(monkeypatch, tmp_path):
                 assert steps[f"{side}_fine"] == pytest.approx(4.0)
         assert steps["error_fine"] == pytest.approx(3.0)
         assert lock["fine_step_pct"] == pytest.approx(steps["fine_hz"] / lock["f_hz"] * 100)
+    assert locks[16]["drift_ppm"] == 5.0
