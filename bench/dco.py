@@ -619,7 +619,7 @@ def lock_figures(corner, workdir, table):
     locks = {}
 
     def points(band):
-        return {c: r["f_hz"] for (n, b, c), r in settle._cache.items() if (n, b) == (name, band)}
+        return settle.band_points(name, band)
 
     for band in sorted(set(bands.values())):
         dividers = sorted((d for d in bands if bands[d] == band), reverse=True)
@@ -678,7 +678,7 @@ def drift_figure(band, corner, workdir, f_target_hz=5.0e9):
     """Largest frequency change over the windows after settling, at the band's code nearest the target."""
     from bench import settle
     name = settle.corner_name(corner)
-    points = {c: r["f_hz"] for (n, b, c), r in settle._cache.items() if (n, b) == (name, band)}
+    points = settle.band_points(name, band)
     code = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
     if abs(points[code] / f_target_hz - 1) > settle.TOLERANCE_PPM * 1e-6:
         code = settle.next_code(points, f_target_hz)

@@ -140,6 +140,11 @@ _cache = {}
 RUN_LOG = []
 
 
+def band_points(name, band):
+    """Settled frequency of every code read so far in a band at a corner, from the dco deck."""
+    return {key[2]: reading["f_hz"] for key, reading in _cache.items() if len(key) == 3 and key[:2] == (name, band)}
+
+
 def _cpu_seconds():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -166,18 +171,22 @@ def _supply(values, run):
     raise measure.MeasurementError(f"{run}.txt holds no supply current")
 
 
-def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=None):
+def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=None, deck=None, tag=""):
     """Settled frequency, VRING and drop at one band and code.
 
     The run is sized for FIRST_WINDOWS windows after the start. A run that has
     not settled in them is repeated with twice the windows, up to MAX_WINDOWS,
-    and then the point is refused.
+    and then the point is refused. Another bench can pass its own deck as
+    deck(stop_ns, start, record), which must write dph, v(vring) and i(vdd)
+    with wrdata to the file record; its readings are kept apart under tag.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
         raise ValueError(f"band {band} outside 0..{dco.BANDS - 1}")
     dco.split_code(code)
-    key = (name, band, code)
+    if deck is not None and not tag:
+        raise ValueError("a bench's own deck needs a tag")
+    key = (name, band, code) if not tag else (name, band, code, tag)
     if key in _cache and len(_cache[key]["windows"]) - 1 - _cache[key]["index"] >= tail_windows:
         return _cache[key]
 
@@ -190,11 +199,14 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
     windows = FIRST_WINDOWS + tail_windows
     start = "run"
     while True:
-        run = f"settle_{name}_b{band}_c{code}_w{windows}"
-        deck = _deck(code, band, name, guess, windows, start).replace("wave.txt", f"{run}.txt")
+        run = f"settle_{name}_b{band}_c{code}_w{windows}" + (f"_{tag}" if tag else "")
+        if deck is None:
+            text = _deck(code, band, name, guess, windows, start).replace("wave.txt", f"{run}.txt")
+        else:
+            text = deck(SKIP_NS + run_length_ns(windows, guess), start, f"{run}.txt")
         started = _cpu_seconds()
         try:
-            spice.run(deck, workdir, run)
+            spice.run(text, workdir, run)
         except spice.SimulationError:
             RUN_LOG.append((run, _cpu_seconds() - started))
             log = Path(workdir) / f"{run}.log"
@@ -321,7 +333,7 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
 
 def _guess_hz(name, band, code):
     """Frequency of a code from settled points of the band, else the dco bench's guess."""
-    known = {c: r["f_hz"] for (n, b, c), r in _cache.items() if (n, b) == (name, band)}
+    known = band_points(name, band)
     if len(known) >= 2:
         return _model_frequency(known, code)
     if known:
@@ -488,7 +500,7 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None):
     ceiling, _ = band_ceiling(corner, workdir, band)
 
     # start from the ceiling and one code well below it
-    points = {c: r["f_hz"] for (n, b, c), r in _cache.items() if (n, b) == (name, band)}
+    points = band_points(name, band)
     if len(points) < 2:
         low = ceiling // 2
         points[low] = settled_frequency(corner, workdir, band, low)["f_hz"]

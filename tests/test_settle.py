@@ -341,3 +341,20 @@ def test_band_ceiling_refuses_a_band_without_the_drop(monkeypatch, tmp_path):
     fake_drops(monkeypatch, lambda code: 0.12 - 0.01 * code / 8191)
     with pytest.raises(settle.SearchError):
         settle.band_ceiling(CORNER, tmp_path, 3)
+
+
+def test_a_bench_deck_is_kept_apart_under_its_tag(monkeypatch, quiet):
+    calls = []
+    monkeypatch.setattr(spice, "run", fake_run(step_to(5.0e9, 5.0e9, 0), calls))
+    decks = []
+
+    def deck(stop_ns, start, record):
+        decks.append((stop_ns, start, record))
+        return f".tran 1p {stop_ns:.4f}n 0 1p\n{record}\n"
+
+    reading = settle.settled_frequency(CORNER, quiet, 1, 6000, deck=deck, tag="low")
+    assert reading["f_hz"] == pytest.approx(5.0e9, rel=20e-6)
+    assert decks[0][1] == "run" and decks[0][2].endswith("_low.txt")
+    assert settle.band_points("tt_25c", 1) == {}
+    with pytest.raises(ValueError):
+        settle.settled_frequency(CORNER, quiet, 1, 6000, deck=deck)
