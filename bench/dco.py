@@ -545,6 +545,33 @@ def step_codes(code):
     return into, (first, first + FINES, first + FINES + 1), out
 
 
+def read_order(code):
+    """Codes read for a lock code: the code, then each step pair or column read out and back.
+
+    Each step is taken against the mean of the readings either side of it,
+    which removes a drift that is linear over the pair.
+    """
+    into, column, out = step_codes(code)
+    first, last, next_first = column
+    order = [code]
+    if into:
+        order += [into[0], into[1], into[0]]
+    order += [first, last, next_first, last, first]
+    if out:
+        order += [out[0], out[1], out[0]]
+    return order
+
+
+def mean_frequencies(codes, readings):
+    """Mean settled frequency of every code over its readings in a run."""
+    if len(codes) != len(readings):
+        raise ValueError(f"{len(readings)} readings for {len(codes)} codes")
+    sums = {}
+    for code, reading in zip(codes, readings):
+        sums.setdefault(code, []).append(reading["f_hz"])
+    return {code: sum(values) / len(values) for code, values in sums.items()}
+
+
 def row_steps(frequencies, code):
     """Row steps into and out of a code's row and its column step, in fine codes, with the fine gain in Hz."""
     into, column, out = step_codes(code)
@@ -640,24 +667,29 @@ def lock_figures(corner, workdir, table):
                 break
             settle.settled_codes(corner, workdir, band, sorted(codes, reverse=True))
 
-        # lock codes with their row and column codes
+        # lock codes with their row and column codes; the first is the band's
+        # highest lock code, and at 5 GHz its segment runs on for the drift
+        first_windows = settle.FIRST_WINDOWS + (settle.DRIFT_WINDOWS if 16 in dividers else 0)
         known = points(band)
         chosen = {}
         for divider in dividers:
             best = min(known, key=lambda c: abs(known[c] / targets[divider] - 1))
             chosen[divider] = best if abs(known[best] / targets[divider] - 1) * 1e6 <= settle.AIM_PPM \
                 else settle.next_code(known, targets[divider])
-        codes = []
+        # Each divider's steps are taken from its own out-and-back reads, so
+        # the lock code's first reading, read once, stays out of their means.
+        codes, spans = [], {}
         for divider in dividers:
-            into, column, out = step_codes(chosen[divider])
-            for code in (chosen[divider],) + (into or ()) + column + (out or ()):
-                if code not in codes:
+            order = read_order(chosen[divider])
+            if not codes or codes[-1] != order[0]:
+                codes.append(order[0])
+            begin = len(codes)
+            for code in order[1:]:
+                if codes[-1] != code:
                     codes.append(code)
-        # The first code is the band's highest lock code, and at 5 GHz its
-        # segment runs on for the drift windows.
-        first_windows = settle.FIRST_WINDOWS + (settle.DRIFT_WINDOWS if 16 in dividers else 0)
-        readings = dict(zip(codes, settle.settled_codes(corner, workdir, band, codes, first_windows=first_windows)))
-        frequencies = {c: r["f_hz"] for c, r in readings.items()}
+            spans[divider] = (begin, len(codes))
+        sequence = settle.settled_codes(corner, workdir, band, codes, first_windows=first_windows)
+        readings = {code: reading for code, reading in zip(reversed(codes), reversed(sequence))}
 
         for divider in dividers:
             reading = readings[chosen[divider]]
@@ -667,7 +699,8 @@ def lock_figures(corner, workdir, table):
             lock = {"band": band, "code": reading["code"], "f_hz": reading["f_hz"],
                     "error_ppm": (reading["f_hz"] / targets[divider] - 1) * 1e6,
                     "drop_v": reading["drop_v"], "power_mw": reading["power_mw"],
-                    "steps": row_steps(frequencies, chosen[divider])}
+                    "steps": row_steps(mean_frequencies(codes[slice(*spans[divider])],
+                                                        sequence[slice(*spans[divider])]), chosen[divider])}
             lock["fine_step_pct"] = lock["steps"]["fine_hz"] / lock["f_hz"] * 100
             lock["drift_ppm"] = readings[codes[0]]["drift_ppm"] if divider == dividers[0] else None
             locks[divider] = lock

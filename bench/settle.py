@@ -26,12 +26,14 @@ FIRST_WINDOWS  = 6
 MAX_WINDOWS    = 12
 SKIP_RISES     = 2
 
-# Codes stepped within one run. A step of a few percent disturbs the SSA
-# far less than a start, so its segment reads 0.5 ns windows after a guard
-# that grows with the step.
+# Codes stepped within one run. A step of a few codes disturbs the deck far
+# less than a start, so its segment reads 0.5 ns windows after a 0.3 ns
+# guard. At tt_25c a step of 7 % still moved the frequency by 300 ppm in
+# 0.5 ns after 3 ns, so larger steps wait longer, and the precise figures
+# are read as code pairs that come back to their first code.
 STEP_WINDOW_NS = 0.5
 STEP_WINDOWS   = 2
-STEP_GUARDS_NS = ((16, 0.3), (1024, 1.0), (8191, 3.0))
+STEP_GUARDS_NS = ((16, 0.3), (1024, 2.0), (8191, 4.0))
 
 # A 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm,
 # against 10 ppm at 1 ps, so the settled runs keep the 1 ps step.
@@ -290,8 +292,10 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
     """Settled readings of several codes of one band, stepped in one run.
 
     The first code settles from the start and each later one from the step
-    before it, which is far smaller than a start. A segment that has not
-    settled makes the run repeat once with twice the windows a segment.
+    before it, which is far smaller than a start. A code may come back later
+    in the run, so that a drift common to its neighbours cancels in their
+    mean. A segment that has not settled makes the run repeat once with twice
+    the windows a segment.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -299,8 +303,8 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
     codes = list(codes)
     for code in codes:
         dco.split_code(code)
-    if len(set(codes)) != len(codes):
-        raise ValueError(f"codes repeat in {codes}")
+    if any(a == b for a, b in zip(codes, codes[1:])):
+        raise ValueError(f"a code follows itself in {codes}")
     for attempt in range(2):
         guesses = [_guess_hz(name, band, code) for code in codes]
         starts, guards, stop = schedule_times(codes, guesses, first_windows, step_windows)

@@ -221,8 +221,11 @@ def test_lock_figures_read_each_row_and_band(monkeypatch, tmp_path):
 
     def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS):
         runs.append((band, list(codes)))
-        assert len(set(codes)) == len(codes)
+        assert all(a != b for a, b in zip(codes, codes[1:]))
+        # a drift of 20 ppm a segment, which the out-and-back reads must remove
         readings = [dict(reading(band, code), drift_ppm=5.0) for code in codes]
+        for index, value in enumerate(readings):
+            value["f_hz"] *= 1 + 20e-6 * index
         for code, value in zip(codes, readings):
             settle._cache.setdefault((corner["name"], band, code), value)
         return readings
@@ -246,13 +249,31 @@ def test_lock_figures_read_each_row_and_band(monkeypatch, tmp_path):
         target = divider * dco.REFERENCE_GHZ * 1e9
         assert linear_band(lock["band"], 0) * 1.05 <= target <= linear_band(lock["band"], 8191) / 1.05
         assert abs(lock["error_ppm"]) <= 1000
-        assert lock["f_hz"] == pytest.approx(linear_band(lock["band"], lock["code"]))
+        assert lock["f_hz"] == pytest.approx(linear_band(lock["band"], lock["code"]), rel=2e-3)
         steps = lock["steps"]
-        assert steps["fine_hz"] == pytest.approx(45e-6 * band_base(lock["band"]))
-        assert steps["column_fine"] == pytest.approx(1.0)
+        assert steps["fine_hz"] == pytest.approx(45e-6 * band_base(lock["band"]), rel=0.01)
+        assert steps["column_fine"] == pytest.approx(1.0, abs=0.05)
         for side in ("into", "out"):
             if steps[f"{side}_fine"] is not None:
-                assert steps[f"{side}_fine"] == pytest.approx(4.0)
-        assert steps["error_fine"] == pytest.approx(3.0)
+                assert steps[f"{side}_fine"] == pytest.approx(4.0, abs=0.05)
+        assert steps["error_fine"] == pytest.approx(3.0, abs=0.1)
         assert lock["fine_step_pct"] == pytest.approx(steps["fine_hz"] / lock["f_hz"] * 100)
     assert locks[16]["drift_ppm"] == 5.0
+
+
+def test_read_order_goes_out_and_back():
+    order = dco.read_order(256 * 23 + 8 * 12 + 5)
+    assert order[0] == 256 * 23 + 8 * 12 + 5
+    assert order[1:4] == [256 * 23 - 1, 256 * 23, 256 * 23 - 1]
+    assert order[4:9] == [256 * 23 + 96, 256 * 23 + 103, 256 * 23 + 104, 256 * 23 + 103, 256 * 23 + 96]
+    assert order[9:] == [256 * 24 - 1, 256 * 24, 256 * 24 - 1]
+    assert dco.read_order(8191)[-1] == 8176
+
+
+def test_mean_frequencies_cancel_a_linear_drift():
+    codes = [100, 101, 100]
+    readings = [{"f_hz": 5.0e9}, {"f_hz": 5.0e9 + 2e5 + 1e5}, {"f_hz": 5.0e9 + 2e5}]
+    means = dco.mean_frequencies(codes, readings)
+    assert means[101] - means[100] == pytest.approx(2e5)
+    with pytest.raises(ValueError):
+        dco.mean_frequencies(codes, readings[:2])

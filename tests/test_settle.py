@@ -263,12 +263,12 @@ def test_schedule_times_known_answer():
     starts, guards, stop = settle.schedule_times([6000, 6007, 6300, 0], 5e9, first_windows=3, step_windows=2)
     first = settle.SKIP_NS + (2 + 3 * 5 + 2) * 0.2
     step = (2 * 3 + 2) * 0.2
-    assert guards == [0.0, 0.3, 1.0, 3.0]
-    assert starts == pytest.approx([0, first, first + 0.3 + step, first + 1.3 + 2 * step])
-    assert stop == pytest.approx(first + 4.3 + 3 * step)
+    assert guards == [0.0, 0.3, 2.0, 4.0]
+    assert starts == pytest.approx([0, first, first + 0.3 + step, first + 2.3 + 2 * step])
+    assert stop == pytest.approx(first + 6.3 + 3 * step)
     # each segment sized by its own code's frequency: 0.5 ns is 2 periods at 2.5 GHz
     starts, guards, stop = settle.schedule_times([8191, 0], [5e9, 2.5e9], first_windows=3, step_windows=2)
-    assert stop == pytest.approx(first + 3.0 + (2 * 2 + 2) * 0.4)
+    assert stop == pytest.approx(first + 4.0 + (2 * 2 + 2) * 0.4)
     with pytest.raises(ValueError):
         settle.schedule_times([8191, 0], [5e9])
     assert settle.run_length_ns(2, 3e9) == pytest.approx((2 + 2 * 3 + 2) / 3)
