@@ -665,7 +665,7 @@ def lock_figures(corner, workdir, table):
                     codes.append(code)
             if not codes:
                 break
-            settle.settled_codes(corner, workdir, band, sorted(codes, reverse=True))
+            settle.settled_codes(corner, workdir, band, sorted(codes, reverse=True), strict=False)
 
         # lock codes with their row and column codes; the first is the band's
         # highest lock code, and at 5 GHz its segment runs on for the drift

@@ -264,8 +264,11 @@ def schedule_times(codes, f_hz, first_windows=FIRST_WINDOWS, step_windows=STEP_W
     return starts, guards, stop
 
 
-def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None):
-    """Settled reading of every segment of a stepped run; a segment that has not settled raises."""
+def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None, strict=True):
+    """Settled reading of every segment of a stepped run.
+
+    A segment that has not settled raises, or with strict=False reads None.
+    """
     time, dph = measure.as_waveform(time, dph)
     if not len(starts) == len(guards) >= 1:
         raise ValueError(f"{len(starts)} segment starts for {len(guards)} guards")
@@ -284,18 +287,22 @@ def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None):
                 skip_s=0.0 if index else SKIP_NS * 1e-9, skip_rises=SKIP_RISES if index == 0 else 0,
                 supply_a=None if supply_a is None else np.asarray(supply_a)[inside]))
         except NotSettled as error:
-            raise NotSettled(f"segment {index} from {begin:g} ns: {error}") from None
+            if strict:
+                raise NotSettled(f"segment {index} from {begin:g} ns: {error}") from None
+            readings.append(None)
     return readings
 
 
-def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS):
+def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS,
+                  strict=True):
     """Settled readings of several codes of one band, stepped in one run.
 
     The first code settles from the start and each later one from the step
     before it, which is far smaller than a start. A code may come back later
     in the run, so that a drift common to its neighbours cancels in their
     mean. A segment that has not settled makes the run repeat once with twice
-    the windows a segment.
+    the windows a segment, or with strict=False reads None, which suits a
+    search that only needs a guide.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -320,7 +327,7 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
         time, values = _record(workdir, run)
         try:
             readings = segment_readings(time, values["dph"], values["v(vring)"], starts, guards, stop,
-                                        supply_a=_supply(values, run))
+                                        supply_a=_supply(values, run), strict=strict)
             break
         except NotSettled:
             if attempt:
@@ -329,6 +336,8 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
             step_windows *= 2
     vdd = spice.corner(name)["vdd"]
     for code, reading in zip(codes, readings):
+        if reading is None:
+            continue
         reading.update(band=band, code=code, drop_v=vdd - reading["vring_v"],
                        power_mw=reading["supply_a"] * vdd * 1e3)
         _cache.setdefault((name, band, code), reading)

@@ -219,7 +219,7 @@ def test_lock_figures_read_each_row_and_band(monkeypatch, tmp_path):
     def reading(band, code):
         return {"band": band, "code": code, "f_hz": linear_band(band, code), "drop_v": 0.18, "power_mw": 3.0}
 
-    def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS):
+    def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, strict=True):
         runs.append((band, list(codes)))
         assert all(a != b for a, b in zip(codes, codes[1:]))
         # a drift of 20 ppm a segment, which the out-and-back reads must remove

@@ -299,6 +299,8 @@ def test_a_segment_that_does_not_settle_raises():
     time, dph, vring = waveform(frequency, stop * 1e-9)
     with pytest.raises(settle.NotSettled):
         settle.segment_readings(time, dph, vring, starts, guards, stop)
+    loose = settle.segment_readings(time, dph, vring, starts, guards, stop, strict=False)
+    assert loose[0]["f_hz"] == pytest.approx(5.0e9, rel=20e-6) and loose[1] is None
     with pytest.raises(ValueError):
         settle.segment_readings(time, dph, vring, starts, guards[:1], stop)
 
