@@ -26,12 +26,14 @@ FIRST_WINDOWS  = 6
 MAX_WINDOWS    = 12
 SKIP_RISES     = 2
 
-# Codes stepped within one run. A step of a few percent disturbs the SSA
-# far less than a start, so its segment reads 0.5 ns windows after a guard
-# that grows with the step.
+# Codes stepped within one run. A step of a few codes disturbs the deck far
+# less than a start, so its segment reads 0.5 ns windows after a 0.3 ns
+# guard. At tt_25c a step of 7 % still moved the frequency by 300 ppm in
+# 0.5 ns after 3 ns, so larger steps wait longer, and the precise figures
+# are read as code pairs that come back to their first code.
 STEP_WINDOW_NS = 0.5
 STEP_WINDOWS   = 2
-STEP_GUARDS_NS = ((16, 0.3), (1024, 1.0), (8191, 3.0))
+STEP_GUARDS_NS = ((16, 0.3), (1024, 2.0), (8191, 4.0))
 
 # A 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm,
 # against 10 ppm at 1 ps, so the settled runs keep the 1 ps step.
@@ -140,6 +142,11 @@ _cache = {}
 RUN_LOG = []
 
 
+def band_points(name, band):
+    """Settled frequency of every code read so far in a band at a corner, from the dco deck."""
+    return {key[2]: reading["f_hz"] for key, reading in _cache.items() if len(key) == 3 and key[:2] == (name, band)}
+
+
 def _cpu_seconds():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -166,18 +173,22 @@ def _supply(values, run):
     raise measure.MeasurementError(f"{run}.txt holds no supply current")
 
 
-def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=None):
+def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=None, deck=None, tag=""):
     """Settled frequency, VRING and drop at one band and code.
 
     The run is sized for FIRST_WINDOWS windows after the start. A run that has
     not settled in them is repeated with twice the windows, up to MAX_WINDOWS,
-    and then the point is refused.
+    and then the point is refused. Another bench can pass its own deck as
+    deck(stop_ns, start, record), which must write dph, v(vring) and i(vdd)
+    with wrdata to the file record; its readings are kept apart under tag.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
         raise ValueError(f"band {band} outside 0..{dco.BANDS - 1}")
     dco.split_code(code)
-    key = (name, band, code)
+    if deck is not None and not tag:
+        raise ValueError("a bench's own deck needs a tag")
+    key = (name, band, code) if not tag else (name, band, code, tag)
     if key in _cache and len(_cache[key]["windows"]) - 1 - _cache[key]["index"] >= tail_windows:
         return _cache[key]
 
@@ -190,11 +201,14 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
     windows = FIRST_WINDOWS + tail_windows
     start = "run"
     while True:
-        run = f"settle_{name}_b{band}_c{code}_w{windows}"
-        deck = _deck(code, band, name, guess, windows, start).replace("wave.txt", f"{run}.txt")
+        run = f"settle_{name}_b{band}_c{code}_w{windows}" + (f"_{tag}" if tag else "")
+        if deck is None:
+            text = _deck(code, band, name, guess, windows, start).replace("wave.txt", f"{run}.txt")
+        else:
+            text = deck(SKIP_NS + run_length_ns(windows, guess), start, f"{run}.txt")
         started = _cpu_seconds()
         try:
-            spice.run(deck, workdir, run)
+            spice.run(text, workdir, run)
         except spice.SimulationError:
             RUN_LOG.append((run, _cpu_seconds() - started))
             log = Path(workdir) / f"{run}.log"
@@ -250,8 +264,11 @@ def schedule_times(codes, f_hz, first_windows=FIRST_WINDOWS, step_windows=STEP_W
     return starts, guards, stop
 
 
-def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None):
-    """Settled reading of every segment of a stepped run; a segment that has not settled raises."""
+def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None, strict=True):
+    """Settled reading of every segment of a stepped run.
+
+    A segment that has not settled raises, or with strict=False reads None.
+    """
     time, dph = measure.as_waveform(time, dph)
     if not len(starts) == len(guards) >= 1:
         raise ValueError(f"{len(starts)} segment starts for {len(guards)} guards")
@@ -270,16 +287,22 @@ def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None):
                 skip_s=0.0 if index else SKIP_NS * 1e-9, skip_rises=SKIP_RISES if index == 0 else 0,
                 supply_a=None if supply_a is None else np.asarray(supply_a)[inside]))
         except NotSettled as error:
-            raise NotSettled(f"segment {index} from {begin:g} ns: {error}") from None
+            if strict:
+                raise NotSettled(f"segment {index} from {begin:g} ns: {error}") from None
+            readings.append(None)
     return readings
 
 
-def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS):
+def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS,
+                  strict=True):
     """Settled readings of several codes of one band, stepped in one run.
 
     The first code settles from the start and each later one from the step
-    before it, which is far smaller than a start. A segment that has not
-    settled makes the run repeat once with twice the windows a segment.
+    before it, which is far smaller than a start. A code may come back later
+    in the run, so that a drift common to its neighbours cancels in their
+    mean. A segment that has not settled makes the run repeat once with twice
+    the windows a segment, or with strict=False reads None, which suits a
+    search that only needs a guide.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -287,8 +310,8 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
     codes = list(codes)
     for code in codes:
         dco.split_code(code)
-    if len(set(codes)) != len(codes):
-        raise ValueError(f"codes repeat in {codes}")
+    if any(a == b for a, b in zip(codes, codes[1:])):
+        raise ValueError(f"a code follows itself in {codes}")
     for attempt in range(2):
         guesses = [_guess_hz(name, band, code) for code in codes]
         starts, guards, stop = schedule_times(codes, guesses, first_windows, step_windows)
@@ -304,7 +327,7 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
         time, values = _record(workdir, run)
         try:
             readings = segment_readings(time, values["dph"], values["v(vring)"], starts, guards, stop,
-                                        supply_a=_supply(values, run))
+                                        supply_a=_supply(values, run), strict=strict)
             break
         except NotSettled:
             if attempt:
@@ -313,6 +336,8 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
             step_windows *= 2
     vdd = spice.corner(name)["vdd"]
     for code, reading in zip(codes, readings):
+        if reading is None:
+            continue
         reading.update(band=band, code=code, drop_v=vdd - reading["vring_v"],
                        power_mw=reading["supply_a"] * vdd * 1e3)
         _cache.setdefault((name, band, code), reading)
@@ -321,7 +346,7 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
 
 def _guess_hz(name, band, code):
     """Frequency of a code from settled points of the band, else the dco bench's guess."""
-    known = {c: r["f_hz"] for (n, b, c), r in _cache.items() if (n, b) == (name, band)}
+    known = band_points(name, band)
     if len(known) >= 2:
         return _model_frequency(known, code)
     if known:
@@ -488,7 +513,7 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None):
     ceiling, _ = band_ceiling(corner, workdir, band)
 
     # start from the ceiling and one code well below it
-    points = {c: r["f_hz"] for (n, b, c), r in _cache.items() if (n, b) == (name, band)}
+    points = band_points(name, band)
     if len(points) < 2:
         low = ceiling // 2
         points[low] = settled_frequency(corner, workdir, band, low)["f_hz"]

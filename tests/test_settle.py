@@ -263,12 +263,12 @@ def test_schedule_times_known_answer():
     starts, guards, stop = settle.schedule_times([6000, 6007, 6300, 0], 5e9, first_windows=3, step_windows=2)
     first = settle.SKIP_NS + (2 + 3 * 5 + 2) * 0.2
     step = (2 * 3 + 2) * 0.2
-    assert guards == [0.0, 0.3, 1.0, 3.0]
-    assert starts == pytest.approx([0, first, first + 0.3 + step, first + 1.3 + 2 * step])
-    assert stop == pytest.approx(first + 4.3 + 3 * step)
+    assert guards == [0.0, 0.3, 2.0, 4.0]
+    assert starts == pytest.approx([0, first, first + 0.3 + step, first + 2.3 + 2 * step])
+    assert stop == pytest.approx(first + 6.3 + 3 * step)
     # each segment sized by its own code's frequency: 0.5 ns is 2 periods at 2.5 GHz
     starts, guards, stop = settle.schedule_times([8191, 0], [5e9, 2.5e9], first_windows=3, step_windows=2)
-    assert stop == pytest.approx(first + 3.0 + (2 * 2 + 2) * 0.4)
+    assert stop == pytest.approx(first + 4.0 + (2 * 2 + 2) * 0.4)
     with pytest.raises(ValueError):
         settle.schedule_times([8191, 0], [5e9])
     assert settle.run_length_ns(2, 3e9) == pytest.approx((2 + 2 * 3 + 2) / 3)
@@ -299,6 +299,8 @@ def test_a_segment_that_does_not_settle_raises():
     time, dph, vring = waveform(frequency, stop * 1e-9)
     with pytest.raises(settle.NotSettled):
         settle.segment_readings(time, dph, vring, starts, guards, stop)
+    loose = settle.segment_readings(time, dph, vring, starts, guards, stop, strict=False)
+    assert loose[0]["f_hz"] == pytest.approx(5.0e9, rel=20e-6) and loose[1] is None
     with pytest.raises(ValueError):
         settle.segment_readings(time, dph, vring, starts, guards[:1], stop)
 
@@ -341,3 +343,20 @@ def test_band_ceiling_refuses_a_band_without_the_drop(monkeypatch, tmp_path):
     fake_drops(monkeypatch, lambda code: 0.12 - 0.01 * code / 8191)
     with pytest.raises(settle.SearchError):
         settle.band_ceiling(CORNER, tmp_path, 3)
+
+
+def test_a_bench_deck_is_kept_apart_under_its_tag(monkeypatch, quiet):
+    calls = []
+    monkeypatch.setattr(spice, "run", fake_run(step_to(5.0e9, 5.0e9, 0), calls))
+    decks = []
+
+    def deck(stop_ns, start, record):
+        decks.append((stop_ns, start, record))
+        return f".tran 1p {stop_ns:.4f}n 0 1p\n{record}\n"
+
+    reading = settle.settled_frequency(CORNER, quiet, 1, 6000, deck=deck, tag="low")
+    assert reading["f_hz"] == pytest.approx(5.0e9, rel=20e-6)
+    assert decks[0][1] == "run" and decks[0][2].endswith("_low.txt")
+    assert settle.band_points("tt_25c", 1) == {}
+    with pytest.raises(ValueError):
+        settle.settled_frequency(CORNER, quiet, 1, 6000, deck=deck)
