@@ -374,7 +374,7 @@ def measured_supplies(behavioural):
                  if not blocks or any(block not in behavioural for block in blocks))
 
 
-def initial_conditions(behavioural, vdd):
+def initial_conditions(behavioural, vdd, vring=None):
     """Start state and operating-point guesses for the transistor blocks."""
     half = vdd / 2
     ic, nodeset, options = [], [], []
@@ -382,6 +382,11 @@ def initial_conditions(behavioural, vdd):
     # ring started on an edge, as the dco bench does
     if "dco" not in behavioural:
         ic += ["v(xtop.ph0)=0", f"v(xtop.ph4)={0.6 * vdd:.4g}"]
+
+    # Without a guess for VRING the operating point failed at some codes
+    # (7057 at tt_25c), so it starts from the DCO bench's settled VRING.
+    if "dco" not in behavioural and vring is not None:
+        nodeset.append(f"v(xtop.vring)={vring:.4g}")
 
     # TSPC flops have no DC solution of their own
     if "divider" not in behavioural:
@@ -687,6 +692,7 @@ def main():
     parser.add_argument("--code", type=int, default=None, help="first preset code (with --band)")
     parser.add_argument("--kdco", type=float, default=None, help="DCO gain in Hz a fine code")
     parser.add_argument("--reuse-fit", action="store_true", help="take the DCO and TDC fit from an earlier run")
+    parser.add_argument("--fit-only", action="store_true", help="stop after the DCO and TDC fits")
     parser.add_argument("--nominal-tdc", action="store_true",
                         help="3 ps thresholds instead of the TDC bench, for runs outside sign-off")
     args = parser.parse_args()
@@ -734,6 +740,8 @@ def main():
         report("alpha", kp * k_lsb)
         report("beta", ki * k_lsb)
         report("fit_cpu_min", (cpu_seconds() - bench_started) / 60)
+        if args.fit_only:
+            return 0
 
         behavioural_params = {}
         if "dco" in behavioural:
@@ -742,7 +750,7 @@ def main():
         if "pfd_tdc" in behavioural:
             behavioural_params.update({f"behav_t{k}": t for k, t in enumerate(thresholds)})
         netlist = block_netlist(behavioural)
-        initial, options = initial_conditions(behavioural, corner["vdd"])
+        initial, options = initial_conditions(behavioural, corner["vdd"], fit.get("vring"))
         transistors = transistor_count(netlist)
 
         # Held passes: the deck stays in reset at its preset until two windows

@@ -1,39 +1,118 @@
 .. ---------------------------------------------------------------------------
-.. loop_cpu.rst    closed-loop deck, size and CPU time
+.. loop_cpu.rst    closed-loop bench, its start, judgement and CPU time
 .. ---------------------------------------------------------------------------
 
 =========================
-Kavrel closed-loop deck
+Kavrel closed-loop bench
 =========================
 
 1 Deck
 ======
 
 The closed-loop deck is written by ``bench/loop.py``. It instantiates
-``kavrel_top`` once, with the reference from a 20 ps pulse source through 100 Ω
-into the top's kit BUFx2, and the logic co-simulated in ngspice through d_cosim
-and Icarus Verilog. The logic's 96 used outputs leave through dac_bridge devices
-(10 ps edges) and 100 Ω into the top's interface cells, and the buffered
-reference, the reset, early and tdc[6:0] reach it through adc_bridge devices at
-VDD/2. Every XSPICE delay is set explicitly. The supplies are split into four
-sources (oscillator, clock path, TDC, interface) so that each group's power is
-measured on its own.
+``kavrel_top`` once, with the reference from a PWL source with 20 ps edges
+through 100 Ω into the top's kit BUFx2, and the logic co-simulated in ngspice
+through d_cosim and Icarus Verilog. The logic's 105 outputs leave through
+dac_bridge devices (10 ps edges) and 100 Ω into the top's interface cells, and
+the buffered reference, the reset, early and tdc[6:0] reach it through
+adc_bridge devices at VDD/2. Every XSPICE delay is set explicitly. The supplies
+are split into four sources (oscillator, clock path, TDC, interface) so that
+each group's power is measured on its own.
 
 The deck runs with trapezoidal integration, a maximum step of 4 ps (50 steps a
-5 GHz cycle) and an abstol of 100 pA. The ring is started on an edge, the
-divider's flops from 0 V, the self-biased stages of the buffers and muxes from
-VDD/2, and the TDC's dynamic nodes are held by a 1 GΩ shunt at the operating
-point.
+5 GHz cycle), an abstol of 100 pA and the KLU solver. The ring is started on an
+edge, the divider's flops from 0 V and the self-biased stages of the buffers
+and muxes from VDD/2. The TDC's dynamic nodes are held by a 1 GΩ shunt at the
+operating point. Every logic line, its bridge output and its interface cell's
+output start from the level that the logic holds in reset, which the bench
+reads from the wrapper under Icarus before each run. Without those levels the
+operating point failed at ss_m40c and ff_m40c.
 
 Every block can be replaced by its behavioural stand-in from ``bench/behav``
 with ``--behavioural``, one group at a time: ``dco`` (ring, DCR, shunt and SSA
 together), ``divider``, ``pfd_tdc``, ``acbuf`` and ``phase_mux``.
 
-2 Transistor count
+2 Start
+=======
+
+The loop starts from a preset band, code, integrator and gains, with the logic
+held in reset while the deck settles.
+
+The first guess of the code and the DCO gain k_dco comes from the settled code
+search of the DCO bench where it is available, and else from the dco bench's
+own search. The TDC thresholds come from the TDC bench at the same corner, and
+the LSB is the mean step between the outer thresholds. The loop gain in TDC LSB
+a fine code a reference cycle is K = N·k_dco / (f²·LSB), and the register gains
+are kp = 0.197/K and ki = 0.0095/K rounded to their mantissas, as gain
+normalisation sets them. The bench prints the alpha and beta that the rounded
+registers give.
+
+The deck is then run held in reset at the preset code. Its ring frequency is
+read from the ph0 − ph4 crossings in windows of one reference period, each a
+straight-line fit to its edges, and the deck counts as settled at the first two
+windows that agree within 50 ppm. A pass that does not settle in 8 cycles is
+repeated once with 12. The code is moved by k_dco after the first pass and by
+the secant through the last two after that, for at most four passes, until the
+settled deck is within 200 ppm of 5 GHz. The integrator is preset to the
+fraction of a code that puts the settled deck at 5 GHz, within half a code of
+the held code.
+
+The closed run replays the accepted pass exactly up to the first reference
+edge after the deck settled. The next reference edge is then moved so that its
+buffered crossing leads a divided edge of the pass by 20 ps, at least three
+quarters of a period later, and every later edge follows at 3.2 ns. The logic
+leaves reset a quarter period before the edge after the moved one, where it
+takes the moved edge's comparison as cycle 0. The run fails unless the edge
+error of cycle 0 reads 20 ± 1 ps.
+
+3 Judgement
+===========
+
+Each cycle's edge error is the time from the buffered reference's rising
+crossing to the divided clock's, at the PFD's inputs. Its TDC code is the
+count of the seven TDC outputs just before the next reference edge, less 3.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Definition
+   * - lock_cycles
+     - First cycle after which the TDC code stays within ±1 LSB (the two
+       central bins) for 32 cycles
+   * - tdc_hold_lsb
+     - Largest edge error, in measured LSB, over the 16 cycles after those 32
+   * - code_agreement_lsb
+     - Largest difference between the TDC code and the edge error in LSB,
+       clipped to ±3.5, over every cycle of the run; the bench fails above 1
+   * - start_error_ps
+     - Edge error of cycle 0
+   * - preset_error_ppm
+     - Settled frequency of the accepted held pass against 5 GHz
+   * - power_mw
+     - Mean power of all four supplies over the 48 judged cycles: ring, DCR,
+       shunt and SSA; buffers, divider and muxes; PFD and TDC; the interface
+       cells and the reference buffer
+   * - dcr_toggles_per_cycle
+     - Mean number of row, column and fine lines that change a cycle over the
+       same 48 cycles, from the logic's outputs
+   * - model_error_pct
+     - RMS difference over cycles 0 to 39 between the run's edge errors and
+       those of the edge-by-edge model started from the same code, integrator,
+       gains, k_dco, TDC thresholds and cycle-0 error, as a share of 20 ps
+
+The co-simulation wrapper watches the same TDC codes and raises a flag one
+cycle after the hold window ends, or at cycle 72 when no 32-cycle stay can
+start by cycle 40, and the deck's ``stop when`` ends the run there. A run is
+therefore the held cycles plus at most 90 closed cycles, and a loop that locks
+in 12 cycles takes 62.
+
+4 Transistor count
 ==================
 
-The transistor count of the deck at the blocks' state of the run is listed below.
-Kit cells are counted from the kit's schematic view.
+The transistor count of the deck is listed below. Kit cells are counted from
+the kit's schematic view.
 
 .. list-table::
    :header-rows: 1
@@ -48,13 +127,13 @@ Kit cells are counted from the kit's schematic view.
      - 1
      - 52
    * - dcr
-     - 69
+     - 77
      - 1
-     - 69
+     - 77
    * - shunt
-     - 98
+     - 191
      - 1
-     - 98
+     - 191
    * - ssa
      - 29
      - 1
@@ -77,8 +156,8 @@ Kit cells are counted from the kit's schematic view.
      - 104
    * - INVx1_ASAP7_75t_R
      - 2
-     - 69
-     - 138
+     - 77
+     - 154
    * - BUFx2_ASAP7_75t_R
      - 4
      - 15
@@ -86,107 +165,14 @@ Kit cells are counted from the kit's schematic view.
    * - Deck
      -
      -
-     - 957
+     - 1074
 
-3 CPU time
+5 CPU time
 ==========
 
-The CPU time of each run is its ngspice child time on one thread, divided by the
-simulated time in reference cycles (3.2 ns), pre-start included. The machine
-was shared with other runs throughout. Every run below is on the schematic
-netlist.
+CPU_TABLE
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 12 12 12 18
+6 Results
+=========
 
-   * - Run
-     - Corner
-     - Transistors
-     - Cycles
-     - CPU (s)
-     - CPU a cycle (s)
-   * - All blocks behavioural, kit cells only
-     - tt_25c
-     - 198
-     - 67.9
-     - 476
-     - 7.0
-   * - Oscillator behavioural, the rest transistors
-     - tt_25c
-     - 709
-     - 63.8
-     - 1991
-     - 31.2
-   * - Whole transistor deck, closed loop
-     - tt_25c
-     - 957
-     - 32.9
-     - about 1690
-     - about 51
-   * - Whole transistor deck, pre-run in reset
-     - ss_125c
-     - 957
-     - 3.2
-     - 158
-     - 48.8
-
-The whole transistor deck takes about 51 s of CPU a reference cycle at tt_25c,
-so a 60-cycle lock run takes about 55 minutes a corner, and the loop bench with
-its DCO and TDC fits takes longer still. This is over the 30 minutes a corner
-that the plan allows, so the two-run form of the specification (the settling
-run with behavioural oscillator and divider fitted at the corner, and ten
-reference cycles on transistors alone started in lock) is needed for sign-off.
-The tt_25c figure is the closed run's total CPU less its pre-runs, because that
-run stopped in its analysis before printing its own figure. The ss_125c run
-was a single pre-run at the tt_25c preset code, where the oscillator ran at
-3.15 GHz, so a run at 5 GHz there will cost more a cycle.
-
-The results of the closed runs are listed below (bench loop, tt_25c, 20 ps
-start, schematic netlist).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Run
-     - Lock (cycles)
-     - Hold (LSB)
-     - Start (ps)
-     - End (ps)
-   * - All blocks behavioural
-     - 10
-     - 0.5
-     - 20.0
-     - -0.03
-   * - Oscillator behavioural, the rest transistors
-     - 11
-     - 0.5
-     - 20.1
-     - -0.18
-   * - Whole transistor deck
-     - no lock in 30 cycles
-     -
-     - 19.6
-     - -81
-
-In the whole transistor deck the error fell from 25 ps to -2 ps in four
-cycles, overshot into negative saturation, and then ran off at about -2.8 ps
-a cycle with the code held near 5881. That first response implies a loop gain
-several times the one set from the dco bench's fine step, and once the TDC
-saturates after acquisition the integrator holds, so the proportional path
-alone could not stop the drift.
-
-4 Procedure
-===========
-
-Each run starts with pre-runs in reset. The first gives the deck's own frequency
-at the preset code, and the code is moved by the measured DCO gain, then by the
-secant through the passes, until the deck is within 500 ppm of 5 GHz. The last
-pre-run gives the divided edges and the reference buffer's delay, so that the
-reference source is placed with its buffered edge 20 ps ahead of the first
-divided edge after 3 ns. The logic leaves reset a quarter period before the
-third reference edge and first samples the comparison of the second. The run
-then lasts the requested number of reference cycles after that edge, and the
-TDC code, the DCO code and the edges of every cycle are written to
-``loop_cycles.csv`` in the run folder.
+RESULTS

@@ -392,3 +392,10 @@ def test_next_code_uses_the_gain_then_the_secant():
 def test_next_code_refuses_a_falling_gain():
     with pytest.raises(loop.LoopError):
         loop.next_code([(4000, 4.9e9)], -1e6)
+
+
+def test_initial_conditions_guess_vring_for_the_transistor_dco():
+    text, _ = loop.initial_conditions(set(), 0.7, vring=0.52)
+    assert "v(xtop.vring)=0.52" in text
+    text, _ = loop.initial_conditions({"dco"}, 0.7, vring=0.52)
+    assert "vring" not in text
