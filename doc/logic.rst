@@ -217,7 +217,9 @@ The calibrate register (reset parameter CALIBRATE) selects one of two starts,
 which the sequencer runs after reset and after every restarting register write.
 
 With calibrate clear the start is a preset start, as the co-simulation wrapper
-uses it. The loop closes at the first edge on the preset band, code, integrator
+uses it. Only band search and code search read outq, so a preset start runs the
+same whether or not outq is connected, and the wrapper may leave outq, lock,
+cal_fail and step unconnected. The loop closes at the first edge on the preset band, code, integrator
 and gains, and a restarting write reloads them. The preset stands for a
 calibration made before at the same corner, so lock detection is enabled at once.
 This is the preset path's rule: an explicit preset start is the only start that
@@ -668,9 +670,10 @@ edge, so that an open-loop search leaves the phase anywhere within half a
 reference period. Band curves are the dco bench's tuning curves at tt_25c
 (nine codes a band, interpolated monotonically), or linear bands where a case
 sets the loop gain. With the shunt off, the plant runs 8 % faster, an assumption
-of the bench. The bench prints logic.failures, logic.cases and
-logic.unknown_after_reset (output bits that are x or z in reset or in the 64
-cycles after it, in both builds), and a line for each failed case. It runs two
+of the bench. The bench prints failures, cases and unknown_after_reset (output
+bits that are x or z in reset or in the 64 cycles after it, in both builds),
+which signoff reads as logic.failures, logic.cases and logic.unknown_after_reset,
+and a line for each failed case. It runs two
 builds of the logic, one with CALIBRATE = 1 and one with CALIBRATE = 0, as the
 wrapper has it.
 
