@@ -170,9 +170,89 @@ the kit's schematic view.
 5 CPU time
 ==========
 
-CPU_TABLE
+The CPU time of a run is its ngspice child time on one thread. Every run
+below is on the schematic netlist with the logic co-simulated, on an
+eight-core machine shared with other benches, and the load beside each figure
+is the one-minute load average that ``uptime`` gave during the run. A held
+cycle is a reference period (3.2 ns) of the deck in reset, operating point
+included. A closed cycle is the closed run's CPU time, less its held cycles at
+the held rate, over the cycles after the release.
 
-6 Results
-=========
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
 
-RESULTS
+   * - Run
+     - Corner
+     - Cycles
+     - CPU (s)
+     - CPU a cycle (s)
+     - Load
+   * - TDC bench, 67 steps
+     - tt_25c
+     - 
+     - 409
+     - 
+     - 2.5 to 6.3
+   * - Fits: settled code search and TDC bench
+     - tt_25c
+     - 
+     - 1163
+     - 
+     - 6.7 to 8.0
+   * - Fits: settled code search and TDC bench
+     - ss_125c
+     - 
+     - 1322
+     - 
+     - 6.9 to 8.0
+   * - Fits: settled code search and TDC bench
+     - ff_m40c
+     - 
+     - 1124
+     - 
+     - 6.5 to 7.0
+   * - Held pass, seven fine lines, sparse solver
+     - tt_25c
+     - 8.2
+     - 296
+     - 36.3
+     - 6.3 to 6.9
+   * - Held pass, KLU
+     - tt_25c
+     - 8.2
+     - 288
+     - 35.3
+     - 6.9
+   * - Held pass, KLU, trtol 7 for the XSPICE devices
+     - tt_25c
+     - 5.2
+     - 186
+     - 36.0
+     - 6.9
+   * - Held passes of the closed run (three)
+     - tt_25c
+     - 25.5
+     - 994
+     - 39.0
+     - 6.5 to 6.8
+   * - Every block behavioural, held
+     - tt_25c
+     - 8.2
+     - 38
+     - 4.7
+     - 5.3
+   * - Every block behavioural, closed
+     - tt_25c
+     - 61
+     - 
+     - 4.9
+     - 5.3
+
+The whole deck took 35 to 40 s of CPU a held cycle on this machine, about
+twice the 17.7 s that the design review measured for the first deck
+(957 transistors) on another eight-core machine. KLU saved about 3 %, and
+leaving trtol at 7 for the XSPICE devices saved nothing. At that rate the
+bench misses its budget of 25 core-minutes a corner by a wide margin: the fits
+alone take 19 to 22 minutes, three held passes about 17, and the closed run
+about 40 for a loop that locks in 12 cycles.
