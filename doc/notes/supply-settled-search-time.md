@@ -10,4 +10,4 @@ The settled search chooses the band by its ceiling code, the highest code that k
 
 ## 3 Fix
 
-The testbench first reads each band's top code in one short run and starts the settled band choice at the slowest band whose top comes within 2 % of 1.05 times the target. A band below that can't clear the target under its ceiling, so the choice is the same as the shared search's. The remaining time is set by the settled search, which every bench that needs the 5 GHz code shares.
+The testbench first reads each band's top code in one short run and starts the settled band choice at the slowest band whose top comes within 2 % of 1.05 times the target. A band below that can't clear the target under its ceiling, so the choice is the same as the shared search's. With it `signoff sim` finished at ss_m40c in 22 minutes of CPU and at ff_125c in 22 minutes, and ff_m40c took 13 minutes, at a load near 7. The supply runs are still about 3.5 minutes of that, and the rest is the settled search, which every bench that needs the 5 GHz code shares, so the bench stays well over its plan of 4 minutes a corner.
