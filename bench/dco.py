@@ -727,6 +727,8 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--startup", action="store_true", help="start-up check in every band")
+    parser.add_argument("--lock-rows", action="store_true",
+                        help="settled band table, lock codes of N = 10 to 16, row steps and drift")
     args = parser.parse_args()
 
     from bench import settle
@@ -735,66 +737,27 @@ def main():
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"build/dco/{name}")
     status = 0
     try:
-        # band edges, each band up to its ceiling code
-        table = band_table(corner, workdir)
-        edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
+        # band edges from single short runs, each band at code 0 and its top code
+        edges = band_edges(name, workdir)
         for band, (low, high) in enumerate(edges):
             print(f"band{band}_low_ghz = {low:.4f}")
             print(f"band{band}_high_ghz = {high:.4f}")
-            print(f"band{band}_ceiling_code = {table[band]['ceiling']}")
-            print(f"band{band}_ceiling_drop_v = {table[band]['high']['drop_v']:.4f}")
         print(f"f_low_ghz = {edges[0][0]:.4f}")
         print(f"f_high_ghz = {edges[-1][1]:.4f}")
         print(f"overlap_min_pct = {overlap_pct(edges):.2f}")
-
-        # lock codes, each with its frequency
-        locks = lock_figures(corner, workdir, table)
-        for divider in sorted(locks, reverse=True):
-            lock = locks[divider]
-            steps = lock["steps"]
-            print(f"n{divider}_band = {lock['band']}")
-            print(f"n{divider}_code = {lock['code']}")
-            print(f"n{divider}_f_ghz = {lock['f_hz'] / 1e9:.5f}")
-            print(f"n{divider}_error_ppm = {lock['error_ppm']:.0f}")
-            print(f"n{divider}_drop_v = {lock['drop_v']:.4f}")
-            print(f"n{divider}_fine_step_pct = {lock['fine_step_pct']:.5f}")
-            print(f"n{divider}_column_step_fine = {steps['column_fine']:.2f}")
-            for side in ("into", "out"):
-                if steps[f"{side}_fine"] is not None:
-                    print(f"n{divider}_row_{side}_fine = {steps[side + '_fine']:.2f}")
-            print(f"n{divider}_row_step_error_fine = {steps['error_fine']:.2f}")
-        print(f"n16_power_mw = {locks[16]['power_mw']:.3f}")
-        print(f"row_step_error_fine = {max(lock['steps']['error_fine'] for lock in locks.values()):.2f}")
-        print(f"lock_error_ppm = {max(abs(lock['error_ppm']) for lock in locks.values()):.0f}")
-        print(f"lock_drop_min_v = {min(lock['drop_v'] for lock in locks.values()):.4f}")
-        print(f"fine_step_max_pct = {max(lock['fine_step_pct'] for lock in locks.values()):.5f}")
-
-        # drift after settling at each band's 5 GHz code, the lock code's own
-        # run in the band of N = 16
-        drifts = []
-        for band in range(BANDS):
-            if edges[band][1] * 1e9 < BAND_MARGIN * 5.0e9 or edges[band][0] * 1e9 > 5.0e9 / BAND_MARGIN:
-                continue
-            if locks[16]["band"] == band:
-                code, f_hz, drift = locks[16]["code"], locks[16]["f_hz"], locks[16]["drift_ppm"]
-            else:
-                code, reading = drift_figure(band, corner, workdir)
-                f_hz, drift = reading["f_hz"], reading["drift_ppm"]
-            print(f"drift_b{band}_code = {code}")
-            print(f"drift_b{band}_f_ghz = {f_hz / 1e9:.5f}")
-            print(f"drift_b{band}_ppm = {drift:.1f}")
-            drifts.append(abs(drift))
-        print(f"settle_drift_ppm = {max(drifts):.1f}")
 
         # start from the latched and the all-low state at the highest VRING
         cases = [(band, start) for band in range(BANDS) for start in ("latched", "low")] \
             if args.startup else [(0, "latched")]
         ratios = []
         for band, start in cases:
-            swing, vring = startup(band, start, corner, workdir)
+            swing, vring = startup(band, start, name, workdir)
             ratios.append(swing / vring)
             print(f"start_b{band}_{start}_swing_v = {swing:.4f}")
         print(f"startup_swing_min = {min(ratios):.4f}")
+
+        if args.lock_rows:
+            lock_rows(corner, workdir)
     except (spice.SimulationError, KeyError, ValueError, RuntimeError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         status = 1
@@ -805,6 +768,54 @@ def main():
             print(f"dco_run_cpu_s = {sum(seconds) / len(seconds):.2f}")
             print(f"dco_cpu_s = {sum(seconds):.1f}")
     return status
+
+
+def lock_rows(corner, workdir):
+    """Settled band table, each N's lock code with its row steps, and the drift after settling."""
+    table = band_table(corner, workdir)
+    edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
+    for band in range(BANDS):
+        print(f"band{band}_ceiling_code = {table[band]['ceiling']}")
+        print(f"band{band}_ceiling_drop_v = {table[band]['high']['drop_v']:.4f}")
+
+    # lock codes, each with its frequency
+    locks = lock_figures(corner, workdir, table)
+    for divider in sorted(locks, reverse=True):
+        lock = locks[divider]
+        steps = lock["steps"]
+        print(f"n{divider}_band = {lock['band']}")
+        print(f"n{divider}_code = {lock['code']}")
+        print(f"n{divider}_f_ghz = {lock['f_hz'] / 1e9:.5f}")
+        print(f"n{divider}_error_ppm = {lock['error_ppm']:.0f}")
+        print(f"n{divider}_drop_v = {lock['drop_v']:.4f}")
+        print(f"n{divider}_fine_step_pct = {lock['fine_step_pct']:.5f}")
+        print(f"n{divider}_column_step_fine = {steps['column_fine']:.2f}")
+        for side in ("into", "out"):
+            if steps[f"{side}_fine"] is not None:
+                print(f"n{divider}_row_{side}_fine = {steps[side + '_fine']:.2f}")
+        print(f"n{divider}_row_step_error_fine = {steps['error_fine']:.2f}")
+    print(f"n16_power_mw = {locks[16]['power_mw']:.3f}")
+    print(f"row_step_error_fine = {max(lock['steps']['error_fine'] for lock in locks.values()):.2f}")
+    print(f"lock_error_ppm = {max(abs(lock['error_ppm']) for lock in locks.values()):.0f}")
+    print(f"lock_drop_min_v = {min(lock['drop_v'] for lock in locks.values()):.4f}")
+    print(f"fine_step_max_pct = {max(lock['fine_step_pct'] for lock in locks.values()):.5f}")
+
+    # drift after settling at each band's 5 GHz code, the lock code's own
+    # run in the band of N = 16
+    drifts = []
+    for band in range(BANDS):
+        if edges[band][1] * 1e9 < BAND_MARGIN * 5.0e9 or edges[band][0] * 1e9 > 5.0e9 / BAND_MARGIN:
+            continue
+        if locks[16]["band"] == band:
+            code, f_hz, drift = locks[16]["code"], locks[16]["f_hz"], locks[16]["drift_ppm"]
+        else:
+            code, reading = drift_figure(band, corner, workdir)
+            f_hz, drift = reading["f_hz"], reading["drift_ppm"]
+        print(f"drift_b{band}_code = {code}")
+        print(f"drift_b{band}_f_ghz = {f_hz / 1e9:.5f}")
+        print(f"drift_b{band}_ppm = {drift:.1f}")
+        drifts.append(abs(drift))
+    print(f"settle_drift_ppm = {max(drifts):.1f}")
 
 
 if __name__ == "__main__":
