@@ -41,8 +41,8 @@ covers it, or the part that will when it is not built yet.
    * - R4
      - Row steps lowered the frequency, because each shunt cell's standing current exceeded a row's extra conductance.
      - Major
-     - Each DCR row cell carries a companion unit that feeds its shunt cell.
-     - Bench dco prints the least row step; a gain-normalisation case at a row boundary is not built yet (logic bench).
+     - First a companion unit in each row cell; now, after R18, a row is exactly 32 column units in the DCR and the shunt alike.
+     - Supply bench's DC row-step reading; project row row_step_match (pending in sign-off); the logic bench's normalisation case at a row boundary.
    * - R5
      - The DCO step at the lock code reached 0.16 %/code, so dither broke hold at ff.
      - Major
@@ -61,18 +61,18 @@ covers it, or the part that will when it is not built yet.
    * - R8
      - A 20 ps start at ff saturates the TDC for ten cycles and winds up the integrator.
      - Major
-     - The integrator holds while the TDC is saturated once the loop has acquired; loss of lock needs 16 saturated cycles.
-     - pytest case driving the loop filter into saturation; rows lock and hold at every corner (bench loop).
+     - Replaced by R16's rule: a saturated error reaches the integrator only after 8 saturated cycles of one sign; loss of lock counts saturated cycles only before that persistence or at a clamp, 16 of them, and is armed only after lock.
+     - Model and RTL pytest cases with a 20 ps start at a 2 ps LSB; the logic bench's case of the same start; rows lock and hold at every corner (bench loop).
    * - R9
      - Open-loop gain normalisation runs out of the TDC's range within a few cycles.
      - Major
      - Normalisation in closed loop at a safe gain, after band and code search.
-     - Not built yet (gain_norm, sequencer and the logic bench); row cold_start.
+     - Logic bench cases with the DCO gain at 0.25 and 4 times nominal and LSB of 2 and 4.5 ps; row cold_start (model bench, pending at tt_25c and ss_125c).
    * - R10
      - Mode changes left states with no exit, and an unclamped modulator wrapped code 1023 to 0.
      - Major
      - Codes clamped with the integrator held; writes of N, band, preset or shunt enable restart calibration.
-     - pytest case driving the filter and modulator into both code clamps; the mode-change cases are not built yet (logic bench).
+     - pytest case driving the filter and modulator into both code clamps; logic bench cases for N written both ways while locked, the shunt enable toggled, an unreachable target (cal_fail) and out-of-range writes.
    * - R11
      - The closed-loop deck was 1300 to 1570 transistors and over 40 minutes a corner.
      - Major
@@ -107,16 +107,73 @@ outcome and the row or part that now carries it.
      - Row supply_sensitivity (bench supply, every corner): met at four corners; ss_m40c misses for case 3.
    * - 3
      - The shunt switches only in whole rows, so the match drifts within a row and the frequency jumps at a row edge.
-     - Still open (listed)
-     - Seen: at ss_m40c the 5 GHz code falls on the last column of a row, where the match is 0.92, and the sensitivity reads 0.216 %/% against 0.15; at tt_25c it reads 0.139 %/% at column 12. The row companion was raised from 4 to 6 column units after the least row step read -0.048 % at tt_25c, and a step into the top row still reads -0.046 % at ss_125c. Column cells need shunt cells of their own, or the companion must follow the shunt's current.
-     - Row supply_sensitivity and project row row_step, both on the pending list.
+     - Fixed
+     - Column cells now carry shunt units of their own (R18), and the supply row at ss_m40c reads 0.031 %/% at the worst of the code and its row's ends. Seen before: at ss_m40c the 5 GHz code fell on the last column of a row, where the match is 0.92, and the sensitivity reads 0.216 %/% against 0.15; at tt_25c it reads 0.139 %/% at column 12. The row companion was raised from 4 to 6 column units after the least row step read -0.048 % at tt_25c, and a step into the top row still reads -0.046 % at ss_125c. Column cells need shunt cells of their own, or the companion must follow the shunt's current.
+     - Row supply_sensitivity (met at every corner) and project row row_step_match (pending in sign-off).
    * - 4
      - Band search prefers the band with the smallest DCR drop, where the shunt cannot work.
-     - Still open (listed)
-     - Band search is not built yet. The benches take the slowest band that reaches 5 GHz, which is the case described, and at ss_m40c that code sits at a 0.145 to 0.149 V drop, where the supply row also misses (0.216 %/%, with the within-row match of case 3 as the main cause). Band search must get a code ceiling per band that keeps a 0.15 V drop, and the dco, supply and model benches must use the band and code it selects.
-     - Pending list entry for band search.
+     - Partly fixed (listed)
+     - Band search is built with a code ceiling per band, but the four ceilings share one default value not yet set from each band's drop, and at ss_125c it leaves band 3 short of the margin at N = 16. The settled search of the supply and loop benches chooses the band by a ceiling code that keeps a 0.15 V drop (0.181 to 0.239 V at the N = 16 codes over the corners), but the benches do not yet take the band and code that band search selects.
+     - Row cold_start; pending entries rtl.band_ceilings and bench.calibrated_codes.
    * - 5
      - A preset start can assert lock without band search or gain normalisation.
-     - Not built yet
-     - Lock detection is not built yet. A preset will only seed the search, and the lock flag will be gated on completed band search and gain normalisation, with a logic-bench case for it. The transistor rows judge settling from the TDC code, not from the flag.
-     - Pending list entry for lock detection.
+     - Fixed
+     - Lock detection is built. With calibration selected, the lock flag stays low until band search and normalisation have ended; only an explicit preset start skips them, and its lock still needs 32 cycles within +/-1 LSB. The transistor rows judge settling from the TDC code and the edges, not from the flag.
+     - Logic bench case of a preset start with calibration selected.
+
+3 Findings of the first landing's review
+========================================
+
+The first landing was reviewed by reading its netlists, logic, benches and
+sign-off logs, by a whole sign-off run and by short runs of the review's own.
+The table gives each finding, its fix and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A held integrator let a frequency step beyond the proportional reach run away (tt_25c deck 1200 ppm off its preset).
+     - Blocker
+     - The loop filter takes a saturated error only from the 8th saturated cycle of one sign, integrates every unsaturated error and holds at the code clamps (K 1 to 8198); there is no acquired state.
+     - Model and RTL pytest cases (starts of +/-20 ps at 2, 3 and 4.75 ps LSB within 40 cycles, 1500 ppm presets and 1 % supply steps at the ff_m40c and ss_125c gains); logic bench cases; rows lock and hold.
+   * - R17
+     - The DCO drifted after its start, and each bench read it at another time.
+     - Major
+     - Off band-capacitor plates held at 0.55 of their band line through 100 kohm; frequencies read once two 1 ns windows agree within 50 ppm (bench/settle.py), one settled 5 GHz search shared by the supply and loop benches; the loop deck held in reset until settled and its preset corrected within 200 ppm.
+     - Loop bench prints preset_error_ppm; project row settle_drift (pending: the dco bench's settled rows do not complete yet).
+   * - R18
+     - The DCR's row step at the typical lock code was about 11 fine codes, and the modulator toggled a row every cycle near a boundary.
+     - Blocker
+     - No companion: a DCR row is exactly 32 column fins and a shunt row exactly 32 column shunt units, every column carrying its own unit; the fine bank is 15 cells and the modulator dithers it alone, moving the coarse count with hysteresis.
+     - Supply bench's DC row-step reading (at most 0.037 fine codes over five corners); project row row_step_match (pending in sign-off); dsm2 bench and the closed-loop RTL case with no row or column toggle in lock; loop bench prints dcr_toggles_per_cycle.
+   * - R19
+     - The supply row was judged at another code than the loop's.
+     - Major
+     - supply.sensitivity is the worst of the settled 5 GHz code and the first and last columns of its row.
+     - Row supply_sensitivity at every corner (met, 0.031 to 0.094 %/%).
+   * - R20
+     - The dco bench's lock-code figures were not at the lock frequency.
+     - Major
+     - lock_code iterates to within 1000 ppm and refuses a point outside.
+     - tests/test_settle.py; the dco bench's per-N rows run only with --lock-rows until they complete.
+   * - R21
+     - The loop bench set its gains from a nominal 3 ps LSB at every corner.
+     - Major
+     - Gains from the corner's measured TDC LSB and DCO gain, as normalisation gives them; --nominal-tdc is out of the sign-off command.
+     - Rows lock and hold at every corner; model rows bandwidth and phase_margin (met at five corners).
+   * - R22
+     - Hold was 0.5 LSB by construction, and lock never read the edges.
+     - Major
+     - Lock is the first cycle after which the TDC stays within +/-1 LSB for 32 cycles; hold is the worst edge error in LSB over the next 16; the TDC code must agree with the edge error within 1 LSB; the start is placed by edge times at 20 +/- 1 ps.
+     - Known-answer pytest cases on model/measure.py; rows lock and hold.
+   * - R23
+     - The CPU record was three times too high, and CI had no core budget.
+     - Major
+     - CPU records state the machine's load; the loop bench records its CPU a closed cycle.
+     - The loop CPU record (section 5 of the closed-loop bench's document), with the whole sign-off run's core-minutes; the 200 core-minute budget is not met yet (pending list).
