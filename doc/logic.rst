@@ -225,7 +225,7 @@ calibration made before at the same corner, so lock detection is enabled at once
 This is the preset path's rule: an explicit preset start is the only start that
 skips calibration, and its lock is still asserted only after 32 cycles within
 ±1 LSB. With calibrate set, lock stays low through every step below, even though
-the TDC stays in range for 64 cycles while the loop runs at the safe gains.
+the TDC stays in range for 256 cycles while the loop runs at the safe gains.
 
 With calibrate set the sequencer runs the steps in the table below. The step
 output gives the step in progress, and the step that failed once cal_fail is
@@ -254,11 +254,11 @@ asserted.
      - Loop closed at a safe gain
      - DCR held half a column under the code found until the divided edge passes
        through the TDC's range, then the loop closed at the safe gains until the
-       TDC stays out of saturation for 64 cycles (section 4.3)
+       TDC stays out of saturation for 256 cycles (section 4.3)
      - 4096 cycles without either
    * - 4
      - Gain normalisation
-     - Loop gain measured over 1024 cycles, kp and ki computed (section 4.4)
+     - Loop gain measured over 4096 cycles, kp and ki computed (section 4.4)
      - No traversal of the TDC range either way, or a gain outside the registers'
        range
    * - 5
@@ -290,13 +290,29 @@ high in its band's codes as the margin allows, where the DCO step a code is
 smallest.
 
 The ceilings are the parameters CEILING_0 to CEILING_3, in coarse counts. They
-keep the lock code where the DCR drops at least 0.15 V. The default of 720
-(K = 5764) for every band lies two rows under the N = 16 code that the dco bench
-found at ss_m40c (6315, at a 0.145 V drop), because the tuning curves at tt_25c
-lose about 2.5 mV of drop a row near the top of the codes. The ceilings must be
-set from the dco bench's drop in each band at the slow corners, and the dco,
-supply and model benches must then take the band and code that band search
-selects.
+keep the lock code where the DCR drops at least 0.15 V. The table gives each
+value and its source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Ceiling (K)
+     - Source
+   * - 0 to 2
+     - 720 (5764)
+     - Two rows under the N = 16 code that the dco bench found at ss_m40c (6315,
+       at a 0.145 V drop), because the tuning curves at tt_25c lose about 2.5 mV
+       of drop a row near the top of the codes
+   * - 3
+     - 1023 (8184)
+     - The dco bench at ss_125c, whose band 3 keeps a 0.176 V drop up to code
+       8191, the ceiling that bench reports
+
+Band 3 is taken only at the slow corners. At ss_125c the model bench's curves
+give it only 1.037 times 5 GHz at K = 5764, under the 68/64 that band search
+needs, and 1.14 times at K = 8184. Bands 0 to 2 are taken at every corner, and no dco bench
+run at ss_m40c with the present circuits was available to raise their ceilings.
 
 4.2 Code search
 ---------------
@@ -319,7 +335,11 @@ reference edge by at most 4·G LSB a cycle (with G the loop gain of section 2).
 The loop is closed at the first sample inside the TDC's range, which is 6 LSB wide
 and cannot be stepped over for G up to about 1.3. A divided edge that has not
 arrived after 512 cycles is nudged by one column towards the nearer crossing,
-which the early/late sign gives. Closing at a crossing matters at low loop gain:
+which the early/late sign gives, and again after every further 512 cycles, up to
+two columns from the code found. Code search resolves 1/1024 of frequency, which
+is more than a column where the DCO step is small (about 700 ppm a column in
+band 1 at tt_25c near K = 3960), so K = 8·C − 4 can run up to a column fast and
+a single nudge can leave a drift of under 0.1 ps a cycle. Closing at a crossing matters at low loop gain:
 in the logic bench, with the loop closed at an arbitrary phase and G = 0.05, the
 bang-bang pull-in from up to half a reference period swung by ±1.4 ns and had not
 settled after 4096 cycles.
@@ -328,6 +348,8 @@ The integrator is loaded with K = 8·C − 4 and the filter runs with the safe g
 kp = 0.5 and ki = 0.0234 fine codes per LSB (pairs (16, 9) and (24, 4)), half the
 design gains at G = 0.2. The loop is then stable up to four times that loop gain
 (α = 0.4), and it still pulls in a residual of about 1000 ppm at a quarter of it.
+At a quarter of the loop gain the integrator takes about 200 cycles to settle, so
+the step ends only after 256 cycles in a row out of saturation.
 
 4.4 Gain normalisation
 ----------------------
@@ -345,7 +367,7 @@ is timed from the first sample within ±2 LSB after a turn to the next turn, whi
 is exactly 4 LSB of phase. The cycle of each turn, in which the VRING pole takes
 part of the step, falls outside the timed traversals.
 
-Over 1024 cycles the traversals up (n_up in t_up cycles) and down (n_down in
+Over 4096 cycles the traversals up (n_up in t_up cycles) and down (n_down in
 t_down cycles) give
 
 .. math::
@@ -682,7 +704,7 @@ asserted outside tracking, then hold the TDC within ±1 LSB with lock asserted f
 64 cycles, take the band that section 4.1 predicts from the plant, lock below its
 band's ceiling, and set kp and ki within ±8 % of α/G and β/G at the plant's own
 loop gain at the lock code. The last full run gave the results below
-(31 cases, no failure, no unknown bit, 83 s of CPU on a shared machine).
+(31 cases, no failure, no unknown bit, 110 s of CPU on a shared machine).
 
 .. list-table::
    :header-rows: 1
@@ -692,7 +714,7 @@ loop gain at the lock code. The last full run gave the results below
      - Result
    * - Cold start, N = 10 to 16 (tuning curves, 3 ps)
      - Bands 0, 0, 0, 1, 1, 1, 2; G from 0.081 to 0.137; gain errors +1.3,
-       −1.9, +1.2, +2.4, −2.5, −2.0 and −0.4 %; 13 649 to 16 985 cycles to lock
+       −1.9, +1.2, −2.3, −2.5, −2.0 and −0.4 %; 16 927 to 20 256 cycles to lock
    * - Target no band reaches (curves at half frequency)
      - cal_fail in band search, DCR parked at K = 132 in band 0, no lock
    * - N written 12 to 16 and 16 to 10 in lock
@@ -700,13 +722,13 @@ loop gain at the lock code. The last full run gave the results below
    * - Shunt enable off and on again in lock
      - Lock dropped at the next edge, calibrated again and locked each time
    * - Loop gain 0.25 and 4 times nominal (G = 0.05 and 0.80)
-     - Gain errors −1.7 and −1.6 %
+     - Gain errors −1.6 and +1.5 %
    * - TDC LSB of 2 and 4.5 ps
-     - G = 0.182 and 0.081, gain errors +3.8 and +2.5 %
+     - G = 0.182 and 0.081, gain errors −2.0 and −2.6 %
    * - N = 10 with band 0 reaching 6.34 GHz at its ceiling
      - Band 0 taken from a count at 6.34 GHz, gain error −2.5 %
    * - Lock code at the first code of row 20, 2 fine codes of step a row
-     - Gain error +1.5 %, no row line toggling in lock
+     - Gain error −1.6 %, no row line toggling in lock
    * - ±20 ps from a preset at LSB 2, 3 and 4.75 ps
      - Lock cycles 32, 26, 11, 11, 7 and 7, lock flag 31 cycles later, no loss of
        lock

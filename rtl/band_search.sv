@@ -11,7 +11,7 @@ module band_search #(
   parameter logic [COARSE_BITS-1:0] CEILING_0 = 10'd720,
   parameter logic [COARSE_BITS-1:0] CEILING_1 = 10'd720,
   parameter logic [COARSE_BITS-1:0] CEILING_2 = 10'd720,
-  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd720
+  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd1023
 ) (
   input  logic                   clk,
   input  logic                   rst_n,

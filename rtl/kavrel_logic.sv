@@ -14,10 +14,11 @@ module kavrel_logic #(
   parameter logic [2:0]  SEL_CLK           = 3'd0,
   parameter logic [2:0]  SEL_STROBE        = 3'd2,
   parameter logic        CALIBRATE         = 1'b0,
-  parameter logic [9:0]  CEILING_0         = 10'd720,
-  parameter logic [9:0]  CEILING_1         = 10'd720,
-  parameter logic [9:0]  CEILING_2         = 10'd720,
-  parameter logic [9:0]  CEILING_3         = 10'd720
+  // band ceilings in coarse counts, K = 8 x count
+  parameter logic [9:0]  CEILING_0         = 10'd720,   // two rows under the ss_m40c N = 16 code
+  parameter logic [9:0]  CEILING_1         = 10'd720,   // as band 0
+  parameter logic [9:0]  CEILING_2         = 10'd720,   // as band 0
+  parameter logic [9:0]  CEILING_3         = 10'd1023   // dco bench ss_125c, 0.176 V drop at 8191
 ) (
   input  logic        clk,
   input  logic        rst_n,

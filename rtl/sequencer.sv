@@ -9,15 +9,16 @@ module sequencer #(
   parameter int unsigned BAND_WINDOW   = 1024,
   parameter int unsigned PERIODS       = 64,
   parameter int unsigned ALIGN_CYCLES  = 512,
-  parameter int unsigned CLOSE_CYCLES  = 64,
+  parameter int unsigned ALIGN_STEPS   = 2,
+  parameter int unsigned CLOSE_CYCLES  = 256,
   parameter int unsigned CLOSE_TIMEOUT = 4096,
-  parameter int unsigned NORM_CYCLES   = 1024,
+  parameter int unsigned NORM_CYCLES   = 4096,
   parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd16,
   parameter logic [COARSE_BITS-1:0] PARK      = 10'd16,
   parameter logic [COARSE_BITS-1:0] CEILING_0 = 10'd720,
   parameter logic [COARSE_BITS-1:0] CEILING_1 = 10'd720,
   parameter logic [COARSE_BITS-1:0] CEILING_2 = 10'd720,
-  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd720
+  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd1023
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -89,6 +90,7 @@ module sequencer #(
   logic [TIMER_BITS-1:0]  run_q, run_d;
   logic [PERIOD_BITS-1:0] periods_q, periods_d;
   logic [COARSE_BITS-1:0] align_q, align_d;
+  logic [COARSE_BITS:0]   align_wide, found_wide;
 
   // ------------------------------------------------------------------------
   // Divided clock synchroniser
@@ -269,8 +271,11 @@ module sequencer #(
       // the bang-bang pull-in from up to half a reference period. The code
       // sits half a column under the code found, within half a column of the
       // target, so the edge passes the 6-LSB window in steps of at most
-      // 4 K LSB. A phase that doesn't move is nudged by a column towards
-      // the nearer crossing.
+      // 4 K LSB. A phase that has not crossed after ALIGN_CYCLES is nudged by
+      // a column towards the nearer crossing, again every ALIGN_CYCLES and up
+      // to ALIGN_STEPS columns from the code found. Code search resolves
+      // 1/1024 of frequency, more than a column where the step is small, so
+      // one nudge can leave a drift too slow to reach the crossing in time.
       ALIGN: begin
         timer_d = timer_q + 1'b1;
         run_d   = run_q + 1'b1;
@@ -283,13 +288,21 @@ module sequencer #(
           state_d     = FAILED;
           fail_step_d = STEP_CLOSE;
           band_d      = 2'd0;
-        end else if (run_q == TIMER_BITS'(ALIGN_CYCLES - 1) && align_q == found_code) begin
-          align_d = early ? found_code - 1'b1 : found_code + 1'b1;
+        end else if (run_q == TIMER_BITS'(ALIGN_CYCLES - 1)) begin
+          run_d = '0;
+          if (early && align_wide + ALIGN_STEPS > found_wide && align_q != '0) begin
+            align_d = align_q - 1'b1;
+          end else if (!early && align_wide < found_wide + ALIGN_STEPS && align_q != '1) begin
+            align_d = align_q + 1'b1;
+          end
         end
       end
 
       // Safe gains until the TDC has stayed out of saturation for
-      // CLOSE_CYCLES cycles in a row.
+      // CLOSE_CYCLES cycles in a row. At a quarter of the nominal loop gain
+      // the integrator needs about 200 cycles to settle at the safe gains, and
+      // normalisation holds it, so a shorter wait leaves a held frequency
+      // error as large as the measurement offset.
       CLOSE: begin
         timer_d = timer_q + 1'b1;
         run_d   = saturated ? '0 : run_q + 1'b1;
@@ -425,6 +438,8 @@ module sequencer #(
 
   assign load_preset = restart && !calibrate;
   assign found_code  = low_q - 1'b1;
+  assign align_wide  = {1'b0, align_q};
+  assign found_wide  = {1'b0, found_code};
   assign safe_gains  = (state_q == CLOSE) || (state_q == NORMALISE);
   assign normalising = (state_q == NORMALISE);
   assign band        = band_q;

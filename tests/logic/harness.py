@@ -16,7 +16,7 @@ from tests.logic.plant import Plant
 
 T_REF_PS = 3200
 
-CEILING    = 720
+CEILINGS   = (720, 720, 720, 1023)
 FLOOR      = 16
 PARK       = 16
 PROBE_FINE = 4
@@ -190,12 +190,12 @@ def check_result(loop, misses, label="", gain_limit=0.08):
     code = sum(codes) / len(codes)
     f_target = target(last.n)
 
-    ratios = [plant.frequency(CEILING * 8 + PROBE_FINE, band, shunt_en) / f_target
+    ratios = [plant.frequency(CEILINGS[band] * 8 + PROBE_FINE, band, shunt_en) / f_target
               for band in range(4)]
     bands = measure.expected_bands(ratios)
     check(last.band in bands, f"{label}band {last.band}, expected one of {sorted(bands)}"
           f" (ceiling ratios {', '.join(f'{ratio:.3f}' for ratio in ratios)})", misses)
-    check(FLOOR * 8 <= code <= CEILING * 8 + 15, f"{label}lock code {code:.0f} outside the band's codes", misses)
+    check(FLOOR * 8 <= code <= CEILINGS[last.band] * 8 + 15, f"{label}lock code {code:.0f} outside the band's codes", misses)
 
     rows = bin(loop.dut.row.value.to_unsigned()).count("1")
     k_loop = plant.dco.gain(code, last.band, plant.lsb, rows)
@@ -212,7 +212,7 @@ def preset_of(dco, n_div, lsb, band=None, offset_ppm=0.0):
     """Band, codes and gains that a calibration at this plant would leave."""
     f_target = target(n_div) * (1 + offset_ppm * 1e-6)
     if band is None:
-        ratios = [dco.frequency(CEILING * 8 + PROBE_FINE, b) / target(n_div) for b in range(4)]
+        ratios = [dco.frequency(CEILINGS[b] * 8 + PROBE_FINE, b) / target(n_div) for b in range(4)]
         band = min(measure.expected_bands(ratios))
     code = dco.code_for(f_target, band)
     k_loop = dco.gain(code, band, lsb)

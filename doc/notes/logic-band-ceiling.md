@@ -1,0 +1,5 @@
+# Band search: one ceiling for every band
+
+In the model bench's cold start at ss_125c, N = 16 (schematic blocks, logic under Icarus around the corner's measured plant), band search failed in step 1. Every band had the same ceiling, coarse count 720 (K = 5764), placed from the dco bench's N = 16 code at ss_m40c. At ss_125c band 3 runs only 1.037 times 5 GHz there, under the 68/64 that band search needs, so no band qualified.
+
+The dco bench at ss_125c reports a ceiling of 8191 for every band, with a 0.176 V drop in band 3, so the single ceiling was far tighter than the drop requires in that band. Band 3's ceiling is now coarse count 1023 (K = 8184), where it runs 1.14 times 5 GHz at ss_125c. Bands 0 to 2 keep 720, because no dco bench run at ss_m40c with the present circuits was available to place them. The same case then locked in band 3 with a gain error of +3.9 %.
