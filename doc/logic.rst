@@ -311,8 +311,9 @@ value and its source.
 
 Band 3 is taken only at the slow corners. At ss_125c the model bench's curves
 give it only 1.037 times 5 GHz at K = 5764, under the 68/64 that band search
-needs, and 1.14 times at K = 8184. Bands 0 to 2 are taken at every corner, and no dco bench
-run at ss_m40c with the present circuits was available to raise their ceilings.
+needs, and 1.14 times at K = 8184. Bands 0 to 2 are taken at every corner, and no
+dco bench run at ss_m40c with the present circuits was available to raise their
+ceilings.
 
 4.2 Code search
 ---------------
@@ -339,8 +340,8 @@ which the early/late sign gives, and again after every further 512 cycles, up to
 two columns from the code found. Code search resolves 1/1024 of frequency, which
 is more than a column where the DCO step is small (about 700 ppm a column in
 band 1 at tt_25c near K = 3960), so K = 8·C − 4 can run up to a column fast and
-a single nudge can leave a drift of under 0.1 ps a cycle. Closing at a crossing matters at low loop gain:
-in the logic bench, with the loop closed at an arbitrary phase and G = 0.05, the
+a single nudge can leave a drift of about 0.3 ps a cycle. Closing at a crossing
+matters at low loop gain: in the logic bench, with the loop closed at an arbitrary phase and G = 0.05, the
 bang-bang pull-in from up to half a reference period swung by ±1.4 ns and had not
 settled after 4096 cycles.
 
@@ -753,3 +754,40 @@ The bench's fault, ``tests/faults/logic_lock_late.patch``, makes lock_detect
 compare the registered in-range count instead of the count that includes the
 present cycle, so lock comes one cycle late. Applied to a copy of the project it
 gave logic.failures = 7 (the six phase-step cases and the preset lock rule).
+
+9.2 Model bench cold starts
+---------------------------
+
+The model bench runs a cold start at every N from 10 to 16 with the logic under
+Icarus, around the plant it measures at the corner (schematic blocks). The table
+gives its cold starts with the present logic, from one ``signoff sim`` run of the
+bench at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 54
+
+   * - Corner
+     - Failures
+     - Bands, N = 10 to 16
+     - Gain errors and cycles to lock
+   * - ss_125c
+     - 0 of 7
+     - 2, 2, 3, 3, 3, 3, 3
+     - +0.4 to +3.9 % at G = 0.033 to 0.064; 18 593 to 21 533 cycles
+   * - ss_m40c
+     - 0 of 7
+     - 1, 2, 2, 2, 3, 3, 3
+     - −0.7 to +3.6 % at G = 0.075 to 0.122; 18 125 to 21 483 cycles
+   * - tt_25c
+     - 0 of 7
+     - 0, 0, 1, 1, 1, 2, 2
+     - +0.3 to +3.5 % at G = 0.079 to 0.113; 17 729 to 20 433 cycles
+   * - ff_m40c
+     - 0 of 7
+     - 0 at every N
+     - +0.3 to +4.5 % at G = 0.256 to 0.527; 16 294 to 17 805 cycles
+   * - ff_125c
+     - 0 of 7
+     - 0, 0, 0, 0, 0, 0, 1
+     - −1.1 to +3.5 % at G = 0.097 to 0.210; 16 890 to 18 809 cycles
