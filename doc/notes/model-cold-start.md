@@ -14,3 +14,7 @@ For N = 16 the cause is the band search's code ceiling of 720 coarse codes (code
 The cause of the two normalisation failures was not found in this run. An earlier run, whose ring levels were read over one period less, failed at N = 10 and 15 instead of 14 and 15, so normalisation is marginal at this corner rather than wrong at one code. The loop gains there are the lowest of the five corners (0.04 to 0.06 LSB a fine code, with the TDC's 4.9 ps LSB), and the passing cases already sit near the harness's 8 % limit on the gain error, so the gain measurement may see too few crossings of the TDC's centre in its window. The logic's cases log in the bench's cold_start folder holds the failing runs.
 
 At tt_25c the final run failed one cold start, N = 13, with cal_fail while closing the loop at its safe gain (step 3), although two earlier runs at tt_25c, whose band edges differed from it by up to 0.5 %, locked at every N with gain errors under 4 %. The closing step is therefore also marginal, and a fixed-seed run can pass or fail on a plant that moves by less than a bench's own repeatability.
+
+## Fix
+
+The band ceiling of band 3 was raised to coarse 1023 from the dco bench's drop at ss_125c, the closing step now waits 256 cycles before normalisation, the gain measurement runs 4096 cycles, and the code-search nudge repeats every 512 cycles within two columns of the code found (doc/notes/logic-band-ceiling.md, logic-norm-held-integrator.md and logic-close-align-nudge.md). With that logic the model bench's cold starts lock at every N at all five corners (`signoff sim`, schematic blocks, model), with normalisation gain errors of -1.1 to +4.5 %.
