@@ -248,6 +248,12 @@ the held rate, over the cycles after the release.
      - 
      - 4.9
      - 5.3
+   * - Closed run, after three held passes
+     - tt_25c
+     - 6.7 held, 52.4 closed
+     - 1880
+     - 31.8 closed
+     - 6.5 to 8.0
 
 The whole deck took 35 to 40 s of CPU a held cycle on this machine, about
 twice the 17.7 s that the design review measured for the first deck
@@ -256,3 +262,43 @@ leaving trtol at 7 for the XSPICE devices saved nothing. At that rate the
 bench misses its budget of 25 core-minutes a corner by a wide margin: the fits
 alone take 19 to 22 minutes, three held passes about 17, and the closed run
 about 40 for a loop that locks in 12 cycles.
+
+6 Results
+=========
+
+The closed transistor loop at tt_25c gave the figures below (run on the fits
+of the settled code search and the TDC bench at tt_25c, schematic, logic
+co-simulated). Its lock transient is doc/plots/lock_tt_25c.png.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Figure
+     - tt_25c
+   * - preset_error_ppm (after three passes, code 6894)
+     - +37
+   * - start_error_ps
+     - 19.38
+   * - lock_cycles
+     - 9
+   * - tdc_hold_lsb
+     - 0.41
+   * - code_agreement_lsb
+     - 0.90
+   * - power_mw (ring, DCR, shunt, SSA 2.848; buffers, divider, muxes 0.085;
+       PFD and TDC 0.004; interface cells and reference buffer 0.012)
+     - 2.95
+   * - dcr_toggles_per_cycle
+     - 1.34
+   * - logic_lock_cycles (the logic's own lock flag)
+     - 41
+   * - model_error_pct
+     - 8.0
+
+In lock the TDC read +0.5 LSB while the edge error stood between −0.5 and
+−1.8 ps, so the deck's central threshold sits about 2 ps below the TDC bench's
++0.53 ps, which was measured with a 2 ps maximum step. The agreement of code
+and edge, 0.90 LSB, is therefore close to its limit of 1 LSB at this corner.
+The whole deck ran 8617 ppm fast of the settled DCO bench at the first-guess
+code 7057, so the held passes, not the DCO bench, set the preset.
