@@ -2,7 +2,7 @@
 
 Both cold corners found their first operating point with the interface levels and the VRING nodeset, and both then stopped (loop bench, schematic, logic co-simulated, one run each on the fits of the settled code search and the TDC bench at the same corner).
 
-At ss_m40c the first held pass (band 3, code 3043) settled after 16.0 ns at 5.0628 GHz, 12 570 ppm fast, so the second pass moved to code 2944. Its operating point failed: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, and ngspice named node row0. The VRING nodeset was the DCO bench's 0.479 V at code 3043. The cause was not found in this run. A likely fix is to start each later pass from the operating point of the pass before, written by the first pass and read back as a nodeset on every node, because the codes of two passes differ by a few columns only.
+At ss_m40c the first held pass (band 3, code 3043) settled after 16.0 ns at 5.0628 GHz, 12 570 ppm fast, so the second pass moved to code 2944. Its operating point failed: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, and ngspice named node row0. The VRING nodeset was the DCO bench's 0.479 V at code 3043. Two reruns of that pass's operating point also failed, one with the VRING nodeset at 0.47 V and one without the `.ic` on the bridge outputs, which the bridges override anyway. The cause was not found. A likely fix is to start each later pass from the operating point of the pass before, written by the first pass and read back as a nodeset on every node, because the codes of two passes differ by a few columns only.
 
 At ff_m40c (band 0, code 2847) the first held pass found its operating point and then stopped at 0.293 ns with the time step too small, and the node named was row0 with KLU and ref with the sparse solver, at the same instant. The logic's inputs were all at the rails there, so no bridge was toggling. The same deck with a 2 ps maximum step instead of 4 ps ran past 0.4 ns, and without the 1 GΩ shunt its operating point failed. This is the same sensitivity to the time step that the TDC bench showed at ff_m40c with a 5 ps step. The bench does not retry a pass at a finer step yet, and a whole run at 2 ps would take about twice the CPU time.
 
