@@ -254,6 +254,12 @@ the held rate, over the cycles after the release.
      - 1880
      - 31.8 closed
      - 6.5 to 8.0
+   * - Closed run, after three held passes
+     - ss_125c
+     - 7.7 held, about 48 closed
+     - 1582
+     - 28.1 closed
+     - 3.6 to 8.0
 
 The whole deck took 35 to 40 s of CPU a held cycle on this machine, about
 twice the 17.7 s that the design review measured for the first deck
@@ -266,35 +272,47 @@ about 40 for a loop that locks in 12 cycles.
 6 Results
 =========
 
-The closed transistor loop at tt_25c gave the figures below (run on the fits
-of the settled code search and the TDC bench at tt_25c, schematic, logic
-co-simulated). Its lock transient is doc/plots/lock_tt_25c.png.
+The closed transistor loop gave the figures below at tt_25c and ss_125c (each
+run on the fits of the settled code search and the TDC bench at its corner, schematic, logic
+co-simulated). The lock transients are doc/plots/lock_tt_25c.png and lock_ss_125c.png.
+The runs at ss_m40c and ff_m40c stopped in their held passes (see the note on
+the cold-corner runs), and the run at ff_125c was not finished in this session.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20
+   :widths: 40 20 20
 
    * - Figure
      - tt_25c
-   * - preset_error_ppm (after three passes, code 6894)
-     - +37
+     - ss_125c
+   * - preset_error_ppm (after three passes)
+     - +37 (code 6894)
+     - −103 (code 4784)
    * - start_error_ps
      - 19.38
+     - 19.99
    * - lock_cycles
      - 9
+     - 6
    * - tdc_hold_lsb
      - 0.41
+     - 0.60
    * - code_agreement_lsb
      - 0.90
+     - 0.89
    * - power_mw (ring, DCR, shunt, SSA 2.848; buffers, divider, muxes 0.085;
        PFD and TDC 0.004; interface cells and reference buffer 0.012)
      - 2.95
+     - 1.58
    * - dcr_toggles_per_cycle
      - 1.34
+     - 1.40
    * - logic_lock_cycles (the logic's own lock flag)
      - 41
+     - 38
    * - model_error_pct
      - 8.0
+     - 11.6
 
 In lock the TDC read +0.5 LSB while the edge error stood between −0.5 and
 −1.8 ps, so the deck's central threshold sits about 2 ps below the TDC bench's
