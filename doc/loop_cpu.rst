@@ -320,3 +320,71 @@ In lock the TDC read +0.5 LSB while the edge error stood between −0.5 and
 and edge, 0.90 LSB, is therefore close to its limit of 1 LSB at this corner.
 The whole deck ran 8617 ppm fast of the settled DCO bench at the first-guess
 code 7057, so the held passes, not the DCO bench, set the preset.
+
+7 Sign-off run
+==============
+
+The whole configuration was run by ``.ci/run`` on a fresh clone, with
+``signoff run`` taking eight jobs at a time on an eight-core machine that two
+other design runs shared for its first hour (load 7 to 10). The table gives
+each bench run's wall time, from the run folder's first file to its last,
+which is close to its core time because every run is one ngspice thread. The
+supply fault of that run is not in the configuration any more, and the fault
+stage had not ended when this record was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 84
+     - over 86, stopped in its second held pass
+     - 49, stopped at its first held pass
+     - 32, stopped at its first held pass
+     - over 75, still in its closed run when this record was written
+     - about 330
+   * - supply
+     - 25
+     - 45, stopped at the 45-minute limit
+     - 25
+     - 30
+     - 28
+     - 153
+   * - dco
+     - 7
+     - 9
+     - 8
+     - 7
+     - 6
+     - 37
+   * - model
+     - 5
+     - 6
+     - 5
+     - 6
+     - 4
+     - 26
+   * - logic
+     - 2
+     -
+     -
+     -
+     -
+     - 2
+
+The benches took about 550 core-minutes, and with the model and logic faults
+about 565. A two-core machine would need about 280 minutes for that, over
+CI's 120, and the budget of 200 core-minutes is not met. Most of it is the
+settled 5 GHz code search, which the loop bench runs in its fits (26 to 74
+minutes of CPU a corner) and the supply bench in its band choice (about 20 of
+its 25 to 45 minutes). The loop's closed cycle cost 34.4 s at tt_25c in this
+run, against the plan's 20 s. The supply bench's limit is now 90 minutes and
+the loop bench's 150, so that a run which ends is not cut off, and the supply
+fault waits on a cheaper search.
