@@ -348,7 +348,7 @@ stage had not ended when this record was written.
      - over 86, stopped in its second held pass
      - 49, stopped at its first held pass
      - 32, stopped at its first held pass
-     - over 75, still in its closed run when this record was written
+     - 75, refused for its code agreement
      - about 330
    * - supply
      - 25

@@ -27,7 +27,7 @@ The table gives each row of the specification that has a bench, with its figure 
 | lock_typical | at most 40 cycles | 9 cycles (tt_25c) | bench loop, tt_25c, sign-off run, schematic with the logic co-simulated |
 | hold_typical | at most 1 LSB | 0.54 LSB (tt_25c) | bench loop, tt_25c, sign-off run, schematic with the logic co-simulated |
 | power | at most 30 mW | 2.95 mW (tt_25c, every analog block, the interface cells and the reference buffer) | bench loop, tt_25c, sign-off run, schematic |
-| lock, hold | every corner | 9 cycles and 0.54 LSB at tt_25c, ff_125c still in its closed run when this table was written (preset 90 ppm from 5 GHz after two passes); no lock figure at ss_125c, ss_m40c and ff_m40c, unmet (ss_125c locked in 6 cycles, 0.60 LSB, in a standalone run of the same bench) | bench loop, five corners, sign-off run, schematic with the logic co-simulated |
+| lock, hold | every corner | 9 cycles and 0.54 LSB at tt_25c; at ff_125c 20 cycles and 0.96 LSB, but the run was refused because the TDC code and the edge error differed by 1.25 LSB; no lock figure at ss_125c, ss_m40c and ff_m40c; unmet (ss_125c locked in 6 cycles, 0.60 LSB, in a standalone run of the same bench) | bench loop, five corners, sign-off run, schematic with the logic co-simulated |
 | model_agreement | at most 20 % | 7.3 % at tt_25c (11.6 % at ss_125c in a standalone run); not measured at the other corners, unmet | bench loop against model/loop.py from the same start, sign-off run |
 | bandwidth_low | at least 16 MHz | 18.25 MHz (ss_125c) | bench model, five corners, sign-off run, model fed by schematic block runs |
 | bandwidth_high | at most 24 MHz | 19.52 MHz (ss_m40c) | bench model, five corners, sign-off run, model |

@@ -58,7 +58,7 @@ Every transistor figure is from the schematic with wire loads, and the sign-off 
 
 ## 5 Known limits
 
-The loop does not lock at every corner yet. At ss_125c the held deck's one-period windows wander by 30 to 90 ppm, so its 50 ppm settling rule failed in the sign-off run, although a standalone run of the same bench locked in 6 cycles with a hold of 0.60 LSB (doc/notes/loop-held-settle-ss125c.md). At ss_m40c the second held pass finds no operating point, and at ff_m40c the first held pass stops at 0.29 ns on its 4 ps time step (doc/notes/loop-cold-corner-runs.md). At ff_125c the sign-off run had preset the deck to 90 ppm from 5 GHz in two passes and was still in its closed run when this datasheet was written, so no figure is given for it.
+The loop does not lock at every corner yet. At ss_125c the held deck's one-period windows wander by 30 to 90 ppm, so its 50 ppm settling rule failed in the sign-off run, although a standalone run of the same bench locked in 6 cycles with a hold of 0.60 LSB (doc/notes/loop-held-settle-ss125c.md). At ss_m40c the second held pass finds no operating point, and at ff_m40c the first held pass stops at 0.29 ns on its 4 ps time step (doc/notes/loop-cold-corner-runs.md). At ff_125c the loop locked in 20 cycles and held 0.96 LSB, but the TDC code and the edge error differed by 1.25 LSB, over the 1 LSB the bench allows, so the run was refused. In the deck the TDC's central threshold sits about 2 ps from where the TDC bench puts it, which uses up the agreement margin at the fast hot corner.
 
 Random jitter misses its limit by about 2.7 times at every corner. Almost all of it is the SSA's output noise reaching VRING. An SSA with a 3 kΩ divider and a 110 µA OTA brought it to 2.9 ps at ss_125c and 2.3 ps at tt_25c, but it has not been run at the other corners and is not in the product yet (doc/notes/ssa-noise-attempt-3.md).
 
