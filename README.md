@@ -59,7 +59,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. The whole transistor loop locks at tt_25c in the sign-off run (9 cycles from a 20 ps error, held within 0.54 LSB, 2.95 mW), and the repairs of the loop filter, the DCR's rows and the deck's start are in. It does not lock at every corner yet: at ss_125c the held deck did not meet its 50 ppm settling rule in the sign-off run although it locked in a standalone run, at ss_m40c the second held pass finds no operating point, at ff_m40c the held pass stops on its time step, and at ff_125c the loop locked in 20 cycles but its TDC code and edge error differed by 1.25 LSB, so the run was refused. The model rows are met at every corner except random jitter (13.3 ps at ss_125c), which the SSA's output noise sets; a quieter SSA has been tried but not yet run at every corner. The sign-off run takes about 540 core-minutes, most of it in the settled code searches of the loop and supply benches, far over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. The whole transistor loop locks at tt_25c in the sign-off run (9 cycles from a 20 ps error, held within 0.54 LSB, 2.95 mW), and the repairs of the loop filter, the DCR's rows and the deck's start are in. It does not lock at every corner yet: at ss_125c the held deck did not meet its 50 ppm settling rule in the sign-off run although it locked in a standalone run, at ss_m40c the second held pass finds no operating point, at ff_m40c the held pass stops on its time step, and at ff_125c the loop locked in 20 cycles but its TDC code and edge error differed by 1.25 LSB, so the run was refused. The model rows are met at every corner except random jitter (13.3 ps at ss_125c, model bench in the sign-off run), which the SSA's output noise sets; a quieter SSA has been tried but not yet run at every corner. The sign-off run takes about 550 core-minutes (doc/loop_cpu.rst, section 7), most of it in the settled code searches of the loop and supply benches, far over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 
