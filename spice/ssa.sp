@@ -23,18 +23,29 @@ C1        vdd    p      {2p*cscale}                               $ 0.1 % lost t
 Rh1       hold   p      {400meg*rscale}                           $ 200 Mohm with Rh2, 400 Hz with C1
 Rh2       p      vss    {400meg*rscale}
 
-Nmptail   tail   pbias  vdd    vdd  pmos_rvt   l=40n   nfin=4    $ 4 uA
-Nmpin1    mir    fb     tail   vdd  pmos_rvt   l=20n   nfin=4
-Nmpin2    ota1   p      tail   vdd  pmos_rvt   l=20n   nfin=4
-Nmmir1    mir    mir    vss    vss  nmos_slvt  l=40n   nfin=1    $ slvt keeps the input pair saturated with p near 0.15 V
-Nmmir2    ota1   mir    vss    vss  nmos_slvt  l=40n   nfin=1
-Nmpout    vgi    pbias  vdd    vdd  pmos_rvt   l=40n   nfin=8    $ 8 uA, second pole above 3x GBW
-Nmout     vgi    ota1   vss    vss  nmos_slvt  l=40n   nfin=4
-Cc        ota1   comp   {40f*cscale}                              $ GBW near 150 MHz
-Rz        comp   vgi    {20k*rscale}
+* The input pair's gate leakage flows through Rh, and the replica loop's
+* finite gain leaves about a quarter of the offset on p at vg. The pair is
+* kept to 32 fins at l=20n so that vg moves by under 1 mV at 125 C.
 
-Rf        vgi    fb     {201.5k*rscale}                           $ gain of 2 at 1 MHz after the OTA loss
-Rg        fb     vss    {200k*rscale}
+Nmptail   tail   pbf    vdd    vdd  pmos_rvt   l=40n   nfin=100  $ 110 uA, sets the input pair's noise
+Nmpin1    mir    fb     tail   vdd  pmos_rvt   l=20n   nfin=32   $ gm/ID near 18, 1 mS at TT
+Nmpin2    ota1   p      tail   vdd  pmos_rvt   l=20n   nfin=32
+Nmmir1    mir    mir    vss    vss  nmos_slvt  l=40n   nfin=24   $ slvt keeps the input pair saturated with p near 0.15 V
+Nmmir2    ota1   mir    vss    vss  nmos_slvt  l=40n   nfin=24
+Nmpout    vgi    pbf    vdd    vdd  pmos_rvt   l=40n   nfin=120  $ 140 uA, 55 of them into Rf and Rg
+Nmout     vgi    ota1   vss    vss  nmos_slvt  l=40n   nfin=48   $ same density as the mirror, little offset
+Cc        ota1   comp   {300f*cscale}                             $ GBW near 500 MHz at TT
+Rz        comp   vgi    {1k*rscale}
+
+* The tail and output sources mirror 50 times the reference, whose own
+* noise would then dominate vg. Their gates take pbias through a 40 kHz
+* low-pass, with the capacitor to vdd so that the gates follow the supply.
+Rpf       pbias  pbf    {2meg*rscale}
+Cpf       vdd    pbf    {2p*cscale}
+
+* At 3 kohm each resistor puts under 9 nV/rtHz on vg.
+Rf        vgi    fb     {3.1k*rscale}                             $ gain of 2 at 1 MHz after the OTA loss
+Rg        fb     vss    {3k*rscale}
 
 * ---------------------------------------------------------------------------
 * Replica step
@@ -82,7 +93,7 @@ Chold     hold   vss    {2p*cscale}
 * ---------------------------------------------------------------------------
 Nmpen     enb    en     vdd    vdd  pmos_rvt   l=20n   nfin=1
 Nmen      enb    en     vss    vss  nmos_rvt   l=20n   nfin=1
-Nmpass    vg     en     vgi    vss  nmos_slvt  l=20n   nfin=4    $ slvt, since vg sits within 0.3 V of en at ss_m40c
+Nmpass    vg     en     vgi    vss  nmos_slvt  l=20n   nfin=16   $ slvt for ss_m40c, 16 fins for 4 nV/rtHz on vg
 Nmoff     vg     enb    vss    vss  nmos_rvt   l=20n   nfin=2
 
 * ---------------------------------------------------------------------------
@@ -109,4 +120,5 @@ Cw18      y      vss    {cwire}
 Cw19      dy     vss    {cwire}
 Cw20      enb    vss    {cwire}
 Cw21      hold   vss    {cwire}
+Cw22      pbf    vss    {cwire}
 .ends
