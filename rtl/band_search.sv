@@ -8,10 +8,11 @@ module band_search #(
   parameter int unsigned TOP_COUNT    = 68,
   parameter int unsigned BOTTOM_COUNT = 60,
   parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd16,
-  parameter logic [COARSE_BITS-1:0] CEILING_0 = 10'd720,
-  parameter logic [COARSE_BITS-1:0] CEILING_1 = 10'd720,
-  parameter logic [COARSE_BITS-1:0] CEILING_2 = 10'd720,
-  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd1023
+  // ceilings in coarse counts, K = 8 x count + 4
+  parameter logic [COARSE_BITS-1:0] CEILING_0 = 10'd720,    // two rows under the ss_m40c N = 16 code
+  parameter logic [COARSE_BITS-1:0] CEILING_1 = 10'd720,    // as band 0
+  parameter logic [COARSE_BITS-1:0] CEILING_2 = 10'd720,    // as band 0
+  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd1023    // dco bench ss_125c, 0.176 V drop at 8191
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -21,7 +22,6 @@ module band_search #(
 
   output logic                   busy,
   output logic                   done,
-  output logic                   fail,
   output logic [1:0]             band,
   output logic [COARSE_BITS-1:0] probe,
   output logic [COARSE_BITS-1:0] ceiling
@@ -43,7 +43,6 @@ module band_search #(
   logic [TIMER_BITS-1:0] timer_q, timer_d;
   logic [COUNT_BITS-1:0] count_q, count_d;
   logic                  done_q, done_d;
-  logic                  fail_q, fail_d;
 
   // ------------------------------------------------------------------------
   // Ceiling of each band
@@ -73,7 +72,6 @@ module band_search #(
     timer_d  = timer_q;
     count_d  = count_q;
     done_d   = done_q;
-    fail_d   = fail_q;
 
     case (state_q)
       IDLE: begin
@@ -104,12 +102,10 @@ module band_search #(
         if (bottom_q) begin
           state_d = IDLE;
           done_d  = (count_q <= COUNT_BITS'(BOTTOM_COUNT));
-          fail_d  = (count_q >  COUNT_BITS'(BOTTOM_COUNT));
         end else if (count_q >= COUNT_BITS'(TOP_COUNT)) begin
           bottom_d = 1'b1;
         end else if (band_q == 2'd3) begin
           state_d = IDLE;
-          fail_d  = 1'b1;
         end else begin
           band_d = band_q + 1'b1;
         end
@@ -126,7 +122,6 @@ module band_search #(
       bottom_d = 1'b0;
       timer_d  = '0;
       done_d   = 1'b0;
-      fail_d   = 1'b0;
     end
   end
 
@@ -138,7 +133,6 @@ module band_search #(
       timer_q  <= '0;
       count_q  <= '0;
       done_q   <= 1'b0;
-      fail_q   <= 1'b0;
     end else begin
       state_q  <= state_d;
       band_q   <= band_d;
@@ -146,7 +140,6 @@ module band_search #(
       timer_q  <= timer_d;
       count_q  <= count_d;
       done_q   <= done_d;
-      fail_q   <= fail_d;
     end
   end
 
@@ -155,7 +148,6 @@ module band_search #(
   // ------------------------------------------------------------------------
   assign busy    = (state_q != IDLE);
   assign done    = done_q;
-  assign fail    = fail_q;
   assign band    = band_q;
   assign probe   = bottom_q ? FLOOR : band_ceiling;
   assign ceiling = band_ceiling;

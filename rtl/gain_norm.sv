@@ -15,13 +15,10 @@ module gain_norm #(
 
   output logic       busy,
   output logic       done,
-  output logic       fail,
   output logic       offset_up,
 
-  output logic [4:0] kp_mantissa,
-  output logic [3:0] kp_shift,
-  output logic [4:0] ki_mantissa,
-  output logic [3:0] ki_shift
+  output logic [8:0] kp,
+  output logic [8:0] ki
 );
 
   localparam int unsigned TIMER_BITS = $clog2(CYCLES + 1);
@@ -54,25 +51,16 @@ module gain_norm #(
   logic [TIMER_BITS-1:0] up_cycles_q, up_cycles_d, down_cycles_q, down_cycles_d;
   logic [WIDTH-1:0]      rate_sum_q, rate_sum_d;
   logic [WIDTH-1:0]      kp_gain_q, kp_gain_d, ki_gain_q, ki_gain_d;
-  logic                  done_q, done_d, fail_q, fail_d;
-  logic [4:0]            kp_mantissa_q, kp_mantissa_d, ki_mantissa_q, ki_mantissa_d;
-  logic [3:0]            kp_shift_q, kp_shift_d, ki_shift_q, ki_shift_d;
+  logic                  done_q, done_d;
+  logic [8:0]            kp_q, kp_d, ki_q, ki_d;
 
   // ------------------------------------------------------------------------
   // Phase error in half LSB
   // ------------------------------------------------------------------------
-  logic        [2:0] ones;
   logic signed [4:0] error2;
 
-  always_comb begin
-    ones = '0;
-    for (int k = 0; k < 7; k++) begin
-      ones = ones + 3'(tdc[k]);
-    end
-  end
-
-  assign error2 = (ones == 3'd0 || ones == 3'd7) ? (early ? -5'sd7 : 5'sd7)
-                                                 : $signed({1'b0, ones, 1'b0}) - 5'sd7;
+  tdc_error u_tdc_error (.tdc (tdc), .early (early), .saturated (),
+                         .within_one_lsb (), .error2 (error2));
 
   // ------------------------------------------------------------------------
   // Sequential divider
@@ -153,18 +141,11 @@ module gain_norm #(
     return {legal, shift[3:0], mantissa[4:0]};
   endfunction
 
-  logic [9:0] kp_pair, ki_pair;
-  logic       pairs_legal;
-  logic [3:0] kp_pair_shift, ki_pair_shift;
-  logic [4:0] kp_pair_mantissa, ki_pair_mantissa;
+  logic [8:0] kp_word, ki_word;
+  logic       kp_legal, ki_legal;
 
-  assign kp_pair          = gain_pair(kp_gain_q);
-  assign ki_pair          = gain_pair(ki_gain_q);
-  assign pairs_legal      = kp_pair[9] && ki_pair[9];
-  assign kp_pair_shift    = kp_pair[8:5];
-  assign kp_pair_mantissa = kp_pair[4:0];
-  assign ki_pair_shift    = ki_pair[8:5];
-  assign ki_pair_mantissa = ki_pair[4:0];
+  assign {kp_legal, kp_word} = gain_pair(kp_gain_q);
+  assign {ki_legal, ki_word} = gain_pair(ki_gain_q);
 
   // ------------------------------------------------------------------------
   // Measurement
@@ -197,11 +178,8 @@ module gain_norm #(
     kp_gain_d      = kp_gain_q;
     ki_gain_d      = ki_gain_q;
     done_d         = done_q;
-    fail_d         = fail_q;
-    kp_mantissa_d  = kp_mantissa_q;
-    kp_shift_d     = kp_shift_q;
-    ki_mantissa_d  = ki_mantissa_q;
-    ki_shift_d     = ki_shift_q;
+    kp_d           = kp_q;
+    ki_d           = ki_q;
     divide_start     = 1'b0;
     numerator_next   = '0;
     denominator_next = '1;
@@ -236,7 +214,6 @@ module gain_norm #(
         if (timer_q == TIMER_BITS'(CYCLES - 1)) begin
           if (up_count_d == '0 || down_count_d == '0) begin
             state_d = IDLE;
-            fail_d  = 1'b1;
           end else begin
             state_d          = DIVIDE_UP;
             divide_start     = 1'b1;
@@ -285,14 +262,10 @@ module gain_norm #(
 
       CONVERT: begin
         state_d = IDLE;
-        if (pairs_legal) begin
-          done_d        = 1'b1;
-          kp_shift_d    = kp_pair_shift;
-          kp_mantissa_d = kp_pair_mantissa;
-          ki_shift_d    = ki_pair_shift;
-          ki_mantissa_d = ki_pair_mantissa;
-        end else begin
-          fail_d = 1'b1;
+        if (kp_legal && ki_legal) begin
+          done_d = 1'b1;
+          kp_d   = kp_word;
+          ki_d   = ki_word;
         end
       end
 
@@ -313,7 +286,6 @@ module gain_norm #(
       up_cycles_d   = '0;
       down_cycles_d = '0;
       done_d        = 1'b0;
-      fail_d        = 1'b0;
     end
   end
 
@@ -336,11 +308,8 @@ module gain_norm #(
       kp_gain_q     <= '0;
       ki_gain_q     <= '0;
       done_q        <= 1'b0;
-      fail_q        <= 1'b0;
-      kp_mantissa_q <= 5'd16;
-      kp_shift_q    <= '0;
-      ki_mantissa_q <= 5'd16;
-      ki_shift_q    <= '0;
+      kp_q          <= 9'd16;
+      ki_q          <= 9'd16;
       numerator_q   <= '0;
       denominator_q <= '1;
       remainder_q   <= '0;
@@ -362,11 +331,8 @@ module gain_norm #(
       kp_gain_q     <= kp_gain_d;
       ki_gain_q     <= ki_gain_d;
       done_q        <= done_d;
-      fail_q        <= fail_d;
-      kp_mantissa_q <= kp_mantissa_d;
-      kp_shift_q    <= kp_shift_d;
-      ki_mantissa_q <= ki_mantissa_d;
-      ki_shift_q    <= ki_shift_d;
+      kp_q          <= kp_d;
+      ki_q          <= ki_d;
       numerator_q   <= numerator_d;
       denominator_q <= denominator_d;
       remainder_q   <= remainder_d;
@@ -381,11 +347,8 @@ module gain_norm #(
   // ------------------------------------------------------------------------
   assign busy        = (state_q != IDLE);
   assign done        = done_q;
-  assign fail        = fail_q;
   assign offset_up   = up_q;
-  assign kp_mantissa = kp_mantissa_q;
-  assign kp_shift    = kp_shift_q;
-  assign ki_mantissa = ki_mantissa_q;
-  assign ki_shift    = ki_shift_q;
+  assign kp          = kp_q;
+  assign ki          = ki_q;
 
 endmodule

@@ -13,12 +13,7 @@ module kavrel_logic #(
   parameter logic        SHUNT_EN          = 1'b1,
   parameter logic [2:0]  SEL_CLK           = 3'd0,
   parameter logic [2:0]  SEL_STROBE        = 3'd2,
-  parameter logic        CALIBRATE         = 1'b0,
-  // band ceilings in coarse counts, K = 8 x count
-  parameter logic [9:0]  CEILING_0         = 10'd720,   // two rows under the ss_m40c N = 16 code
-  parameter logic [9:0]  CEILING_1         = 10'd720,   // as band 0
-  parameter logic [9:0]  CEILING_2         = 10'd720,   // as band 0
-  parameter logic [9:0]  CEILING_3         = 10'd1023   // dco bench ss_125c, 0.176 V drop at 8191
+  parameter logic        CALIBRATE         = 1'b0
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -50,25 +45,21 @@ module kavrel_logic #(
   // The safe gains are half the design gains at a loop gain of 0.2 LSB a fine
   // code, so the loop stays stable up to four times that gain. Open-loop codes
   // sit half way up a column's fine codes.
-  localparam logic [4:0] SAFE_KP_MANTISSA = 5'd16;
-  localparam logic [3:0] SAFE_KP_SHIFT    = 4'd9;
-  localparam logic [4:0] SAFE_KI_MANTISSA = 5'd24;
-  localparam logic [3:0] SAFE_KI_SHIFT    = 4'd4;
-  localparam logic [2:0] OPEN_FINE        = 3'd4;
+  localparam logic [8:0] SAFE_KP   = {4'd9, 5'd16};
+  localparam logic [8:0] SAFE_KI   = {4'd4, 5'd24};
+  localparam logic [2:0] OPEN_FINE = 3'd4;
 
   // ------------------------------------------------------------------------
   // Registers
   // ------------------------------------------------------------------------
   logic [12:0] preset_code;
   logic [27:0] preset_integrator;
-  logic [4:0]  kp_mantissa, ki_mantissa;
-  logic [3:0]  kp_shift, ki_shift;
+  logic [8:0]  kp, ki;
   logic        restart;
   logic        calibrate;
   logic [1:0]  preset_band;
   logic        gains_write;
-  logic [4:0]  norm_kp_mantissa, norm_ki_mantissa;
-  logic [3:0]  norm_kp_shift, norm_ki_shift;
+  logic [8:0]  norm_kp, norm_ki;
 
   registers #(
     .RESET_N                 (N),
@@ -92,18 +83,14 @@ module kavrel_logic #(
     .write_error       (write_error),
     .restart           (restart),
     .gains_write       (gains_write),
-    .kp_mantissa_in    (norm_kp_mantissa),
-    .kp_shift_in       (norm_kp_shift),
-    .ki_mantissa_in    (norm_ki_mantissa),
-    .ki_shift_in       (norm_ki_shift),
+    .kp_in             (norm_kp),
+    .ki_in             (norm_ki),
     .n                 (n),
     .band              (preset_band),
     .preset_code       (preset_code),
     .preset_integrator (preset_integrator),
-    .kp_mantissa       (kp_mantissa),
-    .kp_shift          (kp_shift),
-    .ki_mantissa       (ki_mantissa),
-    .ki_shift          (ki_shift),
+    .kp                (kp),
+    .ki                (ki),
     .shunt_en          (shunt_en),
     .sel_clk           (sel_clk),
     .sel_strobe        (sel_strobe),
@@ -120,11 +107,7 @@ module kavrel_logic #(
 
   sequencer #(
     .CALIBRATE  (CALIBRATE),
-    .RESET_BAND (BAND),
-    .CEILING_0  (CEILING_0),
-    .CEILING_1  (CEILING_1),
-    .CEILING_2  (CEILING_2),
-    .CEILING_3  (CEILING_3)
+    .RESET_BAND (BAND)
   ) u_sequencer (
     .clk          (clk),
     .rst_n        (rst_n),
@@ -146,10 +129,8 @@ module kavrel_logic #(
     .normalising  (normalising),
     .offset_up    (offset_up),
     .gains_write  (gains_write),
-    .kp_mantissa  (norm_kp_mantissa),
-    .kp_shift     (norm_kp_shift),
-    .ki_mantissa  (norm_ki_mantissa),
-    .ki_shift     (norm_ki_shift),
+    .kp           (norm_kp),
+    .ki           (norm_ki),
     .band         (band),
     .lock_enable  (lock_enable),
     .cal_fail     (cal_fail),
@@ -178,8 +159,7 @@ module kavrel_logic #(
   logic        load;
   logic [28:0] load_integrator, filter_integrator;
   logic [28:0] held_q;
-  logic [4:0]  loop_kp_mantissa, loop_ki_mantissa;
-  logic [3:0]  loop_kp_shift, loop_ki_shift;
+  logic [8:0]  loop_kp, loop_ki;
 
   assign found_code = {1'b0, found_coarse, OPEN_FINE};
   assign open_code  = {1'b0, open_coarse, OPEN_FINE};
@@ -202,10 +182,8 @@ module kavrel_logic #(
     end
   end
 
-  assign loop_kp_mantissa = safe_gains ? SAFE_KP_MANTISSA : kp_mantissa;
-  assign loop_kp_shift    = safe_gains ? SAFE_KP_SHIFT    : kp_shift;
-  assign loop_ki_mantissa = safe_gains ? SAFE_KI_MANTISSA : ki_mantissa;
-  assign loop_ki_shift    = safe_gains ? SAFE_KI_SHIFT    : ki_shift;
+  assign loop_kp = safe_gains ? SAFE_KP : kp;
+  assign loop_ki = safe_gains ? SAFE_KI : ki;
 
   // ------------------------------------------------------------------------
   // Loop filter
@@ -224,10 +202,8 @@ module kavrel_logic #(
     .rst_n           (rst_n),
     .tdc             (tdc),
     .early           (early),
-    .kp_mantissa     (loop_kp_mantissa),
-    .kp_shift        (loop_kp_shift),
-    .ki_mantissa     (loop_ki_mantissa),
-    .ki_shift        (loop_ki_shift),
+    .kp              (loop_kp),
+    .ki              (loop_ki),
     .load            (load),
     .load_integrator (load_integrator),
     .code_out        (filter_code),

@@ -26,20 +26,10 @@ module lock_detect #(
   // ------------------------------------------------------------------------
   // TDC classes
   // ------------------------------------------------------------------------
-  // Within +/-1 LSB means the two central bins (3 or 4 ones), and a saturated
-  // sample has no ones or all seven.
-  logic [2:0] ones;
-  logic       within_one_lsb, saturated;
+  logic within_one_lsb, saturated;
 
-  always_comb begin
-    ones = '0;
-    for (int k = 0; k < 7; k++) begin
-      ones = ones + 3'(tdc[k]);
-    end
-  end
-
-  assign within_one_lsb = (ones == 3'd3) || (ones == 3'd4);
-  assign saturated      = (ones == 3'd0) || (ones == 3'd7);
+  tdc_error u_tdc_error (.tdc (tdc), .early (1'b0), .saturated (saturated),
+                         .within_one_lsb (within_one_lsb), .error2 ());
 
   // ------------------------------------------------------------------------
   // Lock and loss of lock

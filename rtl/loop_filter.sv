@@ -15,10 +15,8 @@ module loop_filter #(
   input  logic [6:0]                     tdc,
   input  logic                           early,
 
-  input  logic [4:0]                     kp_mantissa,
-  input  logic [3:0]                     kp_shift,
-  input  logic [4:0]                     ki_mantissa,
-  input  logic [3:0]                     ki_shift,
+  input  logic [8:0]                     kp,           // {shift, mantissa}
+  input  logic [8:0]                     ki,
 
   input  logic                           load,
   input  logic [CODE_BITS+FRAC_BITS-1:0] load_integrator,
@@ -45,20 +43,10 @@ module loop_filter #(
   // ------------------------------------------------------------------------
   // Phase error in half LSB
   // ------------------------------------------------------------------------
-  logic        [2:0] ones;
   logic signed [4:0] error2;
 
-  always_comb begin
-    ones = '0;
-    for (int k = 0; k < 7; k++) begin
-      ones = ones + 3'(tdc[k]);
-    end
-  end
-
-  // Beyond the TDC range the early/late sign sets the error at its saturated value.
-  assign saturated = (ones == 3'd0) || (ones == 3'd7);
-  assign error2    = saturated ? (early ? -5'sd7 : 5'sd7)
-                               : $signed({1'b0, ones, 1'b0}) - 5'sd7;
+  tdc_error u_tdc_error (.tdc (tdc), .early (early), .saturated (saturated),
+                         .within_one_lsb (), .error2 (error2));
 
   // ------------------------------------------------------------------------
   // Saturation persistence
@@ -88,10 +76,10 @@ module loop_filter #(
   logic signed [TERM_WIDTH-1:0] proportional, increment;
 
   assign error_wide   = error2;
-  assign kp_wide      = $signed(TERM_WIDTH'(kp_mantissa));
-  assign ki_wide      = $signed(TERM_WIDTH'(ki_mantissa));
-  assign proportional = (error_wide * kp_wide) <<< kp_shift;
-  assign increment    = (error_wide * ki_wide) <<< ki_shift;
+  assign kp_wide      = $signed(TERM_WIDTH'(kp[4:0]));
+  assign ki_wide      = $signed(TERM_WIDTH'(ki[4:0]));
+  assign proportional = (error_wide * kp_wide) <<< kp[8:5];
+  assign increment    = (error_wide * ki_wide) <<< ki[8:5];
 
   // ------------------------------------------------------------------------
   // Integrator with anti-windup

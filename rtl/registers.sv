@@ -25,19 +25,15 @@ module registers #(
   output logic        restart,
 
   input  logic        gains_write,
-  input  logic [4:0]  kp_mantissa_in,
-  input  logic [3:0]  kp_shift_in,
-  input  logic [4:0]  ki_mantissa_in,
-  input  logic [3:0]  ki_shift_in,
+  input  logic [8:0]  kp_in,
+  input  logic [8:0]  ki_in,
 
   output logic [4:0]  n,
   output logic [1:0]  band,
   output logic [12:0] preset_code,
   output logic [27:0] preset_integrator,
-  output logic [4:0]  kp_mantissa,
-  output logic [3:0]  kp_shift,
-  output logic [4:0]  ki_mantissa,
-  output logic [3:0]  ki_shift,
+  output logic [8:0]  kp,
+  output logic [8:0]  ki,
   output logic        shunt_en,
   output logic [2:0]  sel_clk,
   output logic [2:0]  sel_strobe,
@@ -168,8 +164,8 @@ module registers #(
           default:                ;
         endcase
       end else if (gains_write) begin
-        {kp_shift_q, kp_mantissa_q} <= {kp_shift_in, kp_mantissa_in};
-        {ki_shift_q, ki_mantissa_q} <= {ki_shift_in, ki_mantissa_in};
+        {kp_shift_q, kp_mantissa_q} <= kp_in;
+        {ki_shift_q, ki_mantissa_q} <= ki_in;
       end
     end
   end
@@ -183,10 +179,8 @@ module registers #(
   assign band              = band_q;
   assign preset_code       = preset_code_q;
   assign preset_integrator = preset_integrator_q;
-  assign kp_mantissa       = kp_mantissa_q;
-  assign kp_shift          = kp_shift_q;
-  assign ki_mantissa       = ki_mantissa_q;
-  assign ki_shift          = ki_shift_q;
+  assign kp                = {kp_shift_q, kp_mantissa_q};
+  assign ki                = {ki_shift_q, ki_mantissa_q};
   assign shunt_en          = shunt_en_q;
   assign sel_clk           = sel_clk_q;
   assign sel_strobe        = sel_strobe_q;

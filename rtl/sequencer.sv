@@ -14,11 +14,7 @@ module sequencer #(
   parameter int unsigned CLOSE_TIMEOUT = 4096,
   parameter int unsigned NORM_CYCLES   = 4096,
   parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd16,
-  parameter logic [COARSE_BITS-1:0] PARK      = 10'd16,
-  parameter logic [COARSE_BITS-1:0] CEILING_0 = 10'd720,
-  parameter logic [COARSE_BITS-1:0] CEILING_1 = 10'd720,
-  parameter logic [COARSE_BITS-1:0] CEILING_2 = 10'd720,
-  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd1023
+  parameter logic [COARSE_BITS-1:0] PARK      = 10'd16
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -43,10 +39,8 @@ module sequencer #(
   output logic                   normalising,
   output logic                   offset_up,
   output logic                   gains_write,
-  output logic [4:0]             kp_mantissa,
-  output logic [3:0]             kp_shift,
-  output logic [4:0]             ki_mantissa,
-  output logic [3:0]             ki_shift,
+  output logic [8:0]             kp,
+  output logic [8:0]             ki,
 
   output logic [1:0]             band,
   output logic                   lock_enable,
@@ -120,11 +114,7 @@ module sequencer #(
     .COARSE_BITS (COARSE_BITS),
     .WINDOW      (BAND_WINDOW),
     .SETTLE      (SETTLE),
-    .FLOOR       (FLOOR),
-    .CEILING_0   (CEILING_0),
-    .CEILING_1   (CEILING_1),
-    .CEILING_2   (CEILING_2),
-    .CEILING_3   (CEILING_3)
+    .FLOOR       (FLOOR)
   ) u_band_search (
     .clk       (clk),
     .rst_n     (rst_n),
@@ -132,7 +122,6 @@ module sequencer #(
     .outq_rise (outq_rise),
     .busy      (band_busy),
     .done      (band_done),
-    .fail      (),
     .band      (search_band),
     .probe     (band_probe),
     .ceiling   (band_ceiling)
@@ -148,28 +137,18 @@ module sequencer #(
     .early       (early),
     .busy        (norm_busy),
     .done        (norm_done),
-    .fail        (),
     .offset_up   (offset_up),
-    .kp_mantissa (kp_mantissa),
-    .kp_shift    (kp_shift),
-    .ki_mantissa (ki_mantissa),
-    .ki_shift    (ki_shift)
+    .kp          (kp),
+    .ki          (ki)
   );
 
   // ------------------------------------------------------------------------
   // TDC classes
   // ------------------------------------------------------------------------
-  logic [2:0] ones;
-  logic       saturated;
+  logic saturated;
 
-  always_comb begin
-    ones = '0;
-    for (int k = 0; k < 7; k++) begin
-      ones = ones + 3'(tdc[k]);
-    end
-  end
-
-  assign saturated = (ones == 3'd0) || (ones == 3'd7);
+  tdc_error u_tdc_error (.tdc (tdc), .early (early), .saturated (saturated),
+                         .within_one_lsb (), .error2 ());
 
   // ------------------------------------------------------------------------
   // Sequence
@@ -184,182 +163,176 @@ module sequencer #(
   assign middle = COARSE_BITS'(({1'b0, low_q} + {1'b0, high_q}) >> 1);
 
   always_comb begin
-    state_d     = state_q;
-    fail_step_d = fail_step_q;
-    band_d      = band_q;
-    low_d       = low_q;
-    high_d      = high_q;
-    timer_d     = timer_q;
-    run_d       = run_q;
-    periods_d   = periods_q;
-    align_d     = align_q;
-    band_start  = 1'b0;
-    norm_start  = 1'b0;
-    load_found  = 1'b0;
-    hold        = 1'b0;
+    state_d      = state_q;
+    fail_step_d  = fail_step_q;
+    band_d       = band_q;
+    low_d        = low_q;
+    high_d       = high_q;
+    timer_d      = timer_q;
+    run_d        = run_q;
+    periods_d    = periods_q;
+    align_d      = align_q;
+    band_start   = 1'b0;
+    norm_start   = 1'b0;
+    load_found   = 1'b0;
+    hold         = 1'b0;
     release_hold = 1'b0;
-    gains_write = 1'b0;
+    gains_write  = 1'b0;
 
-    case (state_q)
-      START: begin
-        state_d    = BAND_SEARCH;
-        band_start = 1'b1;
+    // A register write that restarts the loop overrides every step.
+    if (restart) begin
+      state_d     = TRACK;
+      fail_step_d = STEP_START;
+      band_d      = preset_band;
+      if (calibrate) begin
+        state_d = START;
       end
-
-      BAND_SEARCH: begin
-        band_d = search_band;
-        if (!band_busy && !band_start) begin
-          if (band_done) begin
-            state_d = CODE_SETTLE;
-            low_d   = FLOOR;
-            high_d  = band_ceiling;
-            timer_d = '0;
-          end else begin
-            state_d     = FAILED;
-            fail_step_d = STEP_BAND;
-            band_d      = 2'd0;
-          end
-        end
-      end
-
-      CODE_SETTLE: begin
-        timer_d = timer_q + 1'b1;
-        if (low_q == high_q) begin
-          state_d = ALIGN;
-          align_d = low_q - 1'b1;
-          timer_d = '0;
-          run_d   = '0;
-        end else if (timer_q == TIMER_BITS'(SETTLE - 1)) begin
-          state_d = CODE_WAIT;
-          timer_d = '0;
-        end
-      end
-
-      CODE_WAIT: begin
-        timer_d = timer_q + 1'b1;
-        if (outq_rise) begin
-          state_d   = CODE_COUNT;
-          timer_d   = '0;
-          periods_d = '0;
-        end else if (timer_q == TIMER_BITS'(2 * TARGET)) begin
-          state_d = CODE_DECIDE;
-        end
-      end
-
-      CODE_COUNT: begin
-        timer_d = timer_q + 1'b1;
-        if (outq_rise) begin
-          periods_d = periods_q + 1'b1;
-        end
-        if (periods_d == PERIOD_BITS'(PERIODS) || timer_q == TIMER_BITS'(2 * TARGET)) begin
-          state_d = CODE_DECIDE;
-        end
-      end
-
-      CODE_DECIDE: begin
-        state_d = CODE_SETTLE;
-        timer_d = '0;
-        if (timer_q >= TIMER_BITS'(TARGET)) begin
-          low_d = middle + 1'b1;
-        end else begin
-          high_d = middle;
-        end
-      end
-
-      // The loop is closed when the divided edge passes through the TDC's
-      // range, so that it starts with a small phase error and no cycle of
-      // the bang-bang pull-in from up to half a reference period. The code
-      // sits half a column under the code found, within half a column of the
-      // target, so the edge passes the 6-LSB window in steps of at most
-      // 4 K LSB. A phase that has not crossed after ALIGN_CYCLES is nudged by
-      // a column towards the nearer crossing, again every ALIGN_CYCLES and up
-      // to ALIGN_STEPS columns from the code found. Code search resolves
-      // 1/1024 of frequency, more than a column where the step is small, so
-      // one nudge can leave a drift too slow to reach the crossing in time.
-      ALIGN: begin
-        timer_d = timer_q + 1'b1;
-        run_d   = run_q + 1'b1;
-        if (!saturated) begin
-          state_d    = CLOSE;
-          load_found = 1'b1;
-          timer_d    = '0;
-          run_d      = '0;
-        end else if (timer_q == TIMER_BITS'(CLOSE_TIMEOUT - 1)) begin
-          state_d     = FAILED;
-          fail_step_d = STEP_CLOSE;
-          band_d      = 2'd0;
-        end else if (run_q == TIMER_BITS'(ALIGN_CYCLES - 1)) begin
-          run_d = '0;
-          if (early && align_wide + ALIGN_STEPS > found_wide && align_q != '0) begin
-            align_d = align_q - 1'b1;
-          end else if (!early && align_wide < found_wide + ALIGN_STEPS && align_q != '1) begin
-            align_d = align_q + 1'b1;
-          end
-        end
-      end
-
-      // Safe gains until the TDC has stayed out of saturation for
-      // CLOSE_CYCLES cycles in a row. At a quarter of the nominal loop gain
-      // the integrator needs about 200 cycles to settle at the safe gains, and
-      // normalisation holds it, so a shorter wait leaves a held frequency
-      // error as large as the measurement offset.
-      CLOSE: begin
-        timer_d = timer_q + 1'b1;
-        run_d   = saturated ? '0 : run_q + 1'b1;
-        if (run_d == TIMER_BITS'(CLOSE_CYCLES)) begin
-          state_d    = NORMALISE;
-          norm_start = 1'b1;
-          hold       = 1'b1;
-        end else if (timer_q == TIMER_BITS'(CLOSE_TIMEOUT - 1)) begin
-          state_d     = FAILED;
-          fail_step_d = STEP_CLOSE;
-          band_d      = 2'd0;
-        end
-      end
-
-      NORMALISE: begin
-        if (!norm_busy && !norm_start) begin
-          if (norm_done) begin
-            state_d      = TRACK;
-            gains_write  = 1'b1;
-            release_hold = 1'b1;
-          end else begin
-            state_d     = FAILED;
-            fail_step_d = STEP_NORM;
-            band_d      = 2'd0;
-          end
-        end
-      end
-
-      TRACK: begin
-        if (loss) begin
+    end else begin
+      case (state_q)
+        START: begin
           state_d    = BAND_SEARCH;
           band_start = 1'b1;
         end
-      end
 
-      FAILED: begin
-      end
+        BAND_SEARCH: begin
+          band_d = search_band;
+          if (!band_busy && !band_start) begin
+            if (band_done) begin
+              state_d = CODE_SETTLE;
+              low_d   = FLOOR;
+              high_d  = band_ceiling;
+              timer_d = '0;
+            end else begin
+              state_d     = FAILED;
+              fail_step_d = STEP_BAND;
+              band_d      = 2'd0;
+            end
+          end
+        end
 
-      default: begin
-        state_d = FAILED;
-      end
-    endcase
+        CODE_SETTLE: begin
+          timer_d = timer_q + 1'b1;
+          if (low_q == high_q) begin
+            state_d = ALIGN;
+            align_d = low_q - 1'b1;
+            timer_d = '0;
+            run_d   = '0;
+          end else if (timer_q == TIMER_BITS'(SETTLE - 1)) begin
+            state_d = CODE_WAIT;
+            timer_d = '0;
+          end
+        end
 
-    if (restart) begin
-      if (calibrate) begin
-        state_d = START;
-      end else begin
-        state_d = TRACK;
-      end
-      fail_step_d = STEP_START;
-      band_d      = preset_band;
-      band_start  = 1'b0;
-      norm_start  = 1'b0;
-      load_found  = 1'b0;
-      hold        = 1'b0;
-      release_hold = 1'b0;
-      gains_write = 1'b0;
+        CODE_WAIT: begin
+          timer_d = timer_q + 1'b1;
+          if (outq_rise) begin
+            state_d   = CODE_COUNT;
+            timer_d   = '0;
+            periods_d = '0;
+          end else if (timer_q == TIMER_BITS'(2 * TARGET)) begin
+            state_d = CODE_DECIDE;
+          end
+        end
+
+        CODE_COUNT: begin
+          timer_d = timer_q + 1'b1;
+          if (outq_rise) begin
+            periods_d = periods_q + 1'b1;
+          end
+          if (periods_d == PERIOD_BITS'(PERIODS) || timer_q == TIMER_BITS'(2 * TARGET)) begin
+            state_d = CODE_DECIDE;
+          end
+        end
+
+        CODE_DECIDE: begin
+          state_d = CODE_SETTLE;
+          timer_d = '0;
+          if (timer_q >= TIMER_BITS'(TARGET)) begin
+            low_d = middle + 1'b1;
+          end else begin
+            high_d = middle;
+          end
+        end
+
+        // The loop is closed when the divided edge passes through the TDC's
+        // range, so that it starts with a small phase error and no cycle of
+        // the bang-bang pull-in from up to half a reference period. The code
+        // sits half a column under the code found, within half a column of the
+        // target, so the edge passes the 6-LSB window in steps of at most
+        // 4 K LSB. A phase that has not crossed after ALIGN_CYCLES is nudged by
+        // a column towards the nearer crossing, again every ALIGN_CYCLES and up
+        // to ALIGN_STEPS columns from the code found. Code search resolves
+        // 1/1024 of frequency, more than a column where the step is small, so
+        // one nudge can leave a drift too slow to reach the crossing in time.
+        ALIGN: begin
+          timer_d = timer_q + 1'b1;
+          run_d   = run_q + 1'b1;
+          if (!saturated) begin
+            state_d    = CLOSE;
+            load_found = 1'b1;
+            timer_d    = '0;
+            run_d      = '0;
+          end else if (timer_q == TIMER_BITS'(CLOSE_TIMEOUT - 1)) begin
+            state_d     = FAILED;
+            fail_step_d = STEP_CLOSE;
+            band_d      = 2'd0;
+          end else if (run_q == TIMER_BITS'(ALIGN_CYCLES - 1)) begin
+            run_d = '0;
+            if (early && align_wide + ALIGN_STEPS > found_wide && align_q != '0) begin
+              align_d = align_q - 1'b1;
+            end else if (!early && align_wide < found_wide + ALIGN_STEPS && align_q != '1) begin
+              align_d = align_q + 1'b1;
+            end
+          end
+        end
+
+        // Safe gains until the TDC has stayed out of saturation for
+        // CLOSE_CYCLES cycles in a row. At a quarter of the nominal loop gain
+        // the integrator needs about 200 cycles to settle at the safe gains, and
+        // normalisation holds it, so a shorter wait leaves a held frequency
+        // error as large as the measurement offset.
+        CLOSE: begin
+          timer_d = timer_q + 1'b1;
+          run_d   = saturated ? '0 : run_q + 1'b1;
+          if (run_d == TIMER_BITS'(CLOSE_CYCLES)) begin
+            state_d    = NORMALISE;
+            norm_start = 1'b1;
+            hold       = 1'b1;
+          end else if (timer_q == TIMER_BITS'(CLOSE_TIMEOUT - 1)) begin
+            state_d     = FAILED;
+            fail_step_d = STEP_CLOSE;
+            band_d      = 2'd0;
+          end
+        end
+
+        NORMALISE: begin
+          if (!norm_busy && !norm_start) begin
+            if (norm_done) begin
+              state_d      = TRACK;
+              gains_write  = 1'b1;
+              release_hold = 1'b1;
+            end else begin
+              state_d     = FAILED;
+              fail_step_d = STEP_NORM;
+              band_d      = 2'd0;
+            end
+          end
+        end
+
+        TRACK: begin
+          if (loss) begin
+            state_d    = BAND_SEARCH;
+            band_start = 1'b1;
+          end
+        end
+
+        FAILED: begin
+        end
+
+        default: begin
+          state_d = FAILED;
+        end
+      endcase
     end
   end
 

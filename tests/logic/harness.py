@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from model.loop import F_REF
 from model.registers import gain_registers, integrator_word
 from tests.logic import measure
-from tests.logic.plant import Plant
+from tests.logic.plant import Plant, table_dco
 
 T_REF_PS = 3200
 
@@ -37,8 +37,13 @@ def thermometer(ones):
 
 
 def gain_word(pair):
+    """Register word {shift, mantissa} of a (mantissa, shift) pair."""
     mantissa, shift = pair
     return (shift << 5) | mantissa
+
+
+def report(misses):
+    assert not misses, "; ".join(misses)
 
 
 def record_summary(key, value):
@@ -80,9 +85,11 @@ class Loop:
         self.cycles = []
         self.lock_outside_track = 0
         self.probes = []
+        self.aligned = []
         self.handles = [getattr(dut, name) for name in
                         ("code", "band", "n", "shunt_en", "row", "tdc", "early", "outq", "clk",
                          "lock", "cal_fail", "step")]
+        self.sequencer = dut.u_sequencer
 
     async def step(self):
         code_h, band_h, n_h, shunt_h, row_h, tdc_h, early_h, outq_h, clk, lock_h, fail_h, step_h = self.handles
@@ -100,6 +107,8 @@ class Loop:
             self.lock_outside_track += 1
         if step == STEP_BAND:
             self.probes.append((band, code, self.plant.frequency(code, band, shunt_en, rows)))
+        elif step == STEP_CLOSE and int(self.sequencer.open_loop.value):
+            self.aligned.append(self.sequencer.open_code.value.to_unsigned())
         e_lsb = bin(tdc).count("1") - 3.5
         self.cycles.append(Cycle(code, band, n_div, e_lsb, dt, lock, cal_fail, step, rows))
         return self.cycles[-1]
@@ -130,9 +139,10 @@ class Loop:
                 (registers.ki_mantissa_q.value.to_unsigned(), registers.ki_shift_q.value.to_unsigned()))
 
 
-async def reset(dut):
-    dut.tdc.value = thermometer(4)
-    dut.early.value = 0
+async def reset(dut, ones=4, early=0):
+    """Reset with the clock started and the TDC held at ones; returns at a falling edge."""
+    dut.tdc.value = thermometer(ones)
+    dut.early.value = early
     dut.outq.value = 0
     dut.we.value = 0
     dut.addr.value = 0
@@ -143,6 +153,35 @@ async def reset(dut):
     await Timer(2 * T_REF_PS, unit="ps")
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
+
+
+async def write_register(dut, addr, value):
+    """One write from a falling edge, taken at the rising edge; True when accepted."""
+    dut.we.value, dut.addr.value, dut.wdata.value = 1, addr, value
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.we.value = 0
+    return int(dut.write_error.value) == 0
+
+
+async def unknown_after_reset(dut, key):
+    """Output bits that are x or z in reset and the 64 cycles after it, counted into the summary."""
+    dut.rst_n.value = 0
+    await Timer(1, unit="ps")
+    seen = unknown_bits(dut)
+    await reset(dut)
+    for name, bits in unknown_bits(dut).items():
+        seen.setdefault(name, []).extend(bits)
+
+    loop = Loop(dut, Plant(table_dco()))
+    for _ in range(64):
+        await loop.step()
+        for name, bits in unknown_bits(dut).items():
+            seen.setdefault(name, []).extend(bits)
+
+    count = sum(len(set(bits)) for bits in seen.values())
+    record_summary(key, count)
+    assert count == 0, f"unknown output bits {seen}"
 
 
 def target(n_div):
@@ -179,6 +218,14 @@ async def settle_calibration(loop, cycles, misses, label=""):
           f"{label}TDC left +/-1 LSB within 64 cycles of lock", misses)
     check(all(cycle.lock for cycle in loop.cycles[-64:]), f"{label}lock dropped after lock", misses)
     return len(loop.cycles) - 64
+
+
+async def recalibrates(loop, cycles, misses, label=""):
+    """A calibration started by the logic itself, checked through to its result."""
+    loop.lock_outside_track = 0
+    if await settle_calibration(loop, cycles, misses, label) is not None:
+        return check_result(loop, misses, label)
+    return None
 
 
 def check_result(loop, misses, label="", gain_limit=0.08):
@@ -228,12 +275,7 @@ async def load_preset(loop, preset, n_div):
               (ADDR_PRESET_CODE, round(preset["code"]))]
     accepted = True
     for addr, value in writes:
-        dut = loop.dut
-        dut.we.value, dut.addr.value, dut.wdata.value = 1, addr, value
-        await RisingEdge(dut.clk)
-        await FallingEdge(dut.clk)
-        dut.we.value = 0
-        accepted = accepted and int(dut.write_error.value) == 0
+        accepted = await write_register(loop.dut, addr, value) and accepted
 
     # the restart loads the preset at the next edge
     await RisingEdge(loop.dut.clk)

@@ -3,12 +3,14 @@
 # ---------------------------------------------------------------------------
 import cocotb
 import numpy as np
-from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from model import loop, measure, registers
+from tests.logic.harness import (ADDR_BAND, ADDR_CALIBRATE, ADDR_KI, ADDR_KP, ADDR_N,
+                                 ADDR_PRESET_CODE, ADDR_PRESET_INTEGRATOR, ADDR_SEL_CLK,
+                                 ADDR_SEL_STROBE, ADDR_SHUNT_EN, OUTPUTS, T_REF_PS, gain_word,
+                                 reset as start, thermometer, write_register as write)
 
-T_REF_PS    = 3200
 PRESET_CODE = 4096
 
 # plant of the closed-loop cases: tt_25c DCO gain at 5 GHz, N = 16, gains set
@@ -20,42 +22,13 @@ LOOP_CODE = 5000
 DESIGN    = (0.197, 0.0095)
 CORNERS   = {"ff_m40c": (1.83e-12, 1.64), "ss_125c": (4.75e-12, 0.63)}
 
-OUTPUTS = ("row", "col", "fine", "band", "shunt_en", "n", "sel_clk", "sel_strobe",
-           "code", "write_error", "lock", "cal_fail", "step")
-
-ADDR_N, ADDR_BAND, ADDR_PRESET_CODE, ADDR_PRESET_INTEGRATOR = 0, 1, 2, 3
-ADDR_KP, ADDR_KI, ADDR_SHUNT_EN, ADDR_SEL_CLK, ADDR_SEL_STROBE, ADDR_CALIBRATE = 4, 5, 6, 7, 8, 9
-
-
-def thermometer(ones):
-    return (1 << ones) - 1
-
 
 def lines_on(value):
     return bin(value).count("1")
 
 
-def gain_word(mantissa, shift):
-    return (shift << 5) | mantissa
-
-
 def unknown_outputs(dut):
     return [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
-
-
-async def start(dut, ones=4, early=0):
-    dut.tdc.value = thermometer(ones)
-    dut.early.value = early
-    dut.outq.value = 0
-    dut.we.value = 0
-    dut.addr.value = 0
-    dut.wdata.value = 0
-    dut.rst_n.value = 0
-    await Timer(1, unit="ps")
-    Clock(dut.clk, T_REF_PS, unit="ps").start()
-    await Timer(2 * T_REF_PS, unit="ps")
-    await FallingEdge(dut.clk)
-    dut.rst_n.value = 1
 
 
 async def cycle(dut, ones, early=0):
@@ -67,16 +40,6 @@ async def cycle(dut, ones, early=0):
     code = dut.code.value.to_unsigned()
     await FallingEdge(dut.clk)
     return code
-
-
-async def write(dut, addr, wdata):
-    dut.we.value = 1
-    dut.addr.value = addr
-    dut.wdata.value = wdata
-    await RisingEdge(dut.clk)
-    await FallingEdge(dut.clk)
-    dut.we.value = 0
-    return dut.write_error.value == 0
 
 
 # ---------------------------------------------------------------------------
@@ -126,8 +89,8 @@ async def one_cycle_from_comparison_to_code(dut):
 @cocotb.test()
 async def code_reaches_both_clamps_without_wrapping(dut):
     await start(dut)
-    assert await write(dut, ADDR_KP, gain_word(16, 0))
-    assert await write(dut, ADDR_KI, gain_word(31, 15))
+    assert await write(dut, ADDR_KP, gain_word((16, 0)))
+    assert await write(dut, ADDR_KI, gain_word((31, 15)))
 
     rising = [await cycle(dut, 6) for _ in range(80)]
     assert max(rising) == 8198 and min(rising[40:]) >= 8196
@@ -148,8 +111,8 @@ async def out_of_range_writes_are_refused(dut):
     refused = [
         (ADDR_N, 9), (ADDR_N, 17), (ADDR_BAND, 4), (ADDR_PRESET_CODE, 7),
         (ADDR_PRESET_CODE, 8169), (ADDR_PRESET_INTEGRATOR, 8 * 2 ** 15 - 1),
-        (ADDR_PRESET_INTEGRATOR, 8168 * 2 ** 15 + 1), (ADDR_KP, gain_word(15, 3)),
-        (ADDR_KI, gain_word(16, 3) | 1 << 9), (ADDR_SHUNT_EN, 2), (ADDR_SEL_CLK, 8),
+        (ADDR_PRESET_INTEGRATOR, 8168 * 2 ** 15 + 1), (ADDR_KP, gain_word((15, 3))),
+        (ADDR_KI, gain_word((16, 3)) | 1 << 9), (ADDR_SHUNT_EN, 2), (ADDR_SEL_CLK, 8),
         (ADDR_SEL_STROBE, 1 << 31), (ADDR_CALIBRATE, 2), (10, 0), (15, 1),
     ]
     for addr, wdata in refused:
@@ -158,7 +121,7 @@ async def out_of_range_writes_are_refused(dut):
     assert (dut.sel_clk.value, dut.sel_strobe.value) == (0, 2)
 
     accepted = [(ADDR_N, 10), (ADDR_BAND, 3), (ADDR_SHUNT_EN, 0), (ADDR_SEL_CLK, 5),
-                (ADDR_SEL_STROBE, 7), (ADDR_KP, gain_word(31, 15))]
+                (ADDR_SEL_STROBE, 7), (ADDR_KP, gain_word((31, 15)))]
     for addr, wdata in accepted:
         assert await write(dut, addr, wdata), (addr, wdata)
     assert (dut.n.value, dut.band.value, dut.shunt_en.value) == (10, 3, 0)
@@ -191,8 +154,8 @@ def loop_gains(lsb, loop_gain=1.0):
 
 async def preset(dut, kp_pair, ki_pair, code=LOOP_CODE):
     """Gains and preset written, then the restart: returns with the preset on the lines."""
-    assert await write(dut, ADDR_KP, gain_word(*kp_pair))
-    assert await write(dut, ADDR_KI, gain_word(*ki_pair))
+    assert await write(dut, ADDR_KP, gain_word(kp_pair))
+    assert await write(dut, ADDR_KI, gain_word(ki_pair))
     assert await write(dut, ADDR_PRESET_INTEGRATOR, code * 2 ** 15)
     assert await write(dut, ADDR_PRESET_CODE, code)
     assert await cycle(dut, 4) == code

@@ -5,12 +5,13 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from tests.logic.harness import T_REF_PS, gain_word, thermometer
+
 SCALE       = 2 ** 15
 LOW         = 1 * SCALE
 HIGH        = 8198 * SCALE
 PRESET      = 1000
 PERSISTENCE = 8
-T_REF_PS    = 3200
 
 KP_4       = (16, 12)
 KI_0P3125  = (20, 8)
@@ -18,15 +19,11 @@ KP_SMALL   = (16, 0)
 GAIN_LARGE = (31, 15)
 
 
-def thermometer(ones):
-    return (1 << ones) - 1
-
-
 async def start(dut, kp=KP_4, ki=KI_0P3125):
     dut.tdc.value = thermometer(4)
     dut.early.value = 0
-    dut.kp_mantissa.value, dut.kp_shift.value = kp
-    dut.ki_mantissa.value, dut.ki_shift.value = ki
+    dut.kp.value = gain_word(kp)
+    dut.ki.value = gain_word(ki)
     dut.load.value = 0
     dut.load_integrator.value = PRESET * SCALE
     dut.rst_n.value = 0

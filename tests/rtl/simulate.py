@@ -11,9 +11,7 @@ BENCH_DIR = Path(__file__).resolve().parent
 BUILD     = ROOT / "build" / "cocotb"
 SEED      = 1
 
-RTL_SOURCES = [RTL / name for name in (
-    "loop_filter.sv", "dsm2.sv", "thermo_decode.sv", "registers.sv", "lock_detect.sv",
-    "band_search.sv", "gain_norm.sv", "sequencer.sv", "kavrel_logic.sv")]
+RTL_SOURCES = sorted(RTL.glob("*.sv"))
 
 
 def run_cocotb(toplevel, test_module, parameters=None, name=None):
