@@ -44,6 +44,9 @@ The modules are listed below, one a file in ``rtl/``.
      - Closed-loop measurement of the loop gain and the gains that follow from it
    * - lock_detect
      - Lock after 32 cycles within ±1 LSB, loss of lock once locked
+   * - tdc_error
+     - TDC thermometer to the phase error in half LSB, saturation and the ±1 LSB
+       class, one instance in each module that reads the TDC
 
 Reset is asynchronous and active low. While it is asserted the lines show the
 preset code and the integrator holds the preset integrator. From the first edge
@@ -289,9 +292,9 @@ ceiling gives at least 68 edges (the target plus 6.25 %) is taken. Its floor cod
 high in its band's codes as the margin allows, where the DCO step a code is
 smallest.
 
-The ceilings are the parameters CEILING_0 to CEILING_3, in coarse counts. They
-keep the lock code where the DCR drops at least 0.15 V. The table gives each
-value and its source.
+The ceilings are the parameters CEILING_0 to CEILING_3 of band_search, in coarse
+counts, and are set nowhere else. They keep the lock code where the DCR drops at
+least 0.15 V. The table gives each value and its source.
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +343,9 @@ which the early/late sign gives, and again after every further 512 cycles, up to
 two columns from the code found. Code search resolves 1/1024 of frequency, which
 is more than a column where the DCO step is small (about 700 ppm a column in
 band 1 at tt_25c near K = 3960), so K = 8·C − 4 can run up to a column fast and
-a single nudge can leave a drift of about 0.3 ps a cycle. Closing at a crossing
+a single nudge can leave a drift of about 0.3 ps a cycle. The nudges follow the
+early/late sign, so a nudge that has turned the drift towards the crossing is
+followed by one that speeds it up. Closing at a crossing
 matters at low loop gain: in the logic bench, with the loop closed at an arbitrary phase and G = 0.05, the
 bang-bang pull-in from up to half a reference period swung by ±1.4 ns and had not
 settled after 4096 cycles.
@@ -544,12 +549,14 @@ The formats used along the loop are listed below. Fine codes are the units of th
 =======================
 
 ``bench/cosim/kavrel_cosim.sv`` wraps the logic for ngspice's d_cosim model with
-Icarus Verilog. It has one 10-bit input vector, din, and carries a 97-bit output
+Icarus Verilog. It has one 11-bit input vector, din, and carries a 111-bit output
 vector, dout. Register writes are tied off, and the preset arrives as the
 wrapper's parameters, which have the names of the reset parameters above
 (N, BAND, PRESET_CODE, PRESET_INTEGRATOR, KP_MANTISSA, KP_SHIFT, KI_MANTISSA,
-KI_SHIFT, SHUNT_EN, SEL_CLK, SEL_STROBE). The layout of both vectors is given
-below.
+KI_SHIFT, SHUNT_EN, SEL_CLK, SEL_STROBE). Its run monitor, set by LOCK_STAY,
+HOLD_WINDOW and LOCK_LIMIT, raises done once the loop bench's lock and hold can
+be decided, so that ngspice can stop the run. The layout of both vectors is
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -565,32 +572,40 @@ below.
      - early
    * - din[9:3]
      - tdc[6:0]
+   * - din[10]
+     - outq
    * - dout[30:0]
      - row[30:0]
    * - dout[61:31]
      - col[30:0]
-   * - dout[68:62]
-     - fine[6:0]
-   * - dout[70:69]
+   * - dout[76:62]
+     - fine[14:0]
+   * - dout[78:77]
      - band[1:0]
-   * - dout[71]
+   * - dout[79]
      - shunt_en
-   * - dout[76:72]
+   * - dout[84:80]
      - n[4:0]
-   * - dout[79:77]
+   * - dout[87:85]
      - sel_clk[2:0]
-   * - dout[82:80]
+   * - dout[90:88]
      - sel_strobe[2:0]
-   * - dout[95:83]
-     - code[12:0]
-   * - dout[96]
-     - Reserved for lock, 0
+   * - dout[104:91]
+     - code[13:0]
+   * - dout[105]
+     - lock
+   * - dout[106]
+     - cal_fail
+   * - dout[109:107]
+     - step[2:0]
+   * - dout[110]
+     - done, from the run monitor
 
 The Icarus shim of d_cosim passes at most 32 bits a port, and a wider port reads
 as zeros. dout therefore leaves the wrapper as four ports in descending order,
-dout3[96], dout2[95:64], dout1[63:32] and dout0[31:0], which keep its bit
+dout3[110:96], dout2[95:64], dout1[63:32] and dout0[31:0], which keep its bit
 numbering. d_cosim maps the instance's nodes onto the ports most significant bit
-first, so the deck lists din[9] and dout[96] first.
+first, so the deck lists din[10] and dout[110] first.
 
 The wrapper is compiled with its preset as parameters. It must come first on the
 command line, because the RTL has no timescale of its own and inherits the
@@ -609,9 +624,9 @@ The deck loads it as follows, with every XSPICE delay set.
    .model to_digital adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
    .model to_analog dac_bridge out_low=0 out_high=0.7 out_undef=0.35 t_rise=10p t_fall=10p
    .model logic d_cosim simulation="ivlng" sim_args=["build/cosim/kavrel_cosim.vvp"]
-   + delay=10p queue_size=1024
-   Alogic [d_tdc6 d_tdc5 d_tdc4 d_tdc3 d_tdc2 d_tdc1 d_tdc0 d_early d_rst_n d_clk]
-   + [dout96 dout95 ... dout0] logic
+   + delay=10p queue_size=4096
+   Alogic [d_outq d_tdc6 d_tdc5 d_tdc4 d_tdc3 d_tdc2 d_tdc1 d_tdc0 d_early d_rst_n d_ref]
+   + [dout110 dout109 ... dout0] logic
 
 The input bridges must have equal thresholds. Between unequal thresholds the
 bridge gives an unknown state, and Verilog counts both 0 to x and x to 1 as rising
@@ -621,9 +636,7 @@ edges, so the logic would be clocked twice a cycle.
 ==============
 
 The checks below run under pytest (cocotb 2.1 with Icarus Verilog 13, Yosys 0.69
-with read_slang, ngspice 45). All passed except the lines check of
-test_rtl_cosim, which reads the wrapper's 7 fine lines and 13-bit code and fails
-until the wrapper carries the 15 fine lines and the 14-bit code.
+with read_slang, ngspice 45). All passed in the last run.
 
 .. list-table::
    :header-rows: 1
@@ -704,8 +717,10 @@ Every calibrated case must reach lock through all five steps, with lock never
 asserted outside tracking, then hold the TDC within ±1 LSB with lock asserted for
 64 cycles, take the band that section 4.1 predicts from the plant, lock below its
 band's ceiling, and set kp and ki within ±8 % of α/G and β/G at the plant's own
-loop gain at the lock code. The last full run gave the results below
-(31 cases, no failure, no unknown bit, 110 s of CPU on a shared machine).
+loop gain at the lock code. The harness reads the ceilings and the floor from
+band_search itself. The last two full runs gave the results below (31 cases, no
+failure, no unknown bit, 72 and 89 s of CPU on an eight-core machine at a load of
+5.7 to 7.4).
 
 .. list-table::
    :header-rows: 1
@@ -713,7 +728,8 @@ loop gain at the lock code. The last full run gave the results below
 
    * - Case
      - Result
-   * - Cold start, N = 10 to 16 (tuning curves, 3 ps)
+   * - Cold start, N = 10 to 16 (tuning curves, 3 ps); N = 12 and 14 open the
+       two mode-change cases below
      - Bands 0, 0, 0, 1, 1, 1, 2; G from 0.081 to 0.137; gain errors +1.3,
        −1.9, +1.2, −2.3, −2.5, −2.0 and −0.4 %; 16 927 to 20 256 cycles to lock
    * - Target no band reaches (curves at half frequency)
@@ -726,6 +742,10 @@ loop gain at the lock code. The last full run gave the results below
      - Gain errors −1.6 and +1.5 %
    * - TDC LSB of 2 and 4.5 ps
      - G = 0.182 and 0.081, gain errors −2.0 and −2.6 %
+   * - Column of 400 ppm (250 kHz a fine code, G = 0.053), 0.41 of code
+       search's resolution, with 5 GHz at K = 4000 and at K = 4007
+     - Held at coarse 499, 500, 501 and at 501, 500, 499, two nudges each way,
+       crossing after 1478 and 1759 cycles; gain errors +1.5 % in both
    * - N = 10 with band 0 reaching 6.34 GHz at its ceiling
      - Band 0 taken from a count at 6.34 GHz, gain error −2.5 %
    * - Lock code at the first code of row 20, 2 fine codes of step a row
@@ -753,7 +773,8 @@ loop gain at the lock code. The last full run gave the results below
 The bench's fault, ``tests/faults/logic_lock_late.patch``, makes lock_detect
 compare the registered in-range count instead of the count that includes the
 present cycle, so lock comes one cycle late. Applied to a copy of the project it
-gave logic.failures = 7 (the six phase-step cases and the preset lock rule).
+gave logic.failures = 7 (the six phase-step cases and the preset lock rule, 95 s
+of CPU).
 
 9.2 Model bench cold starts
 ---------------------------

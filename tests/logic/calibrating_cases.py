@@ -2,12 +2,10 @@
 # calibrating_cases.py    logic bench cases that start by calibrating
 # ---------------------------------------------------------------------------
 import cocotb
-from cocotb.triggers import FallingEdge, Timer
 
-from tests.logic import harness, plant as plants
-from tests.logic.harness import (ADDR_N, ADDR_SHUNT_EN, PARK, PROBE_FINE, STEP_BAND, Loop,
-                                 check, check_result, record_summary, reset, settle_calibration,
-                                 target, unknown_bits)
+from tests.logic import plant as plants
+from tests.logic.harness import (ADDR_N, ADDR_SHUNT_EN, PARK, PROBE_FINE, STEP_BAND, STEP_TRACK,
+                                 Loop, check, recalibrates, report, reset, unknown_after_reset)
 
 CALIBRATION_CYCLES = 40000
 NOMINAL_K          = 0.2
@@ -20,10 +18,6 @@ def linear_for_gain(k_scale, f_centers, lsb=LSB, row_step=0.0):
     return plants.linear_bands([f * 1e9 for f in f_centers], k_dco, row_step=row_step)
 
 
-def report(misses):
-    assert not misses, "; ".join(misses)
-
-
 async def cold_start(dut, dco, n_div, lsb=LSB):
     await reset(dut)
     loop = Loop(dut, plants.Plant(dco, lsb=lsb))
@@ -32,43 +26,36 @@ async def cold_start(dut, dco, n_div, lsb=LSB):
     return loop
 
 
+async def calibrates(dut, dco, n_div, lsb=LSB):
+    """Cold start checked through to its band, code and gains; returns the loop and the misses."""
+    loop = await cold_start(dut, dco, n_div, lsb)
+    misses = []
+    result = await recalibrates(loop, CALIBRATION_CYCLES, misses)
+    if result is not None:
+        k_loop, error = result
+        dut._log.info(f"N {n_div}: band {loop.cycles[-1].band}, loop gain {k_loop:.3f} LSB a code,"
+                      f" gain error {100 * error:+.1f} %, {len(loop.cycles)} cycles")
+    return loop, misses
+
+
 # ---------------------------------------------------------------------------
 # Reset
 # ---------------------------------------------------------------------------
 
 @cocotb.test()
 async def reset_leaves_no_unknown_output(dut):
-    dut.rst_n.value = 0
-    await Timer(1, unit="ps")
-    seen = unknown_bits(dut)
-    await reset(dut)
-    for name, bits in unknown_bits(dut).items():
-        seen.setdefault(name, []).extend(bits)
-
-    loop = Loop(dut, plants.Plant(plants.table_dco()))
-    for _ in range(64):
-        await loop.step()
-        for name, bits in unknown_bits(dut).items():
-            seen.setdefault(name, []).extend(bits)
-
-    count = sum(len(set(bits)) for bits in seen.values())
-    record_summary("unknown_after_reset_calibrating", count)
-    assert count == 0, f"unknown output bits {seen}"
+    await unknown_after_reset(dut, "unknown_after_reset_calibrating")
 
 
 # ---------------------------------------------------------------------------
 # Cold start at every N
 # ---------------------------------------------------------------------------
 
+# The cold starts at N = 12 and 14 open the mode-change cases below.
 @cocotb.test()
-@cocotb.parametrize(n_div=list(range(10, 17)))
+@cocotb.parametrize(n_div=[10, 11, 13, 15, 16])
 async def cold_start_locks(dut, n_div):
-    loop = await cold_start(dut, plants.table_dco(), n_div)
-    misses = []
-    if await settle_calibration(loop, CALIBRATION_CYCLES, misses) is not None:
-        k_loop, error = check_result(loop, misses)
-        dut._log.info(f"N {n_div}: band {loop.cycles[-1].band}, loop gain {k_loop:.3f} LSB a code,"
-                      f" gain error {100 * error:+.1f} %, {len(loop.cycles)} cycles")
+    _, misses = await calibrates(dut, plants.table_dco(), n_div)
     report(misses)
 
 
@@ -97,66 +84,70 @@ async def unreachable_target_fails_and_parks(dut):
 # Mode changes
 # ---------------------------------------------------------------------------
 
-async def write_and_relock(loop, addr, value, misses, label):
-    await loop.write(addr, value)
-    after = await loop.step()
-    check(not after.lock and after.step != harness.STEP_TRACK,
-          f"{label}: lock held or tracking kept after the write", misses)
-    loop.lock_outside_track = 0
-    if await settle_calibration(loop, CALIBRATION_CYCLES, misses, f"{label}: ") is not None:
-        check_result(loop, misses, f"{label}: ")
+async def relock_after_writes(dut, n_div, writes):
+    """Cold start, then each write in lock must drop lock and calibrate again."""
+    loop, misses = await calibrates(dut, plants.table_dco(), n_div)
+    for addr, value, label in writes:
+        if misses:
+            break
+        await loop.write(addr, value)
+        after = await loop.step()
+        check(not after.lock and after.step != STEP_TRACK,
+              f"{label}: lock held or tracking kept after the write", misses)
+        await recalibrates(loop, CALIBRATION_CYCLES, misses, f"{label}: ")
+    report(misses)
 
 
 @cocotb.test()
 async def n_written_both_ways_while_locked(dut):
-    loop = await cold_start(dut, plants.table_dco(), 12)
-    misses = []
-    await settle_calibration(loop, CALIBRATION_CYCLES, misses, "N = 12: ")
-    if not misses:
-        await write_and_relock(loop, ADDR_N, 16, misses, "N 12 to 16")
-    if not misses:
-        await write_and_relock(loop, ADDR_N, 10, misses, "N 16 to 10")
-    report(misses)
+    await relock_after_writes(dut, 12, [(ADDR_N, 16, "N 12 to 16"), (ADDR_N, 10, "N 16 to 10")])
 
 
 @cocotb.test()
 async def shunt_enable_toggled(dut):
-    loop = await cold_start(dut, plants.table_dco(), 14)
-    misses = []
-    await settle_calibration(loop, CALIBRATION_CYCLES, misses, "shunt on: ")
-    if not misses:
-        await write_and_relock(loop, ADDR_SHUNT_EN, 0, misses, "shunt off")
-    if not misses:
-        await write_and_relock(loop, ADDR_SHUNT_EN, 1, misses, "shunt on again")
-    report(misses)
+    await relock_after_writes(dut, 14, [(ADDR_SHUNT_EN, 0, "shunt off"),
+                                        (ADDR_SHUNT_EN, 1, "shunt on again")])
 
 
 # ---------------------------------------------------------------------------
 # Loop gain spread
 # ---------------------------------------------------------------------------
 
-async def calibrates(dut, dco, n_div, lsb=LSB):
-    loop = await cold_start(dut, dco, n_div, lsb)
-    misses = []
-    if await settle_calibration(loop, CALIBRATION_CYCLES, misses) is not None:
-        k_loop, error = check_result(loop, misses)
-        dut._log.info(f"band {loop.cycles[-1].band}, loop gain {k_loop:.3f} LSB a code,"
-                      f" gain error {100 * error:+.1f} %")
-    report(misses)
-    return loop
-
-
 @cocotb.test()
 @cocotb.parametrize(k_scale=[0.25, 4.0])
 async def dco_gain_spread(dut, k_scale):
     centers = (4.0, 5.0, 6.0, 7.0) if k_scale < 1 else (3.2, 4.5, 6.0, 7.5)
-    await calibrates(dut, linear_for_gain(k_scale, centers), 16)
+    _, misses = await calibrates(dut, linear_for_gain(k_scale, centers), 16)
+    report(misses)
 
 
 @cocotb.test()
 @cocotb.parametrize(lsb_ps=[2.0, 4.5])
 async def tdc_lsb_spread(dut, lsb_ps):
-    await calibrates(dut, plants.table_dco(), 16, lsb_ps * 1e-12)
+    _, misses = await calibrates(dut, plants.table_dco(), 16, lsb_ps * 1e-12)
+    report(misses)
+
+
+# ---------------------------------------------------------------------------
+# Column step under the code search's resolution
+# ---------------------------------------------------------------------------
+
+@cocotb.test()
+@cocotb.parametrize(lock_code=[4000.0, 4007.0])
+async def column_under_search_resolution(dut, lock_code):
+    """A column moves band 1 by 400 ppm, 0.41 of the 1/1024 that code search
+    resolves, so the code held while closing can run slow or fast by most of a
+    column and one nudge leaves a slow drift. With 5 GHz at lock_code the align
+    step nudges twice, up from K = 3996 or down from K = 4012."""
+    dco = plants.linear_bands([4e9, 5e9, 6e9, 7e9], 250e3, code_center=lock_code)
+    loop, misses = await calibrates(dut, dco, 16)
+    held = [code for index, code in enumerate(loop.aligned)
+            if index == 0 or code != loop.aligned[index - 1]]
+    dut._log.info(f"coarse counts held while closing: {held}, {len(loop.aligned)} cycles")
+    check(len(held) >= 3, f"the align step held {held}, fewer than two nudges", misses)
+    check(all(abs(code - held[0]) <= 2 for code in held),
+          f"the align step held {held}, beyond two columns of the code found", misses)
+    report(misses)
 
 
 # ---------------------------------------------------------------------------
@@ -167,9 +158,11 @@ async def tdc_lsb_spread(dut, lsb_ps):
 async def dco_above_6p25_ghz_at_n10(dut):
     """Band 0 runs from below 2.9 GHz to 6.3 GHz at its ceiling, where outq is 40 MHz."""
     dco = plants.linear_bands([3.0e9, 4.0e9, 5.0e9, 6.0e9], 2.0e6)
-    loop = await calibrates(dut, dco, 10)
+    loop, misses = await calibrates(dut, dco, 10)
     fastest = max(f for band, code, f in loop.probes)
-    assert fastest > 6.25e9, f"band search never ran the DCO above 6.25 GHz ({fastest / 1e9:.2f} GHz)"
+    check(fastest > 6.25e9, f"band search never ran the DCO above 6.25 GHz ({fastest / 1e9:.2f} GHz)",
+          misses)
+    report(misses)
 
 
 @cocotb.test()
@@ -179,9 +172,11 @@ async def lock_code_at_row_boundary(dut):
     k_dco = NOMINAL_K * 5e9 * LSB / 3.2e-9
     center = 5e9 - k_dco * (5120 + 2 * 20 - 4096)
     dco = plants.linear_bands([center - 1e9, center, center + 1e9, center + 2e9], k_dco, row_step=2.0)
-    loop = await calibrates(dut, dco, 16)
-    held = loop.cycles[-64:]
-    codes = [cycle.code for cycle in held]
-    assert abs(sum(codes) / len(codes) - 5120) < 16, \
-        f"lock codes {min(codes)} to {max(codes)} are not at the row boundary"
-    assert len({cycle.rows for cycle in held}) == 1, "a row line toggles in lock"
+    loop, misses = await calibrates(dut, dco, 16)
+    if not misses:
+        held = loop.cycles[-64:]
+        codes = [cycle.code for cycle in held]
+        check(abs(sum(codes) / len(codes) - 5120) < 16,
+              f"lock codes {min(codes)} to {max(codes)} are not at the row boundary", misses)
+        check(len({cycle.rows for cycle in held}) == 1, "a row line toggles in lock", misses)
+    report(misses)

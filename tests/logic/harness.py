@@ -16,8 +16,6 @@ from tests.logic.plant import Plant, table_dco
 
 T_REF_PS = 3200
 
-CEILINGS   = (720, 720, 720, 1023)
-FLOOR      = 16
 PARK       = 16
 PROBE_FINE = 4
 
@@ -90,6 +88,11 @@ class Loop:
                         ("code", "band", "n", "shunt_en", "row", "tdc", "early", "outq", "clk",
                          "lock", "cal_fail", "step")]
         self.sequencer = dut.u_sequencer
+
+        # band search's own ceilings and floor, in coarse counts
+        search = self.sequencer.u_band_search
+        self.ceilings = tuple(int(getattr(search, f"CEILING_{band}").value) for band in range(4))
+        self.floor = int(search.FLOOR.value)
 
     async def step(self):
         code_h, band_h, n_h, shunt_h, row_h, tdc_h, early_h, outq_h, clk, lock_h, fail_h, step_h = self.handles
@@ -237,12 +240,13 @@ def check_result(loop, misses, label="", gain_limit=0.08):
     code = sum(codes) / len(codes)
     f_target = target(last.n)
 
-    ratios = [plant.frequency(CEILINGS[band] * 8 + PROBE_FINE, band, shunt_en) / f_target
+    ratios = [plant.frequency(loop.ceilings[band] * 8 + PROBE_FINE, band, shunt_en) / f_target
               for band in range(4)]
     bands = measure.expected_bands(ratios)
     check(last.band in bands, f"{label}band {last.band}, expected one of {sorted(bands)}"
           f" (ceiling ratios {', '.join(f'{ratio:.3f}' for ratio in ratios)})", misses)
-    check(FLOOR * 8 <= code <= CEILINGS[last.band] * 8 + 15, f"{label}lock code {code:.0f} outside the band's codes", misses)
+    check(loop.floor * 8 <= code <= loop.ceilings[last.band] * 8 + 15,
+          f"{label}lock code {code:.0f} outside the band's codes", misses)
 
     rows = bin(loop.dut.row.value.to_unsigned()).count("1")
     k_loop = plant.dco.gain(code, last.band, plant.lsb, rows)
@@ -255,11 +259,14 @@ def check_result(loop, misses, label="", gain_limit=0.08):
 # Presets
 # ---------------------------------------------------------------------------
 
-def preset_of(dco, n_div, lsb, band=None, offset_ppm=0.0):
-    """Band, codes and gains that a calibration at this plant would leave."""
+def preset_of(dco, n_div, lsb, band=None, offset_ppm=0.0, ceilings=None):
+    """Band, codes and gains that a calibration at this plant would leave;
+    without a band, the ceilings (Loop.ceilings) choose it."""
     f_target = target(n_div) * (1 + offset_ppm * 1e-6)
     if band is None:
-        ratios = [dco.frequency(CEILINGS[b] * 8 + PROBE_FINE, b) / target(n_div) for b in range(4)]
+        if ceilings is None:
+            raise ValueError("a preset without a band needs band search's ceilings")
+        ratios = [dco.frequency(ceilings[b] * 8 + PROBE_FINE, b) / target(n_div) for b in range(4)]
         band = min(measure.expected_bands(ratios))
     code = dco.code_for(f_target, band)
     k_loop = dco.gain(code, band, lsb)

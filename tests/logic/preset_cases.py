@@ -2,22 +2,17 @@
 # preset_cases.py    logic bench cases that start from a preset
 # ---------------------------------------------------------------------------
 import cocotb
-from cocotb.triggers import Timer
 
 from model.loop import T_REF
 from tests.logic import measure, plant as plants
 from tests.logic.harness import (ADDR_BAND, ADDR_CALIBRATE, ADDR_KI, ADDR_KP, ADDR_N,
                                  ADDR_PRESET_CODE, ADDR_PRESET_INTEGRATOR, ADDR_SEL_CLK,
                                  ADDR_SEL_STROBE, ADDR_SHUNT_EN, STEP_BAND, STEP_TRACK, Loop,
-                                 check, check_result, gain_word, load_preset, preset_of,
-                                 record_summary, reset, settle_calibration, unknown_bits)
+                                 check, gain_word, load_preset, preset_of, recalibrates, report,
+                                 reset, unknown_after_reset)
 
 N_DIV = 16
 LSB   = 3e-12
-
-
-def report(misses):
-    assert not misses, "; ".join(misses)
 
 
 async def preset_start(dut, lsb=LSB, phase_error=0.0, offset_ppm=0.0, dco=None):
@@ -26,8 +21,8 @@ async def preset_start(dut, lsb=LSB, phase_error=0.0, offset_ppm=0.0, dco=None):
     offset_ppm moves the plant, so the preset runs that far off."""
     dco = dco or plants.table_dco()
     await reset(dut)
-    preset = preset_of(dco, N_DIV, lsb)
     loop = Loop(dut, plants.Plant(dco, lsb=lsb, phase_error=phase_error))
+    preset = preset_of(dco, N_DIV, lsb, ceilings=loop.ceilings)
     check_writes = await load_preset(loop, preset, N_DIV)
     assert check_writes, "a preset write was refused"
     if offset_ppm:
@@ -42,22 +37,7 @@ async def preset_start(dut, lsb=LSB, phase_error=0.0, offset_ppm=0.0, dco=None):
 
 @cocotb.test()
 async def reset_leaves_no_unknown_output(dut):
-    dut.rst_n.value = 0
-    await Timer(1, unit="ps")
-    seen = unknown_bits(dut)
-    await reset(dut)
-    for name, bits in unknown_bits(dut).items():
-        seen.setdefault(name, []).extend(bits)
-
-    loop = Loop(dut, plants.Plant(plants.table_dco()))
-    for _ in range(64):
-        await loop.step()
-        for name, bits in unknown_bits(dut).items():
-            seen.setdefault(name, []).extend(bits)
-
-    count = sum(len(set(bits)) for bits in seen.values())
-    record_summary("unknown_after_reset_preset", count)
-    assert count == 0, f"unknown output bits {seen}"
+    await unknown_after_reset(dut, "unknown_after_reset_preset")
 
 
 # ---------------------------------------------------------------------------
@@ -155,9 +135,7 @@ async def loss_of_lock_reenters_band_search(dut):
               f" not band search", misses)
         saturated = sum(abs(cycle.e_lsb) == 3.5 for cycle in loop.cycles[start:])
         check(saturated >= 16, f"lock lost after {saturated} saturated cycles", misses)
-        loop.lock_outside_track = 0
-        if await settle_calibration(loop, 40000, misses, "after the loss: ") is not None:
-            check_result(loop, misses, "after the loss: ")
+        await recalibrates(loop, 40000, misses, "after the loss: ")
     report(misses)
 
 
@@ -182,9 +160,7 @@ async def preset_lock_rule(dut):
     await loop.write(ADDR_CALIBRATE, 1)
     after = await loop.step()
     check(not after.lock, "lock held after the calibrate bit was set", misses)
-    loop.lock_outside_track = 0
-    if await settle_calibration(loop, 40000, misses, "calibrating: ") is not None:
-        check_result(loop, misses, "calibrating: ")
+    await recalibrates(loop, 40000, misses, "calibrating: ")
     report(misses)
 
 
