@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import dco, noise, spice, tdc  # noqa: E402
+from bench import dco, estimate, noise, spice, tdc  # noqa: E402
 from model import calibration, jitter, measure, zdomain  # noqa: E402
 
 ROOT           = spice.ROOT
@@ -20,23 +20,6 @@ F_REF          = 312.5e6
 T_REF          = 1 / F_REF
 F_TARGET_HZ    = 5.0e9
 DIVIDERS       = range(10, 17)
-
-# ring at a held VRING
-DROP_MIN_V     = 0.15
-CEILING_SPAN_V = 0.06
-SPAN_BELOW_V   = 0.05
-DELTA_V        = 0.005
-SUPPLY_STEP    = 0.01
-LOG_SLOPE      = 10.0
-
-# frequency against band 3's at a fixed VRING, band 0 to band 3 (dco bench, tt_25c)
-BAND_RATIOS    = (0.50, 0.60, 0.77, 1.0)
-
-# DCR network sweeps
-SWEEP_LOW      = 0.40
-SWEEP_TOP_V    = 0.05
-SWEEP_STEP_V   = 0.005
-ROW_CODES      = 256
 
 # settled reading at the 5 GHz code
 SETTLE_RUNS    = 3
@@ -142,107 +125,46 @@ def tdc_curve(corner, workdir):
 # DCO near each N's lock code
 # ===========================================================================
 
-class RingCurve:
-    """f(V) and I(V) of one band at a held VRING, fitted in log."""
-
-    def __init__(self, points, reference=None):
-        v = np.array([p["vring"] for p in points])
-        f = np.array([p["f_hz"] for p in points])
-        i = np.array([p["i_ring"] for p in points])
-        if reference is None:
-            self.f, self.f_slope = calibration.fit_log(v, f, degree=min(2, len(v) - 1))
-            self.i, self.i_slope = calibration.fit_log(v, i, degree=min(2, len(v) - 1))
-        else:
-            # two points: the reference band's shape with a linear correction
-            f_fit, f_d = calibration.fit_log(v, f / reference.f(v), degree=1)
-            i_fit, i_d = calibration.fit_log(v, i / reference.i(v), degree=1)
-            self.f = lambda x: reference.f(x) * f_fit(x)
-            self.f_slope = lambda x: reference.f_slope(x) * f_fit(x) + reference.f(x) * f_d(x)
-            self.i = lambda x: reference.i(x) * i_fit(x)
-            self.i_slope = lambda x: reference.i_slope(x) * i_fit(x) + reference.i(x) * i_d(x)
-
-
-class Network:
-    """Current that the DCR and shunt deliver into VRING, against code and VRING."""
-
-    def __init__(self, codes, levels, table):
-        self.codes = np.asarray(codes, float)
-        self.levels = np.asarray(levels, float)
-        self.table = np.asarray(table, float)
-        if self.table.shape != (self.codes.size, self.levels.size) or not np.all(np.isfinite(self.table)):
-            raise ModelBenchError(f"network table of shape {self.table.shape} for {self.codes.size} codes"
-                                  f" and {self.levels.size} levels")
-
-    def current(self, code, v):
-        by_code = np.array([np.interp(v, self.levels, row) for row in self.table])
-        return float(np.interp(code, self.codes, by_code))
-
-    def slope_v(self, code, v):
-        step = self.levels[1] - self.levels[0]
-        return (self.current(code, v + step) - self.current(code, v - step)) / (2 * step)
-
-    def code_at(self, v, target):
-        by_code = np.array([np.interp(v, self.levels, row) for row in self.table])
-        if np.any(np.diff(by_code) <= 0):
-            raise ModelBenchError(f"network current does not rise with code at {v:.3f} V")
-        if not by_code[0] <= target <= by_code[-1]:
-            raise ModelBenchError(f"{target * 1e3:.3f} mA lies outside the codes' currents at {v:.3f} V")
-        return float(np.interp(target, by_code, self.codes))
-
-
-def fine_code_pair(code):
-    """A code and the next, differing in exactly one fine line."""
-    for low in (code, code - 1):
-        if 0 <= low < dco.CODE_MAX:
-            before, after = dco.line_levels(low), dco.line_levels(low + 1)
-            changed = [line for line in before if before[line] != after[line]]
-            if len(changed) == 1 and changed[0].startswith("fine"):
-                return low, low + 1
-    raise ModelBenchError(f"no single fine step next to code {code}")
-
-
-def frequency_floor(f_hz, band, reference_band, vring, reference_vring):
-    """A frequency under the ring's at a held VRING, to size a level's run."""
-    scale = np.exp(LOG_SLOPE * min(vring - reference_vring, 0.0))
-    scale *= min(BAND_RATIOS[band] / BAND_RATIOS[reference_band], 1.0)
-    return 0.8 * f_hz * scale
-
-
-def solve(function, low, high):
-    """Root of a rising function between two VRING levels, by bisection."""
-    if not function(low) < 0 < function(high):
-        raise ModelBenchError(f"no root between {low:.4f} and {high:.4f} V")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if function(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
-def lock_band(corner, workdir, text, runs):
-    """Slowest band whose ceiling (VRING at VDD less the least drop) clears 5 GHz by the band margin.
-
-    Every band is run at its ceiling and a little below, since the cold starts
-    need all four curves.
-    """
+def lock_points(corner, workdir, text, figures):
+    """Band, VRING, code and k_dco at every N from the ring's curves and the DCR network."""
     vdd = spice.corner(corner)["vdd"]
-    ceiling = vdd - DROP_MIN_V
-    levels = [(ceiling - CEILING_SPAN_V, 1.0), (ceiling, 1.0)]
 
-    # the fastest band first, whose frequencies size the slower bands' runs
-    top = dco.BANDS - 1
-    floors = [frequency_floor(F_TARGET_HZ, top, top, v, ceiling) for v, _ in levels]
-    runs[top] = noise.ring_levels(corner, Path(workdir) / f"ring_b{top}", text, top, levels, floors)
-    for band in range(top):
-        floors = [0.85 * point["f_hz"] * BAND_RATIOS[band] / BAND_RATIOS[top] for point in runs[top]]
-        runs[band] = noise.ring_levels(corner, Path(workdir) / f"ring_b{band}", text, band, levels, floors)
-    for band in range(dco.BANDS):
-        if runs[band][1]["f_hz"] >= dco.BAND_MARGIN * F_TARGET_HZ:
-            return band
-    raise ModelBenchError(f"no band reaches {F_TARGET_HZ / 1e9:.3f} GHz x {dco.BAND_MARGIN} at a "
-                          f"{DROP_MIN_V} V drop")
+    # network, every band about its ceiling, and the DC lock estimate
+    lock = estimate.lock_estimate(corner, workdir, F_TARGET_HZ, text=text)
+    network, runs, band16 = lock["network"], lock["runs"], lock["band"]
+    figures["n16_code_estimate"] = lock["code"]
+    for band, ceiling in lock["ceilings"].items():
+        figures[f"band{band}_ceiling_code"] = ceiling["code_int"]
+        figures[f"band{band}_ceiling_ghz"] = ceiling["f_hz"] / 1e9
+
+    # lock band's curve from the estimate, the other bands in its shape
+    slopes = lock["slopes"]
+    base, up, supply = slopes["base"], slopes["up"], slopes["supply"]
+    ring = {band16: lock["curves"][band16]}
+    for band in runs:
+        if band != band16:
+            ring[band] = estimate.RingCurve(runs[band], reference=ring[band16])
+
+    codes = estimate.row_codes()
+    curves = {b: [float(ring[b].f(estimate.settled_vring(network, ring[b], c))) for c in codes]
+              for b in sorted(ring)}
+    edges = [(curves[b][0] / 1e9, curves[b][-1] / 1e9) for b in sorted(ring)]
+    results = {16: estimate.lock_point(network, ring[band16], band16, F_TARGET_HZ)}
+    for n_div in DIVIDERS:
+        if n_div != 16:
+            band = dco.choose_band(edges, n_div * F_REF / 1e9)
+            results[n_div] = estimate.lock_point(network, ring[band], band, n_div * F_REF)
+
+    local = {"band": band16, "vring": results[16]["vring"], "f_hz": results[16]["f_hz"],
+             "i_ring": float(ring[band16].i(results[16]["vring"])),
+             "k_vring": (up["f_hz"] - base["f_hz"]) / estimate.DELTA_V,
+             "g_ring": (up["i_ring"] - base["i_ring"]) / estimate.DELTA_V,
+             "df_dvdd_held": (supply["f_hz"] - base["f_hz"]) / (estimate.SUPPLY_STEP * vdd),
+             "kdco_hz": results[16]["kdco_hz"], "code": int(round(results[16]["code"])),
+             "curves": {"codes": codes, "f_hz": [curves[b] for b in sorted(curves)]}}
+    for band, (f_low, f_high) in enumerate(edges):
+        figures[f"band{band}_low_ghz"], figures[f"band{band}_high_ghz"] = f_low, f_high
+    return results, local
 
 
 def settled_check(corner, workdir, band, code, k_dco):
@@ -261,67 +183,6 @@ def settled_check(corner, workdir, band, code, k_dco):
     if abs(error) > TOLERANCE_PPM:
         raise ModelBenchError(f"code {code} settles {error:+.0f} ppm from {F_TARGET_HZ / 1e9:.3f} GHz")
     return code, reading, error
-
-
-def lock_points(corner, workdir, text, figures):
-    """Band, VRING, code and k_dco at every N from the ring's curves and the DCR network."""
-    vdd = spice.corner(corner)["vdd"]
-
-    # network current against code and VRING
-    sweep = np.arange(SWEEP_LOW * vdd, vdd - SWEEP_TOP_V, SWEEP_STEP_V)
-    grid = sorted(set(range(0, dco.CODE_MAX, ROW_CODES)) | {dco.CODE_MAX})
-    pair = fine_code_pair(grid[len(grid) // 2])
-    codes = sorted(set(grid) | set(pair))
-    table = noise.dc_currents(corner, Path(workdir) / "network_dc", text, codes, sweep)
-    network = Network(grid, sweep, [table[codes.index(c)] for c in grid])
-    fine_current = table[codes.index(pair[1])] - table[codes.index(pair[0])]
-    low, high = sweep[1], sweep[-2]
-
-    # lock band at its ceiling, then its curve about the 5 GHz VRING
-    runs = {}
-    band16 = lock_band(corner, workdir, text, runs)
-    first = RingCurve(runs[band16])
-    v16 = solve(lambda v: first.f(v) - F_TARGET_HZ, low, high)
-    levels = [(v16 - SPAN_BELOW_V, 1.0), (v16, 1.0), (v16 + DELTA_V, 1.0), (v16, 1 + SUPPLY_STEP)]
-    floors = [frequency_floor(F_TARGET_HZ, band16, band16, v, v16) for v, _ in levels]
-    points = noise.ring_levels(corner, Path(workdir) / f"ring_b{band16}_lock", text, band16, levels, floors)
-    base, up, supply = points[1], points[2], points[3]
-    ring = {band16: RingCurve([p for p in points + runs[band16] if p["vdd_scale"] == 1.0])}
-    for band in runs:
-        if band != band16:
-            ring[band] = RingCurve(runs[band], reference=ring[band16])
-
-    def vring_at(code, curve):
-        return calibration.settle_vring(lambda v: network.current(code, v), curve.i, low, high)
-
-    def point(band, target):
-        curve = ring[band]
-        v_low, v_high = vring_at(0, curve), vring_at(dco.CODE_MAX, curve)
-        if not curve.f(v_low) <= target <= curve.f(v_high):
-            raise ModelBenchError(f"{target / 1e9:.4f} GHz is outside band {band}")
-        v = solve(lambda x: curve.f(x) - target, v_low, v_high)
-        code = network.code_at(v, curve.i(v))
-        k_dco = calibration.dco_gain(curve.f_slope(v), curve.i_slope(v),
-                                     float(np.interp(v, sweep, fine_current)), network.slope_v(code, v))
-        return {"band": band, "vring": v, "code": code, "kdco_hz": k_dco}
-
-    curves = {b: [float(ring[b].f(vring_at(c, ring[b]))) for c in grid] for b in sorted(ring)}
-    edges = [(curves[b][0] / 1e9, curves[b][-1] / 1e9) for b in sorted(ring)]
-    results = {16: point(band16, F_TARGET_HZ)}
-    for n_div in DIVIDERS:
-        if n_div != 16:
-            results[n_div] = point(dco.choose_band(edges, n_div * F_REF / 1e9), n_div * F_REF)
-
-    local = {"band": band16, "vring": results[16]["vring"], "f_hz": float(ring[band16].f(results[16]["vring"])),
-             "i_ring": float(ring[band16].i(results[16]["vring"])),
-             "k_vring": (up["f_hz"] - base["f_hz"]) / DELTA_V,
-             "g_ring": (up["i_ring"] - base["i_ring"]) / DELTA_V,
-             "df_dvdd_held": (supply["f_hz"] - base["f_hz"]) / (SUPPLY_STEP * vdd),
-             "kdco_hz": results[16]["kdco_hz"], "code": int(round(results[16]["code"])),
-             "curves": {"codes": grid, "f_hz": [curves[b] for b in sorted(curves)]}}
-    for band, (f_low, f_high) in enumerate(edges):
-        figures[f"band{band}_low_ghz"], figures[f"band{band}_high_ghz"] = f_low, f_high
-    return results, local
 
 
 # ===========================================================================
@@ -536,7 +397,7 @@ def main(argv=None):
     status = 0
     try:
         measure_corner(args.corner, workdir, figures, cpu, settled=args.settled_check)
-    except (spice.SimulationError, ModelBenchError, calibration.CalibrationError, jitter.JitterError,
+    except (spice.SimulationError, ModelBenchError, estimate.EstimateError, calibration.CalibrationError, jitter.JitterError,
             measure.MeasurementError, zdomain.LoopError, noise.BenchError, KeyError, ValueError,
             OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
