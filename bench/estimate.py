@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import dco, noise, spice  # noqa: E402
@@ -16,13 +17,16 @@ from model import calibration  # noqa: E402
 
 F_TARGET_HZ    = 5.0e9
 
-# ring at a held VRING, three levels up to the band's ceiling, then the lock band at its estimate
+# ring at a held VRING: every band at two levels up to its ceiling, then the
+# lock band at its estimate and just under code 0's VRING
 DROP_MIN_V     = 0.15
-CEILING_SPAN_V = 0.06
-BAND_LEVELS    = 3
+TOP_SPAN_V     = 0.06
+BOTTOM_MARGIN  = 0.005
 DELTA_V        = 0.005
 SUPPLY_STEP    = 0.01
-LOG_SLOPE      = 10.0
+LOG_SLOPE      = 8.0
+FLOOR_SHARE    = 0.85
+EXTRAPOLATED   = 0.6
 
 # frequency against band 3's at a fixed VRING, band 0 to band 3 (dco bench, tt_25c)
 BAND_RATIOS    = (0.50, 0.60, 0.77, 1.0)
@@ -43,18 +47,55 @@ class EstimateError(RuntimeError):
 # Ring and network
 # ===========================================================================
 
+def log_interpolant(x, y):
+    """Value and slope functions through every point, monotone cubic in log y.
+
+    Beyond the end points log y goes on along the end slopes. A least-squares
+    fit over the band's whole span missed its own points near 5 GHz by up to
+    1 %, which moved the ISF's kicks off their phases over 60 cycles.
+    """
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2 or not np.all(np.isfinite(x)) or np.any(~(y > 0)):
+        raise EstimateError(f"two or more points of positive value are needed, not {x.size}")
+    order = np.argsort(x)
+    x, log_y = x[order], np.log(y[order])
+    if np.any(np.diff(x) <= 0):
+        raise EstimateError("two points share one level")
+    if x.size == 2:
+        rate = (log_y[1] - log_y[0]) / (x[1] - x[0])
+        log_value = lambda v: log_y[0] + rate * (np.asarray(v, float) - x[0])
+        log_slope = lambda v: np.full_like(np.asarray(v, float), rate)
+    else:
+        spline = PchipInterpolator(x, log_y, extrapolate=False)
+        derivative = spline.derivative()
+        ends = (float(derivative(x[0])), float(derivative(x[-1])))
+
+        def log_value(v):
+            v = np.asarray(v, float)
+            inside = spline(np.clip(v, x[0], x[-1]))
+            return inside + np.where(v < x[0], ends[0] * (v - x[0]), 0.0) + np.where(v > x[-1], ends[1] * (v - x[-1]), 0.0)
+
+        def log_slope(v):
+            v = np.asarray(v, float)
+            return np.where(v < x[0], ends[0], np.where(v > x[-1], ends[1], derivative(np.clip(v, x[0], x[-1]))))
+
+    value = lambda v: np.exp(log_value(v))
+    return value, lambda v: value(v) * log_slope(v)
+
+
 class RingCurve:
-    """f(V) and I(V) of one band at a held VRING, fitted in log."""
+    """f(V) and I(V) of one band at a held VRING."""
 
     def __init__(self, points, reference=None):
         v = np.array([p["vring"] for p in points])
         f = np.array([p["f_hz"] for p in points])
         i = np.array([p["i_ring"] for p in points])
         if reference is None:
-            self.f, self.f_slope = calibration.fit_log(v, f, degree=min(2, len(v) - 1))
-            self.i, self.i_slope = calibration.fit_log(v, i, degree=min(2, len(v) - 1))
+            self.f, self.f_slope = log_interpolant(v, f)
+            self.i, self.i_slope = log_interpolant(v, i)
         else:
-            # two points: the reference band's shape with a linear correction
+            # the reference band's shape with a linear correction
             f_fit, f_d = calibration.fit_log(v, f / reference.f(v), degree=1)
             i_fit, i_d = calibration.fit_log(v, i / reference.i(v), degree=1)
             self.f = lambda x: reference.f(x) * f_fit(x)
@@ -158,7 +199,7 @@ def settled_vring(network, curve, code):
     """VRING where the network's current at a code meets the ring's."""
     low, high = network.bounds
     try:
-        return calibration.settle_vring(lambda v: network.current(code, v), curve.i, low, high)
+        return calibration.settle_vring(lambda v: network.current(code, v), lambda v: float(curve.i(v)), low, high)
     except calibration.CalibrationError as error:
         raise EstimateError(f"code {code}: {error}") from error
 
@@ -185,8 +226,9 @@ def lock_point(network, curve, band, f_target_hz):
         raise EstimateError(f"{f_target_hz / 1e9:.4f} GHz is outside band {band}")
     v = solve(lambda x: curve.f(x) - f_target_hz, v_low, v_high)
     code = network.code_at(v, curve.i(v))
-    k_dco = calibration.dco_gain(curve.f_slope(v), curve.i_slope(v), network.fine_step(v), network.slope_v(code, v))
-    return {"band": band, "vring": v, "code": code, "kdco_hz": k_dco, "f_hz": float(curve.f(v))}
+    k_dco = calibration.dco_gain(float(curve.f_slope(v)), float(curve.i_slope(v)), network.fine_step(v),
+                                 network.slope_v(code, v))
+    return {"band": band, "vring": float(v), "code": code, "kdco_hz": float(k_dco), "f_hz": float(curve.f(v))}
 
 
 def slowest_band(ceiling_hz, f_target_hz, margin=dco.BAND_MARGIN):
@@ -219,29 +261,30 @@ def network_sweep(corner, workdir, text):
 
 
 def band_runs(corner, workdir, text, bands, f_target_hz=F_TARGET_HZ):
-    """Each band at its ceiling and below, the fastest first so its frequencies size the slower runs."""
+    """Each band at its ceiling and TOP_SPAN_V below, the fastest first, each band's
+    frequencies sizing the next slower band's run."""
     ceiling = spice.corner(corner)["vdd"] - DROP_MIN_V
-    levels = [(ceiling - CEILING_SPAN_V * (1 - k / (BAND_LEVELS - 1)), 1.0) for k in range(BAND_LEVELS)]
+    levels = [(ceiling - TOP_SPAN_V, 1.0), (ceiling, 1.0)]
     runs = {}
-    reference = None
+    faster = None
     for band in sorted(bands, reverse=True):
-        if reference is None:
+        if faster is None:
             floors = [frequency_floor(f_target_hz, band, band, v, ceiling) for v, _ in levels]
         else:
-            top, points = reference
-            floors = [0.85 * point["f_hz"] * BAND_RATIOS[band] / BAND_RATIOS[top] for point in points]
+            ratio = BAND_RATIOS[band] / BAND_RATIOS[faster]
+            floors = [FLOOR_SHARE * point["f_hz"] * ratio for point in runs[faster]]
         runs[band] = noise.ring_levels(corner, Path(workdir) / f"ring_b{band}", text, band, levels, floors)
-        if reference is None:
-            reference = (band, runs[band])
+        faster = band
     return runs
 
 
-def slope_run(corner, workdir, text, band, vring, f_target_hz=F_TARGET_HZ):
-    """The band at vring, DELTA_V above it, and at vring with VDD raised by SUPPLY_STEP."""
-    levels = [(vring, 1.0), (vring + DELTA_V, 1.0), (vring, 1 + SUPPLY_STEP)]
-    floors = [frequency_floor(f_target_hz, band, band, v, vring) for v, _ in levels]
+def slope_run(corner, workdir, text, band, vring, curve, bottom):
+    """The band at vring, DELTA_V above it, at vring with VDD raised by SUPPLY_STEP,
+    and at bottom."""
+    levels = [(vring, 1.0), (vring + DELTA_V, 1.0), (vring, 1 + SUPPLY_STEP), (bottom, 1.0)]
+    floors = [FLOOR_SHARE * float(curve.f(v)) for v, _ in levels[:3]] + [EXTRAPOLATED * float(curve.f(bottom))]
     points = noise.ring_levels(corner, Path(workdir) / f"ring_b{band}_lock", text, band, levels, floors)
-    return dict(zip(("base", "up", "supply"), points))
+    return dict(zip(("base", "up", "supply", "bottom"), points))
 
 
 # ===========================================================================
@@ -251,7 +294,7 @@ def slope_run(corner, workdir, text, band, vring, f_target_hz=F_TARGET_HZ):
 def lock_estimate(corner, workdir, f_target_hz=F_TARGET_HZ, band=None, text=None):
     """Band, code, VRING and k_dco at the target from DC balance, with each run band's ceiling.
 
-    The bands' three levels give a first VRING, where a second run of the lock
+    The bands' two levels give a first VRING, where a second run of the lock
     band adds the points that set its curve there. With band given, only that
     band is run and only its ceiling is given.
     """
@@ -268,10 +311,13 @@ def lock_estimate(corner, workdir, f_target_hz=F_TARGET_HZ, band=None, text=None
     if band is None:
         band = slowest_band({b: c["f_hz"] for b, c in ceilings.items()}, f_target_hz)
 
-    # lock band refitted with its points at the first estimate
+    # Lock band refitted with points at the first estimate and just under code
+    # 0's VRING. Levels held only about the ceiling left the bottom of the
+    # band to extrapolation, which at ff_125c put band 0 at code 0 about 4 % fast.
     first = lock_point(network, curves[band], band, f_target_hz)
-    slopes = slope_run(corner, workdir, text, band, first["vring"], f_target_hz)
-    curves[band] = RingCurve(runs[band] + [slopes["base"], slopes["up"]])
+    bottom = settled_vring(network, curves[band], network.codes[0]) - BOTTOM_MARGIN
+    slopes = slope_run(corner, workdir, text, band, first["vring"], curves[band], bottom)
+    curves[band] = RingCurve(runs[band] + [slopes["base"], slopes["up"], slopes["bottom"]])
     point = lock_point(network, curves[band], band, f_target_hz)
     ceilings[band] = band_ceiling(network, curves[band], vdd)
     return {"corner": spice.corner(corner)["name"], "band": band, "code": point["code"],

@@ -174,7 +174,9 @@ def test_fine_pair_steps_back_at_a_full_fine_bank():
 
 def test_frequency_floor_stays_under_the_ring_frequency():
     assert estimate.frequency_floor(5e9, 2, 2, 0.52, 0.52) == pytest.approx(4.0e9)
-    assert estimate.frequency_floor(5e9, 2, 2, 0.45, 0.52) < 4.0e9 * np.exp(-0.6)
+    below = 4.0e9 * np.exp(-estimate.LOG_SLOPE * 0.07)
+    assert estimate.frequency_floor(5e9, 2, 2, 0.45, 0.52) == pytest.approx(below)
+    assert estimate.LOG_SLOPE > 5.0
     assert estimate.frequency_floor(5e9, 2, 2, 0.60, 0.52) == pytest.approx(4.0e9)
     slower = estimate.BAND_RATIOS[0] / estimate.BAND_RATIOS[2]
     assert estimate.frequency_floor(5e9, 0, 2, 0.52, 0.52) == pytest.approx(4.0e9 * slower)
@@ -185,3 +187,54 @@ def test_solve_finds_a_rising_root_and_refuses_none():
     assert estimate.solve(lambda v: v - 0.47, 0.4, 0.6) == pytest.approx(0.47, abs=1e-12)
     with pytest.raises(estimate.EstimateError):
         estimate.solve(lambda v: v - 0.7, 0.4, 0.6)
+
+
+# -----------------------------------------------------------------------------
+# Ring curve through its points
+# -----------------------------------------------------------------------------
+
+def ring_points(levels, vdd_scale=1.0):
+    return [{"vring": v, "f_hz": 5e9 * np.exp(10 * (v - 0.5) - 20 * (v - 0.5) ** 2),
+             "i_ring": 4e-3 * np.exp(5 * (v - 0.5)), "vdd_scale": vdd_scale} for v in levels]
+
+
+def test_ring_curve_passes_through_every_point():
+    points = ring_points([0.42, 0.47, 0.505, 0.51, 0.55])
+    curve = estimate.RingCurve(points[::-1])
+    for point in points:
+        assert curve.f(point["vring"]) == pytest.approx(point["f_hz"], rel=1e-9)
+        assert curve.i(point["vring"]) == pytest.approx(point["i_ring"], rel=1e-9)
+
+
+def test_ring_curve_slope_between_close_points():
+    # between 0.505 and 0.51 the slope is the secant's within its curvature
+    curve = estimate.RingCurve(ring_points([0.42, 0.47, 0.505, 0.51, 0.55]))
+    v = 0.5075
+    exact = 5e9 * np.exp(10 * (v - 0.5) - 20 * (v - 0.5) ** 2) * (10 - 40 * (v - 0.5))
+    assert curve.f_slope(v) == pytest.approx(exact, rel=0.01)
+    assert curve.i_slope(v) == pytest.approx(5 * 4e-3 * np.exp(5 * (v - 0.5)), rel=0.01)
+
+
+def test_ring_curve_extends_along_its_end_slopes():
+    curve = estimate.RingCurve(ring_points([0.45, 0.50, 0.55]))
+    below, end = curve.f(0.40), curve.f(0.45)
+    rate = curve.f_slope(0.45) / end
+    assert below == pytest.approx(end * np.exp(-0.05 * rate), rel=1e-9)
+    assert curve.f(0.60) > curve.f(0.55)
+
+
+def test_ring_curve_of_two_points_is_straight_in_log():
+    curve = estimate.RingCurve(ring_points([0.45, 0.55]))
+    f_low, f_high = ring_points([0.45, 0.55])[0]["f_hz"], ring_points([0.45, 0.55])[1]["f_hz"]
+    assert curve.f(0.50) == pytest.approx(np.sqrt(f_low * f_high), rel=1e-9)
+
+
+def test_ring_curve_refuses_a_garbled_set_of_points():
+    with pytest.raises(estimate.EstimateError):
+        estimate.RingCurve(ring_points([0.5]))
+    with pytest.raises(estimate.EstimateError):
+        estimate.RingCurve(ring_points([0.5, 0.5, 0.55]))
+    points = ring_points([0.45, 0.50, 0.55])
+    points[1]["f_hz"] = -1.0
+    with pytest.raises(estimate.EstimateError):
+        estimate.RingCurve(points)
