@@ -11,3 +11,7 @@ The rise was unchanged when the phase muxes and buffers were replaced by inverte
 ## 3 Fix
 
 bench/settle.py reads a single run in 1 ns windows from 3 ns on, which agree within 50 ppm once the rise has slowed, at about 8 ns at tt_25c. A run that ends before that is repeated with twice the windows. The closed loop's deck, held in reset, must be given the same time before its preset code is judged.
+
+## 4 Code steps
+
+A stepped run at the N = 16 lock code (tt_25c band 1 code 7055 and ss_125c band 3 code 5029, schematic) showed that a step across a row boundary is far slower to settle than its size suggests. From 6911 to 6912 at tt_25c (one row line on, 31 column and 7 fine lines off) the period-by-period frequency fell from 4.971 to 4.961 GHz over 1.6 ns after a 0.3 ns guard, and on the way back to 6911 it fell from 5.079 to 4.949 GHz and was still 1200 ppm off its level 2 ns after the step. A column step (7055 to 7056, one column line on and 7 fine lines off) moved it by about 600 ppm for 1.5 ns. ss_125c showed the same shape. The lines' kit inverters switch the gates of large DCR and shunt cells, whose charge lands on VRING and on the SSA's output. With 0.3 ns guards and 0.5 ns windows most segments did not settle, so the stepped reading of row steps needs guards of about 4 ns after a row switch and 2 ns after a column switch.
