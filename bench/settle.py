@@ -26,14 +26,16 @@ FIRST_WINDOWS  = 6
 MAX_WINDOWS    = 12
 SKIP_RISES     = 2
 
-# Codes stepped within one run. A step of a few codes disturbs the deck far
-# less than a start, so its segment reads 0.5 ns windows after a 0.3 ns
-# guard. At tt_25c a step of 7 % still moved the frequency by 300 ppm in
-# 0.5 ns after 3 ns, so larger steps wait longer, and the precise figures
-# are read as code pairs that come back to their first code.
+# Codes stepped within one run. A step of fine lines alone settles within
+# 0.3 ns. A column switch moved the frequency by 600 ppm for 1.5 ns, and a
+# row switch, which turns 39 lines over, by 1200 ppm 2 ns after it, so each
+# waits longer before its 0.5 ns windows. The precise figures are read as
+# code pairs that come back to their first code.
 STEP_WINDOW_NS = 0.5
 STEP_WINDOWS   = 2
-STEP_GUARDS_NS = ((16, 0.3), (1024, 2.0), (8191, 4.0))
+FINE_GUARD_NS  = 0.3
+COLUMN_GUARD_NS = 2.0
+ROW_GUARD_NS   = 4.0
 
 # A 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm,
 # against 10 ppm at 1 ps, so the settled runs keep the 1 ps step.
@@ -244,6 +246,16 @@ def run_length_ns(windows, f_hz, window_ns=WINDOW_NS, skip_rises=SKIP_RISES):
     return (skip_rises + windows * math.ceil(window_ns / period_ns) + 2) * period_ns
 
 
+def step_guard_ns(before, after):
+    """Wait after a code step, by the widest kind of DCR line it switches."""
+    (row_a, column_a, _), (row_b, column_b, _) = dco.split_code(before), dco.split_code(after)
+    if row_a != row_b:
+        return ROW_GUARD_NS
+    if column_a != column_b:
+        return COLUMN_GUARD_NS
+    return FINE_GUARD_NS
+
+
 def schedule_times(codes, f_hz, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS):
     """Start of every code's segment and its guard in ns, and the stop time, for codes stepped in one run.
 
@@ -257,7 +269,7 @@ def schedule_times(codes, f_hz, first_windows=FIRST_WINDOWS, step_windows=STEP_W
     starts, guards = [0.0], [0.0]
     stop = SKIP_NS + run_length_ns(first_windows, guesses[0])
     for before, after, guess in zip(codes, codes[1:], guesses[1:]):
-        guard = next(ns for size, ns in STEP_GUARDS_NS if abs(after - before) <= size)
+        guard = step_guard_ns(before, after)
         starts.append(stop)
         guards.append(guard)
         stop += guard + run_length_ns(step_windows, guess, STEP_WINDOW_NS, skip_rises=0)

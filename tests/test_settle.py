@@ -263,12 +263,15 @@ def test_schedule_times_known_answer():
     starts, guards, stop = settle.schedule_times([6000, 6007, 6300, 0], 5e9, first_windows=3, step_windows=2)
     first = settle.SKIP_NS + (2 + 3 * 5 + 2) * 0.2
     step = (2 * 3 + 2) * 0.2
-    assert guards == [0.0, 0.3, 2.0, 4.0]
-    assert starts == pytest.approx([0, first, first + 0.3 + step, first + 2.3 + 2 * step])
-    assert stop == pytest.approx(first + 6.3 + 3 * step)
+    assert guards == [0.0, 0.3, 4.0, 4.0]
+    assert starts == pytest.approx([0, first, first + 0.3 + step, first + 4.3 + 2 * step])
+    assert stop == pytest.approx(first + 8.3 + 3 * step)
     # each segment sized by its own code's frequency: 0.5 ns is 2 periods at 2.5 GHz
     starts, guards, stop = settle.schedule_times([8191, 0], [5e9, 2.5e9], first_windows=3, step_windows=2)
     assert stop == pytest.approx(first + 4.0 + (2 * 2 + 2) * 0.4)
+    assert settle.step_guard_ns(7055, 7048) == settle.FINE_GUARD_NS
+    assert settle.step_guard_ns(7055, 7056) == settle.COLUMN_GUARD_NS
+    assert settle.step_guard_ns(6911, 6912) == settle.ROW_GUARD_NS
     with pytest.raises(ValueError):
         settle.schedule_times([8191, 0], [5e9])
     assert settle.run_length_ns(2, 3e9) == pytest.approx((2 + 2 * 3 + 2) / 3)

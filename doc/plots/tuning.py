@@ -17,8 +17,10 @@ HERE = Path(__file__).resolve().parent
 
 def sweep(job):
     corner, band, workdir = job
-    readings = settle.settled_codes(spice.corner(corner), f"{workdir}/b{band}", band, list(CODES))
-    return band, sorted((reading["code"], reading["f_hz"] / 1e9, reading["vring_v"]) for reading in readings)
+    # a code whose segment has not settled is left out of the curve
+    readings = settle.settled_codes(spice.corner(corner), f"{workdir}/b{band}", band, list(CODES), strict=False)
+    return band, sorted((reading["code"], reading["f_hz"] / 1e9, reading["vring_v"])
+                        for reading in readings if reading is not None)
 
 
 def main(corner="tt_25c", workdir="build/plots/tuning"):

@@ -23,7 +23,7 @@ The ring has 52 transistors and 20 resistors, and the DCR 77 transistors and one
 
 The dco bench (bench/dco.py) runs the ring and the DCR with the shunt and SSA enabled, every phase loaded by two phase_mux inputs and one acbuf, every DCR line driven by its own kit INVx1 as in the product, and the band bits through kit BUFx2 cells. Every frequency is read by bench/settle.py, which the supply, model and loop benches share. A run is started by a 10 fC kick on ph0, and its frequency is taken from the rising differential crossings of ph0 and ph4 in windows of whole periods. It is read once two successive windows agree within 50 ppm. A run that has not settled is repeated with twice the windows, and a point is refused beyond 12 windows.
 
-The windows were chosen from runs at tt_25c. After the kick the deck falls by about 4000 ppm with a time constant of 0.8 ns, and then rises by 300 to 450 ppm over the next 6 ns while the SSA's output recovers from the start, so a single run reads 1 ns windows from 3 ns on. Several codes of one band are read in one run by stepping the code through PWL-driven line inverters. A step of a few percent disturbs the deck far less than a start, so each later code is read in 0.5 ns windows after a guard of 0.3 ns (up to 16 codes), 1 ns (up to 1024 codes) or 3 ns. The transient step is 1 ps, because a 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm.
+The windows were chosen from runs at tt_25c. After the kick the deck falls by about 4000 ppm with a time constant of 0.8 ns, and then rises by 300 to 450 ppm over the next 6 ns while the SSA's output recovers from the start, so a single run reads 1 ns windows from 3 ns on. Several codes of one band are read in one run by stepping the code through PWL-driven line inverters. Each later code is read in 0.5 ns windows after a guard of 0.3 ns when only fine lines switch, 2 ns when a column line switches and 4 ns when a row line switches, because the switched gate charge of the DCR and shunt cells disturbs VRING and the SSA's output. The row, column and fine steps are read out and back (for example 6911, 6912, 6911), and each step is taken against the mean of the readings either side, which removes a drift that is linear over the pair. The transient step is 1 ps, because a 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm.
 
 The bench prints the following figures.
 
