@@ -41,4 +41,11 @@ The bench prints the following figures.
 
 ## 4 Results
 
-The results are given in the datasheet's DCO section.
+The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) with the plate bias, one inverter a line and the fine bank of 15. The band table of both runs completed. The tt_25c run then stopped in a stepped search run whose segment after an 8 % step had not settled (1876 s of CPU to that point), and the ss_125c run was stopped at the same stage, so the N = 16 lock codes below are the settled search points of those runs. The other three corners were not run with this ring and DCR.
+
+| Corner | Lowest (GHz) | Highest (GHz), band 3 at its ceiling | Least overlap | N = 16 band, code, settled frequency | Drop at N = 16 (V) |
+|---|---|---|---|---|---|
+| tt_25c | 1.937 | 8.623 (code 8191, drop 0.168 V) | 72.6 % | 1, 7055, 5.00028 GHz (+56 ppm) | 0.180 |
+| ss_125c | 1.540 | 5.687 (code 8191, drop 0.176 V) | 49.2 % | 3, 5029, 4.99999 GHz (−1 ppm) | 0.200 |
+
+Every band's ceiling is code 8191 at both corners, because the drop there is 0.168 to 0.179 V. The code for 5 GHz at tt_25c moved from 6267 in the earlier bench, read from 0.5 ns after a kick with the old DCR, to 7055 once settled with the new DCR.
