@@ -41,7 +41,7 @@ The bench prints the following figures.
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) with the plate bias, one inverter a line and the fine bank of 15. The band table of both runs completed. The tt_25c run then stopped in a stepped search run whose segment after an 8 % step had not settled (1876 s of CPU to that point), and the ss_125c run was stopped at the same stage, so the N = 16 lock codes below are the settled search points of those runs. The other three corners were not run with this ring and DCR.
+The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) with the plate bias, one inverter a line and the fine bank of 15. The band table of both runs completed. The tt_25c run then exited with an error after 1876 s of CPU, when its stepped search run in band 0, whose segment after an 8 % step had not settled, had been repeated with twice the windows (the message was lost with the run folder). The ss_125c run was stopped at the same stage. The N = 16 lock codes below are settled search points of those runs, and the search runs now take an unsettled segment as missing. The other three corners were not run with this ring and DCR.
 
 | Corner | Lowest (GHz) | Highest (GHz), band 3 at its ceiling | Least overlap | N = 16 band, code, settled frequency | Drop at N = 16 (V) |
 |---|---|---|---|---|---|
