@@ -150,3 +150,160 @@ def test_row_step_deck_refuses_netlist_without_shunt(monkeypatch):
     monkeypatch.setattr(supply, "netlist", lambda: FAKE_NETLIST.replace(".subckt shunt", ".subckt other"))
     with pytest.raises(KeyError):
         supply.row_step_deck("tt_25c", (100,), 0.52, 0.336)
+
+
+# ---------------------------------------------------------------------------
+# Judged codes
+# ---------------------------------------------------------------------------
+
+def fake_measure(monkeypatch, lock_code, sensitivities):
+    points = []
+
+    def fake_point(corner, workdir, band, code, state, shunt_off=False):
+        points.append((band, code, shunt_off))
+        return {"f_ghz": 5.0, "sensitivity": sensitivities[code], "drop_v": 0.18, "vg_v": 0.336,
+                "ssa_gain": 2.0, "gm_shunt_ms": 12.0, "r_dcr_ohm": 40.0, "match": 0.96, "shunt_share": 0.12,
+                "i_dcr_ma": 4.0}
+
+    monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"hold": 0.334, "p": 0.167})
+    monkeypatch.setattr(supply, "first_band", lambda corner, workdir, state: 1)
+    monkeypatch.setattr(supply, "settled_band", lambda corner, workdir, start: start)
+    monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir, band: {
+        "band": band, "code": lock_code, "f_hz": 5.001e9, "error_ppm": 200.0})
+    monkeypatch.setattr(supply, "supply_point", fake_point)
+    return points
+
+
+def test_measure_judges_the_worst_of_the_row(monkeypatch, tmp_path):
+    points = fake_measure(monkeypatch, 7038, {7038: 0.03, 6912: -0.09, 7167: 0.05})
+    results = supply.measure("tt_25c", tmp_path)
+    assert points == [(1, 7038, True), (1, 6912, False), (1, 7167, False)]
+    assert results["sensitivity"] == pytest.approx(0.09)
+    assert results["sensitivity_code"] == pytest.approx(0.03)
+    assert results["first_sensitivity"] == pytest.approx(-0.09)
+    assert (results["first_code"], results["last_code"]) == (6912, 7167)
+    assert results["f_lock_ghz"] == pytest.approx(5.001)
+
+
+def test_measure_worst_at_the_last_column(monkeypatch, tmp_path):
+    fake_measure(monkeypatch, 7038, {7038: 0.03, 6912: 0.05, 7167: 0.16})
+    assert supply.measure("tt_25c", tmp_path)["sensitivity"] == pytest.approx(0.16)
+
+
+def test_measure_runs_a_row_end_once(monkeypatch, tmp_path):
+    points = fake_measure(monkeypatch, 6912, {6912: 0.04, 7167: 0.02})
+    results = supply.measure("tt_25c", tmp_path)
+    assert points == [(1, 6912, True), (1, 7167, False)]
+    assert results["sensitivity"] == pytest.approx(0.04)
+
+
+# ---------------------------------------------------------------------------
+# Row-step check
+# ---------------------------------------------------------------------------
+
+def fake_row_steps(monkeypatch, codes, heavy_row=None):
+    """Lock codes by divider, and net currents of a DCR whose rows are 32 columns, one row heavier."""
+    decks = []
+
+    def current(code):
+        row, rest = divmod(code, 256)
+        column, fine = divmod(rest, 8)
+        extra = 0.8 * (row >= heavy_row) if heavy_row else 0.0
+        return 1000.0 + 32 * 3.5 * row + 3.5 * column + 0.4 * fine + extra
+
+    def fake_run(deck, workdir, name):
+        decks.append(deck)
+        listed = [int(word) for word in deck.splitlines()[0].split("codes ")[1].split()]
+        return "".join(f"i_net_{code} = {current(code) * 1e-6:.9e}\n" for code in listed)
+
+    monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"hold": 0.334, "p": 0.167})
+    monkeypatch.setattr(supply, "find_code", lambda corner, workdir, state, target: (
+        1, codes[round(target / supply.REFERENCE_HZ)], {"f_hz": target, "vring_v": 0.52, "vg_v": 0.336}))
+    monkeypatch.setattr(supply, "row_step_deck", lambda corner, listed, vring, vg: (
+        "* codes " + " ".join(map(str, listed))))
+    monkeypatch.setattr(supply.spice, "run", fake_run)
+    return decks
+
+
+def test_row_steps_both_boundaries_of_the_lock_row(monkeypatch, tmp_path):
+    fake_row_steps(monkeypatch, {16: 7038})
+    results = supply.row_steps("tt_25c", tmp_path, dividers=[16])
+    assert results["n16_code"] == 7038
+    assert results["n16_into_row_fine"] == pytest.approx(3.5 / 0.4 - 7)
+    assert results["n16_into_excess_fine"] == pytest.approx(0.0, abs=1e-6)
+    assert results["n16_out_excess_fine"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_row_steps_find_a_heavy_row_on_either_side(monkeypatch, tmp_path):
+    # row 28 carries two fine units too many: the step out of row 27 shows it
+    fake_row_steps(monkeypatch, {16: 7038}, heavy_row=28)
+    results = supply.row_steps("tt_25c", tmp_path, dividers=[16])
+    assert results["n16_into_excess_fine"] == pytest.approx(0.0, abs=1e-6)
+    assert results["n16_out_excess_fine"] == pytest.approx(2.0)
+    assert results["row_excess_max_fine"] == pytest.approx(2.0)
+
+    fake_row_steps(monkeypatch, {16: 7038}, heavy_row=27)
+    results = supply.row_steps("tt_25c", tmp_path, dividers=[16])
+    assert results["n16_into_excess_fine"] == pytest.approx(2.0)
+    assert results["n16_out_excess_fine"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_row_steps_at_the_ends_of_the_code(monkeypatch, tmp_path):
+    fake_row_steps(monkeypatch, {10: 100, 16: 8000})
+    results = supply.row_steps("tt_25c", tmp_path, dividers=[10, 16])
+    assert "n10_into_excess_fine" not in results and "n10_out_excess_fine" in results
+    assert "n16_into_excess_fine" in results and "n16_out_excess_fine" not in results
+
+
+def test_row_steps_refuse_a_missing_current(monkeypatch, tmp_path):
+    fake_row_steps(monkeypatch, {16: 7038})
+    monkeypatch.setattr(supply.spice, "run", lambda deck, workdir, name: "i_net_6903 = 1e-3\n")
+    with pytest.raises(supply.spice.SimulationError):
+        supply.row_steps("tt_25c", tmp_path, dividers=[16])
+
+
+# ---------------------------------------------------------------------------
+# Band before the settled search
+# ---------------------------------------------------------------------------
+
+def test_first_band_skips_bands_that_cannot_reach(monkeypatch):
+    tops = {0: 3.3e9, 1: 4.0e9, 2: 5.2e9, 3: 6.1e9}
+    runs = []
+
+    def fake_runs(corner, workdir, band, code, cases, state):
+        runs.append((band, code))
+        return [{"f_hz": tops[band]}]
+
+    monkeypatch.setattr(supply, "dco_runs", fake_runs)
+    # 5.2 GHz is under 1.05 x 5 GHz but within the 2 % left for settling
+    assert supply.first_band("tt_25c", "/tmp", None) == 2
+    assert runs == [(0, supply.CODE_MAX), (1, supply.CODE_MAX), (2, supply.CODE_MAX)]
+    tops[2] = 5.1e9
+    assert supply.first_band("tt_25c", "/tmp", None) == 3
+
+
+def test_first_band_raises_when_no_band_reaches(monkeypatch):
+    monkeypatch.setattr(supply, "dco_runs", lambda *args: [{"f_hz": 4.0e9}])
+    with pytest.raises(supply.spice.SimulationError):
+        supply.first_band("tt_25c", "/tmp", None)
+
+
+def test_settled_band_takes_the_first_ceiling_that_clears(monkeypatch):
+    ceilings = {2: 5.20e9, 3: 5.40e9}
+    asked = []
+
+    def fake_ceiling(corner, workdir, band):
+        asked.append(band)
+        return 7000, {"f_hz": ceilings[band]}
+
+    monkeypatch.setattr(supply.settle, "band_ceiling", fake_ceiling)
+    assert supply.settled_band("tt_25c", "/tmp", 2) == 3
+    assert asked == [2, 3]
+    ceilings[2] = 5.30e9
+    assert supply.settled_band("tt_25c", "/tmp", 2) == 2
+
+
+def test_settled_band_raises_when_no_ceiling_clears(monkeypatch):
+    monkeypatch.setattr(supply.settle, "band_ceiling", lambda corner, workdir, band: (7000, {"f_hz": 5.0e9}))
+    with pytest.raises(supply.settle.SearchError):
+        supply.settled_band("tt_25c", "/tmp", 1)
