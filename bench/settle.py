@@ -47,7 +47,11 @@ DRIFT_WINDOWS  = 4
 # code search
 TOLERANCE_PPM  = 1000.0
 AIM_PPM        = 100.0
-SEARCH_RUNS    = 8
+LOCK_RUNS      = 3
+
+# The search's runs are sized for three windows, since the present deck
+# settles by its second at tt_25c. One that has not is rerun with six.
+LOCK_WINDOWS   = 3
 DROP_MIN_V     = 0.15
 DROP_SPARE_V   = 0.002
 BAND_MARGIN    = dco.BAND_MARGIN
@@ -94,8 +98,8 @@ def settle_index(frequencies, agree_ppm=AGREE_PPM):
 
 
 def settled_reading(time, dph, vring, window_s=WINDOW_NS * 1e-9, tail_windows=0, agree_ppm=AGREE_PPM,
-                    skip_s=0.0, supply_a=None, skip_rises=SKIP_RISES):
-    """Settled frequency, VRING and supply current over its window, and the drift over the windows after it.
+                    skip_s=0.0, supply_a=None, skip_rises=SKIP_RISES, vg=None):
+    """Settled frequency, VRING, vg and supply current over its window, and the drift over the windows after it.
 
     The drift is the largest change from the settled window to any later one in
     the run, of which tail_windows at least are required.
@@ -108,6 +112,10 @@ def settled_reading(time, dph, vring, window_s=WINDOW_NS * 1e-9, tail_windows=0,
         supply_a = measure.as_vector(supply_a, "supply current", minimum=len(time))
         if len(supply_a) != len(time):
             raise measure.MeasurementError(f"supply current has {len(supply_a)} points, time {len(time)}")
+    if vg is not None:
+        vg = measure.as_vector(vg, "vg", minimum=len(time))
+        if len(vg) != len(time):
+            raise measure.MeasurementError(f"vg has {len(vg)} points, time {len(time)}")
     edges = measure.crossings(time, dph, 0.0, "rising")[skip_rises:]
     edges = edges[edges >= time[0] + skip_s]
     frequencies, starts, ends = window_frequencies(edges, window_s)
@@ -119,6 +127,7 @@ def settled_reading(time, dph, vring, window_s=WINDOW_NS * 1e-9, tail_windows=0,
     return {"f_hz":       float(frequencies[index]),
             "vring_v":    float(np.mean(vring[inside])),
             "supply_a":   None if supply_a is None else float(-np.mean(supply_a[inside])),
+            "vg_v":       None if vg is None else float(np.mean(vg[inside])),
             "settled_ns": float(ends[index] * 1e9),
             "drift_ppm":  float(drifts[np.argmax(np.abs(drifts))]),
             "index":      int(index),
@@ -160,8 +169,33 @@ def _deck(code, band, name, f_guess_hz, windows, start):
                         vring_guess=dco._guess_vring(code, name), record="wave.txt", max_step_ps=MAX_STEP_PS)
 
 
+def drop_repeated_row(lines):
+    """Data lines of a record without the last where ngspice wrote that row twice.
+
+    Only a row equal in every number to the one before it is dropped, so any
+    other repeated time is left for the reader to refuse.
+    """
+    rows = [line for line in lines if line.strip()]
+    if len(rows) >= 3:
+        try:
+            last, before = [float(x) for x in rows[-1].split()], [float(x) for x in rows[-2].split()]
+        except ValueError:
+            return rows
+        if last == before:
+            return rows[:-1]
+    return rows
+
+
 def _record(workdir, run):
-    time, values = measure.read_wrdata(Path(workdir) / f"{run}.txt")
+    path = Path(workdir) / f"{run}.txt"
+    if not path.is_file():
+        raise measure.MeasurementError(f"no wrdata file {path}")
+    rows = path.read_text().splitlines()
+    kept = drop_repeated_row(rows)
+    if len(kept) < len([line for line in rows if line.strip()]):
+        path = path.with_name(f"{run}.trimmed.txt")
+        path.write_text("\n".join(kept) + "\n")
+    time, values = measure.read_wrdata(path)
     for name in ("dph", "v(vring)"):
         if name not in values:
             raise measure.MeasurementError(f"{run}.txt holds no {name}")
@@ -175,10 +209,11 @@ def _supply(values, run):
     raise measure.MeasurementError(f"{run}.txt holds no supply current")
 
 
-def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=None, deck=None, tag=""):
+def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=None, deck=None, tag="",
+                      first_windows=FIRST_WINDOWS):
     """Settled frequency, VRING and drop at one band and code.
 
-    The run is sized for FIRST_WINDOWS windows after the start. A run that has
+    The run is sized for first_windows windows after the start. A run that has
     not settled in them is repeated with twice the windows, up to MAX_WINDOWS,
     and then the point is refused. Another bench can pass its own deck as
     deck(stop_ns, start, record), which must write dph, v(vring) and i(vdd)
@@ -200,7 +235,7 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
     # a nanosecond. The forced start is the fallback where the operating point
     # fails.
     guess = f_guess_hz or _guess_hz(name, band, code)
-    windows = FIRST_WINDOWS + tail_windows
+    windows = first_windows + tail_windows
     start = "run"
     while True:
         run = f"settle_{name}_b{band}_c{code}_w{windows}" + (f"_{tag}" if tag else "")
@@ -222,7 +257,8 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
         time, values = _record(workdir, run)
         try:
             reading = settled_reading(time, values["dph"], values["v(vring)"], tail_windows=tail_windows,
-                                      skip_s=SKIP_NS * 1e-9, supply_a=_supply(values, run))
+                                      skip_s=SKIP_NS * 1e-9, supply_a=_supply(values, run),
+                                      vg=values.get("v(vg)"))
         except NotSettled:
             if windows >= MAX_WINDOWS:
                 raise
@@ -276,7 +312,7 @@ def schedule_times(codes, f_hz, first_windows=FIRST_WINDOWS, step_windows=STEP_W
     return starts, guards, stop
 
 
-def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None, strict=True):
+def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None, strict=True, vg=None):
     """Settled reading of every segment of a stepped run.
 
     A segment that has not settled raises, or with strict=False reads None.
@@ -297,7 +333,8 @@ def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None, stri
                 time[inside], dph[inside], np.asarray(vring)[inside],
                 window_s=(STEP_WINDOW_NS if index else WINDOW_NS) * 1e-9,
                 skip_s=0.0 if index else SKIP_NS * 1e-9, skip_rises=SKIP_RISES if index == 0 else 0,
-                supply_a=None if supply_a is None else np.asarray(supply_a)[inside]))
+                supply_a=None if supply_a is None else np.asarray(supply_a)[inside],
+                vg=None if vg is None else np.asarray(vg)[inside]))
         except NotSettled as error:
             if strict:
                 raise NotSettled(f"segment {index} from {begin:g} ns: {error}") from None
@@ -339,7 +376,7 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
         time, values = _record(workdir, run)
         try:
             readings = segment_readings(time, values["dph"], values["v(vring)"], starts, guards, stop,
-                                        supply_a=_supply(values, run), strict=strict)
+                                        supply_a=_supply(values, run), strict=strict, vg=values.get("v(vg)"))
             break
         except NotSettled:
             if attempt:
@@ -379,58 +416,6 @@ def _model_frequency(points, code, base=BASE_CODES):
     index = int(np.clip(np.searchsorted(x, target), 1, len(x) - 1))
     slope = (y[index] - y[index - 1]) / (x[index] - x[index - 1])
     return float(math.exp(y[index - 1] + slope * (target - x[index - 1])))
-
-
-def next_code(points, f_target_hz, base=BASE_CODES):
-    """Code where the target falls on the log-log line through the nearest measured points.
-
-    Outside the measured codes the line through the two nearest is extended,
-    and the result is clamped to the code range. Only the pair used must
-    rise, so a row step elsewhere in the band does not stop the search.
-    """
-    if len(points) < 2:
-        raise ValueError("the search needs two measured codes")
-    if not f_target_hz > 0:
-        raise ValueError(f"target {f_target_hz} Hz")
-    ordered = sorted(points.items())
-    pairs = list(zip(ordered, ordered[1:]))
-    chosen = pairs[0] if f_target_hz < ordered[0][1] else pairs[-1]
-    for pair in pairs:
-        if pair[0][1] <= f_target_hz <= pair[1][1]:
-            chosen = pair
-            break
-    (code_a, f_a), (code_b, f_b) = chosen
-    if not f_b > f_a > 0:
-        raise SearchError(f"frequency does not rise from code {code_a} to {code_b}")
-    x_a, x_b = math.log(code_a + base), math.log(code_b + base)
-    x = x_a + math.log(f_target_hz / f_a) / math.log(f_b / f_a) * (x_b - x_a)
-    return int(min(max(round(math.exp(x) - base), 0), CODE_MAX))
-
-
-def search_code(points, f_target_hz, measure_code, runs=SEARCH_RUNS, aim_ppm=AIM_PPM,
-                tolerance_ppm=TOLERANCE_PPM):
-    """Code nearest the target, given two or more measured points and a measuring function.
-
-    Stops within aim_ppm or once the next code has been measured, and refuses
-    a best point further than tolerance_ppm from the target.
-    """
-    points = dict(points)
-
-    def error_ppm(code):
-        return (points[code] / f_target_hz - 1) * 1e6
-
-    for _ in range(runs):
-        best = min(points, key=lambda c: abs(error_ppm(c)))
-        if abs(error_ppm(best)) <= aim_ppm:
-            break
-        code = next_code(points, f_target_hz)
-        if code in points:
-            break
-        points[code] = measure_code(code)
-    best = min(points, key=lambda c: abs(error_ppm(c)))
-    if abs(error_ppm(best)) > tolerance_ppm:
-        raise SearchError(f"best code {best} is {error_ppm(best):+.0f} ppm from {f_target_hz / 1e9:.4f} GHz")
-    return best, points
 
 
 def ceiling_code(drops, drop_min=DROP_MIN_V, base=BASE_CODES):
@@ -497,57 +482,115 @@ def _band_ceiling(corner, workdir, band, first, runs):
     return max(near), settled_frequency(corner, workdir, band, max(near))
 
 
-def choose_band(corner, workdir, f_target_hz):
-    """Slowest band whose ceiling code clears the target by the band margin."""
-    for band in range(dco.BANDS):
-        ceiling, reading = band_ceiling(corner, workdir, band)
-        if reading["f_hz"] >= BAND_MARGIN * f_target_hz:
-            return band
-    raise SearchError(f"no band reaches {f_target_hz / 1e9:.3f} GHz x {BAND_MARGIN} under its ceiling")
+def column_partner(code):
+    """The far end of a code's column, four to seven fine codes away, reached by fine lines alone."""
+    dco.split_code(code)
+    first = code - code % 8
+    return first + FINES if code % 8 < 4 else first
 
 
-def fine_gain(corner, workdir, band, code):
-    """Settled Hz a fine code, over the seven fine steps of the code's column."""
-    first = min(code - code % 8, CODE_MAX - FINES)
-    low = settled_frequency(corner, workdir, band, first)
-    high = settled_frequency(corner, workdir, band, first + FINES)
-    return (high["f_hz"] - low["f_hz"]) / FINES
+def slope_hz(points, code, least=4):
+    """Hz a code between a code and its nearest other reading at least least codes away."""
+    others = [c for c in points if abs(c - code) >= least]
+    if code not in points or not others:
+        raise SearchError(f"no reading {least} or more codes from code {code}")
+    other = min(others, key=lambda c: (abs(c - code), c))
+    return (points[other] - points[code]) / (other - code)
 
 
-def lock_code(corner, workdir, f_target_hz=5.0e9, band=None):
-    """Band and code whose settled frequency is nearest the target, refused beyond 1000 ppm."""
+def secant_code(points, f_target_hz, k_hz):
+    """Next code from the reading nearest the target, moved by the gain k_hz a code."""
+    if not k_hz > 0:
+        raise SearchError(f"DCO gain {k_hz} Hz a code does not rise")
+    best = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
+    code = best + (f_target_hz - points[best]) / k_hz
+    return int(min(max(round(code), 0), CODE_MAX))
+
+
+def lock_estimate(corner, workdir, f_target_hz, band=None):
+    """Band, code, gain and ceilings that the static estimate gives for a target, kept per corner."""
+    from bench import estimate
+    key = (corner_name(corner), f_target_hz, band)
+    if key not in _estimates:
+        _estimates[key] = estimate.lock_estimate(key[0], Path(workdir) / "estimate", f_target_hz, band=band)
+    return _estimates[key]
+
+
+_estimates = {}
+
+
+def ceiling_of(guess, band):
+    """A band's ceiling code from an estimate, given as a code or as a dict holding one."""
+    ceiling = (guess.get("ceilings") or {}).get(band)
+    if isinstance(ceiling, dict):
+        ceiling = ceiling.get("code_int", ceiling.get("code"))
+    return None if ceiling is None else int(ceiling)
+
+
+def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs=LOCK_RUNS):
+    """Band and code whose settled frequency is nearest the target, refused beyond 1000 ppm.
+
+    The static estimate gives the band, the first code and the gain. The first
+    run reads that code and the far end of its column, which gives a settled
+    gain, and each further run reads the secant's next code alone. estimate
+    may be passed as a dict with band, code, kdco_hz and ceilings, as
+    lock_estimate() returns it.
+    """
     name = corner_name(corner)
     if isinstance(f_target_hz, bool) or not isinstance(f_target_hz, (int, float)) or not f_target_hz > 0:
         raise ValueError(f"target {f_target_hz!r} Hz")
     workdir = Path(workdir)
+    guess = estimate if estimate is not None else lock_estimate(corner, workdir, f_target_hz, band)
+    for key in ("band", "code", "kdco_hz"):
+        if key not in guess:
+            raise SearchError(f"the estimate has no {key}")
     if band is None:
-        band = choose_band(corner, workdir, f_target_hz)
-    ceiling, _ = band_ceiling(corner, workdir, band)
+        band = guess["band"]
+    elif band != guess["band"]:
+        raise SearchError(f"the estimate places {f_target_hz / 1e9:.4f} GHz in band {guess['band']}, not {band}")
+    if not guess["kdco_hz"] > 0:
+        raise SearchError(f"estimated DCO gain {guess['kdco_hz']} Hz a code")
 
-    # start from the ceiling and one code well below it
-    points = band_points(name, band)
-    if len(points) < 2:
-        low = ceiling // 2
-        points[low] = settled_frequency(corner, workdir, band, low)["f_hz"]
-        points[ceiling] = settled_frequency(corner, workdir, band, ceiling)["f_hz"]
+    # first code with the far end of its column
+    code = int(min(max(round(guess["code"]), 0), CODE_MAX))
+    pair = [code, column_partner(code)]
+    readings = dict(zip(pair, settled_codes(corner, workdir, band, pair, first_windows=LOCK_WINDOWS)))
+    points = {c: r["f_hz"] for c, r in readings.items()}
+    k_hz = slope_hz(points, code)
 
-    def measure_code(code):
-        return settled_frequency(corner, workdir, band, code)["f_hz"]
+    # secant runs
+    for _ in range(runs - 1):
+        best = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
+        if abs(points[best] / f_target_hz - 1) * 1e6 <= AIM_PPM:
+            break
+        code = secant_code(points, f_target_hz, k_hz)
+        if code in points:
+            break
+        readings[code] = settled_codes(corner, workdir, band, [code], first_windows=LOCK_WINDOWS)[0]
+        points[code] = readings[code]["f_hz"]
+        k_hz = slope_hz(points, code)
 
-    code, _ = search_code(points, f_target_hz, measure_code)
-    reading = settled_frequency(corner, workdir, band, code)
-    return {"corner":    name,
-            "band":      band,
-            "code":      code,
-            "f_hz":      reading["f_hz"],
-            "error_ppm": (reading["f_hz"] / f_target_hz - 1) * 1e6,
-            "kdco_hz":   fine_gain(corner, workdir, band, code),
-            "drift_ppm": reading["drift_ppm"],
-            "vring_v":   reading["vring_v"],
-            "drop_v":    reading["drop_v"],
-            "power_mw":  reading["power_mw"],
-            "ceiling":   ceiling,
-            "settled_ns": reading["settled_ns"]}
+    best = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
+    error = (points[best] / f_target_hz - 1) * 1e6
+    if abs(error) > TOLERANCE_PPM:
+        raise SearchError(f"best code {best} is {error:+.0f} ppm from {f_target_hz / 1e9:.4f} GHz"
+                          f" after {len(points)} settled readings")
+    reading = readings[best]
+    return {"corner":     name,
+            "band":       band,
+            "code":       best,
+            "f_hz":       reading["f_hz"],
+            "error_ppm":  error,
+            "kdco_hz":    slope_hz(points, best),
+            "drift_ppm":  reading["drift_ppm"],
+            "vring_v":    reading["vring_v"],
+            "vg_v":       reading.get("vg_v"),
+            "drop_v":     reading["drop_v"],
+            "power_mw":   reading["power_mw"],
+            "ceiling":    ceiling_of(guess, band),
+            "settled_ns": reading["settled_ns"],
+            "estimate_code": float(guess["code"]),
+            "readings":   len(points)}
 
 
 # ---------------------------------------------------------------------------

@@ -151,6 +151,47 @@ def test_garbled_record_raises(monkeypatch, quiet):
         settle.settled_frequency(CORNER, quiet, 1, 6000)
 
 
+def test_an_exact_repeat_of_the_last_row_is_dropped():
+    header = " time dph time v(vring)"
+    rows = [header, "0 0.1 0 0.5", "1e-12 0.2 1e-12 0.5", "2e-12 0.3 2e-12 0.51", "2.0e-12 0.30 2e-12 0.510"]
+    assert settle.drop_repeated_row(rows) == rows[:-1]
+    # a repeated time with another value is left for the reader to refuse
+    garbled = rows[:-1] + ["2e-12 0.31 2e-12 0.51"]
+    assert settle.drop_repeated_row(garbled) == garbled
+    # a repeat inside the record is not touched
+    inner = rows[:3] + [rows[2], rows[3]]
+    assert settle.drop_repeated_row(inner) == inner
+
+
+def test_a_record_ending_on_a_repeated_sample_reads(monkeypatch, quiet):
+    calls = []
+    run = fake_run(step_to(5.0e9, 5.0e9, 0), calls)
+
+    def repeated(deck, workdir, name="deck", expect_end=True):
+        run(deck, workdir, name)
+        path = workdir / f"{name}.txt"
+        text = path.read_text()
+        path.write_text(text + text.splitlines()[-1] + "\n")
+        return "run_done\n"
+
+    monkeypatch.setattr(spice, "run", repeated)
+    reading = settle.settled_frequency(CORNER, quiet, 1, 6000)
+    assert reading["f_hz"] == pytest.approx(5.0e9, rel=20e-6)
+
+    def garbled(deck, workdir, name="deck", expect_end=True):
+        run(deck, workdir, name)
+        path = workdir / f"{name}.txt"
+        last = path.read_text().splitlines()[-1].split()
+        last[1] = "0.123"
+        path.write_text(path.read_text() + " ".join(last) + "\n")
+        return "run_done\n"
+
+    settle._cache.clear()
+    monkeypatch.setattr(spice, "run", garbled)
+    with pytest.raises(measure.MeasurementError):
+        settle.settled_frequency(CORNER, quiet, 1, 6000)
+
+
 @pytest.mark.parametrize("corner", [None, "tt_25c", {"vdd": 0.7, "temp": 25}, {"name": "tt_25c", "vdd": "x", "temp": 25}])
 def test_garbled_corner_raises(corner):
     with pytest.raises(ValueError):
@@ -171,49 +212,6 @@ def nearest_code(f_target):
     return int(codes[np.argmin(np.abs(curve(codes) / f_target - 1))])
 
 
-@pytest.mark.parametrize("target", [4.0e9, 5.0e9, 5.6e9])
-def test_search_lands_within_aim_of_the_target(target):
-    measured = []
-    points = {0: curve(0), settle.CODE_MAX: curve(settle.CODE_MAX)}
-
-    def measure_code(code):
-        measured.append(code)
-        return curve(code)
-
-    code, _ = settle.search_code(points, target, measure_code)
-    assert abs(curve(code) / target - 1) * 1e6 <= settle.AIM_PPM
-    assert abs(code - nearest_code(target)) <= 3
-    assert len(measured) <= 4
-
-
-def test_search_refuses_a_target_outside_the_band():
-    points = {0: curve(0), settle.CODE_MAX: curve(settle.CODE_MAX)}
-    with pytest.raises(settle.SearchError):
-        settle.search_code(points, 1.2 * curve(settle.CODE_MAX), curve)
-
-
-def test_search_refuses_a_point_beyond_1000_ppm():
-    # a curve with a 3000 ppm jump at code 4000 leaves no code near the target inside it
-    def jumpy(code):
-        return curve(code) * (1.003 if code >= 4000 else 1.0)
-    target = curve(4000) * 1.0015
-    points = {0: jumpy(0), settle.CODE_MAX: jumpy(settle.CODE_MAX)}
-    with pytest.raises(settle.SearchError):
-        settle.search_code(points, target, jumpy)
-
-
-def test_next_code_interpolates_and_extrapolates():
-    points = {1000: curve(1000), 7000: curve(7000)}
-    assert abs(settle.next_code(points, curve(4000)) - 4000) <= 1
-    assert abs(settle.next_code(points, curve(7800)) - 7800) <= 1
-    assert settle.next_code(points, 10 * curve(7000)) == settle.CODE_MAX
-    with pytest.raises(settle.SearchError):
-        settle.next_code({1000: 5e9, 7000: 4e9}, 4.5e9)
-    # a falling pair away from the target is left alone
-    dipped = {1000: curve(1000), 1001: curve(1000) * 0.999, 7000: curve(7000)}
-    assert 3900 <= settle.next_code(dipped, curve(4000)) <= 4100
-
-
 def test_ceiling_code_known_answer_in_both_orders():
     # 0.15 V exactly at code 5000, falling 0.1 V for every e-fold of code + base
     drops = {code: 0.15 + 0.1 * math.log(7500 / (code + settle.BASE_CODES)) for code in (2000, 6000, 8191)}
@@ -225,33 +223,96 @@ def test_ceiling_code_known_answer_in_both_orders():
         settle.ceiling_code({6000: 0.12, 8191: 0.10})
 
 
-def test_lock_code_on_a_known_curve(monkeypatch, tmp_path):
-    settle._cache.clear()
+def fake_steps(monkeypatch, frequency=None):
+    """settled_codes on the known curve, logging each run's codes."""
+    runs = []
+    frequency = frequency or curve
 
-    def fake(corner, workdir, band, code, tail_windows=0, f_guess_hz=None):
-        reading = {"f_hz": curve(code), "vring_v": 0.7 - 0.35 + 0.2 * code / settle.CODE_MAX,
-                   "drift_ppm": 3.0, "settled_ns": 3.0, "windows": [curve(code)] * 4, "index": 1,
-                   "power_mw": 3.0}
-        reading["drop_v"] = 0.7 - reading["vring_v"]
-        settle._cache[(corner["name"], band, code)] = reading
-        return reading
+    def fake(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, step_windows=settle.STEP_WINDOWS,
+             strict=True):
+        runs.append(list(codes))
+        readings = []
+        for code in codes:
+            vring = 0.35 + 0.2 * code / settle.CODE_MAX
+            readings.append({"f_hz": frequency(code), "vring_v": vring, "drop_v": 0.7 - vring, "vg_v": 0.3,
+                             "drift_ppm": 3.0, "settled_ns": 5.0, "power_mw": 3.0})
+        return readings
 
-    monkeypatch.setattr(settle, "settled_frequency", fake)
-    result = settle.lock_code(CORNER, tmp_path, 5.0e9, band=1)
-    assert result["band"] == 1
-    assert abs(result["error_ppm"]) <= settle.AIM_PPM
+    monkeypatch.setattr(settle, "settled_codes", fake)
+    return runs
+
+
+def estimate_near(f_target, offset_ppm, gain_share=1.0, band=1):
+    """An estimate whose code sits offset_ppm off the curve, with its gain scaled by gain_share."""
+    code = nearest_code(f_target * (1 + offset_ppm * 1e-6))
+    gain = (curve(code + 1) - curve(code - 1)) / 2 * gain_share
+    return {"band": band, "code": code, "kdco_hz": gain, "ceilings": {band: 7600}}
+
+
+@pytest.mark.parametrize("offset_ppm, gain_share", [(0, 1.0), (8000, 1.0), (-8000, 1.0), (8000, 0.6), (-6000, 1.7)])
+def test_lock_code_on_a_known_curve(monkeypatch, tmp_path, offset_ppm, gain_share):
+    runs = fake_steps(monkeypatch)
+    guess = estimate_near(5.0e9, offset_ppm, gain_share)
+    result = settle.lock_code(CORNER, tmp_path, 5.0e9, estimate=guess)
+    assert result["band"] == 1 and result["ceiling"] == 7600
+    assert abs(result["code"] - nearest_code(5.0e9)) <= 1
     assert result["error_ppm"] == pytest.approx((curve(result["code"]) / 5e9 - 1) * 1e6)
-    first = result["code"] - result["code"] % 8
-    assert result["kdco_hz"] == pytest.approx((curve(first + 7) - curve(first)) / 7)
-    assert result["kdco_hz"] > 0
     assert result["vring_v"] == pytest.approx(0.35 + 0.2 * result["code"] / settle.CODE_MAX)
-    settle._cache.clear()
+    # first run: the estimate's code and the far end of its column
+    assert runs[0] == [guess["code"], settle.column_partner(guess["code"])]
+    assert all(len(codes) == 1 for codes in runs[1:]) and len(runs) <= settle.LOCK_RUNS
+    local = (curve(result["code"] + 8) - curve(result["code"] - 8)) / 16
+    assert result["kdco_hz"] == pytest.approx(local, rel=0.05)
+    if offset_ppm == 0:
+        assert len(runs) == 1
+
+
+def test_lock_code_refuses_a_code_left_beyond_the_tolerance(monkeypatch, tmp_path):
+    fake_steps(monkeypatch)
+    with pytest.raises(settle.SearchError):
+        settle.lock_code(CORNER, tmp_path, 5.0e9, estimate=estimate_near(5.0e9, 3000), runs=1)
+    assert abs(settle.lock_code(CORNER, tmp_path, 5.0e9, estimate=estimate_near(5.0e9, 600), runs=1)
+               ["error_ppm"]) <= 600 + 10
+    # a band whose codes stop 2 % short of the target
+    fake_steps(monkeypatch, lambda code: min(curve(code), 4.9e9 + code * 1e3))
+    with pytest.raises(settle.SearchError):
+        settle.lock_code(CORNER, tmp_path, 5.0e9, estimate=estimate_near(5.0e9, 0))
+
+
+def test_lock_code_refuses_a_wrong_band_or_a_garbled_estimate(monkeypatch, tmp_path):
+    fake_steps(monkeypatch)
+    guess = estimate_near(5.0e9, 0)
+    with pytest.raises(settle.SearchError):
+        settle.lock_code(CORNER, tmp_path, 5.0e9, band=2, estimate=guess)
+    for key in ("band", "code", "kdco_hz"):
+        with pytest.raises(settle.SearchError):
+            settle.lock_code(CORNER, tmp_path, 5.0e9, estimate={k: v for k, v in guess.items() if k != key})
+    with pytest.raises(settle.SearchError):
+        settle.lock_code(CORNER, tmp_path, 5.0e9, estimate=dict(guess, kdco_hz=-1.0))
+
+
+def test_search_steps_known_answers():
+    assert settle.column_partner(7055) == 7048
+    assert settle.column_partner(7049) == 7055
+    assert settle.column_partner(8191) == 8184
+    assert settle.column_partner(0) == 7
+    points = {7000: 5.0e9, 7007: 5.002e9, 7100: 5.03e9}
+    assert settle.slope_hz(points, 7000) == pytest.approx(2e6 / 7)
+    assert settle.slope_hz(points, 7100) == pytest.approx(28e6 / 93)
+    with pytest.raises(settle.SearchError):
+        settle.slope_hz({7000: 5.0e9, 7002: 5.001e9}, 7000)
+    # 1 MHz short at 0.25 MHz a code is four codes up, and 1 MHz over four codes down
+    assert settle.secant_code({7000: 4.999e9, 7300: 5.1e9}, 5.0e9, 0.25e6) == 7004
+    assert settle.secant_code({7000: 5.001e9, 6000: 4.7e9}, 5.0e9, 0.25e6) == 6996
+    assert settle.secant_code({8190: 4.9e9}, 5.0e9, 0.25e6) == settle.CODE_MAX
+    with pytest.raises(settle.SearchError):
+        settle.secant_code({7000: 4.9e9}, 5.0e9, -0.25e6)
 
 
 def test_lock_code_refuses_a_garbled_target(tmp_path):
     for target in (None, -5e9, "5e9", True):
         with pytest.raises(ValueError):
-            settle.lock_code(CORNER, tmp_path, target, band=1)
+            settle.lock_code(CORNER, tmp_path, target, band=1, estimate=estimate_near(5.0e9, 0))
 
 
 # ---------------------------------------------------------------------------
