@@ -46,6 +46,11 @@ SETTLE_NS      = 0.05
 STARTUP_NS     = 2.0
 LINE_EDGE_PS   = 20
 
+# The edge and start runs read the range and the swing, whose margins are
+# over 10 %, so they take a 4 ps step. At tt_25c band 0 code 0 that read
+# 1.93640 GHz in 22 s of CPU against 1.93561 GHz in 85 s at 1 ps.
+EDGE_STEP_PS   = 4.0
+
 
 # ---------------------------------------------------------------------------
 # Code and measurement helpers
@@ -291,7 +296,8 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
               ".control", "run",
               "let dph = v(ph0) - v(ph4)"]
     if record is not None:
-        lines += ["set wr_vecnames", f"wrdata {record} dph v(vring) i(vdd)"]
+        probes = "dph v(vring) v(vg) i(vdd)" if ports["ssa"] is not None else "dph v(vring) i(vdd)"
+        lines += ["set wr_vecnames", f"wrdata {record} {probes}"]
     elif start in ("latched", "low"):
         late = tstop_ns * 0.8
         lines += [f"meas tran swing pp dph from={late:.4f}n to={tstop_ns:.4f}n",
@@ -402,7 +408,7 @@ def _require(values, names, name):
             raise spice.SimulationError(f"{figure} missing from {name}.log")
 
 
-def dco_run(code, band, corner, workdir, like=None, periods=PERIODS):
+def dco_run(code, band, corner, workdir, like=None, periods=PERIODS, max_step_ps=1.0):
     """Frequency, VRING, drop and supply power at one code and band, kept per process.
 
     like names a code already run whose length and start are copied, so the
@@ -422,7 +428,7 @@ def dco_run(code, band, corner, workdir, like=None, periods=PERIODS):
     def deck_for(guess, start):
         tstop = SETTLE_NS + (SKIP_RISES + periods + 0.5) / guess
         return dco_deck(code, band, corner, _netlist(), tstop, start=start, vring_guess=vring,
-                        periods=periods)
+                        periods=periods, max_step_ps=max_step_ps)
 
     values, guess, start = _simulate(deck_for, workdir, name, guess, start)
     _require(values, ("t_first", "t_last", "vring_avg", "idd_ma"), name)
@@ -455,15 +461,15 @@ def dco_pair(code, after, band, corner, workdir):
     return first, second
 
 
-def dco_frequency(code, band, corner="tt_25c", workdir="/tmp/kavrel/dco/runs"):
+def dco_frequency(code, band, corner="tt_25c", workdir="/tmp/kavrel/dco/runs", max_step_ps=1.0):
     """DCO frequency in GHz at a code and band."""
-    return dco_run(code, band, corner, workdir)["f_ghz"]
+    return dco_run(code, band, corner, workdir, max_step_ps=max_step_ps)["f_ghz"]
 
 
-def band_edges(corner, workdir):
+def band_edges(corner, workdir, max_step_ps=1.0):
     """(slowest, fastest) frequency of every band, in GHz."""
-    return [(dco_frequency(0, band, corner, workdir), dco_frequency(CODE_MAX, band, corner, workdir))
-            for band in range(BANDS)]
+    return [(dco_frequency(0, band, corner, workdir, max_step_ps),
+             dco_frequency(CODE_MAX, band, corner, workdir, max_step_ps)) for band in range(BANDS)]
 
 
 def find_code(f_target_ghz, corner="tt_25c", workdir="/tmp/kavrel/dco/runs", band=None,
@@ -487,10 +493,16 @@ def find_code(f_target_ghz, corner="tt_25c", workdir="/tmp/kavrel/dco/runs", ban
 
 
 def dco_gain(code, band, corner="tt_25c", workdir="/tmp/kavrel/dco/runs"):
-    """DCO gain in Hz per fine code, from the seven fine steps of the code's column."""
+    """DCO gain in Hz per fine code, settled over the seven fine steps of the code's column.
+
+    Both ends are read in one run, the second after a fine step, since an
+    unsettled pair of runs read about twice the settled gain.
+    """
+    from bench import settle
     first = code - code % 8
-    low, high = dco_pair(first, first + FINES, band, corner, workdir)
-    return (high["f_ghz"] - low["f_ghz"]) * 1e9 / FINES
+    low, high = settle.settled_codes(spice.corner(corner), workdir, band, [first, first + FINES],
+                                     first_windows=settle.LOCK_WINDOWS)
+    return (high["f_hz"] - low["f_hz"]) / FINES
 
 
 def row_step_pct(row, band, corner, workdir):
@@ -501,11 +513,11 @@ def row_step_pct(row, band, corner, workdir):
     return step_pct(below["f_ghz"], above["f_ghz"])
 
 
-def startup(band, start, corner, workdir, code=CODE_MAX):
+def startup(band, start, corner, workdir, code=CODE_MAX, max_step_ps=1.0):
     """Differential swing over the last fifth of a run started latched or all low, and VRING."""
     name = f"start_{corner}_b{band}_c{code}_{start}"
     deck = dco_deck(code, band, corner, _netlist(), STARTUP_NS, start=start,
-                    vring_guess=_guess_vring(code, corner))
+                    vring_guess=_guess_vring(code, corner), max_step_ps=max_step_ps)
     started = _cpu_seconds()
     log = spice.run(deck, workdir, name)
     RUN_LOG.append((name, _cpu_seconds() - started))
@@ -529,193 +541,194 @@ def lock_point(divider, corner, workdir):
 # Settled figures
 # ---------------------------------------------------------------------------
 
-def step_codes(code):
-    """Codes read around a lock code: the steps into and out of its row, and its column's fine steps.
+def boundary_codes(row):
+    """Codes about the step into a row: a column step and the seven fine steps just below it."""
+    if isinstance(row, bool) or not isinstance(row, int) or not 1 <= row <= ROWS:
+        raise ValueError(f"row {row!r} outside 1..{ROWS}")
+    first = 256 * row
+    return first - 9, first - 8, first - 1, first
 
-    Returns (into, column, out), where into and out are (last code before, first
-    code of) a row and column is (first, first + 7, first + 8) of the code's
-    column, moved down one column in the row's last column so the column step
-    stays inside the row. A row at either end of the code has no step beyond it.
+
+def boundary_steps(row, currents):
+    """Row and column steps into a row in fine codes, from the net current into VRING at each code.
+
+    The column step (256r - 9 to 256r - 8) and the row step (256r - 1 to 256r)
+    each turn seven fine cells off, so they are equal where a row is exactly
+    32 columns.
     """
-    row, column, _ = split_code(code)
-    column = min(column, COLUMNS - 1)
-    first = 256 * row + 8 * column
-    into = (256 * row - 1, 256 * row) if row > 0 else None
-    out = (256 * row + 255, 256 * row + 256) if 256 * row + 256 <= CODE_MAX else None
-    return into, (first, first + FINES, first + FINES + 1), out
-
-
-def read_order(code):
-    """Codes read for a lock code: the code, then each step pair or column read out and back.
-
-    Each step is taken against the mean of the readings either side of it,
-    which removes a drift that is linear over the pair.
-    """
-    into, column, out = step_codes(code)
-    first, last, next_first = column
-    order = [code]
-    if into:
-        order += [into[0], into[1], into[0]]
-    order += [first, last, next_first, last, first]
-    if out:
-        order += [out[0], out[1], out[0]]
-    return order
-
-
-def mean_frequencies(codes, readings):
-    """Mean settled frequency of every code over its readings in a run."""
-    if len(codes) != len(readings):
-        raise ValueError(f"{len(readings)} readings for {len(codes)} codes")
-    sums = {}
-    for code, reading in zip(codes, readings):
-        sums.setdefault(code, []).append(reading["f_hz"])
-    return {code: sum(values) / len(values) for code, values in sums.items()}
-
-
-def row_steps(frequencies, code):
-    """Row steps into and out of a code's row and its column step, in fine codes, with the fine gain in Hz."""
-    into, column, out = step_codes(code)
-    needed = [c for pair in (into, out) if pair for c in pair] + list(column)
-    missing = [c for c in needed if c not in frequencies]
+    codes = boundary_codes(row)
+    missing = [code for code in codes if code not in currents]
     if missing:
-        raise KeyError(f"codes {missing} were not read")
-    first, last, next_first = column
-    fine_hz = (frequencies[last] - frequencies[first]) / FINES
-    if not fine_hz > 0:
-        raise ValueError(f"frequency does not rise over the fine steps of code {first}")
-    result = {"fine_hz": fine_hz, "column_fine": (frequencies[next_first] - frequencies[last]) / fine_hz}
-    for side, pair in (("into", into), ("out", out)):
-        result[f"{side}_fine"] = None if pair is None else (frequencies[pair[1]] - frequencies[pair[0]]) / fine_hz
-    sides = [result[f"{side}_fine"] for side in ("into", "out") if result[f"{side}_fine"] is not None]
-    if not sides:
-        raise ValueError(f"code {code} has no row step on either side")
-    result["error_fine"] = max(abs(step - result["column_fine"]) for step in sides)
-    return result
+        raise KeyError(f"row {row}: no current at codes {missing}")
+    for code in codes:
+        value = currents[code]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"row {row}: bad current {value!r} at code {code}")
+    column_before, column_after, row_before, row_after = (currents[code] for code in codes)
+    fine = (row_before - column_after) / FINES
+    if not fine > 0:
+        raise ValueError(f"row {row}: the fine cells do not raise the current")
+    column = (column_after - column_before) / fine
+    step = (row_after - row_before) / fine
+    return {"row_fine": step, "column_fine": column, "error_fine": step - column}
 
 
-def band_table(corner, workdir):
-    """Ceiling and code 0 readings of every band, the top band first so its ceiling seeds the others.
+def lock_rows_of(code):
+    """Rows whose first code bounds a code's row: its own, and the next one up."""
+    row = split_code(code)[0]
+    return [r for r in (row, row + 1) if 1 <= r <= ROWS]
 
-    The drop at a code barely moves with the band, so each lower band runs its
-    ceiling code and then code 0 in one run, and searches its own ceiling only
-    where the drop there falls short.
+
+def row_step_deck(corner, groups, vrings, vg):
+    """Net current into VRING at each group of codes, the group's DCR and shunt copies at its own VRING."""
+    text = _netlist()
+    ports = {name: subckt_ports(text, name) for name in ("dcr", "shunt")}
+    missing = [name for name, found in ports.items() if found is None]
+    if missing:
+        raise KeyError(f"no .subckt {', '.join(missing)} in the netlist")
+    if len(groups) != len(vrings):
+        raise ValueError(f"{len(vrings)} VRING levels for {len(groups)} groups of codes")
+    lines = ["* dco bench, net VRING current about the lock rows", spice.header(corner), text, "",
+             "Vdd    vdd  0  {vdd}",
+             f"Vg     vg   0  {vg:.6f}",
+             "Xon    0  vdd  vdd  line_on   INVx1_ASAP7_75t_R",
+             "Xoff   0  vdd  0    line_off  INVx1_ASAP7_75t_R",
+             "Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R", ""]
+    for level, (codes, vring) in enumerate(zip(groups, vrings)):
+        lines.append(f"Vring{level}  vring{level}  0  {vring:.6f}")
+        for code in codes:
+            nets = {"vdd": f"vdd_{level}_{code}", "vss": f"vss_{level}_{code}", "vring": f"vring{level}",
+                    "vg": "vg", "en": "en"}
+            nets.update({line: ("line_on" if on else "line_off") for line, on in line_levels(code).items()})
+            for port in ports["dcr"] + ports["shunt"]:
+                if re.fullmatch(r"(row|col|fine)_n\d+", port) and port not in nets:
+                    nets[port] = "line_off"
+            lines += [f"Vdcr{level}_{code}    vdd  vdd_{level}_{code}  0",
+                      f"Vshunt{level}_{code}  vss_{level}_{code}  0  0",
+                      instance(f"Xdcr{level}_{code}", "dcr", ports["dcr"], nets),
+                      instance(f"Xshunt{level}_{code}", "shunt", ports["shunt"], nets)]
+        lines.append("")
+    lines += [".control", "op"]
+    for level, codes in enumerate(groups):
+        for code in codes:
+            lines += [f"let i_{level}_{code} = i(vdcr{level}_{code}) - i(vshunt{level}_{code})",
+                      f"print i_{level}_{code}"]
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def row_step_figures(corner, workdir, points, vg):
+    """Row steps into and out of each code's row against a column step, from DC currents at its VRING.
+
+    points maps each lock code to its VRING. The ring sees the DCR and the
+    shunt only through VRING, so one operating point of the copies at the
+    code's VRING and the settled vg gives the steps. Each code gets its own
+    deck, because one deck of 56 copies took nine times as long as seven of 8.
     """
-    from bench import settle
-    table = {}
-    top, bottom = settle.settled_codes(corner, workdir, BANDS - 1, [CODE_MAX, 0])
-    ceiling = CODE_MAX
-    if top["drop_v"] < settle.DROP_MIN_V:
-        ceiling, top = settle.band_ceiling(corner, workdir, BANDS - 1)
-    table[BANDS - 1] = {"ceiling": ceiling, "high": top, "low": bottom}
-    for band in reversed(range(BANDS - 1)):
-        high, low = settle.settled_codes(corner, workdir, band, [ceiling, 0])
-        if high["drop_v"] < settle.DROP_MIN_V:
-            ceiling, high = settle.band_ceiling(corner, workdir, band, first=ceiling)
-        table[band] = {"ceiling": ceiling, "high": high, "low": low}
-    return table
-
-
-SEARCH_DECKS   = 2
-
-
-def lock_bands(edges):
-    """Band of every divider: the slowest that holds its target with margin, else the fastest."""
-    bands = {}
-    for divider in DIVIDERS:
+    results = {}
+    for code in sorted(points):
+        group = sorted({c for row in lock_rows_of(code) for c in boundary_codes(row)})
+        run = f"row_steps_{corner}_c{code}"
+        started = _cpu_seconds()
         try:
-            bands[divider] = choose_band(edges, divider * REFERENCE_GHZ)
-        except ValueError:
-            # no band holds the target with margin below its ceiling, so the
-            # fastest band is searched over all its codes and the drop shows it
-            bands[divider] = max(range(BANDS), key=lambda b: edges[b][1])
-    return bands
+            log = spice.run(row_step_deck(corner, [group], [points[code]], vg), workdir, run)
+        finally:
+            RUN_LOG.append((run, _cpu_seconds() - started))
+        values = spice.figures(log)
+        _require(values, [f"i_0_{c}" for c in group], run)
+        currents = {c: values[f"i_0_{c}"] for c in group}
+        row = split_code(code)[0]
+        result = {side: (boundary_steps(r, currents) if r in lock_rows_of(code) else None)
+                  for side, r in (("into", row), ("out", row + 1))}
+        sides = [result[side]["error_fine"] for side in ("into", "out") if result[side] is not None]
+        if not sides:
+            raise ValueError(f"code {code} has no row step on either side")
+        result["error_fine"] = max(abs(value) for value in sides)
+        results[code] = result
+    return results
 
 
-def lock_figures(corner, workdir, table):
-    """Settled lock code of every divider, with the row steps at its row, from a few runs a band.
+def lock_band(edges, ceilings_hz, f_target_hz, margin=BAND_MARGIN):
+    """Slowest band whose ceiling clears the target by the margin and whose code 0 lies under it by the margin."""
+    if not f_target_hz > 0:
+        raise ValueError(f"target {f_target_hz} Hz")
+    for band in range(len(edges)):
+        if band in ceilings_hz and edges[band][0] * 1e9 * margin <= f_target_hz <= ceilings_hz[band] / margin:
+            return band
+    raise ValueError(f"no band holds {f_target_hz / 1e9:.4f} GHz with margin {margin} under its ceiling")
 
-    The dividers of a band are searched together: each search run steps
-    through every divider's next code, and the last run reads each lock code
-    with its row and column codes. A lock code still outside 1000 ppm after
-    that gets the shared single-run search.
-    """
+
+def lock_estimates(corner, workdir, edges):
+    """Static estimate of the corner, and each divider's band, code and VRING from its curves."""
+    from bench import estimate as static, settle
+    found = settle.lock_estimate(settle.corner_name(corner), workdir, 5.0e9)
+    ceilings = {band: settle.ceiling_of(found, band) for band in found["ceilings"]}
+    ceilings_hz = {band: found["ceilings"][band]["f_hz"] for band in ceilings}
+    points = {}
+    for divider in DIVIDERS:
+        target = divider * REFERENCE_GHZ * 1e9
+        band = lock_band(edges, ceilings_hz, target)
+        point = static.lock_point(found["network"], found["curves"][band], band, target)
+        points[divider] = {"band": band, "code": int(round(point["code"])), "vring_v": point["vring"],
+                           "f_hz": target}
+    return found, ceilings, ceilings_hz, points
+
+
+def lock_rows(corner, workdir, edges):
+    """Band ceilings, each N's row steps at its lock code, and the drift after settling at 5 GHz."""
     from bench import settle
     name = settle.corner_name(corner)
-    edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
-    bands = lock_bands(edges)
-    locks = {}
+    found, ceilings, ceilings_hz, points = lock_estimates(corner, Path(workdir), edges)
+    for band in sorted(ceilings):
+        print(f"band{band}_ceiling_code = {ceilings[band]}")
+        print(f"band{band}_ceiling_ghz = {ceilings_hz[band] / 1e9:.4f}")
 
-    def points(band):
-        return settle.band_points(name, band)
+    # drift at the 5 GHz code of every band that reaches it under its ceiling
+    drifts, settled = [], {}
+    for band in sorted(ceilings):
+        if not edges[band][0] * 1e9 * BAND_MARGIN <= 5.0e9 <= ceilings_hz[band] / BAND_MARGIN:
+            continue
+        if band == points[16]["band"]:
+            code = points[16]["code"]
+        else:
+            from bench import estimate as static
+            code = int(round(static.lock_point(found["network"], found["curves"][band], band, 5.0e9)["code"]))
+        reading = settle.settled_frequency(corner, workdir, band, code, tail_windows=settle.DRIFT_WINDOWS,
+                                           first_windows=settle.LOCK_WINDOWS)
+        settled[band] = reading
+        print(f"drift_b{band}_code = {code}")
+        print(f"drift_b{band}_f_ghz = {reading['f_hz'] / 1e9:.5f}")
+        print(f"drift_b{band}_drop_v = {reading['drop_v']:.4f}")
+        print(f"drift_b{band}_ppm = {reading['drift_ppm']:.1f}")
+        drifts.append(reading["drift_ppm"])
+    if not drifts:
+        raise ValueError("no band reaches 5 GHz under its ceiling")
+    print(f"settle_drift_ppm = {max(abs(value) for value in drifts):.1f}")
 
-    for band in sorted(set(bands.values())):
-        dividers = sorted((d for d in bands if bands[d] == band), reverse=True)
-        targets = {d: d * REFERENCE_GHZ * 1e9 for d in dividers}
-
-        # search runs
-        for _ in range(SEARCH_DECKS):
-            known = points(band)
-            codes = []
-            for divider in dividers:
-                best = min(known, key=lambda c: abs(known[c] / targets[divider] - 1))
-                if abs(known[best] / targets[divider] - 1) * 1e6 <= settle.AIM_PPM:
-                    continue
-                code = settle.next_code(known, targets[divider])
-                if code not in known and code not in codes:
-                    codes.append(code)
-            if not codes:
-                break
-            settle.settled_codes(corner, workdir, band, sorted(codes, reverse=True), strict=False)
-
-        # lock codes with their row and column codes; the first is the band's
-        # highest lock code, and at 5 GHz its segment runs on for the drift
-        first_windows = settle.FIRST_WINDOWS + (settle.DRIFT_WINDOWS if 16 in dividers else 0)
-        known = points(band)
-        chosen = {}
-        for divider in dividers:
-            best = min(known, key=lambda c: abs(known[c] / targets[divider] - 1))
-            chosen[divider] = best if abs(known[best] / targets[divider] - 1) * 1e6 <= settle.AIM_PPM \
-                else settle.next_code(known, targets[divider])
-        # Each divider's steps are taken from its own out-and-back reads, so
-        # the lock code's first reading, read once, stays out of their means.
-        codes, spans = [], {}
-        for divider in dividers:
-            order = read_order(chosen[divider])
-            if not codes or codes[-1] != order[0]:
-                codes.append(order[0])
-            begin = len(codes)
-            for code in order[1:]:
-                if codes[-1] != code:
-                    codes.append(code)
-            spans[divider] = (begin, len(codes))
-        sequence = settle.settled_codes(corner, workdir, band, codes, first_windows=first_windows)
-        readings = {code: reading for code, reading in zip(reversed(codes), reversed(sequence))}
-
-        for divider in dividers:
-            reading = readings[chosen[divider]]
-            if abs(reading["f_hz"] / targets[divider] - 1) * 1e6 > settle.TOLERANCE_PPM:
-                found = settle.lock_code(corner, workdir, targets[divider], band=band)
-                reading = settle._cache[(name, band, found["code"])]
-            lock = {"band": band, "code": reading["code"], "f_hz": reading["f_hz"],
-                    "error_ppm": (reading["f_hz"] / targets[divider] - 1) * 1e6,
-                    "drop_v": reading["drop_v"], "power_mw": reading["power_mw"],
-                    "steps": row_steps(mean_frequencies(codes[slice(*spans[divider])],
-                                                        sequence[slice(*spans[divider])]), chosen[divider])}
-            lock["fine_step_pct"] = lock["steps"]["fine_hz"] / lock["f_hz"] * 100
-            lock["drift_ppm"] = readings[codes[0]]["drift_ppm"] if divider == dividers[0] else None
-            locks[divider] = lock
-    return locks
-
-
-def drift_figure(band, corner, workdir, f_target_hz=5.0e9):
-    """Largest frequency change over the windows after settling, at the band's code nearest the target."""
-    from bench import settle
-    name = settle.corner_name(corner)
-    points = settle.band_points(name, band)
-    code = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
-    if abs(points[code] / f_target_hz - 1) > settle.TOLERANCE_PPM * 1e-6:
-        code = settle.next_code(points, f_target_hz)
-    return code, settle.settled_frequency(corner, workdir, band, code, tail_windows=settle.DRIFT_WINDOWS)
+    # row steps at each divider's lock code; the settled 5 GHz run gives
+    # VRING and vg where it is the lock code, the estimate VRING elsewhere
+    lock = settled.get(points[16]["band"])
+    if lock is None or lock.get("vg_v") is None:
+        raise ValueError("no settled vg in the band of N = 16")
+    print(f"n16_settled_error_ppm = {(lock['f_hz'] / 5.0e9 - 1) * 1e6:.0f}")
+    print(f"n16_vring_estimate_error_mv = {(points[16]['vring_v'] - lock['vring_v']) * 1e3:.1f}")
+    vrings = {point["code"]: point["vring_v"] for point in points.values()}
+    vrings[points[16]["code"]] = lock["vring_v"]
+    steps = row_step_figures(name, workdir, vrings, lock["vg_v"])
+    errors = []
+    for divider in sorted(points, reverse=True):
+        point = points[divider]
+        found = steps[point["code"]]
+        print(f"n{divider}_band = {point['band']}")
+        print(f"n{divider}_code = {point['code']}")
+        print(f"n{divider}_vring_v = {vrings[point['code']]:.4f}")
+        for side in ("into", "out"):
+            if found[side] is not None:
+                print(f"n{divider}_row_{side}_fine = {found[side]['row_fine']:.3f}")
+                print(f"n{divider}_column_{side}_fine = {found[side]['column_fine']:.3f}")
+        print(f"n{divider}_row_step_error_fine = {found['error_fine']:.3f}")
+        errors.append(found["error_fine"])
+    print(f"row_step_error_fine = {max(errors):.3f}")
 
 
 # ---------------------------------------------------------------------------
@@ -727,8 +740,6 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--startup", action="store_true", help="start-up check in every band")
-    parser.add_argument("--lock-rows", action="store_true",
-                        help="settled band table, lock codes of N = 10 to 16, row steps and drift")
     args = parser.parse_args()
 
     from bench import settle
@@ -738,7 +749,7 @@ def main():
     status = 0
     try:
         # band edges from single short runs, each band at code 0 and its top code
-        edges = band_edges(name, workdir)
+        edges = band_edges(name, workdir, EDGE_STEP_PS)
         for band, (low, high) in enumerate(edges):
             print(f"band{band}_low_ghz = {low:.4f}")
             print(f"band{band}_high_ghz = {high:.4f}")
@@ -751,71 +762,23 @@ def main():
             if args.startup else [(0, "latched")]
         ratios = []
         for band, start in cases:
-            swing, vring = startup(band, start, name, workdir)
+            swing, vring = startup(band, start, name, workdir, max_step_ps=EDGE_STEP_PS)
             ratios.append(swing / vring)
             print(f"start_b{band}_{start}_swing_v = {swing:.4f}")
         print(f"startup_swing_min = {min(ratios):.4f}")
 
-        if args.lock_rows:
-            lock_rows(corner, workdir)
+        lock_rows(corner, workdir, edges)
     except (spice.SimulationError, KeyError, ValueError, RuntimeError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         status = 1
     finally:
-        if RUN_LOG or settle.RUN_LOG:
-            seconds = [spent for _, spent in RUN_LOG + settle.RUN_LOG]
+        # the estimate's runs are counted in the total but not logged
+        seconds = [spent for _, spent in RUN_LOG + settle.RUN_LOG]
+        if seconds:
             print(f"dco_runs = {len(seconds)}")
-            print(f"dco_run_cpu_s = {sum(seconds) / len(seconds):.2f}")
-            print(f"dco_cpu_s = {sum(seconds):.1f}")
+            print(f"dco_settled_cpu_s = {sum(spent for _, spent in settle.RUN_LOG):.1f}")
+        print(f"dco_cpu_s = {_cpu_seconds():.1f}")
     return status
-
-
-def lock_rows(corner, workdir):
-    """Settled band table, each N's lock code with its row steps, and the drift after settling."""
-    table = band_table(corner, workdir)
-    edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
-    for band in range(BANDS):
-        print(f"band{band}_ceiling_code = {table[band]['ceiling']}")
-        print(f"band{band}_ceiling_drop_v = {table[band]['high']['drop_v']:.4f}")
-
-    # lock codes, each with its frequency
-    locks = lock_figures(corner, workdir, table)
-    for divider in sorted(locks, reverse=True):
-        lock = locks[divider]
-        steps = lock["steps"]
-        print(f"n{divider}_band = {lock['band']}")
-        print(f"n{divider}_code = {lock['code']}")
-        print(f"n{divider}_f_ghz = {lock['f_hz'] / 1e9:.5f}")
-        print(f"n{divider}_error_ppm = {lock['error_ppm']:.0f}")
-        print(f"n{divider}_drop_v = {lock['drop_v']:.4f}")
-        print(f"n{divider}_fine_step_pct = {lock['fine_step_pct']:.5f}")
-        print(f"n{divider}_column_step_fine = {steps['column_fine']:.2f}")
-        for side in ("into", "out"):
-            if steps[f"{side}_fine"] is not None:
-                print(f"n{divider}_row_{side}_fine = {steps[side + '_fine']:.2f}")
-        print(f"n{divider}_row_step_error_fine = {steps['error_fine']:.2f}")
-    print(f"n16_power_mw = {locks[16]['power_mw']:.3f}")
-    print(f"row_step_error_fine = {max(lock['steps']['error_fine'] for lock in locks.values()):.2f}")
-    print(f"lock_error_ppm = {max(abs(lock['error_ppm']) for lock in locks.values()):.0f}")
-    print(f"lock_drop_min_v = {min(lock['drop_v'] for lock in locks.values()):.4f}")
-    print(f"fine_step_max_pct = {max(lock['fine_step_pct'] for lock in locks.values()):.5f}")
-
-    # drift after settling at each band's 5 GHz code, the lock code's own
-    # run in the band of N = 16
-    drifts = []
-    for band in range(BANDS):
-        if edges[band][1] * 1e9 < BAND_MARGIN * 5.0e9 or edges[band][0] * 1e9 > 5.0e9 / BAND_MARGIN:
-            continue
-        if locks[16]["band"] == band:
-            code, f_hz, drift = locks[16]["code"], locks[16]["f_hz"], locks[16]["drift_ppm"]
-        else:
-            code, reading = drift_figure(band, corner, workdir)
-            f_hz, drift = reading["f_hz"], reading["drift_ppm"]
-        print(f"drift_b{band}_code = {code}")
-        print(f"drift_b{band}_f_ghz = {f_hz / 1e9:.5f}")
-        print(f"drift_b{band}_ppm = {drift:.1f}")
-        drifts.append(abs(drift))
-    print(f"settle_drift_ppm = {max(drifts):.1f}")
 
 
 if __name__ == "__main__":

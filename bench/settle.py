@@ -170,19 +170,33 @@ def _deck(code, band, name, f_guess_hz, windows, start):
 
 
 def drop_repeated_row(lines):
-    """Data lines of a record without the last where ngspice wrote that row twice.
+    """Lines of a record without the last row where ngspice wrote the stop time twice.
 
-    Only a row equal in every number to the one before it is dropped, so any
-    other repeated time is left for the reader to refuse.
+    The last row is dropped only where its time and every voltage equal the
+    row's before it. A branch current may differ there (by 0.5 % in i(vdd) at
+    tt_25c), since ngspice solves the stop point again. Any other repeated
+    time is left for the reader to refuse.
     """
     rows = [line for line in lines if line.strip()]
-    if len(rows) >= 3:
-        try:
-            last, before = [float(x) for x in rows[-1].split()], [float(x) for x in rows[-2].split()]
-        except ValueError:
-            return rows
-        if last == before:
-            return rows[:-1]
+    if len(rows) < 3:
+        return rows
+    header = rows[0].split()
+    try:
+        float(header[0])
+        header = None
+    except ValueError:
+        pass
+    if header is None or len(rows) < 4:
+        return rows
+    try:
+        last, before = [float(x) for x in rows[-1].split()], [float(x) for x in rows[-2].split()]
+    except ValueError:
+        return rows
+    if len(last) != len(header) or len(before) != len(header):
+        return rows
+    currents = [name.lower().startswith("i(") or name.lower().endswith("#branch") for name in header]
+    if all(a == b or current for a, b, current in zip(last, before, currents)):
+        return rows[:-1]
     return rows
 
 

@@ -2,10 +2,11 @@
 # test_dco_helpers.py    known answers for the dco bench measurements
 # ---------------------------------------------------------------------------
 import math
+import re
 
 import pytest
 
-from bench import dco
+from bench import dco, spice
 
 
 # ---------------------------------------------------------------------------
@@ -143,137 +144,129 @@ def test_interpolation_raises_outside_or_on_falling_points():
 
 
 # ---------------------------------------------------------------------------
-# Row and column steps around a lock code
+# Row steps from DC currents
 # ---------------------------------------------------------------------------
 
-def test_step_codes_known_answers():
-    into, column, out = dco.step_codes(256 * 23 + 8 * 12 + 5)
-    assert into == (256 * 23 - 1, 256 * 23)
-    assert out == (256 * 24 - 1, 256 * 24)
-    assert column == (256 * 23 + 96, 256 * 23 + 103, 256 * 23 + 104)
+def currents_for(row, fine_a, column_fine, row_fine, base=1e-3):
+    """Net VRING current at the four boundary codes of a row, steps given in fine codes."""
+    before_column, after_column, before_row, after_row = dco.boundary_codes(row)
+    return {before_column: base, after_column: base + column_fine * fine_a,
+            before_row: base + (column_fine + 7) * fine_a, after_row: base + (column_fine + 7 + row_fine) * fine_a}
 
 
-def test_step_codes_at_the_ends():
-    into, column, out = dco.step_codes(5)
-    assert into is None and out == (255, 256) and column == (0, 7, 8)
-    into, column, out = dco.step_codes(8191)
-    assert out is None and into == (7935, 7936)
-    assert column == (8176, 8183, 8184)
+def test_boundary_codes_known_answers():
+    assert dco.boundary_codes(27) == (6903, 6904, 6911, 6912)
+    assert dco.boundary_codes(1) == (247, 248, 255, 256)
+    for row in (0, 32, True, 5.0):
+        with pytest.raises(ValueError):
+            dco.boundary_codes(row)
 
 
-def frequencies_for(code, fine_hz, column_fine, into_fine, out_fine, f0=5e9):
-    into, column, out = dco.step_codes(code)
-    values = {column[0]: f0, column[1]: f0 + 7 * fine_hz, column[2]: f0 + (7 + column_fine) * fine_hz}
-    values.update({into[0]: f0, into[1]: f0 + into_fine * fine_hz})
-    values.update({out[0]: f0, out[1]: f0 + out_fine * fine_hz})
-    return values
+def test_boundary_steps_in_fine_codes():
+    steps = dco.boundary_steps(27, currents_for(27, 2e-7, 1.1, 3.0))
+    assert steps["column_fine"] == pytest.approx(1.1)
+    assert steps["row_fine"] == pytest.approx(3.0)
+    assert steps["error_fine"] == pytest.approx(1.9)
+    # a row step under the column step keeps its sign
+    assert dco.boundary_steps(27, currents_for(27, 2e-7, 3.0, 1.1))["error_fine"] == pytest.approx(-1.9)
 
 
-def test_row_steps_in_fine_codes():
-    steps = dco.row_steps(frequencies_for(6000, 250e3, 1.5, 3.0, 0.5), 6000)
-    assert steps["fine_hz"] == pytest.approx(250e3)
-    assert steps["column_fine"] == pytest.approx(1.5)
-    assert steps["into_fine"] == pytest.approx(3.0)
-    assert steps["out_fine"] == pytest.approx(0.5)
-    assert steps["error_fine"] == pytest.approx(1.5)
-
-
-@pytest.mark.parametrize("into, out", [(12.0, 2.0), (2.0, 12.0)])
-def test_row_step_error_is_the_worse_side_in_both_orders(into, out):
-    assert dco.row_steps(frequencies_for(6000, 250e3, 1.5, into, out), 6000)["error_fine"] == pytest.approx(10.5)
-
-
-def test_a_row_step_that_lowers_the_frequency_counts_in_full():
-    steps = dco.row_steps(frequencies_for(6000, 250e3, 1.5, -3.0, 1.5), 6000)
-    assert steps["into_fine"] == pytest.approx(-3.0)
-    assert steps["error_fine"] == pytest.approx(4.5)
-
-
-def test_row_steps_refuse_missing_or_falling_points():
-    values = frequencies_for(6000, 250e3, 1.5, 3.0, 0.5)
-    del values[dco.step_codes(6000)[2][1]]
+def test_boundary_steps_refuse_missing_falling_or_garbled_currents():
+    currents = currents_for(27, 2e-7, 1.0, 1.0)
     with pytest.raises(KeyError):
-        dco.row_steps(values, 6000)
+        dco.boundary_steps(27, {k: v for k, v in currents.items() if k != 6912})
     with pytest.raises(ValueError):
-        dco.row_steps(frequencies_for(6000, -250e3, 1.5, 3.0, 0.5), 6000)
-
-
-# ---------------------------------------------------------------------------
-# Lock figures from settled readings
-# ---------------------------------------------------------------------------
-
-def band_base(band):
-    return 2.6e9 * 1.15 ** band
-
-
-def linear_band(band, code):
-    """A tuning curve with 45 ppm a fine code and 3 fine codes more at every row boundary."""
-    return band_base(band) * (1 + 45e-6 * (code + 3 * (code // 256)))
-
-
-def test_lock_figures_read_each_row_and_band(monkeypatch, tmp_path):
-    from bench import settle
-
-    runs = []
-
-    def reading(band, code):
-        return {"band": band, "code": code, "f_hz": linear_band(band, code), "drop_v": 0.18, "power_mw": 3.0}
-
-    def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, strict=True):
-        runs.append((band, list(codes)))
-        assert all(a != b for a, b in zip(codes, codes[1:]))
-        # a drift of 20 ppm a segment, which the out-and-back reads must remove
-        readings = [dict(reading(band, code), drift_ppm=5.0) for code in codes]
-        for index, value in enumerate(readings):
-            value["f_hz"] *= 1 + 20e-6 * index
-        for code, value in zip(codes, readings):
-            settle._cache.setdefault((corner["name"], band, code), value)
-        return readings
-
-    def lock_code(*args, **kwargs):
-        raise AssertionError("every lock code should land within 1000 ppm of its target")
-
-    monkeypatch.setattr(settle, "_cache", {("tt_25c", band, code): reading(band, code)
-                                           for band in range(dco.BANDS) for code in (0, 8191)})
-    monkeypatch.setattr(settle, "settled_codes", settled_codes)
-    monkeypatch.setattr(settle, "lock_code", lock_code)
-    table = {band: {"low": {"f_hz": linear_band(band, 0)}, "high": {"f_hz": linear_band(band, 8191)},
-                    "ceiling": 8191} for band in range(dco.BANDS)}
-    locks = dco.lock_figures({"name": "tt_25c", "vdd": 0.7, "temp": 25.0}, tmp_path, table)
-
-    assert sorted(locks) == list(dco.DIVIDERS)
-    used = sorted({lock["band"] for lock in locks.values()})
-    assert sorted({band for band, _ in runs}) == used
-    assert len(runs) <= len(used) * (dco.SEARCH_DECKS + 1)
-    for divider, lock in locks.items():
-        target = divider * dco.REFERENCE_GHZ * 1e9
-        assert linear_band(lock["band"], 0) * 1.05 <= target <= linear_band(lock["band"], 8191) / 1.05
-        assert abs(lock["error_ppm"]) <= 1000
-        assert lock["f_hz"] == pytest.approx(linear_band(lock["band"], lock["code"]), rel=2e-3)
-        steps = lock["steps"]
-        assert steps["fine_hz"] == pytest.approx(45e-6 * band_base(lock["band"]), rel=0.01)
-        assert steps["column_fine"] == pytest.approx(1.0, abs=0.05)
-        for side in ("into", "out"):
-            if steps[f"{side}_fine"] is not None:
-                assert steps[f"{side}_fine"] == pytest.approx(4.0, abs=0.05)
-        assert steps["error_fine"] == pytest.approx(3.0, abs=0.1)
-        assert lock["fine_step_pct"] == pytest.approx(steps["fine_hz"] / lock["f_hz"] * 100)
-    assert locks[16]["drift_ppm"] == 5.0
-
-
-def test_read_order_goes_out_and_back():
-    order = dco.read_order(256 * 23 + 8 * 12 + 5)
-    assert order[0] == 256 * 23 + 8 * 12 + 5
-    assert order[1:4] == [256 * 23 - 1, 256 * 23, 256 * 23 - 1]
-    assert order[4:9] == [256 * 23 + 96, 256 * 23 + 103, 256 * 23 + 104, 256 * 23 + 103, 256 * 23 + 96]
-    assert order[9:] == [256 * 24 - 1, 256 * 24, 256 * 24 - 1]
-    assert dco.read_order(8191)[-1] == 8176
-
-
-def test_mean_frequencies_cancel_a_linear_drift():
-    codes = [100, 101, 100]
-    readings = [{"f_hz": 5.0e9}, {"f_hz": 5.0e9 + 2e5 + 1e5}, {"f_hz": 5.0e9 + 2e5}]
-    means = dco.mean_frequencies(codes, readings)
-    assert means[101] - means[100] == pytest.approx(2e5)
+        dco.boundary_steps(27, currents_for(27, -2e-7, 1.0, 1.0))
     with pytest.raises(ValueError):
-        dco.mean_frequencies(codes, readings[:2])
+        dco.boundary_steps(27, {**currents, 6912: float("nan")})
+
+
+def test_lock_rows_of_a_code():
+    assert dco.lock_rows_of(7055) == [27, 28]
+    assert dco.lock_rows_of(100) == [1]
+    assert dco.lock_rows_of(8191) == [31]
+
+
+def test_lock_band_takes_the_slowest_band_under_its_ceiling():
+    edges = [(2.0, 4.6), (2.4, 5.6), (3.1, 6.9), (4.1, 8.8)]
+    ceilings = {0: 4.6e9, 1: 5.6e9, 2: 6.9e9, 3: 8.8e9}
+    assert dco.lock_band(edges, ceilings, 3.125e9) == 0
+    assert dco.lock_band(edges, ceilings, 5.0e9) == 1
+    # band 1's ceiling cut to 5.2 GHz moves 5 GHz up a band
+    assert dco.lock_band(edges, {**ceilings, 1: 5.2e9}, 5.0e9) == 2
+    # a band without a ceiling is passed over
+    assert dco.lock_band(edges, {b: c for b, c in ceilings.items() if b != 1}, 5.0e9) == 2
+    with pytest.raises(ValueError):
+        dco.lock_band(edges, ceilings, 9.5e9)
+    with pytest.raises(ValueError):
+        dco.lock_band(edges, ceilings, 0.0)
+
+
+class Network:
+    """DC currents with a given row step excess at every row, a little larger at higher VRING."""
+
+    def __init__(self, excess):
+        self.excess = excess
+
+    def current(self, code, vring):
+        fine_a = 2e-7 * (1 + vring)
+        row, column, fine = dco.split_code(code)
+        extra = self.excess * (1 + 5 * (vring - 0.5))
+        return 1e-3 + fine_a * (code + extra * row)
+
+
+def fake_dc(monkeypatch, network, drop=None):
+    decks = []
+
+    def run(deck, workdir, name="deck", expect_end=True):
+        decks.append(deck)
+        levels = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^Vring(\d+)\s+\S+\s+0\s+(\S+)", deck, re.M)}
+        lines = []
+        for m in re.finditer(r"^print i_(\d+)_(\d+)", deck, re.M):
+            level, code = int(m.group(1)), int(m.group(2))
+            if f"i_{level}_{code}" != drop:
+                lines.append(f"i_{level}_{code} = {network.current(code, levels[level]):.12e}")
+        return "\n".join(lines) + "\nrun_done\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(dco, "_netlist", lambda: DC_NETLIST)
+    monkeypatch.setattr(dco, "RUN_LOG", [])
+    return decks
+
+
+DC_NETLIST = (".subckt dcr vdd vring " + " ".join(dco.line_levels(0)) + "\n.ends\n"
+              ".subckt shunt vring vss vg en " + " ".join(dco.line_levels(0)) + "\n.ends\n")
+
+
+def test_row_step_figures_read_each_code_at_its_own_vring(monkeypatch, tmp_path):
+    decks = fake_dc(monkeypatch, Network(0.3))
+    result = dco.row_step_figures("tt_25c", tmp_path, {7055: 0.53, 3000: 0.45}, 0.31)
+    assert len(decks) == 2
+    assert [re.findall(r"^Vring0\s+\S+\s+0\s+(\S+)", deck, re.M) for deck in decks] == [["0.450000"], ["0.530000"]]
+    assert all("Vg     vg   0  0.310000" in deck for deck in decks)
+    # the excess grows with VRING in the stand-in network
+    assert result[7055]["error_fine"] == pytest.approx(0.3 * (1 + 5 * 0.03), rel=1e-6)
+    assert result[3000]["error_fine"] == pytest.approx(0.3 * (1 - 5 * 0.05), rel=1e-6)
+    assert result[7055]["into"]["column_fine"] == pytest.approx(1.0, rel=1e-6)
+    assert result[7055]["into"]["row_fine"] == pytest.approx(1.345, rel=1e-6)
+    # the top row has no step out of it
+    assert dco.row_step_figures("tt_25c", tmp_path, {8000: 0.52}, 0.31)[8000]["out"] is None
+
+
+@pytest.mark.parametrize("excess", [(0.2, 1.5), (1.5, 0.2)])
+def test_row_step_error_is_the_worse_side_in_both_orders(monkeypatch, tmp_path, excess):
+    class Sided(Network):
+        def current(self, code, vring):
+            row = dco.split_code(code)[0]
+            return 1e-3 + 2e-7 * (code + sum(excess[k] for k, r in enumerate((27, 28)) if row >= r))
+
+    fake_dc(monkeypatch, Sided(0.0))
+    result = dco.row_step_figures("tt_25c", tmp_path, {7055: 0.52}, 0.31)[7055]
+    assert result["error_fine"] == pytest.approx(1.5, rel=1e-6)
+    assert result["into"]["error_fine"] == pytest.approx(excess[0], rel=1e-6)
+
+
+def test_row_step_figures_refuse_a_missing_current(monkeypatch, tmp_path):
+    fake_dc(monkeypatch, Network(0.3), drop="i_0_6912")
+    with pytest.raises(spice.SimulationError):
+        dco.row_step_figures("tt_25c", tmp_path, {7055: 0.52}, 0.31)

@@ -102,10 +102,18 @@ def test_pair_copies_length_and_start(fake, tmp_path):
     assert high["f_ghz"] > low["f_ghz"]
 
 
-def test_gain_in_hz_per_fine_code(fake, tmp_path):
+def test_gain_is_read_in_one_settled_run(monkeypatch, tmp_path):
+    from bench import settle
+    runs = []
+
+    def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, strict=True):
+        runs.append((corner["name"], band, list(codes)))
+        return [{"f_hz": model_ghz(code, band) * 1e9} for code in codes]
+
+    monkeypatch.setattr(settle, "settled_codes", settled_codes)
     gain = dco.dco_gain(3005, 1, "tt_25c", tmp_path)
-    expected = (model_ghz(3007, 1) - model_ghz(3000, 1)) * 1e9 / 7
-    assert gain == pytest.approx(expected, rel=1e-6)
+    assert runs == [("tt_25c", 1, [3000, 3007])]
+    assert gain == pytest.approx((model_ghz(3007, 1) - model_ghz(3000, 1)) * 1e9 / 7, rel=1e-9)
     assert 1e5 < gain < 1e7
 
 

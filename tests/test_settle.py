@@ -151,16 +151,20 @@ def test_garbled_record_raises(monkeypatch, quiet):
         settle.settled_frequency(CORNER, quiet, 1, 6000)
 
 
-def test_an_exact_repeat_of_the_last_row_is_dropped():
-    header = " time dph time v(vring)"
-    rows = [header, "0 0.1 0 0.5", "1e-12 0.2 1e-12 0.5", "2e-12 0.3 2e-12 0.51", "2.0e-12 0.30 2e-12 0.510"]
+def test_a_repeat_of_the_stop_time_is_dropped():
+    header = " time dph time v(vring) time i(vdd)"
+    rows = [header, "0 0.1 0 0.5 0 -4e-3", "1e-12 0.2 1e-12 0.5 1e-12 -4e-3",
+            "2e-12 0.3 2e-12 0.51 2e-12 -4.5846e-3", "2.0e-12 0.30 2e-12 0.510 2e-12 -4.6066e-3"]
     assert settle.drop_repeated_row(rows) == rows[:-1]
-    # a repeated time with another value is left for the reader to refuse
-    garbled = rows[:-1] + ["2e-12 0.31 2e-12 0.51"]
+    # a repeated time with another voltage is left for the reader to refuse
+    garbled = rows[:-1] + ["2e-12 0.31 2e-12 0.51 2e-12 -4.6e-3"]
     assert settle.drop_repeated_row(garbled) == garbled
-    # a repeat inside the record is not touched
+    garbled = rows[:-1] + ["2e-12 0.3 2e-12 0.52 2e-12 -4.6e-3"]
+    assert settle.drop_repeated_row(garbled) == garbled
+    # a repeat inside the record, or a record without a header, is not touched
     inner = rows[:3] + [rows[2], rows[3]]
     assert settle.drop_repeated_row(inner) == inner
+    assert settle.drop_repeated_row(rows[1:]) == rows[1:]
 
 
 def test_a_record_ending_on_a_repeated_sample_reads(monkeypatch, quiet):
@@ -182,7 +186,7 @@ def test_a_record_ending_on_a_repeated_sample_reads(monkeypatch, quiet):
         run(deck, workdir, name)
         path = workdir / f"{name}.txt"
         last = path.read_text().splitlines()[-1].split()
-        last[1] = "0.123"
+        last[3] = "0.123"
         path.write_text(path.read_text() + " ".join(last) + "\n")
         return "run_done\n"
 

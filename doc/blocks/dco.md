@@ -21,25 +21,35 @@ The ring has 52 transistors and 20 resistors, and the DCR 77 transistors and one
 
 ## 3 Bench
 
-In sign-off the dco bench reads the band edges from single short runs at code 0 and code 8191 of every band, from three periods after the second rising crossing, and the start from the alternating state (about 4 minutes of CPU at tt_25c). These readings are not settled, and they carry about 0.5 % of start-up drift, against margins of over 10 % on the range rows. The settled rows below run only with `--lock-rows`, because their row-step groups do not settle after a row switch yet (doc/notes/dco-lock-rows.md), so row_step_match and settle_drift have no sign-off figure.
+The dco bench first reads the band edges from single short runs at code 0 and code 8191 of every band, from three periods after the second rising crossing, and the start from the alternating state. These readings are not settled and carry about 0.5 % of start-up drift, against margins of over 10 % on the range rows, so they take a 4 ps step. At tt_25c band 0 code 0 that read 1.93640 GHz against 1.93561 GHz at 1 ps, in a quarter of the CPU time.
 
-The settled deck (bench/dco.py with `--lock-rows`, and bench/settle.py) runs the ring and the DCR with the shunt and SSA enabled, every phase loaded by two phase_mux inputs and one acbuf, every DCR line driven by its own kit INVx1 as in the product, and the band bits through kit BUFx2 cells. Every frequency is read by bench/settle.py, which the supply, model and loop benches share. A run is started by a 10 fC kick on ph0, and its frequency is taken from the rising differential crossings of ph0 and ph4 in windows of whole periods. It is read once two successive windows agree within 50 ppm. A run that has not settled is repeated with twice the windows, and a point is refused beyond 12 windows.
+The settled deck (bench/settle.py, shared by the supply, model and loop benches) runs the ring and the DCR with the shunt and SSA enabled, every phase loaded by two phase_mux inputs and one acbuf, every DCR line driven by its own kit INVx1 as in the product, and the band bits through kit BUFx2 cells. A run is started by a 10 fC kick on ph0, and its frequency is taken from the rising differential crossings of ph0 and ph4 in 1 ns windows of whole periods from 3 ns on. It is read once two successive windows agree within 50 ppm. A run that has not settled is repeated with twice the windows, and a point is refused beyond 12 windows. After the kick the deck falls by about 4000 ppm with a time constant of 0.8 ns while the SSA's output recovers from the start. The transient step is 1 ps, because a 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm.
 
-The windows were chosen from runs at tt_25c. After the kick the deck falls by about 4000 ppm with a time constant of 0.8 ns, and then rises by 300 to 450 ppm over the next 6 ns while the SSA's output recovers from the start, so a single run reads 1 ns windows from 3 ns on. Several codes of one band are read in one run by stepping the code through PWL-driven line inverters. Each later code is read in 0.5 ns windows after a guard of 0.3 ns when only fine lines switch, 2 ns when a column line switches and 4 ns when a row line switches, because the switched gate charge of the DCR and shunt cells disturbs VRING and the SSA's output. The row, column and fine steps are read out and back (for example 6911, 6912, 6911), and each step is taken against the mean of the readings either side, which removes a drift that is linear over the pair. The transient step is 1 ps, because a 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm.
+Several codes of one band can be read in one run by stepping the code through PWL-driven line inverters. Each later code is read in 0.5 ns windows after a guard of 0.3 ns when only fine lines switch, 2 ns when a column line switches and 4 ns when a row line switches, because the switched gate charge of the DCR and shunt cells disturbs VRING and the SSA's output.
+
+The settled rows start from the static lock estimate of the corner (bench/estimate.py), which balances the DCR and shunt network's DC current against the ring's current at held VRING levels. It gives every band's ceiling code, the highest code whose DCR drop is at least 0.15 V, and the code and VRING at each divider's target in the slowest band whose code 0 lies under the target and whose ceiling lies over it, both by the band margin of 1.05.
+
+The drift after settling is read in every band that reaches 5 GHz under its ceiling, from one settled run at the estimate's 5 GHz code that runs on for four windows after the two that agree. The run in the band of N = 16 also gives the settled VRING and vg of that lock code.
+
+The row steps are read at DC at the settled operating point, not in transient. The ring sees the DCR and the shunt only through VRING, so the net current that the DCR and shunt copies deliver into a held VRING at one operating point gives each step. For every lock code the bench holds the codes 256r − 9, 256r − 8, 256r − 1 and 256r about the step into its row r, and the same about the step out of it, at the code's VRING, with vg at its settled value. N = 16 takes the settled VRING of its run, and the other dividers the estimate's. The column step and the row step each turn seven fine cells off, so both are taken in fine codes from the current of those seven cells. A transient check at tt_25c agreed within its resolution of half a fine code (doc/notes/dco-row-step-dc.md).
+
+The 5 GHz code that other benches need comes from bench/settle.py's settled search. It reads the estimate's code and the far end of its column in one stepped run, which gives a settled gain, then moves by that gain in single-code runs until the settled frequency lies within 100 ppm of the target, and refuses a best code beyond 1000 ppm. The gain it returns is the settled slope between the lock code and its nearest other reading at least four codes away.
 
 The bench prints the following figures.
 
 | Figure | Meaning |
 |---|---|
-| f_low_ghz, f_high_ghz | Band 0 at code 0, and band 3 at code 8191 (single runs in sign-off) |
-| bandB_ceiling_code | Highest code of band B whose DCR drop is at least 0.15 V (0.152 V at most, or code 8191) |
-| overlap_min_pct | Least overlap of adjacent bands, in % of the narrower span (each band to code 8191 in sign-off, to its ceiling with `--lock-rows`) |
-| nN_code, nN_f_ghz, nN_error_ppm | Lock code of divider N, found within 1000 ppm of N × 312.5 MHz, and its settled frequency |
-| nN_drop_v, nN_fine_step_pct | DCR drop and DCO step a fine code at that lock code |
-| nN_row_into_fine, nN_row_out_fine, nN_column_step_fine | Steps from code 256·row − 1 to 256·row and from 256·row + 255 to 256·row + 256 at the lock code's row, and from the last fine code of its column to the next column, in fine codes |
-| row_step_error_fine | Worst of \|row step − column step\| over N and both sides |
-| settle_drift_ppm | Largest frequency change over the 4 ns after settling, at the code nearest 5 GHz of every band that reaches it |
+| f_low_ghz, f_high_ghz | Band 0 at code 0, and band 3 at code 8191 (single runs) |
+| overlap_min_pct | Least overlap of adjacent bands, in % of the narrower span, each band from code 0 to code 8191 |
 | startup_swing_min | Differential swing over VRING after a start from the alternating state, band 0, code 8191 |
+| bandB_ceiling_code, bandB_ceiling_ghz | Highest code of band B whose DCR drop is at least 0.15 V, and its frequency, from the estimate |
+| drift_bB_code, drift_bB_f_ghz, drift_bB_drop_v | The estimate's 5 GHz code of band B, its settled frequency and its DCR drop |
+| settle_drift_ppm | Largest frequency change over the 4 ns after settling, over drift_bB_ppm of every band that reaches 5 GHz |
+| n16_settled_error_ppm, n16_vring_estimate_error_mv | Settled frequency error of the N = 16 code, and the estimate's VRING less the settled VRING there |
+| nN_band, nN_code, nN_vring_v | Band, code and VRING of divider N |
+| nN_row_into_fine, nN_column_into_fine, nN_row_out_fine, nN_column_out_fine | Row step and column step into the lock code's row and out of it, in fine codes, at DC |
+| row_step_error_fine | Worst of \|row step − column step\| over N and both sides |
+| dco_cpu_s, dco_settled_cpu_s | CPU seconds of all the bench's ngspice runs, and of its settled runs |
 
 ## 4 Results
 
