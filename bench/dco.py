@@ -661,7 +661,7 @@ def lock_band(edges, ceilings_hz, f_target_hz, margin=BAND_MARGIN):
 def lock_estimates(corner, workdir, edges):
     """Static estimate of the corner, and each divider's band, code and VRING from its curves."""
     from bench import estimate as static, settle
-    found = settle.lock_estimate(settle.corner_name(corner), workdir, 5.0e9)
+    found = settle.lock_estimate(corner, workdir, 5.0e9)
     ceilings = {band: settle.ceiling_of(found, band) for band in found["ceilings"]}
     ceilings_hz = {band: found["ceilings"][band]["f_hz"] for band in ceilings}
     points = {}

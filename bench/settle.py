@@ -544,11 +544,12 @@ def ceiling_of(guess, band):
 def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs=LOCK_RUNS):
     """Band and code whose settled frequency is nearest the target, refused beyond 1000 ppm.
 
-    The static estimate gives the band, the first code and the gain. The first
-    run reads that code and the far end of its column, which gives a settled
-    gain, and each further run reads the secant's next code alone. estimate
-    may be passed as a dict with band, code, kdco_hz and ceilings, as
-    lock_estimate() returns it.
+    The static estimate gives the band, the first code and the gain. Each run
+    reads one code, the next moved by the estimate's gain and then by the
+    settled slope of the readings. The gain returned is settled, so a lock
+    code with no reading four codes away gets one at the far end of its
+    column. estimate may be passed as a dict with band, code, kdco_hz and
+    ceilings, as lock_estimate() returns it.
     """
     name = corner_name(corner)
     if isinstance(f_target_hz, bool) or not isinstance(f_target_hz, (int, float)) or not f_target_hz > 0:
@@ -565,14 +566,16 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs
     if not guess["kdco_hz"] > 0:
         raise SearchError(f"estimated DCO gain {guess['kdco_hz']} Hz a code")
 
-    # first code with the far end of its column
-    code = int(min(max(round(guess["code"]), 0), CODE_MAX))
-    pair = [code, column_partner(code)]
-    readings = dict(zip(pair, settled_codes(corner, workdir, band, pair, first_windows=LOCK_WINDOWS)))
-    points = {c: r["f_hz"] for c, r in readings.items()}
-    k_hz = slope_hz(points, code)
+    def read(code):
+        readings[code] = settled_codes(corner, workdir, band, [code], first_windows=LOCK_WINDOWS)[0]
+        points[code] = readings[code]["f_hz"]
 
-    # secant runs
+    # estimate's code, then secant runs on the estimate's gain until two
+    # readings give a settled one
+    readings, points = {}, {}
+    code = int(min(max(round(guess["code"]), 0), CODE_MAX))
+    k_hz = guess["kdco_hz"]
+    read(code)
     for _ in range(runs - 1):
         best = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
         if abs(points[best] / f_target_hz - 1) * 1e6 <= AIM_PPM:
@@ -580,9 +583,16 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs
         code = secant_code(points, f_target_hz, k_hz)
         if code in points:
             break
-        readings[code] = settled_codes(corner, workdir, band, [code], first_windows=LOCK_WINDOWS)[0]
-        points[code] = readings[code]["f_hz"]
-        k_hz = slope_hz(points, code)
+        read(code)
+        try:
+            k_hz = slope_hz(points, code)
+        except SearchError:
+            pass
+
+    # a lock code with no reading four codes away gets the far end of its column
+    best = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
+    if not any(abs(c - best) >= 4 for c in points):
+        read(column_partner(best))
 
     best = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
     error = (points[best] / f_target_hz - 1) * 1e6

@@ -270,3 +270,82 @@ def test_row_step_figures_refuse_a_missing_current(monkeypatch, tmp_path):
     fake_dc(monkeypatch, Network(0.3), drop="i_0_6912")
     with pytest.raises(spice.SimulationError):
         dco.row_step_figures("tt_25c", tmp_path, {7055: 0.52}, 0.31)
+
+
+# ---------------------------------------------------------------------------
+# Settled rows on a stand-in estimate
+# ---------------------------------------------------------------------------
+
+EDGES = [(2.0, 4.6), (2.4, 5.6), (3.1, 6.9), (4.1, 8.8)]
+
+
+def stand_in_code(band, target):
+    return int(1000 * band + target / 1e6)
+
+
+def fake_rows(monkeypatch, drifts, excess):
+    import sys
+    import types
+    from bench import settle
+
+    static = types.ModuleType("bench.estimate")
+    static.lock_point = lambda network, curve, band, target: {
+        "code": stand_in_code(band, target) + 0.4, "vring": 0.4 + target / 1e11, "band": band}
+    monkeypatch.setitem(sys.modules, "bench.estimate", static)
+    ceilings = {band: {"code_int": 8191 - band, "f_hz": high * 1e9} for band, (_, high) in enumerate(EDGES)}
+    monkeypatch.setattr(settle, "lock_estimate", lambda corner, workdir, target, band=None: {
+        "ceilings": ceilings, "network": "network", "curves": {band: f"curve{band}" for band in range(4)}})
+    runs = []
+
+    def settled_frequency(corner, workdir, band, code, tail_windows=0, first_windows=settle.FIRST_WINDOWS):
+        runs.append((band, code, tail_windows))
+        return {"f_hz": 5.0e9 * (1 + 20e-6 * band), "drop_v": 0.2, "vring_v": 0.47, "vg_v": 0.33,
+                "drift_ppm": drifts[band]}
+
+    monkeypatch.setattr(settle, "settled_frequency", settled_frequency)
+    seen = {}
+
+    def row_step_figures(corner, workdir, points, vg):
+        seen.update(points=points, vg=vg)
+        return {code: {"into": {"row_fine": 1.0 + excess.get(code, 0.0), "column_fine": 1.0},
+                       "out": None, "error_fine": abs(excess.get(code, 0.0))} for code in points}
+
+    monkeypatch.setattr(dco, "row_step_figures", row_step_figures)
+    return runs, seen
+
+
+def printed(capsys):
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+@pytest.mark.parametrize("drifts", [{1: 12.0, 2: -80.0, 3: 30.0}, {1: 80.0, 2: -12.0, 3: 30.0}])
+def test_lock_rows_read_drift_in_every_band_reaching_5_ghz(monkeypatch, capsys, tmp_path, drifts):
+    runs, seen = fake_rows(monkeypatch, drifts, {})
+    dco.lock_rows({"name": "tt_25c", "vdd": 0.7, "temp": 25.0}, tmp_path, EDGES)
+    figures = printed(capsys)
+    # band 0 tops out under 5.25 GHz, so bands 1 to 3 run, each four windows past settling
+    assert sorted(band for band, _, _ in runs) == [1, 2, 3]
+    assert all(tail == 4 for _, _, tail in runs)
+    assert dict((band, code) for band, code, _ in runs) == {band: stand_in_code(band, 5.0e9) for band in (1, 2, 3)}
+    assert figures["settle_drift_ppm"] == pytest.approx(80.0)
+    assert figures["band2_ceiling_code"] == 8189
+
+
+def test_lock_rows_take_the_settled_operating_point_at_n16(monkeypatch, capsys, tmp_path):
+    n16 = stand_in_code(1, 5.0e9)
+    n10 = stand_in_code(0, 3.125e9)
+    runs, seen = fake_rows(monkeypatch, {1: 5.0, 2: 5.0, 3: 5.0}, {n16: 0.3, n10: -1.7})
+    dco.lock_rows({"name": "tt_25c", "vdd": 0.7, "temp": 25.0}, tmp_path, EDGES)
+    figures = printed(capsys)
+    assert seen["vg"] == 0.33
+    assert seen["points"][n16] == 0.47
+    assert seen["points"][n10] == pytest.approx(0.4 + 3.125e9 / 1e11)
+    assert len(seen["points"]) == 7
+    assert figures["n16_band"] == 1 and figures["n10_band"] == 0 and figures["n15_band"] == 1
+    assert figures["row_step_error_fine"] == pytest.approx(1.7)
+    assert figures["n16_settled_error_ppm"] == pytest.approx(20.0)
+    assert figures["n16_vring_estimate_error_mv"] == pytest.approx((0.45 - 0.47) * 1e3)

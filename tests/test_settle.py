@@ -262,13 +262,13 @@ def test_lock_code_on_a_known_curve(monkeypatch, tmp_path, offset_ppm, gain_shar
     assert abs(result["code"] - nearest_code(5.0e9)) <= 1
     assert result["error_ppm"] == pytest.approx((curve(result["code"]) / 5e9 - 1) * 1e6)
     assert result["vring_v"] == pytest.approx(0.35 + 0.2 * result["code"] / settle.CODE_MAX)
-    # first run: the estimate's code and the far end of its column
-    assert runs[0] == [guess["code"], settle.column_partner(guess["code"])]
-    assert all(len(codes) == 1 for codes in runs[1:]) and len(runs) <= settle.LOCK_RUNS
+    # one code a run, the estimate's first, and a gain from a reading four or more codes away
+    assert runs[0] == [guess["code"]]
+    assert all(len(codes) == 1 for codes in runs) and len(runs) <= settle.LOCK_RUNS + 1
     local = (curve(result["code"] + 8) - curve(result["code"] - 8)) / 16
     assert result["kdco_hz"] == pytest.approx(local, rel=0.05)
     if offset_ppm == 0:
-        assert len(runs) == 1
+        assert runs == [[guess["code"]], [settle.column_partner(guess["code"])]]
 
 
 def test_lock_code_refuses_a_code_left_beyond_the_tolerance(monkeypatch, tmp_path):

@@ -33,7 +33,7 @@ The drift after settling is read in every band that reaches 5 GHz under its ceil
 
 The row steps are read at DC at the settled operating point, not in transient. The ring sees the DCR and the shunt only through VRING, so the net current that the DCR and shunt copies deliver into a held VRING at one operating point gives each step. For every lock code the bench holds the codes 256r − 9, 256r − 8, 256r − 1 and 256r about the step into its row r, and the same about the step out of it, at the code's VRING, with vg at its settled value. N = 16 takes the settled VRING of its run, and the other dividers the estimate's. The column step and the row step each turn seven fine cells off, so both are taken in fine codes from the current of those seven cells. A transient check at tt_25c agreed within its resolution of half a fine code (doc/notes/dco-row-step-dc.md).
 
-The 5 GHz code that other benches need comes from bench/settle.py's settled search. It reads the estimate's code and the far end of its column in one stepped run, which gives a settled gain, then moves by that gain in single-code runs until the settled frequency lies within 100 ppm of the target, and refuses a best code beyond 1000 ppm. The gain it returns is the settled slope between the lock code and its nearest other reading at least four codes away.
+The 5 GHz code that other benches need comes from bench/settle.py's settled search. It reads the estimate's code in one settled run sized for three windows, moves by the estimate's gain and then by the settled slope of its readings, one code a run, until the settled frequency lies within 100 ppm of the target, and refuses a best code beyond 1000 ppm after three runs. The gain it returns is the settled slope between the lock code and its nearest other reading at least four codes away, and a lock code without one gets a reading at the far end of its column.
 
 The bench prints the following figures.
 
