@@ -292,6 +292,8 @@ def fake_rows(monkeypatch, drifts, excess):
     static.lock_point = lambda network, curve, band, target: {
         "code": stand_in_code(band, target) + 0.4, "vring": 0.4 + target / 1e11, "band": band}
     monkeypatch.setitem(sys.modules, "bench.estimate", static)
+    import bench
+    monkeypatch.setattr(bench, "estimate", static, raising=False)
     ceilings = {band: {"code_int": 8191 - band, "f_hz": high * 1e9} for band, (_, high) in enumerate(EDGES)}
     monkeypatch.setattr(settle, "lock_estimate", lambda corner, workdir, target, band=None: {
         "ceilings": ceilings, "network": "network", "curves": {band: f"curve{band}" for band in range(4)}})
