@@ -295,8 +295,9 @@ def lock_estimate(corner, workdir, f_target_hz=F_TARGET_HZ, band=None, text=None
     """Band, code, VRING and k_dco at the target from DC balance, with each run band's ceiling.
 
     The bands' two levels give a first VRING, where a second run of the lock
-    band adds the points that set its curve there. With band given, only that
-    band is run and only its ceiling is given.
+    band adds the points that set its curve there, and the other bands take
+    its shape. With band given, only that band is run and only its ceiling
+    is given.
     """
     if band is not None and band not in range(dco.BANDS):
         raise EstimateError(f"band {band} outside 0..{dco.BANDS - 1}")
@@ -319,7 +320,12 @@ def lock_estimate(corner, workdir, f_target_hz=F_TARGET_HZ, band=None, text=None
     slopes = slope_run(corner, workdir, text, band, first["vring"], curves[band], bottom)
     curves[band] = RingCurve(runs[band] + [slopes["base"], slopes["up"], slopes["bottom"]])
     point = lock_point(network, curves[band], band, f_target_hz)
-    ceilings[band] = band_ceiling(network, curves[band], vdd)
+
+    # the other bands in the lock band's shape, through their own two points
+    for other in curves:
+        if other != band:
+            curves[other] = RingCurve(runs[other], reference=curves[band])
+    ceilings = {b: band_ceiling(network, curves[b], vdd) for b in sorted(curves)}
     return {"corner": spice.corner(corner)["name"], "band": band, "code": point["code"],
             "code_int": int(round(point["code"])), "vring_v": point["vring"], "kdco_hz": point["kdco_hz"],
             "f_hz": point["f_hz"], "ceilings": ceilings, "first_code": first["code"],

@@ -131,19 +131,16 @@ def lock_points(corner, workdir, text, figures):
 
     # network, every band about its ceiling, and the DC lock estimate
     lock = estimate.lock_estimate(corner, workdir, F_TARGET_HZ, text=text)
-    network, runs, band16 = lock["network"], lock["runs"], lock["band"]
+    network, band16 = lock["network"], lock["band"]
     figures["n16_code_estimate"] = lock["code"]
     for band, ceiling in lock["ceilings"].items():
         figures[f"band{band}_ceiling_code"] = ceiling["code_int"]
         figures[f"band{band}_ceiling_ghz"] = ceiling["f_hz"] / 1e9
 
-    # lock band's curve from the estimate, the other bands in its shape
+    # the estimate's curves, and the lock band's slopes at its first estimate
     slopes = lock["slopes"]
     base, up, supply = slopes["base"], slopes["up"], slopes["supply"]
-    ring = {band16: lock["curves"][band16]}
-    for band in runs:
-        if band != band16:
-            ring[band] = estimate.RingCurve(runs[band], reference=ring[band16])
+    ring = lock["curves"]
 
     codes = estimate.row_codes()
     curves = {b: [float(ring[b].f(estimate.settled_vring(network, ring[b], c))) for c in codes]

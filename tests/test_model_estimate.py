@@ -238,3 +238,14 @@ def test_ring_curve_refuses_a_garbled_set_of_points():
     points[1]["f_hz"] = -1.0
     with pytest.raises(estimate.EstimateError):
         estimate.RingCurve(points)
+
+
+def test_other_band_takes_the_reference_shape_through_its_points():
+    reference = estimate.RingCurve(ring_points([0.42, 0.47, 0.505, 0.51, 0.55]))
+    slower = [{"vring": v, "f_hz": 0.5 * float(reference.f(v)), "i_ring": 0.8 * float(reference.i(v))}
+              for v in (0.49, 0.55)]
+    curve = estimate.RingCurve(slower, reference=reference)
+    for v in (0.42, 0.47, 0.52):
+        assert curve.f(v) == pytest.approx(0.5 * reference.f(v), rel=1e-9)
+        assert curve.i(v) == pytest.approx(0.8 * reference.i(v), rel=1e-9)
+        assert curve.f_slope(v) == pytest.approx(0.5 * reference.f_slope(v), rel=1e-9)
