@@ -1,6 +1,6 @@
 # Model bench: the low-noise SSA at the five corners
 
-The model bench was run on the low-noise SSA (3 kΩ divider, 110 µA OTA) at every corner with `signoff sim signoff/kavrel.toml model --corner C` (schematic blocks, model), two corners at a time on an eight-core machine at a load of 6 to 8. Each run started from the lock estimate of bench/estimate.py. The table gives the figures of its rows.
+The model bench was run on the low-noise SSA (3 kΩ divider, 110 µA OTA) at every corner with `signoff sim signoff/kavrel.toml model --corner C` (schematic blocks, model), two corners at a time on an eight-core machine at a load of 6 to 8, where the bench took 268 s of CPU at tt_25c before the lock estimate. Each run started from the lock estimate of bench/estimate.py. The table gives the figures of its rows.
 
 | Figure | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
 |---|---|---|---|---|---|
@@ -15,7 +15,7 @@ The model bench was run on the low-noise SSA (3 kΩ divider, 110 µA OTA) at eve
 | of it DSM quantization (ps) | 0.016 | 0.032 | 0.016 | 0.041 | 0.019 |
 | Ripple jitter (ps) | 0.49 | 1.27 | 2.40 | 2.90 | 1.18 |
 | Ripple ratio | 0.0062 | 0.013 | 0.034 | 0.038 | 0.019 |
-| CPU (s) | 230 | 207 | 227 | 177 | 184 |
+| CPU (s) | 182 | 237 | 208 | 187 | 167 |
 
 Every row is met at every corner. The two cold starts that attempt 3 of the SSA noise notes saw at ss_125c ran on the logic before its calibration fixes, and no cold start fails with the present logic. The VRING path still gives most of the random jitter, as the SSA noise notes describe.
 
