@@ -1,6 +1,6 @@
 # Model bench: the low-noise SSA at the five corners
 
-The model bench was run on the low-noise SSA (3 kΩ divider, 110 µA OTA) at every corner with `signoff sim signoff/kavrel.toml model --corner C` (schematic blocks, model), two corners at a time on an eight-core machine at a load of 6 to 8, where the bench took 268 s of CPU at tt_25c before the lock estimate. Each run started from the lock estimate of bench/estimate.py. The table gives the figures of its rows.
+The model bench was run on the low-noise SSA (3 kΩ divider, 110 µA OTA) at every corner with `signoff sim signoff/kavrel.toml model --corner C` (schematic blocks, model), two corners at a time on an eight-core machine at a load of 6 to 8. Before the lock estimate the bench took 268 s of CPU at tt_25c (load 1 to 7). Each run started from the lock estimate of bench/estimate.py. The table gives the figures of its rows.
 
 | Figure | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
 |---|---|---|---|---|---|
