@@ -304,19 +304,18 @@ least 0.15 V. The table gives each value and its source.
      - Source
    * - 0 to 2
      - 720 (5764)
-     - Two rows under the N = 16 code that the dco bench found at ss_m40c (6315,
-       at a 0.145 V drop), because the tuning curves at tt_25c lose about 2.5 mV
-       of drop a row near the top of the codes
+     - Under the 0.15 V drop ceilings that the lock estimate gives at ss_m40c,
+       the lowest of the five corners (codes 7114, 7142 and 7052). The band
+       overlap leaves the codes above 5764 unused, so the ceilings keep their
+       first value
    * - 3
-     - 1023 (8184)
-     - The dco bench at ss_125c, whose band 3 keeps a 0.176 V drop up to code
-       8191, the ceiling that bench reports
+     - 853 (6828)
+     - The lock estimate's ceiling at ss_m40c, code 6845, less a fine bank of 15.
+       At 1023 band 3 would run past its drop limit at that corner
 
-Band 3 is taken only at the slow corners. At ss_125c the model bench's curves
-give it only 1.037 times 5 GHz at K = 5764, under the 68/64 that band search
-needs, and 1.14 times at K = 8184. Bands 0 to 2 are taken at every corner, and no
-dco bench run at ss_m40c with the present circuits was available to raise their
-ceilings.
+Band 3 is taken only at the slow corners. At ss_125c the model bench's cold
+starts at every N find it above the 68/64 that band search needs at K = 6828, and
+at ss_m40c its ceiling runs at 6.66 GHz.
 
 4.2 Code search
 ---------------

@@ -8,11 +8,14 @@ module band_search #(
   parameter int unsigned TOP_COUNT    = 68,
   parameter int unsigned BOTTOM_COUNT = 60,
   parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd16,
-  // ceilings in coarse counts, K = 8 x count + 4
-  parameter logic [COARSE_BITS-1:0] CEILING_0 = 10'd720,    // two rows under the ss_m40c N = 16 code
-  parameter logic [COARSE_BITS-1:0] CEILING_1 = 10'd720,    // as band 0
-  parameter logic [COARSE_BITS-1:0] CEILING_2 = 10'd720,    // as band 0
-  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd1023    // dco bench ss_125c, 0.176 V drop at 8191
+  // Ceilings in coarse counts, K = 8 x count + 4. ss_m40c gives the lowest
+  // 0.15 V drop ceiling of every band (lock estimate: 7114, 7142, 7052, 6845).
+  // Bands 0 to 2 stay well under theirs, since the band overlap leaves their
+  // top codes unused. Band 3 takes its own less a fine bank of 15.
+  parameter logic [COARSE_BITS-1:0] CEILING_0 = 10'd720,
+  parameter logic [COARSE_BITS-1:0] CEILING_1 = 10'd720,
+  parameter logic [COARSE_BITS-1:0] CEILING_2 = 10'd720,
+  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd853
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
