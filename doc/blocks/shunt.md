@@ -44,7 +44,7 @@ The block contains 191 transistors. The closed-loop deck (spice/kavrel_top.sp) h
 
 ## 4 Supply testbench
 
-The supply testbench (bench/supply.py) takes the 5 GHz band and code from the shared settled search and measures the DCO at VDD −1 % and +1 % with the shunt on, at that code and at the first and last codes of its row. The largest magnitude of the three is the sensitivity that is judged, because the loop may sit anywhere in the row. The shunt-off runs are made at the 5 GHz code only. The table gives the figures from `signoff sim signoff/kavrel.toml supply --corner C` on the schematic (tt_25c from `python3 bench/supply.py` with the same code and circuit), with three entries listed as code, first, last.
+The supply testbench (bench/supply.py) takes the 5 GHz band and code from the shared settled search and measures the DCO at VDD −1 % and +1 % with the shunt on, at that code and at the first and last codes of its row. The largest magnitude of the three is the sensitivity that is judged, because the loop may sit anywhere in the row. The shunt-off runs are made at the 5 GHz code only. The table gives the figures from `signoff sim signoff/kavrel.toml supply --corner C` on the schematic, with three entries listed as code, first, last.
 
 | Quantity | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
 |---|---|---|---|---|---|
