@@ -545,6 +545,33 @@ def step_codes(code):
     return into, (first, first + FINES, first + FINES + 1), out
 
 
+def read_order(code):
+    """Codes read for a lock code: the code, then each step pair or column read out and back.
+
+    Each step is taken against the mean of the readings either side of it,
+    which removes a drift that is linear over the pair.
+    """
+    into, column, out = step_codes(code)
+    first, last, next_first = column
+    order = [code]
+    if into:
+        order += [into[0], into[1], into[0]]
+    order += [first, last, next_first, last, first]
+    if out:
+        order += [out[0], out[1], out[0]]
+    return order
+
+
+def mean_frequencies(codes, readings):
+    """Mean settled frequency of every code over its readings in a run."""
+    if len(codes) != len(readings):
+        raise ValueError(f"{len(readings)} readings for {len(codes)} codes")
+    sums = {}
+    for code, reading in zip(codes, readings):
+        sums.setdefault(code, []).append(reading["f_hz"])
+    return {code: sum(values) / len(values) for code, values in sums.items()}
+
+
 def row_steps(frequencies, code):
     """Row steps into and out of a code's row and its column step, in fine codes, with the fine gain in Hz."""
     into, column, out = step_codes(code)
@@ -567,44 +594,128 @@ def row_steps(frequencies, code):
 
 
 def band_table(corner, workdir):
-    """Code 0 and ceiling readings of every band, top band first, so its ceiling seeds the others."""
+    """Ceiling and code 0 readings of every band, the top band first so its ceiling seeds the others.
+
+    The drop at a code barely moves with the band, so each lower band runs its
+    ceiling code and then code 0 in one run, and searches its own ceiling only
+    where the drop there falls short.
+    """
     from bench import settle
     table = {}
+    top, bottom = settle.settled_codes(corner, workdir, BANDS - 1, [CODE_MAX, 0])
     ceiling = CODE_MAX
-    for band in reversed(range(BANDS)):
-        ceiling, top = settle.band_ceiling(corner, workdir, band, first=ceiling)
-        bottom = settle.settled_frequency(corner, workdir, band, 0)
-        table[band] = {"ceiling": ceiling, "low": bottom, "high": top}
+    if top["drop_v"] < settle.DROP_MIN_V:
+        ceiling, top = settle.band_ceiling(corner, workdir, BANDS - 1)
+    table[BANDS - 1] = {"ceiling": ceiling, "high": top, "low": bottom}
+    for band in reversed(range(BANDS - 1)):
+        high, low = settle.settled_codes(corner, workdir, band, [ceiling, 0])
+        if high["drop_v"] < settle.DROP_MIN_V:
+            ceiling, high = settle.band_ceiling(corner, workdir, band, first=ceiling)
+        table[band] = {"ceiling": ceiling, "high": high, "low": low}
     return table
 
 
-def lock_figures(divider, corner, workdir, table):
-    """Settled lock code for one divider, with its drop, fine step and row steps."""
-    from bench import settle
-    target = divider * REFERENCE_GHZ * 1e9
-    edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
-    band = choose_band(edges, target / 1e9)
-    lock = settle.lock_code(corner, workdir, target, band=band)
-    into, column, out = step_codes(lock["code"])
-    codes = [c for c in (into or ()) + column + (out or ())]
-    readings = settle.settled_codes(corner, workdir, band, codes)
-    frequencies = {c: r["f_hz"] for c, r in zip(codes, readings)}
-    steps = row_steps(frequencies, lock["code"])
-    lock.update(steps=steps, fine_step_pct=steps["fine_hz"] / lock["f_hz"] * 100)
-    return lock
+SEARCH_DECKS   = 2
 
 
-def drift_figure(band, corner, workdir, f_target_hz=5.0e9, tail_windows=None):
-    """Frequency change over the windows after settling, at the band's code nearest the target."""
+def lock_bands(edges):
+    """Band of every divider: the slowest that holds its target with margin, else the fastest."""
+    bands = {}
+    for divider in DIVIDERS:
+        try:
+            bands[divider] = choose_band(edges, divider * REFERENCE_GHZ)
+        except ValueError:
+            # no band holds the target with margin below its ceiling, so the
+            # fastest band is searched over all its codes and the drop shows it
+            bands[divider] = max(range(BANDS), key=lambda b: edges[b][1])
+    return bands
+
+
+def lock_figures(corner, workdir, table):
+    """Settled lock code of every divider, with the row steps at its row, from a few runs a band.
+
+    The dividers of a band are searched together: each search run steps
+    through every divider's next code, and the last run reads each lock code
+    with its row and column codes. A lock code still outside 1000 ppm after
+    that gets the shared single-run search.
+    """
     from bench import settle
-    tail_windows = tail_windows or settle.DRIFT_WINDOWS
     name = settle.corner_name(corner)
-    points = {c: r["f_hz"] for (n, b, c), r in settle._cache.items() if (n, b) == (name, band)}
+    edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
+    bands = lock_bands(edges)
+    locks = {}
+
+    def points(band):
+        return settle.band_points(name, band)
+
+    for band in sorted(set(bands.values())):
+        dividers = sorted((d for d in bands if bands[d] == band), reverse=True)
+        targets = {d: d * REFERENCE_GHZ * 1e9 for d in dividers}
+
+        # search runs
+        for _ in range(SEARCH_DECKS):
+            known = points(band)
+            codes = []
+            for divider in dividers:
+                best = min(known, key=lambda c: abs(known[c] / targets[divider] - 1))
+                if abs(known[best] / targets[divider] - 1) * 1e6 <= settle.AIM_PPM:
+                    continue
+                code = settle.next_code(known, targets[divider])
+                if code not in known and code not in codes:
+                    codes.append(code)
+            if not codes:
+                break
+            settle.settled_codes(corner, workdir, band, sorted(codes, reverse=True), strict=False)
+
+        # lock codes with their row and column codes; the first is the band's
+        # highest lock code, and at 5 GHz its segment runs on for the drift
+        first_windows = settle.FIRST_WINDOWS + (settle.DRIFT_WINDOWS if 16 in dividers else 0)
+        known = points(band)
+        chosen = {}
+        for divider in dividers:
+            best = min(known, key=lambda c: abs(known[c] / targets[divider] - 1))
+            chosen[divider] = best if abs(known[best] / targets[divider] - 1) * 1e6 <= settle.AIM_PPM \
+                else settle.next_code(known, targets[divider])
+        # Each divider's steps are taken from its own out-and-back reads, so
+        # the lock code's first reading, read once, stays out of their means.
+        codes, spans = [], {}
+        for divider in dividers:
+            order = read_order(chosen[divider])
+            if not codes or codes[-1] != order[0]:
+                codes.append(order[0])
+            begin = len(codes)
+            for code in order[1:]:
+                if codes[-1] != code:
+                    codes.append(code)
+            spans[divider] = (begin, len(codes))
+        sequence = settle.settled_codes(corner, workdir, band, codes, first_windows=first_windows)
+        readings = {code: reading for code, reading in zip(reversed(codes), reversed(sequence))}
+
+        for divider in dividers:
+            reading = readings[chosen[divider]]
+            if abs(reading["f_hz"] / targets[divider] - 1) * 1e6 > settle.TOLERANCE_PPM:
+                found = settle.lock_code(corner, workdir, targets[divider], band=band)
+                reading = settle._cache[(name, band, found["code"])]
+            lock = {"band": band, "code": reading["code"], "f_hz": reading["f_hz"],
+                    "error_ppm": (reading["f_hz"] / targets[divider] - 1) * 1e6,
+                    "drop_v": reading["drop_v"], "power_mw": reading["power_mw"],
+                    "steps": row_steps(mean_frequencies(codes[slice(*spans[divider])],
+                                                        sequence[slice(*spans[divider])]), chosen[divider])}
+            lock["fine_step_pct"] = lock["steps"]["fine_hz"] / lock["f_hz"] * 100
+            lock["drift_ppm"] = readings[codes[0]]["drift_ppm"] if divider == dividers[0] else None
+            locks[divider] = lock
+    return locks
+
+
+def drift_figure(band, corner, workdir, f_target_hz=5.0e9):
+    """Largest frequency change over the windows after settling, at the band's code nearest the target."""
+    from bench import settle
+    name = settle.corner_name(corner)
+    points = settle.band_points(name, band)
     code = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))
-    if abs(points[code] / f_target_hz - 1) > 1e-3:
+    if abs(points[code] / f_target_hz - 1) > settle.TOLERANCE_PPM * 1e-6:
         code = settle.next_code(points, f_target_hz)
-    reading = settle.settled_frequency(corner, workdir, band, code, tail_windows=tail_windows)
-    return code, reading
+    return code, settle.settled_frequency(corner, workdir, band, code, tail_windows=settle.DRIFT_WINDOWS)
 
 
 # ---------------------------------------------------------------------------
@@ -616,6 +727,8 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--startup", action="store_true", help="start-up check in every band")
+    parser.add_argument("--lock-rows", action="store_true",
+                        help="settled band table, lock codes of N = 10 to 16, row steps and drift")
     args = parser.parse_args()
 
     from bench import settle
@@ -624,60 +737,27 @@ def main():
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"build/dco/{name}")
     status = 0
     try:
-        # band edges, each band up to its ceiling code
-        table = band_table(corner, workdir)
-        edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
+        # band edges from single short runs, each band at code 0 and its top code
+        edges = band_edges(name, workdir)
         for band, (low, high) in enumerate(edges):
             print(f"band{band}_low_ghz = {low:.4f}")
             print(f"band{band}_high_ghz = {high:.4f}")
-            print(f"band{band}_ceiling_code = {table[band]['ceiling']}")
-            print(f"band{band}_ceiling_drop_v = {table[band]['high']['drop_v']:.4f}")
         print(f"f_low_ghz = {edges[0][0]:.4f}")
         print(f"f_high_ghz = {edges[-1][1]:.4f}")
         print(f"overlap_min_pct = {overlap_pct(edges):.2f}")
-
-        # lock codes, each with its frequency
-        errors = []
-        for divider in sorted(DIVIDERS, reverse=True):
-            lock = lock_figures(divider, corner, workdir, table)
-            steps = lock["steps"]
-            print(f"n{divider}_band = {lock['band']}")
-            print(f"n{divider}_code = {lock['code']}")
-            print(f"n{divider}_f_ghz = {lock['f_hz'] / 1e9:.5f}")
-            print(f"n{divider}_error_ppm = {lock['error_ppm']:.0f}")
-            print(f"n{divider}_drop_v = {lock['drop_v']:.4f}")
-            print(f"n{divider}_fine_step_pct = {lock['fine_step_pct']:.5f}")
-            print(f"n{divider}_column_step_fine = {steps['column_fine']:.2f}")
-            for side in ("into", "out"):
-                if steps[f"{side}_fine"] is not None:
-                    print(f"n{divider}_row_{side}_fine = {steps[side + '_fine']:.2f}")
-            print(f"n{divider}_row_step_error_fine = {steps['error_fine']:.2f}")
-            if divider == 16:
-                print(f"n16_power_mw = {lock['power_mw']:.3f}")
-            errors.append(steps["error_fine"])
-        print(f"row_step_error_fine = {max(errors):.2f}")
-
-        # drift after settling at each band's 5 GHz code
-        drifts = []
-        for band in range(BANDS):
-            if edges[band][1] * 1e9 < BAND_MARGIN * 5.0e9 or edges[band][0] * 1e9 > 5.0e9 / BAND_MARGIN:
-                continue
-            code, reading = drift_figure(band, corner, workdir)
-            print(f"drift_b{band}_code = {code}")
-            print(f"drift_b{band}_f_ghz = {reading['f_hz'] / 1e9:.5f}")
-            print(f"drift_b{band}_ppm = {reading['drift_ppm']:.1f}")
-            drifts.append(abs(reading["drift_ppm"]))
-        print(f"settle_drift_ppm = {max(drifts):.1f}")
 
         # start from the latched and the all-low state at the highest VRING
         cases = [(band, start) for band in range(BANDS) for start in ("latched", "low")] \
             if args.startup else [(0, "latched")]
         ratios = []
         for band, start in cases:
-            swing, vring = startup(band, start, corner, workdir)
+            swing, vring = startup(band, start, name, workdir)
             ratios.append(swing / vring)
             print(f"start_b{band}_{start}_swing_v = {swing:.4f}")
         print(f"startup_swing_min = {min(ratios):.4f}")
+
+        if args.lock_rows:
+            lock_rows(corner, workdir)
     except (spice.SimulationError, KeyError, ValueError, RuntimeError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         status = 1
@@ -688,6 +768,54 @@ def main():
             print(f"dco_run_cpu_s = {sum(seconds) / len(seconds):.2f}")
             print(f"dco_cpu_s = {sum(seconds):.1f}")
     return status
+
+
+def lock_rows(corner, workdir):
+    """Settled band table, each N's lock code with its row steps, and the drift after settling."""
+    table = band_table(corner, workdir)
+    edges = [(table[b]["low"]["f_hz"] / 1e9, table[b]["high"]["f_hz"] / 1e9) for b in range(BANDS)]
+    for band in range(BANDS):
+        print(f"band{band}_ceiling_code = {table[band]['ceiling']}")
+        print(f"band{band}_ceiling_drop_v = {table[band]['high']['drop_v']:.4f}")
+
+    # lock codes, each with its frequency
+    locks = lock_figures(corner, workdir, table)
+    for divider in sorted(locks, reverse=True):
+        lock = locks[divider]
+        steps = lock["steps"]
+        print(f"n{divider}_band = {lock['band']}")
+        print(f"n{divider}_code = {lock['code']}")
+        print(f"n{divider}_f_ghz = {lock['f_hz'] / 1e9:.5f}")
+        print(f"n{divider}_error_ppm = {lock['error_ppm']:.0f}")
+        print(f"n{divider}_drop_v = {lock['drop_v']:.4f}")
+        print(f"n{divider}_fine_step_pct = {lock['fine_step_pct']:.5f}")
+        print(f"n{divider}_column_step_fine = {steps['column_fine']:.2f}")
+        for side in ("into", "out"):
+            if steps[f"{side}_fine"] is not None:
+                print(f"n{divider}_row_{side}_fine = {steps[side + '_fine']:.2f}")
+        print(f"n{divider}_row_step_error_fine = {steps['error_fine']:.2f}")
+    print(f"n16_power_mw = {locks[16]['power_mw']:.3f}")
+    print(f"row_step_error_fine = {max(lock['steps']['error_fine'] for lock in locks.values()):.2f}")
+    print(f"lock_error_ppm = {max(abs(lock['error_ppm']) for lock in locks.values()):.0f}")
+    print(f"lock_drop_min_v = {min(lock['drop_v'] for lock in locks.values()):.4f}")
+    print(f"fine_step_max_pct = {max(lock['fine_step_pct'] for lock in locks.values()):.5f}")
+
+    # drift after settling at each band's 5 GHz code, the lock code's own
+    # run in the band of N = 16
+    drifts = []
+    for band in range(BANDS):
+        if edges[band][1] * 1e9 < BAND_MARGIN * 5.0e9 or edges[band][0] * 1e9 > 5.0e9 / BAND_MARGIN:
+            continue
+        if locks[16]["band"] == band:
+            code, f_hz, drift = locks[16]["code"], locks[16]["f_hz"], locks[16]["drift_ppm"]
+        else:
+            code, reading = drift_figure(band, corner, workdir)
+            f_hz, drift = reading["f_hz"], reading["drift_ppm"]
+        print(f"drift_b{band}_code = {code}")
+        print(f"drift_b{band}_f_ghz = {f_hz / 1e9:.5f}")
+        print(f"drift_b{band}_ppm = {drift:.1f}")
+        drifts.append(abs(drift))
+    print(f"settle_drift_ppm = {max(drifts):.1f}")
 
 
 if __name__ == "__main__":

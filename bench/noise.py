@@ -26,7 +26,7 @@ LEVEL_S     = 0.15e-9
 LEVEL_EDGES = 3
 
 # ISF kicks
-KICKS        = 24
+KICKS        = 20
 KICK_SPACING = 3
 KICK_FC      = 2.0
 KICK_BASE_PS = 2.0
@@ -190,10 +190,21 @@ def read_ring(workdir, probes=("ph0", "ph4")):
     return time, out
 
 
-def ring_levels(corner, workdir, text, band, levels, f_guess_hz):
+def window_mean(time, wave, t_start, t_stop):
+    """Mean of a waveform between two instants, its ends interpolated."""
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise BenchError(f"window {t_start:g} to {t_stop:g} s is outside the record")
+    inside = (time > t_start) & (time < t_stop)
+    points = np.concatenate([[t_start], time[inside], [t_stop]])
+    return np.trapezoid(np.interp(points, time, wave), points) / (t_stop - t_start)
+
+
+def ring_levels(corner, workdir, text, band, levels, f_guess_hz, retries=1):
     """Frequency and ring current at each (VRING, VDD scale) level of one staircase run.
 
-    f_guess_hz gives a frequency at or under each level's, which sets its length.
+    f_guess_hz gives a frequency at or under each level's, which sets its
+    length. A level that ends with too few edges is run again at half the
+    guesses.
     """
     if len(f_guess_hz) != len(levels):
         raise ValueError("one frequency guess a level is needed")
@@ -212,10 +223,11 @@ def ring_levels(corner, workdir, text, band, levels, f_guess_hz):
     for k, (vring, scale) in enumerate(levels):
         inside = edges[(edges > starts[k] + LEVEL_S) & (edges < starts[k + 1])]
         if len(inside) < LEVEL_EDGES:
+            if retries > 0:
+                return ring_levels(corner, workdir, text, band, levels, [f / 2 for f in f_guess_hz], retries - 1)
             raise BenchError(f"band {band} level {k}: {len(inside)} edges, {LEVEL_EDGES} needed")
         inside = inside[:LEVEL_EDGES]
-        window = (time >= inside[0]) & (time <= inside[-1])
-        current = np.trapezoid(waves["i_vring"][window], time[window]) / (inside[-1] - inside[0])
+        current = window_mean(time, waves["i_vring"], inside[0], inside[-1])
         results.append({"vring": vring, "vdd_scale": scale, "f_hz": measure.frequency(inside),
                         "i_ring": -current})
     return results
@@ -321,10 +333,17 @@ def network_deck(corner, text, code, ring_load, shunt_on=True, analysis="ac"):
     for line, on in levels.items():
         nets[line] = line
         lines.append(f"Xd_{line} 0 vdd {'vdd' if on else '0'} {line} INVx1_ASAP7_75t_R")
-    lines.append(f"Xen    0  vdd  {'vdd' if shunt_on else '0'}  en  BUFx2_ASAP7_75t_R")
-    lines += [dco.instance("Xdcr", "dcr", found["dcr"], nets),
-              dco.instance("Xssa", "ssa", found["ssa"], nets),
-              dco.instance("Xshunt", "shunt", found["shunt"], nets), ""]
+    lines.append(dco.instance("Xdcr", "dcr", found["dcr"], nets))
+
+    # A disabled shunt holds every cell gate at ground and the SSA no longer
+    # reaches it, so the shunt-off deck leaves both out. With them in and en
+    # low, the operating point failed at ff_m40c (singular thermal nodes of
+    # the DCR's off rows in gmin and source stepping).
+    if shunt_on:
+        lines += ["Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R",
+                  dco.instance("Xssa", "ssa", found["ssa"], nets),
+                  dco.instance("Xshunt", "shunt", found["shunt"], nets)]
+    lines.append("")
 
     g_ring, i_ring, v_ring = ring_load["g_ring"], ring_load["i_ring"], ring_load["vring"]
     lines += [f"Rring  vring  vx  {1 / g_ring:.6g}  noisy=0",

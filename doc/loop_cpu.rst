@@ -1,39 +1,118 @@
 .. ---------------------------------------------------------------------------
-.. loop_cpu.rst    closed-loop deck, size and CPU time
+.. loop_cpu.rst    closed-loop bench, its start, judgement and CPU time
 .. ---------------------------------------------------------------------------
 
 =========================
-Kavrel closed-loop deck
+Kavrel closed-loop bench
 =========================
 
 1 Deck
 ======
 
 The closed-loop deck is written by ``bench/loop.py``. It instantiates
-``kavrel_top`` once, with the reference from a 20 ps pulse source through 100 Ω
-into the top's kit BUFx2, and the logic co-simulated in ngspice through d_cosim
-and Icarus Verilog. The logic's 96 used outputs leave through dac_bridge devices
-(10 ps edges) and 100 Ω into the top's interface cells, and the buffered
-reference, the reset, early and tdc[6:0] reach it through adc_bridge devices at
-VDD/2. Every XSPICE delay is set explicitly. The supplies are split into four
-sources (oscillator, clock path, TDC, interface) so that each group's power is
-measured on its own.
+``kavrel_top`` once, with the reference from a PWL source with 20 ps edges
+through 100 Ω into the top's kit BUFx2, and the logic co-simulated in ngspice
+through d_cosim and Icarus Verilog. The logic's 105 outputs leave through
+dac_bridge devices (10 ps edges) and 100 Ω into the top's interface cells, and
+the buffered reference, the reset, early and tdc[6:0] reach it through
+adc_bridge devices at VDD/2. Every XSPICE delay is set explicitly. The supplies
+are split into four sources (oscillator, clock path, TDC, interface) so that
+each group's power is measured on its own.
 
 The deck runs with trapezoidal integration, a maximum step of 4 ps (50 steps a
-5 GHz cycle) and an abstol of 100 pA. The ring is started on an edge, the
-divider's flops from 0 V, the self-biased stages of the buffers and muxes from
-VDD/2, and the TDC's dynamic nodes are held by a 1 GΩ shunt at the operating
-point.
+5 GHz cycle), an abstol of 100 pA and the KLU solver. The ring is started on an
+edge, the divider's flops from 0 V and the self-biased stages of the buffers
+and muxes from VDD/2. The TDC's dynamic nodes are held by a 1 GΩ shunt at the
+operating point. Every logic line, its bridge output and its interface cell's
+output start from the level that the logic holds in reset, which the bench
+reads from the wrapper under Icarus before each run. Without those levels the
+operating point failed at ss_m40c and ff_m40c.
 
 Every block can be replaced by its behavioural stand-in from ``bench/behav``
 with ``--behavioural``, one group at a time: ``dco`` (ring, DCR, shunt and SSA
 together), ``divider``, ``pfd_tdc``, ``acbuf`` and ``phase_mux``.
 
-2 Transistor count
+2 Start
+=======
+
+The loop starts from a preset band, code, integrator and gains, with the logic
+held in reset while the deck settles.
+
+The first guess of the code and the DCO gain k_dco comes from the settled code
+search of the DCO bench where it is available, and else from the dco bench's
+own search. The TDC thresholds come from the TDC bench at the same corner, and
+the LSB is the mean step between the outer thresholds. The loop gain in TDC LSB
+a fine code a reference cycle is K = N·k_dco / (f²·LSB), and the register gains
+are kp = 0.197/K and ki = 0.0095/K rounded to their mantissas, as gain
+normalisation sets them. The bench prints the alpha and beta that the rounded
+registers give.
+
+The deck is then run held in reset at the preset code. Its ring frequency is
+read from the ph0 − ph4 crossings in windows of one reference period, each a
+straight-line fit to its edges, and the deck counts as settled at the first two
+windows that agree within 50 ppm. A pass that does not settle in 8 cycles is
+repeated once with 12. The code is moved by k_dco after the first pass and by
+the secant through the last two after that, for at most four passes, until the
+settled deck is within 200 ppm of 5 GHz. The integrator is preset to the
+fraction of a code that puts the settled deck at 5 GHz, within half a code of
+the held code.
+
+The closed run replays the accepted pass exactly up to the first reference
+edge after the deck settled. The next reference edge is then moved so that its
+buffered crossing leads a divided edge of the pass by 20 ps, at least three
+quarters of a period later, and every later edge follows at 3.2 ns. The logic
+leaves reset a quarter period before the edge after the moved one, where it
+takes the moved edge's comparison as cycle 0. The run fails unless the edge
+error of cycle 0 reads 20 ± 1 ps.
+
+3 Judgement
+===========
+
+Each cycle's edge error is the time from the buffered reference's rising
+crossing to the divided clock's, at the PFD's inputs. Its TDC code is the
+count of the seven TDC outputs just before the next reference edge, less 3.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Definition
+   * - lock_cycles
+     - First cycle after which the TDC code stays within ±1 LSB (the two
+       central bins) for 32 cycles
+   * - tdc_hold_lsb
+     - Largest edge error, in measured LSB, over the 16 cycles after those 32
+   * - code_agreement_lsb
+     - Largest difference between the TDC code and the edge error in LSB,
+       clipped to ±3.5, over every cycle of the run; the bench fails above 1
+   * - start_error_ps
+     - Edge error of cycle 0
+   * - preset_error_ppm
+     - Settled frequency of the accepted held pass against 5 GHz
+   * - power_mw
+     - Mean power of all four supplies over the 48 judged cycles: ring, DCR,
+       shunt and SSA; buffers, divider and muxes; PFD and TDC; the interface
+       cells and the reference buffer
+   * - dcr_toggles_per_cycle
+     - Mean number of row, column and fine lines that change a cycle over the
+       same 48 cycles, from the logic's outputs
+   * - model_error_pct
+     - RMS difference over cycles 0 to 39 between the run's edge errors and
+       those of the edge-by-edge model started from the same code, integrator,
+       gains, k_dco, TDC thresholds and cycle-0 error, as a share of 20 ps
+
+The co-simulation wrapper watches the same TDC codes and raises a flag one
+cycle after the hold window ends, or at cycle 72 when no 32-cycle stay can
+start by cycle 40, and the deck's ``stop when`` ends the run there. A run is
+therefore the held cycles plus at most 90 closed cycles, and a loop that locks
+in 12 cycles takes 62.
+
+4 Transistor count
 ==================
 
-The transistor count of the deck at the blocks' state of the run is listed below.
-Kit cells are counted from the kit's schematic view.
+The transistor count of the deck is listed below. Kit cells are counted from
+the kit's schematic view.
 
 .. list-table::
    :header-rows: 1
@@ -48,13 +127,13 @@ Kit cells are counted from the kit's schematic view.
      - 1
      - 52
    * - dcr
-     - 69
+     - 77
      - 1
-     - 69
+     - 77
    * - shunt
-     - 98
+     - 191
      - 1
-     - 98
+     - 191
    * - ssa
      - 29
      - 1
@@ -77,8 +156,8 @@ Kit cells are counted from the kit's schematic view.
      - 104
    * - INVx1_ASAP7_75t_R
      - 2
-     - 69
-     - 138
+     - 77
+     - 154
    * - BUFx2_ASAP7_75t_R
      - 4
      - 15
@@ -86,107 +165,226 @@ Kit cells are counted from the kit's schematic view.
    * - Deck
      -
      -
-     - 957
+     - 1074
 
-3 CPU time
+5 CPU time
 ==========
 
-The CPU time of each run is its ngspice child time on one thread, divided by the
-simulated time in reference cycles (3.2 ns), pre-start included. The machine
-was shared with other runs throughout. Every run below is on the schematic
-netlist.
+The CPU time of a run is its ngspice child time on one thread. Every run
+below is on the schematic netlist with the logic co-simulated, on an
+eight-core machine shared with other benches, and the load beside each figure
+is the one-minute load average that ``uptime`` gave during the run. A held
+cycle is a reference period (3.2 ns) of the deck in reset, operating point
+included. A closed cycle is the closed run's CPU time, less its held cycles at
+the held rate, over the cycles after the release.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 12 12 12 18
+   :widths: 40 12 12 12 12 12
 
    * - Run
      - Corner
-     - Transistors
      - Cycles
      - CPU (s)
      - CPU a cycle (s)
-   * - All blocks behavioural, kit cells only
+     - Load
+   * - TDC bench, 67 steps
      - tt_25c
-     - 198
-     - 67.9
-     - 476
-     - 7.0
-   * - Oscillator behavioural, the rest transistors
+     - 
+     - 409
+     - 
+     - 2.5 to 6.3
+   * - Fits: settled code search and TDC bench
      - tt_25c
-     - 709
-     - 63.8
-     - 1991
-     - 31.2
-   * - Whole transistor deck, closed loop
-     - tt_25c
-     - 957
-     - 32.9
-     - about 1690
-     - about 51
-   * - Whole transistor deck, pre-run in reset
+     - 
+     - 1163
+     - 
+     - 6.7 to 8.0
+   * - Fits: settled code search and TDC bench
      - ss_125c
-     - 957
-     - 3.2
-     - 158
-     - 48.8
+     - 
+     - 1322
+     - 
+     - 6.9 to 8.0
+   * - Fits: settled code search and TDC bench
+     - ff_m40c
+     - 
+     - 1124
+     - 
+     - 6.5 to 7.0
+   * - Held pass, seven fine lines, sparse solver
+     - tt_25c
+     - 8.2
+     - 296
+     - 36.3
+     - 6.3 to 6.9
+   * - Held pass, KLU
+     - tt_25c
+     - 8.2
+     - 288
+     - 35.3
+     - 6.9
+   * - Held pass, KLU, trtol 7 for the XSPICE devices
+     - tt_25c
+     - 5.2
+     - 186
+     - 36.0
+     - 6.9
+   * - Held passes of the closed run (three)
+     - tt_25c
+     - 25.5
+     - 994
+     - 39.0
+     - 6.5 to 6.8
+   * - Every block behavioural, held
+     - tt_25c
+     - 8.2
+     - 38
+     - 4.7
+     - 5.3
+   * - Every block behavioural, closed
+     - tt_25c
+     - 61
+     - 
+     - 4.9
+     - 5.3
+   * - Closed run, after three held passes
+     - tt_25c
+     - 6.7 held, 52.4 closed
+     - 1880
+     - 31.8 closed
+     - 6.5 to 8.0
+   * - Closed run, after three held passes
+     - ss_125c
+     - 7.7 held, about 48 closed
+     - 1582
+     - 28.1 closed
+     - 3.6 to 8.0
 
-The whole transistor deck takes about 51 s of CPU a reference cycle at tt_25c,
-so a 60-cycle lock run takes about 55 minutes a corner, and the loop bench with
-its DCO and TDC fits takes longer still. This is over the 30 minutes a corner
-that the plan allows, so the two-run form of the specification (the settling
-run with behavioural oscillator and divider fitted at the corner, and ten
-reference cycles on transistors alone started in lock) is needed for sign-off.
-The tt_25c figure is the closed run's total CPU less its pre-runs, because that
-run stopped in its analysis before printing its own figure. The ss_125c run
-was a single pre-run at the tt_25c preset code, where the oscillator ran at
-3.15 GHz, so a run at 5 GHz there will cost more a cycle.
+The whole deck took 35 to 40 s of CPU a held cycle on this machine, about
+twice the 17.7 s that the design review measured for the first deck
+(957 transistors) on another eight-core machine. KLU saved about 3 %, and
+leaving trtol at 7 for the XSPICE devices saved nothing. At that rate the
+bench misses its budget of 25 core-minutes a corner by a wide margin: the fits
+alone take 19 to 22 minutes, three held passes about 17, and the closed run
+about 40 for a loop that locks in 12 cycles.
 
-The results of the closed runs are listed below (bench loop, tt_25c, 20 ps
-start, schematic netlist).
+6 Results
+=========
+
+The closed transistor loop gave the figures below at tt_25c and ss_125c (each
+run on the fits of the settled code search and the TDC bench at its corner, schematic, logic
+co-simulated). The lock transients are doc/plots/lock_tt_25c.png and lock_ss_125c.png.
+The runs at ss_m40c and ff_m40c stopped in their held passes (see the note on
+the cold-corner runs), and the run at ff_125c was not finished in this session.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 40 20 20
 
-   * - Run
-     - Lock (cycles)
-     - Hold (LSB)
-     - Start (ps)
-     - End (ps)
-   * - All blocks behavioural
-     - 10
-     - 0.5
-     - 20.0
-     - -0.03
-   * - Oscillator behavioural, the rest transistors
-     - 11
-     - 0.5
-     - 20.1
-     - -0.18
-   * - Whole transistor deck
-     - no lock in 30 cycles
+   * - Figure
+     - tt_25c
+     - ss_125c
+   * - preset_error_ppm (after three passes)
+     - +37 (code 6894)
+     - −103 (code 4784)
+   * - start_error_ps
+     - 19.38
+     - 19.99
+   * - lock_cycles
+     - 9
+     - 6
+   * - tdc_hold_lsb
+     - 0.41
+     - 0.60
+   * - code_agreement_lsb
+     - 0.90
+     - 0.89
+   * - power_mw (ring, DCR, shunt, SSA 2.848; buffers, divider, muxes 0.085;
+       PFD and TDC 0.004; interface cells and reference buffer 0.012)
+     - 2.95
+     - 1.58
+   * - dcr_toggles_per_cycle
+     - 1.34
+     - 1.40
+   * - logic_lock_cycles (the logic's own lock flag)
+     - 41
+     - 38
+   * - model_error_pct
+     - 8.0
+     - 11.6
+
+In lock the TDC read +0.5 LSB while the edge error stood between −0.5 and
+−1.8 ps, so the deck's central threshold sits about 2 ps below the TDC bench's
++0.53 ps, which was measured with a 2 ps maximum step. The agreement of code
+and edge, 0.90 LSB, is therefore close to its limit of 1 LSB at this corner.
+The whole deck ran 8617 ppm fast of the settled DCO bench at the first-guess
+code 7057, so the held passes, not the DCO bench, set the preset.
+
+7 Sign-off run
+==============
+
+The whole configuration was run by ``.ci/run`` on a fresh clone, with
+``signoff run`` taking eight jobs at a time on an eight-core machine that two
+other design runs shared for its first hour (load 7 to 10). The table gives
+each bench run's wall time, from the run folder's first file to its last,
+which is close to its core time because every run is one ngspice thread. The
+supply fault of that run is not in the configuration any more, and the fault
+stage had not ended when this record was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 84
+     - over 86, stopped in its second held pass
+     - 49, stopped at its first held pass
+     - 32, stopped at its first held pass
+     - 75, refused for its code agreement
+     - about 330
+   * - supply
+     - 25
+     - 45, stopped at the 45-minute limit
+     - 25
+     - 30
+     - 28
+     - 153
+   * - dco
+     - 7
+     - 9
+     - 8
+     - 7
+     - 6
+     - 37
+   * - model
+     - 5
+     - 6
+     - 5
+     - 6
+     - 4
+     - 26
+   * - logic
+     - 2
      -
-     - 19.6
-     - -81
+     -
+     -
+     -
+     - 2
 
-In the whole transistor deck the error fell from 25 ps to -2 ps in four
-cycles, overshot into negative saturation, and then ran off at about -2.8 ps
-a cycle with the code held near 5881. That first response implies a loop gain
-several times the one set from the dco bench's fine step, and once the TDC
-saturates after acquisition the integrator holds, so the proportional path
-alone could not stop the drift.
-
-4 Procedure
-===========
-
-Each run starts with pre-runs in reset. The first gives the deck's own frequency
-at the preset code, and the code is moved by the measured DCO gain, then by the
-secant through the passes, until the deck is within 500 ppm of 5 GHz. The last
-pre-run gives the divided edges and the reference buffer's delay, so that the
-reference source is placed with its buffered edge 20 ps ahead of the first
-divided edge after 3 ns. The logic leaves reset a quarter period before the
-third reference edge and first samples the comparison of the second. The run
-then lasts the requested number of reference cycles after that edge, and the
-TDC code, the DCO code and the edges of every cycle are written to
-``loop_cycles.csv`` in the run folder.
+The benches took about 550 core-minutes, and with the model and logic faults
+about 565. A two-core machine would need about 280 minutes for that, over
+CI's 120, and the budget of 200 core-minutes is not met. Most of it is the
+settled 5 GHz code search, which the loop bench runs in its fits (26 to 74
+minutes of CPU a corner) and the supply bench in its band choice (about 20 of
+its 25 to 45 minutes). The loop's closed cycle cost 34.4 s at tt_25c in this
+run, against the plan's 20 s. The supply bench's limit is now 90 minutes and
+the loop bench's 150, so that a run which ends is not cut off, and the supply
+fault waits on a cheaper search.

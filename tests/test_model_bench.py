@@ -72,8 +72,14 @@ def test_network_refuses_a_current_outside_its_codes():
 
 def test_network_refuses_a_falling_code_curve():
     levels = np.linspace(0.4, 0.6, 5)
+    network = bench.Network([0, 100], levels, [np.full(5, 2e-3), np.full(5, 1e-3)])
     with pytest.raises(bench.ModelBenchError):
-        bench.Network([0, 100], levels, [np.full(5, 2e-3), np.full(5, 1e-3)])
+        network.code_at(0.5, 1.5e-3)
+
+
+def test_network_refuses_a_table_of_the_wrong_shape():
+    with pytest.raises(bench.ModelBenchError):
+        bench.Network([0, 100], np.linspace(0.4, 0.6, 5), [np.ones(4), np.ones(4)])
 
 
 # -----------------------------------------------------------------------------
@@ -93,8 +99,22 @@ def test_fine_pair_steps_back_at_a_full_fine_bank():
     assert high == full and low == full - 1
 
 
-def test_frequency_floor_stays_under_the_lock_frequency():
-    lock = {"f_hz": 5e9, "vring": 0.52, "band": 2}
-    assert bench.frequency_floor(lock, 2, 0.52) == pytest.approx(4.5e9)
-    assert bench.frequency_floor(lock, 2, 0.45) < 4.5e9 * np.exp(-0.6)
-    assert bench.frequency_floor(lock, 0, 0.52) == pytest.approx(4.5e9 * bench.BAND_STEP ** 2)
+def test_frequency_floor_stays_under_the_ring_frequency():
+    assert bench.frequency_floor(5e9, 2, 2, 0.52, 0.52) == pytest.approx(4.0e9)
+    assert bench.frequency_floor(5e9, 2, 2, 0.45, 0.52) < 4.0e9 * np.exp(-0.6)
+    assert bench.frequency_floor(5e9, 2, 2, 0.60, 0.52) == pytest.approx(4.0e9)
+    slower = bench.BAND_RATIOS[0] / bench.BAND_RATIOS[2]
+    assert bench.frequency_floor(5e9, 0, 2, 0.52, 0.52) == pytest.approx(4.0e9 * slower)
+    assert bench.frequency_floor(5e9, 3, 2, 0.52, 0.52) == pytest.approx(4.0e9)
+
+
+def test_solve_finds_a_rising_root_and_refuses_none():
+    assert bench.solve(lambda v: v - 0.47, 0.4, 0.6) == pytest.approx(0.47, abs=1e-12)
+    with pytest.raises(bench.ModelBenchError):
+        bench.solve(lambda v: v - 0.7, 0.4, 0.6)
+
+
+def test_cold_starts_refuse_a_plant_without_four_bands(tmp_path):
+    local = {"curves": {"codes": [0, 4096, 8191], "f_hz": [[2e9, 3e9, 4e9]] * 3}}
+    with pytest.raises(bench.ModelBenchError):
+        bench.cold_starts(tmp_path, local, 3e-12, np.arange(7) * 3e-12, {})
