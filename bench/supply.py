@@ -9,7 +9,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import numpy as np  # noqa: E402
+
 from bench import dco, settle, spice  # noqa: E402
+from model import measure as waveform  # noqa: E402
 
 F_TARGET_HZ = 5.0e9
 REFERENCE_HZ = 312.5e6
@@ -30,13 +33,23 @@ KICK_A = 100e-6
 SEARCH_TOLERANCE = 0.005
 SEARCH_RUNS = 10
 
-# The supply runs take a finer step than the band and code search, because
-# their figure is a frequency difference of 0.03 % to 0.2 % between two runs.
-# The frequency drifts by about 1 % over the first 3 ns after the start, but
-# the difference between two supplies settles within 1 ns.
+# band and code guides, read before the deck settles
 BAND_TIMING    = {"max_step": 4e-12, "settle": 1.0e-9, "periods": 2, "reltol": 1e-3}
 SEARCH_TIMING  = {"max_step": 4e-12, "settle": 1.5e-9, "periods": 4, "reltol": 1e-3}
-MEASURE_TIMING = {"max_step": 3e-12, "settle": 1.5e-9, "periods": 10, "reltol": 1e-3}
+
+# The ±1 % runs of a pair start alike, so their start transient cancels in
+# the difference, which at tt_25c settles within 1.5 ns where the frequency
+# itself drifts for 6 ns. The difference is read in 0.5 ns windows from 1 ns
+# on, and a pair counts as settled once two windows agree within agree_ppm.
+# At 1 ps and cubic edges the windows of a settled pair scatter by under
+# 5 ppm, against 50 ppm at 2 ps. The shunt-off difference is about twenty
+# times larger, so its pair takes the 4 ps step and a tenfold tolerance.
+PAIR_TIMING = {"max_step": 1e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2, "max_windows": 4,
+               "agree_ppm": 50.0, "reltol": 1e-3}
+OFF_TIMING  = {"max_step": 4e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2, "max_windows": 4,
+               "agree_ppm": 500.0, "reltol": 1e-3}
+RECORD_SPARE = 20e-12
+RECORD_VECTORS = ("dph", "v(vring)", "v(vg)", "i(vdcr)", "i(vshunt)")
 
 # The SSA's replica loop settles in about 0.3 ms. Every run starts
 # its slow nodes where the loop holds them at nominal VDD, so a supply step
@@ -189,6 +202,109 @@ def next_code(points, target=F_TARGET_HZ):
     return min(max(round(code + step), 0), CODE_MAX)
 
 
+def rising_edges(time, value):
+    """Rising zero crossings, each placed by the cubic through two samples either side.
+
+    A straight line between two samples 1 to 4 ps apart misplaces an edge by
+    up to 0.1 ps, which scatters a 0.5 ns window by 200 ppm.
+    """
+    time, value = waveform.as_waveform(time, value)
+    below = value < 0
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    index = index[(index >= 1) & (index + 2 < len(time))]
+    if not len(index):
+        raise waveform.MeasurementError("no rising crossing of zero")
+    edges = []
+    for k in index:
+        span = time[k + 1] - time[k]
+        linear = -value[k] / (value[k + 1] - value[k])
+        coefficients = np.polyfit((time[k - 1:k + 3] - time[k]) / span, value[k - 1:k + 3], 3)
+        roots = np.roots(coefficients)
+        roots = roots.real[(abs(roots.imag) < 1e-9) & (roots.real >= 0) & (roots.real <= 1)]
+        fraction = roots[np.argmin(abs(roots - linear))] if len(roots) else linear
+        edges.append(time[k] + fraction * span)
+    return np.array(edges)
+
+
+def window_frequencies(edges, skip, window, count):
+    """Frequency over each of count windows of length window from skip, from the edges inside it."""
+    edges = waveform.as_increasing(edges, "edges", minimum=2)
+    if not (window > 0 and skip >= 0) or isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"bad windows: skip {skip}, window {window}, count {count!r}")
+    frequencies = []
+    for k in range(count):
+        begin, end = skip + k * window, skip + (k + 1) * window
+        inside = edges[(edges >= begin) & (edges < end)]
+        if len(inside) < 2:
+            raise waveform.MeasurementError(f"window from {begin * 1e9:.2f} ns holds {len(inside)} edges")
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return frequencies
+
+
+def pair_differences(f_low, f_high):
+    """Fractional frequency difference, high less low, of each window of a pair."""
+    if len(f_low) != len(f_high) or not len(f_low):
+        raise ValueError(f"{len(f_low)} low and {len(f_high)} high windows")
+    for value in list(f_low) + list(f_high):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"bad window frequency {value!r}")
+    return [(high - low) / (0.5 * (high + low)) for low, high in zip(f_low, f_high)]
+
+
+def settled_window(differences, agree_ppm):
+    """First window whose difference agrees with the one before it within agree_ppm."""
+    if not agree_ppm > 0:
+        raise ValueError(f"tolerance of {agree_ppm} ppm")
+    for value in differences:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"bad difference {value!r}")
+    for index in range(1, len(differences)):
+        if abs(differences[index] - differences[index - 1]) * 1e6 <= agree_ppm:
+            return index
+    raise settle.NotSettled(f"no two of {len(differences)} windows agree within {agree_ppm:g} ppm")
+
+
+def window_mean(time, value, begin, end):
+    """Time average of a waveform between begin and end, interpolated at both ends."""
+    time, value = waveform.as_waveform(time, value)
+    if not time[0] <= begin < end <= time[-1]:
+        raise waveform.MeasurementError(f"window {begin} to {end} s outside the record")
+    inside = (time > begin) & (time < end)
+    t = np.concatenate(([begin], time[inside], [end]))
+    v = np.concatenate(([np.interp(begin, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (end - begin))
+
+
+def read_record(path, names=RECORD_VECTORS):
+    """Time and named vectors of a wrdata record, with a repeated last sample dropped.
+
+    ngspice at times writes the last time point twice, which is dropped when
+    the two rows are equal. Any other step back in time raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise waveform.MeasurementError(f"no record {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise waveform.MeasurementError(f"{path.name} holds no data")
+    header, rows = rows[0], rows[1:]
+    if header[1::2] != list(names) or len(header) != 2 * len(names):
+        raise waveform.MeasurementError(f"{path.name} holds {header[1::2]}, not {list(names)}")
+    if any(len(row) != len(header) for row in rows):
+        raise waveform.MeasurementError(f"{path.name} has a row of the wrong width")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise waveform.MeasurementError(f"{path.name} holds a non-numeric entry: {error}") from None
+    if len(data) > 1 and np.array_equal(data[-1], data[-2]):
+        data = data[:-1]
+    time = waveform.as_increasing(data[:, 0], f"time in {path.name}", minimum=2)
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise waveform.MeasurementError(f"{path.name} time column {column + 1} differs from column 1")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
 def require(values, names, run):
     """The named figures of one run, raising if any is missing or not finite."""
     missing = [n for n in names if n not in values or not math.isfinite(values[n])]
@@ -243,8 +359,12 @@ def line_nets(code):
 
 
 def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_hz=0.7 * F_TARGET_HZ, state=None,
-             preset="both"):
-    """DCO at one code with the supply scaled and the shunt enabled or not."""
+             preset="both", record=None):
+    """DCO at one code with the supply scaled and the shunt enabled or not.
+
+    With record, the run writes RECORD_VECTORS to that file for the pair
+    windows of the timing and measures nothing itself.
+    """
     text = netlist()
     ports = {name: dco.subckt_ports(text, name) for name in dco.BLOCKS}
     missing = [name for name, found in ports.items() if found is None]
@@ -257,8 +377,11 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
     if band not in range(dco.BANDS):
         raise ValueError(f"band {band} outside 0..{dco.BANDS - 1}")
     band_bits = ["vdd" if band >> bit & 1 else "0" for bit in range(2)]
-    settle = timing["settle"]
-    stop = settle + (dco.SKIP_RISES + timing["periods"] + 1) / f_floor_hz
+    if record is None:
+        settle = timing["settle"]
+        stop = settle + (dco.SKIP_RISES + timing["periods"] + 1) / f_floor_hz
+    else:
+        stop = timing["skip"] + timing["windows"] * timing["window"] + RECORD_SPARE
 
     lines = [f"* supply bench, band {band}, code {code}, supply x{scale:g}, shunt {'on' if shunt_on else 'off'}",
              spice.header(corner), text, "",
@@ -320,8 +443,12 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
               f".options method=trap reltol={timing['reltol']:g} rshunt=1e9",
               f".tran 1p {stop * 1e9:.4f}n 0 {timing['max_step'] * 1e12:g}p",
               ".control", "run",
-              "let dph = v(ph0) - v(ph4)",
-              f"meas tran t_first when dph=0 rise={dco.SKIP_RISES} td={settle * 1e9:.4f}n",
+              "let dph = v(ph0) - v(ph4)"]
+    if record is not None:
+        lines += ["set wr_vecnames", f"wrdata {record} {' '.join(RECORD_VECTORS)}",
+                  "echo run_done", ".endc", ".end", ""]
+        return "\n".join(lines)
+    lines += [f"meas tran t_first when dph=0 rise={dco.SKIP_RISES} td={settle * 1e9:.4f}n",
               f"meas tran t_last when dph=0 rise={dco.SKIP_RISES + timing['periods']} td={settle * 1e9:.4f}n",
               "meas tran vring_v avg v(vring) from=t_first to=t_last",
               "meas tran vg_v avg v(vg) from=t_first to=t_last",
@@ -427,7 +554,7 @@ def row_step_deck(corner, codes, vring, vg):
 DCO_FIGURES = ("f_hz", "vring_v", "vg_v", "i_dcr_a", "i_shunt_a")
 
 
-def dco_run(corner, workdir, band, code, scale=1.0, shunt_on=True, timing=MEASURE_TIMING, start="kick", state=None,
+def dco_run(corner, workdir, band, code, scale=1.0, shunt_on=True, timing=SEARCH_TIMING, start="kick", state=None,
             preset="both"):
     name = f"dco_b{band}_c{code}_{'on' if shunt_on else 'off'}_{scale:g}_{start}_{preset}".replace(".", "p")
 
@@ -444,15 +571,60 @@ def dco_run(corner, workdir, band, code, scale=1.0, shunt_on=True, timing=MEASUR
     return require(spice.figures(log), DCO_FIGURES, name)
 
 
-def dco_runs(corner, workdir, band, code, cases, state=None):
+def dco_runs(corner, workdir, band, code, cases, state=None, run=None):
     """Runs that are compared with each other, all from one start state."""
     for plan, (start, preset) in enumerate(START_PLANS):
         try:
-            return [dco_run(corner, workdir, band, code, *case, start=start, state=state, preset=preset)
+            return [(run or dco_run)(corner, workdir, band, code, *case, start=start, state=state, preset=preset)
                     for case in cases]
         except spice.SimulationError:
             if plan == len(START_PLANS) - 1:
                 raise
+
+
+def record_run(corner, workdir, band, code, scale, shunt_on, timing, start="kick", state=None, preset="both"):
+    """Time and RECORD_VECTORS of one run."""
+    name = (f"pair_b{band}_c{code}_{'on' if shunt_on else 'off'}_{scale:g}_w{timing['windows']}"
+            f"_{start}_{preset}").replace(".", "p")
+    deck = dco_deck(corner, band, code, scale, shunt_on, timing, start, state=state, preset=preset,
+                    record=f"{name}.txt")
+    spice.run(deck, workdir, name)
+    return read_record(Path(workdir) / f"{name}.txt")
+
+
+def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR_TIMING):
+    """Readings of the runs at VDD -1 % and +1 % over the pair's settled window.
+
+    A pair whose windows have not settled is run again with twice the
+    windows, up to the timing's max_windows, and is then refused.
+    """
+    scales = (1 - SUPPLY_STEP, 1 + SUPPLY_STEP)
+    windows = timing["windows"]
+    while True:
+        now = dict(timing, windows=windows)
+        records = dco_runs(corner, workdir, band, code, [(scale, shunt_on, now) for scale in scales], state,
+                           run=record_run)
+        frequencies = [window_frequencies(rising_edges(time, values["dph"]), timing["skip"], timing["window"], windows)
+                       for time, values in records]
+        differences = pair_differences(*frequencies)
+        try:
+            index = settled_window(differences, timing["agree_ppm"])
+            break
+        except settle.NotSettled:
+            if windows >= timing["max_windows"]:
+                raise
+            windows = min(2 * windows, timing["max_windows"])
+
+    begin = timing["skip"] + index * timing["window"]
+    end = begin + timing["window"]
+    readings = []
+    for (time, values), frequency in zip(records, frequencies):
+        reading = {"f_hz": frequency[index]}
+        for name, vector in (("vring_v", "v(vring)"), ("vg_v", "v(vg)"), ("i_dcr_a", "i(vdcr)"),
+                             ("i_shunt_a", "i(vshunt)")):
+            reading[name] = window_mean(time, values[vector], begin, end)
+        readings.append(reading)
+    return readings[0], readings[1], {"settled_ns": end * 1e9, "windows": windows}
 
 
 def find_code(corner, workdir, state=None, target=F_TARGET_HZ):
@@ -476,18 +648,11 @@ def find_code(corner, workdir, state=None, target=F_TARGET_HZ):
 
 
 def supply_point(corner, workdir, band, code, state, shunt_off=False):
-    """Sensitivity, drop, match and shunt share at one code, from runs at VDD -1 % and +1 %."""
+    """Sensitivity, drop, match and shunt share at one code, from a pair of runs at VDD -1 % and +1 %."""
     vdd = spice.corner(corner)["vdd"]
     low, high = 1 - SUPPLY_STEP, 1 + SUPPLY_STEP
 
-    # The shunt-off figure is ten times larger, so its runs take the coarser step.
-    cases = [(scale, True, MEASURE_TIMING) for scale in (low, high)]
-    if shunt_off:
-        cases += [(scale, False, SEARCH_TIMING) for scale in (low, high)]
-    results = dco_runs(corner, workdir, band, code, cases, state)
-    runs = {(on, scale): result for (scale, on, _), result in zip(cases, results)}
-
-    on_low, on_high = runs[(True, low)], runs[(True, high)]
+    on_low, on_high, pair = pair_readings(corner, workdir, band, code, state)
     vring = 0.5 * (on_low["vring_v"] + on_high["vring_v"])
     vg = 0.5 * (on_low["vg_v"] + on_high["vg_v"])
     gain = slope(vdd * low, on_low["vg_v"], vdd * high, on_high["vg_v"])
@@ -500,6 +665,7 @@ def supply_point(corner, workdir, band, code, state, shunt_off=False):
     point = {
         "f_ghz":       0.5 * (on_low["f_hz"] + on_high["f_hz"]) / 1e9,
         "sensitivity": sensitivity(on_low["f_hz"], on_high["f_hz"]),
+        "settled_ns":  pair["settled_ns"],
         "drop_v":      vdd - vring,
         "vg_v":        vg,
         "ssa_gain":    gain,
@@ -510,8 +676,9 @@ def supply_point(corner, workdir, band, code, state, shunt_off=False):
         "i_dcr_ma":    i_dcr * 1e3,
     }
     if shunt_off:
-        point["sensitivity_off"] = sensitivity(runs[(False, low)]["f_hz"], runs[(False, high)]["f_hz"])
-        point["vring_off_v"] = 0.5 * (runs[(False, low)]["vring_v"] + runs[(False, high)]["vring_v"])
+        off_low, off_high, _ = pair_readings(corner, workdir, band, code, state, False, OFF_TIMING)
+        point["sensitivity_off"] = sensitivity(off_low["f_hz"], off_high["f_hz"])
+        point["vring_off_v"] = 0.5 * (off_low["vring_v"] + off_high["vring_v"])
     return point
 
 
@@ -538,15 +705,28 @@ def settled_band(corner, workdir, start, target=F_TARGET_HZ):
     raise settle.SearchError(f"no band from {start} reaches {target / 1e9:.3f} GHz x {settle.BAND_MARGIN}")
 
 
-def measure(corner, workdir):
+def cpu_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def measure(corner, workdir, at=None):
+    """Supply figures at the settled 5 GHz code, or with at=(band, code) at that code without the search."""
     state = ssa_state(corner, workdir)
-    # The settled search of every bench chooses the band by its ceiling code,
-    # which costs several settled runs a band, so the bands that can't reach
-    # the target at all are ruled out by one short run each first.
-    settle_dir = Path(workdir) / "settle"
-    band = settled_band(corner, settle_dir, first_band(corner, workdir, state))
-    settled = settle.lock_code(spice.corner(corner), settle_dir, band=band)
-    band, code = settled["band"], settled["code"]
+    results = {}
+    if at is None:
+        # The settled search of every bench chooses the band by its ceiling code,
+        # which costs several settled runs a band, so the bands that can't reach
+        # the target at all are ruled out by one short run each first.
+        settle_dir = Path(workdir) / "settle"
+        band = settled_band(corner, settle_dir, first_band(corner, workdir, state))
+        settled = settle.lock_code(spice.corner(corner), settle_dir, band=band)
+        band, code = settled["band"], settled["code"]
+        results.update(f_lock_ghz=settled["f_hz"] / 1e9, lock_error_ppm=settled["error_ppm"])
+    else:
+        band, code = at
+        code_lines(code)
+    search_cpu_s = cpu_seconds()
     lock = supply_point(corner, workdir, band, code, state, shunt_off=True)
 
     # The loop may sit anywhere in the lock code's row, and the match moves
@@ -557,14 +737,15 @@ def measure(corner, workdir):
         ends[label] = lock if end == code else supply_point(corner, workdir, band, end, state)
 
     worst = worst_sensitivity([lock["sensitivity"]] + [point["sensitivity"] for point in ends.values()])
-    results = {"sensitivity": worst, "band": band, "code": code, "f_lock_ghz": settled["f_hz"] / 1e9,
-               "lock_error_ppm": settled["error_ppm"]}
+    results = {"sensitivity": worst, "band": band, "code": code, **results}
     results.update({("sensitivity_code" if name == "sensitivity" else name): value for name, value in lock.items()})
     results["hold_v"] = state[HOLD_NODE]
     for label, end in (("first", first), ("last", last)):
         results[f"{label}_code"] = end
         for name in ("sensitivity", "drop_v", "match", "shunt_share", "f_ghz"):
             results[f"{label}_{name}"] = ends[label][name]
+    results["search_cpu_s"] = search_cpu_s
+    results["cpu_s"] = cpu_seconds()
     return results
 
 
@@ -607,11 +788,14 @@ def main(argv=None):
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--row-steps", action="store_true",
                         help="row and column steps at the lock rows of N = 10 to 16 instead")
+    parser.add_argument("--at", type=int, nargs=2, metavar=("BAND", "CODE"), default=None,
+                        help="measure at this band and code, without the settled search")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/kavrel/supply/{args.corner}")
     try:
-        results = row_steps(args.corner, workdir) if args.row_steps else measure(args.corner, workdir)
-    except (spice.SimulationError, settle.NotSettled, settle.SearchError, ValueError, KeyError, OSError) as error:
+        results = row_steps(args.corner, workdir) if args.row_steps else measure(args.corner, workdir, args.at)
+    except (spice.SimulationError, settle.NotSettled, settle.SearchError, ValueError, KeyError, OSError,
+            waveform.MeasurementError) as error:
         print(f"supply bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

@@ -197,8 +197,8 @@ def instance_line(deck, name):
 
 
 def test_deck_scales_supply_and_switches_enable(fake_netlist):
-    on = supply.dco_deck("tt_25c", 1, 2 * 256 + 8, 1.01, True, supply.MEASURE_TIMING)
-    off = supply.dco_deck("tt_25c", 1, 2 * 256 + 8, 0.99, False, supply.MEASURE_TIMING)
+    on = supply.dco_deck("tt_25c", 1, 2 * 256 + 8, 1.01, True, supply.SEARCH_TIMING)
+    off = supply.dco_deck("tt_25c", 1, 2 * 256 + 8, 0.99, False, supply.SEARCH_TIMING)
     assert "{vdd*1.01}" in instance_line(on, "Vsup")
     assert "{vdd*0.99}" in instance_line(off, "Vsup")
     assert instance_line(on, "Xen").split()[3] == "vdd"
@@ -206,7 +206,7 @@ def test_deck_scales_supply_and_switches_enable(fake_netlist):
 
 
 def test_deck_drives_dcr_and_shunt_rows_and_columns_alike(fake_netlist):
-    deck = supply.dco_deck("tt_25c", 1, 2 * 256 + 8 + 3, 1.0, True, supply.MEASURE_TIMING)
+    deck = supply.dco_deck("tt_25c", 1, 2 * 256 + 8 + 3, 1.0, True, supply.SEARCH_TIMING)
     dcr = instance_line(deck, "Xdcr").split()[1:-1]
     shunt = instance_line(deck, "Xshunt").split()[1:-1]
     assert dcr[0] == "vdd_dcr" and shunt[-1] == "vss_shunt"
@@ -216,7 +216,7 @@ def test_deck_drives_dcr_and_shunt_rows_and_columns_alike(fake_netlist):
 
 
 def test_deck_holds_the_upper_fine_cells_off(fake_netlist):
-    deck = supply.dco_deck("tt_25c", 1, supply.CODE_MAX, 1.0, True, supply.MEASURE_TIMING)
+    deck = supply.dco_deck("tt_25c", 1, supply.CODE_MAX, 1.0, True, supply.SEARCH_TIMING)
     fines = instance_line(deck, "Xdcr").split()[1:-1][64:]
     assert len(fines) == 15
     assert fines == ["line_on"] * 7 + ["line_off"] * 8
@@ -225,15 +225,15 @@ def test_deck_holds_the_upper_fine_cells_off(fake_netlist):
 def test_deck_refuses_netlist_without_shunt(monkeypatch):
     monkeypatch.setattr(supply, "netlist", lambda: FAKE_NETLIST.replace(".subckt shunt", ".subckt other"))
     with pytest.raises(KeyError):
-        supply.dco_deck("tt_25c", 1, 1024, 1.0, True, supply.MEASURE_TIMING)
+        supply.dco_deck("tt_25c", 1, 1024, 1.0, True, supply.SEARCH_TIMING)
 
 
 def test_deck_band_bits(fake_netlist):
-    deck = supply.dco_deck("tt_25c", 2, 1024, 1.0, True, supply.MEASURE_TIMING)
+    deck = supply.dco_deck("tt_25c", 2, 1024, 1.0, True, supply.SEARCH_TIMING)
     assert instance_line(deck, "Xband0").split()[3] == "0"
     assert instance_line(deck, "Xband1").split()[3] == "vdd"
     with pytest.raises(ValueError):
-        supply.dco_deck("tt_25c", 4, 1024, 1.0, True, supply.MEASURE_TIMING)
+        supply.dco_deck("tt_25c", 4, 1024, 1.0, True, supply.SEARCH_TIMING)
 
 
 def test_search_extrapolates_from_one_side():
@@ -256,7 +256,7 @@ def test_runs_share_one_start_after_a_failure(monkeypatch):
         return {"f_hz": 5e9 * scale, "start": start, "preset": preset}
 
     monkeypatch.setattr(supply, "dco_run", fake_run)
-    cases = [(0.99, True, supply.MEASURE_TIMING), (1.01, True, supply.MEASURE_TIMING)]
+    cases = [(0.99, True, supply.SEARCH_TIMING), (1.01, True, supply.SEARCH_TIMING)]
     results = supply.dco_runs("tt_25c", "/tmp", 1, 4096, cases)
     assert [(r["start"], r["preset"]) for r in results] == [("latched", "both")] * 2
     assert [r["f_hz"] for r in results] == [4.95e9, 5.05e9]

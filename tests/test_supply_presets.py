@@ -71,12 +71,12 @@ def test_presets_refuse_a_broken_supply(vdd, scale):
 
 def test_every_run_of_a_pair_gets_its_own_preset(fake_netlist):
     vdd = spice.corner("tt_25c")["vdd"]
-    high = supply.dco_deck("tt_25c", 1, 6477, 1.01, True, supply.MEASURE_TIMING, state=STATE)
-    low = supply.dco_deck("tt_25c", 1, 6477, 0.99, True, supply.MEASURE_TIMING, state=STATE)
+    high = supply.dco_deck("tt_25c", 1, 6477, 1.01, True, supply.SEARCH_TIMING, state=STATE)
+    low = supply.dco_deck("tt_25c", 1, 6477, 0.99, True, supply.SEARCH_TIMING, state=STATE)
     assert ic_values(high)["v(xssa.p)"] == pytest.approx(0.168 + 0.01 * vdd, abs=2e-6)
     assert ic_values(low)["v(xssa.p)"] == pytest.approx(0.168 - 0.01 * vdd, abs=2e-6)
     assert ic_values(high)["v(xssa.hold)"] == ic_values(low)["v(xssa.hold)"] == pytest.approx(0.336)
-    coupled = supply.dco_deck("tt_25c", 1, 6477, 1.01, True, supply.MEASURE_TIMING, state=STATE, preset="coupled")
+    coupled = supply.dco_deck("tt_25c", 1, 6477, 1.01, True, supply.SEARCH_TIMING, state=STATE, preset="coupled")
     assert "v(xssa.hold)" not in ic_values(coupled)
 
 
