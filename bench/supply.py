@@ -682,29 +682,6 @@ def supply_point(corner, workdir, band, code, state, shunt_off=False):
     return point
 
 
-# A band whose top code runs short of the target by this much before settling
-# can't clear it under its ceiling, so its settled ceiling search is skipped.
-TOP_SHORTFALL = 0.98
-
-
-def first_band(corner, workdir, state, target=F_TARGET_HZ):
-    """Slowest band whose top code, read before settling, could clear the target by the band margin."""
-    for band in range(dco.BANDS):
-        top = dco_runs(corner, workdir, band, CODE_MAX, [(1.0, True, BAND_TIMING)], state)[0]["f_hz"]
-        if top >= TOP_SHORTFALL * dco.BAND_MARGIN * target:
-            return band
-    raise spice.SimulationError(f"the fastest band tops out at {top / 1e9:.3f} GHz")
-
-
-def settled_band(corner, workdir, start, target=F_TARGET_HZ):
-    """Slowest band from start whose settled ceiling code clears the target by the band margin."""
-    for band in range(start, dco.BANDS):
-        _, reading = settle.band_ceiling(spice.corner(corner), workdir, band)
-        if reading["f_hz"] >= settle.BAND_MARGIN * target:
-            return band
-    raise settle.SearchError(f"no band from {start} reaches {target / 1e9:.3f} GHz x {settle.BAND_MARGIN}")
-
-
 def cpu_seconds():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -715,12 +692,7 @@ def measure(corner, workdir, at=None):
     state = ssa_state(corner, workdir)
     results = {}
     if at is None:
-        # The settled search of every bench chooses the band by its ceiling code,
-        # which costs several settled runs a band, so the bands that can't reach
-        # the target at all are ruled out by one short run each first.
-        settle_dir = Path(workdir) / "settle"
-        band = settled_band(corner, settle_dir, first_band(corner, workdir, state))
-        settled = settle.lock_code(spice.corner(corner), settle_dir, band=band)
+        settled = settle.lock_code(spice.corner(corner), Path(workdir) / "settle")
         band, code = settled["band"], settled["code"]
         results.update(f_lock_ghz=settled["f_hz"] / 1e9, lock_error_ppm=settled["error_ppm"])
     else:
@@ -729,8 +701,8 @@ def measure(corner, workdir, at=None):
     search_cpu_s = cpu_seconds()
     lock = supply_point(corner, workdir, band, code, state, shunt_off=True)
 
-    # The loop may sit anywhere in the lock code's row, and the match moves
-    # across a row, so both ends of the row are judged as well.
+    # The loop may sit anywhere in the lock code's row, so both ends of the
+    # row are judged as well.
     first, last = row_codes(code)
     ends = {}
     for label, end in (("first", first), ("last", last)):

@@ -166,10 +166,8 @@ def fake_measure(monkeypatch, lock_code, sensitivities):
                 "i_dcr_ma": 4.0}
 
     monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"hold": 0.334, "p": 0.167})
-    monkeypatch.setattr(supply, "first_band", lambda corner, workdir, state: 1)
-    monkeypatch.setattr(supply, "settled_band", lambda corner, workdir, start: start)
-    monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir, band: {
-        "band": band, "code": lock_code, "f_hz": 5.001e9, "error_ppm": 200.0})
+    monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir: {
+        "band": 1, "code": lock_code, "f_hz": 5.001e9, "error_ppm": 200.0})
     monkeypatch.setattr(supply, "supply_point", fake_point)
     return points
 
@@ -262,48 +260,11 @@ def test_row_steps_refuse_a_missing_current(monkeypatch, tmp_path):
         supply.row_steps("tt_25c", tmp_path, dividers=[16])
 
 
-# ---------------------------------------------------------------------------
-# Band before the settled search
-# ---------------------------------------------------------------------------
-
-def test_first_band_skips_bands_that_cannot_reach(monkeypatch):
-    tops = {0: 3.3e9, 1: 4.0e9, 2: 5.2e9, 3: 6.1e9}
-    runs = []
-
-    def fake_runs(corner, workdir, band, code, cases, state):
-        runs.append((band, code))
-        return [{"f_hz": tops[band]}]
-
-    monkeypatch.setattr(supply, "dco_runs", fake_runs)
-    # 5.2 GHz is under 1.05 x 5 GHz but within the 2 % left for settling
-    assert supply.first_band("tt_25c", "/tmp", None) == 2
-    assert runs == [(0, supply.CODE_MAX), (1, supply.CODE_MAX), (2, supply.CODE_MAX)]
-    tops[2] = 5.1e9
-    assert supply.first_band("tt_25c", "/tmp", None) == 3
-
-
-def test_first_band_raises_when_no_band_reaches(monkeypatch):
-    monkeypatch.setattr(supply, "dco_runs", lambda *args: [{"f_hz": 4.0e9}])
-    with pytest.raises(supply.spice.SimulationError):
-        supply.first_band("tt_25c", "/tmp", None)
-
-
-def test_settled_band_takes_the_first_ceiling_that_clears(monkeypatch):
-    ceilings = {2: 5.20e9, 3: 5.40e9}
-    asked = []
-
-    def fake_ceiling(corner, workdir, band):
-        asked.append(band)
-        return 7000, {"f_hz": ceilings[band]}
-
-    monkeypatch.setattr(supply.settle, "band_ceiling", fake_ceiling)
-    assert supply.settled_band("tt_25c", "/tmp", 2) == 3
-    assert asked == [2, 3]
-    ceilings[2] = 5.30e9
-    assert supply.settled_band("tt_25c", "/tmp", 2) == 2
-
-
-def test_settled_band_raises_when_no_ceiling_clears(monkeypatch):
-    monkeypatch.setattr(supply.settle, "band_ceiling", lambda corner, workdir, band: (7000, {"f_hz": 5.0e9}))
-    with pytest.raises(supply.settle.SearchError):
-        supply.settled_band("tt_25c", "/tmp", 1)
+def test_measure_at_a_given_code_skips_the_search(monkeypatch, tmp_path):
+    points = fake_measure(monkeypatch, 7038, {7038: 0.03, 6912: 0.05, 7167: 0.02})
+    monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir: pytest.fail("searched"))
+    results = supply.measure("tt_25c", tmp_path, at=(2, 7038))
+    assert points == [(2, 7038, True), (2, 6912, False), (2, 7167, False)]
+    assert results["band"] == 2 and "f_lock_ghz" not in results
+    with pytest.raises(ValueError):
+        supply.measure("tt_25c", tmp_path, at=(2, supply.CODE_MAX + 1))
