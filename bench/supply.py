@@ -40,14 +40,15 @@ SEARCH_TIMING  = {"max_step": 4e-12, "settle": 1.5e-9, "periods": 4, "reltol": 1
 # The ±1 % runs of a pair start alike, so their start transient cancels in
 # the difference, which at tt_25c settles within 1.5 ns where the frequency
 # itself drifts for 6 ns. The difference is read in 0.5 ns windows from 1 ns
-# on, and a pair counts as settled once two windows agree within agree_ppm.
-# At 1 ps and cubic edges the windows of a settled pair scatter by under
-# 5 ppm, against 50 ppm at 2 ps. The shunt-off difference is about twenty
-# times larger, so its pair takes the 4 ps step and a tenfold tolerance.
+# on, and a pair counts as settled once two windows agree within agree_ppm
+# or agree_share of the difference, whichever is larger. At 1 ps and cubic
+# edges the windows of a settled 0.01 %/% pair scatter by under 5 ppm,
+# against 50 ppm at 2 ps, but a pair near 1.6 %/% scatters by 200 ppm. The
+# shunt-off pair is read at 4 ps, which adds a few hundred ppm of scatter.
 PAIR_TIMING = {"max_step": 1e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2, "max_windows": 4,
-               "agree_ppm": 50.0, "reltol": 1e-3}
+               "agree_ppm": 50.0, "agree_share": 0.02, "reltol": 1e-3}
 OFF_TIMING  = {"max_step": 4e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2, "max_windows": 4,
-               "agree_ppm": 500.0, "reltol": 1e-3}
+               "agree_ppm": 500.0, "agree_share": 0.02, "reltol": 1e-3}
 RECORD_SPARE = 20e-12
 RECORD_VECTORS = ("dph", "v(vring)", "v(vg)", "i(vdcr)", "i(vshunt)")
 
@@ -251,17 +252,24 @@ def pair_differences(f_low, f_high):
     return [(high - low) / (0.5 * (high + low)) for low, high in zip(f_low, f_high)]
 
 
-def settled_window(differences, agree_ppm):
-    """First window whose difference agrees with the one before it within agree_ppm."""
-    if not agree_ppm > 0:
-        raise ValueError(f"tolerance of {agree_ppm} ppm")
+def settled_window(differences, agree_ppm, agree_share=0.0):
+    """First window whose difference agrees with the one before it.
+
+    Two windows agree within agree_ppm, or within agree_share of their mean
+    difference where that is larger.
+    """
+    if not agree_ppm > 0 or not 0 <= agree_share < 1:
+        raise ValueError(f"tolerance of {agree_ppm} ppm and {agree_share} of the difference")
     for value in differences:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"bad difference {value!r}")
     for index in range(1, len(differences)):
-        if abs(differences[index] - differences[index - 1]) * 1e6 <= agree_ppm:
+        before, after = differences[index - 1], differences[index]
+        tolerance = max(agree_ppm * 1e-6, agree_share * abs(0.5 * (before + after)))
+        if abs(after - before) <= tolerance:
             return index
-    raise settle.NotSettled(f"no two of {len(differences)} windows agree within {agree_ppm:g} ppm")
+    raise settle.NotSettled(f"no two of {len(differences)} windows agree within {agree_ppm:g} ppm"
+                            f" or {agree_share:g} of the difference: {[round(d * 1e6) for d in differences]} ppm")
 
 
 def window_mean(time, value, begin, end):
@@ -608,7 +616,7 @@ def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR
                        for time, values in records]
         differences = pair_differences(*frequencies)
         try:
-            index = settled_window(differences, timing["agree_ppm"])
+            index = settled_window(differences, timing["agree_ppm"], timing["agree_share"])
             break
         except settle.NotSettled:
             if windows >= timing["max_windows"]:

@@ -117,6 +117,17 @@ def test_settled_window_tolerance_is_in_ppm():
         supply.settled_window([0.00100, 0.00104], 20.0)
 
 
+def test_settled_window_share_of_a_large_difference():
+    # 210 ppm apart at 3.18 %: inside 2 % of it, outside 0.5 % and outside 50 ppm
+    assert supply.settled_window([0.031876, 0.031666], 50.0, 0.02) == 1
+    with pytest.raises(settle.NotSettled):
+        supply.settled_window([0.031876, 0.031666], 50.0, 0.005)
+    with pytest.raises(settle.NotSettled):
+        supply.settled_window([0.031876, 0.031666], 50.0)
+    # a small difference keeps the ppm floor
+    assert supply.settled_window([-0.00100, -0.00104], 50.0, 0.02) == 1
+
+
 def test_settled_window_refuses_a_drifting_pair():
     with pytest.raises(settle.NotSettled):
         supply.settled_window([0.0010, 0.0012, 0.0014, 0.0016], 50.0)
@@ -124,10 +135,12 @@ def test_settled_window_refuses_a_drifting_pair():
         supply.settled_window([0.0010], 50.0)
 
 
-@pytest.mark.parametrize("values, agree", [([0.001, math.nan], 50.0), ([0.001, None], 50.0), ([0.001, 0.001], 0.0)])
-def test_settled_window_refuses_garbage(values, agree):
+@pytest.mark.parametrize("values, agree, share", [([0.001, math.nan], 50.0, 0.0), ([0.001, None], 50.0, 0.0),
+                                                  ([0.001, 0.001], 0.0, 0.0), ([0.001, 0.001], 50.0, -0.1),
+                                                  ([0.001, 0.001], 50.0, 1.0)])
+def test_settled_window_refuses_garbage(values, agree, share):
     with pytest.raises(ValueError):
-        supply.settled_window(values, agree)
+        supply.settled_window(values, agree, share)
 
 
 def test_window_mean_of_a_ramp_with_uneven_samples():
