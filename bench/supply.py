@@ -45,7 +45,9 @@ SEARCH_TIMING  = {"max_step": 4e-12, "settle": 1.5e-9, "periods": 4, "reltol": 1
 # edges the windows of a settled 0.01 %/% pair scatter by under 5 ppm,
 # against 50 ppm at 2 ps, but a pair near 1.6 %/% scatters by 200 ppm. The
 # shunt-off pair is read at 4 ps, which adds a few hundred ppm of scatter.
-PAIR_TIMING = {"max_step": 1e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2, "max_windows": 4,
+# At ss_m40c and ff_m40c the first two windows of a pair still differ by 60
+# to 90 ppm, so the shunt-on runs are sized for three.
+PAIR_TIMING = {"max_step": 1e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 3, "max_windows": 6,
                "agree_ppm": 50.0, "agree_share": 0.02, "reltol": 1e-3}
 OFF_TIMING  = {"max_step": 4e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2, "max_windows": 4,
                "agree_ppm": 500.0, "agree_share": 0.02, "reltol": 1e-3}

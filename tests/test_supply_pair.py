@@ -252,7 +252,7 @@ def test_pair_readings_rerun_longer_then_refuse(monkeypatch):
     monkeypatch.setattr(supply, "record_run", fake_run)
     with pytest.raises(settle.NotSettled):
         supply.pair_readings("tt_25c", "/tmp", 1, 7000, {"hold": 0.3, "p": 0.15})
-    assert calls == [2, 2, 4, 4]
+    assert calls == [3, 3, 6, 6]
 
 
 # ---------------------------------------------------------------------------
@@ -270,5 +270,5 @@ def test_record_deck_writes_the_vectors_and_measures_nothing(fake_netlist):
     assert "wrdata pair.txt dph v(vring) v(vg) i(vdcr) i(vshunt)" in deck
     assert "meas tran" not in deck
     stop_ns = float(next(l for l in deck.splitlines() if l.startswith(".tran")).split()[2].rstrip("n"))
-    assert stop_ns == pytest.approx(2.02, abs=1e-4)
+    assert stop_ns == pytest.approx(2.52, abs=1e-4)
     assert next(l for l in deck.splitlines() if l.startswith(".tran")).split()[4] == "1p"
