@@ -44,19 +44,23 @@ The block contains 191 transistors. The closed-loop deck (spice/kavrel_top.sp) h
 
 ## 4 Supply testbench
 
-The supply testbench (bench/supply.py) takes the 5 GHz band and code from the shared settled search and measures the DCO at VDD −1 % and +1 % with the shunt on, at that code and at the first and last codes of its row. The largest magnitude of the three is the sensitivity that is judged, because the loop may sit anywhere in the row. The shunt-off runs are made at the 5 GHz code only. The table gives the figures from `signoff sim signoff/kavrel.toml supply --corner C` on the schematic, with three entries listed as code, first, last.
+The supply testbench (bench/supply.py) takes the 5 GHz band and code from the shared settled search and measures the DCO at VDD −1 % and +1 % with the shunt on, at that code and at the first and last codes of its row. The largest magnitude of the three is the sensitivity that is judged, because the loop may sit anywhere in the row. The shunt-off runs are made at the 5 GHz code only.
+
+The two runs of a pair start alike, with the SSA's slow nodes preset, so their start transient cancels in the frequency difference. Each run is recorded at a 1 ps step (4 ps with the shunt off), its edges are placed by a cubic through the samples, and the difference is read in 0.5 ns windows from 1 ns on. The pair is read at the first window that agrees with the one before it within 50 ppm of frequency difference or 2 % of it, whichever is larger. A pair that has not settled in two windows is run once more with four, and is refused if it still has not. VRING, vg and the DCR and shunt currents are averaged over the same window.
+
+The table gives the figures from `signoff sim signoff/kavrel.toml supply --corner C` on the schematic with the low-noise SSA, with three entries listed as code, first, last.
 
 | Quantity | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
 |---|---|---|---|---|---|
-| Band, code | 1, 7057 | 3, 3043 | 3, 5035 | 0, 2847 | 0, 5091 |
-| Sensitivity, shunt on, worst (%/%) | 0.042 | 0.031 | 0.044 | 0.094 | 0.059 |
-| Sensitivity at code, first, last (%/%) | 0.035, 0.030, 0.042 | −0.019, −0.031, −0.015 | −0.044, −0.039, −0.041 | −0.089, −0.094, −0.064 | 0.056, 0.053, 0.059 |
-| Sensitivity, shunt off (%/%) | 2.22 | 2.48 | 1.80 | 2.20 | 1.75 |
-| DCR drop (V) | 0.181, 0.182, 0.180 | 0.186, 0.189, 0.186 | 0.201, 0.202, 0.200 | 0.235, 0.236, 0.231 | 0.239, 0.242, 0.239 |
-| Match A·g_m,sh·R_dcr | 0.976, 0.978, 0.974 | 0.994, 0.997, 0.992 | 1.012, 1.011, 1.012 | 1.021, 1.024, 1.017 | 0.957, 0.960, 0.956 |
-| Shunt share of DCR current (%) | 12.1 | 10.1 | 14.0 | 8.5 | 11.5 |
-| SSA gain in the ±1 % runs | 1.996 | 1.999 | 1.982 | 2.002 | 1.987 |
+| Band, code | 1, 7063 | 3, 3045 | 3, 5060 | 0, 2848 | 0, 5103 |
+| Sensitivity, shunt on, worst (%/%) | 0.013 | 0.054 | 0.083 | 0.107 | 0.034 |
+| Sensitivity at code, first, last (%/%) | 0.011, 0.006, 0.013 | −0.048, −0.054, −0.047 | −0.082, −0.077, −0.083 | −0.104, −0.107, −0.078 | 0.034, 0.030, 0.034 |
+| Sensitivity, shunt off (%/%) | 2.22 | 2.49 | 1.80 | 2.20 | 1.75 |
+| DCR drop (V) | 0.180, 0.182, 0.180 | 0.186, 0.189, 0.186 | 0.201, 0.202, 0.200 | 0.235, 0.236, 0.231 | 0.239, 0.242, 0.239 |
+| Match A·g_m,sh·R_dcr | 0.986, 0.988, 0.980 | 1.003, 1.006, 1.010 | 1.036, 1.028, 1.032 | 1.028, 1.029, 1.016 | 0.970, 0.971, 0.970 |
+| Shunt share of DCR current (%) | 12.1 | 10.2 | 14.3 | 8.5 | 11.7 |
+| SSA gain in the ±1 % runs | 2.007 | 2.011 | 1.980 | 2.009 | 1.985 |
 
-The match no longer moves across a row, since every column carries its own shunt unit. It spreads from 0.956 to 1.024 over the corners, set by how closely the replica's four DCR fins and 13.3 kΩ resistor follow the DCR at each corner's drop.
+The match no longer moves across a row, since every column carries its own shunt unit. It spreads from 0.970 to 1.036 over the corners, set by how closely the replica's four DCR fins and 13.3 kΩ resistor follow the DCR at each corner's drop.
 
 The long units put about eleven times the former gate area on vg. The SSA's gain from VDD to vg was therefore checked by an AC analysis with the DCR and shunt as load at a 5 GHz code of the bench's earlier short search and VRING held at its running level. It was within 2.3 % of 2 from 100 kHz to 10 MHz at tt_25c, ss_m40c, ss_125c and ff_m40c (schematic). ff_125c was not run.

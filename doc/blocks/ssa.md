@@ -87,3 +87,17 @@ At ss_125c the shares on vg at 1 MHz are 10 to 11 nV/√Hz for each mirror devic
 | ss_125c | 2.91 | 2.73 | 2.39 | 0.035 |
 
 The model bench was not run at ss_m40c, ff_m40c or ff_125c with this SSA.
+
+## 7 Supply sensitivity
+
+The supply testbench measures the DCO's frequency change per supply change with this SSA driving the shunt, at the 5 GHz code and at the first and last codes of its row (`signoff sim signoff/kavrel.toml supply`, schematic). The table gives the worst of the three against the specification's 0.15 %/%, with the match A·g_m,sh·R_dcr and the SSA's gain from VDD to vg at the 5 GHz code. The shunt datasheet (section 4) gives the full figures.
+
+| Corner | Band, code | Worst sensitivity (%/%) | Match at code | SSA gain |
+|---|---|---|---|---|
+| tt_25c | 1, 7063 | 0.013 | 0.986 | 2.007 |
+| ss_m40c | 3, 3045 | 0.054 | 1.003 | 2.011 |
+| ss_125c | 3, 5060 | 0.083 | 1.036 | 1.980 |
+| ff_m40c | 0, 2848 | 0.107 | 1.028 | 2.009 |
+| ff_125c | 0, 5103 | 0.034 | 0.970 | 1.985 |
+
+With the SSA's replica units left at l = 20 nm instead of the array's 80 nm, the match falls to 0.29 and the testbench reads 1.590 %/% at tt_25c, so the row catches a replica that no longer follows the array.

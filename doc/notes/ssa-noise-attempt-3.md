@@ -22,28 +22,28 @@ The model bench (`signoff sim signoff/kavrel.toml model`, schematic) gave the fi
 
 The cold-start row was missed before the change as well (3 runs at ss_125c, 1 at tt_25c, former SSA).
 
-The supply testbench (`signoff sim signoff/kavrel.toml supply`, schematic) gave the figures below. The sensitivity is the worst of the 5 GHz code and the first and last codes of its row, against the specification's 0.15 %/%.
+The supply testbench (`signoff sim signoff/kavrel.toml supply`, schematic) was first run at ss_125c and ff_m40c with its former reading of the ±1 % runs, and gave 0.083 and 0.107 %/%. It was then run at all five corners with the pair windows described in the note on the scatter and time of the ±1 % runs, and gave the figures below. The sensitivity is the worst of the 5 GHz code and the first and last codes of its row, against the specification's 0.15 %/%. The former SSA's figures come from the former reading, which scattered by about 0.007 %/%.
 
-| Figure | ss_125c | ff_m40c |
-|---|---|---|
-| Band, code | 3, 5059 | 0, 2848 |
-| Sensitivity, shunt on, worst (%/%) | 0.083 | 0.107 |
-| Sensitivity at code, first, last (%/%) | −0.082, −0.076, −0.083 | −0.102, −0.107, −0.078 |
-| Sensitivity, former SSA, worst (%/%) | 0.044 | 0.094 |
-| Match A·g_m,sh·R_dcr at code | 1.032 | 1.033 |
-| Match, former SSA | 1.012 | 1.021 |
-| SSA gain in the ±1 % runs | 1.980 | 2.009 |
-| Sensitivity, shunt off (%/%) | 1.81 | 2.19 |
+| Figure | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
+|---|---|---|---|---|---|
+| Band, code | 1, 7063 | 3, 3045 | 3, 5060 | 0, 2848 | 0, 5103 |
+| Sensitivity, shunt on, worst (%/%) | 0.013 | 0.054 | 0.083 | 0.107 | 0.034 |
+| Sensitivity at code, first, last (%/%) | 0.011, 0.006, 0.013 | −0.048, −0.054, −0.047 | −0.082, −0.077, −0.083 | −0.104, −0.107, −0.078 | 0.034, 0.030, 0.034 |
+| Sensitivity, former SSA, worst (%/%) | 0.042 | 0.031 | 0.044 | 0.094 | 0.059 |
+| Match A·g_m,sh·R_dcr at code | 0.986 | 1.003 | 1.036 | 1.028 | 0.970 |
+| Match, former SSA | 0.976 | 0.994 | 1.012 | 1.021 | 0.957 |
+| SSA gain in the ±1 % runs | 2.007 | 2.011 | 1.980 | 2.009 | 1.985 |
+| Sensitivity, shunt off (%/%) | 2.22 | 2.49 | 1.80 | 2.20 | 1.75 |
 
 ## 3 Result
 
-Random jitter falls from 13.3 to 2.9 ps at ss_125c and from 11.6 to 2.3 ps at tt_25c, inside the specification's 5 ps and its 4 ps stretch, and ripple jitter and the ripple ratio stay well inside their rows. The supply sensitivity is met at both corners run, but it rises because the match moves about 1 % further above 1. Part of that is the gain trim, and part is the 0.9 mV that the remaining leakage offset adds to vg at ss_125c. At ff_m40c the 0.107 %/% lies above the architecture's design target of 0.08 %/%, as the former 0.094 %/% already did.
+Random jitter falls from 13.3 to 2.9 ps at ss_125c and from 11.6 to 2.3 ps at tt_25c, inside the specification's 5 ps and its 4 ps stretch, and ripple jitter and the ripple ratio stay well inside their rows. The supply sensitivity is met at every corner. The match rises by 0.7 to 2.4 % against the former SSA at every corner, so the sensitivity falls at tt_25c and ff_125c, where the match lies below 1, and rises at the other three. Part of that rise is the gain trim, and part is the 0.9 mV that the remaining leakage offset adds to vg at ss_125c. At ff_m40c the 0.107 %/% lies above the architecture's design target of 0.08 %/%, as the former 0.094 %/% already did.
 
-The supply testbench was not run at tt_25c, ss_m40c or ff_125c, and the model bench not at ss_m40c, ff_m40c or ff_125c. The VRING path still gives 2.2 to 2.7 ps, above the 1.0 ps that the architecture's noise budget (section 6) gives to SSA, shunt and DCR noise on VRING. At ss_125c the network gives 7.1 nV/√Hz on VRING, of which the DCR, shunt and line drivers are about 2.4 nV/√Hz. Reaching 1.0 ps would need about 2.5 nV/√Hz in all, so the SSA's share would have to fall about five times again, which with this circuit takes about 25 times its supply current, far beyond the 0.4 mW that the power budget gives to SSA and shunt bias.
+The model bench was not run at ss_m40c, ff_m40c or ff_125c for this note. The VRING path still gives 2.2 to 2.7 ps, above the 1.0 ps that the architecture's noise budget (section 6) gives to SSA, shunt and DCR noise on VRING. At ss_125c the network gives 7.1 nV/√Hz on VRING, of which the DCR, shunt and line drivers are about 2.4 nV/√Hz. Reaching 1.0 ps would need about 2.5 nV/√Hz in all, so the SSA's share would have to fall about five times again, which with this circuit takes about 25 times its supply current, far beyond the 0.4 mW that the power budget gives to SSA and shunt bias.
 
 ## 4 State
 
-The cold starts above ran on the logic before the calibration fixes of doc/notes/logic-band-ceiling.md, logic-norm-held-integrator.md and logic-close-align-nudge.md, with which the former SSA gives no failed cold start at any corner. This SSA is not in the product yet, because the supply testbench at three corners and the model bench at three corners have not been run on it. Its netlist change against the product's SSA is given below.
+The cold starts above ran on the logic before the calibration fixes of the notes "Band search: one ceiling for every band", "Gain normalisation: held integrator not settled at low loop gain" and "Calibration: one nudge too few when closing the loop", with which the former SSA gives no failed cold start at any corner. This SSA is now the product's SSA (spice/ssa.sp). The supply testbench has been run on it at all five corners, and the planted fault ssa_replica_length, applied to it, read 1.590 %/% at tt_25c against 0.013 %/% without the fault. Its netlist change against the former SSA is given below.
 
 ```diff
 diff --git a/spice/ssa.sp b/spice/ssa.sp

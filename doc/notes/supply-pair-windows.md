@@ -12,6 +12,18 @@ The difference between the two runs of a pair settles far sooner than the freque
 
 ## 3 Fix
 
-Each run of a pair records dph, VRING, vg and the DCR and shunt currents at a 1 ps step, and its edges are placed by the cubic. The difference is read in 0.5 ns windows from 1 ns on, and the pair counts as settled at the first window that agrees with the one before it within 50 ppm of frequency difference (0.0025 %/%). The runs are sized for two windows, and a pair that has not settled is run once more with four. VRING, vg and the currents for the drop, SSA gain, match and shunt share are averaged over the settled window. The shunt-off pair takes a 4 ps step and a tolerance of 500 ppm, because its difference of about 40 000 ppm is twenty times larger than the shunt-on difference.
+Each run of a pair records dph, VRING, vg and the DCR and shunt currents at a 1 ps step, and its edges are placed by the cubic. The difference is read in 0.5 ns windows from 1 ns on, and the pair counts as settled at the first window that agrees with the one before it within 50 ppm of frequency difference (0.0025 %/%). A pair whose difference is large scatters in proportion, so windows also agree within 2 % of their difference where that is more than 50 ppm. The planted fault ssa_replica_length read about 31 800 ppm at tt_25c, and its windows moved by up to 210 ppm at 1 ps. The shunt-on runs are sized for three windows, because at ss_m40c and ff_m40c the first two windows of every pair still differed by 60 to 90 ppm while the third agreed within 40 ppm. A pair that has not settled is run once more with twice the windows and is refused if it still has not. VRING, vg and the currents for the drop, SSA gain, match and shunt share are averaged over the settled window. The shunt-off pair takes a 4 ps step, two windows and a floor of 500 ppm, since its difference of about 44 000 ppm is twenty times the shunt-on one and its 0.5 ns windows scatter by a few hundred ppm.
 
-At tt_25c, band 1, code 7057 (schematic, python3 bench/supply.py with the code given, three windows a run at the time), every pair settled at its second window and read 0.0092 %/% at the code, 0.0059 %/% at the first code of the row and 0.0134 %/% at its last. The eight runs, static decks and the SSA's operating point took 306 s of CPU at a load near 7.
+At tt_25c, band 1, code 7057 (python3 bench/supply.py with the code given, three windows a run), every pair settled at its second window and read 0.0092 %/% at the code, 0.0059 %/% at the first code of the row and 0.0134 %/% at its last.
+
+The table gives the CPU time of the whole testbench under `signoff sim signoff/kavrel.toml supply` (schematic, eight-core machine at a load of 5 to 8), split into the shared settled search with the SSA's operating point and the supply runs after it.
+
+| Corner | Search (min) | Supply runs (min) | Whole testbench (min) |
+|---|---|---|---|
+| tt_25c | 5.4 | 3.4 | 8.8 |
+| ss_m40c | 7.0 | 3.4 | 10.5 |
+| ss_125c | 7.5 | 3.0 | 10.4 |
+| ff_m40c | 6.1 | 3.5 | 9.5 |
+| ff_125c | 5.9 | 2.8 | 8.7 |
+
+The five corners took 48 minutes of CPU, against about 153 before, of which the supply runs are 16. The whole testbench still takes 8.7 to 10.5 minutes a corner, above its aim of 8, because of the shared settled search.

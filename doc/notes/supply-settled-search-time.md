@@ -11,3 +11,5 @@ The settled search chooses the band by its ceiling code, the highest code that k
 ## 3 Fix
 
 The testbench first reads each band's top code in one short run and starts the settled band choice at the slowest band whose top comes within 2 % of 1.05 times the target. A band below that can't clear the target under its ceiling, so the choice is the same as the shared search's. With it `signoff sim` finished at ss_m40c in 22 minutes of CPU and at ff_125c in 22 minutes, and ff_m40c took 13 minutes, at a load near 7. The supply runs are still about 3.5 minutes of that, and the rest is the settled search, which every bench that needs the 5 GHz code shares, so the bench stays well over its plan of 4 minutes a corner.
+
+The shared settled search now starts from a static lock estimate, which also gives it the band, so the testbench's own top-code runs were removed. With it the search took 5.4 to 7.5 minutes of CPU a corner and the supply runs after it 2.8 to 3.5 minutes (`signoff sim`, schematic, load of 5 to 8), as the note on the scatter and time of the ±1 % runs gives them. The five corners took 48 minutes of CPU in all.
