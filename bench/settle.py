@@ -52,6 +52,7 @@ LOCK_RUNS      = 3
 # The search's runs are sized for three windows, since the present deck
 # settles by its second at tt_25c. One that has not is rerun with six.
 LOCK_WINDOWS   = 3
+GUESS_SHARE    = 0.97
 DROP_MIN_V     = 0.15
 DROP_SPARE_V   = 0.002
 BAND_MARGIN    = dco.BAND_MARGIN
@@ -357,7 +358,7 @@ def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None, stri
 
 
 def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS,
-                  strict=True):
+                  strict=True, f_guess_hz=None):
     """Settled readings of several codes of one band, stepped in one run.
 
     The first code settles from the start and each later one from the step
@@ -365,7 +366,9 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
     in the run, so that a drift common to its neighbours cancels in their
     mean. A segment that has not settled makes the run repeat once with twice
     the windows a segment, or with strict=False reads None, which suits a
-    search that only needs a guide.
+    search that only needs a guide. f_guess_hz sizes the first code's
+    segment where a caller knows its frequency better than the band's
+    readings do.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -376,7 +379,8 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
     if any(a == b for a, b in zip(codes, codes[1:])):
         raise ValueError(f"a code follows itself in {codes}")
     for attempt in range(2):
-        guesses = [_guess_hz(name, band, code) for code in codes]
+        guesses = [f_guess_hz if f_guess_hz and not attempt and not index else _guess_hz(name, band, code)
+                   for index, code in enumerate(codes)]
         starts, guards, stop = schedule_times(codes, guesses, first_windows, step_windows)
         run = f"steps_{name}_b{band}_c{codes[0]}_n{len(codes)}_w{step_windows}"
         deck = dco.dco_deck(codes[0], band, name, dco._netlist(), stop, start="run",
@@ -566,8 +570,13 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs
     if not guess["kdco_hz"] > 0:
         raise SearchError(f"estimated DCO gain {guess['kdco_hz']} Hz a code")
 
+    # The first run is sized for GUESS_SHARE of the target, because the
+    # bench's guess for a band without readings sits about 25 % low, which
+    # made that run 40 % longer at ss_m40c.
     def read(code):
-        readings[code] = settled_codes(corner, workdir, band, [code], first_windows=LOCK_WINDOWS)[0]
+        guess = GUESS_SHARE * f_target_hz if not points else None
+        readings[code] = settled_codes(corner, workdir, band, [code], first_windows=LOCK_WINDOWS,
+                                       f_guess_hz=guess)[0]
         points[code] = readings[code]["f_hz"]
 
     # estimate's code, then secant runs on the estimate's gain until two

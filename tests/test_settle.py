@@ -227,14 +227,16 @@ def test_ceiling_code_known_answer_in_both_orders():
         settle.ceiling_code({6000: 0.12, 8191: 0.10})
 
 
-def fake_steps(monkeypatch, frequency=None):
-    """settled_codes on the known curve, logging each run's codes."""
+def fake_steps(monkeypatch, frequency=None, guesses=None):
+    """settled_codes on the known curve, logging each run's codes and, if given a list, its frequency guess."""
     runs = []
+    guesses = [] if guesses is None else guesses
     frequency = frequency or curve
 
     def fake(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, step_windows=settle.STEP_WINDOWS,
-             strict=True):
+             strict=True, f_guess_hz=None):
         runs.append(list(codes))
+        guesses.append(f_guess_hz)
         readings = []
         for code in codes:
             vring = 0.35 + 0.2 * code / settle.CODE_MAX
@@ -255,7 +257,8 @@ def estimate_near(f_target, offset_ppm, gain_share=1.0, band=1):
 
 @pytest.mark.parametrize("offset_ppm, gain_share", [(0, 1.0), (8000, 1.0), (-8000, 1.0), (8000, 0.6), (-6000, 1.7)])
 def test_lock_code_on_a_known_curve(monkeypatch, tmp_path, offset_ppm, gain_share):
-    runs = fake_steps(monkeypatch)
+    guesses = []
+    runs = fake_steps(monkeypatch, guesses=guesses)
     guess = estimate_near(5.0e9, offset_ppm, gain_share)
     result = settle.lock_code(CORNER, tmp_path, 5.0e9, estimate=guess)
     assert result["band"] == 1 and result["ceiling"] == 7600
@@ -269,6 +272,8 @@ def test_lock_code_on_a_known_curve(monkeypatch, tmp_path, offset_ppm, gain_shar
     assert result["kdco_hz"] == pytest.approx(local, rel=0.05)
     if offset_ppm == 0:
         assert runs == [[guess["code"]], [settle.column_partner(guess["code"])]]
+    # only the first run is sized from the target
+    assert guesses[0] == pytest.approx(settle.GUESS_SHARE * 5.0e9) and not any(guesses[1:])
 
 
 def test_lock_code_refuses_a_code_left_beyond_the_tolerance(monkeypatch, tmp_path):
