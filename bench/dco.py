@@ -694,7 +694,8 @@ def lock_rows(corner, workdir, edges):
             from bench import estimate as static
             code = int(round(static.lock_point(found["network"], found["curves"][band], band, 5.0e9)["code"]))
         reading = settle.settled_frequency(corner, workdir, band, code, tail_windows=settle.DRIFT_WINDOWS,
-                                           first_windows=settle.LOCK_WINDOWS)
+                                           first_windows=settle.LOCK_WINDOWS,
+                                           f_guess_hz=settle.GUESS_SHARE * 5.0e9)
         settled[band] = reading
         print(f"drift_b{band}_code = {code}")
         print(f"drift_b{band}_f_ghz = {reading['f_hz'] / 1e9:.5f}")
