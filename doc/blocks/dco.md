@@ -53,27 +53,27 @@ The bench prints the following figures.
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on the present ring, DCR, shunt and SSA, at a machine load of 6 to 8 on eight cores. The ss_125c and ff_m40c runs sized their drift runs from the band's low guess, before they were sized from 5 GHz, so their CPU figures are about a quarter higher than the present bench's would be.
+The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on the present ring, DCR, shunt and SSA, at a machine load of 6 to 8 on eight cores. The settled runs take most of the CPU, about 170 s for each band that reaches 5 GHz, and the estimate, the edge runs and the DC row steps take the rest (about 250 s).
 
 | Corner | Lowest (GHz) | Highest (GHz) | Least overlap | Start swing | N = 16 band, code, settled error | Settle drift (ppm) | Row step error (fine codes) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 1, 7029, −1842 ppm | 74.8 (band 3) | 0.002 | 813 |
-| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5039, −998 ppm | 33.0 (band 3) | 0.039 | 498 |
+| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5039, −998 ppm | 29.1 (band 3) | 0.039 | 398 |
 | ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 425 |
 | ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 0, 5090, −857 ppm | 17.0 (band 2) | 0.031 | 750 |
-| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2826, −3130 ppm | 71.8 (band 2) | 0.001 | 868 |
+| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2826, −3130 ppm | 55.9 (band 2) | 0.001 | 757 |
 
 The drift is read at the estimate's 5 GHz code of each band, which is not a searched code. The following table gives each band's settled frequency at that code and its drift.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 |
 |---|---|---|---|---|
 | tt_25c | under 5 GHz at its ceiling | 4.991 GHz, −10.4 ppm | 4.985 GHz, −25.3 ppm | 4.920 GHz, −74.8 ppm |
-| ss_125c | under 5 GHz | under 5 GHz | under 5 GHz | 4.995 GHz, −33.0 ppm |
+| ss_125c | under 5 GHz | under 5 GHz | under 5 GHz | 4.995 GHz, −29.1 ppm |
 | ss_m40c | under 5 GHz | under 5 GHz | under 5 GHz at its ceiling | 4.984 GHz, −84.8 ppm |
 | ff_125c | 4.996 GHz, −2.8 ppm | 4.960 GHz, −7.6 ppm | 4.871 GHz, −17.0 ppm | code 0 above 5 GHz |
-| ff_m40c | 4.984 GHz, −6.2 ppm | 4.920 GHz, −35.5 ppm | 4.783 GHz, −71.8 ppm | code 0 within 5 % of 5 GHz |
+| ff_m40c | 4.984 GHz, −6.2 ppm | 4.920 GHz, −35.0 ppm | 4.783 GHz, −55.9 ppm | code 0 within 5 % of 5 GHz |
 
-The drift is largest at ss_m40c (−84.8 ppm) and in the low codes of the fast bands, where the DCR drop is largest (0.25 to 0.28 V). The estimate's VRING at the N = 16 code agreed with the settled VRING within 0.1 mV at every corner, while its code was 0.09 to 0.32 % of frequency low, and in the other bands, whose curves it fits only near their ceilings, up to 4.3 % low (ff_m40c band 2, code 677).
+The drift is the largest change from the settled window to any later window of the run, so a longer run can read more. Earlier runs at ss_125c and ff_m40c, sized from the band's low guess, held two more windows and read −33.0 and −71.8 ppm. The drift is largest at ss_m40c (−84.8 ppm) and in the low codes of the fast bands, where the DCR drop is largest (0.25 to 0.28 V). The estimate's VRING at the N = 16 code agreed with the settled VRING within 0.1 mV at every corner, while its code was 0.09 to 0.32 % of frequency low, and in the other bands, whose curves it fits only near their ceilings, up to 4.3 % low (ff_m40c band 2, code 677).
 
 The ceiling codes below come from the estimate in the same runs. A band whose drop stays above 0.15 V at code 8191 has the ceiling 8191.
 
