@@ -12,12 +12,10 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from model.loop import F_REF
 from model.registers import gain_registers, integrator_word
 from tests.logic import measure
-from tests.logic.plant import Plant
+from tests.logic.plant import Plant, table_dco
 
 T_REF_PS = 3200
 
-CEILINGS   = (720, 720, 720, 1023)
-FLOOR      = 16
 PARK       = 16
 PROBE_FINE = 4
 
@@ -37,8 +35,13 @@ def thermometer(ones):
 
 
 def gain_word(pair):
+    """Register word {shift, mantissa} of a (mantissa, shift) pair."""
     mantissa, shift = pair
     return (shift << 5) | mantissa
+
+
+def report(misses):
+    assert not misses, "; ".join(misses)
 
 
 def record_summary(key, value):
@@ -80,9 +83,16 @@ class Loop:
         self.cycles = []
         self.lock_outside_track = 0
         self.probes = []
+        self.aligned = []
         self.handles = [getattr(dut, name) for name in
                         ("code", "band", "n", "shunt_en", "row", "tdc", "early", "outq", "clk",
                          "lock", "cal_fail", "step")]
+        self.sequencer = dut.u_sequencer
+
+        # band search's own ceilings and floor, in coarse counts
+        search = self.sequencer.u_band_search
+        self.ceilings = tuple(int(getattr(search, f"CEILING_{band}").value) for band in range(4))
+        self.floor = int(search.FLOOR.value)
 
     async def step(self):
         code_h, band_h, n_h, shunt_h, row_h, tdc_h, early_h, outq_h, clk, lock_h, fail_h, step_h = self.handles
@@ -100,6 +110,8 @@ class Loop:
             self.lock_outside_track += 1
         if step == STEP_BAND:
             self.probes.append((band, code, self.plant.frequency(code, band, shunt_en, rows)))
+        elif step == STEP_CLOSE and int(self.sequencer.open_loop.value):
+            self.aligned.append(self.sequencer.open_code.value.to_unsigned())
         e_lsb = bin(tdc).count("1") - 3.5
         self.cycles.append(Cycle(code, band, n_div, e_lsb, dt, lock, cal_fail, step, rows))
         return self.cycles[-1]
@@ -130,9 +142,10 @@ class Loop:
                 (registers.ki_mantissa_q.value.to_unsigned(), registers.ki_shift_q.value.to_unsigned()))
 
 
-async def reset(dut):
-    dut.tdc.value = thermometer(4)
-    dut.early.value = 0
+async def reset(dut, ones=4, early=0):
+    """Reset with the clock started and the TDC held at ones; returns at a falling edge."""
+    dut.tdc.value = thermometer(ones)
+    dut.early.value = early
     dut.outq.value = 0
     dut.we.value = 0
     dut.addr.value = 0
@@ -143,6 +156,35 @@ async def reset(dut):
     await Timer(2 * T_REF_PS, unit="ps")
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
+
+
+async def write_register(dut, addr, value):
+    """One write from a falling edge, taken at the rising edge; True when accepted."""
+    dut.we.value, dut.addr.value, dut.wdata.value = 1, addr, value
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.we.value = 0
+    return int(dut.write_error.value) == 0
+
+
+async def unknown_after_reset(dut, key):
+    """Output bits that are x or z in reset and the 64 cycles after it, counted into the summary."""
+    dut.rst_n.value = 0
+    await Timer(1, unit="ps")
+    seen = unknown_bits(dut)
+    await reset(dut)
+    for name, bits in unknown_bits(dut).items():
+        seen.setdefault(name, []).extend(bits)
+
+    loop = Loop(dut, Plant(table_dco()))
+    for _ in range(64):
+        await loop.step()
+        for name, bits in unknown_bits(dut).items():
+            seen.setdefault(name, []).extend(bits)
+
+    count = sum(len(set(bits)) for bits in seen.values())
+    record_summary(key, count)
+    assert count == 0, f"unknown output bits {seen}"
 
 
 def target(n_div):
@@ -181,6 +223,14 @@ async def settle_calibration(loop, cycles, misses, label=""):
     return len(loop.cycles) - 64
 
 
+async def recalibrates(loop, cycles, misses, label=""):
+    """A calibration started by the logic itself, checked through to its result."""
+    loop.lock_outside_track = 0
+    if await settle_calibration(loop, cycles, misses, label) is not None:
+        return check_result(loop, misses, label)
+    return None
+
+
 def check_result(loop, misses, label="", gain_limit=0.08):
     """Band, code and gains after a calibration against the plant."""
     plant = loop.plant
@@ -190,12 +240,13 @@ def check_result(loop, misses, label="", gain_limit=0.08):
     code = sum(codes) / len(codes)
     f_target = target(last.n)
 
-    ratios = [plant.frequency(CEILINGS[band] * 8 + PROBE_FINE, band, shunt_en) / f_target
+    ratios = [plant.frequency(loop.ceilings[band] * 8 + PROBE_FINE, band, shunt_en) / f_target
               for band in range(4)]
     bands = measure.expected_bands(ratios)
     check(last.band in bands, f"{label}band {last.band}, expected one of {sorted(bands)}"
           f" (ceiling ratios {', '.join(f'{ratio:.3f}' for ratio in ratios)})", misses)
-    check(FLOOR * 8 <= code <= CEILINGS[last.band] * 8 + 15, f"{label}lock code {code:.0f} outside the band's codes", misses)
+    check(loop.floor * 8 <= code <= loop.ceilings[last.band] * 8 + 15,
+          f"{label}lock code {code:.0f} outside the band's codes", misses)
 
     rows = bin(loop.dut.row.value.to_unsigned()).count("1")
     k_loop = plant.dco.gain(code, last.band, plant.lsb, rows)
@@ -208,11 +259,14 @@ def check_result(loop, misses, label="", gain_limit=0.08):
 # Presets
 # ---------------------------------------------------------------------------
 
-def preset_of(dco, n_div, lsb, band=None, offset_ppm=0.0):
-    """Band, codes and gains that a calibration at this plant would leave."""
+def preset_of(dco, n_div, lsb, band=None, offset_ppm=0.0, ceilings=None):
+    """Band, codes and gains that a calibration at this plant would leave;
+    without a band, the ceilings (Loop.ceilings) choose it."""
     f_target = target(n_div) * (1 + offset_ppm * 1e-6)
     if band is None:
-        ratios = [dco.frequency(CEILINGS[b] * 8 + PROBE_FINE, b) / target(n_div) for b in range(4)]
+        if ceilings is None:
+            raise ValueError("a preset without a band needs band search's ceilings")
+        ratios = [dco.frequency(ceilings[b] * 8 + PROBE_FINE, b) / target(n_div) for b in range(4)]
         band = min(measure.expected_bands(ratios))
     code = dco.code_for(f_target, band)
     k_loop = dco.gain(code, band, lsb)
@@ -228,12 +282,7 @@ async def load_preset(loop, preset, n_div):
               (ADDR_PRESET_CODE, round(preset["code"]))]
     accepted = True
     for addr, value in writes:
-        dut = loop.dut
-        dut.we.value, dut.addr.value, dut.wdata.value = 1, addr, value
-        await RisingEdge(dut.clk)
-        await FallingEdge(dut.clk)
-        dut.we.value = 0
-        accepted = accepted and int(dut.write_error.value) == 0
+        accepted = await write_register(loop.dut, addr, value) and accepted
 
     # the restart loads the preset at the next edge
     await RisingEdge(loop.dut.clk)
