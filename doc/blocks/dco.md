@@ -53,27 +53,27 @@ The bench prints the following figures.
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on the present ring, DCR, shunt and SSA, at a machine load of 6 to 8 on eight cores. The settled runs take most of the CPU, about 170 s for each band that reaches 5 GHz, and the estimate, the edge runs and the DC row steps take the rest (about 250 s).
+The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on the present ring, DCR, shunt and SSA, at a machine load of 1 to 8 on eight cores (two runs at a time). The settled runs take most of the CPU, about 170 s for each band that reaches 5 GHz, and the estimate, the edge runs and the DC row steps take the rest (about 250 s).
 
 | Corner | Lowest (GHz) | Highest (GHz) | Least overlap | Start swing | N = 16 band, code, settled error | Settle drift (ppm) | Row step error (fine codes) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 1, 7029, −1842 ppm | 74.8 (band 3) | 0.002 | 813 |
-| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5039, −998 ppm | 29.1 (band 3) | 0.039 | 398 |
-| ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 425 |
-| ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 0, 5090, −857 ppm | 17.0 (band 2) | 0.031 | 750 |
-| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2826, −3130 ppm | 55.9 (band 2) | 0.001 | 757 |
+| tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 1, 7030, −1783 ppm | 84.9 (band 3) | 0.002 | 747 |
+| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5036, −1167 ppm | 29.1 (band 3) | 0.039 | 383 |
+| ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 475 |
+| ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 0, 5093, −655 ppm | 20.2 (band 2) | 0.033 | 716 |
+| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2830, −2548 ppm | 59.7 (band 2) | 0.002 | 725 |
 
 The drift is read at the estimate's 5 GHz code of each band, which is not a searched code. The following table gives each band's settled frequency at that code and its drift.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 |
 |---|---|---|---|---|
-| tt_25c | under 5 GHz at its ceiling | 4.991 GHz, −10.4 ppm | 4.985 GHz, −25.3 ppm | 4.920 GHz, −74.8 ppm |
-| ss_125c | under 5 GHz | under 5 GHz | under 5 GHz | 4.995 GHz, −29.1 ppm |
+| tt_25c | under 5 GHz at its ceiling | 4.991 GHz, −16.6 ppm | 4.998 GHz, −13.9 ppm | 5.046 GHz, −84.9 ppm |
+| ss_125c | under 5 GHz | under 5 GHz | under 5 GHz | 4.994 GHz, −29.1 ppm |
 | ss_m40c | under 5 GHz | under 5 GHz | under 5 GHz at its ceiling | 4.984 GHz, −84.8 ppm |
-| ff_125c | 4.996 GHz, −2.8 ppm | 4.960 GHz, −7.6 ppm | 4.871 GHz, −17.0 ppm | code 0 above 5 GHz |
-| ff_m40c | 4.984 GHz, −6.2 ppm | 4.920 GHz, −35.0 ppm | 4.783 GHz, −55.9 ppm | code 0 within 5 % of 5 GHz |
+| ff_125c | 4.997 GHz, −6.3 ppm | 5.022 GHz, −14.7 ppm | 5.064 GHz, −20.2 ppm | code 0 above 5 GHz |
+| ff_m40c | 4.987 GHz, −9.1 ppm | 5.016 GHz, −38.6 ppm | 5.098 GHz, −59.7 ppm | code 0 within 5 % of 5 GHz |
 
-The drift is the largest change from the settled window to any later window of the run, so a longer run can read more. Earlier runs at ss_125c and ff_m40c, sized from the band's low guess, held two more windows and read −33.0 and −71.8 ppm. The drift is largest at ss_m40c (−84.8 ppm) and in the low codes of the fast bands, where the DCR drop is largest (0.25 to 0.28 V). The estimate's VRING at the N = 16 code agreed with the settled VRING within 0.1 mV at every corner, while its code was 0.09 to 0.32 % of frequency low, and in the other bands, whose curves it fits only near their ceilings, up to 4.3 % low (ff_m40c band 2, code 677).
+The drift is the largest change from the settled window to any later window of the run, so a longer run can read more. Earlier runs at ss_125c and ff_m40c, sized from the band's low guess, held two more windows and read −33.0 and −71.8 ppm (ff_m40c band 2 at code 677, 4.783 GHz, from an earlier estimate). The drift is largest in band 3 at tt_25c and ss_m40c (−84.9 and −84.8 ppm) and in the low codes of the fast bands, where the DCR drop is largest (0.25 to 0.3 V), and it leaves 15 ppm of margin to the 100 ppm limit. The estimate's VRING at the N = 16 code agreed with the settled VRING within 0.1 mV at every corner, while its code was 0.07 to 0.32 % of frequency low. In the other bands, whose curves it takes in the lock band's shape, its 5 GHz code was within 2 % (ff_m40c band 2, +2.0 %).
 
 The ceiling codes below come from the estimate in the same runs. A band whose drop stays above 0.15 V at code 8191 has the ceiling 8191.
 
@@ -81,8 +81,8 @@ The ceiling codes below come from the estimate in the same runs. A band whose dr
 |---|---|---|---|---|
 | tt_25c | 8191 | 8191 | 8191 | 8191 |
 | ss_125c | 8191 | 8191 | 8191 | 8191 |
-| ss_m40c | 7113 | 7142 | 7051 | 6844 |
+| ss_m40c | 7114 | 7142 | 7052 | 6845 |
 | ff_125c | 8191 | 8191 | 8191 | 8191 |
 | ff_m40c | 8191 | 8191 | 8191 | 8191 |
 
-Only ss_m40c holds a ceiling under code 8191, so it sets every band's ceiling in the logic (coarse 889, 892, 881 and 854 for bands 0 to 3, the code divided by eight and rounded down). One settled run at ss_m40c band 3 code 6837 (6.638 GHz) read a drop of 0.14999 V, which places the settled ceiling within a few codes of the estimate's 6844.
+Only ss_m40c holds a ceiling under code 8191, so it sets every band's ceiling in the logic. One settled run at ss_m40c band 3 code 6837 (6.638 GHz) read a drop of 0.14999 V, so the settled ceiling lies just under code 6837, a few codes under the estimate's 6845. With one coarse code of margin for that, the ceilings in coarse codes (the code divided by eight, rounded down) are 888, 891, 880 and 854 for bands 0 to 3.
