@@ -53,11 +53,36 @@ The bench prints the following figures.
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) with the plate bias, one inverter a line and the fine bank of 15. The band table of both runs completed. The tt_25c run then exited with an error after 1876 s of CPU, when its stepped search run in band 0, whose segment after an 8 % step had not settled, had been repeated with twice the windows (the message was lost with the run folder). The ss_125c run was stopped at the same stage. The N = 16 lock codes below are settled search points of those runs, and the search runs now take an unsettled segment as missing. The other three corners were not run with this ring and DCR.
+The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on the present ring, DCR, shunt and SSA, at a machine load of 1 to 8 on eight cores (two runs at a time). The settled runs take most of the CPU, about 170 s for each band that reaches 5 GHz, and the estimate, the edge runs and the DC row steps take the rest (about 250 s).
 
-| Corner | Lowest (GHz) | Highest (GHz), band 3 at its ceiling | Least overlap | N = 16 band, code, settled frequency | Drop at N = 16 (V) |
-|---|---|---|---|---|---|
-| tt_25c | 1.937 | 8.623 (code 8191, drop 0.168 V) | 72.6 % | 1, 7055, 5.00028 GHz (+56 ppm) | 0.180 |
-| ss_125c | 1.540 | 5.687 (code 8191, drop 0.176 V) | 49.2 % | 3, 5029, 4.99999 GHz (−1 ppm) | 0.200 |
+| Corner | Lowest (GHz) | Highest (GHz) | Least overlap | Start swing | N = 16 band, code, settled error | Settle drift (ppm) | Row step error (fine codes) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 1, 7030, −1783 ppm | 84.9 (band 3) | 0.002 | 747 |
+| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5036, −1167 ppm | 29.1 (band 3) | 0.039 | 383 |
+| ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 475 |
+| ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 0, 5093, −655 ppm | 20.2 (band 2) | 0.033 | 716 |
+| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2830, −2548 ppm | 59.7 (band 2) | 0.002 | 725 |
 
-Every band's ceiling is code 8191 at both corners, because the drop there is 0.168 to 0.179 V. The code for 5 GHz at tt_25c moved from 6267 in the earlier bench, read from 0.5 ns after a kick with the old DCR, to 7055 once settled with the new DCR.
+The drift is read at the estimate's 5 GHz code of each band, which is not a searched code. The following table gives each band's settled frequency at that code and its drift.
+
+| Corner | Band 0 | Band 1 | Band 2 | Band 3 |
+|---|---|---|---|---|
+| tt_25c | under 5 GHz at its ceiling | 4.991 GHz, −16.6 ppm | 4.998 GHz, −13.9 ppm | 5.046 GHz, −84.9 ppm |
+| ss_125c | under 5 GHz | under 5 GHz | under 5 GHz | 4.994 GHz, −29.1 ppm |
+| ss_m40c | under 5 GHz | under 5 GHz | under 5 GHz at its ceiling | 4.984 GHz, −84.8 ppm |
+| ff_125c | 4.997 GHz, −6.3 ppm | 5.022 GHz, −14.7 ppm | 5.064 GHz, −20.2 ppm | code 0 above 5 GHz |
+| ff_m40c | 4.987 GHz, −9.1 ppm | 5.016 GHz, −38.6 ppm | 5.098 GHz, −59.7 ppm | code 0 within 5 % of 5 GHz |
+
+The drift is the largest change from the settled window to any later window of the run, so a longer run can read more. Earlier runs at ss_125c and ff_m40c, sized from the band's low guess, held two more windows and read −33.0 and −71.8 ppm (ff_m40c band 2 at code 677, 4.783 GHz, from an earlier estimate). The drift is largest in band 3 at tt_25c and ss_m40c (−84.9 and −84.8 ppm) and in the low codes of the fast bands, where the DCR drop is largest (0.25 to 0.3 V), and it leaves 15 ppm of margin to the 100 ppm limit. The estimate's VRING at the N = 16 code agreed with the settled VRING within 0.1 mV at every corner, while its code was 0.07 to 0.32 % of frequency low. In the other bands, whose curves it takes in the lock band's shape, its 5 GHz code was within 2 % (ff_m40c band 2, +2.0 %).
+
+The ceiling codes below come from the estimate in the same runs. A band whose drop stays above 0.15 V at code 8191 has the ceiling 8191.
+
+| Corner | Band 0 | Band 1 | Band 2 | Band 3 |
+|---|---|---|---|---|
+| tt_25c | 8191 | 8191 | 8191 | 8191 |
+| ss_125c | 8191 | 8191 | 8191 | 8191 |
+| ss_m40c | 7114 | 7142 | 7052 | 6845 |
+| ff_125c | 8191 | 8191 | 8191 | 8191 |
+| ff_m40c | 8191 | 8191 | 8191 | 8191 |
+
+Only ss_m40c holds a ceiling under code 8191, so it sets every band's ceiling in the logic. One settled run at ss_m40c band 3 code 6837 (6.638 GHz) read a drop of 0.14999 V, so the settled ceiling lies just under code 6837, a few codes under the estimate's 6845. With one coarse code of margin for that, the ceilings in coarse codes (the code divided by eight, rounded down) are 888, 891, 880 and 854 for bands 0 to 3.
