@@ -133,11 +133,16 @@ class Network:
 
     def code_at(self, v, target):
         by_code = np.array([np.interp(v, self.levels, row) for row in self.table])
-        if np.any(np.diff(by_code) <= 0):
+
+        # Near VDD the shunt's rows outgrow the DCR's, so the current may fall at
+        # the top codes; only the rising codes from code 0 up can hold a target.
+        falls = np.flatnonzero(np.diff(by_code) <= 0)
+        end = int(falls[0]) + 1 if falls.size else by_code.size
+        if end < 2:
             raise EstimateError(f"network current does not rise with code at {v:.3f} V")
-        if not by_code[0] <= target <= by_code[-1]:
-            raise EstimateError(f"{target * 1e3:.3f} mA lies outside the codes' currents at {v:.3f} V")
-        return float(np.interp(target, by_code, self.codes))
+        if not by_code[0] <= target <= by_code[end - 1]:
+            raise EstimateError(f"{target * 1e3:.3f} mA lies outside the rising codes' currents at {v:.3f} V")
+        return float(np.interp(target, by_code[:end], self.codes[:end]))
 
     @property
     def bounds(self):

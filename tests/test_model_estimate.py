@@ -48,6 +48,16 @@ def test_network_refuses_a_current_outside_its_codes():
         linear_network().code_at(0.5, 20e-3)
 
 
+def test_network_code_below_a_fall_at_the_top_codes():
+    levels = np.linspace(0.4, 0.6, 5)
+    rows = [np.full(5, value) for value in (1e-3, 2e-3, 3e-3, 2.9e-3)]
+    network = estimate.Network([0, 100, 200, 300], levels, rows)
+    assert network.code_at(0.5, 2.5e-3) == pytest.approx(150, abs=1e-9)
+    assert network.code_at(0.5, 1.2e-3) == pytest.approx(20, abs=1e-9)
+    with pytest.raises(estimate.EstimateError):
+        network.code_at(0.5, 3.05e-3)
+
+
 def test_network_refuses_a_falling_code_curve():
     levels = np.linspace(0.4, 0.6, 5)
     network = estimate.Network([0, 100], levels, [np.full(5, 2e-3), np.full(5, 1e-3)])
