@@ -42,16 +42,17 @@ BETA            = 0.0095
 LSB_DEFAULT     = 3e-12
 START_ERROR     = 20e-12
 START_TOL       = 1e-12
-STEPS_PER_CYCLE = 50
+MAX_STEP        = 4e-12
 SAMPLE_LEAD     = 0.1e-9
 SEL_CLK         = 0
 SEL_STROBE      = 2
 
-# held start: windows of one reference period, settled when two agree
+# held start: windows of two reference periods, settled when two in a row agree
 REF_FIRST       = 0.5e-9
+SETTLE_SPAN     = 2
 SETTLE_TOL      = 50e-6
 PRESET_TOL      = 200e-6
-PASS_CYCLES     = 8
+PASS_CYCLES     = 6
 PASS_CYCLES_MAX = 12
 CODE_PASSES     = 4
 
@@ -64,12 +65,13 @@ MODEL_CYCLES    = 40
 # ---------------------------------------------------------------------------
 # Bench sources
 # ---------------------------------------------------------------------------
-SOURCE_OHMS = 100
 EDGE        = 20e-12
-LINE_OHMS   = 100
+LINE_HOLD   = 40e-12
+LINE_FADE   = 10e-12
 INPUT_LOAD  = "0.6f"
 LOGIC_DELAY = "10p"
-SUPPLIES    = {"osc": "vdd_osc", "clk": "vdd_clk", "tdc": "vdd_tdc", "if": "vdd_if"}
+DECK_OPTIONS = "abstol=1e-10 klu"
+SUPPLIES     = {"osc": "vdd_osc", "clk": "vdd_clk", "tdc": "vdd_tdc", "if": "vdd_if"}
 
 # logic output fields as (name, lowest dout bit, width); code, lock, cal_fail,
 # step and the wrapper's run monitor (done) reach no block
@@ -81,7 +83,7 @@ LINE_GROUPS = ("row", "col", "fine")
 MONITORS    = ("code", "lock", "cal_fail", "step", "done")
 SINGLE_BITS = ("en", "lock", "cal_fail", "done")
 
-HELD_WAVES = ["vref", "vdiv", "dph"]
+HELD_WAVES = ["vref", "vdiv", "dph", "vring"]
 WAVES      = ["vref", "vdiv", "ones", "code", "rows", "cols", "fines", "lock",
               "i_osc", "i_clk", "i_tdc", "i_if"]
 
@@ -263,11 +265,11 @@ def ref_pwl(edges, edge=EDGE):
 
 
 def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, initial="", options="",
-         held=False):
+         held=False, levels=None, max_step=None):
     """The closed-loop deck; a held deck stays in reset and records the ring's phase."""
     vdd = corner["vdd"]
     half = vdd / 2
-    max_step = 1 / (F_TARGET_GHZ * 1e9) / STEPS_PER_CYCLE
+    max_step = max_step or MAX_STEP
     lines = ["* kavrel closed loop, logic co-simulated", spice.header(corner["name"]), netlist, ""]
 
     # behavioural fits
@@ -280,12 +282,10 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     lines.append("")
 
     # reference and reset
+    # sources straight onto the gates, for the same reason as the lines below
     reset = "0" if held else f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})"
-    lines += [f"Vref   refsrc  0  {ref_pwl(ref_edges)}",
-              f"Rref   refsrc  refin  {SOURCE_OHMS}",
-              f"Vrst   rstsrc  0  {reset}",
-              f"Rrst   rstsrc  rst_n  {SOURCE_OHMS}",
-              f"Crst   rst_n   0  {INPUT_LOAD}", ""]
+    lines += [f"Vref   refin  0  {ref_pwl(ref_edges)}",
+              f"Vrst   rst_n  0  {reset}", ""]
 
     # logic
     lines += [f".model to_digital adc_bridge in_low={half:.4g} in_high={half:.4g} rise_delay=1p fall_delay=1p",
@@ -302,12 +302,21 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     nets = field_nets()
     lines.append(f"Aout   [{' '.join(dout[bit] for bit in sorted(nets))}]")
     lines.append(f"+      [{' '.join(nets[bit] + '_d' for bit in sorted(nets))}] to_analog")
+
+    # The bridges drive 0 V at the operating point and reach the logic's reset
+    # levels only after its first delay, so each line is held at its level
+    # until then. A series resistor into a bare gate is a femtosecond time
+    # constant that stalled trap integration above a 4 ps step (node row0).
+    hold = f"max(0, min(1, ({LINE_HOLD + LINE_FADE:.3e} - time) / {LINE_FADE:.3e}))"
     for bit in sorted(nets):
         net = nets[bit]
         if net.startswith(MONITORS):
             lines.append(f"R{net:<12} {net}_d  0  1meg")
+        elif levels is None:
+            lines.append(f"B{net:<12} {net}  0  V = v({net}_d)")
         else:
-            lines.append(f"R{net:<12} {net}_d  {net}  {LINE_OHMS}")
+            level = levels[net] * vdd
+            lines.append(f"B{net:<12} {net}  0  V = v({net}_d) + ({level:.4g} - v({net}_d)) * {hold}")
     lines.append("")
 
     # loads of the logic inputs
@@ -334,7 +343,7 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     # The kit cells' resting nodes carry only leakage, and the default abstol of
     # 1 pA held them to 25 Newton iterations a step, so it is relaxed to 100 pA.
     # KLU saves about a tenth of the CPU time here, and the deck runs no .noise.
-    lines += [f".options method=trap abstol=1e-10 klu {options}".rstrip(), ".control"]
+    lines += [f".options method=trap {DECK_OPTIONS} {options}".rstrip(), ".control"]
     if not held:
         lines.append(f"stop when v(done_d) > {half:.4g}")
     lines += [f"tran 1p {stop:.6e} 0 {max_step:.3e}",
@@ -342,6 +351,7 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
               "let vdiv = v(div)"]
     if held:
         lines.append("let dph = v(xtop.ph0) - v(xtop.ph4)")
+        lines.append("let vring = v(xtop.vring)")
         waves = HELD_WAVES
     else:
         lines.append("let ones = " + " + ".join(f"(v(tdc{k}) gt {half:.4g})" for k in range(7)))
@@ -434,12 +444,8 @@ def reset_levels(parameters, workdir):
 
 
 def interface_ic(levels, vdd):
-    """Initial voltages of the logic lines and their kit cells' outputs at the reset levels."""
+    """Initial voltages of the interface kit cells' outputs at the logic's reset levels."""
     values = {}
-    for net, level in levels.items():
-        values[f"{net}_d"] = level * vdd
-        if not net.startswith(MONITORS):
-            values[net] = level * vdd
 
     # each interface cell's output, from the top's instances of the kit cells
     top = re.sub(r"\n\+", " ", TOP.read_text())
@@ -457,16 +463,20 @@ def interface_ic(levels, vdd):
     return " ".join(f"v({node})={value:.4g}" for node, value in values.items())
 
 
-def held_frequency(time_s, dph, t_first=0.0):
-    """Settled DCO frequency of a held deck from its windows of one reference period."""
+def held_frequency(time_s, dph, t_first=0.0, span=SETTLE_SPAN):
+    """Settled DCO frequency of a held deck, from windows of `span` reference periods.
+
+    A window starts every period and is compared with the one that starts
+    right after its end, so two settled windows share no edge.
+    """
     edges = measure.crossings(time_s, dph, 0.0, "rising")
-    count = int((edges[-1] - t_first) // T_REF)
-    if count < 2:
-        raise LoopError(f"the held run covers {count} windows, two needed")
-    values = measure.window_frequencies(edges, t_first, T_REF, count)
-    window = measure.settled_window(values, SETTLE_TOL)
-    return {"f_hz": float(np.mean(values[window:window + 2])),
-            "settled_s": t_first + (window + 2) * T_REF, "windows": values}
+    count = int((edges[-1] - t_first) // T_REF) - span + 1
+    if count < span + 1:
+        raise LoopError(f"the held run covers {max(count, 0)} windows of {span} periods, {span + 1} needed")
+    values = measure.window_frequencies(edges, t_first, span * T_REF, count, hop=T_REF)
+    window = measure.settled_window(values, SETTLE_TOL, gap=span)
+    return {"f_hz": float(np.mean([values[window], values[window + span]])),
+            "settled_s": t_first + (window + 2 * span) * T_REF, "windows": values}
 
 
 def release_edges(schedule, ref_cross, div_cross, settled_s, f_hz, error=START_ERROR, count=100):
@@ -625,7 +635,7 @@ def cpu_seconds():
 
 
 def oscillator_fit(corner, workdir, args):
-    """Band, code, settled frequency, gain and VRING of the 5 GHz code at the corner."""
+    """Band, code, frequency, gain and VRING of the 5 GHz code at the corner."""
     if args.code is not None:
         from bench import dco
         band, code = args.band, args.code
@@ -634,36 +644,33 @@ def oscillator_fit(corner, workdir, args):
             dco.dco_gain(code, band, corner["name"], Path(workdir) / "dco")
         return {"band": band, "code": code, "f_hz": result["f_ghz"] * 1e9, "kdco_hz": kdco,
                 "vring": result["vring"], "source": "dco bench at the given code"}
+
+    # The held passes set the preset code on the whole deck, so the first
+    # guess comes from the ring's curves and the DCR network's DC currents.
+    from bench import model, noise
+    from model import calibration
     try:
-        from bench import settle
-    except ImportError:
-        settle = None
-    if settle is not None:
-        point = settle.lock_code(corner, Path(workdir) / "settle", f_target_hz=F_TARGET_GHZ * 1e9)
-        return {"band": point["band"], "code": point["code"], "f_hz": point["f_hz"],
-                "kdco_hz": args.kdco or point["kdco_hz"], "vring": point["vring_v"],
-                "source": "settled code search"}
-    from bench import dco
-    dco_dir = Path(workdir) / "dco"
-    band, code = dco.find_code(F_TARGET_GHZ, corner["name"], dco_dir)
-    result = dco.dco_run(code, band, corner["name"], dco_dir)
-    kdco = args.kdco if args.kdco is not None else dco.dco_gain(code, band, corner["name"], dco_dir)
-    return {"band": band, "code": code, "f_hz": result["f_ghz"] * 1e9, "kdco_hz": kdco,
-            "vring": result["vring"], "source": "dco bench code search"}
+        _, point = model.lock_points(corner["name"], Path(workdir) / "dc", noise.netlist(), {})
+    except (model.ModelBenchError, calibration.CalibrationError, noise.BenchError, ValueError) as error:
+        raise LoopError(f"no DC estimate of the 5 GHz code: {error}") from error
+    return {"band": int(point["band"]), "code": int(point["code"]), "f_hz": float(point["f_hz"]),
+            "kdco_hz": args.kdco or float(point["kdco_hz"]), "vring": float(point["vring"]),
+            "source": "DC estimate"}
 
 
-def tdc_fit(corner_name, workdir, nominal=False):
-    """TDC thresholds in seconds, measured where the block exists."""
+def tdc_fit(corner_name, workdir, nominal=False, options=""):
+    """TDC thresholds in seconds, measured where the block exists at the deck's own step and options."""
     from bench import tdc
     have_block = (ROOT / "spice" / "pfd_tdc.sp").exists() or os.environ.get("SIGNOFF_NETLIST")
     if nominal or not have_block:
         return [(k - 3) * LSB_DEFAULT for k in range(7)], "nominal"
-    thresholds = [t * 1e-12 for t in tdc.tdc_curve(corner_name, Path(workdir) / "tdc")]
-    return thresholds, "measured"
+    curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", max_step_ps=MAX_STEP * 1e12,
+                          options=f"{DECK_OPTIONS} {options}".strip())
+    return [t * 1e-12 for t in curve], f"measured at a {MAX_STEP * 1e12:g} ps step"
 
 
 def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial, options):
-    """One run of the deck held in reset at a preset, with its settled frequency."""
+    """One run of the deck held in reset at a preset, with its settled frequency and VRING."""
     vvp = workdir / "kavrel_cosim.vvp"
     build.compile_logic(parameters, vvp)
     levels = reset_levels(parameters, workdir)
@@ -671,14 +678,16 @@ def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, 
     schedule = REF_FIRST + T_REF * np.arange(cycles + 1)
     stop = schedule[-1]
     text = deck(corner, netlist, vvp.name, schedule, None, stop, behavioural_params, start, options,
-                held=True)
+                held=True, levels=levels)
     started = cpu_seconds()
     spice.run(text, workdir, "loop_held")
     cpu = cpu_seconds() - started
     time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
     settled = held_frequency(time_s, waves["dph"])
+    last = time_s >= settled["settled_s"] - SETTLE_SPAN * T_REF
     half = corner["vdd"] / 2
-    return dict(settled, schedule=schedule, start=start, cpu_s=cpu, stop_s=stop,
+    return dict(settled, schedule=schedule, start=start, levels=levels, cpu_s=cpu, stop_s=stop,
+                vring=float(np.mean(waves["vring"][last])),
                 ref=measure.crossings(time_s, waves["vref"], half, "rising"),
                 div=measure.crossings(time_s, waves["vdiv"], half, "rising"))
 
@@ -719,7 +728,8 @@ def main():
             fit = json.loads(fit_file.read_text())
         else:
             fit = oscillator_fit(corner, workdir, args)
-            fit["thresholds_s"], fit["tdc_source"] = tdc_fit(corner_name, workdir, args.nominal_tdc)
+            _, options = initial_conditions(behavioural, corner["vdd"])
+            fit["thresholds_s"], fit["tdc_source"] = tdc_fit(corner_name, workdir, args.nominal_tdc, options)
             fit_file.write_text(json.dumps(fit, indent=1))
         if args.kdco is not None:
             fit["kdco_hz"] = args.kdco
@@ -750,18 +760,20 @@ def main():
         if "pfd_tdc" in behavioural:
             behavioural_params.update({f"behav_t{k}": t for k, t in enumerate(thresholds)})
         netlist = block_netlist(behavioural)
-        initial, options = initial_conditions(behavioural, corner["vdd"], fit.get("vring"))
         transistors = transistor_count(netlist)
 
         # Held passes: the deck stays in reset at its preset until two windows
-        # agree, and the code moves by the measured gain, then by the secant,
-        # until the settled deck is within PRESET_TOL of the target.
+        # agree, and the code moves by the estimated gain, then by the secant,
+        # until the settled deck is within PRESET_TOL of the target. A later
+        # pass starts VRING from where the pass before it settled.
         band, code = fit["band"], fit["code"]
-        passes, held, cycles = [], None, PASS_CYCLES
+        passes, held, cycles, vring = [], None, PASS_CYCLES, fit.get("vring")
+        held_cpu = 0.0
         for attempt in range(CODE_PASSES):
             if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
                 raise LoopError(f"preset code {code} is outside the code range")
             parameters = preset(band, code, kp, ki)
+            initial, options = initial_conditions(behavioural, corner["vdd"], vring)
             try:
                 held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params,
                                  initial, options)
@@ -772,15 +784,17 @@ def main():
                 cycles = PASS_CYCLES_MAX
                 held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params,
                                  initial, options)
+            held_cpu += held["cpu_s"]
             error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
             print(f"# pass {attempt}: code {code}, {cycles} cycles, settled after"
                   f" {held['settled_s'] * 1e9:.1f} ns at {held['f_hz'] / 1e9:.6f} GHz ({error * 1e6:+.0f} ppm),"
-                  f" {held['cpu_s']:.0f} s CPU")
+                  f" VRING {held['vring']:.4f} V, {held['cpu_s']:.0f} s CPU")
             passes.append((code, held["f_hz"]))
+            vring = held["vring"]
             if abs(error) <= PRESET_TOL:
                 break
             code = next_code(passes, fit["kdco_hz"])
-            cycles = min(PASS_CYCLES_MAX, max(PASS_CYCLES, int(np.ceil(held["settled_s"] / T_REF)) + 3))
+            cycles = min(PASS_CYCLES_MAX, max(PASS_CYCLES, int(np.ceil(held["settled_s"] / T_REF)) + 2))
         else:
             raise LoopError(f"the held deck is still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
         held_rate = held["cpu_s"] / (held["stop_s"] / T_REF)
@@ -789,6 +803,13 @@ def main():
         report("preset_passes", len(passes))
         report("settled_ns", held["settled_s"] * 1e9)
         report("cpu_s_held_per_cycle", held_rate)
+        report("held_cpu_min", held_cpu / 60)
+
+        # the gains use the DC estimate's k_dco; the passes' secant checks it
+        slopes = [(f_b - f_a) / (c_b - c_a) for (c_a, f_a), (c_b, f_b) in zip(passes, passes[1:]) if c_b != c_a]
+        if slopes:
+            report("kdco_secant_mhz", slopes[-1] / 1e6)
+            report("kdco_secant_ratio", slopes[-1] / fit["kdco_hz"])
 
         # The integrator starts on the fraction of a code that the settled pass
         # puts at the target, within half a code so that the held code stands.
@@ -806,7 +827,7 @@ def main():
         release = edges[first + 1] - 0.25 * T_REF
         stop = edges[first] + judged * T_REF
         main_deck = deck(corner, netlist, vvp.name, edges, release, stop, behavioural_params,
-                         held["start"], options)
+                         held["start"], options, levels=held["levels"])
         started = cpu_seconds()
         spice.run(main_deck, workdir, "loop")
         cpu = cpu_seconds() - started
@@ -834,6 +855,7 @@ def main():
 
         closed = (time_s[-1] - edges[first]) / T_REF
         report("cpu_s_per_cycle", (cpu - held_rate * edges[first] / T_REF) / closed)
+        report("closed_cpu_min", cpu / 60)
         report("cpu_min", (cpu_seconds() - bench_started) / 60)
         report("transistors", transistors)
     except (LoopError, spice.SimulationError, measure.MeasurementError, build.BuildError,

@@ -67,7 +67,7 @@ def pwl_clock(first_ps, period_ps, offsets_ps, high_ps, vdd_name="vdd"):
     return "\n".join("+ " + p for p in points)
 
 
-def deck(dt_ps, corner_name, netlist, wave_file="tdc_wave.txt"):
+def deck(dt_ps, corner_name, netlist, wave_file="tdc_wave.txt", max_step_ps=MAX_STEP_PS, options=""):
     """Transfer deck: one reference cycle a step, plus warm-up and a closing edge."""
     offsets = [0.0] * WARMUP + list(dt_ps) + [0.0]
     cycles = len(offsets)
@@ -109,8 +109,8 @@ Xdut ref div early tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 vdd vss pfd_tdc
 
 * Start from rest. The flops' gate-only nodes leave the operating point
 * singular with the OSDI devices, and the warm-up cycles settle every node.
-.options method=trap
-.tran 1p {stop:.1f}p 0 {MAX_STEP_PS}p uic
+.options method=trap {options}
+.tran 1p {stop:.1f}p 0 {max_step_ps:g}p uic
 
 .control
 run
@@ -312,11 +312,11 @@ def block_netlist():
     return orient(text)
 
 
-def measure(corner_name, workdir, netlist=None, step_ps=STEP_PS):
+def measure(corner_name, workdir, netlist=None, step_ps=STEP_PS, max_step_ps=MAX_STEP_PS, options=""):
     """Run the sweep at one corner and return every figure of the bench."""
     workdir = Path(workdir)
     steps = sweep_steps(SPAN_PS, step_ps, FINE_PS, COARSE_PS)
-    text = deck(steps, corner_name, netlist or block_netlist())
+    text = deck(steps, corner_name, netlist or block_netlist(), max_step_ps=max_step_ps, options=options)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, workdir, "tdc")
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
@@ -345,9 +345,14 @@ def figures(waves, vdd, steps):
                 pin_skew_ps=skew, skew_spread_ps=spread, steps=len(steps))
 
 
-def tdc_curve(corner, workdir):
-    """Measured thresholds (ps, dt at which ones reaches 1..7) for the loop bench and the model."""
-    return [float(t) for t in measure(corner, workdir)["thresholds_ps"]]
+def tdc_curve(corner, workdir, max_step_ps=MAX_STEP_PS, options=""):
+    """Measured thresholds (ps, dt at which ones reaches 1..7) for the loop bench and the model.
+
+    The loop bench passes its own deck's maximum step and options, because the
+    thresholds move by about 2 ps between a 2 ps and a 4 ps step.
+    """
+    result = measure(corner, workdir, max_step_ps=max_step_ps, options=options)
+    return [float(t) for t in result["thresholds_ps"]]
 
 
 def main():

@@ -235,14 +235,18 @@ def rms_difference_pct(measured, modelled, step, cycles=40):
     return 100 * float(np.sqrt(np.mean(difference ** 2))) / abs(step)
 
 
-def window_frequencies(edges, t_start, window, count):
-    """Frequency in each of `count` windows from t_start, by a straight-line fit to its edges."""
+def window_frequencies(edges, t_start, window, count, hop=None):
+    """Frequency in each of `count` windows from t_start, by a straight-line fit to its edges.
+
+    Windows start every `hop` seconds, by default one window apart.
+    """
     edges = as_increasing(edges, "edges", minimum=2)
-    if not (window > 0 and count >= 1):
-        raise MeasurementError(f"window {window!r} and count {count!r} must be positive")
+    hop = window if hop is None else hop
+    if not (window > 0 and count >= 1 and hop > 0):
+        raise MeasurementError(f"window {window!r}, hop {hop!r} and count {count!r} must be positive")
     values = []
     for k in range(count):
-        low, high = t_start + k * window, t_start + (k + 1) * window
+        low, high = t_start + k * hop, t_start + k * hop + window
         inside = edges[(edges >= low) & (edges < high)]
         if len(inside) < 3:
             raise MeasurementError(f"window {k} from {low:g} s holds {len(inside)} edges, 3 needed")
@@ -251,13 +255,15 @@ def window_frequencies(edges, t_start, window, count):
     return np.array(values)
 
 
-def settled_window(frequencies, tolerance=50e-6):
-    """First window whose frequency the next one repeats within the tolerance."""
-    values = as_vector(frequencies, "frequencies", minimum=2)
+def settled_window(frequencies, tolerance=50e-6, gap=1):
+    """First window whose frequency window k + gap repeats within the tolerance."""
+    values = as_vector(frequencies, "frequencies", minimum=gap + 1)
     if np.any(values <= 0):
         raise MeasurementError("frequencies must be positive")
-    for k in range(len(values) - 1):
-        if abs(values[k + 1] / values[k] - 1) <= tolerance:
+    if not (isinstance(gap, int) and gap >= 1):
+        raise MeasurementError(f"window gap {gap!r} must be a whole number from 1")
+    for k in range(len(values) - gap):
+        if abs(values[k + gap] / values[k] - 1) <= tolerance:
             return k
     raise NotSettled(f"no two windows in a row agree within {tolerance * 1e6:g} ppm: "
                      + ", ".join(f"{v / 1e9:.5f}" for v in values) + " GHz")

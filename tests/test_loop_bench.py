@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from bench import loop
+from bench import loop, spice
 from model import measure
 
 T = loop.T_REF
@@ -173,12 +173,12 @@ def test_interface_ic_follows_the_cells():
     levels.update(row0=1, band1=1)
     text = loop.interface_ic(levels, 0.7)
     values = dict(item[2:].split(")=") for item in text.split())
-    assert float(values["row0"]) == 0.7 and float(values["row0_d"]) == 0.7
     assert float(values["xtop.row_n0"]) == 0        # inverted by INVx1
     assert float(values["xtop.row_n1"]) == 0.7
     assert float(values["xtop.band_b1"]) == 0.7     # kept by BUFx2
     assert float(values["xtop.band_b0"]) == 0
-    assert "done" not in values and float(values["done_d"]) == 0
+    # the lines themselves are held by their sources, never by an .ic
+    assert "row0" not in values and "row0_d" not in values and "done_d" not in values
 
 
 def test_ref_pwl_keeps_half_a_gap_high():
@@ -196,10 +196,10 @@ def test_ref_pwl_refuses_edges_too_close():
         loop.ref_pwl([1e-9, 1.05e-9])
 
 
-def settled_ring(f_final=5.001e9, stop=24e-9, step=1e-12):
-    """dph of a ring that starts 2000 ppm slow and settles with a 2 ns time constant."""
+def settled_ring(f_final=5.001e9, stop=24e-9, step=1e-12, tau=2e-9):
+    """dph of a ring that starts 2000 ppm slow and settles with a time constant tau."""
     time = np.arange(0, stop, step)
-    f = f_final * (1 - 2e-3 * np.exp(-time / 2e-9))
+    f = f_final * (1 - 2e-3 * np.exp(-time / tau))
     phase = np.cumsum(f) * step
     return time, np.sin(2 * np.pi * phase)
 
@@ -208,12 +208,16 @@ def test_held_frequency_waits_for_two_windows():
     time, dph = settled_ring()
     held = loop.held_frequency(time, dph)
     assert held["f_hz"] == pytest.approx(5.001e9, rel=50e-6)
-    # 50 ppm of 2000 is reached after about 7.4 ns, so windows 2 and 3 agree
-    assert held["settled_s"] == pytest.approx(4 * loop.T_REF)
+    # two-period windows k and k + 2 differ by about 575 ppm x exp(-1.6 k),
+    # under 50 ppm first at k = 2, so the deck is settled after six periods
+    assert held["settled_s"] == pytest.approx(6 * loop.T_REF)
 
 
 def test_held_frequency_refuses_a_drifting_deck():
     time, dph = settled_ring(stop=8e-9)
+    with pytest.raises(loop.LoopError):
+        loop.held_frequency(time, dph)
+    time, dph = settled_ring(stop=24e-9, tau=20e-9)
     with pytest.raises(measure.NotSettled):
         loop.held_frequency(time, dph)
 
@@ -399,3 +403,28 @@ def test_initial_conditions_guess_vring_for_the_transistor_dco():
     assert "v(xtop.vring)=0.52" in text
     text, _ = loop.initial_conditions({"dco"}, 0.7, vring=0.52)
     assert "vring" not in text
+
+
+def held_deck(levels):
+    corner = spice.corner("tt_25c")
+    return loop.deck(corner, "", "logic.vvp", [1e-9, 1e-9 + loop.T_REF], None, 5e-9, {}, held=True,
+                     levels=levels)
+
+
+def test_deck_holds_each_line_at_its_reset_level_until_the_logic_drives_it():
+    levels = {net: 0 for net in loop.field_nets().values()}
+    levels.update(row0=1, band1=1)
+    lines = {line.split()[0]: line for line in held_deck(levels).splitlines() if line.strip()}
+    assert "V = v(row0_d) + (0.7 - v(row0_d)) * max(0, min(1, (5.000e-11 - time) / 1.000e-11))" \
+        in lines["Brow0"]
+    assert "(0 - v(row1_d))" in lines["Brow1"]
+    assert "(0.7 - v(band1_d))" in lines["Bband1"]
+    # monitors reach no block, and no line goes through a series resistor
+    assert lines["Rdone"].split()[1:] == ["done_d", "0", "1meg"]
+    assert "Rrow0" not in lines and "Bdone" not in lines
+    assert lines["tran"].split()[-1] == f"{loop.MAX_STEP:.3e}"
+
+
+def test_deck_without_levels_follows_the_bridges():
+    lines = {line.split()[0]: line for line in held_deck(None).splitlines() if line.strip()}
+    assert lines["Brow0"].split()[1:] == ["row0", "0", "V", "=", "v(row0_d)"]

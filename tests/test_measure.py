@@ -450,3 +450,32 @@ def test_settled_window_both_orders_and_refusals():
         measure.settled_window([5e9])
     with pytest.raises(MeasurementError):
         measure.window_frequencies([1e-9, 2e-9], 0, 3.2e-9, 1)
+
+
+def test_window_frequencies_overlap_by_their_hop():
+    # 5 GHz for 6.4 ns, then 5.01 GHz
+    t, edges = 0.0, []
+    while t < 16e-9:
+        t += 1 / (5e9 if t < 6.4e-9 else 5.01e9)
+        edges.append(t)
+    values = measure.window_frequencies(edges, 0, 6.4e-9, 3, hop=3.2e-9)
+    assert values[0] == pytest.approx(5e9, rel=1e-5)
+    # the middle window holds one period of each
+    assert values[1] == pytest.approx(5.005e9, rel=2e-4) and values[1] > 5.002e9
+    assert values[2] == pytest.approx(5.01e9, rel=1e-5)
+    with pytest.raises(MeasurementError):
+        measure.window_frequencies(edges, 0, 6.4e-9, 3, hop=0)
+
+
+def test_settled_window_compares_windows_a_gap_apart():
+    # neighbours agree, windows two apart do not until the last pair
+    values = [5.0e9, 5.0002e9, 5.0004e9, 5.0005e9, 5.0005e9, 5.00051e9]
+    assert measure.settled_window(values) == 0
+    assert measure.settled_window(values, gap=2) == 2
+    assert measure.settled_window(values[::-1], gap=2) == 0
+    with pytest.raises(measure.NotSettled):
+        measure.settled_window(values[:4], gap=2)
+    with pytest.raises(MeasurementError):
+        measure.settled_window(values[:2], gap=2)
+    with pytest.raises(MeasurementError):
+        measure.settled_window(values, gap=0)

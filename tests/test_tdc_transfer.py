@@ -215,3 +215,13 @@ def test_cycle_codes_read_at_next_edge():
 def test_tdc_curve_unknown_corner_raises(tmp_path):
     with pytest.raises(KeyError):
         tdc.tdc_curve("no_such_corner", tmp_path)
+
+
+def test_deck_takes_the_loop_decks_step_and_options():
+    text = tdc.deck([0.0, 1.0], "tt_25c", "", max_step_ps=6, options="abstol=1e-10 klu")
+    lines = text.splitlines()
+    assert ".options method=trap abstol=1e-10 klu" in lines
+    assert next(line for line in lines if line.startswith(".tran")).split()[4] == "6p"
+    default = tdc.deck([0.0, 1.0], "tt_25c", "")
+    assert next(line for line in default.splitlines() if line.startswith(".tran")).split()[4] == \
+        f"{tdc.MAX_STEP_PS:g}p"
