@@ -665,7 +665,7 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
     if nominal or not have_block:
         return [(k - 3) * LSB_DEFAULT for k in range(7)], "nominal"
     curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", max_step_ps=MAX_STEP * 1e12,
-                          options=f"{DECK_OPTIONS} {options}".strip())
+                          options=f"{DECK_OPTIONS} {options}".strip(), source_ohms=0)
     return [t * 1e-12 for t in curve], f"measured at a {MAX_STEP * 1e12:g} ps step"
 
 

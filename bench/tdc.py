@@ -67,7 +67,8 @@ def pwl_clock(first_ps, period_ps, offsets_ps, high_ps, vdd_name="vdd"):
     return "\n".join("+ " + p for p in points)
 
 
-def deck(dt_ps, corner_name, netlist, wave_file="tdc_wave.txt", max_step_ps=MAX_STEP_PS, options=""):
+def deck(dt_ps, corner_name, netlist, wave_file="tdc_wave.txt", max_step_ps=MAX_STEP_PS, options="",
+         source_ohms=SOURCE_OHMS):
     """Transfer deck: one reference cycle a step, plus warm-up and a closing edge."""
     offsets = [0.0] * WARMUP + list(dt_ps) + [0.0]
     cycles = len(offsets)
@@ -77,6 +78,12 @@ def deck(dt_ps, corner_name, netlist, wave_file="tdc_wave.txt", max_step_ps=MAX_
     probes = " ".join(f"v({n})" for n in ["ref", "div"] + OUTPUTS)
     loads = "\n".join(f"Xload{k} vss vdd {name} load{k} INVx1_ASAP7_75t_R"
                       for k, name in enumerate(OUTPUTS))
+    # The loop deck drives its reference buffer straight from the source, and a
+    # series resistor into a bare gate stalls trapezoidal integration at 4 ps.
+    if source_ohms:
+        sources = (f"Rref    refsrc  refin  {source_ohms}", f"Rdiv    divsrc  divin  {source_ohms}")
+    else:
+        sources = ("Vrefin  refin   refsrc  0", "Vdivin  divin   divsrc  0")
     wires = "\n".join(f"Cw{k} {name} vss {{cwire}}"
                       for k, name in enumerate(["refin", "divin", "ref", "div"] + OUTPUTS))
     return f"""* pfd_tdc transfer bench
@@ -91,7 +98,7 @@ Vss     vss     0  0
 Vref    refsrc  0  PWL(
 {ref}
 + )
-Rref    refsrc  refin  {SOURCE_OHMS}
+{sources[0]}
 Xrefbuf vss vdd refin ref BUFx2_ASAP7_75t_R
 
 * divided clock, a kit buffer standing in for the divider's output inverters
@@ -99,7 +106,7 @@ Xrefbuf vss vdd refin ref BUFx2_ASAP7_75t_R
 Vdiv    divsrc  0  PWL(
 {div}
 + )
-Rdiv    divsrc  divin  {SOURCE_OHMS}
+{sources[1]}
 Xdivbuf vss vdd divin div BUFx2_ASAP7_75t_R
 
 * block and its logic loads
@@ -312,11 +319,13 @@ def block_netlist():
     return orient(text)
 
 
-def measure(corner_name, workdir, netlist=None, step_ps=STEP_PS, max_step_ps=MAX_STEP_PS, options=""):
+def measure(corner_name, workdir, netlist=None, step_ps=STEP_PS, max_step_ps=MAX_STEP_PS, options="",
+            source_ohms=SOURCE_OHMS):
     """Run the sweep at one corner and return every figure of the bench."""
     workdir = Path(workdir)
     steps = sweep_steps(SPAN_PS, step_ps, FINE_PS, COARSE_PS)
-    text = deck(steps, corner_name, netlist or block_netlist(), max_step_ps=max_step_ps, options=options)
+    text = deck(steps, corner_name, netlist or block_netlist(), max_step_ps=max_step_ps, options=options,
+                source_ohms=source_ohms)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, workdir, "tdc")
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
@@ -345,13 +354,13 @@ def figures(waves, vdd, steps):
                 pin_skew_ps=skew, skew_spread_ps=spread, steps=len(steps))
 
 
-def tdc_curve(corner, workdir, max_step_ps=MAX_STEP_PS, options=""):
+def tdc_curve(corner, workdir, max_step_ps=MAX_STEP_PS, options="", source_ohms=SOURCE_OHMS):
     """Measured thresholds (ps, dt at which ones reaches 1..7) for the loop bench and the model.
 
     The loop bench passes its own deck's maximum step and options, because the
     thresholds move by about 2 ps between a 2 ps and a 4 ps step.
     """
-    result = measure(corner, workdir, max_step_ps=max_step_ps, options=options)
+    result = measure(corner, workdir, max_step_ps=max_step_ps, options=options, source_ohms=source_ohms)
     return [float(t) for t in result["thresholds_ps"]]
 
 

@@ -11,11 +11,11 @@ Kavrel closed-loop bench
 
 The closed-loop deck is written by ``bench/loop.py``. It instantiates
 ``kavrel_top`` once, with the reference from a PWL source with 20 ps edges
-through 100 Ω into the top's kit BUFx2, and the logic co-simulated in ngspice
-through d_cosim and Icarus Verilog. The logic's 105 outputs leave through
-dac_bridge devices (10 ps edges) and 100 Ω into the top's interface cells, and
-the buffered reference, the reset, early and tdc[6:0] reach it through
-adc_bridge devices at VDD/2. Every XSPICE delay is set explicitly. The supplies
+on the top's kit BUFx2, and the logic co-simulated in ngspice through d_cosim
+and Icarus Verilog. The logic's 105 outputs leave through dac_bridge devices
+(10 ps edges), each followed by a behavioural source that drives the line into
+the top's interface cell, and the buffered reference, the reset, early and
+tdc[6:0] reach the logic through adc_bridge devices at VDD/2. Every XSPICE delay is set explicitly. The supplies
 are split into four sources (oscillator, clock path, TDC, interface) so that
 each group's power is measured on its own.
 
@@ -23,10 +23,14 @@ The deck runs with trapezoidal integration, a maximum step of 4 ps (50 steps a
 5 GHz cycle), an abstol of 100 pA and the KLU solver. The ring is started on an
 edge, the divider's flops from 0 V and the self-biased stages of the buffers
 and muxes from VDD/2. The TDC's dynamic nodes are held by a 1 GΩ shunt at the
-operating point. Every logic line, its bridge output and its interface cell's
-output start from the level that the logic holds in reset, which the bench
-reads from the wrapper under Icarus before each run. Without those levels the
-operating point failed at ss_m40c and ff_m40c.
+operating point. The bridges drive 0 V at the operating point and reach the
+logic's reset levels only after its first delay, so each line's source holds
+the level that the logic has in reset for the first 40 ps and then fades to
+its bridge over 10 ps. The bench reads those levels from the wrapper under
+Icarus before each run, and every interface cell's output starts from the
+same level by an ``.ic``. Before this, every high line fell to 0 V at the
+first time point and rose again by 22 ps, and a 100 Ω line into a bare gate
+stopped trapezoidal integration at any step above 4 ps.
 
 Every block can be replaced by its behavioural stand-in from ``bench/behav``
 with ``--behavioural``, one group at a time: ``dco`` (ring, DCR, shunt and SSA
@@ -38,20 +42,27 @@ together), ``divider``, ``pfd_tdc``, ``acbuf`` and ``phase_mux``.
 The loop starts from a preset band, code, integrator and gains, with the logic
 held in reset while the deck settles.
 
-The first guess of the code and the DCO gain k_dco comes from the settled code
-search of the DCO bench where it is available, and else from the dco bench's
-own search. The TDC thresholds come from the TDC bench at the same corner, and
-the LSB is the mean step between the outer thresholds. The loop gain in TDC LSB
+The first guess of the band, the code, VRING and the DCO gain k_dco is the
+model bench's DC estimate at the corner: every band's ring held at its VRING
+ceiling, the lock band's ring about 5 GHz and the DC currents of the DCR and
+shunt against code and VRING, in about two minutes of CPU. The whole deck runs
+about 1 % from any block bench's 5 GHz code, so the held passes set the code
+and the estimate only has to be within about 2 %. The TDC thresholds come from
+the TDC bench at the same corner, run at the deck's maximum step and options,
+and the LSB is the mean step between the outer thresholds. The gains use the
+DC estimate's k_dco, and the bench prints the secant of its held passes beside
+it as a check. The loop gain in TDC LSB
 a fine code a reference cycle is K = N·k_dco / (f²·LSB), and the register gains
 are kp = 0.197/K and ki = 0.0095/K rounded to their mantissas, as gain
 normalisation sets them. The bench prints the alpha and beta that the rounded
 registers give.
 
 The deck is then run held in reset at the preset code. Its ring frequency is
-read from the ph0 − ph4 crossings in windows of one reference period, each a
-straight-line fit to its edges, and the deck counts as settled at the first two
-windows that agree within 50 ppm. A pass that does not settle in 8 cycles is
-repeated once with 12. The code is moved by k_dco after the first pass and by
+read from the ph0 − ph4 crossings in windows of two reference periods that
+start every period, each a straight-line fit to its edges, and the deck counts
+as settled at the first window that the one starting at its end repeats within
+50 ppm. A pass that does not settle in 6 cycles is repeated once with 12. A
+later pass starts VRING from the settled VRING of the pass before it. The code is moved by k_dco after the first pass and by
 the secant through the last two after that, for at most four passes, until the
 settled deck is within 200 ppm of 5 GHz. The integrator is preset to the
 fraction of a code that puts the settled deck at 5 GHz, within half a code of

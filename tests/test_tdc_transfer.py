@@ -225,3 +225,11 @@ def test_deck_takes_the_loop_decks_step_and_options():
     default = tdc.deck([0.0, 1.0], "tt_25c", "")
     assert next(line for line in default.splitlines() if line.startswith(".tran")).split()[4] == \
         f"{tdc.MAX_STEP_PS:g}p"
+
+
+def test_deck_drops_the_source_resistors_on_request():
+    names = lambda text: {line.split()[0] for line in text.splitlines() if line.strip()}
+    direct = names(tdc.deck([0.0], "tt_25c", "", source_ohms=0))
+    assert "Rref" not in direct and "Rdiv" not in direct and {"Vrefin", "Vdivin"} <= direct
+    default = names(tdc.deck([0.0], "tt_25c", ""))
+    assert {"Rref", "Rdiv"} <= default and "Vrefin" not in default
