@@ -659,14 +659,27 @@ def oscillator_fit(corner, workdir, args):
 
 
 def tdc_fit(corner_name, workdir, nominal=False, options=""):
-    """TDC thresholds in seconds, measured where the block exists at the deck's own step and options."""
+    """TDC thresholds in seconds and the step they were measured at, at the deck's own options.
+
+    The TDC bench stops at a 4 ps step at some corners (at tt_25c on the kit
+    buffer's output after a falling reference edge), so it is then run again
+    at half the step and the bench says so.
+    """
     from bench import tdc
     have_block = (ROOT / "spice" / "pfd_tdc.sp").exists() or os.environ.get("SIGNOFF_NETLIST")
     if nominal or not have_block:
-        return [(k - 3) * LSB_DEFAULT for k in range(7)], "nominal"
-    curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", max_step_ps=MAX_STEP * 1e12,
-                          options=f"{DECK_OPTIONS} {options}".strip(), source_ohms=0)
-    return [t * 1e-12 for t in curve], f"measured at a {MAX_STEP * 1e12:g} ps step"
+        return [(k - 3) * LSB_DEFAULT for k in range(7)], "nominal", None
+    options = f"{DECK_OPTIONS} {options}".strip()
+    for step in (MAX_STEP, MAX_STEP / 2):
+        try:
+            curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", max_step_ps=step * 1e12,
+                                  options=options, source_ohms=0)
+            break
+        except (spice.SimulationError, ValueError) as error:
+            if step < MAX_STEP:
+                raise LoopError(f"TDC bench failed at a {step * 1e12:g} ps step: {error}") from error
+            print(f"# TDC bench at a {step * 1e12:g} ps step failed ({error}); run again at half the step")
+    return [t * 1e-12 for t in curve], f"measured at a {step * 1e12:g} ps step", step
 
 
 def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial, options):
@@ -729,7 +742,8 @@ def main():
         else:
             fit = oscillator_fit(corner, workdir, args)
             _, options = initial_conditions(behavioural, corner["vdd"])
-            fit["thresholds_s"], fit["tdc_source"] = tdc_fit(corner_name, workdir, args.nominal_tdc, options)
+            fit["thresholds_s"], fit["tdc_source"], fit["tdc_step_s"] = tdc_fit(corner_name, workdir,
+                                                                                args.nominal_tdc, options)
             fit_file.write_text(json.dumps(fit, indent=1))
         if args.kdco is not None:
             fit["kdco_hz"] = args.kdco
@@ -744,6 +758,8 @@ def main():
         report("fit_f_ghz", fit["f_hz"] / 1e9)
         report("kdco_mhz", fit["kdco_hz"] / 1e6)
         report("lsb_ps", lsb * 1e12)
+        if fit.get("tdc_step_s"):
+            report("tdc_step_ps", fit["tdc_step_s"] * 1e12)
         report("k_lsb", k_lsb)
         report("kp", kp)
         report("ki", ki)
