@@ -52,6 +52,7 @@ REF_FIRST       = 0.5e-9
 SETTLE_SPAN     = 2
 SETTLE_TOL      = 50e-6
 PRESET_TOL      = 200e-6
+COARSE_TOL      = 2000e-6
 PASS_CYCLES     = 6
 PASS_CYCLES_MAX = 12
 CODE_PASSES     = 4
@@ -463,20 +464,26 @@ def interface_ic(levels, vdd):
     return " ".join(f"v({node})={value:.4g}" for node, value in values.items())
 
 
-def held_frequency(time_s, dph, t_first=0.0, span=SETTLE_SPAN):
+def held_frequency(time_s, dph, t_first=0.0, span=SETTLE_SPAN, strict=True):
     """Settled DCO frequency of a held deck, from windows of `span` reference periods.
 
     A window starts every period and is compared with the one that starts
-    right after its end, so two settled windows share no edge.
+    right after its end, so two settled windows share no edge. Unless strict,
+    a deck that has not settled gives its last window, marked unsettled.
     """
     edges = measure.crossings(time_s, dph, 0.0, "rising")
     count = int((edges[-1] - t_first) // T_REF) - span + 1
     if count < span + 1:
         raise LoopError(f"the held run covers {max(count, 0)} windows of {span} periods, {span + 1} needed")
     values = measure.window_frequencies(edges, t_first, span * T_REF, count, hop=T_REF)
-    window = measure.settled_window(values, SETTLE_TOL, gap=span)
+    try:
+        window = measure.settled_window(values, SETTLE_TOL, gap=span)
+    except measure.NotSettled:
+        if strict:
+            raise
+        return {"f_hz": float(values[-1]), "settled_s": None, "windows": values, "settled": False}
     return {"f_hz": float(np.mean([values[window], values[window + span]])),
-            "settled_s": t_first + (window + 2 * span) * T_REF, "windows": values}
+            "settled_s": t_first + (window + 2 * span) * T_REF, "windows": values, "settled": True}
 
 
 def release_edges(schedule, ref_cross, div_cross, settled_s, f_hz, error=START_ERROR, count=100):
@@ -696,8 +703,8 @@ def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, 
     spice.run(text, workdir, "loop_held")
     cpu = cpu_seconds() - started
     time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
-    settled = held_frequency(time_s, waves["dph"])
-    last = time_s >= settled["settled_s"] - SETTLE_SPAN * T_REF
+    settled = held_frequency(time_s, waves["dph"], strict=False)
+    last = time_s >= (settled["settled_s"] or stop) - SETTLE_SPAN * T_REF
     half = corner["vdd"] / 2
     return dict(settled, schedule=schedule, start=start, levels=levels, cpu_s=cpu, stop_s=stop,
                 vring=float(np.mean(waves["vring"][last])),
@@ -790,27 +797,37 @@ def main():
                 raise LoopError(f"preset code {code} is outside the code range")
             parameters = preset(band, code, kp, ki)
             initial, options = initial_conditions(behavioural, corner["vdd"], vring)
-            try:
-                held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params,
-                                 initial, options)
-            except measure.NotSettled as error:
+            held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
+                             options)
+            held_cpu += held["cpu_s"]
+            error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
+
+            # An unsettled pass far from the target still moves the code, since
+            # its drift is then a small part of the step; near it, it runs again.
+            if not held["settled"] and abs(error) <= COARSE_TOL:
                 if cycles >= PASS_CYCLES_MAX:
-                    raise
-                print(f"# code {code} not settled in {cycles} cycles: {error}")
+                    raise LoopError(f"code {code} not settled in {cycles} cycles: windows "
+                                    + ", ".join(f"{f / 1e9:.5f}" for f in held["windows"]) + " GHz")
+                print(f"# code {code} not settled in {cycles} cycles, {error * 1e6:+.0f} ppm; run again")
                 cycles = PASS_CYCLES_MAX
                 held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params,
                                  initial, options)
-            held_cpu += held["cpu_s"]
-            error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
-            print(f"# pass {attempt}: code {code}, {cycles} cycles, settled after"
-                  f" {held['settled_s'] * 1e9:.1f} ns at {held['f_hz'] / 1e9:.6f} GHz ({error * 1e6:+.0f} ppm),"
-                  f" VRING {held['vring']:.4f} V, {held['cpu_s']:.0f} s CPU")
+                held_cpu += held["cpu_s"]
+                error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
+                if not held["settled"]:
+                    raise LoopError(f"code {code} not settled in {cycles} cycles")
+            state = f"settled after {held['settled_s'] * 1e9:.1f} ns" if held["settled"] else "not settled"
+            print(f"# pass {attempt}: code {code}, {cycles} cycles, {state} at {held['f_hz'] / 1e9:.6f} GHz"
+                  f" ({error * 1e6:+.0f} ppm), VRING {held['vring']:.4f} V, {held['cpu_s']:.0f} s CPU")
             passes.append((code, held["f_hz"]))
             vring = held["vring"]
-            if abs(error) <= PRESET_TOL:
+            if held["settled"] and abs(error) <= PRESET_TOL:
                 break
             code = next_code(passes, fit["kdco_hz"])
-            cycles = min(PASS_CYCLES_MAX, max(PASS_CYCLES, int(np.ceil(held["settled_s"] / T_REF)) + 2))
+            if held["settled"]:
+                cycles = min(PASS_CYCLES_MAX, max(PASS_CYCLES, int(np.ceil(held["settled_s"] / T_REF)) + 2))
+            else:
+                cycles = PASS_CYCLES_MAX
         else:
             raise LoopError(f"the held deck is still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
         held_rate = held["cpu_s"] / (held["stop_s"] / T_REF)

@@ -428,3 +428,13 @@ def test_deck_holds_each_line_at_its_reset_level_until_the_logic_drives_it():
 def test_deck_without_levels_follows_the_bridges():
     lines = {line.split()[0]: line for line in held_deck(None).splitlines() if line.strip()}
     assert lines["Brow0"].split()[1:] == ["row0", "0", "V", "=", "v(row0_d)"]
+
+
+def test_held_frequency_gives_the_last_window_of_an_unsettled_deck_on_request():
+    time, dph = settled_ring(stop=24e-9, tau=20e-9)
+    held = loop.held_frequency(time, dph, strict=False)
+    assert not held["settled"] and held["settled_s"] is None
+    assert held["f_hz"] == held["windows"][-1]
+    # the last window, 16 to 22.4 ns, is still about 770 ppm slow
+    assert 5.001e9 * (1 - 1.2e-3) < held["f_hz"] < 5.001e9 * (1 - 0.7e-3)
+    assert loop.held_frequency(*settled_ring(), strict=False)["settled"]
