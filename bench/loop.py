@@ -689,16 +689,22 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
     return [t * 1e-12 for t in curve], f"measured at a {step * 1e12:g} ps step", step
 
 
-def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial, options):
-    """One run of the deck held in reset at a preset, with its settled frequency and VRING."""
+def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial, options,
+              start_levels=None):
+    """One run of the deck held in reset at a preset, with its settled frequency and VRING.
+
+    The operating point is solved with the lines at start_levels, by default
+    the preset's own reset levels, and the lines move to the preset's levels
+    as the start hold ends.
+    """
     vvp = workdir / "kavrel_cosim.vvp"
     build.compile_logic(parameters, vvp)
-    levels = reset_levels(parameters, workdir)
-    start = f"{initial}\n.ic {interface_ic(levels, corner['vdd'])}".strip()
+    start_levels = start_levels or reset_levels(parameters, workdir)
+    start = f"{initial}\n.ic {interface_ic(start_levels, corner['vdd'])}".strip()
     schedule = REF_FIRST + T_REF * np.arange(cycles + 1)
     stop = schedule[-1]
     text = deck(corner, netlist, vvp.name, schedule, None, stop, behavioural_params, start, options,
-                held=True, levels=levels)
+                held=True, levels=start_levels)
     started = cpu_seconds()
     spice.run(text, workdir, "loop_held")
     cpu = cpu_seconds() - started
@@ -706,7 +712,7 @@ def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, 
     settled = held_frequency(time_s, waves["dph"], strict=False)
     last = time_s >= (settled["settled_s"] or stop) - SETTLE_SPAN * T_REF
     half = corner["vdd"] / 2
-    return dict(settled, schedule=schedule, start=start, levels=levels, cpu_s=cpu, stop_s=stop,
+    return dict(settled, schedule=schedule, start=start, levels=start_levels, cpu_s=cpu, stop_s=stop,
                 vring=float(np.mean(waves["vring"][last])),
                 ref=measure.crossings(time_s, waves["vref"], half, "rising"),
                 div=measure.crossings(time_s, waves["vdiv"], half, "rising"))
@@ -787,18 +793,20 @@ def main():
 
         # Held passes: the deck stays in reset at its preset until two windows
         # agree, and the code moves by the estimated gain, then by the secant,
-        # until the settled deck is within PRESET_TOL of the target. A later
-        # pass starts VRING from where the pass before it settled.
+        # until the settled deck is within PRESET_TOL of the target. Every pass
+        # starts from the first pass's operating point, because at ss_m40c the
+        # operating point failed at the lower code of a second pass.
         band, code = fit["band"], fit["code"]
-        passes, held, cycles, vring = [], None, PASS_CYCLES, fit.get("vring")
+        passes, held, cycles, start_levels = [], None, PASS_CYCLES, None
+        initial, options = initial_conditions(behavioural, corner["vdd"], fit.get("vring"))
         held_cpu = 0.0
         for attempt in range(CODE_PASSES):
             if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
                 raise LoopError(f"preset code {code} is outside the code range")
             parameters = preset(band, code, kp, ki)
-            initial, options = initial_conditions(behavioural, corner["vdd"], vring)
             held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
-                             options)
+                             options, start_levels)
+            start_levels = held["levels"]
             held_cpu += held["cpu_s"]
             error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
 
@@ -811,7 +819,7 @@ def main():
                 print(f"# code {code} not settled in {cycles} cycles, {error * 1e6:+.0f} ppm; run again")
                 cycles = PASS_CYCLES_MAX
                 held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params,
-                                 initial, options)
+                                 initial, options, start_levels)
                 held_cpu += held["cpu_s"]
                 error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
                 if not held["settled"]:
@@ -820,7 +828,6 @@ def main():
             print(f"# pass {attempt}: code {code}, {cycles} cycles, {state} at {held['f_hz'] / 1e9:.6f} GHz"
                   f" ({error * 1e6:+.0f} ppm), VRING {held['vring']:.4f} V, {held['cpu_s']:.0f} s CPU")
             passes.append((code, held["f_hz"]))
-            vring = held["vring"]
             if held["settled"] and abs(error) <= PRESET_TOL:
                 break
             code = next_code(passes, fit["kdco_hz"])
