@@ -61,8 +61,12 @@ The deck is then run held in reset at the preset code. Its ring frequency is
 read from the ph0 − ph4 crossings in windows of two reference periods that
 start every period, each a straight-line fit to its edges, and the deck counts
 as settled at the first window that the one starting at its end repeats within
-50 ppm. A pass that does not settle in 6 cycles is repeated once with 12. A
-later pass starts VRING from the settled VRING of the pass before it. The code is moved by k_dco after the first pass and by
+50 ppm. A pass that does not settle in 6 cycles still moves the code when its
+last window is more than 2000 ppm from 5 GHz, and the next pass then runs 12
+cycles. Nearer the target it is repeated once with 12 cycles. Every pass
+starts from the first pass's operating point: its lines are held at the first
+pass's levels for 40 ps and then move to its own, because the operating point
+failed at the lower code of a second pass at ss_m40c. The code is moved by k_dco after the first pass and by
 the secant through the last two after that, for at most four passes, until the
 settled deck is within 200 ppm of 5 GHz. The integrator is preset to the
 fraction of a code that puts the settled deck at 5 GHz, within half a code of

@@ -7,3 +7,7 @@ At ss_m40c the first held pass (band 3, code 3043) settled after 16.0 ns at 5.06
 At ff_m40c (band 0, code 2847) the first held pass found its operating point and then stopped at 0.293 ns with the time step too small, and the node named was row0 with KLU and ref with the sparse solver, at the same instant. The logic's inputs were all at the rails there, so no bridge was toggling. The same deck with a 2 ps maximum step instead of 4 ps ran past 0.4 ns, and without the 1 GΩ shunt its operating point failed. This is the same sensitivity to the time step that the TDC bench showed at ff_m40c with a 5 ps step. The bench does not retry a pass at a finer step yet, and a whole run at 2 ps would take about twice the CPU time.
 
 At the operating point the logic's bridges drive 0 V on every line, whatever the logic holds in reset, because d_cosim reports its outputs only after its first delay. The `.ic` on the lines is released at the first time point, every line that should be high falls to 0 V and rises again between 11 and 22 ps, and the DCR and shunt see that glitch at every start. It did not stop the runs at tt_25c or ss_125c, but it is a disturbance that the held start should not have.
+
+## Fix
+
+Every held pass now starts from the first pass's operating point. The lines are held at the first pass's reset levels through the operating point and for the first 40 ps, with the interface cells' outputs set to match, and then move to the pass's own levels, which the co-simulated logic drives by then. The operating point of every pass is therefore the one that the first pass found. At ss_m40c (schematic, low-noise SSA, standalone run) the first pass at code 3007 read +7506 ppm after six cycles, and the second pass at code 2941 found its operating point, ran its 12 cycles and settled after 16.0 ns at +268 ppm. The lines' series resistors and the `.ic` on both of their ends are gone as well (see the note on the interface lines). They stopped the tt_25c held deck at 8 ps in the same way as ff_m40c's first pass stopped at 4 ps, so they are the likely cause there too.

@@ -8,6 +8,10 @@ In the sign-off run of the whole configuration (loop bench at ss_125c, schematic
 
 After about 10 ns the windows wander by 30 to 90 ppm from one period to the next, with no trend, so the 50 ppm rule is met only by chance at this corner. A one-period window of the held deck holds 16 ring periods, and the deck is started at the time step and load of the closed run, so the window's own scatter is close to the rule it is judged by. The run that passed met the rule at its 7th window and the sign-off run did not meet it in 12.
 
-## 3 Fix (not made yet)
+## 3 Fix
 
-Judge the held deck on windows of two or more reference periods, or on a straight-line fit over the last several windows, with the 50 ppm rule applied to the fitted drift, and give the pass more cycles before it is refused. Until then the loop rows at ss_125c stand on the pending list.
+The held deck is now judged on windows of two reference periods that start every period, and a window counts as settled when the window that starts at its end repeats it within 50 ppm. The two windows share no edge, and each holds 32 ring periods, so the numerical scatter of one edge (0.04 ps rms at tt_25c, 0.14 ps at ss_125c in the sign-off run) moves a window by about 13 ppm instead of 38. In the sign-off run's waveform the one-period windows also carried a wander of about ±100 ppm with a period near 8 ns, which the longer windows average down but do not remove.
+
+## 4 Result
+
+The loop bench was run again at ss_125c (schematic, low-noise SSA, standalone, preset from the DC estimate). The deck now drifts steadily instead of wandering. The first pass at code 5038 read 5.05224, 5.05255, 5.05273, 5.05297 and 5.05302 GHz in its first six cycles and settled after 22.4 ns at +10 605 ppm. The second pass at code 4846 rose from 5.00291 to 5.00466 GHz over nine cycles and settled after 32.0 ns at +905 ppm. The third pass at code 4828 settled after 22.4 ns at −84 ppm, within the 200 ppm preset rule. A pass that has not settled and is more than 2000 ppm off now moves the code without being run again, and the next pass runs 12 cycles.
