@@ -845,11 +845,13 @@ def main():
         report("cpu_s_held_per_cycle", held_rate)
         report("held_cpu_min", held_cpu / 60)
 
-        # the gains use the DC estimate's k_dco; the passes' secant checks it
-        slopes = [(f_b - f_a) / (c_b - c_a) for (c_a, f_a), (c_b, f_b) in zip(passes, passes[1:]) if c_b != c_a]
-        if slopes:
-            report("kdco_secant_mhz", slopes[-1] / 1e6)
-            report("kdco_secant_ratio", slopes[-1] / fit["kdco_hz"])
+        # The gains use the DC estimate's k_dco, and the secant across the
+        # passes' widest span of codes checks it.
+        (code_a, f_a), (code_b, f_b) = passes[0], passes[-1]
+        if code_a != code_b:
+            secant = (f_b - f_a) / (code_b - code_a)
+            report("kdco_secant_mhz", secant / 1e6)
+            report("kdco_secant_ratio", secant / fit["kdco_hz"])
 
         # The integrator starts on the fraction of a code that the settled pass
         # puts at the target, within half a code so that the held code stands.
