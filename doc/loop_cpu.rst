@@ -440,15 +440,15 @@ the fit and the held passes.
      - 0.276, 0.275
      - 0.565, 0.544
    * - CPU a closed cycle (s)
-     - TT_CLOSED
+     - 36.4
      - 29.2
      - SSM_CLOSED
    * - Closed run CPU (min)
-     - TT_RUN
+     - 49.0
      - 32.7
      - SSM_RUN
    * - Bench CPU (min)
-     - TT_TOTAL
+     - 69.8
      - 69.3
      - SSM_TOTAL
 
