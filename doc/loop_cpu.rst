@@ -442,15 +442,61 @@ the fit and the held passes.
    * - CPU a closed cycle (s)
      - 36.4
      - 29.2
-     - SSM_CLOSED
+     - 33.7
    * - Closed run CPU (min)
      - 49.0
      - 32.7
-     - SSM_RUN
+     - 48.6
    * - Bench CPU (min)
      - 69.8
      - 69.3
-     - SSM_TOTAL
+     - 71.1 (63.6 on the first attempt's fit)
+
+The closed transistor loop gave the figures below in the same runs. Every
+one is within its limit (lock 40 cycles, hold 1 LSB, model agreement 20 %,
+code agreement 1 LSB). The lock transients are doc/plots/lock_tt_25c.png and
+lock_ss_125c.png.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_25c
+     - ss_125c
+     - ss_m40c
+   * - preset_error_ppm
+     - +180 (code 6917)
+     - −84 (code 4828)
+     - +106 (code 2939)
+   * - start_error_ps
+     - 19.30
+     - 19.99
+     - 18.93
+   * - lock_cycles
+     - 26
+     - 8
+     - 29
+   * - tdc_hold_lsb
+     - 0.49
+     - 0.63
+     - 0.65
+   * - code_agreement_lsb
+     - 0.80 (thresholds at 2 ps)
+     - 0.90
+     - 0.65
+   * - model_error_pct
+     - 10.9
+     - 10.6
+     - 14.5
+   * - power_mw
+     - 3.12
+     - 1.76
+     - 1.52
+   * - dcr_toggles_per_cycle
+     - 1.11
+     - 1.60
+     - 1.00
 
 The gains use the DC estimate's k_dco, which the secant of the held passes
 matched within 3 % at tt_25c and 4 % at ss_m40c, and within 1 % at ss_125c.
