@@ -454,8 +454,10 @@ the fit and the held passes.
 
 The closed transistor loop gave the figures below in the same runs. Every
 one is within its limit (lock 40 cycles, hold 1 LSB, model agreement 20 %,
-code agreement 1 LSB). The lock transients are doc/plots/lock_tt_25c.png and
-lock_ss_125c.png.
+code agreement 1 LSB), but the bench refused the run at ss_m40c because its
+first compared edge led by 18.93 ps, outside its own 20 ± 1 ps start rule
+(see the note on the cold-corner runs). The lock transients are
+doc/plots/lock_tt_25c.png and lock_ss_125c.png.
 
 .. list-table::
    :header-rows: 1

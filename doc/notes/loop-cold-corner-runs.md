@@ -11,3 +11,7 @@ At the operating point the logic's bridges drive 0 V on every line, whatever the
 ## Fix
 
 Every held pass now starts from the first pass's operating point. The lines are held at the first pass's reset levels through the operating point and for the first 40 ps, with the interface cells' outputs set to match, and then move to the pass's own levels, which the co-simulated logic drives by then. The operating point of every pass is therefore the one that the first pass found. At ss_m40c (schematic, low-noise SSA, standalone run) the first pass at code 3007 read +7506 ppm after six cycles, and the second pass at code 2941 found its operating point, ran its 12 cycles and settled after 16.0 ns at +268 ppm. The lines' series resistors and the `.ic` on both of their ends are gone as well (see the note on the interface lines). They stopped the tt_25c held deck at 8 ps in the same way as ff_m40c's first pass stopped at 4 ps, so they are the likely cause there too.
+
+## Start error at ss_m40c
+
+The standalone run at ss_m40c with that fix (third recorded attempt at this corner, after the sign-off run and a first standalone run that stopped at its second pass's operating point) reached lock in 29 cycles, held within 0.65 LSB, and agreed with the model within 14.5 % and with its TDC code within 0.65 LSB. Its first compared edge led the divided edge by 18.93 ps, 0.07 ps outside the bench's 20 ± 1 ps start rule, so the bench refused the run. The release edge is placed 20 ps ahead of a divided edge of the held pass, and the closed run replays that pass exactly until then. The other runs started between 19.30 and 19.99 ps. A likely cause is the PFD's input load on the divided clock, which sees the moved reference edge 20 ps earlier in the closed run than any edge of the held pass, and the correction would be to measure that shift on the first release and move the edge once more. Neither was tried.
