@@ -11,11 +11,11 @@ Kavrel closed-loop bench
 
 The closed-loop deck is written by ``bench/loop.py``. It instantiates
 ``kavrel_top`` once, with the reference from a PWL source with 20 ps edges
-through 100 Ω into the top's kit BUFx2, and the logic co-simulated in ngspice
-through d_cosim and Icarus Verilog. The logic's 105 outputs leave through
-dac_bridge devices (10 ps edges) and 100 Ω into the top's interface cells, and
-the buffered reference, the reset, early and tdc[6:0] reach it through
-adc_bridge devices at VDD/2. Every XSPICE delay is set explicitly. The supplies
+on the top's kit BUFx2, and the logic co-simulated in ngspice through d_cosim
+and Icarus Verilog. The logic's 105 outputs leave through dac_bridge devices
+(10 ps edges), each followed by a behavioural source that drives the line into
+the top's interface cell, and the buffered reference, the reset, early and
+tdc[6:0] reach the logic through adc_bridge devices at VDD/2. Every XSPICE delay is set explicitly. The supplies
 are split into four sources (oscillator, clock path, TDC, interface) so that
 each group's power is measured on its own.
 
@@ -23,10 +23,14 @@ The deck runs with trapezoidal integration, a maximum step of 4 ps (50 steps a
 5 GHz cycle), an abstol of 100 pA and the KLU solver. The ring is started on an
 edge, the divider's flops from 0 V and the self-biased stages of the buffers
 and muxes from VDD/2. The TDC's dynamic nodes are held by a 1 GΩ shunt at the
-operating point. Every logic line, its bridge output and its interface cell's
-output start from the level that the logic holds in reset, which the bench
-reads from the wrapper under Icarus before each run. Without those levels the
-operating point failed at ss_m40c and ff_m40c.
+operating point. The bridges drive 0 V at the operating point and reach the
+logic's reset levels only after its first delay, so each line's source holds
+the level that the logic has in reset for the first 40 ps and then fades to
+its bridge over 10 ps. The bench reads those levels from the wrapper under
+Icarus before each run, and every interface cell's output starts from the
+same level by an ``.ic``. Before this, every high line fell to 0 V at the
+first time point and rose again by 22 ps, and a 100 Ω line into a bare gate
+stopped trapezoidal integration at any step above 4 ps.
 
 Every block can be replaced by its behavioural stand-in from ``bench/behav``
 with ``--behavioural``, one group at a time: ``dco`` (ring, DCR, shunt and SSA
@@ -38,20 +42,31 @@ together), ``divider``, ``pfd_tdc``, ``acbuf`` and ``phase_mux``.
 The loop starts from a preset band, code, integrator and gains, with the logic
 held in reset while the deck settles.
 
-The first guess of the code and the DCO gain k_dco comes from the settled code
-search of the DCO bench where it is available, and else from the dco bench's
-own search. The TDC thresholds come from the TDC bench at the same corner, and
-the LSB is the mean step between the outer thresholds. The loop gain in TDC LSB
+The first guess of the band, the code, VRING and the DCO gain k_dco is the
+model bench's DC estimate at the corner: every band's ring held at its VRING
+ceiling, the lock band's ring about 5 GHz and the DC currents of the DCR and
+shunt against code and VRING, in about two minutes of CPU. The whole deck runs
+about 1 % from any block bench's 5 GHz code, so the held passes set the code
+and the estimate only has to be within about 2 %. The TDC thresholds come from
+the TDC bench at the same corner, run at the deck's maximum step and options,
+and the LSB is the mean step between the outer thresholds. The gains use the
+DC estimate's k_dco, and the bench prints the secant of its held passes beside
+it as a check. The loop gain in TDC LSB
 a fine code a reference cycle is K = N·k_dco / (f²·LSB), and the register gains
 are kp = 0.197/K and ki = 0.0095/K rounded to their mantissas, as gain
 normalisation sets them. The bench prints the alpha and beta that the rounded
 registers give.
 
 The deck is then run held in reset at the preset code. Its ring frequency is
-read from the ph0 − ph4 crossings in windows of one reference period, each a
-straight-line fit to its edges, and the deck counts as settled at the first two
-windows that agree within 50 ppm. A pass that does not settle in 8 cycles is
-repeated once with 12. The code is moved by k_dco after the first pass and by
+read from the ph0 − ph4 crossings in windows of two reference periods that
+start every period, each a straight-line fit to its edges, and the deck counts
+as settled at the first window that the one starting at its end repeats within
+50 ppm. A pass that does not settle in 6 cycles still moves the code when its
+last window is more than 2000 ppm from 5 GHz, and the next pass then runs 12
+cycles. Nearer the target it is repeated once with 12 cycles. Every pass
+starts from the first pass's operating point: its lines are held at the first
+pass's levels for 40 ps and then move to its own, because the operating point
+failed at the lower code of a second pass at ss_m40c. The code is moved by k_dco after the first pass and by
 the secant through the last two after that, for at most four passes, until the
 settled deck is within 200 ppm of 5 GHz. The integrator is preset to the
 fraction of a code that puts the settled deck at 5 GHz, within half a code of
@@ -388,3 +403,109 @@ its 25 to 45 minutes). The loop's closed cycle cost 34.4 s at tt_25c in this
 run, against the plan's 20 s. The supply bench's limit is now 90 minutes and
 the loop bench's 150, so that a run which ends is not cut off, and the supply
 fault waits on a cheaper search.
+
+8 Bench after the start and fit changes
+=======================================
+
+The interface lines, the DC estimate for the first guess, the TDC fit at the
+deck's step, the two-period held windows and the common start of the held
+passes were run standalone on the schematic netlist with the low-noise SSA,
+one corner a process, three at a time on the shared eight-core machine (load
+5.7 to 9.3 from ``uptime``). The maximum step stays at 4 ps (see the note on
+the interface lines), so a cycle costs what it did, and the savings are in
+the fit and the held passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_25c
+     - ss_125c
+     - ss_m40c
+   * - Fit CPU (min): DC estimate and TDC bench
+     - 12.0 (TDC at 4 ps stopped, rerun at 2 ps)
+     - 7.2
+     - 7.5
+   * - Held passes: codes and errors (ppm)
+     - 7026 +6033, 6917 +180
+     - 5038 +10 605, 4846 +905, 4828 −84
+     - 3007 +7506 (not settled), 2941 +268, 2939 +106
+   * - Held CPU (min) and CPU a held cycle (s)
+     - 8.8, 35.9
+     - 20.5, 33.7
+     - 15.1, 35.8
+   * - k_dco: DC estimate and secant of the passes (MHz a code)
+     - 0.276, 0.268
+     - 0.276, 0.275
+     - 0.565, 0.544
+   * - CPU a closed cycle (s)
+     - 36.4
+     - 29.2
+     - 33.7
+   * - Closed run CPU (min)
+     - 49.0
+     - 32.7
+     - 48.6
+   * - Bench CPU (min)
+     - 69.8
+     - 69.3
+     - 71.1 (63.6 on the first attempt's fit)
+
+The closed transistor loop gave the figures below in the same runs. Every
+one is within its limit (lock 40 cycles, hold 1 LSB, model agreement 20 %,
+code agreement 1 LSB), but the bench refused the run at ss_m40c because its
+first compared edge led by 18.93 ps, outside its own 20 ± 1 ps start rule
+(see the note on the cold-corner runs). The lock transients are
+doc/plots/lock_tt_25c.png and lock_ss_125c.png.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_25c
+     - ss_125c
+     - ss_m40c
+   * - preset_error_ppm
+     - +180 (code 6917)
+     - −84 (code 4828)
+     - +106 (code 2939)
+   * - start_error_ps
+     - 19.30
+     - 19.99
+     - 18.93
+   * - lock_cycles
+     - 26
+     - 8
+     - 29
+   * - tdc_hold_lsb
+     - 0.49
+     - 0.63
+     - 0.65
+   * - code_agreement_lsb
+     - 0.80 (thresholds at 2 ps)
+     - 0.90
+     - 0.65
+   * - model_error_pct
+     - 10.9
+     - 10.6
+     - 14.5
+   * - power_mw
+     - 3.12
+     - 1.76
+     - 1.52
+   * - dcr_toggles_per_cycle
+     - 1.11
+     - 1.60
+     - 1.00
+
+The gains use the DC estimate's k_dco, which the secant of the held passes
+matched within 3 % at tt_25c and 4 % at ss_m40c, and within 1 % at ss_125c.
+The secant at ss_m40c is taken from its first and last passes as the bench
+now does; that run printed the secant of its last two passes, 0.405 MHz over
+two codes, which the windows' scatter dominates.
+The bench stays above its budget of 25 to 30 core-minutes a corner. The
+closed run alone is 57 to 60 cycles at about 30 s, and the held passes at the
+slow corners need 25 to 36 cycles, because the deck drifts by 20 to 40 ppm a
+period for its first 20 to 30 ns there.

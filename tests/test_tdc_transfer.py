@@ -215,3 +215,21 @@ def test_cycle_codes_read_at_next_edge():
 def test_tdc_curve_unknown_corner_raises(tmp_path):
     with pytest.raises(KeyError):
         tdc.tdc_curve("no_such_corner", tmp_path)
+
+
+def test_deck_takes_the_loop_decks_step_and_options():
+    text = tdc.deck([0.0, 1.0], "tt_25c", "", max_step_ps=6, options="abstol=1e-10 klu")
+    lines = text.splitlines()
+    assert ".options method=trap abstol=1e-10 klu" in lines
+    assert next(line for line in lines if line.startswith(".tran")).split()[4] == "6p"
+    default = tdc.deck([0.0, 1.0], "tt_25c", "")
+    assert next(line for line in default.splitlines() if line.startswith(".tran")).split()[4] == \
+        f"{tdc.MAX_STEP_PS:g}p"
+
+
+def test_deck_drops_the_source_resistors_on_request():
+    names = lambda text: {line.split()[0] for line in text.splitlines() if line.strip()}
+    direct = names(tdc.deck([0.0], "tt_25c", "", source_ohms=0))
+    assert "Rref" not in direct and "Rdiv" not in direct and {"Vrefin", "Vdivin"} <= direct
+    default = names(tdc.deck([0.0], "tt_25c", ""))
+    assert {"Rref", "Rdiv"} <= default and "Vrefin" not in default
