@@ -129,39 +129,6 @@ def worst_sensitivity(values):
     return max(abs(value) for value in values)
 
 
-def boundary_codes(row):
-    """Codes around the step into a row: a column step and seven fine steps just below it."""
-    if isinstance(row, bool) or not isinstance(row, int) or not 1 <= row <= ROWS:
-        raise ValueError(f"row {row!r} outside 1..{ROWS}")
-    first = 256 * row
-    return first - 9, first - 8, first - 1, first
-
-
-def boundary_steps(row, currents):
-    """Row and column steps into a row, in fine codes, from the net current into VRING at each code.
-
-    currents maps code to DCR current less shunt current at one VRING and vg.
-    The column step (256r - 9 to 256r - 8) and the row step (256r - 1 to 256r)
-    each turn seven fine cells off, so with a row of exactly 32 columns the two
-    are equal.
-    """
-    codes = boundary_codes(row)
-    missing = [code for code in codes if code not in currents]
-    if missing:
-        raise ValueError(f"row {row}: no current at codes {missing}")
-    for code in codes:
-        value = currents[code]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"row {row}: bad current {value!r} at code {code}")
-    column_before, column_after, row_before, row_after = (currents[code] for code in codes)
-    fine = (row_before - column_after) / 7
-    if not fine > 0:
-        raise ValueError(f"row {row}: the fine cells do not raise the current")
-    column = (column_after - column_before) / fine
-    step = (row_after - row_before) / fine
-    return {"row_fine": step, "column_fine": column, "excess_fine": step - column}
-
-
 def next_code(points, target=F_TARGET_HZ):
     """Next code to try, by regula falsi on (code, frequency) with a rising curve.
 
@@ -739,7 +706,7 @@ def row_steps(corner, workdir, dividers=range(10, 17)):
         band, code, run = find_code(corner, workdir, state, divider * REFERENCE_HZ)
         row = code // 256
         rows = [r for r in (row, row + 1) if 1 <= r <= ROWS]
-        codes = sorted({c for r in rows for c in boundary_codes(r)})
+        codes = sorted({c for r in rows for c in dco.boundary_codes(r)})
         log = spice.run(row_step_deck(corner, codes, run["vring_v"], run["vg_v"]), workdir, f"row_step_n{divider}")
         currents = require(spice.figures(log), [f"i_net_{c}" for c in codes], f"row_step_n{divider}")
         currents = {c: currents[f"i_net_{c}"] for c in codes}
@@ -749,10 +716,10 @@ def row_steps(corner, workdir, dividers=range(10, 17)):
         results[f"n{divider}_drop_v"] = spice.corner(corner)["vdd"] - run["vring_v"]
         for side, r in zip(("into", "out"), (row, row + 1)):
             if r in rows:
-                steps = boundary_steps(r, currents)
+                steps = dco.boundary_steps(r, currents)
                 results[f"n{divider}_{side}_row_fine"] = steps["row_fine"]
                 results[f"n{divider}_{side}_column_fine"] = steps["column_fine"]
-                results[f"n{divider}_{side}_excess_fine"] = steps["excess_fine"]
+                results[f"n{divider}_{side}_excess_fine"] = steps["error_fine"]
     excess = [abs(v) for name, v in results.items() if name.endswith("_excess_fine")]
     if not excess:
         raise ValueError("no row boundary measured")

@@ -145,23 +145,23 @@ The table gives each finding, its fix and the test or run that now covers it.
    * - R17
      - The DCO drifted after its start, and each bench read it at another time.
      - Major
-     - Off band-capacitor plates held at 0.55 of their band line through 100 kohm; frequencies read once two 1 ns windows agree within 50 ppm (bench/settle.py), one settled 5 GHz search shared by the supply and loop benches; the loop deck held in reset until settled and its preset corrected within 200 ppm.
-     - Loop bench prints preset_error_ppm; project row settle_drift (pending: the dco bench's settled rows do not complete yet).
+     - Off band-capacitor plates held at 0.55 of their band line through 100 kohm; frequencies read once two windows agree within 50 ppm (bench/settle.py). The settled 5 GHz search starts from a DC estimate of the lock point (bench/estimate.py) and needs two or three settled runs; the dco and supply benches run it for themselves, the model bench checks its own code, and the loop bench's held passes are its settled search on the whole deck, correcting the preset within 200 ppm.
+     - Loop bench prints preset_error_ppm; project row settle_drift at every corner in the dco bench (worst 84.9 ppm against 100).
    * - R18
      - The DCR's row step at the typical lock code was about 11 fine codes, and the modulator toggled a row every cycle near a boundary.
      - Blocker
      - No companion: a DCR row is exactly 32 column fins and a shunt row exactly 32 column shunt units, every column carrying its own unit; the fine bank is 15 cells and the modulator dithers it alone, moving the coarse count with hysteresis.
-     - Supply bench's DC row-step reading (at most 0.037 fine codes over five corners); project row row_step_match (pending in sign-off); dsm2 bench and the closed-loop RTL case with no row or column toggle in lock; loop bench prints dcr_toggles_per_cycle.
+     - Project row row_step_match in the dco bench at every corner, a DC reading of the network at the settled operating point of each N's lock code (worst 0.039 fine codes against 2), checked once against a settled transient pair at tt_25c; dsm2 bench and the closed-loop RTL case with no row or column toggle in lock; loop bench prints dcr_toggles_per_cycle (1.0 to 1.6).
    * - R19
      - The supply row was judged at another code than the loop's.
      - Major
      - supply.sensitivity is the worst of the settled 5 GHz code and the first and last columns of its row.
-     - Row supply_sensitivity at every corner (met, 0.031 to 0.094 %/%).
+     - Row supply_sensitivity at every corner (met on the low-noise SSA, 0.013 to 0.107 %/%), and the planted fault ssa_replica_length on that row.
    * - R20
      - The dco bench's lock-code figures were not at the lock frequency.
      - Major
      - lock_code iterates to within 1000 ppm and refuses a point outside.
-     - tests/test_settle.py; the dco bench's per-N rows run only with --lock-rows until they complete.
+     - tests/test_settle.py; the dco bench prints each N's lock code with its settled frequency in every sign-off run.
    * - R21
      - The loop bench set its gains from a nominal 3 ps LSB at every corner.
      - Major
@@ -176,4 +176,4 @@ The table gives each finding, its fix and the test or run that now covers it.
      - The CPU record was three times too high, and CI had no core budget.
      - Major
      - CPU records state the machine's load; the loop bench records its CPU a closed cycle.
-     - The loop CPU record (section 5 of the closed-loop bench's document), with the whole sign-off run's core-minutes; the 200 core-minute budget is not met yet (pending list).
+     - The loop CPU record (sections 7 and 8 of the closed-loop bench's document), with the whole sign-off run's core-minutes. A closed cycle still costs 29 to 36 s, because the deck needs its 4 ps step, so neither the 20 s cycle nor the 200 core-minute budget is met (pending list).

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from bench import supply
+from bench import dco, supply
 from tests.test_supply_measure import FAKE_NETLIST
 
 
@@ -67,57 +67,8 @@ def net_currents(row, column_ua, fine_ua, row_extra_ua=0.0, start_ua=4000.0):
     after_column = low + column_ua - 7 * fine_ua
     before_row = after_column + 7 * fine_ua
     after_row = before_row + column_ua - 7 * fine_ua + row_extra_ua
-    codes = supply.boundary_codes(row)
+    codes = dco.boundary_codes(row)
     return {code: value * 1e-6 for code, value in zip(codes, (low, after_column, before_row, after_row))}
-
-
-def test_boundary_codes_known_answer():
-    assert supply.boundary_codes(27) == (6903, 6904, 6911, 6912)
-
-
-@pytest.mark.parametrize("row", [0, supply.ROWS + 1, 2.0, True])
-def test_boundary_codes_refuse_bad_rows(row):
-    with pytest.raises(ValueError):
-        supply.boundary_codes(row)
-
-
-def test_boundary_steps_equal_for_a_matched_row():
-    steps = supply.boundary_steps(27, net_currents(27, column_ua=3.5, fine_ua=0.4))
-    assert steps["column_fine"] == pytest.approx(3.5 / 0.4 - 7)
-    assert steps["row_fine"] == pytest.approx(3.5 / 0.4 - 7)
-    assert steps["excess_fine"] == pytest.approx(0.0, abs=1e-9)
-
-
-def test_boundary_steps_sign_of_a_heavy_and_a_light_row():
-    # a row that carries a fine unit's worth too much, and one too little
-    heavy = supply.boundary_steps(10, net_currents(10, 3.5, 0.4, row_extra_ua=0.8))
-    light = supply.boundary_steps(10, net_currents(10, 3.5, 0.4, row_extra_ua=-0.8))
-    assert heavy["excess_fine"] == pytest.approx(2.0)
-    assert light["excess_fine"] == pytest.approx(-2.0)
-
-
-def test_boundary_steps_scale_with_the_fine_unit():
-    # halving the fine unit doubles every step counted in fine codes
-    coarse = supply.boundary_steps(5, net_currents(5, 3.6, 0.4, row_extra_ua=0.4))
-    fine = supply.boundary_steps(5, net_currents(5, 3.6, 0.2, row_extra_ua=0.4))
-    assert coarse["excess_fine"] == pytest.approx(1.0)
-    assert fine["excess_fine"] == pytest.approx(2.0)
-
-
-def test_boundary_steps_refuse_missing_or_garbled_currents():
-    currents = net_currents(8, 3.5, 0.4)
-    with pytest.raises(ValueError):
-        supply.boundary_steps(8, {code: value for code, value in currents.items() if code != 2048})
-    with pytest.raises(ValueError):
-        supply.boundary_steps(8, {**currents, 2047: math.nan})
-    with pytest.raises(ValueError):
-        supply.boundary_steps(9, currents)
-
-
-def test_boundary_steps_refuse_falling_fine_cells():
-    currents = net_currents(8, 3.5, -0.4)
-    with pytest.raises(ValueError):
-        supply.boundary_steps(8, currents)
 
 
 # ---------------------------------------------------------------------------
@@ -131,7 +82,7 @@ def fake_netlist(monkeypatch):
 
 
 def test_row_step_deck_one_copy_a_code(fake_netlist):
-    codes = supply.boundary_codes(27)
+    codes = dco.boundary_codes(27)
     deck = supply.row_step_deck("tt_25c", codes, 0.52, 0.336)
     for code in codes:
         dcr = next(line for line in deck.splitlines() if line.startswith(f"Xdcr{code} ")).split()[1:-1]
