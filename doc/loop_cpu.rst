@@ -509,3 +509,74 @@ The bench stays above its budget of 25 to 30 core-minutes a corner. The
 closed run alone is 57 to 60 cycles at about 30 s, and the held passes at the
 slow corners need 25 to 36 cycles, because the deck drifts by 20 to 40 ppm a
 period for its first 20 to 30 ns there.
+
+9 Sign-off run of f7dd03b
+=========================
+
+The whole configuration was run by ``.ci/run`` on a fresh clone of commit
+f7dd03b, with ``signoff run`` taking eight jobs at a time on an eight-core
+machine (load 4 to 9 from ``uptime``; one short-deck investigation shared it
+for part of the hour). The figures are each bench's own CPU record, which
+counts its ngspice and Icarus children. The spec stage took 70 minutes of
+wall time and the whole run about 85.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 57.9
+     - about 6, stopped at its first held pass
+     - 47.2
+     - about 8, stopped at its first held pass
+     - 48.0, refused for its code agreement
+     - about 167
+   * - dco
+     - 12.8
+     - 7.6
+     - 7.3
+     - 12.4
+     - 12.5
+     - 52.6
+   * - supply
+     - 10.3
+     - 10.3
+     - 10.1
+     - 7.1
+     - 6.9
+     - 44.7
+   * - model
+     - 2.2
+     - 3.0
+     - 2.8
+     - 2.6
+     - 2.6
+     - 13.1
+   * - logic
+     - 1.2
+     -
+     -
+     -
+     -
+     - 1.2
+
+The loop bench's parts were: fit 4.0 to 7.9 minutes (DC estimate and TDC
+bench, rerun at 2 ps at tt_25c and ff_m40c), held passes 5.2 to 11.9, and the
+closed run 33 to 45 at 28.4 s (ss_125c), 29.9 s (ff_125c) and 32.5 s (tt_25c)
+a closed cycle. The spec stage took about 279 core-minutes, and the faults
+(the supply fault at five corners, the model fault at two and the logic
+fault) about 53 more, so the run took about 330 core-minutes. With the cold
+corners' loops run whole it would take about 430. A two-core machine would
+need about 165 minutes for this run, over CI's 120, so the budget of 200
+core-minutes is not met. The loop's fits took 4 to 8 core-minutes a corner
+against 26 to 74 in the run of section 7, and the supply bench 45
+core-minutes against 153, while the dco bench grew from 37 to 53 with its
+settled rows. The loop's closed cycles, about 30 s each for 55 to 75 cycles a
+corner, are now most of what is left.

@@ -16,30 +16,30 @@ The design is pre-layout: every block is a hand-written SPICE subcircuit on the 
 
 ## 1 Results
 
-The table gives each row of the specification that has a bench, with its figure at the worst corner and the run that made it. Figures marked schematic come from hand-written SPICE blocks with wire loads and kit interface cells from the kit's CDL, with the logic co-simulated where the loop is closed. Figures marked model come from the edge-by-edge loop model and the z-domain analysis, fed by block runs at the same corner. Nothing is drawn, so no figure is from an extracted layout. Rows not met or not built yet are listed in `signoff/pending`.
+The table gives each row of the specification that has a bench, with its figure at the worst corner and the run that made it. Figures marked schematic come from hand-written SPICE blocks with wire loads and kit interface cells from the kit's CDL, with the logic co-simulated where the loop is closed. Figures marked model come from the edge-by-edge loop model and the z-domain analysis, fed by block runs at the same corner. Nothing is drawn, so no figure is from an extracted layout. The sign-off run named in the table is `.ci/run` on a fresh clone of commit f7dd03b. Rows not met or not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| range_low | at most 3.125 GHz | 2.814 GHz (ff_125c) | bench dco, five corners, sign-off run, schematic |
-| range_high | at least 5.0 GHz | 5.683 GHz (ss_125c) | bench dco, five corners, sign-off run, schematic |
-| band_overlap | at least 10 % | 49.2 % (ss_125c) | bench dco, five corners, sign-off run, schematic |
-| supply_sensitivity | at most 0.15 %/% | 0.094 %/% (ff_m40c), 0.042 at tt_25c | bench supply, sign-off run at four corners; ss_m40c from `signoff sim` (0.031 %/%), because the sign-off run stopped it at its 45-minute limit; schematic |
-| lock_typical | at most 40 cycles | 9 cycles (tt_25c) | bench loop, tt_25c, sign-off run, schematic with the logic co-simulated |
-| hold_typical | at most 1 LSB | 0.54 LSB (tt_25c) | bench loop, tt_25c, sign-off run, schematic with the logic co-simulated |
-| power | at most 30 mW | 2.95 mW (tt_25c, every analog block, the interface cells and the reference buffer) | bench loop, tt_25c, sign-off run, schematic |
-| lock, hold | every corner | 9 cycles and 0.54 LSB at tt_25c; at ff_125c 20 cycles and 0.96 LSB, but the run was refused because the TDC code and the edge error differed by 1.25 LSB; no lock figure at ss_125c, ss_m40c and ff_m40c; unmet (ss_125c locked in 6 cycles, 0.60 LSB, in a standalone run of the same bench) | bench loop, five corners, sign-off run, schematic with the logic co-simulated |
-| model_agreement | at most 20 % | 7.3 % at tt_25c (11.6 % at ss_125c in a standalone run); not measured at the other corners, unmet | bench loop against model/loop.py from the same start, sign-off run |
-| bandwidth_low | at least 16 MHz | 18.25 MHz (ss_125c) | bench model, five corners, sign-off run, model fed by schematic block runs |
-| bandwidth_high | at most 24 MHz | 19.52 MHz (ss_m40c) | bench model, five corners, sign-off run, model |
-| phase_margin | at least 50 degrees | 57.25 degrees (ss_m40c) | bench model, five corners, sign-off run, model |
+| range_low | at most 3.125 GHz | 2.812 GHz (ff_125c) | bench dco, five corners, sign-off run, schematic |
+| range_high | at least 5.0 GHz | 5.668 GHz (ss_125c) | bench dco, five corners, sign-off run, schematic |
+| band_overlap | at least 10 % | 49.0 % (ss_125c) | bench dco, five corners, sign-off run, schematic |
+| supply_sensitivity | at most 0.15 %/% | 0.107 %/% (ff_m40c), 0.013 at tt_25c | bench supply, five corners, sign-off run, schematic |
+| lock_typical | at most 40 cycles | 28 cycles (tt_25c) | bench loop, tt_25c, sign-off run, schematic with the logic co-simulated |
+| hold_typical | at most 1 LSB | 0.45 LSB (tt_25c) | bench loop, tt_25c, sign-off run, schematic with the logic co-simulated |
+| power | at most 30 mW | 3.12 mW (tt_25c, every analog block, the interface cells and the reference buffer) | bench loop, tt_25c, sign-off run, schematic |
+| lock, hold | every corner | 28 cycles and 0.45 LSB at tt_25c, 7 cycles and 0.62 LSB at ss_125c; at ff_125c 24 cycles and 1.008 LSB in a run refused because the TDC code and the edge error differed by 1.24 LSB; the held deck stopped before release at ss_m40c and ff_m40c; unmet | bench loop, five corners, sign-off run, schematic with the logic co-simulated |
+| model_agreement | at most 20 % | 10.6 % at tt_25c, 8.4 % at ss_125c (3.7 % at ff_125c in the refused run); not measured at the cold corners, unmet | bench loop against model/loop.py from the same start, sign-off run |
+| bandwidth_low | at least 16 MHz | 18.09 MHz (ss_m40c) | bench model, five corners, sign-off run, model fed by schematic block runs |
+| bandwidth_high | at most 24 MHz | 19.41 MHz (ff_125c) | bench model, five corners, sign-off run, model |
+| phase_margin | at least 50 degrees | 57.22 degrees (ff_m40c) | bench model, five corners, sign-off run, model |
 | cold_start | 0 failed runs | 0 at every corner, N = 10 to 16 | bench model, five corners, sign-off run, logic under Icarus around the model |
-| random_jitter | at most 5 ps | 13.28 ps (ss_125c), unmet; 9.41 at ff_m40c | bench model, five corners, sign-off run, estimate from .noise and the ISF |
-| ripple_jitter | at most 8 ps | 1.88 ps (ss_125c) | bench model, ss_m40c and ss_125c, sign-off run, model |
-| ripple_ratio | at most 0.333 | 0.027 (ss_125c) | bench model, ss_m40c and ss_125c, sign-off run, model |
+| random_jitter | at most 5 ps | 2.92 ps (ss_125c) | bench model, five corners, sign-off run, estimate from .noise and the ISF |
+| ripple_jitter | at most 8 ps | 2.40 ps (ss_125c) | bench model, ss_m40c and ss_125c, sign-off run, model |
+| ripple_ratio | at most 0.333 | 0.034 (ss_125c) | bench model, ss_m40c and ss_125c, sign-off run, model |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0 of 31 cases, 0 unknown bits | bench logic, sign-off run, RTL under Icarus |
 | (project) startup_latched | at least 1.0 | 2.05 (ss_125c) | bench dco, five corners, sign-off run, schematic |
-| (project) row_step_match | at most 2 fine codes | not measured in sign-off, unmet; 0.037 at most from the supply bench's DC reading | bench supply `--row-steps`, five corners, standalone, schematic |
-| (project) settle_drift | at most 100 ppm | not measured in sign-off, unmet; +51 and −61 ppm at tt_25c and ss_125c | bench dco `--lock-rows`, N = 16 runs, standalone, schematic |
+| (project) row_step_match | at most 2 fine codes | 0.039 (ss_125c) | bench dco, five corners, sign-off run, schematic, DC reading at the settled operating point |
+| (project) settle_drift | at most 100 ppm | 84.9 ppm (tt_25c) | bench dco, five corners, sign-off run, schematic |
 | (plan) bandwidth, margin | 16 to 24 MHz, at least 50 degrees | 19.4 MHz, 57.5 degrees at the design gains | model, z-domain analysis (pytest), no corner |
 
 The random-jitter figures are estimates from .noise at the ring's bias points weighted by its impulse sensitivity function and from .noise of the DCR, shunt and SSA on VRING, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference is taken as noiseless. The mismatch bench, the logic's OpenROAD flow and the wire-load report are not built yet.
@@ -49,7 +49,7 @@ The random-jitter figures are estimates from .noise at the ring's bias points we
 Two commands cover normal use. The first runs the closed loop on transistors at the typical corner and prints its figures; the second runs the tests.
 
 ```
-make loop          # closed transistor loop at tt_25c, about 70 minutes of CPU: lock_cycles, tdc_hold_lsb, power_mw
+make loop          # closed transistor loop at tt_25c, about 60 minutes of CPU: lock_cycles, tdc_hold_lsb, power_mw
 make test          # pytest: measurements, z-domain analysis, loop model, logic under Icarus
 ```
 
@@ -59,7 +59,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. The whole transistor loop locks at tt_25c in the sign-off run (9 cycles from a 20 ps error, held within 0.54 LSB, 2.95 mW), and the repairs of the loop filter, the DCR's rows and the deck's start are in. It does not lock at every corner yet: at ss_125c the held deck did not meet its 50 ppm settling rule in the sign-off run although it locked in a standalone run, at ss_m40c the second held pass finds no operating point, at ff_m40c the held pass stops on its time step, and at ff_125c the loop locked in 20 cycles but its TDC code and edge error differed by 1.25 LSB, so the run was refused. The model rows are met at every corner except random jitter (13.3 ps at ss_125c, model bench in the sign-off run), which the SSA's output noise sets; a quieter SSA has been tried but not yet run at every corner. The sign-off run takes about 550 core-minutes (doc/loop_cpu.rst, section 7), most of it in the settled code searches of the loop and supply benches, far over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. In the sign-off run of commit f7dd03b (fresh clone, `.ci/run`) the whole transistor loop locks at tt_25c (28 cycles from a 20 ps error, held within 0.45 LSB, 3.12 mW) and at ss_125c (7 cycles, 0.62 LSB). At ff_125c it locked in 24 cycles, but its hold of 1.008 LSB is over the limit and its TDC code and edge error differed by 1.24 LSB, so the run was refused. At the cold corners the held deck stopped before release: at ss_m40c its first pass found no operating point, and at ff_m40c its time step collapsed at 0.16 ns. Short runs traced the ff_m40c stop to the bare outputs of the spare phase buffers; that fix is not in the product yet. Every model row is met at all five corners with the low-noise SSA, including random jitter (2.92 ps at ss_125c), and so are the supply, range and project rows. The sign-off run takes about 330 core-minutes (doc/loop_cpu.rst, section 9), most of it in the loop bench's closed cycles at about 30 s each, over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 

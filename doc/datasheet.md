@@ -27,41 +27,39 @@ spice/kavrel_top.sp joins them with 77 INVx1 and 15 BUFx2 kit cells, ten acbufs 
 
 The loop is type II with one reference cycle of latency. Its gains are set in the z-domain: with alpha = 0.197 and beta = 0.0095 (TDC LSB normalised) the model gives a crossover of 10.3 MHz, a closed-loop bandwidth of 19.4 MHz and a phase margin of 57.5 degrees, with a 300 MHz VRING pole (model/zdomain.py, pytest). The transistor benches set their register gains from the TDC LSB and DCO gain measured at their own corner, as gain normalisation would. A saturated TDC reaches the integrator only from the eighth saturated cycle of one sign, so a 20 ps start does not wind it up while a frequency error is never left standing, and the integrator holds at the code clamps.
 
-The transistor loop starts held in reset at a preset code that its own held passes correct to within 200 ppm of 5 GHz once two one-period windows agree within 50 ppm, and is released with a 20 ps error placed by edge times. In the sign-off run at tt_25c (bench loop, schematic, logic co-simulated) the preset sat 3 ppm from 5 GHz after two passes, the loop locked in 9 cycles, held the edge error within 0.54 LSB over the next 16 cycles, and toggled 1.7 DCR lines a cycle in lock. The lock transient of a standalone run of the same bench at tt_25c, which locked in 9 cycles as well, is doc/plots/lock_tt_25c.png. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 7.3 % of the 20 ps step over 40 cycles.
+The transistor loop starts held in reset at a preset code. Its first guess is a DC estimate of the lock point from the ring's curves and the DCR network's currents (bench/estimate.py), and the deck's own held passes then correct it to within 200 ppm of 5 GHz, each read once two windows of two reference periods agree within 50 ppm. The loop is released with a 20 ps error placed by edge times. In the sign-off run of commit f7dd03b at tt_25c (bench loop, schematic, logic co-simulated) the preset sat 182 ppm from 5 GHz after two passes, the loop locked in 28 cycles, held the edge error within 0.45 LSB over the next 16 cycles, and toggled 1.4 DCR lines a cycle in lock. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 10.6 % of the 20 ps step over 40 cycles. The lock transient is doc/plots/lock_tt_25c.png. At tt_25c the loop undershoots to about −7 ps near cycle 16 and returns slowly, so lock takes 28 cycles there against 7 at ss_125c.
 
 ## 4 Results
 
-The table gives the figures of the sign-off run, at tt_25c and at the worst corner. Transistor figures are from the schematic with wire loads; model figures are from the edge-by-edge model and the z-domain analysis fed by block runs at the same corner.
+The table gives the figures of the sign-off run at tt_25c and at the worst corner. Transistor figures are from the schematic with wire loads; model figures are from the edge-by-edge model and the z-domain analysis fed by block runs at the same corner.
 
 | Quantity | tt_25c | Worst corner | Run |
 |---|---|---|---|
-| Lowest frequency, band 0 at code 0 (GHz) | 1.936 | 2.814 (ff_125c), limit 3.125 | bench dco, five corners, sign-off run |
-| Highest frequency, band 3 at code 8191 (GHz) | 8.664 | 5.683 (ss_125c), limit 5.0 | bench dco, five corners, sign-off run |
-| Least band overlap | 72.8 % | 49.2 % (ss_125c), limit 10 % | bench dco, five corners, sign-off run |
+| Lowest frequency, band 0 at code 0 (GHz) | 1.936 | 2.812 (ff_125c), limit 3.125 | bench dco, five corners, sign-off run |
+| Highest frequency, band 3 at code 8191 (GHz) | 8.610 | 5.668 (ss_125c), limit 5.0 | bench dco, five corners, sign-off run |
+| Least band overlap | 72.5 % | 49.0 % (ss_125c), limit 10 % | bench dco, five corners, sign-off run |
 | Ring swing after a latched start (V/V) | 2.08 | 2.05 (ss_125c) | bench dco, five corners, sign-off run |
-| Supply sensitivity, shunt on, worst of the 5 GHz code and its row's ends (%/%) | 0.042 | 0.094 (ff_m40c), limit 0.15 | bench supply, sign-off run at four corners; ss_m40c (0.031) from `signoff sim` |
-| Supply sensitivity, shunt off (%/%) | 2.23 | 1.75 to 2.48 | bench supply |
+| Row step against a column step, each N's lock row, both sides (fine codes) | 0.002 | 0.039 (ss_125c), limit 2 | bench dco, five corners, sign-off run, DC reading at the settled operating point |
+| Drift after two-window settling, each band's 5 GHz code (ppm) | 84.9 | 84.9 (tt_25c), limit 100 | bench dco, five corners, sign-off run |
+| Supply sensitivity, shunt on, worst of the 5 GHz code and its row's ends (%/%) | 0.013 | 0.107 (ff_m40c), limit 0.15 | bench supply, five corners, sign-off run |
+| Supply sensitivity, shunt off (%/%) | 2.22 | 1.75 to 2.49 | bench supply, standalone runs |
 | TDC LSB (ps) | 2.92 | 1.75 (ff_m40c) to 4.79 (ss_125c) | the TDC transfer inside the loop bench's fits, sign-off run |
-| Lock from a 20 ps error (cycles) | 9 | see section 5 | bench loop, sign-off run |
-| Hold after lock (LSB) | 0.54 | see section 5 | bench loop, sign-off run |
-| Power in lock, every analog block with the interface cells (mW) | 2.95 | | bench loop, sign-off run |
-| Model against transistors, phase step (%) | 7.3 | | bench loop, sign-off run |
-| Bandwidth after normalisation, N = 10 to 16 (MHz) | 18.3 to 19.2 | 18.25 to 19.52 | bench model, five corners (model) |
-| Phase margin (degrees) | 57.3 | 57.25 (ss_m40c) | bench model, five corners (model) |
+| Lock from a 20 ps error (cycles) | 28 | 7 at ss_125c; see section 5 for the other corners, limit 40 | bench loop, sign-off run |
+| Hold after lock (LSB) | 0.45 | 0.62 at ss_125c; 1.008 at ff_125c in a refused run, limit 1 | bench loop, sign-off run |
+| Power in lock, every analog block with the interface cells (mW) | 3.12 | 3.97 (ff_125c), limit 30 | bench loop, sign-off run |
+| Model against transistors, phase step (%) | 10.6 | 8.4 at ss_125c, limit 20 | bench loop, sign-off run |
+| Bandwidth after normalisation, N = 10 to 16 (MHz) | 18.59 to 19.14 | 18.09 (ss_m40c) to 19.41 (ff_125c) | bench model, five corners (model) |
+| Phase margin (degrees) | 57.3 | 57.2 (ff_m40c) | bench model, five corners (model) |
 | Cold starts failed, N = 10 to 16 | 0 | 0 | bench model, five corners (logic under Icarus around the model) |
-| Random jitter, 10 kHz to 40 MHz (ps, estimate) | 11.6 | 13.3 (ss_125c), limit 5 | bench model, five corners (estimate from .noise and the ISF) |
-| Ripple jitter, 10 mVpp at 1 MHz (ps) | 1.46 | 1.88 (ss_125c), limit 8 | bench model (model) |
-| Ripple ratio, shunt on over off | 0.019 | 0.027 (ss_125c), limit 0.333 | bench model (model) |
+| Random jitter, 10 kHz to 40 MHz (ps, estimate) | 2.28 | 2.92 (ss_125c), limit 5 | bench model, five corners (estimate from .noise and the ISF) |
+| Ripple jitter, 10 mVpp at 1 MHz (ps) | 0.49 | 2.40 (ss_125c), limit 8 | bench model, ss_m40c and ss_125c (model); 2.90 at ff_m40c |
+| Ripple ratio, shunt on over off | 0.006 | 0.034 (ss_125c), limit 0.333 | bench model (model); 0.038 at ff_m40c |
 | Logic bench | 0 of 31 failed, 0 unknown bits | | bench logic (RTL under Icarus) |
 
-Every transistor figure is from the schematic with wire loads, and the sign-off run is `signoff run signoff/kavrel.toml` on a fresh clone. The random-jitter figures are estimates from .noise at the ring's bias points weighted by its impulse sensitivity function and from .noise of the DCR, shunt and SSA on VRING; the reference is taken as noiseless.
+Every transistor figure is from the schematic with wire loads, and the sign-off run is `signoff run signoff/kavrel.toml` on a fresh clone. The random-jitter figures are estimates from .noise at the ring's bias points weighted by its impulse sensitivity function and from .noise of the DCR, shunt and SSA on VRING; the reference is taken as noiseless. Most of the random jitter is the SSA's output noise reaching VRING (2.75 of 2.92 ps at ss_125c), after its divider went to 3 kΩ and its OTA to 110 µA (doc/notes/ssa-noise-attempt-3.md).
 
 ## 5 Known limits
 
-The loop does not lock at every corner yet. At ss_125c the held deck's one-period windows wander by 30 to 90 ppm, so its 50 ppm settling rule failed in the sign-off run, although a standalone run of the same bench locked in 6 cycles with a hold of 0.60 LSB (doc/notes/loop-held-settle-ss125c.md). At ss_m40c the second held pass finds no operating point, and at ff_m40c the first held pass stops at 0.29 ns on its 4 ps time step (doc/notes/loop-cold-corner-runs.md). At ff_125c the loop locked in 20 cycles and held 0.96 LSB, but the TDC code and the edge error differed by 1.25 LSB, over the 1 LSB the bench allows, so the run was refused. In the deck the TDC's central threshold sits about 2 ps from where the TDC bench puts it, which uses up the agreement margin at the fast hot corner.
+The loop does not lock at every corner yet. At ff_125c it locked in 24 cycles, but it held only within 1.008 LSB and its TDC code and edge error differed by 1.24 LSB, over the 1 LSB the bench allows, so the run was refused; taking the TDC thresholds at the deck's own 4 ps step did not close that gap (doc/notes/loop-code-agreement-ff125c.md). At ss_m40c the first held pass found no operating point at code 3016, although a standalone run at code 3007 locked in 29 cycles and was refused only for a start 0.07 ps outside its 20 ± 1 ps rule. At ff_m40c the held pass stops within its first nanosecond because the bare outputs of the spare phase buffers switch faster than a 4 ps step can follow (doc/notes/loop-cold-corner-runs.md). Fixes for both cold corners have been tried in short held decks but are not in the product yet.
 
-Random jitter misses its limit by about 2.7 times at every corner. Almost all of it is the SSA's output noise reaching VRING. An SSA with a 3 kΩ divider and a 110 µA OTA brought it to 2.9 ps at ss_125c and 2.3 ps at tt_25c, but it has not been run at the other corners and is not in the product yet (doc/notes/ssa-noise-attempt-3.md).
-
-The dco bench's settled rows (lock codes of every N, two-sided row steps, drift after settling) do not complete yet, so the project rows row_step_match and settle_drift have no sign-off figure. The DC reading of the supply bench gives row steps within 0.037 fine codes of a column step at every corner.
-
-The loop bench takes 60 to 75 core-minutes a corner and the whole sign-off run about 540 core-minutes, far over the 200 that a two-core machine allows (doc/loop_cpu.rst). The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop bench takes about 70 core-minutes a corner, because the whole deck needs a 4 ps maximum step with trapezoidal integration and then costs 29 to 36 s of CPU a reference cycle (doc/notes/loop-interface-lines.md). The sign-off run takes about 330 core-minutes (doc/loop_cpu.rst), over the 200 that a two-core machine allows. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.

@@ -11,3 +11,7 @@ The TDC bench measures its thresholds at a 2 ps maximum time step, and the close
 ## 3 Fix (not made yet)
 
 Measure the TDC's thresholds for the loop's fits in the deck's own conditions (the same maximum step and the same input edges), or run the deck's TDC at the step its bench uses, and then rerun ff_125c. Until then the rows stand on the pending list with the offset under bench.tdc_step.
+
+## Sign-off run of f7dd03b
+
+With the TDC thresholds taken at the deck's own 4 ps step (LSB 2.33 ps), the loop at ff_125c locked in 24 cycles, but its hold was 1.008 LSB and its TDC code and edge error differed by 1.24 LSB, so the bench refused the run again (schematic, low-noise SSA, model error 3.7 %). Measuring the thresholds at the deck's step did not close the gap, so the offset is not only the step. The TDC bench's load cells have bare outputs, and short runs with 0.6 fF on them let its sweep run at 4 ps at tt_25c; whether that moves the central threshold at ff_125c has not been run.

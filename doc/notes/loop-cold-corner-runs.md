@@ -15,3 +15,7 @@ Every held pass now starts from the first pass's operating point. The lines are 
 ## Start error at ss_m40c
 
 The standalone run at ss_m40c with that fix (third recorded attempt at this corner, after the sign-off run and a first standalone run that stopped at its second pass's operating point) reached lock in 29 cycles, held within 0.65 LSB, and agreed with the model within 14.5 % and with its TDC code within 0.65 LSB. Its first compared edge led the divided edge by 18.93 ps, 0.07 ps outside the bench's 20 ± 1 ps start rule, so the bench refused the run. The release edge is placed 20 ps ahead of a divided edge of the held pass, and the closed run replays that pass exactly until then. The other runs started between 19.30 and 19.99 ps. A likely cause is the PFD's input load on the divided clock, which sees the moved reference edge 20 ps earlier in the closed run than any edge of the held pass, and the correction would be to measure that shift on the first release and move the edge once more. Neither was tried.
+
+## Sign-off run of f7dd03b
+
+In the fresh-clone sign-off run of commit f7dd03b (schematic, low-noise SSA) both cold corners stopped before release again. At ss_m40c the first held pass, at the DC estimate's code 3016, found no operating point: gmin stepping, source stepping and the transient operating point failed, with node xtop.row_n0 named, where the standalone run at code 3007 had found it. At ff_m40c the DC estimate now gave its code (band 0, 2830), and the first held pass stopped at 0.16 ns with the time step too small, the node unrecorded. Short held decks (1 to 3.35 ns) traced the stop at ff_m40c to the bare outputs of the seven spare phase buffers, 0.15 fF each, which switch in about 2 ps there, and then to the divider's first stage. With 0.6 fF on each spare output the ff_m40c held deck ran to 3.2 ns, and tt_25c's windows moved by under 9 ppm. That load and a pass run again at 2 ps when it stops at 4 ps are not in the product yet and have not been through a whole loop run. The start error at ss_m40c was traced in the same way to the reference's PWL corners, which restart ngspice's step, so the replayed pass's time grid moves; a reference source without breakpoints moved the divided edge by 2 fs instead of 610 fs, also not in the product yet. The operating point at ss_m40c's first pass has no fix yet.
