@@ -518,7 +518,8 @@ f7dd03b, with ``signoff run`` taking eight jobs at a time on an eight-core
 machine (load 4 to 9 from ``uptime``; one short-deck investigation shared it
 for part of the hour). The figures are each bench's own CPU record, which
 counts its ngspice and Icarus children. The spec stage took 70 minutes of
-wall time and the whole run about 85.
+wall time, the faults 19, and the whole of ``.ci/run`` 89 minutes, with 317
+minutes of user CPU time by the shell's ``time``.
 
 .. list-table::
    :header-rows: 1
@@ -571,10 +572,10 @@ The loop bench's parts were: fit 4.0 to 7.9 minutes (DC estimate and TDC
 bench, rerun at 2 ps at tt_25c and ff_m40c), held passes 5.2 to 11.9, and the
 closed run 33 to 45 at 28.4 s (ss_125c), 29.9 s (ff_125c) and 32.5 s (tt_25c)
 a closed cycle. The spec stage took about 279 core-minutes, and the faults
-(the supply fault at five corners, the model fault at two and the logic
-fault) about 53 more, so the run took about 330 core-minutes. With the cold
-corners' loops run whole it would take about 430. A two-core machine would
-need about 165 minutes for this run, over CI's 120, so the budget of 200
+(the supply fault at five corners, 33; the model fault at two, 5; the logic
+fault, 1) 39 more, so the run took about 317 core-minutes. With the cold
+corners' loops run whole it would take about 420. A two-core machine would
+need about 160 minutes for this run, over CI's 120, so the budget of 200
 core-minutes is not met. The loop's fits took 4 to 8 core-minutes a corner
 against 26 to 74 in the run of section 7, and the supply bench 45
 core-minutes against 153, while the dco bench grew from 37 to 53 with its

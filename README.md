@@ -59,7 +59,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. In the sign-off run of commit f7dd03b (fresh clone, `.ci/run`) the whole transistor loop locks at tt_25c (28 cycles from a 20 ps error, held within 0.45 LSB, 3.12 mW) and at ss_125c (7 cycles, 0.62 LSB). At ff_125c it locked in 24 cycles, but its hold of 1.008 LSB is over the limit and its TDC code and edge error differed by 1.24 LSB, so the run was refused. At the cold corners the held deck stopped before release: at ss_m40c its first pass found no operating point, and at ff_m40c its time step collapsed at 0.16 ns. Short runs traced the ff_m40c stop to the bare outputs of the spare phase buffers; that fix is not in the product yet. Every model row is met at all five corners with the low-noise SSA, including random jitter (2.92 ps at ss_125c), and so are the supply, range and project rows. The sign-off run takes about 330 core-minutes (doc/loop_cpu.rst, section 9), most of it in the loop bench's closed cycles at about 30 s each, over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. In the sign-off run of commit f7dd03b (fresh clone, `.ci/run`) the whole transistor loop locks at tt_25c (28 cycles from a 20 ps error, held within 0.45 LSB, 3.12 mW) and at ss_125c (7 cycles, 0.62 LSB). At ff_125c it locked in 24 cycles, but its hold of 1.008 LSB is over the limit and its TDC code and edge error differed by 1.24 LSB, so the run was refused. At the cold corners the held deck stopped before release: at ss_m40c its first pass found no operating point, and at ff_m40c its time step collapsed at 0.16 ns. Short runs traced the ff_m40c stop to the bare outputs of the spare phase buffers; that fix is not in the product yet. Every model row is met at all five corners with the low-noise SSA, including random jitter (2.92 ps at ss_125c), and so are the supply, range and project rows. The run caught all three planted faults (the logic's late lock, the SSA's input capacitor on ripple_ratio, the SSA's replica length on supply_sensitivity) and ended SIGNOFF OPEN. The sign-off run takes about 317 core-minutes (doc/loop_cpu.rst, section 9), most of it in the loop bench's closed cycles at about 30 s each, over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 

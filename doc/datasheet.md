@@ -62,4 +62,4 @@ Every transistor figure is from the schematic with wire loads, and the sign-off 
 
 The loop does not lock at every corner yet. At ff_125c it locked in 24 cycles, but it held only within 1.008 LSB and its TDC code and edge error differed by 1.24 LSB, over the 1 LSB the bench allows, so the run was refused; taking the TDC thresholds at the deck's own 4 ps step did not close that gap (doc/notes/loop-code-agreement-ff125c.md). At ss_m40c the first held pass found no operating point at code 3016, although a standalone run at code 3007 locked in 29 cycles and was refused only for a start 0.07 ps outside its 20 ± 1 ps rule. At ff_m40c the held pass stops within its first nanosecond because the bare outputs of the spare phase buffers switch faster than a 4 ps step can follow (doc/notes/loop-cold-corner-runs.md). Fixes for both cold corners have been tried in short held decks but are not in the product yet.
 
-The loop bench takes about 70 core-minutes a corner, because the whole deck needs a 4 ps maximum step with trapezoidal integration and then costs 29 to 36 s of CPU a reference cycle (doc/notes/loop-interface-lines.md). The sign-off run takes about 330 core-minutes (doc/loop_cpu.rst), over the 200 that a two-core machine allows. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop bench takes about 70 core-minutes a corner, because the whole deck needs a 4 ps maximum step with trapezoidal integration and then costs 29 to 36 s of CPU a reference cycle (doc/notes/loop-interface-lines.md). The sign-off run of f7dd03b took about 317 core-minutes (doc/loop_cpu.rst), over the 200 that a two-core machine allows. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
