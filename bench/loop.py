@@ -69,7 +69,7 @@ MODEL_CYCLES    = 40
 EDGE        = 20e-12
 LINE_HOLD   = 40e-12
 LINE_FADE   = 10e-12
-INPUT_LOAD  = "0.6f"
+INPUT_LOAD  = 0.6e-15
 LOGIC_DELAY = "10p"
 DECK_OPTIONS = "abstol=1e-10 klu"
 SUPPLIES     = {"osc": "vdd_osc", "clk": "vdd_clk", "tdc": "vdd_tdc", "if": "vdd_if"}
@@ -240,6 +240,26 @@ def top_ports():
     return words.group(1).replace("+", " ").split()
 
 
+def spare_outputs(text=None):
+    """Outputs of the top's clock buffers that no instance and no port takes."""
+    text = re.sub(r"\n\+", " ", TOP.read_text() if text is None else text)
+    body = re.search(r"^\.subckt\s+kavrel_top\s(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise LoopError("no .subckt kavrel_top in the top netlist")
+    header, *rows = body.group(1).splitlines()
+    ports = set(header.split())
+    instances = [line.split("$")[0].split() for line in rows if line[:1] and line[0] in "Xx"]
+    spare = []
+    for words in instances:
+        if words[-1].lower() != "acbuf":
+            continue
+        output = words[2]
+        taken = any(output in other[1:-1] for other in instances if other is not words)
+        if not taken and output not in ports:
+            spare.append(output)
+    return spare
+
+
 def field_nets():
     """Net of every dout bit."""
     nets = {}
@@ -322,7 +342,7 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
 
     # loads of the logic inputs
     for net in ["early"] + [f"tdc{k}" for k in range(7)] + ["outq"]:
-        lines.append(f"C{net:<6} {net}  0  {INPUT_LOAD}")
+        lines.append(f"C{net:<6} {net}  0  {INPUT_LOAD:g}")
     lines.append("")
 
     # top
@@ -336,7 +356,13 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     if unknown:
         raise LoopError(f"kavrel_top ports {unknown} have no bench net")
     lines.append("Xtop " + " ".join(nets_of[port] for port in ports) + " kavrel_top")
-    lines += ["Cclk    clk     0  3f", "Cstrobe strobe  0  3f", ""]
+    lines += ["Cclk    clk     0  3f", "Cstrobe strobe  0  3f"]
+
+    # The phase buffers that drive no block switch their bare outputs in about
+    # 2 ps at ff_m40c, and trap integration at a 4 ps step failed on the step
+    # after such an edge. Each is given the load of one logic input.
+    lines += [f"Cspare{k:<4} xtop.{net}  0  {INPUT_LOAD:g}" for k, net in enumerate(spare_outputs())]
+    lines.append("")
     if initial:
         lines += [initial, ""]
 
@@ -680,7 +706,7 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
     for step in (MAX_STEP, MAX_STEP / 2):
         try:
             curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", max_step_ps=step * 1e12,
-                                  options=options, source_ohms=0)
+                                  options=options, source_ohms=0, load_farads=INPUT_LOAD)
             break
         except (spice.SimulationError, ValueError) as error:
             if step < MAX_STEP:

@@ -157,6 +157,41 @@ def test_every_phase_carries_the_same_load():
         assert users == sorted(["Xring", "Xmux_clk", "Xmux_strobe", f"Xbuf_ph{k}"])
 
 
+TOP_CASE = """\
+.subckt kavrel_top refin clk vdd vss
++ div
+Xbuf_a  pha  aclk   vdd  vss  acbuf
+Xbuf_b  phb  spare  vdd  vss  acbuf  $ feeds nothing
+Xbuf_c  phc  clk    vdd  vss  acbuf
+Xdiv    aclk div    vdd  vss  divider
+Xinv    refin inner vdd  vss  INVx1_ASAP7_75t_R
+.ends
+"""
+
+
+def test_spare_outputs_are_the_buffer_outputs_nothing_takes():
+    # aclk feeds the divider and clk is a port, so only the middle buffer is spare
+    assert loop.spare_outputs(TOP_CASE) == ["spare"]
+    # a kit cell's unused output is not a phase buffer's
+    assert "inner" not in loop.spare_outputs(TOP_CASE)
+
+
+def test_spare_outputs_of_the_top_are_the_seven_dummy_phases():
+    assert loop.spare_outputs() == [f"dummy{k}" for k in range(1, 8)]
+
+
+def test_spare_outputs_refuse_a_netlist_without_the_top():
+    with pytest.raises(loop.LoopError):
+        loop.spare_outputs(TOP_CASE.replace("kavrel_top", "other_top"))
+
+
+def test_deck_loads_every_spare_phase_output():
+    lines = [line.split() for line in held_deck(None).splitlines() if line.startswith("Cspare")]
+    assert sorted(words[1] for words in lines) == sorted(f"xtop.dummy{k}" for k in range(1, 8))
+    assert all(words[2:] == ["0", f"{loop.INPUT_LOAD:g}"] for words in lines)
+    assert 0.3e-15 < loop.INPUT_LOAD < 1.2e-15
+
+
 # ===========================================================================
 # Start
 # ===========================================================================

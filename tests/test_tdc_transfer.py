@@ -233,3 +233,11 @@ def test_deck_drops_the_source_resistors_on_request():
     assert "Rref" not in direct and "Rdiv" not in direct and {"Vrefin", "Vdivin"} <= direct
     default = names(tdc.deck([0.0], "tt_25c", ""))
     assert {"Rref", "Rdiv"} <= default and "Vrefin" not in default
+
+
+def test_deck_loads_the_load_cells_on_request():
+    loaded = [line.split() for line in tdc.deck([0.0], "tt_25c", "", load_farads=0.6e-15).splitlines()
+              if line.startswith("Cload")]
+    assert [words[1] for words in loaded] == [f"load{k}" for k in range(len(tdc.OUTPUTS))]
+    assert all(words[2:] == ["vss", "6e-16"] for words in loaded)
+    assert not any(line.startswith("Cload") for line in tdc.deck([0.0], "tt_25c", "").splitlines())
