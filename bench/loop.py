@@ -285,6 +285,14 @@ def ref_pwl(edges, edge=EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
+def ref_source(edges, vdd, edge=EDGE):
+    """The same waveform as a function of time for a B source, which sets no breakpoints."""
+    if not (isinstance(vdd, (int, float)) and vdd > 0):
+        raise LoopError(f"supply {vdd!r} is not a positive voltage")
+    points = ref_pwl(edges, edge)[len("pwl("):-1].replace("{vdd}", f"{vdd:.6g}").split()
+    return "pwl(time, " + ", ".join(points) + ")"
+
+
 def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, initial="", options="",
          held=False, levels=None, max_step=None):
     """The closed-loop deck; a held deck stays in reset and records the ring's phase."""
@@ -303,9 +311,12 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     lines.append("")
 
     # reference and reset
-    # sources straight onto the gates, for the same reason as the lines below
+    # A PWL source puts a breakpoint at every corner, where ngspice restarts
+    # its step, so the closed run's moved edge changed the time grid of the
+    # replayed pass and with it the ring's phase by tenths of a picosecond.
+    # The reference is therefore a B source, which keeps the pass's grid.
     reset = "0" if held else f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})"
-    lines += [f"Vref   refin  0  {ref_pwl(ref_edges)}",
+    lines += [f"Bref   refin  0  V = {ref_source(ref_edges, vdd)}",
               f"Vrst   rst_n  0  {reset}", ""]
 
     # logic

@@ -226,6 +226,30 @@ def test_ref_pwl_keeps_half_a_gap_high():
     assert times[7] - times[6] == pytest.approx(loop.T_REF / 2 - loop.EDGE)
 
 
+def test_ref_source_is_the_pwl_as_a_function_of_time():
+    edges = [1e-9, 1e-9 + loop.T_REF]
+    text = loop.ref_source(edges, 0.7)
+    assert text.startswith("pwl(time, 0, 0, 1.000000e-09, 0, 1.020000e-09, 0.7, ")
+    values = [float(word) for word in text[len("pwl(time, "):-1].split(", ")]
+    pwl = loop.ref_pwl(edges).replace("{vdd}", "0.7")[len("pwl("):-1].split()
+    assert values == [float(word) for word in pwl]
+    # the second edge falls half a period after it rises
+    assert values[-4] == pytest.approx(1e-9 + 1.5 * loop.T_REF)
+    assert values[-1] == 0
+
+
+@pytest.mark.parametrize("vdd", [0, -0.7, None])
+def test_ref_source_refuses_a_bad_supply(vdd):
+    with pytest.raises(loop.LoopError):
+        loop.ref_source([1e-9, 1e-9 + loop.T_REF], vdd)
+
+
+def test_deck_drives_the_reference_without_breakpoints():
+    lines = {line.split()[0]: line for line in held_deck(None).splitlines() if line.strip()}
+    assert "Vref" not in lines
+    assert lines["Bref"].startswith("Bref   refin  0  V = pwl(time, 0, 0, 1.000000e-09, 0, 1.020000e-09, 0.7,")
+
+
 def test_ref_pwl_refuses_edges_too_close():
     with pytest.raises(loop.LoopError):
         loop.ref_pwl([1e-9, 1.05e-9])
