@@ -705,9 +705,9 @@ def oscillator_fit(corner, workdir, args):
 def tdc_fit(corner_name, workdir, nominal=False, options=""):
     """TDC thresholds in seconds and the step they were measured at, at the deck's own options.
 
-    The TDC bench stops at a 4 ps step at some corners (at tt_25c on the kit
-    buffer's output after a falling reference edge), so it is then run again
-    at half the step and the bench says so.
+    Where the TDC bench stops at a 4 ps step it is run again at half the
+    step, and the bench says so. Its load cells carry a logic input's load,
+    without which the sweep stopped at 4 ps at tt_25c and ff_m40c.
     """
     from bench import tdc
     have_block = (ROOT / "spice" / "pfd_tdc.sp").exists() or os.environ.get("SIGNOFF_NETLIST")

@@ -10,8 +10,9 @@ Kavrel closed-loop bench
 ======
 
 The closed-loop deck is written by ``bench/loop.py``. It instantiates
-``kavrel_top`` once, with the reference from a PWL source with 20 ps edges
-on the top's kit BUFx2, and the logic co-simulated in ngspice through d_cosim
+``kavrel_top`` once, with the reference on the top's kit BUFx2 from a B
+source that follows a piecewise-linear waveform of time with 20 ps edges, and
+the logic co-simulated in ngspice through d_cosim
 and Icarus Verilog. The logic's 105 outputs leave through dac_bridge devices
 (10 ps edges), each followed by a behavioural source that drives the line into
 the top's interface cell, and the buffered reference, the reset, early and
@@ -31,6 +32,13 @@ Icarus before each run, and every interface cell's output starts from the
 same level by an ``.ic``. Before this, every high line fell to 0 V at the
 first time point and rose again by 22 ps, and a 100 Ω line into a bare gate
 stopped trapezoidal integration at any step above 4 ps.
+
+The reference source sets no breakpoints, so the closed run keeps the time
+grid of the held pass that it replays, and the ring's phase with it. The seven
+phase buffers whose outputs reach no block carry the load of one logic input
+(0.6 fF), as do the TDC bench's load cells when the loop bench runs it. Bare,
+those outputs switched in about 2 ps at ff_m40c and stopped trapezoidal
+integration at the 4 ps step.
 
 Every block can be replaced by its behavioural stand-in from ``bench/behav``
 with ``--behavioural``, one group at a time: ``dco`` (ring, DCR, shunt and SSA
@@ -209,6 +217,12 @@ the held rate, over the cycles after the release.
      - 409
      - 
      - 2.5 to 6.3
+   * - TDC bench, 67 steps, 4 ps, loaded load cells
+     - tt_25c
+     - 
+     - 234
+     - 
+     - 3.9
    * - Fits: settled code search and TDC bench
      - tt_25c
      - 
