@@ -726,8 +726,28 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
     return [t * 1e-12 for t in curve], f"measured at a {step * 1e12:g} ps step", step
 
 
+def run_at_step(run, step):
+    """run(step) at the deck's present step, or at half the usual step where that stops.
+
+    At ff_m40c a 4 ps held pass stopped at some codes on the step after a fast
+    edge of a lightly loaded node (the divider's first stage at code 2830), and
+    the same deck ran at 2 ps. Returns the result and the step it ran at.
+    """
+    steps = [value for value in (MAX_STEP, MAX_STEP / 2) if value <= step]
+    if not steps:
+        raise LoopError(f"no maximum step at or under {step!r} s")
+    for k, value in enumerate(steps):
+        try:
+            return run(value), value
+        except spice.SimulationError as error:
+            if k == len(steps) - 1:
+                raise
+            print(f"# deck stopped at a {value * 1e12:g} ps step ({error});"
+                  f" this and every later run at {steps[k + 1] * 1e12:g} ps")
+
+
 def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial, options,
-              start_levels=None):
+              start_levels=None, max_step=None):
     """One run of the deck held in reset at a preset, with its settled frequency and VRING.
 
     The operating point is solved with the lines at start_levels, by default
@@ -741,7 +761,7 @@ def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, 
     schedule = REF_FIRST + T_REF * np.arange(cycles + 1)
     stop = schedule[-1]
     text = deck(corner, netlist, vvp.name, schedule, None, stop, behavioural_params, start, options,
-                held=True, levels=start_levels)
+                held=True, levels=start_levels, max_step=max_step)
     started = cpu_seconds()
     spice.run(text, workdir, "loop_held")
     cpu = cpu_seconds() - started
@@ -835,14 +855,22 @@ def main():
         # operating point failed at the lower code of a second pass.
         band, code = fit["band"], fit["code"]
         passes, held, cycles, start_levels = [], None, PASS_CYCLES, None
+        deck_step = MAX_STEP
         initial, options = initial_conditions(behavioural, corner["vdd"], fit.get("vring"))
         held_cpu = 0.0
+
+        def pass_at(step):
+            return held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
+                             options, start_levels, step)
+
         for attempt in range(CODE_PASSES):
             if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
                 raise LoopError(f"preset code {code} is outside the code range")
             parameters = preset(band, code, kp, ki)
-            held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
-                             options, start_levels)
+            # the ring's frequency moves with the step, so earlier passes no longer count
+            held, step = run_at_step(pass_at, deck_step)
+            if step != deck_step:
+                passes, deck_step = [], step
             start_levels = held["levels"]
             held_cpu += held["cpu_s"]
             error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
@@ -855,8 +883,9 @@ def main():
                                     + ", ".join(f"{f / 1e9:.5f}" for f in held["windows"]) + " GHz")
                 print(f"# code {code} not settled in {cycles} cycles, {error * 1e6:+.0f} ppm; run again")
                 cycles = PASS_CYCLES_MAX
-                held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params,
-                                 initial, options, start_levels)
+                held, step = run_at_step(pass_at, deck_step)
+                if step != deck_step:
+                    passes, deck_step = [], step
                 held_cpu += held["cpu_s"]
                 error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
                 if not held["settled"]:
@@ -875,9 +904,10 @@ def main():
         else:
             raise LoopError(f"the held deck is still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
         held_rate = held["cpu_s"] / (held["stop_s"] / T_REF)
+        report("deck_step_ps", deck_step * 1e12)
         report("preset_code", code)
         report("preset_error_ppm", error * 1e6)
-        report("preset_passes", len(passes))
+        report("preset_passes", attempt + 1)
         report("settled_ns", held["settled_s"] * 1e9)
         report("cpu_s_held_per_cycle", held_rate)
         report("held_cpu_min", held_cpu / 60)
@@ -906,7 +936,7 @@ def main():
         release = edges[first + 1] - 0.25 * T_REF
         stop = edges[first] + judged * T_REF
         main_deck = deck(corner, netlist, vvp.name, edges, release, stop, behavioural_params,
-                         held["start"], options, levels=held["levels"])
+                         held["start"], options, levels=held["levels"], max_step=deck_step)
         started = cpu_seconds()
         spice.run(main_deck, workdir, "loop")
         cpu = cpu_seconds() - started

@@ -38,7 +38,8 @@ grid of the held pass that it replays, and the ring's phase with it. The seven
 phase buffers whose outputs reach no block carry the load of one logic input
 (0.6 fF), as do the TDC bench's load cells when the loop bench runs it. Bare,
 those outputs switched in about 2 ps at ff_m40c and stopped trapezoidal
-integration at the 4 ps step.
+integration at the 4 ps step. Where a held pass still stops at 4 ps, it is run
+again at 2 ps, and every later pass and the closed run keep that step.
 
 Every block can be replaced by its behavioural stand-in from ``bench/behav``
 with ``--behavioural``, one group at a time: ``dco`` (ring, DCR, shunt and SSA

@@ -497,3 +497,52 @@ def test_held_frequency_gives_the_last_window_of_an_unsettled_deck_on_request():
     # the last window, 16 to 22.4 ns, is still about 770 ppm slow
     assert 5.001e9 * (1 - 1.2e-3) < held["f_hz"] < 5.001e9 * (1 - 0.7e-3)
     assert loop.held_frequency(*settled_ring(), strict=False)["settled"]
+
+
+def stopping_run(stops_at):
+    calls = []
+
+    def run(step):
+        calls.append(step)
+        if step in stops_at:
+            raise spice.SimulationError(f"timestep too small at a {step:g} s step")
+        return f"ran at {step:g}"
+    return run, calls
+
+
+def test_run_at_step_keeps_the_step_that_runs():
+    run, calls = stopping_run(())
+    assert loop.run_at_step(run, loop.MAX_STEP) == (f"ran at {loop.MAX_STEP:g}", loop.MAX_STEP)
+    assert calls == [loop.MAX_STEP]
+
+
+def test_run_at_step_halves_the_step_once_where_it_stops():
+    run, calls = stopping_run((loop.MAX_STEP,))
+    result, step = loop.run_at_step(run, loop.MAX_STEP)
+    assert step == loop.MAX_STEP / 2 and calls == [loop.MAX_STEP, loop.MAX_STEP / 2]
+    # a deck already at the half step is not tried at the full one again
+    run, calls = stopping_run(())
+    assert loop.run_at_step(run, loop.MAX_STEP / 2)[1] == loop.MAX_STEP / 2 and calls == [loop.MAX_STEP / 2]
+
+
+def test_run_at_step_raises_when_the_half_step_stops_too():
+    run, calls = stopping_run((loop.MAX_STEP, loop.MAX_STEP / 2))
+    with pytest.raises(spice.SimulationError):
+        loop.run_at_step(run, loop.MAX_STEP)
+    assert calls == [loop.MAX_STEP, loop.MAX_STEP / 2]
+    with pytest.raises(loop.LoopError):
+        loop.run_at_step(run, 1e-12)
+
+
+def test_run_at_step_passes_other_errors_on():
+    def run(step):
+        raise loop.LoopError("no settled window")
+    with pytest.raises(loop.LoopError):
+        loop.run_at_step(run, loop.MAX_STEP)
+
+
+def test_deck_takes_the_given_step():
+    corner = spice.corner("tt_25c")
+    text = loop.deck(corner, "", "logic.vvp", [1e-9, 1e-9 + loop.T_REF], None, 5e-9, {}, held=True,
+                     max_step=loop.MAX_STEP / 2)
+    assert next(line for line in text.splitlines() if line.startswith("tran")).split()[-1] == "2.000e-12"

@@ -33,4 +33,8 @@ The loop deck puts the load of one logic input (0.6 fF) on every phase-buffer ou
 
 A 3 ns held deck at tt_25c (schematic, band 1, code 7026) gave the ring 5.029960 GHz from 1 to 3 ns without the load and 5.029947 GHz with it (−2.7 ppm), with the ring's edges within 18 fs of each other. Its two 1.2 ns windows moved by −8.6 and +6.0 ppm. With 1.4 fF, the divider clock's gate load, they moved by −11 and −38 ppm, so the smaller load was kept. The same deck run twice agrees to 0 fs.
 
+The load does not remove every such stop. The bench's own first guess at ff_m40c, now that the DC estimate accepts this corner, is band 0, code 2830 and 0.715 MHz a code (fit 12.4 CPU minutes). The held deck at that code stopped at 0.161 ns, on the step after an edge of the divider's first stage (q1y, q1e), and ngspice recorded no node. The same deck at a 2 ps step ran to 1 ns (27 s). Where a held pass stops at 4 ps, the bench therefore runs it again at 2 ps and keeps 2 ps for every later pass and for the closed run, drops the passes made at 4 ps from the secant because the ring's frequency moves with the step, and prints the step as `deck_step_ps`. At such a corner the closed cycles cost about twice as much.
+
+The whole TDC sweep at ff_m40c at 4 ps now runs to its end, but its code is not monotonic around ones = 5 (LSB 1.75 ps, under half the step), so the loop bench still takes that corner's thresholds at 2 ps.
+
 The phase buffers' outputs belong in the top netlist, so the load would sit better on the dummy nets of the top than in the bench. Whether the pass at ff_m40c now finds its settled code and locks needs a whole loop run, which was not made.
