@@ -56,6 +56,7 @@ COARSE_TOL      = 2000e-6
 PASS_CYCLES     = 6
 PASS_CYCLES_MAX = 12
 CODE_PASSES     = 4
+START_OFFSETS   = (0, -1, 1, -2, 2)
 
 # lock and hold, in reference cycles after release
 LOCK_STAY       = 32
@@ -90,6 +91,10 @@ WAVES      = ["vref", "vdiv", "ones", "code", "rows", "cols", "fines", "lock",
 
 
 class LoopError(RuntimeError):
+    pass
+
+
+class OperatingPointError(LoopError):
     pass
 
 
@@ -746,6 +751,37 @@ def run_at_step(run, step):
                   f" this and every later run at {steps[k + 1] * 1e12:g} ps")
 
 
+OP_FAILED = re.compile(r"[Tt]ransient op failed|initial timepoint", re.M)
+
+
+def operating_point_failed(log_text):
+    """Whether an ngspice log ends a transient without its operating point."""
+    if not isinstance(log_text, str) or "Circuit:" not in log_text:
+        raise LoopError("not an ngspice log")
+    return bool(OP_FAILED.search(log_text))
+
+
+def run_from_start(run, code, low=registers.CODE_LOW, high=registers.CODE_HIGH):
+    """run(start_code) from the preset code's line levels, or from a neighbour's where that has no operating point.
+
+    At ss_m40c the held deck found no operating point with the lines of code
+    3016, while codes 3015 and 3008 found it at once. The lines then move to
+    the preset's own levels as the start hold ends. Returns the result and
+    the code whose levels the operating point was solved at.
+    """
+    failed = []
+    for offset in START_OFFSETS:
+        start = code + offset
+        if not low <= start <= high:
+            continue
+        try:
+            return run(start), start
+        except OperatingPointError as error:
+            failed.append(start)
+            print(f"# no operating point from the lines of code {start} ({error})")
+    raise LoopError(f"no operating point from the lines of codes {failed}")
+
+
 def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial, options,
               start_levels=None, max_step=None):
     """One run of the deck held in reset at a preset, with its settled frequency and VRING.
@@ -763,7 +799,13 @@ def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, 
     text = deck(corner, netlist, vvp.name, schedule, None, stop, behavioural_params, start, options,
                 held=True, levels=start_levels, max_step=max_step)
     started = cpu_seconds()
-    spice.run(text, workdir, "loop_held")
+    try:
+        spice.run(text, workdir, "loop_held")
+    except spice.SimulationError as error:
+        log = workdir / "loop_held.log"
+        if log.exists() and operating_point_failed(log.read_text(errors="replace")):
+            raise OperatingPointError(str(error)) from error
+        raise
     cpu = cpu_seconds() - started
     time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
     settled = held_frequency(time_s, waves["dph"], strict=False)
@@ -854,14 +896,24 @@ def main():
         # starts from the first pass's operating point, because at ss_m40c the
         # operating point failed at the lower code of a second pass.
         band, code = fit["band"], fit["code"]
-        passes, held, cycles, start_levels = [], None, PASS_CYCLES, None
+        passes, held, cycles, start_levels, start_code = [], None, PASS_CYCLES, None, None
         deck_step = MAX_STEP
         initial, options = initial_conditions(behavioural, corner["vdd"], fit.get("vring"))
         held_cpu = 0.0
 
         def pass_at(step):
-            return held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
-                             options, start_levels, step)
+            nonlocal start_code
+            if start_levels is not None:
+                return held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
+                                 options, start_levels, step)
+
+            def from_code(start):
+                levels = reset_levels(preset(band, start, kp, ki), workdir)
+                return held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
+                                 options, levels, step)
+
+            held, start_code = run_from_start(from_code, code)
+            return held
 
         for attempt in range(CODE_PASSES):
             if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
@@ -905,6 +957,7 @@ def main():
             raise LoopError(f"the held deck is still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
         held_rate = held["cpu_s"] / (held["stop_s"] / T_REF)
         report("deck_step_ps", deck_step * 1e12)
+        report("start_code", start_code)
         report("preset_code", code)
         report("preset_error_ppm", error * 1e6)
         report("preset_passes", attempt + 1)

@@ -546,3 +546,68 @@ def test_deck_takes_the_given_step():
     text = loop.deck(corner, "", "logic.vvp", [1e-9, 1e-9 + loop.T_REF], None, 5e-9, {}, held=True,
                      max_step=loop.MAX_STEP / 2)
     assert next(line for line in text.splitlines() if line.startswith("tran")).split()[-1] == "2.000e-12"
+
+
+# ===========================================================================
+# Operating point of the first pass
+# ===========================================================================
+
+CASES = spice.ROOT / "tests" / "cases"
+
+
+def test_operating_point_failed_reads_the_log():
+    assert loop.operating_point_failed((CASES / "loop_held_no_operating_point.log").read_text())
+    # a deck that found its operating point and stopped later is another fault
+    assert not loop.operating_point_failed((CASES / "loop_held_step_stop.log").read_text())
+
+
+@pytest.mark.parametrize("bad", ["", "Error: no such vector vref\n", None])
+def test_operating_point_failed_refuses_what_is_not_a_log(bad):
+    with pytest.raises(loop.LoopError):
+        loop.operating_point_failed(bad)
+
+
+def starting_run(fails_from):
+    calls = []
+
+    def run(start):
+        calls.append(start)
+        if start in fails_from:
+            raise loop.OperatingPointError(f"no operating point at {start}")
+        return f"ran from {start}"
+    return run, calls
+
+
+def test_run_from_start_takes_the_preset_code_first():
+    run, calls = starting_run(())
+    assert loop.run_from_start(run, 3016) == ("ran from 3016", 3016)
+    assert calls == [3016]
+
+
+def test_run_from_start_tries_the_code_below_then_above():
+    run, calls = starting_run((3016,))
+    assert loop.run_from_start(run, 3016) == ("ran from 3015", 3015)
+    run, calls = starting_run((3016, 3015))
+    assert loop.run_from_start(run, 3016) == ("ran from 3017", 3017)
+    assert calls == [3016, 3015, 3017]
+
+
+def test_run_from_start_stays_in_the_code_range():
+    run, calls = starting_run((100,))
+    assert loop.run_from_start(run, 100, low=100, high=200) == ("ran from 101", 101)
+    run, calls = starting_run((200,))
+    assert loop.run_from_start(run, 200, low=100, high=200) == ("ran from 199", 199)
+
+
+def test_run_from_start_raises_when_no_start_works():
+    run, calls = starting_run(range(3000, 3030))
+    with pytest.raises(loop.LoopError, match="3016"):
+        loop.run_from_start(run, 3016)
+    assert calls == [3016, 3015, 3017, 3014, 3018]
+
+
+def test_run_from_start_passes_other_errors_on():
+    def run(start):
+        raise spice.SimulationError("timestep too small at 0.16 ns")
+    with pytest.raises(spice.SimulationError):
+        loop.run_from_start(run, 3016)
