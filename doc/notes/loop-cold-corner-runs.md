@@ -19,3 +19,34 @@ The standalone run at ss_m40c with that fix (third recorded attempt at this corn
 ## Sign-off run of f7dd03b
 
 In the fresh-clone sign-off run of commit f7dd03b (schematic, low-noise SSA) both cold corners stopped before release again. At ss_m40c the first held pass, at the DC estimate's code 3016, found no operating point: gmin stepping, source stepping and the transient operating point failed, with node xtop.row_n0 named, where the standalone run at code 3007 had found it. At ff_m40c the DC estimate now gave its code (band 0, 2830), and the first held pass stopped at 0.16 ns with the time step too small, the node unrecorded. Short held decks (1 to 3.35 ns) traced the stop at ff_m40c to the bare outputs of the seven spare phase buffers, 0.15 fF each, which switch in about 2 ps there, and then to the divider's first stage. With 0.6 fF on each spare output the ff_m40c held deck ran to 3.2 ns, and tt_25c's windows moved by under 9 ppm. That load and a pass run again at 2 ps when it stops at 4 ps are not in the product yet and have not been through a whole loop run. The start error at ss_m40c was traced in the same way to the reference's PWL corners, which restart ngspice's step, so the replayed pass's time grid moves; a reference source without breakpoints moved the divided edge by 2 fs instead of 610 fs, also not in the product yet. The operating point at ss_m40c's first pass has no fix yet.
+
+## Operating point at code 3016
+
+On f2ca56d, which carries the spare phase-buffer loads, the reference B source and the 2 ps rerun of a stopped pass, the whole loop run at ss_m40c stopped where the sign-off run of f7dd03b had. The DC estimate gave band 3 and code 3016 again (fit 4.3 CPU minutes), and the first held pass found no operating point, with the same solver messages and node xtop.row_n0. The bench then ran the pass again at 2 ps, which failed the same way, because the operating point does not depend on the step.
+
+Short held decks at ss_m40c (schematic, the run's own deck cut to a 4 ps transient, one thread) changed one thing each. The lines of a neighbouring code were set through their hold levels and the `.ic` of their interface cells.
+
+| Deck change | Operating point | CPU (s) |
+|---|---|---|
+| none, lines of code 3016 | failed, node xtop.row_n0 | 45 |
+| lines of code 3015 (fine7 low) | found by dynamic gmin stepping | 9.0 |
+| lines of code 3008 (col23 low) | found by dynamic gmin stepping | 11.7 |
+| lines of code 3007 (both low) | found by dynamic gmin stepping | 8.3 |
+| VRING nodeset 0.480 V instead of 0.4789 V | failed | 38 |
+| no VRING nodeset | failed | 41 |
+
+One fine cell either way gives an operating point at once, while the VRING guess makes no difference. The circuit therefore has a DC solution near code 3016, and the gmin and source ramps fail to reach it at that one set of line levels. Where in the ramp the solution is lost was not traced.
+
+The first held pass now solves its operating point with the lines of the preset code and, where that fails, of codes 1 and 2 below and above it, in that order. The lines are held at those levels until the start hold ends (40 ps) and then move to the preset's levels, as every later pass already does from the first pass's levels, so the closed run replays the same start. An operating-point failure is told from a later stop by the log (transient operating point failed, or the initial time point named), and it no longer sends the pass to the 2 ps step. The bench prints the code whose lines it started from as `start_code`.
+
+## Whole runs on the branch
+
+Three whole loop runs were started at once (schematic, low-noise SSA, logic co-simulated, one thread each, load 3 to 5 on eight cores). ff_m40c and the first ss_m40c run ran on f2ca56d, and the second ss_m40c run on c19cc02 with the fit of the first (`--reuse-fit`), since the fit's code is the same in both.
+
+| Corner | Fit | Held passes | Closed run |
+|---|---|---|---|
+| ff_m40c | band 0, code 2830, TDC at 2 ps (LSB 1.75 ps), 9.7 CPU min | 2830 stopped at 4 ps and settled at 2 ps at +3826 ppm, then 2803 at +27 ppm, 9.8 CPU min at 47.8 s a held cycle | at a 2 ps step, not finished at the time of this note |
+| ss_m40c, f2ca56d | band 3, code 3016, TDC at 4 ps (LSB 3.83 ps), 4.3 CPU min | no operating point at 3016 (see above) | none |
+| ss_m40c, c19cc02 | as above | from code 3015's lines, 3016 at +8439 ppm (not settled), 2940 at +276 ppm, 2937 at −50 ppm, 12.9 CPU min at 33.2 s a held cycle | at 4 ps, not finished at the time of this note |
+
+Both cold corners now reach their closed runs, which the sign-off run of f7dd03b did not. Their folders are build/final3/ff_m40c and build/final3/ss_m40c_b, with the bench's output beside them in ff_m40c.out and ss_m40c_b.out.
