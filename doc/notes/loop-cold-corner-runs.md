@@ -47,6 +47,6 @@ Three whole loop runs were started at once (schematic, low-noise SSA, logic co-s
 |---|---|---|---|
 | ff_m40c | band 0, code 2830, TDC at 2 ps (LSB 1.75 ps), 9.7 CPU min | 2830 stopped at 4 ps and settled at 2 ps at +3826 ppm, then 2803 at +27 ppm, 9.8 CPU min at 47.8 s a held cycle | at a 2 ps step, not finished at the time of this note |
 | ss_m40c, f2ca56d | band 3, code 3016, TDC at 4 ps (LSB 3.83 ps), 4.3 CPU min | no operating point at 3016 (see above) | none |
-| ss_m40c, c19cc02 | as above | from code 3015's lines, 3016 at +8439 ppm (not settled), 2940 at +276 ppm, 2937 at −50 ppm, 12.9 CPU min at 33.2 s a held cycle | at 4 ps, not finished at the time of this note |
+| ss_m40c, c19cc02 | as above | from code 3015's lines, 3016 at +8439 ppm (not settled), 2940 at +276 ppm, 2937 at −50 ppm, 12.9 CPU min at 33.2 s a held cycle | at 4 ps, locked in 8 cycles, hold 0.52 LSB, start 20.16 ps, model error 9.4 %, code agreement 1.13 LSB (refused), 43.1 CPU min with 29.5 closed at 26.4 s a closed cycle |
 
-Both cold corners now reach their closed runs, which the sign-off run of f7dd03b did not. Their folders are build/final3/ff_m40c and build/final3/ss_m40c_b, with the bench's output beside them in ff_m40c.out and ss_m40c_b.out.
+Both cold corners now reach their closed runs, which the sign-off run of f7dd03b did not. At ss_m40c the start error is within the 20 ± 1 ps rule with the reference B source. The one code beyond 1 LSB from its edge error was at cycle 6 of the pull-in, where an edge error of 5.26 ps read six ones, one more than the TDC bench's thresholds give, the same departure as at ff_125c (see the note on code agreement at ff_125c); 12 of 58 codes were one away from the thresholds' count. Their folders are build/final3/ff_m40c and build/final3/ss_m40c_b, with the bench's output beside them in ff_m40c.out and ss_m40c_b.out.
