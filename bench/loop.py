@@ -56,6 +56,7 @@ COARSE_TOL      = 2000e-6
 PASS_CYCLES     = 6
 PASS_CYCLES_MAX = 12
 CODE_PASSES     = 4
+START_OFFSETS   = (0, -1, 1, -2, 2)
 
 # lock and hold, in reference cycles after release
 LOCK_STAY       = 32
@@ -69,7 +70,7 @@ MODEL_CYCLES    = 40
 EDGE        = 20e-12
 LINE_HOLD   = 40e-12
 LINE_FADE   = 10e-12
-INPUT_LOAD  = "0.6f"
+INPUT_LOAD  = 0.6e-15
 LOGIC_DELAY = "10p"
 DECK_OPTIONS = "abstol=1e-10 klu"
 SUPPLIES     = {"osc": "vdd_osc", "clk": "vdd_clk", "tdc": "vdd_tdc", "if": "vdd_if"}
@@ -90,6 +91,10 @@ WAVES      = ["vref", "vdiv", "ones", "code", "rows", "cols", "fines", "lock",
 
 
 class LoopError(RuntimeError):
+    pass
+
+
+class OperatingPointError(LoopError):
     pass
 
 
@@ -240,6 +245,26 @@ def top_ports():
     return words.group(1).replace("+", " ").split()
 
 
+def spare_outputs(text=None):
+    """Outputs of the top's clock buffers that no instance and no port takes."""
+    text = re.sub(r"\n\+", " ", TOP.read_text() if text is None else text)
+    body = re.search(r"^\.subckt\s+kavrel_top\s(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise LoopError("no .subckt kavrel_top in the top netlist")
+    header, *rows = body.group(1).splitlines()
+    ports = set(header.split())
+    instances = [line.split("$")[0].split() for line in rows if line[:1] and line[0] in "Xx"]
+    spare = []
+    for words in instances:
+        if words[-1].lower() != "acbuf":
+            continue
+        output = words[2]
+        taken = any(output in other[1:-1] for other in instances if other is not words)
+        if not taken and output not in ports:
+            spare.append(output)
+    return spare
+
+
 def field_nets():
     """Net of every dout bit."""
     nets = {}
@@ -265,6 +290,14 @@ def ref_pwl(edges, edge=EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
+def ref_source(edges, vdd, edge=EDGE):
+    """The same waveform as a function of time for a B source, which sets no breakpoints."""
+    if not (isinstance(vdd, (int, float)) and vdd > 0):
+        raise LoopError(f"supply {vdd!r} is not a positive voltage")
+    points = ref_pwl(edges, edge)[len("pwl("):-1].replace("{vdd}", f"{vdd:.6g}").split()
+    return "pwl(time, " + ", ".join(points) + ")"
+
+
 def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, initial="", options="",
          held=False, levels=None, max_step=None):
     """The closed-loop deck; a held deck stays in reset and records the ring's phase."""
@@ -283,9 +316,12 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     lines.append("")
 
     # reference and reset
-    # sources straight onto the gates, for the same reason as the lines below
+    # A PWL source puts a breakpoint at every corner, where ngspice restarts
+    # its step, so the closed run's moved edge changed the time grid of the
+    # replayed pass and with it the ring's phase by tenths of a picosecond.
+    # The reference is therefore a B source, which keeps the pass's grid.
     reset = "0" if held else f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})"
-    lines += [f"Vref   refin  0  {ref_pwl(ref_edges)}",
+    lines += [f"Bref   refin  0  V = {ref_source(ref_edges, vdd)}",
               f"Vrst   rst_n  0  {reset}", ""]
 
     # logic
@@ -322,7 +358,7 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
 
     # loads of the logic inputs
     for net in ["early"] + [f"tdc{k}" for k in range(7)] + ["outq"]:
-        lines.append(f"C{net:<6} {net}  0  {INPUT_LOAD}")
+        lines.append(f"C{net:<6} {net}  0  {INPUT_LOAD:g}")
     lines.append("")
 
     # top
@@ -336,7 +372,13 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     if unknown:
         raise LoopError(f"kavrel_top ports {unknown} have no bench net")
     lines.append("Xtop " + " ".join(nets_of[port] for port in ports) + " kavrel_top")
-    lines += ["Cclk    clk     0  3f", "Cstrobe strobe  0  3f", ""]
+    lines += ["Cclk    clk     0  3f", "Cstrobe strobe  0  3f"]
+
+    # The phase buffers that drive no block switch their bare outputs in about
+    # 2 ps at ff_m40c, and trap integration at a 4 ps step failed on the step
+    # after such an edge. Each is given the load of one logic input.
+    lines += [f"Cspare{k:<4} xtop.{net}  0  {INPUT_LOAD:g}" for k, net in enumerate(spare_outputs())]
+    lines.append("")
     if initial:
         lines += [initial, ""]
 
@@ -668,9 +710,9 @@ def oscillator_fit(corner, workdir, args):
 def tdc_fit(corner_name, workdir, nominal=False, options=""):
     """TDC thresholds in seconds and the step they were measured at, at the deck's own options.
 
-    The TDC bench stops at a 4 ps step at some corners (at tt_25c on the kit
-    buffer's output after a falling reference edge), so it is then run again
-    at half the step and the bench says so.
+    Where the TDC bench stops at a 4 ps step it is run again at half the
+    step, and the bench says so. Its load cells carry a logic input's load,
+    without which the sweep stopped at 4 ps at tt_25c and ff_m40c.
     """
     from bench import tdc
     have_block = (ROOT / "spice" / "pfd_tdc.sp").exists() or os.environ.get("SIGNOFF_NETLIST")
@@ -680,7 +722,7 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
     for step in (MAX_STEP, MAX_STEP / 2):
         try:
             curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", max_step_ps=step * 1e12,
-                                  options=options, source_ohms=0)
+                                  options=options, source_ohms=0, load_farads=INPUT_LOAD)
             break
         except (spice.SimulationError, ValueError) as error:
             if step < MAX_STEP:
@@ -689,8 +731,59 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
     return [t * 1e-12 for t in curve], f"measured at a {step * 1e12:g} ps step", step
 
 
+def run_at_step(run, step):
+    """run(step) at the deck's present step, or at half the usual step where that stops.
+
+    At ff_m40c a 4 ps held pass stopped at some codes on the step after a fast
+    edge of a lightly loaded node (the divider's first stage at code 2830), and
+    the same deck ran at 2 ps. Returns the result and the step it ran at.
+    """
+    steps = [value for value in (MAX_STEP, MAX_STEP / 2) if value <= step]
+    if not steps:
+        raise LoopError(f"no maximum step at or under {step!r} s")
+    for k, value in enumerate(steps):
+        try:
+            return run(value), value
+        except spice.SimulationError as error:
+            if k == len(steps) - 1:
+                raise
+            print(f"# deck stopped at a {value * 1e12:g} ps step ({error});"
+                  f" this and every later run at {steps[k + 1] * 1e12:g} ps")
+
+
+OP_FAILED = re.compile(r"[Tt]ransient op failed|initial timepoint", re.M)
+
+
+def operating_point_failed(log_text):
+    """Whether an ngspice log ends a transient without its operating point."""
+    if not isinstance(log_text, str) or "Circuit:" not in log_text:
+        raise LoopError("not an ngspice log")
+    return bool(OP_FAILED.search(log_text))
+
+
+def run_from_start(run, code, low=registers.CODE_LOW, high=registers.CODE_HIGH):
+    """run(start_code) from the preset code's line levels, or from a neighbour's where that has no operating point.
+
+    At ss_m40c the held deck found no operating point with the lines of code
+    3016, while codes 3015 and 3008 found it at once. The lines then move to
+    the preset's own levels as the start hold ends. Returns the result and
+    the code whose levels the operating point was solved at.
+    """
+    failed = []
+    for offset in START_OFFSETS:
+        start = code + offset
+        if not low <= start <= high:
+            continue
+        try:
+            return run(start), start
+        except OperatingPointError as error:
+            failed.append(start)
+            print(f"# no operating point from the lines of code {start} ({error})")
+    raise LoopError(f"no operating point from the lines of codes {failed}")
+
+
 def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial, options,
-              start_levels=None):
+              start_levels=None, max_step=None):
     """One run of the deck held in reset at a preset, with its settled frequency and VRING.
 
     The operating point is solved with the lines at start_levels, by default
@@ -704,9 +797,15 @@ def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, 
     schedule = REF_FIRST + T_REF * np.arange(cycles + 1)
     stop = schedule[-1]
     text = deck(corner, netlist, vvp.name, schedule, None, stop, behavioural_params, start, options,
-                held=True, levels=start_levels)
+                held=True, levels=start_levels, max_step=max_step)
     started = cpu_seconds()
-    spice.run(text, workdir, "loop_held")
+    try:
+        spice.run(text, workdir, "loop_held")
+    except spice.SimulationError as error:
+        log = workdir / "loop_held.log"
+        if log.exists() and operating_point_failed(log.read_text(errors="replace")):
+            raise OperatingPointError(str(error)) from error
+        raise
     cpu = cpu_seconds() - started
     time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
     settled = held_frequency(time_s, waves["dph"], strict=False)
@@ -797,15 +896,33 @@ def main():
         # starts from the first pass's operating point, because at ss_m40c the
         # operating point failed at the lower code of a second pass.
         band, code = fit["band"], fit["code"]
-        passes, held, cycles, start_levels = [], None, PASS_CYCLES, None
+        passes, held, cycles, start_levels, start_code = [], None, PASS_CYCLES, None, None
+        deck_step = MAX_STEP
         initial, options = initial_conditions(behavioural, corner["vdd"], fit.get("vring"))
         held_cpu = 0.0
+
+        def pass_at(step):
+            nonlocal start_code
+            if start_levels is not None:
+                return held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
+                                 options, start_levels, step)
+
+            def from_code(start):
+                levels = reset_levels(preset(band, start, kp, ki), workdir)
+                return held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
+                                 options, levels, step)
+
+            held, start_code = run_from_start(from_code, code)
+            return held
+
         for attempt in range(CODE_PASSES):
             if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
                 raise LoopError(f"preset code {code} is outside the code range")
             parameters = preset(band, code, kp, ki)
-            held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
-                             options, start_levels)
+            # the ring's frequency moves with the step, so earlier passes no longer count
+            held, step = run_at_step(pass_at, deck_step)
+            if step != deck_step:
+                passes, deck_step = [], step
             start_levels = held["levels"]
             held_cpu += held["cpu_s"]
             error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
@@ -818,8 +935,9 @@ def main():
                                     + ", ".join(f"{f / 1e9:.5f}" for f in held["windows"]) + " GHz")
                 print(f"# code {code} not settled in {cycles} cycles, {error * 1e6:+.0f} ppm; run again")
                 cycles = PASS_CYCLES_MAX
-                held = held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params,
-                                 initial, options, start_levels)
+                held, step = run_at_step(pass_at, deck_step)
+                if step != deck_step:
+                    passes, deck_step = [], step
                 held_cpu += held["cpu_s"]
                 error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
                 if not held["settled"]:
@@ -838,9 +956,11 @@ def main():
         else:
             raise LoopError(f"the held deck is still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
         held_rate = held["cpu_s"] / (held["stop_s"] / T_REF)
+        report("deck_step_ps", deck_step * 1e12)
+        report("start_code", start_code)
         report("preset_code", code)
         report("preset_error_ppm", error * 1e6)
-        report("preset_passes", len(passes))
+        report("preset_passes", attempt + 1)
         report("settled_ns", held["settled_s"] * 1e9)
         report("cpu_s_held_per_cycle", held_rate)
         report("held_cpu_min", held_cpu / 60)
@@ -869,7 +989,7 @@ def main():
         release = edges[first + 1] - 0.25 * T_REF
         stop = edges[first] + judged * T_REF
         main_deck = deck(corner, netlist, vvp.name, edges, release, stop, behavioural_params,
-                         held["start"], options, levels=held["levels"])
+                         held["start"], options, levels=held["levels"], max_step=deck_step)
         started = cpu_seconds()
         spice.run(main_deck, workdir, "loop")
         cpu = cpu_seconds() - started

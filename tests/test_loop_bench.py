@@ -157,6 +157,41 @@ def test_every_phase_carries_the_same_load():
         assert users == sorted(["Xring", "Xmux_clk", "Xmux_strobe", f"Xbuf_ph{k}"])
 
 
+TOP_CASE = """\
+.subckt kavrel_top refin clk vdd vss
++ div
+Xbuf_a  pha  aclk   vdd  vss  acbuf
+Xbuf_b  phb  spare  vdd  vss  acbuf  $ feeds nothing
+Xbuf_c  phc  clk    vdd  vss  acbuf
+Xdiv    aclk div    vdd  vss  divider
+Xinv    refin inner vdd  vss  INVx1_ASAP7_75t_R
+.ends
+"""
+
+
+def test_spare_outputs_are_the_buffer_outputs_nothing_takes():
+    # aclk feeds the divider and clk is a port, so only the middle buffer is spare
+    assert loop.spare_outputs(TOP_CASE) == ["spare"]
+    # a kit cell's unused output is not a phase buffer's
+    assert "inner" not in loop.spare_outputs(TOP_CASE)
+
+
+def test_spare_outputs_of_the_top_are_the_seven_dummy_phases():
+    assert loop.spare_outputs() == [f"dummy{k}" for k in range(1, 8)]
+
+
+def test_spare_outputs_refuse_a_netlist_without_the_top():
+    with pytest.raises(loop.LoopError):
+        loop.spare_outputs(TOP_CASE.replace("kavrel_top", "other_top"))
+
+
+def test_deck_loads_every_spare_phase_output():
+    lines = [line.split() for line in held_deck(None).splitlines() if line.startswith("Cspare")]
+    assert sorted(words[1] for words in lines) == sorted(f"xtop.dummy{k}" for k in range(1, 8))
+    assert all(words[2:] == ["0", f"{loop.INPUT_LOAD:g}"] for words in lines)
+    assert 0.3e-15 < loop.INPUT_LOAD < 1.2e-15
+
+
 # ===========================================================================
 # Start
 # ===========================================================================
@@ -189,6 +224,30 @@ def test_ref_pwl_keeps_half_a_gap_high():
     assert times[1] == pytest.approx(1e-9)
     assert times[3] - times[2] == pytest.approx(loop.T_REF / 2 - loop.EDGE)
     assert times[7] - times[6] == pytest.approx(loop.T_REF / 2 - loop.EDGE)
+
+
+def test_ref_source_is_the_pwl_as_a_function_of_time():
+    edges = [1e-9, 1e-9 + loop.T_REF]
+    text = loop.ref_source(edges, 0.7)
+    assert text.startswith("pwl(time, 0, 0, 1.000000e-09, 0, 1.020000e-09, 0.7, ")
+    values = [float(word) for word in text[len("pwl(time, "):-1].split(", ")]
+    pwl = loop.ref_pwl(edges).replace("{vdd}", "0.7")[len("pwl("):-1].split()
+    assert values == [float(word) for word in pwl]
+    # the second edge falls half a period after it rises
+    assert values[-4] == pytest.approx(1e-9 + 1.5 * loop.T_REF)
+    assert values[-1] == 0
+
+
+@pytest.mark.parametrize("vdd", [0, -0.7, None])
+def test_ref_source_refuses_a_bad_supply(vdd):
+    with pytest.raises(loop.LoopError):
+        loop.ref_source([1e-9, 1e-9 + loop.T_REF], vdd)
+
+
+def test_deck_drives_the_reference_without_breakpoints():
+    lines = {line.split()[0]: line for line in held_deck(None).splitlines() if line.strip()}
+    assert "Vref" not in lines
+    assert lines["Bref"].startswith("Bref   refin  0  V = pwl(time, 0, 0, 1.000000e-09, 0, 1.020000e-09, 0.7,")
 
 
 def test_ref_pwl_refuses_edges_too_close():
@@ -438,3 +497,117 @@ def test_held_frequency_gives_the_last_window_of_an_unsettled_deck_on_request():
     # the last window, 16 to 22.4 ns, is still about 770 ppm slow
     assert 5.001e9 * (1 - 1.2e-3) < held["f_hz"] < 5.001e9 * (1 - 0.7e-3)
     assert loop.held_frequency(*settled_ring(), strict=False)["settled"]
+
+
+def stopping_run(stops_at):
+    calls = []
+
+    def run(step):
+        calls.append(step)
+        if step in stops_at:
+            raise spice.SimulationError(f"timestep too small at a {step:g} s step")
+        return f"ran at {step:g}"
+    return run, calls
+
+
+def test_run_at_step_keeps_the_step_that_runs():
+    run, calls = stopping_run(())
+    assert loop.run_at_step(run, loop.MAX_STEP) == (f"ran at {loop.MAX_STEP:g}", loop.MAX_STEP)
+    assert calls == [loop.MAX_STEP]
+
+
+def test_run_at_step_halves_the_step_once_where_it_stops():
+    run, calls = stopping_run((loop.MAX_STEP,))
+    result, step = loop.run_at_step(run, loop.MAX_STEP)
+    assert step == loop.MAX_STEP / 2 and calls == [loop.MAX_STEP, loop.MAX_STEP / 2]
+    # a deck already at the half step is not tried at the full one again
+    run, calls = stopping_run(())
+    assert loop.run_at_step(run, loop.MAX_STEP / 2)[1] == loop.MAX_STEP / 2 and calls == [loop.MAX_STEP / 2]
+
+
+def test_run_at_step_raises_when_the_half_step_stops_too():
+    run, calls = stopping_run((loop.MAX_STEP, loop.MAX_STEP / 2))
+    with pytest.raises(spice.SimulationError):
+        loop.run_at_step(run, loop.MAX_STEP)
+    assert calls == [loop.MAX_STEP, loop.MAX_STEP / 2]
+    with pytest.raises(loop.LoopError):
+        loop.run_at_step(run, 1e-12)
+
+
+def test_run_at_step_passes_other_errors_on():
+    def run(step):
+        raise loop.LoopError("no settled window")
+    with pytest.raises(loop.LoopError):
+        loop.run_at_step(run, loop.MAX_STEP)
+
+
+def test_deck_takes_the_given_step():
+    corner = spice.corner("tt_25c")
+    text = loop.deck(corner, "", "logic.vvp", [1e-9, 1e-9 + loop.T_REF], None, 5e-9, {}, held=True,
+                     max_step=loop.MAX_STEP / 2)
+    assert next(line for line in text.splitlines() if line.startswith("tran")).split()[-1] == "2.000e-12"
+
+
+# ===========================================================================
+# Operating point of the first pass
+# ===========================================================================
+
+CASES = spice.ROOT / "tests" / "cases"
+
+
+def test_operating_point_failed_reads_the_log():
+    assert loop.operating_point_failed((CASES / "loop_held_no_operating_point.log").read_text())
+    # a deck that found its operating point and stopped later is another fault
+    assert not loop.operating_point_failed((CASES / "loop_held_step_stop.log").read_text())
+
+
+@pytest.mark.parametrize("bad", ["", "Error: no such vector vref\n", None])
+def test_operating_point_failed_refuses_what_is_not_a_log(bad):
+    with pytest.raises(loop.LoopError):
+        loop.operating_point_failed(bad)
+
+
+def starting_run(fails_from):
+    calls = []
+
+    def run(start):
+        calls.append(start)
+        if start in fails_from:
+            raise loop.OperatingPointError(f"no operating point at {start}")
+        return f"ran from {start}"
+    return run, calls
+
+
+def test_run_from_start_takes_the_preset_code_first():
+    run, calls = starting_run(())
+    assert loop.run_from_start(run, 3016) == ("ran from 3016", 3016)
+    assert calls == [3016]
+
+
+def test_run_from_start_tries_the_code_below_then_above():
+    run, calls = starting_run((3016,))
+    assert loop.run_from_start(run, 3016) == ("ran from 3015", 3015)
+    run, calls = starting_run((3016, 3015))
+    assert loop.run_from_start(run, 3016) == ("ran from 3017", 3017)
+    assert calls == [3016, 3015, 3017]
+
+
+def test_run_from_start_stays_in_the_code_range():
+    run, calls = starting_run((100,))
+    assert loop.run_from_start(run, 100, low=100, high=200) == ("ran from 101", 101)
+    run, calls = starting_run((200,))
+    assert loop.run_from_start(run, 200, low=100, high=200) == ("ran from 199", 199)
+
+
+def test_run_from_start_raises_when_no_start_works():
+    run, calls = starting_run(range(3000, 3030))
+    with pytest.raises(loop.LoopError, match="3016"):
+        loop.run_from_start(run, 3016)
+    assert calls == [3016, 3015, 3017, 3014, 3018]
+
+
+def test_run_from_start_passes_other_errors_on():
+    def run(start):
+        raise spice.SimulationError("timestep too small at 0.16 ns")
+    with pytest.raises(spice.SimulationError):
+        loop.run_from_start(run, 3016)
