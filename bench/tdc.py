@@ -222,7 +222,7 @@ def phase_errors(stimulus_ps, measured_ps, limit_ps=2.0):
 
 
 def tdc_transfer(dt_ps, ones):
-    """Thresholds, mean step, offset and worst DNL from a code sweep."""
+    """Thresholds, mean step, offset, distance of each threshold from (k - 3)·LSB and worst DNL from a code sweep."""
     dt_ps = np.asarray(dt_ps, float)
     ones = np.asarray(ones)
     if dt_ps.size == 0 or dt_ps.shape != ones.shape:
@@ -243,7 +243,9 @@ def tdc_transfer(dt_ps, ones):
     if lsb_ps <= 0:
         raise ValueError("thresholds do not rise")
     dnl = np.diff(thresholds) / lsb_ps - 1
+    place = thresholds / lsb_ps - np.arange(-3, 4)
     return {"thresholds_ps": thresholds, "lsb_ps": lsb_ps, "offset_ps": thresholds[3],
+            "offset_lsb": place[3], "place_error_lsb": place, "place_max_lsb": np.max(np.abs(place)),
             "dnl_lsb": dnl, "dnl_max_lsb": np.max(np.abs(dnl))}
 
 
@@ -380,7 +382,7 @@ def main():
     result = measure(args.corner, Path(args.workdir) / args.corner, step_ps=args.step_ps)
     for k, threshold in enumerate(result["thresholds_ps"]):
         print(f"threshold{k + 1}_ps = {threshold:.3f}")
-    for name in ("lsb_ps", "offset_ps", "dnl_max_lsb", "early_ok", "early_zero_ps",
+    for name in ("lsb_ps", "offset_ps", "offset_lsb", "place_max_lsb", "dnl_max_lsb", "early_ok", "early_zero_ps",
                  "settle_margin_ps", "hold_margin_ps", "rail_error_mv", "bubbles", "pin_skew_ps",
                  "skew_spread_ps", "cpu_s"):
         value = result[name]

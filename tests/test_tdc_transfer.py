@@ -61,6 +61,28 @@ def test_narrow_bin_first_or_last_is_found():
         assert result["dnl_lsb"][worst] == pytest.approx(1.5 / 2.75 - 1, abs=0.05)
 
 
+def test_threshold_places_in_lsb():
+    thresholds = np.array([-9.0, -6.0, -3.0, 1.2, 3.0, 6.0, 9.0])
+    dt = np.arange(-20, 20.01, 0.1)
+    ones = np.sum(dt[:, None] > thresholds[None, :], axis=1)
+    result = tdc.tdc_transfer(dt, ones)
+    assert result["offset_lsb"] == pytest.approx(0.4, abs=0.03)
+    assert np.argmax(np.abs(result["place_error_lsb"])) == 3
+    assert result["place_max_lsb"] == pytest.approx(0.4, abs=0.03)
+
+
+def test_threshold_place_worst_inner_either_side():
+    for thresholds, worst, value in (([-9.0, -5.0, -3.0, 0.0, 3.0, 4.8, 9.0], 5, -0.4),
+                                     ([-9.0, -4.8, -3.0, 0.0, 3.0, 5.0, 9.0], 1, 0.4)):
+        dt = np.arange(-20, 20.01, 0.1)
+        ones = np.sum(dt[:, None] > np.array(thresholds)[None, :], axis=1)
+        result = tdc.tdc_transfer(dt, ones)
+        assert np.argmax(np.abs(result["place_error_lsb"])) == worst
+        assert result["place_error_lsb"][worst] == pytest.approx(value, abs=0.03)
+        assert result["place_max_lsb"] == pytest.approx(0.4, abs=0.03)
+        assert result["offset_lsb"] == pytest.approx(0.0, abs=0.03)
+
+
 def test_swapped_sign_raises():
     dt = np.arange(-24, 24.01, 0.5)
     with pytest.raises(ValueError):
