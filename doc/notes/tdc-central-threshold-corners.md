@@ -46,4 +46,4 @@ Every sweep with a curve had early right, no bubbles and a settling margin of 1.
 
 At ff_m40c the sweep now runs whole and monotonic at 4 ps, which the old block did not, because no tap is more than three stages from the inputs. At ss_m40c the 4 ps sweep is not monotonic around the central threshold: three and four ones alternate over 2 ps (−0.01 to +1.99 ps), while the same sweep at 2 ps is monotonic. The old block ran that corner at 4 ps, so the loop bench will now take its ss_m40c thresholds at 2 ps and ff_m40c's at 4 ps.
 
-The central threshold is within ±0.25 LSB at tt_25c, ff_125c and ss_125c, and every threshold there within ±0.35 LSB of its place. The cold corners miss both (ff_m40c +0.42 LSB, ss_m40c +0.34 LSB at 2 ps), so what is left follows temperature more than process. Moving the window delay by one fin on each of its two devices shifts all corners together (0.65 ps at tt_25c, 0.58 ps at ff_125c, 0.83 ps at ss_125c from the edge-pair runs), so it cannot bring the cold corners in without pushing ss_125c out. An element whose delay rises faster with cold than a loaded l=20n inverter would be needed, and none was tried. Against the old block the central threshold now spans −0.76 to +1.22 ps over the five corners, where it spanned −1.9 to +2.95 ps.
+The central threshold is within ±0.25 LSB at tt_25c, ff_125c and ss_125c, and every threshold there within ±0.35 LSB of its place. The cold corners miss both (ff_m40c +0.42 LSB, ss_m40c +0.34 LSB at 2 ps), so what is left follows temperature more than process. Moving the window delay by one fin on each of its two devices shifts all corners together (0.65 ps at tt_25c, 0.58 ps at ff_125c, 0.83 ps at ss_125c from the edge-pair runs), so it cannot bring the cold corners in without pushing ss_125c out. Taken from edge-pair runs of the committed block at 4 ps, the capture window is 0.54 to 0.56 of a div stage at tt_25c, ff_125c and ss_125c but 0.52 at ff_m40c (and 0.43 at ss_m40c, against its 2 ps sweep), while the window delay on the ref input is 0.60 of a stage at ff_m40c and 0.51 at ss_125c. The channel-side capacitors hold less charge where the threshold voltage is higher, which may explain the second trend. A window delay made of real gate inputs, or of an element that is relatively faster in the cold, would be needed, and none was tried. Against the old block the central threshold now spans −0.76 to +1.22 ps over the five corners, where it spanned −1.9 to +2.95 ps.
