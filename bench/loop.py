@@ -386,32 +386,48 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     # The kit cells' resting nodes carry only leakage, and the default abstol of
     # 1 pA held them to 25 Newton iterations a step, so it is relaxed to 100 pA.
     # KLU saves about a tenth of the CPU time here, and the deck runs no .noise.
-    lines += [f".options method=trap {DECK_OPTIONS} {options}".rstrip(), ".control"]
+    control = []
     if not held:
-        lines.append(f"stop when v(done_d) > {half:.4g}")
-    lines += [f"tran 1p {stop:.6e} 0 {max_step:.3e}",
-              "let vref = v(ref)",
-              "let vdiv = v(div)"]
+        control.append(f"stop when v(done_d) > {half:.4g}")
+    control += [f"tran 1p {stop:.6e} 0 {max_step:.3e}",
+                "let vref = v(ref)",
+                "let vdiv = v(div)"]
     if held:
-        lines.append("let dph = v(xtop.ph0) - v(xtop.ph4)")
-        lines.append("let vring = v(xtop.vring)")
+        control.append("let dph = v(xtop.ph0) - v(xtop.ph4)")
+        control.append("let vring = v(xtop.vring)")
         waves = HELD_WAVES
     else:
-        lines.append("let ones = " + " + ".join(f"(v(tdc{k}) gt {half:.4g})" for k in range(7)))
+        control.append("let ones = " + " + ".join(f"(v(tdc{k}) gt {half:.4g})" for k in range(7)))
         code_bits = sum(width for name, _, width in FIELDS if name == "code")
-        lines.append("let code = " + " + ".join(f"{1 << bit}*(v(code{bit}_d) gt {half:.4g})"
-                                                for bit in range(code_bits)))
+        control.append("let code = " + " + ".join(f"{1 << bit}*(v(code{bit}_d) gt {half:.4g})"
+                                                  for bit in range(code_bits)))
         for group in LINE_GROUPS:
             width = next(width for name, _, width in FIELDS if name == group)
-            lines.append(f"let {group}s = " + " + ".join(f"(v({group}{bit}_d) gt {half:.4g})"
-                                                        for bit in range(width)))
-        lines.append(f"let lock = v(lock_d) gt {half:.4g}")
-        lines += [f"let i_{group} = -i(v{group})" for group in SUPPLIES]
+            control.append(f"let {group}s = " + " + ".join(f"(v({group}{bit}_d) gt {half:.4g})"
+                                                          for bit in range(width)))
+        control.append(f"let lock = v(lock_d) gt {half:.4g}")
+        control += [f"let i_{group} = -i(v{group})" for group in SUPPLIES]
         waves = WAVES
+
+    # ngspice keeps every node of the run in memory unless told otherwise, about
+    # 3000 vectors here, or 2 GB over a closed run, so only what is read is kept.
+    lines += saves(control)
+    lines += [f".options method=trap {DECK_OPTIONS} {options}".rstrip(), ".control"] + control
     lines += ["set wr_vecnames", "option numdgt=12",
               f"wrdata loop_waves.txt {' '.join(waves)}",
               "echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+SAVED = re.compile(r"\b([vi])\(([^()\s]+)\)")
+
+
+def saves(control):
+    """.save lines for every node voltage and source current that the control lines read."""
+    vectors = list(dict.fromkeys(f"{kind}({name})" for line in control for kind, name in SAVED.findall(line)))
+    if not vectors:
+        raise LoopError("the control lines read no vector")
+    return [".save " + " ".join(vectors[k:k + 8]) for k in range(0, len(vectors), 8)]
 
 
 DIVIDER_STATE = ("q1", "mo1", "q2", "mo2", "q3", "mo3", "q4", "t1", "t2", "t3", "t4")

@@ -548,6 +548,30 @@ def test_deck_takes_the_given_step():
     assert next(line for line in text.splitlines() if line.startswith("tran")).split()[-1] == "2.000e-12"
 
 
+
+def test_saves_lists_each_vector_once_in_order():
+    control = ["tran 1p 5e-9 0 4e-12", "let a = v(x) - v(xtop.y)", "let b = v(x) gt 0.35", "let c = -i(vosc)"]
+    assert loop.saves(control) == [".save v(x) v(xtop.y) i(vosc)"]
+
+
+def test_saves_refuses_control_lines_that_read_nothing():
+    with pytest.raises(loop.LoopError):
+        loop.saves(["tran 1p 5e-9 0 4e-12", "echo run_done"])
+
+
+@pytest.mark.parametrize("held", [True, False])
+def test_deck_saves_every_vector_its_control_lines_read(held):
+    corner = spice.corner("tt_25c")
+    edges = [1e-9 + k * loop.T_REF for k in range(3)]
+    text = loop.deck(corner, "", "logic.vvp", edges, None if held else 2e-9, 8e-9, {}, held=held)
+    saved = {word for line in text.splitlines() if line.startswith(".save") for word in line.split()[1:]}
+    control = text[text.index(".control"):text.index(".endc")]
+    read = {f"{kind}({name})" for kind, name in re.findall(r"\b([vi])\(([^()\s]+)\)", control)}
+    assert read and read == saved
+    assert ("v(done_d)" in saved) != held
+    assert ("v(xtop.ph0)" in saved) == held
+
+
 # ===========================================================================
 # Operating point of the first pass
 # ===========================================================================
