@@ -41,6 +41,10 @@ those outputs switched in about 2 ps at ff_m40c and stopped trapezoidal
 integration at the 4 ps step. Where a held pass still stops at 4 ps, it is run
 again at 2 ps, and every later pass and the closed run keep that step.
 
+Each deck saves only the node voltages and source currents that its control
+lines read (five vectors in a held pass, 106 in the closed run), since ngspice
+otherwise keeps all of about 3000 node vectors in memory for the whole run.
+
 Every block can be replaced by its behavioural stand-in from ``bench/behav``
 with ``--behavioural``, one group at a time: ``dco`` (ring, DCR, shunt and SSA
 together), ``divider``, ``pfd_tdc``, ``acbuf`` and ``phase_mux``.
@@ -596,3 +600,67 @@ against 26 to 74 in the run of section 7, and the supply bench 45
 core-minutes against 153, while the dco bench grew from 37 to 53 with its
 settled rows. The loop's closed cycles, about 30 s each for 55 to 75 cycles a
 corner, are now most of what is left.
+
+10 Time points and iterations
+=============================
+
+The held and closed windows below were run at tt_25c (schematic, band 1,
+code 6917) with ``rusage all`` at the end of the deck, one ngspice thread
+each on the shared eight-core machine. The held window is the held deck cut
+to 3.7 ns, and the closed window is a held pass of 7 cycles replayed to its
+release and followed by 15 closed cycles, 67 ns in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 14 14 14 14
+
+   * - Window
+     - Points (accepted, rejected)
+     - Iterations
+     - A point
+     - CPU (s)
+     - Load
+   * - held, 3.7 ns
+     - 1092 (970, 122)
+     - 4498
+     - 4.12
+     - 29.5
+     - 1.1 to 3.0
+   * - held, 3.7 ns
+     - 1092 (970, 122)
+     - 4498
+     - 4.12
+     - 47.2
+     - 5.0
+   * - closed, 67 ns
+     - 19 573 (17 374, 2199)
+     - 81 844
+     - 4.18
+     - 701
+     - 5.2 to 7.0
+
+A reference cycle takes about 830 accepted and 105 rejected points against
+the 800 of the 4 ps step, and about 3900 Newton iterations over all 1074
+transistors. A closed cycle costs what a held cycle does, and the bridges and
+the logic add no time points. About three quarters of the time is the
+transistor model's own evaluation, and loosening abstol or vntol tenfold saves
+under 3 % of the iterations, because reltol on the switching nodes sets them.
+The default chgtol keeps the truncation error away from every femtofarad
+node, and a chgtol of 1e-16 C, which would bring it in, takes 3.7 times the
+points.
+
+The first deck reviewed (commit 0c1a4db, 957 transistors) took 38.0 s over
+the held window beside 47.2 s for the present deck at the same load of 5.0,
+and a deck of commit 697c601, already at 1074 transistors, costs what the
+present one does. The deck is 1.24 times the first one's cost, 1.12 of it in
+the shunt unit on every column. The rest of the gap to the review's 16 s a
+cycle is the machine and its load, since the same deck's window took 1.6
+times as long at a load of 5 as at 1 to 3. The saved-vector change left the
+closed window's points, iterations, TDC codes, DCO codes and edge errors
+exactly as they were and cut its program from 530 to 134 MB, at the same CPU
+time (701 and 708 s). The note on the closed cycle's CPU time has the runs.
+
+At 60 to 90 cycles a corner and 25 to 35 s a cycle, the closed run alone
+takes 30 to 50 core-minutes, and no option of the deck cuts it without moving
+the ring. The held deck at ff_m40c still stops at a 4 ps step (see the note on
+the held pass at ff_m40c), so that corner runs at 2 ps.
