@@ -383,9 +383,6 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
         lines += [initial, ""]
 
     # run
-    # The kit cells' resting nodes carry only leakage, and the default abstol of
-    # 1 pA held them to 25 Newton iterations a step, so it is relaxed to 100 pA.
-    # KLU saves about a tenth of the CPU time here, and the deck runs no .noise.
     control = []
     if not held:
         control.append(f"stop when v(done_d) > {half:.4g}")
@@ -410,8 +407,12 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
         waves = WAVES
 
     # ngspice keeps every node of the run in memory unless told otherwise, about
-    # 3000 vectors here, or 2 GB over a closed run, so only what is read is kept.
+    # 3000 vectors or 530 MB over 67 ns here, so only what is read is kept.
     lines += saves(control)
+
+    # The kit cells' resting nodes carry only leakage, and the default abstol of
+    # 1 pA held them to 25 Newton iterations a step, so it is relaxed to 100 pA.
+    # KLU saves about a tenth of the CPU time here, and the deck runs no .noise.
     lines += [f".options method=trap {DECK_OPTIONS} {options}".rstrip(), ".control"] + control
     lines += ["set wr_vecnames", "option numdgt=12",
               f"wrdata loop_waves.txt {' '.join(waves)}",
