@@ -2,7 +2,7 @@
 
 ## 1 What was seen
 
-The sign-off run of f7dd03b spent 25 to 33 s of CPU on each closed reference cycle and 43 to 58 core-minutes on each loop corner, against 20 s and 25 core-minutes in the architecture's budget (section 7). The design review (R23) had measured 14.4 to 16 s a closed cycle and 17.7 s a held cycle on the first deck of 957 transistors.
+The sign-off run of f7dd03b spent 28 to 33 s of CPU on each closed reference cycle and 47 to 58 core-minutes on each loop corner that ran whole, against 20 s and 25 core-minutes in the architecture's budget (section 7). The design review (R23) had measured 14.4 to 16 s a closed cycle and 17.7 s a held cycle on the first deck of 957 transistors.
 
 Every run below is one ngspice thread with `rusage all` at the end of the deck, on the shared eight-core machine, with the load from `uptime` beside each figure. All are schematic decks with the logic co-simulated. The held window is the tt_25c held deck (band 1, code 6917) cut to 3.7 ns. The closed window is the same deck's held pass of 7 cycles replayed to its release and followed by 15 closed cycles, 67 ns in all.
 
@@ -12,7 +12,7 @@ Every run below is one ngspice thread with `rusage all` at the end of the deck, 
 | held, 3.7 ns, again | 1092 (970, 122) | 4498 | 4.12 | 47.2 | 5.0 |
 | closed, 67 ns | 19 573 (17 374, 2199) | 81 844 | 4.18 | 701 | 5.2 to 7.0 |
 
-A reference cycle of 3.2 ns therefore takes about 830 accepted and 105 rejected points, against the 800 that the 4 ps maximum step sets, and about 3900 Newton iterations, each of which evaluates all 1074 transistors. The closed cycle costs what a held cycle does: its iterations a point are the same, and its time points are exactly the accepted and rejected ones, so the bridges and the logic add no breakpoints and no event backups. The same held deck took 1.6 times as long at a load of 5 as at a load of 1 to 3, because the machine's cores share their caches and memory.
+A reference cycle of 3.2 ns therefore takes about 830 accepted and 105 rejected points, against the 800 that the 4 ps maximum step sets, and about 3900 Newton iterations, each of which evaluates all 1074 transistors. The closed cycle costs what a held cycle does: its iterations a point are the same, and its time points are exactly the accepted and rejected ones, so the bridges and the logic add no breakpoints and no event backups. The same held deck took 1.6 times as long at a load of 5 as at a load of 1 to 3, because the machine's cores share their caches and memory, and four runs of one 1.5 ns window at a load of 5 to 6 took 12.9 to 18.8 s. A CPU figure from this machine is therefore good to about a third. Three alternate rounds of the 3.7 ns held window with its interface lines on linear controlled sources, in place of the behavioural line sources, took 34.5, 38.5 and 41.5 s against 32.9, 41.3 and 44.9 s, so the line sources cost a few per cent at most.
 
 A `perf` profile of a 2 ns held window gave 59 % of the time to the BSIM-CMG module (52 % in its evaluation), 13 % to the math library that it calls, and 25 % to ngspice itself, of which about 11 % went to the operating point's handling of the `.ic` nodes.
 
