@@ -660,6 +660,15 @@ closed window's points, iterations, TDC codes, DCO codes and edge errors
 exactly as they were and cut its program from 530 to 134 MB, at the same CPU
 time (701 and 708 s). The note on the closed cycle's CPU time has the runs.
 
+The whole loop bench was then run at tt_25c by ``signoff sim`` on commit
+585fac5, with the saved vectors (load 4.1 to 6.0). Its fit took 5.9
+core-minutes with the TDC bench at 4 ps, its three held passes 11.2 (codes
+7030 at +6218 ppm, 6917 at +238 ppm and 6913 at +70 ppm, 31.6 s a held
+cycle), and its closed run 38.1 at 30.0 s a closed cycle, 55.3 core-minutes in
+all and 331 MB at most. It locked in 20 cycles and held within 0.47 LSB, with
+a start of 19.99 ps, a code agreement of 0.95 LSB, a model error of 8.4 % and
+3.13 mW.
+
 At 60 to 90 cycles a corner and 25 to 35 s a cycle, the closed run alone
 takes 30 to 50 core-minutes, and no option of the deck cuts it without moving
 the ring. The held deck at ff_m40c still stops at a 4 ps step (see the note on
