@@ -52,6 +52,6 @@ The present deck costs 1.24 times the first one per window, of which 1.12 is its
 
 ## 4 Fix
 
-The bench now saves only the vectors that its control lines read. ngspice otherwise keeps all 3090 node vectors of the run, and the closed window's program grew to 530 MB against 134 MB with the `.save` lines. The two runs of the closed window gave the same time points and iterations, and their 14 compared cycles the same TDC codes, the same DCO codes and the same edge errors to the last digit (20.058 ps at the start, −4.243 ps at cycle 13). Their CPU time was 701 and 708 s at a load of 5 to 7, so the change saves memory rather than time.
+The bench now saves only the vectors that its control lines read. ngspice otherwise keeps all 3090 node vectors of the run, and the closed window's program grew to 530 MB against 134 MB with the `.save` lines. The two runs of the closed window gave the same time points and iterations, and their 14 compared cycles the same TDC codes, the same DCO codes and the same edge errors to the last digit (20.058 ps at the start, −4.243 ps at cycle 13). Their CPU time was 701 and 708 s at a load of 5 to 7, so the change saves memory rather than time. The whole loop bench at tt_25c with the change (`signoff sim`, load 4.1 to 6.0) took 55.3 core-minutes: fit 5.9, three held passes 11.2 and the closed run 38.1 at 30.0 s a closed cycle, and it locked in 20 cycles with a hold of 0.47 LSB.
 
 No change to the deck's numerics cuts the cycle without moving the ring: the iterations are set by reltol, the grid by the 4 ps step, and about three quarters of the time is the transistors' own evaluation. The closed run already stops on the wrapper's run monitor once lock, the 32-cycle stay and the 16-cycle hold window are in, and a held pass within 200 ppm ends the search. What is left to save is the replay of the held pass at the start of the closed run (about five cycles) and the first held pass at a code that the DC estimate puts 0.4 to 1 % off. A loop corner of 60 to 90 cycles at 25 to 35 s a cycle stays at 30 to 50 core-minutes for its closed run alone, above the 25 core-minutes budgeted for the whole corner.
