@@ -51,6 +51,11 @@ LINE_EDGE_PS   = 20
 # 1.93640 GHz in 22 s of CPU against 1.93561 GHz in 85 s at 1 ps.
 EDGE_STEP_PS   = 4.0
 
+# KLU and a save list of the probes alone took 13 % less CPU than the
+# default solver saving every node, on the same time points and within 1 uV
+# (tt_25c, band 1, code 7030, 1 ps step).
+SOLVER_OPTIONS = "method=trap rshunt=1e12 klu"
+
 
 # ---------------------------------------------------------------------------
 # Code and measurement helpers
@@ -163,6 +168,11 @@ def instance(name, subckt, ports, nets):
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
+
+def saved_vectors(shunt=True):
+    """Vectors a DCO run keeps: the two probed phases, VRING, the supply current and vg with the shunt."""
+    return ["v(ph0)", "v(ph4)", "v(vring)"] + (["v(vg)"] if shunt else []) + ["i(vdd)"]
+
 
 def schedule_levels(schedule):
     """Levels of every DCR line over a code schedule [(t_ns, code), ...] starting at 0 ns."""
@@ -291,7 +301,8 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
     # the nodeset on the line drivers and rshunt at 1 Tohm only help the
     # operating point converge, which at some codes it otherwise does not
     lines += [".nodeset " + " ".join(f"v(ln_{line})={0 if steps[0] else vdd:g}" for line, steps in levels.items()),
-              ".options method=trap rshunt=1e12",
+              f".options {SOLVER_OPTIONS}",
+              ".save " + " ".join(saved_vectors(ports["ssa"] is not None)),
               f".tran 1p {tstop_ns:.4f}n 0 {max_step_ps:.4g}p",
               ".control", "run",
               "let dph = v(ph0) - v(ph4)"]

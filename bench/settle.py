@@ -49,9 +49,13 @@ TOLERANCE_PPM  = 1000.0
 AIM_PPM        = 100.0
 LOCK_RUNS      = 3
 
-# The search's runs are sized for three windows, since the present deck
-# settles by its second at tt_25c. One that has not is rerun with six.
+# The drift runs are sized for three windows before their tail. The search
+# reads only the settled window, and every settled run of the sign-off run
+# at the five corners settled at its second window (first step 25 ppm at
+# most), so the search's runs stop after two. One that has not settled is
+# rerun with four.
 LOCK_WINDOWS   = 3
+SEARCH_WINDOWS = 2
 GUESS_SHARE    = 0.97
 DROP_MIN_V     = 0.15
 DROP_SPARE_V   = 0.002
@@ -575,7 +579,7 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs
     # made that run 40 % longer at ss_m40c.
     def read(code):
         guess = GUESS_SHARE * f_target_hz if not points else None
-        readings[code] = settled_codes(corner, workdir, band, [code], first_windows=LOCK_WINDOWS,
+        readings[code] = settled_codes(corner, workdir, band, [code], first_windows=SEARCH_WINDOWS,
                                        f_guess_hz=guess)[0]
         points[code] = readings[code]["f_hz"]
 

@@ -148,3 +148,39 @@ def test_edge_start_holds_one_path_low():
     deck = dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0, start="edge", vring_guess=0.45)
     assert ".ic v(ph0)=0 v(ph4)=0.45" in deck
     assert "Ikick" not in deck
+
+
+# ---------------------------------------------------------------------------
+# Solver and saved vectors
+# ---------------------------------------------------------------------------
+
+def saved(deck):
+    lines = [line for line in deck.splitlines() if line.startswith(".save ")]
+    assert len(lines) == 1, "one save list a deck"
+    return set(lines[0].split()[1:])
+
+
+def read_vectors(deck):
+    """Node voltages and source currents that a deck's control lines read."""
+    return set(re.findall(r"\b[vi]\(\w+\)", deck[deck.index(".control"):]))
+
+
+@pytest.mark.parametrize("netlist, record", [(NETLIST, None), (WITH_SHUNT, None), (WITH_SHUNT, "wave.txt"),
+                                             (NETLIST, "wave.txt")])
+def test_every_vector_read_is_saved(netlist, record):
+    deck = dco.dco_deck(256 * 3 + 5, 1, "tt_25c", netlist, 2.0, record=record)
+    assert read_vectors(deck) <= saved(deck)
+    assert ("v(vg)" in saved(deck)) == (netlist is WITH_SHUNT)
+
+
+@pytest.mark.parametrize("start", ["latched", "low"])
+def test_start_runs_save_the_swing_and_vring(start):
+    deck = dco.dco_deck(8191, 0, "tt_25c", WITH_SHUNT, 2.0, start=start)
+    assert {"v(ph0)", "v(ph4)", "v(vring)"} <= saved(deck)
+
+
+def test_transient_runs_use_klu_with_trap():
+    deck = dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0)
+    options = next(line for line in deck.splitlines() if line.startswith(".options"))
+    assert "klu" in options.split() and "method=trap" in options.split()
+    assert ".noise" not in deck

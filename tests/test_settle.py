@@ -433,3 +433,39 @@ def test_a_bench_deck_is_kept_apart_under_its_tag(monkeypatch, quiet):
     assert settle.band_points("tt_25c", 1) == {}
     with pytest.raises(ValueError):
         settle.settled_frequency(CORNER, quiet, 1, 6000, deck=deck)
+
+
+# ---------------------------------------------------------------------------
+# Search runs of two windows
+# ---------------------------------------------------------------------------
+
+def test_search_runs_are_sized_for_two_windows(monkeypatch, tmp_path):
+    sizes = []
+
+    def fake(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, step_windows=settle.STEP_WINDOWS,
+             strict=True, f_guess_hz=None):
+        sizes.append(first_windows)
+        return [{"f_hz": curve(code), "vring_v": 0.5, "drop_v": 0.2, "vg_v": 0.3, "drift_ppm": 0.0,
+                 "settled_ns": 5.0, "power_mw": 3.0} for code in codes]
+
+    monkeypatch.setattr(settle, "settled_codes", fake)
+    settle.lock_code(CORNER, tmp_path, 5.0e9, estimate=estimate_near(5.0e9, 3000))
+    assert sizes and set(sizes) == {settle.SEARCH_WINDOWS} and settle.SEARCH_WINDOWS == 2
+
+
+def test_two_windows_read_what_three_read(monkeypatch, tmp_path):
+    """A run settled at its second window reads the same window however long it runs."""
+    settle._cache.clear()
+    start = lambda t: 5.0e9 * (1 - 4000e-6 * np.exp(-t / 0.5e-9) - 10e-6 * t / 1e-9)
+    readings = {}
+    for windows in (3, 2):
+        settle._cache.clear()
+        monkeypatch.setattr(spice, "run", fake_run(start, []))
+        (tmp_path / f"w{windows}").mkdir()
+        readings[windows] = settle.settled_codes(CORNER, tmp_path / f"w{windows}", 1, [6000], first_windows=windows,
+                                                 f_guess_hz=5.0e9)[0]
+    settle._cache.clear()
+    assert readings[2]["index"] == readings[3]["index"] == 1
+    assert readings[2]["f_hz"] == readings[3]["f_hz"]
+    assert readings[2]["f_hz"] == pytest.approx(5.0e9 * (1 - 45e-6), rel=10e-6)
+    assert len(readings[3]["windows"]) == 3 and len(readings[2]["windows"]) == 2
