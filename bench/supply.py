@@ -54,8 +54,10 @@ OFF_TIMING  = {"max_step": 4e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2
 RECORD_SPARE = 20e-12
 RECORD_VECTORS = ("dph", "v(vring)", "v(vg)", "i(vdcr)", "i(vshunt)")
 
-# Each run keeps its probes alone and solves with KLU, as the dco bench's
-# runs do, which cut its CPU time by about an eighth at the same readings.
+# Each run keeps only the vectors it reads. These decks stay on the default
+# solver because with KLU the operating point under the SSA presets failed
+# both gmin steppings and fell back to source stepping in six of the eight
+# runs at ff_125c, which made each run about 5 s longer.
 SAVED_VECTORS = ("v(ph0)", "v(ph4)", "v(vring)", "v(vg)", "i(vdcr)", "i(vshunt)")
 
 # The SSA's replica loop settles in about 0.3 ms. Every run starts
@@ -421,7 +423,7 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
     # it, where a 1 Tohm rshunt did not.
     vdd = spice.corner(corner)["vdd"] * scale
     lines += [f".nodeset v(line_on)=0 v(line_off)={vdd:.4g}",
-              f".options method=trap reltol={timing['reltol']:g} rshunt=1e9 klu",
+              f".options method=trap reltol={timing['reltol']:g} rshunt=1e9",
               ".save " + " ".join(SAVED_VECTORS),
               f".tran 1p {stop * 1e9:.4f}n 0 {timing['max_step'] * 1e12:g}p",
               ".control", "run",

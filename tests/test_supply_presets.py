@@ -164,11 +164,11 @@ def test_unknown_start_is_refused(fake_netlist):
 @pytest.mark.parametrize("shunt_on, timing, record", [(True, supply.SEARCH_TIMING, None),
                                                       (True, supply.PAIR_TIMING, "pair.txt"),
                                                       (False, supply.OFF_TIMING, "pair.txt")])
-def test_every_vector_read_is_saved_and_klu_solves(fake_netlist, shunt_on, timing, record):
+def test_every_vector_read_is_saved_on_the_default_solver(fake_netlist, shunt_on, timing, record):
     deck = supply.dco_deck("tt_25c", 1, 6477, 1.01, shunt_on, timing, state=STATE, record=record)
     save = [line for line in deck.splitlines() if line.startswith(".save ")]
     assert len(save) == 1
     read = set(re.findall(r"\b[vi]\(\w+\)", deck[deck.index(".control"):]))
     assert read and read <= set(save[0].split()[1:])
     options = next(line for line in deck.splitlines() if line.startswith(".options"))
-    assert "klu" in options.split() and "method=trap" in options.split()
+    assert "klu" not in options.split() and "method=trap" in options.split()
