@@ -353,3 +353,11 @@ def test_lock_rows_take_the_settled_operating_point_at_n16(monkeypatch, capsys, 
     assert figures["row_step_error_fine"] == pytest.approx(1.7)
     assert figures["n16_settled_error_ppm"] == pytest.approx(20.0)
     assert figures["n16_vring_estimate_error_mv"] == pytest.approx((0.45 - 0.47) * 1e3)
+
+
+def test_row_step_decks_solve_an_operating_point_with_klu(monkeypatch, tmp_path):
+    decks = fake_dc(monkeypatch, Network(0.3))
+    dco.row_step_figures("tt_25c", tmp_path, {7055: 0.53}, 0.31)
+    options = [line.split()[1:] for line in decks[0].splitlines() if line.startswith(".options")]
+    assert options == [["klu"]]
+    assert re.search(r"^op$", decks[0], re.M) and ".noise" not in decks[0] and ".tran" not in decks[0]
