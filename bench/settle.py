@@ -41,7 +41,7 @@ ROW_GUARD_NS   = 4.0
 # against 10 ppm at 1 ps, so the settled runs keep the 1 ps step.
 MAX_STEP_PS    = 1.0
 
-# drift after settling, read over the next 4 ns
+# drift after settling, read to the end of a run sized for four windows more
 DRIFT_WINDOWS  = 4
 
 # code search

@@ -1,0 +1,56 @@
+# DCO and supply testbenches: CPU time a corner
+
+## 1 What was seen
+
+In the sign-off run of f7dd03b (eight-core machine, load 4 to 9) the dco testbench took 7.3 to 12.8 minutes of CPU a corner and the supply testbench 6.9 to 10.3, against a plan of 4 minutes each. The planted supply fault reruns the supply testbench at five corners, so the two testbenches and the fault took about 130 core-minutes of the run's 317.
+
+The table gives the CPU time of each group of ngspice runs in that sign-off run, in seconds, taken from the times at which each run's deck and log were written (the runs of a testbench follow one another, so the gaps are run times). The estimate is the static lock estimate of bench/estimate.py, whose runs are made by bench/noise.py.
+
+| Corner | dco edges and start | dco estimate | dco drift runs | dco row steps | supply estimate | supply search | supply pairs |
+|---|---|---|---|---|---|---|---|
+| tt_25c | 136 (9 runs) | 86 | 574 (3 runs) | 35 | 90 | 369 (3 runs) | 204 (8 runs) |
+| ff_125c | 108 (9 runs) | 77 | 596 (3 runs) | 34 | 83 | 225 (2 runs) | 146 (8 runs) |
+| ss_m40c | 138 (9 runs) | 95 | 205 (1 run) | 44 | 106 | 365 (3 runs) | 199 (8 runs) |
+
+## 2 Cause
+
+Three kinds of run take most of the time, and all of them are transients of the whole DCO deck (about 650 transistors, with the phase muxes, buffers, SSA, shunt and one kit inverter a DCR line) at a 1 ps step.
+
+- The drift runs of the dco testbench, one a band that reaches 5 GHz under its ceiling, each 3 ns of start and seven 1 ns windows (11 ns). At tt_25c and both ff corners three bands run.
+- The settled search of the supply testbench, two or three runs of 3 ns and three 1 ns windows (6.9 ns).
+- The supply pairs, six runs of 2.5 ns at 1 ps and two of 2 ns at 4 ps with the shunt off.
+
+ngspice's own account of a 1 ns run of the drift deck at tt_25c (band 1, code 7030) shows where a run's time goes. Loading the devices into the matrix took 15.2 s of the 16.3 s, matrix factoring 0.4 s with KLU and 2.0 to 2.3 s with the default solver, and the operating point 2.2 s (436 iterations). The 1 ps limit sets the time points (1014 for 1 ns), each needing three Newton iterations. The CPU time a run therefore follows the simulated time at the 1 ps step and the transistor count, and little else.
+
+CPU records on this machine also depend on its load. The static estimate, unchanged between two runs at tt_25c, took 61 s at a load of 3 to 6 and 97 s at a load of 6 to 7.
+
+## 3 Fix
+
+Every transient of the dco testbench and of the settled search now keeps only the vectors it reads and solves with KLU. Run side by side at equal load, a 5 ns run of the drift deck took 65.1 s against 74.7 s before, on the same time points and with readings within 1 uV. The supply pairs keep only the vectors they read but stay on the default solver, because with KLU their operating point under the SSA presets failed both gmin steppings and fell back to source stepping in six of the eight runs at ff_125c, about 5 s a run.
+
+The dco testbench's row steps are read at DC from eight DCR and shunt copies a lock code. That operating point now also solves with KLU, which took 1.9 to 2.3 s against 4.5 to 5.0 s at ss_m40c, most of the difference being the default solver's ordering of the matrix, and printed the same currents.
+
+The search reads only the window at which two windows agree. Every settled run of the sign-off run at the five corners settled at its second window, with a first step of 25 ppm at most, so the search's runs now stop after two windows (5.9 ns instead of 6.9) and a run that has not settled is repeated with four. The drift runs keep their three windows before the tail, because their drift figure is read over every window after the settled one.
+
+The figures were unchanged. The table compares the CPU time and figures of `signoff sim` before (sign-off run of f7dd03b, and at tt_25c a run of the same commit on this machine) and after (search and dco decks with KLU, supply pairs without), with the machine's load from `uptime`. Only the lock error of the supply's search moved, by under 0.01 ppm.
+
+| Testbench and corner | CPU before (s) | Load before | CPU after (s) | Load after | Figure before | Figure after |
+|---|---|---|---|---|---|---|
+| dco tt_25c | 767, and 685 on this machine | 4 to 9, 3 to 6 | 696 | 5 to 6 | range 1.9364 to 8.6102 GHz, settle_drift 84.9 ppm, row_step_match 0.002 | the same |
+| dco ff_125c | 753 | 4 to 9 | 673 | 5 to 5.5 | range 2.8123 to 9.9002 GHz, settle_drift 20.2 ppm, row_step_match 0.033 | the same |
+| dco ss_m40c | 454 | 4 to 9 | 372 | 3.5 to 6 | range 1.3177 to 7.0964 GHz, settle_drift 84.8 ppm, row_step_match 0.003 | the same |
+| supply tt_25c | 617, and 523 on this machine | 4 to 9, 3 to 6.5 | 504 | 5 to 6 | 0.013434 %/%, code 7064 | the same |
+| supply ff_125c | 412 | 4 to 9 | 454 | 4.5 to 6 | 0.033998 %/%, code 5103 | the same |
+| supply ss_m40c | 619 | 4 to 9 | 494 | 5.5 to 5.6 | 0.05393 %/%, code 3045 | the same |
+
+The search runs now take a quarter to two fifths less (167 s for the two runs at ff_125c against 225 s, 219 s for the three at ss_m40c against 365 s), a single drift run at ss_m40c 130 to 138 s against 205 s, the seven row-step decks there 18 s against 44 s, while the unchanged estimate moved with the load (61 to 97 s at tt_25c). The testbenches still take 6 to 11.5 minutes a corner, about twice the plan.
+
+## 4 Cuts measured and not taken
+
+- A 2 ps step with edges placed by a cubic through two samples either side (as the supply pairs place them) took 35 to 43 % less CPU a nanosecond (515 time points a nanosecond against 1014). On the tt_25c drift runs it read the drift within 3 ppm (band 3: −82.0 ppm against −84.9, band 1: −13.4 against −16.6), but its 1 ns windows scattered by about ±11 ppm around their trend against ±3 ppm at 1 ps, and the settled frequency moved by −77 ppm (band 1) and +260 ppm (band 3). settle_drift reads 85 ppm against its limit of 100 at tt_25c and ss_m40c, so the drift runs stay at 1 ps.
+- Reading the drift over exactly four windows after the settled one would shorten each drift run by one window, but at tt_25c band 3 it would read 66 ppm instead of 85 ppm, because the deck still creeps by 10 to 25 ppm a nanosecond there. The run length is kept.
+- Sizing the shunt-on pairs for two windows would save 0.5 ns a run at tt_25c and both 125 C corners, but at ss_m40c and ff_m40c the first two windows of a pair differ by 60 to 90 ppm, and each rerun there would cost more than the saving.
+- The search's third run at tt_25c, ss_m40c and ss_125c follows a second run that lands 104 to 138 ppm from 5 GHz, because the estimate's gain runs 2 to 11 % above the settled chord at every corner. A third run stays until the estimate's gain is better.
+- Sizing the band-edge runs from the static estimate would save about 2.6 ns of 14.3 ns at 4 ps at ff_125c, about 13 s, and was left out.
+
+What remains is set by the rows themselves: three drift runs of 11 ns at 1 ps at tt_25c and the ff corners (about 480 s), and in the supply testbench two or three settled runs, eight pair runs and the static estimate (about 60 to 95 s, in bench/noise.py's runs, which keep every node and the default solver).
