@@ -32,16 +32,18 @@ The dco testbench's row steps are read at DC from eight DCR and shunt copies a l
 
 The search reads only the window at which two windows agree. Every settled run of the sign-off run at the five corners settled at its second window, with a first step of 25 ppm at most, so the search's runs now stop after two windows (5.9 ns instead of 6.9) and a run that has not settled is repeated with four. The drift runs keep their three windows before the tail, because their drift figure is read over every window after the settled one.
 
-The figures were unchanged. The table compares the CPU time and figures of `signoff sim` before (sign-off run of f7dd03b, and at tt_25c a run of the same commit on this machine) and after (search and dco decks with KLU, supply pairs without), with the machine's load from `uptime`. Of the other figures, only band 3's low edge at tt_25c (4.0390 to 4.0389 GHz), the third decimal of a few row and column steps and the lock error of the supply's search (under 0.01 ppm) moved.
+Every judged figure was unchanged. The table compares the CPU time and figures of `signoff sim` before (sign-off run of f7dd03b, and at tt_25c a run of the same commit on this machine) and after (search and dco decks with KLU, supply pairs without), with the machine's load from `uptime`. Of the other figures, only band 3's low edge at tt_25c (4.0390 to 4.0389 GHz), the third decimal of a few row and column steps and the lock error of the supply's search (under 0.01 ppm) moved.
 
 | Testbench and corner | CPU before (s) | Load before | CPU after (s) | Load after | Figure before | Figure after |
 |---|---|---|---|---|---|---|
 | dco tt_25c | 767, and 685 on this machine | 4 to 9, 3 to 6 | 544 | 4 to 6 | range 1.9364 to 8.6102 GHz, settle_drift 84.9 ppm, row_step_match 0.002 | the same |
 | dco ff_125c | 753 | 4 to 9 | 541 | 4 to 6 | range 2.8123 to 9.9002 GHz, settle_drift 20.2 ppm, row_step_match 0.033 | the same |
 | dco ss_m40c | 454 | 4 to 9 | 372 | 3.5 to 6 | range 1.3177 to 7.0964 GHz, settle_drift 84.8 ppm, row_step_match 0.003 | the same |
+| dco ff_m40c | 744 | 4 to 9 | 564 | 3 to 4.6 | range 2.5434 to 13.3570 GHz, settle_drift 59.7 ppm, row_step_match 0.002 | the same, row_step_match 0.001 |
 | supply tt_25c | 617, and 523 on this machine | 4 to 9, 3 to 6.5 | 504 | 5 to 6 | 0.013434 %/%, code 7064 | the same |
 | supply ff_125c | 412 | 4 to 9 | 454 | 4.5 to 6 | 0.033998 %/%, code 5103 | the same |
 | supply ss_m40c | 619 | 4 to 9 | 494 | 5.5 to 5.6 | 0.05393 %/%, code 3045 | the same |
+| supply ss_125c | 608 | 4 to 9 | 451 | 3 to 5 | 0.083369 %/%, code 5060 | the same |
 
 The search runs now take a quarter to two fifths less (167 s for the two runs at ff_125c against 225 s, 219 s for the three at ss_m40c against 365 s), a single drift run at ss_m40c 130 to 138 s against 205 s, the three drift runs at tt_25c and ff_125c 347 to 359 s against 481 to 596 s, the seven row-step decks 17 to 18 s against 34 to 44 s, while the unchanged estimate moved with the load (61 to 116 s). The testbenches still take 6 to 9 minutes a corner, about twice the plan.
 
