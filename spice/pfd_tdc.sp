@@ -4,132 +4,94 @@
 .subckt pfd_tdc ref div early tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 vdd vss
 
 * ---------------------------------------------------------------------------
-* Input inverters and centre pair (pair 3)
+* Input pair (pair 0)
 * ---------------------------------------------------------------------------
-* Both inputs see the same inverters. The ref side carries a load that
-* delays it by the sampler's capture window, about half a div line stage,
-* so the centre threshold sits at zero. The load is l=20n gate area like
-* the sampler, so the delay tracks the window over corners.
-* Capacitors are wired channel side to the node, gate to the far rail,
-* because a drain on a rail stalls the OSDI model at a 4 ps step.
+* ref side
 Nri1p    refn   ref    vdd    vdd  pmos_rvt  l=20n  nfin=2   $ light load on the kit BUFx2
 Nri1n    refn   ref    vss    vss  nmos_rvt  l=20n  nfin=2
-Nrsp     refn   vss    refn   vdd  pmos_rvt  l=20n  nfin=10   $ window delay, set on the transfer sweep
-Nrsn     refn   vdd    refn   vss  nmos_rvt  l=20n  nfin=11   $ 11 against rsp's 10 puts the delay between two whole sizes
-Ndi1p    divn   div    vdd    vdd  pmos_rvt  l=20n  nfin=2   $ same as ri1
-Ndi1n    divn   div    vss    vss  nmos_rvt  l=20n  nfin=2
-Nri2p    r3     refn   vdd    vdd  pmos_rvt  l=20n  nfin=2   $ drives both lines and a sampler
-Nri2n    r3     refn   vss    vss  nmos_rvt  l=20n  nfin=2
-Ndi2p    d3     divn   vdd    vdd  pmos_rvt  l=20n  nfin=2   $ same as ri2
-Ndi2n    d3     divn   vss    vss  nmos_rvt  l=20n  nfin=2
-Nrt3p    r3     vss    r3     vdd  pmos_rvt  l=20n  nfin=1   $ matches d3's load of 8 gate fins
-Nrt3n    r3     vdd    r3     vss  nmos_rvt  l=20n  nfin=1
+Nri2p    r0     refn   vdd    vdd  pmos_rvt  l=25n  nfin=1   $ same as a ref line stage, so r0 has a line edge
+Nri2n    r0     refn   vss    vss  nmos_rvt  l=25n  nfin=1
+
+* div side
+Ndi1p    divn   div    vdd    vdd  pmos_rvt  l=30n  nfin=1   $ half of ri1 at l=30n, delays div by the line offset
+Ndi1n    divn   div    vss    vss  nmos_rvt  l=30n  nfin=1
+Ndi2p    d0     divn   vdd    vdd  pmos_rvt  l=20n  nfin=2   $ same as a div line stage
+Ndi2n    d0     divn   vss    vss  nmos_rvt  l=20n  nfin=2
 
 * ---------------------------------------------------------------------------
-* Upper line, pairs 4 to 6 (ref slow, div fast)
+* Vernier line, pairs 1 to 6
 * ---------------------------------------------------------------------------
-* Every device is l=20n, so the LSB is set by fin ratios only. A slow
-* stage is 1 then 1 fins, a fast stage 1 then 2 fins, both into taps of
-* 6 gate fins, about 16 and 13 ps at tt_25c.
+* pair 1
+Nrl1ap   rm1    r0     vdd    vdd  pmos_rvt  l=25n  nfin=1   $ slow line, 16 ps a stage at l=25n
+Nrl1an   rm1    r0     vss    vss  nmos_rvt  l=25n  nfin=1
+Nrl1bp   r1     rm1    vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl1bn   r1     rm1    vss    vss  nmos_rvt  l=25n  nfin=1
+Ndl1ap   dm1    d0     vdd    vdd  pmos_rvt  l=20n  nfin=1   $ fast line, 13 ps a stage, about 3 ps ahead
+Ndl1an   dm1    d0     vss    vss  nmos_rvt  l=20n  nfin=1
+Ndl1bp   d1     dm1    vdd    vdd  pmos_rvt  l=20n  nfin=2   $ drives the sampler clock
+Ndl1bn   d1     dm1    vss    vss  nmos_rvt  l=20n  nfin=2
+
+* pair 2
+Nrl2ap   rm2    r1     vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl2an   rm2    r1     vss    vss  nmos_rvt  l=25n  nfin=1
+Nrl2bp   r2     rm2    vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl2bn   r2     rm2    vss    vss  nmos_rvt  l=25n  nfin=1
+Ndl2ap   dm2    d1     vdd    vdd  pmos_rvt  l=20n  nfin=1
+Ndl2an   dm2    d1     vss    vss  nmos_rvt  l=20n  nfin=1
+Ndl2bp   d2     dm2    vdd    vdd  pmos_rvt  l=20n  nfin=2
+Ndl2bn   d2     dm2    vss    vss  nmos_rvt  l=20n  nfin=2
+
+* pair 3
+Nrl3ap   rm3    r2     vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl3an   rm3    r2     vss    vss  nmos_rvt  l=25n  nfin=1
+Nrl3bp   r3     rm3    vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl3bn   r3     rm3    vss    vss  nmos_rvt  l=25n  nfin=1
+Ndl3ap   dm3    d2     vdd    vdd  pmos_rvt  l=20n  nfin=1
+Ndl3an   dm3    d2     vss    vss  nmos_rvt  l=20n  nfin=1
+Ndl3bp   d3     dm3    vdd    vdd  pmos_rvt  l=20n  nfin=2
+Ndl3bn   d3     dm3    vss    vss  nmos_rvt  l=20n  nfin=2
+
 * pair 4
-Nrl4ap   rm4    r3     vdd    vdd  pmos_rvt  l=20n  nfin=1   $ slow stage
-Nrl4an   rm4    r3     vss    vss  nmos_rvt  l=20n  nfin=1
-Nrl4bp   r4     rm4    vdd    vdd  pmos_rvt  l=20n  nfin=1
-Nrl4bn   r4     rm4    vss    vss  nmos_rvt  l=20n  nfin=1
-Ndl4ap   dm4    d3     vdd    vdd  pmos_rvt  l=20n  nfin=1   $ fast stage
+Nrl4ap   rm4    r3     vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl4an   rm4    r3     vss    vss  nmos_rvt  l=25n  nfin=1
+Nrl4bp   r4     rm4    vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl4bn   r4     rm4    vss    vss  nmos_rvt  l=25n  nfin=1
+Ndl4ap   dm4    d3     vdd    vdd  pmos_rvt  l=20n  nfin=1
 Ndl4an   dm4    d3     vss    vss  nmos_rvt  l=20n  nfin=1
-Ndl4bp   d4     dm4    vdd    vdd  pmos_rvt  l=20n  nfin=2   $ drives the sampler clock
+Ndl4bp   d4     dm4    vdd    vdd  pmos_rvt  l=20n  nfin=2
 Ndl4bn   d4     dm4    vss    vss  nmos_rvt  l=20n  nfin=2
-Nrf4n    rm4    vdd    rm4    vss  nmos_rvt  l=20n  nfin=1   $ the sharp centre edge speeds the first slow stage
 
 * pair 5
-Nrl5ap   rm5    r4     vdd    vdd  pmos_rvt  l=20n  nfin=1
-Nrl5an   rm5    r4     vss    vss  nmos_rvt  l=20n  nfin=1
-Nrl5bp   r5     rm5    vdd    vdd  pmos_rvt  l=20n  nfin=1
-Nrl5bn   r5     rm5    vss    vss  nmos_rvt  l=20n  nfin=1
+Nrl5ap   rm5    r4     vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl5an   rm5    r4     vss    vss  nmos_rvt  l=25n  nfin=1
+Nrl5bp   r5     rm5    vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl5bn   r5     rm5    vss    vss  nmos_rvt  l=25n  nfin=1
 Ndl5ap   dm5    d4     vdd    vdd  pmos_rvt  l=20n  nfin=1
 Ndl5an   dm5    d4     vss    vss  nmos_rvt  l=20n  nfin=1
 Ndl5bp   d5     dm5    vdd    vdd  pmos_rvt  l=20n  nfin=2
 Ndl5bn   d5     dm5    vss    vss  nmos_rvt  l=20n  nfin=2
 
 * pair 6
-Nrl6ap   rm6    r5     vdd    vdd  pmos_rvt  l=20n  nfin=1
-Nrl6an   rm6    r5     vss    vss  nmos_rvt  l=20n  nfin=1
-Nrl6bp   r6     rm6    vdd    vdd  pmos_rvt  l=20n  nfin=1
-Nrl6bn   r6     rm6    vss    vss  nmos_rvt  l=20n  nfin=1
+Nrl6ap   rm6    r5     vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl6an   rm6    r5     vss    vss  nmos_rvt  l=25n  nfin=1
+Nrl6bp   r6     rm6    vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl6bn   r6     rm6    vss    vss  nmos_rvt  l=25n  nfin=1
 Ndl6ap   dm6    d5     vdd    vdd  pmos_rvt  l=20n  nfin=1
 Ndl6an   dm6    d5     vss    vss  nmos_rvt  l=20n  nfin=1
 Ndl6bp   d6     dm6    vdd    vdd  pmos_rvt  l=20n  nfin=2
 Ndl6bn   d6     dm6    vss    vss  nmos_rvt  l=20n  nfin=2
 
-* ---------------------------------------------------------------------------
-* Lower line, pairs 2 to 0 (ref fast, div slow)
-* ---------------------------------------------------------------------------
-* The same stages with the roles swapped, so div falls one LSB further
-* behind ref at every pair.
-* pair 2
-Nrl2ap   rn2    r3     vdd    vdd  pmos_rvt  l=20n  nfin=1   $ fast stage
-Nrl2an   rn2    r3     vss    vss  nmos_rvt  l=20n  nfin=1
-Nrl2bp   r2     rn2    vdd    vdd  pmos_rvt  l=20n  nfin=2
-Nrl2bn   r2     rn2    vss    vss  nmos_rvt  l=20n  nfin=2
-Ndl2ap   dn2    d3     vdd    vdd  pmos_rvt  l=20n  nfin=1   $ slow stage
-Ndl2an   dn2    d3     vss    vss  nmos_rvt  l=20n  nfin=1
-Ndl2bp   d2     dn2    vdd    vdd  pmos_rvt  l=20n  nfin=1   $ drives the sampler clock
-Ndl2bn   d2     dn2    vss    vss  nmos_rvt  l=20n  nfin=1
-Ndf2n    dn2    vdd    dn2    vss  nmos_rvt  l=20n  nfin=1   $ as rf4, for the first slow stage of this line
-
-* pair 1
-Nrl1ap   rn1    r2     vdd    vdd  pmos_rvt  l=20n  nfin=1
-Nrl1an   rn1    r2     vss    vss  nmos_rvt  l=20n  nfin=1
-Nrl1bp   r1     rn1    vdd    vdd  pmos_rvt  l=20n  nfin=2
-Nrl1bn   r1     rn1    vss    vss  nmos_rvt  l=20n  nfin=2
-Ndl1ap   dn1    d2     vdd    vdd  pmos_rvt  l=20n  nfin=1
-Ndl1an   dn1    d2     vss    vss  nmos_rvt  l=20n  nfin=1
-Ndl1bp   d1     dn1    vdd    vdd  pmos_rvt  l=20n  nfin=1
-Ndl1bn   d1     dn1    vss    vss  nmos_rvt  l=20n  nfin=1
-
-* pair 0
-Nrl0ap   rn0    r1     vdd    vdd  pmos_rvt  l=20n  nfin=1
-Nrl0an   rn0    r1     vss    vss  nmos_rvt  l=20n  nfin=1
-Nrl0bp   r0     rn0    vdd    vdd  pmos_rvt  l=20n  nfin=2
-Nrl0bn   r0     rn0    vss    vss  nmos_rvt  l=20n  nfin=2
-Ndl0ap   dn0    d1     vdd    vdd  pmos_rvt  l=20n  nfin=1
-Ndl0an   dn0    d1     vss    vss  nmos_rvt  l=20n  nfin=1
-Ndl0bp   d0     dn0    vdd    vdd  pmos_rvt  l=20n  nfin=1
-Ndl0bn   d0     dn0    vss    vss  nmos_rvt  l=20n  nfin=1
-
-* ---------------------------------------------------------------------------
-* Tap loads
-* ---------------------------------------------------------------------------
-* A ref tap feeds a sampler's data input (2 gate fins) where a div tap
-* feeds its clock (4), so each ref tap carries 2 more fins. The end loads
-* give taps 6 and 0 the next stage's input.
-Nrt0p    r0     vss    r0     vdd  pmos_rvt  l=20n  nfin=1   $ 2 gate fins
-Nrt0n    r0     vdd    r0     vss  nmos_rvt  l=20n  nfin=1
-Nrt1p    r1     vss    r1     vdd  pmos_rvt  l=20n  nfin=1
-Nrt1n    r1     vdd    r1     vss  nmos_rvt  l=20n  nfin=1
-Nrt2p    r2     vss    r2     vdd  pmos_rvt  l=20n  nfin=1
-Nrt2n    r2     vdd    r2     vss  nmos_rvt  l=20n  nfin=1
-Nrt4p    r4     vss    r4     vdd  pmos_rvt  l=20n  nfin=1
-Nrt4n    r4     vdd    r4     vss  nmos_rvt  l=20n  nfin=1
-Nrt5p    r5     vss    r5     vdd  pmos_rvt  l=20n  nfin=1
-Nrt5n    r5     vdd    r5     vss  nmos_rvt  l=20n  nfin=1
-Nrt6p    r6     vss    r6     vdd  pmos_rvt  l=20n  nfin=1
-Nrt6n    r6     vdd    r6     vss  nmos_rvt  l=20n  nfin=1
-Nrl7ap   rm7    r6     vdd    vdd  pmos_rvt  l=20n  nfin=1   $ upper end loads
-Nrl7an   rm7    r6     vss    vss  nmos_rvt  l=20n  nfin=1
+* tap 6 loads, matching the next stage on every other tap
+Nrl7ap   rm7    r6     vdd    vdd  pmos_rvt  l=25n  nfin=1
+Nrl7an   rm7    r6     vss    vss  nmos_rvt  l=25n  nfin=1
 Ndl7ap   dm7    d6     vdd    vdd  pmos_rvt  l=20n  nfin=1
 Ndl7an   dm7    d6     vss    vss  nmos_rvt  l=20n  nfin=1
-Nrlzap   rnz    r0     vdd    vdd  pmos_rvt  l=20n  nfin=1   $ lower end loads
-Nrlzan   rnz    r0     vss    vss  nmos_rvt  l=20n  nfin=1
-Ndlzap   dnz    d0     vdd    vdd  pmos_rvt  l=20n  nfin=1
-Ndlzan   dnz    d0     vss    vss  nmos_rvt  l=20n  nfin=1
 
 * ---------------------------------------------------------------------------
 * Retiming clock
 * ---------------------------------------------------------------------------
-* Taken from the end of the upper ref line, so the retiming edge follows
-* the falling edge of ref by about 0.1 ns and the outputs change mid-period.
+* Taken from the end of the ref line, so the retiming edge follows the
+* falling edge of ref by about 0.1 ns and the outputs change mid-period.
 Nrc1p    rck1   rm7    vdd    vdd  pmos_rvt  l=20n  nfin=2
 Nrc1n    rck1   rm7    vss    vss  nmos_rvt  l=20n  nfin=2
 Nrc2p    rck    rck1   vdd    vdd  pmos_rvt  l=20n  nfin=4   $ seven TSPC clocks, 28 gate fins
@@ -349,129 +311,127 @@ Nein     early  tdc3   vss    vss  nmos_rvt  l=20n  nfin=1
 * ---------------------------------------------------------------------------
 * Wire load
 * ---------------------------------------------------------------------------
-Cw1       refn    vss  {cwire}
-Cw2       divn    vss  {cwire}
-Cw3       r0      vss  {cwire}
-Cw4       d0      vss  {cwire}
-Cw5       r1      vss  {cwire}
-Cw6       d1      vss  {cwire}
-Cw7       r2      vss  {cwire}
-Cw8       d2      vss  {cwire}
-Cw9       r3      vss  {cwire}
-Cw10      d3      vss  {cwire}
-Cw11      r4      vss  {cwire}
-Cw12      d4      vss  {cwire}
-Cw13      r5      vss  {cwire}
-Cw14      d5      vss  {cwire}
-Cw15      r6      vss  {cwire}
-Cw16      d6      vss  {cwire}
-Cw17      rm4     vss  {cwire}
-Cw18      dm4     vss  {cwire}
-Cw19      rm5     vss  {cwire}
-Cw20      dm5     vss  {cwire}
-Cw21      rm6     vss  {cwire}
-Cw22      dm6     vss  {cwire}
-Cw23      rm7     vss  {cwire}
-Cw24      dm7     vss  {cwire}
-Cw25      rn2     vss  {cwire}
-Cw26      dn2     vss  {cwire}
-Cw27      rn1     vss  {cwire}
-Cw28      dn1     vss  {cwire}
-Cw29      rn0     vss  {cwire}
-Cw30      dn0     vss  {cwire}
-Cw31      rnz     vss  {cwire}
-Cw32      dnz     vss  {cwire}
-Cw33      rck1    vss  {cwire}
-Cw34      rck     vss  {cwire}
-Cw35      s0x     vss  {cwire}
-Cw36      s0a     vss  {cwire}
-Cw37      s0b     vss  {cwire}
-Cw38      s0y     vss  {cwire}
-Cw39      s0q     vss  {cwire}
-Cw40      s0z     vss  {cwire}
-Cw41      m0      vss  {cwire}
-Cw42      s1x     vss  {cwire}
-Cw43      s1a     vss  {cwire}
-Cw44      s1b     vss  {cwire}
-Cw45      s1y     vss  {cwire}
-Cw46      s1q     vss  {cwire}
-Cw47      s1z     vss  {cwire}
-Cw48      m1      vss  {cwire}
-Cw49      s2x     vss  {cwire}
-Cw50      s2a     vss  {cwire}
-Cw51      s2b     vss  {cwire}
-Cw52      s2y     vss  {cwire}
-Cw53      s2q     vss  {cwire}
-Cw54      s2z     vss  {cwire}
-Cw55      m2      vss  {cwire}
-Cw56      s3x     vss  {cwire}
-Cw57      s3a     vss  {cwire}
-Cw58      s3b     vss  {cwire}
-Cw59      s3y     vss  {cwire}
-Cw60      s3q     vss  {cwire}
-Cw61      s3z     vss  {cwire}
-Cw62      m3      vss  {cwire}
-Cw63      s4x     vss  {cwire}
-Cw64      s4a     vss  {cwire}
-Cw65      s4b     vss  {cwire}
-Cw66      s4y     vss  {cwire}
-Cw67      s4q     vss  {cwire}
-Cw68      s4z     vss  {cwire}
-Cw69      m4      vss  {cwire}
-Cw70      s5x     vss  {cwire}
-Cw71      s5a     vss  {cwire}
-Cw72      s5b     vss  {cwire}
-Cw73      s5y     vss  {cwire}
-Cw74      s5q     vss  {cwire}
-Cw75      s5z     vss  {cwire}
-Cw76      m5      vss  {cwire}
-Cw77      s6x     vss  {cwire}
-Cw78      s6a     vss  {cwire}
-Cw79      s6b     vss  {cwire}
-Cw80      s6y     vss  {cwire}
-Cw81      s6q     vss  {cwire}
-Cw82      s6z     vss  {cwire}
-Cw83      m6      vss  {cwire}
-Cw84      t0x     vss  {cwire}
-Cw85      t0a     vss  {cwire}
-Cw86      t0b     vss  {cwire}
-Cw87      t0y     vss  {cwire}
-Cw88      t0q     vss  {cwire}
-Cw89      t0z     vss  {cwire}
-Cw90      t1x     vss  {cwire}
-Cw91      t1a     vss  {cwire}
-Cw92      t1b     vss  {cwire}
-Cw93      t1y     vss  {cwire}
-Cw94      t1q     vss  {cwire}
-Cw95      t1z     vss  {cwire}
-Cw96      t2x     vss  {cwire}
-Cw97      t2a     vss  {cwire}
-Cw98      t2b     vss  {cwire}
-Cw99      t2y     vss  {cwire}
-Cw100     t2q     vss  {cwire}
-Cw101     t2z     vss  {cwire}
-Cw102     t3x     vss  {cwire}
-Cw103     t3a     vss  {cwire}
-Cw104     t3b     vss  {cwire}
-Cw105     t3y     vss  {cwire}
-Cw106     t3q     vss  {cwire}
-Cw107     t3z     vss  {cwire}
-Cw108     t4x     vss  {cwire}
-Cw109     t4a     vss  {cwire}
-Cw110     t4b     vss  {cwire}
-Cw111     t4y     vss  {cwire}
-Cw112     t4q     vss  {cwire}
-Cw113     t4z     vss  {cwire}
-Cw114     t5x     vss  {cwire}
-Cw115     t5a     vss  {cwire}
-Cw116     t5b     vss  {cwire}
-Cw117     t5y     vss  {cwire}
-Cw118     t5q     vss  {cwire}
-Cw119     t5z     vss  {cwire}
-Cw120     t6x     vss  {cwire}
-Cw121     t6a     vss  {cwire}
-Cw122     t6b     vss  {cwire}
-Cw123     t6y     vss  {cwire}
-Cw124     t6q     vss  {cwire}
-Cw125     t6z     vss  {cwire}
+Cw1      refn    vss  {cwire}
+Cw2      r0      vss  {cwire}
+Cw3      divn    vss  {cwire}
+Cw4      d0      vss  {cwire}
+Cw5      rm1     vss  {cwire}
+Cw6      r1      vss  {cwire}
+Cw7      dm1     vss  {cwire}
+Cw8      d1      vss  {cwire}
+Cw9      rm2     vss  {cwire}
+Cw10     r2      vss  {cwire}
+Cw11     dm2     vss  {cwire}
+Cw12     d2      vss  {cwire}
+Cw13     rm3     vss  {cwire}
+Cw14     r3      vss  {cwire}
+Cw15     dm3     vss  {cwire}
+Cw16     d3      vss  {cwire}
+Cw17     rm4     vss  {cwire}
+Cw18     r4      vss  {cwire}
+Cw19     dm4     vss  {cwire}
+Cw20     d4      vss  {cwire}
+Cw21     rm5     vss  {cwire}
+Cw22     r5      vss  {cwire}
+Cw23     dm5     vss  {cwire}
+Cw24     d5      vss  {cwire}
+Cw25     rm6     vss  {cwire}
+Cw26     r6      vss  {cwire}
+Cw27     dm6     vss  {cwire}
+Cw28     d6      vss  {cwire}
+Cw29     rm7     vss  {cwire}
+Cw30     dm7     vss  {cwire}
+Cw31     rck1    vss  {cwire}
+Cw32     rck     vss  {cwire}
+Cw33     s0x     vss  {cwire}
+Cw34     s0a     vss  {cwire}
+Cw35     s0b     vss  {cwire}
+Cw36     s0y     vss  {cwire}
+Cw37     s0q     vss  {cwire}
+Cw38     s0z     vss  {cwire}
+Cw39     m0      vss  {cwire}
+Cw40     s1x     vss  {cwire}
+Cw41     s1a     vss  {cwire}
+Cw42     s1b     vss  {cwire}
+Cw43     s1y     vss  {cwire}
+Cw44     s1q     vss  {cwire}
+Cw45     s1z     vss  {cwire}
+Cw46     m1      vss  {cwire}
+Cw47     s2x     vss  {cwire}
+Cw48     s2a     vss  {cwire}
+Cw49     s2b     vss  {cwire}
+Cw50     s2y     vss  {cwire}
+Cw51     s2q     vss  {cwire}
+Cw52     s2z     vss  {cwire}
+Cw53     m2      vss  {cwire}
+Cw54     s3x     vss  {cwire}
+Cw55     s3a     vss  {cwire}
+Cw56     s3b     vss  {cwire}
+Cw57     s3y     vss  {cwire}
+Cw58     s3q     vss  {cwire}
+Cw59     s3z     vss  {cwire}
+Cw60     m3      vss  {cwire}
+Cw61     s4x     vss  {cwire}
+Cw62     s4a     vss  {cwire}
+Cw63     s4b     vss  {cwire}
+Cw64     s4y     vss  {cwire}
+Cw65     s4q     vss  {cwire}
+Cw66     s4z     vss  {cwire}
+Cw67     m4      vss  {cwire}
+Cw68     s5x     vss  {cwire}
+Cw69     s5a     vss  {cwire}
+Cw70     s5b     vss  {cwire}
+Cw71     s5y     vss  {cwire}
+Cw72     s5q     vss  {cwire}
+Cw73     s5z     vss  {cwire}
+Cw74     m5      vss  {cwire}
+Cw75     s6x     vss  {cwire}
+Cw76     s6a     vss  {cwire}
+Cw77     s6b     vss  {cwire}
+Cw78     s6y     vss  {cwire}
+Cw79     s6q     vss  {cwire}
+Cw80     s6z     vss  {cwire}
+Cw81     m6      vss  {cwire}
+Cw82     t0x     vss  {cwire}
+Cw83     t0a     vss  {cwire}
+Cw84     t0b     vss  {cwire}
+Cw85     t0y     vss  {cwire}
+Cw86     t0q     vss  {cwire}
+Cw87     t0z     vss  {cwire}
+Cw88     t1x     vss  {cwire}
+Cw89     t1a     vss  {cwire}
+Cw90     t1b     vss  {cwire}
+Cw91     t1y     vss  {cwire}
+Cw92     t1q     vss  {cwire}
+Cw93     t1z     vss  {cwire}
+Cw94     t2x     vss  {cwire}
+Cw95     t2a     vss  {cwire}
+Cw96     t2b     vss  {cwire}
+Cw97     t2y     vss  {cwire}
+Cw98     t2q     vss  {cwire}
+Cw99     t2z     vss  {cwire}
+Cw100    t3x     vss  {cwire}
+Cw101    t3a     vss  {cwire}
+Cw102    t3b     vss  {cwire}
+Cw103    t3y     vss  {cwire}
+Cw104    t3q     vss  {cwire}
+Cw105    t3z     vss  {cwire}
+Cw106    t4x     vss  {cwire}
+Cw107    t4a     vss  {cwire}
+Cw108    t4b     vss  {cwire}
+Cw109    t4y     vss  {cwire}
+Cw110    t4q     vss  {cwire}
+Cw111    t4z     vss  {cwire}
+Cw112    t5x     vss  {cwire}
+Cw113    t5a     vss  {cwire}
+Cw114    t5b     vss  {cwire}
+Cw115    t5y     vss  {cwire}
+Cw116    t5q     vss  {cwire}
+Cw117    t5z     vss  {cwire}
+Cw118    t6x     vss  {cwire}
+Cw119    t6a     vss  {cwire}
+Cw120    t6b     vss  {cwire}
+Cw121    t6y     vss  {cwire}
+Cw122    t6q     vss  {cwire}
+Cw123    t6z     vss  {cwire}
 .ends

@@ -47,3 +47,9 @@ Every sweep with a curve had early right, no bubbles and a settling margin of 1.
 At ff_m40c the sweep now runs whole and monotonic at 4 ps, which the old block did not, because no tap is more than three stages from the inputs. At ss_m40c the 4 ps sweep is not monotonic around the central threshold: three and four ones alternate over 2 ps (−0.01 to +1.99 ps), while the same sweep at 2 ps is monotonic. The old block ran that corner at 4 ps, so the loop bench will now take its ss_m40c thresholds at 2 ps and ff_m40c's at 4 ps.
 
 The central threshold is within ±0.25 LSB at tt_25c, ff_125c and ss_125c, and every threshold there within ±0.35 LSB of its place. The cold corners miss both (ff_m40c +0.42 LSB, ss_m40c +0.34 LSB at 2 ps), so what is left follows temperature more than process. Moving the window delay by one fin on each of its two devices shifts all corners together (0.65 ps at tt_25c, 0.58 ps at ff_125c, 0.83 ps at ss_125c from the edge-pair runs), so it cannot bring the cold corners in without pushing ss_125c out. Taken from edge-pair runs of the committed block at 4 ps, the capture window is 0.54 to 0.56 of a div stage at tt_25c, ff_125c and ss_125c but 0.52 at ff_m40c (and 0.43 at ss_m40c, against its 2 ps sweep), while the window delay on the ref input is 0.60 of a stage at ff_m40c and 0.51 at ss_125c. The channel-side capacitors hold less charge where the threshold voltage is higher, which may explain the second trend. A window delay made of real gate inputs, or of an element that is relatively faster in the cold, would be needed, and none was tried. Against the old block the central threshold now spans −0.76 to +1.22 ps over the five corners, where it spanned −1.9 to +2.95 ps.
+
+## 6 Loop bandwidth with the new block, and why it is not in the product
+
+The model bench reads the TDC's LSB from the taps' arrival times, which leave out each sampler's capture window, so with the new block it put the central LSB at 1.80 ps against a mean of 2.38 ps at tt_25c and gave a bandwidth of 30.3 MHz, over the 24 MHz limit. Taking the thresholds from the transfer sweep instead (the loop bench's own sweep, branch modeltdc, `signoff sim` of the model bench on the schematic, one thread each, load about 5), the new block's central bins are wider than its mean LSB: 3.25 against 2.83 ps at tt_25c, 2.25 against 1.75 ps at ff_m40c and 4.5 against 4.17 ps at ss_125c. Gain normalisation sets the gain on the mean LSB and the loop in lock sees the central bins, so the bandwidth fell to 15.82 MHz at tt_25c and 13.66 MHz at ff_m40c, under the 16 MHz limit, while ss_125c gave 16.97 MHz. With the old block the model bench's bandwidth was 18.09 to 19.41 MHz over the five corners.
+
+A centred threshold that costs the bandwidth row is not a better product, so the old block stays in the product and the new one stays on branch tdc. Bringing the centre pair's two bins to the mean LSB (a larger first-stage load on each line) at every corner, then rerunning the model bench's bandwidth at five corners, is the next attempt. The transfer bench keeps its two new figures (the central threshold and the worst threshold place in LSB).
