@@ -499,15 +499,20 @@ def test_held_frequency_gives_the_last_window_of_an_unsettled_deck_on_request():
     assert loop.held_frequency(*settled_ring(), strict=False)["settled"]
 
 
-def stopping_run(stops_at):
+def recording_run(fails_on, error, word):
+    """A stand-in run that records its argument and raises error on the given values."""
     calls = []
 
-    def run(step):
-        calls.append(step)
-        if step in stops_at:
-            raise spice.SimulationError(f"timestep too small at a {step:g} s step")
-        return f"ran at {step:g}"
+    def run(value):
+        calls.append(value)
+        if value in fails_on:
+            raise error(f"no run {word} {value:g}")
+        return f"ran {word} {value:g}"
     return run, calls
+
+
+def stopping_run(stops_at):
+    return recording_run(stops_at, spice.SimulationError, "at")
 
 
 def test_run_at_step_keeps_the_step_that_runs():
@@ -592,14 +597,7 @@ def test_operating_point_failed_refuses_what_is_not_a_log(bad):
 
 
 def starting_run(fails_from):
-    calls = []
-
-    def run(start):
-        calls.append(start)
-        if start in fails_from:
-            raise loop.OperatingPointError(f"no operating point at {start}")
-        return f"ran from {start}"
-    return run, calls
+    return recording_run(fails_from, loop.OperatingPointError, "from")
 
 
 def test_run_from_start_takes_the_preset_code_first():
