@@ -161,7 +161,7 @@ The table gives each finding, its fix and the test or run that now covers it.
      - The dco bench's lock-code figures were not at the lock frequency.
      - Major
      - lock_code iterates to within 1000 ppm and refuses a point outside.
-     - tests/test_settle.py; the dco bench prints each N's lock code with its settled frequency in every sign-off run.
+     - tests/test_settle.py for the settled search, which the supply, model and loop benches use. The dco bench's row-step and drift figures are still taken at the DC estimate's lock codes: it prints N = 16's settled error beside them (655 to 3157 ppm in the standalone runs of the bench's CPU note), and the other N's codes get no transient check, so R20 stays open for the dco bench (pending list, bench.lock_point_codes).
    * - R21
      - The loop bench set its gains from a nominal 3 ps LSB at every corner.
      - Major
