@@ -562,11 +562,17 @@ def release_edges(schedule, ref_cross, div_cross, settled_s, f_hz, error=START_E
         raise LoopError(f"no source edge after the deck settled at {settled_s:g} s")
     last = int(later[0])
 
-    # source start to buffered crossing, from the pass itself
-    after = ref_cross[ref_cross > schedule[last]]
-    if len(after) == 0 or after[0] - schedule[last] > T_REF / 4:
-        raise LoopError("no buffered reference crossing follows the last held source edge")
-    delay = after[0] - schedule[last]
+    # source start to buffered crossing, from the pass itself. A pass that
+    # settles in its last window can end before the held edge's crossing, so
+    # the latest held edge that has one gives the buffer's delay.
+    delay = None
+    for edge in schedule[last::-1]:
+        after = ref_cross[ref_cross > edge]
+        if len(after) and after[0] - edge <= T_REF / 4:
+            delay = after[0] - edge
+            break
+    if delay is None:
+        raise LoopError("no buffered reference crossing follows a held source edge")
 
     # first divided edge far enough after the last held edge, extrapolated when the pass ended
     earliest = schedule[last] + 0.75 * T_REF + error + delay

@@ -307,6 +307,27 @@ def test_release_edges_extrapolate_past_the_pass():
     assert periods == pytest.approx(round(periods), abs=1e-6)
 
 
+def test_release_edges_take_the_delay_of_an_earlier_edge_when_the_pass_ends():
+    schedule = 0.5e-9 + T * np.arange(7)
+    delay = 45e-12
+    ref_cross = schedule[:-1] + delay
+    div_cross = 1.3e-9 + 16 / 5e9 * np.arange(6)
+    edges, first = loop.release_edges(schedule, ref_cross, div_cross, settled_s=19.0e-9, f_hz=5e9)
+    assert first == 7
+    crossing = edges[first] + delay
+    periods = (crossing + 20e-12 - div_cross[-1]) / (16 / 5e9)
+    assert periods == pytest.approx(round(periods), abs=1e-6)
+
+
+def test_release_edges_refuse_a_pass_without_buffered_crossings():
+    schedule = 0.5e-9 + T * np.arange(7)
+    late = schedule + 0.3 * T
+    with pytest.raises(loop.LoopError):
+        loop.release_edges(schedule, late, 1.3e-9 + 16 / 5e9 * np.arange(6), settled_s=19.0e-9, f_hz=5e9)
+    with pytest.raises(measure.MeasurementError):
+        loop.release_edges(schedule, None, 1.3e-9 + 16 / 5e9 * np.arange(6), settled_s=19.0e-9, f_hz=5e9)
+
+
 def test_release_edges_need_a_settled_edge():
     schedule = 0.5e-9 + T * np.arange(4)
     with pytest.raises(loop.LoopError):
