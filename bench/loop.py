@@ -545,6 +545,24 @@ def held_frequency(time_s, dph, t_first=0.0, span=SETTLE_SPAN, strict=True):
             "settled_s": t_first + (window + 2 * span) * T_REF, "windows": values, "settled": True}
 
 
+def buffer_delay(schedule, ref_cross, last):
+    """Reference source edge to buffered crossing, from the held pass itself.
+
+    A pass that settles in its last window can end before the crossing of
+    its last held edge, so the latest held edge up to `last` that has a
+    crossing within a quarter period gives the buffer's delay.
+    """
+    schedule = measure.as_increasing(schedule, "source edges")
+    ref_cross = measure.as_increasing(ref_cross, "reference crossings")
+    if not 0 <= last < len(schedule):
+        raise LoopError(f"held edge {last} is outside {len(schedule)} source edges")
+    for edge in schedule[last::-1]:
+        after = ref_cross[ref_cross > edge]
+        if len(after) and after[0] - edge <= T_REF / 4:
+            return after[0] - edge
+    raise LoopError("no buffered reference crossing follows a held source edge")
+
+
 def release_edges(schedule, ref_cross, div_cross, settled_s, f_hz, error=START_ERROR, count=100):
     """Reference source edges stepped once so that the first compared edge leads div by `error`.
 
@@ -562,17 +580,7 @@ def release_edges(schedule, ref_cross, div_cross, settled_s, f_hz, error=START_E
         raise LoopError(f"no source edge after the deck settled at {settled_s:g} s")
     last = int(later[0])
 
-    # source start to buffered crossing, from the pass itself. A pass that
-    # settles in its last window can end before the held edge's crossing, so
-    # the latest held edge that has one gives the buffer's delay.
-    delay = None
-    for edge in schedule[last::-1]:
-        after = ref_cross[ref_cross > edge]
-        if len(after) and after[0] - edge <= T_REF / 4:
-            delay = after[0] - edge
-            break
-    if delay is None:
-        raise LoopError("no buffered reference crossing follows a held source edge")
+    delay = buffer_delay(schedule, ref_cross, last)
 
     # first divided edge far enough after the last held edge, extrapolated when the pass ended
     earliest = schedule[last] + 0.75 * T_REF + error + delay
@@ -1017,7 +1025,7 @@ def main():
         spice.run(main_deck, workdir, "loop")
         cpu = cpu_seconds() - started
         time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
-        delay = held["ref"][held["ref"] > edges[first - 1]][0] - edges[first - 1]
+        delay = buffer_delay(held["schedule"], held["ref"], first - 1)
         ref_first = edges[first] + delay
         (workdir / "start.json").write_text(json.dumps(
             {"ref_first": ref_first, "release": release, "behavioural": sorted(behavioural)}))

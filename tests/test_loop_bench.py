@@ -328,6 +328,16 @@ def test_release_edges_refuse_a_pass_without_buffered_crossings():
         loop.release_edges(schedule, None, 1.3e-9 + 16 / 5e9 * np.arange(6), settled_s=19.0e-9, f_hz=5e9)
 
 
+def test_buffer_delay_reads_the_last_held_edge_with_a_crossing():
+    schedule = 0.5e-9 + T * np.arange(7)
+    crossings = np.concatenate([schedule[:5] + 30e-12, schedule[5:6] + 45e-12])
+    assert loop.buffer_delay(schedule, crossings, 6) == pytest.approx(45e-12, abs=1e-16)
+    assert loop.buffer_delay(schedule, crossings, 5) == pytest.approx(45e-12, abs=1e-16)
+    assert loop.buffer_delay(schedule, crossings, 4) == pytest.approx(30e-12, abs=1e-16)
+    with pytest.raises(loop.LoopError):
+        loop.buffer_delay(schedule, crossings, 7)
+
+
 def test_release_edges_need_a_settled_edge():
     schedule = 0.5e-9 + T * np.arange(4)
     with pytest.raises(loop.LoopError):

@@ -11,3 +11,7 @@ The closed run replays the held pass up to the first reference source edge after
 ## 3 Fix
 
 The delay is the reference buffer's, the same at every held edge, so the release takes it from the latest held edge at or before the last one that has a crossing within a quarter period, and refuses a pass with none. Known-answer tests cover a pass that ends before its last edge's crossing (the moved edge still lands 20 ps ahead of a divided edge on the pass's grid) and a pass with no crossing near any edge.
+
+## 4 Standalone run of 9f98b2a, and the second read
+
+A standalone run of the loop bench at ss_125c on commit 9f98b2a (schematic, one thread, load 2 to 5) released the deck and ran its closed run to the end, but then stopped with an index error: the start's analysis read the same delay again at the last held edge. Both reads now share one function (buffer_delay, with its own known-answer test), so the release and the analysis use the same delay. The closed run's figures of that run were not analysed.
