@@ -51,10 +51,10 @@ LINE_EDGE_PS   = 20
 # 1.93640 GHz in 22 s of CPU against 1.93561 GHz in 85 s at 1 ps.
 EDGE_STEP_PS   = 4.0
 
-# KLU and a save list of the probes alone took 13 % less CPU than the
-# default solver saving every node, on the same time points and within 1 uV
-# (tt_25c, band 1, code 7030, 1 ps step).
-SOLVER_OPTIONS = "method=trap rshunt=1e12 klu"
+# These decks stay on the default solver. KLU took 13 % less CPU here, but
+# under the planted replica-length fault its first time point failed at
+# ff_m40c (band0) and the supply row gave no value.
+SOLVER_OPTIONS = "method=trap rshunt=1e12"
 
 
 # ---------------------------------------------------------------------------

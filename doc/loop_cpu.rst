@@ -673,3 +673,64 @@ At 60 to 90 cycles a corner and 25 to 35 s a cycle, the closed run alone
 takes 30 to 50 core-minutes, and no option of the deck cuts it without moving
 the ring. The held deck at ff_m40c still stops at a 4 ps step (see the note on
 the held pass at ff_m40c), so that corner runs at 2 ps.
+
+11 Sign-off run of a26e116
+==========================
+
+The whole configuration was run by ``.ci/run`` on a fresh clone of commit
+a26e116, with ``signoff run`` taking eight jobs at a time on an eight-core
+machine (load 8 while the block benches ran, then 4 to 2 while the loop
+corners finished, with one standalone loop run beside them for the last 50
+minutes). The figures are each bench's own CPU record in core-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 54.2
+     - 47.4, refused for its code agreement
+     - about 13.5, stopped at its release
+     - 90.0 at 2 ps, refused for its code agreement
+     - 48.5, refused for its code agreement
+     - about 254
+   * - dco
+     - 9.3
+     - 5.7
+     - 5.0
+     - 9.6
+     - 8.9
+     - 38.5
+   * - supply
+     - 7.4
+     - 7.9
+     - 7.3
+     - 6.2
+     - 6.0
+     - 34.8
+   * - model
+     - 2.2
+     - 2.1
+     - 2.0
+     - 2.1
+     - 2.4
+     - 10.8
+   * - logic
+     - 1.3
+     -
+     -
+     -
+     -
+     - 1.3
+
+The closed cycle cost 29.6 s at tt_25c, 26.8 to 28.7 s at the other 4 ps
+corners and 50.9 s at ff_m40c's 2 ps step. The dco and supply benches took
+38.5 and 34.8 core-minutes against 52.6 and 44.7 in section 9. The spec stage
+took 99 minutes of wall time, set by the loop at ff_m40c. FAULTTEXT

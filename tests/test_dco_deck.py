@@ -179,8 +179,8 @@ def test_start_runs_save_the_swing_and_vring(start):
     assert {"v(ph0)", "v(ph4)", "v(vring)"} <= saved(deck)
 
 
-def test_transient_runs_use_klu_with_trap():
+def test_transient_runs_use_the_default_solver_with_trap():
     deck = dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0)
     options = next(line for line in deck.splitlines() if line.startswith(".options"))
-    assert "klu" in options.split() and "method=trap" in options.split()
+    assert "klu" not in options.split() and "method=trap" in options.split()
     assert ".noise" not in deck

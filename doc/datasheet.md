@@ -27,7 +27,7 @@ spice/kavrel_top.sp joins them with 77 INVx1 and 15 BUFx2 kit cells, ten acbufs 
 
 The loop is type II with one reference cycle of latency. Its gains are set in the z-domain: with alpha = 0.197 and beta = 0.0095 (TDC LSB normalised) the model gives a crossover of 10.3 MHz, a closed-loop bandwidth of 19.4 MHz and a phase margin of 57.5 degrees, with a 300 MHz VRING pole (model/zdomain.py, pytest). The transistor benches set their register gains from the TDC LSB and DCO gain measured at their own corner, as gain normalisation would. A saturated TDC reaches the integrator only from the eighth saturated cycle of one sign, so a 20 ps start does not wind it up while a frequency error is never left standing, and the integrator holds at the code clamps.
 
-The transistor loop starts held in reset at a preset code. Its first guess is a DC estimate of the lock point from the ring's curves and the DCR network's currents (bench/estimate.py), and the deck's own held passes then correct it to within 200 ppm of 5 GHz, each read once two windows of two reference periods agree within 50 ppm. The loop is released with a 20 ps error placed by edge times. In the sign-off run of commit f7dd03b at tt_25c (bench loop, schematic, logic co-simulated) the preset sat 182 ppm from 5 GHz after two passes, the loop locked in 28 cycles, held the edge error within 0.45 LSB over the next 16 cycles, and toggled 1.4 DCR lines a cycle in lock. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 10.6 % of the 20 ps step over 40 cycles. The lock transient is doc/plots/lock_tt_25c.png. At tt_25c the loop undershoots to about −7 ps near cycle 16 and returns slowly, so lock takes 28 cycles there against 7 at ss_125c.
+The transistor loop starts held in reset at a preset code. Its first guess is a DC estimate of the lock point from the ring's curves and the DCR network's currents (bench/estimate.py), and the deck's own held passes then correct it to within 200 ppm of 5 GHz, each read once two windows of two reference periods agree within 50 ppm. The loop is released with a 20 ps error placed by edge times. In the sign-off run of commit a26e116 at tt_25c (bench loop, schematic, logic co-simulated) the preset sat 70 ppm from 5 GHz after three passes, the loop locked in 20 cycles, held the edge error within 0.47 LSB over the next 16 cycles, and toggled 1.7 DCR lines a cycle in lock. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 8.1 % of the 20 ps step over 40 cycles. The lock transient is doc/plots/lock_tt_25c.png.
 
 ## 4 Results
 
@@ -44,10 +44,10 @@ The table gives the figures of the sign-off run at tt_25c and at the worst corne
 | Supply sensitivity, shunt on, worst of the 5 GHz code and its row's ends (%/%) | 0.013 | 0.107 (ff_m40c), limit 0.15 | bench supply, five corners, sign-off run |
 | Supply sensitivity, shunt off (%/%) | 2.22 | 1.75 to 2.49 | bench supply, standalone runs |
 | TDC LSB (ps) | 2.92 | 1.75 (ff_m40c) to 4.79 (ss_125c) | the TDC transfer inside the loop bench's fits, sign-off run |
-| Lock from a 20 ps error (cycles) | 28 | 7 at ss_125c; see section 5 for the other corners, limit 40 | bench loop, sign-off run |
-| Hold after lock (LSB) | 0.45 | 0.62 at ss_125c; 1.008 at ff_125c in a refused run, limit 1 | bench loop, sign-off run |
-| Power in lock, every analog block with the interface cells (mW) | 3.12 | 3.97 (ff_125c), limit 30 | bench loop, sign-off run |
-| Model against transistors, phase step (%) | 10.6 | 8.4 at ss_125c, limit 20 | bench loop, sign-off run |
+| Lock from a 20 ps error (cycles) | 20 | 8 at ss_m40c, 32 at ff_m40c, 34 at ff_125c in refused runs; see section 5, limit 40 | bench loop, sign-off run |
+| Hold after lock (LSB) | 0.47 | 1.22 at ff_m40c and 1.01 at ff_125c in refused runs, over the limit of 1 | bench loop, sign-off run |
+| Power in lock, every analog block with the interface cells (mW) | 3.13 | 3.98 (ff_125c), limit 30 | bench loop, sign-off run |
+| Model against transistors, phase step (%) | 8.1 | 9.4 at ss_m40c in a refused run, limit 20 | bench loop, sign-off run |
 | Bandwidth after normalisation, N = 10 to 16 (MHz) | 18.59 to 19.14 | 18.09 (ss_m40c) to 19.41 (ff_125c) | bench model, five corners (model) |
 | Phase margin (degrees) | 57.3 | 57.2 (ff_m40c) | bench model, five corners (model) |
 | Cold starts failed, N = 10 to 16 | 0 | 0 | bench model, five corners (logic under Icarus around the model) |
@@ -60,6 +60,6 @@ Every transistor figure is from the schematic with wire loads, and the sign-off 
 
 ## 5 Known limits
 
-The loop does not lock at every corner yet. At ff_125c it locked in 24 cycles, but it held only within 1.008 LSB and its TDC code and edge error differed by 1.24 LSB, over the 1 LSB the bench allows, so the run was refused; taking the TDC thresholds at the deck's own 4 ps step did not close that gap (doc/notes/loop-code-agreement-ff125c.md). At ss_m40c the first held pass found no operating point at code 3016, although a standalone run at code 3007 locked in 29 cycles and was refused only for a start 0.07 ps outside its 20 ± 1 ps rule. At ff_m40c the held pass stops within its first nanosecond because the bare outputs of the spare phase buffers switch faster than a 4 ps step can follow (doc/notes/loop-cold-corner-runs.md). Fixes for both cold corners have been tried in short held decks but are not in the product yet.
+The loop does not hold at every corner yet. In the sign-off run of a26e116 it reached lock at ss_m40c (8 cycles), ff_125c (34) and ff_m40c (32, at a 2 ps step), but the bench refused all three runs because the TDC code and the edge error differed by 1.13, 1.43 and 1.55 LSB, over the 1 LSB it allows, and at the fast corners the hold was 1.01 and 1.22 LSB. The TDC's central threshold sits at −0.62 LSB at ff_125c and about −1 LSB at ff_m40c, and the loop holds on it (doc/notes/loop-code-agreement-ff125c.md). A block with its centre pair at the inputs centred that threshold within 0.25 LSB at three corners, but its central bins are wider than its mean LSB, so gain normalisation set the loop bandwidth under 16 MHz at tt_25c and ff_m40c, and the block is not in the product (doc/notes/tdc-central-threshold-corners.md). At ss_125c, which had locked in 7 cycles in the sign-off run of f7dd03b, the release failed after a held pass that settled in its last window; the fix (doc/notes/loop-release-last-window.md) has not yet been through a whole run.
 
-The loop bench takes about 70 core-minutes a corner, because the whole deck needs a 4 ps maximum step with trapezoidal integration and then costs 29 to 36 s of CPU a reference cycle (doc/notes/loop-interface-lines.md). The sign-off run of f7dd03b took about 317 core-minutes (doc/loop_cpu.rst), over the 200 that a two-core machine allows. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop bench takes 47 to 54 core-minutes a corner at a 4 ps step and 90 at ff_m40c, where the held deck and the TDC sweep need 2 ps. A closed reference cycle costs 27 to 30 s at 4 ps, about 830 time points at 4.2 Newton iterations over 1074 transistors, and no option of the deck cuts it without moving the ring (doc/notes/loop-closed-cycle-cpu.md). The sign-off run of a26e116 took about CORESUM core-minutes (doc/loop_cpu.rst, section 11), over the 200 that a two-core machine allows. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
