@@ -733,4 +733,4 @@ minutes). The figures are each bench's own CPU record in core-minutes.
 The closed cycle cost 29.6 s at tt_25c, 26.8 to 28.7 s at the other 4 ps
 corners and 50.9 s at ff_m40c's 2 ps step. The dco and supply benches took
 38.5 and 34.8 core-minutes against 52.6 and 44.7 in section 9. The spec stage
-took 99 minutes of wall time, set by the loop at ff_m40c. FAULTTEXT
+took 99 minutes of wall time, set by the loop at ff_m40c, and the faults 20 more, so the whole of ``.ci/run`` took 120 minutes and 382 minutes of user CPU time by the shell's ``time``, about 40 of them in the faults, the builds and the tests. A two-core machine would need about 190 minutes for this run, over CI's 120. The run ended SIGNOFF FAIL: the supply bench under the planted replica-length fault stopped at its first time point at ff_m40c, so the supply row gave no value there and the fault did not count as caught (see the note on the supply fault at ff_m40c).

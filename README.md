@@ -59,7 +59,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. In the sign-off run of commit a26e116 (fresh clone, `.ci/run`) the whole transistor loop locks at tt_25c (20 cycles from a 20 ps error, held within 0.47 LSB, 3.13 mW). It now reaches lock at every other corner but ss_125c, where the release failed after the held passes (fixed after the run, doc/notes/loop-release-last-window.md): ss_m40c in 8 cycles, ff_125c in 34 and ff_m40c in 32 (at a 2 ps step), but the bench refused all three because the TDC code and the edge error differed by more than 1 LSB, and at the fast corners the hold is over 1 LSB. There the TDC's central threshold sits 0.6 to 1 LSB below zero and the loop holds on it. A TDC block with a centred threshold narrowed that to 0.25 LSB at three corners, but its wider central bins took the loop bandwidth under 16 MHz, so it stays out of the product (doc/notes/tdc-central-threshold-corners.md). Every model row is met at all five corners, including random jitter (2.92 ps at ss_125c), and so are the supply, range and project rows. The run caught all three planted faults and ended SIGNOFF OPEN. It took about CORESUM core-minutes (doc/loop_cpu.rst, section 11), most of it in the loop bench's closed cycles at 27 to 30 s each (51 s at ff_m40c's 2 ps step), over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. In the sign-off run of commit a26e116 (fresh clone, `.ci/run`) the whole transistor loop locks at tt_25c (20 cycles from a 20 ps error, held within 0.47 LSB, 3.13 mW). It now reaches lock at every other corner but ss_125c, where the release failed after the held passes (fixed after the run, doc/notes/loop-release-last-window.md): ss_m40c in 8 cycles, ff_125c in 34 and ff_m40c in 32 (at a 2 ps step), but the bench refused all three because the TDC code and the edge error differed by more than 1 LSB, and at the fast corners the hold is over 1 LSB. There the TDC's central threshold sits 0.6 to 1 LSB below zero and the loop holds on it. A TDC block with a centred threshold narrowed that to 0.25 LSB at three corners, but its wider central bins took the loop bandwidth under 16 MHz, so it stays out of the product (doc/notes/tdc-central-threshold-corners.md). Every model row is met at all five corners, including random jitter (2.92 ps at ss_125c), and so are the supply, range and project rows. The run caught two of the three planted faults: under the SSA's replica-length fault the supply bench stopped at ff_m40c, so the run ended SIGNOFF FAIL (doc/notes/supply-fault-first-time-point.md). It took 382 core-minutes (doc/loop_cpu.rst, section 11), most of it in the loop bench's closed cycles at 27 to 30 s each (51 s at ff_m40c's 2 ps step), over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 

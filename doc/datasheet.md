@@ -62,4 +62,4 @@ Every transistor figure is from the schematic with wire loads, and the sign-off 
 
 The loop does not hold at every corner yet. In the sign-off run of a26e116 it reached lock at ss_m40c (8 cycles), ff_125c (34) and ff_m40c (32, at a 2 ps step), but the bench refused all three runs because the TDC code and the edge error differed by 1.13, 1.43 and 1.55 LSB, over the 1 LSB it allows, and at the fast corners the hold was 1.01 and 1.22 LSB. The TDC's central threshold sits at −0.62 LSB at ff_125c and about −1 LSB at ff_m40c, and the loop holds on it (doc/notes/loop-code-agreement-ff125c.md). A block with its centre pair at the inputs centred that threshold within 0.25 LSB at three corners, but its central bins are wider than its mean LSB, so gain normalisation set the loop bandwidth under 16 MHz at tt_25c and ff_m40c, and the block is not in the product (doc/notes/tdc-central-threshold-corners.md). At ss_125c, which had locked in 7 cycles in the sign-off run of f7dd03b, the release failed after a held pass that settled in its last window; the fix (doc/notes/loop-release-last-window.md) has not yet been through a whole run.
 
-The loop bench takes 47 to 54 core-minutes a corner at a 4 ps step and 90 at ff_m40c, where the held deck and the TDC sweep need 2 ps. A closed reference cycle costs 27 to 30 s at 4 ps, about 830 time points at 4.2 Newton iterations over 1074 transistors, and no option of the deck cuts it without moving the ring (doc/notes/loop-closed-cycle-cpu.md). The sign-off run of a26e116 took about CORESUM core-minutes (doc/loop_cpu.rst, section 11), over the 200 that a two-core machine allows. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop bench takes 47 to 54 core-minutes a corner at a 4 ps step and 90 at ff_m40c, where the held deck and the TDC sweep need 2 ps. A closed reference cycle costs 27 to 30 s at 4 ps, about 830 time points at 4.2 Newton iterations over 1074 transistors, and no option of the deck cuts it without moving the ring (doc/notes/loop-closed-cycle-cpu.md). The sign-off run of a26e116 took 382 core-minutes (doc/loop_cpu.rst, section 11), over the 200 that a two-core machine allows. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
