@@ -56,3 +56,7 @@ The search runs now take a quarter to two fifths less (167 s for the two runs at
 - Sizing the band-edge runs from the static estimate would save about 2.6 ns of 14.3 ns at 4 ps at ff_125c, about 13 s, and was left out.
 
 What remains is set by the rows themselves: three drift runs of 11 ns at 1 ps at tt_25c and the ff corners (about 480 s), and in the supply testbench two or three settled runs, eight pair runs and the static estimate (about 60 to 95 s, in bench/noise.py's runs, which keep every node and the default solver).
+
+## After the sign-off run of a26e116
+
+KLU in the dco decks, and so in the settled search, was taken back out: under the planted replica-length fault the search's first time point failed at ff_m40c with KLU (see the note on the supply fault at ff_m40c). The save lists, the row-step DC decks on KLU and the two-window search runs stay.
