@@ -25,3 +25,7 @@ Each cycle's code was compared with the count of those thresholds below its edge
 The deck's TDC also departs from its bench. In 15 of 84 cycles the code was one away from the thresholds' count. The worst case (1.43 LSB) was in the pull-in, at cycle 9, where an edge error of 4.83 ps read seven ones against a top threshold of 6.045 ps, and cycles 10, 11, 16 and 17 were one code high in the same way. In lock the central threshold moved between about −1.75 ps (cycles 55 and 66) and −1.1 ps (cycles 74 to 83), which is a quarter of the 4 ps step. The sign-off run of f7dd03b showed the same pattern, with 4 of 74 codes unlike the thresholds, all within 0.27 ps of the central threshold. At tt_25c the central threshold is at +0.53 ps (0.18 LSB) and the agreement was 0.83 LSB.
 
 The hold and the agreement at ff_125c are therefore set mainly by the TDC's central offset at this corner, with up to a quarter of the deck's step of threshold scatter on top. Centring the central threshold at ff_125c is a change of the TDC block, and running the closed deck at 2 ps would halve the scatter at twice the CPU time. Neither was made.
+
+## Sign-off run of a26e116
+
+In the sign-off run of a26e116 (schematic, old TDC block, thresholds from the sweep with bare load-cell outputs) ff_125c repeated the branch's run exactly: lock in 34 cycles, hold 1.012 LSB, code agreement 1.43 LSB, refused. ff_m40c ran whole for the first time, at a 2 ps step with its thresholds from a 2 ps sweep (LSB 1.75 ps): lock in 32 cycles, hold 1.22 LSB (mean −1.66 ps, about one LSB below zero, where its central threshold sits), code agreement 1.55 LSB, refused. ss_m40c locked in 8 cycles with a hold of 0.52 LSB (mean −0.55 ps), but its code agreement was 1.13 LSB. Its central threshold is near zero (+0.14 LSB), and its outer thresholds sit up to 0.4 LSB from their places, which on top of half an LSB of quantisation and the deck's threshold scatter exceeds 1 LSB during pull-in. The fix stays a TDC whose thresholds sit within about 0.3 LSB of their places at every corner with central bins at the mean LSB; the centred block of the note on the TDC's central threshold was the attempt made this time.
