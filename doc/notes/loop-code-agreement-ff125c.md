@@ -28,4 +28,4 @@ The hold and the agreement at ff_125c are therefore set mainly by the TDC's cent
 
 ## Sign-off run of a26e116
 
-In the sign-off run of a26e116 (schematic, old TDC block, thresholds from the sweep with bare load-cell outputs) ff_125c repeated the branch's run exactly: lock in 34 cycles, hold 1.012 LSB, code agreement 1.43 LSB, refused. ff_m40c ran whole for the first time, at a 2 ps step with its thresholds from a 2 ps sweep (LSB 1.75 ps): lock in 32 cycles, hold 1.22 LSB (mean −1.66 ps, about one LSB below zero, where its central threshold sits), code agreement 1.55 LSB, refused. ss_m40c locked in 8 cycles with a hold of 0.52 LSB (mean −0.55 ps), but its code agreement was 1.13 LSB. Its central threshold is near zero (+0.14 LSB), and its outer thresholds sit up to 0.4 LSB from their places, which on top of half an LSB of quantisation and the deck's threshold scatter exceeds 1 LSB during pull-in. The fix stays a TDC whose thresholds sit within about 0.3 LSB of their places at every corner with central bins at the mean LSB; the centred block of the note on the TDC's central threshold was the attempt made this time.
+In the sign-off run of a26e116 (schematic, old TDC block, thresholds from the sweep with bare load-cell outputs) ff_125c repeated the branch's run exactly: lock in 34 cycles, hold 1.012 LSB, code agreement 1.43 LSB, refused. ff_m40c ran whole for the first time, at a 2 ps step with its thresholds from a 2 ps sweep (LSB 1.75 ps): lock in 32 cycles, hold 1.22 LSB (mean −1.66 ps, about one LSB below zero, where its central threshold sits), code agreement 1.55 LSB, refused. ss_m40c locked in 8 cycles with a hold of 0.52 LSB (mean −0.55 ps), but its code agreement was 1.13 LSB. Its central threshold is near zero (+0.14 LSB), and its outer thresholds sit up to 0.4 LSB from their places, which on top of half an LSB of quantisation and the deck's threshold scatter can exceed 1 LSB; which cycle gave the worst case was not read from the record. The fix stays a TDC whose thresholds sit within about 0.3 LSB of their places at every corner with central bins at the mean LSB; the centred block of the note on the TDC's central threshold was the attempt made this time.
