@@ -43,6 +43,7 @@ LSB_DEFAULT     = 3e-12
 START_ERROR     = 20e-12
 START_TOL       = 1e-12
 MAX_STEP        = 4e-12
+CHGTOL_FALLBACK = 5e-15
 SAMPLE_LEAD     = 0.1e-9
 SEL_CLK         = 0
 SEL_STROBE      = 2
@@ -73,6 +74,12 @@ LINE_FADE   = 10e-12
 INPUT_LOAD  = 0.6e-15
 LOGIC_DELAY = "10p"
 DECK_OPTIONS = "abstol=1e-10 klu"
+
+# Maximum step and charge tolerance of the deck, tried in this order where a
+# deck stops. The 4 ps step with the default chgtol of 1e-14 C is the deck's
+# own; the tighter chgtol lets the step control see the charge of the lightly
+# loaded nodes (see the note on the held pass at ff_m40c).
+SETTINGS = ((MAX_STEP, None), (MAX_STEP, CHGTOL_FALLBACK), (MAX_STEP / 2, None))
 SUPPLIES     = {"osc": "vdd_osc", "clk": "vdd_clk", "tdc": "vdd_tdc", "if": "vdd_if"}
 
 # logic output fields as (name, lowest dout bit, width); code, lock, cal_fail,
@@ -741,45 +748,62 @@ def oscillator_fit(corner, workdir, args):
 def tdc_fit(corner_name, workdir, nominal=False, options=""):
     """TDC thresholds in seconds and the step they were measured at, at the deck's own options.
 
-    Where the TDC bench stops at a 4 ps step it is run again at half the
-    step, and the bench says so. Its load cells keep bare outputs: with a
-    logic input's load on them the sweep at ss_125c stopped at both steps.
+    Where the TDC bench stops or reads a code that is not monotonic at a 4 ps
+    step, it is run again at 2 ps, and the bench says so. The tighter chgtol
+    of the deck's second setting stopped the sweep too (at 27.9 ns at tt_25c
+    and 11.8 ns at ff_m40c), so it is not tried. Its load cells keep bare
+    outputs: with a logic input's load on them the sweep at ss_125c stopped
+    at both steps.
     """
     from bench import tdc
     have_block = (ROOT / "spice" / "pfd_tdc.sp").exists() or os.environ.get("SIGNOFF_NETLIST")
     if nominal or not have_block:
         return [(k - 3) * LSB_DEFAULT for k in range(7)], "nominal", None
-    options = f"{DECK_OPTIONS} {options}".strip()
-    for step in (MAX_STEP, MAX_STEP / 2):
+    settings = (SETTINGS[0], SETTINGS[-1])
+    for k, setting in enumerate(settings):
+        step = setting[0]
+        extra = f"{DECK_OPTIONS} {options} {setting_options(setting)}".split()
         try:
             curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", max_step_ps=step * 1e12,
-                                  options=options, source_ohms=0, load_farads=0.0)
+                                  options=" ".join(extra), source_ohms=0, load_farads=0.0)
             break
         except (spice.SimulationError, ValueError) as error:
-            if step < MAX_STEP:
-                raise LoopError(f"TDC bench failed at a {step * 1e12:g} ps step: {error}") from error
-            print(f"# TDC bench at a {step * 1e12:g} ps step failed ({error}); run again at half the step")
-    return [t * 1e-12 for t in curve], f"measured at a {step * 1e12:g} ps step", step
+            if k == len(settings) - 1:
+                raise LoopError(f"TDC bench failed at {describe(setting)}: {error}") from error
+            print(f"# TDC bench at {describe(setting)} failed ({error}); run again at {describe(settings[k + 1])}")
+    return [t * 1e-12 for t in curve], f"measured at {describe(setting)}", step
 
 
-def run_at_step(run, step):
-    """run(step) at the deck's present step, or at half the usual step where that stops.
+def setting_options(setting):
+    """Deck options of one integration setting."""
+    step, chgtol = setting
+    return "" if chgtol is None else f"chgtol={chgtol:g}"
 
-    At ff_m40c a 4 ps held pass stopped at some codes on the step after a fast
-    edge of a lightly loaded node (the divider's first stage at code 2830), and
-    the same deck ran at 2 ps. Returns the result and the step it ran at.
+
+def describe(setting):
+    step, chgtol = setting
+    return f"a {step * 1e12:g} ps step" + ("" if chgtol is None else f" and chgtol {chgtol:g} C")
+
+
+def run_at_setting(run, setting=SETTINGS[0]):
+    """run(step, options) at the deck's present setting, or at each later one where that stops.
+
+    At ff_m40c a 4 ps held pass stopped on the step after a fast edge of a
+    lightly loaded node (the divider's first stage at code 2830), and the
+    same deck ran at 4 ps with a tighter chgtol and at 2 ps. Returns the
+    result and the setting it ran at.
     """
-    steps = [value for value in (MAX_STEP, MAX_STEP / 2) if value <= step]
-    if not steps:
-        raise LoopError(f"no maximum step at or under {step!r} s")
-    for k, value in enumerate(steps):
+    if setting not in SETTINGS:
+        raise LoopError(f"unknown deck setting {setting!r}")
+    later = SETTINGS[SETTINGS.index(setting):]
+    for k, value in enumerate(later):
         try:
-            return run(value), value
+            return run(value[0], setting_options(value)), value
         except spice.SimulationError as error:
-            if k == len(steps) - 1:
+            if k == len(later) - 1:
                 raise
-            print(f"# deck stopped at a {value * 1e12:g} ps step ({error});"
-                  f" this and every later run at {steps[k + 1] * 1e12:g} ps")
+            print(f"# deck stopped at {describe(value)} ({error}); this and every later run at"
+                  f" {describe(later[k + 1])}")
 
 
 OP_FAILED = re.compile(r"[Tt]ransient op failed|initial timepoint", re.M)
@@ -927,67 +951,106 @@ def main():
         # starts from the first pass's operating point, because at ss_m40c the
         # operating point failed at the lower code of a second pass.
         band, code = fit["band"], fit["code"]
-        passes, held, cycles, start_levels, start_code = [], None, PASS_CYCLES, None, None
-        deck_step = MAX_STEP
+        start_levels, start_code = None, None
+        setting = SETTINGS[0]
         initial, options = initial_conditions(behavioural, corner["vdd"], fit.get("vring"))
         held_cpu = 0.0
 
-        def pass_at(step):
+        def pass_at(step, extra):
             nonlocal start_code
+            deck_options = f"{options} {extra}".strip()
             if start_levels is not None:
                 return held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
-                                 options, start_levels, step)
+                                 deck_options, start_levels, step)
 
             def from_code(start):
                 levels = reset_levels(preset(band, start, kp, ki), workdir)
                 return held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
-                                 options, levels, step)
+                                 deck_options, levels, step)
 
             held, start_code = run_from_start(from_code, code)
             return held
 
-        for attempt in range(CODE_PASSES):
-            if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
-                raise LoopError(f"preset code {code} is outside the code range")
-            parameters = preset(band, code, kp, ki)
-            # the ring's frequency moves with the step, so earlier passes no longer count
-            held, step = run_at_step(pass_at, deck_step)
-            if step != deck_step:
-                passes, deck_step = [], step
-            start_levels = held["levels"]
-            held_cpu += held["cpu_s"]
-            error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
-
-            # An unsettled pass far from the target still moves the code, since
-            # its drift is then a small part of the step; near it, it runs again.
-            if not held["settled"] and abs(error) <= COARSE_TOL:
-                if cycles >= PASS_CYCLES_MAX:
-                    raise LoopError(f"code {code} not settled in {cycles} cycles: windows "
-                                    + ", ".join(f"{f / 1e9:.5f}" for f in held["windows"]) + " GHz")
-                print(f"# code {code} not settled in {cycles} cycles, {error * 1e6:+.0f} ppm; run again")
-                cycles = PASS_CYCLES_MAX
-                held, step = run_at_step(pass_at, deck_step)
-                if step != deck_step:
-                    passes, deck_step = [], step
+        # A closed run that stops is run again, with its held passes, at the
+        # next setting, starting from the accepted code.
+        while True:
+            passes, held, cycles = [], None, PASS_CYCLES
+            for attempt in range(CODE_PASSES):
+                if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
+                    raise LoopError(f"preset code {code} is outside the code range")
+                parameters = preset(band, code, kp, ki)
+                # the ring's frequency moves with the setting, so earlier passes no longer count
+                held, ran_at = run_at_setting(pass_at, setting)
+                if ran_at != setting:
+                    passes, setting = [], ran_at
+                start_levels = held["levels"]
                 held_cpu += held["cpu_s"]
                 error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
-                if not held["settled"]:
-                    raise LoopError(f"code {code} not settled in {cycles} cycles")
-            state = f"settled after {held['settled_s'] * 1e9:.1f} ns" if held["settled"] else "not settled"
-            print(f"# pass {attempt}: code {code}, {cycles} cycles, {state} at {held['f_hz'] / 1e9:.6f} GHz"
-                  f" ({error * 1e6:+.0f} ppm), VRING {held['vring']:.4f} V, {held['cpu_s']:.0f} s CPU")
-            passes.append((code, held["f_hz"]))
-            if held["settled"] and abs(error) <= PRESET_TOL:
-                break
-            code = next_code(passes, fit["kdco_hz"])
-            if held["settled"]:
-                cycles = min(PASS_CYCLES_MAX, max(PASS_CYCLES, int(np.ceil(held["settled_s"] / T_REF)) + 2))
+
+                # An unsettled pass far from the target still moves the code, since
+                # its drift is then a small part of the step; near it, it runs again.
+                if not held["settled"] and abs(error) <= COARSE_TOL:
+                    if cycles >= PASS_CYCLES_MAX:
+                        raise LoopError(f"code {code} not settled in {cycles} cycles: windows "
+                                        + ", ".join(f"{f / 1e9:.5f}" for f in held["windows"]) + " GHz")
+                    print(f"# code {code} not settled in {cycles} cycles, {error * 1e6:+.0f} ppm; run again")
+                    cycles = PASS_CYCLES_MAX
+                    held, ran_at = run_at_setting(pass_at, setting)
+                    if ran_at != setting:
+                        passes, setting = [], ran_at
+                    held_cpu += held["cpu_s"]
+                    error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
+                    if not held["settled"]:
+                        raise LoopError(f"code {code} not settled in {cycles} cycles")
+                state = f"settled after {held['settled_s'] * 1e9:.1f} ns" if held["settled"] else "not settled"
+                print(f"# pass {attempt}: code {code}, {cycles} cycles, {state} at {held['f_hz'] / 1e9:.6f} GHz"
+                      f" ({error * 1e6:+.0f} ppm), VRING {held['vring']:.4f} V, {held['cpu_s']:.0f} s CPU")
+                passes.append((code, held["f_hz"]))
+                if held["settled"] and abs(error) <= PRESET_TOL:
+                    break
+                code = next_code(passes, fit["kdco_hz"])
+                if held["settled"]:
+                    cycles = min(PASS_CYCLES_MAX, max(PASS_CYCLES, int(np.ceil(held["settled_s"] / T_REF)) + 2))
+                else:
+                    cycles = PASS_CYCLES_MAX
             else:
-                cycles = PASS_CYCLES_MAX
-        else:
-            raise LoopError(f"the held deck is still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
-        held_rate = held["cpu_s"] / (held["stop_s"] / T_REF)
-        report("deck_step_ps", deck_step * 1e12)
+                raise LoopError(f"the held deck is still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
+            held_rate = held["cpu_s"] / (held["stop_s"] / T_REF)
+
+            # The integrator starts on the fraction of a code that the settled pass
+            # puts at the target, within half a code so that the held code stands.
+            fraction = float(np.clip((F_TARGET_GHZ * 1e9 - held["f_hz"]) / fit["kdco_hz"], -0.49, 0.49))
+            integrator = code + fraction
+            parameters = preset(band, code, kp, ki, integrator=integrator)
+            vvp = workdir / "kavrel_cosim.vvp"
+            build.compile_logic(parameters, vvp)
+            (workdir / "preset.json").write_text(json.dumps(parameters, indent=1))
+
+            # closed run: the pass replayed to its last held edge, then the step and release
+            judged = LOCK_LIMIT + LOCK_STAY + HOLD_WINDOW + 3
+            edges, first = release_edges(held["schedule"], held["ref"], held["div"], held["settled_s"],
+                                         held["f_hz"], count=judged + 2)
+            release = edges[first + 1] - 0.25 * T_REF
+            stop = edges[first] + judged * T_REF
+            main_deck = deck(corner, netlist, vvp.name, edges, release, stop, behavioural_params,
+                             held["start"], f"{options} {setting_options(setting)}".strip(),
+                             levels=held["levels"], max_step=setting[0])
+            started = cpu_seconds()
+            try:
+                spice.run(main_deck, workdir, "loop")
+                cpu = cpu_seconds() - started
+                break
+            except spice.SimulationError as error:
+                if setting == SETTINGS[-1]:
+                    raise
+                later = SETTINGS[SETTINGS.index(setting) + 1]
+                print(f"# closed run stopped at {describe(setting)} ({error}); held passes and closed run"
+                      f" again at {describe(later)} from code {code}")
+                setting = later
+
+        report("deck_step_ps", setting[0] * 1e12)
+        if setting[1] is not None:
+            report("deck_chgtol_fc", setting[1] * 1e15)
         report("start_code", start_code)
         report("preset_code", code)
         report("preset_error_ppm", error * 1e6)
@@ -1004,26 +1067,6 @@ def main():
             report("kdco_secant_mhz", secant / 1e6)
             report("kdco_secant_ratio", secant / fit["kdco_hz"])
 
-        # The integrator starts on the fraction of a code that the settled pass
-        # puts at the target, within half a code so that the held code stands.
-        fraction = float(np.clip((F_TARGET_GHZ * 1e9 - held["f_hz"]) / fit["kdco_hz"], -0.49, 0.49))
-        integrator = code + fraction
-        parameters = preset(band, code, kp, ki, integrator=integrator)
-        vvp = workdir / "kavrel_cosim.vvp"
-        build.compile_logic(parameters, vvp)
-        (workdir / "preset.json").write_text(json.dumps(parameters, indent=1))
-
-        # closed run: the pass replayed to its last held edge, then the step and release
-        judged = LOCK_LIMIT + LOCK_STAY + HOLD_WINDOW + 3
-        edges, first = release_edges(held["schedule"], held["ref"], held["div"], held["settled_s"],
-                                     held["f_hz"], count=judged + 2)
-        release = edges[first + 1] - 0.25 * T_REF
-        stop = edges[first] + judged * T_REF
-        main_deck = deck(corner, netlist, vvp.name, edges, release, stop, behavioural_params,
-                         held["start"], options, levels=held["levels"], max_step=deck_step)
-        started = cpu_seconds()
-        spice.run(main_deck, workdir, "loop")
-        cpu = cpu_seconds() - started
         time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
         delay = buffer_delay(held["schedule"], held["ref"], first - 1)
         ref_first = edges[first] + delay

@@ -542,39 +542,58 @@ def recording_run(fails_on, error, word):
     return run, calls
 
 
-def stopping_run(stops_at):
-    return recording_run(stops_at, spice.SimulationError, "at")
+def setting_run(stops_at):
+    """A stand-in run(step, options) that stops at the given (step, options) pairs."""
+    calls = []
+
+    def run(step, options):
+        calls.append((step, options))
+        if (step, options) in stops_at:
+            raise spice.SimulationError(f"stopped at {step:g} with {options!r}")
+        return f"ran at {step:g} {options}"
+    return run, calls
 
 
-def test_run_at_step_keeps_the_step_that_runs():
-    run, calls = stopping_run(())
-    assert loop.run_at_step(run, loop.MAX_STEP) == (f"ran at {loop.MAX_STEP:g}", loop.MAX_STEP)
-    assert calls == [loop.MAX_STEP]
+FULL, TIGHT, HALF = (loop.MAX_STEP, ""), (loop.MAX_STEP, "chgtol=5e-15"), (loop.MAX_STEP / 2, "")
 
 
-def test_run_at_step_halves_the_step_once_where_it_stops():
-    run, calls = stopping_run((loop.MAX_STEP,))
-    result, step = loop.run_at_step(run, loop.MAX_STEP)
-    assert step == loop.MAX_STEP / 2 and calls == [loop.MAX_STEP, loop.MAX_STEP / 2]
-    # a deck already at the half step is not tried at the full one again
-    run, calls = stopping_run(())
-    assert loop.run_at_step(run, loop.MAX_STEP / 2)[1] == loop.MAX_STEP / 2 and calls == [loop.MAX_STEP / 2]
+def test_settings_run_from_the_deck_step_to_the_half_step():
+    assert loop.SETTINGS == ((4e-12, None), (4e-12, 5e-15), (2e-12, None))
+    assert [loop.setting_options(s) for s in loop.SETTINGS] == ["", "chgtol=5e-15", ""]
 
 
-def test_run_at_step_raises_when_the_half_step_stops_too():
-    run, calls = stopping_run((loop.MAX_STEP, loop.MAX_STEP / 2))
+def test_run_at_setting_keeps_the_setting_that_runs():
+    run, calls = setting_run(())
+    assert loop.run_at_setting(run) == (f"ran at {loop.MAX_STEP:g} ", loop.SETTINGS[0])
+    assert calls == [FULL]
+
+
+def test_run_at_setting_tightens_chgtol_before_halving_the_step():
+    run, calls = setting_run((FULL,))
+    assert loop.run_at_setting(run)[1] == loop.SETTINGS[1] and calls == [FULL, TIGHT]
+    run, calls = setting_run((FULL, TIGHT))
+    assert loop.run_at_setting(run)[1] == loop.SETTINGS[2] and calls == [FULL, TIGHT, HALF]
+    # a deck already at a later setting is not tried at an earlier one again
+    run, calls = setting_run((FULL,))
+    assert loop.run_at_setting(run, loop.SETTINGS[2])[1] == loop.SETTINGS[2] and calls == [HALF]
+    run, calls = setting_run(())
+    assert loop.run_at_setting(run, loop.SETTINGS[1])[1] == loop.SETTINGS[1] and calls == [TIGHT]
+
+
+def test_run_at_setting_raises_when_the_half_step_stops_too():
+    run, calls = setting_run((FULL, TIGHT, HALF))
     with pytest.raises(spice.SimulationError):
-        loop.run_at_step(run, loop.MAX_STEP)
-    assert calls == [loop.MAX_STEP, loop.MAX_STEP / 2]
+        loop.run_at_setting(run)
+    assert calls == [FULL, TIGHT, HALF]
     with pytest.raises(loop.LoopError):
-        loop.run_at_step(run, 1e-12)
+        loop.run_at_setting(run, (1e-12, None))
 
 
-def test_run_at_step_passes_other_errors_on():
-    def run(step):
+def test_run_at_setting_passes_other_errors_on():
+    def run(step, options):
         raise loop.LoopError("no settled window")
     with pytest.raises(loop.LoopError):
-        loop.run_at_step(run, loop.MAX_STEP)
+        loop.run_at_setting(run)
 
 
 def test_deck_takes_the_given_step():
