@@ -748,12 +748,11 @@ def oscillator_fit(corner, workdir, args):
 def tdc_fit(corner_name, workdir, nominal=False, options=""):
     """TDC thresholds in seconds and the step they were measured at, at the deck's own options.
 
-    Where the TDC bench stops or reads a code that is not monotonic at a 4 ps
-    step, it is run again at 2 ps, and the bench says so. The tighter chgtol
-    of the deck's second setting stopped the sweep too (at 27.9 ns at tt_25c
-    and 11.8 ns at ff_m40c), so it is not tried. Its load cells keep bare
-    outputs: with a logic input's load on them the sweep at ss_125c stopped
-    at both steps.
+    The TDC outputs carry a logic input's load, as in the loop deck, in
+    place of the bench's kit load cells. Their bare outputs switched within
+    one 4 ps step, and the sweep stopped on the next step at tt_25c and
+    ff_m40c. Where the sweep stops or reads a code that is not monotonic at
+    4 ps, it is run again at 2 ps, and the bench says so.
     """
     from bench import tdc
     have_block = (ROOT / "spice" / "pfd_tdc.sp").exists() or os.environ.get("SIGNOFF_NETLIST")
@@ -765,7 +764,7 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
         extra = f"{DECK_OPTIONS} {options} {setting_options(setting)}".split()
         try:
             curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", max_step_ps=step * 1e12,
-                                  options=" ".join(extra), source_ohms=0, load_farads=0.0)
+                                  options=" ".join(extra), source_ohms=0, input_farads=INPUT_LOAD)
             break
         except (spice.SimulationError, ValueError) as error:
             if k == len(settings) - 1:

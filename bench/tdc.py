@@ -68,8 +68,12 @@ def pwl_clock(first_ps, period_ps, offsets_ps, high_ps, vdd_name="vdd"):
 
 
 def deck(dt_ps, corner_name, netlist, wave_file="tdc_wave.txt", max_step_ps=MAX_STEP_PS, options="",
-         source_ohms=SOURCE_OHMS, load_farads=0.0):
-    """Transfer deck: one reference cycle a step, plus warm-up and a closing edge."""
+         source_ohms=SOURCE_OHMS, load_farads=0.0, input_farads=None):
+    """Transfer deck: one reference cycle a step, plus warm-up and a closing edge.
+
+    With input_farads the outputs carry that capacitance in place of the kit
+    load cells, as the loop deck loads them with the logic's inputs.
+    """
     offsets = [0.0] * WARMUP + list(dt_ps) + [0.0]
     cycles = len(offsets)
     stop = FIRST_PS + (cycles + 0.5) * T_REF_PS
@@ -78,9 +82,13 @@ def deck(dt_ps, corner_name, netlist, wave_file="tdc_wave.txt", max_step_ps=MAX_
     probes = " ".join(f"v({n})" for n in ["ref", "div"] + OUTPUTS)
     loads = "\n".join(f"Xload{k} vss vdd {name} load{k} INVx1_ASAP7_75t_R"
                       for k, name in enumerate(OUTPUTS))
+    if input_farads is not None:
+        if not input_farads > 0:
+            raise ValueError(f"input load {input_farads!r} is not a positive capacitance")
+        loads = "\n".join(f"Cin{k} {name} vss {input_farads:g}" for k, name in enumerate(OUTPUTS))
     # A bare load output switches in about 2 ps at ff_m40c, and trap
     # integration failed on the step after such an edge at a 4 ps step.
-    if load_farads:
+    if load_farads and input_farads is None:
         loads += "\n" + "\n".join(f"Cload{k} load{k} vss {load_farads:g}" for k in range(len(OUTPUTS)))
     # The loop deck drives its reference buffer straight from the source, and a
     # series resistor into a bare gate stalls trapezoidal integration at 4 ps.
@@ -326,12 +334,12 @@ def block_netlist():
 
 
 def measure(corner_name, workdir, netlist=None, step_ps=STEP_PS, max_step_ps=MAX_STEP_PS, options="",
-            source_ohms=SOURCE_OHMS, load_farads=0.0):
+            source_ohms=SOURCE_OHMS, load_farads=0.0, input_farads=None):
     """Run the sweep at one corner and return every figure of the bench."""
     workdir = Path(workdir)
     steps = sweep_steps(SPAN_PS, step_ps, FINE_PS, COARSE_PS)
     text = deck(steps, corner_name, netlist or block_netlist(), max_step_ps=max_step_ps, options=options,
-                source_ohms=source_ohms, load_farads=load_farads)
+                source_ohms=source_ohms, load_farads=load_farads, input_farads=input_farads)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, workdir, "tdc")
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
@@ -360,14 +368,15 @@ def figures(waves, vdd, steps):
                 pin_skew_ps=skew, skew_spread_ps=spread, steps=len(steps))
 
 
-def tdc_curve(corner, workdir, max_step_ps=MAX_STEP_PS, options="", source_ohms=SOURCE_OHMS, load_farads=0.0):
+def tdc_curve(corner, workdir, max_step_ps=MAX_STEP_PS, options="", source_ohms=SOURCE_OHMS, load_farads=0.0,
+              input_farads=None):
     """Measured thresholds (ps, dt at which ones reaches 1..7) for the loop bench and the model.
 
     The loop bench passes its own deck's maximum step and options, because the
     thresholds move by about 2 ps between a 2 ps and a 4 ps step.
     """
     result = measure(corner, workdir, max_step_ps=max_step_ps, options=options, source_ohms=source_ohms,
-                     load_farads=load_farads)
+                     load_farads=load_farads, input_farads=input_farads)
     return [float(t) for t in result["thresholds_ps"]]
 
 

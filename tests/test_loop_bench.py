@@ -683,3 +683,32 @@ def test_run_from_start_passes_other_errors_on():
         raise spice.SimulationError("timestep too small at 0.16 ns")
     with pytest.raises(spice.SimulationError):
         loop.run_from_start(run, 3016)
+
+
+def test_tdc_fit_halves_the_step_and_skips_the_tight_chgtol(monkeypatch, tmp_path):
+    from bench import tdc
+    calls = []
+
+    def curve(corner, workdir, max_step_ps, options, source_ohms, input_farads):
+        assert input_farads == loop.INPUT_LOAD
+        calls.append((max_step_ps, options))
+        if max_step_ps == 4:
+            raise ValueError("code not monotonic around ones = 5")
+        return [-6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0]
+
+    monkeypatch.setattr(tdc, "tdc_curve", curve)
+    thresholds, source, step = loop.tdc_fit("tt_25c", tmp_path, options="rshunt=1e9")
+    assert calls == [(4, "abstol=1e-10 klu rshunt=1e9"), (2, "abstol=1e-10 klu rshunt=1e9")]
+    assert step == 2e-12 and source == "measured at a 2 ps step"
+    assert thresholds[0] == pytest.approx(-6e-12) and thresholds[-1] == pytest.approx(6e-12)
+
+
+def test_tdc_fit_raises_when_the_half_step_fails_too(monkeypatch, tmp_path):
+    from bench import tdc
+
+    def curve(corner, workdir, max_step_ps, options, source_ohms, input_farads):
+        raise spice.SimulationError("ngspice exit 1")
+
+    monkeypatch.setattr(tdc, "tdc_curve", curve)
+    with pytest.raises(loop.LoopError):
+        loop.tdc_fit("tt_25c", tmp_path)

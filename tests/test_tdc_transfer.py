@@ -263,3 +263,19 @@ def test_deck_loads_the_load_cells_on_request():
     assert [words[1] for words in loaded] == [f"load{k}" for k in range(len(tdc.OUTPUTS))]
     assert all(words[2:] == ["vss", "6e-16"] for words in loaded)
     assert not any(line.startswith("Cload") for line in tdc.deck([0.0], "tt_25c", "").splitlines())
+
+
+def test_deck_puts_the_input_load_on_the_outputs_in_place_of_the_load_cells():
+    lines = [line.split() for line in tdc.deck([0.0], "tt_25c", "", input_farads=0.6e-15).splitlines()]
+    caps = {words[1]: words[3] for words in lines if words and words[0].startswith("Cin")}
+    assert caps == {name: "6e-16" for name in tdc.OUTPUTS}
+    assert not any(words and words[0].startswith(("Xload", "Cload")) for words in lines)
+    # the load cells stay where no input load is given
+    default = [line.split() for line in tdc.deck([0.0], "tt_25c", "").splitlines()]
+    assert sum(1 for words in default if words and words[0].startswith("Xload")) == len(tdc.OUTPUTS)
+
+
+@pytest.mark.parametrize("farads", [0.0, -1e-15])
+def test_deck_refuses_an_input_load_that_is_not_positive(farads):
+    with pytest.raises(ValueError):
+        tdc.deck([0.0], "tt_25c", "", input_farads=farads)
