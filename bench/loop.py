@@ -751,8 +751,10 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
     The TDC outputs carry a logic input's load, as in the loop deck, in
     place of the bench's kit load cells. Their bare outputs switched within
     one 4 ps step, and the sweep stopped on the next step at tt_25c and
-    ff_m40c. Where the sweep stops or reads a code that is not monotonic at
-    4 ps, it is run again at 2 ps, and the bench says so.
+    ff_m40c. A code may cross back by one sweep step at a threshold, because
+    the decision moves with the time grid, which the deck shares; at ff_m40c
+    the 4 ps sweep did so once. Where the sweep stops or its code crosses
+    back further at 4 ps, it is run again at 2 ps, and the bench says so.
     """
     from bench import tdc
     have_block = (ROOT / "spice" / "pfd_tdc.sp").exists() or os.environ.get("SIGNOFF_NETLIST")
@@ -764,7 +766,8 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
         extra = f"{DECK_OPTIONS} {options} {setting_options(setting)}".split()
         try:
             curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", max_step_ps=step * 1e12,
-                                  options=" ".join(extra), source_ohms=0, input_farads=INPUT_LOAD)
+                                  options=" ".join(extra), source_ohms=0, input_farads=INPUT_LOAD,
+                                  overlap_ps=tdc.STEP_PS)
             break
         except (spice.SimulationError, ValueError) as error:
             if k == len(settings) - 1:

@@ -229,21 +229,28 @@ def phase_errors(stimulus_ps, measured_ps, limit_ps=2.0):
     return stimulus_ps + skew, skew, spread
 
 
-def tdc_transfer(dt_ps, ones):
-    """Thresholds, mean step, offset, distance of each threshold from (k - 3)·LSB and worst DNL from a code sweep."""
+def tdc_transfer(dt_ps, ones, overlap_ps=0.0):
+    """Thresholds, mean step, offset, distance of each threshold from (k - 3)·LSB and worst DNL from a code sweep.
+
+    A threshold is the midpoint between the last step below a count and the
+    first step at or above it. Those two may cross by up to overlap_ps, a
+    bubble of that width, and the midpoint is still taken.
+    """
     dt_ps = np.asarray(dt_ps, float)
     ones = np.asarray(ones)
     if dt_ps.size == 0 or dt_ps.shape != ones.shape:
         raise ValueError("dt and ones must be equal, non-empty arrays")
     if np.any((ones < 0) | (ones > 7)) or np.any(ones != np.round(ones)):
         raise ValueError("ones must be whole counts from 0 to 7")
+    if not overlap_ps >= 0:
+        raise ValueError(f"overlap {overlap_ps!r} must not be negative")
     thresholds = []
     for level in range(1, 8):
         below = dt_ps[ones < level]
         above = dt_ps[ones >= level]
         if below.size == 0 or above.size == 0:
             raise ValueError(f"sweep does not cross ones = {level}")
-        if below.max() > above.min():
+        if below.max() - above.min() > overlap_ps + 1e-9:
             raise ValueError(f"code not monotonic around ones = {level}")
         thresholds.append((below.max() + above.min()) / 2)
     thresholds = np.array(thresholds)
@@ -334,7 +341,7 @@ def block_netlist():
 
 
 def measure(corner_name, workdir, netlist=None, step_ps=STEP_PS, max_step_ps=MAX_STEP_PS, options="",
-            source_ohms=SOURCE_OHMS, load_farads=0.0, input_farads=None):
+            source_ohms=SOURCE_OHMS, load_farads=0.0, input_farads=None, overlap_ps=0.0):
     """Run the sweep at one corner and return every figure of the bench."""
     workdir = Path(workdir)
     steps = sweep_steps(SPAN_PS, step_ps, FINE_PS, COARSE_PS)
@@ -344,14 +351,14 @@ def measure(corner_name, workdir, netlist=None, step_ps=STEP_PS, max_step_ps=MAX
     spice.run(text, workdir, "tdc")
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     waves = read_waves(workdir / "tdc_wave.txt")
-    return dict(figures(waves, spice.corner(corner_name)["vdd"], steps), cpu_s=cpu_s)
+    return dict(figures(waves, spice.corner(corner_name)["vdd"], steps, overlap_ps), cpu_s=cpu_s)
 
 
-def figures(waves, vdd, steps):
+def figures(waves, vdd, steps, overlap_ps=0.0):
     """Every figure of the bench from the sweep's waveforms."""
     measured_ps, ones, early, bits, rail_error = cycle_codes(waves, vdd, len(steps))
     dt_ps, skew, spread = phase_errors(steps, measured_ps)
-    curve = tdc_transfer(dt_ps, ones)
+    curve = tdc_transfer(dt_ps, ones, overlap_ps)
     early_ok, early_zero = early_check(dt_ps, early, curve["lsb_ps"])
 
     half = vdd / 2
@@ -369,14 +376,14 @@ def figures(waves, vdd, steps):
 
 
 def tdc_curve(corner, workdir, max_step_ps=MAX_STEP_PS, options="", source_ohms=SOURCE_OHMS, load_farads=0.0,
-              input_farads=None):
+              input_farads=None, overlap_ps=0.0):
     """Measured thresholds (ps, dt at which ones reaches 1..7) for the loop bench and the model.
 
     The loop bench passes its own deck's maximum step and options, because the
     thresholds move by about 2 ps between a 2 ps and a 4 ps step.
     """
     result = measure(corner, workdir, max_step_ps=max_step_ps, options=options, source_ohms=source_ohms,
-                     load_farads=load_farads, input_farads=input_farads)
+                     load_farads=load_farads, input_farads=input_farads, overlap_ps=overlap_ps)
     return [float(t) for t in result["thresholds_ps"]]
 
 

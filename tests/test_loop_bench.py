@@ -689,8 +689,8 @@ def test_tdc_fit_halves_the_step_and_skips_the_tight_chgtol(monkeypatch, tmp_pat
     from bench import tdc
     calls = []
 
-    def curve(corner, workdir, max_step_ps, options, source_ohms, input_farads):
-        assert input_farads == loop.INPUT_LOAD
+    def curve(corner, workdir, max_step_ps, options, source_ohms, input_farads, overlap_ps):
+        assert input_farads == loop.INPUT_LOAD and overlap_ps == tdc.STEP_PS
         calls.append((max_step_ps, options))
         if max_step_ps == 4:
             raise ValueError("code not monotonic around ones = 5")
@@ -706,7 +706,7 @@ def test_tdc_fit_halves_the_step_and_skips_the_tight_chgtol(monkeypatch, tmp_pat
 def test_tdc_fit_raises_when_the_half_step_fails_too(monkeypatch, tmp_path):
     from bench import tdc
 
-    def curve(corner, workdir, max_step_ps, options, source_ohms, input_farads):
+    def curve(corner, workdir, max_step_ps, options, source_ohms, input_farads, overlap_ps):
         raise spice.SimulationError("ngspice exit 1")
 
     monkeypatch.setattr(tdc, "tdc_curve", curve)

@@ -279,3 +279,33 @@ def test_deck_puts_the_input_load_on_the_outputs_in_place_of_the_load_cells():
 def test_deck_refuses_an_input_load_that_is_not_positive(farads):
     with pytest.raises(ValueError):
         tdc.deck([0.0], "tt_25c", "", input_farads=farads)
+
+
+def bubbled(low_dt, high_dt):
+    """Ideal 3 ps codes offset by 0.25 ps on a 0.5 ps sweep, with two steps' counts swapped."""
+    dt = np.arange(-24, 24.01, 0.5)
+    ones = ideal_ones(dt, 3.0, 0.25)
+    low, high = np.flatnonzero(np.isclose(dt, low_dt))[0], np.flatnonzero(np.isclose(dt, high_dt))[0]
+    ones[low], ones[high] = ones[high], ones[low]
+    return dt, ones
+
+
+def test_one_step_bubble_is_read_at_its_midpoint_when_allowed():
+    # ones reaches 5 at +3.25 ps; the steps at 3.0 and 3.5 ps swap their counts
+    dt, ones = bubbled(3.0, 3.5)
+    assert ones[np.isclose(dt, 3.0)] == 5 and ones[np.isclose(dt, 3.5)] == 4
+    with pytest.raises(ValueError):
+        tdc.tdc_transfer(dt, ones)
+    result = tdc.tdc_transfer(dt, ones, overlap_ps=0.5)
+    assert result["thresholds_ps"][4] == pytest.approx(3.25, abs=1e-9)
+    clean = tdc.tdc_transfer(dt, ideal_ones(dt, 3.0, 0.25))
+    assert np.allclose(result["thresholds_ps"], clean["thresholds_ps"])
+
+
+def test_bubble_wider_than_the_allowance_raises():
+    dt, ones = bubbled(2.5, 3.5)
+    with pytest.raises(ValueError):
+        tdc.tdc_transfer(dt, ones, overlap_ps=0.5)
+    assert tdc.tdc_transfer(dt, ones, overlap_ps=1.0)["thresholds_ps"][4] == pytest.approx(3.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        tdc.tdc_transfer(dt, ideal_ones(dt, 3.0, 0.25), overlap_ps=-0.5)
