@@ -36,10 +36,11 @@ stopped trapezoidal integration at any step above 4 ps.
 The reference source sets no breakpoints, so the closed run keeps the time
 grid of the held pass that it replays, and the ring's phase with it. The seven
 phase buffers whose outputs reach no block carry the load of one logic input
-(0.6 fF), as do the TDC bench's load cells when the loop bench runs it. Bare,
-those outputs switched in about 2 ps at ff_m40c and stopped trapezoidal
-integration at the 4 ps step. Where a held pass still stops at 4 ps, it is run
-again at 2 ps, and every later pass and the closed run keep that step.
+(0.6 fF), as do the TDC block's outputs when the loop bench runs its sweep.
+Bare, those outputs switched in about 2 ps at ff_m40c and stopped trapezoidal
+integration at the 4 ps step. Where a held pass or the closed run still stops
+at 4 ps, it is run again at 4 ps with a chgtol of 5e-15 C and then at 2 ps,
+and every later pass and the closed run keep that setting.
 
 Each deck saves only the node voltages and source currents that its control
 lines read (five vectors in a held pass, 106 in the closed run), since ngspice
@@ -61,8 +62,10 @@ ceiling, the lock band's ring about 5 GHz and the DC currents of the DCR and
 shunt against code and VRING, in about two minutes of CPU. The whole deck runs
 about 1 % from any block bench's 5 GHz code, so the held passes set the code
 and the estimate only has to be within about 2 %. The TDC thresholds come from
-the TDC bench at the same corner, run at the deck's maximum step and options,
-and the LSB is the mean step between the outer thresholds. The gains use the
+the TDC bench at the same corner, run at the deck's maximum step and options
+with the block's outputs loaded as in the deck (0.6 fF each), and the LSB is
+the mean step between the outer thresholds. Where that sweep stops or its code
+is not monotonic at 4 ps, it is run at 2 ps. The gains use the
 DC estimate's k_dco, and the bench prints the secant of its held passes beside
 it as a check. The loop gain in TDC LSB
 a fine code a reference cycle is K = N·k_dco / (f²·LSB), and the register gains

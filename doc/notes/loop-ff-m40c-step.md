@@ -2,7 +2,7 @@
 
 ## 1 What was seen
 
-The held deck at ff_m40c (schematic, band 0, code 2830 of the DC estimate, logic co-simulated, trapezoidal integration, one ngspice thread, load 3 to 6) was built by the present bench and run with one change at a time. At a 4 ps maximum step it stops at 0.161 ns with the time step too small, the cause unrecorded, and with a singular matrix named at an internal node of the divider's transistor m1p4. The sparse solver stops at the same instant. In the last accepted steps the divider's clock (dclk) falls from 0.44 V to 0.04 V in two steps and the first stage's dynamic node q1y rises from 0.08 V to 0.44 V. No logic input or output moves there, so the bridges play no part. After the failure the step is cut eight times over, to 5e-24 s, and no step converges.
+The held deck at ff_m40c (schematic, band 0, code 2830 of the DC estimate, logic co-simulated, trapezoidal integration, one ngspice thread, load 3 to 6) was built by the present bench and run with one change at a time. At a 4 ps maximum step it stops at 0.161 ns with the time step too small, the cause unrecorded, and with a singular matrix named at an internal node of the divider's transistor m1p4. The sparse solver stops at the same instant. In the last accepted steps the divider's clock (dclk) falls from 0.44 V to 0.04 V in two steps and the first stage's dynamic node q1y rises from 0.08 V to 0.44 V. After the failure the step is cut eight times over, to 5e-24 s, and no step converges.
 
 | Deck change | Result |
 |---|---|
@@ -19,12 +19,38 @@ The held deck at ff_m40c (schematic, band 0, code 2830 of the DC estimate, logic
 
 At 3 ps the deck ran its first 10 ns at 4.3 Newton iterations a point with no step rejected, but over the whole 22 ns it averaged 9.0, and its steps broke up after the reference's falling edge at 21.3 ns before the stop. At 2 ps the first 1.5 ns took 3.8 iterations a point and at 3 ps 4.2.
 
+The same deck was then run again, to 0.4 ns unless a longer run is given, with the changes below. The whole held pass is 19.7 ns (6 reference cycles). CPU figures are ngspice's user time at a load of 4.5 to 5.5.
+
+| Deck change | Result |
+|---|---|
+| itl4 3, 30 or 100 | stopped at 0.161 ns |
+| trtol 1 | stopped at 0.161 ns |
+| gmin 1e-10 | stopped at 0.161 ns (node ref) |
+| rshunt 1e8 or 1e11 instead of 1e9 | stopped at 0.161 ns |
+| pivtol 1e-20 | stopped at 0.161 ns |
+| pivrel 0.1 | stopped at 0.161 ns (node ref) |
+| pivrel 1e-5 | no operating point |
+| drain and source of m1p4 swapped | stopped at 0.161 ns |
+| the logic, its bridges and line sources replaced by constant sources at the reset levels | stopped at 0.161 ns (node early) |
+| xmu 0.45, whole pass | stopped at 2.12 ns |
+| gear integration, whole pass | ran, 351 s, settled at +10 743 ppm |
+| chgtol 5e-15 C, whole pass | ran, 340 s, 6448 points, settled at +5515 ppm |
+| chgtol 3e-15 C, whole pass | ran, 404 s, 7989 points, settled at +5635 ppm |
+| chgtol 2e-15 C, whole pass | ran, 459 s, 9434 points, settled at +5581 ppm |
+| 2 ps maximum step, whole pass | ran, 373 s, 9863 points, settled at +3826 ppm |
+
+Over the first 3 ns the deck with chgtol 5e-15 C took 991 accepted and 324 rejected points and 5274 Newton iterations (73 s), and the 2 ps deck 1513 accepted points and 5875 iterations (79 s).
+
 ## 2 Cause
 
-Each stop falls on the step after a fast edge of a lightly loaded node: the spare phase buffers' outputs before they were loaded, then the divider's clock, then, with 0.6 fF on that clock, the inner node of the reference's kit buffer while the reference was at rest. A load on one node only moves the stop to the next. At ff_m40c these edges take one or two 4 ps steps, and the truncation error cannot shorten the step ahead of them, because the default chgtol of 1e-14 C is larger than the charge of any of these nodes (see the note on the closed cycle's CPU time). The step is therefore cut only after Newton's iteration has failed, and from the state left by such a step no cut converges. Why no cut converges was not found. A 10 ns record at 3 ps shows the current of every ideal source that drives a gate alternating in sign from one point to the next, as trapezoidal integration leaves a capacitor on a fixed voltage undamped, and among the node voltages only the internal drain nodes of transistors at 0 V doing so, by under 0.1 µV.
+Each stop falls on the step after a fast edge of a lightly loaded node: the spare phase buffers' outputs before they were loaded, then the divider's clock, then, with 0.6 fF on that clock, the inner node of the reference's kit buffer while the reference was at rest. A load on one node only moves the stop to the next. At ff_m40c these edges take one or two 4 ps steps, and the truncation error cannot shorten the step ahead of them, because the default chgtol of 1e-14 C is larger than the charge of any of these nodes (see the note on the closed cycle's CPU time). The step is therefore cut only after Newton's iteration has failed.
 
-With chgtol at 1e-15 C the error control does act on these edges and the ff_m40c deck ran through its first nanosecond, but at 608 accepted points a nanosecond, and the tt_25c held window took twice its points (789 against 401 over 1.5 ns).
+The logic plays no part, since the deck without it stops at the same instant. At the last accepted point no transistor shows an unusual value, but after the stop ngspice's `show` lists BSIM-CMG instances with NaN for gm and gds, thresholds near 1e6 V and drain currents near 1e41 A. The first attempt after the edge fails within four Newton solves (itl4 3 stops exactly as itl4 100 does), and KLU then finds the matrix singular at every cut. ngspice starts each cut from the last iterate of the failed attempt: it leaves its previous solution vector as it was, and the OSDI devices take their bias from that vector, whereas the built-in models restart from their stored state of the last accepted point. So once one attempt has run away, every smaller step starts from the same wrong bias and none converges. Which device first runs away was not found. Forcing small steps across the edge avoids the stop: the TDC sweep at tt_25c, which stopped at 27.85 ns at 4 ps in the same way, ran to 30 ns with breakpoints every 10 ps from 27.70 to 27.89 ns.
+
+A charge tolerance of 5e-15 C makes the step control see the edges of the divider, and the ff_m40c held pass ran whole at 4 ps. The smaller tolerance costs rejected points and not only accepted ones, so that deck took 0.91 times the CPU of the same pass at 2 ps. It moves the ring's settled frequency by 1690 ppm against 2 ps, as any change of step does, so the held passes must set the code at the setting of the closed run.
 
 ## 3 Fix
 
-None in the product. The bench keeps running a held pass again at 2 ps where it stops at 4 ps, and ff_m40c's loop costs about twice the CPU of the other corners. Every variant above that ran further either stopped later, moves the ring's frequency (see the note on the interface lines) or costs as many points as the 2 ps step, so the deck's integration, step and tolerances are unchanged.
+The bench tries three settings in turn for every held pass and for the closed run: 4 ps with the default chgtol (the deck's own), 4 ps with chgtol 5e-15 C, and 2 ps. A pass that stops at one setting is run at the next, every later pass and the closed run keep that setting, and the passes made before it are dropped from the secant. A closed run that stops is run again with its held passes at the next setting, starting from the accepted code. The bench prints `deck_step_ps` and, at the second setting, `deck_chgtol_fc`. The decks at tt_25c, ss_125c, ss_m40c and ff_125c run at the first setting, so their time grid and figures are unchanged. A load on dclk, which the design does not have beyond its wire, was not added.
+
+The whole loop at ff_m40c on this setting is recorded in the closed-loop bench document (section 12). Because the setting saves only about a tenth of the CPU against 2 ps, ff_m40c stays the loop's most costly corner. A setting that keeps the 4 ps deck's own cost at ff_m40c needs the first attempt after such an edge to converge, or ngspice to restart a cut from the accepted point, and neither was found.
