@@ -1042,11 +1042,11 @@ def main():
                 spice.run(main_deck, workdir, "loop")
                 cpu = cpu_seconds() - started
                 break
-            except spice.SimulationError as error:
+            except spice.SimulationError as stopped:
                 if setting == SETTINGS[-1]:
                     raise
                 later = SETTINGS[SETTINGS.index(setting) + 1]
-                print(f"# closed run stopped at {describe(setting)} ({error}); held passes and closed run"
+                print(f"# closed run stopped at {describe(setting)} ({stopped}); held passes and closed run"
                       f" again at {describe(later)} from code {code}")
                 setting = later
 
