@@ -737,3 +737,98 @@ The closed cycle cost 29.6 s at tt_25c, 26.8 to 28.7 s at the other 4 ps
 corners and 50.9 s at ff_m40c's 2 ps step. The dco and supply benches took
 38.5 and 34.8 core-minutes against 52.6 and 44.7 in section 9. The spec stage
 took 99 minutes of wall time, set by the loop at ff_m40c, and the faults 20 more, so the whole of ``.ci/run`` took 120 minutes and 382 minutes of user CPU time by the shell's ``time``, about 40 of them in the faults, the builds and the tests. A two-core machine would need about 190 minutes for this run, over CI's 120. The run ended SIGNOFF FAIL: the supply bench under the planted replica-length fault stopped at its first time point at ff_m40c, so the supply row gave no value there and the fault did not count as caught (see the note on the supply fault at ff_m40c).
+
+12 Deck settings and the fit's TDC sweep
+========================================
+
+A held pass or closed run that stops at the deck's 4 ps step is now run at
+4 ps with a chgtol of 5e-15 C, and only then at 2 ps (see the note on the
+held pass at ff_m40c). The fit's TDC sweep loads the block's outputs as the
+deck does and reads a threshold across a one-step bubble (see the note on the
+TDC sweep's input load), so it runs at 4 ps at every corner. The runs below
+are one corner a process on the shared eight-core machine, the load from
+``uptime`` beside each, schematic netlists with the logic co-simulated.
+
+The fit alone, with the DC estimate and the TDC sweep, is compared in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fit
+     - tt_25c
+     - ff_m40c
+   * - TDC sweep at 4 ps stopped, then 2 ps (CPU min)
+     - 11.9 (load 5)
+     - 11.0 (load 5)
+   * - TDC sweep at 4 ps with the deck's load (CPU min)
+     - 6.2 (load 5)
+     - 5.8 (load 5)
+   * - LSB (ps), 2 ps sweep and 4 ps sweep
+     - 2.917, 2.917
+     - 1.750, 1.667
+   * - kp and ki of the 4 ps sweep
+     - 3.25, 0.15625 (unchanged)
+     - 0.71875, 0.03516 (0.75, 0.03711 before)
+
+The whole bench at tt_25c was run by ``signoff sim`` on commit 1f12fdc (load
+3.3 to 4.7, 60 minutes of wall time). Its decks ran at the first setting, and
+its held passes repeat those of the sign-off run of a26e116 code for code and
+ppm for ppm. Its TDC sweep ran whole at 4 ps, with the same LSB as before,
+so the gains and the closed deck are the same, and the model moved by half a
+sweep step at each threshold. Commit 67a785a changes only the reading of a
+code that crosses back, which this sweep does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - tt_25c
+     - a26e116 (sign-off run)
+     - 1f12fdc
+   * - lock_cycles
+     - 20
+     - 20
+   * - tdc_hold_lsb
+     - 0.47
+     - 0.468
+   * - code_agreement_lsb
+     - 0.95
+     - 0.952
+   * - model_error_pct
+     - 8.1
+     - 8.40
+   * - power_mw
+     - 3.13
+     - 3.133
+   * - start_error_ps
+     -
+     - 19.99
+   * - held passes (code, ppm)
+     - 7030 +6218, 6917 +238, 6913 +70
+     - 7030 +6218, 6917 +238, 6913 +70
+   * - fit, held, closed CPU (min)
+     - 54.2 in all
+     - 6.2, 14.4, 38.0; 58.6 in all
+   * - CPU a closed cycle (s)
+     - 29.6
+     - 28.5
+
+The whole bench at ff_m40c was run by ``signoff sim`` on commit 15bf0df,
+whose fit still took the TDC thresholds at 2 ps with the load inverters
+(load 4.4 to 6.9). Its held deck stopped at 0.161 ns at the first setting and
+ran every pass at the second: codes 2830 (+5515 ppm, 343 s), 2791 (+454 ppm,
+410 s) and 2788 (+19 ppm, 436 s), 19.8 CPU minutes at 56 to 61 s a held cycle.
+The ``signoff sim`` run was stopped after 59 minutes, 75 ns into its closed
+run, because at that rate it would have passed the bench's 100-minute limit,
+and its closed deck was run on its own with ngspice from the same files
+(load 5.1 falling to 1.0). It ran to the wrapper's done flag without a stop:
+73 cycles after the release in 54.4 CPU minutes, about 42 s a cycle, against
+50.9 s at 2 ps in the sign-off run of a26e116 at a lower load. Its start
+error was 20.20 ps, but the TDC code stayed at −1.5 LSB to cycle 42 while the
+edge error sat near −3 ps, so no 32-cycle stay began by cycle 40 and the
+bench's judgement refuses the run as not locked. The code agreement over the
+run was 1.48 LSB. The whole bench on the sweep of 67a785a was not run at this
+corner. With its fit (5.8 CPU minutes) the bench would take about 80
+core-minutes there against 90.0 in the sign-off run of a26e116.

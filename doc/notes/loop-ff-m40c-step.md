@@ -53,4 +53,4 @@ A charge tolerance of 5e-15 C makes the step control see the edges of the divide
 
 The bench tries three settings in turn for every held pass and for the closed run: 4 ps with the default chgtol (the deck's own), 4 ps with chgtol 5e-15 C, and 2 ps. A pass that stops at one setting is run at the next, every later pass and the closed run keep that setting, and the passes made before it are dropped from the secant. A closed run that stops is run again with its held passes at the next setting, starting from the accepted code. The bench prints `deck_step_ps` and, at the second setting, `deck_chgtol_fc`. The decks at tt_25c, ss_125c, ss_m40c and ff_125c run at the first setting, so their time grid and figures are unchanged. A load on dclk, which the design does not have beyond its wire, was not added.
 
-The whole loop at ff_m40c on this setting is recorded in the closed-loop bench document (section 12). Because the setting saves only about a tenth of the CPU against 2 ps, ff_m40c stays the loop's most costly corner. A setting that keeps the 4 ps deck's own cost at ff_m40c needs the first attempt after such an edge to converge, or ngspice to restart a cut from the accepted point, and neither was found.
+The whole loop at ff_m40c on this setting is recorded in the closed-loop bench document (section 12). Every held pass and the closed run (73 cycles) ran at 4 ps without a stop, but with the TDC thresholds of the 2 ps sweep the loop held its edge near −3 ps at a code of −1.5 LSB to cycle 42 and did not lock by the bench's rule. Because the setting saves only about a tenth of the CPU against 2 ps, ff_m40c stays the loop's most costly corner. A setting that keeps the 4 ps deck's own cost at ff_m40c needs the first attempt after such an edge to converge, or ngspice to restart a cut from the accepted point, and neither was found.
