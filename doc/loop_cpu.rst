@@ -824,7 +824,7 @@ The ``signoff sim`` run was stopped after 59 minutes, 75 ns into its closed
 run, because at that rate it would have passed the bench's 100-minute limit,
 and its closed deck was run on its own with ngspice from the same files
 (load 5.1 falling to 1.0). It ran to the wrapper's done flag without a stop:
-73 cycles after the release in 54.4 CPU minutes, about 42 s a cycle, against
+73 cycles after the release in 54.4 CPU minutes, about 40 s a closed cycle, against
 50.9 s at 2 ps in the sign-off run of a26e116 at a lower load. Its start
 error was 20.20 ps, but the TDC code stayed at −1.5 LSB to cycle 42 while the
 edge error sat near −3 ps, so no 32-cycle stay began by cycle 40 and the
