@@ -709,6 +709,18 @@ def write_record(path, record):
 # Runs
 # ===========================================================================
 
+def listed_corner(name, corners):
+    """Refuse a corner outside a run's list of corners, naming the command that runs it."""
+    if corners is None:
+        return
+    listed = [item.strip() for item in corners.split(",") if item.strip()]
+    if not listed:
+        raise LoopError("an empty list of corners")
+    if name not in listed:
+        raise LoopError(f"the whole loop at {name} is not run here (corners {', '.join(listed)});"
+                        f" it runs as make loop CORNER={name}")
+
+
 def cpu_seconds():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -858,6 +870,8 @@ def main():
     parser.add_argument("--kdco", type=float, default=None, help="DCO gain in Hz a fine code")
     parser.add_argument("--reuse-fit", action="store_true", help="take the DCO and TDC fit from an earlier run")
     parser.add_argument("--fit-only", action="store_true", help="stop after the DCO and TDC fits")
+    parser.add_argument("--corners", default=None,
+                        help="comma-separated corners this run takes; any other is refused")
     parser.add_argument("--nominal-tdc", action="store_true",
                         help="3 ps thresholds instead of the TDC bench, for runs outside sign-off")
     args = parser.parse_args()
@@ -865,6 +879,11 @@ def main():
     if (args.code is None) != (args.band is None):
         parser.error("--band and --code go together")
     corner_name = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt_25c"
+    try:
+        listed_corner(corner_name, args.corners)
+    except LoopError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or ROOT / "build" / "loop" / corner_name)
     workdir.mkdir(parents=True, exist_ok=True)
     bench_started = cpu_seconds()

@@ -664,3 +664,31 @@ def test_run_from_start_passes_other_errors_on():
         raise spice.SimulationError("timestep too small at 0.16 ns")
     with pytest.raises(spice.SimulationError):
         loop.run_from_start(run, 3016)
+
+
+# ---------------------------------------------------------------------------
+# Corner list
+# ---------------------------------------------------------------------------
+
+def test_listed_corner_takes_every_corner_without_a_list():
+    loop.listed_corner("ff_m40c", None)
+
+
+def test_listed_corner_takes_a_listed_corner():
+    loop.listed_corner("ss_125c", "tt_25c, ss_125c")
+
+
+def test_listed_corner_refuses_an_unlisted_corner_and_names_its_command():
+    with pytest.raises(loop.LoopError, match="make loop CORNER=ff_m40c"):
+        loop.listed_corner("ff_m40c", "tt_25c,ss_m40c,ss_125c,ff_125c")
+
+
+@pytest.mark.parametrize("garbled", ["", " , ", ","])
+def test_listed_corner_refuses_an_empty_list(garbled):
+    with pytest.raises(loop.LoopError, match="empty"):
+        loop.listed_corner("tt_25c", garbled)
+
+
+def test_listed_corner_matches_whole_names():
+    with pytest.raises(loop.LoopError):
+        loop.listed_corner("ff_m40", "ff_m40c")
