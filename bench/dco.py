@@ -51,9 +51,9 @@ LINE_EDGE_PS   = 20
 # 1.93640 GHz in 22 s of CPU against 1.93561 GHz in 85 s at 1 ps.
 EDGE_STEP_PS   = 4.0
 
-# These decks stay on the default solver. KLU took 13 % less CPU here, but
-# under the planted replica-length fault its first time point failed at
-# ff_m40c (band0) and the supply row gave no value.
+# KLU takes 13 % less CPU in these decks, but under the planted
+# replica-length fault its first time point failed at ff_m40c (band0). A run
+# that fails in the solver on KLU is therefore repeated on the default solver.
 SOLVER_OPTIONS = "method=trap rshunt=1e12"
 
 
@@ -169,11 +169,6 @@ def instance(name, subckt, ports, nets):
 # Deck
 # ---------------------------------------------------------------------------
 
-def saved_vectors(shunt=True):
-    """Vectors a DCO run keeps: the two probed phases, VRING, the supply current and vg with the shunt."""
-    return ["v(ph0)", "v(ph4)", "v(vring)"] + (["v(vg)"] if shunt else []) + ["i(vdd)"]
-
-
 def schedule_levels(schedule):
     """Levels of every DCR line over a code schedule [(t_ns, code), ...] starting at 0 ns."""
     if not schedule or schedule[0][0] != 0:
@@ -196,7 +191,7 @@ def line_pwl(times_ns, levels, vdd, edge_ps=LINE_EDGE_PS):
 
 
 def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=None,
-             periods=PERIODS, record=None, max_step_ps=1.0, schedule=None):
+             periods=PERIODS, record=None, max_step_ps=1.0, schedule=None, klu=False):
     """One DCO transient: DCR and ring with product load, lines held through kit cells.
 
     With a schedule [(t_ns, code), ...] the code steps during the run, and every
@@ -300,29 +295,33 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
 
     # the nodeset on the line drivers and rshunt at 1 Tohm only help the
     # operating point converge, which at some codes it otherwise does not
-    lines += [".nodeset " + " ".join(f"v(ln_{line})={0 if steps[0] else vdd:g}" for line, steps in levels.items()),
-              f".options {SOLVER_OPTIONS}",
-              ".save " + " ".join(saved_vectors(ports["ssa"] is not None)),
-              f".tran 1p {tstop_ns:.4f}n 0 {max_step_ps:.4g}p",
-              ".control", "run",
-              "let dph = v(ph0) - v(ph4)"]
+    control = ["run", "let dph = v(ph0) - v(ph4)"]
     if record is not None:
         probes = "dph v(vring) v(vg) i(vdd)" if ports["ssa"] is not None else "dph v(vring) i(vdd)"
-        lines += ["set wr_vecnames", f"wrdata {record} {probes}"]
+        control += ["set wr_vecnames", f"wrdata {record} {probes}"]
     elif start in ("latched", "low"):
         late = tstop_ns * 0.8
-        lines += [f"meas tran swing pp dph from={late:.4f}n to={tstop_ns:.4f}n",
-                  f"meas tran vring_avg avg v(vring) from={late:.4f}n to={tstop_ns:.4f}n",
-                  "print swing vring_avg"]
+        control += [f"meas tran swing pp dph from={late:.4f}n to={tstop_ns:.4f}n",
+                    f"meas tran vring_avg avg v(vring) from={late:.4f}n to={tstop_ns:.4f}n",
+                    "print swing vring_avg"]
     else:
-        lines += [f"meas tran t_first when dph=0 rise={SKIP_RISES}",
-                  f"meas tran t_last when dph=0 rise={SKIP_RISES + periods}",
-                  "meas tran vring_avg avg v(vring) from=t_first to=t_last",
-                  "meas tran idd_avg avg i(vdd) from=t_first to=t_last",
-                  "let idd_ma = -idd_avg*1e3",
-                  "print t_first t_last vring_avg idd_ma"]
+        control += [f"meas tran t_first when dph=0 rise={SKIP_RISES}",
+                    f"meas tran t_last when dph=0 rise={SKIP_RISES + periods}",
+                    "meas tran vring_avg avg v(vring) from=t_first to=t_last",
+                    "meas tran idd_avg avg i(vdd) from=t_first to=t_last",
+                    "let idd_ma = -idd_avg*1e3",
+                    "print t_first t_last vring_avg idd_ma"]
+    lines += [".nodeset " + " ".join(f"v(ln_{line})={0 if steps[0] else vdd:g}" for line, steps in levels.items()),
+              f".options {SOLVER_OPTIONS}" + (" klu" if klu else "")]
+    lines += spice.saves(control)
+    lines += [f".tran 1p {tstop_ns:.4f}n 0 {max_step_ps:.4g}p", ".control"] + control
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def run_deck(deck_for, workdir, name):
+    """Run a deck built by deck_for(klu) on KLU, and on the default solver where KLU fails in the solver."""
+    return spice.run_first([deck_for(True), deck_for(False)], workdir, name)
 
 
 # ---------------------------------------------------------------------------
@@ -397,7 +396,7 @@ def _simulate(deck_for, workdir, name, guess, start):
     for attempt in range(2):
         started = _cpu_seconds()
         try:
-            log = spice.run(deck_for(guess, start), workdir, name)
+            log = run_deck(lambda klu: deck_for(guess, start, klu), workdir, name)
             RUN_LOG.append((name, _cpu_seconds() - started))
             return spice.figures(log), guess, start
         except spice.SimulationError:
@@ -436,10 +435,10 @@ def dco_run(code, band, corner, workdir, like=None, periods=PERIODS, max_step_ps
         guess, start = _results[(corner, band, like)]["start"]
     vring = _guess_vring(code, corner)
 
-    def deck_for(guess, start):
+    def deck_for(guess, start, klu=False):
         tstop = SETTLE_NS + (SKIP_RISES + periods + 0.5) / guess
         return dco_deck(code, band, corner, _netlist(), tstop, start=start, vring_guess=vring,
-                        periods=periods, max_step_ps=max_step_ps)
+                        periods=periods, max_step_ps=max_step_ps, klu=klu)
 
     values, guess, start = _simulate(deck_for, workdir, name, guess, start)
     _require(values, ("t_first", "t_last", "vring_avg", "idd_ma"), name)
@@ -527,10 +526,10 @@ def row_step_pct(row, band, corner, workdir):
 def startup(band, start, corner, workdir, code=CODE_MAX, max_step_ps=1.0):
     """Differential swing over the last fifth of a run started latched or all low, and VRING."""
     name = f"start_{corner}_b{band}_c{code}_{start}"
-    deck = dco_deck(code, band, corner, _netlist(), STARTUP_NS, start=start,
-                    vring_guess=_guess_vring(code, corner), max_step_ps=max_step_ps)
+    vring = _guess_vring(code, corner)
     started = _cpu_seconds()
-    log = spice.run(deck, workdir, name)
+    log = run_deck(lambda klu: dco_deck(code, band, corner, _netlist(), STARTUP_NS, start=start, vring_guess=vring,
+                                        max_step_ps=max_step_ps, klu=klu), workdir, name)
     RUN_LOG.append((name, _cpu_seconds() - started))
     values = spice.figures(log)
     _require(values, ("swing", "vring_avg"), name)

@@ -57,6 +57,12 @@ LOCK_RUNS      = 3
 LOCK_WINDOWS   = 3
 SEARCH_WINDOWS = 2
 GUESS_SHARE    = 0.97
+
+# The estimate's gain ran 2 to 13 % above the settled chord of the first two
+# codes at all five corners of the sign-off run of a26e116, so a second code
+# on the whole gain fell 104 to 138 ppm short at three of them and took a
+# third run. The first step takes GAIN_SHARE of the estimate's gain.
+GAIN_SHARE     = 0.95
 DROP_MIN_V     = 0.15
 DROP_SPARE_V   = 0.002
 BAND_MARGIN    = dco.BAND_MARGIN
@@ -168,10 +174,11 @@ def _cpu_seconds():
     return usage.children_user + usage.children_system
 
 
-def _deck(code, band, name, f_guess_hz, windows, start):
+def _deck(code, band, name, f_guess_hz, windows, start, klu=False):
     stop_ns = SKIP_NS + run_length_ns(windows, f_guess_hz)
     return dco.dco_deck(code, band, name, dco._netlist(), stop_ns, start=start,
-                        vring_guess=dco._guess_vring(code, name), record="wave.txt", max_step_ps=MAX_STEP_PS)
+                        vring_guess=dco._guess_vring(code, name), record="wave.txt", max_step_ps=MAX_STEP_PS,
+                        klu=klu)
 
 
 def drop_repeated_row(lines):
@@ -258,13 +265,13 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
     start = "run"
     while True:
         run = f"settle_{name}_b{band}_c{code}_w{windows}" + (f"_{tag}" if tag else "")
-        if deck is None:
-            text = _deck(code, band, name, guess, windows, start).replace("wave.txt", f"{run}.txt")
-        else:
-            text = deck(SKIP_NS + run_length_ns(windows, guess), start, f"{run}.txt")
         started = _cpu_seconds()
         try:
-            spice.run(text, workdir, run)
+            if deck is None:
+                dco.run_deck(lambda klu: _deck(code, band, name, guess, windows, start, klu).replace(
+                    "wave.txt", f"{run}.txt"), workdir, run)
+            else:
+                spice.run(deck(SKIP_NS + run_length_ns(windows, guess), start, f"{run}.txt"), workdir, run)
         except spice.SimulationError:
             RUN_LOG.append((run, _cpu_seconds() - started))
             log = Path(workdir) / f"{run}.log"
@@ -387,12 +394,15 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
                    for index, code in enumerate(codes)]
         starts, guards, stop = schedule_times(codes, guesses, first_windows, step_windows)
         run = f"steps_{name}_b{band}_c{codes[0]}_n{len(codes)}_w{step_windows}"
-        deck = dco.dco_deck(codes[0], band, name, dco._netlist(), stop, start="run",
-                            vring_guess=dco._guess_vring(codes[0], name), record=f"{run}.txt",
-                            max_step_ps=MAX_STEP_PS, schedule=list(zip(starts, codes)))
+        vring = dco._guess_vring(codes[0], name)
+
+        def deck(klu):
+            return dco.dco_deck(codes[0], band, name, dco._netlist(), stop, start="run", vring_guess=vring,
+                                record=f"{run}.txt", max_step_ps=MAX_STEP_PS, schedule=list(zip(starts, codes)),
+                                klu=klu)
         started = _cpu_seconds()
         try:
-            spice.run(deck, workdir, run)
+            dco.run_deck(deck, workdir, run)
         finally:
             RUN_LOG.append((run, _cpu_seconds() - started))
         time, values = _record(workdir, run)
@@ -587,7 +597,7 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs
     # readings give a settled one
     readings, points = {}, {}
     code = int(min(max(round(guess["code"]), 0), CODE_MAX))
-    k_hz = guess["kdco_hz"]
+    k_hz = GAIN_SHARE * guess["kdco_hz"]
     read(code)
     for _ in range(runs - 1):
         best = min(points, key=lambda c: abs(points[c] / f_target_hz - 1))

@@ -113,6 +113,21 @@ def netlist(blocks=(), kit_cells=()):
 # Run
 # ---------------------------------------------------------------------------
 
+SAVED = re.compile(r"\b([vi])\(([^()\s]+)\)")
+
+# A KLU run that fails in the solver is repeated on the default solver, so
+# only these failures count. Any other failure would fail again alike.
+SOLVER_TROUBLE = re.compile(r"[Tt]imestep too small|op failed|[Ss]ingular matrix|stepping failed")
+
+
+def saves(control):
+    """.save lines for every node voltage and source current that the control lines read."""
+    vectors = list(dict.fromkeys(f"{kind}({name})" for line in control for kind, name in SAVED.findall(line)))
+    if not vectors:
+        raise ValueError("the control lines read no vector")
+    return [".save " + " ".join(vectors[k:k + 8]) for k in range(0, len(vectors), 8)]
+
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -137,6 +152,25 @@ def run(deck, workdir, name="deck", expect_end=True):
     if expect_end and "run_done" not in text:
         raise SimulationError(f"no run_done marker in {log_path}: analysis did not finish")
     return text
+
+
+def run_first(decks, workdir, name="deck", expect_end=True, trouble=SOLVER_TROUBLE):
+    """Run the first of several decks that ends, moving to the next only after a solver failure.
+
+    The log of a failed attempt is kept beside the run's own as name.tryN.log.
+    """
+    decks = list(decks)
+    if not decks:
+        raise ValueError("no deck to run")
+    for index, deck in enumerate(decks):
+        try:
+            return run(deck, workdir, name, expect_end)
+        except SimulationError:
+            log = Path(workdir) / f"{name}.log"
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if index == len(decks) - 1 or not trouble.search(text):
+                raise
+            log.replace(Path(workdir) / f"{name}.try{index + 1}.log")
 
 
 def figures(text):

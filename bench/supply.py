@@ -54,11 +54,10 @@ OFF_TIMING  = {"max_step": 4e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2
 RECORD_SPARE = 20e-12
 RECORD_VECTORS = ("dph", "v(vring)", "v(vg)", "i(vdcr)", "i(vshunt)")
 
-# Each run keeps only the vectors it reads. These decks stay on the default
-# solver because with KLU the operating point under the SSA presets failed
-# both gmin steppings and fell back to source stepping in six of the eight
-# runs at ff_125c, which made each run about 5 s longer.
-SAVED_VECTORS = ("v(ph0)", "v(ph4)", "v(vring)", "v(vg)", "i(vdcr)", "i(vshunt)")
+# These decks stay on the default solver because with KLU the operating
+# point under the SSA presets failed both gmin steppings and fell back to
+# source stepping in six of the eight runs at ff_125c, which made each run
+# about 5 s longer.
 
 # The SSA's replica loop settles in about 0.3 ms. Every run starts
 # its slow nodes where the loop holds them at nominal VDD, so a supply step
@@ -422,25 +421,23 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
     # line drivers and a 1 Gohm rshunt, which leaks under 1 nA a node, cure
     # it, where a 1 Tohm rshunt did not.
     vdd = spice.corner(corner)["vdd"] * scale
-    lines += [f".nodeset v(line_on)=0 v(line_off)={vdd:.4g}",
-              f".options method=trap reltol={timing['reltol']:g} rshunt=1e9",
-              ".save " + " ".join(SAVED_VECTORS),
-              f".tran 1p {stop * 1e9:.4f}n 0 {timing['max_step'] * 1e12:g}p",
-              ".control", "run",
-              "let dph = v(ph0) - v(ph4)"]
+    control = ["run", "let dph = v(ph0) - v(ph4)"]
     if record is not None:
-        lines += ["set wr_vecnames", f"wrdata {record} {' '.join(RECORD_VECTORS)}",
-                  "echo run_done", ".endc", ".end", ""]
-        return "\n".join(lines)
-    lines += [f"meas tran t_first when dph=0 rise={dco.SKIP_RISES} td={settle * 1e9:.4f}n",
-              f"meas tran t_last when dph=0 rise={dco.SKIP_RISES + timing['periods']} td={settle * 1e9:.4f}n",
-              "meas tran vring_v avg v(vring) from=t_first to=t_last",
-              "meas tran vg_v avg v(vg) from=t_first to=t_last",
-              "meas tran i_dcr_a avg i(vdcr) from=t_first to=t_last",
-              "meas tran i_shunt_a avg i(vshunt) from=t_first to=t_last",
-              f"let f_hz = {timing['periods']}/(t_last - t_first)",
-              "print f_hz", "print vring_v", "print vg_v", "print i_dcr_a", "print i_shunt_a",
-              "echo run_done", ".endc", ".end", ""]
+        control += ["set wr_vecnames", f"wrdata {record} {' '.join(RECORD_VECTORS)}"]
+    else:
+        control += [f"meas tran t_first when dph=0 rise={dco.SKIP_RISES} td={settle * 1e9:.4f}n",
+                    f"meas tran t_last when dph=0 rise={dco.SKIP_RISES + timing['periods']} td={settle * 1e9:.4f}n",
+                    "meas tran vring_v avg v(vring) from=t_first to=t_last",
+                    "meas tran vg_v avg v(vg) from=t_first to=t_last",
+                    "meas tran i_dcr_a avg i(vdcr) from=t_first to=t_last",
+                    "meas tran i_shunt_a avg i(vshunt) from=t_first to=t_last",
+                    f"let f_hz = {timing['periods']}/(t_last - t_first)",
+                    "print f_hz", "print vring_v", "print vg_v", "print i_dcr_a", "print i_shunt_a"]
+    lines += [f".nodeset v(line_on)=0 v(line_off)={vdd:.4g}",
+              f".options method=trap reltol={timing['reltol']:g} rshunt=1e9"]
+    lines += spice.saves(control)
+    lines += [f".tran 1p {stop * 1e9:.4f}n 0 {timing['max_step'] * 1e12:g}p", ".control"] + control
+    lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

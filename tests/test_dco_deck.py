@@ -156,8 +156,8 @@ def test_edge_start_holds_one_path_low():
 
 def saved(deck):
     lines = [line for line in deck.splitlines() if line.startswith(".save ")]
-    assert len(lines) == 1, "one save list a deck"
-    return set(lines[0].split()[1:])
+    assert lines and all(".save" not in line for line in deck[deck.index(".control"):].splitlines())
+    return {vector for line in lines for vector in line.split()[1:]}
 
 
 def read_vectors(deck):
@@ -169,8 +169,9 @@ def read_vectors(deck):
                                              (NETLIST, "wave.txt")])
 def test_every_vector_read_is_saved(netlist, record):
     deck = dco.dco_deck(256 * 3 + 5, 1, "tt_25c", netlist, 2.0, record=record)
-    assert read_vectors(deck) <= saved(deck)
-    assert ("v(vg)" in saved(deck)) == (netlist is WITH_SHUNT)
+    assert read_vectors(deck) == saved(deck)
+    assert ("v(vg)" in saved(deck)) == (netlist is WITH_SHUNT and record is not None)
+    assert ("i(vdd)" in saved(deck)) and "v(ph1)" not in saved(deck)
 
 
 @pytest.mark.parametrize("start", ["latched", "low"])
@@ -179,8 +180,48 @@ def test_start_runs_save_the_swing_and_vring(start):
     assert {"v(ph0)", "v(ph4)", "v(vring)"} <= saved(deck)
 
 
-def test_transient_runs_use_the_default_solver_with_trap():
+def options(deck):
+    return next(line for line in deck.splitlines() if line.startswith(".options")).split()
+
+
+def test_transient_runs_use_trap_on_either_solver():
     deck = dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0)
-    options = next(line for line in deck.splitlines() if line.startswith(".options"))
-    assert "klu" not in options.split() and "method=trap" in options.split()
+    assert "klu" not in options(deck) and "method=trap" in options(deck)
+    assert "klu" in options(dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0, klu=True))
+    assert dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0, klu=True).replace(" klu\n", "\n") == deck
     assert ".noise" not in deck
+
+
+def fake_solver(monkeypatch, failure):
+    """spice.run failing with the given log text on KLU decks, logging whether each deck was on KLU."""
+    calls = []
+
+    def fake(deck, workdir, name="deck", expect_end=True):
+        klu = "klu" in options(deck)
+        calls.append(klu)
+        (workdir / f"{name}.log").write_text(failure if klu else "run_done\n")
+        if klu and failure:
+            raise dco.spice.SimulationError(failure)
+        return "run_done\n"
+
+    monkeypatch.setattr(dco.spice, "run", fake)
+    return calls
+
+
+def test_a_run_failing_in_klu_is_repeated_on_the_default_solver(monkeypatch, tmp_path):
+    make = lambda klu: dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0, klu=klu)
+    calls = fake_solver(monkeypatch, "")
+    dco.run_deck(make, tmp_path, "a")
+    assert calls == [True]
+    calls = fake_solver(monkeypatch, "doAnalyses: TRAN:  Timestep too small; trouble with node band0")
+    assert dco.run_deck(make, tmp_path, "b") == "run_done\n"
+    assert calls == [True, False]
+    assert "Timestep too small" in (tmp_path / "b.try1.log").read_text()
+    assert (tmp_path / "b.log").read_text() == "run_done\n"
+
+
+def test_a_run_failing_outside_the_solver_is_not_repeated(monkeypatch, tmp_path):
+    calls = fake_solver(monkeypatch, "Error: measure t_last out of interval")
+    with pytest.raises(dco.spice.SimulationError):
+        dco.run_deck(lambda klu: dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0, klu=klu), tmp_path, "c")
+    assert calls == [True]

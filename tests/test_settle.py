@@ -117,7 +117,7 @@ def fake_run(frequency_of_time, calls):
 @pytest.fixture
 def quiet(monkeypatch, tmp_path):
     settle._cache.clear()
-    monkeypatch.setattr(settle, "_deck", lambda code, band, name, f, windows, start:
+    monkeypatch.setattr(settle, "_deck", lambda code, band, name, f, windows, start, klu=False:
                         f".tran 1p {settle.SKIP_NS + settle.run_length_ns(windows, 5e9):.4f}n 0 4p\nwave.txt\n")
     yield tmp_path
     settle._cache.clear()
@@ -274,6 +274,16 @@ def test_lock_code_on_a_known_curve(monkeypatch, tmp_path, offset_ppm, gain_shar
         assert runs == [[guess["code"]], [settle.column_partner(guess["code"])]]
     # only the first run is sized from the target
     assert guesses[0] == pytest.approx(settle.GUESS_SHARE * 5.0e9) and not any(guesses[1:])
+
+
+def test_an_estimate_gain_seven_percent_high_takes_two_runs(monkeypatch, tmp_path):
+    # 3000 ppm low at about 87 ppm a code: the whole gain would stop 2 codes short
+    runs = fake_steps(monkeypatch)
+    guess = estimate_near(5.0e9, -3000, 1.07)
+    result = settle.lock_code(CORNER, tmp_path, 5.0e9, estimate=guess)
+    assert len(runs) == 2 and abs(result["error_ppm"]) <= settle.AIM_PPM
+    assert abs(result["code"] - nearest_code(5.0e9)) <= 1
+    assert runs[1][0] - runs[0][0] > 33
 
 
 def test_lock_code_refuses_a_code_left_beyond_the_tolerance(monkeypatch, tmp_path):

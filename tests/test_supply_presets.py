@@ -169,6 +169,6 @@ def test_every_vector_read_is_saved_on_the_default_solver(fake_netlist, shunt_on
     save = [line for line in deck.splitlines() if line.startswith(".save ")]
     assert len(save) == 1
     read = set(re.findall(r"\b[vi]\(\w+\)", deck[deck.index(".control"):]))
-    assert read and read <= set(save[0].split()[1:])
+    assert read and read == set(save[0].split()[1:])
     options = next(line for line in deck.splitlines() if line.startswith(".options"))
     assert "klu" not in options.split() and "method=trap" in options.split()
