@@ -51,7 +51,7 @@ LINE_EDGE_PS   = 20
 # 1.93640 GHz in 22 s of CPU against 1.93561 GHz in 85 s at 1 ps.
 EDGE_STEP_PS   = 4.0
 
-# KLU takes 13 % less CPU in these decks, but under the planted
+# KLU took 18 % less CPU in a 3 ns drift run, but under the planted
 # replica-length fault its first time point failed at ff_m40c (band0). A run
 # that fails in the solver on KLU is therefore repeated on the default solver.
 SOLVER_OPTIONS = "method=trap rshunt=1e12"

@@ -116,8 +116,10 @@ def netlist(blocks=(), kit_cells=()):
 SAVED = re.compile(r"\b([vi])\(([^()\s]+)\)")
 
 # A KLU run that fails in the solver is repeated on the default solver, so
-# only these failures count. Any other failure would fail again alike.
-SOLVER_TROUBLE = re.compile(r"[Tt]imestep too small|op failed|[Ss]ingular matrix|stepping failed")
+# only these failures count. Warnings of a singular matrix or a failed gmin
+# stepping are left out, because they come before most operating points
+# that then converge.
+SOLVER_TROUBLE = re.compile(r"[Tt]imestep too small|op failed")
 
 
 def saves(control):

@@ -43,7 +43,7 @@ def test_run_first_moves_on_only_after_a_solver_failure(monkeypatch, tmp_path):
     assert spice.run_first(["a", "b"], tmp_path, "x") == "run_done"
     assert calls == ["a", "b"] and (tmp_path / "x.try1.log").read_text() == "Timestep too small"
 
-    calls = fake_runs(monkeypatch, ["Warning: Transient op failed", "gmin stepping failed", "run_done"])
+    calls = fake_runs(monkeypatch, ["Error: Transient op failed", "doAnalyses: Timestep too small", "run_done"])
     assert spice.run_first(["a", "b", "c"], tmp_path, "y") == "run_done"
     assert calls == ["a", "b", "c"]
 
@@ -52,10 +52,13 @@ def test_run_first_moves_on_only_after_a_solver_failure(monkeypatch, tmp_path):
 
 
 def test_run_first_raises_on_other_failures_and_on_the_last_deck(monkeypatch, tmp_path):
-    calls = fake_runs(monkeypatch, ["Error: measure out of interval"])
-    with pytest.raises(spice.SimulationError):
-        spice.run_first(["a", "b"], tmp_path, "x")
-    assert calls == ["a"]
+    for text in ("Error: measure out of interval",
+                 "Warning: singular matrix: check node ph0\nWarning: Dynamic gmin stepping failed\n"
+                 "Note: Source stepping completed\nError: measure t_last out of interval"):
+        calls = fake_runs(monkeypatch, [text])
+        with pytest.raises(spice.SimulationError):
+            spice.run_first(["a", "b"], tmp_path, "x")
+        assert calls == ["a"]
     calls = fake_runs(monkeypatch, ["Timestep too small", "Timestep too small"])
     with pytest.raises(spice.SimulationError):
         spice.run_first(["a", "b"], tmp_path, "y")
