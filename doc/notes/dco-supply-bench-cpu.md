@@ -57,6 +57,38 @@ The search runs now take a quarter to two fifths less (167 s for the two runs at
 
 What remains is set by the rows themselves: three drift runs of 11 ns at 1 ps at tt_25c and the ff corners (about 480 s), and in the supply testbench two or three settled runs, eight pair runs and the static estimate (about 60 to 95 s, in bench/noise.py's runs, which keep every node and the default solver).
 
-## After the sign-off run of a26e116
+## 5 After the sign-off run of a26e116
 
-KLU in the dco decks, and so in the settled search, was taken back out: under the planted replica-length fault the search's first time point failed at ff_m40c with KLU (see the note on the supply fault at ff_m40c). The save lists, the row-step DC decks on KLU and the two-window search runs stay.
+In the sign-off run of a26e116 the dco decks and the settled search ran on KLU, and the run took 5.0 to 9.6 minutes of CPU a corner in the dco testbench and 6.0 to 7.9 in the supply testbench. KLU was then taken out of those decks, because under the planted replica-length fault the search's first time point failed at ff_m40c with KLU (see the note on the supply fault at ff_m40c). Three kinds of run set the figures at tt_25c (seconds of CPU in the sign-off run, load 4 to 9).
+
+| Run | Length and step | dco tt_25c | supply tt_25c |
+|---|---|---|---|
+| Band edges and start, 9 runs | 0.8 to 3.7 ns at 4 ps | 80 | |
+| Static estimate, 6 runs | network DC and 2.3 to 6 ns at 1 ps | 72 | 71 |
+| Drift runs, one a band at 5 GHz | 11 ns at 1 ps | 393 (3 runs) | |
+| Settled search, a run a code | 5.8 ns at 1 ps | | 215 (3 runs) |
+| Supply pairs and static decks | 2.5 ns at 1 ps, 2 ns at 4 ps off | | 157 (8 runs) |
+| Row-step DC decks | | 16 | |
+
+Three changes followed.
+
+- The dco decks and the search's runs are back on KLU, and a run that fails in the solver on KLU (timestep too small or a failed operating point) is repeated once on the default solver. The KLU log is kept beside the run as its try1 log. A run that fails for any other reason, such as a measurement out of its interval, is not repeated. Run side by side at a load of 3.5 to 4.5, a 3 ns run of the drift deck at tt_25c (band 1, code 7030, `rusage all`) took 38.8 s on KLU against 47.4 s on the default solver, on the same 3014 time points and 9071 transient iterations. Factoring fell from 5.1 to 0.9 s and the operating point from 729 to 436 iterations, while the device load, 33.7 against 35.4 s, is most of the run either way. The supply pairs stay on the default solver (section 3).
+- The search's second code takes 95 % of the estimate's gain. At every corner of the sign-off run the estimate's code settled 655 to 3157 ppm low and its gain ran 2 to 13 % above the settled chord of the first two codes, so three corners needed a third run. On the sign-off run's readings the share puts the second code within 100 ppm at all five corners.
+- Every deck of the two testbenches takes its .save list from the vectors its control lines read (spice.saves), in place of the hand-written lists, so the edge runs no longer keep v(vg) and the start runs no longer keep i(vdd).
+
+The table compares `signoff sim` before and after at three corners (schematic, one thread a run, eight-core machine). Before is the commit e5615c9, with the dco decks on the default solver, run on this machine, or where marked the sign-off run of a26e116, with KLU. The load is the one-minute average from `uptime` over each run. Other work on the machine set it to 3.5 to 6.5, and under it the static estimate, whose runs are the same before and after, took 1.4 to 2.0 times its CPU in the sign-off run. The last column scales the CPU after by that ratio of the same testbench run, which places each figure to about ±15 %, since the load moved within a run.
+
+| Testbench and corner | CPU before (s) | Load | CPU after (s) | Load | Scaled to the sign-off run (s) | Figures before | Figures after |
+|---|---|---|---|---|---|---|---|
+| dco tt_25c | 793, and 560 in the sign-off run | 3 to 6 | 835 | 4.5 to 6 | 486 | range 1.9364 to 8.6102 GHz, settle_drift 84.9 ppm, row_step_error 0.002 | the same, band 3's low edge 4.0389 against 4.0390 GHz |
+| dco ss_m40c | 510 side by side, 342 in the sign-off run | 3.5 to 6 | 446 side by side | 3.5 to 6 | 288 | range 1.3177 to 7.0964 GHz, settle_drift 84.8 ppm, row_step_error 0.003 | the same |
+| dco ff_m40c | 575 in the sign-off run | 4 to 9 | 883 | 4.4 to 6.5 | 622 | range 2.5434 to 13.3570 GHz, settle_drift 59.7 ppm, row_step_error 0.001 | the same |
+| supply tt_25c | 557, and 443 in the sign-off run | 3 to 6 | 529 | 4 to 6 | 360 | 0.0134344 %/%, code 7064 at −31.3 ppm, 3 search runs | the same code and figures, 2 search runs |
+| supply ss_m40c | 477 in the sign-off run | 4 to 9 | 581 | 3.5 to 6 | | 0.05393 %/%, code 3045 at −27.2 ppm, 3 search runs | 0.05393 %/%, code 3046 at +84.8 ppm, 2 search runs |
+| supply ff_m40c | 369 in the sign-off run | 4 to 9 | 558 | 4.4 to 6.5 | 282 | 0.107075 %/%, code 2848 at −75.3 ppm, 2 search runs | 0.107075 %/%, code 2849 at +71.4 ppm, 2 search runs |
+
+At ss_m40c a code moves the frequency by 108 ppm, and the second code landed one code above the sign-off run's third. Its +84.8 ppm is inside the search's aim of 100 ppm, so the search stops there, and at ff_m40c it stopped alike at +71.4 ppm, one code above the sign-off run's. The judged sensitivity is set at an end of the row at all five corners, so it is unchanged, while the figure at the code itself moved from −0.04792 to −0.04747 %/% at ss_m40c and from −0.10372 to −0.10318 %/% at ff_m40c. Every other figure of the testbenches at the three corners is unchanged but for the third decimal of a few.
+
+Side by side at ss_m40c the dco testbench took 12.5 % less CPU than on the default solver, 14 % less in its edge runs and 10 % less in its drift run. Against the sign-off run of a26e116, which had KLU, it gains nothing. Its three drift runs at tt_25c and both ff corners, 11 ns at 1 ps each, take two thirds of its time there, so it stays at about 8 to 10 minutes a corner at the sign-off run's load and about 5 at ss_m40c and ss_125c. The supply testbench saves one search run of about 70 s at tt_25c, ss_m40c and ss_125c, which is 140 s a corner counted with the planted fault's rerun. Its eight pair runs and the static estimate are unchanged, and it stays at about 5 to 6.5 minutes a corner at the sign-off run's load.
+
+Under the planted replica-length fault at ff_m40c the search's first two runs held on KLU, and its third (band 0, code 2566) failed its operating point on KLU and was repeated on the default solver, as the retry intends.

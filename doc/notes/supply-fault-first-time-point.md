@@ -11,3 +11,5 @@ The settled search builds its decks with the dco bench's solver options, which h
 ## 3 Fix
 
 The dco bench's decks, and the settled-search runs that share them, are back on the default solver, as they were when the fault was caught in the sign-off run of f7dd03b. With that change, `signoff sim signoff/kavrel.toml supply --corner ff_m40c` on a copy with the fault's patch applied read 1.540 %/% (caught), and on the product 0.10708 %/%, the sign-off run's figure (commit 7dd1a89, schematic, one thread each, load about 2). The row-step DC decks keep KLU. The whole `.ci/run` has not been rerun on this change.
+
+The dco decks and the settled search later went back to KLU with a retry: a run that fails on KLU with a time step too small or a failed operating point is repeated once on the default solver. Under the fault at ff_m40c (`signoff sim` on a patched copy, schematic, load 4.5 to 6) the search read codes 2548 and 2568 on KLU, while its third run, at code 2566, failed its operating point on KLU and was repeated on the default solver. The row read 1.53993 %/% at code 2566 (caught).
