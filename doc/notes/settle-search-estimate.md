@@ -13,3 +13,5 @@ Every step of the search started from nothing that the DC network already tells.
 lock_code takes the band, the first code and the gain from the estimate. Each run reads one code and is sized for three windows, so a run costs 90 to 105 s. The next code is moved by the estimate's gain, then by the settled slope of the readings, until one lies within 100 ppm of the target, and a best code beyond 1000 ppm is refused after three runs. The gain returned is settled, from the lock code and its nearest other reading at least four codes away. The first run is sized from the target, because the bench's guess for a band without readings sits about 25 % low and made that run 40 % longer.
 
 At ss_m40c (schematic, load near 7) the estimate gave band 3 and code 3016. The search read 3016, 3044 and 3045, and returned 3045 at −27 ppm with a settled gain of 0.540 MHz a code, in 479 s of CPU with the estimate. The third run was needed because a code there moves the frequency by 108 ppm, so 3044 read −130 ppm. At tt_25c a start 1100 ppm off (code 7000, band 1) reached 7063 at −58 ppm in two runs.
+
+The first step later took 95 % of the estimate's gain, because the estimate's gain ran 2 to 13 % above the settled chord at all five corners of the sign-off run of a26e116. With it the search read two codes at tt_25c, ss_m40c, ss_125c and ff_m40c (standalone runs, schematic), where three corners had needed three (see the note on the DCO and supply testbenches' CPU time, section 5).
