@@ -76,16 +76,18 @@ Three changes followed.
 - The search's second code takes 95 % of the estimate's gain. At every corner of the sign-off run the estimate's code settled 655 to 3157 ppm low and its gain ran 2 to 13 % above the settled chord of the first two codes, so three corners needed a third run. On the sign-off run's readings the share puts the second code within 100 ppm at all five corners.
 - Every deck of the two testbenches takes its .save list from the vectors its control lines read (spice.saves), in place of the hand-written lists, so the edge runs no longer keep v(vg) and the start runs no longer keep i(vdd).
 
-The table compares `signoff sim` before and after at three corners, and the supply testbench at ss_125c (schematic, one thread a run, eight-core machine). Before is the commit e5615c9, with the dco decks on the default solver, run on this machine, or where marked the sign-off run of a26e116, with KLU. The load is the one-minute average from `uptime` over each run. Other work on the machine set it to 2 to 6.5, and under it the static estimate, whose runs are the same before and after, took 1.4 to 2.0 times its CPU in the sign-off run. The last column scales the CPU after by that ratio of the same testbench run, which places each figure to about ±15 %, since the load moved within a run.
+The table compares `signoff sim` before and after at four corners, and the supply testbench at ss_125c (schematic, one thread a run, eight-core machine). Before is the commit e5615c9, with the dco decks on the default solver, run on this machine, or where marked the sign-off run of a26e116, with KLU. The load is the one-minute average from `uptime` over each run. Other work on the machine set it to 1 to 6.5, and under it the static estimate, whose runs are the same before and after, took 0.8 to 2.0 times its CPU in the sign-off run. The last column scales the CPU after by that ratio of the same testbench run, which places each figure to about ±15 %, since the load moved within a run.
 
 | Testbench and corner | CPU before (s) | Load | CPU after (s) | Load | Scaled to the sign-off run (s) | Figures before | Figures after |
 |---|---|---|---|---|---|---|---|
 | dco tt_25c | 793, and 560 in the sign-off run | 3 to 6 | 835 | 4.5 to 6 | 486 | range 1.9364 to 8.6102 GHz, settle_drift 84.9 ppm, row_step_error 0.002 | the same, band 3's low edge 4.0389 against 4.0390 GHz |
 | dco ss_m40c | 510 side by side, 342 in the sign-off run | 3.5 to 6 | 446 side by side | 3.5 to 6 | 288 | range 1.3177 to 7.0964 GHz, settle_drift 84.8 ppm, row_step_error 0.003 | the same |
 | dco ff_m40c | 575 in the sign-off run | 4 to 9 | 883 | 4.4 to 6.5 | 622 | range 2.5434 to 13.3570 GHz, settle_drift 59.7 ppm, row_step_error 0.001 | the same |
+| dco ff_125c | 535 in the sign-off run | 4 to 9 | 341 | 1 to 3.5 | 437 | range 2.8123 to 9.9002 GHz, settle_drift 20.2 ppm, row_step_error 0.033 | the same |
 | supply tt_25c | 557, 370 side by side, and 443 in the sign-off run | 3 to 6, 2 to 4.8 side by side | 529, and 304 side by side | 4 to 6, 2 to 4.8 side by side | 360, and 276 side by side | 0.0134344 %/%, code 7064 at −31.3 ppm, 3 search runs | the same code and figures, 2 search runs |
 | supply ss_m40c | 477 in the sign-off run | 4 to 9 | 581 | 3.5 to 6 | | 0.05393 %/%, code 3045 at −27.2 ppm, 3 search runs | 0.05393 %/%, code 3046 at +84.8 ppm, 2 search runs |
 | supply ss_125c | 441 in the sign-off run | 4 to 9 | 664 | 4.5 to 6.3 | 402 | 0.0833687 %/%, code 5060 at +31.3 ppm, 3 search runs | 0.0833687 %/%, code 5059 at −24.2 ppm, 2 search runs |
+| supply ff_125c | 360 in the sign-off run | 4 to 9 | 244 | 1 to 3.5 | 304 | 0.033998 %/%, code 5103 at −14.1 ppm, 2 search runs | the same |
 | supply ff_m40c | 369 in the sign-off run | 4 to 9 | 558 | 4.4 to 6.5 | 282 | 0.107075 %/%, code 2848 at −75.3 ppm, 2 search runs | 0.107075 %/%, code 2849 at +71.4 ppm, 2 search runs |
 
 At ss_m40c a code moves the frequency by 108 ppm, and the second code landed one code above the sign-off run's third. Its +84.8 ppm is inside the search's aim of 100 ppm, so the search stops there, and at ff_m40c it stopped alike at +71.4 ppm, one code above the sign-off run's. The judged sensitivity is set at an end of the row at all five corners, so it is unchanged, while the figure at the code itself moved from −0.04792 to −0.04747 %/% at ss_m40c and from −0.10372 to −0.10318 %/% at ff_m40c. Every other figure of the testbenches at the three corners is unchanged but for the third decimal of a few.
