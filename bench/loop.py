@@ -427,15 +427,12 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     return "\n".join(lines)
 
 
-SAVED = re.compile(r"\b([vi])\(([^()\s]+)\)")
-
-
 def saves(control):
-    """.save lines for every node voltage and source current that the control lines read."""
-    vectors = list(dict.fromkeys(f"{kind}({name})" for line in control for kind, name in SAVED.findall(line)))
-    if not vectors:
-        raise LoopError("the control lines read no vector")
-    return [".save " + " ".join(vectors[k:k + 8]) for k in range(0, len(vectors), 8)]
+    """.save lines for every vector the control lines read, as the other benches build them."""
+    try:
+        return spice.saves(control)
+    except ValueError as error:
+        raise LoopError(str(error)) from error
 
 
 DIVIDER_STATE = ("q1", "mo1", "q2", "mo2", "q3", "mo3", "q4", "t1", "t2", "t3", "t4")

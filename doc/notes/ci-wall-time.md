@@ -1,0 +1,15 @@
+# CI's wall time and the loop at ff_m40c
+
+## 1 What was seen
+
+The CI run of the configuration that followed the sign-off run of a26e116 did not finish within CI's 120 minutes. Its spec stage took 6662 s (111 minutes), and the planted faults, which run after it, were cut off. The same configuration on this eight-core machine took 120 minutes of wall time and 382 core-minutes (closed-loop bench document, section 11). The spec stage's wall time was set by one job, the loop bench at ff_m40c: 90.0 core-minutes on one ngspice thread (fit 6.6, held passes 9.7, closed run 73.6 at 50.9 s a closed cycle and a 2 ps step).
+
+## 2 Cause
+
+Every bench job runs on one thread, so the spec stage lasts at least as long as its longest job, whatever the number of cores. At ff_m40c the deck stops at the 4 ps step (see the note on the held pass at ff_m40c), and the settings that run it whole (2 ps, a chgtol of 5e-15 C, gear) all cost 0.9 to 1 times the 2 ps deck, about twice a closed cycle at the other corners. That corner also locks late (32 cycles in the run of a26e116, from 15 cycles of saturated slew at its 1.75 ps LSB and the TDC's central offset), so its closed run is lock plus 48 cycles, about 86 cycles with the replayed held pass. On this machine the CPU time of the same deck also moves with the machine's load by up to about two times between runs, so the job's wall time has no margin to CI's limit.
+
+Three ways of cutting the corner's cost were tried and kept as records: a denser breakpoint grid or xmu 0.49 at the 4 ps step (the deck stopped at 0.54 ns and 4.5 ns), a 25 ps breakpoint grid (stopped at 16.9 ns), and running ngspice with subnormal numbers flushed to zero (same iterations, time points and waveform, and the same CPU time when both ran side by side). The OSDI model compiled for this host's processor saved about 17 % of a held window, but it is a build for one processor, which the project does not use.
+
+## 3 Fix
+
+Sign-off runs the loop bench at tt_25c, ss_m40c, ss_125c and ff_125c, and the bench refuses ff_m40c in that run (`--corners`), naming `make loop CORNER=ff_m40c` as the command for the whole run there. The rows lock, hold and model_agreement at ff_m40c were already missed (the code agreement of 1.55 LSB and the hold of 1.22 LSB in the run of a26e116) and stay pending with that corner's last whole-run figures. No row, limit or deck changes. The specification's two-run form (a settling run with a behavioural oscillator and divider, and ten transistor cycles in lock) would fit CI's time at every corner, but the design review withdrew it because it would ease the every-corner lock row on transistors, so it is not used.
