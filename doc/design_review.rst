@@ -176,4 +176,4 @@ The table gives each finding, its fix and the test or run that now covers it.
      - The CPU record was three times too high, and CI had no core budget.
      - Major
      - CPU records state the machine's load; the loop bench records its CPU a closed cycle.
-     - The loop CPU record (sections 7 to 11 of the closed-loop bench's document), with the whole sign-off run's core-minutes and the time points and iterations of a closed cycle. In the sign-off run of a26e116 a closed cycle cost 27 to 30 s at the 4 ps step and 51 s at ff_m40c's 2 ps step, about 830 points at 4.2 Newton iterations over 1074 transistors, so neither the 20 s cycle nor the 200 core-minute budget is met (pending list).
+     - The loop CPU record (sections 7 to 13 of the closed-loop bench's document), with the whole sign-off run's core-minutes and the time points and iterations of a closed cycle. In the sign-off run of 483383d a closed cycle cost 24 to 31 s at the 4 ps step, about 830 points at 4.2 Newton iterations over 1074 transistors, and the run took 319 core-minutes in 84 minutes, so neither the 20 s cycle nor the 200 core-minute budget is met (pending list). The loop at ff_m40c, about 80 to 90 core-minutes at its 2 ps step, kept CI past its 120 minutes and runs outside sign-off as `make loop CORNER=ff_m40c`, its rows pending (note on CI's wall time).

@@ -832,3 +832,78 @@ bench's judgement refuses the run as not locked. The code agreement over the
 run was 1.48 LSB. The whole bench on the sweep of 67a785a was not run at this
 corner. With its fit (5.8 CPU minutes) the bench would take about 80
 core-minutes there against 90.0 in the sign-off run of a26e116.
+
+13 Sign-off run of 483383d
+==========================
+
+The whole configuration was run by ``.ci/run`` on a fresh clone of commit
+483383d with an empty HOME, ``signoff run`` taking eight jobs at a time on an
+eight-core machine with nothing else running (load 8 while the block benches
+ran, then 4 to 2 while the loop corners finished). Sign-off runs the loop
+bench at four corners: at ff_m40c the bench refuses the run, since that
+corner's whole loop of about 80 to 90 core-minutes on one thread was what
+kept CI past its 120 minutes (see the note on CI's wall time). The figures
+are each bench's own CPU record in core-minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 51.8
+     - 45.8, refused for its code agreement
+     - 37.6
+     - not run in sign-off
+     - 48.1, refused for its code agreement
+     - 183.3
+   * - dco
+     - 9.3
+     - 4.9
+     - 4.7
+     - 9.9
+     - 9.4
+     - 38.2
+   * - supply
+     - 5.9
+     - 5.9
+     - 6.1
+     - 6.8
+     - 6.7
+     - 31.3
+   * - model
+     - 2.1
+     - 2.1
+     - 2.5
+     - 2.6
+     - 2.4
+     - 11.7
+   * - logic
+     - 1.3
+     -
+     -
+     -
+     -
+     - 1.3
+
+Every loop corner ran its TDC sweep and its deck at the 4 ps step. The parts
+of the loop bench were, at tt_25c, ss_m40c, ss_125c and ff_125c: fit 5.1,
+4.9, 4.9 and 3.6 core-minutes; held passes 8.0, 10.4, 8.4 and 4.6; closed run
+38.6, 30.1, 24.3 and 39.9, at 31.0, 28.1, 23.9 and 27.2 s a closed cycle.
+ss_125c ran whole for the first time in sign-off and locked in 5 cycles.
+
+The spec stage took 58 minutes of wall time (3471 s), set by the loop at
+tt_25c, and the faults 26 more (1551 s), most of it the supply bench rerun at
+five corners under the replica-length fault, about 10 core-minutes a corner,
+two corners at a time. The whole of ``.ci/run`` took 84 minutes and 319
+minutes of user CPU time by the shell's ``time``. A two-core machine would
+need about 160 minutes for this run, over CI's 120, so the budget of 200
+core-minutes is still not met (pending list). The run ended SIGNOFF OPEN:
+every met row held, every miss is on the pending list, and all three planted
+faults were caught.

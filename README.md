@@ -16,7 +16,7 @@ The design is pre-layout: every block is a hand-written SPICE subcircuit on the 
 
 ## 1 Results
 
-The table gives each row of the specification that has a bench, with its figure at the worst corner and the run that made it. Figures marked schematic come from hand-written SPICE blocks with wire loads and kit interface cells from the kit's CDL, with the logic co-simulated where the loop is closed. Figures marked model come from the edge-by-edge loop model and the z-domain analysis, fed by block runs at the same corner. Nothing is drawn, so no figure is from an extracted layout. The sign-off run named in the table is `.ci/run` on a fresh clone of commit a26e116. Rows not met or not built yet are listed in `signoff/pending`.
+The table gives each row of the specification that has a bench, with its figure at the worst corner and the run that made it. Figures marked schematic come from hand-written SPICE blocks with wire loads and kit interface cells from the kit's CDL, with the logic co-simulated where the loop is closed. Figures marked model come from the edge-by-edge loop model and the z-domain analysis, fed by block runs at the same corner. Nothing is drawn, so no figure is from an extracted layout. The sign-off run named in the table is `.ci/run` on a fresh clone of commit 483383d. Rows not met or not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -27,8 +27,8 @@ The table gives each row of the specification that has a bench, with its figure 
 | lock_typical | at most 40 cycles | 20 cycles (tt_25c) | bench loop, tt_25c, sign-off run, schematic with the logic co-simulated |
 | hold_typical | at most 1 LSB | 0.47 LSB (tt_25c) | bench loop, tt_25c, sign-off run, schematic with the logic co-simulated |
 | power | at most 30 mW | 3.13 mW (tt_25c, every analog block, the interface cells and the reference buffer) | bench loop, tt_25c, sign-off run, schematic |
-| lock, hold | every corner | 20 cycles and 0.47 LSB at tt_25c; at ss_m40c 8 cycles and 0.52 LSB, at ff_125c 34 cycles and 1.01 LSB, at ff_m40c 32 cycles and 1.22 LSB, in runs refused because the TDC code and the edge error differed by 1.13, 1.43 and 1.55 LSB; at ss_125c the release failed after the held passes (fixed after the run, not yet run whole); unmet | bench loop, five corners, sign-off run, schematic with the logic co-simulated |
-| model_agreement | at most 20 % | 8.1 % at tt_25c (9.4 % at ss_m40c, 3.4 % at ff_125c, 2.2 % at ff_m40c in the refused runs); no figure at ss_125c, unmet | bench loop against model/loop.py from the same start, sign-off run |
+| lock, hold | every corner | 20 cycles and 0.47 LSB at tt_25c, 5 cycles and 0.51 LSB at ss_125c; at ss_m40c 8 cycles and 0.52 LSB and at ff_125c 34 cycles and 1.01 LSB, in runs refused because the TDC code and the edge error differed by 1.13 and 1.43 LSB; ff_m40c is not run in sign-off (its last whole run, in the sign-off run of a26e116 at a 2 ps step: 32 cycles and 1.22 LSB, refused at 1.55 LSB); unmet | bench loop, four corners in the sign-off run, ff_m40c by `make loop CORNER=ff_m40c`, schematic with the logic co-simulated |
+| model_agreement | at most 20 % | 8.4 % at tt_25c, 14.7 % at ss_125c (9.4 % at ss_m40c and 3.4 % at ff_125c in the refused runs, 2.2 % at ff_m40c in the run of a26e116); unmet | bench loop against model/loop.py from the same start, sign-off run |
 | bandwidth_low | at least 16 MHz | 18.09 MHz (ss_m40c) | bench model, five corners, sign-off run, model fed by schematic block runs |
 | bandwidth_high | at most 24 MHz | 19.41 MHz (ff_125c) | bench model, five corners, sign-off run, model |
 | phase_margin | at least 50 degrees | 57.22 degrees (ff_m40c) | bench model, five corners, sign-off run, model |
@@ -59,7 +59,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. In the sign-off run of commit a26e116 (fresh clone, `.ci/run`) the whole transistor loop locks at tt_25c (20 cycles from a 20 ps error, held within 0.47 LSB, 3.13 mW). It now reaches lock at every other corner but ss_125c, where the release failed after the held passes (fixed after the run, doc/notes/loop-release-last-window.md): ss_m40c in 8 cycles, ff_125c in 34 and ff_m40c in 32 (at a 2 ps step), but the bench refused all three because the TDC code and the edge error differed by more than 1 LSB, and at the fast corners the hold is over 1 LSB. There the TDC's central threshold sits 0.6 to 1 LSB below zero and the loop holds on it. A TDC block with a centred threshold narrowed that to 0.25 LSB at three corners, but its wider central bins took the loop bandwidth under 16 MHz, so it stays out of the product (doc/notes/tdc-central-threshold-corners.md). Every model row is met at all five corners, including random jitter (2.92 ps at ss_125c), and so are the supply, range and project rows. The run caught two of the three planted faults: under the SSA's replica-length fault the supply bench stopped at ff_m40c, so the run ended SIGNOFF FAIL (doc/notes/supply-fault-first-time-point.md). It took 382 core-minutes (doc/loop_cpu.rst, section 11), most of it in the loop bench's closed cycles at 27 to 30 s each (51 s at ff_m40c's 2 ps step), over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. In the sign-off run of commit 483383d (fresh clone, `.ci/run`, SIGNOFF OPEN) the whole transistor loop locks at tt_25c (20 cycles from a 20 ps error, held within 0.47 LSB, 3.13 mW) and at ss_125c (5 cycles, 0.51 LSB). At ss_m40c (8 cycles) and ff_125c (34 cycles) it reaches lock, but the bench refuses both runs because the TDC code and the edge error differ by more than 1 LSB, and at ff_125c the hold is over 1 LSB: there the TDC's central threshold sits 0.6 to 1 LSB below zero and the loop holds on it. A TDC block with a centred threshold narrowed that to 0.25 LSB at three corners, but its wider central bins took the loop bandwidth under 16 MHz, so it stays out of the product (doc/notes/tdc-central-threshold-corners.md). The loop at ff_m40c needs a 2 ps step and about 80 to 90 core-minutes on one thread, which kept CI past its 120 minutes, so sign-off leaves it to `make loop CORNER=ff_m40c` and its rows stay pending (doc/notes/ci-wall-time.md). Every model row is met at all five corners, including random jitter (2.92 ps at ss_125c), and so are the supply, range and project rows. The run caught all three planted faults. It took 84 minutes and 319 core-minutes (doc/loop_cpu.rst, section 13), most of it in the loop bench's closed cycles at 24 to 31 s each, over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 
