@@ -8,7 +8,7 @@ The CI run of the configuration that followed the sign-off run of a26e116 did no
 
 Every bench job runs on one thread, so the spec stage lasts at least as long as its longest job, whatever the number of cores. At ff_m40c the deck stops at the 4 ps step (see the note on the held pass at ff_m40c), and the settings that run it whole (2 ps, a chgtol of 5e-15 C, gear) all cost 0.9 to 1 times the 2 ps deck, about twice a closed cycle at the other corners. That corner also locks late (32 cycles in the run of a26e116, from 15 cycles of saturated slew at its 1.75 ps LSB and the TDC's central offset), so its closed run is lock plus 48 cycles, about 86 cycles with the replayed held pass. On this machine the CPU time of the same deck also moves with the machine's load by up to about two times between runs, so the job's wall time has no margin to CI's limit.
 
-Three ways of cutting the corner's cost were tried and kept as records: a denser breakpoint grid or xmu 0.49 at the 4 ps step (the deck stopped at 0.54 ns and 4.5 ns), a 25 ps breakpoint grid (stopped at 16.9 ns), and running ngspice with subnormal numbers flushed to zero (same iterations, time points and waveform, and the same CPU time when both ran side by side). The OSDI model compiled for this host's processor saved about 17 % of a held window, but it is a build for one processor, which the project does not use.
+Three ways of cutting the corner's cost were tried on the last held deck of that run at ff_m40c (code 2803, schematic, one ngspice thread), with the 4 ps step that stops there at 3.04 ns: a denser breakpoint grid or xmu 0.49 at the 4 ps step (the deck stopped at 0.54 ns and 4.5 ns), a 25 ps breakpoint grid (stopped at 16.9 ns), and running ngspice with subnormal numbers flushed to zero (same iterations, time points and waveform, and the same CPU time when both ran side by side). The OSDI model compiled from the kit's Verilog-A for this host's processor saved about 17 % of a 2 ns held window at tt_25c with the same time points, but it is a build for one processor, which the project does not use.
 
 ## 3 Fix
 
