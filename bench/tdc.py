@@ -85,10 +85,12 @@ def deck(dt_ps, corner_name, netlist, wave_file="tdc_wave.txt", max_step_ps=MAX_
     if input_farads is not None:
         if not input_farads > 0:
             raise ValueError(f"input load {input_farads!r} is not a positive capacitance")
+        if load_farads:
+            raise ValueError("an input load replaces the load cells, so it takes no load on them")
         loads = "\n".join(f"Cin{k} {name} vss {input_farads:g}" for k, name in enumerate(OUTPUTS))
     # A bare load output switches in about 2 ps at ff_m40c, and trap
     # integration failed on the step after such an edge at a 4 ps step.
-    if load_farads and input_farads is None:
+    if load_farads:
         loads += "\n" + "\n".join(f"Cload{k} load{k} vss {load_farads:g}" for k in range(len(OUTPUTS)))
     # The loop deck drives its reference buffer straight from the source, and a
     # series resistor into a bare gate stalls trapezoidal integration at 4 ps.

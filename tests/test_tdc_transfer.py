@@ -281,6 +281,11 @@ def test_deck_refuses_an_input_load_that_is_not_positive(farads):
         tdc.deck([0.0], "tt_25c", "", input_farads=farads)
 
 
+
+def test_deck_refuses_a_load_on_cells_it_has_replaced():
+    with pytest.raises(ValueError, match="replaces the load cells"):
+        tdc.deck([0.0], "tt_25c", "", load_farads=0.6e-15, input_farads=0.6e-15)
+
 def bubbled(low_dt, high_dt):
     """Ideal 3 ps codes offset by 0.25 ps on a 0.5 ps sweep, with two steps' counts swapped."""
     dt = np.arange(-24, 24.01, 0.5)

@@ -43,7 +43,7 @@ The table gives the figures of the sign-off run at tt_25c and at the worst corne
 | Drift after two-window settling, each band's 5 GHz code (ppm) | 84.9 | 84.9 (tt_25c), limit 100 | bench dco, five corners, sign-off run |
 | Supply sensitivity, shunt on, worst of the 5 GHz code and its row's ends (%/%) | 0.013 | 0.107 (ff_m40c), limit 0.15 | bench supply, five corners, sign-off run |
 | Supply sensitivity, shunt off (%/%) | 2.22 | 1.75 to 2.49 | bench supply, standalone runs |
-| TDC LSB (ps) | 2.92 | 2.33 (ff_125c) to 4.79 (ss_125c); 1.67 at ff_m40c by `make loop` | the TDC transfer at the 4 ps step inside the loop bench's fits, sign-off run |
+| TDC LSB (ps) | 2.92 | 2.33 (ff_125c) to 4.79 (ss_125c); 1.67 at ff_m40c (the loop bench's fit alone, standalone run on 67a785a) | the TDC transfer at the 4 ps step inside the loop bench's fits, sign-off run |
 | Lock from a 20 ps error (cycles) | 20 | 5 at ss_125c; 8 at ss_m40c and 34 at ff_125c in refused runs; see section 5, limit 40 | bench loop, four corners, sign-off run |
 | Hold after lock (LSB) | 0.47 | 0.51 at ss_125c; 1.01 at ff_125c in a refused run, over the limit of 1 | bench loop, four corners, sign-off run |
 | Power in lock, every analog block with the interface cells (mW) | 3.13 | 3.98 (ff_125c), limit 30 | bench loop, sign-off run |
