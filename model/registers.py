@@ -72,3 +72,9 @@ def integrator_code(word):
     if not (isinstance(word, int) and CODE_LOW << FRAC_BITS <= word <= CODE_HIGH << FRAC_BITS):
         raise RegisterError(f"integrator word {word!r} is outside the clamped code range")
     return word / 2 ** FRAC_BITS
+
+
+# ---------------------------------------------------------------------------
+# SSA wait
+# ---------------------------------------------------------------------------
+SSA_WAIT_CYCLES = 1024

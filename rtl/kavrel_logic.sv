@@ -57,6 +57,7 @@ module kavrel_logic #(
   logic [8:0]  kp, ki;
   logic        restart;
   logic        calibrate;
+  logic        shunt_enable;
   logic [1:0]  preset_band;
   logic        gains_write;
   logic [8:0]  norm_kp, norm_ki;
@@ -91,7 +92,7 @@ module kavrel_logic #(
     .preset_integrator (preset_integrator),
     .kp                (kp),
     .ki                (ki),
-    .shunt_en          (shunt_en),
+    .shunt_en          (shunt_enable),
     .sel_clk           (sel_clk),
     .sel_strobe        (sel_strobe),
     .calibrate         (calibrate)
@@ -107,13 +108,15 @@ module kavrel_logic #(
 
   sequencer #(
     .CALIBRATE  (CALIBRATE),
-    .RESET_BAND (BAND)
+    .RESET_BAND (BAND),
+    .SHUNT_EN   (SHUNT_EN)
   ) u_sequencer (
     .clk          (clk),
     .rst_n        (rst_n),
     .restart      (restart),
     .calibrate    (calibrate),
     .preset_band  (preset_band),
+    .shunt_enable (shunt_enable),
     .loss         (loss),
     .outq         (outq),
     .tdc          (tdc),
@@ -132,6 +135,7 @@ module kavrel_logic #(
     .kp           (norm_kp),
     .ki           (norm_ki),
     .band         (band),
+    .ssa_en       (shunt_en),
     .lock_enable  (lock_enable),
     .cal_fail     (cal_fail),
     .step         (step)

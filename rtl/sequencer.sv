@@ -5,6 +5,12 @@ module sequencer #(
   parameter int unsigned COARSE_BITS   = 10,
   parameter bit          CALIBRATE     = 1'b0,
   parameter logic [1:0]  RESET_BAND    = 2'd0,
+  parameter bit          SHUNT_EN      = 1'b1,
+  parameter int unsigned SSA_OFF       = 32,
+  parameter int unsigned SSA_WAIT      = 1024,
+  parameter int unsigned READY_WINDOW  = 1024,
+  parameter int unsigned READY_WINDOWS = 8,
+  parameter int unsigned READY_FLOOR   = 3,
   parameter int unsigned SETTLE        = 16,
   parameter int unsigned BAND_WINDOW   = 1024,
   parameter int unsigned PERIODS       = 64,
@@ -22,6 +28,7 @@ module sequencer #(
   input  logic                   restart,
   input  logic                   calibrate,
   input  logic [1:0]             preset_band,
+  input  logic                   shunt_enable,
   input  logic                   loss,
 
   input  logic                   outq,
@@ -43,14 +50,17 @@ module sequencer #(
   output logic [8:0]             ki,
 
   output logic [1:0]             band,
+  output logic                   ssa_en,
   output logic                   lock_enable,
   output logic                   cal_fail,
   output logic [2:0]             step
 );
 
-  localparam int unsigned TIMER_BITS  = $clog2(CLOSE_TIMEOUT + 1);
-  localparam int unsigned PERIOD_BITS = $clog2(PERIODS + 1);
   localparam int unsigned TARGET      = 16 * PERIODS;
+  localparam int unsigned TIMER_BITS  = $clog2(CLOSE_TIMEOUT + SSA_WAIT + READY_WINDOW + 1);
+  localparam int unsigned PERIOD_BITS = $clog2(PERIODS + 1);
+  localparam int unsigned COUNT_BITS  = $clog2(READY_WINDOW + 1);
+  localparam int unsigned WINDOW_BITS = $clog2(READY_WINDOWS + 1);
 
   // Step numbers, also reported with cal_fail
   localparam logic [2:0] STEP_START = 3'd0;
@@ -59,9 +69,12 @@ module sequencer #(
   localparam logic [2:0] STEP_CLOSE = 3'd3;
   localparam logic [2:0] STEP_NORM  = 3'd4;
   localparam logic [2:0] STEP_TRACK = 3'd5;
+  localparam logic [2:0] STEP_WAIT  = 3'd6;
 
   typedef enum logic [3:0] {
     START,
+    SSA_SETTLE,
+    SSA_READY,
     BAND_SEARCH,
     CODE_SETTLE,
     CODE_WAIT,
@@ -74,7 +87,11 @@ module sequencer #(
     FAILED
   } state_e;
 
-  localparam state_e RESET_STATE = CALIBRATE ? START : TRACK;
+  // A calibrating start waits for the SSA from reset, parked in band 0 with
+  // the SSA's enable low. A preset start keeps the SSA enabled through reset.
+  localparam state_e     RESET_STATE  = CALIBRATE ? START : TRACK;
+  localparam logic [1:0] RESET_PARK   = CALIBRATE ? 2'd0 : RESET_BAND;
+  localparam bit         RESET_SSA_EN = SHUNT_EN && !CALIBRATE;
 
   state_e                 state_q, state_d;
   logic [2:0]             fail_step_q, fail_step_d;
@@ -85,6 +102,10 @@ module sequencer #(
   logic [PERIOD_BITS-1:0] periods_q, periods_d;
   logic [COARSE_BITS-1:0] align_q, align_d;
   logic [COARSE_BITS:0]   align_wide, found_wide;
+  logic                   retried_q, retried_d;
+  logic [COUNT_BITS-1:0]  count_q, count_d, previous_q, previous_d;
+  logic [WINDOW_BITS-1:0] windows_q, windows_d;
+  logic                   ssa_en_q, ssa_en_d;
 
   // ------------------------------------------------------------------------
   // Divided clock synchroniser
@@ -162,6 +183,19 @@ module sequencer #(
 
   assign middle = COARSE_BITS'(({1'b0, low_q} + {1'b0, high_q}) >> 1);
 
+  // The SSA counts as settled once two windows of outq at the parked code
+  // agree within one count and both reach READY_FLOOR, so a stalled ring
+  // never reads ready.
+  logic [COUNT_BITS-1:0] window_count;
+  logic                  windows_agree, ready;
+
+  assign window_count  = count_q + COUNT_BITS'(outq_rise);
+  assign windows_agree = ({1'b0, window_count} <= {1'b0, previous_q} + 1'b1) &&
+                         ({1'b0, previous_q} <= {1'b0, window_count} + 1'b1);
+  assign ready         = windows_agree && (windows_q != '0) &&
+                         (window_count >= COUNT_BITS'(READY_FLOOR)) &&
+                         (previous_q >= COUNT_BITS'(READY_FLOOR));
+
   always_comb begin
     state_d      = state_q;
     fail_step_d  = fail_step_q;
@@ -172,6 +206,10 @@ module sequencer #(
     run_d        = run_q;
     periods_d    = periods_q;
     align_d      = align_q;
+    retried_d    = retried_q;
+    count_d      = count_q;
+    previous_d   = previous_q;
+    windows_d    = windows_q;
     band_start   = 1'b0;
     norm_start   = 1'b0;
     load_found   = 1'b0;
@@ -185,13 +223,54 @@ module sequencer #(
       fail_step_d = STEP_START;
       band_d      = preset_band;
       if (calibrate) begin
-        state_d = START;
+        state_d   = START;
+        band_d    = 2'd0;
+        timer_d   = '0;
+        retried_d = 1'b0;
       end
     end else begin
       case (state_q)
+        // The SSA's enable stays low for SSA_OFF cycles, so that it
+        // precharges again on a retry or after a loss of lock.
         START: begin
-          state_d    = BAND_SEARCH;
-          band_start = 1'b1;
+          timer_d = timer_q + 1'b1;
+          if (timer_q == TIMER_BITS'(SSA_OFF - 1)) begin
+            state_d = SSA_SETTLE;
+            timer_d = '0;
+          end
+        end
+
+        SSA_SETTLE: begin
+          timer_d = timer_q + 1'b1;
+          if (timer_q == TIMER_BITS'(SSA_WAIT - 1)) begin
+            state_d   = SSA_READY;
+            timer_d   = '0;
+            count_d   = '0;
+            windows_d = '0;
+          end
+        end
+
+        SSA_READY: begin
+          timer_d = timer_q + 1'b1;
+          count_d = window_count;
+          if (timer_q == TIMER_BITS'(READY_WINDOW - 1)) begin
+            timer_d    = '0;
+            count_d    = '0;
+            previous_d = window_count;
+            windows_d  = windows_q + 1'b1;
+            if (ready) begin
+              state_d    = BAND_SEARCH;
+              band_start = 1'b1;
+            end else if (windows_q == WINDOW_BITS'(READY_WINDOWS - 1)) begin
+              if (retried_q) begin
+                state_d     = FAILED;
+                fail_step_d = STEP_WAIT;
+              end else begin
+                state_d   = START;
+                retried_d = 1'b1;
+              end
+            end
+          end
         end
 
         BAND_SEARCH: begin
@@ -202,6 +281,11 @@ module sequencer #(
               low_d   = FLOOR;
               high_d  = band_ceiling;
               timer_d = '0;
+            end else if (!retried_q) begin
+              state_d   = START;
+              band_d    = 2'd0;
+              timer_d   = '0;
+              retried_d = 1'b1;
             end else begin
               state_d     = FAILED;
               fail_step_d = STEP_BAND;
@@ -321,8 +405,10 @@ module sequencer #(
 
         TRACK: begin
           if (loss) begin
-            state_d    = BAND_SEARCH;
-            band_start = 1'b1;
+            state_d   = START;
+            band_d    = 2'd0;
+            timer_d   = '0;
+            retried_d = 1'b0;
           end
         end
 
@@ -340,13 +426,18 @@ module sequencer #(
     if (!rst_n) begin
       state_q     <= RESET_STATE;
       fail_step_q <= STEP_START;
-      band_q      <= RESET_BAND;
+      band_q      <= RESET_PARK;
       low_q       <= FLOOR;
       high_q      <= FLOOR;
       timer_q     <= '0;
       run_q       <= '0;
       periods_q   <= '0;
       align_q     <= FLOOR;
+      retried_q   <= 1'b0;
+      count_q     <= '0;
+      previous_q  <= '0;
+      windows_q   <= '0;
+      ssa_en_q    <= RESET_SSA_EN;
     end else begin
       state_q     <= state_d;
       fail_step_q <= fail_step_d;
@@ -357,14 +448,25 @@ module sequencer #(
       run_q       <= run_d;
       periods_q   <= periods_d;
       align_q     <= align_d;
+      retried_q   <= retried_d;
+      count_q     <= count_d;
+      previous_q  <= previous_d;
+      windows_q   <= windows_d;
+      ssa_en_q    <= ssa_en_d;
     end
   end
 
   // ------------------------------------------------------------------------
   // Outputs
   // ------------------------------------------------------------------------
-  // Band search, code search and a failed calibration drive the DCR open
-  // loop. A failed calibration parks it at PARK in band 0.
+  // The SSA's enable follows the shunt enable bit except in START. It is
+  // registered from the next state, so a restarting write of the bit can't
+  // pulse it for the cycle before START.
+  assign ssa_en_d = shunt_enable && (state_d != START);
+
+  // The SSA's wait, band search, code search and a failed calibration drive
+  // the DCR open loop. The wait and a failed calibration park it at PARK in
+  // band 0.
   always_comb begin
     open_loop = 1'b0;
     open_code = PARK;
@@ -374,6 +476,11 @@ module sequencer #(
         open_loop = 1'b1;
         open_code = PARK;
         step      = STEP_START;
+      end
+      SSA_SETTLE, SSA_READY: begin
+        open_loop = 1'b1;
+        open_code = PARK;
+        step      = STEP_WAIT;
       end
       BAND_SEARCH: begin
         open_loop = 1'b1;
@@ -416,6 +523,7 @@ module sequencer #(
   assign safe_gains  = (state_q == CLOSE) || (state_q == NORMALISE);
   assign normalising = (state_q == NORMALISE);
   assign band        = band_q;
+  assign ssa_en      = ssa_en_q;
   assign lock_enable = (state_q == TRACK) && !restart;
   assign cal_fail    = (state_q == FAILED);
 
