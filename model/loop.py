@@ -159,6 +159,58 @@ class Plant:
 
 
 # -----------------------------------------------------------------------------
+# SSA start
+# -----------------------------------------------------------------------------
+
+# The shunt takes SSA_SHARE of the ring's current with vg at its settled level,
+# and its current e-folds per SSA_SLOPE of vg. The DCO is taken as proportional
+# to the current left to the ring, so it runs 1 + SSA_SHARE times faster with
+# the shunt off and stops once vg is high enough for the shunt to take it all
+# (about 104 mV above its level).
+SSA_SHARE    = 0.08
+SSA_SLOPE    = 0.040
+SSA_LEVEL    = 0.336
+SSA_SETTLING = 0.3e-6
+
+
+class SsaStart:
+    """vg's departure from its settled level, and the DCO factor it gives.
+    While en is low vg is held at vss and the shunt is off. At the cycle en
+    rises vg stands start volts from its level, and from then on the departure
+    decays with the time constant settling (math.inf for an SSA that never
+    settles). The SSA begins settled, as at the end of a preset's settling."""
+
+    def __init__(self, start=-SSA_LEVEL, settling=SSA_SETTLING, share=SSA_SHARE, slope=SSA_SLOPE):
+        for name, value in (("settling", settling), ("share", share), ("slope", slope)):
+            if not (isinstance(value, (int, float)) and value > 0 and not np.isnan(value)):
+                raise ModelError(f"SSA {name} must be a positive number, not {value!r}")
+        if not (isinstance(start, (int, float)) and np.isfinite(start)):
+            raise ModelError(f"SSA start must be a finite voltage, not {start!r}")
+        self.start, self.settling, self.share, self.slope = start, settling, share, slope
+        self.departure = 0.0
+
+    def advance(self, en, seconds):
+        """State of vg over the next seconds with the enable en."""
+        if not en:
+            self.departure = None
+        elif self.departure is None:
+            self.departure = self.start
+        else:
+            self.departure *= np.exp(-seconds / self.settling)
+
+    def kick(self, volts):
+        if self.departure is None:
+            raise ModelError("vg is held at vss while en is low, so it can't be kicked")
+        self.departure += volts
+
+    def factor(self):
+        """DCO frequency against its value with vg settled; 0 for a stalled ring."""
+        if self.departure is None:
+            return 1 + self.share
+        return max(1 + self.share - self.share * np.exp(self.departure / self.slope), 0.0)
+
+
+# -----------------------------------------------------------------------------
 # Loop filter, as rtl/loop_filter.sv
 # -----------------------------------------------------------------------------
 

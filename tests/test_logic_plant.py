@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_logic_plant.py    DCO, divider and TDC of the logic bench
 # ---------------------------------------------------------------------------
+import math
 from pathlib import Path
 
 import pytest
 
+from model.registers import SSA_WAIT_CYCLES
 from tests.logic.plant import (Dco, Plant, PlantError, linear_bands, table_dco,
-                               SENSITIVITY_SHUNT_ON)
+                               SENSITIVITY_SHUNT_ON, SHUNT_OFF_FACTOR)
 
 CASES = Path(__file__).resolve().parent / "cases"
 LSB   = 3e-12
@@ -78,6 +80,47 @@ def test_supply_step_moves_the_dco_by_its_sensitivity():
     plant = Plant(flat(5e9))
     plant.supply_step(0.01)
     assert plant.frequency(4096, 0) == pytest.approx(5e9 * (1 + 0.01 * SENSITIVITY_SHUNT_ON))
+
+
+# ---------------------------------------------------------------------------
+# SSA start
+# ---------------------------------------------------------------------------
+
+def enable_cycles(plant, enables, code=4096):
+    return [plant.advance(code, 0, en, 16) for en in enables]
+
+
+def test_enable_low_runs_the_shunt_off_and_its_rise_starts_vg():
+    plant = Plant(flat(5e9), ssa_start=0.02, ssa_settling=1e-6)
+    enable_cycles(plant, [0])
+    assert plant.frequency(4096, 0, 0) == pytest.approx(5e9 * SHUNT_OFF_FACTOR)
+    enable_cycles(plant, [1])
+    assert plant.frequency(4096, 0) == pytest.approx(5e9 * (1.08 - 0.08 * math.exp(0.5)))
+    enable_cycles(plant, [1] * 1000)
+    assert plant.ssa.departure == pytest.approx(0.02 * math.exp(-1000 * 3.2e-9 / 1e-6))
+
+
+def test_default_ssa_settles_within_the_wait():
+    plant = Plant(flat(5e9))
+    enable_cycles(plant, [0] * 32 + [1] * SSA_WAIT_CYCLES)
+    assert plant.frequency(4096, 0) == pytest.approx(5e9, rel=20e-6)
+
+
+def test_a_stalled_ring_gives_no_divided_edge():
+    plant = Plant(flat(5e9), ssa_start=0.3, ssa_settling=math.inf)
+    lines = enable_cycles(plant, [0] * 4 + [1] * 600)
+    assert plant.frequency(4096, 0) == 0.0
+    assert len({outq for _, _, outq, _ in lines[100:]}) == 1
+    assert all(tdc in (0, 0b1111111) and math.isinf(dt) for tdc, _, _, dt in lines[200:])
+
+
+def test_a_kick_of_vg_slows_the_ring_until_it_settles():
+    plant = Plant(flat(5e9))
+    enable_cycles(plant, [1] * 4)
+    plant.kick_vg(0.03)
+    assert plant.frequency(4096, 0) == pytest.approx(5e9 * (1.08 - 0.08 * math.exp(0.75)))
+    enable_cycles(plant, [1] * 1500)
+    assert plant.frequency(4096, 0) == pytest.approx(5e9, rel=1e-6)
 
 
 # ---------------------------------------------------------------------------

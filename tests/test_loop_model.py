@@ -248,6 +248,67 @@ def test_plant_edge_follows_frequency():
 
 
 # -----------------------------------------------------------------------------
+# SSA start
+# -----------------------------------------------------------------------------
+
+def test_ssa_factor_with_vg_held_settled_and_high():
+    ssa = loop.SsaStart(start=0.02, settling=1e-6, share=0.08, slope=0.04)
+    assert ssa.factor() == 1.0
+    ssa.advance(0, 3.2e-9)
+    assert ssa.factor() == pytest.approx(1.08)
+
+    # 20 mV high: the shunt takes 0.08 * e^0.5 of the current
+    ssa.advance(1, 3.2e-9)
+    assert ssa.factor() == pytest.approx(1.08 - 0.08 * np.exp(0.5))
+
+    # 20 mV low: the shunt takes 0.08 * e^-0.5
+    ssa.kick(-0.04)
+    assert ssa.factor() == pytest.approx(1.08 - 0.08 * np.exp(-0.5))
+
+
+def test_ssa_departure_decays_after_the_enable_rises():
+    ssa = loop.SsaStart(start=0.05, settling=1e-6)
+    ssa.advance(0, 1e-6)
+    ssa.advance(1, 1e-6)
+    assert ssa.departure == 0.05
+    ssa.advance(1, 0.5e-6)
+    assert ssa.departure == pytest.approx(0.05 * np.exp(-0.5))
+    ssa.advance(1, 2e-6)
+    assert ssa.departure == pytest.approx(0.05 * np.exp(-2.5))
+
+    # the enable dropped and raised again restarts from the start departure
+    ssa.advance(0, 3.2e-9)
+    ssa.advance(1, 3.2e-9)
+    assert ssa.departure == 0.05
+
+
+def test_ssa_stalls_the_ring_while_vg_is_far_too_high():
+    ssa = loop.SsaStart(start=0.3, settling=np.inf, share=0.08, slope=0.04)
+    ssa.advance(0, 3.2e-9)
+    for _ in range(1000):
+        ssa.advance(1, 3.2e-9)
+    assert ssa.departure == 0.3 and ssa.factor() == 0.0
+
+    # the ring stops where the shunt would take all of it
+    edge = 0.04 * np.log(1.08 / 0.08)
+    for kick, low, high in ((edge + 1e-4, 0.0, 0.0), (edge - 1e-3, 0.02, 0.03)):
+        ssa = loop.SsaStart(settling=1.0)
+        ssa.kick(kick)
+        assert low <= ssa.factor() <= high
+
+
+def test_ssa_refuses_bad_settings_and_a_kick_while_held():
+    for settings in (dict(settling=0), dict(settling=-1e-6), dict(share=0), dict(slope=float("nan")),
+                     dict(start=float("inf")), dict(start=None)):
+        with pytest.raises(loop.ModelError):
+            loop.SsaStart(**settings)
+    ssa = loop.SsaStart()
+    ssa.advance(0, 3.2e-9)
+    with pytest.raises(loop.ModelError):
+        ssa.kick(0.1)
+
+
+# -----------------------------------------------------------------------------
 # Loop filter
 # -----------------------------------------------------------------------------
 

@@ -2,6 +2,7 @@
 # plant.py    DCO, divider and TDC around the logic
 # ---------------------------------------------------------------------------
 import json
+import math
 from collections import deque
 from pathlib import Path
 
@@ -9,17 +10,21 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from model.loop import F_POLE, F_REF, LSB, T_REF, Segment, Tdc, dco_frequency, edge_time, linear_dco
+from model.loop import (F_POLE, F_REF, LSB, SSA_SETTLING, SSA_LEVEL, T_REF, Segment, SsaStart, Tdc,
+                        dco_frequency, edge_time, linear_dco)
 
 ROOT          = Path(__file__).resolve().parents[2]
 TUNING_TABLE  = ROOT / "doc" / "plots" / "tuning_tt_25c.json"
 CODE_LIMIT    = 8191
 F_FLOOR       = 0.3e9
+F_STALLED     = 1.0
 EXACT_WINDOW  = 40e-12
 RECENT_EDGES  = 8
 
 # Shunt off: VRING rises when the shunt's standing current stops, and the
-# supply sensitivity is the unshunted one. Both are bench assumptions.
+# supply sensitivity is the unshunted one. Both are bench assumptions. The SSA
+# start takes the same share of current for the shunt, so an enable held low
+# runs the ring as the shunt bit off does.
 SHUNT_OFF_FACTOR      = 1.08
 SENSITIVITY_SHUNT_ON  = 0.139
 SENSITIVITY_SHUNT_OFF = 1.5
@@ -105,12 +110,15 @@ def linear_bands(f_centers, k_dco, code_center=4096, row_step=0.0):
 # ---------------------------------------------------------------------------
 
 class Plant:
-    """Reference edge m sits at m * T_REF. The code read after rising edge m
-    runs the DCO over (m, m+1], the comparison of edge m is driven for edge
-    m+1, and outq is given as it stands at edge m+1."""
+    """Reference edge m sits at m * T_REF. The code and the SSA's enable read
+    after rising edge m run the DCO over (m, m+1], the comparison of edge m is
+    driven for edge m+1, and outq is given as it stands at edge m+1. The SSA
+    starts settled and follows shunt_en from the first cycle."""
 
-    def __init__(self, dco, lsb=LSB, phase_error=0.0, f_pole=F_POLE, thresholds=None):
+    def __init__(self, dco, lsb=LSB, phase_error=0.0, f_pole=F_POLE, thresholds=None,
+                 ssa_start=-SSA_LEVEL, ssa_settling=SSA_SETTLING):
         self.dco = dco
+        self.ssa = SsaStart(ssa_start, ssa_settling, share=SHUNT_OFF_FACTOR - 1)
         self.tdc = Tdc(lsb, thresholds)
         self.lsb = lsb
         self.phase_error = phase_error
@@ -127,15 +135,22 @@ class Plant:
         """Supply change from the next cycle, as a fraction of VDD (0.01 for +1 %)."""
         self.supply = fraction
 
+    def kick_vg(self, volts):
+        """vg moved from the next cycle, decaying as the SSA settles."""
+        self.ssa.kick(volts)
+
     def frequency(self, code, band, shunt_en=1, rows=None):
+        """DCO frequency with the SSA as it stands; 0 while the ring is stalled."""
         sensitivity = SENSITIVITY_SHUNT_ON if shunt_en else SENSITIVITY_SHUNT_OFF
+        start = self.ssa.factor() if shunt_en else 1.0
         return dco_frequency(lambda k: self.dco.frequency(k, band, shunt_en, rows), code,
-                             self.supply, sensitivity)
+                             self.supply, sensitivity) * start
 
     def advance(self, code, band, shunt_en, n_div, rows=None):
         if n_div not in range(10, 17):
             raise PlantError(f"the divider takes N = 10 to 16, not {n_div}")
         t_edge = self.cycle * T_REF
+        self.ssa.advance(shunt_en, T_REF)
         f_final = self.frequency(code, band, shunt_en, rows)
 
         # settled at the first code, divided edge 0 late by phase_error
@@ -173,6 +188,10 @@ class Plant:
         candidates.append(min(later))
 
         best = min(candidates, key=lambda edge: abs(edge - phase))
+
+        # a stalled ring gives no edge, so the TDC stays saturated
+        if f_now < F_STALLED:
+            return math.copysign(math.inf, best - phase)
         dt = (best - phase) / f_now
         if abs(dt) < EXACT_WINDOW:
             dt = edge_time(self.segments, best, T_REF) - t_edge
