@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from tests.logic.measure import BenchError, expected_bands, gain_error, hold, lock_cycle
+from tests.logic.measure import BenchError, expected_bands, gain_error, hold, lock_cycle, step_runs
 
 INSIDE, OUTSIDE, SATURATED = 0.5, 1.5, 3.5
 
@@ -112,3 +112,18 @@ def test_no_band_reaches():
 def test_expected_bands_refuses_garbled_ratios(ratios):
     with pytest.raises(BenchError):
         expected_bands(ratios)
+
+
+# ---------------------------------------------------------------------------
+# Step runs
+# ---------------------------------------------------------------------------
+
+def test_step_runs_in_order():
+    assert step_runs([0, 0, 6, 6, 6, 1, 6, 0]) == [(0, 2), (6, 3), (1, 1), (6, 1), (0, 1)]
+    assert step_runs([5]) == [(5, 1)]
+
+
+@pytest.mark.parametrize("steps", [None, [], [0, 8], [0, -1], [0, 1.5], [True, 0], "06"])
+def test_step_runs_refuses_garbled_codes(steps):
+    with pytest.raises(BenchError):
+        step_runs(steps)

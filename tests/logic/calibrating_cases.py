@@ -1,13 +1,21 @@
 # ---------------------------------------------------------------------------
 # calibrating_cases.py    logic bench cases that start by calibrating
 # ---------------------------------------------------------------------------
+import math
+
 import cocotb
 
-from tests.logic import plant as plants
-from tests.logic.harness import (ADDR_N, ADDR_SHUNT_EN, PARK, PROBE_FINE, STEP_BAND, STEP_TRACK,
-                                 Loop, check, recalibrates, report, reset, unknown_after_reset)
+from model.registers import SSA_WAIT_CYCLES
+from tests.logic import measure, plant as plants
+from tests.logic.harness import (ADDR_N, ADDR_SHUNT_EN, PARK, PROBE_FINE, STEP_BAND, STEP_START,
+                                 STEP_TRACK, STEP_WAIT, Loop, check, check_result, check_waits,
+                                 recalibrates, report, reset, unknown_after_reset)
 
 CALIBRATION_CYCLES = 40000
+
+# vg far too high at the enable's rise stalls the ring (it stops beyond about
+# 104 mV), as the SSA's slow node did when it started near the supply.
+SSA_HIGH_START = 0.3
 NOMINAL_K          = 0.2
 LSB                = 3e-12
 
@@ -18,9 +26,9 @@ def linear_for_gain(k_scale, f_centers, lsb=LSB, row_step=0.0):
     return plants.linear_bands([f * 1e9 for f in f_centers], k_dco, row_step=row_step)
 
 
-async def cold_start(dut, dco, n_div, lsb=LSB):
+async def cold_start(dut, dco, n_div, lsb=LSB, **ssa):
     await reset(dut)
-    loop = Loop(dut, plants.Plant(dco, lsb=lsb))
+    loop = Loop(dut, plants.Plant(dco, lsb=lsb, **ssa))
     if n_div != 16:
         await loop.write(ADDR_N, n_div)
     return loop
@@ -63,20 +71,91 @@ async def cold_start_locks(dut, n_div):
 # Calibration that can't succeed
 # ---------------------------------------------------------------------------
 
-@cocotb.test()
-async def unreachable_target_fails_and_parks(dut):
-    """At half the tuning curves no band reaches 5 GHz."""
-    loop = await cold_start(dut, plants.table_dco(scale=0.5), 16)
-    misses = []
-    failed = await loop.run(8000, until=lambda cycle: cycle.cal_fail)
-    check(failed, "cal_fail not raised within 8000 cycles", misses)
+async def fails_and_parks(loop, cycles, step, misses):
+    """cal_fail with the failing step and the DCR parked, held for 200 cycles."""
+    failed = await loop.run(cycles, until=lambda cycle: cycle.cal_fail)
+    check(failed, f"cal_fail not raised within {cycles} cycles", misses)
     await loop.run(200)
     parked = loop.cycles[-200:]
-    check(all(cycle.cal_fail and cycle.step == STEP_BAND for cycle in parked),
-          "cal_fail or its step (band search) not held", misses)
+    check(all(cycle.cal_fail and cycle.step == step for cycle in parked),
+          f"cal_fail or its step ({step}) not held", misses)
     check(all(cycle.code == PARK * 8 + PROBE_FINE and cycle.band == 0 for cycle in parked[1:]),
           f"DCR not parked at its code in band 0 ({parked[0].code}, band {parked[0].band})", misses)
     check(not any(cycle.lock for cycle in loop.cycles), "lock asserted", misses)
+
+
+@cocotb.test()
+async def unreachable_target_fails_and_parks(dut):
+    """At half the tuning curves no band reaches 5 GHz. Band search fails,
+    is tried once more after the SSA's wait, and fails again."""
+    loop = await cold_start(dut, plants.table_dco(scale=0.5), 16)
+    misses = []
+    await fails_and_parks(loop, 20000, STEP_BAND, misses)
+    check_waits(loop, 0, misses, retries=1)
+    report(misses)
+
+
+# ---------------------------------------------------------------------------
+# SSA start
+# ---------------------------------------------------------------------------
+
+@cocotb.test()
+async def ssa_wait_matches_the_model(dut):
+    await reset(dut)
+    loop = Loop(dut, plants.Plant(plants.table_dco()))
+    assert loop.ssa_wait == SSA_WAIT_CYCLES, f"SSA_WAIT {loop.ssa_wait}, the model has {SSA_WAIT_CYCLES}"
+
+
+@cocotb.test()
+async def ssa_enable_low_until_the_wait(dut):
+    """The SSA's enable is low in reset and through START, and rises with the
+    wait's first cycle."""
+    await reset(dut)
+    misses = []
+    check(int(dut.shunt_en.value) == 0, "the SSA's enable is high in reset", misses)
+    loop = Loop(dut, plants.Plant(plants.table_dco()))
+    await loop.run(loop.ssa_off + 8)
+    runs = loop.step_runs()
+    first_wait = runs[0][1]
+    check(runs[0][0] == STEP_START and runs[1][0] == STEP_WAIT,
+          f"steps {runs[:2]} after reset, not START and the wait", misses)
+    check(not any(cycle.ssa_en for cycle in loop.cycles[:first_wait]), "the enable rose in START", misses)
+    check(all(cycle.ssa_en for cycle in loop.cycles[first_wait:]), "the enable is low in the wait", misses)
+    report(misses)
+
+
+@cocotb.test()
+async def ssa_ready_late_calibrates(dut):
+    """vg starts 0.3 V high and settles with a 2 us time constant, so the ring
+    is stalled for 2.1 us, still 1 % slow at 8 us and 0.1 % slow at 11 us,
+    after the 3.3 us wait. The readiness check must hold band search until
+    the ring has settled, without a retry, and the calibration must lock."""
+    loop = await cold_start(dut, plants.table_dco(), 16, ssa_start=SSA_HIGH_START, ssa_settling=2e-6)
+    misses = []
+    await recalibrates(loop, CALIBRATION_CYCLES, misses)
+    waited = [length for step, length in loop.step_runs() if step == STEP_WAIT]
+    dut._log.info(f"wait and readiness check {waited} cycles")
+    check(waited and waited[0] > loop.ssa_wait + 2 * loop.ready_window,
+          f"ready after {waited} cycles, before the stalled ring had settled", misses)
+    report(misses)
+
+
+@cocotb.test()
+async def ssa_never_ready_fails_and_parks(dut):
+    """vg stays 0.3 V high, so the ring never runs. The readiness check times
+    out, the SSA is dropped and waited for once more, and calibration fails in
+    the wait with the DCR parked."""
+    loop = await cold_start(dut, plants.table_dco(), 16, ssa_start=SSA_HIGH_START,
+                            ssa_settling=math.inf)
+    misses = []
+    timeout = loop.ssa_wait + loop.ready_windows * loop.ready_window
+    await fails_and_parks(loop, 2 * (loop.ssa_off + timeout) + 100, STEP_WAIT, misses)
+    # the first START began in reset and is seen only in part
+    runs = measure.step_runs([cycle.step for cycle in loop.cycles if not cycle.cal_fail])
+    check(runs[0][0] == STEP_START and runs[1:] == [(STEP_WAIT, timeout), (STEP_START, loop.ssa_off),
+                                                     (STEP_WAIT, timeout)],
+          f"steps {runs}, not two starts each followed by a wait that times out", misses)
+    check(not any(cycle.step == STEP_BAND for cycle in loop.cycles), "band search started", misses)
     report(misses)
 
 
@@ -137,14 +216,21 @@ async def tdc_lsb_spread(dut, lsb_ps):
 async def column_under_search_resolution(dut, lock_code):
     """A column moves band 1 by 400 ppm, 0.41 of the 1/1024 that code search
     resolves, so the code held while closing can run slow or fast by most of a
-    column and one nudge leaves a slow drift. With 5 GHz at lock_code the align
-    step nudges twice, up from K = 3996 or down from K = 4012."""
+    column and one nudge leaves a slow drift. The align step must nudge by a
+    column after every ALIGN_CYCLES without a crossing, up to two columns from
+    the code found. Whether it nudges at all depends on the divided edge's
+    phase when the step begins."""
     dco = plants.linear_bands([4e9, 5e9, 6e9, 7e9], 250e3, code_center=lock_code)
     loop, misses = await calibrates(dut, dco, 16)
+    align_cycles = int(dut.u_sequencer.ALIGN_CYCLES.value)
     held = [code for index, code in enumerate(loop.aligned)
             if index == 0 or code != loop.aligned[index - 1]]
+    changes = [index for index in range(1, len(loop.aligned)) if loop.aligned[index] != loop.aligned[index - 1]]
     dut._log.info(f"coarse counts held while closing: {held}, {len(loop.aligned)} cycles")
-    check(len(held) >= 3, f"the align step held {held}, fewer than two nudges", misses)
+    check(all(index % align_cycles == 0 for index in changes),
+          f"the align step nudged at cycles {changes}, not at multiples of {align_cycles}", misses)
+    check(len(loop.aligned) <= align_cycles or len(held) >= 2,
+          f"the align step held {held} for {len(loop.aligned)} cycles without a nudge", misses)
     check(all(abs(code - held[0]) <= 2 for code in held),
           f"the align step held {held}, beyond two columns of the code found", misses)
     report(misses)

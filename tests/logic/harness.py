@@ -19,7 +19,7 @@ T_REF_PS = 3200
 PARK       = 16
 PROBE_FINE = 4
 
-STEP_BAND, STEP_CODE, STEP_CLOSE, STEP_NORM, STEP_TRACK = 1, 2, 3, 4, 5
+STEP_START, STEP_BAND, STEP_CODE, STEP_CLOSE, STEP_NORM, STEP_TRACK, STEP_WAIT = range(7)
 
 ADDR_N, ADDR_BAND, ADDR_PRESET_CODE, ADDR_PRESET_INTEGRATOR = 0, 1, 2, 3
 ADDR_KP, ADDR_KI, ADDR_SHUNT_EN, ADDR_SEL_CLK, ADDR_SEL_STROBE, ADDR_CALIBRATE = range(4, 10)
@@ -63,6 +63,8 @@ def unknown_bits(dut):
 
 @dataclass
 class Cycle:
+    """The code, band and N that ran the plant over the cycle, and the
+    status outputs and the SSA's enable that the closing edge set."""
     code:     int
     band:     int
     n:        int
@@ -71,6 +73,7 @@ class Cycle:
     lock:     int
     cal_fail: int
     step:     int
+    ssa_en:   int
     rows:     int = None
 
 
@@ -94,6 +97,12 @@ class Loop:
         self.ceilings = tuple(int(getattr(search, f"CEILING_{band}").value) for band in range(4))
         self.floor = int(search.FLOOR.value)
 
+        # the SSA's wait, in reference cycles
+        self.ssa_off = int(self.sequencer.SSA_OFF.value)
+        self.ssa_wait = int(self.sequencer.SSA_WAIT.value)
+        self.ready_window = int(self.sequencer.READY_WINDOW.value)
+        self.ready_windows = int(self.sequencer.READY_WINDOWS.value)
+
     async def step(self):
         code_h, band_h, n_h, shunt_h, row_h, tdc_h, early_h, outq_h, clk, lock_h, fail_h, step_h = self.handles
         code, band = code_h.value.to_unsigned(), band_h.value.to_unsigned()
@@ -106,6 +115,7 @@ class Loop:
         await FallingEdge(clk)
 
         lock, cal_fail, step = int(lock_h.value), int(fail_h.value), step_h.value.to_unsigned()
+        ssa_en = int(shunt_h.value)
         if lock and step != STEP_TRACK:
             self.lock_outside_track += 1
         if step == STEP_BAND:
@@ -113,7 +123,7 @@ class Loop:
         elif step == STEP_CLOSE and int(self.sequencer.open_loop.value):
             self.aligned.append(self.sequencer.open_code.value.to_unsigned())
         e_lsb = bin(tdc).count("1") - 3.5
-        self.cycles.append(Cycle(code, band, n_div, e_lsb, dt, lock, cal_fail, step, rows))
+        self.cycles.append(Cycle(code, band, n_div, e_lsb, dt, lock, cal_fail, step, ssa_en, rows))
         return self.cycles[-1]
 
     async def run(self, cycles, until=None):
@@ -135,6 +145,9 @@ class Loop:
 
     def errors(self, start=0):
         return [cycle.e_lsb for cycle in self.cycles[start:]]
+
+    def step_runs(self, start=0):
+        return measure.step_runs([cycle.step for cycle in self.cycles[start:]])
 
     def gains(self):
         registers = self.dut.u_registers
@@ -211,9 +224,10 @@ async def settle_calibration(loop, cycles, misses, label=""):
         return None
 
     steps = {cycle.step for cycle in loop.cycles[start:]}
-    check({STEP_BAND, STEP_CODE, STEP_CLOSE, STEP_NORM} <= steps,
+    check({STEP_WAIT, STEP_BAND, STEP_CODE, STEP_CLOSE, STEP_NORM} <= steps,
           f"{label}lock without every calibration step (saw {sorted(steps)})", misses)
     check(loop.lock_outside_track == 0, f"{label}lock asserted outside tracking", misses)
+    check_waits(loop, start, misses, label)
 
     # hold after lock, TDC within +/-1 LSB
     await loop.run(64)
@@ -221,6 +235,35 @@ async def settle_calibration(loop, cycles, misses, label=""):
           f"{label}TDC left +/-1 LSB within 64 cycles of lock", misses)
     check(all(cycle.lock for cycle in loop.cycles[-64:]), f"{label}lock dropped after lock", misses)
     return len(loop.cycles) - 64
+
+
+def check_waits(loop, start, misses, label="", retries=0):
+    """Each band search must follow the SSA's enable held low through START
+    and high through the counted wait and at least two readiness windows."""
+    cycles = loop.cycles[start:]
+    runs = loop.step_runs(start)
+    shunt_bit = int(loop.dut.u_registers.shunt_en_q.value)
+    searches = 0
+    first = 0
+    for index, (step, length) in enumerate(runs):
+        run = cycles[first:first + length]
+        first += length
+        # a START that began before start is seen only in part
+        if step == STEP_START and index > 0:
+            check(length >= loop.ssa_off and not any(cycle.ssa_en for cycle in run),
+                  f"{label}START lasted {length} cycles or raised the SSA's enable", misses)
+        if step != STEP_BAND:
+            continue
+        searches += 1
+        before = runs[index - 1] if index > 0 else (None, 0)
+        shortest = loop.ssa_wait + 2 * loop.ready_window
+        check(before[0] == STEP_WAIT and before[1] >= shortest,
+              f"{label}band search after {before[1]} cycles of step {before[0]},"
+              f" not at least {shortest} of the SSA's wait", misses)
+        waited = cycles[first - length - before[1]:first - length]
+        check(all(cycle.ssa_en == shunt_bit for cycle in waited),
+              f"{label}the SSA's enable left the shunt enable bit during the wait", misses)
+    check(searches == retries + 1, f"{label}{searches} band searches, expected {retries + 1}", misses)
 
 
 async def recalibrates(loop, cycles, misses, label=""):

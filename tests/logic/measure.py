@@ -67,3 +67,20 @@ def expected_bands(ceiling_ratios, top=68 / 64, resolution=1 / 64):
                                              for lower in ceiling_ratios[:band]):
             bands.add(band)
     return bands
+
+
+def step_runs(steps):
+    """Runs of equal step codes, in order, as (step, cycles) pairs."""
+    if steps is None:
+        raise BenchError("step codes are missing")
+    runs = []
+    for step in steps:
+        if isinstance(step, bool) or not isinstance(step, (int, np.integer)) or not 0 <= step <= 7:
+            raise BenchError(f"a step code must be a whole number from 0 to 7, not {step!r}")
+        if runs and runs[-1][0] == step:
+            runs[-1] = (step, runs[-1][1] + 1)
+        else:
+            runs.append((int(step), 1))
+    if not runs:
+        raise BenchError("no step codes were recorded")
+    return runs

@@ -2,12 +2,14 @@
 # preset_cases.py    logic bench cases that start from a preset
 # ---------------------------------------------------------------------------
 import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
 
 from model.loop import T_REF
 from tests.logic import measure, plant as plants
 from tests.logic.harness import (ADDR_BAND, ADDR_CALIBRATE, ADDR_KI, ADDR_KP, ADDR_N,
                                  ADDR_PRESET_CODE, ADDR_PRESET_INTEGRATOR, ADDR_SEL_CLK,
-                                 ADDR_SEL_STROBE, ADDR_SHUNT_EN, STEP_BAND, STEP_TRACK, Loop,
+                                 ADDR_SEL_STROBE, ADDR_SHUNT_EN, STEP_START, STEP_TRACK, T_REF_PS, Loop,
                                  check, gain_word, load_preset, preset_of, recalibrates, report,
                                  reset, unknown_after_reset)
 
@@ -38,6 +40,25 @@ async def preset_start(dut, lsb=LSB, phase_error=0.0, offset_ppm=0.0, dco=None):
 @cocotb.test()
 async def reset_leaves_no_unknown_output(dut):
     await unknown_after_reset(dut, "unknown_after_reset_preset")
+
+
+@cocotb.test()
+async def ssa_enabled_through_a_held_reset(dut):
+    """A preset start keeps the SSA's enable high through a long reset with
+    the clock running and after its release, as the loop bench's deck needs."""
+    dut.rst_n.value = 0
+    await Timer(1, unit="ps")
+    held = [int(dut.shunt_en.value)]
+    Clock(dut.clk, T_REF_PS, unit="ps").start()
+    for _ in range(16):
+        await FallingEdge(dut.clk)
+        held.append(int(dut.shunt_en.value))
+    dut.rst_n.value = 1
+    after = []
+    for _ in range(16):
+        await FallingEdge(dut.clk)
+        after.append(int(dut.shunt_en.value))
+    assert held == [1] * 17 and after == [1] * 16, f"the enable read {held} in reset and {after} after"
 
 
 # ---------------------------------------------------------------------------
@@ -117,25 +138,55 @@ async def supply_step_in_lock_returns(dut, step):
 # Loss of lock
 # ---------------------------------------------------------------------------
 
-@cocotb.test()
-async def loss_of_lock_reenters_band_search(dut):
-    """A 4 % frequency jump in lock slips cycles, so lock is lost and the
-    logic calibrates again."""
-    loop, _ = await preset_start(dut)
+async def loses_lock_and_recalibrates(loop, disturb, misses):
+    """Lock from a preset, a disturbance, then loss of lock, the SSA dropped
+    and waited for, and a calibration through to lock."""
     await loop.run(80)
-    misses = []
-    check(loop.cycles[-1].lock, "no lock before the jump", misses)
+    check(loop.cycles[-1].lock, "no lock before the disturbance", misses)
 
     start = len(loop.cycles)
-    loop.plant.supply_step(0.04 / plants.SENSITIVITY_SHUNT_ON)
+    disturb(loop.plant)
     lost = await loop.run(400, until=lambda cycle: not cycle.lock)
-    check(lost, "lock held through the jump", misses)
+    check(lost, "lock held through the disturbance", misses)
+    lost_after = len(loop.cycles) - start
     if lost:
-        check(loop.cycles[-1].step == STEP_BAND, f"step {loop.cycles[-1].step} after the loss,"
-              f" not band search", misses)
+        last = loop.cycles[-1]
+        check(last.step == STEP_START and not last.ssa_en,
+              f"step {last.step} with the SSA's enable at {last.ssa_en} after the loss,"
+              f" not START with it low", misses)
         saturated = sum(abs(cycle.e_lsb) == 3.5 for cycle in loop.cycles[start:])
         check(saturated >= 16, f"lock lost after {saturated} saturated cycles", misses)
         await recalibrates(loop, 40000, misses, "after the loss: ")
+    return lost_after
+
+
+@cocotb.test()
+async def loss_of_lock_recalibrates_through_the_wait(dut):
+    """A 4 % frequency jump in lock slips cycles, so lock is lost and the
+    logic calibrates again."""
+    loop, _ = await preset_start(dut)
+    misses = []
+    await loses_lock_and_recalibrates(loop, lambda plant: plant.supply_step(
+        0.04 / plants.SENSITIVITY_SHUNT_ON), misses)
+    report(misses)
+
+
+@cocotb.test()
+async def loss_of_lock_while_ssa_disturbed(dut):
+    """vg kicked 0.15 V high in lock stalls the ring until the SSA has pulled
+    it back, so lock is lost. The logic drops the SSA's enable, waits for it
+    and calibrates again."""
+    loop, _ = await preset_start(dut)
+    misses = []
+    stalled = []
+
+    def kick(plant):
+        plant.kick_vg(0.15)
+        stalled.append(plant.ssa.factor() == 0.0)
+
+    lost_after = await loses_lock_and_recalibrates(loop, kick, misses)
+    check(stalled == [True], "the kick did not stall the ring", misses)
+    dut._log.info(f"lock lost {lost_after} cycles after the kick")
     report(misses)
 
 
