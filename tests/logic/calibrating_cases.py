@@ -132,9 +132,12 @@ async def ssa_ready_late_calibrates(dut):
     the ring has settled, without a retry, and the calibration must lock."""
     loop = await cold_start(dut, plants.table_dco(), 16, ssa_start=SSA_HIGH_START, ssa_settling=2e-6)
     misses = []
-    await recalibrates(loop, CALIBRATION_CYCLES, misses)
+    result = await recalibrates(loop, CALIBRATION_CYCLES, misses)
     waited = [length for step, length in loop.step_runs() if step == STEP_WAIT]
     dut._log.info(f"wait and readiness check {waited} cycles")
+    if result is not None:
+        dut._log.info(f"band {loop.cycles[-1].band}, loop gain {result[0]:.3f} LSB a code,"
+                      f" gain error {100 * result[1]:+.1f} %, {len(loop.cycles)} cycles")
     check(waited and waited[0] > loop.ssa_wait + 2 * loop.ready_window,
           f"ready after {waited} cycles, before the stalled ring had settled", misses)
     report(misses)
