@@ -36,8 +36,9 @@ The modules are listed below, one a file in ``rtl/``.
    * - registers
      - Configuration registers with range-checked writes
    * - sequencer
-     - Start-up: preset start, or band search, code search, loop closed at a safe
-       gain, gain normalisation and final gains; cal_fail with the failing step
+     - Start-up: preset start, or the SSA's wait, band search, code search, loop
+       closed at a safe gain, gain normalisation and final gains; one retry;
+       cal_fail with the failing step; the SSA's enable
    * - band_search
      - Band choice by counting outq over a window of reference cycles
    * - gain_norm
@@ -49,9 +50,11 @@ The modules are listed below, one a file in ``rtl/``.
        class, one instance in each module that reads the TDC
 
 Reset is asynchronous and active low. While it is asserted the lines show the
-preset code and the integrator holds the preset integrator. From the first edge
-after release the logic either runs the loop from the preset or calibrates, as
-section 4 describes.
+preset code and the integrator holds the preset integrator. The SSA's enable
+(shunt_en) is low in reset when the logic calibrates, and follows the shunt
+enable bit when it starts from the preset, so that a deck held in reset keeps
+its SSA at its operating point. From the first edge after release the logic
+either runs the loop from the preset or calibrates, as section 4 describes.
 
 The ports of ``kavrel_logic`` are given in the following table.
 
@@ -86,9 +89,13 @@ The ports of ``kavrel_logic`` are given in the following table.
    * - row[30:0], col[30:0], fine[14:0]
      - out
      - DCR thermometer lines, active high
-   * - band[1:0], shunt_en, n[4:0]
+   * - band[1:0], n[4:0]
      - out
-     - Ring band, shunt enable and divider modulus N in binary
+     - Ring band and divider modulus N in binary
+   * - shunt_en
+     - out
+     - Enable of the SSA and the shunt: the shunt enable bit, held low in reset
+       of a calibrating start and in START (section 4.1)
    * - sel_clk[2:0], sel_strobe[2:0]
      - out
      - Phase selects of the clock and strobe muxes
@@ -220,19 +227,20 @@ The calibrate register (reset parameter CALIBRATE) selects one of two starts,
 which the sequencer runs after reset and after every restarting register write.
 
 With calibrate clear the start is a preset start, as the co-simulation wrapper
-uses it. Only band search and code search read outq, so a preset start runs the
-same whether or not outq is connected, and the wrapper may leave outq, lock,
-cal_fail and step unconnected. The loop closes at the first edge on the preset band, code, integrator
-and gains, and a restarting write reloads them. The preset stands for a
+uses it. Only the SSA's wait, band search and code search read outq, so a preset
+start runs the same whether or not outq is connected until it loses lock, and the
+wrapper may leave outq, lock, cal_fail and step unconnected. The loop closes at
+the first edge on the preset band, code, integrator and gains, and a restarting
+write reloads them. The preset stands for a
 calibration made before at the same corner, so lock detection is enabled at once.
 This is the preset path's rule: an explicit preset start is the only start that
 skips calibration, and its lock is still asserted only after 32 cycles within
 ±1 LSB. With calibrate set, lock stays low through every step below, even though
 the TDC stays in range for 256 cycles while the loop runs at the safe gains.
 
-With calibrate set the sequencer runs the steps in the table below. The step
-output gives the step in progress, and the step that failed once cal_fail is
-asserted.
+With calibrate set the sequencer runs the steps in the table below, in the order
+listed. The step output gives the step in progress, and the step that failed once
+cal_fail is asserted.
 
 .. list-table::
    :header-rows: 1
@@ -242,26 +250,35 @@ asserted.
      - Name
      - Action
      - Failure
+   * - 0
+     - Start
+     - SSA's enable low for 32 cycles, DCR parked (section 4.1)
+     - None
+   * - 6
+     - SSA wait
+     - SSA's enable raised, 1024 cycles counted, then outq counted over windows
+       of 1024 cycles until the SSA reads settled (section 4.1)
+     - Eight windows without a settled reading
    * - 1
      - Band search
      - DCR open loop at each band's ceiling code, slowest band first, and then at
-       the floor code of the band taken (section 4.1)
+       the floor code of the band taken (section 4.2)
      - No band reaches the target with margin, or the floor of the band taken
        runs above it
    * - 2
      - Code search
      - Binary search of the coarse count between the floor and the band's
-       ceiling by timing outq (section 4.2)
+       ceiling by timing outq (section 4.3)
      - None, the search always ends
    * - 3
      - Loop closed at a safe gain
      - DCR held half a column under the code found until the divided edge passes
        through the TDC's range, then the loop closed at the safe gains until the
-       TDC stays out of saturation for 256 cycles (section 4.3)
+       TDC stays out of saturation for 256 cycles (section 4.4)
      - 4096 cycles without either
    * - 4
      - Gain normalisation
-     - Loop gain measured over 4096 cycles, kp and ki computed (section 4.4)
+     - Loop gain measured over 4096 cycles, kp and ki computed (section 4.5)
      - No traversal of the TDC range either way, or a gain outside the registers'
        range
    * - 5
@@ -270,16 +287,121 @@ asserted.
        with the value held through step 4, lock detection enabled
      -
 
-A failed step parks the DCR at coarse count 16 (K = 132) in band 0 and holds
-cal_fail and the failing step until a restarting write or a reset. A write of N,
-band, preset code, preset integrator, shunt enable or calibrate drops lock at the
-next edge and restarts the selected start, because each of them moves the
-frequency or the code that the loop needs. Loss of lock (section 5) re-enters band
-search in either start. With calibrate set, a cold start at every N takes 13 600
-to 17 000 reference cycles (44 to 54 µs) in the logic bench, about 10 400 of them
-in code search.
+A calibration may retry once. When the SSA wait times out or band search finds
+no band, the sequencer returns to the start, so that the SSA's enable drops and
+the SSA precharges again, and runs the wait and band search anew. A failure after
+the retry, and any failure of steps 3 and 4, parks the DCR at coarse count 16
+(K = 132) in band 0 and holds cal_fail and the failing step until a restarting
+write or a reset. Steps 3 and 4 are not retried, because by then the SSA has read
+settled and band search has found a band. A write of N, band, preset code,
+preset integrator, shunt enable or calibrate drops lock at the next edge and
+restarts the selected start, because each of them moves the frequency or the
+code that the loop needs. Loss of lock (section 5) enters the start, and
+so the SSA's wait, in either start, with the retry available again. With
+calibrate set, a cold start at every N takes 19 600 to 23 500 reference cycles
+(63 to 75 µs) in the logic bench, about 10 400 of them in code search and at
+least 3104 in the start and the SSA's wait.
 
-4.1 Band search
+The sequencer's states are listed below with the step they report and what they
+drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 14 30
+
+   * - State
+     - Step
+     - DCR
+     - SSA's enable
+     - Leaves
+   * - START
+     - 0
+     - Parked, K = 132 in band 0
+     - Low
+     - After 32 cycles, to SSA_SETTLE
+   * - SSA_SETTLE
+     - 6
+     - Parked
+     - Shunt bit
+     - After 1024 cycles, to SSA_READY
+   * - SSA_READY
+     - 6
+     - Parked
+     - Shunt bit
+     - Settled reading to BAND_SEARCH, timeout to START or FAILED
+   * - BAND_SEARCH
+     - 1
+     - Each band's ceiling, then the floor
+     - Shunt bit
+     - Band found to CODE_SETTLE, none to START or FAILED
+   * - CODE_SETTLE, CODE_WAIT, CODE_COUNT, CODE_DECIDE
+     - 2
+     - Code probed
+     - Shunt bit
+     - Search ended to ALIGN
+   * - ALIGN
+     - 3
+     - Half a column under the code found, nudged
+     - Shunt bit
+     - Crossing to CLOSE, 4096 cycles to FAILED
+   * - CLOSE
+     - 3
+     - Loop at the safe gains
+     - Shunt bit
+     - 256 cycles in range to NORMALISE, 4096 cycles to FAILED
+   * - NORMALISE
+     - 4
+     - Held integrator with its offset
+     - Shunt bit
+     - Gains set to TRACK, failure to FAILED
+   * - TRACK
+     - 5
+     - Loop at the final or preset gains
+     - Shunt bit
+     - Loss of lock to START
+   * - FAILED
+     - Failing step
+     - Parked
+     - Shunt bit
+     - Restarting write or reset
+
+A restarting write leads to START with calibrate set and to TRACK with it clear.
+After reset the sequencer is in START with calibrate set, and in TRACK with it
+clear.
+
+4.1 SSA wait
+------------
+
+The SSA's vg must have settled before band search counts the DCO, because a vg
+left high makes the shunt take the ring's current, and band search then finds no
+band. While its enable is low the SSA holds vg at vss, which turns the shunt off,
+and precharges its slow nodes, so that it settles within a few microseconds of
+the enable's rise.
+The sequencer therefore holds the enable low in reset and through the 32 cycles
+of START (100 ns), and raises it on entry to the wait if the shunt enable bit is
+set. The enable is registered from the next state, so a restarting write of the
+bit can't pulse it in the cycle before START.
+
+The wait lasts SSA_WAIT = 1024 reference cycles (3.28 µs) from the enable's rise.
+The SSA is designed to settle within it at every corner from a supply ramp, and
+the ssa bench judges its settling time against this number, which it reads as
+``SSA_WAIT_CYCLES`` in ``model/registers.py``. A longer wait would buy margin at
+the cost of every cold start and every recalibration, to which 1024 cycles add
+about 15 %, and the readiness check below catches an SSA that settles late.
+
+A readiness check follows, with the DCR at the parked code. It counts the rising
+edges of outq over windows of 1024 cycles, and the SSA reads settled once two
+consecutive windows agree within one count and both reach 3 counts. A count
+within one of the last is what a steady ring gives, because a window holds either
+the floor or the ceiling of its mean count. The parked code runs band 0 at about
+2.0 GHz at tt_25c, about 25 counts a window at N = 16 and 41 at N = 10, so one
+count is 2.5 to 4 % of frequency. The floor only has to tell a running ring
+from a stalled one, which gives no edge. At 3 counts a window it passes any ring
+above 0.23 GHz at N = 16, far below the parked code's frequency. A ring still
+moving by more than a count a window, or stalled, keeps the check going, and
+after eight windows (26 µs) it times out.
+
+4.2 Band search
 ---------------
 
 Band search counts the rising edges of outq, synchronised by two flops, over a
@@ -317,7 +439,7 @@ Band 3 is taken only at the slow corners. At ss_125c the model bench's cold
 starts at every N find it above the 68/64 that band search needs at K = 6828, and
 at ss_m40c its ceiling runs at 6.66 GHz.
 
-4.2 Code search
+4.3 Code search
 ---------------
 
 Code search halves the range of coarse counts from the floor to the band's
@@ -329,7 +451,7 @@ resolves 1/64. A probe that reaches twice the target's cycles is taken as slow,
 so a stopped outq cannot hang the search. The result C is the lowest coarse count
 that runs at or above the target, within the resolution.
 
-4.3 Closing the loop
+4.4 Closing the loop
 --------------------
 
 The DCR is held at K = 8·C − 4, half a column under the code found, so that it
@@ -356,7 +478,7 @@ design gains at G = 0.2. The loop is then stable up to four times that loop gain
 At a quarter of the loop gain the integrator takes about 200 cycles to settle, so
 the step ends only after 256 cycles in a row out of saturation.
 
-4.4 Gain normalisation
+4.5 Gain normalisation
 ----------------------
 
 Normalisation measures G, the loop gain in TDC LSB per fine code per reference
@@ -407,7 +529,7 @@ normal pull-in can never restart calibration. It counts the saturated cycles
 (0 or 7 ones) in which the integrator can't act: those before a saturation of
 one sign has lasted the filter's persistence, and those with the filter output at
 a code clamp. Sixteen such cycles with no unsaturated cycle between them drop lock
-and re-enter band search. A count of every saturated cycle would not do, because
+and re-enter calibration through the start and the SSA's wait (section 4). A count of every saturated cycle would not do, because
 a 1 % supply step at 0.139 to 0.15 %/% saturates the TDC for 61 to 70 cycles in a
 row while the integrator removes it (edge-by-edge model, loop gains of ff_m40c,
 tt_25c and ss_125c), and that step must return within ±1 LSB with lock held. A
@@ -502,7 +624,9 @@ below.
 Writes to addresses 10 to 15, and writes with bits set above a field, are refused.
 Normalisation writes its gains into the kp and ki registers when it ends, so they
 read back the gains in use. A restart in a preset start reloads the preset as
-section 4 describes, and a restart with calibrate set starts band search.
+section 4 describes, and a restart with calibrate set starts calibration with the
+SSA's wait. The shunt enable bit reaches the shunt_en output one cycle after the
+write, and is held off there in START (section 4.1).
 The default gains (16, 10) and (24, 5) give kp = 1.0 and ki = 0.047 fine codes per
 LSB, the design values at G = 0.2.
 
@@ -552,7 +676,10 @@ Icarus Verilog. It has one 11-bit input vector, din, and carries a 111-bit outpu
 vector, dout. Register writes are tied off, and the preset arrives as the
 wrapper's parameters, which have the names of the reset parameters above
 (N, BAND, PRESET_CODE, PRESET_INTEGRATOR, KP_MANTISSA, KP_SHIFT, KI_MANTISSA,
-KI_SHIFT, SHUNT_EN, SEL_CLK, SEL_STROBE). Its run monitor, set by LOCK_STAY,
+KI_SHIFT, SHUNT_EN, SEL_CLK, SEL_STROBE). CALIBRATE stays 0, so the logic
+starts from the preset and shunt_en follows SHUNT_EN through a held reset, which
+keeps the deck's SSA at its operating point while the deck settles. Its run
+monitor, set by LOCK_STAY,
 HOLD_WINDOW and LOCK_LIMIT, raises done once the loop bench's lock and hold can
 be decided, so that ngspice can stop the run. The layout of both vectors is
 given below.
@@ -667,7 +794,9 @@ with read_slang, ngspice 45). All passed in the last run.
        within ±1 LSB with the edge never beyond 120 ps
    * - test_loop_model
      - The same cases on the model alone, the filter's persistence and clamps, the
-       modulator's window and hysteresis, and a held integrator running away
+       modulator's window and hysteresis, a held integrator running away, and the
+       SSA start term's DCO factor with vg held, high and low, its decay, the stall
+       and refused settings
    * - test_rtl_cosim
      - ngspice with the wrapper in d_cosim: static fields, code 2000, 2007, 2003
        after reset, a saturated late sample and a sample of +1.5 LSB, and lines
@@ -686,10 +815,13 @@ with read_slang, ngspice 45). All passed in the last run.
      - The bench's plant: outq at f/(16·N) at 5, 9 and 10 GHz, a new N taken at
        the next divided edge, TDC codes and early sign for late, early and
        half-LSB edges, pairing with the nearest divided edge, supply step, loop
-       gain of a linear band, row step, refused inputs
+       gain of a linear band, row step, the SSA's enable low running the shunt
+       off, its rise starting vg and the decay after it, the default SSA settled
+       within the wait, a stalled ring giving no divided edge, a vg kick, refused
+       inputs
    * - test_logic_measure
-     - Lock cycle, hold, worst gain error in both orders and the band band search
-       may take, on known sequences, and refused inputs
+     - Lock cycle, hold, worst gain error in both orders, the band band search
+       may take and runs of step codes, on known sequences, and refused inputs
 
 Synthesis with the PDK's cells and timing have not been run on this logic yet.
 
@@ -705,21 +837,32 @@ edge, so that an open-loop search leaves the phase anywhere within half a
 reference period. Band curves are the dco bench's tuning curves at tt_25c
 (nine codes a band, interpolated monotonically), or linear bands where a case
 sets the loop gain. With the shunt off, the plant runs 8 % faster, an assumption
-of the bench. The bench prints failures, cases and unknown_after_reset (output
+of the bench. The plant's SSA follows shunt_en. It starts settled, holds vg at
+vss while the enable is low, which runs the ring as the shunt bit off does, and
+from the enable's rise starts vg at a departure from its level that decays with
+a settling time. The shunt takes 8 % of the ring's current with vg at its level
+and e-folds per 40 mV, and the DCO is taken as proportional to the current left,
+so the ring stops once vg is about 104 mV high. By default vg starts at vss
+(0.336 V low) and settles with a time constant of 0.3 µs, within 10 ppm of its
+frequency by the end of the wait. The bench prints failures, cases and unknown_after_reset (output
 bits that are x or z in reset or in the 64 cycles after it, in both builds),
 which signoff reads as logic.failures, logic.cases and logic.unknown_after_reset,
 and a line for each failed case. It runs two
 builds of the logic, one with CALIBRATE = 1 and one with CALIBRATE = 0, as the
 wrapper has it.
 
-Every calibrated case must reach lock through all five steps, with lock never
-asserted outside tracking, then hold the TDC within ±1 LSB with lock asserted for
-64 cycles, take the band that section 4.1 predicts from the plant, lock below its
-band's ceiling, and set kp and ki within ±8 % of α/G and β/G at the plant's own
-loop gain at the lock code. The harness reads the ceilings and the floor from
-band_search itself. The last two full runs gave the results below (31 cases, no
-failure, no unknown bit, 72 and 89 s of CPU on an eight-core machine at a load of
-5.7 to 7.4).
+Every calibrated case must reach lock through the SSA's wait and all five steps,
+with lock never asserted outside tracking. Each band search must follow at least
+1024 cycles of wait and two readiness windows with the SSA's enable at the shunt
+bit, after a START of at least 32 cycles with it low, and a case without a retry
+has exactly one band search. The case must then hold the TDC within ±1 LSB with
+lock asserted for 64 cycles, take the band that section 4.2 predicts from the
+plant, lock below its band's ceiling, and set kp and ki within ±8 % of α/G and
+β/G at the plant's own loop gain at the lock code. The harness reads the
+ceilings, the floor and the SSA's wait from the logic itself. The last full run
+(``signoff sim`` of the logic bench, commit 177bb50) gave the results below: 37 cases,
+no failure, no unknown bit, 202 s of CPU on an eight-core machine at a load of
+5.7 to 7.0.
 
 .. list-table::
    :header-rows: 1
@@ -729,37 +872,58 @@ failure, no unknown bit, 72 and 89 s of CPU on an eight-core machine at a load o
      - Result
    * - Cold start, N = 10 to 16 (tuning curves, 3 ps); N = 12 and 14 open the
        two mode-change cases below
-     - Bands 0, 0, 0, 1, 1, 1, 2; G from 0.081 to 0.137; gain errors +1.3,
-       −1.9, +1.2, −2.3, −2.5, −2.0 and −0.4 %; 16 927 to 20 256 cycles to lock
+     - Bands 0, 0, 1, 1, 2, 2, 2; G from 0.093 to 0.131; gain errors −1.4,
+       +1.1, +1.2, −0.6, +2.0, −1.7 and −2.1 %; 19 584 to 23 479 cycles to lock
    * - Target no band reaches (curves at half frequency)
-     - cal_fail in band search, DCR parked at K = 132 in band 0, no lock
+     - Band search failed, retried once through the start and the wait, failed
+       again; cal_fail with step 1, DCR parked at K = 132 in band 0, no lock
+   * - SSA's enable in reset and START of a calibrating start
+     - Low in reset and for the 32 cycles of START, high from the wait's first
+       cycle
+   * - SSA's enable in a held reset of a preset start
+     - High through 16 cycles of reset with the clock running and after release
+   * - SSA_WAIT against the model's ``SSA_WAIT_CYCLES``
+     - Equal, 1024
+   * - SSA ready late: vg 0.3 V high at the enable's rise, settling with 2 µs
+       (ring stalled for 2.1 µs, 1 % slow at 8 µs)
+     - Read settled after 4096 cycles (the wait and three windows), no retry,
+       calibrated and locked in band 2 with a gain error of +2.0 %, 23 674
+       cycles from reset
+   * - SSA never ready: vg 0.3 V high and held, ring stalled
+     - Two starts, each followed by a wait that timed out after 9216 cycles;
+       cal_fail with step 6, DCR parked at K = 132 in band 0, no band search, no
+       lock
    * - N written 12 to 16 and 16 to 10 in lock
      - Lock dropped at the next edge, calibrated again and locked at each N
    * - Shunt enable off and on again in lock
-     - Lock dropped at the next edge, calibrated again and locked each time
+     - Lock dropped at the next edge, calibrated again and locked each time, the
+       SSA's enable low through the wait with the bit off
    * - Loop gain 0.25 and 4 times nominal (G = 0.05 and 0.80)
-     - Gain errors −1.6 and +1.5 %
+     - Gain errors +1.5 and +1.5 %
    * - TDC LSB of 2 and 4.5 ps
-     - G = 0.182 and 0.081, gain errors −2.0 and −2.6 %
+     - G = 0.149 and 0.066, gain errors −2.1 and −2.1 %
    * - Column of 400 ppm (250 kHz a fine code, G = 0.053), 0.41 of code
        search's resolution, with 5 GHz at K = 4000 and at K = 4007
-     - Held at coarse 499, 500, 501 and at 501, 500, 499, two nudges each way,
-       crossing after 1478 and 1759 cycles; gain errors +1.5 % in both
+     - Held at coarse 500, 499, 498, two nudges down, crossing after 1055 cycles,
+       and at 501 with no nudge, crossing after 497; gain errors +1.5 % in both
    * - N = 10 with band 0 reaching 6.34 GHz at its ceiling
      - Band 0 taken from a count at 6.34 GHz, gain error −2.5 %
    * - Lock code at the first code of row 20, 2 fine codes of step a row
      - Gain error −1.6 %, no row line toggling in lock
    * - ±20 ps from a preset at LSB 2, 3 and 4.75 ps
-     - Lock cycles 32, 26, 11, 11, 7 and 7, lock flag 31 cycles later, no loss of
+     - Lock cycles 26, 27, 10, 11, 7 and 7, lock flag 31 cycles later, no loss of
        lock
    * - Preset ±1500 ppm off
-     - Back within ±1 LSB for 32 cycles from cycles 99 and 100, worst edge 69 ps
+     - Back within ±1 LSB for 32 cycles from cycles 98 and 99, worst edge 68 ps
    * - 1 % supply step in lock, up and down (0.139 %/%)
-     - Back within ±1 LSB from cycles 87 and 90 after the step with lock held,
-       code moved by −12.3 and +12.3 fine codes as the sensitivity predicts
+     - Back within ±1 LSB from cycles 86 and 89 after the step with lock held,
+       code moved by −14.8 and +15.0 fine codes as the sensitivity predicts
    * - 4 % frequency jump in lock
-     - Loss of lock after 16 saturated cycles the integrator can't act on, band
-       search, calibrated again and locked
+     - Loss of lock after 16 saturated cycles the integrator can't act on, START
+       with the SSA's enable low, the wait, calibrated again and locked
+   * - vg kicked 0.15 V high in lock, ring stalled until the SSA pulls vg back
+     - Loss of lock 48 cycles after the kick, START with the SSA's enable low,
+       the wait, calibrated again and locked
    * - Preset lock rule
      - Lock 31 cycles after the TDC lock cycle from a preset; with calibrate then
        set, lock low until tracking
@@ -771,17 +935,18 @@ failure, no unknown bit, 72 and 89 s of CPU on an eight-core machine at a load o
 
 The bench's fault, ``tests/faults/logic_lock_late.patch``, makes lock_detect
 compare the registered in-range count instead of the count that includes the
-present cycle, so lock comes one cycle late. Applied to a copy of the project it
-gave logic.failures = 7 (the six phase-step cases and the preset lock rule, 95 s
-of CPU).
+present cycle, so lock comes one cycle late. Applied to a copy of the project
+with the SSA's wait it gave logic.failures = 7 of 37 cases (the six phase-step
+cases and the preset lock rule, 248 s of CPU at a load of 6.4).
 
 9.2 Model bench cold starts
 ---------------------------
 
 The model bench runs a cold start at every N from 10 to 16 with the logic under
 Icarus, around the plant it measures at the corner (schematic blocks). The table
-gives its cold starts with the present logic, from one ``signoff sim`` run of the
-bench at each corner.
+gives its cold starts with the SSA's wait, from one ``signoff sim`` run of the
+bench at each corner. The plant's SSA settles with the default time constant of
+0.3 µs, so every cold start reads it settled after the wait and two windows.
 
 .. list-table::
    :header-rows: 1
@@ -794,20 +959,25 @@ bench at each corner.
    * - ss_125c
      - 0 of 7
      - 2, 2, 3, 3, 3, 3, 3
-     - +0.4 to +3.9 % at G = 0.033 to 0.064; 18 593 to 21 533 cycles
+     - −0.5 to +4.1 % at G = 0.032 to 0.064; 21 993 to 24 612 cycles
    * - ss_m40c
      - 0 of 7
      - 1, 2, 2, 2, 3, 3, 3
-     - −0.7 to +3.6 % at G = 0.075 to 0.122; 18 125 to 21 483 cycles
+     - +0.8 to +4.1 % at G = 0.074 to 0.119; 20 644 to 24 234 cycles
    * - tt_25c
      - 0 of 7
      - 0, 0, 1, 1, 1, 2, 2
-     - +0.3 to +3.5 % at G = 0.079 to 0.113; 17 729 to 20 433 cycles
+     - +0.6 to +4.2 % at G = 0.079 to 0.117; 19 621 to 22 583 cycles
    * - ff_m40c
      - 0 of 7
      - 0 at every N
-     - +0.3 to +4.5 % at G = 0.256 to 0.527; 16 294 to 17 805 cycles
+     - +0.7 to +3.4 % at G = 0.245 to 0.558; 19 882 to 21 526 cycles
    * - ff_125c
      - 0 of 7
      - 0, 0, 0, 0, 0, 0, 1
-     - −1.1 to +3.5 % at G = 0.097 to 0.210; 16 890 to 18 809 cycles
+     - +0.7 to +3.3 % at G = 0.101 to 0.216; 20 048 to 21 965 cycles
+
+At tt_25c the bench's cold starts took 76.7 s of CPU with the wait (19 621 to
+22 583 cycles) against 69.2 s without it (16 641 to 19 909 cycles), and the whole
+bench 338.8 s against 340.4 s, at loads of 5.5 and 1.1 to 4.6 on an eight-core
+machine.
