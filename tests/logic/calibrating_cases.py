@@ -8,8 +8,8 @@ import cocotb
 from model.registers import SSA_WAIT_CYCLES
 from tests.logic import measure, plant as plants
 from tests.logic.harness import (ADDR_N, ADDR_SHUNT_EN, PARK, PROBE_FINE, STEP_BAND, STEP_START,
-                                 STEP_TRACK, STEP_WAIT, Loop, check, check_result, check_waits,
-                                 recalibrates, report, reset, unknown_after_reset)
+                                 STEP_TRACK, STEP_WAIT, Loop, check, check_waits, recalibrates,
+                                 report, reset, unknown_after_reset)
 
 CALIBRATION_CYCLES = 40000
 
