@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import spice
+from model import band_rule
 
 CODE_MAX       = 8191
 ROWS           = 31
@@ -19,7 +20,6 @@ FINES          = 7
 BANDS          = 4
 REFERENCE_GHZ  = 0.3125
 DIVIDERS       = range(10, 17)
-BAND_MARGIN    = 1.05
 CODE_TOLERANCE = 1e-3
 SEARCH_RUNS    = 4
 LOCK_RUNS      = 1
@@ -50,6 +50,18 @@ LINE_EDGE_PS   = 20
 # over 10 %, so they take a 4 ps step. At tt_25c band 0 code 0 that read
 # 1.93640 GHz in 22 s of CPU against 1.93561 GHz in 85 s at 1 ps.
 EDGE_STEP_PS   = 4.0
+
+# Band search's probe codes are read from the corner's static estimate, and
+# settled where the estimate's count lies within PROBE_GUARD counts of a
+# threshold (or its frequency within the same share of a target), since the
+# estimate's floors of bands other than the lock band are extrapolated and
+# ran up to 3.7 % off. A settled probe takes a 2 ps step: at tt_25c band 2's
+# top code read 88 ppm under the 1 ps reading (0.006 counts) in 0.6 of the
+# CPU time. Each run's guess is the estimate cut to a share, since a run
+# sized too fast ends short.
+PROBE_GUARD    = 5.0
+PROBE_STEP_PS  = 2.0
+PROBE_GUESS    = {"top": 0.95, "floor": 0.90}
 
 # KLU took 18 % less CPU in a 3 ns drift run, but under the planted
 # replica-length fault its first time point failed at ff_m40c (band0). A run
@@ -98,16 +110,6 @@ def overlap_pct(edges):
         span = min(high_a - low_a, high_b - low_b)
         least = min(least, (high_a - low_b) / span * 100)
     return least
-
-
-def choose_band(edges, f_target_ghz, margin=BAND_MARGIN):
-    """Slowest band holding the target with margin at both ends, so it sits high in the codes."""
-    if not f_target_ghz > 0:
-        raise ValueError(f"target {f_target_ghz} GHz")
-    for band, (low, high) in enumerate(edges):
-        if low * margin <= f_target_ghz <= high / margin:
-            return band
-    raise ValueError(f"no band holds {f_target_ghz} GHz with margin {margin}: {edges}")
 
 
 def interpolate_code(points, f_target_ghz, base=BASE_CODES):
@@ -482,11 +484,10 @@ def band_edges(corner, workdir, max_step_ps=1.0):
              dco_frequency(CODE_MAX, band, corner, workdir, max_step_ps)) for band in range(BANDS)]
 
 
-def find_code(f_target_ghz, corner="tt_25c", workdir="/tmp/kavrel/dco/runs", band=None,
-              runs=SEARCH_RUNS):
-    """Band and code nearest a target frequency, by a short interpolating search."""
-    if band is None:
-        band = choose_band(band_edges(corner, workdir), f_target_ghz)
+def find_code(f_target_ghz, band, corner="tt_25c", workdir="/tmp/kavrel/dco/runs", runs=SEARCH_RUNS):
+    """Code of a band nearest a target frequency, by a short interpolating search."""
+    if band not in range(BANDS):
+        raise ValueError(f"band {band!r} outside 0..{BANDS - 1}")
     dco_frequency(0, band, corner, workdir)
     dco_frequency(CODE_MAX, band, corner, workdir)
     for _ in range(runs):
@@ -534,17 +535,6 @@ def startup(band, start, corner, workdir, code=CODE_MAX, max_step_ps=1.0):
     values = spice.figures(log)
     _require(values, ("swing", "vring_avg"), name)
     return values["swing"], values["vring_avg"]
-
-
-def lock_point(divider, corner, workdir):
-    """Lock band, code, drop and fine step for one divider, from single runs."""
-    target = divider * REFERENCE_GHZ
-    band = choose_band(band_edges(corner, workdir), target)
-    band, code = find_code(target, corner, workdir, band=band, runs=LOCK_RUNS)
-    column = min(code - code % 8, CODE_MAX - FINES)
-    low, high = dco_pair(column, column + FINES, band, corner, workdir)
-    return {"band": band, "code": code, "f_ghz": _known(corner, band)[code], "drop": low["drop"],
-            "power_mw": low["power_mw"], "fine_step_pct": step_pct(low["f_ghz"], high["f_ghz"], FINES)}
 
 
 # ---------------------------------------------------------------------------
@@ -661,47 +651,140 @@ def row_step_figures(corner, workdir, points, vg):
     return results
 
 
-def lock_band(edges, ceilings_hz, f_target_hz, margin=BAND_MARGIN):
-    """Slowest band whose ceiling clears the target by the margin and whose code 0 lies under it by the margin."""
-    if not f_target_hz > 0:
-        raise ValueError(f"target {f_target_hz} Hz")
-    for band in range(len(edges)):
-        if band in ceilings_hz and edges[band][0] * 1e9 * margin <= f_target_hz <= ceilings_hz[band] / margin:
-            return band
-    raise ValueError(f"no band holds {f_target_hz / 1e9:.4f} GHz with margin {margin} under its ceiling")
+class ProbeReadings:
+    """Each band's frequency at band search's top or floor code, settled where it lies near a threshold.
+
+    The rule reads it through [band] for the divider set in n_div, and the
+    drift runs through near(band, f_hz) against a target. A value is the
+    estimate's until some use lies within PROBE_GUARD counts of its
+    threshold, and from then on the settled reading's.
+    """
+
+    def __init__(self, corner, workdir, which, estimates):
+        if which not in PROBE_GUESS:
+            raise ValueError(f"unknown probe {which!r}")
+        self.corner, self.workdir, self.which, self.estimates = corner, Path(workdir), which, estimates
+        self.search = band_rule.search_constants()
+        self.readings = {}
+        self.n_div = None
+
+    def code(self, band):
+        floor, top = self.search.codes(band)
+        return top if self.which == "top" else floor
+
+    def threshold_hz(self, n_div):
+        counts = self.search.top_count if self.which == "top" else self.search.bottom_count
+        return counts / band_rule.count(1.0, n_div, self.search)
+
+    def settled(self, band):
+        from bench import settle
+        if band not in self.readings:
+            guess = PROBE_GUESS[self.which] * self.estimates[band]
+            self.readings[band] = settle.settled_codes(self.corner, self.workdir, band, [self.code(band)],
+                                                       first_windows=settle.SEARCH_WINDOWS, f_guess_hz=guess,
+                                                       max_step_ps=PROBE_STEP_PS)[0]
+        return self.readings[band]["f_hz"]
+
+    def near(self, band, f_hz):
+        """The band's frequency, settled where the estimate lies within the guard of f_hz."""
+        if band not in range(BANDS):
+            raise KeyError(band)
+        if band in self.readings:
+            return self.readings[band]["f_hz"]
+        estimate = self.estimates[band]
+        guard = PROBE_GUARD / self.search.top_count
+        return self.settled(band) if abs(estimate / f_hz - 1) <= guard else estimate
+
+    def __getitem__(self, band):
+        if self.n_div is None:
+            raise ValueError("a divider must be set before the rule reads a probe")
+        return self.near(band, self.threshold_hz(self.n_div))
+
+    def source(self, band):
+        return "settled" if band in self.readings else "estimate"
+
+
+def holds_target(tops, floors, band, lowest, f_target_hz):
+    """Whether a band's legal codes hold a target, from its probe frequencies.
+
+    A band above lowest, the band band search takes for the target, runs
+    faster at its top code than lowest does, so only its floor is read.
+    """
+    if band > lowest:
+        return floors.near(band, f_target_hz) <= f_target_hz
+    return tops.near(band, f_target_hz) >= f_target_hz and floors.near(band, f_target_hz) <= f_target_hz
+
+
+def band_order(edges):
+    """Refuse band edges that do not rise with the band at both ends of the codes."""
+    for band, (below, above) in enumerate(zip(edges, edges[1:])):
+        if not (above[0] > below[0] and above[1] > below[1]):
+            raise ValueError(f"band {band + 1} does not run faster than band {band} at both ends: {edges}")
 
 
 def lock_estimates(corner, workdir, edges):
-    """Static estimate of the corner, and each divider's band, code and VRING from its curves."""
+    """Static estimate of the corner, band search's choice on settled probe readings, and each divider's point.
+
+    Every divider takes the band that band search selects from the settled
+    frequencies at its probe codes, and the code and VRING of the estimate's
+    curve of that band.
+    """
     from bench import estimate as static, settle
     found = settle.lock_estimate(corner, workdir, 5.0e9)
     ceilings = {band: settle.ceiling_of(found, band) for band in found["ceilings"]}
     ceilings_hz = {band: found["ceilings"][band]["f_hz"] for band in ceilings}
-    points = {}
+
+    search = band_rule.search_constants()
+    estimates = {which: static.Probes(found["network"], found["curves"], which) for which in PROBE_GUESS}
+    tops, floors = (ProbeReadings(corner, Path(workdir) / "probes", which, estimates[which]) for which in PROBE_GUESS)
+    points, choices = {}, {}
     for divider in DIVIDERS:
         target = divider * REFERENCE_GHZ * 1e9
-        band = lock_band(edges, ceilings_hz, target)
-        point = static.lock_point(found["network"], found["curves"][band], band, target)
-        points[divider] = {"band": band, "code": int(round(point["code"])), "vring_v": point["vring"],
-                           "f_hz": target}
-    return found, ceilings, ceilings_hz, points
+        tops.n_div = floors.n_div = divider
+        choice = band_rule.select(divider, tops, floors)
+        if choice.band is None:
+            raise ValueError(f"band search finds no band for N = {divider} on the settled probe readings")
+        point = static.lock_point(found["network"], found["curves"][choice.band], choice.band, target)
+        code = int(round(point["code"]))
+        floor, top = search.codes(choice.band)
+        if not floor <= code <= top:
+            raise ValueError(f"N = {divider}: code {code} of band {choice.band} lies outside its legal codes"
+                             f" {floor} to {top}")
+        points[divider] = {"band": choice.band, "code": code, "vring_v": point["vring"], "f_hz": target}
+        choices[divider] = choice
+    return found, ceilings, ceilings_hz, points, choices, (tops, floors)
 
 
 def lock_rows(corner, workdir, edges):
-    """Band ceilings, each N's row steps at its lock code, and the drift after settling at 5 GHz."""
+    """Band search's choice, each N's row steps at its lock code, and the drift after settling at 5 GHz."""
     from bench import settle
     name = settle.corner_name(corner)
-    found, ceilings, ceilings_hz, points = lock_estimates(corner, Path(workdir), edges)
+    band_order(edges)
+    found, ceilings, ceilings_hz, points, choices, (tops, floors) = lock_estimates(corner, Path(workdir), edges)
     for band in sorted(ceilings):
         print(f"band{band}_ceiling_code = {ceilings[band]}")
         print(f"band{band}_ceiling_ghz = {ceilings_hz[band] / 1e9:.4f}")
 
-    # drift at the 5 GHz code of every band that reaches it under its ceiling
+    # band search at every N, and the estimate's own choice at N = 16 that
+    # the settled search of the other benches starts from
+    for divider in sorted(choices, reverse=True):
+        for figure, value in band_rule.figures(choices[divider], f"n{divider}_").items():
+            print(f"{figure} = {value:.4g}" if isinstance(value, float) else f"{figure} = {value}")
+    print(f"n16_estimate_band = {found['band']}")
+    band_rule.check(choices[16], found["band"])
+
+    # frequency plan: top band's top code at N = 16, bottom band's floor at N = 10
+    tops.n_div, floors.n_div = 16, 10
+    print(f"top_margin_counts = {band_rule.top_margin(tops[BANDS - 1], 16):.3f}")
+    print(f"bottom_margin_counts = {band_rule.floor_margin(floors[0], 10):.3f}")
+
+    # drift at the 5 GHz code of every band whose legal codes hold it
+    lowest = points[16]["band"]
     drifts, settled = [], {}
-    for band in sorted(ceilings):
-        if not edges[band][0] * 1e9 * BAND_MARGIN <= 5.0e9 <= ceilings_hz[band] / BAND_MARGIN:
+    for band in range(BANDS):
+        if not holds_target(tops, floors, band, lowest, 5.0e9):
             continue
-        if band == points[16]["band"]:
+        if band == lowest:
             code = points[16]["code"]
         else:
             from bench import estimate as static
@@ -715,8 +798,13 @@ def lock_rows(corner, workdir, edges):
         print(f"drift_b{band}_drop_v = {reading['drop_v']:.4f}")
         print(f"drift_b{band}_ppm = {reading['drift_ppm']:.1f}")
         drifts.append(reading["drift_ppm"])
+    for which, probes in (("top", tops), ("floor", floors)):
+        for band in range(BANDS):
+            value = probes.readings[band]["f_hz"] if band in probes.readings else probes.estimates[band]
+            print(f"band{band}_probe_{which}_ghz = {value / 1e9:.5f}")
+            print(f"band{band}_probe_{which}_settled = {int(probes.source(band) == 'settled')}")
     if not drifts:
-        raise ValueError("no band reaches 5 GHz under its ceiling")
+        raise ValueError("no band's legal codes hold 5 GHz")
     print(f"settle_drift_ppm = {max(abs(value) for value in drifts):.1f}")
 
     # row steps at each divider's lock code; the settled 5 GHz run gives

@@ -13,7 +13,7 @@ from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import dco, noise, spice  # noqa: E402
-from model import calibration  # noqa: E402
+from model import band_rule, calibration, measure  # noqa: E402
 
 F_TARGET_HZ    = 5.0e9
 
@@ -30,6 +30,11 @@ EXTRAPOLATED   = 0.6
 
 # frequency against band 3's at a fixed VRING, band 0 to band 3 (dco bench, tt_25c)
 BAND_RATIOS    = (0.50, 0.60, 0.77, 1.0)
+
+# slow supply change, DCR and shunt copies at held VRING levels with the
+# supply swept this far either way, in steps of SUPPLY_GRID of VDD
+SUPPLY_SPAN    = 0.20
+SUPPLY_GRID    = 0.005
 
 # DCR network sweep, VRING from half of VDD to VDD less 0.08 V
 SWEEP_LOW      = 0.50
@@ -236,12 +241,93 @@ def lock_point(network, curve, band, f_target_hz):
     return {"band": band, "vring": float(v), "code": code, "kdco_hz": float(k_dco), "f_hz": float(curve.f(v))}
 
 
-def slowest_band(ceiling_hz, f_target_hz, margin=dco.BAND_MARGIN):
-    """Slowest band whose frequency at its ceiling clears the target by the margin."""
-    for band in sorted(ceiling_hz):
-        if ceiling_hz[band] >= margin * f_target_hz:
-            return band
-    raise EstimateError(f"no band reaches {f_target_hz / 1e9:.3f} GHz x {margin} at a {DROP_MIN_V} V drop")
+class Probes:
+    """Frequencies of the bands at band search's top or floor code, each solved when first read."""
+
+    def __init__(self, network, curves, which, search=None):
+        if which not in ("top", "floor"):
+            raise EstimateError(f"unknown probe {which!r}")
+        self.network, self.curves, self.which = network, curves, which
+        self.search = search or band_rule.search_constants()
+        self.values = {}
+
+    def __getitem__(self, band):
+        if band not in self.values:
+            if band not in self.curves:
+                raise KeyError(band)
+            floor, top = self.search.codes(band)
+            curve = self.curves[band]
+            self.values[band] = float(curve.f(settled_vring(self.network, curve, top if self.which == "top" else floor)))
+        return self.values[band]
+
+
+def rule_choice(network, curves, f_target_hz):
+    """Band search's choice for a target on the estimate's curves, with the probe frequencies it read."""
+    tops, floors = Probes(network, curves, "top"), Probes(network, curves, "floor")
+    try:
+        choice = band_rule.select(band_rule.target_n(f_target_hz), tops, floors)
+    except band_rule.BandRuleError as error:
+        raise EstimateError(str(error)) from error
+    return {"choice": choice, "top_hz": dict(tops.values), "floor_hz": dict(floors.values)}
+
+
+def follow_limit(deltas, balance, direction):
+    """Smallest supply change one way at which a code's current balance changes sign.
+
+    deltas are supply changes as fractions of VDD, rising and holding 0.
+    balance is the code's network current less what the ring needs at the
+    target, each at its own delta. A code's current rises with the supply, so
+    going up (direction 1) the floor code must start short of the need, and
+    going down (direction -1) the top code must start over it. Where the
+    balance keeps its sign over the sweep the change is beyond the span, and
+    None is returned.
+    """
+    deltas = np.asarray(deltas, float)
+    balance = np.asarray(balance, float)
+    if deltas.ndim != 1 or deltas.shape != balance.shape or deltas.size < 3:
+        raise EstimateError(f"{deltas.size} supply points for {balance.size} balances")
+    if not np.all(np.isfinite(deltas)) or not np.all(np.isfinite(balance)) or np.any(np.diff(deltas) <= 0):
+        raise EstimateError("supply points must rise and balances be finite")
+    if direction not in (1, -1):
+        raise EstimateError(f"direction must be 1 or -1, not {direction!r}")
+    zero = np.flatnonzero(np.isclose(deltas, 0.0, atol=1e-9))
+    if zero.size != 1:
+        raise EstimateError("the supply sweep must hold the corner's own supply")
+    start = int(zero[0])
+    sign = np.sign(balance[start])
+    if sign == 0:
+        return 0.0
+    if sign == direction:
+        raise EstimateError(f"the code's current already {'exceeds' if sign > 0 else 'falls short of'} the"
+                            " ring's need at the corner's supply, so the target lies outside the codes")
+    indices = range(start, deltas.size) if direction > 0 else range(start, -1, -1)
+    previous = start
+    for index in indices:
+        if np.sign(balance[index]) != sign:
+            a, b = balance[previous], balance[index]
+            delta = deltas[previous] + (deltas[index] - deltas[previous]) * a / (a - b)
+            return float(abs(delta))
+        previous = index
+    return None
+
+
+def static_sensitivity(dnet_ddelta, dnet_dv, ring_current, dring_dv, f_log_slope, held_current, held_frequency):
+    """Settled DCO change in % per % of supply at one code, from the DC balance at its VRING.
+
+    The supply change delta is a fraction of VDD. dnet_ddelta and dnet_dv are
+    the network current's slopes against delta at a held VRING and against
+    VRING, ring_current and dring_dv the ring's current and slope, f_log_slope
+    the ring's d(ln f)/dV, and held_current and held_frequency the ring's own
+    relative changes per unit delta at a held VRING.
+    """
+    values = [dnet_ddelta, dnet_dv, ring_current, dring_dv, f_log_slope, held_current, held_frequency]
+    if any(isinstance(v, bool) or not isinstance(v, (int, float, np.floating)) or not np.isfinite(v)
+           for v in values):
+        raise EstimateError(f"static sensitivity needs finite numbers, not {values}")
+    if not dring_dv - dnet_dv > 0:
+        raise EstimateError("VRING has no stable balance: the ring's slope does not exceed the network's")
+    dv_ddelta = (dnet_ddelta - held_current * ring_current) / (dring_dv - dnet_dv)
+    return float(f_log_slope * dv_ddelta + held_frequency)
 
 
 # ===========================================================================
@@ -263,6 +349,67 @@ def network_sweep(corner, workdir, text):
     table = noise.dc_currents(corner, Path(workdir) / "network_dc", text, codes, sweep)
     fine = table[codes.index(pair[1])] - table[codes.index(pair[0])]
     return Network(grid, sweep, [table[codes.index(c)] for c in grid], fine_current=fine)
+
+
+def supply_deck(corner, text, codes, vrings, span=SUPPLY_SPAN, grid=SUPPLY_GRID):
+    """DCR, shunt and SSA copies at each code into one VRING, held at each level while the supply is swept.
+
+    Every node has its own operating point at each supply, the SSA's slow
+    replica loop with the rest, since a DC sweep holds no node. Each line's
+    kit inverter takes its input from the swept supply or ground, as the
+    logic drives it.
+    """
+    found = noise.ports(text, ["dcr", "shunt", "ssa"])
+    vdd = spice.corner(corner)["vdd"]
+    steps = int(round(span / grid))
+    lines = ["* DCR, shunt and SSA copies at held VRING levels, supply swept", spice.header(corner), text, "",
+             "Vsup   vdd    0  {vdd}",
+             f"Vring  vring  0  {vrings[0]:.6f}",
+             "Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R", ""]
+    for copy, code in enumerate(codes):
+        nets = {"vdd": "vdd", "vss": "0", "vring": f"vr{copy}", "vg": f"vg{copy}", "en": "en"}
+        for line, on in noise.code_levels(code, found).items():
+            nets[line] = f"l{copy}_{line}"
+            lines.append(f"Xd{copy}_{line} 0 vdd {'vdd' if on else '0'} l{copy}_{line} INVx1_ASAP7_75t_R")
+        lines += [dco.instance(f"Xdcr{copy}", "dcr", found["dcr"], nets),
+                  dco.instance(f"Xssa{copy}", "ssa", found["ssa"], nets),
+                  dco.instance(f"Xshunt{copy}", "shunt", found["shunt"], nets),
+                  f"Vamm{copy} vr{copy} vring 0", ""]
+
+    probes = " ".join(f"i(vamm{copy})" for copy in range(len(codes)))
+    lines += [".control", "set wr_vecnames"]
+    for level, vring in enumerate(vrings):
+        lines += [f"alter vring dc = {vring:.6f}",
+                  f"dc vsup {vdd * (1 - steps * grid):.6f} {vdd * (1 + steps * grid):.6f} {vdd * grid:.7f}",
+                  f"wrdata supply_{level}.txt {probes}", "destroy all"]
+    lines += ["echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def supply_currents(corner, workdir, text, codes, vrings):
+    """Supply changes (fractions of VDD), and each level's network current of every code against them."""
+    codes, vrings = list(codes), list(vrings)
+    if not codes or not vrings:
+        raise EstimateError("the supply sweep needs codes and VRING levels")
+    spice.run(supply_deck(corner, text, codes, vrings), workdir, "supply")
+    vdd = spice.corner(corner)["vdd"]
+    deltas, tables = None, []
+    for level in range(len(vrings)):
+        sweep, waves = measure.read_wrdata(Path(workdir) / f"supply_{level}.txt")
+        names = {name.lower(): name for name in waves}
+        table = {}
+        for copy, code in enumerate(codes):
+            key = names.get(f"i(vamm{copy})") or names.get(f"vamm{copy}#branch")
+            if key is None:
+                raise EstimateError(f"supply_{level}.txt holds no current of code {code}")
+            table[code] = np.asarray(waves[key], float)
+        level_deltas = np.round(np.asarray(sweep, float) / vdd - 1, 9)
+        if deltas is None:
+            deltas = level_deltas
+        elif level_deltas.shape != deltas.shape or not np.allclose(level_deltas, deltas, atol=1e-9):
+            raise EstimateError(f"supply_{level}.txt swept other supplies")
+        tables.append(table)
+    return deltas, tables
 
 
 def band_runs(corner, workdir, text, bands, f_target_hz=F_TARGET_HZ):
@@ -314,8 +461,12 @@ def lock_estimate(corner, workdir, f_target_hz=F_TARGET_HZ, band=None, text=None
     runs = band_runs(corner, workdir, text, range(dco.BANDS) if band is None else [band], f_target_hz)
     curves = {b: RingCurve(points) for b, points in runs.items()}
     ceilings = {b: band_ceiling(network, curves[b], vdd) for b in sorted(curves)}
-    if band is None:
-        band = slowest_band({b: c["f_hz"] for b, c in ceilings.items()}, f_target_hz)
+    choose = band is None
+    if choose:
+        choice = rule_choice(network, curves, f_target_hz)["choice"]
+        if choice.band is None:
+            raise EstimateError(f"band search finds no band for {f_target_hz / 1e9:.4f} GHz on the estimate's curves")
+        band = choice.band
 
     # Lock band refitted with points at the first estimate and just under code
     # 0's VRING. Levels held only about the ceiling left the bottom of the
@@ -331,10 +482,18 @@ def lock_estimate(corner, workdir, f_target_hz=F_TARGET_HZ, band=None, text=None
         if other != band:
             curves[other] = RingCurve(runs[other], reference=curves[band])
     ceilings = {b: band_ceiling(network, curves[b], vdd) for b in sorted(curves)}
+
+    # The lock band's refitted curve must leave band search's choice standing.
+    rule = None
+    if choose:
+        rule = rule_choice(network, curves, f_target_hz)
+        if band not in rule["choice"].legal:
+            raise EstimateError(f"band {band} left band search's choice {rule['choice'].legal}"
+                                " once its curve was refitted")
     return {"corner": spice.corner(corner)["name"], "band": band, "code": point["code"],
             "code_int": int(round(point["code"])), "vring_v": point["vring"], "kdco_hz": point["kdco_hz"],
             "f_hz": point["f_hz"], "ceilings": ceilings, "first_code": first["code"],
-            "network": network, "curves": curves, "runs": runs, "slopes": slopes}
+            "network": network, "curves": curves, "runs": runs, "slopes": slopes, "rule": rule}
 
 
 def report(estimate):
@@ -342,6 +501,10 @@ def report(estimate):
     keys = ("corner", "band", "code", "code_int", "first_code", "vring_v", "kdco_hz", "f_hz")
     figures = {key: estimate[key] for key in keys}
     figures["ceilings"] = {str(band): ceiling for band, ceiling in estimate["ceilings"].items()}
+    if estimate.get("rule") is not None:
+        figures["rule_legal"] = list(estimate["rule"]["choice"].legal)
+        figures["probe_top_hz"] = {str(band): f for band, f in estimate["rule"]["top_hz"].items()}
+        figures["probe_floor_hz"] = {str(band): f for band, f in estimate["rule"]["floor_hz"].items()}
     return figures
 
 

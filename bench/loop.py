@@ -742,16 +742,17 @@ def oscillator_fit(corner, workdir, args):
                 "vring": result["vring"], "source": "dco bench at the given code"}
 
     # The held passes set the preset code on the whole deck, so the first
-    # guess comes from the ring's curves and the DCR network's DC currents.
+    # guess comes from the ring's curves and the DCR network's DC currents,
+    # in the band that band search selects on them.
     from bench import model, noise
-    from model import calibration
+    from model import band_rule, calibration
     try:
         _, point = model.lock_points(corner["name"], Path(workdir) / "dc", noise.netlist(), {})
     except (model.ModelBenchError, calibration.CalibrationError, noise.BenchError, ValueError) as error:
         raise LoopError(f"no DC estimate of the 5 GHz code: {error}") from error
     return {"band": int(point["band"]), "code": int(point["code"]), "f_hz": float(point["f_hz"]),
             "kdco_hz": args.kdco or float(point["kdco_hz"]), "vring": float(point["vring"]),
-            "source": "DC estimate"}
+            "rule": band_rule.figures(point["rules"][16], "n16_"), "source": "DC estimate"}
 
 
 def tdc_fit(corner_name, workdir, nominal=False, options=""):
@@ -939,6 +940,8 @@ def main():
         print(f"# first guess from the {fit['source']}; TDC thresholds {fit['tdc_source']};"
               f" behavioural groups: {','.join(sorted(behavioural)) or 'none'}")
         report("band", fit["band"])
+        for name, value in fit.get("rule", {}).items():
+            report(name, value)
         report("fit_code", fit["code"])
         report("fit_f_ghz", fit["f_hz"] / 1e9)
         report("kdco_mhz", fit["kdco_hz"] / 1e6)

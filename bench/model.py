@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import dco, estimate, noise, spice, tdc  # noqa: E402
-from model import calibration, jitter, measure, zdomain  # noqa: E402
+from model import band_rule, calibration, jitter, measure, zdomain  # noqa: E402
 
 ROOT           = spice.ROOT
 
@@ -126,7 +126,11 @@ def tdc_curve(corner, workdir):
 # ===========================================================================
 
 def lock_points(corner, workdir, text, figures):
-    """Band, VRING, code and k_dco at every N from the ring's curves and the DCR network."""
+    """Band, VRING, code and k_dco at every N from the ring's curves and the DCR network.
+
+    Each N takes the band that band search selects on these curves, and its
+    code must lie within that band's legal codes.
+    """
     vdd = spice.corner(corner)["vdd"]
 
     # network, every band about its ceiling, and the DC lock estimate
@@ -142,15 +146,33 @@ def lock_points(corner, workdir, text, figures):
     base, up, supply = slopes["base"], slopes["up"], slopes["supply"]
     ring = lock["curves"]
 
-    codes = estimate.row_codes()
+    # The plant's curves pass through band search's probe codes, so that the
+    # logic counts the frequencies that the rule reads.
+    search = band_rule.search_constants()
+    probes = {search.floor_code, *search.top_codes}
+    codes = sorted(set(estimate.row_codes()) | probes)
     curves = {b: [float(ring[b].f(estimate.settled_vring(network, ring[b], c))) for c in codes]
               for b in sorted(ring)}
     edges = [(curves[b][0] / 1e9, curves[b][-1] / 1e9) for b in sorted(ring)]
-    results = {16: estimate.lock_point(network, ring[band16], band16, F_TARGET_HZ)}
+
+    rules, results = {}, {}
     for n_div in DIVIDERS:
-        if n_div != 16:
-            band = dco.choose_band(edges, n_div * F_REF / 1e9)
-            results[n_div] = estimate.lock_point(network, ring[band], band, n_div * F_REF)
+        rules[n_div] = estimate.rule_choice(network, ring, n_div * F_REF)
+        choice = rules[n_div]["choice"]
+        band = band16 if n_div == 16 else choice.band
+        if band is None:
+            raise ModelBenchError(f"band search finds no band for N = {n_div} on the corner's curves")
+        band_rule.check(choice, band)
+        results[n_div] = estimate.lock_point(network, ring[band], band, n_div * F_REF)
+        floor, top = search.codes(band)
+        if not floor <= results[n_div]["code"] <= top:
+            raise ModelBenchError(f"N = {n_div}: code {results[n_div]['code']:.0f} of band {band} lies outside"
+                                  f" its legal codes {floor} to {top}")
+        figures.update(band_rule.figures(choice, f"n{n_div}_"))
+    for band in sorted(ring):
+        floor, top = search.codes(band)
+        figures[f"band{band}_probe_top_ghz"] = curves[band][codes.index(top)] / 1e9
+        figures[f"band{band}_probe_floor_ghz"] = curves[band][codes.index(floor)] / 1e9
 
     local = {"band": band16, "vring": results[16]["vring"], "f_hz": results[16]["f_hz"],
              "i_ring": float(ring[band16].i(results[16]["vring"])),
@@ -158,7 +180,9 @@ def lock_points(corner, workdir, text, figures):
              "g_ring": (up["i_ring"] - base["i_ring"]) / estimate.DELTA_V,
              "df_dvdd_held": (supply["f_hz"] - base["f_hz"]) / (estimate.SUPPLY_STEP * vdd),
              "kdco_hz": results[16]["kdco_hz"], "code": int(round(results[16]["code"])),
-             "curves": {"codes": codes, "f_hz": [curves[b] for b in sorted(curves)]}}
+             "curves": {"codes": codes, "f_hz": [curves[b] for b in sorted(curves)]},
+             "rules": {n_div: rule["choice"] for n_div, rule in rules.items()},
+             "network": network, "ring": ring, "slopes": slopes}
     for band, (f_low, f_high) in enumerate(edges):
         figures[f"band{band}_low_ghz"], figures[f"band{band}_high_ghz"] = f_low, f_high
     return results, local
@@ -180,6 +204,66 @@ def settled_check(corner, workdir, band, code, k_dco):
     if abs(error) > TOLERANCE_PPM:
         raise ModelBenchError(f"code {code} settles {error:+.0f} ppm from {F_TARGET_HZ / 1e9:.3f} GHz")
     return code, reading, error
+
+
+# ===========================================================================
+# Slow supply change
+# ===========================================================================
+
+def slow_supply(corner, workdir, text, points, local, figures):
+    """Largest slow supply change each way that every N's calibrated loop follows inside its band's legal codes.
+
+    The shunt cancels nothing at DC, so the loop must move its code as the
+    supply drifts. The limit at each N is where the band's floor code (supply
+    up) or top code (supply down) itself runs at the target, every node at
+    its own operating point. The ring's own small change with VDD at a held
+    VRING is taken from the estimate's supply point and applied to every band.
+    """
+    search = band_rule.search_constants()
+    network, ring, slopes = local["network"], local["ring"], local["slopes"]
+    base, supply = slopes["base"], slopes["supply"]
+    held_frequency = (supply["f_hz"] / base["f_hz"] - 1) / estimate.SUPPLY_STEP
+    held_current = (supply["i_ring"] / base["i_ring"] - 1) / estimate.SUPPLY_STEP
+
+    order = sorted(points)
+    codes = sorted({search.floor_code, local["code"]} | {search.codes(points[n]["band"])[1] for n in order})
+    deltas, tables = estimate.supply_currents(corner, Path(workdir) / "supply_dc", text, codes,
+                                              [points[n]["vring"] for n in order])
+    span = 100 * float(min(-deltas[0], deltas[-1]))
+
+    limits = {"up": {}, "down": {}}
+    for level, n_div in enumerate(order):
+        point = points[n_div]
+        curve, v = ring[point["band"]], point["vring"]
+        f_log_slope = float(curve.f_slope(v) / curve.f(v))
+
+        # VRING moves with the held ring's own supply term to keep the target
+        dv = -held_frequency * deltas / f_log_slope
+        need = float(curve.i(v)) * (1 + held_current * deltas) + float(curve.i_slope(v)) * dv
+        floor, top = search.codes(point["band"])
+        for side, code, direction in (("up", floor, 1), ("down", top, -1)):
+            have = tables[level][code] + network.slope_v(code, v) * dv
+            try:
+                found = estimate.follow_limit(deltas, have - need, direction)
+            except estimate.EstimateError as error:
+                raise ModelBenchError(f"N = {n_div}, band {point['band']}, {side}: {error}") from None
+            limits[side][n_div] = span if found is None else 100 * found
+            figures[f"n{n_div}_slow_supply_{side}_pct"] = limits[side][n_div]
+
+    for side in ("up", "down"):
+        worst = min(order, key=lambda n_div: (limits[side][n_div], n_div))
+        figures[f"slow_supply_{side}_pct"] = limits[side][worst]
+        figures[f"slow_supply_{side}_n"] = worst
+        figures[f"slow_supply_{side}_beyond_span"] = int(limits[side][worst] >= span)
+
+    # static sensitivity at the N = 16 code, from the supply points 1 % either way
+    level, code, v = order.index(16), local["code"], points[16]["vring"]
+    curve = ring[points[16]["band"]]
+    current = np.interp([-estimate.SUPPLY_STEP, estimate.SUPPLY_STEP], deltas, tables[level][code])
+    figures["static_sensitivity"] = estimate.static_sensitivity(
+        float(current[1] - current[0]) / (2 * estimate.SUPPLY_STEP), network.slope_v(code, v), float(curve.i(v)),
+        float(curve.i_slope(v)), float(curve.f_slope(v) / curve.f(v)), held_current, held_frequency)
+    figures["slow_supply_span_pct"] = span
 
 
 # ===========================================================================
@@ -315,7 +399,9 @@ def cold_starts(workdir, local, lsb_mean, thresholds, figures):
     (workdir / "plant.json").write_text(json.dumps(plant, indent=1))
 
     results = workdir / "results.xml"
+    summary = workdir / "summary.json"
     results.unlink(missing_ok=True)
+    summary.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=logic.rtl_sources(), hdl_toplevel="kavrel_logic", parameters={"CALIBRATE": 1},
                  build_args=["-Wall", "-Wno-timescale"], build_dir=workdir, timescale=("1ps", "1ps"),
@@ -329,6 +415,31 @@ def cold_starts(workdir, local, lsb_mean, thresholds, figures):
     if len(cases) != len(DIVIDERS):
         raise ModelBenchError(f"{len(cases)} cold starts ran, {len(DIVIDERS)} expected")
     figures["cold_start_failures"] = sum(not passed for passed in cases.values())
+    searched = searched_bands(summary)
+    misses = []
+    for n_div in DIVIDERS:
+        figures[f"n{n_div}_search_band"] = searched[n_div]
+        try:
+            band_rule.check(local["rules"][n_div], None if searched[n_div] == -1 else searched[n_div])
+        except band_rule.BandRuleError as error:
+            misses.append(str(error))
+    figures["band_rule_misses"] = len(misses)
+    return misses
+
+
+def searched_bands(path):
+    """Band that each cold start's band search took, -1 where it failed, from the cases' summary."""
+    try:
+        summary = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ModelBenchError(f"no readable cold-start summary: {error}") from None
+    bands = {}
+    for n_div in DIVIDERS:
+        value = summary.get(f"n{n_div}_search_band") if isinstance(summary, dict) else None
+        if isinstance(value, bool) or not isinstance(value, int) or value not in range(-1, band_rule.BANDS):
+            raise ModelBenchError(f"the cold start at N = {n_div} left no band search result ({value!r})")
+        bands[n_div] = value
+    return bands
 
 
 # ===========================================================================
@@ -345,6 +456,10 @@ def measure_corner(corner, workdir, figures, cpu, settled=False):
     figures["k_vring_ghz_per_v"] = local["k_vring"] / 1e9
     figures["g_ring_ms"] = local["g_ring"] * 1e3
     cpu["dco"] = cpu_seconds() - started
+
+    started = cpu_seconds()
+    slow_supply(corner, workdir, text, points, local, figures)
+    cpu["slow_supply"] = cpu_seconds() - started
 
     # The settled reading of the whole DCO deck checks the code that the
     # curves give. It takes two to four minutes of CPU, so it is run on request.
@@ -369,7 +484,7 @@ def measure_corner(corner, workdir, figures, cpu, settled=False):
     loops = loop_at_every_n(points, lsb_mean, lsb_central, figures)
 
     started = cpu_seconds()
-    cold_starts(Path(workdir) / "cold_start", local, lsb_mean, thresholds, figures)
+    misses = cold_starts(Path(workdir) / "cold_start", local, lsb_mean, thresholds, figures)
     cpu["cold_start"] = cpu_seconds() - started
 
     started = cpu_seconds()
@@ -379,6 +494,10 @@ def measure_corner(corner, workdir, figures, cpu, settled=False):
     started = cpu_seconds()
     ripple(corner, workdir, text, local, loops[16], figures)
     cpu["ripple"] = cpu_seconds() - started
+
+    # Band search on the corner's plant must take a band the rule allows.
+    if misses:
+        raise ModelBenchError("band search on the corner's plant left the rule: " + "; ".join(misses))
 
 
 def main(argv=None):
@@ -394,7 +513,8 @@ def main(argv=None):
     status = 0
     try:
         measure_corner(args.corner, workdir, figures, cpu, settled=args.settled_check)
-    except (spice.SimulationError, ModelBenchError, estimate.EstimateError, calibration.CalibrationError, jitter.JitterError,
+    except (spice.SimulationError, ModelBenchError, estimate.EstimateError, band_rule.BandRuleError,
+            calibration.CalibrationError, jitter.JitterError,
             measure.MeasurementError, zdomain.LoopError, noise.BenchError, KeyError, ValueError,
             OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

@@ -65,7 +65,6 @@ GUESS_SHARE    = 0.97
 GAIN_SHARE     = 0.95
 DROP_MIN_V     = 0.15
 DROP_SPARE_V   = 0.002
-BAND_MARGIN    = dco.BAND_MARGIN
 BASE_CODES     = dco.BASE_CODES
 CODE_MAX       = dco.CODE_MAX
 FINES          = dco.FINES
@@ -369,7 +368,7 @@ def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None, stri
 
 
 def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS,
-                  strict=True, f_guess_hz=None):
+                  strict=True, f_guess_hz=None, max_step_ps=MAX_STEP_PS):
     """Settled readings of several codes of one band, stepped in one run.
 
     The first code settles from the start and each later one from the step
@@ -379,7 +378,8 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
     the windows a segment, or with strict=False reads None, which suits a
     search that only needs a guide. f_guess_hz sizes the first code's
     segment where a caller knows its frequency better than the band's
-    readings do.
+    readings do. Readings at another step than MAX_STEP_PS are not kept for
+    other callers.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -394,11 +394,13 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
                    for index, code in enumerate(codes)]
         starts, guards, stop = schedule_times(codes, guesses, first_windows, step_windows)
         run = f"steps_{name}_b{band}_c{codes[0]}_n{len(codes)}_w{step_windows}"
+        if max_step_ps != MAX_STEP_PS:
+            run += f"_s{max_step_ps:g}"
         vring = dco._guess_vring(codes[0], name)
 
         def deck(klu):
             return dco.dco_deck(codes[0], band, name, dco._netlist(), stop, start="run", vring_guess=vring,
-                                record=f"{run}.txt", max_step_ps=MAX_STEP_PS, schedule=list(zip(starts, codes)),
+                                record=f"{run}.txt", max_step_ps=max_step_ps, schedule=list(zip(starts, codes)),
                                 klu=klu)
         started = _cpu_seconds()
         try:
@@ -421,7 +423,8 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
             continue
         reading.update(band=band, code=code, drop_v=vdd - reading["vring_v"],
                        power_mw=reading["supply_a"] * vdd * 1e3)
-        _cache.setdefault((name, band, code), reading)
+        if max_step_ps == MAX_STEP_PS:
+            _cache.setdefault((name, band, code), reading)
     return readings
 
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from bench import dco, settle, spice  # noqa: E402
+from model import band_rule  # noqa: E402
 from model import measure as waveform  # noqa: E402
 
 F_TARGET_HZ = 5.0e9
@@ -608,14 +609,22 @@ def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR
     return readings[0], readings[1], {"settled_ns": end * 1e9, "windows": windows}
 
 
+def rule_band(corner, workdir, target=F_TARGET_HZ):
+    """Band search's choice for a target on the corner's static estimate, refused where it finds none."""
+    from bench import estimate
+    found = settle.lock_estimate(spice.corner(corner), Path(workdir) / "settle", F_TARGET_HZ)
+    rule = estimate.rule_choice(found["network"], found["curves"], target)["choice"]
+    if rule.band is None:
+        raise spice.SimulationError(f"band search finds no band for {target / 1e9:.4f} GHz on the estimate")
+    return rule
+
+
 def find_code(corner, workdir, state=None, target=F_TARGET_HZ):
-    """Band, code and run figures of the target, in the slowest band whose top code clears it by the band margin."""
-    for band in range(dco.BANDS):
-        top = dco_runs(corner, workdir, band, CODE_MAX, [(1.0, True, BAND_TIMING)], state)[0]
-        if top["f_hz"] >= dco.BAND_MARGIN * target:
-            break
-    else:
-        raise spice.SimulationError(f"the fastest band tops out at {top['f_hz'] / 1e9:.3f} GHz")
+    """Band, code and run figures of the target, in the band that band search selects on the estimate."""
+    band = rule_band(corner, workdir, target).band
+    top = dco_runs(corner, workdir, band, CODE_MAX, [(1.0, True, BAND_TIMING)], state)[0]
+    if top["f_hz"] < target:
+        raise spice.SimulationError(f"band {band} tops out at {top['f_hz'] / 1e9:.3f} GHz")
     runs = {CODE_MAX: top}
     code = next_code([(CODE_MAX, top["f_hz"])], target)
     for _ in range(SEARCH_RUNS):
@@ -676,6 +685,14 @@ def measure(corner, workdir, at=None):
         settled = settle.lock_code(spice.corner(corner), Path(workdir) / "settle")
         band, code = settled["band"], settled["code"]
         results.update(f_lock_ghz=settled["f_hz"] / 1e9, lock_error_ppm=settled["error_ppm"])
+
+        # the settled code must lie in the legal codes of a band that band search may select
+        rule = rule_band(corner, workdir)
+        results.update(band_rule.figures(rule, "n16_"))
+        band_rule.check(rule, band)
+        floor, top = band_rule.search_constants().codes(band)
+        if not floor <= code <= top:
+            raise settle.SearchError(f"code {code} of band {band} lies outside its legal codes {floor} to {top}")
     else:
         band, code = at
         code_lines(code)

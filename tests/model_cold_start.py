@@ -9,7 +9,8 @@ import cocotb
 
 from tests.logic import plant as plants
 from tests.logic.calibrating_cases import CALIBRATION_CYCLES, report
-from tests.logic.harness import ADDR_N, Loop, check_result, reset, settle_calibration
+from tests.logic.harness import (ADDR_N, STEP_BAND, STEP_CODE, Loop, check_result, record_summary, reset,
+                                 settle_calibration)
 
 
 def corner_plant():
@@ -33,4 +34,15 @@ async def cold_start_at_corner(dut, n_div):
         k_loop, error = check_result(loop, misses)
         dut._log.info(f"N {n_div}: band {loop.cycles[-1].band}, loop gain {k_loop:.3f} LSB a code,"
                       f" gain error {100 * error:+.1f} %, {len(loop.cycles)} cycles")
+    record_summary(f"n{n_div}_search_band", searched_band(loop))
     report(misses)
+
+
+def searched_band(loop):
+    """Band that the first band search took, -1 where it failed and None where it never ended."""
+    for cycle in loop.cycles:
+        if cycle.step == STEP_CODE:
+            return cycle.band
+        if cycle.cal_fail and cycle.step == STEP_BAND:
+            return -1
+    return None

@@ -100,21 +100,6 @@ def test_overlap_rejects_bad_edges(edges):
         dco.overlap_pct(edges)
 
 
-def test_choose_band_takes_the_slowest_band_with_margin():
-    edges = [(2.0, 4.6), (2.4, 5.6), (3.1, 6.9), (4.1, 8.8)]
-    assert dco.choose_band(edges, 3.125) == 0
-    assert dco.choose_band(edges, 5.0) == 1
-    assert dco.choose_band(edges, 5.4) == 2
-    assert dco.choose_band(edges, 8.0) == 3
-
-
-def test_choose_band_raises_outside_every_band():
-    with pytest.raises(ValueError):
-        dco.choose_band([(2.0, 4.6), (2.4, 5.6)], 5.5)
-    with pytest.raises(ValueError):
-        dco.choose_band([(2.0, 4.6)], 0.0)
-
-
 # ---------------------------------------------------------------------------
 # Code interpolation
 # ---------------------------------------------------------------------------
@@ -185,21 +170,6 @@ def test_lock_rows_of_a_code():
     assert dco.lock_rows_of(7055) == [27, 28]
     assert dco.lock_rows_of(100) == [1]
     assert dco.lock_rows_of(8191) == [31]
-
-
-def test_lock_band_takes_the_slowest_band_under_its_ceiling():
-    edges = [(2.0, 4.6), (2.4, 5.6), (3.1, 6.9), (4.1, 8.8)]
-    ceilings = {0: 4.6e9, 1: 5.6e9, 2: 6.9e9, 3: 8.8e9}
-    assert dco.lock_band(edges, ceilings, 3.125e9) == 0
-    assert dco.lock_band(edges, ceilings, 5.0e9) == 1
-    # band 1's ceiling cut to 5.2 GHz moves 5 GHz up a band
-    assert dco.lock_band(edges, {**ceilings, 1: 5.2e9}, 5.0e9) == 2
-    # a band without a ceiling is passed over
-    assert dco.lock_band(edges, {b: c for b, c in ceilings.items() if b != 1}, 5.0e9) == 2
-    with pytest.raises(ValueError):
-        dco.lock_band(edges, ceilings, 9.5e9)
-    with pytest.raises(ValueError):
-        dco.lock_band(edges, ceilings, 0.0)
 
 
 class Network:
@@ -276,28 +246,41 @@ def test_row_step_figures_refuse_a_missing_current(monkeypatch, tmp_path):
 # Settled rows on a stand-in estimate
 # ---------------------------------------------------------------------------
 
-EDGES = [(2.0, 4.6), (2.4, 5.6), (3.1, 6.9), (4.1, 8.8)]
+EDGES  = [(2.0, 4.6), (2.4, 5.6), (3.1, 6.9), (4.1, 8.8)]
+
+# probe frequencies: at N = 16 band 1's top counts 69.1, within 1.5 of 68,
+# so band 1 is band search's band and band 2 is legal too
+TOPS   = {0: 4.0e9, 1: 5.4e9, 2: 6.5e9, 3: 8.0e9}
+FLOORS = {0: 2.05e9, 1: 2.45e9, 2: 3.15e9, 3: 4.15e9}
 
 
 def stand_in_code(band, target):
-    return int(1000 * band + target / 1e6)
+    return int(500 * band + target / 2e6)
 
 
-def fake_rows(monkeypatch, drifts, excess):
+def fake_rows(monkeypatch, drifts, excess, estimate_band=1, code_of=stand_in_code):
     import sys
     import types
     from bench import settle
 
+    search = dco.band_rule.search_constants()
     static = types.ModuleType("bench.estimate")
     static.lock_point = lambda network, curve, band, target: {
-        "code": stand_in_code(band, target) + 0.4, "vring": 0.4 + target / 1e11, "band": band}
+        "code": code_of(band, target) + 0.4, "vring": 0.4 + target / 1e11, "band": band}
+
+    class Probes(dict):
+        def __init__(self, network, curves, which):
+            super().__init__(TOPS if which == "top" else FLOORS)
+
+    static.Probes = Probes
     monkeypatch.setitem(sys.modules, "bench.estimate", static)
     import bench
     monkeypatch.setattr(bench, "estimate", static, raising=False)
     ceilings = {band: {"code_int": 8191 - band, "f_hz": high * 1e9} for band, (_, high) in enumerate(EDGES)}
     monkeypatch.setattr(settle, "lock_estimate", lambda corner, workdir, target, band=None: {
-        "ceilings": ceilings, "network": "network", "curves": {band: f"curve{band}" for band in range(4)}})
-    runs = []
+        "band": estimate_band, "ceilings": ceilings, "network": "network",
+        "curves": {band: f"curve{band}" for band in range(4)}})
+    runs, probes = [], []
 
     def settled_frequency(corner, workdir, band, code, tail_windows=0, first_windows=settle.FIRST_WINDOWS,
                           f_guess_hz=None):
@@ -306,7 +289,17 @@ def fake_rows(monkeypatch, drifts, excess):
         return {"f_hz": 5.0e9 * (1 + 20e-6 * band), "drop_v": 0.2, "vring_v": 0.47, "vg_v": 0.33,
                 "drift_ppm": drifts[band]}
 
+    def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, f_guess_hz=None,
+                      max_step_ps=settle.MAX_STEP_PS):
+        (code,) = codes
+        which = "top" if code == search.top_codes[band] else "floor"
+        assert code == (search.top_codes[band] if which == "top" else search.floor_code)
+        assert f_guess_hz == pytest.approx(dco.PROBE_GUESS[which] * (TOPS if which == "top" else FLOORS)[band])
+        probes.append((which, band, first_windows, max_step_ps))
+        return [{"f_hz": (TOPS if which == "top" else FLOORS)[band]}]
+
     monkeypatch.setattr(settle, "settled_frequency", settled_frequency)
+    monkeypatch.setattr(settle, "settled_codes", settled_codes)
     seen = {}
 
     def row_step_figures(corner, workdir, points, vg):
@@ -315,7 +308,7 @@ def fake_rows(monkeypatch, drifts, excess):
                        "out": None, "error_fine": abs(excess.get(code, 0.0))} for code in points}
 
     monkeypatch.setattr(dco, "row_step_figures", row_step_figures)
-    return runs, seen
+    return runs, seen, probes
 
 
 def printed(capsys):
@@ -326,12 +319,15 @@ def printed(capsys):
     return figures
 
 
+CORNER = {"name": "tt_25c", "vdd": 0.7, "temp": 25.0}
+
+
 @pytest.mark.parametrize("drifts", [{1: 12.0, 2: -80.0, 3: 30.0}, {1: 80.0, 2: -12.0, 3: 30.0}])
-def test_lock_rows_read_drift_in_every_band_reaching_5_ghz(monkeypatch, capsys, tmp_path, drifts):
-    runs, seen = fake_rows(monkeypatch, drifts, {})
-    dco.lock_rows({"name": "tt_25c", "vdd": 0.7, "temp": 25.0}, tmp_path, EDGES)
+def test_lock_rows_read_drift_in_every_band_whose_legal_codes_hold_5_ghz(monkeypatch, capsys, tmp_path, drifts):
+    runs, seen, probes = fake_rows(monkeypatch, drifts, {})
+    dco.lock_rows(CORNER, tmp_path, EDGES)
     figures = printed(capsys)
-    # band 0 tops out under 5.25 GHz, so bands 1 to 3 run, each four windows past settling
+    # band 0's top runs under 5 GHz, so bands 1 to 3 run, each four windows past settling
     assert sorted(band for band, _, _ in runs) == [1, 2, 3]
     assert all(tail == 4 for _, _, tail in runs)
     assert dict((band, code) for band, code, _ in runs) == {band: stand_in_code(band, 5.0e9) for band in (1, 2, 3)}
@@ -339,11 +335,29 @@ def test_lock_rows_read_drift_in_every_band_reaching_5_ghz(monkeypatch, capsys, 
     assert figures["band2_ceiling_code"] == 8189
 
 
+def test_lock_rows_take_band_search_s_band_from_settled_probes(monkeypatch, capsys, tmp_path):
+    runs, seen, probes = fake_rows(monkeypatch, {1: 5.0, 2: 5.0, 3: 5.0}, {})
+    dco.lock_rows(CORNER, tmp_path, EDGES)
+    figures = printed(capsys)
+    assert figures["n16_rule_band"] == 1 and figures["n16_rule_ambiguous"] == 1
+    assert figures["n16_rule_other0_band"] == 2
+    assert figures["n16_rule_margin_counts"] == pytest.approx(64 * 5.4 / 5 - 68, abs=1e-3)
+    assert figures["n10_rule_band"] == 0 and figures["n10_band"] == 0
+    assert figures["n16_estimate_band"] == 1
+    assert figures["band1_probe_top_ghz"] == pytest.approx(5.4)
+    # the frequency plan's margins: band 3's top at N = 16, band 0's floor at N = 10
+    assert figures["top_margin_counts"] == pytest.approx(64 * 8.0 / 5 - 68, abs=1e-3)
+    assert figures["bottom_margin_counts"] == pytest.approx(60 - 64 * 2.05 / 3.125, abs=1e-3)
+    # settled at the 2 ps step, each probe once
+    assert all(step == dco.PROBE_STEP_PS for *_, step in probes)
+    assert len(probes) == len(set(probes))
+
+
 def test_lock_rows_take_the_settled_operating_point_at_n16(monkeypatch, capsys, tmp_path):
     n16 = stand_in_code(1, 5.0e9)
     n10 = stand_in_code(0, 3.125e9)
-    runs, seen = fake_rows(monkeypatch, {1: 5.0, 2: 5.0, 3: 5.0}, {n16: 0.3, n10: -1.7})
-    dco.lock_rows({"name": "tt_25c", "vdd": 0.7, "temp": 25.0}, tmp_path, EDGES)
+    runs, seen, probes = fake_rows(monkeypatch, {1: 5.0, 2: 5.0, 3: 5.0}, {n16: 0.3, n10: -1.7})
+    dco.lock_rows(CORNER, tmp_path, EDGES)
     figures = printed(capsys)
     assert seen["vg"] == 0.33
     assert seen["points"][n16] == 0.47
@@ -353,6 +367,100 @@ def test_lock_rows_take_the_settled_operating_point_at_n16(monkeypatch, capsys, 
     assert figures["row_step_error_fine"] == pytest.approx(1.7)
     assert figures["n16_settled_error_ppm"] == pytest.approx(20.0)
     assert figures["n16_vring_estimate_error_mv"] == pytest.approx((0.45 - 0.47) * 1e3)
+
+
+def test_lock_rows_refuse_an_estimate_band_that_band_search_cannot_take(monkeypatch, capsys, tmp_path):
+    fake_rows(monkeypatch, {1: 5.0, 2: 5.0, 3: 5.0}, {}, estimate_band=3)
+    with pytest.raises(ValueError, match="band 3"):
+        dco.lock_rows(CORNER, tmp_path, EDGES)
+
+
+def test_lock_rows_refuse_a_code_above_the_band_s_top(monkeypatch, capsys, tmp_path):
+    fake_rows(monkeypatch, {1: 5.0, 2: 5.0, 3: 5.0}, {}, code_of=lambda band, target: 6000)
+    with pytest.raises(ValueError, match="legal codes"):
+        dco.lock_rows(CORNER, tmp_path, EDGES)
+
+
+def test_lock_rows_refuse_bands_out_of_order(monkeypatch, capsys, tmp_path):
+    fake_rows(monkeypatch, {1: 5.0, 2: 5.0, 3: 5.0}, {})
+    with pytest.raises(ValueError, match="faster"):
+        dco.lock_rows(CORNER, tmp_path, [(2.0, 4.6), (2.4, 5.6), (2.3, 6.9), (4.1, 8.8)])
+
+
+class Near(dict):
+    """Probe values read through near(), remembering which bands were asked for."""
+
+    def __init__(self, values):
+        super().__init__(values)
+        self.read = set()
+
+    def near(self, band, f_hz):
+        self.read.add(band)
+        return self[band]
+
+
+@pytest.mark.parametrize("lowest", [0, 1, 3])
+def test_holds_target_reads_only_the_floor_above_the_lowest_band(lowest):
+    tops, floors = Near(TOPS), Near(FLOORS)
+    found = [dco.holds_target(tops, floors, band, lowest, 5.0e9) for band in range(4)]
+    assert found == [False, True, True, True]
+    assert tops.read == {band for band in range(4) if band <= lowest}
+
+
+def test_holds_target_in_both_directions_of_the_codes():
+    assert not dco.holds_target(Near({0: 4.9e9}), Near({0: 2.0e9}), 0, 0, 5.0e9)
+    assert not dco.holds_target(Near({0: 9.0e9}), Near({0: 5.1e9}), 0, 0, 5.0e9)
+    assert dco.holds_target(Near({0: 5.1e9}), Near({0: 4.9e9}), 0, 0, 5.0e9)
+
+
+def probe_readings(monkeypatch, tmp_path, estimates, settled, which="top"):
+    from bench import settle
+    runs = []
+
+    def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, f_guess_hz=None,
+                      max_step_ps=settle.MAX_STEP_PS):
+        runs.append((band, codes[0], f_guess_hz, max_step_ps))
+        return [{"f_hz": settled[band]}]
+
+    monkeypatch.setattr(settle, "settled_codes", settled_codes)
+    return dco.ProbeReadings(CORNER, tmp_path, which, estimates), runs
+
+
+def test_probe_far_from_its_threshold_keeps_the_estimate(monkeypatch, tmp_path):
+    # at N = 16 the top threshold is 5.3125 GHz; 6.0 GHz counts 76.8, 8.8 over
+    probes, runs = probe_readings(monkeypatch, tmp_path, {2: 6.0e9}, {2: 5.9e9})
+    probes.n_div = 16
+    assert probes[2] == 6.0e9 and runs == [] and probes.source(2) == "estimate"
+
+
+def test_probe_near_its_threshold_is_read_settled_once(monkeypatch, tmp_path):
+    # 5.6 GHz counts 71.7 at N = 16, within 5 of 68
+    probes, runs = probe_readings(monkeypatch, tmp_path, {1: 5.6e9}, {1: 5.45e9})
+    probes.n_div = 16
+    assert probes[1] == 5.45e9 and probes.source(1) == "settled"
+    assert runs == [(1, 5764, pytest.approx(0.95 * 5.6e9), dco.PROBE_STEP_PS)]
+    # once settled, every later use takes the reading, far or near
+    probes.n_div = 10
+    assert probes[1] == 5.45e9 and len(runs) == 1
+
+
+def test_floor_probe_uses_the_floor_threshold_and_code(monkeypatch, tmp_path):
+    # the floor threshold at N = 10 is 2.9297 GHz; 2.8 GHz counts 57.3, within 5 of 60
+    probes, runs = probe_readings(monkeypatch, tmp_path, {0: 2.8e9, 1: 2.4e9}, {0: 2.85e9, 1: 2.3e9}, "floor")
+    probes.n_div = 10
+    assert probes[0] == 2.85e9 and probes[1] == 2.4e9
+    assert runs == [(0, 132, pytest.approx(0.90 * 2.8e9), dco.PROBE_STEP_PS)]
+
+
+def test_probe_refuses_a_missing_divider_or_band(monkeypatch, tmp_path):
+    probes, runs = probe_readings(monkeypatch, tmp_path, {0: 4.0e9}, {0: 4.0e9})
+    with pytest.raises(ValueError):
+        probes[0]
+    probes.n_div = 16
+    with pytest.raises(KeyError):
+        probes[4]
+    with pytest.raises(ValueError):
+        dco.ProbeReadings(CORNER, tmp_path, "middle", {})
 
 
 def test_row_step_decks_solve_an_operating_point_with_klu(monkeypatch, tmp_path):

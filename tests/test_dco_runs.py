@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_dco_runs.py    dco bench search and gain against a stand-in simulator
 # ---------------------------------------------------------------------------
-import math
 import re
 from pathlib import Path
 
@@ -121,17 +120,16 @@ def test_gain_is_read_in_one_settled_run(monkeypatch, tmp_path):
 
 def test_find_code_lands_on_the_target(fake, tmp_path):
     target = model_ghz(5000, 1)
-    band, code = dco.find_code(target, "tt_25c", tmp_path, band=1)
+    band, code = dco.find_code(target, 1, "tt_25c", tmp_path)
     assert band == 1
     assert abs(model_ghz(code, 1) / target - 1) < dco.CODE_TOLERANCE
 
 
-def test_find_code_chooses_the_slowest_band(fake, tmp_path):
-    # band 1 tops out at 5.2 GHz, inside the 5 % margin of 5.0 GHz but not of 4.5 GHz
-    assert dco.find_code(5.0, "tt_25c", tmp_path)[0] == 2
-    band, code = dco.find_code(4.5, "tt_25c", tmp_path)
-    assert band == 1
-    assert abs(math.log(model_ghz(code, band) / 4.5)) < dco.CODE_TOLERANCE
+def test_find_code_needs_a_band(fake, tmp_path):
+    with pytest.raises(ValueError):
+        dco.find_code(5.0, None, "tt_25c", tmp_path)
+    with pytest.raises(ValueError):
+        dco.find_code(5.0, 4, "tt_25c", tmp_path)
 
 
 def test_row_step_is_measured_across_the_boundary(fake, tmp_path):

@@ -1,6 +1,8 @@
 # -----------------------------------------------------------------------------
 # test_model_bench.py    measurement helpers of the model bench
 # -----------------------------------------------------------------------------
+import json
+
 import numpy as np
 import pytest
 
@@ -53,3 +55,36 @@ def test_cold_starts_refuse_a_plant_without_four_bands(tmp_path):
     local = {"curves": {"codes": [0, 4096, 8191], "f_hz": [[2e9, 3e9, 4e9]] * 3}}
     with pytest.raises(bench.ModelBenchError):
         bench.cold_starts(tmp_path, local, 3e-12, np.arange(7) * 3e-12, {})
+
+
+# -----------------------------------------------------------------------------
+# Band search in the cold starts
+# -----------------------------------------------------------------------------
+
+def test_searched_bands_read_every_divider(tmp_path):
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps({f"n{n}_search_band": (2 if n > 13 else 1) for n in range(10, 17)} | {"n10_search_band": -1}))
+    bands = bench.searched_bands(path)
+    assert bands[16] == 2 and bands[13] == 1 and bands[10] == -1
+
+
+@pytest.mark.parametrize("summary", [
+    {f"n{n}_search_band": 2 for n in range(10, 16)},
+    {f"n{n}_search_band": 2 for n in range(10, 17)} | {"n12_search_band": None},
+    {f"n{n}_search_band": 2 for n in range(10, 17)} | {"n12_search_band": 4},
+    {f"n{n}_search_band": 2 for n in range(10, 17)} | {"n12_search_band": "2"},
+    [2, 2, 2],
+])
+def test_searched_bands_refuse_a_missing_or_garbled_summary(tmp_path, summary):
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps(summary))
+    with pytest.raises(bench.ModelBenchError):
+        bench.searched_bands(path)
+
+
+def test_searched_bands_refuse_an_absent_or_cut_file(tmp_path):
+    with pytest.raises(bench.ModelBenchError):
+        bench.searched_bands(tmp_path / "none.json")
+    (tmp_path / "cut.json").write_text('{"n10_search_band": 1, ')
+    with pytest.raises(bench.ModelBenchError):
+        bench.searched_bands(tmp_path / "cut.json")

@@ -1,6 +1,9 @@
 # -----------------------------------------------------------------------------
 # test_model_estimate.py    pure steps of the DC lock estimate
 # -----------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -146,13 +149,42 @@ def test_ceiling_refuses_a_rising_or_short_or_garbled_curve():
 # Band choice
 # -----------------------------------------------------------------------------
 
-def test_slowest_band_that_clears_the_margin():
-    ceilings = {0: 3.0e9, 1: 5.1e9, 2: 5.3e9, 3: 7.0e9}
-    assert estimate.slowest_band(ceilings, 5e9) == 2
-    assert estimate.slowest_band({3: 7.0e9, 2: 5.3e9, 1: 5.1e9, 0: 3.0e9}, 5e9) == 2
-    assert estimate.slowest_band(ceilings, 4.5e9) == 1
+class ScaledRing(LinearRing):
+    def __init__(self, scale):
+        self.scale = scale
+
+    def f(self, v):
+        return self.scale * super().f(v)
+
+
+SCALES = (0.5, 0.62, 0.8, 1.0)
+
+
+def test_rule_choice_on_known_curves():
+    # Top code 5764: 1 mA + 5.764 mA - 20 mS dV = 4 mA + 40 mS dV, so dV = 2.764 mA / 60 mS
+    # and band b runs scale * 5 GHz * exp(10 dV) = scale * 7.926 GHz (counts 50.7, 62.9, 81.2 at N = 16).
+    # Floor code 132: dV = -2.868 mA / 60 mS, scale * 3.100 GHz.
+    curves = {band: ScaledRing(scale) for band, scale in enumerate(SCALES)}
+    top = 5e9 * np.exp(10 * 2.764e-3 / 0.06)
+    floor = 5e9 * np.exp(-10 * 2.868e-3 / 0.06)
+    rule = estimate.rule_choice(linear_network(), curves, 5e9)
+    assert rule["choice"].band == 2 and rule["choice"].legal == (2,)
+    assert sorted(rule["top_hz"]) == [0, 1, 2] and sorted(rule["floor_hz"]) == [2]
+    assert rule["top_hz"][1] == pytest.approx(0.62 * top, rel=1e-4)
+    assert rule["floor_hz"][2] == pytest.approx(0.8 * floor, rel=1e-4)
+    assert rule["choice"].top_counts[1] == pytest.approx(64 * 0.62 * top / 5e9, rel=1e-4)
+
+    low = estimate.rule_choice(linear_network(), curves, 3.125e9)
+    assert low["choice"].band == 0
+    assert low["floor_hz"][0] == pytest.approx(0.5 * floor, rel=1e-4)
+
+
+def test_rule_choice_refuses_a_target_off_the_reference_grid_or_a_missing_band():
+    curves = {band: ScaledRing(scale) for band, scale in enumerate(SCALES)}
     with pytest.raises(estimate.EstimateError):
-        estimate.slowest_band(ceilings, 6.9e9)
+        estimate.rule_choice(linear_network(), curves, 4.9e9)
+    with pytest.raises(estimate.EstimateError):
+        estimate.rule_choice(linear_network(), {0: curves[0], 2: curves[2]}, 5e9)
 
 
 def test_estimate_refuses_a_band_that_does_not_exist(tmp_path):
@@ -259,3 +291,131 @@ def test_other_band_takes_the_reference_shape_through_its_points():
         assert curve.f(v) == pytest.approx(0.5 * reference.f(v), rel=1e-9)
         assert curve.i(v) == pytest.approx(0.8 * reference.i(v), rel=1e-9)
         assert curve.f_slope(v) == pytest.approx(0.5 * reference.f_slope(v), rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Slow supply change
+# -----------------------------------------------------------------------------
+
+DELTAS = np.round(np.arange(-0.2, 0.2001, 0.005), 9)
+
+
+def test_follow_limit_up_finds_where_the_floor_code_reaches_the_need():
+    # 1 mA short at the corner's supply, gaining 10 mA per unit of supply change: +10 %
+    balance = -1e-3 + 10e-3 * DELTAS
+    assert estimate.follow_limit(DELTAS, balance, 1) == pytest.approx(0.10, abs=1e-9)
+
+
+def test_follow_limit_down_finds_where_the_top_code_falls_to_the_need():
+    # 0.3 mA over, losing 10 mA per unit: -3 %
+    balance = 0.3e-3 + 10e-3 * DELTAS
+    assert estimate.follow_limit(DELTAS, balance, -1) == pytest.approx(0.03, abs=1e-9)
+
+
+def test_follow_limit_interpolates_between_grid_points_and_takes_the_first_crossing():
+    balance = -1e-3 + 10e-3 * DELTAS + 0.2 * DELTAS ** 2
+    exact = (-10e-3 + np.sqrt(1e-4 + 0.8e-3)) / 0.4
+    assert estimate.follow_limit(DELTAS, balance, 1) == pytest.approx(exact, rel=2e-3)
+    # a balance that turns back crosses at its first change of sign
+    back = np.where(DELTAS < 0.1, -1e-3 + 20e-3 * DELTAS, 1e-3 - 20e-3 * (DELTAS - 0.1))
+    assert estimate.follow_limit(DELTAS, back, 1) == pytest.approx(0.05, abs=1e-9)
+
+
+def test_follow_limit_beyond_the_span_is_none():
+    assert estimate.follow_limit(DELTAS, -1e-3 + 1e-3 * DELTAS, 1) is None
+    assert estimate.follow_limit(DELTAS, 1e-3 + 1e-3 * DELTAS, -1) is None
+
+
+def test_follow_limit_refuses_a_code_outside_the_band_s_codes():
+    # a floor code already over the need, or a top code already under it
+    with pytest.raises(estimate.EstimateError):
+        estimate.follow_limit(DELTAS, 1e-3 + 10e-3 * DELTAS, 1)
+    with pytest.raises(estimate.EstimateError):
+        estimate.follow_limit(DELTAS, -1e-3 + 10e-3 * DELTAS, -1)
+
+
+@pytest.mark.parametrize("deltas, balance, direction", [
+    (DELTAS[:2], -np.ones(2), 1),
+    (DELTAS, -np.ones(DELTAS.size - 1), 1),
+    (DELTAS[::-1], -np.ones(DELTAS.size), 1),
+    (DELTAS + 0.001, -np.ones(DELTAS.size), 1),
+    (DELTAS, np.where(DELTAS > 0.1, np.nan, -1.0), 1),
+    (DELTAS, -np.ones(DELTAS.size), 0),
+])
+def test_follow_limit_refuses_a_garbled_sweep(deltas, balance, direction):
+    with pytest.raises(estimate.EstimateError):
+        estimate.follow_limit(deltas, balance, direction)
+
+
+def test_static_sensitivity_of_a_known_balance():
+    # network +20 mA a unit of supply, -20 mS against VRING; ring 4 mA, 40 mS, d ln f/dV 10/V,
+    # no held term: dV = 20 mA / 60 mS = 1/3 V a unit, so 3.33 %/%
+    value = estimate.static_sensitivity(20e-3, -0.02, 4e-3, 0.04, 10.0, 0.0, 0.0)
+    assert value == pytest.approx(10 / 3, rel=1e-9)
+    # the ring's own current rising with supply takes VRING down, its own frequency term adds
+    held = estimate.static_sensitivity(20e-3, -0.02, 4e-3, 0.04, 10.0, 0.5, 0.1)
+    assert held == pytest.approx(10 * (20e-3 - 0.5 * 4e-3) / 0.06 + 0.1, rel=1e-9)
+    # a sign error in the network slope shows
+    assert estimate.static_sensitivity(-20e-3, -0.02, 4e-3, 0.04, 10.0, 0.0, 0.0) == pytest.approx(-10 / 3)
+
+
+def test_static_sensitivity_refuses_garbled_or_unstable_inputs():
+    with pytest.raises(estimate.EstimateError):
+        estimate.static_sensitivity(20e-3, 0.05, 4e-3, 0.04, 10.0, 0.0, 0.0)
+    with pytest.raises(estimate.EstimateError):
+        estimate.static_sensitivity(np.nan, -0.02, 4e-3, 0.04, 10.0, 0.0, 0.0)
+    with pytest.raises(estimate.EstimateError):
+        estimate.static_sensitivity(20e-3, -0.02, None, 0.04, 10.0, 0.0, 0.0)
+
+
+SUPPLY_NETLIST = (".subckt dcr vdd vring " + " ".join(dco.line_levels(0)) + "\n.ends\n"
+                  ".subckt shunt vring vg en vss " + " ".join(dco.line_levels(0)) + "\n.ends\n"
+                  ".subckt ssa vdd vg en vss\n.ends\n")
+
+
+def test_supply_deck_holds_vring_and_sweeps_the_supply():
+    deck = estimate.supply_deck("tt_25c", SUPPLY_NETLIST, [132, 5764], [0.45, 0.48])
+    assert "Vring  vring  0  0.450000" in deck
+    assert deck.count("alter vring dc") == 2 and "alter vring dc = 0.480000" in deck
+    assert re.search(r"^dc vsup 0\.560000 0\.840000 0\.0035000$", deck, re.M)
+    assert deck.count("Xdcr") == 2 and deck.count("Xssa") == 2 and deck.count("Vamm") == 2
+    # code 132 turns on 16 column lines and 4 fine lines, their inverters driven from the swept supply
+    assert len(re.findall(r"^Xd0_col_n\d+ 0 vdd vdd ", deck, re.M)) == 16
+    assert len(re.findall(r"^Xd0_fine_n\d+ 0 vdd vdd ", deck, re.M)) == 4
+    assert len(re.findall(r"^Xd1_row_n\d+ 0 vdd vdd ", deck, re.M)) == 22
+    assert "rshunt" not in deck
+
+
+def test_supply_currents_read_every_level(monkeypatch, tmp_path):
+    from bench import spice
+
+    def run(deck, workdir, name="deck", expect_end=True):
+        workdir = Path(workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        for level in range(2):
+            rows = ["v-sweep i(vamm0) v-sweep i(vamm1)"]
+            for delta in DELTAS:
+                vdd = 0.7 * (1 + delta)
+                rows.append(f"{vdd:.6e} {1e-3 * (1 + level) + delta:.6e} {vdd:.6e} {2e-3 + delta:.6e}")
+            (workdir / f"supply_{level}.txt").write_text("\n".join(rows) + "\n")
+        return "run_done\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    deltas, tables = estimate.supply_currents("tt_25c", tmp_path, SUPPLY_NETLIST, [132, 5764], [0.45, 0.48])
+    assert deltas == pytest.approx(DELTAS, abs=1e-9)
+    assert tables[1][132][DELTAS.size // 2] == pytest.approx(2e-3)
+    assert tables[0][5764][-1] == pytest.approx(2e-3 + 0.2)
+
+
+def test_supply_currents_refuse_a_missing_code(monkeypatch, tmp_path):
+    from bench import spice
+
+    def run(deck, workdir, name="deck", expect_end=True):
+        workdir = Path(workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / "supply_0.txt").write_text("v-sweep i(vamm0)\n0.7 1e-3\n0.71 2e-3\n")
+        return "run_done\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(estimate.EstimateError):
+        estimate.supply_currents("tt_25c", tmp_path, SUPPLY_NETLIST, [132, 5764], [0.45])

@@ -107,7 +107,13 @@ def test_row_step_deck_refuses_netlist_without_shunt(monkeypatch):
 # Judged codes
 # ---------------------------------------------------------------------------
 
-def fake_measure(monkeypatch, lock_code, sensitivities):
+# band search's probes on a stand-in estimate: band 1's top counts 59.4 at
+# N = 16 and band 2's 76.1, so band search takes band 2
+TOPS   = {0: 3.93e9, 1: 4.642e9, 2: 5.946e9, 3: 8.13e9}
+FLOORS = {0: 2.0e9, 1: 2.37e9, 2: 3.09e9, 3: 4.12e9}
+
+
+def fake_measure(monkeypatch, lock_code, sensitivities, band=2):
     points = []
 
     def fake_point(corner, workdir, band, code, state, shunt_off=False):
@@ -118,32 +124,49 @@ def fake_measure(monkeypatch, lock_code, sensitivities):
 
     monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"hold": 0.334, "p": 0.167})
     monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir: {
-        "band": 1, "code": lock_code, "f_hz": 5.001e9, "error_ppm": 200.0})
+        "band": band, "code": lock_code, "f_hz": 5.001e9, "error_ppm": 200.0})
+    monkeypatch.setattr(supply, "rule_band", lambda corner, workdir, target=5e9: supply.band_rule.select(
+        supply.band_rule.target_n(target), TOPS, FLOORS))
     monkeypatch.setattr(supply, "supply_point", fake_point)
     return points
 
 
 def test_measure_judges_the_worst_of_the_row(monkeypatch, tmp_path):
-    points = fake_measure(monkeypatch, 7038, {7038: 0.03, 6912: -0.09, 7167: 0.05})
+    points = fake_measure(monkeypatch, 3400, {3400: 0.03, 3328: -0.09, 3583: 0.05})
     results = supply.measure("tt_25c", tmp_path)
-    assert points == [(1, 7038, True), (1, 6912, False), (1, 7167, False)]
+    assert points == [(2, 3400, True), (2, 3328, False), (2, 3583, False)]
     assert results["sensitivity"] == pytest.approx(0.09)
     assert results["sensitivity_code"] == pytest.approx(0.03)
     assert results["first_sensitivity"] == pytest.approx(-0.09)
-    assert (results["first_code"], results["last_code"]) == (6912, 7167)
+    assert (results["first_code"], results["last_code"]) == (3328, 3583)
     assert results["f_lock_ghz"] == pytest.approx(5.001)
+    assert results["n16_rule_band"] == 2 and results["n16_rule_ambiguous"] == 0
 
 
 def test_measure_worst_at_the_last_column(monkeypatch, tmp_path):
-    fake_measure(monkeypatch, 7038, {7038: 0.03, 6912: 0.05, 7167: 0.16})
+    fake_measure(monkeypatch, 3400, {3400: 0.03, 3328: 0.05, 3583: 0.16})
     assert supply.measure("tt_25c", tmp_path)["sensitivity"] == pytest.approx(0.16)
 
 
 def test_measure_runs_a_row_end_once(monkeypatch, tmp_path):
-    points = fake_measure(monkeypatch, 6912, {6912: 0.04, 7167: 0.02})
+    points = fake_measure(monkeypatch, 3328, {3328: 0.04, 3583: 0.02})
     results = supply.measure("tt_25c", tmp_path)
-    assert points == [(1, 6912, True), (1, 7167, False)]
+    assert points == [(2, 3328, True), (2, 3583, False)]
     assert results["sensitivity"] == pytest.approx(0.04)
+
+
+def test_measure_refuses_a_band_that_band_search_does_not_take(monkeypatch, tmp_path):
+    points = fake_measure(monkeypatch, 3400, {3400: 0.03}, band=1)
+    with pytest.raises(supply.band_rule.BandRuleError, match="band 1"):
+        supply.measure("tt_25c", tmp_path)
+    assert points == []
+
+
+def test_measure_refuses_a_code_above_the_band_s_top(monkeypatch, tmp_path):
+    points = fake_measure(monkeypatch, 7038, {7038: 0.03}, band=2)
+    with pytest.raises(supply.settle.SearchError, match="legal codes"):
+        supply.measure("tt_25c", tmp_path)
+    assert points == []
 
 
 # ---------------------------------------------------------------------------

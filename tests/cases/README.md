@@ -7,3 +7,5 @@ run_monitor_tb.sv drives the co-simulation wrapper under Icarus with TDC codes h
 The logic_results files are cocotb results in the form that bench/logic.py reads: one with a passed, a failed and an errored case, one with no case, and one cut off in the middle of an element. logic_tuning_garbled.json is a tuning table whose band 2 has its codes out of order, which the logic bench's plant must refuse. All four were written by hand.
 
 loop_held_no_operating_point.log and loop_held_step_stop.log are excerpts of two ngspice logs of the loop bench's held deck (ngspice 45, schematic deck at ss_m40c and ff_m40c): the first ends in a failed operating point, the second in a transient that stopped because its time step became too small. They test the bench's reading of which of the two stopped a held pass.
+
+band_rule/ holds three stub modules of the logic (kavrel_logic, sequencer and band_search), written by hand, with which the band rule's reader of the logic is tested: the top shortens the window through the sequencer, the sequencer passes the window and floor down, one ceiling is written in hex and one unsized, and one override is an expression that the reader cannot evaluate and does not need.
