@@ -88,3 +88,84 @@ def test_searched_bands_refuse_an_absent_or_cut_file(tmp_path):
     (tmp_path / "cut.json").write_text('{"n10_search_band": 1, ')
     with pytest.raises(bench.ModelBenchError):
         bench.searched_bands(tmp_path / "cut.json")
+
+
+# -----------------------------------------------------------------------------
+# Slow supply change on a known network
+# -----------------------------------------------------------------------------
+
+class LinearNetwork:
+    # I = 1 mA + 1 uA a code - 20 mS (V - 0.5) + 30 mA a unit of supply change
+    def current(self, code, v, delta=0.0):
+        return 1e-3 + 1e-6 * code - 0.02 * (v - 0.5) + 0.03 * delta
+
+    def slope_v(self, code, v):
+        return -0.02
+
+
+class ScaledRing:
+    # I = 4 mA + 40 mS (V - 0.5), f = scale * 5 GHz * exp(10 (V - 0.5))
+    def __init__(self, scale):
+        self.scale = scale
+
+    def f(self, v):
+        return self.scale * 5e9 * np.exp(10 * (v - 0.5))
+
+    def f_slope(self, v):
+        return 10 * self.f(v)
+
+    def i(self, v):
+        return 4e-3 + 0.04 * (v - 0.5)
+
+    def i_slope(self, v):
+        return 0.04
+
+
+def test_slow_supply_limits_of_a_known_network(monkeypatch, tmp_path):
+    network = LinearNetwork()
+    deltas = np.round(np.arange(-0.2, 0.2001, 0.005), 9)
+
+    def supply_currents(corner, workdir, text, codes, vrings):
+        return deltas, [{code: network.current(code, v, deltas) for code in codes} for v in vrings]
+
+    monkeypatch.setattr(bench.estimate, "supply_currents", supply_currents)
+    ring = {2: ScaledRing(0.8), 3: ScaledRing(1.0)}
+    v16, v10 = 0.5 + np.log(1.25) / 10, 0.5 + np.log(0.625) / 10
+    points = {16: {"band": 2, "vring": v16}, 10: {"band": 3, "vring": v10}}
+    local = {"network": network, "ring": ring, "code": 3000,
+             "slopes": {"base": {"f_hz": 5e9, "i_ring": 4e-3}, "supply": {"f_hz": 5e9, "i_ring": 4e-3}}}
+    figures = {}
+    bench.slow_supply("tt_25c", tmp_path, "", points, local, figures)
+
+    # N = 16, band 2: floor code 132 reaches the ring's need 14.0 % up, top code 5764 falls to it 4.75 % down
+    need16 = ring[2].i(v16)
+    up16 = (need16 - network.current(132, v16)) / 0.03
+    down16 = (network.current(5764, v16) - need16) / 0.03
+    assert figures["n16_slow_supply_up_pct"] == pytest.approx(100 * up16, abs=1e-6)
+    assert figures["n16_slow_supply_down_pct"] == pytest.approx(100 * down16, abs=1e-6)
+    assert 100 * up16 == pytest.approx(14.02, abs=0.01) and 100 * down16 == pytest.approx(4.75, abs=0.01)
+
+    # N = 10, band 3: 0.16 % up, and beyond the 20 % span down
+    up10 = (ring[3].i(v10) - network.current(132, v10)) / 0.03
+    assert figures["n10_slow_supply_up_pct"] == pytest.approx(100 * up10, abs=1e-6)
+    assert figures["n10_slow_supply_down_pct"] == pytest.approx(20.0)
+    assert figures["slow_supply_up_pct"] == pytest.approx(100 * up10) and figures["slow_supply_up_n"] == 10
+    assert figures["slow_supply_down_pct"] == pytest.approx(100 * down16) and figures["slow_supply_down_n"] == 16
+    assert figures["slow_supply_up_beyond_span"] == 0 and figures["slow_supply_down_beyond_span"] == 0
+
+    # static: 30 mA a unit over 60 mS is 0.5 V a unit, times 10 /V
+    assert figures["static_sensitivity"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_slow_supply_refuses_a_lock_code_outside_its_band(monkeypatch, tmp_path):
+    network = LinearNetwork()
+    deltas = np.round(np.arange(-0.2, 0.2001, 0.005), 9)
+    monkeypatch.setattr(bench.estimate, "supply_currents", lambda corner, workdir, text, codes, vrings: (
+        deltas, [{code: network.current(code, v, deltas) for code in codes} for v in vrings]))
+    # band 0's ring needs more than its top code gives at the corner's supply
+    ring = {0: ScaledRing(0.3)}
+    v = 0.5 + np.log(1 / 0.3) / 10
+    local = {"network": network, "ring": ring, "code": 9000,
+             "slopes": {"base": {"f_hz": 5e9, "i_ring": 4e-3}, "supply": {"f_hz": 5e9, "i_ring": 4e-3}}}
+    with pytest.raises(bench.ModelBenchError, match="N = 16"):
+        bench.slow_supply("tt_25c", tmp_path, "", {16: {"band": 0, "vring": v}}, local, {})

@@ -27,9 +27,11 @@ The settled deck (bench/settle.py, shared by the supply, model and loop benches)
 
 Several codes of one band can be read in one run by stepping the code through PWL-driven line inverters. Each later code is read in 0.5 ns windows after a guard of 0.3 ns when only fine lines switch, 2 ns when a column line switches and 4 ns when a row line switches, because the switched gate charge of the DCR and shunt cells disturbs VRING and the SSA's output.
 
-The settled rows start from the static lock estimate of the corner (bench/estimate.py), which balances the DCR and shunt network's DC current against the ring's current at held VRING levels. It gives every band's ceiling code, the highest code whose DCR drop is at least 0.15 V, and the code and VRING at each divider's target in the slowest band whose code 0 lies under the target and whose ceiling lies over it, both by the band margin of 1.05.
+The settled rows start from the static lock estimate of the corner (bench/estimate.py), which balances the DCR and shunt network's DC current against the ring's current at held VRING levels. It gives every band's drop ceiling, the highest code whose DCR drop is at least 0.15 V, and the code and VRING at each divider's target in any band.
 
-The drift after settling is read in every band that reaches 5 GHz under its ceiling, from one settled run at the estimate's 5 GHz code that runs on for four windows after the two that agree. The run in the band of N = 16 also gives the settled VRING and vg of that lock code.
+Each divider works in the band that band search selects. Band search runs a band only at its two probe codes, the floor K = 132 and the top K = 5764 (bands 0 to 2) or 6828 (band 3), and the band rule (model/band_rule.py) takes its window, thresholds and probe codes from the logic itself. The bench reads each probe's frequency from the estimate, and settled at a 2 ps step where the estimated count lies within 5 counts of its threshold, or the frequency within 5/68 of a target it is compared with, because the estimate's floors of bands other than its lock band are extrapolated. A count within 1.5 of its threshold may read either side with outq's phase, so both bands are legal there and the bench prints both. The bench fails when the estimate's band for N = 16, where the other benches' settled search starts, is not one that band search may select on these readings, or when a divider's code lies outside its band's probe codes.
+
+The drift after settling is read in every band whose probe codes hold 5 GHz, from one settled run at the estimate's 5 GHz code that runs on for four windows after the two that agree. The run in the band of N = 16 also gives the settled VRING and vg of that lock code.
 
 The row steps are read at DC at the settled operating point, not in transient. The ring sees the DCR and the shunt only through VRING, so the net current that the DCR and shunt copies deliver into a held VRING at one operating point gives each step. For every lock code the bench holds the codes 256r − 9, 256r − 8, 256r − 1 and 256r about the step into its row r, and the same about the step out of it, at the code's VRING, with vg at its settled value. N = 16 takes the settled VRING of its run, and the other dividers the estimate's. The column step and the row step each turn seven fine cells off, so both are taken in fine codes from the current of those seven cells. A transient check at tt_25c agreed within its resolution of half a fine code (doc/notes/dco-row-step-dc.md).
 
@@ -43,8 +45,13 @@ The bench prints the following figures.
 | overlap_min_pct | Least overlap of adjacent bands, in % of the narrower span, each band from code 0 to code 8191 |
 | startup_swing_min | Differential swing over VRING after a start from the alternating state, band 0, code 8191 |
 | bandB_ceiling_code, bandB_ceiling_ghz | Highest code of band B whose DCR drop is at least 0.15 V, and its frequency, from the estimate |
+| bandB_probe_top_ghz, bandB_probe_floor_ghz | Band B at band search's top and floor codes; bandB_probe_top_settled and bandB_probe_floor_settled are 1 for a settled reading, 0 for the estimate's |
+| nN_rule_band, nN_rule_margin_counts | Band that band search selects for divider N (−1 for none), and the least distance of a count on its path from its threshold |
+| nN_rule_ambiguous, nN_rule_other0_band | 1 where a count lies within 1.5 of its threshold, and the other legal outcome there |
+| n16_estimate_band | Band of the estimate's N = 16 point, which must be legal under the rule |
+| top_margin_counts, bottom_margin_counts | Counts by which band 3's top code clears 68 at N = 16, and band 0's floor code stays under 60 at N = 10 |
 | drift_bB_code, drift_bB_f_ghz, drift_bB_drop_v | The estimate's 5 GHz code of band B, its settled frequency and its DCR drop |
-| settle_drift_ppm | Largest frequency change over the 4 ns after settling, over drift_bB_ppm of every band that reaches 5 GHz |
+| settle_drift_ppm | Largest frequency change over the 4 ns after settling, over drift_bB_ppm of every band whose probe codes hold 5 GHz |
 | n16_settled_error_ppm, n16_vring_estimate_error_mv | Settled frequency error of the N = 16 code, and the estimate's VRING less the settled VRING there |
 | nN_band, nN_code, nN_vring_v | Band, code and VRING of divider N |
 | nN_row_into_fine, nN_column_into_fine, nN_row_out_fine, nN_column_out_fine | Row step and column step into the lock code's row and out of it, in fine codes, at DC |
