@@ -155,7 +155,8 @@ def lock_points(corner, workdir, text, figures):
               for b in sorted(ring)}
     edges = [(curves[b][0] / 1e9, curves[b][-1] / 1e9) for b in sorted(ring)]
 
-    rules, results = {}, {}
+    # every N in band search's band, and in each other band it may take
+    rules, results, legal = {}, {}, {}
     for n_div in DIVIDERS:
         rules[n_div] = estimate.rule_choice(network, ring, n_div * F_REF)
         choice = rules[n_div]["choice"]
@@ -163,11 +164,13 @@ def lock_points(corner, workdir, text, figures):
         if band is None:
             raise ModelBenchError(f"band search finds no band for N = {n_div} on the corner's curves")
         band_rule.check(choice, band)
-        results[n_div] = estimate.lock_point(network, ring[band], band, n_div * F_REF)
-        floor, top = search.codes(band)
-        if not floor <= results[n_div]["code"] <= top:
-            raise ModelBenchError(f"N = {n_div}: code {results[n_div]['code']:.0f} of band {band} lies outside"
-                                  f" its legal codes {floor} to {top}")
+        for other in [band] + [b for b in choice.legal if b not in (None, band)]:
+            legal[n_div, other] = estimate.lock_point(network, ring[other], other, n_div * F_REF)
+            floor, top = search.codes(other)
+            if not floor <= legal[n_div, other]["code"] <= top:
+                raise ModelBenchError(f"N = {n_div}: code {legal[n_div, other]['code']:.0f} of band {other} lies"
+                                      f" outside its legal codes {floor} to {top}")
+        results[n_div] = legal[n_div, band]
         figures.update(band_rule.figures(choice, f"n{n_div}_"))
     for band in sorted(ring):
         floor, top = search.codes(band)
@@ -181,7 +184,7 @@ def lock_points(corner, workdir, text, figures):
              "df_dvdd_held": (supply["f_hz"] - base["f_hz"]) / (estimate.SUPPLY_STEP * vdd),
              "kdco_hz": results[16]["kdco_hz"], "code": int(round(results[16]["code"])),
              "curves": {"codes": codes, "f_hz": [curves[b] for b in sorted(curves)]},
-             "rules": {n_div: rule["choice"] for n_div, rule in rules.items()},
+             "rules": {n_div: rule["choice"] for n_div, rule in rules.items()}, "legal_points": legal,
              "network": network, "ring": ring, "slopes": slopes}
     for band, (f_low, f_high) in enumerate(edges):
         figures[f"band{band}_low_ghz"], figures[f"band{band}_high_ghz"] = f_low, f_high
@@ -213,11 +216,13 @@ def settled_check(corner, workdir, band, code, k_dco):
 def slow_supply(corner, workdir, text, points, local, figures):
     """Largest slow supply change each way that every N's calibrated loop follows inside its band's legal codes.
 
-    The shunt cancels nothing at DC, so the loop must move its code as the
-    supply drifts. The limit at each N is where the band's floor code (supply
-    up) or top code (supply down) itself runs at the target, every node at
-    its own operating point. The ring's own small change with VDD at a held
-    VRING is taken from the estimate's supply point and applied to every band.
+    points maps (N, band) to the lock point of every band that band search
+    may select for N, and each N takes the worst of its bands. The shunt
+    cancels nothing at DC, so the loop must move its code as the supply
+    drifts. The limit is where the band's floor code (supply up) or top code
+    (supply down) itself runs at the target, every node at its own operating
+    point. The ring's own small change with VDD at a held VRING is taken from
+    the estimate's supply point and applied to every band.
     """
     search = band_rule.search_constants()
     network, ring, slopes = local["network"], local["ring"], local["slopes"]
@@ -225,40 +230,45 @@ def slow_supply(corner, workdir, text, points, local, figures):
     held_frequency = (supply["f_hz"] / base["f_hz"] - 1) / estimate.SUPPLY_STEP
     held_current = (supply["i_ring"] / base["i_ring"] - 1) / estimate.SUPPLY_STEP
 
-    order = sorted(points)
-    codes = sorted({search.floor_code, local["code"]} | {search.codes(points[n]["band"])[1] for n in order})
+    pairs = sorted(points)
+    if (16, local["band"]) not in points:
+        raise ModelBenchError(f"no lock point of N = 16 in band {local['band']}")
+    codes = sorted({search.floor_code, local["code"]} | {search.codes(band)[1] for _, band in pairs})
     deltas, tables = estimate.supply_currents(corner, Path(workdir) / "supply_dc", text, codes,
-                                              [points[n]["vring"] for n in order])
+                                              [points[pair]["vring"] for pair in pairs])
     span = 100 * float(min(-deltas[0], deltas[-1]))
 
     limits = {"up": {}, "down": {}}
-    for level, n_div in enumerate(order):
-        point = points[n_div]
-        curve, v = ring[point["band"]], point["vring"]
+    for level, (n_div, band) in enumerate(pairs):
+        curve, v = ring[band], points[n_div, band]["vring"]
         f_log_slope = float(curve.f_slope(v) / curve.f(v))
 
         # VRING moves with the held ring's own supply term to keep the target
         dv = -held_frequency * deltas / f_log_slope
         need = float(curve.i(v)) * (1 + held_current * deltas) + float(curve.i_slope(v)) * dv
-        floor, top = search.codes(point["band"])
+        floor, top = search.codes(band)
         for side, code, direction in (("up", floor, 1), ("down", top, -1)):
             have = tables[level][code] + network.slope_v(code, v) * dv
             try:
                 found = estimate.follow_limit(deltas, have - need, direction)
             except estimate.EstimateError as error:
-                raise ModelBenchError(f"N = {n_div}, band {point['band']}, {side}: {error}") from None
-            limits[side][n_div] = span if found is None else 100 * found
-            figures[f"n{n_div}_slow_supply_{side}_pct"] = limits[side][n_div]
+                raise ModelBenchError(f"N = {n_div}, band {band}, {side}: {error}") from None
+            value = span if found is None else 100 * found
+            if n_div not in limits[side] or value < limits[side][n_div][0]:
+                limits[side][n_div] = (value, band)
 
     for side in ("up", "down"):
-        worst = min(order, key=lambda n_div: (limits[side][n_div], n_div))
-        figures[f"slow_supply_{side}_pct"] = limits[side][worst]
+        for n_div, (value, band) in sorted(limits[side].items()):
+            figures[f"n{n_div}_slow_supply_{side}_pct"] = value
+            figures[f"n{n_div}_slow_supply_{side}_band"] = band
+        worst = min(limits[side], key=lambda n_div: (limits[side][n_div][0], n_div))
+        figures[f"slow_supply_{side}_pct"] = limits[side][worst][0]
         figures[f"slow_supply_{side}_n"] = worst
-        figures[f"slow_supply_{side}_beyond_span"] = int(limits[side][worst] >= span)
+        figures[f"slow_supply_{side}_beyond_span"] = int(limits[side][worst][0] >= span)
 
     # static sensitivity at the N = 16 code, from the supply points 1 % either way
-    level, code, v = order.index(16), local["code"], points[16]["vring"]
-    curve = ring[points[16]["band"]]
+    level, code = pairs.index((16, local["band"])), local["code"]
+    curve, v = ring[local["band"]], points[16, local["band"]]["vring"]
     current = np.interp([-estimate.SUPPLY_STEP, estimate.SUPPLY_STEP], deltas, tables[level][code])
     figures["static_sensitivity"] = estimate.static_sensitivity(
         float(current[1] - current[0]) / (2 * estimate.SUPPLY_STEP), network.slope_v(code, v), float(curve.i(v)),
@@ -458,7 +468,7 @@ def measure_corner(corner, workdir, figures, cpu, settled=False):
     cpu["dco"] = cpu_seconds() - started
 
     started = cpu_seconds()
-    slow_supply(corner, workdir, text, points, local, figures)
+    slow_supply(corner, workdir, text, local["legal_points"], local, figures)
     cpu["slow_supply"] = cpu_seconds() - started
 
     # The settled reading of the whole DCO deck checks the code that the

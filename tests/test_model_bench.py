@@ -131,8 +131,8 @@ def test_slow_supply_limits_of_a_known_network(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.estimate, "supply_currents", supply_currents)
     ring = {2: ScaledRing(0.8), 3: ScaledRing(1.0)}
     v16, v10 = 0.5 + np.log(1.25) / 10, 0.5 + np.log(0.625) / 10
-    points = {16: {"band": 2, "vring": v16}, 10: {"band": 3, "vring": v10}}
-    local = {"network": network, "ring": ring, "code": 3000,
+    points = {(16, 2): {"vring": v16}, (10, 3): {"vring": v10}}
+    local = {"network": network, "ring": ring, "code": 3000, "band": 2,
              "slopes": {"base": {"f_hz": 5e9, "i_ring": 4e-3}, "supply": {"f_hz": 5e9, "i_ring": 4e-3}}}
     figures = {}
     bench.slow_supply("tt_25c", tmp_path, "", points, local, figures)
@@ -157,6 +157,28 @@ def test_slow_supply_limits_of_a_known_network(monkeypatch, tmp_path):
     assert figures["static_sensitivity"] == pytest.approx(5.0, rel=1e-6)
 
 
+def test_slow_supply_takes_the_worse_of_two_legal_bands_in_either_order(monkeypatch, tmp_path):
+    # band 2 then band 3 sets the limit down, as the slower ring moves between them
+    network = LinearNetwork()
+    deltas = np.round(np.arange(-0.2, 0.2001, 0.005), 9)
+    monkeypatch.setattr(bench.estimate, "supply_currents", lambda corner, workdir, text, codes, vrings: (
+        deltas, [{code: network.current(code, v, deltas) for code in codes} for v in vrings]))
+    slopes = {"base": {"f_hz": 5e9, "i_ring": 4e-3}, "supply": {"f_hz": 5e9, "i_ring": 4e-3}}
+    for ring in ({2: ScaledRing(0.8), 3: ScaledRing(1.0)}, {2: ScaledRing(1.0), 3: ScaledRing(0.8)}):
+        v = {band: 0.5 + np.log(1 / ring[band].scale) / 10 for band in ring}
+        figures = {}
+        local = {"network": network, "ring": ring, "code": 3000, "band": 2, "slopes": slopes}
+        bench.slow_supply("tt_25c", tmp_path, "", {(16, band): {"vring": v[band]} for band in ring}, local, figures)
+        down = {band: (network.current(search_top(band), v[band]) - ring[band].i(v[band])) / 0.03 for band in ring}
+        worst = min(down, key=down.get)
+        assert figures["n16_slow_supply_down_pct"] == pytest.approx(100 * down[worst], abs=1e-6)
+        assert figures["n16_slow_supply_down_band"] == worst
+
+
+def search_top(band):
+    return bench.band_rule.search_constants().codes(band)[1]
+
+
 def test_slow_supply_refuses_a_lock_code_outside_its_band(monkeypatch, tmp_path):
     network = LinearNetwork()
     deltas = np.round(np.arange(-0.2, 0.2001, 0.005), 9)
@@ -165,7 +187,7 @@ def test_slow_supply_refuses_a_lock_code_outside_its_band(monkeypatch, tmp_path)
     # band 0's ring needs more than its top code gives at the corner's supply
     ring = {0: ScaledRing(0.3)}
     v = 0.5 + np.log(1 / 0.3) / 10
-    local = {"network": network, "ring": ring, "code": 9000,
+    local = {"network": network, "ring": ring, "code": 9000, "band": 0,
              "slopes": {"base": {"f_hz": 5e9, "i_ring": 4e-3}, "supply": {"f_hz": 5e9, "i_ring": 4e-3}}}
     with pytest.raises(bench.ModelBenchError, match="N = 16"):
-        bench.slow_supply("tt_25c", tmp_path, "", {16: {"band": 0, "vring": v}}, local, {})
+        bench.slow_supply("tt_25c", tmp_path, "", {(16, 0): {"vring": v}}, local, {})
