@@ -29,7 +29,35 @@ The loop is type II with one reference cycle of latency. Its gains are set in th
 
 The transistor loop starts held in reset at a preset code. Its first guess is a DC estimate of the lock point from the ring's curves and the DCR network's currents (bench/estimate.py), and the deck's own held passes then correct it to within 200 ppm of 5 GHz, each read once two windows of two reference periods agree within 50 ppm. The loop is released with a 20 ps error placed by edge times. In the sign-off run of commit 483383d at tt_25c (bench loop, schematic, logic co-simulated) the preset sat 70 ppm from 5 GHz after three passes, the loop locked in 20 cycles, held the edge error within 0.47 LSB over the next 16 cycles, and toggled 1.7 DCR lines a cycle in lock. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 8.4 % of the 20 ps step over 40 cycles. The lock transient is doc/plots/lock_tt_25c.png.
 
-## 4 Results
+## 4 Frequency plan
+
+Band search places each target in the slowest band that holds it high in its codes. It runs a band at two probe codes only, the top code (K = 5764 in bands 0 to 2 and 6828 in band 3, placed under the DCR's 0.15 V drop ceilings at ss_m40c) and the floor code (K = 132), and counts rises of outq over 1024 reference cycles, which is 64·f/(N·312.5 MHz) for a DCO at f. A band is taken when its top code reads at least 68 and its floor code at most 60. A count within 1.5 of its threshold can read either side with outq's phase, so either outcome is legal there. The rule (model/band_rule.py) reads its window, thresholds and probe codes from the logic, and the dco, supply, model and loop benches each apply it to their own curve and fail where their band is not one that band search may select. The RTL under Icarus takes exactly the rule's band on synthetic curves (tests/test_rtl_band_search.py).
+
+The range targets are stated in the rule's terms. At N = 16 band 3's top code must read at least 70 counts (5.469 GHz) at the slow corners, and at N = 10 band 0's floor code at most 58 counts (2.832 GHz) at the fast corners, which keeps 2 counts beyond each threshold. The table gives both margins at every corner, with the least margin of any count on band search's own path over N = 10 to 16 and the outcomes allowed there (bench dco, `signoff sim`, schematic, commit 703d70c). A probe marked settled was read in a settled run at a 2 ps step, the others come from the bench's static estimate, which places them more than 5 counts from every threshold.
+
+| Corner | Band 3 top, N = 16 (GHz, margin) | Band 0 floor, N = 10 (GHz, margin) | Band at N = 16 | Least margin over N |
+|---|---|---|---|---|
+| tt_25c | 8.132, 36.1 | 1.996, 19.1 | 2 | 0.14 at N = 14 (band 2 or 1) |
+| ss_125c | 5.405 settled, 1.18 | 1.568, 27.9 | 3, or no band | 1.18 at N = 16; 1.36 at N = 12 (band 3's floor, 3.436 GHz settled; band 3 or no band) |
+| ss_m40c | 6.649, 17.1 | 1.376, 31.8 | 3 | 0.98 at N = 14 (band 3 or 2) |
+| ff_125c | 9.470, 53.2 | 2.887 settled, 0.87 | 1 or 0 | 0.87 at N = 10 (band 0 or no band) |
+| ff_m40c | 12.493, 91.9 | 2.618, 6.38 | 0 | 6.38 at N = 10 |
+
+Two corners miss the plan's margin of 2 counts. At ss_125c band 3's top code clears the threshold by 1.18 counts at N = 16, and its floor code stays under its threshold by only 1.36 counts at N = 12, where band 2 does not reach. At ff_125c band 0's floor code stays under its threshold by 0.87 counts at N = 10. In each case a count within 1.5 of its threshold allows a failed band search. The logic passes all three with an ideal outq, because each count read either way still lies on the safe side, but the spread is what the plan keeps for the reading's error and for drift. Band 3's top code already sits at its drop ceiling at ss_m40c, so it cannot rise to give the margin at ss_125c, and the ceilings are to be placed again from the rebuilt SSA (doc/notes/band-margins.md, pending list).
+
+After calibration the loop follows a slow supply change with its code, because the shunt cancels nothing at DC and the DCO then moves statically about as much as with the shunt off. The largest slow change each way from the corner's supply that the loop follows with its code between its band's floor and top codes is given below, the worst over N = 10 to 16 and over every band that band search may select for each N (bench model, `signoff sim`, schematic blocks, DC network estimate with every node at its own operating point, commit 56bc7b4). The static sensitivity is at the N = 16 lock code. The plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure.
+
+| Corner | Static sensitivity at N = 16 (%/%) | Supply rise followed (%) | Supply fall followed (%) |
+|---|---|---|---|
+| tt_25c | 2.21 | over 20, the sweep's end | 1.91 (N = 12, band 0) |
+| ss_125c | 1.95 | 5.87 (N = 12, band 3) | 3.79 (N = 16, band 3) |
+| ss_m40c | 2.64 | 17.60 (N = 14, band 3) | 1.70 (N = 14, band 2) |
+| ff_125c | 1.76 | 5.75 (N = 10, band 0) | 2.04 (N = 16, band 0) |
+| ff_m40c | 2.29 | 9.34 (N = 10, band 0) | 10.62 (N = 16, band 0) |
+
+A supply fall of 2 % is not followed at tt_25c (1.91 %) and ss_m40c (1.70 %). Both limits come from the lower of two legal bands, whose top code reads 67.0 counts, within 1.5 of 68, so the target sits only 4.7 % under it. Taking only the bands that the counts select at face value, the falls followed are 5.30 % at tt_25c and 3.35 % at ss_m40c (bench model, `signoff sim`, commit 703d70c). The pending list holds both figures.
+
+## 5 Results
 
 The table gives the figures of the sign-off run at tt_25c and at the worst corner. Transistor figures are from the schematic with wire loads; model figures are from the edge-by-edge model and the z-domain analysis fed by block runs at the same corner.
 
@@ -56,9 +84,24 @@ The table gives the figures of the sign-off run at tt_25c and at the worst corne
 | Ripple ratio, shunt on over off | 0.006 | 0.034 (ss_125c), limit 0.333 | bench model (model); 0.038 at ff_m40c |
 | Logic bench | 0 of 31 failed, 0 unknown bits | | bench logic (RTL under Icarus) |
 
+The sign-off run above worked at tt_25c in band 1, above its top probe code, where band search never leaves the loop. The tt_25c rows of the dco, supply and model benches, rerun in band 2 that band search selects at N = 16 (`signoff sim`, schematic, dco and supply on commit 703d70c, model on 56bc7b4), give the figures below. The loop bench was not rerun.
+
+| Quantity at tt_25c | Band 1 (table above) | Band 2 (rerun) | Run |
+|---|---|---|---|
+| N = 16 band and DC estimate's code | 1, 7030 | 2, 3449 | bench dco and bench model |
+| Drift after two-window settling, worst band (ppm) | 84.9 (band 3) | 89.4 (band 3, code 1204); 33.2 in band 2 | bench dco |
+| Row step against a column step (fine codes) | 0.002 | 0.002 | bench dco |
+| Supply sensitivity, shunt on, worst of the 5 GHz code and its row's ends (%/%) | 0.013 | 0.035 (code 3477, its row's first column 3328 worst) | bench supply |
+| Supply sensitivity, shunt off (%/%) | 2.22 | 2.08 | bench supply |
+| Bandwidth after normalisation, N = 10 to 16 (MHz) | 18.59 to 19.14 | 18.34 to 19.00 | bench model |
+| Phase margin (degrees) | 57.3 | 57.5 | bench model |
+| Random jitter, 10 kHz to 40 MHz (ps, estimate) | 2.28 | 2.30 | bench model |
+| Ripple jitter, 10 mVpp at 1 MHz (ps) | 0.49 | 0.89 | bench model |
+| Ripple ratio, shunt on over off | 0.006 | 0.012 | bench model |
+
 Every transistor figure is from the schematic with wire loads, and the sign-off run is `signoff run signoff/kavrel.toml` on a fresh clone. The random-jitter figures are estimates from .noise at the ring's bias points weighted by its impulse sensitivity function and from .noise of the DCR, shunt and SSA on VRING; the reference is taken as noiseless. Most of the random jitter is the SSA's output noise reaching VRING (2.75 of 2.92 ps at ss_125c), after its divider went to 3 kΩ and its OTA to 110 µA (doc/notes/ssa-noise-attempt-3.md).
 
-## 5 Known limits
+## 6 Known limits
 
 The loop does not hold at every corner yet. In the sign-off run of 483383d it locked at tt_25c and ss_125c, and it reached lock at ss_m40c (8 cycles) and ff_125c (34), but the bench refused both runs because the TDC code and the edge error differed by 1.13 and 1.43 LSB, over the 1 LSB it allows, and at ff_125c the hold was 1.01 LSB. The TDC's central threshold sits at −0.62 LSB at ff_125c and about −1 LSB at ff_m40c, and the loop holds on it (doc/notes/loop-code-agreement-ff125c.md). A block with its centre pair at the inputs centred that threshold within 0.25 LSB at three corners, but its central bins are wider than its mean LSB, so gain normalisation set the loop bandwidth under 16 MHz at tt_25c and ff_m40c, and the block is not in the product (doc/notes/tdc-central-threshold-corners.md).
 

@@ -60,27 +60,29 @@ The bench prints the following figures.
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on the present ring, DCR, shunt and SSA, at a machine load of 1 to 8 on eight cores (two runs at a time). The settled runs take most of the CPU, about 170 s for each band that reaches 5 GHz, and the estimate, the edge runs and the DC row steps take the rest (about 250 s).
+The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on commit 703d70c, one corner at a time on an eight-core machine at a load of 4 to 7 from other work. The settled runs take most of the CPU, about 250 s for each band whose probe codes hold 5 GHz and 60 to 85 s for each probe read settled (one to three a corner, 62 to 212 s in all), and the estimate, the edge runs and the DC row steps take the rest.
 
 | Corner | Lowest (GHz) | Highest (GHz) | Least overlap | Start swing | N = 16 band, code, settled error | Settle drift (ppm) | Row step error (fine codes) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 1, 7030, −1783 ppm | 84.9 (band 3) | 0.002 | 747 |
-| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5036, −1167 ppm | 29.1 (band 3) | 0.039 | 383 |
-| ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 475 |
-| ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 0, 5093, −655 ppm | 20.2 (band 2) | 0.033 | 716 |
-| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2830, −2548 ppm | 59.7 (band 2) | 0.002 | 725 |
+| tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 2, 3449, −2531 ppm | 89.4 (band 3) | 0.002 | 1073 |
+| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5036, −1167 ppm | 29.1 (band 3) | 0.039 | 728 |
+| ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 777 |
+| ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 1, 3176, +549 ppm | 23.1 (band 2) | 0.031 | 1025 |
+| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2830, −2548 ppm | 59.7 (band 2) | 0.001 | 903 |
 
-The drift is read at the estimate's 5 GHz code of each band, which is not a searched code. The following table gives each band's settled frequency at that code and its drift.
+Band search's choice at every N, the probe readings and the margins of the frequency plan from the same runs are in the datasheet (section 4). At ff_125c the counts allow band 0 as well as band 1 at N = 16, since band 0's top code reads 5.201 GHz settled, 66.6 counts.
+
+The drift is read at the estimate's 5 GHz code of each band whose probe codes hold 5 GHz, which is not a searched code. The following table gives each band's settled frequency at that code and its drift.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 |
 |---|---|---|---|---|
-| tt_25c | under 5 GHz at its ceiling | 4.991 GHz, −16.6 ppm | 4.998 GHz, −13.9 ppm | 5.046 GHz, −84.9 ppm |
-| ss_125c | under 5 GHz | under 5 GHz | under 5 GHz | 4.994 GHz, −29.1 ppm |
-| ss_m40c | under 5 GHz | under 5 GHz | under 5 GHz at its ceiling | 4.984 GHz, −84.8 ppm |
-| ff_125c | 4.997 GHz, −6.3 ppm | 5.022 GHz, −14.7 ppm | 5.064 GHz, −20.2 ppm | code 0 above 5 GHz |
-| ff_m40c | 4.987 GHz, −9.1 ppm | 5.016 GHz, −38.6 ppm | 5.098 GHz, −59.7 ppm | code 0 within 5 % of 5 GHz |
+| tt_25c | top code at 3.93 GHz | top code at 4.64 GHz | 4.987 GHz, −33.2 ppm | 5.027 GHz, −89.4 ppm |
+| ss_125c | top code under 5 GHz | top code under 5 GHz | top code under 5 GHz | 4.994 GHz, −29.1 ppm |
+| ss_m40c | top code under 5 GHz | top code under 5 GHz | top code at 4.58 GHz | 4.984 GHz, −84.8 ppm |
+| ff_125c | 5.001 GHz, −8.7 ppm | 5.003 GHz, −15.8 ppm | 5.022 GHz, −23.1 ppm | floor code at 5.33 GHz |
+| ff_m40c | 4.987 GHz, −9.1 ppm | 5.016 GHz, −38.6 ppm | 5.098 GHz, −59.7 ppm | floor code at 5.16 GHz |
 
-The drift is the largest change from the settled window to any later window of the run, so a longer run can read more. Earlier runs at ss_125c and ff_m40c, sized from the band's low guess, held two more windows and read −33.0 and −71.8 ppm (ff_m40c band 2 at code 677, 4.783 GHz, from an earlier estimate). The drift is largest in band 3 at tt_25c and ss_m40c (−84.9 and −84.8 ppm) and in the low codes of the fast bands, where the DCR drop is largest (0.25 to 0.3 V), and it leaves 15 ppm of margin to the 100 ppm limit. The estimate's VRING at the N = 16 code agreed with the settled VRING within 0.1 mV at every corner, while its code was 0.07 to 0.32 % of frequency low. In the other bands, whose curves it takes in the lock band's shape, its 5 GHz code was within 2 % (ff_m40c band 2, +2.0 %).
+The drift is the largest change from the settled window to any later window of the run, so a longer run can read more. It is largest in band 3 at tt_25c and ss_m40c (−89.4 and −84.8 ppm), at codes where the DCR drop is 0.19 to 0.25 V, and it leaves 10.6 ppm of margin to the 100 ppm limit. The estimate's VRING at the N = 16 code agreed with the settled VRING within 0.2 mV at every corner, while its frequency there was −0.32 to +0.05 % off.
 
 The ceiling codes below come from the estimate in the same runs. A band whose drop stays above 0.15 V at code 8191 has the ceiling 8191.
 
