@@ -53,12 +53,13 @@ EDGE_STEP_PS   = 4.0
 
 # Band search's probe codes are read from the corner's static estimate, and
 # settled where the estimate's count lies within PROBE_GUARD counts of a
-# threshold (or its frequency within the same share of a target), since the
-# estimate's floors of bands other than the lock band are extrapolated and
-# ran up to 3.7 % off. A settled probe takes a 2 ps step: at tt_25c band 2's
-# top code read 88 ppm under the 1 ps reading (0.006 counts) in 0.6 of the
-# CPU time. Each run's guess is the estimate cut to a share, since a run
-# sized too fast ends short.
+# threshold (or its frequency within the same share of a target). The
+# estimate's top codes ran within 0.4 % of their settled readings at the five
+# corners, but its floors of bands other than the lock band are extrapolated,
+# and band 3's ran 1.3 and 3.8 % low at ff_125c and ff_m40c. A settled probe
+# takes a 2 ps step: at tt_25c band 2's top code read 88 ppm under the 1 ps
+# reading (0.006 counts) in 0.6 of the CPU time. Each run's guess is the
+# estimate cut to a share, since a run sized too fast ends short.
 PROBE_GUARD    = 5.0
 PROBE_STEP_PS  = 2.0
 PROBE_GUESS    = {"top": 0.95, "floor": 0.90}
@@ -723,11 +724,11 @@ def band_order(edges):
 
 
 def lock_estimates(corner, workdir, edges):
-    """Static estimate of the corner, band search's choice on settled probe readings, and each divider's point.
+    """Static estimate of the corner, band search's choice on the probe readings, and each divider's point.
 
-    Every divider takes the band that band search selects from the settled
-    frequencies at its probe codes, and the code and VRING of the estimate's
-    curve of that band.
+    Every divider takes the band that band search selects from the bands'
+    frequencies at their probe codes, settled where a count lies near its
+    threshold, and the code and VRING of the estimate's curve of that band.
     """
     from bench import estimate as static, settle
     found = settle.lock_estimate(corner, workdir, 5.0e9)
@@ -743,7 +744,7 @@ def lock_estimates(corner, workdir, edges):
         tops.n_div = floors.n_div = divider
         choice = band_rule.select(divider, tops, floors)
         if choice.band is None:
-            raise ValueError(f"band search finds no band for N = {divider} on the settled probe readings")
+            raise ValueError(f"band search finds no band for N = {divider} on the probe readings")
         point = static.lock_point(found["network"], found["curves"][choice.band], choice.band, target)
         code = int(round(point["code"]))
         floor, top = search.codes(choice.band)

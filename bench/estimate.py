@@ -256,8 +256,9 @@ class Probes:
             if band not in self.curves:
                 raise KeyError(band)
             floor, top = self.search.codes(band)
+            code = top if self.which == "top" else floor
             curve = self.curves[band]
-            self.values[band] = float(curve.f(settled_vring(self.network, curve, top if self.which == "top" else floor)))
+            self.values[band] = float(curve.f(settled_vring(self.network, curve, code)))
         return self.values[band]
 
 
