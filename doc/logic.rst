@@ -811,3 +811,9 @@ bench at each corner.
      - 0 of 7
      - 0, 0, 0, 0, 0, 0, 1
      - −1.1 to +3.5 % at G = 0.097 to 0.210; 16 890 to 18 809 cycles
+
+The model bench now also checks each cold start's band against the band rule
+(datasheet, section 4). In its runs of 56bc7b4 band search took 2 at N = 14 at
+tt_25c and ss_m40c, where the table above shows 1 and 3. The lower band's top
+code reads 67.9 and 67.3 counts there on the bench's curves, within 1.5 of 68, so
+either band is legal and outq's phase decides.

@@ -6,7 +6,7 @@ The model bench finds, at every N and in every band that band search may select,
 
 ## 2 Cause
 
-Both are the lower of two legal bands. At tt_25c band 0's top code reads 67.0 counts at N = 12 and at ss_m40c band 2's reads 67.0 at N = 14, within 1.5 of the threshold of 68, so band search takes that band with one phase of outq and the next band up with another. The target then sits only 67/64 − 1 = 4.7 % under the top code's frequency, against the 6.25 % that a count of 68 leaves, and at the static sensitivity of 2.21 and 2.64 %/% that is under 2 % of supply. In the bands that the counts select at face value the same runs give 5.30 % at tt_25c and 3.35 % at ss_m40c (commit 703d70c).
+Both are the lower of two legal bands. On the model bench's curves band 0's top code reads 67.1 counts at N = 12 at tt_25c, and band 2's 67.3 at N = 14 at ss_m40c (67.0 settled in the dco bench), within 1.5 of the threshold of 68, so band search takes that band with one phase of outq and the next band up with another. The target then sits only 4.8 and 5.1 % under the top code's frequency, against the 6.25 % that a count of 68 leaves, and at the static sensitivity of 2.21 and 2.64 %/% that is under 2 % of supply. In the bands that the counts select at face value the same runs give 5.30 % at tt_25c and 3.35 % at ss_m40c (commit 703d70c).
 
 The static sensitivity is 1.76 to 2.64 %/% at the N = 16 lock code over the corners, because the SSA's replica loop holds the shunt's match at DC and so cancels nothing there. The shunt-off figure of the supply bench at tt_25c is 2.08 %/% in the same band.
 
