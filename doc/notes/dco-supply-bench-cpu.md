@@ -95,3 +95,17 @@ At ss_m40c a code moves the frequency by 108 ppm, and the second code landed one
 Side by side at ss_m40c the dco testbench took 12.5 % less CPU than on the default solver, 14 % less in its edge runs and 10 % less in its drift run. Against the sign-off run of a26e116, which had KLU, it gains nothing. Its three drift runs at tt_25c and both ff corners, 11 ns at 1 ps each, take two thirds of its time there, so it stays at about 8 to 10 minutes a corner at the sign-off run's load and about 5 at ss_m40c and ss_125c. Side by side at tt_25c the supply testbench took 18 % less CPU (304 against 370 s), and its search 36 % less (117 against 182 s, two runs on KLU against three on the default solver). The supply testbench saves one search run of about 70 s at tt_25c, ss_m40c and ss_125c. Under the planted fault the search still took three runs at both corners run, so the fault's reruns gain only the solver's share. Its eight pair runs and the static estimate are unchanged, and it stays at about 4.5 to 6.5 minutes a corner at the sign-off run's load.
 
 Under the planted replica-length fault (`signoff sim` on a patched copy) the row still fails: 1.53993 %/% at ff_m40c (code 2566) and 1.60819 %/% at tt_25c (code 6205), against 1.540 and 1.23 to 1.76 before. At ff_m40c the search's first two runs held on KLU, and its third (band 0, code 2566) failed its operating point on KLU and was repeated on the default solver, as the retry intends. Under the fault both corners needed three search runs.
+
+## 6 Band search's probes
+
+The dco testbench now reads band search's probe codes settled at a 2 ps step wherever the static estimate puts a count within 5 of its threshold, and runs a drift run only in bands whose probe codes hold 5 GHz. The table gives the runs of each kind in `signoff sim` of commit 703d70c (schematic, one corner at a time, eight-core machine at a load of 4 to 7 from other work), with their wall time from each deck's and log's times, which a single-thread run at this load follows within a few percent.
+
+| Corner | Probes read settled | Probe runs (s) | Drift runs | Drift runs (s) | dco_cpu_s |
+|---|---|---|---|---|---|
+| tt_25c | 2 | 170 | 2 (bands 2, 3) | 553 | 1073 |
+| ss_125c | 3 | 212 | 1 (band 3) | 219 | 728 |
+| ss_m40c | 2 | 160 | 1 (band 3) | 255 | 777 |
+| ff_125c | 3 | 192 | 3 (bands 0 to 2) | 584 | 1025 |
+| ff_m40c | 1 | 62 | 3 (bands 0 to 2) | 615 | 903 |
+
+At tt_25c band 1 no longer gets a drift run, since its top probe code runs at 4.64 GHz, which saves about one drift run against the 62 to 212 s that the probes add at every corner. At this load a drift run took 180 to 280 s, against 116 to 120 s in section 3, so the whole testbench's CPU here stands about 1.5 to 2 times over its figure at the load of section 3.
