@@ -108,4 +108,4 @@ The dco testbench now reads band search's probe codes settled at a 2 ps step whe
 | ff_125c | 3 | 192 | 3 (bands 0 to 2) | 584 | 1025 |
 | ff_m40c | 1 | 62 | 3 (bands 0 to 2) | 615 | 903 |
 
-At tt_25c band 1 no longer gets a drift run, since its top probe code runs at 4.64 GHz, which saves about one drift run against the 62 to 212 s that the probes add at every corner. At this load a drift run took 180 to 280 s, against 116 to 120 s in section 3, so the whole testbench's CPU here stands about 1.5 to 2 times over its figure at the load of section 3.
+At tt_25c band 1 no longer gets a drift run, since its top probe code runs at 4.64 GHz, which saves about one drift run against the 62 to 212 s that the probes add at every corner. At this load a drift run took 195 to 277 s, against 116 to 120 s in section 3, so every figure of this table stands 1.6 to 2.3 times over what the same runs cost at the load of section 3.
