@@ -981,3 +981,9 @@ At tt_25c the bench's cold starts took 76.7 s of CPU with the wait (19 621 to
 22 583 cycles) against 69.2 s without it (16 641 to 19 909 cycles), and the whole
 bench 338.8 s against 340.4 s, at loads of 5.5 and 1.1 to 4.6 on an eight-core
 machine.
+
+The model bench now also checks each cold start's band against the band rule
+(datasheet, section 4). In its runs of 56bc7b4 band search took 2 at N = 14 at
+tt_25c and ss_m40c, where the table above shows 1 and 3. The lower band's top
+code reads 67.9 and 67.3 counts there on the bench's curves, within 1.5 of 68, so
+either band is legal and outq's phase decides.

@@ -27,9 +27,11 @@ The settled deck (bench/settle.py, shared by the supply, model and loop benches)
 
 Several codes of one band can be read in one run by stepping the code through PWL-driven line inverters. Each later code is read in 0.5 ns windows after a guard of 0.3 ns when only fine lines switch, 2 ns when a column line switches and 4 ns when a row line switches, because the switched gate charge of the DCR and shunt cells disturbs VRING and the SSA's output.
 
-The settled rows start from the static lock estimate of the corner (bench/estimate.py), which balances the DCR and shunt network's DC current against the ring's current at held VRING levels. It gives every band's ceiling code, the highest code whose DCR drop is at least 0.15 V, and the code and VRING at each divider's target in the slowest band whose code 0 lies under the target and whose ceiling lies over it, both by the band margin of 1.05.
+The settled rows start from the static lock estimate of the corner (bench/estimate.py), which balances the DCR and shunt network's DC current against the ring's current at held VRING levels. It gives every band's drop ceiling, the highest code whose DCR drop is at least 0.15 V, and the code and VRING at each divider's target in any band.
 
-The drift after settling is read in every band that reaches 5 GHz under its ceiling, from one settled run at the estimate's 5 GHz code that runs on for four windows after the two that agree. The run in the band of N = 16 also gives the settled VRING and vg of that lock code.
+Each divider works in the band that band search selects. Band search runs a band only at its two probe codes, the floor K = 132 and the top K = 5764 (bands 0 to 2) or 6828 (band 3), and the band rule (model/band_rule.py) takes its window, thresholds and probe codes from the logic itself. The bench reads each probe's frequency from the estimate, and settled at a 2 ps step where the estimated count lies within 5 counts of its threshold, or the frequency within 5/68 of a target it is compared with, because the estimate's floors of bands other than its lock band are extrapolated. A count within 1.5 of its threshold may read either side with outq's phase, so both bands are legal there and the bench prints both. The bench fails when the estimate's band for N = 16, where the other benches' settled search starts, is not one that band search may select on these readings, or when a divider's code lies outside its band's probe codes.
+
+The drift after settling is read in every band whose probe codes hold 5 GHz, from one settled run at the estimate's 5 GHz code that runs on for four windows after the two that agree. The run in the band of N = 16 also gives the settled VRING and vg of that lock code.
 
 The row steps are read at DC at the settled operating point, not in transient. The ring sees the DCR and the shunt only through VRING, so the net current that the DCR and shunt copies deliver into a held VRING at one operating point gives each step. For every lock code the bench holds the codes 256r − 9, 256r − 8, 256r − 1 and 256r about the step into its row r, and the same about the step out of it, at the code's VRING, with vg at its settled value. N = 16 takes the settled VRING of its run, and the other dividers the estimate's. The column step and the row step each turn seven fine cells off, so both are taken in fine codes from the current of those seven cells. A transient check at tt_25c agreed within its resolution of half a fine code (doc/notes/dco-row-step-dc.md).
 
@@ -43,8 +45,13 @@ The bench prints the following figures.
 | overlap_min_pct | Least overlap of adjacent bands, in % of the narrower span, each band from code 0 to code 8191 |
 | startup_swing_min | Differential swing over VRING after a start from the alternating state, band 0, code 8191 |
 | bandB_ceiling_code, bandB_ceiling_ghz | Highest code of band B whose DCR drop is at least 0.15 V, and its frequency, from the estimate |
+| bandB_probe_top_ghz, bandB_probe_floor_ghz | Band B at band search's top and floor codes; bandB_probe_top_settled and bandB_probe_floor_settled are 1 for a settled reading, 0 for the estimate's |
+| nN_rule_band, nN_rule_margin_counts | Band that band search selects for divider N (−1 for none), and the least distance of a count on its path from its threshold |
+| nN_rule_ambiguous, nN_rule_other0_band | 1 where a count lies within 1.5 of its threshold, and the other legal outcome there |
+| n16_estimate_band | Band of the estimate's N = 16 point, which must be legal under the rule |
+| top_margin_counts, bottom_margin_counts | Counts by which band 3's top code clears 68 at N = 16, and band 0's floor code stays under 60 at N = 10 |
 | drift_bB_code, drift_bB_f_ghz, drift_bB_drop_v | The estimate's 5 GHz code of band B, its settled frequency and its DCR drop |
-| settle_drift_ppm | Largest frequency change over the 4 ns after settling, over drift_bB_ppm of every band that reaches 5 GHz |
+| settle_drift_ppm | Largest frequency change over the 4 ns after settling, over drift_bB_ppm of every band whose probe codes hold 5 GHz |
 | n16_settled_error_ppm, n16_vring_estimate_error_mv | Settled frequency error of the N = 16 code, and the estimate's VRING less the settled VRING there |
 | nN_band, nN_code, nN_vring_v | Band, code and VRING of divider N |
 | nN_row_into_fine, nN_column_into_fine, nN_row_out_fine, nN_column_out_fine | Row step and column step into the lock code's row and out of it, in fine codes, at DC |
@@ -53,27 +60,29 @@ The bench prints the following figures.
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on the present ring, DCR, shunt and SSA, at a machine load of 1 to 8 on eight cores (two runs at a time). The settled runs take most of the CPU, about 170 s for each band that reaches 5 GHz, and the estimate, the edge runs and the DC row steps take the rest (about 250 s).
+The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on commit 703d70c, one corner at a time on an eight-core machine at a load of 4 to 7 from other work. The settled runs take most of the CPU, about 250 s for each band whose probe codes hold 5 GHz and 60 to 85 s for each probe read settled (one to three a corner, 62 to 212 s in all), and the estimate, the edge runs and the DC row steps take the rest.
 
 | Corner | Lowest (GHz) | Highest (GHz) | Least overlap | Start swing | N = 16 band, code, settled error | Settle drift (ppm) | Row step error (fine codes) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 1, 7030, −1783 ppm | 84.9 (band 3) | 0.002 | 747 |
-| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5036, −1167 ppm | 29.1 (band 3) | 0.039 | 383 |
-| ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 475 |
-| ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 0, 5093, −655 ppm | 20.2 (band 2) | 0.033 | 716 |
-| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2830, −2548 ppm | 59.7 (band 2) | 0.002 | 725 |
+| tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 2, 3449, −2531 ppm | 89.4 (band 3) | 0.002 | 1073 |
+| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5036, −1167 ppm | 29.1 (band 3) | 0.039 | 728 |
+| ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 777 |
+| ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 1, 3176, +549 ppm | 23.1 (band 2) | 0.031 | 1025 |
+| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2830, −2548 ppm | 59.7 (band 2) | 0.001 | 903 |
 
-The drift is read at the estimate's 5 GHz code of each band, which is not a searched code. The following table gives each band's settled frequency at that code and its drift.
+Band search's choice at every N, the probe readings and the margins of the frequency plan from the same runs are in the datasheet (section 4). At ff_125c the counts allow band 0 as well as band 1 at N = 16, since band 0's top code reads 5.201 GHz settled, 66.6 counts.
+
+The drift is read at the estimate's 5 GHz code of each band whose probe codes hold 5 GHz, which is not a searched code. The following table gives each band's settled frequency at that code and its drift.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 |
 |---|---|---|---|---|
-| tt_25c | under 5 GHz at its ceiling | 4.991 GHz, −16.6 ppm | 4.998 GHz, −13.9 ppm | 5.046 GHz, −84.9 ppm |
-| ss_125c | under 5 GHz | under 5 GHz | under 5 GHz | 4.994 GHz, −29.1 ppm |
-| ss_m40c | under 5 GHz | under 5 GHz | under 5 GHz at its ceiling | 4.984 GHz, −84.8 ppm |
-| ff_125c | 4.997 GHz, −6.3 ppm | 5.022 GHz, −14.7 ppm | 5.064 GHz, −20.2 ppm | code 0 above 5 GHz |
-| ff_m40c | 4.987 GHz, −9.1 ppm | 5.016 GHz, −38.6 ppm | 5.098 GHz, −59.7 ppm | code 0 within 5 % of 5 GHz |
+| tt_25c | top code at 3.93 GHz | top code at 4.64 GHz | 4.987 GHz, −33.2 ppm | 5.027 GHz, −89.4 ppm |
+| ss_125c | top code under 5 GHz | top code under 5 GHz | top code under 5 GHz | 4.994 GHz, −29.1 ppm |
+| ss_m40c | top code under 5 GHz | top code under 5 GHz | top code at 4.58 GHz | 4.984 GHz, −84.8 ppm |
+| ff_125c | 5.001 GHz, −8.7 ppm | 5.003 GHz, −15.8 ppm | 5.022 GHz, −23.1 ppm | floor code at 5.33 GHz |
+| ff_m40c | 4.987 GHz, −9.1 ppm | 5.016 GHz, −38.6 ppm | 5.098 GHz, −59.7 ppm | floor code at 5.16 GHz |
 
-The drift is the largest change from the settled window to any later window of the run, so a longer run can read more. Earlier runs at ss_125c and ff_m40c, sized from the band's low guess, held two more windows and read −33.0 and −71.8 ppm (ff_m40c band 2 at code 677, 4.783 GHz, from an earlier estimate). The drift is largest in band 3 at tt_25c and ss_m40c (−84.9 and −84.8 ppm) and in the low codes of the fast bands, where the DCR drop is largest (0.25 to 0.3 V), and it leaves 15 ppm of margin to the 100 ppm limit. The estimate's VRING at the N = 16 code agreed with the settled VRING within 0.1 mV at every corner, while its code was 0.07 to 0.32 % of frequency low. In the other bands, whose curves it takes in the lock band's shape, its 5 GHz code was within 2 % (ff_m40c band 2, +2.0 %).
+The drift is the largest change from the settled window to any later window of the run, so a longer run can read more. It is largest in band 3 at tt_25c and ss_m40c (−89.4 and −84.8 ppm), at codes where the DCR drop is 0.19 to 0.25 V, and it leaves 10.6 ppm of margin to the 100 ppm limit. The estimate's VRING at the N = 16 code agreed with the settled VRING within 0.2 mV at every corner, while its frequency there was −0.32 to +0.05 % off.
 
 The ceiling codes below come from the estimate in the same runs. A band whose drop stays above 0.15 V at code 8191 has the ceiling 8191.
 
