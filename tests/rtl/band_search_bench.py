@@ -11,7 +11,8 @@ from model import band_rule
 from tests.logic.harness import ADDR_N, STEP_BAND, STEP_CODE, T_REF_PS, thermometer, write_register
 
 T_REF = 1 / band_rule.F_REF
-CYCLES = 6000
+# the SSA's wait, its readiness windows and band search, twice for the retry
+CYCLES = 24000
 
 # Top and floor frequencies of bands 0 to 3 in GHz. The counts at N = 16 are
 # 64 f / 5 GHz, at N = 10 64 f / 3.125 GHz.
