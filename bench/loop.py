@@ -757,32 +757,28 @@ def oscillator_fit(corner, workdir, args):
 def tdc_fit(corner_name, workdir, nominal=False, options=""):
     """TDC thresholds in seconds and the step they were measured at, at the deck's own options.
 
-    The TDC outputs carry a logic input's load, as in the loop deck, in
-    place of the bench's kit load cells. Their bare outputs switched within
-    one 4 ps step, and the sweep stopped on the next step at tt_25c and
-    ff_m40c. A code may cross back by one sweep step at a threshold, because
-    the decision moves with the time grid, which the deck shares; at ff_m40c
-    the 4 ps sweep did so once. Where the sweep stops or its code crosses
-    back further at 4 ps, it is run again at 2 ps, and the bench says so.
+    The TDC bench bisects the thresholds with the deck's drivers of ref and
+    div and the logic inputs' load, at the deck's maximum step and options.
+    Where its deck stops at 4 ps it is run again at 2 ps, and the bench says so.
     """
     from bench import tdc
     have_block = (ROOT / "spice" / "pfd_tdc.sp").exists() or os.environ.get("SIGNOFF_NETLIST")
     if nominal or not have_block:
         return [(k - 3) * LSB_DEFAULT for k in range(7)], "nominal", None
+    started = cpu_seconds()
     settings = (SETTINGS[0], SETTINGS[-1])
     for k, setting in enumerate(settings):
         step = setting[0]
         extra = f"{DECK_OPTIONS} {options} {setting_options(setting)}".split()
         try:
-            curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", max_step_ps=step * 1e12,
-                                  options=" ".join(extra), source_ohms=0, input_farads=INPUT_LOAD,
-                                  overlap_ps=tdc.STEP_PS)
+            curve = tdc.tdc_curve(corner_name, Path(workdir) / "tdc", step_ps=step * 1e12, options=" ".join(extra))
             break
-        except (spice.SimulationError, ValueError) as error:
+        except (spice.SimulationError, tdc.TdcBenchError) as error:
             if k == len(settings) - 1:
                 raise LoopError(f"TDC bench failed at {describe(setting)}: {error}") from error
             print(f"# TDC bench at {describe(setting)} failed ({error}); run again at {describe(settings[k + 1])}")
-    return [t * 1e-12 for t in curve], f"measured at {describe(setting)}", step
+    print(f"# TDC fit took {(cpu_seconds() - started) / 60:.2f} CPU-minutes")
+    return [t * 1e-12 for t in curve], f"bisected at {describe(setting)}", step
 
 
 def setting_options(setting):

@@ -689,24 +689,35 @@ def test_tdc_fit_halves_the_step_and_skips_the_tight_chgtol(monkeypatch, tmp_pat
     from bench import tdc
     calls = []
 
-    def curve(corner, workdir, max_step_ps, options, source_ohms, input_farads, overlap_ps):
-        assert input_farads == loop.INPUT_LOAD and overlap_ps == tdc.STEP_PS
-        calls.append((max_step_ps, options))
-        if max_step_ps == 4:
-            raise ValueError("code not monotonic around ones = 5")
+    def curve(corner, workdir, step_ps, options):
+        calls.append((step_ps, options))
+        if step_ps == 4:
+            raise tdc.TdcBenchError("bisection still open after 12 runs")
         return [-6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0]
 
     monkeypatch.setattr(tdc, "tdc_curve", curve)
-    thresholds, source, step = loop.tdc_fit("tt_25c", tmp_path, options="rshunt=1e9")
-    assert calls == [(4, "abstol=1e-10 klu rshunt=1e9"), (2, "abstol=1e-10 klu rshunt=1e9")]
-    assert step == 2e-12 and source == "measured at a 2 ps step"
+    thresholds, source, step = loop.tdc_fit("tt_25c", tmp_path, options="x=1")
+    assert calls == [(4, "abstol=1e-10 klu x=1"), (2, "abstol=1e-10 klu x=1")]
+    assert step == 2e-12 and source == "bisected at a 2 ps step"
     assert thresholds[0] == pytest.approx(-6e-12) and thresholds[-1] == pytest.approx(6e-12)
+
+
+def test_tdc_fit_takes_the_first_step_that_runs(monkeypatch, tmp_path):
+    from bench import tdc
+
+    def curve(corner, workdir, step_ps, options):
+        return [-9.0, -6.0, -3.0, 0.5, 3.0, 6.0, 9.0]
+
+    monkeypatch.setattr(tdc, "tdc_curve", curve)
+    thresholds, source, step = loop.tdc_fit("tt_25c", tmp_path)
+    assert step == 4e-12 and source == "bisected at a 4 ps step"
+    assert thresholds[3] == pytest.approx(0.5e-12)
 
 
 def test_tdc_fit_raises_when_the_half_step_fails_too(monkeypatch, tmp_path):
     from bench import tdc
 
-    def curve(corner, workdir, max_step_ps, options, source_ohms, input_farads, overlap_ps):
+    def curve(corner, workdir, step_ps, options):
         raise spice.SimulationError("ngspice exit 1")
 
     monkeypatch.setattr(tdc, "tdc_curve", curve)
