@@ -12,7 +12,7 @@
 * the starts of both lines.
 
 * ref side
-Nrip     rn      ref     vdd     vdd  pmos_rvt  l=20n  nfin=2  $ 2+2 fins on the pin, enough load that the kit buffer's edge runs at 4 ps
+Nrip     rn      ref     vdd     vdd  pmos_rvt  l=20n  nfin=2  $ 2+2 fins, FO1 into the latch and the clock tap
 Nrin     rn      ref     vss     vss  nmos_rvt  l=20n  nfin=2
 Nrqpa    r3      rn      vdd     vdd  pmos_rvt  l=20n  nfin=2  $ set on the rising pin; drives both lines, its tap and the latch
 Nrqpb    r3      rqb     vdd     vdd  pmos_rvt  l=20n  nfin=2
@@ -63,7 +63,7 @@ Npg3p    pg3     pg2     vdd     vdd  pmos_rvt  l=20n  nfin=1
 Npg3n    pg3     pg2     vss     vss  nmos_rvt  l=20n  nfin=1
 Npg4p    pg4     pg3     vdd     vdd  pmos_rvt  l=20n  nfin=1
 Npg4n    pg4     pg3     vss     vss  nmos_rvt  l=20n  nfin=1
-Nrspa    rst_n   rck     vdd     vdd  pmos_rvt  l=20n  nfin=1  $ low about 25 ps at tt_25c; two inverters fewer left the latches half reset
+Nrspa    rst_n   rck     vdd     vdd  pmos_rvt  l=20n  nfin=1  $ low 28 ps at tt_25c; two inverters fewer left the latches half reset
 Nrspb    rst_n   pg4     vdd     vdd  pmos_rvt  l=20n  nfin=1
 Nrsna    rst_n   rck     rsx     vss  nmos_rvt  l=20n  nfin=1
 Nrsnb    rsx     pg4     vss     vss  nmos_rvt  l=20n  nfin=1
