@@ -2,11 +2,15 @@
 
 ## 1 Design
 
-The reference and the divided clock each pass an input pair of inverters and then run down a delay line of six buffer stages. The ref line is the slow one (inverters at l=25n, about 16 ps a stage) and the div line the fast one (l=20n with a 2-fin second inverter, about 13 ps a stage), so the div edge gains one LSB on the ref edge at every pair. At each of the seven taps a TSPC flop clocked by the div tap samples the ref tap. Its output is 1 when the ref edge got there first, that is when the divided edge is late by more than that pair's threshold. The div input inverter has half the fins of the ref input inverter and a 30 nm channel, which delays the div line by about three LSB, so the thresholds sit at (k − 3)·LSB for k = 0 to 6 and the middle one is near zero.
+The reference and the divided clock each enter an identical input stage: an inverter and a latch that is set by the rising pin edge. The latch holds its level until a reset pulse that follows the retiming of the decisions, so div's 200 ps pulse is stretched to the middle of the reference period, and the early/late sign is right for any phase error within half a reference period. A div edge that arrives during the reset still sets its latch, because the set input wins.
 
-The sampler at pair 3 is also the bang-bang detector, and early is the inverse of tdc3. The sign and the middle threshold therefore come from one decision and cannot disagree. The samplers are edge-triggered on the divided clock and take the 50 % reference as data, so the sign is right for any phase error within half a reference period, whatever the width of the divider's output pulse.
+The latch outputs r3 and d3 are the taps of the centre pair and the starts of two Vernier lines. Above the centre (pairs 4 to 6) ref passes slow stages and div fast ones, and below it (pairs 2 to 0) the roles are swapped. Every stage is the same pair of one-fin l=20n inverters, and a slow stage differs only by 2+1 fins of gate load on its mid node. The LSB is that load over one fin's drive, so it follows the gate delay over corners, and a wire load added to every node slows both lines alike. The centre pair compares two identical paths, so the thresholds sit at (k − 3)·LSB with no offset element at all.
 
-A second rank of TSPC flops retimes the seven decisions. Its clock is taken from the inverted end of the ref line through two inverters, so it rises about 0.1 ns after the falling edge of ref. The outputs therefore change in the middle of the reference period and are held for a full period around the next rising edge, where the logic samples them. Each retiming output has a weak keeper (l=40n) so that tdc[6:0] is held statically while ref is high.
+Each pair decides in a symmetric NOR arbiter fed by one inverter on each tap. The inverters keep the arbiter's Miller load, which depends on its decision, off the lines, so a decision at one pair does not move the thresholds of the pairs beyond it. The arbiter's two outputs drive equal loads: a reader into the flop on one, and a copy of it on the other. tdc[k] is 1 when the ref edge reaches pair k first, that is when div is late by more than threshold k + 1. early is the inverse of tdc3, so the bang-bang sign and the middle threshold come from one decision.
+
+A static C2MOS flop per pair retimes the decisions on rck, which rises after the falling edge of ref. The outputs therefore change in the middle of the reference period and hold for a full period around the next rising edge, where the logic samples them. The reset pulse starts at the same rise of rck and lasts four inverter delays past its second phase, 22 ps at ff_m40c to 44 ps at ss_125c.
+
+Every stack node that is off at both ends at the operating point has a 1 GΩ resistor to ground, and the latches and flops carry `.nodeset` guesses of the state a reset leaves. With these the operating point converges at all five corners without `rshunt`.
 
 ## 2 Ports
 
@@ -14,63 +18,88 @@ The table lists the ports in subcircuit order.
 
 | Port | Direction | Description |
 |---|---|---|
-| ref | input | Reference clock, 312.5 MHz, from a kit BUFx2 |
+| ref | input | Reference clock, 312.5 MHz, from the kit BUFx2 in the top level |
 | div | input | Divided clock from the divider's out, rising edge compared |
 | early | output | 1 when the divided edge came before the reference edge |
-| tdc0 to tdc6 | output | Thermometer code, tdc[k] = 1 when t_div − t_ref > (k − 3)·LSB |
+| tdc0 to tdc6 | output | Thermometer code, tdc[k] = 1 when t_div − t_ref exceeds threshold k + 1 |
 | vdd | supply | 0.70 V |
 | vss | supply | Ground |
 
-The code of reference edge n appears about 1.7 ns after that edge and is stable at edge n + 1. Every output is rail to rail and drives one kit INVx1 input.
+The code of reference edge n appears about 1.65 ns after that edge and is stable at edge n + 1. Every output is static and drives one logic input.
 
 ## 3 Devices
 
-The block contains 234 transistors, grouped below.
+The block contains 356 transistors, grouped below, and 75 resistors of 1 GΩ on stack nodes.
 
 | Group | Transistors | Sizes and reason |
 |---|---|---|
-| Input pair | 8 | ref 2 fins then a ref line stage, div 1 fin at l=30n then a div line stage, which sets the 3 LSB offset |
-| Delay lines, pairs 1 to 6 | 48 | ref 1/1 fins at l=25n, div 1 then 2 fins at l=20n, for a 3 ps difference |
-| End loads | 4 | One line inverter on each tap 6, so the last step sees the same load as the others |
-| Retiming clock | 4 | 2 then 4 fins, from the ref end load into 28 gate fins |
-| Samplers | 77 | TSPC at nfin=1 with an output inverter, light load on the taps |
-| Retiming flops | 91 | TSPC at nfin=1, output inverter and l=40n keeper |
-| early inverter | 2 | nfin=1 |
+| Input stages | 28 | Inverter 2+2 fins on each pin, set latch 2 fins, clock tap 1 then 4 fins; the div side copies the ref side whole |
+| Clock and reset | 16 | rckn 4 fins into the flops, four 1-fin inverters and a NAND for the reset pulse |
+| Vernier lines | 60 | Twelve stages of two 1-fin inverters, six slow stages with a 2+1 fin gate load on the mid node |
+| Tap inverters | 28 | 1 fin; 2 fins on the four end taps, which lack a following line stage |
+| Arbiters | 56 | NOR latches, 1 fin |
+| Reader and copy | 28 | 1 fin on each arbiter output |
+| Retiming flops | 140 | C2MOS master and slave, 1 fin |
 
 ## 4 Results
 
-The figures below come from bench/tdc.py on the schematic netlist. Both clocks come from 20 ps source edges through 100 Ω into kit BUFx2 cells, the divided clock is high for 200 ps, and every output drives a kit INVx1. One transient sweeps the phase error over ±24 ps, in 0.5 ps steps within ±14 ps and 2 ps steps beyond, one reference cycle a step, ordered so that most bits toggle every cycle. The phase error is the stimulus plus the median skew of the two buffers at the block's pins. The code of each cycle is read at the next rising edge of ref. The settling margin is the least time from any output change to the next reference edge, and the hold margin the least time from a reference edge to the next output change.
+The figures below come from the tdc bench (`signoff sim signoff/kavrel.toml tdc --corner X`, schematic netlist) on the circuits of this revision. The reference comes from the kit BUFx2 driven by a 20 ps source edge, and div from a copy of the divider's output stage with the first outq flop on the same net, driven by a 12 ps source edge and high for 200 ps. Each output carries 0.6 fF and the wire load, as the logic's input does in the loop deck. The thresholds are the pin phase errors (div late positive) at which the count of ones reaches 1 to 7, found by bisection at the loop deck's 4 ps maximum step and options. At ff_m40c the 4 ps deck stops at node ref, as the loop deck does there, and the bench runs at 2 ps. The central thresholds are bisected to 0.05 ps and the outer ones to 0.2 ps. The CPU times are one thread on an eight-core machine at a load of 5 to 6.
 
-| Corner | div input l | Fine step (ps) | LSB (ps) | Offset (ps) | Largest DNL (LSB) | early right | Settling margin (ns) | Hold margin (ns) | CPU (s) |
+| Corner | Step (ps) | LSB (ps) | Centre (LSB) | Centre (ps) | Bin 3–4 (%) | Bin 4–5 (%) | Parity split (ps) | Power (µW) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_25c | 30 nm | 0.5 | 2.92 | +0.53 | 0.20 | 1 | 1.378 | 1.781 | 754 |
-| tt_25c | 20 nm | 0.5 | 3.00 | +1.97 | 0.17 | 0 | 1.378 | 1.781 | 712 |
-| ss_125c | 20 nm | 1.0 | 4.75 | +5.09 | 0.26 | 0 | 1.291 | 1.835 | 468 |
-| ff_m40c | 20 nm | 0.5 | 1.83 | −0.98 | 0.45 | 1 | 1.377 | 1.747 | 686 |
+| tt_25c | 4 | 2.960 | −0.116 | −0.343 | +2.8 | −22.8 | +0.08 | 6.3 | 219 |
+| ss_m40c | 4 | 3.386 | −0.205 | −0.694 | +1.5 | +0.1 | +0.42 | 5.1 | 254 |
+| ss_125c | 4 | 3.785 | −0.211 | −0.800 | +0.5 | −1.2 | −0.02 | 5.4 | 210 |
+| ff_m40c | 2 | 2.380 | −0.197 | −0.468 | −3.0 | +0.2 | +0.14 | 7.2 | 444 |
+| ff_125c | 4 | 2.627 | −0.079 | −0.206 | −14.5 | +2.9 | −0.06 | 8.6 | 226 |
+| tt_25c, cwire 3e-16 | 4 | 2.790 | −0.072 | −0.202 | +12.4 | −12.3 | −0.31 | 8.7 | 234 |
 
-Every run had monotonic codes with no bubbles, and every output was within 0.01 mV of a rail when it was read. The CPU times were taken on a loaded machine.
-
-The block as it stands is the first row, and the other rows were run before the div input was lengthened. The thresholds, the phase errors in ps at which the count of ones reaches 1 to 7, are listed below.
+The thresholds of the same runs are listed below in ps.
 
 | Run | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
-| tt_25c, l=30n | −8.47 | −5.47 | −2.97 | +0.53 | +3.53 | +6.53 | +9.03 |
-| tt_25c, l=20n | −7.53 | −4.53 | −1.53 | +1.97 | +4.47 | +7.47 | +10.47 |
-| ss_125c, l=20n | −9.91 | −4.91 | −0.91 | +5.09 | +9.09 | +14.59 | +18.59 |
-| ff_m40c, l=20n | −5.99 | −3.99 | −1.99 | −0.99 | +1.52 | +3.52 | +5.02 |
+| tt_25c | −9.527 | −6.889 | −3.387 | −0.343 | +1.943 | +4.906 | +8.233 |
+| ss_m40c | −11.055 | −7.774 | −4.132 | −0.694 | +2.694 | +5.833 | +9.261 |
+| ss_125c | −12.267 | −8.435 | −4.603 | −0.800 | +2.941 | +6.622 | +10.442 |
+| ff_m40c | −7.464 | −5.061 | −2.775 | −0.468 | +1.916 | +4.271 | +6.814 |
+| ff_125c | −8.083 | −5.382 | −2.453 | −0.206 | +2.496 | +5.239 | +7.678 |
+| tt_25c, cwire 3e-16 | −8.707 | −6.303 | −3.337 | −0.202 | +2.246 | +5.022 | +8.033 |
 
-The offset is the phase error at which the count passes from 3 to 4, where e = ones − 3.5 changes sign. The LSB is the mean step, (t7 − t1)/6. Each threshold lies within half a step of the value given, which is 0.25 ps with 0.5 ps steps, 0.5 ps for ss_125c, and 1 ps for thresholds 6 and 7 of ss_125c, which fell beyond ±14 ps. "early right" is 1 when early equals the sign of the phase error at every step more than half an LSB from zero.
+Every run had thermometer codes, early equal to the inverse of tdc3 in every test, and outputs within 0.14 mV of a rail at the read. The LSB spans 2.38 to 3.79 ps over the corners, a ratio of 1.59, and doubling the wire load moved it by −6 % at tt_25c.
 
-## 5 Testbench
+The centre sits 0.07 to 0.21 LSB below zero. The block's two paths are the same, so this is the difference of the drivers: at tt_25c and a 1 ps step the div pin's edge takes 5.9 ps from 10 to 90 % and the ref pin's 4.1 ps, and the input inverter answers the slower edge 0.6 ps later (doc/notes/tdc-centre-drivers.md).
 
-`python3 bench/tdc.py --corner tt_25c` runs the sweep and prints the thresholds and the figures above as `name = number`. Under signoff it reads the corner, netlist and run folder from the environment. `tdc_curve(corner, workdir)` runs the same sweep and returns the seven thresholds in ps for the loop bench and the model. The measurement functions have known-answer cases in tests/test_tdc_transfer.py.
+The bins about zero meet ±10 % at the slow corners and at ff_m40c, and miss at tt_25c and ff_125c. At a 4 ps step the deck integrates the TDC's edges on a fixed grid, and each threshold moves by up to ±0.4 ps with the grid's phase against the edges. The same block and bench at tt_25c resolve the bins at finer steps, as the table below shows (doc/notes/tdc-time-grid.md gives the runs and the attempts).
 
-The deck starts from rest (`uic`) with two warm-up cycles, because the flops' gate-only nodes give the operating point no solution with the OSDI devices. The maximum time step is 2 ps. At ff_m40c a 1 ps step gave thresholds about 0.5 ps higher, with the same LSB. The bench's copies of the kit cells have `w` dropped, the BUFx2 devices with a drain on the rail turned round, and the BUFx2 10 µΩ parasitic resistors raised to 31 mΩ, without which two buffers stall the transient.
+| Run, tt_25c | LSB (ps) | Centre (LSB) | Worst central bin (%) | Bins 1 to 6 (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| 4 ps step | 2.960 | −0.116 | −22.8 | 2.64, 3.50, 3.04, 2.29, 2.96, 3.33 | 219 |
+| 2 ps step | 2.977 | −0.213 | −5.2 | 2.96, 3.05, 2.82, 2.97, 2.89, 3.18 | 395 |
+| 1 ps step | 2.958 | −0.205 | −2.5 | 2.93, 3.00, 2.93, 2.89, 3.04, 2.97 | 774 |
 
-## 6 Limits not met
+The 2 ps and 1 ps runs were made with bench/tdc.py's `measure` outside sign-off, on the same netlist and deck.
 
-The LSB spans 1.83 to 4.75 ps from ff_m40c to ss_125c, a ratio of 2.6, against the budget of 2 to 4.5 ps, which allows 2.25. A likely cause is that the two lines use different channel lengths (25 nm and 20 nm), so their delays do not scale alike over the corners. Making the lines differ only in fins or load may bring the ratio nearer that of a single gate delay, and has not been tried. The offset moves from −1.0 ps at ff_m40c to +5.1 ps at ss_125c with the 20 nm div input, because the sampler's capture window changes with the edge rates. The bang-bang sign and the middle threshold come from one decision, so they always agree, but early is then right only outside that offset. The offset is a static phase offset to the loop.
+The model bench (`signoff sim signoff/kavrel.toml model`, schematic) takes its TDC LSBs from the taps of its own line deck. With this block it read a mean LSB of 2.925 ps and a central one of 2.83 ps at tt_25c, and 2.711 and 2.609 ps at ff_125c, and gave a bandwidth of 19.73 to 20.84 MHz with a phase margin of 56.9 degrees at tt_25c, and 19.83 to 21.08 MHz with 57.1 degrees at ff_125c.
 
-## 7 Not yet run
+## 5 Div parity
 
-The ss_125c and ff_m40c runs were made before the div input was lengthened to 30 nm, and have not been repeated. The ss_m40c and ff_125c corners, doubled wire load and mismatch have not been run. The sampler outputs are dynamic while div is low and hold for up to 1.7 ns before retiming, and their leakage at ff_125c has not been checked. The history of the previous decision moves a threshold by a fraction of a picosecond, and this has not been separated from the time-step error. A deck that needs the operating point, such as the closed loop, needs either `uic` or `.options rshunt=1e9` for this block.
+The divider's first outq flop toggles on every div edge, and its clock input loads the div net differently in its two states. The div edge's shape therefore alternates from cycle to cycle, and with it every threshold, by the parity split in the table above. The bench bisects the centre at both parities and reports their mean. The central bins are taken at one parity and the mean LSB at the other, and the listed thresholds are moved to the mean of the two.
+
+## 6 Testbench
+
+bench/tdc.sp is a plain deck that includes header.spice (the corner) and cells.spice (the block and the kit buffer), and runs up to eight test cycles, one phase error `errK` a cycle, in one transient. It starts with the input latches reset (`.ic`) and prints each test's pin phase error (`errorK`), its code read at the next reference edge (`codeK`, tdc0 weighted 1) and early, and with `taps = 1` the arrival differences of the seven tap pairs. bench/tdc.py writes the two include files into its run folder, sets the parameters and bisects:
+
+1. A probe run tests zero at both parities and takes each threshold's first guess from the taps.
+2. Every threshold gets a bracket of ±0.8 ps about its guess, and each later run tests every open bracket's midpoint. Tests of parity A take the odd cycles and those of parity B the even ones.
+3. A bracket that closes without both answers is widened past the side that never answered, at most three times.
+4. The pin thresholds are the brackets' midpoints plus the median pin skew of their parity.
+
+`python3 bench/tdc.py --corner tt_25c` prints the seven thresholds and the figures above as `name = number`. `tdc_curve(corner, workdir, step_ps, options)` returns the seven thresholds for the loop bench's fit, which runs it at the loop deck's own step and options. The measurement functions have known-answer cases in tests/test_tdc_transfer.py.
+
+## 7 Limits not met
+
+The central bins miss ±10 % at tt_25c (−22.8 %) and ff_125c (−14.5 %) at the 4 ps step, and the row stands on the pending list. The bench took 210 to 254 s of CPU at 4 ps and 444 s at 2 ps against its budget of 180 s.
+
+## 8 Not yet run
+
+Mismatch, the crossings of the ranges, and a bisection at 1 ps or 2 ps at corners other than tt_25c (and ff_m40c at 2 ps) have not been run. The sign of early was checked for phase errors of −1.4 ns to +1.4 ns at every corner (4 ps, 2 ps at ff_m40c): every test read all zeros with early set when div was early and all ones when it was late. The model bench still takes its TDC curve from the taps of its own line deck, with a kit buffer on both inputs.
