@@ -3,6 +3,7 @@
 # dco.py    ring DCO bench: band edges, lock codes, gain
 # ---------------------------------------------------------------------------
 import argparse
+import contextlib
 import math
 import os
 import re
@@ -63,6 +64,11 @@ EDGE_STEP_PS   = 4.0
 PROBE_GUARD    = 5.0
 PROBE_STEP_PS  = 2.0
 PROBE_GUESS    = {"top": 0.95, "floor": 0.90}
+
+# The bench's own runs give lines with identical cells and levels one
+# driver. On the same time points a 3 ns drift run at tt_25c took 23 % less
+# CPU, and the drift and settled frequency read the same to 0.1 ppm.
+GROUPED        = True
 
 # KLU took 18 % less CPU in a 3 ns drift run, but under the planted
 # replica-length fault its first time point failed at ff_m40c (band0). A run
@@ -161,6 +167,118 @@ def block_netlist():
     return spice.netlist(blocks, KIT_CELLS)
 
 
+def subckt_devices(text, name):
+    """Element lines of one .subckt as fields, continuations joined and comments cut."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s[^\n]*(?:\n\+[^\n]*)*\n(.*?)^\.ends", text, re.M | re.I | re.S)
+    if not match:
+        return None
+    devices = []
+    for line in re.sub(r"\n\+", " ", match.group(1)).splitlines():
+        fields = line.split("$")[0].split()
+        if fields and not fields[0].startswith(("*", "+", ".")):
+            devices.append(fields)
+    return devices
+
+
+def included_subckt(text, name):
+    """Text of a .subckt from the netlist, or from a file it includes."""
+    pattern = rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends.*?$"
+    match = re.search(pattern, text, re.M | re.I | re.S)
+    if match:
+        return match.group(0)
+    for path in re.findall(r"^\.include\s+\"?([^\"\s]+)\"?", text, re.M | re.I):
+        if Path(path).is_file():
+            match = re.search(pattern, Path(path).read_text(), re.M | re.I | re.S)
+            if match:
+                return match.group(0)
+    raise KeyError(f"no .subckt {name} in the netlist or its includes")
+
+
+NODE_COUNTS = {"N": 4, "M": 4, "R": 2, "C": 2}
+
+
+def line_cells(text, names=("dcr", "shunt")):
+    """Each DCR and shunt line mapped to the cells it drives, as a form that is equal for identical cells.
+
+    A line's cell is every element on the line and on the internal nodes
+    reached from it, written with the line as LINE, ports by name and
+    internal nodes as a mark, so a row cell and its shunt row compare equal
+    to every other row's.
+    """
+    cells = {}
+    for name in names:
+        devices = subckt_devices(text, name)
+        if devices is None:
+            continue
+        order = subckt_ports(text, name)
+        ports = set(order)
+        elements = []
+        for fields in devices:
+            count = NODE_COUNTS.get(fields[0][0].upper())
+            if count is None or len(fields) <= count:
+                raise ValueError(f"{name}: cannot read element {' '.join(fields)!r}")
+            elements.append((fields[0][0].upper(), fields[1:1 + count], fields[1 + count:]))
+        for line in (port for port in order if re.fullmatch(r"(row|col|fine)_n\d+", port)):
+            reached, seen, frontier = set(), {line}, [line]
+            while frontier:
+                node = frontier.pop()
+                for index, (_, nodes, _) in enumerate(elements):
+                    if index in reached or node not in nodes:
+                        continue
+                    reached.add(index)
+                    for other in nodes:
+                        if other not in ports and other not in seen and other != "0":
+                            seen.add(other)
+                            frontier.append(other)
+            if not reached:
+                raise ValueError(f"{name}: line {line} drives no element")
+            form = []
+            for index in reached:
+                kind, nodes, values = elements[index]
+                roles = tuple("LINE" if node == line else node if node in ports or node == "0" else "internal"
+                              for node in nodes)
+                form.append((kind, roles, tuple(values)))
+            cells.setdefault(line, []).append((name, tuple(sorted(form))))
+    return {line: tuple(parts) for line, parts in cells.items()}
+
+
+def driver_groups(levels, cells):
+    """Lines that can share one driver: identical cells and the same levels over the run.
+
+    Such lines carry the same waveform, so one inverter of their summed fins
+    on one net stands for their separate inverters exactly.
+    """
+    groups = {}
+    for line, steps in levels.items():
+        if line not in cells:
+            raise KeyError(f"line {line} drives no cell of the DCR or the shunt")
+        groups.setdefault((cells[line], tuple(steps)), []).append(line)
+    return list(groups.values())
+
+
+def scaled_cell(text, cell, factor):
+    """A kit cell standing for factor copies in parallel, its fins and wire loads multiplied."""
+    if isinstance(factor, bool) or not isinstance(factor, int) or factor < 1:
+        raise ValueError(f"scale factor {factor!r}")
+    lines = included_subckt(text, cell).splitlines()
+    name = f"{cell}_x{factor}"
+    out = [re.sub(rf"^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{name}", lines[0], flags=re.I)]
+    for line in lines[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        kind = fields[0][0].upper()
+        if kind in ("N", "M"):
+            if not re.search(r"\bnfin=\d+\b", line):
+                raise ValueError(f"{cell}: no fin count in {line!r}")
+            out.append(re.sub(r"\bnfin=(\d+)\b", lambda match: f"nfin={factor * int(match.group(1))}", line))
+        elif kind == "C" and len(fields) == 4:
+            out.append(" ".join(fields[:3] + [f"{{{factor}*({fields[3].strip('{}')})}}"]))
+        else:
+            raise ValueError(f"{cell}: cannot scale {line!r}")
+    return name, "\n".join(out + [lines[-1]])
+
+
 def instance(name, subckt, ports, nets):
     missing = [port for port in ports if port not in nets]
     if missing:
@@ -194,11 +312,12 @@ def line_pwl(times_ns, levels, vdd, edge_ps=LINE_EDGE_PS):
 
 
 def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=None,
-             periods=PERIODS, record=None, max_step_ps=1.0, schedule=None, klu=False):
+             periods=PERIODS, record=None, max_step_ps=1.0, schedule=None, klu=False, grouped=False):
     """One DCO transient: DCR and ring with product load, lines held through kit cells.
 
     With a schedule [(t_ns, code), ...] the code steps during the run, and every
-    line that changes gets its own kit inverter driven by a PWL source.
+    line that changes gets its own kit inverter driven by a PWL source. With
+    grouped, identical lines share a driver (driver_groups).
     """
     if band not in range(BANDS):
         raise ValueError(f"band {band} outside 0..{BANDS - 1}")
@@ -222,7 +341,8 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
         for port in ports[name] or []:
             if re.fullmatch(r"(row|col|fine)_n\d+", port) and port not in levels:
                 levels[port] = [False] * len(schedule)
-    nets.update({line: f"ln_{line}" for line in levels})
+    groups = driver_groups(levels, line_cells(netlist)) if grouped else [[line] for line in levels]
+    nets.update({line: f"ln_{group[0]}" for group in groups for line in group})
 
     lines = [f"* dco bench, code {code}, band {band}", spice.header(corner), netlist, "",
              "Vdd    vdd  0  {vdd}", ""]
@@ -230,16 +350,24 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
     # Line drivers, one kit inverter a line as in the product. A single
     # inverter shared by every line settled with a 0.9 ns time constant under
     # the DCR's gate load and held the frequency 6000 ppm off at the start.
+    # Grouped, lines with identical cells and levels share one net and one
+    # inverter of their summed fins, which carries the same waveform.
     lines += [f"Xband0 0  vdd  {'vdd' if band & 1 else '0'}  band0  BUFx2_ASAP7_75t_R",
               f"Xband1 0  vdd  {'vdd' if band & 2 else '0'}  band1  BUFx2_ASAP7_75t_R"]
     times = [t for t, _ in schedule]
-    for line, steps in levels.items():
+    cells = {}
+    for group in groups:
+        line, steps = group[0], levels[group[0]]
         if len(set(steps)) > 1:
             lines.append(f"Vin_{line} in_{line} 0 {line_pwl(times, steps, vdd)}")
             source = f"in_{line}"
         else:
             source = "vdd" if steps[0] else "0"
-        lines.append(f"X_{line} 0 vdd {source} ln_{line} INVx1_ASAP7_75t_R")
+        driver = "INVx1_ASAP7_75t_R"
+        if len(group) > 1:
+            driver, cells[len(group)] = scaled_cell(netlist, driver, len(group))
+        lines.append(f"X_{line} 0 vdd {source} ln_{line} {driver}")
+    lines += [cells[factor] for factor in sorted(cells)]
     lines.append("")
 
     # oscillator
@@ -314,7 +442,7 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
                     "meas tran idd_avg avg i(vdd) from=t_first to=t_last",
                     "let idd_ma = -idd_avg*1e3",
                     "print t_first t_last vring_avg idd_ma"]
-    lines += [".nodeset " + " ".join(f"v(ln_{line})={0 if steps[0] else vdd:g}" for line, steps in levels.items()),
+    lines += [".nodeset " + " ".join(f"v(ln_{group[0]})={0 if levels[group[0]][0] else vdd:g}" for group in groups),
               f".options {SOLVER_OPTIONS}" + (" klu" if klu else "")]
     lines += spice.saves(control)
     lines += [f".tran 1p {tstop_ns:.4f}n 0 {max_step_ps:.4g}p", ".control"] + control
@@ -334,6 +462,7 @@ def run_deck(deck_for, workdir, name):
 _netlists = {}
 _results  = {}
 RUN_LOG   = []
+CPU_PARTS = {}
 
 
 def _netlist():
@@ -390,6 +519,16 @@ def _cpu_seconds():
     return usage.children_user + usage.children_system
 
 
+@contextlib.contextmanager
+def cpu_part(part):
+    """Add the ngspice CPU spent inside the block to CPU_PARTS[part]."""
+    started = _cpu_seconds()
+    try:
+        yield
+    finally:
+        CPU_PARTS[part] = CPU_PARTS.get(part, 0.0) + _cpu_seconds() - started
+
+
 def _simulate(deck_for, workdir, name, guess, start):
     """Run a deck sized from a frequency guess, with one retry.
 
@@ -421,7 +560,7 @@ def _require(values, names, name):
             raise spice.SimulationError(f"{figure} missing from {name}.log")
 
 
-def dco_run(code, band, corner, workdir, like=None, periods=PERIODS, max_step_ps=1.0):
+def dco_run(code, band, corner, workdir, like=None, periods=PERIODS, max_step_ps=1.0, grouped=False):
     """Frequency, VRING, drop and supply power at one code and band, kept per process.
 
     like names a code already run whose length and start are copied, so the
@@ -441,7 +580,7 @@ def dco_run(code, band, corner, workdir, like=None, periods=PERIODS, max_step_ps
     def deck_for(guess, start, klu=False):
         tstop = SETTLE_NS + (SKIP_RISES + periods + 0.5) / guess
         return dco_deck(code, band, corner, _netlist(), tstop, start=start, vring_guess=vring,
-                        periods=periods, max_step_ps=max_step_ps, klu=klu)
+                        periods=periods, max_step_ps=max_step_ps, klu=klu, grouped=grouped)
 
     values, guess, start = _simulate(deck_for, workdir, name, guess, start)
     _require(values, ("t_first", "t_last", "vring_avg", "idd_ma"), name)
@@ -474,15 +613,15 @@ def dco_pair(code, after, band, corner, workdir):
     return first, second
 
 
-def dco_frequency(code, band, corner="tt_25c", workdir="/tmp/kavrel/dco/runs", max_step_ps=1.0):
+def dco_frequency(code, band, corner="tt_25c", workdir="/tmp/kavrel/dco/runs", max_step_ps=1.0, grouped=False):
     """DCO frequency in GHz at a code and band."""
-    return dco_run(code, band, corner, workdir, max_step_ps=max_step_ps)["f_ghz"]
+    return dco_run(code, band, corner, workdir, max_step_ps=max_step_ps, grouped=grouped)["f_ghz"]
 
 
-def band_edges(corner, workdir, max_step_ps=1.0):
+def band_edges(corner, workdir, max_step_ps=1.0, grouped=False):
     """(slowest, fastest) frequency of every band, in GHz."""
-    return [(dco_frequency(0, band, corner, workdir, max_step_ps),
-             dco_frequency(CODE_MAX, band, corner, workdir, max_step_ps)) for band in range(BANDS)]
+    return [(dco_frequency(0, band, corner, workdir, max_step_ps, grouped),
+             dco_frequency(CODE_MAX, band, corner, workdir, max_step_ps, grouped)) for band in range(BANDS)]
 
 
 def find_code(f_target_ghz, band, corner="tt_25c", workdir="/tmp/kavrel/dco/runs", runs=SEARCH_RUNS):
@@ -525,13 +664,13 @@ def row_step_pct(row, band, corner, workdir):
     return step_pct(below["f_ghz"], above["f_ghz"])
 
 
-def startup(band, start, corner, workdir, code=CODE_MAX, max_step_ps=1.0):
+def startup(band, start, corner, workdir, code=CODE_MAX, max_step_ps=1.0, grouped=False):
     """Differential swing over the last fifth of a run started latched or all low, and VRING."""
     name = f"start_{corner}_b{band}_c{code}_{start}"
     vring = _guess_vring(code, corner)
     started = _cpu_seconds()
     log = run_deck(lambda klu: dco_deck(code, band, corner, _netlist(), STARTUP_NS, start=start, vring_guess=vring,
-                                        max_step_ps=max_step_ps, klu=klu), workdir, name)
+                                        max_step_ps=max_step_ps, klu=klu, grouped=grouped), workdir, name)
     RUN_LOG.append((name, _cpu_seconds() - started))
     values = spice.figures(log)
     _require(values, ("swing", "vring_avg"), name)
@@ -681,9 +820,10 @@ class ProbeReadings:
         from bench import settle
         if band not in self.readings:
             guess = PROBE_GUESS[self.which] * self.estimates[band]
-            self.readings[band] = settle.settled_codes(self.corner, self.workdir, band, [self.code(band)],
-                                                       first_windows=settle.SEARCH_WINDOWS, f_guess_hz=guess,
-                                                       max_step_ps=PROBE_STEP_PS)[0]
+            with cpu_part("probes"):
+                self.readings[band] = settle.settled_codes(self.corner, self.workdir, band, [self.code(band)],
+                                                           first_windows=settle.SEARCH_WINDOWS, f_guess_hz=guess,
+                                                           max_step_ps=PROBE_STEP_PS, grouped=GROUPED)[0]
         return self.readings[band]["f_hz"]
 
     def near(self, band, f_hz):
@@ -731,7 +871,8 @@ def lock_estimates(corner, workdir, edges):
     threshold, and the code and VRING of the estimate's curve of that band.
     """
     from bench import estimate as static, settle
-    found = settle.lock_estimate(corner, workdir, 5.0e9)
+    with cpu_part("estimate"):
+        found = settle.lock_estimate(corner, workdir, 5.0e9)
     ceilings = {band: settle.ceiling_of(found, band) for band in found["ceilings"]}
     ceilings_hz = {band: found["ceilings"][band]["f_hz"] for band in ceilings}
 
@@ -790,9 +931,10 @@ def lock_rows(corner, workdir, edges):
         else:
             from bench import estimate as static
             code = int(round(static.lock_point(found["network"], found["curves"][band], band, 5.0e9)["code"]))
-        reading = settle.settled_frequency(corner, workdir, band, code, tail_windows=settle.DRIFT_WINDOWS,
-                                           first_windows=settle.LOCK_WINDOWS,
-                                           f_guess_hz=settle.GUESS_SHARE * 5.0e9)
+        with cpu_part("drift"):
+            reading = settle.settled_frequency(corner, workdir, band, code, tail_windows=settle.DRIFT_WINDOWS,
+                                               first_windows=settle.LOCK_WINDOWS,
+                                               f_guess_hz=settle.GUESS_SHARE * 5.0e9, grouped=GROUPED)
         settled[band] = reading
         print(f"drift_b{band}_code = {code}")
         print(f"drift_b{band}_f_ghz = {reading['f_hz'] / 1e9:.5f}")
@@ -817,7 +959,8 @@ def lock_rows(corner, workdir, edges):
     print(f"n16_vring_estimate_error_mv = {(points[16]['vring_v'] - lock['vring_v']) * 1e3:.1f}")
     vrings = {point["code"]: point["vring_v"] for point in points.values()}
     vrings[points[16]["code"]] = lock["vring_v"]
-    steps = row_step_figures(name, workdir, vrings, lock["vg_v"])
+    with cpu_part("row_steps"):
+        steps = row_step_figures(name, workdir, vrings, lock["vg_v"])
     errors = []
     for divider in sorted(points, reverse=True):
         point = points[divider]
@@ -852,7 +995,8 @@ def main():
     status = 0
     try:
         # band edges from single short runs, each band at code 0 and its top code
-        edges = band_edges(name, workdir, EDGE_STEP_PS)
+        with cpu_part("edges"):
+            edges = band_edges(name, workdir, EDGE_STEP_PS, GROUPED)
         for band, (low, high) in enumerate(edges):
             print(f"band{band}_low_ghz = {low:.4f}")
             print(f"band{band}_high_ghz = {high:.4f}")
@@ -865,7 +1009,8 @@ def main():
             if args.startup else [(0, "latched")]
         ratios = []
         for band, start in cases:
-            swing, vring = startup(band, start, name, workdir, max_step_ps=EDGE_STEP_PS)
+            with cpu_part("start"):
+                swing, vring = startup(band, start, name, workdir, max_step_ps=EDGE_STEP_PS, grouped=GROUPED)
             ratios.append(swing / vring)
             print(f"start_b{band}_{start}_swing_v = {swing:.4f}")
         print(f"startup_swing_min = {min(ratios):.4f}")
@@ -880,6 +1025,8 @@ def main():
         if seconds:
             print(f"dco_runs = {len(seconds)}")
             print(f"dco_settled_cpu_s = {sum(spent for _, spent in settle.RUN_LOG):.1f}")
+        for part, spent in CPU_PARTS.items():
+            print(f"dco_cpu_{part}_s = {spent:.1f}")
         print(f"dco_cpu_s = {_cpu_seconds():.1f}")
     return status
 

@@ -173,11 +173,11 @@ def _cpu_seconds():
     return usage.children_user + usage.children_system
 
 
-def _deck(code, band, name, f_guess_hz, windows, start, klu=False):
+def _deck(code, band, name, f_guess_hz, windows, start, klu=False, grouped=False):
     stop_ns = SKIP_NS + run_length_ns(windows, f_guess_hz)
     return dco.dco_deck(code, band, name, dco._netlist(), stop_ns, start=start,
                         vring_guess=dco._guess_vring(code, name), record="wave.txt", max_step_ps=MAX_STEP_PS,
-                        klu=klu)
+                        klu=klu, grouped=grouped)
 
 
 def drop_repeated_row(lines):
@@ -235,7 +235,7 @@ def _supply(values, run):
 
 
 def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=None, deck=None, tag="",
-                      first_windows=FIRST_WINDOWS):
+                      first_windows=FIRST_WINDOWS, grouped=False):
     """Settled frequency, VRING and drop at one band and code.
 
     The run is sized for first_windows windows after the start. A run that has
@@ -267,7 +267,7 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
         started = _cpu_seconds()
         try:
             if deck is None:
-                dco.run_deck(lambda klu: _deck(code, band, name, guess, windows, start, klu).replace(
+                dco.run_deck(lambda klu: _deck(code, band, name, guess, windows, start, klu, grouped).replace(
                     "wave.txt", f"{run}.txt"), workdir, run)
             else:
                 spice.run(deck(SKIP_NS + run_length_ns(windows, guess), start, f"{run}.txt"), workdir, run)
@@ -368,7 +368,7 @@ def segment_readings(time, dph, vring, starts, guards, stop, supply_a=None, stri
 
 
 def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, step_windows=STEP_WINDOWS,
-                  strict=True, f_guess_hz=None, max_step_ps=MAX_STEP_PS):
+                  strict=True, f_guess_hz=None, max_step_ps=MAX_STEP_PS, grouped=False):
     """Settled readings of several codes of one band, stepped in one run.
 
     The first code settles from the start and each later one from the step
@@ -401,7 +401,7 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
         def deck(klu):
             return dco.dco_deck(codes[0], band, name, dco._netlist(), stop, start="run", vring_guess=vring,
                                 record=f"{run}.txt", max_step_ps=max_step_ps, schedule=list(zip(starts, codes)),
-                                klu=klu)
+                                klu=klu, grouped=grouped)
         started = _cpu_seconds()
         try:
             dco.run_deck(deck, workdir, run)

@@ -120,6 +120,117 @@ def test_missing_ring_raises():
 
 
 # ---------------------------------------------------------------------------
+# Grouped line drivers
+# ---------------------------------------------------------------------------
+
+INVERTER = """.subckt INVx1_ASAP7_75t_R VSS VDD A Y
+NMM0 Y A VSS VSS nmos_rvt l=20n nfin=3
+NMM1 Y A VDD VDD pmos_rvt l=20n nfin=3
+Cw0 Y VSS {cwire}
+.ends
+"""
+LINES = [f"row_n{k}" for k in range(31)] + [f"col_n{k}" for k in range(31)] + [f"fine_n{k}" for k in range(7)]
+
+
+def cell_netlist(odd_row=None):
+    """DCR of one switch a line and a shunt with a pass gate and cell a row; odd_row gets a wider cell."""
+    sizes = {"row": "l=220n nfin=32", "col": "l=220n nfin=1", "fin": "l=2.1u nfin=1"}
+    dcr = [f"Nd_{line} vring {line} vdd vdd pmos_rvt {sizes[line[:3]]}" for line in LINES]
+    if odd_row is not None:
+        dcr[odd_row] = dcr[odd_row].replace("nfin=32", "nfin=33")
+    shunt = []
+    for k in range(31):
+        shunt += [f"Np{k} g{k} row_n{k} vg vring pmos_rvt l=20n nfin=1 $ pass gate",
+                  f"Nn{k} g{k} row_n{k} vss vss nmos_rvt l=20n nfin=1",
+                  f"Nc{k} vring g{k} vss vss nmos_rvt l=80n nfin=32"]
+    text = subckt("dcr", DCR_PORTS).replace(".ends\n", "\n".join(dcr) + "\n.ends\n")
+    text += subckt("shunt", SHUNT_PORTS).replace(".ends\n", "\n".join(shunt) + "\n.ends\n")
+    return text + subckt("ring", RING_PORTS) + subckt("ssa", ["vdd", "vg", "en", "vss"]) + INVERTER
+
+
+def drivers(deck):
+    return {match[0]: (match[1], match[2]) for match in
+            re.findall(r"^X_(\w+) 0 vdd (\S+) ln_\1 (INVx1_ASAP7_75t_R\S*)$", deck, re.M)}
+
+
+def test_identical_lines_share_a_driver_of_their_summed_fins():
+    deck = dco.dco_deck(256 * 3 + 8 * 2 + 5, 1, "tt_25c", cell_netlist(), 2.0, grouped=True)
+    assert drivers(deck) == {"row_n0": ("vdd", "INVx1_ASAP7_75t_R_x3"), "row_n3": ("0", "INVx1_ASAP7_75t_R_x28"),
+                             "col_n0": ("vdd", "INVx1_ASAP7_75t_R_x2"), "col_n2": ("0", "INVx1_ASAP7_75t_R_x29"),
+                             "fine_n0": ("vdd", "INVx1_ASAP7_75t_R_x5"), "fine_n5": ("0", "INVx1_ASAP7_75t_R_x2")}
+    nets = dict(zip(DCR_PORTS, instance_nets(deck, "Xdcr")))
+    assert [nets[f"row_n{k}"] for k in range(5)] == ["ln_row_n0"] * 3 + ["ln_row_n3"] * 2
+    assert nets["fine_n4"] == "ln_fine_n0" and nets["fine_n6"] == "ln_fine_n5"
+    shunt = dict(zip(SHUNT_PORTS, instance_nets(deck, "Xshunt")))
+    assert shunt["row_n2"] == "ln_row_n0" and shunt["row_n30"] == "ln_row_n3"
+    assert "NMM0 Y A VSS VSS nmos_rvt l=20n nfin=84" in deck and "Cw0 Y VSS {28*(cwire)}" in deck
+    assert deck.count(".subckt INVx1_ASAP7_75t_R_x28 ") == 1
+    assert ".nodeset v(ln_row_n0)=0 v(ln_row_n3)=0.7" in deck
+
+
+def test_a_line_with_another_cell_keeps_its_own_driver():
+    deck = dco.dco_deck(256 * 3, 1, "tt_25c", cell_netlist(odd_row=5), 2.0, grouped=True)
+    found = drivers(deck)
+    assert found["row_n5"] == ("0", "INVx1_ASAP7_75t_R")
+    assert found["row_n3"] == ("0", "INVx1_ASAP7_75t_R_x27") and found["row_n0"][1] == "INVx1_ASAP7_75t_R_x3"
+
+
+def test_ungrouped_deck_is_unchanged_by_the_cells():
+    deck = dco.dco_deck(256 * 3, 1, "tt_25c", cell_netlist(), 2.0)
+    assert set(drivers(deck).values()) == {("vdd", "INVx1_ASAP7_75t_R"), ("0", "INVx1_ASAP7_75t_R")}
+    assert len(drivers(deck)) == 69
+
+
+def test_a_schedule_groups_lines_by_their_steps():
+    schedule = [(0, 256 * 3 - 1), (2.0, 256 * 3)]
+    deck = dco.dco_deck(256 * 3 - 1, 1, "tt_25c", cell_netlist(), 4.0, schedule=schedule, grouped=True)
+    found = drivers(deck)
+    assert found["row_n2"] == ("in_row_n2", "INVx1_ASAP7_75t_R")
+    assert found["col_n0"] == ("in_col_n0", "INVx1_ASAP7_75t_R_x31")
+    assert found["fine_n0"] == ("in_fine_n0", "INVx1_ASAP7_75t_R_x7")
+    assert deck.count("Vin_") == 3
+
+
+def test_line_cells_tell_rows_columns_and_an_odd_row_apart():
+    cells = dco.line_cells(cell_netlist(odd_row=7))
+    assert cells["row_n1"] == cells["row_n30"] != cells["col_n1"]
+    assert cells["row_n7"] != cells["row_n1"]
+    assert cells["col_n3"] == cells["col_n30"] and cells["fine_n0"] == cells["fine_n6"] != cells["col_n3"]
+    assert len(cells["row_n1"]) == 2 and len(cells["col_n1"]) == 1
+
+
+def test_driver_groups_refuse_a_line_without_a_cell():
+    cells = dco.line_cells(cell_netlist())
+    with pytest.raises(KeyError):
+        dco.driver_groups({"row_n0": [True], "spare_n0": [True]}, cells)
+    bare = subckt("dcr", DCR_PORTS).replace(".ends", "Nd vring row_n0 vdd vdd pmos_rvt l=220n nfin=32\n.ends")
+    with pytest.raises(ValueError, match="row_n1 drives no element"):
+        dco.line_cells(bare)
+
+
+def test_scaled_cell_from_an_included_file(tmp_path):
+    (tmp_path / "inv.sp").write_text(INVERTER)
+    name, text = dco.scaled_cell(f'* cells\n.include "{tmp_path / "inv.sp"}"\n', "INVx1_ASAP7_75t_R", 4)
+    assert name == "INVx1_ASAP7_75t_R_x4"
+    assert text.splitlines() == [".subckt INVx1_ASAP7_75t_R_x4 VSS VDD A Y",
+                                 "NMM0 Y A VSS VSS nmos_rvt l=20n nfin=12",
+                                 "NMM1 Y A VDD VDD pmos_rvt l=20n nfin=12",
+                                 "Cw0 Y VSS {4*(cwire)}", ".ends"]
+
+
+@pytest.mark.parametrize("text, factor, error", [
+    ("", 2, KeyError),
+    (INVERTER, 0, ValueError),
+    (INVERTER, 2.0, ValueError),
+    (INVERTER.replace(" nfin=3\nNMM1", "\nNMM1"), 2, ValueError),
+    (INVERTER.replace("Cw0 Y VSS {cwire}", "Rw0 Y VSS 1k"), 2, ValueError),
+])
+def test_scaled_cell_refuses_what_it_cannot_scale(text, factor, error):
+    with pytest.raises(error):
+        dco.scaled_cell(text, "INVx1_ASAP7_75t_R", factor)
+
+
+# ---------------------------------------------------------------------------
 # Start states
 # ---------------------------------------------------------------------------
 

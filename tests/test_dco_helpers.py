@@ -283,14 +283,16 @@ def fake_rows(monkeypatch, drifts, excess, estimate_band=1, code_of=stand_in_cod
     runs, probes = [], []
 
     def settled_frequency(corner, workdir, band, code, tail_windows=0, first_windows=settle.FIRST_WINDOWS,
-                          f_guess_hz=None):
+                          f_guess_hz=None, grouped=False):
         assert f_guess_hz == pytest.approx(settle.GUESS_SHARE * 5.0e9)
+        assert grouped
         runs.append((band, code, tail_windows))
         return {"f_hz": 5.0e9 * (1 + 20e-6 * band), "drop_v": 0.2, "vring_v": 0.47, "vg_v": 0.33,
                 "drift_ppm": drifts[band]}
 
     def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, f_guess_hz=None,
-                      max_step_ps=settle.MAX_STEP_PS):
+                      max_step_ps=settle.MAX_STEP_PS, grouped=False):
+        assert grouped
         (code,) = codes
         which = "top" if code == search.top_codes[band] else "floor"
         assert code == (search.top_codes[band] if which == "top" else search.floor_code)
@@ -418,7 +420,8 @@ def probe_readings(monkeypatch, tmp_path, estimates, settled, which="top"):
     runs = []
 
     def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, f_guess_hz=None,
-                      max_step_ps=settle.MAX_STEP_PS):
+                      max_step_ps=settle.MAX_STEP_PS, grouped=False):
+        assert grouped
         runs.append((band, codes[0], f_guess_hz, max_step_ps))
         return [{"f_hz": settled[band]}]
 
