@@ -243,6 +243,7 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
     and then the point is refused. Another bench can pass its own deck as
     deck(stop_ns, start, record), which must write dph, v(vring) and i(vdd)
     with wrdata to the file record; its readings are kept apart under tag.
+    grouped gives identical DCR lines one driver (dco.driver_groups).
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -379,7 +380,7 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
     search that only needs a guide. f_guess_hz sizes the first code's
     segment where a caller knows its frequency better than the band's
     readings do. Readings at another step than MAX_STEP_PS are not kept for
-    other callers.
+    other callers. grouped gives identical DCR lines one driver.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):

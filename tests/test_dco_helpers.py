@@ -472,3 +472,17 @@ def test_row_step_decks_solve_an_operating_point_with_klu(monkeypatch, tmp_path)
     options = [line.split()[1:] for line in decks[0].splitlines() if line.startswith(".options")]
     assert options == [["klu"]]
     assert re.search(r"^op$", decks[0], re.M) and ".noise" not in decks[0] and ".tran" not in decks[0]
+
+
+def test_cpu_parts_add_up_each_block_and_keep_a_failed_one(monkeypatch):
+    clock = iter([10.0, 14.5, 20.0, 21.0, 30.0, 32.0])
+    monkeypatch.setattr(dco, "_cpu_seconds", lambda: next(clock))
+    monkeypatch.setattr(dco, "CPU_PARTS", {})
+    with dco.cpu_part("drift"):
+        pass
+    with dco.cpu_part("edges"):
+        pass
+    with pytest.raises(RuntimeError):
+        with dco.cpu_part("drift"):
+            raise RuntimeError("run failed")
+    assert dco.CPU_PARTS == {"drift": pytest.approx(6.5), "edges": pytest.approx(1.0)}

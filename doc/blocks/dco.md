@@ -25,6 +25,8 @@ The dco bench first reads the band edges from single short runs at code 0 and co
 
 The settled deck (bench/settle.py, shared by the supply, model and loop benches) runs the ring and the DCR with the shunt and SSA enabled, every phase loaded by two phase_mux inputs and one acbuf, every DCR line driven by its own kit INVx1 as in the product, and the band bits through kit BUFx2 cells. A run is started by a 10 fC kick on ph0, and its frequency is taken from the rising differential crossings of ph0 and ph4 in 1 ns windows of whole periods from 3 ns on. It is read once two successive windows agree within 50 ppm. A run that has not settled is repeated with twice the windows, and a point is refused beyond 12 windows. After the kick the deck falls by about 4000 ppm with a time constant of 0.8 ns while the SSA's output recovers from the start. The transient step is 1 ps, because a 4 ps step scattered 1 ns windows by 200 ppm and a 2 ps step by 60 ppm.
 
+In the dco bench's own runs, lines whose cells in the DCR and the shunt are identical and whose levels agree over the run share one net and one INVx1 with the summed fins of the inverters it replaces. Such lines carry the same waveform, so the deck is the same circuit with 509 transistors in place of 651, and every figure of the bench read the same at all five corners. The supply, model and loop benches keep one inverter a line.
+
 Several codes of one band can be read in one run by stepping the code through PWL-driven line inverters. Each later code is read in 0.5 ns windows after a guard of 0.3 ns when only fine lines switch, 2 ns when a column line switches and 4 ns when a row line switches, because the switched gate charge of the DCR and shunt cells disturbs VRING and the SSA's output.
 
 The settled rows start from the static lock estimate of the corner (bench/estimate.py), which balances the DCR and shunt network's DC current against the ring's current at held VRING levels. It gives every band's drop ceiling, the highest code whose DCR drop is at least 0.15 V, and the code and VRING at each divider's target in any band.
@@ -57,18 +59,19 @@ The bench prints the following figures.
 | nN_row_into_fine, nN_column_into_fine, nN_row_out_fine, nN_column_out_fine | Row step and column step into the lock code's row and out of it, in fine codes, at DC |
 | row_step_error_fine | Worst of \|row step − column step\| over N and both sides |
 | dco_cpu_s, dco_settled_cpu_s | CPU seconds of all the bench's ngspice runs, and of its settled runs |
+| dco_cpu_edges_s, dco_cpu_start_s, dco_cpu_estimate_s, dco_cpu_probes_s, dco_cpu_drift_s, dco_cpu_row_steps_s | CPU seconds of the edge runs, the start run, the static estimate, the settled probes, the drift runs and the row-step DC decks |
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on commit 703d70c, one corner at a time on an eight-core machine at a load of 4 to 7 from other work. The settled runs take most of the CPU, about 250 s for each band whose probe codes hold 5 GHz and 60 to 85 s for each probe read settled (one to three a corner, 62 to 212 s in all), and the estimate, the edge runs and the DC row steps take the rest.
+The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on commit 703d70c, one corner at a time on an eight-core machine at a load of 4 to 7 from other work. The same command on commit a744660, with the grouped line drivers, gave every figure of the table again at all five corners, in the CPU time of the last column (load 3.5 to 6.9). The settled runs take most of the CPU, 118 to 159 s for each band whose probe codes hold 5 GHz and 42 to 59 s for each probe read settled (one to three a corner), and the estimate (95 to 129 s), the edge runs (59 to 104 s) and the DC row steps take the rest.
 
-| Corner | Lowest (GHz) | Highest (GHz) | Least overlap | Start swing | N = 16 band, code, settled error | Settle drift (ppm) | Row step error (fine codes) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 2, 3449, −2531 ppm | 89.4 (band 3) | 0.002 | 1073 |
-| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5036, −1167 ppm | 29.1 (band 3) | 0.039 | 728 |
-| ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 777 |
-| ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 1, 3176, +549 ppm | 23.1 (band 2) | 0.031 | 1025 |
-| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2830, −2548 ppm | 59.7 (band 2) | 0.001 | 903 |
+| Corner | Lowest (GHz) | Highest (GHz) | Least overlap | Start swing | N = 16 band, code, settled error | Settle drift (ppm) | Row step error (fine codes) | CPU at 703d70c (s) | CPU at a744660 (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 2, 3449, −2531 ppm | 89.4 (band 3) | 0.002 | 1073 | 543 |
+| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5036, −1167 ppm | 29.1 (band 3) | 0.039 | 728 | 545 |
+| ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 777 | 537 |
+| ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 1, 3176, +549 ppm | 23.1 (band 2) | 0.031 | 1025 | 779 |
+| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2830, −2548 ppm | 59.7 (band 2) | 0.001 | 903 | 600 |
 
 Band search's choice at every N, the probe readings and the margins of the frequency plan from the same runs are in the datasheet (section 4). At ff_125c the counts allow band 0 as well as band 1 at N = 16, since band 0's top code reads 5.201 GHz settled, 66.6 counts.
 

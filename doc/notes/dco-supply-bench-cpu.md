@@ -109,3 +109,44 @@ The dco testbench now reads band search's probe codes settled at a 2 ps step whe
 | ff_m40c | 1 | 62 | 3 (bands 0 to 2) | 615 | 903 |
 
 At tt_25c band 1 no longer gets a drift run, since its top probe code runs at 4.64 GHz, which saves about one drift run against the 62 to 212 s that the probes add at every corner. At this load a drift run took 195 to 277 s, against 116 to 120 s in section 3, so every figure of this table stands 1.6 to 2.3 times over what the same runs cost at the load of section 3.
+
+## 7 Identical lines on one driver
+
+After the band rule the dco testbench took 748 s of CPU at tt_25c in `signoff sim` of c7a42a3 (schematic, eight-core machine at a load of 4.1 to 5.9). The table gives each kind of run, before from the times at which each run's deck and log were written, and after from the testbench's own account (dco_cpu_PART_s), at a load of 4.8 to 5.7.
+
+| Part | Runs | Before (s) | After (s) |
+|---|---|---|---|
+| Band edges, 4 ps | 8 | 132 | 90 |
+| Start from the latched state, 4 ps | 1 | 15 | 10 |
+| Static estimate (network DC and five ring runs) | 6 | 110 | 100 |
+| Settled probes, 2 ps | 2 | 100 | 85 |
+| Drift runs, 11 ns at 1 ps | 2 | 375 | 242 |
+| Row-step DC decks | 7 | 15 | 15 |
+| Total | 26 | 748 | 543 |
+
+The drift runs are half of it, and in every transient of the DCO deck the device evaluation is most of the time: ngspice's account of the band 3 drift deck cut to 3 ns gave 57.7 s of its 62.6 s to loading the devices, on 3014 time points and 9070 iterations. The deck held 651 transistors, of which 154 were the kit inverters of the 77 DCR and shunt lines. At any code those lines fall into six sets whose cells and levels are identical (rows on and off, columns on and off, fine cells on and off, the upper fine cells with the fine cells that are off).
+
+The testbench's own runs now give each such set one net and one inverter whose fin counts are the sum of the inverters it replaces (bench/dco.py, driver_groups and scaled_cell). A line joins a set only where the elements it reaches in the DCR and the shunt, through their internal nodes, equal the other lines' and its level over the run is the same, so the lines carry the same waveform and the deck is the same circuit. This differs from the single INVx1 for all lines of the note on the shared line driver, whose output resistance was that of one inverter. The inverters are scaled by their fins because the instance multiplier does not reach the OSDI devices in this ngspice: an INVx1 with m=4 into 20 fF fell at 184 ps, against 133 ps for four INVx1 in parallel and for one with nfin=12. The deck falls to 509 transistors. Side by side, the 3 ns cut of the drift deck took 48.1 s against 62.6 s on the same time points and iterations, and the whole band 3 drift run read 5.026962 GHz and −89.37 ppm against 5.02696 GHz and −89.4 ppm before. Every figure the testbench printed at tt_25c was the same as before. The supply, model and loop benches still call the settled deck with a driver for every line.
+
+The table gives `signoff sim` of a744660 at each corner, one corner at a time, against the runs of 703d70c in section 6 (load 4 to 7) and, at tt_25c, the run of c7a42a3 above. Every row figure was the same as before at all five corners: range, overlap, start swing, settle drift, row step error, and the N = 16 band, code and settled error.
+
+| Corner | CPU before (s) | CPU after (s) | Load after | Edges | Estimate | Probes | Drift | Rows | Settle drift (ppm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_25c | 1073, and 748 at c7a42a3 | 543 | 4.8 to 5.7 | 90 | 100 | 85 (2) | 242 (2) | 15 | 89.4 |
+| ss_125c | 728 | 545 | 5.5 to 6.7 | 92 | 127 | 164 (3) | 133 (1) | 20 | 29.1 |
+| ss_m40c | 777 | 537 | 4.9 to 6.9 | 104 | 129 | 118 (2) | 159 (1) | 17 | 84.8 |
+| ff_125c | 1025 | 779 | 3.5 to 6.7 | 59 | 95 | 145 (3) | 450 (3) | 22 | 23.1 |
+| ff_m40c | 903 | 600 | 4.6 to 6.0 | 76 | 96 | 44 (1) | 353 (3) | 20 | 59.7 |
+
+The testbench took 50 core-minutes at the five corners against 75 in the runs of 703d70c, and 9 to 13 minutes a corner against the plan's 4. Side by side at tt_25c, where the load was alike, it took 27 % less. The start run took 8 to 12 s a corner.
+
+## 8 Cuts measured and not taken
+
+- An operating point from an earlier run's node voltages, given as `.nodeset` to a run at another code (band 3, code 8191 from band 0, code 0 at tt_25c), still fell back to gmin stepping and took 553 iterations against 640. Only a run's own operating point cut it to 5 iterations.
+- A fixed ladder of ten gmin steps (`gminsteps=10`) found the operating points at tt_25c in 126 to 186 iterations against 640 to 672, with node voltages within 0.1 µV, but at ss_m40c and ff_m40c it failed and fell to source stepping, 2346 and 2563 iterations without a transient. The dynamic stepping stays.
+- KLU in the static estimate's decks: a ring run at a held VRING took the same 16835 iterations and 26.3 s against 26.8 s on the default solver, and the network DC deck 18.3 s against 20.1 s, about 2 s a corner. Those decks are shared with the supply, model and loop benches, so they stay as they are.
+- Reading band 0's top edge from the start run, which runs the same deck and code from the latched state: the three periods after the second rising crossing read 4.467 GHz against 4.474 GHz from the kick start (−0.16 %), and the run would save about 9 s. Every band edge keeps the same start instead.
+- Sizing the code 0 runs of bands 1 to 3 from band 0's reading, in place of the typical guesses scaled by process, changes the simulated time of the eight edge runs, computed from their lengths and the edges above, by −16 % at ff_125c, −12 % at ff_m40c, −1 to −3 % at tt_25c and ss_125c and +4 % at ss_m40c. That is 5 to 7 s at the fast corners, since a third of an edge run is its operating point, and was left out.
+- The 2 ps step and the shorter drift tail of section 4 stay rejected, since settle_drift reads 85 to 89 ppm at tt_25c and ss_m40c.
+
+What remains is set by the rows. Each band whose probe codes hold 5 GHz needs its 11 ns drift run at 1 ps, 118 to 159 s at these loads, and each probe near a threshold a settled run at 2 ps, 42 to 59 s. The static estimate takes 95 to 129 s and the eight edge runs 59 to 104 s, about a quarter of which is their operating points.
