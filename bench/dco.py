@@ -66,8 +66,9 @@ PROBE_STEP_PS  = 2.0
 PROBE_GUESS    = {"top": 0.95, "floor": 0.90}
 
 # The bench's own runs give lines with identical cells and levels one
-# driver. On the same time points a 3 ns drift run at tt_25c took 23 % less
-# CPU, and the drift and settled frequency read the same to 0.1 ppm.
+# driver, which leaves 509 of the deck's 651 transistors. On the same time
+# points a 3 ns drift run at tt_25c took 23 % less CPU, and the drift and
+# settled frequency read the same to 0.1 ppm.
 GROUPED        = True
 
 # KLU took 18 % less CPU in a 3 ns drift run, but under the planted

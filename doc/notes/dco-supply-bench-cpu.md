@@ -124,9 +124,9 @@ After the band rule the dco testbench took 748 s of CPU at tt_25c in `signoff si
 | Row-step DC decks | 7 | 15 | 15 |
 | Total | 26 | 748 | 543 |
 
-The drift runs are half of it, and in every transient of the DCO deck the device evaluation is most of the time: ngspice's account of the band 3 drift deck cut to 3 ns gave 57.7 s of its 62.6 s to loading the devices, on 3014 time points and 9070 iterations. The deck held 651 transistors, of which 154 were the kit inverters of the 77 DCR and shunt lines. At any code those lines fall into six sets whose cells and levels are identical (rows on and off, columns on and off, fine cells on and off, the upper fine cells with the fine cells that are off).
+The drift runs are half of it, and in every transient of the DCO deck the device evaluation is most of the time: ngspice's account of the band 3 drift deck cut to 3 ns gave 57.7 s of its 62.6 s to loading the devices, on 3014 time points and 9070 iterations. The deck held 651 transistors, of which 154 were the kit inverters of the 77 DCR and shunt lines. At any code those lines fall into at most six sets whose cells and levels are identical (rows on and off, columns on and off, fine cells on and off, the upper fine cells with the fine cells that are off).
 
-The testbench's own runs now give each such set one net and one inverter whose fin counts are the sum of the inverters it replaces (bench/dco.py, driver_groups and scaled_cell). A line joins a set only where the elements it reaches in the DCR and the shunt, through their internal nodes, equal the other lines' and its level over the run is the same, so the lines carry the same waveform and the deck is the same circuit. This differs from the single INVx1 for all lines of the note on the shared line driver, whose output resistance was that of one inverter. The inverters are scaled by their fins because the instance multiplier does not reach the OSDI devices in this ngspice: an INVx1 with m=4 into 20 fF fell at 184 ps, against 133 ps for four INVx1 in parallel and for one with nfin=12. The deck falls to 509 transistors. Side by side, the 3 ns cut of the drift deck took 48.1 s against 62.6 s on the same time points and iterations, and the whole band 3 drift run read 5.026962 GHz and −89.37 ppm against 5.02696 GHz and −89.4 ppm before. Every figure the testbench printed at tt_25c was the same as before. The supply, model and loop benches still call the settled deck with a driver for every line.
+The testbench's own runs now give each such set one net and one inverter whose fin counts are the sum of the inverters it replaces (bench/dco.py, driver_groups and scaled_cell). A line joins a set only where the elements it reaches in the DCR and the shunt, through their internal nodes, equal the other lines' and its level over the run is the same, so the lines carry the same waveform and the deck is the same circuit. This differs from the single INVx1 for all lines of the note on the shared line driver, whose output resistance was that of one inverter. The inverters are scaled by their fins because the instance multiplier does not reach the OSDI devices in this ngspice: with its input rising at 100 ps, an INVx1 with m=4 driving 20 fF fell through 0.35 V at 184 ps, against 133 ps for four INVx1 in parallel and for one inverter with nfin=12. The deck falls to 509 transistors. Run one after the other at a load of 5.4 to 5.9, the 3 ns cut of the drift deck took 48.1 s against 62.6 s on the same time points and iterations, and the whole band 3 drift run read 5.026962 GHz and −89.37 ppm against 5.02696 GHz and −89.4 ppm before. Every figure the testbench printed at tt_25c was the same as before. The supply, model and loop benches still call the settled deck with a driver for every line.
 
 The table gives `signoff sim` of a744660 at each corner, one corner at a time, against the runs of 703d70c in section 6 (load 4 to 7) and, at tt_25c, the run of c7a42a3 above. Every row figure was the same as before at all five corners: range, overlap, start swing, settle drift, row step error, and the N = 16 band, code and settled error.
 
@@ -138,15 +138,15 @@ The table gives `signoff sim` of a744660 at each corner, one corner at a time, a
 | ff_125c | 1025 | 779 | 3.5 to 6.7 | 59 | 95 | 145 (3) | 450 (3) | 22 | 23.1 |
 | ff_m40c | 903 | 600 | 4.6 to 6.0 | 76 | 96 | 44 (1) | 353 (3) | 20 | 59.7 |
 
-The testbench took 50 core-minutes at the five corners against 75 in the runs of 703d70c, and 9 to 13 minutes a corner against the plan's 4. Side by side at tt_25c, where the load was alike, it took 27 % less. The start run took 8 to 12 s a corner.
+The testbench took 50 core-minutes at the five corners against 75 in the runs of 703d70c, and 9 to 13 minutes a corner against the plan's 4. At tt_25c, where the two runs followed each other at a like load (4.1 to 5.9 and 4.8 to 5.7), it took 27 % less. The start run took 8 to 12 s a corner.
 
 ## 8 Cuts measured and not taken
 
 - An operating point from an earlier run's node voltages, given as `.nodeset` to a run at another code (band 3, code 8191 from band 0, code 0 at tt_25c), still fell back to gmin stepping and took 553 iterations against 640. Only a run's own operating point cut it to 5 iterations.
-- A fixed ladder of ten gmin steps (`gminsteps=10`) found the operating points at tt_25c in 126 to 186 iterations against 640 to 672, with node voltages within 0.1 µV, but at ss_m40c and ff_m40c it failed and fell to source stepping, 2346 and 2563 iterations without a transient. The dynamic stepping stays.
+- A fixed ladder of ten gmin steps (`gminsteps=10`) found the operating points at tt_25c in 126 to 186 iterations against 640 to 672, with node voltages the same to the 0.1 µV printed, but at ss_m40c (band 0, code 0) and ff_m40c (band 3, code 8191) both it and the source stepping after it failed, after 2346 and 2563 iterations, and the transient did not start. The dynamic stepping stays.
 - KLU in the static estimate's decks: a ring run at a held VRING took the same 16835 iterations and 26.3 s against 26.8 s on the default solver, and the network DC deck 18.3 s against 20.1 s, about 2 s a corner. Those decks are shared with the supply, model and loop benches, so they stay as they are.
 - Reading band 0's top edge from the start run, which runs the same deck and code from the latched state: the three periods after the second rising crossing read 4.467 GHz against 4.474 GHz from the kick start (−0.16 %), and the run would save about 9 s. Every band edge keeps the same start instead.
-- Sizing the code 0 runs of bands 1 to 3 from band 0's reading, in place of the typical guesses scaled by process, changes the simulated time of the eight edge runs, computed from their lengths and the edges above, by −16 % at ff_125c, −12 % at ff_m40c, −1 to −3 % at tt_25c and ss_125c and +4 % at ss_m40c. That is 5 to 7 s at the fast corners, since a third of an edge run is its operating point, and was left out.
+- Sizing the code 0 runs of bands 1 to 3 from band 0's reading, in place of the typical guesses scaled by process, changes the simulated time of the eight edge runs, computed from their lengths and the edges above, by −16 % at ff_125c, −12 % at ff_m40c, −1 to −3 % at tt_25c and ss_125c and +4 % at ss_m40c. That is 5 to 7 s at the fast corners, since about a quarter of the edge runs' CPU is their operating points, and was left out.
 - The 2 ps step and the shorter drift tail of section 4 stay rejected, since settle_drift reads 85 to 89 ppm at tt_25c and ss_m40c.
 
 What remains is set by the rows. Each band whose probe codes hold 5 GHz needs its 11 ns drift run at 1 ps, 118 to 159 s at these loads, and each probe near a threshold a settled run at 2 ps, 42 to 59 s. The static estimate takes 95 to 129 s and the eight edge runs 59 to 104 s, about a quarter of which is their operating points.
