@@ -283,14 +283,16 @@ def fake_rows(monkeypatch, drifts, excess, estimate_band=1, code_of=stand_in_cod
     runs, probes = [], []
 
     def settled_frequency(corner, workdir, band, code, tail_windows=0, first_windows=settle.FIRST_WINDOWS,
-                          f_guess_hz=None):
+                          f_guess_hz=None, grouped=False):
         assert f_guess_hz == pytest.approx(settle.GUESS_SHARE * 5.0e9)
+        assert grouped
         runs.append((band, code, tail_windows))
         return {"f_hz": 5.0e9 * (1 + 20e-6 * band), "drop_v": 0.2, "vring_v": 0.47, "vg_v": 0.33,
                 "drift_ppm": drifts[band]}
 
     def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, f_guess_hz=None,
-                      max_step_ps=settle.MAX_STEP_PS):
+                      max_step_ps=settle.MAX_STEP_PS, grouped=False):
+        assert grouped
         (code,) = codes
         which = "top" if code == search.top_codes[band] else "floor"
         assert code == (search.top_codes[band] if which == "top" else search.floor_code)
@@ -418,7 +420,8 @@ def probe_readings(monkeypatch, tmp_path, estimates, settled, which="top"):
     runs = []
 
     def settled_codes(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, f_guess_hz=None,
-                      max_step_ps=settle.MAX_STEP_PS):
+                      max_step_ps=settle.MAX_STEP_PS, grouped=False):
+        assert grouped
         runs.append((band, codes[0], f_guess_hz, max_step_ps))
         return [{"f_hz": settled[band]}]
 
@@ -469,3 +472,17 @@ def test_row_step_decks_solve_an_operating_point_with_klu(monkeypatch, tmp_path)
     options = [line.split()[1:] for line in decks[0].splitlines() if line.startswith(".options")]
     assert options == [["klu"]]
     assert re.search(r"^op$", decks[0], re.M) and ".noise" not in decks[0] and ".tran" not in decks[0]
+
+
+def test_cpu_parts_add_up_each_block_and_keep_a_failed_one(monkeypatch):
+    clock = iter([10.0, 14.5, 20.0, 21.0, 30.0, 32.0])
+    monkeypatch.setattr(dco, "_cpu_seconds", lambda: next(clock))
+    monkeypatch.setattr(dco, "CPU_PARTS", {})
+    with dco.cpu_part("drift"):
+        pass
+    with dco.cpu_part("edges"):
+        pass
+    with pytest.raises(RuntimeError):
+        with dco.cpu_part("drift"):
+            raise RuntimeError("run failed")
+    assert dco.CPU_PARTS == {"drift": pytest.approx(6.5), "edges": pytest.approx(1.0)}
