@@ -16,15 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import spice  # noqa: E402
 
 DECK         = spice.ROOT / "bench" / "tdc.sp"
-KIT_CELLS    = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
-OUTPUTS      = ["tdc0", "tdc1", "tdc2", "tdc3", "tdc4", "tdc5", "tdc6", "early"]
 BITS         = 7
-
-# stimulus, as the deck and the loop deck give it
-T_REF_PS     = 3200.0
-EDGE_PS      = 20.0
-DIV_HIGH_PS  = 200.0
-SOURCE_OHMS  = 100
 
 # run settings of the loop deck, and its step where the 4 ps deck stops
 STEP_PS      = 4.0
@@ -271,8 +263,8 @@ def transfer_figures(thresholds):
 # ===========================================================================
 
 def block_netlist():
-    """The block with the kit cells that drive and load it."""
-    return spice.netlist(["pfd_tdc"], KIT_CELLS)
+    """The block; the deck holds its drivers and loads itself."""
+    return spice.netlist(["pfd_tdc"])
 
 
 def run_tests(workdir, name, errors_ps, taps=False, step_ps=STEP_PS, options=OPTIONS):
@@ -373,19 +365,16 @@ def tdc_curve(corner_name, workdir, step_ps=STEP_PS, options=OPTIONS):
     return [float(t) for t in measure(corner_name, workdir, step_ps, options)["thresholds_ps"]]
 
 
-# ===========================================================================
-# Stimulus helpers of the model bench's line deck
-# ===========================================================================
-
-def pwl_clock(first_ps, period_ps, offsets_ps, high_ps, vdd_name="vdd"):
-    """Rising edges at first + n*period + offset[n], each held high for high_ps."""
-    points = ["0 0"]
-    for n, offset in enumerate(offsets_ps):
-        rise = first_ps + n * period_ps + offset
-        fall = rise + high_ps
-        points += [f"{rise:.4f}p 0", f"{rise + EDGE_PS:.4f}p {{{vdd_name}}}",
-                   f"{fall:.4f}p {{{vdd_name}}}", f"{fall + EDGE_PS:.4f}p 0"]
-    return "\n".join("+ " + p for p in points)
+def at_bench_step(run, step_ps=STEP_PS):
+    """run(step_ps), and run(FALLBACK_PS) where the deck stops at step_ps; the result and its step."""
+    steps = [step_ps] + ([FALLBACK_PS] if step_ps > FALLBACK_PS else [])
+    for k, step in enumerate(steps):
+        try:
+            return run(step), step
+        except spice.SimulationError as error:
+            if k == len(steps) - 1:
+                raise
+            print(f"# the tdc deck stopped at a {step:g} ps step ({error}); run again at {steps[k + 1]:g} ps")
 
 
 # ===========================================================================
@@ -403,15 +392,8 @@ def main():
     workdir = Path(args.workdir)
     if not os.environ.get("SIGNOFF_DIR"):
         workdir = workdir / args.corner
-    steps = [args.step_ps] + ([FALLBACK_PS] if args.step_ps > FALLBACK_PS else [])
-    for k, step_ps in enumerate(steps):
-        try:
-            result = measure(args.corner, workdir / f"step{step_ps:g}", step_ps=step_ps)
-            break
-        except spice.SimulationError as error:
-            if k == len(steps) - 1:
-                raise
-            print(f"# the deck stopped at a {step_ps:g} ps step ({error}); run again at {steps[k + 1]:g} ps")
+    result, _ = at_bench_step(lambda step: measure(args.corner, workdir / f"step{step:g}", step_ps=step),
+                              args.step_ps)
     for k, threshold in enumerate(result["thresholds_ps"]):
         print(f"threshold{k + 1}_ps = {threshold:.3f}")
     for name in ("centre_lsb", "bin_error_pct", "lsb_ps", "centre_ps", "parity_split_ps", "central_width_ps",

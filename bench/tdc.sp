@@ -33,7 +33,7 @@ Vdd     vdd      0  {vdd}
 Vtdc    vdd_tdc  0  {vdd}
 
 * ---------------------------------------------------------------------------
-* Reference, through the kit buffer as in the loop deck
+* Reference, through the top's input stage
 * ---------------------------------------------------------------------------
 * A B source sets no breakpoints, so the time grid at each edge is the one
 * that step control alone gives, as in the loop deck. Its pwl() extrapolates
@@ -50,7 +50,13 @@ Bref    refin  0  V = pwl(time,
 + {first + 7*tref}, 0, {first + 7*tref + edge}, {vdd}, {first + 7*tref + tref/2}, {vdd}, {first + 7*tref + tref/2 + edge}, 0,
 + {first + 8*tref}, 0, {first + 8*tref + edge}, {vdd}, {first + 8*tref + tref/2}, {vdd}, {first + 8*tref + tref/2 + edge}, 0,
 + {first + 10*tref}, 0)
-Xref    0  vdd  refin  ref  BUFx2_ASAP7_75t_R
+
+Nrbp1   refb  refin  vdd   vdd  pmos_rvt  l=20n  nfin=2
+Nrbn1   refb  refin  0     0    nmos_rvt  l=20n  nfin=2
+Nrbp2   ref   refb   vdd   vdd  pmos_rvt  l=20n  nfin=4
+Nrbn2   ref   refb   0     0    nmos_rvt  l=20n  nfin=4
+Nrcp    refc  refb   vdd   vdd  pmos_rvt  l=20n  nfin=1
+Nrcn    refc  refb   0     0    nmos_rvt  l=20n  nfin=1
 
 * ---------------------------------------------------------------------------
 * Divided clock, through a copy of the divider's output stage
@@ -71,16 +77,18 @@ Nobp1   outb  mo1   vdd   vdd  pmos_rvt  l=20n  nfin=2
 Nobn1   outb  mo1   0     0    nmos_rvt  l=20n  nfin=2
 Nobp2   div   outb  vdd   vdd  pmos_rvt  l=20n  nfin=4
 Nobn2   div   outb  0     0    nmos_rvt  l=20n  nfin=4
+Nocp    outc  outb  vdd   vdd  pmos_rvt  l=20n  nfin=1
+Nocn    outc  outb  0     0    nmos_rvt  l=20n  nfin=1
 
-* first outq toggle flop on the same net
+* first outq toggle flop on its feed
 Nt1p1   t1a   t1    vdd   vdd  pmos_rvt  l=20n  nfin=1
-Nt1p4   t1x   div   t1a   vdd  pmos_rvt  l=20n  nfin=1
+Nt1p4   t1x   outc  t1a   vdd  pmos_rvt  l=20n  nfin=1
 Nt1n1   t1x   t1    0     0    nmos_rvt  l=20n  nfin=1
-Nt1p5   t1y   div   vdd   vdd  pmos_rvt  l=20n  nfin=1
+Nt1p5   t1y   outc  vdd   vdd  pmos_rvt  l=20n  nfin=1
 Nt1n4   t1y   t1x   t1d   0    nmos_rvt  l=20n  nfin=2
-Nt1n5   t1d   div   0     0    nmos_rvt  l=20n  nfin=2
+Nt1n5   t1d   outc  0     0    nmos_rvt  l=20n  nfin=2
 Nt1p6   t1    t1y   vdd   vdd  pmos_rvt  l=20n  nfin=1
-Nt1n6   t1    div   t1e   0    nmos_rvt  l=20n  nfin=1
+Nt1n6   t1    outc  t1e   0    nmos_rvt  l=20n  nfin=1
 Nt1n7   t1e   t1y   0     0    nmos_rvt  l=20n  nfin=1
 Ct2     t1    0     0.5f                 $ second toggle flop's clock gates
 
@@ -129,6 +137,9 @@ Cw14    t1y    0  {cwire}
 Cw15    t1d    0  {cwire}
 Cw16    t1     0  {cwire}
 Cw17    t1e    0  {cwire}
+Cw18    refb   0  {cwire}
+Cw19    refc   0  {cwire}
+Cw20    outc   0  {cwire}
 
 * ---------------------------------------------------------------------------
 * Run

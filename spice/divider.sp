@@ -135,20 +135,25 @@ Nq4n7  q4e   q4y   vss   vss  nmos_rvt  l=20n  nfin=1
 * ===========================================================================
 
 * out buffer
+* out drives the PFD input alone. The first outq flop loads its clock
+* differently in its two states, so it hangs on its own feed inverter, and
+* the top drives ref through a copy of all three inverters.
 Nobp1  outb  mo1   vdd   vdd  pmos_rvt  l=20n  nfin=2
 Nobn1  outb  mo1   vss   vss  nmos_rvt  l=20n  nfin=2
-Nobp2  out   outb  vdd   vdd  pmos_rvt  l=20n  nfin=4      $ FO2, drives the PFD input and the first outq stage
+Nobp2  out   outb  vdd   vdd  pmos_rvt  l=20n  nfin=4      $ 4 fins into the PFD input's 2+2, a 4 to 6 ps edge
 Nobn2  out   outb  vss   vss  nmos_rvt  l=20n  nfin=4
+Nocp   outc  outb  vdd   vdd  pmos_rvt  l=20n  nfin=1      $ outq feed, 1 fin into the flop's 5 fins of clock gate
+Nocn   outc  outb  vss   vss  nmos_rvt  l=20n  nfin=1
 
 * outq, four toggle flops in ripple
 Nt1p1  t1a   t1    vdd   vdd  pmos_rvt  l=20n  nfin=1      $ out rate and below, minimum size
-Nt1p4  t1x   out   t1a   vdd  pmos_rvt  l=20n  nfin=1
+Nt1p4  t1x   outc  t1a   vdd  pmos_rvt  l=20n  nfin=1
 Nt1n1  t1x   t1    vss   vss  nmos_rvt  l=20n  nfin=1
-Nt1p5  t1y   out   vdd   vdd  pmos_rvt  l=20n  nfin=1
+Nt1p5  t1y   outc  vdd   vdd  pmos_rvt  l=20n  nfin=1
 Nt1n4  t1y   t1x   t1d   vss  nmos_rvt  l=20n  nfin=2
-Nt1n5  t1d   out   vss   vss  nmos_rvt  l=20n  nfin=2
+Nt1n5  t1d   outc  vss   vss  nmos_rvt  l=20n  nfin=2
 Nt1p6  t1    t1y   vdd   vdd  pmos_rvt  l=20n  nfin=1
-Nt1n6  t1    out   t1e   vss  nmos_rvt  l=20n  nfin=1
+Nt1n6  t1    outc  t1e   vss  nmos_rvt  l=20n  nfin=1
 Nt1n7  t1e   t1y   vss   vss  nmos_rvt  l=20n  nfin=1
 
 Nt2p1  t2a   t2    vdd   vdd  pmos_rvt  l=20n  nfin=1
@@ -270,4 +275,5 @@ Cw78   t4x   vss   {cwire}
 Cw79   t4y   vss   {cwire}
 Cw80   t4d   vss   {cwire}
 Cw81   t4e   vss   {cwire}
+Cw82   outc  vss   {cwire}
 .ends

@@ -23,8 +23,16 @@
 * Interface
 * ===========================================================================
 
-* reference buffer
-Xref         vss  vdd_if  refin        ref          BUFx2_ASAP7_75t_R
+* reference input stage
+* A copy of the divider's output stage, outq feed included, so that ref and
+* div reach the PFD from equal drivers with equal loads. A kit buffer here
+* put the TDC's centre 0.1 to 0.2 LSB below zero.
+Nrbp1        refb         refin   vdd_if  vdd_if  pmos_rvt  l=20n  nfin=2  $ as the divider's outb inverter
+Nrbn1        refb         refin   vss     vss     nmos_rvt  l=20n  nfin=2
+Nrbp2        ref          refb    vdd_if  vdd_if  pmos_rvt  l=20n  nfin=4  $ as the divider's out inverter, into the same PFD input
+Nrbn2        ref          refb    vss     vss     nmos_rvt  l=20n  nfin=4
+Nrcp         refc         refb    vdd_if  vdd_if  pmos_rvt  l=20n  nfin=1  $ load copy of the outq feed, so refb and outb see equal loads
+Nrcn         refc         refb    vss     vss     nmos_rvt  l=20n  nfin=1
 
 * DCR lines, active low
 Xinv_row0    vss  vdd_if  row0         row_n0       INVx1_ASAP7_75t_R
@@ -312,4 +320,6 @@ Cw121   tdc3         vss  {cwire}
 Cw122   tdc4         vss  {cwire}
 Cw123   tdc5         vss  {cwire}
 Cw124   tdc6         vss  {cwire}
+Cw125   refb         vss  {cwire}
+Cw126   refc         vss  {cwire}
 .ends

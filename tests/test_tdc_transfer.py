@@ -239,3 +239,86 @@ def test_settled_refuses_an_output_off_its_rail_or_a_missing_figure():
         tdc.settled({}, "tt_25c")
     with pytest.raises(tdc.TdcBenchError):
         tdc.run_figure({"power_mw": float("nan")}, "power_mw")
+
+
+# ---------------------------------------------------------------------------
+# Step fallback
+# ---------------------------------------------------------------------------
+
+def test_bench_step_runs_once_where_the_deck_ends():
+    steps = []
+    result, step = tdc.at_bench_step(lambda s: steps.append(s) or "figures")
+    assert (result, step, steps) == ("figures", tdc.STEP_PS, [tdc.STEP_PS])
+
+
+def test_bench_step_falls_back_once_and_then_gives_up():
+    steps = []
+
+    def stops_above_fallback(step):
+        steps.append(step)
+        if step > tdc.FALLBACK_PS:
+            raise tdc.spice.SimulationError("timestep too small")
+        return step * 10
+
+    assert tdc.at_bench_step(stops_above_fallback) == (tdc.FALLBACK_PS * 10, tdc.FALLBACK_PS)
+    assert steps == [tdc.STEP_PS, tdc.FALLBACK_PS]
+
+    def always_stops(step):
+        raise tdc.spice.SimulationError("timestep too small")
+
+    with pytest.raises(tdc.spice.SimulationError):
+        tdc.at_bench_step(always_stops)
+    with pytest.raises(tdc.spice.SimulationError):
+        tdc.at_bench_step(always_stops, step_ps=tdc.FALLBACK_PS)
+
+
+def test_bench_step_passes_a_bisection_failure_on_without_a_retry():
+    steps = []
+
+    def fails(step):
+        steps.append(step)
+        raise tdc.TdcBenchError("bisection still open")
+
+    with pytest.raises(tdc.TdcBenchError):
+        tdc.at_bench_step(fails)
+    assert steps == [tdc.STEP_PS]
+
+
+# ---------------------------------------------------------------------------
+# Drivers of the deck against the top and the divider
+# ---------------------------------------------------------------------------
+
+REF_STAGE = ("Nrbp1", "Nrbn1", "Nrbp2", "Nrbn2", "Nrcp", "Nrcn")
+DIV_STAGE = ("Nobp1", "Nobn1", "Nobp2", "Nobn2", "Nocp", "Nocn")
+OUTQ_FLOP = ("Nt1p1", "Nt1p4", "Nt1n1", "Nt1p5", "Nt1n4", "Nt1n5", "Nt1p6", "Nt1n6", "Nt1n7")
+
+
+def devices(path, names, nets=None):
+    """Terminals, model, l and nfin of the named devices, nets renamed by `nets`."""
+    nets = nets or {}
+    found = {}
+    for line in (tdc.spice.ROOT / path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in names:
+            sizes = dict(word.split("=") for word in words[6:])
+            found[words[0]] = (tuple(nets.get(n, n) for n in words[1:5]), words[5], sizes["l"], sizes["nfin"])
+    assert sorted(found) == sorted(names), f"{path} lacks {set(names) - set(found)}"
+    return found
+
+
+def test_deck_drives_ref_as_the_top_does():
+    top = devices("spice/kavrel_top.sp", REF_STAGE, {"vdd_if": "vdd", "vss": "0"})
+    assert devices("bench/tdc.sp", REF_STAGE) == top
+
+
+def test_deck_drives_div_as_the_divider_does():
+    names = DIV_STAGE + OUTQ_FLOP
+    divider = devices("spice/divider.sp", names, {"vss": "0", "out": "div"})
+    assert devices("bench/tdc.sp", names) == divider
+
+
+def test_reference_stage_copies_the_divider_output_stage():
+    rename = {"refin": "mo1", "refb": "outb", "ref": "out", "refc": "outc", "vdd_if": "vdd"}
+    top = devices("spice/kavrel_top.sp", REF_STAGE, rename)
+    divider = devices("spice/divider.sp", DIV_STAGE)
+    assert [top[name] for name in REF_STAGE] == [divider[name] for name in DIV_STAGE]
