@@ -26,10 +26,6 @@ SETTLE_RUNS    = 3
 AIM_PPM        = 300.0
 TOLERANCE_PPM  = 1000.0
 
-# TDC line
-TDC_EDGE_PS    = 600.0
-TDC_STOP_PS    = 500.0
-
 # ripple
 RIPPLE_VPP     = 0.010
 RIPPLE_HZ      = noise.RIPPLE_HZ
@@ -51,74 +47,18 @@ def cpu_seconds():
 
 
 # ===========================================================================
-# TDC from its Vernier line
+# TDC from its bench
 # ===========================================================================
 
-def tdc_line_deck(corner, text):
-    """One edge pair into both inputs; the taps' arrival times give the thresholds."""
-    taps = [f"{side}{k}" for side in "rd" for k in range(7)]
-    edge = tdc.pwl_clock(TDC_EDGE_PS, tdc.T_REF_PS, [0.0], tdc.DIV_HIGH_PS)
-    loads = "\n".join(f"Xload{k} vss vdd {name} load{k} INVx1_ASAP7_75t_R"
-                      for k, name in enumerate(tdc.OUTPUTS))
-    probes = " ".join(f"v(xdut.{tap})" for tap in taps)
-    return f"""* pfd_tdc Vernier line delays from one edge pair
-{spice.header(corner)}
-{text}
-
-* supply
-Vdd     vdd     0  {{vdd}}
-Vss     vss     0  0
-
-* the same edge on both inputs, each through a kit buffer
-Vref    refsrc  0  PWL(
-{edge}
-+ )
-Rref    refsrc  refin  {tdc.SOURCE_OHMS}
-Xrefbuf vss vdd refin ref BUFx2_ASAP7_75t_R
-Vdiv    divsrc  0  PWL(
-{edge}
-+ )
-Rdiv    divsrc  divin  {tdc.SOURCE_OHMS}
-Xdivbuf vss vdd divin div BUFx2_ASAP7_75t_R
-
-* block and its logic loads
-Xdut ref div early tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 vdd vss pfd_tdc
-{loads}
-
-* Start from rest, as the transfer bench does, with the edge well after it.
-.options method=trap
-.tran 1p {TDC_EDGE_PS + TDC_STOP_PS:.0f}p 0 1p uic
-
-.control
-run
-set wr_vecnames
-wrdata taps.txt {probes}
-echo run_done
-.endc
-.end
-"""
-
-
-def line_thresholds(time, waves, vdd, after):
-    """Thresholds (s) as the ref tap's arrival less the div tap's, pair by pair."""
-    arrivals = {}
-    for side in "rd":
-        for k in range(7):
-            name = f"v(xdut.{side}{k})"
-            if name not in waves:
-                raise ModelBenchError(f"{name} missing from the TDC line record")
-            edges = measure.crossings(time, waves[name], vdd / 2, "rising")
-            edges = edges[edges > after]
-            if edges.size == 0:
-                raise ModelBenchError(f"no rising edge on {side}{k} after the stimulus")
-            arrivals[side, k] = edges[0]
-    return np.array([arrivals["r", k] - arrivals["d", k] for k in range(7)])
-
-
 def tdc_curve(corner, workdir):
-    spice.run(tdc_line_deck(corner, tdc.block_netlist()), workdir, "tdc_line")
-    time, waves = measure.read_wrdata(Path(workdir) / "taps.txt")
-    return line_thresholds(time, waves, spice.corner(corner)["vdd"], TDC_EDGE_PS * 1e-12)
+    """Seven thresholds (s) from the tdc bench's bisection at the corner, and the step (ps) it ran at."""
+    workdir = Path(workdir)
+    curve, step_ps = tdc.at_bench_step(
+        lambda step: tdc.tdc_curve(corner, workdir / f"step{step:g}", step_ps=step))
+    thresholds = np.asarray(curve, dtype=float) * 1e-12
+    if thresholds.shape != (tdc.BITS,) or not np.all(np.isfinite(thresholds)):
+        raise ModelBenchError(f"the tdc bench gave {curve!r}, not {tdc.BITS} thresholds")
+    return thresholds, step_ps
 
 
 # ===========================================================================
@@ -403,7 +343,7 @@ def cold_starts(workdir, local, lsb_mean, thresholds, figures):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     plant = {"codes": local["curves"]["codes"], "f_hz": local["curves"]["f_hz"], "lsb": lsb_mean,
-             "thresholds": [float(t - thresholds[3]) for t in thresholds]}
+             "thresholds": [float(t) for t in thresholds]}
     if len(plant["f_hz"]) != dco.BANDS:
         raise ModelBenchError(f"the plant needs {dco.BANDS} band curves, not {len(plant['f_hz'])}")
     (workdir / "plant.json").write_text(json.dumps(plant, indent=1))
@@ -485,10 +425,11 @@ def measure_corner(corner, workdir, figures, cpu, settled=False):
         cpu["settle"] = cpu_seconds() - started
 
     started = cpu_seconds()
-    thresholds = tdc_curve(corner, Path(workdir) / "tdc")
+    thresholds, figures["tdc_step_ps"] = tdc_curve(corner, Path(workdir) / "tdc")
     lsb_mean, lsb_central = calibration.tdc_lsb(thresholds)
     figures["tdc_lsb_ps"] = lsb_mean * 1e12
     figures["tdc_lsb_central_ps"] = lsb_central * 1e12
+    figures["tdc_centre_ps"] = thresholds[3] * 1e12
     cpu["tdc"] = cpu_seconds() - started
 
     loops = loop_at_every_n(points, lsb_mean, lsb_central, figures)
@@ -523,7 +464,7 @@ def main(argv=None):
     status = 0
     try:
         measure_corner(args.corner, workdir, figures, cpu, settled=args.settled_check)
-    except (spice.SimulationError, ModelBenchError, estimate.EstimateError, band_rule.BandRuleError,
+    except (spice.SimulationError, tdc.TdcBenchError, ModelBenchError, estimate.EstimateError, band_rule.BandRuleError,
             calibration.CalibrationError, jitter.JitterError,
             measure.MeasurementError, zdomain.LoopError, noise.BenchError, KeyError, ValueError,
             OSError) as error:

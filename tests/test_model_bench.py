@@ -2,49 +2,62 @@
 # test_model_bench.py    measurement helpers of the model bench
 # -----------------------------------------------------------------------------
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bench import model as bench
+from bench import spice, tdc
 
 
 # -----------------------------------------------------------------------------
-# TDC thresholds from the line taps
+# TDC thresholds from the tdc bench
 # -----------------------------------------------------------------------------
 
-def tap_waves(ref_ps, div_ps, vdd=0.7):
-    time = np.arange(0, 1000e-12, 0.5e-12)
-    waves = {}
-    for side, arrivals in (("r", ref_ps), ("d", div_ps)):
-        for k, arrival in enumerate(arrivals):
-            waves[f"v(xdut.{side}{k})"] = vdd * np.clip((time - arrival * 1e-12) / 20e-12 + 0.5, 0, 1)
-    return time, waves
+RISING_PS = [-9.0, -6.0, -3.25, -0.5, 2.5, 5.5, 8.5]
 
 
-def test_thresholds_are_ref_arrival_less_div_arrival():
-    ref = 600 + 16.0 * np.arange(7)
-    div = 602 + 13.0 * np.arange(7)
-    time, waves = tap_waves(ref, div)
-    thresholds = bench.line_thresholds(time, waves, 0.7, 500e-12)
-    assert thresholds * 1e12 == pytest.approx(-2.0 + 3.0 * np.arange(7), abs=1e-6)
+def test_tdc_curve_takes_the_bench_thresholds_in_seconds(tmp_path, monkeypatch):
+    calls = []
+
+    def bench_curve(corner, workdir, step_ps):
+        calls.append((corner, Path(workdir), step_ps))
+        return list(RISING_PS)
+
+    monkeypatch.setattr(tdc, "tdc_curve", bench_curve)
+    thresholds, step = bench.tdc_curve("ss_125c", tmp_path)
+    assert thresholds == pytest.approx(np.array(RISING_PS) * 1e-12, abs=1e-18)
+    assert step == tdc.STEP_PS
+    assert calls == [("ss_125c", tmp_path / "step4", tdc.STEP_PS)]
 
 
-def test_thresholds_fall_when_the_lines_are_swapped():
-    ref = 600 + 16.0 * np.arange(7)
-    div = 600 + 13.0 * np.arange(7)
-    time, waves = tap_waves(div, ref)
-    assert np.all(np.diff(bench.line_thresholds(time, waves, 0.7, 500e-12)) < 0)
+def test_tdc_curve_runs_again_at_the_fallback_step_where_the_deck_stops(tmp_path, monkeypatch):
+    def bench_curve(corner, workdir, step_ps):
+        if step_ps > tdc.FALLBACK_PS:
+            raise spice.SimulationError("timestep too small")
+        return [t * 2 for t in RISING_PS]
+
+    monkeypatch.setattr(tdc, "tdc_curve", bench_curve)
+    thresholds, step = bench.tdc_curve("ff_m40c", tmp_path)
+    assert step == tdc.FALLBACK_PS
+    assert thresholds[6] == pytest.approx(17e-12, abs=1e-18)
 
 
-def test_thresholds_refuse_a_missing_tap_or_edge():
-    time, waves = tap_waves(600 + 16.0 * np.arange(7), 600 + 13.0 * np.arange(7))
-    del waves["v(xdut.d3)"]
+@pytest.mark.parametrize("curve", [RISING_PS[:6], RISING_PS[:3] + [float("nan")] + RISING_PS[4:], None])
+def test_tdc_curve_refuses_a_short_or_garbled_curve(tmp_path, monkeypatch, curve):
+    monkeypatch.setattr(tdc, "tdc_curve", lambda corner, workdir, step_ps: curve)
     with pytest.raises(bench.ModelBenchError):
-        bench.line_thresholds(time, waves, 0.7, 500e-12)
-    time, waves = tap_waves(600 + 16.0 * np.arange(7), 600 + 13.0 * np.arange(7))
-    with pytest.raises(bench.ModelBenchError):
-        bench.line_thresholds(time, waves, 0.7, 900e-12)
+        bench.tdc_curve("tt_25c", tmp_path)
+
+
+def test_tdc_curve_passes_a_bench_failure_on(tmp_path, monkeypatch):
+    def bench_curve(corner, workdir, step_ps):
+        raise tdc.TdcBenchError("threshold 4A lies beyond 3 widenings of its bracket")
+
+    monkeypatch.setattr(tdc, "tdc_curve", bench_curve)
+    with pytest.raises(tdc.TdcBenchError):
+        bench.tdc_curve("tt_25c", tmp_path)
 
 
 # -----------------------------------------------------------------------------
