@@ -27,9 +27,9 @@ GAIN          = 2.0
 BAND_HZ       = (1e3, 10e6)
 MATCH_HZ      = 1e6
 
-# Rows at the two ends of the lock codes over the corners (rows 11
+# Rows at the ends and middle of the lock codes over the corners (rows 11
 # to 27), and a drop of 0.2 V, within the lock drops of 0.18 to 0.24 V.
-ROWS          = (11, 27)
+ROWS          = (11, 19, 27)
 DROP_V        = 0.2
 
 # The supply ramps in 1 us and en rises as it reaches VDD, the earliest the
@@ -180,11 +180,12 @@ def cpu_seconds():
 # Bench
 # ---------------------------------------------------------------------------
 
-AC_FIGURES = ("vg_v", "p_v", "vgi_v", "cmp_v", "dy_v", "i_ssa_a", "gain_1k", "gain_1m", "gain_10m", "match_1m")
+AC_FIGURES = ("vg_v", "p_v", "vgi_v", "cmp_v", "dy_v", "i_ssa_a", "gain_1k", "gain_1m", "gain_10m", "match_1m",
+              "unit_match_1m")
 
 
 def ripple(corner, workdir, rows=ROWS):
-    """Gain error over the band and match at each row, and the levels at the last."""
+    """Gain error over the band and match at each row, and the levels and gains at the last."""
     results, gains, matches = {}, [], []
     for row in rows:
         name = f"ssa_ac_row{row}"
@@ -195,14 +196,13 @@ def ripple(corner, workdir, rows=ROWS):
         matches.append((figures["match_1m"] - 1) * 100)
         results[f"row{row}_gain_error_pct"] = error
         results[f"row{row}_match"] = figures["match_1m"]
-        results.update({f"{key}": figures[key] for key in ("gain_1k", "gain_1m", "gain_10m")})
-        levels = figures
     results["gain_error_pct"] = worst_signed(gains)
     results["match_error_pct"] = worst_signed(matches)
-    for key in ("vg_v", "p_v", "vgi_v", "cmp_v", "dy_v"):
-        results[key] = levels[key]
-    results["i_ssa_ua"] = levels["i_ssa_a"] * 1e6
-    results["p_ssa_uw"] = levels["i_ssa_a"] * spice.corner(corner)["vdd"] * 1e6
+    results["unit_match"] = figures["unit_match_1m"]
+    for key in ("gain_1k", "gain_1m", "gain_10m", "vg_v", "p_v", "vgi_v", "cmp_v", "dy_v"):
+        results[key] = figures[key]
+    results["i_ssa_ua"] = figures["i_ssa_a"] * 1e6
+    results["p_ssa_uw"] = figures["i_ssa_a"] * spice.corner(corner)["vdd"] * 1e6
     return results
 
 

@@ -25,9 +25,9 @@ CODE_MAX = 256 * ROWS + 8 * COLUMNS + 7
 # latched start level
 VRING_DROP_GUESS = 0.2
 
-# The operating point with forced nodes fails at a few codes and corners, and
-# which set converges differs from deck to deck, so the plans are tried in turn.
-START_PLANS = (("kick", "both"), ("kick", "coupled"), ("latched", "both"), ("latched", "coupled"))
+# The operating point with forced nodes fails at a few codes and corners, so
+# the two starts are tried in turn.
+START_PLANS = (("kick", "held"), ("latched", "held"))
 KICK_A = 100e-6
 
 SEARCH_TOLERANCE = 0.005
@@ -59,11 +59,12 @@ RECORD_VECTORS = ("dph", "v(vring)", "v(vg)", "i(vdcr)", "i(vshunt)")
 # source stepping in six of the eight runs at ff_125c, which made each run
 # about 5 s longer.
 
-# The SSA's replica loop settles in about 0.3 ms. Every run starts
-# its slow nodes where the loop holds them at nominal VDD, so a supply step
-# measures the ripple response and not the loop's DC correction.
+# The SSA's trim loop has a bandwidth near 100 Hz, and its one slow node is
+# p, the integrator on C1 from vdd. Every ripple-band run starts p where the
+# loop holds it at nominal VDD, moved by the supply step through C1, so a
+# supply step measures the ripple response and not the loop's DC
+# correction. The static runs leave every node at its own operating point.
 SSA_INSTANCE = "xssa"
-HOLD_NODE    = "hold"
 COUPLED_NODE = "p"
 
 
@@ -295,28 +296,19 @@ def require(values, names, run):
     return {n: values[n] for n in names}
 
 
-def slow_presets(state, vdd, scale, nodes="both"):
-    """.ic values of the SSA's slow nodes for a run at vdd*scale.
+def slow_presets(state, vdd, scale):
+    """.ic value of the SSA's slow node for a run at vdd*scale.
 
-    hold has its capacitor to ground and keeps its level. p hangs on a
-    capacitor from vdd, so over a ripple period it keeps its charge and moves
-    with the supply. With nodes="coupled" only p is preset, and hold, which
-    moves p through 400 Mohm by under 1 uV in a run, is left to the
-    operating point.
+    p hangs on C1 from vdd, so over a ripple period it keeps its charge and
+    moves with the supply.
     """
-    for name in (HOLD_NODE, COUPLED_NODE):
-        value = state.get(name) if isinstance(state, dict) else None
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise ValueError(f"no usable {name} level in the SSA state {state!r}")
-    for value in (vdd, scale):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"supply and scale must be positive, got {value!r}")
-    presets = {f"{SSA_INSTANCE}.{COUPLED_NODE}": state[COUPLED_NODE] + vdd * (scale - 1)}
-    if nodes == "both":
-        presets[f"{SSA_INSTANCE}.{HOLD_NODE}"] = state[HOLD_NODE]
-    elif nodes != "coupled":
-        raise ValueError(f"unknown preset set {nodes!r}")
-    return presets
+    value = state.get(COUPLED_NODE) if isinstance(state, dict) else None
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise ValueError(f"no usable {COUPLED_NODE} level in the SSA state {state!r}")
+    for number in (vdd, scale):
+        if not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
+            raise ValueError(f"supply and scale must be positive, got {number!r}")
+    return {f"{SSA_INSTANCE}.{COUPLED_NODE}": value + vdd * (scale - 1)}
 
 
 # ---------------------------------------------------------------------------
@@ -341,12 +333,16 @@ def line_nets(code):
 
 
 def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_hz=0.7 * F_TARGET_HZ, state=None,
-             preset="both", record=None):
+             preset="held", record=None):
     """DCO at one code with the supply scaled and the shunt enabled or not.
 
     With record, the run writes RECORD_VECTORS to that file for the pair
-    windows of the timing and measures nothing itself.
+    windows of the timing and measures nothing itself. With preset="static"
+    no node is preset and no rshunt is set, so every node takes its own
+    operating point.
     """
+    if preset not in ("held", "static"):
+        raise ValueError(f"unknown preset {preset!r}")
     text = netlist()
     ports = {name: dco.subckt_ports(text, name) for name in dco.BLOCKS}
     missing = [name for name, found in ports.items() if found is None]
@@ -413,13 +409,14 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
         lines.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in levels.items()))
     else:
         raise ValueError(f"unknown start {start!r}")
-    if state is not None:
-        presets = slow_presets(state, spice.corner(corner)["vdd"], scale, preset)
+    if state is not None and preset == "held":
+        presets = slow_presets(state, spice.corner(corner)["vdd"], scale)
         lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets.items()))
     # With the shunt off, the gates of the enabled shunt units float at DC,
     # and at ss_m40c the operating point failed on line_on. A nodeset on the
     # line drivers and a 1 Gohm rshunt, which leaks under 1 nA a node, cure
-    # it, where a 1 Tohm rshunt did not.
+    # it, where a 1 Tohm rshunt did not. The static runs leave rshunt out,
+    # because at p it would pull the trim loop's level by several mV.
     vdd = spice.corner(corner)["vdd"] * scale
     control = ["run", "let dph = v(ph0) - v(ph4)"]
     if record is not None:
@@ -434,7 +431,7 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
                     f"let f_hz = {timing['periods']}/(t_last - t_first)",
                     "print f_hz", "print vring_v", "print vg_v", "print i_dcr_a", "print i_shunt_a"]
     lines += [f".nodeset v(line_on)=0 v(line_off)={vdd:.4g}",
-              f".options method=trap reltol={timing['reltol']:g} rshunt=1e9"]
+              f".options method=trap reltol={timing['reltol']:g}" + (" rshunt=1e9" if preset == "held" else "")]
     lines += spice.saves(control)
     lines += [f".tran 1p {stop * 1e9:.4f}n 0 {timing['max_step'] * 1e12:g}p", ".control"] + control
     lines += ["echo run_done", ".endc", ".end", ""]
@@ -455,16 +452,16 @@ def ssa_state_deck(corner):
         dco.instance("Xssa", "ssa", ports, nets),
         "Cload  vg   0  {50f*cscale}", "",
         ".control", "op",
-        f"let hold_v = v({SSA_INSTANCE}.{HOLD_NODE})",
         f"let p_v = v({SSA_INSTANCE}.{COUPLED_NODE})",
-        "print hold_v", "print p_v",
+        "let vg_v = v(vg)",
+        "print p_v", "print vg_v",
         "echo run_done", ".endc", ".end", ""])
 
 
 def ssa_state(corner, workdir):
     log = spice.run(ssa_state_deck(corner), workdir, "ssa_state")
-    figures = require(spice.figures(log), ("hold_v", "p_v"), "ssa_state")
-    return {HOLD_NODE: figures["hold_v"], COUPLED_NODE: figures["p_v"]}
+    figures = require(spice.figures(log), ("p_v", "vg_v"), "ssa_state")
+    return {COUPLED_NODE: figures["p_v"], "vg": figures["vg_v"]}
 
 
 def static_deck(corner, code, vring, vg):
@@ -536,7 +533,7 @@ DCO_FIGURES = ("f_hz", "vring_v", "vg_v", "i_dcr_a", "i_shunt_a")
 
 
 def dco_run(corner, workdir, band, code, scale=1.0, shunt_on=True, timing=SEARCH_TIMING, start="kick", state=None,
-            preset="both"):
+            preset="held"):
     name = f"dco_b{band}_c{code}_{'on' if shunt_on else 'off'}_{scale:g}_{start}_{preset}".replace(".", "p")
 
     # A band top far below the target needs a longer run for its periods.
@@ -552,9 +549,10 @@ def dco_run(corner, workdir, band, code, scale=1.0, shunt_on=True, timing=SEARCH
     return require(spice.figures(log), DCO_FIGURES, name)
 
 
-def dco_runs(corner, workdir, band, code, cases, state=None, run=None):
+def dco_runs(corner, workdir, band, code, cases, state=None, run=None, static=False):
     """Runs that are compared with each other, all from one start state."""
     for plan, (start, preset) in enumerate(START_PLANS):
+        preset = "static" if static else preset
         try:
             return [(run or dco_run)(corner, workdir, band, code, *case, start=start, state=state, preset=preset)
                     for case in cases]
@@ -563,7 +561,7 @@ def dco_runs(corner, workdir, band, code, cases, state=None, run=None):
                 raise
 
 
-def record_run(corner, workdir, band, code, scale, shunt_on, timing, start="kick", state=None, preset="both"):
+def record_run(corner, workdir, band, code, scale, shunt_on, timing, start="kick", state=None, preset="held"):
     """Time and RECORD_VECTORS of one run."""
     name = (f"pair_b{band}_c{code}_{'on' if shunt_on else 'off'}_{scale:g}_w{timing['windows']}"
             f"_{start}_{preset}").replace(".", "p")
@@ -573,18 +571,19 @@ def record_run(corner, workdir, band, code, scale, shunt_on, timing, start="kick
     return read_record(Path(workdir) / f"{name}.txt")
 
 
-def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR_TIMING):
+def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR_TIMING, static=False):
     """Readings of the runs at VDD -1 % and +1 % over the pair's settled window.
 
     A pair whose windows have not settled is run again with twice the
-    windows, up to the timing's max_windows, and is then refused.
+    windows, up to the timing's max_windows, and is then refused. A static
+    pair presets nothing.
     """
     scales = (1 - SUPPLY_STEP, 1 + SUPPLY_STEP)
     windows = timing["windows"]
     while True:
         now = dict(timing, windows=windows)
         records = dco_runs(corner, workdir, band, code, [(scale, shunt_on, now) for scale in scales], state,
-                           run=record_run)
+                           run=record_run, static=static)
         frequencies = [window_frequencies(rising_edges(time, values["dph"]), timing["skip"], timing["window"], windows)
                        for time, values in records]
         differences = pair_differences(*frequencies)
@@ -657,9 +656,17 @@ def supply_point(corner, workdir, band, code, state, shunt_off=False):
         "i_dcr_ma":    i_dcr * 1e3,
     }
     if shunt_off:
-        off_low, off_high, _ = pair_readings(corner, workdir, band, code, state, False, OFF_TIMING)
+        # With the shunt off vg is held at ground and no slow node reaches
+        # the DCO, so this one pair is the shunt-off figure of both kinds.
+        off_low, off_high, _ = pair_readings(corner, workdir, band, code, None, False, OFF_TIMING, static=True)
         point["sensitivity_off"] = sensitivity(off_low["f_hz"], off_high["f_hz"])
         point["vring_off_v"] = 0.5 * (off_low["vring_v"] + off_high["vring_v"])
+
+        # static figure with the shunt on, every node at its own operating
+        # point at each supply
+        static_low, static_high, _ = pair_readings(corner, workdir, band, code, None, True, OFF_TIMING, static=True)
+        point["sensitivity_static"] = sensitivity(static_low["f_hz"], static_high["f_hz"])
+        point["vg_static_gain"] = slope(vdd * low, static_low["vg_v"], vdd * high, static_high["vg_v"])
     return point
 
 
@@ -692,7 +699,9 @@ def measure(corner, workdir, at=None):
     worst = worst_sensitivity([lock["sensitivity"]] + [point["sensitivity"] for point in ends.values()])
     results = {"sensitivity": worst, "band": band, "code": code, **results}
     results.update({("sensitivity_code" if name == "sensitivity" else name): value for name, value in lock.items()})
-    results["hold_v"] = state[HOLD_NODE]
+    results["p_v"] = state[COUPLED_NODE]
+    results["ssa_vg_v"] = state["vg"]
+    results["sensitivity_static_off"] = lock["sensitivity_off"]
     for label, end in (("first", first), ("last", last)):
         results[f"{label}_code"] = end
         for name in ("sensitivity", "drop_v", "match", "shunt_share", "f_ghz"):

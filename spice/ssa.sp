@@ -40,7 +40,7 @@ Nmpin1    mir    fb     tail   vdd  pmos_rvt   l=20n   nfin=32   $ gm/ID near 18
 Nmpin2    ota1   p      tail   vdd  pmos_rvt   l=20n   nfin=32
 Nmmir1    mir    mir    vss    vss  nmos_slvt  l=40n   nfin=24   $ slvt keeps the input pair saturated with p near 0.15 V
 Nmmir2    ota1   mir    vss    vss  nmos_slvt  l=40n   nfin=24
-Nmpout    o      pbf    vdd    vdd  pmos_rvt   l=40n   nfin=16   $ 18 uA, weak inversion leaves o 80 mV from vdd at ss_m40c
+Nmpout    o      pbf    vdd    vdd  pmos_rvt   l=40n   nfin=16   $ 18 uA, weak inversion leaves o 0.1 V from vdd at ss_m40c
 Nmout     o      ota1   vss    vss  nmos_slvt  l=40n   nfin=8    $ mirror's current density, no systematic offset
 Cc        ota1   comp   {300f*cscale}                             $ GBW near 500 MHz at TT
 Rz        comp   vgi    {1k*rscale}
@@ -67,7 +67,7 @@ Nmpq2     gtop   pbias  vdd    vdd  pmos_rvt   l=40n   nfin=2
 Nmlift    gtop   gtop   gstep  vss  nmos_rvt   l=20n   nfin=1    $ lifts the copy's drain to the level of vgh
 Rgs       gstep  vss    {15k*rscale}
 
-Rcas1     vdd    gcx    {490k*rscale}                             $ gcx at 0.3*VDD, replica drop near 0.2 V
+Rcas1     vdd    gcx    {490k*rscale}                             $ gcx at 0.3*VDD, replica drop 0.10 to 0.19 V
 Rcas2     gcx    vss    {210k*rscale}
 Nmpq3     gcy    pbias  vdd    vdd  pmos_rvt   l=40n   nfin=2
 Rcas3     gcy    gcx    {15k*rscale}
@@ -115,7 +115,7 @@ Nmsl2     sd1    sd1    vss    vss  nmos_rvt   l=100n  nfin=80
 Nmsl3     sd2    sd1    vss    vss  nmos_rvt   l=100n  nfin=1
 Nmsl4     sd2    sd2    vdd    vdd  pmos_rvt   l=100n  nfin=40
 Nmsl5     ts     sd2    vdd    vdd  pmos_rvt   l=100n  nfin=1
-Rsd1      sd1    vss    {100meg*rscale}                           $ DC paths while the reference is off, 1 to 2 % of the currents
+Rsd1      sd1    vss    {100meg*rscale}                           $ DC paths while the reference is off, under 1 % of the currents
 Rsd2      vdd    sd2    {1g*rscale}
 
 * ---------------------------------------------------------------------------
@@ -128,12 +128,12 @@ Rsd2      vdd    sd2    {1g*rscale}
 * gain when vgi is far above V0 and both sides' cascodes cut off.
 Nmfa      fa     cmp    fts    vdd  pmos_slvt  l=40n   nfin=16   $ slvt leaves the tail 0.1 V at ss_m40c
 Nmfb      f      dy     fts    vdd  pmos_slvt  l=40n   nfin=16
-Nmfm1     fa     fa     vss    vss  nmos_slvt  l=40n   nfin=8    $ 0.12 to 0.21 V at 2 uA, p's own range
+Nmfm1     fa     fa     vss    vss  nmos_slvt  l=40n   nfin=8    $ near p's own range at 4 uA
 Nmfm2     f      fa     vss    vss  nmos_slvt  l=40n   nfin=8
 Nmpft     ftop   pbias  vdd    vdd  pmos_rvt   l=40n   nfin=8    $ 8 uA
 Nmpfs     fts    fbsl   ftop   vdd  pmos_rvt   l=40n   nfin=4
-Rftop     vdd    ftop   {10meg*rscale}                           $ defines ftop while the reference is off
-Rfts      fts    vss    {10meg*rscale}                               $ holds the pair off with its tail
+Rftop     vdd    ftop   {10meg*rscale}                            $ defines ftop while the reference is off
+Rfts      fts    vss    {10meg*rscale}                            $ holds the pair off with its tail
 
 * In slow running the gate is off and Rf3 holds f at fb, which sits within
 * the OTA's offset of p. With its source near 0.15 V the n-channel half is
@@ -171,13 +171,13 @@ Nmfx      fa     colb   fts    vdd  pmos_slvt  l=40n   nfin=4
 * deck with the shunt and DCR then failed at ss_m40c.
 Nmpd      ed     pbias  vdd    vdd  pmos_rvt   l=200n  nfin=1    $ about 0.2 uA, to the NAND's threshold in 2 us
 Cd        ed     vss    {1p*cscale}
-Red       vdd    ed     {20meg*rscale}                           $ defines ed while the reference is off
+Red       vdd    ed     {20meg*rscale}                            $ defines ed while the reference is off
 Nmdis     ed     enb    vss    vss  nmos_rvt   l=20n   nfin=1
 Nmpna     fast0  en     vdd    vdd  pmos_rvt   l=20n   nfin=1
 Nmpnb     fast0  ed     vdd    vdd  pmos_rvt   l=20n   nfin=1
 Nmna      fast0  en     nn     vss  nmos_rvt   l=20n   nfin=1
 Nmnb      nn     ed     vss    vss  nmos_rvt   l=20n   nfin=1
-Rnn       nn     vss    {1meg*rscale}                           $ defines nn while en is low
+Rnn       nn     vss    {1meg*rscale}                             $ defines nn while en is low
 
 * two inverters sharpen the NAND's slow edge
 Nmpfi     fastb  fast0  vdd    vdd  pmos_rvt   l=20n   nfin=1
@@ -245,4 +245,6 @@ Cw38      st     vss    {cwire}
 Cw39      col    vss    {cwire}
 Cw40      fast0  vss    {cwire}
 Cw41      colb   vss    {cwire}
+Cw42      fsl    vss    {cwire}
+Cw43      fbsl   vss    {cwire}
 .ends

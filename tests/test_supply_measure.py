@@ -251,16 +251,30 @@ def test_runs_share_one_start_after_a_failure(monkeypatch):
 
     def fake_run(corner, workdir, band, code, scale, shunt_on, timing, start, state, preset):
         calls.append((scale, start, preset))
-        if (start, preset) != ("latched", "both") and scale > 1:
+        if start != "latched" and scale > 1:
             raise spice.SimulationError("operating point")
         return {"f_hz": 5e9 * scale, "start": start, "preset": preset}
 
     monkeypatch.setattr(supply, "dco_run", fake_run)
     cases = [(0.99, True, supply.SEARCH_TIMING), (1.01, True, supply.SEARCH_TIMING)]
     results = supply.dco_runs("tt_25c", "/tmp", 1, 4096, cases)
-    assert [(r["start"], r["preset"]) for r in results] == [("latched", "both")] * 2
+    assert [(r["start"], r["preset"]) for r in results] == [("latched", "held")] * 2
     assert [r["f_hz"] for r in results] == [4.95e9, 5.05e9]
-    assert [call[1:] for call in calls[::2]] == list(supply.START_PLANS[:3])
+    assert [call[1:] for call in calls[::2]] == list(supply.START_PLANS)
+
+
+def test_static_runs_preset_nothing_whatever_the_start(monkeypatch):
+    calls = []
+
+    def fake_run(corner, workdir, band, code, scale, shunt_on, timing, start, state, preset):
+        calls.append((start, preset))
+        if start == "kick":
+            raise spice.SimulationError("operating point")
+        return {"f_hz": 5e9}
+
+    monkeypatch.setattr(supply, "dco_run", fake_run)
+    supply.dco_runs("tt_25c", "/tmp", 1, 4096, [(1.0, True, supply.SEARCH_TIMING)], static=True)
+    assert calls == [("kick", "static"), ("latched", "static")]
 
 
 def test_runs_raise_when_every_start_fails(monkeypatch):

@@ -231,7 +231,7 @@ def test_pair_readings_keep_low_and_high_apart(monkeypatch):
         return fake_record(5.0e9 * (1 + 0.1 * (scale - 1)), 0.5 * scale, stop)
 
     monkeypatch.setattr(supply, "record_run", fake_run)
-    low, high, pair = supply.pair_readings("tt_25c", "/tmp", 1, 7000, {"hold": 0.3, "p": 0.15})
+    low, high, pair = supply.pair_readings("tt_25c", "/tmp", 1, 7000, {"p": 0.15, "vg": 0.3})
     assert low["f_hz"] == pytest.approx(4.995e9, rel=1e-7)
     assert high["f_hz"] == pytest.approx(5.005e9, rel=1e-7)
     assert supply.sensitivity(low["f_hz"], high["f_hz"]) == pytest.approx(0.1, rel=1e-4)
@@ -251,7 +251,7 @@ def test_pair_readings_rerun_longer_then_refuse(monkeypatch):
 
     monkeypatch.setattr(supply, "record_run", fake_run)
     with pytest.raises(settle.NotSettled):
-        supply.pair_readings("tt_25c", "/tmp", 1, 7000, {"hold": 0.3, "p": 0.15})
+        supply.pair_readings("tt_25c", "/tmp", 1, 7000, {"p": 0.15, "vg": 0.3})
     assert calls == [3, 3, 6, 6]
 
 

@@ -9,7 +9,7 @@ import pytest
 from bench import spice, supply
 from tests.test_supply_measure import FAKE_NETLIST
 
-STATE = {"hold": 0.336, "p": 0.168}
+STATE = {"p": 0.168, "vg": 0.336}
 
 
 @pytest.fixture
@@ -32,29 +32,22 @@ def ic_values(deck):
 # Preset values
 # ---------------------------------------------------------------------------
 
-def test_hold_keeps_its_level_and_p_follows_the_supply():
+def test_p_follows_the_supply_both_ways():
     high = supply.slow_presets(STATE, 0.70, 1.01)
     low = supply.slow_presets(STATE, 0.70, 0.99)
-    assert high == pytest.approx({"xssa.hold": 0.336, "xssa.p": 0.175})
-    assert low == pytest.approx({"xssa.hold": 0.336, "xssa.p": 0.161})
+    assert high == pytest.approx({"xssa.p": 0.175})
+    assert low == pytest.approx({"xssa.p": 0.161})
 
 
-def test_coupled_set_takes_p_and_not_hold():
-    presets = supply.slow_presets({"hold": 0.30, "p": 0.12}, 0.735, 1.01, "coupled")
-    assert presets == pytest.approx({"xssa.p": 0.12735})
+def test_p_step_scales_with_the_corner_supply():
+    assert supply.slow_presets({"p": 0.12}, 0.735, 1.01) == pytest.approx({"xssa.p": 0.12735})
 
 
 def test_presets_at_nominal_supply_are_the_state():
-    assert supply.slow_presets(STATE, 0.665, 1.0) == pytest.approx({"xssa.hold": 0.336, "xssa.p": 0.168})
+    assert supply.slow_presets(STATE, 0.665, 1.0) == pytest.approx({"xssa.p": 0.168})
 
 
-def test_unknown_preset_set_is_refused():
-    with pytest.raises(ValueError):
-        supply.slow_presets(STATE, 0.70, 1.01, "hold")
-
-
-@pytest.mark.parametrize("state", [None, {}, {"hold": 0.33}, {"p": 0.16}, {"hold": math.nan, "p": 0.16},
-                                   {"hold": 0.33, "p": "0.16"}, {"hold": True, "p": 0.16}])
+@pytest.mark.parametrize("state", [None, {}, {"hold": 0.33}, {"p": math.nan}, {"p": "0.16"}, {"p": True}])
 def test_presets_refuse_a_broken_state(state):
     with pytest.raises(ValueError):
         supply.slow_presets(state, 0.70, 1.01)
@@ -74,11 +67,20 @@ def test_every_run_of_a_pair_gets_its_own_preset(fake_netlist):
     vdd = spice.corner("tt_25c")["vdd"]
     high = supply.dco_deck("tt_25c", 1, 6477, 1.01, True, supply.SEARCH_TIMING, state=STATE)
     low = supply.dco_deck("tt_25c", 1, 6477, 0.99, True, supply.SEARCH_TIMING, state=STATE)
-    assert ic_values(high)["v(xssa.p)"] == pytest.approx(0.168 + 0.01 * vdd, abs=2e-6)
-    assert ic_values(low)["v(xssa.p)"] == pytest.approx(0.168 - 0.01 * vdd, abs=2e-6)
-    assert ic_values(high)["v(xssa.hold)"] == ic_values(low)["v(xssa.hold)"] == pytest.approx(0.336)
-    coupled = supply.dco_deck("tt_25c", 1, 6477, 1.01, True, supply.SEARCH_TIMING, state=STATE, preset="coupled")
-    assert "v(xssa.hold)" not in ic_values(coupled)
+    assert ic_values(high) == pytest.approx({"v(xssa.p)": 0.168 + 0.01 * vdd}, abs=2e-6)
+    assert ic_values(low) == pytest.approx({"v(xssa.p)": 0.168 - 0.01 * vdd}, abs=2e-6)
+    assert "rshunt=1e9" in high and "rshunt=1e9" in low
+
+
+def test_static_runs_preset_nothing_and_leave_rshunt_out(fake_netlist):
+    deck = supply.dco_deck("tt_25c", 1, 6477, 1.01, True, supply.SEARCH_TIMING, state=STATE, preset="static")
+    assert not any(node.startswith("v(xssa.") for node in ic_values(deck))
+    assert "rshunt" not in deck
+
+
+def test_unknown_preset_is_refused(fake_netlist):
+    with pytest.raises(ValueError):
+        supply.dco_deck("tt_25c", 1, 6477, 1.01, True, supply.SEARCH_TIMING, state=STATE, preset="both")
 
 
 def test_shunt_off_runs_start_from_the_same_state(fake_netlist):
@@ -96,7 +98,7 @@ def test_state_deck_holds_only_the_ssa(fake_netlist):
     deck = supply.ssa_state_deck("tt_25c")
     instances = [line for line in deck.splitlines() if line.startswith("X")]
     assert instances == ["Xssa vdd vg vdd 0 ssa"]
-    assert "let hold_v = v(xssa.hold)" in deck and "let p_v = v(xssa.p)" in deck
+    assert "let p_v = v(xssa.p)" in deck and "let vg_v = v(vg)" in deck
 
 
 def test_state_deck_refuses_a_netlist_without_ssa(monkeypatch):
@@ -110,12 +112,12 @@ def test_state_deck_refuses_a_netlist_without_ssa(monkeypatch):
 # ---------------------------------------------------------------------------
 
 def test_state_reads_both_levels(fake_netlist, monkeypatch, tmp_path):
-    monkeypatch.setattr(supply.spice, "run", lambda deck, workdir, name: "hold_v = 0.3041\np_v = 0.1521\nrun_done\n")
-    assert supply.ssa_state("ff_125c", tmp_path) == {"hold": 0.3041, "p": 0.1521}
+    monkeypatch.setattr(supply.spice, "run", lambda deck, workdir, name: "p_v = 0.1521\nvg_v = 0.3041\nrun_done\n")
+    assert supply.ssa_state("ff_125c", tmp_path) == {"p": 0.1521, "vg": 0.3041}
 
 
-@pytest.mark.parametrize("log", ["hold_v = 0.3041\nrun_done\n", "p_v = 0.15\nrun_done\n",
-                                 "hold_v = 0.30x\np_v = 0.15\nrun_done\n"])
+@pytest.mark.parametrize("log", ["vg_v = 0.3041\nrun_done\n", "p_v = 0.15\nrun_done\n",
+                                 "vg_v = 0.30x\np_v = 0.15\nrun_done\n"])
 def test_state_raises_on_a_missing_level(fake_netlist, monkeypatch, tmp_path, log):
     monkeypatch.setattr(supply.spice, "run", lambda deck, workdir, name: log)
     with pytest.raises(spice.SimulationError):

@@ -112,11 +112,14 @@ def fake_measure(monkeypatch, lock_code, sensitivities):
 
     def fake_point(corner, workdir, band, code, state, shunt_off=False):
         points.append((band, code, shunt_off))
-        return {"f_ghz": 5.0, "sensitivity": sensitivities[code], "drop_v": 0.18, "vg_v": 0.336,
-                "ssa_gain": 2.0, "gm_shunt_ms": 12.0, "r_dcr_ohm": 40.0, "match": 0.96, "shunt_share": 0.12,
-                "i_dcr_ma": 4.0}
+        point = {"f_ghz": 5.0, "sensitivity": sensitivities[code], "drop_v": 0.18, "vg_v": 0.336,
+                 "ssa_gain": 2.0, "gm_shunt_ms": 12.0, "r_dcr_ohm": 40.0, "match": 0.96, "shunt_share": 0.12,
+                 "i_dcr_ma": 4.0}
+        if shunt_off:
+            point.update(sensitivity_off=2.2, vring_off_v=0.5, sensitivity_static=2.3, vg_static_gain=0.05)
+        return point
 
-    monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"hold": 0.334, "p": 0.167})
+    monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"p": 0.167, "vg": 0.334})
     monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir: {
         "band": 1, "code": lock_code, "f_hz": 5.001e9, "error_ppm": 200.0})
     monkeypatch.setattr(supply, "supply_point", fake_point)
@@ -132,6 +135,9 @@ def test_measure_judges_the_worst_of_the_row(monkeypatch, tmp_path):
     assert results["first_sensitivity"] == pytest.approx(-0.09)
     assert (results["first_code"], results["last_code"]) == (6912, 7167)
     assert results["f_lock_ghz"] == pytest.approx(5.001)
+    assert results["sensitivity_static"] == pytest.approx(2.3)
+    assert results["sensitivity_static_off"] == results["sensitivity_off"] == pytest.approx(2.2)
+    assert results["p_v"] == pytest.approx(0.167)
 
 
 def test_measure_worst_at_the_last_column(monkeypatch, tmp_path):
@@ -165,7 +171,7 @@ def fake_row_steps(monkeypatch, codes, heavy_row=None):
         listed = [int(word) for word in deck.splitlines()[0].split("codes ")[1].split()]
         return "".join(f"i_net_{code} = {current(code) * 1e-6:.9e}\n" for code in listed)
 
-    monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"hold": 0.334, "p": 0.167})
+    monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"p": 0.167, "vg": 0.334})
     monkeypatch.setattr(supply, "find_code", lambda corner, workdir, state, target: (
         1, codes[round(target / supply.REFERENCE_HZ)], {"f_hz": target, "vring_v": 0.52, "vg_v": 0.336}))
     monkeypatch.setattr(supply, "row_step_deck", lambda corner, listed, vring, vg: (
