@@ -19,6 +19,7 @@ from model.registers import SSA_WAIT_CYCLES  # noqa: E402
 HERE          = Path(__file__).resolve().parent
 AC_DECK       = HERE / "ssa.sp"
 START_DECK    = HERE / "ssa_start.sp"
+OP_DECK       = HERE / "ssa_op.sp"
 BLOCKS        = ("ssa", "shunt", "dcr")
 KIT_CELLS     = ("INVx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R")
 
@@ -171,6 +172,27 @@ def require(values, names, run_name):
     return {n: values[n] for n in names}
 
 
+def nodeset_lines(levels, instance="xssa", per_line=6):
+    """.nodeset lines for the named levels of one instance's internal nodes."""
+    prefix = instance + "."
+    items = sorted((name, value) for name, value in levels.items() if name.startswith(prefix))
+    if not items:
+        raise spice.SimulationError(f"no levels of {instance} to start from")
+    for name, value in items:
+        if not math.isfinite(value):
+            raise spice.SimulationError(f"level {name} is {value}")
+    words = [f"v({name})={value:.6f}" for name, value in items]
+    return [".nodeset " + " ".join(words[k:k + per_line]) for k in range(0, len(words), per_line)]
+
+
+def start_levels(workdir):
+    """Run the SSA alone and write its levels as the AC deck's nodeset."""
+    levels = run(OP_DECK, workdir, "ssa_op", {})
+    lines = nodeset_lines(levels)
+    (Path(workdir) / "nodeset.spice").write_text("* levels of ssa_op.sp, written by bench/ssa.py\n" + "\n".join(lines) + "\n")
+    return levels
+
+
 def cpu_seconds():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -229,6 +251,7 @@ def start(corner, workdir, vg_final):
 
 def measure(corner, workdir):
     prepare(workdir, corner)
+    start_levels(workdir)
     results = ripple(corner, workdir)
     results.update(start(corner, workdir, results["vg_v"]))
     results["cpu_s"] = cpu_seconds()

@@ -126,7 +126,9 @@ Vrf    vring_f  0  {vdd - drop}
 * Run
 * ---------------------------------------------------------------------------
 * The operating point failed at ff_m40c from ngspice's own start, so the
-* lines start at their levels.
+* lines start at their levels and the SSA at the levels of ssa_op.sp,
+* which the bench writes to nodeset.spice.
+.include nodeset.spice
 .nodeset v(line_off)={vdd} v(en)={vdd}
 .nodeset v(row_n0)={row > 0 ? 0 : vdd}
 .nodeset v(row_n1)={row > 1 ? 0 : vdd}

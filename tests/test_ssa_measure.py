@@ -202,3 +202,26 @@ def test_set_params_refuses_an_unknown_name():
 def test_both_decks_carry_the_parameters_the_bench_sets():
     ssa.set_params(ssa.AC_DECK.read_text(), {"row": 11, "drop": 0.2})
     ssa.set_params(ssa.START_DECK.read_text(), {"drop": 0.2, "t_ramp": 1e-6, "t_en": 1e-6, "t_stop": 5e-6})
+
+
+# ---------------------------------------------------------------------------
+# Start levels
+# ---------------------------------------------------------------------------
+
+def test_nodeset_lines_take_the_instance_alone():
+    levels = {"xssa.p": 0.1671503, "xssa.vgi": 0.335883, "xshunt.g0": 0.3, "vg": 0.33}
+    lines = ssa.nodeset_lines(levels)
+    assert lines == [".nodeset v(xssa.p)=0.167150 v(xssa.vgi)=0.335883"]
+
+
+def test_nodeset_lines_wrap():
+    levels = {f"xssa.n{k}": 0.1 * k for k in range(8)}
+    lines = ssa.nodeset_lines(levels, per_line=3)
+    assert len(lines) == 3 and all(line.startswith(".nodeset ") for line in lines)
+    assert sum(line.count("=") for line in lines) == 8
+
+
+@pytest.mark.parametrize("levels", [{}, {"vg": 0.3}, {"xssa.p": math.nan}])
+def test_nodeset_lines_refuse_missing_or_broken_levels(levels):
+    with pytest.raises(ssa.spice.SimulationError):
+        ssa.nodeset_lines(levels)
