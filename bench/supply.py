@@ -338,8 +338,8 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
 
     With record, the run writes RECORD_VECTORS to that file for the pair
     windows of the timing and measures nothing itself. With preset="static"
-    no node is preset and no rshunt is set, so every node takes its own
-    operating point.
+    no node is preset, and with the shunt on no rshunt is set either, so
+    every node takes its own operating point.
     """
     if preset not in ("held", "static"):
         raise ValueError(f"unknown preset {preset!r}")
@@ -415,8 +415,10 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
     # With the shunt off, the gates of the enabled shunt units float at DC,
     # and at ss_m40c the operating point failed on line_on. A nodeset on the
     # line drivers and a 1 Gohm rshunt, which leaks under 1 nA a node, cure
-    # it, where a 1 Tohm rshunt did not. The static runs leave rshunt out,
-    # because at p it would pull the trim loop's level by several mV.
+    # it, where a 1 Tohm rshunt did not. The static runs with the shunt on
+    # leave rshunt out, because at p it would pull the trim loop's level by
+    # several mV.
+    static_on = preset == "static" and shunt_on
     vdd = spice.corner(corner)["vdd"] * scale
     control = ["run", "let dph = v(ph0) - v(ph4)"]
     if record is not None:
@@ -431,7 +433,7 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
                     f"let f_hz = {timing['periods']}/(t_last - t_first)",
                     "print f_hz", "print vring_v", "print vg_v", "print i_dcr_a", "print i_shunt_a"]
     lines += [f".nodeset v(line_on)=0 v(line_off)={vdd:.4g}",
-              f".options method=trap reltol={timing['reltol']:g}" + (" rshunt=1e9" if preset == "held" else "")]
+              f".options method=trap reltol={timing['reltol']:g}" + ("" if static_on else " rshunt=1e9")]
     lines += spice.saves(control)
     lines += [f".tran 1p {stop * 1e9:.4f}n 0 {timing['max_step'] * 1e12:g}p", ".control"] + control
     lines += ["echo run_done", ".endc", ".end", ""]

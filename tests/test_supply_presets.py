@@ -78,6 +78,13 @@ def test_static_runs_preset_nothing_and_leave_rshunt_out(fake_netlist):
     assert "rshunt" not in deck
 
 
+def test_static_runs_with_the_shunt_off_keep_rshunt(fake_netlist):
+    # the disabled shunt's unit gates float at DC without it
+    deck = supply.dco_deck("tt_25c", 1, 6477, 1.01, False, supply.SEARCH_TIMING, preset="static")
+    assert not any(node.startswith("v(xssa.") for node in ic_values(deck))
+    assert "rshunt=1e9" in deck
+
+
 def test_unknown_preset_is_refused(fake_netlist):
     with pytest.raises(ValueError):
         supply.dco_deck("tt_25c", 1, 6477, 1.01, True, supply.SEARCH_TIMING, state=STATE, preset="both")

@@ -2,19 +2,15 @@
 
 ## 1 Design
 
-The SSA drives the gates of the shunt array with vg = V0 + 2·ΔVDD. The supply reaches the non-inverting input p of a two-stage Miller OTA through a 2 pF capacitor, and the OTA closes its loop through Rf and Rg, so the ripple gain is the resistor ratio 1 + Rf/Rg. Rf is 3.1 kΩ against 3 kΩ to make up the OTA's own loss at 1 MHz. Nothing in the ripple path depends on a bias current, so the gain holds over corners.
+The SSA drives the gates of the shunt array with vg = V0 + 2·ΔVDD over the ripple band, 1 kHz to 10 MHz. It is built from an OTA, a resistor divider and a source follower. The supply reaches the OTA's non-inverting input p through C1 (40 pF), and the OTA closes its loop through the divider Rf and Rg, so the ripple gain is the ratio 1 + Rf/Rg. Rf is 3.04 kΩ against 3 kΩ to make up the OTA's own loss. The OTA's second stage drives an NMOS source follower, and the follower drives the divider, the replica's gate step and, through the enable pass gate, the shunt gates. The divider is the follower's only pull-down. Nothing in the ripple path depends on a bias current, so the gain holds over corners.
 
-The shunt passes about 0.28 of the noise on vg to VRING, and the ring turns VRING into frequency at about 29 GHz/V, so the SSA's output noise sets most of the random jitter. The divider therefore uses 3 kΩ resistors, and the OTA runs its input pair at 110 µA (tt_25c) with 32 fins a side. The output stage carries 140 µA, of which the divider takes about 55 µA. The tail and output current sources mirror 50 times the reference current, so their gates take pbias through a 2 MΩ, 2 pF low-pass to vdd, which keeps the reference's own noise off vg.
+The OTA's first stage is the low-noise stage of the former SSA: a p-channel pair of 32 fins at 55 µA a side (tt_25c), an slvt mirror, and tail and output sources that mirror 50 times the reference current through a 40 kHz filter on their gate line pbf. The divider uses 3 kΩ resistors, which keeps its noise on vg under 9 nV/√Hz.
 
-The DC level V0 is set by a replica loop below a few kilohertz. The loop drives the node hold, which sets p through two 400 MΩ resistors (Rh1, Rh2), and vg then settles at V0, 2 to 7 mV above hold. The gate leakage of the input pair flows through these resistors and raises p, and the replica loop leaves about a quarter of that offset on vg. The pair is therefore kept to 32 fins at l = 20 nm, where the offset it leaves on vg stays under 1 mV at every corner. The replica compares the transconductance of fifteen shunt units (nmos_rvt, l = 80 nm, the shunt array's own unit) with the supply transconductance of four DCR row fins (pmos_rvt, l = 220 nm, gate at ground, source at VDD) in parallel with a 13.3 kΩ resistor. It works by finite differences over a step δ = 2·Iq·Rq, 35 mV at tt_25c, taken from copies of the bias current:
+The level V0 is set by a trim loop around a replica. The replica is that of the former SSA: it compares the transconductance of fifteen shunt units (nmos_rvt, l = 80 nm) with the supply transconductance of four DCR row fins and a 13.3 kΩ share of the base resistor, by finite differences over a step δ = 2·Iq·Rq (34 mV at tt_25c). Its two cascode currents meet at the node cmp, which has 55 kΩ to the mirror diode dy, so cmp − dy moves about 5 mV per mV of vg at tt_25c. A p-channel pair at 0.3 nA compares cmp with dy and charges C1, so p integrates until the two cascode currents are equal. C1 therefore both couples the ripple into p and holds the trim level, and the loop takes the supply term out of vg only below its crossover, which lies between about 80 Hz (ss_m40c) and 220 Hz (ff_125c). Below that, slow supply change is the DCO loop's to follow (section 6).
 
-- Side x holds the DCR fins with their drain δ lower than on side y and their gate at 0 V, while the fins on side y have their gate at δ. The difference of the two currents is δ·(g_ds + g_m + 1/R), the current that a supply step of δ adds to the DCR.
-- The shunt fins on side x have their gate at vg + δ/2 and those on side y at vg − δ/2, so the difference of their currents is δ·g_m at vg.
-- Two PMOS cascodes with gates δ apart hold the drains, and an NMOS mirror compares the two cascode currents on hold. hold rises while the DCR side wins.
+The trim pair is slow for the ripple band and would need milliseconds to reach V0 from power-up. A second pair at 8 µA therefore drives p through the switch Nms1 while the signal fast is high, a loop bandwidth near 2 MHz, and the 40 kHz filter on pbf is bypassed then. fast is high while en is low and for 0.8 to 2.1 µs after it rises, while a copy of the reference current charges 1 pF. While en is low a 1 kΩ divider also holds p at 0.17·VDD, below V0/2 at every corner, which carries the supply ramp's current through C1 and leaves vg below V0, where the replica has its gain. When vg lies far above V0 the replica loses its error signal, because both cascodes cut off, and a detector on dy then steers both pairs' tails as a large error of the right sign would.
 
-At balance the fifteen units carry the supply transconductance of about 7.5 DCR fins, four fins and the resistor, so each unit has half the g_m of a DCR fin. The array places one unit beside every DCR fin, and the SSA's gain of 2 completes the match. The resistor gives the replica the DCR's base resistor in the proportion of a DCR with 8 rows on, because the base resistor does not follow the PMOS rows over corners. The cascode gates sit at 0.3·VDD, which puts the replica drop at 0.14 to 0.24 V over corners, close to the drop of the lock codes.
-
-When en is low, an NMOS pass gate opens and a pull-down holds vg at ground, so the shunt carries no current. The replica loop runs on the internal output vgi and keeps V0, so the enable can be toggled without a new settling of the loop.
+When en is low, the enable pass gate opens and a pull-down holds vg at ground, so the shunt carries no current. The OTA and the trim loop keep running on the internal output vgi.
 
 ## 2 Ports
 
@@ -23,81 +19,52 @@ The table lists the ports in subcircuit order. They are unchanged from the first
 | Port | Direction | Description |
 |---|---|---|
 | vdd | supply | 0.70 V, the supply that is sensed |
-| vg | output | Shunt gate drive, V0 + 2·ΔVDD |
-| en | input | Shunt enable from a BUFx2, active high |
+| vg | output | Shunt gate drive, V0 + 2·ΔVDD in the ripple band |
+| en | input | Shunt enable from a BUFx2, active high; its rising edge starts the fast trim |
 | vss | supply | Ground |
 
-## 3 Slow nodes and start
+## 3 Start and slow node
 
-Three nodes are slow. From 85 mV below its level, vg settles within 2 mV in about 0.23 ms at tt_25c, set by the replica loop through hold and p. The gate line pbf of the large current sources follows pbias with a time constant near 4 µs. A transient must start these nodes where the circuit holds them. A deck that starts from its operating point gets them there, also with .ic on ring nodes, since the replica does not depend on the ring. A deck that skips the operating point (uic) must preset all three with .ic, using the levels of section 5.
+The logic holds en low in reset and raises it as it enters its SSA wait, and it starts band search SSA_WAIT_CYCLES = 1024 reference cycles (3.28 µs) later. The table below gives the nodes that set the SSA's state over that wait.
 
-| Node | Capacitor | Preset |
+| Node | Time constant in normal running | Held or precharged while fast is high |
 |---|---|---|
-| xssa.hold | 2 pF to ground | The level from an operating point of the SSA at the same VDD |
-| xssa.p | 2 pF to vdd | The level from the same operating point, plus the supply change if VDD differs from it |
-| xssa.pbf | 2 pF to vdd | The level from the same operating point |
+| p | trim loop, 80 to 220 Hz | 0.17·VDD from a 1 kΩ divider while en is low, then the fast pair |
+| pbf | 4 µs (2 MΩ, 2 pF to vdd) | bypassed to pbias |
+| ed (timer) | 1 pF charged at about 0.2 µA | discharged while en is low |
 
-The supply testbench runs an operating point of the SSA alone at nominal VDD and presets hold and p in its ±1 % runs, so it measures the ripple response and not the loop's DC correction. pbf then comes from the run's own operating point. Note that at a few codes the operating point with both nodes forced does not converge. The testbench then presets p alone, because through 400 MΩ hold moves p by under 1 µV in a run.
+p is the one slow node of normal running. A transient that starts from the operating point gets it right. A deck that measures the ripple response presets p with .ic at the level of the SSA's own operating point at nominal VDD, moved by the supply step, because p holds its charge on C1 from vdd. At the hand-over from the fast to the slow pair, vg moves by up to 0.6 mV (start runs, section 5) and then returns to its operating point at the trim loop's rate, in milliseconds.
 
 ## 4 Performance
 
-The figures below come from the schematic at tt_25c, in the model bench's network deck: DCR, shunt and SSA at the 5 GHz code (7015) with the ring as its small-signal load at a VRING of 0.519 V. The gain is the small-signal gain from VDD to vg, and the supply current is that of the SSA alone.
+The figures below come from the ssa bench (`signoff sim signoff/kavrel.toml ssa --corner C`, schematic). The bench drives vg into the shunt array with every row on below the given row and VRING held 0.2 V below VDD, and holds a DCR at the same code and drop on its own VRING source. The gain is vg over VDD, and the match is the ratio of the shunt's current to the DCR's at 1 MHz, which is A·g_m,sh·R_dcr. The unit match is the same ratio for one shunt unit and one DCR column fin, as the blocks size them.
 
-| Quantity | Value |
-|---|---|
-| V0 at VDD 0.70 V | 0.336 V |
-| Gain at 10 kHz, 100 kHz | 1.81, 2.017 |
-| Gain at 1 MHz, 10 MHz | 2.009, 2.002 |
-| −3 dB frequency of vg/VDD | 190 MHz |
-| Output noise on vg at 1 MHz, 10 MHz | 18.1, 16.9 nV/√Hz |
-| Supply current | 311 µA (218 µW) |
-| Transistors | 29 |
+| Corner | V0 (V) | p (V) | Gain at 1 kHz, 1 MHz, 10 MHz | Worst gain error | Match at rows 11, 19, 27 | Unit match | Supply current (µA) | Power (µW) |
+|---|---|---|---|---|---|---|---|---|
+| tt_25c | 0.3359 | 0.1672 | 1.993, 2.006, 2.003 | −0.38 % | 0.993, 0.997, 0.999 | 1.005 | 241 | 168 |
+| ss_m40c | 0.3597 | 0.1789 | 1.995, 2.002, 1.996 | −0.23 % | 1.029, 1.033, 1.036 | 1.046 | 174 | 116 |
+| ss_125c | 0.3124 | 0.1555 | 1.983, 1.991, 1.984 | −0.84 % | 0.970, 1.033, 1.070 | 1.216 | 235 | 156 |
+| ff_m40c | FF_M40C_ROW |
+| ff_125c | 0.3015 | 0.1501 | 1.956, 2.002, 2.000 | −2.18 % | 0.928, 0.929, 0.929 | 0.930 | 356 | 262 |
 
-## 5 Corners
+The gain stays within 2.2 % of 2 from 1 kHz to 10 MHz at every corner, and its largest error is the trim loop's at 1 kHz at ff_125c. The block holds 69 transistors.
 
-The table gives the same deck at each corner. tt_25c and ss_125c use that corner's own code and ring load from the model bench. The other three corners use the ss_125c deck's code (5009) and ring load with their own models, VDD, temperature and passives, which changes the SSA's gain by under 0.1 %. The hold column is the operating point of the SSA alone at the corner's VDD, as the supply testbench takes it, and is the value to preset.
+The match misses ±5 % at ss_125c (row 27, +7.0 %), ff_m40c (row 27, −6.8 %) and ff_125c (every row, −7.2 %), against the specification's requirement of ±5 % at each lock code and corner. The replica is unchanged from the former SSA, which gave 0.970 to 1.036 at the supply bench's lock codes because its finite comparator gain left vg 2 to 7 mV from the replica's balance. The trim integrator now holds the balance itself, so the replica's own tracking shows. The note on the match over corners gives its causes.
 
-| Corner | V0 (V) | hold (V) | Gain at 100 kHz | Gain at 1 MHz | Gain at 10 MHz | Supply current (µA) |
-|---|---|---|---|---|---|---|
-| tt_25c | 0.336 | 0.331 | 2.017 | 2.009 | 2.002 | 311 |
-| ss_m40c | 0.359 | 0.354 | 2.032 | 2.012 | 2.005 | 209 |
-| ss_125c | 0.313 | 0.304 | 1.982 | 1.976 | 1.968 | 333 |
-| ff_m40c | 0.352 | 0.347 | 2.015 | 2.013 | 2.005 | 320 |
-| ff_125c | 0.304 | 0.297 | 1.987 | 1.986 | 1.981 | 498 |
+## 5 Start
 
-The gain stays within 1.6 % of 2 from 100 kHz to 10 MHz at every corner, and vg/VDD shows no peaking up to its −3 dB frequency of 120 MHz (ss_125c) to 270 MHz (ff_m40c). Below about 10 kHz the replica loop takes over and the gain falls.
+The start deck ramps VDD from zero in 1 µs with the line inverters on it and raises en through a kit buffer as VDD reaches its level, the earliest the logic can raise it, with every row of the shunt on. The settling time runs from en's mid-point to the last time vg leaves 1 mV of the operating point of section 4, and the row ssa_settle judges it against the logic's wait with a quarter of the wait to spare. The table gives the figures of the same runs.
 
-## 6 Noise
-
-The table gives the output noise from .noise of the same decks. The VRING column is the noise of the whole network with the shunt on, of which the SSA is most.
-
-| Corner | vg at 1 MHz (nV/√Hz) | vg at 10 MHz (nV/√Hz) | VRING at 1 MHz (nV/√Hz) |
+| Corner | Settling (µs) | Share of the 3.28 µs wait | vg at the end less V0 (mV) |
 |---|---|---|---|
-| tt_25c | 18.1 | 16.9 | 5.4 |
-| ss_m40c | 17.3 | 15.9 | 6.1 |
-| ss_125c | 24.9 | 22.6 | 7.1 |
-| ff_m40c | 14.1 | 13.3 | 5.9 |
-| ff_125c | 19.8 | 18.7 | 7.3 |
+| tt_25c | 0.53 | 0.16 | −0.52 |
+| ss_m40c | 1.67 | 0.51 | −0.61 |
+| ss_125c | 0.92 | 0.28 | −0.35 |
+| ff_m40c | FF_M40C_START |
+| ff_125c | 0.03 | 0.01 | +0.04 |
 
-At ss_125c the shares on vg at 1 MHz are 10 to 11 nV/√Hz for each mirror device and each input device, 8.5 to 8.7 nV/√Hz for each of Rf and Rg and 4.2 nV/√Hz for the output pass gate. The model bench gives the random jitter that follows in the table below (`signoff sim signoff/kavrel.toml model`, schematic).
+The wait of 1024 cycles holds at every corner. The last column is the fast pair's level against the slow pair's, which the trim loop removes in milliseconds.
 
-| Corner | rj_ps | rj_vring_ps | ripple_jitter_ps | ripple_ratio |
-|---|---|---|---|---|
-| tt_25c | 2.28 | 2.20 | 0.51 | 0.006 |
-| ss_125c | 2.91 | 2.73 | 2.39 | 0.035 |
+SUPPLY_SECTION
 
-The model bench was not run at ss_m40c, ff_m40c or ff_125c with this SSA.
-
-## 7 Supply sensitivity
-
-The supply testbench measures the DCO's frequency change per supply change with this SSA driving the shunt, at the 5 GHz code and at the first and last codes of its row (`signoff sim signoff/kavrel.toml supply`, schematic). The table gives the worst of the three against the specification's 0.15 %/%, with the match A·g_m,sh·R_dcr and the SSA's gain from VDD to vg at the 5 GHz code. The shunt datasheet (section 4) gives the full figures.
-
-| Corner | Band, code | Worst sensitivity (%/%) | Match at code | SSA gain |
-|---|---|---|---|---|
-| tt_25c | 1, 7063 | 0.013 | 0.986 | 2.007 |
-| ss_m40c | 3, 3045 | 0.054 | 1.003 | 2.011 |
-| ss_125c | 3, 5060 | 0.083 | 1.036 | 1.980 |
-| ff_m40c | 0, 2848 | 0.107 | 1.028 | 2.009 |
-| ff_125c | 0, 5103 | 0.034 | 0.970 | 1.985 |
-
-With the SSA's replica units left at l = 20 nm instead of the array's 80 nm, the match falls to 0.29 and the testbench reads 1.590 %/% at tt_25c, so the row catches a replica that no longer follows the array.
+NOISE_SECTION
