@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl kitcells tables test loop dco supply model tdc logic signoff plots clean
+.PHONY: all build rtl kitcells tables test loop dco supply ssa model tdc logic signoff plots clean
 
 all: build
 
@@ -44,6 +44,9 @@ dco:
 
 supply:
 	$(PYTHON) bench/supply.py --corner $(CORNER)
+
+ssa:
+	$(PYTHON) bench/ssa.py --corner $(CORNER)
 
 model:
 	$(PYTHON) bench/model.py --corner $(CORNER)

@@ -53,7 +53,7 @@ make loop          # closed transistor loop at tt_25c, about 60 minutes of CPU: 
 make test          # pytest: measurements, z-domain analysis, loop model, logic under Icarus
 ```
 
-Other targets: `make dco`, `make supply`, `make model`, `make tdc` (block benches at `CORNER=tt_25c` or another corner), `make logic` (the logic bench under Icarus), `make rtl` (Yosys elaboration and latch check), `make signoff`.
+Other targets: `make dco`, `make supply`, `make ssa`, `make model`, `make tdc` (block benches at `CORNER=tt_25c` or another corner), `make logic` (the logic bench under Icarus), `make rtl` (Yosys elaboration and latch check), `make signoff`.
 
 The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, Icarus Verilog, Yosys with read_slang, Python 3.11 with cocotb, and `signoff`, the sign-off command, which judges the design against the locked limits. Only a run of `signoff run signoff/kavrel.toml` whose last line is SIGNOFF PASS is signed off. Rows not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages (requirements.txt) and Debian packages it uses, builds, runs `make test` and runs `signoff run` on each configuration in `signoff/`.
 
