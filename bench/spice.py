@@ -175,6 +175,113 @@ def run_first(decks, workdir, name="deck", expect_end=True, trouble=SOLVER_TROUB
             log.replace(Path(workdir) / f"{name}.try{index + 1}.log")
 
 
+# ---------------------------------------------------------------------------
+# Paused run
+# ---------------------------------------------------------------------------
+
+FAILED = [r"^Error", r"[Tt]imestep too small", r"simulation\(s\) aborted", r"[Tt]ransient op failed"]
+LAST_TIME = re.compile(r"^now\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+class Session:
+    """One ngspice run in pipe mode, paused by stop conditions and resumed from Python.
+
+    Every command sent is kept in name.cmd beside the deck, so that
+    `ngspice -p name.sp < name.cmd` repeats the run by hand, and ngspice's
+    output is kept in name.log.
+    """
+
+    def __init__(self, deck, workdir, name="deck"):
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+        deck_path = self.workdir / f"{name}.sp"
+        deck_path.write_text(deck)
+        self.log_path = self.workdir / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.commands = open(self.workdir / f"{name}.cmd", "w")
+        self.count = 0
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=self.workdir, env=env,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.command()
+        except SimulationError:
+            self.close(kill=True)
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(kill=kind is not None)
+        return False
+
+    def command(self, *lines):
+        """Send command lines and return ngspice's output up to their end; raise on a failure in it."""
+        self.count += 1
+        marker = f"ready{self.count}"
+        text = "".join(f"{line}\n" for line in lines)
+        self.commands.write(text)
+        self.commands.flush()
+        output = []
+        try:
+            self.process.stdin.write(text + f"echo {marker}\n")
+            self.process.stdin.flush()
+            while True:
+                line = self.process.stdout.readline()
+                if not line:
+                    raise SimulationError(f"ngspice ended during {lines!r}, see {self.log_path}")
+                self.log.write(line)
+                if line.strip() == marker:
+                    break
+                output.append(line)
+        except BrokenPipeError as error:
+            raise SimulationError(f"ngspice ended before {lines!r}, see {self.log_path}") from error
+        finally:
+            self.log.flush()
+        reply = "".join(output)
+        for pattern in FAILED:
+            if re.search(pattern, reply, re.M):
+                raise SimulationError(f"{pattern!r} in {self.log_path}")
+        return reply
+
+    def time(self):
+        """Simulated time of the last accepted point."""
+        reply = self.command("let now = time[length(time) - 1]", "print now")
+        match = LAST_TIME.search(reply)
+        if not match:
+            raise SimulationError(f"no simulated time in {reply!r}")
+        return float(match.group(1))
+
+    def cpu_seconds(self):
+        """CPU time of the ngspice process so far, the logic's thread included."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError as error:
+            raise SimulationError(f"no CPU record of ngspice: {error}") from error
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self, kill=False):
+        """Quit ngspice, or stop it at once where a run may still be going."""
+        if kill and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+        self.log.close()
+        self.commands.close()
+
+
 def figures(text):
     """Every 'name = number' line of a log, the last value of a name winning."""
     values = {}
