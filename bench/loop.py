@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import spice  # noqa: E402
+from bench import settle, spice  # noqa: E402
 from bench.cosim import build  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model import measure, registers  # noqa: E402
@@ -48,8 +48,10 @@ SAMPLE_LEAD     = 0.1e-9
 SEL_CLK         = 0
 SEL_STROBE      = 2
 
-# held start: windows of two reference periods, settled when two in a row agree
+# held start: windows of two reference periods, settled when two in a row agree,
+# judged at a pause 0.6 of a period after each held edge
 REF_FIRST       = 0.5e-9
+CHECK_LAG       = 0.6
 SETTLE_SPAN     = 2
 SETTLE_TOL      = 50e-6
 PRESET_TOL      = 200e-6
@@ -64,6 +66,7 @@ LOCK_STAY       = 32
 HOLD_WINDOW     = 16
 LOCK_LIMIT      = 40
 MODEL_CYCLES    = 40
+PROGRESS_CYCLES = 8
 
 # ---------------------------------------------------------------------------
 # Bench sources
@@ -91,6 +94,14 @@ DOUT_BITS = 111
 LINE_GROUPS = ("row", "col", "fine")
 MONITORS    = ("code", "lock", "cal_fail", "step", "done")
 SINGLE_BITS = ("en", "lock", "cal_fail", "done")
+
+# The SSA's output and its slow node, printed at the end of the held state
+# so that they can be set beside the ssa bench's operating point.
+SSA_LEVELS = {"ssa_vg": "xtop.vg", "ssa_slow": "xtop.xssa.p"}
+
+# closed reference train, placed by v(ref_move); reset released at v(release_at)
+CLOSED_ORIGIN = 1e-9
+RELEASE_NEVER = 1e6
 
 HELD_WAVES = ["vref", "vdiv", "dph", "vring"]
 WAVES      = ["vref", "vdiv", "ones", "code", "rows", "cols", "fines", "lock",
@@ -297,20 +308,29 @@ def ref_pwl(edges, edge=EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def ref_source(edges, vdd, edge=EDGE):
-    """The same waveform as a function of time for a B source, which sets no breakpoints."""
+def ref_source(edges, vdd, edge=EDGE, argument="time"):
+    """The same waveform as a function of `argument` for a B source, which sets no breakpoints.
+
+    A B source's pwl goes on along its end segments, so the waveform is
+    held flat to 1 s after its last edge.
+    """
     if not (isinstance(vdd, (int, float)) and vdd > 0):
         raise LoopError(f"supply {vdd!r} is not a positive voltage")
-    points = ref_pwl(edges, edge)[len("pwl("):-1].replace("{vdd}", f"{vdd:.6g}").split()
-    return "pwl(time, " + ", ".join(points) + ")"
+    points = ref_pwl(edges, edge)[len("pwl("):-1].replace("{vdd}", f"{vdd:.6g}").split() + ["1", "0"]
+    return f"pwl({argument}, " + ", ".join(points) + ")"
 
 
-def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, initial="", options="",
-         held=False, levels=None, max_step=None):
-    """The closed-loop deck; a held deck stays in reset and records the ring's phase."""
+def deck(corner, netlist, vvp, held_edges, closed_count, behavioural_params, initial="", options="",
+         levels=None, ssa=True):
+    """The closed-loop deck, held in reset on the held edges until the bench releases it.
+
+    The reference follows held_edges while v(ref_select) is 1. The bench then
+    sets it to 0, and the reference follows closed_count edges a period apart
+    from v(ref_move) nanoseconds; reset is released at v(release_at). All three
+    are DC sources that a paused run alters.
+    """
     vdd = corner["vdd"]
     half = vdd / 2
-    max_step = max_step or MAX_STEP
     lines = ["* kavrel closed loop, logic co-simulated", spice.header(corner["name"]), netlist, ""]
 
     # behavioural fits
@@ -324,12 +344,18 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
 
     # reference and reset
     # A PWL source puts a breakpoint at every corner, where ngspice restarts
-    # its step, so the closed run's moved edge changed the time grid of the
-    # replayed pass and with it the ring's phase by tenths of a picosecond.
-    # The reference is therefore a B source, which keeps the pass's grid.
-    reset = "0" if held else f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})"
-    lines += [f"Bref   refin  0  V = {ref_source(ref_edges, vdd)}",
-              f"Vrst   rst_n  0  {reset}", ""]
+    # its step, and a moved edge then changed the time grid and with it the
+    # ring's phase by tenths of a picosecond. The reference and reset are
+    # therefore B sources, which set no breakpoints.
+    closed = CLOSED_ORIGIN + T_REF * np.arange(closed_count)
+    held_wave = ref_source(held_edges, vdd)
+    closed_wave = ref_source(closed, vdd, argument="time - 1e-9 * v(ref_move)")
+    lines += ["Vselect  ref_select  0  1",
+              "Vmove    ref_move    0  0",
+              f"Vrelease release_at  0  {RELEASE_NEVER:g}",
+              f"Bref     refin  0  V = v(ref_select) * {held_wave} + (1 - v(ref_select)) * {closed_wave}",
+              f"Brst     rst_n  0  V = {vdd:.6g} * pwl(time - 1e-9 * v(release_at), -1, 0, 0, 0, {EDGE:.6e}, 1, 1, 1)",
+              ""]
 
     # logic
     lines += [f".model to_digital adc_bridge in_low={half:.4g} in_high={half:.4g} rise_delay=1p fall_delay=1p",
@@ -389,42 +415,40 @@ def deck(corner, netlist, vvp, ref_edges, release, stop, behavioural_params, ini
     if initial:
         lines += [initial, ""]
 
-    # run
-    control = []
-    if not held:
-        control.append(f"stop when v(done_d) > {half:.4g}")
-    control += [f"tran 1p {stop:.6e} 0 {max_step:.3e}",
-                "let vref = v(ref)",
-                "let vdiv = v(div)"]
-    if held:
-        control.append("let dph = v(xtop.ph0) - v(xtop.ph4)")
-        control.append("let vring = v(xtop.vring)")
-        waves = HELD_WAVES
-    else:
-        control.append("let ones = " + " + ".join(f"(v(tdc{k}) gt {half:.4g})" for k in range(7)))
-        code_bits = sum(width for name, _, width in FIELDS if name == "code")
-        control.append("let code = " + " + ".join(f"{1 << bit}*(v(code{bit}_d) gt {half:.4g})"
-                                                  for bit in range(code_bits)))
-        for group in LINE_GROUPS:
-            width = next(width for name, _, width in FIELDS if name == group)
-            control.append(f"let {group}s = " + " + ".join(f"(v({group}{bit}_d) gt {half:.4g})"
-                                                          for bit in range(width)))
-        control.append(f"let lock = v(lock_d) gt {half:.4g}")
-        control += [f"let i_{group} = -i(v{group})" for group in SUPPLIES]
-        waves = WAVES
-
     # ngspice keeps every node of the run in memory unless told otherwise, about
     # 3000 vectors or 530 MB over 67 ns here, so only what is read is kept.
-    lines += saves(control)
+    lines += saves(held_lets(vdd, ssa) + closed_lets(vdd) + [f"stop when v(done_d) > {half:.4g}"])
 
     # The kit cells' resting nodes carry only leakage, and the default abstol of
     # 1 pA held them to 25 Newton iterations a step, so it is relaxed to 100 pA.
     # KLU saves about a tenth of the CPU time here, and the deck runs no .noise.
-    lines += [f".options method=trap {DECK_OPTIONS} {options}".rstrip(), ".control"] + control
-    lines += ["set wr_vecnames", "option numdgt=12",
-              f"wrdata loop_waves.txt {' '.join(waves)}",
-              "echo run_done", ".endc", ".end", ""]
+    lines += [f".options method=trap {DECK_OPTIONS} {options}".rstrip(), ".end", ""]
     return "\n".join(lines)
+
+
+def held_lets(vdd, ssa=True):
+    """Vectors that judge the held deck: edges, ring phase, VRING and the SSA's levels."""
+    lets = ["let vref = v(ref)", "let vdiv = v(div)", "let dph = v(xtop.ph0) - v(xtop.ph4)",
+            "let vring = v(xtop.vring)"]
+    if ssa:
+        lets += [f"let {name} = v({node})" for name, node in SSA_LEVELS.items()]
+    return lets
+
+
+def closed_lets(vdd):
+    """Vectors that judge the closed run: TDC count, code, lines, lock flag and supply currents."""
+    half = vdd / 2
+    lets = ["let vref = v(ref)", "let vdiv = v(div)",
+            "let ones = " + " + ".join(f"(v(tdc{k}) gt {half:.4g})" for k in range(7))]
+    code_bits = sum(width for name, _, width in FIELDS if name == "code")
+    lets.append("let code = " + " + ".join(f"{1 << bit}*(v(code{bit}_d) gt {half:.4g})"
+                                          for bit in range(code_bits)))
+    for group in LINE_GROUPS:
+        width = next(width for name, _, width in FIELDS if name == group)
+        lets.append(f"let {group}s = " + " + ".join(f"(v({group}{bit}_d) gt {half:.4g})" for bit in range(width)))
+    lets.append(f"let lock = v(lock_d) gt {half:.4g}")
+    lets += [f"let i_{group} = -i(v{group})" for group in SUPPLIES]
+    return lets
 
 
 def saves(control):
@@ -451,7 +475,7 @@ def measured_supplies(behavioural):
 def initial_conditions(behavioural, vdd, vring=None):
     """Start state and operating-point guesses for the transistor blocks."""
     half = vdd / 2
-    ic, nodeset, options = [], [], []
+    ic, nodeset = [], []
 
     # ring started on an edge, as the dco bench does
     if "dco" not in behavioural:
@@ -473,17 +497,12 @@ def initial_conditions(behavioural, vdd, vring=None):
         nodeset += [f"v(xtop.{mux}.{kind}{k})={half:.4g}"
                     for mux in ("xmux_clk", "xmux_strobe") for kind in "gi" for k in range(8)]
 
-    # The TDC's dynamic nodes leave the matrix singular at the operating point,
-    # and a 1 Gohm shunt on every node leaks under 1 nA.
-    if "pfd_tdc" not in behavioural:
-        options.append("rshunt=1e9")
-
     lines = []
     if ic:
         lines.append(".ic " + " ".join(ic))
     if nodeset:
         lines.append(".nodeset " + " ".join(nodeset))
-    return "\n".join(lines), " ".join(options)
+    return "\n".join(lines)
 
 
 # ===========================================================================
@@ -797,7 +816,7 @@ def describe(setting):
 
 
 def run_at_setting(run, setting=SETTINGS[0]):
-    """run(step, options) at the deck's present setting, or at each later one where that stops.
+    """run(setting) at the deck's present setting, or at each later one where that stops.
 
     At ff_m40c a 4 ps held pass stopped on the step after a fast edge of a
     lightly loaded node (the divider's first stage at code 2830), and the
@@ -809,7 +828,7 @@ def run_at_setting(run, setting=SETTINGS[0]):
     later = SETTINGS[SETTINGS.index(setting):]
     for k, value in enumerate(later):
         try:
-            return run(value[0], setting_options(value)), value
+            return run(value), value
         except spice.SimulationError as error:
             if k == len(later) - 1:
                 raise
@@ -848,39 +867,149 @@ def run_from_start(run, code, low=registers.CODE_LOW, high=registers.CODE_HIGH):
     raise LoopError(f"no operating point from the lines of codes {failed}")
 
 
-def held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial, options,
-              start_levels=None, max_step=None):
-    """One run of the deck held in reset at a preset, with its settled frequency and VRING.
+def held_checks(first=2 * SETTLE_SPAN, last=PASS_CYCLES_MAX):
+    """Held edges after which the deck is judged, and the pause time after each.
 
-    The operating point is solved with the lines at start_levels, by default
-    the preset's own reset levels, and the lines move to the preset's levels
-    as the start hold ends.
+    A pause falls CHECK_LAG of a period after its held edge, after that
+    edge's fall and before any moved edge, so that the run can be released
+    from it. Two windows of SETTLE_SPAN periods and a third to compare need
+    2 * SETTLE_SPAN edges first.
     """
+    if not REF_FIRST + (first + CHECK_LAG) * T_REF >= (2 * SETTLE_SPAN) * T_REF:
+        raise LoopError(f"a pause after held edge {first} comes before three windows")
+    return [(k, REF_FIRST + (k + CHECK_LAG) * T_REF) for k in range(first, last + 1)]
+
+
+def held_state(time_s, waves, vdd, names=()):
+    """Settled frequency, VRING and the named levels of a held record, averaged over its last windows."""
+    settled = held_frequency(time_s, waves["dph"], strict=False)
+    last = time_s >= time_s[-1] - SETTLE_SPAN * T_REF
+    levels = {name: float(np.mean(waves[name][last])) for name in ("vring",) + tuple(names)}
+    return dict(settled, **levels,
+                ref=measure.crossings(time_s, waves["vref"], vdd / 2, "rising"),
+                div=measure.crossings(time_s, waves["vdiv"], vdd / 2, "rising"))
+
+
+def ssa_level_error(deck_levels, bench_levels):
+    """Largest difference in volts between the held deck's SSA levels and the ssa bench's own.
+
+    Both are keyed as SSA_LEVELS; a level missing from either side fails.
+    """
+    names = set(SSA_LEVELS)
+    for side, levels in (("deck", deck_levels), ("ssa bench", bench_levels)):
+        missing = names - set(levels or {})
+        if missing:
+            raise LoopError(f"the {side} gives no {sorted(missing)}")
+        for name in names:
+            value = levels[name]
+            if not (isinstance(value, (int, float)) and np.isfinite(value)):
+                raise LoopError(f"the {side}'s {name} is {value!r}, not a voltage")
+    return max(abs(deck_levels[name] - bench_levels[name]) for name in names)
+
+
+def pause_state(session, vdd):
+    """Simulated time, run monitor and TDC count at a pause of the closed run."""
+    half = vdd / 2
+    ones = " + ".join(f"(v(tdc{k})[length(time) - 1] gt {half:.4g})" for k in range(7))
+    reply = session.command("let now = time[length(time) - 1]",
+                            f"let done_now = v(done_d)[length(time) - 1] gt {half:.4g}",
+                            f"let ones_now = {ones}", "print now done_now ones_now")
+    values = {}
+    for name in ("now", "done_now", "ones_now"):
+        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", reply, re.M)
+        if not match:
+            raise LoopError(f"no {name} in ngspice's reply {reply!r}")
+        values[name] = float(match.group(1))
+    return values["now"], values["done_now"] > 0.5, values["ones_now"]
+
+
+def read_held(session, workdir, vdd, ssa):
+    names = tuple(SSA_LEVELS) if ssa else ()
+    session.command(*held_lets(vdd, ssa), f"wrdata loop_held.txt {' '.join(HELD_WAVES + list(names))}")
+    time_s, waves = measure.read_wrdata(Path(workdir) / "loop_held.txt")
+    return held_state(time_s, waves, vdd, names)
+
+
+def run_code(corner, netlist, parameters, workdir, behavioural_params, initial, setting, levels=None,
+             ssa=True, label=0):
+    """One ngspice run at one preset code: held in reset until settled, then released in the same run.
+
+    The run pauses after each held edge and the bench reads its windows. A
+    deck settled within PRESET_TOL of the target is released from that
+    pause, so the closed run continues from the held state instead of
+    replaying it. Otherwise the run ends there, once the deck has settled,
+    or after PASS_CYCLES when it is further than COARSE_TOL off, or after
+    PASS_CYCLES_MAX. The operating point is solved with the lines at
+    `levels`, by default the preset's own, and the lines move to the
+    preset's levels as the start hold ends.
+    """
+    vdd = corner["vdd"]
+    workdir = Path(workdir)
     vvp = workdir / "kavrel_cosim.vvp"
     build.compile_logic(parameters, vvp)
-    start_levels = start_levels or reset_levels(parameters, workdir)
-    start = f"{initial}\n.ic {interface_ic(start_levels, corner['vdd'])}".strip()
-    schedule = REF_FIRST + T_REF * np.arange(cycles + 1)
-    stop = schedule[-1]
-    text = deck(corner, netlist, vvp.name, schedule, None, stop, behavioural_params, start, options,
-                held=True, levels=start_levels, max_step=max_step)
-    started = cpu_seconds()
-    try:
-        spice.run(text, workdir, "loop_held")
-    except spice.SimulationError as error:
-        log = workdir / "loop_held.log"
-        if log.exists() and operating_point_failed(log.read_text(errors="replace")):
-            raise OperatingPointError(str(error)) from error
-        raise
-    cpu = cpu_seconds() - started
-    time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
-    settled = held_frequency(time_s, waves["dph"], strict=False)
-    last = time_s >= (settled["settled_s"] or stop) - SETTLE_SPAN * T_REF
-    half = corner["vdd"] / 2
-    return dict(settled, schedule=schedule, start=start, levels=start_levels, cpu_s=cpu, stop_s=stop,
-                vring=float(np.mean(waves["vring"][last])),
-                ref=measure.crossings(time_s, waves["vref"], half, "rising"),
-                div=measure.crossings(time_s, waves["vdiv"], half, "rising"))
+    levels = levels or reset_levels(parameters, workdir)
+    start = f"{initial}\n.ic {interface_ic(levels, vdd)}".strip()
+    held_edges = REF_FIRST + T_REF * np.arange(PASS_CYCLES_MAX + 1)
+    judged = LOCK_LIMIT + LOCK_STAY + HOLD_WINDOW + 3
+    checks = held_checks()
+    text = deck(corner, netlist, vvp.name, held_edges, judged + 2, behavioural_params, start,
+                setting_options(setting), levels, ssa)
+    t_end = checks[-1][1] + (judged + 3) * T_REF
+
+    with spice.Session(text, workdir, "loop") as session:
+        session.command("set wr_vecnames", "option numdgt=12")
+        try:
+            session.command(f"stop when time > {checks[0][1]:.6e}", f"tran 1p {t_end:.6e} 0 {setting[0]:.3e}")
+        except spice.SimulationError as error:
+            if operating_point_failed(session.log_path.read_text(errors="replace")):
+                raise OperatingPointError(str(error)) from error
+            raise
+
+        # held state, judged at each pause
+        for index, (edge, pause) in enumerate(checks):
+            held = read_held(session, workdir, vdd, ssa)
+            error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
+            if held["settled"] or edge == checks[-1][0] or (edge >= PASS_CYCLES and abs(error) > COARSE_TOL):
+                break
+            session.command("delete all", f"stop when time > {checks[index + 1][1]:.6e}", "resume")
+        held.update(levels=levels, edges=held_edges, cycles=edge, cpu_s=session.cpu_seconds(), error=error)
+        state = f"settled after {held['settled_s'] * 1e9:.1f} ns" if held["settled"] else "not settled"
+        print(f"# pass {label}: code {parameters['PRESET_CODE']}, {edge} cycles, {state} at"
+              f" {held['f_hz'] / 1e9:.6f} GHz ({error * 1e6:+.0f} ppm), VRING {held['vring']:.4f} V,"
+              f" {held['cpu_s']:.0f} s CPU", flush=True)
+        if not (held["settled"] and abs(error) <= PRESET_TOL):
+            return {"held": held, "accepted": False}
+
+        # release from the pause
+        edges, first = release_edges(held_edges, held["ref"], held["div"], held["settled_s"], held["f_hz"],
+                                     count=judged + 2)
+        now = session.time()
+        if not edges[first - 1] + T_REF / 2 + 2 * EDGE < now < edges[first]:
+            raise LoopError(f"the pause at {now * 1e9:.3f} ns does not lie between held edge"
+                            f" {edges[first - 1] * 1e9:.3f} ns and the moved edge {edges[first] * 1e9:.3f} ns")
+        release = edges[first + 1] - 0.25 * T_REF
+        stop = edges[first] + judged * T_REF
+        session.command("alter vselect dc = 0",
+                        f"alter vmove dc = {(edges[first] - CLOSED_ORIGIN) * 1e9:.9f}",
+                        f"alter vrelease dc = {release * 1e9:.9f}")
+
+        # closed run, with a line every PROGRESS_CYCLES
+        cycles = 0
+        while True:
+            cycles += PROGRESS_CYCLES
+            pause = min(edges[first] + cycles * T_REF, stop)
+            session.command("delete all", f"stop when time > {pause:.6e}",
+                            f"stop when v(done_d) > {vdd / 2:.4g}", "resume")
+            now, done, ones = pause_state(session, vdd)
+            if done or now >= stop:
+                break
+            print(f"# closed cycle {cycles}: TDC {ones - 3.5:+.1f} LSB,"
+                  f" {(session.cpu_seconds() - held['cpu_s']) / 60:.1f} CPU min", flush=True)
+        cpu = session.cpu_seconds()
+        session.command(*closed_lets(vdd), f"wrdata loop_waves.txt {' '.join(WAVES)}")
+
+    return {"held": held, "accepted": True, "edges": edges, "first": first, "release": release,
+            "cpu_closed": cpu - held["cpu_s"]}
 
 
 def main():
@@ -926,9 +1055,8 @@ def main():
             fit = json.loads(fit_file.read_text())
         else:
             fit = oscillator_fit(corner, workdir, args)
-            _, options = initial_conditions(behavioural, corner["vdd"])
             fit["thresholds_s"], fit["tdc_source"], fit["tdc_step_s"] = tdc_fit(corner_name, workdir,
-                                                                                args.nominal_tdc, options)
+                                                                                args.nominal_tdc)
             fit_file.write_text(json.dumps(fit, indent=1))
         if args.kdco is not None:
             fit["kdco_hz"] = args.kdco
@@ -963,108 +1091,61 @@ def main():
         netlist = block_netlist(behavioural)
         transistors = transistor_count(netlist)
 
-        # Held passes: the deck stays in reset at its preset until two windows
+        # Held runs: the deck stays in reset at its preset until two windows
         # agree, and the code moves by the estimated gain, then by the secant,
-        # until the settled deck is within PRESET_TOL of the target. Every pass
-        # starts from the first pass's operating point, because at ss_m40c the
+        # until the settled deck is within PRESET_TOL of the target. Every run
+        # starts from the first run's operating point, because at ss_m40c the
         # operating point failed at the lower code of a second pass.
         band, code = fit["band"], fit["code"]
         start_levels, start_code = None, None
         setting = SETTINGS[0]
-        initial, options = initial_conditions(behavioural, corner["vdd"], fit.get("vring"))
-        held_cpu = 0.0
+        initial = initial_conditions(behavioural, corner["vdd"], fit.get("vring"))
+        ssa = "dco" not in behavioural
+        passes, held_cpu = [], 0.0
 
-        def pass_at(step, extra):
+        def at_code(ran):
             nonlocal start_code
-            deck_options = f"{options} {extra}".strip()
             if start_levels is not None:
-                return held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
-                                 deck_options, start_levels, step)
+                return run_code(corner, netlist, parameters, workdir, behavioural_params, initial, ran,
+                                start_levels, ssa, attempt)
 
             def from_code(start):
                 levels = reset_levels(preset(band, start, kp, ki), workdir)
-                return held_pass(corner, netlist, parameters, workdir, cycles, behavioural_params, initial,
-                                 deck_options, levels, step)
+                return run_code(corner, netlist, parameters, workdir, behavioural_params, initial, ran,
+                                levels, ssa, attempt)
 
-            held, start_code = run_from_start(from_code, code)
-            return held
+            result, start_code = run_from_start(from_code, code)
+            return result
 
-        # A closed run that stops is run again, with its held passes, at the
-        # next setting, starting from the accepted code.
-        while True:
-            passes, held, cycles = [], None, PASS_CYCLES
-            for attempt in range(CODE_PASSES):
-                if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
-                    raise LoopError(f"preset code {code} is outside the code range")
-                parameters = preset(band, code, kp, ki)
-                # the ring's frequency moves with the setting, so earlier passes no longer count
-                held, ran_at = run_at_setting(pass_at, setting)
-                if ran_at != setting:
-                    passes, setting = [], ran_at
-                start_levels = held["levels"]
-                held_cpu += held["cpu_s"]
-                error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
+        for attempt in range(CODE_PASSES):
+            if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
+                raise LoopError(f"preset code {code} is outside the code range")
+            parameters = preset(band, code, kp, ki)
+            # the ring's frequency moves with the setting, so earlier passes no longer count
+            result, ran_at = run_at_setting(at_code, setting)
+            if ran_at != setting:
+                passes, setting = [], ran_at
+            held = result["held"]
+            start_levels = held["levels"]
+            held_cpu += held["cpu_s"]
+            error = held["error"]
 
-                # An unsettled pass far from the target still moves the code, since
-                # its drift is then a small part of the step; near it, it runs again.
-                if not held["settled"] and abs(error) <= COARSE_TOL:
-                    if cycles >= PASS_CYCLES_MAX:
-                        raise LoopError(f"code {code} not settled in {cycles} cycles: windows "
-                                        + ", ".join(f"{f / 1e9:.5f}" for f in held["windows"]) + " GHz")
-                    print(f"# code {code} not settled in {cycles} cycles, {error * 1e6:+.0f} ppm; run again")
-                    cycles = PASS_CYCLES_MAX
-                    held, ran_at = run_at_setting(pass_at, setting)
-                    if ran_at != setting:
-                        passes, setting = [], ran_at
-                    held_cpu += held["cpu_s"]
-                    error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
-                    if not held["settled"]:
-                        raise LoopError(f"code {code} not settled in {cycles} cycles")
-                state = f"settled after {held['settled_s'] * 1e9:.1f} ns" if held["settled"] else "not settled"
-                print(f"# pass {attempt}: code {code}, {cycles} cycles, {state} at {held['f_hz'] / 1e9:.6f} GHz"
-                      f" ({error * 1e6:+.0f} ppm), VRING {held['vring']:.4f} V, {held['cpu_s']:.0f} s CPU")
-                passes.append((code, held["f_hz"]))
-                if held["settled"] and abs(error) <= PRESET_TOL:
-                    break
-                code = next_code(passes, fit["kdco_hz"])
-                if held["settled"]:
-                    cycles = min(PASS_CYCLES_MAX, max(PASS_CYCLES, int(np.ceil(held["settled_s"] / T_REF)) + 2))
-                else:
-                    cycles = PASS_CYCLES_MAX
-            else:
-                raise LoopError(f"the held deck is still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
-            held_rate = held["cpu_s"] / (held["stop_s"] / T_REF)
-
-            # The integrator starts on the fraction of a code that the settled pass
-            # puts at the target, within half a code so that the held code stands.
-            fraction = float(np.clip((F_TARGET_GHZ * 1e9 - held["f_hz"]) / fit["kdco_hz"], -0.49, 0.49))
-            integrator = code + fraction
-            parameters = preset(band, code, kp, ki, integrator=integrator)
-            vvp = workdir / "kavrel_cosim.vvp"
-            build.compile_logic(parameters, vvp)
-            (workdir / "preset.json").write_text(json.dumps(parameters, indent=1))
-
-            # closed run: the pass replayed to its last held edge, then the step and release
-            judged = LOCK_LIMIT + LOCK_STAY + HOLD_WINDOW + 3
-            edges, first = release_edges(held["schedule"], held["ref"], held["div"], held["settled_s"],
-                                         held["f_hz"], count=judged + 2)
-            release = edges[first + 1] - 0.25 * T_REF
-            stop = edges[first] + judged * T_REF
-            main_deck = deck(corner, netlist, vvp.name, edges, release, stop, behavioural_params,
-                             held["start"], f"{options} {setting_options(setting)}".strip(),
-                             levels=held["levels"], max_step=setting[0])
-            started = cpu_seconds()
-            try:
-                spice.run(main_deck, workdir, "loop")
-                cpu = cpu_seconds() - started
+            # An unsettled deck far from the target still moves the code, since
+            # its drift is then a small part of the step.
+            if not held["settled"] and abs(error) <= COARSE_TOL:
+                raise LoopError(f"code {code} not settled in {held['cycles']} cycles: windows "
+                                + ", ".join(f"{f / 1e9:.5f}" for f in held["windows"]) + " GHz")
+            passes.append((code, held["f_hz"]))
+            if result["accepted"]:
                 break
-            except spice.SimulationError as stopped:
-                if setting == SETTINGS[-1]:
-                    raise
-                later = SETTINGS[SETTINGS.index(setting) + 1]
-                print(f"# closed run stopped at {describe(setting)} ({stopped}); held passes and closed run"
-                      f" again at {describe(later)} from code {code}")
-                setting = later
+
+            # The estimate's gain runs a few per cent above the settled chord, so
+            # the first step takes the share of it that the settled search takes.
+            code = next_code(passes, settle.GAIN_SHARE * fit["kdco_hz"])
+        else:
+            raise LoopError(f"the held deck is still {error * 1e6:.0f} ppm off after {CODE_PASSES} passes")
+        edges, first, release = result["edges"], result["first"], result["release"]
+        (workdir / "preset.json").write_text(json.dumps(parameters, indent=1))
 
         report("deck_step_ps", setting[0] * 1e12)
         if setting[1] is not None:
@@ -1074,8 +1155,12 @@ def main():
         report("preset_error_ppm", error * 1e6)
         report("preset_passes", attempt + 1)
         report("settled_ns", held["settled_s"] * 1e9)
-        report("cpu_s_held_per_cycle", held_rate)
+        report("cpu_s_held_per_cycle", held["cpu_s"] / (held["cycles"] + CHECK_LAG + REF_FIRST / T_REF))
         report("held_cpu_min", held_cpu / 60)
+        report("vring_v", held["vring"])
+        if ssa:
+            for name in SSA_LEVELS:
+                report(f"{name}_v", held[name])
 
         # The gains use the DC estimate's k_dco, and the secant across the
         # passes' widest span of codes checks it.
@@ -1086,30 +1171,29 @@ def main():
             report("kdco_secant_ratio", secant / fit["kdco_hz"])
 
         time_s, waves = measure.read_wrdata(workdir / "loop_waves.txt")
-        delay = buffer_delay(held["schedule"], held["ref"], first - 1)
+        delay = buffer_delay(held["edges"], held["ref"], first - 1)
         ref_first = edges[first] + delay
         (workdir / "start.json").write_text(json.dumps(
             {"ref_first": ref_first, "release": release, "behavioural": sorted(behavioural)}))
 
-        result = analyse(time_s, waves, corner, ref_first, lsb, supplies=measured_supplies(behavioural))
-        record = result.pop("record")
+        result_figures = analyse(time_s, waves, corner, ref_first, lsb, supplies=measured_supplies(behavioural))
+        record = result_figures.pop("record")
         write_record(workdir / "loop_cycles.csv", record)
-        for name, value in result.items():
+        for name, value in result_figures.items():
             report(name, value)
         if abs(record["dt"][0] - START_ERROR) > START_TOL:
             failures.append(f"start error {record['dt'][0] * 1e12:.2f} ps, not 20 +- 1 ps")
-        if result["code_agreement_lsb"] > 1:
-            failures.append(f"TDC code and edge error differ by {result['code_agreement_lsb']:.2f} LSB")
+        if result_figures["code_agreement_lsb"] > 1:
+            failures.append(f"TDC code and edge error differ by {result_figures['code_agreement_lsb']:.2f} LSB")
 
         # the model from the same start
-        modelled = model_edges(held["f_hz"], code, fit["kdco_hz"], integrator, kp, ki, thresholds,
-                               record["dt"][0])
+        modelled = model_edges(held["f_hz"], code, fit["kdco_hz"], code, kp, ki, thresholds, record["dt"][0])
         report("model_error_pct", measure.rms_difference_pct(record["dt"], modelled, START_ERROR,
                                                              MODEL_CYCLES))
 
         closed = (time_s[-1] - edges[first]) / T_REF
-        report("cpu_s_per_cycle", (cpu - held_rate * edges[first] / T_REF) / closed)
-        report("closed_cpu_min", cpu / 60)
+        report("cpu_s_per_cycle", result["cpu_closed"] / closed)
+        report("closed_cpu_min", result["cpu_closed"] / 60)
         report("cpu_min", (cpu_seconds() - bench_started) / 60)
         report("transistors", transistors)
     except (LoopError, spice.SimulationError, measure.MeasurementError, build.BuildError,

@@ -232,10 +232,17 @@ def test_ref_source_is_the_pwl_as_a_function_of_time():
     assert text.startswith("pwl(time, 0, 0, 1.000000e-09, 0, 1.020000e-09, 0.7, ")
     values = [float(word) for word in text[len("pwl(time, "):-1].split(", ")]
     pwl = loop.ref_pwl(edges).replace("{vdd}", "0.7")[len("pwl("):-1].split()
-    assert values == [float(word) for word in pwl]
+    # a B source's pwl goes on along its end segments, so a flat point at 1 s ends it
+    assert values[:-2] == [float(word) for word in pwl]
+    assert values[-2:] == [1, 0]
     # the second edge falls half a period after it rises
-    assert values[-4] == pytest.approx(1e-9 + 1.5 * loop.T_REF)
-    assert values[-1] == 0
+    assert values[-6] == pytest.approx(1e-9 + 1.5 * loop.T_REF)
+    assert values[-3] == 0
+
+
+def test_ref_source_takes_another_argument():
+    text = loop.ref_source([1e-9, 1e-9 + loop.T_REF], 0.7, argument="time - 2e-9")
+    assert text.startswith("pwl(time - 2e-9, 0, 0, 1.000000e-09, 0, ")
 
 
 @pytest.mark.parametrize("vdd", [0, -0.7, None])
@@ -246,8 +253,27 @@ def test_ref_source_refuses_a_bad_supply(vdd):
 
 def test_deck_drives_the_reference_without_breakpoints():
     lines = {line.split()[0]: line for line in held_deck(None).splitlines() if line.strip()}
-    assert "Vref" not in lines
-    assert lines["Bref"].startswith("Bref   refin  0  V = pwl(time, 0, 0, 1.000000e-09, 0, 1.020000e-09, 0.7,")
+    assert "Vref" not in lines and "Vrst" not in lines
+    held, closed = lines["Bref"].split(" + (1 - v(ref_select)) * ")
+    assert held.startswith("Bref     refin  0  V = v(ref_select) * pwl(time, 0, 0, 1.000000e-09, 0, 1.020000e-09, 0.7,")
+    # the closed train starts at its origin once moved by v(ref_move) nanoseconds
+    assert closed.startswith(f"pwl(time - 1e-9 * v(ref_move), 0, 0, {loop.CLOSED_ORIGIN:.6e}, 0, ")
+    assert lines["Brst"].endswith("V = 0.7 * pwl(time - 1e-9 * v(release_at), -1, 0, 0, 0, 2.000000e-11, 1, 1, 1)")
+
+
+def test_deck_starts_held_with_no_release():
+    lines = {line.split()[0]: line.split() for line in held_deck(None).splitlines() if line.strip()}
+    assert lines["Vselect"][1:] == ["ref_select", "0", "1"]
+    assert lines["Vmove"][1:] == ["ref_move", "0", "0"]
+    # reset is released a thousand seconds after the run starts, that is never
+    assert float(lines["Vrelease"][3]) * 1e-9 >= 1e-3
+
+
+def test_deck_has_no_rshunt():
+    # 1 Gohm from every node pulled the SSA's 200 Mohm node by 6 mV
+    text = held_deck(None).lower()
+    assert "rshunt" not in text
+    assert "rshunt" not in loop.initial_conditions(set(), 0.7, vring=0.52).lower()
 
 
 def test_ref_pwl_refuses_edges_too_close():
@@ -489,16 +515,16 @@ def test_next_code_refuses_a_falling_gain():
 
 
 def test_initial_conditions_guess_vring_for_the_transistor_dco():
-    text, _ = loop.initial_conditions(set(), 0.7, vring=0.52)
+    text = loop.initial_conditions(set(), 0.7, vring=0.52)
     assert "v(xtop.vring)=0.52" in text
-    text, _ = loop.initial_conditions({"dco"}, 0.7, vring=0.52)
+    text = loop.initial_conditions({"dco"}, 0.7, vring=0.52)
     assert "vring" not in text
 
 
-def held_deck(levels):
+def held_deck(levels, options="", ssa=True):
     corner = spice.corner("tt_25c")
-    return loop.deck(corner, "", "logic.vvp", [1e-9, 1e-9 + loop.T_REF], None, 5e-9, {}, held=True,
-                     levels=levels)
+    return loop.deck(corner, "", "logic.vvp", [1e-9, 1e-9 + loop.T_REF], 4, {}, options=options,
+                     levels=levels, ssa=ssa)
 
 
 def test_deck_holds_each_line_at_its_reset_level_until_the_logic_drives_it():
@@ -512,7 +538,6 @@ def test_deck_holds_each_line_at_its_reset_level_until_the_logic_drives_it():
     # monitors reach no block, and no line goes through a series resistor
     assert lines["Rdone"].split()[1:] == ["done_d", "0", "1meg"]
     assert "Rrow0" not in lines and "Bdone" not in lines
-    assert lines["tran"].split()[-1] == f"{loop.MAX_STEP:.3e}"
 
 
 def test_deck_without_levels_follows_the_bridges():
@@ -543,18 +568,18 @@ def recording_run(fails_on, error, word):
 
 
 def setting_run(stops_at):
-    """A stand-in run(step, options) that stops at the given (step, options) pairs."""
+    """A stand-in run(setting) that stops at the given settings."""
     calls = []
 
-    def run(step, options):
-        calls.append((step, options))
-        if (step, options) in stops_at:
-            raise spice.SimulationError(f"stopped at {step:g} with {options!r}")
-        return f"ran at {step:g} {options}"
+    def run(setting):
+        calls.append(setting)
+        if setting in stops_at:
+            raise spice.SimulationError(f"stopped at {setting!r}")
+        return f"ran at {setting[0]:g} {loop.setting_options(setting)}"
     return run, calls
 
 
-FULL, TIGHT, HALF = (loop.MAX_STEP, ""), (loop.MAX_STEP, "chgtol=5e-15"), (loop.MAX_STEP / 2, "")
+FULL, TIGHT, HALF = (loop.MAX_STEP, None), (loop.MAX_STEP, 5e-15), (loop.MAX_STEP / 2, None)
 
 
 def test_settings_run_from_the_deck_step_to_the_half_step():
@@ -590,17 +615,17 @@ def test_run_at_setting_raises_when_the_half_step_stops_too():
 
 
 def test_run_at_setting_passes_other_errors_on():
-    def run(step, options):
+    def run(setting):
         raise loop.LoopError("no settled window")
     with pytest.raises(loop.LoopError):
         loop.run_at_setting(run)
 
 
-def test_deck_takes_the_given_step():
-    corner = spice.corner("tt_25c")
-    text = loop.deck(corner, "", "logic.vvp", [1e-9, 1e-9 + loop.T_REF], None, 5e-9, {}, held=True,
-                     max_step=loop.MAX_STEP / 2)
-    assert next(line for line in text.splitlines() if line.startswith("tran")).split()[-1] == "2.000e-12"
+def test_deck_takes_the_setting_options_and_leaves_the_run_to_the_bench():
+    text = held_deck(None, options=loop.setting_options(loop.SETTINGS[1]))
+    options = next(line for line in text.splitlines() if line.startswith(".options"))
+    assert options.split()[1:] == ["method=trap", "abstol=1e-10", "klu", "chgtol=5e-15"]
+    assert not any(line.split()[:1] in (["tran"], [".tran"], [".control"]) for line in text.splitlines())
 
 
 
@@ -614,17 +639,15 @@ def test_saves_refuses_control_lines_that_read_nothing():
         loop.saves(["tran 1p 5e-9 0 4e-12", "echo run_done"])
 
 
-@pytest.mark.parametrize("held", [True, False])
-def test_deck_saves_every_vector_its_control_lines_read(held):
-    corner = spice.corner("tt_25c")
-    edges = [1e-9 + k * loop.T_REF for k in range(3)]
-    text = loop.deck(corner, "", "logic.vvp", edges, None if held else 2e-9, 8e-9, {}, held=held)
+@pytest.mark.parametrize("ssa", [True, False])
+def test_deck_saves_every_vector_the_bench_reads(ssa):
+    text = held_deck(None, ssa=ssa)
     saved = {word for line in text.splitlines() if line.startswith(".save") for word in line.split()[1:]}
-    control = text[text.index(".control"):text.index(".endc")]
-    read = {f"{kind}({name})" for kind, name in re.findall(r"\b([vi])\(([^()\s]+)\)", control)}
-    assert read and read == saved
-    assert ("v(done_d)" in saved) != held
-    assert ("v(xtop.ph0)" in saved) == held
+    read = " ".join(loop.held_lets(0.7, ssa) + loop.closed_lets(0.7))
+    read = {f"{kind}({name})" for kind, name in re.findall(r"\b([vi])\(([^()\s]+)\)", read)}
+    assert read and read | {"v(done_d)"} == saved
+    assert ("v(xtop.xssa.p)" in saved) == ssa
+    assert {"v(xtop.ph0)", "v(tdc6)", "i(vosc)"} <= saved
 
 
 # ===========================================================================
@@ -740,3 +763,154 @@ def test_listed_corner_refuses_an_empty_list(garbled):
 def test_listed_corner_matches_whole_names():
     with pytest.raises(loop.LoopError):
         loop.listed_corner("ff_m40", "ff_m40c")
+
+
+# ===========================================================================
+# Held state and release in one run
+# ===========================================================================
+
+def test_held_checks_pause_after_each_edge_from_the_fourth():
+    checks = loop.held_checks()
+    edges = [edge for edge, _ in checks]
+    assert edges == list(range(4, loop.PASS_CYCLES_MAX + 1))
+    for edge, pause in checks:
+        held_edge = loop.REF_FIRST + edge * T
+        # after the edge's fall, before the earliest moved edge
+        assert held_edge + T / 2 + 2 * loop.EDGE < pause < held_edge + 0.75 * T
+    # the first pause holds three whole windows of two periods
+    assert int(checks[0][1] // T) - loop.SETTLE_SPAN + 1 == loop.SETTLE_SPAN + 1
+
+
+def test_held_checks_refuse_a_pause_before_three_windows():
+    with pytest.raises(loop.LoopError):
+        loop.held_checks(first=3)
+
+
+def test_a_settled_pause_releases_on_its_own_held_edge():
+    # a deck settled at 6 periods is first seen settled at the pause after
+    # held edge 6, and that edge is the last one the release keeps
+    time, dph = settled_ring(stop=loop.REF_FIRST + (6 + loop.CHECK_LAG) * T)
+    held = loop.held_frequency(time, dph, strict=False)
+    assert held["settled"] and held["settled_s"] == pytest.approx(6 * T)
+    earlier, _ = settled_ring(stop=loop.REF_FIRST + (5 + loop.CHECK_LAG) * T)
+    assert not loop.held_frequency(earlier, _, strict=False)["settled"]
+
+    schedule = loop.REF_FIRST + T * np.arange(loop.PASS_CYCLES_MAX + 1)
+    div_cross = 1.3e-9 + 16 / 5e9 * np.arange(7)
+    edges, first = loop.release_edges(schedule, schedule + 30e-12, div_cross, held["settled_s"], 5e9)
+    assert first == 7 and edges[first - 1] == schedule[6]
+    pause = dict(loop.held_checks())[6]
+    assert edges[first - 1] + T / 2 + 2 * loop.EDGE < pause < edges[first]
+
+
+def held_record(vring=0.52, vg=0.3351, slow=0.1702, stop=20e-9):
+    time, dph = settled_ring(stop=stop)
+    edges = (time % T) < T / 2
+    ramp = np.where(time < stop - 2 * T, 0.01, 0.0)
+    return time, {"dph": dph, "vref": 0.7 * edges, "vdiv": 0.7 * ((time % (2 * T)) < T),
+                  "vring": vring + ramp, "ssa_vg": np.full_like(time, vg), "ssa_slow": np.full_like(time, slow)}
+
+
+def test_held_state_averages_levels_over_the_last_two_periods():
+    time, waves = held_record()
+    state = loop.held_state(time, waves, 0.7, names=("ssa_vg", "ssa_slow"))
+    # the 10 mV step ends two periods before the record does
+    assert state["vring"] == pytest.approx(0.52, abs=1e-4)
+    assert state["ssa_vg"] == pytest.approx(0.3351) and state["ssa_slow"] == pytest.approx(0.1702)
+    # rising crossings of the reference and of the divided clock at VDD/2
+    assert np.allclose(state["ref"], T * np.arange(1, len(state["ref"]) + 1), atol=2e-12)
+    assert np.allclose(state["div"], 2 * T * np.arange(1, len(state["div"]) + 1), atol=2e-12)
+    assert len(state["ref"]) == 6 and state["settled"]
+
+
+def test_held_state_refuses_a_missing_level():
+    time, waves = held_record()
+    del waves["ssa_slow"]
+    with pytest.raises(KeyError):
+        loop.held_state(time, waves, 0.7, names=("ssa_vg", "ssa_slow"))
+
+
+def test_ssa_level_error_is_the_worst_difference_either_way():
+    deck = {"ssa_vg": 0.3360, "ssa_slow": 0.1700}
+    bench = {"ssa_vg": 0.3358, "ssa_slow": 0.1708}
+    assert loop.ssa_level_error(deck, bench) == pytest.approx(0.8e-3)
+    assert loop.ssa_level_error(bench, deck) == pytest.approx(0.8e-3)
+    assert loop.ssa_level_error({"ssa_vg": 0.30, "ssa_slow": 0.17}, bench) == pytest.approx(35.8e-3)
+
+
+@pytest.mark.parametrize("bench", [{"ssa_vg": 0.3358}, {}, None, {"ssa_vg": 0.3358, "ssa_slow": float("nan")},
+                                   {"ssa_vg": 0.3358, "ssa_slow": "0.17"}])
+def test_ssa_level_error_refuses_a_missing_or_garbled_level(bench):
+    with pytest.raises(loop.LoopError):
+        loop.ssa_level_error({"ssa_vg": 0.336, "ssa_slow": 0.170}, bench)
+    with pytest.raises(loop.LoopError):
+        loop.ssa_level_error(bench, {"ssa_vg": 0.336, "ssa_slow": 0.170})
+
+
+class RepliedSession:
+    """A stand-in session that answers every command with one reply."""
+
+    def __init__(self, reply):
+        self.reply = reply
+        self.sent = []
+
+    def command(self, *lines):
+        self.sent.append(lines)
+        return self.reply
+
+
+def test_pause_state_reads_time_monitor_and_count():
+    session = RepliedSession("ngspice 12 -> print now done_now ones_now\nnow = 4.1360e-08\n"
+                             "done_now = 0.000000e+00\nones_now = 5.000000e+00\n")
+    assert loop.pause_state(session, 0.7) == (pytest.approx(4.136e-8), False, 5.0)
+    assert "v(tdc6)[length(time) - 1] gt 0.35" in " ".join(session.sent[0])
+    session = RepliedSession("now = 4.1e-08\ndone_now = 1.0\nones_now = 4\n")
+    assert loop.pause_state(session, 0.7)[1]
+
+
+@pytest.mark.parametrize("reply", ["", "now = 4.1e-08\ndone_now = 0\n", "now = nan\ndone_now = 0\nones_now = 4\n"])
+def test_pause_state_refuses_a_reply_without_its_values(reply):
+    with pytest.raises(loop.LoopError):
+        loop.pause_state(RepliedSession(reply), 0.7)
+
+
+# ===========================================================================
+# Paused ngspice run
+# ===========================================================================
+
+RC_DECK = """* paused run
+Vlevel level 0 dc 0
+Bsrc   a 0 V = pwl(time - 1e-9 * v(level), 0, 0, 1n, 0, 1.02n, 1, 1, 1)
+R1     a b 1k
+C1     b 0 1p
+.options method=trap
+.end
+"""
+
+
+def test_session_pauses_alters_and_resumes(tmp_path):
+    with spice.Session(RC_DECK, tmp_path, "rc") as session:
+        session.command("stop when time > 0.5n", "tran 1p 5n 0 4p")
+        assert 0.5e-9 < session.time() < 0.51e-9
+        # the step moves from 1 ns to 3 ns while the run is paused
+        session.command("alter vlevel dc = 2", "delete all", "resume")
+        assert session.time() == pytest.approx(5e-9)
+        session.command("set wr_vecnames", "let va = v(a)", "wrdata rc.txt va")
+        assert session.cpu_seconds() >= 0
+    time, waves = measure.read_wrdata(tmp_path / "rc.txt")
+    assert np.interp(2e-9, time, waves["va"]) == pytest.approx(0, abs=1e-9)
+    assert np.interp(3.5e-9, time, waves["va"]) == pytest.approx(1, abs=1e-6)
+    commands = (tmp_path / "rc.cmd").read_text().splitlines()
+    assert commands[:2] == ["stop when time > 0.5n", "tran 1p 5n 0 4p"]
+    assert "resume" in commands
+
+
+def test_session_raises_on_a_failed_command(tmp_path):
+    with spice.Session(RC_DECK, tmp_path, "rc") as session:
+        with pytest.raises(spice.SimulationError):
+            session.command("let x = v(nosuchnode)")
+
+
+def test_session_raises_when_the_deck_does_not_load(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.Session("* broken\nQ1 a b\n.end\n", tmp_path, "broken")
