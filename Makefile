@@ -7,13 +7,21 @@ export TMPDIR ?= /tmp
 
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl kitcells tables test loop dco supply model tdc logic signoff plots clean
+.PHONY: all setup build rtl kitcells tables test loop dco supply model tdc logic signoff plots clean
 
 all: build
 
 # ---------------------------------------------------------------------------
-# Build
+# Set-up and build
 # ---------------------------------------------------------------------------
+
+# Python packages at the versions CI runs with
+setup: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 build: rtl kitcells
 
@@ -33,11 +41,11 @@ tables:
 # Tests and benches
 # ---------------------------------------------------------------------------
 
-test:
+test: setup build
 	$(PYTHON) -m pytest -q
 
-loop:
-	$(PYTHON) bench/loop.py --corner $(CORNER)
+loop: setup build
+	$(PYTHON) -u bench/loop.py --corner $(CORNER)
 
 dco:
 	$(PYTHON) bench/dco.py --corner $(CORNER)
