@@ -923,6 +923,31 @@ def pause_state(session, vdd):
     return values["now"], values["done_now"] > 0.5, values["ones_now"]
 
 
+def judged_end(time_s, ones, vref, ref_first, vdd, margin=SAMPLE_LEAD):
+    """Time by which a closed record holds every cycle that lock, hold and power read, or None.
+
+    Once the TDC has stayed in the central bins for LOCK_STAY cycles, lock is
+    decided, and the judgement reads the HOLD_WINDOW cycles after the stay
+    up to the reference edge LOCK_STAY + HOLD_WINDOW cycles after lock.
+    """
+    ref = measure.crossings(time_s, vref, vdd / 2, "rising")
+    ref = ref[ref > ref_first - T_REF / 4]
+    if len(ref) < 2:
+        return None
+    e_lsb = tdc_errors(cycle_samples(time_s, ones, ref))
+    try:
+        lock = measure.lock_start(e_lsb, 1, LOCK_STAY)
+    except measure.NotLocked:
+        return None
+    return ref[lock] + (LOCK_STAY + HOLD_WINDOW) * T_REF + margin
+
+
+def read_closed(session, workdir, vdd):
+    lets = [line for line in closed_lets(vdd) if line.split()[1] in ("vref", "ones")]
+    session.command(*lets, "wrdata loop_closed.txt vref ones")
+    return measure.read_wrdata(Path(workdir) / "loop_closed.txt")
+
+
 def read_held(session, workdir, vdd, ssa):
     names = tuple(SSA_LEVELS) if ssa else ()
     session.command(*held_lets(vdd, ssa), f"wrdata loop_held.txt {' '.join(HELD_WAVES + list(names))}")
@@ -941,7 +966,8 @@ def run_code(corner, netlist, parameters, workdir, behavioural_params, initial, 
     or after PASS_CYCLES when it is further than COARSE_TOL off, or after
     PASS_CYCLES_MAX. The operating point is solved with the lines at
     `levels`, by default the preset's own, and the lines move to the
-    preset's levels as the start hold ends.
+    preset's levels as the start hold ends. The log of a run that stops is
+    kept as loop.stopN.log.
     """
     vdd = corner["vdd"]
     workdir = Path(workdir)
@@ -956,57 +982,69 @@ def run_code(corner, netlist, parameters, workdir, behavioural_params, initial, 
                 setting_options(setting), levels, ssa)
     t_end = checks[-1][1] + (judged + 3) * T_REF
 
-    with spice.Session(text, workdir, "loop") as session:
-        session.command("set wr_vecnames", "option numdgt=12")
-        try:
+    try:
+        with spice.Session(text, workdir, "loop") as session:
+            session.command("set wr_vecnames", "option numdgt=12")
             session.command(f"stop when time > {checks[0][1]:.6e}", f"tran 1p {t_end:.6e} 0 {setting[0]:.3e}")
-        except spice.SimulationError as error:
-            if operating_point_failed(session.log_path.read_text(errors="replace")):
-                raise OperatingPointError(str(error)) from error
-            raise
 
-        # held state, judged at each pause
-        for index, (edge, pause) in enumerate(checks):
-            held = read_held(session, workdir, vdd, ssa)
-            error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
-            if held["settled"] or edge == checks[-1][0] or (edge >= PASS_CYCLES and abs(error) > COARSE_TOL):
-                break
-            session.command("delete all", f"stop when time > {checks[index + 1][1]:.6e}", "resume")
-        held.update(levels=levels, edges=held_edges, cycles=edge, cpu_s=session.cpu_seconds(), error=error)
-        state = f"settled after {held['settled_s'] * 1e9:.1f} ns" if held["settled"] else "not settled"
-        print(f"# pass {label}: code {parameters['PRESET_CODE']}, {edge} cycles, {state} at"
-              f" {held['f_hz'] / 1e9:.6f} GHz ({error * 1e6:+.0f} ppm), VRING {held['vring']:.4f} V,"
-              f" {held['cpu_s']:.0f} s CPU", flush=True)
-        if not (held["settled"] and abs(error) <= PRESET_TOL):
-            return {"held": held, "accepted": False}
+            # held state, judged at each pause
+            for index, (edge, pause) in enumerate(checks):
+                held = read_held(session, workdir, vdd, ssa)
+                error = held["f_hz"] / (F_TARGET_GHZ * 1e9) - 1
+                if held["settled"] or edge == checks[-1][0] or (edge >= PASS_CYCLES and abs(error) > COARSE_TOL):
+                    break
+                session.command("delete all", f"stop when time > {checks[index + 1][1]:.6e}", "resume")
+            held.update(levels=levels, edges=held_edges, cycles=edge, cpu_s=session.cpu_seconds(), error=error)
+            state = f"settled after {held['settled_s'] * 1e9:.1f} ns" if held["settled"] else "not settled"
+            print(f"# pass {label}: code {parameters['PRESET_CODE']}, {edge} cycles, {state} at"
+                  f" {held['f_hz'] / 1e9:.6f} GHz ({error * 1e6:+.0f} ppm), VRING {held['vring']:.4f} V,"
+                  f" {held['cpu_s']:.0f} s CPU", flush=True)
+            if not (held["settled"] and abs(error) <= PRESET_TOL):
+                return {"held": held, "accepted": False}
 
-        # release from the pause
-        edges, first = release_edges(held_edges, held["ref"], held["div"], held["settled_s"], held["f_hz"],
-                                     count=judged + 2)
-        now = session.time()
-        if not edges[first - 1] + T_REF / 2 + 2 * EDGE < now < edges[first]:
-            raise LoopError(f"the pause at {now * 1e9:.3f} ns does not lie between held edge"
-                            f" {edges[first - 1] * 1e9:.3f} ns and the moved edge {edges[first] * 1e9:.3f} ns")
-        release = edges[first + 1] - 0.25 * T_REF
-        stop = edges[first] + judged * T_REF
-        session.command("alter vselect dc = 0",
-                        f"alter vmove dc = {(edges[first] - CLOSED_ORIGIN) * 1e9:.9f}",
-                        f"alter vrelease dc = {release * 1e9:.9f}")
+            # release from the pause
+            edges, first = release_edges(held_edges, held["ref"], held["div"], held["settled_s"], held["f_hz"],
+                                         count=judged + 2)
+            now = session.time()
+            if not edges[first - 1] + T_REF / 2 + 2 * EDGE < now < edges[first]:
+                raise LoopError(f"the pause at {now * 1e9:.3f} ns does not lie between held edge"
+                                f" {edges[first - 1] * 1e9:.3f} ns and the moved edge {edges[first] * 1e9:.3f} ns")
+            release = edges[first + 1] - 0.25 * T_REF
+            stop = edges[first] + judged * T_REF
+            session.command("alter vselect dc = 0",
+                            f"alter vmove dc = {(edges[first] - CLOSED_ORIGIN) * 1e9:.9f}",
+                            f"alter vrelease dc = {release * 1e9:.9f}")
 
-        # closed run, with a line every PROGRESS_CYCLES
-        cycles = 0
-        while True:
-            cycles += PROGRESS_CYCLES
-            pause = min(edges[first] + cycles * T_REF, stop)
-            session.command("delete all", f"stop when time > {pause:.6e}",
-                            f"stop when v(done_d) > {vdd / 2:.4g}", "resume")
-            now, done, ones = pause_state(session, vdd)
-            if done or now >= stop:
-                break
-            print(f"# closed cycle {cycles}: TDC {ones - 3.5:+.1f} LSB,"
-                  f" {(session.cpu_seconds() - held['cpu_s']) / 60:.1f} CPU min", flush=True)
-        cpu = session.cpu_seconds()
-        session.command(*closed_lets(vdd), f"wrdata loop_waves.txt {' '.join(WAVES)}")
+            # Closed run, with a line every PROGRESS_CYCLES. Once lock is decided
+            # the run ends where the judgement's last cycle does, a cycle or two
+            # before the wrapper's run monitor would end it.
+            ref_first = edges[first] + buffer_delay(held_edges, held["ref"], first - 1)
+            cycles = 0
+            while True:
+                cycles += PROGRESS_CYCLES
+                pause = min(edges[first] + cycles * T_REF, stop)
+                session.command("delete all", f"stop when time > {pause:.6e}",
+                                f"stop when v(done_d) > {vdd / 2:.4g}", "resume")
+                now, done, ones = pause_state(session, vdd)
+                if done or now >= stop:
+                    break
+                time_s, waves = read_closed(session, workdir, vdd)
+                end = judged_end(time_s, waves["ones"], waves["vref"], ref_first, vdd)
+                if end is not None:
+                    stop = min(stop, max(end, now))
+                print(f"# closed cycle {cycles}: TDC {ones - 3.5:+.1f} LSB,"
+                      f" {(session.cpu_seconds() - held['cpu_s']) / 60:.1f} CPU min", flush=True)
+            cpu = session.cpu_seconds()
+            session.command(*closed_lets(vdd), f"wrdata loop_waves.txt {' '.join(WAVES)}")
+
+    except spice.SimulationError as error:
+        log = workdir / "loop.log"
+        kept = workdir / f"loop.stop{len(list(workdir.glob('loop.stop*.log')))}.log"
+        if log.exists():
+            log.replace(kept)
+        if kept.exists() and operating_point_failed(kept.read_text(errors="replace")):
+            raise OperatingPointError(f"{error}; log kept as {kept.name}") from error
+        raise spice.SimulationError(f"{error}; log kept as {kept.name}") from error
 
     return {"held": held, "accepted": True, "edges": edges, "first": first, "release": release,
             "cpu_closed": cpu - held["cpu_s"]}

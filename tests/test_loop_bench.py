@@ -914,3 +914,38 @@ def test_session_raises_on_a_failed_command(tmp_path):
 def test_session_raises_when_the_deck_does_not_load(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.Session("* broken\nQ1 a b\n.end\n", tmp_path, "broken")
+
+
+def closed_record(ones_per_cycle, t0=1e-9, step=5e-12):
+    """vref and a TDC count that holds each cycle's count from 0.5 ns after its edge."""
+    cycles = len(ones_per_cycle)
+    time = np.arange(0, t0 + (cycles + 1) * T, step)
+    vref = 0.7 * (((time - t0) % T) < T / 2) * (time >= t0)
+    index = np.clip(((time - t0 - 0.5e-9) // T).astype(int), -1, cycles - 1)
+    ones = np.where(index >= 0, np.asarray(ones_per_cycle)[index], 4)
+    return time, ones.astype(float), vref
+
+
+def test_judged_end_is_the_last_cycle_lock_and_hold_read():
+    # saturated for 5 cycles, then in the central bins
+    time, ones, vref = closed_record([7] * 5 + [4, 3] * 30)
+    end = loop.judged_end(time, ones, vref, 1e-9, 0.7)
+    ref_lock = 1e-9 + 5 * T
+    assert end == pytest.approx(ref_lock + 48 * T + loop.SAMPLE_LEAD, abs=10e-12)
+    # a late edge that saturates the other way locks in the same way
+    time, ones, vref = closed_record([0] * 9 + [3, 4] * 30)
+    assert loop.judged_end(time, ones, vref, 1e-9, 0.7) == pytest.approx(1e-9 + 57 * T + loop.SAMPLE_LEAD,
+                                                                       abs=10e-12)
+
+
+def test_judged_end_waits_for_a_whole_stay():
+    time, ones, vref = closed_record([7] * 5 + [4] * 31 + [6])
+    assert loop.judged_end(time, ones, vref, 1e-9, 0.7) is None
+    time, ones, vref = closed_record([7] * 2)
+    assert loop.judged_end(time, ones, vref, 3e-9, 0.7) is None
+
+
+def test_judged_end_refuses_a_garbled_count():
+    time, ones, vref = closed_record([7] * 5 + [4] * 40)
+    with pytest.raises(measure.MeasurementError):
+        loop.judged_end(time, ones + 0.4, vref, 1e-9, 0.7)
