@@ -176,4 +176,14 @@ The table gives each finding, its fix and the test or run that now covers it.
      - The CPU record was three times too high, and CI had no core budget.
      - Major
      - CPU records state the machine's load; the loop bench records its CPU a closed cycle.
-     - The loop CPU record (sections 7 to 13 of the closed-loop bench's document), with the whole sign-off run's core-minutes and the time points and iterations of a closed cycle. In the sign-off run of 483383d a closed cycle cost 24 to 31 s at the 4 ps step, about 830 points at 4.2 Newton iterations over 1074 transistors, and the run took 319 core-minutes in 84 minutes, so neither the 20 s cycle nor the 200 core-minute budget is met (pending list). The loop at ff_m40c, about 80 to 90 core-minutes at its 2 ps step, kept CI past its 120 minutes and runs outside sign-off as `make loop CORNER=ff_m40c`, its rows pending (note on CI's wall time).
+     - The loop CPU record (sections 5 to 9 of the closed-loop bench's document), with the whole sign-off run's core-minutes and the time points and iterations of a closed cycle. In the sign-off run of 483383d a closed cycle cost 24 to 31 s at the 4 ps step, about 830 points at 4.2 Newton iterations over 1074 transistors, and the run took 319 core-minutes in 84 minutes, so neither the 20 s cycle nor the 200 core-minute budget is met (pending list). The loop at ff_m40c, about 80 to 90 core-minutes at its 2 ps step, kept CI past its 120 minutes and runs outside sign-off as `make loop CORNER=ff_m40c`, its rows pending (note on CI's wall time).
+   * - R28
+     - The loop deck's rshunt of 1 GΩ on every node moved vg by 6 mV and the DCO by about 1 %.
+     - Minor
+     - No rshunt in the loop deck; the blocks carry their own DC paths.
+     - The loop bench prints vg and the SSA's slow node at the end of the held state (ssa_vg_v, ssa_slow_v), and ``loop.ssa_level_error`` gives their difference from the ssa bench's operating point, to be held within 0.5 mV once that bench gives it. At tt_25c vg read 0.33590 V without the option and 0.32978 V with it (note on the deck without rshunt). At ff_m40c the deck's operating point fails without the option, even with DC paths on the TDC's dynamic nodes (same note).
+   * - R29
+     - CI could not hold the fifth loop corner, and its budget did not close.
+     - Major
+     - Each preset code is one ngspice run that the bench pauses, judges and releases from its settled pause, so the closed run continues from the held state; the loop bench at all five corners in sign-off, ff_m40c at the setting it needs.
+     - The loop CPU record (sections 5 to 8 of the closed-loop bench's document) and the note on the release in one run; the whole of ``.ci/run`` with five loop corners is still to be run.

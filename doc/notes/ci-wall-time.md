@@ -2,7 +2,7 @@
 
 ## 1 What was seen
 
-The CI run of the configuration that followed the sign-off run of a26e116 did not finish within CI's 120 minutes. Its spec stage took 6662 s (111 minutes), and the planted faults, which run after it, were cut off. The same configuration on this eight-core machine took 120 minutes of wall time and 382 core-minutes (closed-loop bench document, section 11). The spec stage's wall time was set by one job, the loop bench at ff_m40c: 90.0 core-minutes on one ngspice thread (fit 6.6, held passes 9.7, closed run 73.6 at 50.9 s a closed cycle and a 2 ps step).
+The CI run of the configuration that followed the sign-off run of a26e116 did not finish within CI's 120 minutes. Its spec stage took 6662 s (111 minutes), and the planted faults, which run after it, were cut off. The same configuration on this eight-core machine took 120 minutes of wall time and 382 core-minutes (closed-loop bench document, section 9). The spec stage's wall time was set by one job, the loop bench at ff_m40c: 90.0 core-minutes on one ngspice thread (fit 6.6, held passes 9.7, closed run 73.6 at 50.9 s a closed cycle and a 2 ps step).
 
 ## 2 Cause
 
@@ -14,4 +14,4 @@ Three ways of cutting the corner's cost were tried on the last held deck of that
 
 Sign-off runs the loop bench at tt_25c, ss_m40c, ss_125c and ff_125c, and the bench refuses ff_m40c in that run (`--corners`), naming `make loop CORNER=ff_m40c` as the command for the whole run there. The rows lock, hold and model_agreement at ff_m40c were already missed (the code agreement of 1.55 LSB and the hold of 1.22 LSB in the run of a26e116) and stay pending with that corner's last whole-run figures. No row, limit or deck changes. The specification's two-run form (a settling run with a behavioural oscillator and divider, and ten transistor cycles in lock) would fit CI's time at every corner, but the design review withdrew it because it would ease the every-corner lock row on transistors, so it is not used.
 
-With the loop at four corners, `.ci/run` on a fresh clone of 483383d took 84 minutes on this eight-core machine (spec stage 58, set by the loop at tt_25c, faults 26) and 319 core-minutes, and ended SIGNOFF OPEN with all three planted faults caught (closed-loop bench document, section 13). On two cores it would need about 160 minutes, so the CI budget stays pending.
+With the loop at four corners, `.ci/run` on a fresh clone of 483383d took 84 minutes on this eight-core machine (spec stage 58, set by the loop at tt_25c, faults 26) and 319 core-minutes, and ended SIGNOFF OPEN with all three planted faults caught (closed-loop bench document, section 6). On two cores it would need about 160 minutes, so the CI budget stays pending.

@@ -53,4 +53,8 @@ A charge tolerance of 5e-15 C makes the step control see the edges of the divide
 
 The bench tries three settings in turn for every held pass and for the closed run: 4 ps with the default chgtol (the deck's own), 4 ps with chgtol 5e-15 C, and 2 ps. A pass that stops at one setting is run at the next, every later pass and the closed run keep that setting, and the passes made before it are dropped from the secant. A closed run that stops is run again with its held passes at the next setting, starting from the accepted code. The bench prints `deck_step_ps` and, at the second setting, `deck_chgtol_fc`. The decks at tt_25c, ss_125c, ss_m40c and ff_125c run at the first setting, so their time grid and figures are unchanged. A load on dclk, which the design does not have beyond its wire, was not added.
 
-The whole loop at ff_m40c on this setting is recorded in the closed-loop bench document (section 12). Every held pass and the closed run (73 cycles) ran at 4 ps without a stop, but with the TDC thresholds of the 2 ps sweep the loop held its edge near −3 ps at a code of −1.5 LSB to cycle 42 and did not lock by the bench's rule. Because the setting saves only about a tenth of the CPU against 2 ps, ff_m40c stays the loop's most costly corner. A setting that keeps the 4 ps deck's own cost at ff_m40c needs the first attempt after such an edge to converge, or ngspice to restart a cut from the accepted point, and neither was found.
+The whole loop at ff_m40c on this setting is recorded in the closed-loop bench document (section 9). Every held pass and the closed run (73 cycles) ran at 4 ps without a stop, but with the TDC thresholds of the 2 ps sweep the loop held its edge near −3 ps at a code of −1.5 LSB to cycle 42 and did not lock by the bench's rule. Because the setting saves only about a tenth of the CPU against 2 ps, ff_m40c stays the loop's most costly corner. A setting that keeps the 4 ps deck's own cost at ff_m40c needs the first attempt after such an edge to converge, or ngspice to restart a cut from the accepted point, and neither was found.
+
+## 4 With the release in one run
+
+With the release in one run, the local copy of the TDC block with a DC path on each dynamic node and `rshunt=1e9` kept (the operating point at ff_m40c fails without it, see the note on the deck without rshunt), the held deck at code 2830 ran a standalone 20 ns at the 4 ps step with the default chgtol (319 s CPU, 5371 points, load near 5). The same deck under the bench, which pauses it at 15.2 ns and resumes, stopped at the 4 ps step, so the default setting still holds only by the chance of its time grid. The bench went on at 4 ps with a chgtol of 5e-15 C: codes 2830 (+5522 ppm, 403 s for 5 cycles) and 2789 (+161 ppm, 335 s), released from the second, and 72 closed cycles at about 59 s each, 84.8 CPU minutes without its 6.6-minute fit (load 3.3 to 6.9). A closed cycle there costs 1.37 times one at tt_25c on the same machine (43.1 s). The loop held its edge near −3 ps while the TDC read −0.5 LSB, its first 32-cycle stay began at cycle 41, and the code agreement was 1.69 LSB, as with the landed TDC before. Until a whole run at the deck's own setting is shown, ff_m40c counts at the cost of the tighter chgtol, which is within a tenth of the 2 ps cost.

@@ -10,7 +10,7 @@ Each preset code is now one ngspice run in pipe mode (`ngspice -p`), which the b
 
 The reference and reset are B sources, so that they set no breakpoints, and the pause changes them through three DC sources that `alter` sets: `Vselect` switches the reference from the held train to the closed train, `Vmove` places the closed train, and `Vrelease` times the release. The commands sent are kept beside the deck (`loop.cmd`), so `ngspice -p loop.sp < loop.cmd` repeats a run by hand.
 
-The first step from a missed code now takes 95 % of the estimate's gain, the share the settled code search takes, because the estimate's gain ran 6 % above the secant of the passes at tt_25c.
+The integrator now starts on the held code itself, because the logic is compiled before the held state is read. The landed bench added the fraction of a code that put the settled deck at 5 GHz, at most half a code (about 27 ppm at tt_25c), which the loop now finds itself. The first step from a missed code now takes 95 % of the estimate's gain, the share the settled code search takes, because the estimate's gain ran 6 % above the secant of the passes at tt_25c.
 
 ## 3 Failures met on the way
 
