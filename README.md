@@ -61,7 +61,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. In the sign-off run of commit 483383d (fresh clone, `.ci/run`, SIGNOFF OPEN) the whole transistor loop locks at tt_25c (20 cycles from a 20 ps error, held within 0.47 LSB, 3.13 mW) and at ss_125c (5 cycles, 0.51 LSB). At ss_m40c (8 cycles) and ff_125c (34 cycles) it reaches lock, but the bench refuses both runs because the TDC code and the edge error differ by more than 1 LSB, and at ff_125c the hold is over 1 LSB: there the TDC's central threshold sits 0.6 to 1 LSB below zero and the loop holds on it. A TDC block with a centred threshold narrowed that to 0.25 LSB at three corners, but its wider central bins took the loop bandwidth under 16 MHz, so it stays out of the product (doc/notes/tdc-central-threshold-corners.md). The loop at ff_m40c needs a 2 ps step and about 80 to 90 core-minutes on one thread, which kept CI past its 120 minutes, so sign-off leaves it to `make loop CORNER=ff_m40c` and its rows stay pending (doc/notes/ci-wall-time.md). Every model row is met at all five corners, including random jitter (2.92 ps at ss_125c), and so are the supply, range and project rows. The run caught all three planted faults. It took 84 minutes and 319 core-minutes (doc/loop_cpu.rst, section 6), most of it in the loop bench's closed cycles at 24 to 31 s each, over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. In the sign-off run of commit 483383d (fresh clone, `.ci/run`, SIGNOFF OPEN) the whole transistor loop locks at tt_25c (20 cycles from a 20 ps error, held within 0.47 LSB, 3.13 mW) and at ss_125c (5 cycles, 0.51 LSB). At ss_m40c (8 cycles) and ff_125c (34 cycles) it reaches lock, but the bench refuses both runs because the TDC code and the edge error differ by more than 1 LSB, and at ff_125c the hold is over 1 LSB: there the TDC's central threshold sits 0.6 to 1 LSB below zero and the loop holds on it. A TDC block with a centred threshold narrowed that to 0.25 LSB at three corners, but its wider central bins took the loop bandwidth under 16 MHz, so it stays out of the product (doc/notes/tdc-central-threshold-corners.md). The loop at ff_m40c needs a tighter chgtol or a 2 ps step and about 90 core-minutes on one thread, which kept CI past its 120 minutes in the sign-off run of a26e116; sign-off now runs it with the other four corners, and its rows stay pending (doc/notes/ci-wall-time.md, doc/loop_cpu.rst section 7). Every model row is met at all five corners, including random jitter (2.92 ps at ss_125c), and so are the supply, range and project rows. The run caught all three planted faults. It took 84 minutes and 319 core-minutes (doc/loop_cpu.rst, section 6), most of it in the loop bench's closed cycles at 24 to 31 s each, over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 

@@ -62,4 +62,4 @@ Every transistor figure is from the schematic with wire loads, and the sign-off 
 
 The loop does not hold at every corner yet. In the sign-off run of 483383d it locked at tt_25c and ss_125c, and it reached lock at ss_m40c (8 cycles) and ff_125c (34), but the bench refused both runs because the TDC code and the edge error differed by 1.13 and 1.43 LSB, over the 1 LSB it allows, and at ff_125c the hold was 1.01 LSB. The TDC's central threshold sits at −0.62 LSB at ff_125c and about −1 LSB at ff_m40c, and the loop holds on it (doc/notes/loop-code-agreement-ff125c.md). A block with its centre pair at the inputs centred that threshold within 0.25 LSB at three corners, but its central bins are wider than its mean LSB, so gain normalisation set the loop bandwidth under 16 MHz at tt_25c and ff_m40c, and the block is not in the product (doc/notes/tdc-central-threshold-corners.md).
 
-The loop bench takes 38 to 52 core-minutes a corner at the 4 ps step. A closed reference cycle costs 24 to 31 s, about 830 time points at 4.2 Newton iterations over 1074 transistors, and no option of the deck cuts it without moving the ring (doc/notes/loop-closed-cycle-cpu.md). At ff_m40c the deck needs a 2 ps step, or a tighter chgtol at 4 ps for 0.9 of the cost, and the whole loop there takes about 80 to 90 core-minutes on one thread, so sign-off leaves it to `make loop CORNER=ff_m40c` (doc/notes/ci-wall-time.md); its last whole run (sign-off run of a26e116) locked in 32 cycles and was refused for a code agreement of 1.55 LSB. The sign-off run of 483383d took 84 minutes and 319 core-minutes (doc/loop_cpu.rst, section 6), over the 200 that a two-core machine allows. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop bench takes 38 to 52 core-minutes a corner at the 4 ps step. A closed reference cycle costs 24 to 31 s, about 830 time points at 4.2 Newton iterations over 1074 transistors, and no option of the deck cuts it without moving the ring (doc/notes/loop-closed-cycle-cpu.md). At ff_m40c the deck needs a tighter chgtol at 4 ps, or a 2 ps step, and the whole loop there took about 90 core-minutes on one thread on the slowest machine measured; sign-off runs it with the other four corners (doc/loop_cpu.rst, section 7). Its last sign-off run (a26e116) locked in 32 cycles and was refused for a code agreement of 1.55 LSB. The sign-off run of 483383d took 84 minutes and 319 core-minutes (doc/loop_cpu.rst, section 6), over the 200 that a two-core machine allows. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
