@@ -15,3 +15,7 @@ Three ways of cutting the corner's cost were tried on the last held deck of that
 Sign-off runs the loop bench at tt_25c, ss_m40c, ss_125c and ff_125c, and the bench refuses ff_m40c in that run (`--corners`), naming `make loop CORNER=ff_m40c` as the command for the whole run there. The rows lock, hold and model_agreement at ff_m40c were already missed (the code agreement of 1.55 LSB and the hold of 1.22 LSB in the run of a26e116) and stay pending with that corner's last whole-run figures. No row, limit or deck changes. The specification's two-run form (a settling run with a behavioural oscillator and divider, and ten transistor cycles in lock) would fit CI's time at every corner, but the design review withdrew it because it would ease the every-corner lock row on transistors, so it is not used.
 
 With the loop at four corners, `.ci/run` on a fresh clone of 483383d took 84 minutes on this eight-core machine (spec stage 58, set by the loop at tt_25c, faults 26) and 319 core-minutes, and ended SIGNOFF OPEN with all three planted faults caught (closed-loop bench document, section 6). On two cores it would need about 160 minutes, so the CI budget stays pending.
+
+## 4 All five corners again
+
+Sign-off runs the loop bench at every corner again, with `--corners` out of its command and a time-out of 150 minutes. The bench now continues each closed run from its held state (see the note on the release in one run), which took the loop at tt_25c from 89.7 to 57.7 core-minutes on a machine where the landed deck took 48.6 s a closed cycle. At ff_m40c a local run with `rshunt` kept took 91.4 core-minutes at 4 ps with a chgtol of 5e-15 C, so that corner still sets the spec stage, and CI's 80 minutes on eight cores are not shown on that machine (closed-loop bench document, section 7).
