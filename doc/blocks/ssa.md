@@ -49,7 +49,7 @@ The figures below come from the ssa bench (`signoff sim signoff/kavrel.toml ssa 
 
 The gain stays within 2.2 % of 2 from 1 kHz to 10 MHz at every corner, and its largest error is the trim loop's at 1 kHz at ff_125c. The block holds 69 transistors.
 
-The match misses ±5 % at ss_125c (row 27, +7.0 %), ff_m40c (row 27, −6.8 %) and ff_125c (every row, −7.2 %), against the specification's requirement of ±5 % at each lock code and corner. The replica is unchanged from the former SSA, which gave 0.970 to 1.036 at the supply bench's lock codes because its finite comparator gain left vg 2 to 7 mV from the replica's balance. The trim integrator now holds the balance itself, so the replica's own tracking shows. The note on the match over corners gives its causes.
+The match misses ±5 % at ss_125c (row 27, +7.0 %), ff_m40c (row 27, −6.8 %) and ff_125c (every row, −7.2 %), against the specification's requirement of ±5 % at each lock code and corner. The replica is unchanged from the former SSA, which gave 0.970 to 1.036 at the supply bench's lock codes because its finite comparator gain left vg 2 to 7 mV from the replica's balance. The trim integrator now holds the balance itself, so the replica's own tracking shows. A replica fitted to the five corners, and one whose drop follows the supply, came no closer within the bench's reach, as the note on the match over corners records. The match at n rows on is U·(32n + 243)/(32n + b), with U the unit match and b the DCR base's conductance in DCR fins (158 at ff_m40c to 394 at ss_125c, against the shunt base's 243 units), so at ss_125c no level of vg brings rows 11 to 27 within ±4.9 %. A margin needs a DCR base and a shunt base that track each other.
 
 ## 5 Start
 
