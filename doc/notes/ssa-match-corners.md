@@ -44,8 +44,8 @@ Attempt 3 set the replica's drop from the supply rather than from the cascode's 
 | ff_m40c | 1.049 | 0.999 | 0.974 | 0.899 | 0.255, 0.229 V |
 | ff_125c | 0.971 | 0.972 | 0.972 | 0.974 | 0.263, 0.218 V |
 
-Every reading lies within ±5 %, the worst −4.98 % at ss_125c row 11, but the deck at ss_m40c row 19 found no operating point on either solver, and an earlier version of the branch failed there at row 11. The gcx node is then held only through the dy copy. A 2 MΩ resistor from gcx to ground, added as a DC path, moved ss_125c row 11 to 0.943 (−5.7 %) and left ss_m40c without an operating point at rows 11 and 27. Attempt 3 therefore did not land, and the SSA keeps the design of attempt 1.
+Every reading that ran lies within ±5 %, the worst −4.98 % at ss_125c row 11, but the deck at ss_m40c row 19 found no operating point on either solver, and an earlier version of the branch failed there at row 11. The gcx node is then held only through the dy copy, which closes a positive loop through the cascode (a lower gcx lowers x, which raises the side's current and so dy), the likely cause. A 2 MΩ resistor from gcx to ground, added as a DC path, moved ss_125c row 11 to 0.943 (−5.7 %) and left ss_m40c without an operating point at rows 11 and 27. Attempt 3 therefore did not land, and the SSA keeps the design of attempt 1.
 
 ## 4 Limit set by the bases
 
-The shunt array's base of 243 units stands for the DCR's 180 Ω base, and the SSA sets only the unit's level U = A·g_m,sh/g_fin. The match at n rows on is then U·(32n + 243)/(32n + b), where b is the DCR base's conductance in fin units at the 0.2 V drop. Every reading of the three attempts fits this form with one b a corner, the same to 0.1 % whatever the replica: 250 (tt_25c), 253 (ss_m40c), 394 (ss_125c), 158 (ff_m40c) and 245 (ff_125c). At ss_125c the factor (32n + 243)/(32n + b) runs from 0.797 at row 11 to 0.880 at row 27, so no level of the SSA brings rows 11 to 27 closer than ±4.9 %, and the level that does must be held to U = 1.191 to 1.193. At ff_m40c the level must lie within 0.877 to 0.900. A replica cannot hold its level to 0.1 % over corners, so the match is met with margin only when the bases track each other: a DCR base built from fins, or a shunt base whose gate follows a resistor. Both are changes to the DCR or shunt blocks, and neither has been run. The row stays on the pending list with the best figure of the design, −7.2 % at ff_125c.
+The shunt array's base of 243 units stands for the DCR's 180 Ω base, and the SSA sets only the unit's level U = A·g_m,sh/g_fin. The match at n rows on is then U·(32n + 243)/(32n + b), where b is the DCR base's conductance in fin units at the 0.2 V drop. Every reading of the three attempts fits this form with one b a corner, the same to 0.1 % whatever the replica: 250 (tt_25c), 253 (ss_m40c), 394 (ss_125c), 158 (ff_m40c) and 245 (ff_125c). At ss_125c the factor (32n + 243)/(32n + b) runs from 0.797 at row 11 to 0.880 at row 27, so no level of the SSA brings rows 11 to 27 closer than ±4.9 %, and the level that does must be held to U = 1.191 to 1.193. At ff_m40c the level must lie within 0.877 to 0.900. Each change of the replica above moved its level by 0.5 to 10 % and unevenly over the corners, so a window of 0.16 % is no margin, and the match is met with margin only when the bases track each other: a DCR base built from fins, or a shunt base whose gate follows a resistor. Both are changes to the DCR or shunt blocks, and neither has been run. The row stays on the pending list with the best figure of the design, −7.2 % at ff_125c.
