@@ -181,12 +181,13 @@ def _deck(code, band, name, f_guess_hz, windows, start, klu=False, grouped=False
 
 
 def drop_repeated_row(lines):
-    """Lines of a record without the last row where ngspice wrote the stop time twice.
+    """Lines of a record without the trailing rows where ngspice wrote the stop time again.
 
-    The last row is dropped only where its time and every voltage equal the
-    row's before it. A branch current may differ there (by 0.5 % in i(vdd) at
-    tt_25c), since ngspice solves the stop point again. Any other repeated
-    time is left for the reader to refuse.
+    A last row is dropped only where its time and every voltage equal the
+    row's before it, and this repeats while it holds: a band 3 floor run at
+    ss_125c wrote its stop time three times. A branch current may differ
+    there (by 0.5 % in i(vdd) at tt_25c), since ngspice solves the stop point
+    again. Any other repeated time is left for the reader to refuse.
     """
     rows = [line for line in lines if line.strip()]
     if len(rows) < 3:
@@ -199,15 +200,17 @@ def drop_repeated_row(lines):
         pass
     if header is None or len(rows) < 4:
         return rows
-    try:
-        last, before = [float(x) for x in rows[-1].split()], [float(x) for x in rows[-2].split()]
-    except ValueError:
-        return rows
-    if len(last) != len(header) or len(before) != len(header):
-        return rows
     currents = [name.lower().startswith("i(") or name.lower().endswith("#branch") for name in header]
-    if all(a == b or current for a, b, current in zip(last, before, currents)):
-        return rows[:-1]
+    while len(rows) >= 4:
+        try:
+            last, before = [float(x) for x in rows[-1].split()], [float(x) for x in rows[-2].split()]
+        except ValueError:
+            return rows
+        if len(last) != len(header) or len(before) != len(header):
+            return rows
+        if not all(a == b or current for a, b, current in zip(last, before, currents)):
+            return rows
+        rows = rows[:-1]
     return rows
 
 

@@ -156,6 +156,9 @@ def test_a_repeat_of_the_stop_time_is_dropped():
     rows = [header, "0 0.1 0 0.5 0 -4e-3", "1e-12 0.2 1e-12 0.5 1e-12 -4e-3",
             "2e-12 0.3 2e-12 0.51 2e-12 -4.5846e-3", "2.0e-12 0.30 2e-12 0.510 2e-12 -4.6066e-3"]
     assert settle.drop_repeated_row(rows) == rows[:-1]
+    # the stop time written three times, the last with another current
+    thrice = rows + [rows[-1], "2.0e-12 0.30 2e-12 0.510 2e-12 -4.6101e-3"]
+    assert settle.drop_repeated_row(thrice) == rows[:-1]
     # a repeated time with another voltage is left for the reader to refuse
     garbled = rows[:-1] + ["2e-12 0.31 2e-12 0.51 2e-12 -4.6e-3"]
     assert settle.drop_repeated_row(garbled) == garbled
