@@ -7,15 +7,17 @@ module band_search #(
   parameter int unsigned SETTLE       = 16,
   parameter int unsigned TOP_COUNT    = 68,
   parameter int unsigned BOTTOM_COUNT = 60,
-  parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd16,
+  parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd1,
   // Ceilings in coarse counts, K = 8 x count + 4. ss_m40c gives the lowest
   // 0.15 V drop ceiling of every band (lock estimate: 7114, 7142, 7052, 6845).
   // Bands 0 to 2 stay well under theirs, since the band overlap leaves their
-  // top codes unused. Band 3 takes its own less a fine bank of 15.
+  // top codes unused. Band 3 sits above its ss_m40c limit so that it reads
+  // 2 counts over TOP_COUNT at ss_125c, N = 16. That corner's band 3 lock
+  // codes (N = 14 to 16) lie far under the limit, which binds lock codes only.
   parameter logic [COARSE_BITS-1:0] CEILING_0 = 10'd720,
   parameter logic [COARSE_BITS-1:0] CEILING_1 = 10'd720,
   parameter logic [COARSE_BITS-1:0] CEILING_2 = 10'd720,
-  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd853
+  parameter logic [COARSE_BITS-1:0] CEILING_3 = 10'd925
 ) (
   input  logic                   clk,
   input  logic                   rst_n,

@@ -441,7 +441,8 @@ def test_probe_near_its_threshold_is_read_settled_once(monkeypatch, tmp_path):
     probes, runs = probe_readings(monkeypatch, tmp_path, {1: 5.6e9}, {1: 5.45e9})
     probes.n_div = 16
     assert probes[1] == 5.45e9 and probes.source(1) == "settled"
-    assert runs == [(1, 5764, pytest.approx(0.95 * 5.6e9), dco.PROBE_STEP_PS)]
+    top_code = dco.band_rule.search_constants().codes(1)[1]
+    assert runs == [(1, top_code, pytest.approx(0.95 * 5.6e9), dco.PROBE_STEP_PS)]
     # once settled, every later use takes the reading, far or near
     probes.n_div = 10
     assert probes[1] == 5.45e9 and len(runs) == 1
@@ -452,7 +453,8 @@ def test_floor_probe_uses_the_floor_threshold_and_code(monkeypatch, tmp_path):
     probes, runs = probe_readings(monkeypatch, tmp_path, {0: 2.8e9, 1: 2.4e9}, {0: 2.85e9, 1: 2.3e9}, "floor")
     probes.n_div = 10
     assert probes[0] == 2.85e9 and probes[1] == 2.4e9
-    assert runs == [(0, 132, pytest.approx(0.90 * 2.8e9), dco.PROBE_STEP_PS)]
+    floor_code = dco.band_rule.search_constants().floor_code
+    assert runs == [(0, floor_code, pytest.approx(0.90 * 2.8e9), dco.PROBE_STEP_PS)]
 
 
 def test_probe_refuses_a_missing_divider_or_band(monkeypatch, tmp_path):

@@ -9,6 +9,7 @@ import pytest
 
 from bench import model as bench
 from bench import spice, tdc
+from model import band_rule
 
 
 # -----------------------------------------------------------------------------
@@ -107,6 +108,10 @@ def test_searched_bands_refuse_an_absent_or_cut_file(tmp_path):
 # Slow supply change on a known network
 # -----------------------------------------------------------------------------
 
+# probe codes that the known answers below are worked out for
+KNOWN_SEARCH = band_rule.Search(window=1024, top_count=68, bottom_count=60, floor_code=132,
+                                top_codes=(5764, 5764, 5764, 6828))
+
 class LinearNetwork:
     # I = 1 mA + 1 uA a code - 20 mS (V - 0.5) + 30 mA a unit of supply change
     def current(self, code, v, delta=0.0):
@@ -135,6 +140,7 @@ class ScaledRing:
 
 
 def test_slow_supply_limits_of_a_known_network(monkeypatch, tmp_path):
+    monkeypatch.setattr(band_rule, "search_constants", lambda root=None: KNOWN_SEARCH)
     network = LinearNetwork()
     deltas = np.round(np.arange(-0.2, 0.2001, 0.005), 9)
 

@@ -9,6 +9,7 @@ import pytest
 
 from bench import dco
 from bench import estimate
+from model import band_rule
 
 
 # -----------------------------------------------------------------------------
@@ -159,8 +160,13 @@ class ScaledRing(LinearRing):
 
 SCALES = (0.5, 0.62, 0.8, 1.0)
 
+# probe codes that the known answers below are worked out for
+KNOWN_SEARCH = band_rule.Search(window=1024, top_count=68, bottom_count=60, floor_code=132,
+                                top_codes=(5764, 5764, 5764, 6828))
 
-def test_rule_choice_on_known_curves():
+
+def test_rule_choice_on_known_curves(monkeypatch):
+    monkeypatch.setattr(band_rule, "search_constants", lambda root=None: KNOWN_SEARCH)
     # Top code 5764: 1 mA + 5.764 mA - 20 mS dV = 4 mA + 40 mS dV, so dV = 2.764 mA / 60 mS
     # and band b runs scale * 5 GHz * exp(10 dV) = scale * 7.926 GHz (counts 50.7, 62.9, 81.2 at N = 16).
     # Floor code 132: dV = -2.868 mA / 60 mS, scale * 3.100 GHz.
