@@ -410,9 +410,10 @@ target gives 64 edges in the window at every N, and outq stays below half the
 reference rate up to 25 GHz at N = 10, so no band top can alias. The bands are
 tried from band 0, the slowest, at each band's ceiling code, and the first whose
 ceiling gives at least 68 edges (the target plus 6.25 %) is taken. Its floor code
-(coarse count 16) must then give at most 60 edges. The target therefore lands as
-high in its band's codes as the margin allows, where the DCO step a code is
-smallest.
+(coarse count 1, K = 12) must then give at most 60 edges. The floor sits a coarse
+step above 0 because the loop closes from K = 8·C − 4 (section 4.4), which needs
+a coarse count under the code found. The target therefore lands as high in its band's codes as the margin
+allows, where the DCO step a code is smallest.
 
 The ceilings are the parameters CEILING_0 to CEILING_3 of band_search, in coarse
 counts, and are set nowhere else. They keep the lock code where the DCR drops at
@@ -431,13 +432,14 @@ least 0.15 V. The table gives each value and its source.
        overlap leaves the codes above 5764 unused, so the ceilings keep their
        first value
    * - 3
-     - 853 (6828)
-     - The lock estimate's ceiling at ss_m40c, code 6845, less a fine bank of 15.
-       At 1023 band 3 would run past its drop limit at that corner
+     - 925 (7404)
+     - Band 3's top code reads 70.7 counts at ss_125c and N = 16, 2 counts over
+       the threshold. It lies above the lock estimate's ceiling at ss_m40c,
+       code 6845, where band 3 holds only N = 14 to 16 at codes far under that
+       limit, so every lock code keeps its drop
 
-Band 3 is taken only at the slow corners. At ss_125c the model bench's cold
-starts at every N find it above the 68/64 that band search needs at K = 6828, and
-at ss_m40c its ceiling runs at 6.66 GHz.
+Band 3 is taken only at the slow corners. Its margins, and the floor's, are
+given in the datasheet's frequency plan.
 
 4.3 Code search
 ---------------

@@ -12,8 +12,8 @@ module band_search #(
   // 0.15 V drop ceiling of every band (lock estimate: 7114, 7142, 7052, 6845).
   // Bands 0 to 2 stay well under theirs, since the band overlap leaves their
   // top codes unused. Band 3 sits above its ss_m40c limit so that it reads
-  // 2 counts over TOP_COUNT at ss_125c, N = 16. That corner's band 3 lock
-  // codes (N = 14 to 16) lie far under the limit, which binds lock codes only.
+  // 2 counts over TOP_COUNT at ss_125c, N = 16. The limit binds lock codes
+  // only, and band 3's at ss_m40c (N = 14 to 16) lie far under it.
   parameter logic [COARSE_BITS-1:0] CEILING_0 = 10'd720,
   parameter logic [COARSE_BITS-1:0] CEILING_1 = 10'd720,
   parameter logic [COARSE_BITS-1:0] CEILING_2 = 10'd720,
