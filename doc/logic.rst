@@ -864,7 +864,12 @@ plant, lock below its band's ceiling, and set kp and ki within ±8 % of α/G and
 ceilings, the floor and the SSA's wait from the logic itself. The last full run
 (``signoff sim`` of the logic bench, commit 177bb50) gave the results below: 37 cases,
 no failure, no unknown bit, 202 s of CPU on an eight-core machine at a load of
-5.7 to 7.0.
+5.7 to 7.0. After band search's floor moved to K = 12 and band 3's ceiling to
+K = 7404, ``make logic`` at commit e2adce2 again gave 37 cases with no failure
+and no unknown bit, in 249 s of CPU at a load of about 7. The lower floor widens
+code search, which moved the cycles to lock (cold starts 19 720 to 23 385) and
+some gain errors within their ±8 %, to +2.9 % for N = 10 with band 0 at
+6.34 GHz and +1.5 % for the lock code at a row boundary.
 
 .. list-table::
    :header-rows: 1
