@@ -7,7 +7,7 @@ module band_search #(
   parameter int unsigned SETTLE       = 16,
   parameter int unsigned TOP_COUNT    = 68,
   parameter int unsigned BOTTOM_COUNT = 60,
-  parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd1,
+  parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd16,
   // Ceilings in coarse counts, K = 8 x count + 4. ss_m40c gives the lowest
   // 0.15 V drop ceiling of every band (lock estimate: 7114, 7142, 7052, 6845).
   // Bands 0 to 2 stay well under theirs, since the band overlap leaves their

@@ -19,9 +19,9 @@ module sequencer #(
   parameter int unsigned CLOSE_CYCLES  = 256,
   parameter int unsigned CLOSE_TIMEOUT = 4096,
   parameter int unsigned NORM_CYCLES   = 4096,
-  // Band search's floor probe, kept a coarse step above 0 because alignment
-  // starts a coarse step under the code found
-  parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd1,
+  // Band search's floor probe. Lower floors put band 3's floor under 5 GHz
+  // at ff_m40c, whose drift there exceeds the settle_drift limit.
+  parameter logic [COARSE_BITS-1:0] FLOOR     = 10'd16,
   parameter logic [COARSE_BITS-1:0] PARK      = 10'd16
 ) (
   input  logic                   clk,

@@ -37,7 +37,7 @@ class Recording(dict):
 
 def test_project_logic_gives_the_window_thresholds_and_floor():
     search = band_rule.rtl_search()
-    assert (search.window, search.top_count, search.bottom_count, search.floor_code) == (1024, 68, 60, 12)
+    assert (search.window, search.top_count, search.bottom_count, search.floor_code) == (1024, 68, 60, 132)
     assert len(search.top_codes) == 4
     assert all(code % 8 == 4 and search.floor_code < code <= 8191 for code in search.top_codes)
 
