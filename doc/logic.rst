@@ -410,10 +410,9 @@ target gives 64 edges in the window at every N, and outq stays below half the
 reference rate up to 25 GHz at N = 10, so no band top can alias. The bands are
 tried from band 0, the slowest, at each band's ceiling code, and the first whose
 ceiling gives at least 68 edges (the target plus 6.25 %) is taken. Its floor code
-(coarse count 1, K = 12) must then give at most 60 edges. The floor sits a coarse
-step above 0 because the loop closes from K = 8·C − 4 (section 4.4), which needs
-a coarse count under the code found. The target therefore lands as high in its band's codes as the margin
-allows, where the DCO step a code is smallest.
+(coarse count 16) must then give at most 60 edges. The target therefore lands as
+high in its band's codes as the margin allows, where the DCO step a code is
+smallest.
 
 The ceilings are the parameters CEILING_0 to CEILING_3 of band_search, in coarse
 counts, and are set nowhere else. They keep the lock code where the DCR drops at
@@ -864,12 +863,10 @@ plant, lock below its band's ceiling, and set kp and ki within ±8 % of α/G and
 ceilings, the floor and the SSA's wait from the logic itself. The last full run
 (``signoff sim`` of the logic bench, commit 177bb50) gave the results below: 37 cases,
 no failure, no unknown bit, 202 s of CPU on an eight-core machine at a load of
-5.7 to 7.0. After band search's floor moved to K = 12 and band 3's ceiling to
-K = 7404, ``make logic`` at commit e2adce2 again gave 37 cases with no failure
-and no unknown bit, in 249 s of CPU at a load of about 7. The lower floor widens
-code search, which moved the cycles to lock (cold starts 19 720 to 23 385) and
-some gain errors within their ±8 %, to +2.9 % for N = 10 with band 0 at
-6.34 GHz and +1.5 % for the lock code at a row boundary.
+5.7 to 7.0. With band 3's ceiling at K = 7404, ``make logic`` at commit 9414df7 again
+gave 37 cases with no failure and no unknown bit, in 176 s of CPU at a load of
+about 4, and the cold starts, the late SSA, N = 10 with band 0 at 6.34 GHz and
+the row-boundary case gave the gain errors and cycles to lock of the table.
 
 .. list-table::
    :header-rows: 1

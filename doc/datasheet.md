@@ -31,28 +31,28 @@ The transistor loop starts held in reset at a preset code. Its first guess is a 
 
 ## 4 Frequency plan
 
-Band search places each target in the slowest band that holds it high in its codes. It runs a band at two probe codes only, the top code (K = 5764 in bands 0 to 2 and 7404 in band 3) and the floor code (K = 12), and counts rises of outq over 1024 reference cycles, which is 64·f/(N·312.5 MHz) for a DCO at f. A band is taken when its top code reads at least 68 and its floor code at most 60. A count within 1.5 of its threshold can read either side with outq's phase, so either outcome is legal there. The rule (model/band_rule.py) reads its window, thresholds and probe codes from the logic, and the dco, supply, model and loop benches each apply it to their own curve and fail where their band is not one that band search may select. The RTL under Icarus takes exactly the rule's band on synthetic curves (tests/test_rtl_band_search.py).
+Band search places each target in the slowest band that holds it high in its codes. It runs a band at two probe codes only, the top code (K = 5764 in bands 0 to 2 and 7404 in band 3) and the floor code (K = 132), and counts rises of outq over 1024 reference cycles, which is 64·f/(N·312.5 MHz) for a DCO at f. A band is taken when its top code reads at least 68 and its floor code at most 60. A count within 1.5 of its threshold can read either side with outq's phase, so either outcome is legal there. The rule (model/band_rule.py) reads its window, thresholds and probe codes from the logic, and the dco, supply, model and loop benches each apply it to their own curve and fail where their band is not one that band search may select. The RTL under Icarus takes exactly the rule's band on synthetic curves (tests/test_rtl_band_search.py).
 
-The top codes of bands 0 to 2 lie under the DCR's 0.15 V drop ceilings at ss_m40c, the lowest of the five corners. Band 3's top code lies above its own drop ceiling there (code 6877), which keeps the drop at every lock code, because at ss_m40c band 3 holds only N = 14 to 16 and its N = 16 code is 3032, at a drop of 0.186 V. The floor sits a coarse step above code 0, since the loop closes from a coarse step under the code found.
+The top codes of bands 0 to 2 lie under the DCR's 0.15 V drop ceilings at ss_m40c, the lowest of the five corners. Band 3's top code lies above its own drop ceiling there (code 6877), which keeps the drop at every lock code, because at ss_m40c band 3 holds only N = 14 to 16 and its N = 16 code is 3032, at a drop of 0.186 V.
 
-The range targets are stated in the rule's terms. At N = 16 band 3's top code must read at least 70 counts (5.469 GHz) at the slow corners, and at N = 10 band 0's floor code at most 58 counts (2.832 GHz) at the fast corners, which keeps 2 counts beyond each threshold. The table gives both margins at every corner (bench dco, `signoff sim`, schematic, commit e2adce2). It also gives the least margin of any count whose misreading would fail band search (the top band's top and the floor of the band taken), and the least margin of a top count whose misreading only chooses between two bands, both legal, over N = 10 to 16. Probes within 5 counts of a threshold were read settled at a 2 ps step, the others come from the bench's static estimate.
+The range targets are stated in the rule's terms. At N = 16 band 3's top code must read at least 70 counts (5.469 GHz) at the slow corners, and at N = 10 band 0's floor code at most 58 counts (2.832 GHz) at the fast corners, which keeps 2 counts beyond each threshold. The table gives both margins at every corner, the least margin of any count whose misreading would fail band search (the top band's top and the floor of the band taken), and the least margin of a top count whose misreading only chooses between two bands, both legal, over N = 10 to 16 (bench dco, `signoff sim`, schematic). Probes within 5 counts of a threshold were read settled at a 2 ps step, the others come from the bench's static estimate. The ss_125c and ff_m40c rows are from commit 9414df7, with the present probe codes. The ff_125c row is from commit daedaac, whose band 3 top code (K = 6828) band search never reaches there, and the tt_25c and ss_m40c rows from commit e2adce2, whose floor was K = 12. Those floors lie at least 19 counts under 60, and K = 132 runs a floor only 1.4 to 2.4 % faster.
 
 | Corner | Band 3 top, N = 16 (GHz, margin) | Band 0 floor, N = 10 (GHz, margin) | Band at N = 16 | Least margin to a failed search | Least margin between two bands |
 |---|---|---|---|---|---|
-| tt_25c | 8.354, 38.9 | 1.942, 20.2 | 2 | 8.57 at N = 16 | 0.14 at N = 14 (band 2 or 1); 0.99 at N = 12 (band 1 or 0) |
-| ss_125c | 5.525 settled, 2.72 | 1.545, 28.4 | 3 | 2.18 at N = 12 (band 3's floor, 3.388 GHz settled) | 2.16 at N = 12 (band 2's top) |
-| ss_m40c | 6.831, 19.4 | 1.331, 32.7 | 3 | 10.1 at N = 12 | 1.10 at N = 14 (band 3 or 2) |
-| ff_125c | 9.716, 56.4 | 2.825 settled, 2.15 | 1 | 2.15 at N = 10 | 1.24 at N = 16 (band 1 or 0) |
-| ff_m40c | 12.843, 96.4 | 2.494, 8.92 | 0 | 8.92 at N = 10 | none under 8.9 |
+| tt_25c | 8.354, 38.9 | 1.942 at K = 12, 20.2 | 2 | 8.57 at N = 16 | 0.14 at N = 14 (band 2 or 1); 0.99 at N = 12 (band 1 or 0) |
+| ss_125c | 5.525 settled, 2.72 | 1.568, 27.9 | 3 | 1.35 at N = 12 (band 3's floor, 3.436 GHz settled; band 3 or no band) | 2.16 at N = 12 (band 2's top) |
+| ss_m40c | 6.831, 19.4 | 1.331 at K = 12, 32.7 | 3 | 10.1 at N = 12 | 1.10 at N = 14 (band 3 or 2) |
+| ff_125c | 9.716 (commit e2adce2), 56.4 | 2.893 settled, 0.75 | 1 | 0.75 at N = 10 (band 0 or no band) | 1.24 at N = 16 (band 1 or 0) |
+| ff_m40c | 12.843, 96.4 | 2.620, 6.35 | 0 | 6.35 at N = 10 | none under 11 |
 
-Every count that could fail band search now lies at least 2 counts from its threshold at all five corners. The band at N = 16 is the one taken before the floor and band 3's ceiling moved, at every corner. Four top counts of bands 0 to 2 still lie within 2 counts of 68, at tt_25c (N = 14 and 12), ss_m40c (N = 14) and ff_125c (N = 16). There either of two bands may be taken, both legal, and in the lower one the target lies 4.1 to 5.7 % under its top code's frequency, against the 5.9 % that 68 counts give. Moving them needs new ceilings for bands 0 to 2 (doc/notes/band-margins.md, pending list).
+Band 3's top code now clears 70 counts at ss_125c, and the band at N = 16 is unchanged at every corner. Two floor counts still miss the plan's margin. At ss_125c band 3's floor reads 1.35 under 60 at N = 12, where band 2 does not reach, and at ff_125c band 0's floor reads 0.75 under 60 at N = 10, so a misreading there fails band search. A floor of K = 12 gave 2.18 and 2.15, but it brought band 3 at ff_m40c, whose floor then ran under 5 GHz, into the dco bench's drift check at a code that drifted −102.9 ppm, over the settle_drift limit. Four top counts of bands 0 to 2 lie within 2 counts of 68, at tt_25c (N = 14 and 12), ss_m40c (N = 14) and ff_125c (N = 16). There either of two bands may be taken, both legal, and in the lower one the target lies 4.1 to 5.7 % under its top code's frequency, against the 5.9 % that 68 counts give (doc/notes/band-margins.md, pending list).
 
-After calibration the loop follows a slow supply change with its code, because the shunt cancels nothing at DC and the DCO then moves statically about as much as with the shunt off. The largest slow change each way from the corner's supply that the loop follows with its code between its band's floor and top codes is given below, the worst over N = 10 to 16 and over every band that band search may select for each N (bench model, `signoff sim`, schematic blocks, DC network estimate with every node at its own operating point, commit 56bc7b4). The ss_125c row is from the run of commit e2adce2, with the floor at K = 12 and band 3's top code at K = 7404, and the others are at the former probe codes (K = 132, and 6828 in band 3), which a lower floor and a higher top code can only widen. The static sensitivity is at the N = 16 lock code. The plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure.
+After calibration the loop follows a slow supply change with its code, because the shunt cancels nothing at DC and the DCO then moves statically about as much as with the shunt off. The largest slow change each way from the corner's supply that the loop follows with its code between its band's floor and top codes is given below, the worst over N = 10 to 16 and over every band that band search may select for each N (bench model, `signoff sim`, schematic blocks, DC network estimate with every node at its own operating point, commit 56bc7b4). The table is at band 3's former top code, K = 6828. With K = 7404 the same bench at ss_125c (commit e2adce2, whose floor was K = 12) read a fall of 4.70 % followed at N = 16 in band 3. The static sensitivity is at the N = 16 lock code. The plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure.
 
 | Corner | Static sensitivity at N = 16 (%/%) | Supply rise followed (%) | Supply fall followed (%) |
 |---|---|---|---|
 | tt_25c | 2.21 | over 20, the sweep's end | 1.91 (N = 12, band 0) |
-| ss_125c | 1.97 | 6.90 (N = 12, band 3) | 4.70 (N = 16, band 3) |
+| ss_125c | 1.95 | 5.87 (N = 12, band 3) | 3.79 (N = 16, band 3) |
 | ss_m40c | 2.64 | 17.60 (N = 14, band 3) | 1.70 (N = 14, band 2) |
 | ff_125c | 1.76 | 5.75 (N = 10, band 0) | 2.04 (N = 16, band 0) |
 | ff_m40c | 2.29 | 9.34 (N = 10, band 0) | 10.62 (N = 16, band 0) |

@@ -31,7 +31,7 @@ Several codes of one band can be read in one run by stepping the code through PW
 
 The settled rows start from the static lock estimate of the corner (bench/estimate.py), which balances the DCR and shunt network's DC current against the ring's current at held VRING levels. It gives every band's drop ceiling, the highest code whose DCR drop is at least 0.15 V, and the code and VRING at each divider's target in any band.
 
-Each divider works in the band that band search selects. Band search runs a band only at its two probe codes, the floor K = 12 and the top K = 5764 (bands 0 to 2) or 7404 (band 3), and the band rule (model/band_rule.py) takes its window, thresholds and probe codes from the logic itself. The bench reads each probe's frequency from the estimate, and settled at a 2 ps step where the estimated count lies within 5 counts of its threshold, or the frequency within 5/68 of a target it is compared with, because the estimate's floors of bands other than its lock band are extrapolated. A count within 1.5 of its threshold may read either side with outq's phase, so both bands are legal there and the bench prints both. The bench fails when the estimate's band for N = 16, where the other benches' settled search starts, is not one that band search may select on these readings, or when a divider's code lies outside its band's probe codes.
+Each divider works in the band that band search selects. Band search runs a band only at its two probe codes, the floor K = 132 and the top K = 5764 (bands 0 to 2) or 7404 (band 3), and the band rule (model/band_rule.py) takes its window, thresholds and probe codes from the logic itself. The bench reads each probe's frequency from the estimate, and settled at a 2 ps step where the estimated count lies within 5 counts of its threshold, or the frequency within 5/68 of a target it is compared with, because the estimate's floors of bands other than its lock band are extrapolated. A count within 1.5 of its threshold may read either side with outq's phase, so both bands are legal there and the bench prints both. The bench fails when the estimate's band for N = 16, where the other benches' settled search starts, is not one that band search may select on these readings, or when a divider's code lies outside its band's probe codes.
 
 The drift after settling is read in every band whose probe codes hold 5 GHz, from one settled run at the estimate's 5 GHz code that runs on for four windows after the two that agree. The run in the band of N = 16 also gives the settled VRING and vg of that lock code.
 

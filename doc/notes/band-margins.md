@@ -48,11 +48,7 @@ The dco bench with these constants (`signoff sim`, schematic, tree of commit e2a
 | ss_125c | 5.5250 GHz, 2.72 | 1.5448 GHz, 28.36 | 3 | 2.18 at N = 12 (band 3's floor, 3.3880 GHz) | 2.16 at N = 12 (band 2's top, 65.84) |
 | ss_m40c | 6.8306 GHz, 19.43 | 1.3314 GHz, 32.73 | 3 | 10.05 at N = 12 | 1.10 at N = 14 (band 2's top, 66.90) |
 
-The results at tt_25c, ff_125c and ff_m40c are given in section 4.
-
-## 4 Result and what is left
-
-The dco bench with the new constants at the other three corners (same runs) gave the figures below, and the datasheet's frequency plan holds all five.
+The dco bench with the new constants at the other three corners (same runs) gave the figures below.
 
 | Corner | Band 3 top, N = 16 | Band 0 floor, N = 10 | Band at N = 16 | Least margin of a count that could fail the search | Least margin between two bands |
 |---|---|---|---|---|---|
@@ -60,6 +56,19 @@ The dco bench with the new constants at the other three corners (same runs) gave
 | ff_125c | 9.7163 GHz, 56.37 | 2.8249 GHz, 2.15 | 1 | 2.15 at N = 10 (band 0's floor) | 1.24 at N = 16 (band 0's top, 66.76) |
 | ff_m40c | 12.843 GHz, 96.39 | 2.4944 GHz, 8.92 | 0 | 8.92 at N = 10 (band 0's floor) | none under 8.9 |
 
-Every count whose misreading would fail band search now lies at least 2 counts from its threshold at all five corners, and band search takes the same band at N = 16 as before at every corner. Four top counts of bands 0 to 2 remain within 2 counts of 68, where either of two legal bands may be taken: tt_25c at N = 14 (band 1's top, 67.86) and N = 12 (band 0's top, 67.01), ss_m40c at N = 14 (band 2's top, 66.90) and ff_125c at N = 16 (band 0's top, 66.76).
+Every count whose misreading would fail band search cleared 2 counts at all five corners, with the same band at N = 16 as before. The lower floor, however, broke the settle_drift row at ff_m40c. Band 3's floor there read 4.935 GHz (settled) at K = 12, under 5 GHz, so the bench took band 3 among the bands whose probe codes hold 5 GHz and ran its drift at code 149, which read 5.189 GHz and drifted −102.9 ppm, over the 100 ppm limit. At K = 132 band 3's floor ran at 5.16 GHz there and band 3 was not run. Band 3 is never taken at ff_m40c, but its floor code is legal, so the row holds it.
+
+**Attempt 2b, the floor back at K = 132.** The floor is back at coarse count 16, and band 3's ceiling stays at coarse count 925, which touches only band 3's top count. Taken linearly between the readings at K = 12 and 132, 2 counts need a floor of K = 20 or less for band 0 at ff_125c (N = 10) and K = 36 or less for band 3 at ss_125c (N = 12), while band 3's floor at ff_m40c stays over 5 GHz only from about K = 50 (4.935 GHz at K = 12, and 5.160 GHz settled at K = 132 in the dco bench's run of 703d70c). A single floor cannot serve both, and a floor for each band would still leave band 3 between K = 36 and 50. The dco bench with these constants (`signoff sim`, schematic, commit 9414df7) is given in section 4.
+
+## 4 Result and what is left
+
+The dco bench with the present constants (`signoff sim`, schematic, commit 9414df7, one thread, load 2 to 5) gave the figures below at ss_125c and ff_m40c. At the other corners the floor only matters far from its threshold, and the datasheet's frequency plan gives all five.
+
+| Corner | Band 3 top, N = 16 | Band 0 floor, N = 10 | Band at N = 16 | Least margin of a count that could fail the search | Least margin between two bands |
+|---|---|---|---|---|---|
+| ss_125c | 5.5250 GHz, 2.72 | 1.5681 GHz, 27.89 | 3 | 1.35 at N = 12 (band 3's floor, 3.4364 GHz) | 2.16 at N = 12 (band 2's top) |
+| ff_m40c | 12.843 GHz, 96.39 | 2.6196 GHz, 6.35 | 0 | 6.35 at N = 10 (band 0's floor) | none under 11 |
+
+Band 3's top count at ss_125c now clears 2 counts, and the band at N = 16 is the same as before at every corner. Two floor counts remain within 2 of 60, where a misreading fails band search: band 3's at ss_125c, N = 12 (1.35) and band 0's at ff_125c, N = 10 (0.75, daedaac's run, whose floor and band 0 are those of the present logic). Four top counts of bands 0 to 2 remain within 2 counts of 68, where either of two legal bands may be taken: tt_25c at N = 14 (band 1's top, 67.86) and N = 12 (band 0's top, 67.01), ss_m40c at N = 14 (band 2's top, 66.90) and ff_125c at N = 16 (band 0's top, 66.76).
 
 **Attempt 3, ceilings of bands 0 to 2 (worked out, not run).** From the probe readings above, these four counts clear 2 counts only if band 0's top code runs about 1.7 % slower at tt_25c and ff_125c, band 1's about 3.5 % faster and band 2's about 1.5 % slower. Band 0 cannot move faster instead, since it would then be taken at N = 16 at ff_125c, and band 1 cannot move slower, since band 1's top at ss_m40c, N = 10 (70.5 counts) would then come within 2 of 68. The moves stay inside each band's drop ceiling at ss_m40c, but they leave ff_125c's band 0 top at N = 15 about 2.05 counts over 68. Settled readings at the new codes at all five corners, and the logic bench, whose cases are built around the bands that the present ceilings give, are needed before they can be set.
