@@ -69,6 +69,6 @@ The dco bench with the present constants (`signoff sim`, schematic, commit 9414d
 | ss_125c | 5.5250 GHz, 2.72 | 1.5681 GHz, 27.89 | 3 | 1.35 at N = 12 (band 3's floor, 3.4364 GHz) | 2.16 at N = 12 (band 2's top) |
 | ff_m40c | 12.843 GHz, 96.39 | 2.6196 GHz, 6.35 | 0 | 6.35 at N = 10 (band 0's floor) | none under 11 |
 
-Band 3's top count at ss_125c now clears 2 counts, and the band at N = 16 is the same as before at every corner. Two floor counts remain within 2 of 60, where a misreading fails band search: band 3's at ss_125c, N = 12 (1.35) and band 0's at ff_125c, N = 10 (0.75, daedaac's run, whose floor and band 0 are those of the present logic). Four top counts of bands 0 to 2 remain within 2 counts of 68, where either of two legal bands may be taken: tt_25c at N = 14 (band 1's top, 67.86) and N = 12 (band 0's top, 67.01), ss_m40c at N = 14 (band 2's top, 66.90) and ff_125c at N = 16 (band 0's top, 66.76).
+At ff_m40c band 3's floor read 5.1619 GHz settled, so band 3 was not run for drift, and settle_drift read 64.5 ppm (band 2, code 912). Band 3's top count at ss_125c now clears 2 counts, and the band at N = 16 is the same as before at every corner. Two floor counts remain within 2 of 60, where a misreading fails band search: band 3's at ss_125c, N = 12 (1.35) and band 0's at ff_125c, N = 10 (0.75, daedaac's run, whose floor and band 0 are those of the present logic). Four top counts of bands 0 to 2 remain within 2 counts of 68, where either of two legal bands may be taken: tt_25c at N = 14 (band 1's top, 67.86) and N = 12 (band 0's top, 67.01), ss_m40c at N = 14 (band 2's top, 66.90) and ff_125c at N = 16 (band 0's top, 66.76).
 
 **Attempt 3, ceilings of bands 0 to 2 (worked out, not run).** From the probe readings above, these four counts clear 2 counts only if band 0's top code runs about 1.7 % slower at tt_25c and ff_125c, band 1's about 3.5 % faster and band 2's about 1.5 % slower. Band 0 cannot move faster instead, since it would then be taken at N = 16 at ff_125c, and band 1 cannot move slower, since band 1's top at ss_m40c, N = 10 (70.5 counts) would then come within 2 of 68. The moves stay inside each band's drop ceiling at ss_m40c, but they leave ff_125c's band 0 top at N = 15 about 2.05 counts over 68. Settled readings at the new codes at all five corners, and the logic bench, whose cases are built around the bands that the present ceilings give, are needed before they can be set.
