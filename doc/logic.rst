@@ -431,13 +431,14 @@ least 0.15 V. The table gives each value and its source.
        overlap leaves the codes above 5764 unused, so the ceilings keep their
        first value
    * - 3
-     - 853 (6828)
-     - The lock estimate's ceiling at ss_m40c, code 6845, less a fine bank of 15.
-       At 1023 band 3 would run past its drop limit at that corner
+     - 925 (7404)
+     - Band 3's top code reads 70.7 counts at ss_125c and N = 16, 2 counts over
+       the threshold. It lies above the lock estimate's ceiling at ss_m40c,
+       code 6845, where band 3 holds only N = 14 to 16 at codes far under that
+       limit, so every lock code keeps its drop
 
-Band 3 is taken only at the slow corners. At ss_125c the model bench's cold
-starts at every N find it above the 68/64 that band search needs at K = 6828, and
-at ss_m40c its ceiling runs at 6.66 GHz.
+Band 3 is taken only at the slow corners. Its margins, and the floor's, are
+given in the datasheet's frequency plan.
 
 4.3 Code search
 ---------------
@@ -862,7 +863,10 @@ plant, lock below its band's ceiling, and set kp and ki within ±8 % of α/G and
 ceilings, the floor and the SSA's wait from the logic itself. The last full run
 (``signoff sim`` of the logic bench, commit 177bb50) gave the results below: 37 cases,
 no failure, no unknown bit, 202 s of CPU on an eight-core machine at a load of
-5.7 to 7.0.
+5.7 to 7.0. With band 3's ceiling at K = 7404, ``make logic`` at commit 9414df7 again
+gave 37 cases with no failure and no unknown bit, in 176 s of CPU at a load of
+about 4, and the cold starts, the late SSA, N = 10 with band 0 at 6.34 GHz and
+the row-boundary case gave the gain errors and cycles to lock of the table.
 
 .. list-table::
    :header-rows: 1
