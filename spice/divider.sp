@@ -191,6 +191,58 @@ Noqp1  outq  t4    vdd   vdd  pmos_rvt  l=20n  nfin=2
 Noqn1  outq  t4    vss   vss  nmos_rvt  l=20n  nfin=2
 
 * ===========================================================================
+* DC paths
+* ===========================================================================
+* A stack node between two devices that are both off at the operating point
+* has only leakage, which at the cold corners is too little for the whole
+* deck's operating point to converge. Each gets 1 Gohm to the rail of its
+* own stack, under 1 nA against the stages' switching currents.
+
+Rdc1    q1a   vdd   {1g*rscale}
+Rdc2    q1b   vdd   {1g*rscale}
+Rdc3    q2a   vdd   {1g*rscale}
+Rdc4    q2b   vdd   {1g*rscale}
+Rdc5    q3a   vdd   {1g*rscale}
+Rdc6    q3b   vdd   {1g*rscale}
+Rdc7    q4a   vdd   {1g*rscale}
+Rdc8    m1b   vdd   {1g*rscale}
+Rdc9    m2b   vdd   {1g*rscale}
+Rdc10   m3b   vdd   {1g*rscale}
+Rdc11   t1a   vdd   {1g*rscale}
+Rdc12   t2a   vdd   {1g*rscale}
+Rdc13   t3a   vdd   {1g*rscale}
+Rdc14   t4a   vdd   {1g*rscale}
+Rdc15   q1c   vss   {1g*rscale}
+Rdc16   q1d   vss   {1g*rscale}
+Rdc17   q1e   vss   {1g*rscale}
+Rdc18   q2c   vss   {1g*rscale}
+Rdc19   q2d   vss   {1g*rscale}
+Rdc20   q2e   vss   {1g*rscale}
+Rdc21   q3c   vss   {1g*rscale}
+Rdc22   q3d   vss   {1g*rscale}
+Rdc23   q3e   vss   {1g*rscale}
+Rdc24   q4d   vss   {1g*rscale}
+Rdc25   q4e   vss   {1g*rscale}
+Rdc26   m1a   vss   {1g*rscale}
+Rdc27   m1c   vss   {1g*rscale}
+Rdc28   m1e   vss   {1g*rscale}
+Rdc29   m2a   vss   {1g*rscale}
+Rdc30   m2c   vss   {1g*rscale}
+Rdc31   m2e   vss   {1g*rscale}
+Rdc32   m3a   vss   {1g*rscale}
+Rdc33   m3c   vss   {1g*rscale}
+Rdc34   m3e   vss   {1g*rscale}
+Rdc35   m3f   vss   {1g*rscale}
+Rdc36   t1d   vss   {1g*rscale}
+Rdc37   t1e   vss   {1g*rscale}
+Rdc38   t2d   vss   {1g*rscale}
+Rdc39   t2e   vss   {1g*rscale}
+Rdc40   t3d   vss   {1g*rscale}
+Rdc41   t3e   vss   {1g*rscale}
+Rdc42   t4d   vss   {1g*rscale}
+Rdc43   t4e   vss   {1g*rscale}
+
+* ===========================================================================
 * Wire load
 * ===========================================================================
 
