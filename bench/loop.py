@@ -96,8 +96,9 @@ MONITORS    = ("code", "lock", "cal_fail", "step", "done")
 SINGLE_BITS = ("en", "lock", "cal_fail", "done")
 
 # The SSA's output and its slow node, printed at the end of the held state
-# so that they can be set beside the ssa bench's operating point.
-SSA_LEVELS = {"ssa_vg": "xtop.vg", "ssa_slow": "xtop.xssa.p"}
+# beside the same nodes at the ssa bench's own operating point.
+SSA_LEVELS     = {"ssa_vg": "xtop.vg", "ssa_slow": "xtop.xssa.p"}
+SSA_BENCH_NODE = {"ssa_vg": "vg", "ssa_slow": "xssa.p"}
 
 # closed reference train, placed by v(ref_move); reset released at v(release_at)
 CLOSED_ORIGIN = 1e-9
@@ -904,6 +905,24 @@ def ssa_level_error(deck_levels, bench_levels):
     return max(abs(deck_levels[name] - bench_levels[name]) for name in names)
 
 
+def ssa_op_levels(figures):
+    """The SSA_LEVELS from the figures of the ssa bench's operating-point deck."""
+    levels = {}
+    for name, node in SSA_BENCH_NODE.items():
+        value = (figures or {}).get(node)
+        if isinstance(value, bool) or not (isinstance(value, (int, float)) and np.isfinite(value)):
+            raise LoopError(f"the ssa bench's operating point gives {node} as {value!r}")
+        levels[name] = float(value)
+    return levels
+
+
+def ssa_bench_levels(corner_name, workdir):
+    """SSA levels at the ssa bench's own operating point at the corner."""
+    from bench import ssa
+    ssa.prepare(workdir, corner_name)
+    return ssa_op_levels(ssa.run(ssa.OP_DECK, workdir, "ssa_op", {}))
+
+
 def pause_state(session, vdd):
     """Simulated time, run monitor and TDC count at a pause of the closed run."""
     half = vdd / 2
@@ -1196,8 +1215,11 @@ def main():
         report("held_cpu_min", held_cpu / 60)
         report("vring_v", held["vring"])
         if ssa:
+            bench_levels = ssa_bench_levels(corner_name, workdir / "ssa_op")
             for name in SSA_LEVELS:
                 report(f"{name}_v", held[name])
+                report(f"{name}_bench_v", bench_levels[name])
+            report("ssa_level_error_mv", ssa_level_error(held, bench_levels) * 1e3)
 
         # The gains use the DC estimate's k_dco, and the secant across the
         # passes' widest span of codes checks it.

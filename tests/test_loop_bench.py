@@ -858,6 +858,21 @@ def test_ssa_level_error_refuses_a_missing_or_garbled_level(bench):
         loop.ssa_level_error(bench, {"ssa_vg": 0.336, "ssa_slow": 0.170})
 
 
+def test_ssa_op_levels_take_vg_and_the_slow_node():
+    figures = {"vg": 0.3359, "xssa.p": 0.1672, "xssa.fb": 0.1671, "vdd": 0.7}
+    assert loop.ssa_op_levels(figures) == {"ssa_vg": pytest.approx(0.3359), "ssa_slow": pytest.approx(0.1672)}
+    swapped = {"vg": 0.1672, "xssa.p": 0.3359}
+    assert loop.ssa_op_levels(swapped) == {"ssa_vg": pytest.approx(0.1672), "ssa_slow": pytest.approx(0.3359)}
+
+
+@pytest.mark.parametrize("figures", [{"vg": 0.3359}, {"xssa.p": 0.1672}, {}, None,
+                                     {"vg": 0.3359, "xssa.p": float("inf")}, {"vg": "0.3359", "xssa.p": 0.1672},
+                                     {"vg": True, "xssa.p": 0.1672}])
+def test_ssa_op_levels_refuse_a_missing_or_garbled_level(figures):
+    with pytest.raises(loop.LoopError):
+        loop.ssa_op_levels(figures)
+
+
 class RepliedSession:
     """A stand-in session that answers every command with one reply."""
 
