@@ -22,3 +22,7 @@ Without the option and without resistors in the TDC, the operating point at tt_2
 ## 3 Open at ff_m40c
 
 At ff_m40c (band 0, code 2830) the operating point still fails without the option, with the local copy's TDC resistors. It converges with `rshunt` at 1e10 and fails at 1e11 and 1e12. Between the solutions at 1e9 and 1e10 the named nodes that move most are the SSA's replica node `hold` (48 mV), the divider's TSPC stack nodes q1d to q4d and t1d to t4d (44 mV), and the TDC's s0y to s6y and t0z to t6z (22 mV). Neither an `.ic` on the divider's stack nodes nor a `.nodeset` of every named node at the 1e10 solution let it converge, and the singular-matrix warnings name device-internal nodes (`#di`, `#t`). The divider and the SSA need DC paths of their own at this corner, or the rebuilt SSA and TDC may remove the cause, and until then the loop bench cannot start at ff_m40c.
+
+## 4 After the TDC and SSA rebuild
+
+The rebuilt SSA no longer has the replica node `hold`, and the rebuilt TDC has its own DC paths, but the deck at ff_m40c still failed, with `rshunt` at 1e9 and 1e10 as well. The divider's stack nodes now have DC paths of their own, and with them the held deck at ff_m40c and ss_m40c converges from some codes' lines and not from their neighbours' (see the note on the divider's DC paths).
