@@ -176,10 +176,29 @@ The table gives each finding, its fix and the test or run that now covers it.
      - The CPU record was three times too high, and CI had no core budget.
      - Major
      - CPU records state the machine's load; the loop bench records its CPU a closed cycle.
-
+     - The loop CPU record (sections 5 to 9 of the closed-loop bench's document), with the whole sign-off run's core-minutes and the time points and iterations of a closed cycle. In the sign-off run of 483383d a closed cycle cost 24 to 31 s at the 4 ps step, about 830 points at 4.2 Newton iterations over 1074 transistors, and the run took 319 core-minutes in 84 minutes, so neither the 20 s cycle nor the 200 core-minute budget is met (pending list). The loop at ff_m40c, about 80 to 90 core-minutes at its 2 ps step, kept CI past its 120 minutes and runs outside sign-off as `make loop CORNER=ff_m40c`, its rows pending (note on CI's wall time).
 
 4 Findings of the corners landing's review
-===================================
+==========================================
+
+The landing that built the calibration logic, the model and the loop at four
+corners was reviewed by reading it, by a whole CI run of it on a clean clone and
+by short runs at tt_25c and the fast corners. The table lists its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - At tt_25c the N = 16 figures were taken in band 1, 1150 to 1300 codes above its top probe code (K = 5764), a band that band search never selects there; the range targets were not the logic's acceptance rule.
+     - Major
+     - One band rule, band search's own, read from the logic (model/band_rule.py); every bench that picks a band applies it to its own curve and fails where its band is not legal, a count within 1.5 of its threshold allowing both outcomes; the range targets restated as 2 counts over the thresholds.
+     - RTL under Icarus against the rule on synthetic curves (tests/test_rtl_band_search.py); the check in the dco, supply, model (with the logic's own band search in the cold starts) and loop benches; the tt_25c rows rerun in band 2 (datasheet, sections 4 and 5). The margin is under 2 counts at ss_125c (1.18 and 1.36) and ff_125c (0.87), on the pending list until the ceilings are placed from the rebuilt SSA.
    * - R28
      - The loop deck's rshunt of 1 GΩ on every node moved vg by 6 mV and the DCO by about 1 %.
      - Minor
