@@ -184,9 +184,9 @@ The table gives each finding, its fix and the test or run that now covers it.
      - The loop deck's rshunt of 1 GΩ on every node moved vg by 6 mV and the DCO by about 1 %.
      - Minor
      - No rshunt in the loop deck; the blocks carry their own DC paths.
-     - The loop bench prints vg and the SSA's slow node at the end of the held state (ssa_vg_v, ssa_slow_v), and ``loop.ssa_level_error`` gives their difference from the ssa bench's operating point, to be held within 0.5 mV once that bench gives it. At tt_25c vg read 0.33590 V without the option and 0.32978 V with it (note on the deck without rshunt). At ff_m40c the deck's operating point fails without the option, even with DC paths on the TDC's dynamic nodes (same note).
+     - The loop bench prints vg and the SSA's slow node at the end of the held state beside the same nodes at the operating point of the ssa bench's own deck, and the project row loop_ssa_levels holds their difference (``loop.ssa_level_error_mv``) within 0.5 mV. In signoff sim of daedaac the two differed by at most 0.029 mV at tt_25c, ss_125c and ff_125c, and in that of a44f4cf by 0.0064 mV at ss_m40c (closed-loop bench document, section 10). The divider's stack nodes carry their own DC paths, which the cold corners' operating point needed (note on the divider's DC paths).
    * - R29
      - CI could not hold the fifth loop corner, and its budget did not close.
      - Major
      - Each preset code is one ngspice run that the bench pauses, judges and releases from its settled pause, so the closed run continues from the held state; the loop bench at all five corners in sign-off, ff_m40c at the setting it needs.
-     - The loop CPU record (sections 5 to 8 of the closed-loop bench's document) and the note on the release in one run; the whole of ``.ci/run`` with five loop corners is still to be run.
+     - The loop CPU record (sections 5 to 11 of the closed-loop bench's document) and the note on the release in one run. The four corners that finished took 59.8 to 68.4 core-minutes each in signoff sim, over the about 60 that CI's 80 minutes leave, and ff_m40c did not finish; the whole of ``.ci/run`` with five loop corners is still to be run.

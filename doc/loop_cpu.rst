@@ -129,8 +129,13 @@ count of the seven TDC outputs just before the next reference edge, less 3.5.
      - Settled frequency of the released held state against 5 GHz
    * - ssa_vg_v, ssa_slow_v
      - vg and the SSA's slow node, averaged over the last two reference
-       periods of the released held state, for comparison with the ssa
-       bench's operating point within 0.5 mV (``loop.ssa_level_error``)
+       periods of the released held state
+   * - ssa_vg_bench_v, ssa_slow_bench_v
+     - The same nodes at the operating point of the ssa bench's own deck at
+       the corner, run by the loop bench
+   * - ssa_level_error_mv
+     - Larger of the two differences, held within 0.5 mV by the project row
+       loop_ssa_levels
    * - power_mw
      - Mean power of all four supplies over the 48 judged cycles: ring, DCR,
        shunt and SSA; buffers, divider and muxes; PFD and TDC; the interface
@@ -287,8 +292,8 @@ five corners, CI's 80 minutes on eight cores therefore need every loop corner
 under about 50 core-minutes on the machine that runs CI, and ff_m40c counts at
 its 2 ps cost until a whole run at the 4 ps step is shown there.
 
-7 Loop bench on the present deck
-================================
+7 Loop bench before the TDC and SSA rebuild
+===========================================
 
 The runs below are whole loop benches on one ngspice thread each, schematic,
 logic co-simulated, at most two at a time on the shared eight-core machine of
@@ -439,3 +444,172 @@ and 105 rejected time points against the 800 of the 4 ps step, and about 3900
 Newton iterations over all 1074 transistors. Loosening abstol or vntol tenfold
 saves under 3 % of the iterations, and a chgtol of 1e-16 C, which brings the
 femtofarad nodes into the truncation error, takes 3.7 times the points.
+
+10 Loop bench on the rebuilt TDC and SSA
+========================================
+
+The runs below are ``signoff sim signoff/kavrel.toml loop --corner C`` on the
+schematic, each from its own copy of the tree on one ngspice thread, with up
+to five of them and other work on the shared eight-core machine of section 5,
+with the one-minute load of each run beside it. The deck has 1240 transistors. tt_25c, ss_125c
+and ff_125c ran on commit daedaac. ss_m40c and ff_m40c ran on a44f4cf, which
+adds the divider's DC paths (see the note on the divider's DC paths), because
+on daedaac the operating point failed from every start at ss_m40c. The loop
+bench of daedaac did not yet run the ssa bench's operating-point deck, so the
+table's bench levels at tt_25c, ss_125c, ff_125c and ff_m40c come from that
+deck run alone at the corner on the same schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Figure
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+   * - Band, fit code
+     - 2, 3449
+     - 3, 3032
+     - 3, 5030
+     - 0, 2827
+     - 1, 3147
+   * - Fit CPU (min), TDC part
+     - 8.9, 5.7
+     - 6.1, 3.3
+     - 9.0, 5.5
+     - 8.1, 5.9 (at 2 ps, where the
+       4 ps TDC deck stopped)
+     - 8.4, 5.4
+   * - Held codes and errors (ppm)
+     - 3449 −3868, 3493 +201, 3491 +15
+     - 3032 −3723, 3066 −60
+     - 5030 −4204, 5102 −646, 5115 +4
+     - 2827 −1478, 2838 +60; at 2 ps
+       2838 −2038, 2853 +47
+     - 3147 −1558, 3165 +49
+   * - Held CPU (min), CPU a held cycle (s)
+     - 12.5, 52.6
+     - 10.3, 41.3
+     - 18.2, 48.2
+     - 13.3 for the two passes at 4 ps
+     - 7.7, 50.4
+   * - Deck setting
+     - 4 ps
+     - 4 ps
+     - 4 ps
+     - 4 ps with chgtol 5e-15 C after the
+       deck's own setting stopped at 0.16 ns;
+       2 ps after the closed run stopped at
+       70.2 ns
+     - 4 ps
+   * - Closed cycles, CPU a closed cycle (s)
+     - 58, 41.9
+     - 59, 39.7
+     - 57, 39.1
+     - 16 before the stop at about 61;
+       8 at 2 ps at 81
+     - 73, 43.0
+   * - Bench CPU (min), wall time (min)
+     - 62.9, 65.0
+     - 59.8, 60.0
+     - 64.3, 66.5
+     - at least 60 (parts printed), 68;
+       stopped unfinished
+     - 68.4, 70.5
+   * - Load
+     - 4.2 to 8.8
+     - 2.4 to 7.3
+     - 4.2 to 8.8
+     - 1.4 to 9.2
+     - 4.2 to 8.8
+   * - lock_cycles, tdc_hold_lsb
+     - 10, 0.35
+     - 11, 0.46
+     - 9, 0.27
+     - not reached
+     - 25, 0.29
+   * - code_agreement_lsb, start_error_ps
+     - 0.62, 19.88
+     - 0.54, 19.88
+     - 0.51, 19.92
+     - not reached
+     - 0.60, 19.91
+   * - model_error_pct, power_mw
+     - 7.06, 2.30
+     - 2.87, 1.54
+     - 8.87, 1.75
+     - not reached
+     - 3.34, 3.24
+   * - vg and slow node, deck (V)
+     - 0.33589, 0.16715
+     - 0.35970, 0.17895
+     - 0.31241, 0.15547
+     - 0.35138, 0.17478 (held record at
+       2 ps, code 2838, 15.2 ns)
+     - 0.30149, 0.15009
+   * - Same, ssa bench's operating point (V)
+     - 0.33588, 0.16715
+     - 0.35970, 0.17895
+     - 0.31243, 0.15548
+     - 0.35138, 0.17478
+     - 0.30150, 0.15009
+
+At every corner that finished, the loop met lock, hold and model agreement,
+and the TDC code and the edge error agreed within 0.62 LSB. The deck's SSA
+levels lay within 0.029 mV of the ssa bench's operating point, and within
+0.002 mV in the held record of the unfinished run at ff_m40c.
+
+11 Wall time of the loop corners
+================================
+
+CI's 80 minutes on eight cores leave each loop corner about 60 minutes on one
+thread at a load of 6, since the spec stage lasts as long as its longest job
+and the planted faults follow it. The four corners that ran at the 4 ps step
+took 59.8 to 68.4 core-minutes and 60.0 to 70.5 minutes of wall time. The
+table splits them by part, in CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Part
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_125c
+   * - Fit (DC estimate and TDC bisection)
+     - 8.9
+     - 6.1
+     - 9.0
+     - 8.4
+   * - Held passes
+     - 12.5 (three)
+     - 10.3 (two)
+     - 18.2 (three)
+     - 7.7 (two)
+   * - Closed run
+     - 40.5 (58 cycles)
+     - 39.1 (59 cycles)
+     - 37.1 (57 cycles)
+     - 52.4 (73 cycles)
+
+The closed run is 58 to 77 % of each corner. It already ends at the
+judgement's last edge, 48 cycles after lock, so its length follows the lock
+time (25 cycles at ff_125c). The held pass that is released is the first that
+settles within 200 ppm, so a pass skipped or shortened would change the preset
+code and with it every closed-loop figure. The TDC bisection (5.4 to 5.7
+minutes) sets the gains and the model's thresholds. No part could therefore be
+cut without moving a row's figure. The first pass lands 1478 to 4204 ppm below
+5 GHz at every corner, so a first guess corrected by that offset would save one
+pass of 4 to 7 minutes at tt_25c, ss_125c and ss_m40c, at the cost of new
+figures there.
+
+At ff_m40c the deck's own setting stopped at 0.16 ns in the first held pass,
+the closed run at chgtol 5e-15 C stopped at 70.2 ns, about 16 cycles after
+release, and the bench went on at 2 ps, where held passes at codes 2838
+(−2038 ppm) and 2853 (+47 ppm) took 11.1 minutes and the closed cycles 81 s
+each at a load near 9. The run was stopped unfinished after 68 minutes of wall
+time, 8 cycles into that closed run. That corner sets the spec stage, and
+CI's 80 minutes with five loop corners are not shown.

@@ -2,7 +2,7 @@
 
 ## 1 What was seen
 
-The loop bench on the deck with the symmetric TDC, its matched drivers and the rebuilt SSA (`signoff sim` of daedaac, schematic, no `rshunt`) lost its operating point at three corners. At tt_25c it failed from the lines of code 3449 and converged from those of 3448. At ss_m40c it failed from the lines of codes 3030 to 3034, and the bench stopped with no held pass. At ff_m40c the held deck (band 0, lines of code 2830) failed as well. Every failure ran through dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point, and ended with the time step too small.
+The loop bench on the deck with the symmetric TDC, its matched drivers and the rebuilt SSA (`signoff sim` of daedaac, schematic, no `rshunt`) lost its operating point at three corners. At tt_25c it failed from the lines of code 3449 and converged from those of 3448. At ss_m40c it failed from the lines of codes 3030 to 3034, and the bench stopped with no held pass. At ff_m40c the held deck that the bench built on an earlier fit (band 0, lines of code 2830) failed as well. Every failure ran through dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point, and ended with the time step too small.
 
 The held deck at ff_m40c was then run to its first 4 ps with one change at a time, one ngspice thread each. Removing a block means a fixed source on vg for the SSA, 1 kΩ to ground on the TDC's outputs, and 1 kΩ on div and outq with the divider's `.ic` terms dropped.
 
