@@ -83,6 +83,11 @@ DECK_OPTIONS = "abstol=1e-10 klu"
 # own; the tighter chgtol lets the step control see the charge of the lightly
 # loaded nodes (see the note on the held pass at ff_m40c).
 SETTINGS = ((MAX_STEP, None), (MAX_STEP, CHGTOL_FALLBACK), (MAX_STEP / 2, None))
+
+# At ff_m40c the 4 ps deck stopped in every recorded run, its own setting at
+# 0.16 ns and the tighter chgtol in the closed run, so the deck starts there
+# at 2 ps and sign-off does not pay for runs that stop.
+FIRST_SETTING = {"ff_m40c": SETTINGS[-1]}
 SUPPLIES     = {"osc": "vdd_osc", "clk": "vdd_clk", "tdc": "vdd_tdc", "if": "vdd_if"}
 
 # logic output fields as (name, lowest dout bit, width); code, lock, cal_fail,
@@ -787,7 +792,7 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
     if nominal or not have_block:
         return [(k - 3) * LSB_DEFAULT for k in range(7)], "nominal", None
     started = cpu_seconds()
-    settings = (SETTINGS[0], SETTINGS[-1])
+    settings = tuple(dict.fromkeys((first_setting(corner_name), SETTINGS[-1])))
     for k, setting in enumerate(settings):
         step = setting[0]
         extra = f"{DECK_OPTIONS} {options} {setting_options(setting)}".split()
@@ -800,6 +805,11 @@ def tdc_fit(corner_name, workdir, nominal=False, options=""):
             print(f"# TDC bench at {describe(setting)} failed ({error}); run again at {describe(settings[k + 1])}")
     print(f"# TDC fit took {(cpu_seconds() - started) / 60:.2f} CPU-minutes")
     return [t * 1e-12 for t in curve], f"bisected at {describe(setting)}", step
+
+
+def first_setting(corner_name):
+    """Integration setting a corner's deck starts at."""
+    return FIRST_SETTING.get(corner_name, SETTINGS[0])
 
 
 def setting_options(setting):
@@ -1154,7 +1164,7 @@ def main():
         # operating point failed at the lower code of a second pass.
         band, code = fit["band"], fit["code"]
         start_levels, start_code = None, None
-        setting = SETTINGS[0]
+        setting = first_setting(corner_name)
         initial = initial_conditions(behavioural, corner["vdd"], fit.get("vring"))
         ssa = "dco" not in behavioural
         passes, held_cpu = [], 0.0

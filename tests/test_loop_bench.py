@@ -975,3 +975,10 @@ def test_judged_end_refuses_a_garbled_count():
     time, ones, vref = closed_record([7] * 5 + [4] * 40)
     with pytest.raises(measure.MeasurementError):
         loop.judged_end(time, ones + 0.4, vref, 1e-9, 0.7)
+
+
+def test_first_setting_is_two_ps_at_ff_m40c_alone():
+    assert loop.first_setting("ff_m40c") == (loop.MAX_STEP / 2, None)
+    assert loop.first_setting("tt_25c") == loop.SETTINGS[0]
+    assert loop.first_setting("ss_m40c") == loop.SETTINGS[0]
+    assert loop.first_setting("ff_m40c")[0] == pytest.approx(2e-12)
