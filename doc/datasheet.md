@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Kavrel is an integer-N all-digital ring PLL on ASAP7 that multiplies a 312.5 MHz reference by N = 10 to 16, giving 3.125 to 5.0 GHz with eight phases 45 degrees apart, from a 0.70 V supply. The oscillator is a four-stage pseudo-differential ring fed from VDD through a PMOS digitally controlled resistor (DCR). An NMOS shunt array from the ring supply (VRING) to ground carries one unit beside every DCR column fin and is switched by the DCR's own row and column lines. Its gates are driven by a supply-sensing amplifier (SSA) that makes vg = V0 + 2·ΔVDD. A slow replica loop inside the SSA sets V0 so that each shunt unit's transconductance is half the supply transconductance of the DCR fin it follows, and supply ripple then leaves VRING still. The technique follows "Design of All-Digital Phase-Locked Loop with Supply Noise-Insensitive Ring Oscillator", sections 3.3.2 to 3.3.5.
+Kavrel is an integer-N all-digital ring PLL on ASAP7 that multiplies a 312.5 MHz reference by N = 10 to 16, giving 3.125 to 5.0 GHz with eight phases 45 degrees apart, from a 0.70 V supply. The oscillator is a four-stage pseudo-differential ring fed from VDD through a PMOS digitally controlled resistor (DCR). An NMOS shunt array from the ring supply (VRING) to ground carries one unit beside every DCR column fin and is switched by the DCR's own row and column lines. Its gates are driven by a supply-sensing amplifier (SSA), an OTA with a resistor divider and a source follower, that makes vg = V0 + 2·ΔVDD over the ripple band (1 kHz to 10 MHz). A slow replica loop inside the SSA sets V0 so that each shunt unit's transconductance is half the supply transconductance of the DCR fin it follows, and supply ripple then leaves VRING still. Below the ripple band the replica loop takes the supply term out again, so slow supply change is left to the loop, which follows it with its code (section 4). The technique follows "Design of All-Digital Phase-Locked Loop with Supply Noise-Insensitive Ring Oscillator", sections 3.3.2 to 3.3.5.
 
 A bang-bang PFD and a seven-pair Vernier TDC compare the reference with the divided clock. The logic, clocked by the reference, filters the TDC code with a PI filter and splits the result into a coarse count (row and column thermometers) and a fine part, which a second-order delta-sigma modulator dithers over a bank of 15 fine cells, so a locked loop toggles fine lines only. The DCO's conductance index is K = 8·(32·row + column) + fine. At start-up the logic searches the band by counting outq (the divided clock ÷16), finds the code by count, closes the loop at half the design gains, normalises the loop gain in closed loop and only then can assert lock. A preset start, as the transistor benches use, loads band, code, integrator and gains and closes the loop at once.
 
@@ -15,13 +15,13 @@ The table lists the analog blocks, each one hand-written SPICE subcircuit, with 
 | Ring DCO with band switch | spice/ring.sp | 52 | doc/blocks/dco.md |
 | DCR | spice/dcr.sp | 77 | doc/blocks/dco.md |
 | Shunt array | spice/shunt.sp | 191 | doc/blocks/shunt.md |
-| SSA with replica bias | spice/ssa.sp | 29 | doc/blocks/ssa.md |
-| PFD and Vernier TDC | spice/pfd_tdc.sp | 234 | doc/blocks/tdc.md |
-| TSPC divider | spice/divider.sp | 133 | doc/blocks/divider.md |
+| SSA with replica bias | spice/ssa.sp | 69 | doc/blocks/ssa.md |
+| PFD and Vernier TDC | spice/pfd_tdc.sp | 356 | doc/blocks/tdc.md |
+| TSPC divider | spice/divider.sp | 135 | doc/blocks/divider.md |
 | AC-coupled buffer | spice/acbuf.sp | 4 | doc/blocks/acbuf.md |
 | Phase mux | spice/phase_mux.sp | 52 | doc/blocks/phase_mux.md |
 
-spice/kavrel_top.sp joins them with 77 INVx1 and 15 BUFx2 kit cells, ten acbufs (one for the divider clock, two after the muxes, seven as dummies so that every phase carries the same load) and two muxes, 1074 transistors in all. The DCR's switches use gate lengths of 220 nm and 2.1 µm and the shunt's units 80 nm, outside the kit's fixed 20 nm, so their figures are extrapolations of the kit's models. The logic is described in doc/logic.rst.
+spice/kavrel_top.sp joins them with 77 INVx1 and 14 BUFx2 kit cells, a reference input stage that copies the divider's output stage (6 transistors), ten acbufs (one for the divider clock, two after the muxes, seven as dummies so that every phase carries the same load) and two muxes, 1240 transistors in all. The DCR's switches use gate lengths of 220 nm and 2.1 µm and the shunt's units 80 nm, outside the kit's fixed 20 nm, so their figures are extrapolations of the kit's models. The logic is described in doc/logic.rst.
 
 ## 3 Loop
 

@@ -18,7 +18,7 @@ The table lists the ports in subcircuit order.
 
 | Port | Direction | Description |
 |---|---|---|
-| ref | input | Reference clock, 312.5 MHz, from the kit BUFx2 in the top level |
+| ref | input | Reference clock, 312.5 MHz, from the top's input stage, a copy of the divider's output stage with the same load |
 | div | input | Divided clock from the divider's out, rising edge compared |
 | early | output | 1 when the divided edge came before the reference edge |
 | tdc0 to tdc6 | output | Thermometer code, tdc[k] = 1 when t_div − t_ref exceeds threshold k + 1 |
