@@ -19,3 +19,9 @@ With the loop at four corners, `.ci/run` on a fresh clone of 483383d took 84 min
 ## 4 All five corners again
 
 Sign-off runs the loop bench at every corner again, with `--corners` out of its command and a time-out of 150 minutes. The bench now continues each closed run from its held state (see the note on the release in one run), which took the loop at tt_25c from 89.7 to 57.7 core-minutes on a machine where the landed deck took 48.6 s a closed cycle. At ff_m40c a local run with `rshunt` kept took 91.4 core-minutes at 4 ps with a chgtol of 5e-15 C, so that corner still sets the spec stage, and CI's 80 minutes on eight cores are not shown on that machine (closed-loop bench document, section 7).
+
+## 5 Four corners once more
+
+On the rebuilt TDC and SSA the loop took 60 to 68 core-minutes at tt_25c, ss_m40c, ss_125c and ff_125c (closed-loop bench document, section 10). At ff_m40c the 4 ps deck stopped at 0.16 ns and the deck at a chgtol of 5e-15 C stopped in its closed run at 70 ns, so the bench now starts that corner at 2 ps, where a closed cycle cost 81 s at a load near 9.
+
+A `.ci/run` of bc75aee on a fresh clone, with the loop at five corners, was stopped 16 minutes in. Its spec stage started the five dco jobs and three supply jobs first, and the loop jobs only as those ended, 11 to 13 minutes after the stage began, although the loop bench is listed first. With the ff_m40c loop at about 95 minutes on one thread, that run would have taken about 120 minutes (4 for build and tests, 12 before the loop starts, 95 for the loop and about 8 for the faults), which leaves no room for a slower machine. Sign-off therefore runs the loop at four corners again, with ff_m40c refused by `--corners` and run as `make loop CORNER=ff_m40c`. CI's 80 minutes with five loop corners stay unmet. They need the ff_m40c deck to run whole at 4 ps, or a closed cycle near 40 s at 2 ps.
