@@ -379,12 +379,42 @@ def supply_deck(corner, text, codes, vrings, span=SUPPLY_SPAN, grid=SUPPLY_GRID)
 
     probes = " ".join(f"i(vamm{copy})" for copy in range(len(codes)))
     lines += [".control", "set wr_vecnames"]
+    # Each sweep starts at the corner's supply and runs outwards, because a
+    # sweep from 0.8·VDD found no operating point at tt_25c with the SSA's
+    # trim integrator in the deck.
     for level, vring in enumerate(vrings):
         lines += [f"alter vring dc = {vring:.6f}",
-                  f"dc vsup {vdd * (1 - steps * grid):.6f} {vdd * (1 + steps * grid):.6f} {vdd * grid:.7f}",
-                  f"wrdata supply_{level}.txt {probes}", "destroy all"]
+                  f"dc vsup {vdd:.6f} {vdd * (1 - steps * grid):.6f} {-vdd * grid:.7f}",
+                  f"wrdata supply_{level}_down.txt {probes}", "destroy all",
+                  f"dc vsup {vdd:.6f} {vdd * (1 + steps * grid):.6f} {vdd * grid:.7f}",
+                  f"wrdata supply_{level}_up.txt {probes}", "destroy all"]
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def sweep_outwards(workdir, level):
+    """One level's two sweeps from the corner's supply, joined in rising supply."""
+    workdir = Path(workdir)
+    falling = workdir / f"supply_{level}_down.txt"
+    if not falling.is_file():
+        raise EstimateError(f"no sweep file {falling}")
+
+    # the falling sweep's rows reversed, so that its supply rises as read
+    lines = [line for line in falling.read_text().splitlines() if line.strip()]
+    header = lines[:1] if lines and not lines[0].split()[0][:1].isdigit() else []
+    rising = workdir / f"supply_{level}_down_rising.txt"
+    rising.write_text("\n".join(header + lines[len(header):][::-1]) + "\n")
+
+    down_sweep, down = measure.read_wrdata(rising)
+    up_sweep, up = measure.read_wrdata(workdir / f"supply_{level}_up.txt")
+    down_sweep, up_sweep = np.asarray(down_sweep, float), np.asarray(up_sweep, float)
+    if set(down) != set(up):
+        raise EstimateError(f"supply_{level}: the two sweeps hold different vectors")
+    if abs(down_sweep[-1] - up_sweep[0]) > 1e-9:
+        raise EstimateError(f"supply_{level}: the sweeps do not start from one supply")
+    sweep = np.concatenate([down_sweep, up_sweep[1:]])
+    waves = {name: np.concatenate([np.asarray(down[name], float), np.asarray(up[name], float)[1:]]) for name in up}
+    return sweep, waves
 
 
 def supply_currents(corner, workdir, text, codes, vrings):
@@ -396,7 +426,7 @@ def supply_currents(corner, workdir, text, codes, vrings):
     vdd = spice.corner(corner)["vdd"]
     deltas, tables = None, []
     for level in range(len(vrings)):
-        sweep, waves = measure.read_wrdata(Path(workdir) / f"supply_{level}.txt")
+        sweep, waves = sweep_outwards(Path(workdir), level)
         names = {name.lower(): name for name in waves}
         table = {}
         for copy, code in enumerate(codes):

@@ -383,7 +383,9 @@ def test_supply_deck_holds_vring_and_sweeps_the_supply():
     deck = estimate.supply_deck("tt_25c", SUPPLY_NETLIST, [132, 5764], [0.45, 0.48])
     assert "Vring  vring  0  0.450000" in deck
     assert deck.count("alter vring dc") == 2 and "alter vring dc = 0.480000" in deck
-    assert re.search(r"^dc vsup 0\.560000 0\.840000 0\.0035000$", deck, re.M)
+    assert deck.count("dc vsup 0.700000 0.560000 -0.0035000") == 2
+    assert deck.count("dc vsup 0.700000 0.840000 0.0035000") == 2
+    assert deck.index("supply_0_down.txt") < deck.index("supply_0_up.txt") < deck.index("alter vring dc = 0.480000")
     assert deck.count("Xdcr") == 2 and deck.count("Xssa") == 2 and deck.count("Vamm") == 2
     # code 132 turns on 16 column lines and 4 fine lines, their inverters driven from the swept supply
     assert len(re.findall(r"^Xd0_col_n\d+ 0 vdd vdd ", deck, re.M)) == 16
@@ -398,12 +400,14 @@ def test_supply_currents_read_every_level(monkeypatch, tmp_path):
     def run(deck, workdir, name="deck", expect_end=True):
         workdir = Path(workdir)
         workdir.mkdir(parents=True, exist_ok=True)
+        middle = DELTAS.size // 2
         for level in range(2):
-            rows = ["v-sweep i(vamm0) v-sweep i(vamm1)"]
-            for delta in DELTAS:
-                vdd = 0.7 * (1 + delta)
-                rows.append(f"{vdd:.6e} {1e-3 * (1 + level) + delta:.6e} {vdd:.6e} {2e-3 + delta:.6e}")
-            (workdir / f"supply_{level}.txt").write_text("\n".join(rows) + "\n")
+            for side, deltas in (("down", DELTAS[middle::-1]), ("up", DELTAS[middle:])):
+                rows = ["v-sweep i(vamm0) v-sweep i(vamm1)"]
+                for delta in deltas:
+                    vdd = 0.7 * (1 + delta)
+                    rows.append(f"{vdd:.6e} {1e-3 * (1 + level) + delta:.6e} {vdd:.6e} {2e-3 + delta:.6e}")
+                (workdir / f"supply_{level}_{side}.txt").write_text("\n".join(rows) + "\n")
         return "run_done\n"
 
     monkeypatch.setattr(spice, "run", run)
@@ -419,9 +423,27 @@ def test_supply_currents_refuse_a_missing_code(monkeypatch, tmp_path):
     def run(deck, workdir, name="deck", expect_end=True):
         workdir = Path(workdir)
         workdir.mkdir(parents=True, exist_ok=True)
-        (workdir / "supply_0.txt").write_text("v-sweep i(vamm0)\n0.7 1e-3\n0.71 2e-3\n")
+        (workdir / "supply_0_down.txt").write_text("v-sweep i(vamm0)\n0.7 1e-3\n0.69 0.5e-3\n")
+        (workdir / "supply_0_up.txt").write_text("v-sweep i(vamm0)\n0.7 1e-3\n0.71 2e-3\n")
         return "run_done\n"
 
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(estimate.EstimateError):
         estimate.supply_currents("tt_25c", tmp_path, SUPPLY_NETLIST, [132, 5764], [0.45])
+
+
+def test_sweeps_outwards_join_in_rising_supply_and_refuse_a_wrong_start(tmp_path):
+    (tmp_path / "supply_0_down.txt").write_text("v-sweep i(vamm0)\n0.70 1.0\n0.69 0.5\n0.68 0.2\n")
+    (tmp_path / "supply_0_up.txt").write_text("v-sweep i(vamm0)\n0.70 1.0\n0.71 2.0\n")
+    sweep, waves = estimate.sweep_outwards(tmp_path, 0)
+    assert list(sweep) == pytest.approx([0.68, 0.69, 0.70, 0.71])
+    assert list(next(iter(waves.values()))) == pytest.approx([0.2, 0.5, 1.0, 2.0])
+    (tmp_path / "supply_0_up.txt").write_text("v-sweep i(vamm0)\n0.71 2.0\n0.72 3.0\n")
+    with pytest.raises(estimate.EstimateError):
+        estimate.sweep_outwards(tmp_path, 0)
+    (tmp_path / "supply_0_up.txt").write_text("v-sweep i(vamm0)\n0.70 1.0\n0.69 3.0\n")
+    with pytest.raises(Exception):
+        estimate.sweep_outwards(tmp_path, 0)
+    (tmp_path / "supply_0_up.txt").unlink()
+    with pytest.raises(Exception):
+        estimate.sweep_outwards(tmp_path, 0)
