@@ -194,18 +194,33 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
      - Severity
      - Fix
      - Covered by
+   * - R24
+     - The supply row read the ripple band only. Below about 1 kHz the shunt cancelled nothing, and nothing stated or checked it; the SSA had no source follower.
+     - Major
+     - The SSA rebuilt from an OTA, a resistor divider (gain 1 + Rf/Rg) and a source follower, with V0 trimmed by the replica loop through an integrator on its slow node. The supply row's figure is the DCO's sensitivity with the SSA's slow node held and its fast nodes settled; the supply bench prints the static figure beside it, and the model bench gives the slow supply change that the calibrated loop follows.
+     - Rows ssa_gain_error (within 2.2 % of 2 from 1 kHz to 10 MHz, worst −2.18 % at ff_125c) and supply_sensitivity (0.091 %/% at ff_m40c, 0.029 %/% at tt_25c in band 2) with the static figure printed (1.78 to 2.66 %/%, against 1.67 to 2.48 %/% with the shunt off), and the model's slow-supply figures (at ss_125c a slow supply rise of 5.8 % and fall of 4.7 % followed, at ff_125c 5.6 % and 2.2 %, the other corners in the model bench's runs of b4d7b8b), all in the sign-off run of the ``.ci/run`` of e743d3c. The replica match row ssa_match_error misses ±5 % at three corners after three recorded attempts (−7.2 % at ff_125c, +7.0 % at ss_125c, −6.8 % at ff_m40c; note on the SSA match over corners).
+   * - R25
+     - After power-up the SSA held vg high for about 1 ms, and calibration failed for good inside that time.
+     - Major
+     - The SSA starts with its slow node held at 0.17·VDD and a fast trim pair for the first 0.8 to 2.1 µs after enable. The sequencer holds enable low 32 cycles, then waits 1024 reference cycles (3.28 µs), checks that band 0's count is steady, retries once through START and then raises cal_fail with its own step code; loss of lock re-enters calibration through the same wait.
+     - Row ssa_settle (settling time over the logic's wait, 0.03 to 1.67 µs against the 3.28 µs wait, a ratio of at most 0.51 at ss_m40c) from the ssa bench's start from a supply ramp at every corner; logic-bench cases for the SSA ready late, never ready and loss of lock while the SSA is disturbed (37 cases, 0 failures, sign-off run of the ``.ci/run`` of e743d3c).
+   * - R26
+     - The TDC's centre was the small difference of unlike delays, and the loop's fit measured it with another driver.
+     - Major
+     - pfd_tdc rebuilt with identical input latches, lines running both ways from a centre pair of two identical paths, every stage one-fin l=20n inverters with the step set by gate load, a symmetric NOR arbiter per pair and static retiming flops (356 transistors). The reference enters through a copy of the divider's output stage. The tdc bench bisects the three central thresholds to 0.05 ps at the deck's step with the deck's drivers, and the loop and model benches take their thresholds from it.
+     - Rows tdc_centre (−0.032 to +0.081 LSB), tdc_lsb (2.36 to 3.80 ps) and tdc_central_bins (missed at three corners, +13.3 % at tt_25c, −11.7 % at ss_m40c and −11.6 % at ff_125c at the 4 ps step, after three recorded attempts), and the loop's lock, hold and model_agreement at four corners (lock in 9 to 38 cycles, hold 0.25 to 0.46 LSB, code agreement 0.50 to 0.60 LSB, model agreement 2.9 to 8.0 %; ff_m40c by ``make loop`` only), all in the sign-off run of the ``.ci/run`` of e743d3c.
    * - R27
      - At tt_25c the N = 16 figures were taken in band 1, 1150 to 1300 codes above its top probe code (K = 5764), a band that band search never selects there; the range targets were not the logic's acceptance rule.
      - Major
      - One band rule, band search's own, read from the logic (model/band_rule.py); every bench that picks a band applies it to its own curve and fails where its band is not legal, a count within 1.5 of its threshold allowing both outcomes; the range targets restated as 2 counts over the thresholds.
-     - RTL under Icarus against the rule on synthetic curves (tests/test_rtl_band_search.py); the check in the dco, supply, model (with the logic's own band search in the cold starts) and loop benches; the tt_25c rows rerun in band 2 (datasheet, sections 4 and 5). The margin is under 2 counts at ss_125c (1.18 and 1.36) and ff_125c (0.87), on the pending list until the ceilings are placed from the rebuilt SSA.
+     - RTL under Icarus against the rule on synthetic curves (tests/test_rtl_band_search.py); the check in the dco, supply, model (with the logic's own band search in the cold starts) and loop benches; the tt_25c rows rerun in band 2 (datasheet, sections 4 and 5). With the rebuilt SSA band 3's top code moved to K = 7404, which clears 68 by 2.72 counts at ss_125c, N = 16. Two floor counts stay under 2 counts of margin (1.35 at ss_125c, N = 12, and 0.75 at ff_125c, N = 10), because a lower floor put band 3's floor at ff_m40c under 5 GHz and its drift over 100 ppm; they are on the pending list with three recorded attempts.
    * - R28
      - The loop deck's rshunt of 1 GΩ on every node moved vg by 6 mV and the DCO by about 1 %.
      - Minor
-     - No rshunt in the loop deck; the blocks carry their own DC paths.
-     - The loop bench prints vg and the SSA's slow node at the end of the held state beside the same nodes at the operating point of the ssa bench's own deck, and the project row loop_ssa_levels holds their difference (``loop.ssa_level_error_mv``) within 0.5 mV. In signoff sim of daedaac the two differed by at most 0.029 mV at tt_25c, ss_125c and ff_125c, and in that of a44f4cf by 0.0064 mV at ss_m40c (closed-loop bench document, section 10). The divider's stack nodes carry their own DC paths, which the cold corners' operating point needed (note on the divider's DC paths).
+     - No rshunt in the loop deck. The TDC carries 1 GΩ on its floating stack nodes and the divider 1 GΩ from each TSPC stack node to its own rail, with which the operating point converges at every corner (note on the divider's DC paths).
+     - Project row loop_ssa_levels: the deck's vg and SSA slow node against the ssa bench's operating point at the corner, 0.004 to 0.027 mV at four corners in the ``.ci/run`` of e743d3c, against 0.5 mV.
    * - R29
      - CI could not hold the fifth loop corner, and its budget did not close.
      - Major
-     - Each preset code is one ngspice run that the bench pauses, judges and releases from its settled pause, so the closed run continues from the held state; the loop bench at all five corners in sign-off, ff_m40c at the setting it needs.
-     - The loop CPU record (sections 5 to 11 of the closed-loop bench's document) and the note on the release in one run. The four corners that finished took 59.8 to 68.4 core-minutes each in signoff sim, over the about 60 that CI's 80 minutes leave, and ff_m40c did not finish; the whole of ``.ci/run`` with five loop corners is still to be run.
+     - Each preset code is one ngspice run that the bench pauses, judges and releases from its settled pause, so the closed run continues from the held state; the TDC thresholds come from bisection; the replica-length fault is aimed at the ssa bench's match row, where it cannot be shown caught while that row is missed without it (pending list). The ff_m40c deck runs at 2 ps, where every 4 ps run stopped.
+     - Not met. the ``.ci/run`` of e743d3c took 103 minutes on eight cores with the loop at four corners (loop CPU record, section 12). Sign-off starts the loop jobs 12 to 16 minutes into its spec stage, after the dco and supply jobs, and ff_m40c at 2 ps takes about 95 minutes on one thread, so with five loop corners CI would take about 120 minutes; ff_m40c runs as ``make loop CORNER=ff_m40c`` and its rows stay pending (note on CI's wall time).

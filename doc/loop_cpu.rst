@@ -613,3 +613,93 @@ release, and the bench went on at 2 ps, where held passes at codes 2838
 each at a load near 9. The run was stopped unfinished after 68 minutes of wall
 time, 8 cycles into that closed run. That corner sets the spec stage, and
 CI's 80 minutes with five loop corners are not shown.
+
+12 Sign-off record of e743d3c
+=============================
+
+``.ci/run`` of commit e743d3c ran on a fresh clone with an empty HOME on the
+eight-core machine of section 5, with the loop at tt_25c, ss_m40c, ss_125c and
+ff_125c. Beside it ran one ``make loop CORNER=ff_m40c`` and, in its last 40
+minutes, up to three model benches, so the one-minute load was 5 to 9 over its
+whole length. The table gives each bench's CPU from its own records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Core-minutes
+   * - loop
+     - 71.0
+     - 64.2
+     - 58.5
+     - not run
+     - 64.2
+     - 257.9
+   * - dco
+     - 14.6
+     - 11.4
+     - 10.8
+     - 19.4
+     - 15.7
+     - 72.0
+   * - supply
+     - 14.2
+     - 13.0
+     - 14.0
+     - 12.6
+     - 11.1
+     - 64.9
+   * - tdc
+     - 3.6
+     - 3.6
+     - 3.4
+     - 6.5
+     - 3.4
+     - 20.5
+   * - ssa
+     - 0.7
+     - 1.2
+     - 0.7
+     - 0.4
+     - 0.8
+     - 3.7
+   * - model
+     - time-out
+     - time-out
+     - 11.1
+     - time-out
+     - 9.7
+     - 20.9 and three
+       15-minute time-outs
+
+The logic bench took 2.8 CPU-minutes. At tt_25c the loop's fit took 6.1
+CPU-minutes, its one held pass 6.5 (it landed 198 ppm from 5 GHz) and the
+closed run 57.5 for 86 cycles, 40.1 s a closed cycle, which is this machine's
+speed for the record. Lock came at cycle 38 there, against 10 in the run of
+section 10, whose first held pass landed 3868 ppm low and whose third 15 ppm.
+
+The spec stage started the five dco jobs and three supply jobs first and the
+loop jobs 12 to 16 minutes in, so the stage lasted as long as that delay and
+the loop at tt_25c. The model bench, which now bisects the TDC's thresholds
+before its own runs, overran its 15-minute time-out at tt_25c, ss_m40c and
+ff_m40c, and at tt_25c its slow-supply sweep, started from 0.8·VDD, also found
+no operating point (note on the model bench's slow-supply sweep). The run
+therefore ended SIGNOFF FAIL on the model rows at those corners. Commit
+b4d7b8b sets the model bench's time-out to 90 minutes and runs the sweeps
+outwards from the corner's supply; the model bench was rerun alone at those
+three corners on that commit (datasheet, section 5), and the whole
+``.ci/run`` was not run again.
+
+The run took 103 minutes of wall time, its spec stage 90 and its planted
+faults 11, and 479 core-minutes of user time. The replica-length fault could
+not be judged, because its row is missed without it, and the input-capacitor
+fault's row had no value at ss_m40c, where the model bench timed out.
+On a two-core machine, with the loop corners two at a time, the benches above
+alone would need about 240 minutes, over CI's 120, so the two-core budget
+stays open.

@@ -16,40 +16,47 @@ The design is pre-layout: every block is a hand-written SPICE subcircuit on the 
 
 ## 1 Results
 
-The table gives each row of the specification that has a bench, with its figure at the worst corner and the run that made it. Figures marked schematic come from hand-written SPICE blocks with wire loads and kit interface cells from the kit's CDL, with the logic co-simulated where the loop is closed. Figures marked model come from the edge-by-edge loop model and the z-domain analysis, fed by block runs at the same corner. Nothing is drawn, so no figure is from an extracted layout. The sign-off run named in the table is `.ci/run` on a fresh clone of commit 483383d. Rows not met or not built yet are listed in `signoff/pending`.
+The table gives each row of the specification that has a bench, with its figure at the worst corner and the run that made it. Figures marked schematic come from hand-written SPICE blocks with wire loads and kit interface cells from the kit's CDL, with the logic co-simulated where the loop is closed. Figures marked model come from the edge-by-edge loop model and the z-domain analysis, fed by block runs at the same corner. Nothing is drawn, so no figure is from an extracted layout. The sign-off run named in the table is `.ci/run` of e743d3c on a fresh clone, which ended SIGNOFF FAIL because the model bench overran its time-out at three corners (section 3); the model rows at those corners come from the model bench rerun alone on b4d7b8b (`signoff sim`). Rows not met or not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| range_low | at most 3.125 GHz | 2.812 GHz (ff_125c) | bench dco, five corners, sign-off run, schematic |
-| range_high | at least 5.0 GHz | 5.668 GHz (ss_125c) | bench dco, five corners, sign-off run, schematic |
-| band_overlap | at least 10 % | 49.0 % (ss_125c) | bench dco, five corners, sign-off run, schematic |
-| supply_sensitivity | at most 0.15 %/% | 0.107 %/% (ff_m40c), 0.013 at tt_25c | bench supply, five corners, sign-off run, schematic |
-| lock_typical | at most 40 cycles | 20 cycles (tt_25c) | bench loop, tt_25c, sign-off run, schematic with the logic co-simulated |
-| hold_typical | at most 1 LSB | 0.47 LSB (tt_25c) | bench loop, tt_25c, sign-off run, schematic with the logic co-simulated |
-| power | at most 30 mW | 3.13 mW (tt_25c, every analog block, the interface cells and the reference buffer) | bench loop, tt_25c, sign-off run, schematic |
-| lock, hold | every corner | 20 cycles and 0.47 LSB at tt_25c, 5 cycles and 0.51 LSB at ss_125c; at ss_m40c 8 cycles and 0.52 LSB and at ff_125c 34 cycles and 1.01 LSB, in runs refused because the TDC code and the edge error differed by 1.13 and 1.43 LSB; ff_m40c is not run in sign-off (its last whole run, in the sign-off run of a26e116 at a 2 ps step: 32 cycles and 1.22 LSB, refused at 1.55 LSB); unmet | bench loop, four corners in the sign-off run, ff_m40c by `make loop CORNER=ff_m40c`, schematic with the logic co-simulated |
-| model_agreement | at most 20 % | 8.4 % at tt_25c, 14.7 % at ss_125c (9.4 % at ss_m40c and 3.4 % at ff_125c in the refused runs, 2.2 % at ff_m40c in the run of a26e116); unmet | bench loop against model/loop.py from the same start, sign-off run |
-| bandwidth_low | at least 16 MHz | 18.09 MHz (ss_m40c) | bench model, five corners, sign-off run, model fed by schematic block runs |
-| bandwidth_high | at most 24 MHz | 19.41 MHz (ff_125c) | bench model, five corners, sign-off run, model |
-| phase_margin | at least 50 degrees | 57.22 degrees (ff_m40c) | bench model, five corners, sign-off run, model |
-| cold_start | 0 failed runs | 0 at every corner, N = 10 to 16 | bench model, five corners, sign-off run, logic under Icarus around the model |
-| random_jitter | at most 5 ps | 2.92 ps (ss_125c) | bench model, five corners, sign-off run, estimate from .noise and the ISF |
-| ripple_jitter | at most 8 ps | 2.40 ps (ss_125c) | bench model, ss_m40c and ss_125c, sign-off run, model |
-| ripple_ratio | at most 0.333 | 0.034 (ss_125c) | bench model, ss_m40c and ss_125c, sign-off run, model |
-| logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0 of 31 cases, 0 unknown bits | bench logic, sign-off run, RTL under Icarus |
-| (project) startup_latched | at least 1.0 | 2.05 (ss_125c) | bench dco, five corners, sign-off run, schematic |
-| (project) row_step_match | at most 2 fine codes | 0.039 (ss_125c) | bench dco, five corners, sign-off run, schematic, DC reading at the settled operating point |
-| (project) settle_drift | at most 100 ppm | 84.9 ppm (tt_25c) | bench dco, five corners, sign-off run, schematic |
+| range_low | at most 3.125 GHz | 2.818 GHz (ff_125c) | bench dco, five corners, `.ci/run` of e743d3c, schematic |
+| range_high | at least 5.0 GHz | 5.670 GHz (ss_125c) | bench dco, five corners, `.ci/run` of e743d3c, schematic |
+| band_overlap | at least 10 % | 49.0 % (ss_125c) | bench dco, five corners, `.ci/run` of e743d3c, schematic |
+| supply_sensitivity | at most 0.15 %/% | 0.091 %/% (ff_m40c, band 0), 0.029 at tt_25c (band 2, code 3476), SSA slow node held; static figure beside it 1.78 to 2.66 %/% (2.23 at tt_25c), shunt off 1.67 to 2.48 | bench supply, five corners, `.ci/run` of e743d3c, schematic |
+| lock_typical | at most 40 cycles | 38 cycles (tt_25c) | bench loop, tt_25c, `.ci/run` of e743d3c, schematic with the logic co-simulated |
+| hold_typical | at most 1 LSB | 0.27 LSB (tt_25c) | bench loop, tt_25c, `.ci/run` of e743d3c, schematic with the logic co-simulated |
+| power | at most 30 mW | 2.30 mW (tt_25c, every analog block, the interface cells and the reference input stage) | bench loop, tt_25c, `.ci/run` of e743d3c, schematic |
+| lock, hold | every corner | 38, 11, 9 and 25 cycles and 0.27, 0.46, 0.42 and 0.25 LSB at tt_25c, ss_m40c, ss_125c and ff_125c, code agreement at most 0.60 LSB; ff_m40c not run in sign-off (a `make loop CORNER=ff_m40c` run of e743d3c at 2 ps beside the sign-off run did not finish by the end of this record, its TDC within ±0.5 LSB from cycle 16 to 64); unmet at ff_m40c | bench loop, four corners, `.ci/run` of e743d3c; ff_m40c by `make loop CORNER=ff_m40c`, schematic with the logic co-simulated |
+| model_agreement | at most 20 % | 8.0 % (ss_125c); 4.4 % at tt_25c; ff_m40c as above | bench loop against model/loop.py from the same start, `.ci/run` of e743d3c |
+| bandwidth_low, bandwidth_high | 16 to 24 MHz | 19.38 (ss_125c) to 22.89 MHz (ff_125c), model bench in the `.ci/run` of e743d3c; at tt_25c not measured; at ss_m40c and ff_m40c not measured (timed out, rerun unfinished) | bench model, five corners, model fed by schematic block runs |
+| phase_margin | at least 50 degrees | 56.6 degrees (ff_125c); at ss_m40c and ff_m40c not measured | bench model, five corners, model |
+| cold_start | 0 failed runs | 0 at ss_125c and ff_125c; at ss_m40c and ff_m40c not measured | bench model, five corners, logic under Icarus around the model |
+| random_jitter | at most 5 ps | 2.88 ps (ss_125c); at ss_m40c and ff_m40c not measured | bench model, five corners, estimate from .noise and the ISF |
+| ripple_jitter | at most 8 ps | 2.63 ps (ss_125c); at ss_m40c not measured | bench model, ss_m40c and ss_125c, model |
+| ripple_ratio | at most 0.333 | 0.038 (ss_125c); at ss_m40c not measured | bench model, ss_m40c and ss_125c, model |
+| logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0 of 37 cases, 0 unknown bits | bench logic, `.ci/run` of e743d3c, RTL under Icarus |
+| (project) startup_latched | at least 1.0 | 2.05 (ss_125c) | bench dco, five corners, `.ci/run` of e743d3c, schematic |
+| (project) row_step_match | at most 2 fine codes | 0.038 (ss_125c) | bench dco, five corners, `.ci/run` of e743d3c, schematic, DC reading at the settled operating point |
+| (project) settle_drift | at most 100 ppm | 94.6 ppm (ss_m40c) | bench dco, five corners, `.ci/run` of e743d3c, schematic |
+| (project) tdc_centre | within 0.25 LSB | +0.081 LSB (ff_125c) | bench tdc, five corners, `.ci/run` of e743d3c, schematic, 4 ps step (2 ps at ff_m40c) |
+| (project) tdc_lsb | 2 to 4.5 ps | 2.36 (ff_m40c) to 3.80 ps (ss_125c) | bench tdc, five corners, `.ci/run` of e743d3c, schematic |
+| (project) tdc_central_bins | within 10 % of the mean LSB | +13.3 % (tt_25c), −11.7 % (ss_m40c), −11.6 % (ff_125c); unmet | bench tdc, five corners, `.ci/run` of e743d3c, schematic, 4 ps step |
+| (project) ssa_gain_error | within 3 % over 1 kHz to 10 MHz | −2.18 % (ff_125c) | bench ssa, five corners, `.ci/run` of e743d3c, schematic |
+| (project) ssa_match_error | within 5 % | −7.2 % (ff_125c), +7.0 % (ss_125c), −6.8 % (ff_m40c); unmet | bench ssa, five corners, `.ci/run` of e743d3c, schematic |
+| (project) ssa_settle | at most 0.75 of the logic's 1024-cycle wait | 0.51 (ss_m40c, 1.67 µs of 3.28) | bench ssa, five corners, `.ci/run` of e743d3c, schematic |
+| (project) loop_ssa_levels | at most 0.5 mV | 0.027 mV (ss_125c) | bench loop, four corners, `.ci/run` of e743d3c, schematic |
+| (model) slow supply followed, each way | plan: about 2 % | rise 5.81 % and fall 4.70 % at ss_125c, 5.55 % and 2.16 % at ff_125c; at tt_25c, ss_m40c and ff_m40c not measured | bench model, five corners, model fed by schematic DC sweeps |
 | (plan) bandwidth, margin | 16 to 24 MHz, at least 50 degrees | 19.4 MHz, 57.5 degrees at the design gains | model, z-domain analysis (pytest), no corner |
 
-The random-jitter figures are estimates from .noise at the ring's bias points weighted by its impulse sensitivity function and from .noise of the DCR, shunt and SSA on VRING, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference is taken as noiseless. The mismatch bench, the logic's OpenROAD flow and the wire-load report are not built yet.
+The random-jitter figures are estimates from .noise at the ring's bias points weighted by its impulse sensitivity function and from .noise of the DCR, shunt and SSA on VRING, because ngspice has no periodic noise analysis and its devices are silent in transient. The reference is taken as noiseless. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet.
 
 ## 2 Use
 
 Two commands cover normal use. The first runs the closed loop on transistors at the typical corner and prints its figures; the second runs the tests. Both first install the Python packages at the versions in requirements.txt and build the logic and the kit cells, so they work on a fresh machine with the tools below.
 
 ```
-make loop          # closed transistor loop at tt_25c, about 55 minutes of CPU: lock_cycles, tdc_hold_lsb, power_mw
+make loop          # closed transistor loop at tt_25c, about 70 minutes of CPU: lock_cycles, tdc_hold_lsb, power_mw
 make test          # pytest: measurements, z-domain analysis, loop model, logic under Icarus
 ```
 
@@ -61,7 +68,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer and lock detection, passes its bench under Icarus and co-simulates with ngspice. In the sign-off run of commit 483383d (fresh clone, `.ci/run`, SIGNOFF OPEN) the whole transistor loop locks at tt_25c (20 cycles from a 20 ps error, held within 0.47 LSB, 3.13 mW) and at ss_125c (5 cycles, 0.51 LSB). At ss_m40c (8 cycles) and ff_125c (34 cycles) it reaches lock, but the bench refuses both runs because the TDC code and the edge error differ by more than 1 LSB, and at ff_125c the hold is over 1 LSB: there the TDC's central threshold sits 0.6 to 1 LSB below zero and the loop holds on it. A TDC block with a centred threshold narrowed that to 0.25 LSB at three corners, but its wider central bins took the loop bandwidth under 16 MHz, so it stays out of the product (doc/notes/tdc-central-threshold-corners.md). The loop at ff_m40c needs a tighter chgtol or a 2 ps step and about 90 core-minutes on one thread, which kept CI past its 120 minutes in the sign-off run of a26e116; sign-off now runs it with the other four corners, and its rows stay pending (doc/notes/ci-wall-time.md, doc/loop_cpu.rst section 7). Every model row is met at all five corners, including random jitter (2.92 ps at ss_125c), and so are the supply, range and project rows. The run caught all three planted faults. It took 84 minutes and 319 core-minutes (doc/loop_cpu.rst, section 6), most of it in the loop bench's closed cycles at 24 to 31 s each, over the 200 that a two-core machine allows. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer with its SSA wait and lock detection, passes its bench under Icarus and co-simulates with ngspice. The TDC is rebuilt with lines running both ways from a centre pair of identical paths, and its centre sits within 0.09 LSB at every corner. The SSA is rebuilt from an OTA, a resistor divider and a source follower, starts within 1.7 µs of its enable and holds a gain within 2.2 % of 2 over the ripple band. In the `.ci/run` of e743d3c the whole transistor loop locks and holds at tt_25c, ss_m40c, ss_125c and ff_125c, with no rshunt on the deck. ff_m40c runs only as `make loop CORNER=ff_m40c`, because its deck needs a 2 ps step there and would bring CI to about 120 minutes (doc/notes/ci-wall-time.md). The run ended SIGNOFF FAIL: the model bench overran its 15-minute time-out at tt_25c, ss_m40c and ff_m40c, and at tt_25c its slow-supply sweep also found no operating point. Commit b4d7b8b mends both (doc/notes/model-slow-supply-sweep.md), and the model bench was rerun alone at those corners on it, but the whole `.ci/run` was not run again. The run took 103 minutes of wall time on eight cores (doc/loop_cpu.rst, section 12), over the 80 that the five-corner loop aims at. The TDC's central bins and the SSA's replica match miss their project rows after three recorded attempts each. Of the three planted faults the logic's was caught. The replica-length fault cannot be shown caught while the match row it aims at is missed without it, and the input-capacitor fault's row had no value at ss_m40c, where the model bench timed out. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 

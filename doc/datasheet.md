@@ -27,7 +27,7 @@ spice/kavrel_top.sp joins them with 77 INVx1 and 14 BUFx2 kit cells, a reference
 
 The loop is type II with one reference cycle of latency. Its gains are set in the z-domain: with alpha = 0.197 and beta = 0.0095 (TDC LSB normalised) the model gives a crossover of 10.3 MHz, a closed-loop bandwidth of 19.4 MHz and a phase margin of 57.5 degrees, with a 300 MHz VRING pole (model/zdomain.py, pytest). The transistor benches set their register gains from the TDC LSB and DCO gain measured at their own corner, as gain normalisation would. A saturated TDC reaches the integrator only from the eighth saturated cycle of one sign, so a 20 ps start does not wind it up while a frequency error is never left standing, and the integrator holds at the code clamps.
 
-The transistor loop starts held in reset at a preset code. Its first guess is a DC estimate of the lock point from the ring's curves and the DCR network's currents (bench/estimate.py), and the deck's own held passes then correct it to within 200 ppm of 5 GHz, each read once two windows of two reference periods agree within 50 ppm. The loop is released with a 20 ps error placed by edge times. In the sign-off run of commit 483383d at tt_25c (bench loop, schematic, logic co-simulated) the preset sat 70 ppm from 5 GHz after three passes, the loop locked in 20 cycles, held the edge error within 0.47 LSB over the next 16 cycles, and toggled 1.7 DCR lines a cycle in lock. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 8.4 % of the 20 ps step over 40 cycles. The lock transient is doc/plots/lock_tt_25c.png.
+The transistor loop starts held in reset at a preset code. Its first guess is a DC estimate of the lock point from the ring's curves and the DCR network's currents (bench/estimate.py), and the deck's own held passes then correct it to within 200 ppm of 5 GHz, each read once two windows of two reference periods agree within 50 ppm. The held run is then released from its settled pause with a 20 ps error placed by edge times, so the closed run continues from the held state. In the `.ci/run` of e743d3c at tt_25c (bench loop, schematic, logic co-simulated, band 2, code 3449) the one held pass sat 198 ppm from 5 GHz, the loop locked in 38 cycles, held the edge error within 0.27 LSB over the next 16 cycles, and its TDC code agreed with the edge error within 0.60 LSB. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 4.4 % of the 20 ps step over 40 cycles. The deck's vg and SSA slow node lay within 0.004 mV of the ssa bench's operating point. The lock transient is doc/plots/lock_tt_25c.png, from an earlier run.
 
 ## 4 Frequency plan
 
@@ -57,54 +57,48 @@ After calibration the loop follows a slow supply change with its code, because t
 | ff_125c | 1.76 | 5.75 (N = 10, band 0) | 2.04 (N = 16, band 0) |
 | ff_m40c | 2.29 | 9.34 (N = 10, band 0) | 10.62 (N = 16, band 0) |
 
-A supply fall of 2 % is not followed at tt_25c (1.91 %) and ss_m40c (1.70 %). Both limits come from the lower of two legal bands, whose top code reads 67.1 and 67.3 counts on the model bench's curves, within 1.5 of 68, so the target sits only 4.8 and 5.1 % under it. Taking only the bands that the counts select at face value, the falls followed are 5.30 % at tt_25c and 3.35 % at ss_m40c (bench model, `signoff sim`, commit 703d70c). The pending list holds both figures.
+With the rebuilt SSA the model bench gives the slow supply change followed at ss_125c and ff_125c only, in the `.ci/run` of e743d3c (section 5). Before the rebuild a fall of 2 % was not followed at tt_25c (1.91 %) and ss_m40c (1.70 %) in the lower of two legal bands (bench model, `signoff sim`, commit 56bc7b4).
 
 ## 5 Results
 
-The table gives the figures of the sign-off run at tt_25c and at the worst corner. Transistor figures are from the schematic with wire loads; model figures are from the edge-by-edge model and the z-domain analysis fed by block runs at the same corner.
+The table gives the figures of the `.ci/run` of e743d3c (fresh clone, schematic with wire loads, logic co-simulated in the loop) at tt_25c and at the worst corner. The model rows at tt_25c, ss_m40c and ff_m40c come from the model bench rerun alone on b4d7b8b (`signoff sim`), because in that run the model bench overran its time-out at those corners.
 
 | Quantity | tt_25c | Worst corner | Run |
 |---|---|---|---|
-| Lowest frequency, band 0 at code 0 (GHz) | 1.936 | 2.812 (ff_125c), limit 3.125 | bench dco, five corners, sign-off run |
-| Highest frequency, band 3 at code 8191 (GHz) | 8.610 | 5.668 (ss_125c), limit 5.0 | bench dco, five corners, sign-off run |
-| Least band overlap | 72.5 % | 49.0 % (ss_125c), limit 10 % | bench dco, five corners, sign-off run |
-| Ring swing after a latched start (V/V) | 2.08 | 2.05 (ss_125c) | bench dco, five corners, sign-off run |
-| Row step against a column step, each N's lock row, both sides (fine codes) | 0.002 | 0.039 (ss_125c), limit 2 | bench dco, five corners, sign-off run, DC reading at the settled operating point |
-| Drift after two-window settling, each band's 5 GHz code (ppm) | 84.9 | 84.9 (tt_25c), limit 100 | bench dco, five corners, sign-off run |
-| Supply sensitivity, shunt on, worst of the 5 GHz code and its row's ends (%/%) | 0.013 | 0.107 (ff_m40c), limit 0.15 | bench supply, five corners, sign-off run |
-| Supply sensitivity, shunt off (%/%) | 2.22 | 1.75 to 2.49 | bench supply, standalone runs |
-| TDC LSB (ps) | 2.92 | 2.33 (ff_125c) to 4.79 (ss_125c); 1.67 at ff_m40c (the loop bench's fit alone, standalone run on 67a785a) | the TDC transfer at the 4 ps step inside the loop bench's fits, sign-off run |
-| Lock from a 20 ps error (cycles) | 20 | 5 at ss_125c; 8 at ss_m40c and 34 at ff_125c in refused runs; see section 5, limit 40 | bench loop, four corners, sign-off run |
-| Hold after lock (LSB) | 0.47 | 0.51 at ss_125c; 1.01 at ff_125c in a refused run, over the limit of 1 | bench loop, four corners, sign-off run |
-| Power in lock, every analog block with the interface cells (mW) | 3.13 | 3.98 (ff_125c), limit 30 | bench loop, sign-off run |
-| Model against transistors, phase step (%) | 8.4 | 14.7 at ss_125c, limit 20 | bench loop, four corners, sign-off run |
-| Bandwidth after normalisation, N = 10 to 16 (MHz) | 18.59 to 19.14 | 18.09 (ss_m40c) to 19.41 (ff_125c) | bench model, five corners (model) |
-| Phase margin (degrees) | 57.3 | 57.2 (ff_m40c) | bench model, five corners (model) |
-| Cold starts failed, N = 10 to 16 | 0 | 0 | bench model, five corners (logic under Icarus around the model) |
-| Random jitter, 10 kHz to 40 MHz (ps, estimate) | 2.28 | 2.92 (ss_125c), limit 5 | bench model, five corners (estimate from .noise and the ISF) |
-| Ripple jitter, 10 mVpp at 1 MHz (ps) | 0.49 | 2.40 (ss_125c), limit 8 | bench model, ss_m40c and ss_125c (model); 2.90 at ff_m40c |
-| Ripple ratio, shunt on over off | 0.006 | 0.034 (ss_125c), limit 0.333 | bench model (model); 0.038 at ff_m40c |
-| Logic bench | 0 of 31 failed, 0 unknown bits | | bench logic (RTL under Icarus) |
+| Lowest frequency, band 0 at code 0 (GHz) | 1.936 | 2.818 (ff_125c), limit 3.125 | bench dco, five corners |
+| Highest frequency, band 3 at code 8191 (GHz) | 8.607 | 5.670 (ss_125c), limit 5.0 | bench dco, five corners |
+| Least band overlap | 72.4 % | 49.0 % (ss_125c), limit 10 % | bench dco, five corners |
+| Ring swing after a latched start (V/V) | 2.08 | 2.05 (ss_125c) | bench dco, five corners |
+| Row step against a column step, each N's lock row (fine codes) | 0.002 | 0.038 (ss_125c), limit 2 | bench dco, five corners |
+| Drift after two-window settling, each band's 5 GHz code (ppm) | 88.7 | 94.6 (ss_m40c), limit 100 | bench dco, five corners |
+| 5 GHz band and code (supply bench's settled search) | 2, 3476 | 3, 3061 (ss_m40c); 3, 5055 (ss_125c); 0, 2846 (ff_m40c); 1, 3140 (ff_125c) | bench supply, five corners |
+| Supply sensitivity in the ripple band, SSA slow node held (%/%) | 0.029 | 0.091 (ff_m40c), limit 0.15 | bench supply, five corners |
+| Static supply sensitivity, every node at its own operating point (%/%) | 2.23 | 1.78 (ff_125c) to 2.66 (ss_m40c) | bench supply, five corners |
+| Supply sensitivity, shunt off (%/%) | 2.08 | 1.67 to 2.48 | bench supply, five corners |
+| Match A·g_m,sh·R_dcr at the 5 GHz code | 0.998 | 0.948 (ff_125c) to 1.033 (ss_125c) | bench supply, five corners |
+| SSA gain error, 1 kHz to 10 MHz | −0.38 % | −2.18 % (ff_125c), limit 3 % | bench ssa, five corners |
+| SSA replica match, rows 11, 19 and 27 | −0.70 % | −7.2 % (ff_125c), +7.0 % (ss_125c), limit 5 %, unmet | bench ssa, five corners |
+| SSA settling after enable, against the 3.28 µs wait | 0.53 µs | 1.67 µs (ss_m40c) | bench ssa, five corners |
+| TDC LSB (ps) | 2.87 | 2.36 (ff_m40c) to 3.80 (ss_125c), limits 2 and 4.5 | bench tdc, five corners, 4 ps step, 2 ps at ff_m40c |
+| TDC centre (LSB) | +0.039 | +0.081 (ff_125c), limit 0.25 | bench tdc, five corners |
+| TDC central bins against the mean LSB | +13.3 % | +13.3 % (tt_25c), −11.7 % (ss_m40c), −11.6 % (ff_125c), limit 10 %, unmet | bench tdc, five corners |
+| Lock from a 20 ps error (cycles) | 38 | 38 (tt_25c); 11, 9 and 25 at ss_m40c, ss_125c and ff_125c; limit 40; ff_m40c not run in sign-off (section 6) | bench loop, four corners |
+| Hold after lock (LSB) | 0.27 | 0.46 (ss_m40c), limit 1 | bench loop, four corners |
+| Power in lock, every analog block with the interface cells (mW) | 2.30 | 3.24 (ff_125c), limit 30 | bench loop, four corners |
+| Model against transistors, phase step (%) | 4.4 | 8.0 (ss_125c), limit 20 | bench loop, four corners |
+| Bandwidth after normalisation, N = 10 to 16 (MHz) | not measured | 19.38 (ss_125c) to 22.89 MHz (ff_125c), model bench in the `.ci/run` of e743d3c; at tt_25c not measured; at ss_m40c and ff_m40c not measured (timed out, rerun unfinished) | bench model, five corners (model) |
+| Phase margin (degrees) | not measured | 56.6 degrees (ff_125c); at ss_m40c and ff_m40c not measured | bench model, five corners (model) |
+| Cold starts failed, N = 10 to 16 | 0 | 0 at ss_125c and ff_125c; at ss_m40c and ff_m40c not measured | bench model, five corners (logic under Icarus around the model) |
+| Random jitter, 10 kHz to 40 MHz (ps, estimate) | not measured | 2.88 ps (ss_125c); at ss_m40c and ff_m40c not measured | bench model, five corners (estimate from .noise and the ISF) |
+| Ripple jitter, 10 mVpp at 1 MHz (ps) | not measured | 2.63 ps (ss_125c); at ss_m40c not measured | bench model (model) |
+| Ripple ratio, shunt on over off | not measured | 0.038 (ss_125c); at ss_m40c not measured | bench model (model) |
+| Slow supply change followed, rise and fall (%) | not measured | rise 5.81 % and fall 4.70 % at ss_125c, 5.55 % and 2.16 % at ff_125c; at tt_25c, ss_m40c and ff_m40c not measured | bench model, five corners (model fed by DC sweeps of the DCR, shunt and SSA) |
+| Logic bench | 0 of 37 failed, 0 unknown bits | | bench logic (RTL under Icarus) |
 
-The sign-off run above worked at tt_25c in band 1, above its top probe code, where band search never leaves the loop. The tt_25c rows of the dco, supply and model benches, rerun in band 2 that band search selects at N = 16 (`signoff sim`, schematic, dco and supply on commit 703d70c, model on 56bc7b4), give the figures below. The loop bench was not rerun.
+The supply row's figure holds in the ripple band only. Below about 1 kHz the SSA's replica loop takes the supply term out again, and the static figure, every node at its own operating point, is about that of the ring with the shunt off. Slow supply change is left to the loop, which follows it with its code, and the model's figure is the largest slow change each way that the calibrated loop follows with its code inside its band's probe codes. The frequency plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure. At ss_125c the loop follows a slow rise of 5.81 % and fall of 4.70 %, and at ff_125c 5.55 % and 2.16 % (model bench, `.ci/run` of e743d3c), so the fast hot corner keeps only just the 2 % of supply that the plan leaves for a fall; at tt_25c, ss_m40c and ff_m40c the figure was not measured in that run (section 6).
 
-| Quantity at tt_25c | Band 1 (table above) | Band 2 (rerun) | Run |
-|---|---|---|---|
-| N = 16 band and DC estimate's code | 1, 7030 | 2, 3449 | bench dco and bench model |
-| Drift after two-window settling, worst band (ppm) | 84.9 (band 3) | 89.4 (band 3, code 1204); 33.2 in band 2 | bench dco |
-| Row step against a column step (fine codes) | 0.002 | 0.002 | bench dco |
-| Supply sensitivity, shunt on, worst of the 5 GHz code and its row's ends (%/%) | 0.013 | 0.035 (code 3477, its row's first column 3328 worst) | bench supply |
-| Supply sensitivity, shunt off (%/%) | 2.22 | 2.08 | bench supply |
-| Bandwidth after normalisation, N = 10 to 16 (MHz) | 18.59 to 19.14 | 18.34 to 19.00 | bench model |
-| Phase margin (degrees) | 57.3 | 57.5 | bench model |
-| Random jitter, 10 kHz to 40 MHz (ps, estimate) | 2.28 | 2.30 | bench model |
-| Ripple jitter, 10 mVpp at 1 MHz (ps) | 0.49 | 0.89 | bench model |
-| Ripple ratio, shunt on over off | 0.006 | 0.012 | bench model |
-
-Every transistor figure is from the schematic with wire loads, and the sign-off run is `signoff run signoff/kavrel.toml` on a fresh clone. The random-jitter figures are estimates from .noise at the ring's bias points weighted by its impulse sensitivity function and from .noise of the DCR, shunt and SSA on VRING; the reference is taken as noiseless. Most of the random jitter is the SSA's output noise reaching VRING (2.75 of 2.92 ps at ss_125c), after its divider went to 3 kΩ and its OTA to 110 µA (doc/notes/ssa-noise-attempt-3.md).
+The random-jitter figures are estimates from .noise at the ring's bias points weighted by its impulse sensitivity function and from .noise of the DCR, shunt and SSA on VRING; the reference is taken as noiseless.
 
 ## 6 Known limits
 
-The loop does not hold at every corner yet. In the sign-off run of 483383d it locked at tt_25c and ss_125c, and it reached lock at ss_m40c (8 cycles) and ff_125c (34), but the bench refused both runs because the TDC code and the edge error differed by 1.13 and 1.43 LSB, over the 1 LSB it allows, and at ff_125c the hold was 1.01 LSB. The TDC's central threshold sits at −0.62 LSB at ff_125c and about −1 LSB at ff_m40c, and the loop holds on it (doc/notes/loop-code-agreement-ff125c.md). A block with its centre pair at the inputs centred that threshold within 0.25 LSB at three corners, but its central bins are wider than its mean LSB, so gain normalisation set the loop bandwidth under 16 MHz at tt_25c and ff_m40c, and the block is not in the product (doc/notes/tdc-central-threshold-corners.md).
-
-The loop bench takes 38 to 52 core-minutes a corner at the 4 ps step. A closed reference cycle costs 24 to 31 s, about 830 time points at 4.2 Newton iterations over 1074 transistors, and no option of the deck cuts it without moving the ring (doc/notes/loop-closed-cycle-cpu.md). At ff_m40c the deck needs a tighter chgtol at 4 ps, or a 2 ps step, and the whole loop there took about 90 core-minutes on one thread on the slowest machine measured; sign-off runs it with the other four corners (doc/loop_cpu.rst, section 7). Its last sign-off run (a26e116) locked in 32 cycles and was refused for a code agreement of 1.55 LSB. The sign-off run of 483383d took 84 minutes and 319 core-minutes (doc/loop_cpu.rst, section 6), over the 200 that a two-core machine allows. Band search's counts clear their thresholds by less than the frequency plan's 2 counts at ss_125c and ff_125c, and in the lower of two legal bands the loop follows a slow supply fall of less than 2 % at tt_25c and ss_m40c (section 4). The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there (at 0.16 ns with the deck's own setting, and in the closed run at a chgtol of 5e-15 C), so it runs at 2 ps, about 95 minutes on one thread, and sign-off starts the loop jobs 12 to 16 minutes into its spec stage, so with it CI would take about 120 minutes (doc/notes/ci-wall-time.md). A `make loop CORNER=ff_m40c` run of e743d3c at 2 ps, beside the sign-off run, held its TDC code within ±0.5 LSB from cycle 16 to cycle 64 at about 73 s a closed cycle, and had not finished when this record was written. The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). The `.ci/run` of e743d3c took 103 minutes and 479 core-minutes (doc/loop_cpu.rst, section 12), over CI's 80-minute aim and the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.

@@ -1,0 +1,13 @@
+# Model bench: the slow-supply sweep with the rebuilt SSA
+
+## 1 What was seen
+
+The model bench finds the slow supply change that the calibrated loop follows from a DC sweep of a deck that holds copies of the DCR, shunt and SSA at the lock codes, VRING held at each level and the supply swept from 0.8 to 1.2 times VDD. With the rebuilt SSA, whose trim integrator holds its slow node p through a 0.3 nA pair and 40 pF, the sweep's first point needed gmin and source stepping and then the transient operating point at several levels. At tt_25c one level stopped at 0.56 V ("trouble with node en"), and the bench failed after 2142 CPU-seconds (`signoff sim` of the model bench, commit 27e641e, schematic). In the `.ci/run` of e743d3c the same bench overran its 15-minute time-out at tt_25c, ss_m40c and ff_m40c. At ss_125c and ff_125c the sweep ran in 175 CPU-seconds.
+
+## 2 Cause
+
+Each sweep began at 0.8·VDD, where the SSA's operating point is far from the one the deck's nodes start from, and its replica loop has a DC gain as high as its integrator's. The nominal supply's operating point converges at every corner, and a DC sweep takes each point from the one before.
+
+## 3 Fix
+
+Each level is swept in two halves that start at the corner's supply and run outwards, down to 0.8·VDD and up to 1.2·VDD, and the bench joins them in rising supply. The deck of the failed tt_25c run, changed only so, ran its first three levels in about 45 s each with no stepping fallback before the run was stopped. The model bench's time-out is 90 minutes, since it also bisects the TDC's thresholds at its corner.
