@@ -407,8 +407,15 @@ def measure_corner(corner, workdir, figures, cpu, settled=False):
     figures["g_ring_ms"] = local["g_ring"] * 1e3
     cpu["dco"] = cpu_seconds() - started
 
+    # A sweep that stops is printed and judged by its own row, so that the
+    # loop rows of this bench are still read.
     started = cpu_seconds()
-    slow_supply(corner, workdir, text, local["legal_points"], local, figures)
+    try:
+        slow_supply(corner, workdir, text, local["legal_points"], local, figures)
+        figures["slow_supply_failed"] = 0
+    except (spice.SimulationError, estimate.EstimateError, ModelBenchError, measure.MeasurementError) as error:
+        print(f"# slow-supply sweep failed: {error}")
+        figures["slow_supply_failed"] = 1
     cpu["slow_supply"] = cpu_seconds() - started
 
     # The settled reading of the whole DCO deck checks the code that the

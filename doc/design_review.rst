@@ -208,7 +208,7 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
      - The TDC's centre was the small difference of unlike delays, and the loop's fit measured it with another driver.
      - Major
      - pfd_tdc rebuilt with identical input latches, lines running both ways from a centre pair of two identical paths, every stage one-fin l=20n inverters with the step set by gate load, a symmetric NOR arbiter per pair and static retiming flops (356 transistors). The reference enters through a copy of the divider's output stage. The tdc bench bisects the three central thresholds to 0.05 ps at the deck's step with the deck's drivers, and the loop and model benches take their thresholds from it.
-     - Rows tdc_centre (−0.032 to +0.081 LSB), tdc_lsb (2.36 to 3.80 ps) and tdc_central_bins (missed at three corners, +13.3 % at tt_25c, −11.7 % at ss_m40c and −11.6 % at ff_125c at the 4 ps step, after three recorded attempts), and the loop's lock, hold and model_agreement at four corners (lock in 9 to 38 cycles, hold 0.25 to 0.46 LSB, code agreement 0.50 to 0.60 LSB, model agreement 2.9 to 8.0 %; ff_m40c by ``make loop`` only), all in the sign-off run of the ``.ci/run`` of e743d3c.
+     - Rows tdc_centre (−0.032 to +0.081 LSB), tdc_lsb (2.36 to 3.80 ps) and tdc_central_bins (missed at three corners, +13.3 % at tt_25c, −11.7 % at ss_m40c and −11.6 % at ff_125c at the 4 ps step, after three recorded attempts), and the loop's lock, hold and model_agreement at four corners (lock in 9 to 38 cycles, hold 0.25 to 0.46 LSB, code agreement 0.50 to 0.60 LSB, model agreement 2.9 to 8.0 %; ff_m40c by ``make loop`` only, where it locked in 26 cycles and held 0.33 LSB at 2 ps), all in the sign-off run of the ``.ci/run`` of e743d3c.
    * - R27
      - At tt_25c the N = 16 figures were taken in band 1, 1150 to 1300 codes above its top probe code (K = 5764), a band that band search never selects there; the range targets were not the logic's acceptance rule.
      - Major

@@ -678,7 +678,11 @@ whole length. The table gives each bench's CPU from its own records.
      - 20.9 and three
        15-minute time-outs
 
-The logic bench took 2.8 CPU-minutes. At tt_25c the loop's fit took 6.1
+The logic bench took 2.8 CPU-minutes. The ``make loop CORNER=ff_m40c`` run of
+e743d3c beside it, at a 2 ps step, took 120.9 CPU-minutes in 128 minutes of
+wall time: fit 10.5, two held passes 12.6 and the closed run 96.0, 77.8 s a
+closed cycle. It locked in 26 cycles, held 0.33 LSB and agreed with the model
+within 0.76 %. At tt_25c the loop's fit took 6.1
 CPU-minutes, its one held pass 6.5 (it landed 198 ppm from 5 GHz) and the
 closed run 57.5 for 86 cycles, 40.1 s a closed cycle, which is this machine's
 speed for the record. Lock came at cycle 38 there, against 10 in the run of

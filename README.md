@@ -27,7 +27,7 @@ The table gives each row of the specification that has a bench, with its figure 
 | lock_typical | at most 40 cycles | 38 cycles (tt_25c) | bench loop, tt_25c, `.ci/run` of e743d3c, schematic with the logic co-simulated |
 | hold_typical | at most 1 LSB | 0.27 LSB (tt_25c) | bench loop, tt_25c, `.ci/run` of e743d3c, schematic with the logic co-simulated |
 | power | at most 30 mW | 2.30 mW (tt_25c, every analog block, the interface cells and the reference input stage) | bench loop, tt_25c, `.ci/run` of e743d3c, schematic |
-| lock, hold | every corner | 38, 11, 9 and 25 cycles and 0.27, 0.46, 0.42 and 0.25 LSB at tt_25c, ss_m40c, ss_125c and ff_125c, code agreement at most 0.60 LSB; ff_m40c not run in sign-off (a `make loop CORNER=ff_m40c` run of e743d3c at 2 ps beside the sign-off run did not finish by the end of this record, its TDC within ±0.5 LSB from cycle 16 to 64); unmet at ff_m40c | bench loop, four corners, `.ci/run` of e743d3c; ff_m40c by `make loop CORNER=ff_m40c`, schematic with the logic co-simulated |
+| lock, hold | every corner | 38, 11, 9 and 25 cycles and 0.27, 0.46, 0.42 and 0.25 LSB at tt_25c, ss_m40c, ss_125c and ff_125c, code agreement at most 0.60 LSB; ff_m40c not run in sign-off (a `make loop CORNER=ff_m40c` run of e743d3c at 2 ps beside the sign-off run locked in 26 cycles and held 0.33 LSB, code agreement 0.58 LSB, model agreement 0.76 %, 120.9 core-minutes); unmet at ff_m40c | bench loop, four corners, `.ci/run` of e743d3c; ff_m40c by `make loop CORNER=ff_m40c`, schematic with the logic co-simulated |
 | model_agreement | at most 20 % | 8.0 % (ss_125c); 4.4 % at tt_25c; ff_m40c as above | bench loop against model/loop.py from the same start, `.ci/run` of e743d3c |
 | bandwidth_low, bandwidth_high | 16 to 24 MHz | 19.38 (ss_125c) to 22.89 MHz (ff_125c), model bench in the `.ci/run` of e743d3c; at tt_25c not measured; at ss_m40c and ff_m40c not measured (timed out, rerun unfinished) | bench model, five corners, model fed by schematic block runs |
 | phase_margin | at least 50 degrees | 56.6 degrees (ff_125c); at ss_m40c and ff_m40c not measured | bench model, five corners, model |

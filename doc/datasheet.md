@@ -82,7 +82,7 @@ The table gives the figures of the `.ci/run` of e743d3c (fresh clone, schematic 
 | TDC LSB (ps) | 2.87 | 2.36 (ff_m40c) to 3.80 (ss_125c), limits 2 and 4.5 | bench tdc, five corners, 4 ps step, 2 ps at ff_m40c |
 | TDC centre (LSB) | +0.039 | +0.081 (ff_125c), limit 0.25 | bench tdc, five corners |
 | TDC central bins against the mean LSB | +13.3 % | +13.3 % (tt_25c), −11.7 % (ss_m40c), −11.6 % (ff_125c), limit 10 %, unmet | bench tdc, five corners |
-| Lock from a 20 ps error (cycles) | 38 | 38 (tt_25c); 11, 9 and 25 at ss_m40c, ss_125c and ff_125c; limit 40; ff_m40c not run in sign-off (section 6) | bench loop, four corners |
+| Lock from a 20 ps error (cycles) | 38 | 38 (tt_25c); 11, 9 and 25 at ss_m40c, ss_125c and ff_125c; limit 40; 26 at ff_m40c by `make loop` (section 6) | bench loop, four corners |
 | Hold after lock (LSB) | 0.27 | 0.46 (ss_m40c), limit 1 | bench loop, four corners |
 | Power in lock, every analog block with the interface cells (mW) | 2.30 | 3.24 (ff_125c), limit 30 | bench loop, four corners |
 | Model against transistors, phase step (%) | 4.4 | 8.0 (ss_125c), limit 20 | bench loop, four corners |
@@ -101,4 +101,4 @@ The random-jitter figures are estimates from .noise at the ring's bias points we
 
 ## 6 Known limits
 
-The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there (at 0.16 ns with the deck's own setting, and in the closed run at a chgtol of 5e-15 C), so it runs at 2 ps, about 95 minutes on one thread, and sign-off starts the loop jobs 12 to 16 minutes into its spec stage, so with it CI would take about 120 minutes (doc/notes/ci-wall-time.md). A `make loop CORNER=ff_m40c` run of e743d3c at 2 ps, beside the sign-off run, held its TDC code within ±0.5 LSB from cycle 16 to cycle 64 at about 73 s a closed cycle, and had not finished when this record was written. The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). The `.ci/run` of e743d3c took 103 minutes and 479 core-minutes (doc/loop_cpu.rst, section 12), over CI's 80-minute aim and the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there (at 0.16 ns with the deck's own setting, and in the closed run at a chgtol of 5e-15 C), so it runs at 2 ps, about 95 minutes on one thread, and sign-off starts the loop jobs 12 to 16 minutes into its spec stage, so with it CI would take about 120 minutes (doc/notes/ci-wall-time.md). A `make loop CORNER=ff_m40c` run of e743d3c at 2 ps, beside the sign-off run, locked in 26 cycles, held 0.33 LSB, agreed with the model within 0.76 % and took 120.9 core-minutes in 128 minutes of wall time (77.8 s a closed cycle, load 5 to 9). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). The `.ci/run` of e743d3c took 103 minutes and 479 core-minutes (doc/loop_cpu.rst, section 12), over CI's 80-minute aim and the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
