@@ -694,10 +694,11 @@ the loop at tt_25c. The model bench, which now bisects the TDC's thresholds
 before its own runs, overran its 15-minute time-out at tt_25c, ss_m40c and
 ff_m40c, and at tt_25c its slow-supply sweep, started from 0.8·VDD, also found
 no operating point (note on the model bench's slow-supply sweep). The run
-therefore ended SIGNOFF FAIL on the model rows at those corners. Commit
-b4d7b8b sets the model bench's time-out to 90 minutes and runs the sweeps
-outwards from the corner's supply; the model bench was rerun alone at those
-three corners on that commit (datasheet, section 5), and the whole
+therefore ended SIGNOFF FAIL on the model rows at those corners. Commits 27e641e and
+b4d7b8b set the model bench's time-out to 90 minutes and run the sweeps
+outwards from the corner's supply. Rerun alone on b4d7b8b, the model bench
+still stopped at tt_25c and had not ended at ss_m40c and ff_m40c, so the bench
+now prints a stopped sweep and judges it by its own row. The whole
 ``.ci/run`` was not run again.
 
 The run took 103 minutes of wall time, its spec stage 90 and its planted

@@ -16,7 +16,7 @@ The design is pre-layout: every block is a hand-written SPICE subcircuit on the 
 
 ## 1 Results
 
-The table gives each row of the specification that has a bench, with its figure at the worst corner and the run that made it. Figures marked schematic come from hand-written SPICE blocks with wire loads and kit interface cells from the kit's CDL, with the logic co-simulated where the loop is closed. Figures marked model come from the edge-by-edge loop model and the z-domain analysis, fed by block runs at the same corner. Nothing is drawn, so no figure is from an extracted layout. The sign-off run named in the table is `.ci/run` of e743d3c on a fresh clone, which ended SIGNOFF FAIL because the model bench overran its time-out at three corners (section 3); the model rows at those corners come from the model bench rerun alone on b4d7b8b (`signoff sim`). Rows not met or not built yet are listed in `signoff/pending`.
+The table gives each row of the specification that has a bench, with its figure at the worst corner and the run that made it. Figures marked schematic come from hand-written SPICE blocks with wire loads and kit interface cells from the kit's CDL, with the logic co-simulated where the loop is closed. Figures marked model come from the edge-by-edge loop model and the z-domain analysis, fed by block runs at the same corner. Nothing is drawn, so no figure is from an extracted layout. The sign-off run named in the table is `.ci/run` of e743d3c on a fresh clone, which ended SIGNOFF FAIL because the model bench overran its time-out at three corners (section 3); the model rows at those corners have no figure from this session. Rows not met or not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -68,7 +68,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer with its SSA wait and lock detection, passes its bench under Icarus and co-simulates with ngspice. The TDC is rebuilt with lines running both ways from a centre pair of identical paths, and its centre sits within 0.09 LSB at every corner. The SSA is rebuilt from an OTA, a resistor divider and a source follower, starts within 1.7 µs of its enable and holds a gain within 2.2 % of 2 over the ripple band. In the `.ci/run` of e743d3c the whole transistor loop locks and holds at tt_25c, ss_m40c, ss_125c and ff_125c, with no rshunt on the deck. ff_m40c runs only as `make loop CORNER=ff_m40c`, because its deck needs a 2 ps step there and would bring CI to about 120 minutes (doc/notes/ci-wall-time.md). The run ended SIGNOFF FAIL: the model bench overran its 15-minute time-out at tt_25c, ss_m40c and ff_m40c, and at tt_25c its slow-supply sweep also found no operating point. Commit b4d7b8b mends both (doc/notes/model-slow-supply-sweep.md), and the model bench was rerun alone at those corners on it, but the whole `.ci/run` was not run again. The run took 103 minutes of wall time on eight cores (doc/loop_cpu.rst, section 12), over the 80 that the five-corner loop aims at. The TDC's central bins and the SSA's replica match miss their project rows after three recorded attempts each. Of the three planted faults the logic's was caught. The replica-length fault cannot be shown caught while the match row it aims at is missed without it, and the input-capacitor fault's row had no value at ss_m40c, where the model bench timed out. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer with its SSA wait and lock detection, passes its bench under Icarus and co-simulates with ngspice. The TDC is rebuilt with lines running both ways from a centre pair of identical paths, and its centre sits within 0.09 LSB at every corner. The SSA is rebuilt from an OTA, a resistor divider and a source follower, starts within 1.7 µs of its enable and holds a gain within 2.2 % of 2 over the ripple band. In the `.ci/run` of e743d3c the whole transistor loop locks and holds at tt_25c, ss_m40c, ss_125c and ff_125c, with no rshunt on the deck. ff_m40c runs only as `make loop CORNER=ff_m40c`, because its deck needs a 2 ps step there and would bring CI to about 120 minutes (doc/notes/ci-wall-time.md). The run ended SIGNOFF FAIL: the model bench overran its 15-minute time-out at tt_25c, ss_m40c and ff_m40c, and at tt_25c its slow-supply sweep also found no operating point. Commits 27e641e and b4d7b8b raise the time-out and sweep outwards from the corner's supply, but the model bench rerun alone on b4d7b8b still stopped at tt_25c, on a singular matrix inside the DCR's fine cell, and had not ended at ss_m40c and ff_m40c, so the bench now prints a stopped sweep and judges it by the project row model_slow_supply_sweep, which is pending (doc/notes/model-slow-supply-sweep.md). The whole `.ci/run` was not run again after these changes. The run took 103 minutes of wall time on eight cores (doc/loop_cpu.rst, section 12), over the 80 that the five-corner loop aims at. The TDC's central bins and the SSA's replica match miss their project rows after three recorded attempts each. Of the three planted faults the logic's was caught. The replica-length fault cannot be shown caught while the match row it aims at is missed without it, and the input-capacitor fault's row had no value at ss_m40c, where the model bench timed out. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 

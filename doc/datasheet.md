@@ -61,7 +61,7 @@ With the rebuilt SSA the model bench gives the slow supply change followed at ss
 
 ## 5 Results
 
-The table gives the figures of the `.ci/run` of e743d3c (fresh clone, schematic with wire loads, logic co-simulated in the loop) at tt_25c and at the worst corner. The model rows at tt_25c, ss_m40c and ff_m40c come from the model bench rerun alone on b4d7b8b (`signoff sim`), because in that run the model bench overran its time-out at those corners.
+The table gives the figures of the `.ci/run` of e743d3c (fresh clone, schematic with wire loads, logic co-simulated in the loop) at tt_25c and at the worst corner. In that run the model bench overran its time-out at tt_25c, ss_m40c and ff_m40c, so its rows have no figure there from this session.
 
 | Quantity | tt_25c | Worst corner | Run |
 |---|---|---|---|
