@@ -11,3 +11,7 @@ Each sweep began at 0.8·VDD, where the SSA's operating point is far from the on
 ## 3 Fix
 
 Each level is swept in two halves that start at the corner's supply and run outwards, down to 0.8·VDD and up to 1.2·VDD, and the bench joins them in rising supply. The deck of the failed tt_25c run, changed only so, ran its first three levels in about 45 s each with no stepping fallback before the run was stopped. The model bench's time-out is 90 minutes, since it also bisects the TDC's thresholds at its corner.
+
+## 4 Still open
+
+The model bench rerun alone on b4d7b8b (`signoff sim`, schematic) ran the tt_25c sweeps outwards through level 6 of 9 with no stepping fallback, then stopped at level 7 on a singular matrix inside the DCR's fine cell. At ss_m40c and ff_m40c the deck needed the transient operating point even at the corner's own supply, and neither run had ended after about 30 minutes. The bench therefore prints a stopped sweep as `slow_supply_failed = 1`, judged by the project row model_slow_supply_sweep, which is on the pending list, so the bench's loop rows are still read. The deck needs an operating point that converges, for instance the SSA's trim node set from the ssa bench's operating point, or one SSA driving every shunt copy. This path has not been run end to end.
