@@ -392,6 +392,14 @@ def supply_deck(corner, text, codes, vrings, span=SUPPLY_SPAN, grid=SUPPLY_GRID)
     return "\n".join(lines)
 
 
+def _numeric(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def sweep_outwards(workdir, level):
     """One level's two sweeps from the corner's supply, joined in rising supply."""
     workdir = Path(workdir)
@@ -401,7 +409,7 @@ def sweep_outwards(workdir, level):
 
     # the falling sweep's rows reversed, so that its supply rises as read
     lines = [line for line in falling.read_text().splitlines() if line.strip()]
-    header = lines[:1] if lines and not lines[0].split()[0][:1].isdigit() else []
+    header = lines[:1] if lines and not _numeric(lines[0].split()[0]) else []
     rising = workdir / f"supply_{level}_down_rising.txt"
     rising.write_text("\n".join(header + lines[len(header):][::-1]) + "\n")
 
