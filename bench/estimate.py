@@ -352,36 +352,67 @@ def network_sweep(corner, workdir, text):
     return Network(grid, sweep, [table[codes.index(c)] for c in grid], fine_current=fine)
 
 
-def supply_deck(corner, text, codes, vrings, span=SUPPLY_SPAN, grid=SUPPLY_GRID):
-    """DCR, shunt and SSA copies at each code into one VRING, held at each level while the supply is swept.
+def ssa_deck(corner, text, span=SUPPLY_SPAN, grid=SUPPLY_GRID):
+    """The SSA alone, its supply swept outwards from the corner's VDD, vg written each way.
 
-    Every node has its own operating point at each supply, the SSA's slow
-    replica loop with the rest, since a DC sweep holds no node. Each line's
-    kit inverter takes its input from the swept supply or ground, as the
-    logic drives it.
+    At DC the SSA's output depends on VDD alone, since the shunt gates draw
+    no current, and alone it reaches its operating point at every corner.
     """
-    found = noise.ports(text, ["dcr", "shunt", "ssa"])
+    found = noise.ports(text, ["ssa"])
     vdd = spice.corner(corner)["vdd"]
     steps = int(round(span / grid))
-    lines = ["* DCR, shunt and SSA copies at held VRING levels, supply swept", spice.header(corner), text, "",
+    nets = {"vdd": "vdd", "vss": "0", "vg": "vg", "en": "en"}
+    lines = ["* SSA alone, supply swept outwards", spice.header(corner), text, "",
+             "Vsup   vdd    0  {vdd}",
+             "Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R",
+             dco.instance("Xssa", "ssa", found["ssa"], nets), "",
+             ".control", "set wr_vecnames",
+             f"dc vsup {vdd:.6f} {vdd * (1 - steps * grid):.6f} {-vdd * grid:.7f}",
+             "wrdata ssa_down.txt v(vg)", "destroy all",
+             f"dc vsup {vdd:.6f} {vdd * (1 + steps * grid):.6f} {vdd * grid:.7f}",
+             "wrdata ssa_up.txt v(vg)", "destroy all",
+             "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def vg_table(supply, vg):
+    """An E source that gives vg against v(vdd), from the SSA-alone sweep."""
+    supply, vg = np.asarray(supply, float), np.asarray(vg, float)
+    if supply.size < 2 or supply.shape != vg.shape or not np.all(np.isfinite(vg)):
+        raise EstimateError("the SSA sweep gave no usable vg table")
+    if not np.all(np.diff(supply) > 0):
+        raise EstimateError("the SSA sweep's supply does not rise")
+    pairs = " ".join(f"({x:.7f}, {y:.7f})" for x, y in zip(supply, vg))
+    return f"Evg    vg     0  TABLE {{v(vdd)}} = {pairs}"
+
+
+def supply_deck(corner, text, codes, vrings, vg_source, span=SUPPLY_SPAN, grid=SUPPLY_GRID):
+    """DCR and shunt copies at each code into one VRING, held at each level while the supply is swept.
+
+    Every node has its own operating point at each supply. The shunt gates
+    share one vg, which vg_source gives from the SSA-alone sweep. Each
+    line's kit inverter takes its input from the swept supply or ground, as
+    the logic drives it.
+    """
+    found = noise.ports(text, ["dcr", "shunt"])
+    vdd = spice.corner(corner)["vdd"]
+    steps = int(round(span / grid))
+    lines = ["* DCR and shunt copies at held VRING levels, supply swept", spice.header(corner), text, "",
              "Vsup   vdd    0  {vdd}",
              f"Vring  vring  0  {vrings[0]:.6f}",
-             "Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R", ""]
+             "Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R",
+             vg_source, ""]
     for copy, code in enumerate(codes):
-        nets = {"vdd": "vdd", "vss": "0", "vring": f"vr{copy}", "vg": f"vg{copy}", "en": "en"}
+        nets = {"vdd": "vdd", "vss": "0", "vring": f"vr{copy}", "vg": "vg", "en": "en"}
         for line, on in noise.code_levels(code, found).items():
             nets[line] = f"l{copy}_{line}"
             lines.append(f"Xd{copy}_{line} 0 vdd {'vdd' if on else '0'} l{copy}_{line} INVx1_ASAP7_75t_R")
         lines += [dco.instance(f"Xdcr{copy}", "dcr", found["dcr"], nets),
-                  dco.instance(f"Xssa{copy}", "ssa", found["ssa"], nets),
                   dco.instance(f"Xshunt{copy}", "shunt", found["shunt"], nets),
                   f"Vamm{copy} vr{copy} vring 0", ""]
 
     probes = " ".join(f"i(vamm{copy})" for copy in range(len(codes)))
     lines += [".control", "set wr_vecnames"]
-    # Each sweep starts at the corner's supply and runs outwards, because a
-    # sweep from 0.8·VDD found no operating point at tt_25c with the SSA's
-    # trim integrator in the deck.
     for level, vring in enumerate(vrings):
         lines += [f"alter vring dc = {vring:.6f}",
                   f"dc vsup {vdd:.6f} {vdd * (1 - steps * grid):.6f} {-vdd * grid:.7f}",
@@ -400,26 +431,27 @@ def _numeric(text):
     return True
 
 
-def sweep_outwards(workdir, level):
+def sweep_outwards(workdir, level, stem=None):
     """One level's two sweeps from the corner's supply, joined in rising supply."""
     workdir = Path(workdir)
-    falling = workdir / f"supply_{level}_down.txt"
+    stem = f"supply_{level}" if stem is None else stem
+    falling = workdir / f"{stem}_down.txt"
     if not falling.is_file():
         raise EstimateError(f"no sweep file {falling}")
 
     # the falling sweep's rows reversed, so that its supply rises as read
     lines = [line for line in falling.read_text().splitlines() if line.strip()]
     header = lines[:1] if lines and not _numeric(lines[0].split()[0]) else []
-    rising = workdir / f"supply_{level}_down_rising.txt"
+    rising = workdir / f"{stem}_down_rising.txt"
     rising.write_text("\n".join(header + lines[len(header):][::-1]) + "\n")
 
     down_sweep, down = measure.read_wrdata(rising)
-    up_sweep, up = measure.read_wrdata(workdir / f"supply_{level}_up.txt")
+    up_sweep, up = measure.read_wrdata(workdir / f"{stem}_up.txt")
     down_sweep, up_sweep = np.asarray(down_sweep, float), np.asarray(up_sweep, float)
     if set(down) != set(up):
-        raise EstimateError(f"supply_{level}: the two sweeps hold different vectors")
+        raise EstimateError(f"{stem}: the two sweeps hold different vectors")
     if abs(down_sweep[-1] - up_sweep[0]) > 1e-9:
-        raise EstimateError(f"supply_{level}: the sweeps do not start from one supply")
+        raise EstimateError(f"{stem}: the sweeps do not start from one supply")
     sweep = np.concatenate([down_sweep, up_sweep[1:]])
     waves = {name: np.concatenate([np.asarray(down[name], float), np.asarray(up[name], float)[1:]]) for name in up}
     return sweep, waves
@@ -430,7 +462,12 @@ def supply_currents(corner, workdir, text, codes, vrings):
     codes, vrings = list(codes), list(vrings)
     if not codes or not vrings:
         raise EstimateError("the supply sweep needs codes and VRING levels")
-    spice.run(supply_deck(corner, text, codes, vrings), workdir, "supply")
+    spice.run(ssa_deck(corner, text), workdir, "ssa")
+    supply, waves = sweep_outwards(Path(workdir), None, "ssa")
+    names = {name.lower(): name for name in waves}
+    if "v(vg)" not in names:
+        raise EstimateError("the SSA sweep holds no v(vg)")
+    spice.run(supply_deck(corner, text, codes, vrings, vg_table(supply, waves[names["v(vg)"]])), workdir, "supply")
     vdd = spice.corner(corner)["vdd"]
     deltas, tables = None, []
     for level in range(len(vrings)):

@@ -380,13 +380,14 @@ SUPPLY_NETLIST = (".subckt dcr vdd vring " + " ".join(dco.line_levels(0)) + "\n.
 
 
 def test_supply_deck_holds_vring_and_sweeps_the_supply():
-    deck = estimate.supply_deck("tt_25c", SUPPLY_NETLIST, [132, 5764], [0.45, 0.48])
+    deck = estimate.supply_deck("tt_25c", SUPPLY_NETLIST, [132, 5764], [0.45, 0.48], "Evg vg 0 TABLE {v(vdd)} = (0.5, 0.2) (0.9, 0.4)")
     assert "Vring  vring  0  0.450000" in deck
     assert deck.count("alter vring dc") == 2 and "alter vring dc = 0.480000" in deck
     assert deck.count("dc vsup 0.700000 0.560000 -0.0035000") == 2
     assert deck.count("dc vsup 0.700000 0.840000 0.0035000") == 2
     assert deck.index("supply_0_down.txt") < deck.index("supply_0_up.txt") < deck.index("alter vring dc = 0.480000")
-    assert deck.count("Xdcr") == 2 and deck.count("Xssa") == 2 and deck.count("Vamm") == 2
+    assert deck.count("Xdcr") == 2 and deck.count("Xssa") == 0 and deck.count("Vamm") == 2
+    assert deck.count("Evg vg 0 TABLE") == 1
     # code 132 turns on 16 column lines and 4 fine lines, their inverters driven from the swept supply
     assert len(re.findall(r"^Xd0_col_n\d+ 0 vdd vdd ", deck, re.M)) == 16
     assert len(re.findall(r"^Xd0_fine_n\d+ 0 vdd vdd ", deck, re.M)) == 4
@@ -401,6 +402,12 @@ def test_supply_currents_read_every_level(monkeypatch, tmp_path):
         workdir = Path(workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         middle = DELTAS.size // 2
+        if name == "ssa":
+            for side, deltas in (("down", DELTAS[middle::-1]), ("up", DELTAS[middle:])):
+                rows = ["v-sweep v(vg)"] + [f"{0.7 * (1 + d):.6e} {0.35 + 0.7 * d:.6e}" for d in deltas]
+                (workdir / f"ssa_{side}.txt").write_text("\n".join(rows) + "\n")
+            return "run_done\n"
+        assert "TABLE {v(vdd)}" in deck and "Xssa" not in deck
         for level in range(2):
             for side, deltas in (("down", DELTAS[middle::-1]), ("up", DELTAS[middle:])):
                 rows = ["v-sweep i(vamm0) v-sweep i(vamm1)"]
@@ -423,6 +430,8 @@ def test_supply_currents_refuse_a_missing_code(monkeypatch, tmp_path):
     def run(deck, workdir, name="deck", expect_end=True):
         workdir = Path(workdir)
         workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / "ssa_down.txt").write_text("v-sweep v(vg)\n0.7 0.35\n0.69 0.34\n")
+        (workdir / "ssa_up.txt").write_text("v-sweep v(vg)\n0.7 0.35\n0.71 0.36\n")
         (workdir / "supply_0_down.txt").write_text("v-sweep i(vamm0)\n0.7 1e-3\n0.69 0.5e-3\n")
         (workdir / "supply_0_up.txt").write_text("v-sweep i(vamm0)\n0.7 1e-3\n0.71 2e-3\n")
         return "run_done\n"
@@ -447,3 +456,15 @@ def test_sweeps_outwards_join_in_rising_supply_and_refuse_a_wrong_start(tmp_path
     (tmp_path / "supply_0_up.txt").unlink()
     with pytest.raises(Exception):
         estimate.sweep_outwards(tmp_path, 0)
+
+
+def test_vg_table_follows_the_sweep_and_refuses_a_bad_one():
+    line = estimate.vg_table([0.56, 0.70, 0.84], [0.28, 0.35, 0.42])
+    assert line.startswith("Evg    vg     0  TABLE {v(vdd)} = ")
+    assert "(0.5600000, 0.2800000) (0.7000000, 0.3500000) (0.8400000, 0.4200000)" in line
+    with pytest.raises(estimate.EstimateError):
+        estimate.vg_table([0.70, 0.56], [0.35, 0.28])
+    with pytest.raises(estimate.EstimateError):
+        estimate.vg_table([0.56, 0.70], [0.28, np.nan])
+    with pytest.raises(estimate.EstimateError):
+        estimate.vg_table([0.56], [0.28])

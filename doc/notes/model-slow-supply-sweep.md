@@ -15,3 +15,15 @@ Each level is swept in two halves that start at the corner's supply and run outw
 ## 4 Still open
 
 The model bench rerun alone on b4d7b8b (`signoff sim`, schematic) ran the tt_25c sweeps outwards through level 6 of 9 with no stepping fallback, then stopped at level 7 on a singular matrix inside the DCR's fine cell. At ss_m40c and ff_m40c the deck needed the transient operating point even at the corner's own supply, and neither run had ended after about 30 minutes. The bench therefore prints a stopped sweep as `slow_supply_failed = 1`, judged by the project row model_slow_supply_sweep, which is on the pending list, so the bench's loop rows are still read. The deck needs an operating point that converges, for instance the SSA's trim node set from the ssa bench's operating point, or one SSA driving every shunt copy. This path has not been run end to end.
+
+## 5 The SSA swept alone
+
+At DC the SSA's output vg depends on VDD alone, because the shunt gates draw no current. The sweep now runs in two decks. The SSA alone, with its enable buffer, is swept outwards from the corner's supply, and its vg against VDD drives one shared vg node of the DCR and shunt copies through an E source with a table. `signoff sim` of the model bench on the schematic, load about 3 on eight cores, gave these results:
+
+| Corner | SSA sweep | Network sweep | Model bench CPU |
+|---|---|---|---|
+| tt_25c | ran whole | ran whole, 521 CPU-s | 1277 CPU-s |
+| ss_m40c | ran whole | stopped at level 3 of 9 after transient operating points, 4140 CPU-s | 5015 CPU-s |
+| ff_m40c | not reached | not reached | failed after 396 CPU-s |
+
+At tt_25c the calibrated loop follows a slow supply fall of 1.90 % and a rise of at least 20 % (the sweep's span), and the static figure is 2.23 %/%. At ff_m40c the bench failed earlier, in the lock estimate's network sweep, which found no operating point (trouble at the kit inverter of row line 0). That sweep had run at ff_m40c before, so the failure there is not yet explained. The model bench's time-out is now 40 minutes, so that a stopped sweep fails the bench and CI still ends within its time. The model rows at ss_m40c and ff_m40c are on the pending list. The DCR and shunt network's DC convergence at the cold corners is the next step. The whole `.ci/run` was not run on this change.
