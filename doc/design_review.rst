@@ -222,5 +222,5 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
    * - R29
      - CI could not hold the fifth loop corner, and its budget did not close.
      - Major
-     - Each preset code is one ngspice run that the bench pauses, judges and releases from its settled pause, so the closed run continues from the held state; the TDC thresholds come from bisection; the replica-length fault is aimed at the ssa bench's match row, where it cannot be shown caught while that row is missed without it (pending list). The ff_m40c deck runs at 2 ps, where every 4 ps run stopped.
+     - Each preset code is one ngspice run that the bench pauses, judges and releases from its settled pause, so the closed run continues from the held state; the TDC thresholds come from bisection; the replica-length fault is aimed at the ssa bench's match row, where it cannot be shown caught while that row is missed without it (pending list), and the input-capacitor fault at the ssa bench's gain row, where it reads a gain error of −99.98 % at tt_25c (``signoff sim`` of the ssa bench on a patched copy, schematic). The ff_m40c deck runs at 2 ps, where every 4 ps run stopped.
      - Not met. the ``.ci/run`` of e743d3c took 103 minutes on eight cores with the loop at four corners (loop CPU record, section 12). Sign-off starts the loop jobs 12 to 16 minutes into its spec stage, after the dco and supply jobs, and ff_m40c at 2 ps takes about 95 minutes on one thread, so with five loop corners CI would take about 120 minutes; ff_m40c runs as ``make loop CORNER=ff_m40c`` and its rows stay pending (note on CI's wall time).
