@@ -58,3 +58,40 @@ The whole loop at ff_m40c on this setting is recorded in the closed-loop bench d
 ## 4 With the release in one run
 
 With the release in one run, the local copy of the TDC block with a DC path on each dynamic node and `rshunt=1e9` kept (the operating point at ff_m40c fails without it, see the note on the deck without rshunt), the held deck at code 2830 ran a standalone 20 ns at the 4 ps step with the default chgtol (319 s CPU, 5371 points, load near 5). The same deck under the bench, which pauses it at 15.2 ns and resumes, stopped at the 4 ps step, so the default setting still holds only by the chance of its time grid. The bench went on at 4 ps with a chgtol of 5e-15 C: codes 2830 (+5522 ppm, 403 s for 5 cycles) and 2789 (+161 ppm, 335 s), released from the second, and 72 closed cycles at about 59 s each, 84.8 CPU minutes without its 6.6-minute fit (load 3.3 to 6.9). A closed cycle there costs 1.37 times one at tt_25c on the same machine (43.1 s). The loop held its edge near −3 ps while the TDC read −0.5 LSB, its first 32-cycle stay began at cycle 41, and the code agreement was 1.69 LSB, as with the landed TDC before. Until a whole run at the deck's own setting is shown, ff_m40c counts at the cost of the tighter chgtol, which is within a tenth of the 2 ps cost.
+
+## 5 The divider's first stage and the cold edges
+
+The held deck of the present bench at ff_m40c (schematic, band 0, code 2830, operating point from the lines of code 2829, no `rshunt`, the spare loads in the bench, nominal TDC thresholds) was built once and run standalone at the 4 ps step with the default chgtol, one change at a time. Each run pauses at 15.22 ns as the bench does and goes on to 20 ns unless it stops. The same deck under the bench stopped at 3.741 ns with the cause unrecorded. The table below gives ngspice's own analysis time, operating point included, at a load of 2 to 6.
+
+| Deck change | Result | Points (accepted, rejected) | Analysis CPU (s) |
+|---|---|---|---|
+| none, to 1 ns | ran | 281, 43 | 28.5 |
+| none | stopped at 3.741 ns, cause unrecorded | 1013, 190 | 62.9 |
+| none, run to 20 ns without the pause | stopped at 3.741 ns | 1013, 190 | 60.8 |
+| 0.6 fF on the TDC's unloaded outputs (ry4 to ry6, dy0 to dy2) and on refc | stopped at 4.542 ns (node xtop.row_n0) | 1227, 224 | 59.2 |
+| 0.2 fF on the same nodes | stopped at 1.738 ns (node tdc0) | 478, 94 | 37.6 |
+| 0.6 fF on q1x, q1y, q1d, q1e, m1x, m1y, m1c and m1e of the divider | ran to the pause at 15.22 ns | 4079, 697 | 135.7 |
+| 0.6 fF on q1y and q1e | stopped at 12.691 ns, on div's rising edge | 3401, 592 | 123.5 |
+| 0.3 fF on q1y and q1e | ran | 5360, 928 | 168.8 |
+| every cwire doubled to 0.3 fF | ran | 5347, 918 | 160.8 |
+| 25 °C instead of −40 °C | ran | 5068, 0 | 136.2 |
+
+Every stop without a load on the divider came on the step after one event. In a single 4 ps step the divider's clock (dclk) falls to about 0 V, the first stage's precharged node q1y rises from about 0.08 V to 0.42 V, and q1e falls from 0.43 V to between 0.18 and 0.25 V. This happens every 0.4 ns, whenever q1y has been discharged, and the run with the TDC loads met it twelve times in its 4.5 ns, stopping on the twelfth. At 0.158 ns that run passed the event with q1y at 0.432 V, q1e at 0.254 V and dclk at 0.046 V, and at 4.539 ns it stopped after nearly the same state (0.423 V, 0.255 V and −0.003 V). Whether a pass survives therefore depends on where the 4 ps grid cuts the edge. Running the deck to 20 ns without the pause gave the same grid and the same stop, so the grid is set by the deck and not by the length of the run.
+
+After the stop ngspice's `show` gives NaN for ids, gm, gds and vth in all 1236 BSIM-CMG instances, not only near the divider. The first failed Newton solve thus leaves NaN in the whole solution vector, and every shorter step starts from it, as section 2 describes. ngspice keeps no iterate before that solve, so the instance that makes the first NaN was not found.
+
+At −40 °C about one time point in six is rejected, and since the truncation error does not act on these nodes at the default chgtol (section 2), these are failed Newton solves. The same deck at 25 °C, with the same fast models and supply, ran 20 ns without a single rejected point. The cold fast edges make Newton's iteration fail often, and a stop is the rare failure that ends in NaN.
+
+No node was found that lacks a capacitance the layout would have. The extracted view of the kit's INVx1 gives 0.11 fF to ground on its output and 0.13 fF on its input, about the 0.15 fF wire load that every node of the hand-drawn blocks carries already. A load of 0.6 fF on q1y and q1e moved the stop to div's next rising edge, as the loads of section 1 moved it from node to node. The runs that went through (0.3 fF on q1y and q1e, and every wire load doubled as in the layout step) each ran on one time grid only, so they show no more than the standalone run of section 4 did. Both were therefore run under the bench at 4 ps as well.
+
+The bench's own runs at ff_m40c, each with every pass at 4 ps and the default chgtol and no fallback, are listed below (nominal 3 ps TDC thresholds, load 4.5 to 5.8). CPU is the bench's figure for each pass.
+
+| Deck change | Held passes | Closed run |
+|---|---|---|
+| none | 2830 stopped at 3.741 ns | none |
+| 0.3 fF on q1y and q1e | 2830 settled at −2559 ppm (139 s), 2849 stopped at 3.059 ns | none |
+| every cwire doubled to 0.3 fF | 2830 at −6184 ppm (135 s), 2876 at +201 ppm (135 s), 2875 at +57 ppm (151 s) | 16 cycles without a stop in 7.4 CPU minutes, where the run was ended |
+
+The load on q1y and q1e stopped in its second pass, so it is no cure. With every wire load doubled the deck ran three held passes and 16 closed cycles at 4 ps, at 28 s a closed cycle. That deck is the layout step's and not the design's, and three passes are three more grids, not a proof. At code 2830 it put the ring 3032 ppm below the schematic deck's pass at 2 ps (−3152 ppm), so it cannot stand in for the schematic deck in sign-off.
+
+The cause of the stop is the cold fast corner's edges against the 4 ps grid, with a Newton failure that turns into NaN, and not a capacitance that the netlist lacks. The deck keeps its 2 ps start at ff_m40c. Still open are the instance that makes the first NaN, which needs ngspice to keep the iterates of a failed solve, and a whole loop run of the layout step's deck at 4 ps.
