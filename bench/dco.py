@@ -313,8 +313,10 @@ def line_pwl(times_ns, levels, vdd, edge_ps=LINE_EDGE_PS):
 
 
 def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=None,
-             periods=PERIODS, record=None, max_step_ps=1.0, schedule=None, klu=False, grouped=False):
+             periods=PERIODS, record=None, max_step_ps=1.0, schedule=None, klu=False, grouped=False, extra=()):
     """One DCO transient: DCR and ring with product load, lines held through kit cells.
+
+    extra holds element lines that another bench adds to the load.
 
     With a schedule [(t_ns, code), ...] the code steps during the run, and every
     line that changes gets its own kit inverter driven by a PWL source. With
@@ -403,6 +405,7 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
             lines += [f"Nbufn{k} buf{k} ph{k} 0 0 nmos_rvt l=20n nfin=2",
                       f"Nbufp{k} buf{k} ph{k} vdd vdd pmos_rvt l=20n nfin=2",
                       f"Cbuf{k} buf{k} 0 {{cwire}}"]
+    lines += list(extra)
     lines.append("")
 
     # start state

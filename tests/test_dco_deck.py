@@ -66,6 +66,14 @@ def test_every_dcr_line_has_its_own_inverter_set_by_the_code():
     assert len(re.findall(r"^X_\w+ .*INVx1_ASAP7_75t_R$", deck, re.M)) == 69
 
 
+def test_extra_lines_enter_the_deck_once_before_the_start_state():
+    extra = ["Cw1_top ph0 0 {cwire}", "Cw2_top ph1 0 {cwire}"]
+    deck = dco.dco_deck(600, 1, "tt_25c", NETLIST, 2.0, extra=extra)
+    assert all(deck.count(line) == 1 for line in extra)
+    assert deck.index(extra[-1]) < deck.index("Ikick")
+    assert "_top" not in dco.dco_deck(600, 1, "tt_25c", NETLIST, 2.0)
+
+
 def test_a_schedule_drives_only_the_changing_lines_by_pwl():
     schedule = [(0, 256 * 3 - 1), (2.0, 256 * 3)]
     deck = dco.dco_deck(256 * 3 - 1, 1, "tt_25c", NETLIST, 4.0, schedule=schedule)
