@@ -61,6 +61,15 @@ PASS_CYCLES_MAX = 12
 CODE_PASSES     = 4
 START_OFFSETS   = (0, -1, 1, -2, 2)
 
+# first guess: the DCO deck with the top's phase wire at the deck's step, read
+# after MIRROR_SKIP, at most MIRROR_READINGS codes
+MIRROR_SKIP     = 5e-9
+MIRROR_WINDOWS  = 8
+MIRROR_EDGES    = 8
+MIRROR_TOL      = 100e-6
+MIRROR_READINGS = 2
+RING_PHASES     = tuple(f"ph{k}" for k in range(8))
+
 # lock and hold, in reference cycles after release
 LOCK_STAY       = 32
 HOLD_WINDOW     = 16
@@ -780,6 +789,81 @@ def oscillator_fit(corner, workdir, args):
             "rule": band_rule.figures(point["rules"][16], "n16_"), "source": "DC estimate"}
 
 
+def phase_wires(text=None):
+    """The top's capacitors from a ring phase to ground, as element lines of the DCO deck."""
+    text = re.sub(r"\n\+", " ", TOP.read_text() if text is None else text)
+    body = re.search(r"^\.subckt\s+kavrel_top\s(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise LoopError("no .subckt kavrel_top in the top netlist")
+    lines = []
+    for line in body.group(1).splitlines()[1:]:
+        words = line.split("$")[0].split()
+        if len(words) == 4 and words[0][0] in "Cc" and words[1] in RING_PHASES and words[2] in ("vss", "0"):
+            lines.append(f"{words[0]}_top {words[1]} 0 {words[3]}")
+    return lines
+
+
+def mirror_frequency(time_s, dph, skip=MIRROR_SKIP):
+    """Ring frequency from the rising ph0 - ph4 crossings after skip."""
+    edges = measure.crossings(time_s, dph, 0.0, "rising")
+    late = edges[edges >= skip]
+    if len(late) < MIRROR_EDGES:
+        raise LoopError(f"{len(late)} ring edges after {skip * 1e9:g} ns, {MIRROR_EDGES} needed")
+    return float(measure.frequency(late))
+
+
+def mirror_search(read, code, kdco_hz, f_target=F_TARGET_GHZ * 1e9, readings=MIRROR_READINGS, tol=MIRROR_TOL):
+    """First preset code from read(code) in Hz, moved by the gain and then by the secant.
+
+    Returns the code and the (code, frequency) readings.
+    """
+    if not (isinstance(readings, int) and readings >= 1):
+        raise LoopError(f"{readings!r} readings")
+    points = []
+    for _ in range(readings):
+        if not registers.CODE_LOW <= code <= registers.CODE_HIGH:
+            raise LoopError(f"first guess {code} is outside the code range")
+        f_hz = read(code)
+        if not (isinstance(f_hz, (int, float)) and np.isfinite(f_hz) and f_hz > 0):
+            raise LoopError(f"the reading at code {code} is {f_hz!r}, not a frequency")
+        points.append((code, float(f_hz)))
+        if abs(f_hz / f_target - 1) <= tol:
+            return code, points
+        code = next_code(points, settle.GAIN_SHARE * kdco_hz, f_target)
+    return code, points
+
+
+def mirror_reading(corner, workdir, band, code, step):
+    """Ring frequency of the DCO deck with the top's phase wire, at the deck's maximum step."""
+    from bench import dco
+    name = f"mirror_b{band}_c{code}"
+    stop_ns = settle.SKIP_NS + settle.run_length_ns(MIRROR_WINDOWS, F_TARGET_GHZ * 1e9)
+    wires = phase_wires()
+    dco.run_deck(lambda klu: dco.dco_deck(code, band, corner["name"], dco._netlist(), stop_ns, start="run",
+                                          vring_guess=dco._guess_vring(code, corner["name"]),
+                                          record=f"{name}.txt", max_step_ps=step * 1e12, klu=klu, extra=wires),
+                 workdir, name)
+    time_s, values = settle._record(workdir, name)
+    return mirror_frequency(time_s, values["dph"])
+
+
+def first_guess(corner, workdir, fit):
+    """The DC estimate's code moved until the DCO deck, loaded and stepped as the loop deck, reads 5 GHz.
+
+    The estimate holds VRING by a source and its ring carries only its own
+    phase wire, and the loop deck runs at a coarser step, so the held deck
+    settled 1500 to 4200 ppm under the estimate.
+    """
+    started = cpu_seconds()
+    workdir = Path(workdir) / "mirror"
+    workdir.mkdir(parents=True, exist_ok=True)
+    step = first_setting(corner["name"])[0]
+    code, points = mirror_search(lambda c: mirror_reading(corner, workdir, fit["band"], c, step),
+                                 fit["code"], fit["kdco_hz"])
+    return {"estimate_code": fit["code"], "code": code, "mirror": points,
+            "mirror_cpu_s": cpu_seconds() - started}
+
+
 def tdc_fit(corner_name, workdir, nominal=False, options=""):
     """TDC thresholds in seconds and the step they were measured at, at the deck's own options.
 
@@ -1119,6 +1203,8 @@ def main():
             fit = json.loads(fit_file.read_text())
         else:
             fit = oscillator_fit(corner, workdir, args)
+            if fit["source"] == "DC estimate" and "dco" not in behavioural:
+                fit.update(first_guess(corner, workdir, fit))
             fit["thresholds_s"], fit["tdc_source"], fit["tdc_step_s"] = tdc_fit(corner_name, workdir,
                                                                                 args.nominal_tdc)
             fit_file.write_text(json.dumps(fit, indent=1))
@@ -1133,6 +1219,12 @@ def main():
         report("band", fit["band"])
         for name, value in fit.get("rule", {}).items():
             report(name, value)
+        if "mirror" in fit:
+            code_m, f_m = fit["mirror"][-1]
+            report("estimate_code", fit["estimate_code"])
+            report("mirror_readings", len(fit["mirror"]))
+            report("mirror_error_ppm", (f_m / (F_TARGET_GHZ * 1e9) - 1) * 1e6)
+            report("mirror_cpu_min", fit["mirror_cpu_s"] / 60)
         report("fit_code", fit["code"])
         report("fit_f_ghz", fit["f_hz"] / 1e9)
         report("kdco_mhz", fit["kdco_hz"] / 1e6)
