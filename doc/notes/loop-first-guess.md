@@ -32,7 +32,7 @@ The first guess is now taken from the DCO deck with the top's phase capacitors a
 
 ## 4 Runs
 
-The loop bench was run at five corners with the new first guess (schematic, nominal TDC fit, `--fit-only` and then `--reuse-fit`, one ngspice thread, load 5 to 6.5). Each run was stopped once its first held pass had been accepted, so no closed run is shown here. The table gives the estimate's code, the readings of the loaded DCO deck, and the first held pass.
+The loop bench was run at five corners with the new first guess (schematic, nominal TDC fit, `--fit-only` and then `--reuse-fit`, one ngspice thread, load 4 to 6.5). Each run was stopped once its first held pass had been accepted, so no closed run is shown here. The table gives the estimate's code, the readings of the loaded DCO deck, and the first held pass.
 
 | Corner | Estimate's code | Readings (code, ppm) | First held code | First pass (ppm) | Passes | Reading CPU (min) | Pass CPU (s) |
 |---|---|---|---|---|---|---|---|
