@@ -382,7 +382,7 @@ def network_noise(corner, workdir, text, code, ring_load):
     return frequency, next(iter(waves.values())) ** 2
 
 
-def dc_deck(corner, text, codes, vring_levels):
+def dc_deck(corner, text, codes, vring_levels, klu=False):
     """Current the DCR and shunt deliver into a held VRING, for a list of codes."""
     found = ports(text, ["dcr", "shunt", "ssa"])
     nets = {"vdd": "vdd", "vss": "0", "vring": "vring", "vg": "vg", "en": "en"}
@@ -400,6 +400,8 @@ def dc_deck(corner, text, codes, vring_levels):
               dco.instance("Xshunt", "shunt", found["shunt"], nets), ""]
 
     vdd = spice.corner(corner)["vdd"]
+    if klu:
+        lines.append(".options klu")
     lines += [".control", "set wr_vecnames"]
     sweep = f"dc Vring {vring_levels[0]:.5f} {vring_levels[-1]:.5f} {vring_levels[1] - vring_levels[0]:.5f}"
     state = dict(first)
@@ -417,7 +419,13 @@ def dc_deck(corner, text, codes, vring_levels):
 def dc_currents(corner, workdir, text, codes, vring_levels):
     """I_net[code index, level index]: current into VRING from DCR less shunt."""
     vring_levels = np.asarray(vring_levels, float)
-    spice.run(dc_deck(corner, text, list(codes), vring_levels), workdir, "dc")
+
+    # At ff_m40c the default solver found no operating point at some codes
+    # (singular matrix at the kit inverters' and the shunt's inner nodes), where
+    # KLU converged at every code. The default solver stays first so that the
+    # corners it serves keep their tables, and KLU is the one retry.
+    decks = [dc_deck(corner, text, list(codes), vring_levels, klu) for klu in (False, True)]
+    spice.run_first(decks, workdir, "dc")
     table = np.zeros((len(codes), len(vring_levels)))
     for k, code in enumerate(codes):
         sweep, waves = measure.read_wrdata(Path(workdir) / f"dc_{code}.txt")

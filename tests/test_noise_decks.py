@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bench import noise
+from bench import dco, noise, spice
 
 RING = """
 .subckt ring vring band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
@@ -79,3 +79,64 @@ def test_window_mean_of_a_ramp_and_a_sine():
         noise.window_mean(time, sine, 0.5e-9, 1.2e-9)
     with pytest.raises(noise.BenchError):
         noise.window_mean(time, sine, 0.5e-9, 0.4e-9)
+
+
+# ---------------------------------------------------------------------------
+# DCR network DC sweep
+# ---------------------------------------------------------------------------
+
+NETWORK_NETLIST = (".subckt dcr vdd vring " + " ".join(dco.line_levels(0)) + "\n.ends\n"
+                   ".subckt shunt vring vg en " + " ".join(dco.line_levels(0)) + " vss\n.ends\n"
+                   ".subckt ssa vdd vg en vss\n.ends\n")
+LEVELS = np.array([0.35, 0.355, 0.36])
+
+
+def test_dc_deck_takes_klu_only_when_asked():
+    plain = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS)
+    klu = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS, klu=True)
+    assert ".options klu" not in plain
+    assert klu.count(".options klu") == 1 and klu.index(".options klu") < klu.index(".control")
+    assert klu.replace(".options klu\n", "") == plain
+    assert plain.count("dc Vring 0.35000 0.36000 0.00500") == 2
+
+
+def test_dc_currents_retry_once_on_klu(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, workdir, name="deck", expect_end=True):
+        decks.append(deck)
+        (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+        if ".options klu" not in deck:
+            raise spice.SimulationError("op failed")
+        for code, scale in ((0, 1.0), (4096, 2.0)):
+            rows = "\n".join(f"{v:.3f} {scale * v * 1e-3:.6e}" for v in LEVELS)
+            (tmp_path / f"dc_{code}.txt").write_text("v-sweep i(vring)\n" + rows + "\n")
+        return "run_done"
+
+    monkeypatch.setattr(spice, "run", run)
+    table = noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
+    assert len(decks) == 2 and ".options klu" in decks[1]
+    assert table.shape == (2, 3)
+    assert table[1] == pytest.approx(2 * LEVELS * 1e-3)
+    assert (tmp_path / "dc.try1.log").exists()
+
+
+def test_dc_currents_fail_when_klu_fails_too(monkeypatch, tmp_path):
+    def run(deck, workdir, name="deck", expect_end=True):
+        (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+        raise spice.SimulationError("op failed")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
+
+
+def test_dc_currents_refuse_a_short_sweep(monkeypatch, tmp_path):
+    def run(deck, workdir, name="deck", expect_end=True):
+        for code in (0, 4096):
+            (tmp_path / f"dc_{code}.txt").write_text("v-sweep i(vring)\n0.35 1e-3\n0.355 2e-3\n")
+        return "run_done"
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(noise.BenchError):
+        noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
