@@ -386,7 +386,7 @@ def vg_table(supply, vg):
     return f"Evg    vg     0  TABLE {{v(vdd)}} = {pairs}"
 
 
-def supply_deck(corner, text, codes, vrings, vg_source, span=SUPPLY_SPAN, grid=SUPPLY_GRID):
+def supply_deck(corner, text, codes, vrings, vg_source, span=SUPPLY_SPAN, grid=SUPPLY_GRID, klu=False):
     """DCR and shunt copies at each code into one VRING, held at each level while the supply is swept.
 
     Every node has its own operating point at each supply. The shunt gates
@@ -412,6 +412,8 @@ def supply_deck(corner, text, codes, vrings, vg_source, span=SUPPLY_SPAN, grid=S
                   f"Vamm{copy} vr{copy} vring 0", ""]
 
     probes = " ".join(f"i(vamm{copy})" for copy in range(len(codes)))
+    if klu:
+        lines.append(".options klu")
     lines += [".control", "set wr_vecnames"]
     for level, vring in enumerate(vrings):
         lines += [f"alter vring dc = {vring:.6f}",
@@ -467,7 +469,14 @@ def supply_currents(corner, workdir, text, codes, vrings):
     names = {name.lower(): name for name in waves}
     if "v(vg)" not in names:
         raise EstimateError("the SSA sweep holds no v(vg)")
-    spice.run(supply_deck(corner, text, codes, vrings, vg_table(supply, waves[names["v(vg)"]])), workdir, "supply")
+
+    # At ss_m40c the default solver lost the first point of a level to the
+    # transient operating point, which took over an hour for three levels,
+    # while KLU reached every point by gmin stepping. KLU goes first and the
+    # default solver is the one retry.
+    source = vg_table(supply, waves[names["v(vg)"]])
+    decks = [supply_deck(corner, text, codes, vrings, source, klu=klu) for klu in (True, False)]
+    spice.run_first(decks, workdir, "supply")
     vdd = spice.corner(corner)["vdd"]
     deltas, tables = None, []
     for level in range(len(vrings)):

@@ -468,3 +468,34 @@ def test_vg_table_follows_the_sweep_and_refuses_a_bad_one():
         estimate.vg_table([0.56, 0.70], [0.28, np.nan])
     with pytest.raises(estimate.EstimateError):
         estimate.vg_table([0.56], [0.28])
+
+
+def test_supply_deck_takes_klu_only_when_asked():
+    source = "Evg vg 0 TABLE {v(vdd)} = (0.5, 0.2) (0.9, 0.4)"
+    plain = estimate.supply_deck("tt_25c", SUPPLY_NETLIST, [132], [0.45], source)
+    klu = estimate.supply_deck("tt_25c", SUPPLY_NETLIST, [132], [0.45], source, klu=True)
+    assert ".options klu" not in plain
+    assert klu.count(".options klu") == 1 and klu.index(".options klu") < klu.index(".control")
+    assert klu.replace(".options klu\n", "") == plain
+
+
+def test_supply_currents_run_klu_first_and_the_default_solver_once(monkeypatch, tmp_path):
+    from bench import spice
+    solvers = []
+
+    def run(deck, workdir, name="deck", expect_end=True):
+        workdir = Path(workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        if name == "ssa":
+            (workdir / "ssa_down.txt").write_text("v-sweep v(vg)\n0.7 0.35\n0.69 0.34\n")
+            (workdir / "ssa_up.txt").write_text("v-sweep v(vg)\n0.7 0.35\n0.71 0.36\n")
+            return "run_done\n"
+        solvers.append("klu" if ".options klu" in deck else "default")
+        (workdir / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+        raise spice.SimulationError("op failed")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        estimate.supply_currents("tt_25c", tmp_path, SUPPLY_NETLIST, [132], [0.45])
+    assert solvers == ["klu", "default"]
+    assert (tmp_path / "supply.try1.log").exists()
