@@ -27,3 +27,24 @@ At DC the SSA's output vg depends on VDD alone, because the shunt gates draw no 
 | ff_m40c | not reached | not reached | failed after 396 CPU-s |
 
 At tt_25c the calibrated loop follows a slow supply fall of 1.90 % and a rise of at least 20 % (the sweep's span), and the static figure is 2.23 %/%. At ff_m40c the bench failed earlier, in the lock estimate's network sweep, which found no operating point (trouble at the kit inverter of row line 0). That sweep had run at ff_m40c before, so the failure there is not yet explained. The model bench's time-out is now 40 minutes, so that a stopped sweep fails the bench and CI still ends within its time. The model rows at ss_m40c and ff_m40c are on the pending list. The DCR and shunt network's DC convergence at the cold corners is the next step. The whole `.ci/run` was not run on this change.
+
+## 6 The cold corners on KLU
+
+Both failures at the cold corners are in the DC operating point of a deck that holds the DCR and shunt with one kit inverter a line. Under `signoff sim` these inverters are the kit's extracted view, with its RC nodes, while the decks built from the project's own netlist take the kit's schematic. The lock estimate's network deck, run alone from the project's netlist at ff_m40c, converged at every code in 43 CPU-s. The deck that `signoff sim` wrote at the same corner was run again by hand with each change, and the results are given in the following table.
+
+| Deck at ff_m40c (signoff netlist) | Solver | Codes converged | CPU (s) |
+|---|---|---|---|
+| DCR, shunt and SSA, as written | default | 9 of 10, code 4097 lost after the transient operating point | about 150 |
+| SSA replaced by its own vg (0.3514 V) | default | 8 of 10 | 169 |
+| DCR, shunt and SSA, as written | KLU | 10 of 10, dynamic gmin stepping only | 27.5 |
+
+The SSA is therefore not the cause. At the failing codes the default solver reported a singular matrix at the shunt's inner drain nodes and at the self-heating nodes of the kit inverters, and gmin stepping, source stepping and the transient operating point all failed. KLU reached the same codes by dynamic gmin stepping. Its currents agree with the default solver's to within 1.0e-4 at every converged code. Holding vg at the SSA-alone value moved the currents by up to 0.054 %, so that change was not taken.
+
+The slow-supply deck that the ss_m40c bench wrote (four DCR and shunt copies, eight VRING levels) behaved alike. On the default solver the first point of level 3 went through gmin and source stepping to the transient operating point, where the bench had stopped before. On KLU all eight levels ran in 146 CPU-s with dynamic gmin stepping only, and levels 0 to 2 agree with the default solver's to within 1.4e-6.
+
+Two changes follow.
+
+- The network deck runs on the default solver first, so that the corners where it converges keep their tables, and is repeated once on KLU after a failed operating point or a transient step too small. KLU carries no .noise analysis here.
+- The slow-supply deck runs on KLU first and is repeated once on the default solver.
+
+Each sweep is therefore tried at most twice, and a second failure stops the bench with the log of each try beside the deck (name.try1.log and name.log).
