@@ -48,3 +48,21 @@ Two changes follow.
 - The slow-supply deck runs on KLU first and is repeated once on the default solver.
 
 Each sweep is therefore tried at most twice, and a second failure stops the bench with the log of each try beside the deck (name.try1.log and name.log).
+
+The model bench was then run whole with `signoff sim` on the schematic, one corner at a time, at a load of 3 to 6 on eight cores. At tt_25c the slow-supply figures are those of section 5, while the sweep took 115 CPU-s against 521. The runs are compared in the following table.
+
+| Corner | Slow supply fall | Slow supply rise | Static figure | Slow-supply sweep CPU (s) | Model bench CPU (s) |
+|---|---|---|---|---|---|
+| tt_25c | 1.90 % (N = 12) | at least 20 % | 2.227 %/% | 115 | 440 |
+| ss_m40c | 1.62 % (N = 14) | 17.5 % (N = 14) | 2.665 %/% | 156 | 486 |
+| ff_m40c | 10.57 % (N = 16) | 9.21 % (N = 10) | 2.306 %/% | 93 | 609 |
+
+At ff_m40c the network deck failed on the default solver and ran on its KLU retry. An earlier run at ff_m40c with the retry alone, its slow-supply deck on the default solver, gave the same figures in 208 CPU-s of sweep and 719 of bench. The loop rows at these corners are given in the next table.
+
+| Corner | Bandwidth, low and high N (MHz) | Phase margin (deg) | Random jitter (ps) | Ripple jitter (ps) |
+|---|---|---|---|---|
+| tt_25c | 18.69 and 19.20 | 57.3 | 2.297 | 0.826 |
+| ss_m40c | 20.50 and 21.89 | 56.8 | 2.647 | 2.352 |
+| ff_m40c | 18.59 and 19.62 | 57.4 | 1.911 | 2.383 |
+
+The ss_125c and ff_125c corners were not run again on this change.
