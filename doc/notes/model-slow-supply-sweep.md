@@ -34,11 +34,11 @@ Both failures at the cold corners are in the DC operating point of a deck that h
 
 | Deck at ff_m40c (signoff netlist) | Solver | Codes converged | CPU (s) |
 |---|---|---|---|
-| DCR, shunt and SSA, as written | default | 9 of 10, code 4097 lost after the transient operating point | about 150 |
+| DCR, shunt and SSA, as written | default | 9 of 10, code 4097 lost after the transient operating point | bench stopped at 158 |
 | SSA replaced by its own vg (0.3514 V) | default | 8 of 10 | 169 |
 | DCR, shunt and SSA, as written | KLU | 10 of 10, dynamic gmin stepping only | 27.5 |
 
-The SSA is therefore not the cause. At the failing codes the default solver reported a singular matrix at the shunt's inner drain nodes and at the self-heating nodes of the kit inverters, and gmin stepping, source stepping and the transient operating point all failed. KLU reached the same codes by dynamic gmin stepping. Its currents agree with the default solver's to within 1.0e-4 at every converged code. Holding vg at the SSA-alone value moved the currents by up to 0.054 %, so that change was not taken.
+The SSA is therefore not the cause. At the failing codes the default solver reported a singular matrix at the shunt's inner drain nodes and at the self-heating nodes of the kit inverters, and gmin stepping, source stepping and the transient operating point all failed. KLU reached the same codes by dynamic gmin stepping. Its currents agree with the default solver's to within 1.1e-4 at every converged code. Holding vg at the SSA-alone value moved the currents by up to 0.054 %, so that change was not taken.
 
 The slow-supply deck that the ss_m40c bench wrote (four DCR and shunt copies, eight VRING levels) behaved alike. On the default solver the first point of level 3 went through gmin and source stepping to the transient operating point, where the bench had stopped before. On KLU all eight levels ran in 146 CPU-s with dynamic gmin stepping only, and levels 0 to 2 agree with the default solver's to within 1.4e-6.
 
