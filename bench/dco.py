@@ -68,7 +68,8 @@ PROBE_GUESS    = {"top": 0.95, "floor": 0.90}
 # The bench's own runs give lines with identical cells and levels one
 # driver, which leaves 509 of the deck's 651 transistors. On the same time
 # points a 3 ns drift run at tt_25c took 23 % less CPU, and the drift and
-# settled frequency read the same to 0.1 ppm.
+# settled frequency read the same to 0.1 ppm. Their DCR and shunt cells are
+# folded alike into one cell a group, which leaves about 265.
 GROUPED        = True
 
 # KLU took 18 % less CPU in a 3 ns drift run, but under the planted
@@ -196,6 +197,38 @@ def included_subckt(text, name):
 
 
 NODE_COUNTS = {"N": 4, "M": 4, "R": 2, "C": 2}
+LINE_PORT   = r"(row|col|fine)_n\d+"
+
+
+def subckt_elements(text, name):
+    """Ports and elements (kind, nodes, values) of one .subckt, or None when it is absent."""
+    devices = subckt_devices(text, name)
+    if devices is None:
+        return None
+    elements = []
+    for fields in devices:
+        count = NODE_COUNTS.get(fields[0][0].upper())
+        if count is None or len(fields) <= count:
+            raise ValueError(f"{name}: cannot read element {' '.join(fields)!r}")
+        elements.append((fields[0][0].upper(), fields[1:1 + count], fields[1 + count:]))
+    return subckt_ports(text, name), elements, devices
+
+
+def line_reach(ports, elements, line):
+    """Indices of the elements on a line and on the internal nodes reached from it."""
+    ports = set(ports)
+    reached, seen, frontier = set(), {line}, [line]
+    while frontier:
+        node = frontier.pop()
+        for index, (_, nodes, _) in enumerate(elements):
+            if index in reached or node not in nodes:
+                continue
+            reached.add(index)
+            for other in nodes:
+                if other not in ports and other not in seen and other != "0":
+                    seen.add(other)
+                    frontier.append(other)
+    return reached
 
 
 def line_cells(text, names=("dcr", "shunt")):
@@ -208,29 +241,13 @@ def line_cells(text, names=("dcr", "shunt")):
     """
     cells = {}
     for name in names:
-        devices = subckt_devices(text, name)
-        if devices is None:
+        found = subckt_elements(text, name)
+        if found is None:
             continue
-        order = subckt_ports(text, name)
+        order, elements, _ = found
         ports = set(order)
-        elements = []
-        for fields in devices:
-            count = NODE_COUNTS.get(fields[0][0].upper())
-            if count is None or len(fields) <= count:
-                raise ValueError(f"{name}: cannot read element {' '.join(fields)!r}")
-            elements.append((fields[0][0].upper(), fields[1:1 + count], fields[1 + count:]))
-        for line in (port for port in order if re.fullmatch(r"(row|col|fine)_n\d+", port)):
-            reached, seen, frontier = set(), {line}, [line]
-            while frontier:
-                node = frontier.pop()
-                for index, (_, nodes, _) in enumerate(elements):
-                    if index in reached or node not in nodes:
-                        continue
-                    reached.add(index)
-                    for other in nodes:
-                        if other not in ports and other not in seen and other != "0":
-                            seen.add(other)
-                            frontier.append(other)
+        for line in (port for port in order if re.fullmatch(LINE_PORT, port)):
+            reached = line_reach(order, elements, line)
             if not reached:
                 raise ValueError(f"{name}: line {line} drives no element")
             form = []
@@ -241,6 +258,70 @@ def line_cells(text, names=("dcr", "shunt")):
                 form.append((kind, roles, tuple(values)))
             cells.setdefault(line, []).append((name, tuple(sorted(form))))
     return {line: tuple(parts) for line, parts in cells.items()}
+
+
+def scaled_element(fields, factor):
+    """An element standing for factor copies in parallel: fins and capacitance multiplied, resistance divided."""
+    if isinstance(factor, bool) or not isinstance(factor, int) or factor < 1:
+        raise ValueError(f"scale factor {factor!r}")
+    if factor == 1:
+        return list(fields)
+    kind = fields[0][0].upper()
+    if kind in ("N", "M"):
+        found = [index for index, field in enumerate(fields) if re.fullmatch(r"nfin=\d+", field)]
+        if len(found) != 1:
+            raise ValueError(f"no single fin count in {' '.join(fields)!r}")
+        scaled = list(fields)
+        scaled[found[0]] = f"nfin={factor * int(fields[found[0]][5:])}"
+        return scaled
+    if kind == "C" and len(fields) == 4:
+        return fields[:3] + [f"{{{factor}*({fields[3].strip('{}')})}}"]
+    if kind == "R" and len(fields) == 4:
+        return fields[:3] + [f"{{({fields[3].strip('{}')})/{factor}}}"]
+    raise ValueError(f"cannot scale {' '.join(fields)!r}")
+
+
+def folded_blocks(text, groups, names=("dcr", "shunt")):
+    """The DCR and shunt with the cells of each group of lines folded into one, and the new names.
+
+    The lines of a group carry one waveform and drive identical cells, whose
+    internal nodes therefore move together, so the first line's cell with
+    its fins and capacitance multiplied by the group's size stands for all
+    of them. A line whose cell differs from the first's, or shares an element
+    with another line's, keeps its own cell.
+    """
+    cells = line_cells(text, names)
+    out, renamed = [], {}
+    for name in names:
+        found = subckt_elements(text, name)
+        if found is None:
+            continue
+        order, elements, devices = found
+        reach = {line: line_reach(order, elements, line) for line in order if re.fullmatch(LINE_PORT, line)}
+        owners = {}
+        for reached in reach.values():
+            for index in reached:
+                owners[index] = owners.get(index, 0) + 1
+        scale, dropped = {}, set()
+        for group in groups:
+            members = [line for line in group if line in reach and cells.get(line) == cells.get(group[0])
+                       and all(owners[index] == 1 for index in reach[line])]
+            if len(members) < 2:
+                continue
+            for line in members[1:]:
+                dropped |= reach[line]
+            for index in reach[members[0]]:
+                scale[index] = len(members)
+        header = re.search(rf"^\.subckt\s+{re.escape(name)}\s[^\n]*(?:\n\+[^\n]*)*", text, re.M | re.I).group(0)
+        if "params:" in header.lower() or "=" in header:
+            raise ValueError(f"{name}: a .subckt with parameters cannot be folded")
+        folded = f"{name}_folded"
+        out.append(re.sub(rf"^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{folded}", header, flags=re.I))
+        out += [" ".join(scaled_element(fields, scale.get(index, 1)))
+                for index, fields in enumerate(devices) if index not in dropped]
+        out.append(f".ends {folded}")
+        renamed[name] = folded
+    return "\n".join(out), renamed
 
 
 def driver_groups(levels, cells):
@@ -318,7 +399,8 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
 
     With a schedule [(t_ns, code), ...] the code steps during the run, and every
     line that changes gets its own kit inverter driven by a PWL source. With
-    grouped, identical lines share a driver (driver_groups).
+    grouped, identical lines share a driver (driver_groups) and their DCR and
+    shunt cells are folded into one (folded_blocks).
     """
     if band not in range(BANDS):
         raise ValueError(f"band {band} outside 0..{BANDS - 1}")
@@ -343,6 +425,7 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
             if re.fullmatch(r"(row|col|fine)_n\d+", port) and port not in levels:
                 levels[port] = [False] * len(schedule)
     groups = driver_groups(levels, line_cells(netlist)) if grouped else [[line] for line in levels]
+    folded, blocks = folded_blocks(netlist, groups) if grouped else ("", {})
     nets.update({line: f"ln_{group[0]}" for group in groups for line in group})
 
     lines = [f"* dco bench, code {code}, band {band}", spice.header(corner), netlist, "",
@@ -372,14 +455,15 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
     lines.append("")
 
     # oscillator
-    lines += [instance("Xdcr", "dcr", ports["dcr"], nets),
+    lines += [folded, ""] if folded else []
+    lines += [instance("Xdcr", blocks.get("dcr", "dcr"), ports["dcr"], nets),
               instance("Xring", "ring", ports["ring"], nets), ""]
 
     # shunt
     if ports["shunt"] is not None and ports["ssa"] is not None:
         lines += ["Xen    0  vdd  vdd  en_buf  BUFx2_ASAP7_75t_R",
                   instance("Xssa", "ssa", ports["ssa"], nets),
-                  instance("Xshunt", "shunt", ports["shunt"], nets), ""]
+                  instance("Xshunt", blocks.get("shunt", "shunt"), ports["shunt"], nets), ""]
 
     # phase load: two mux inputs and one buffer on every phase
     if ports["phase_mux"] is not None:

@@ -246,7 +246,7 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
     and then the point is refused. Another bench can pass its own deck as
     deck(stop_ns, start, record), which must write dph, v(vring) and i(vdd)
     with wrdata to the file record; its readings are kept apart under tag.
-    grouped gives identical DCR lines one driver (dco.driver_groups).
+    grouped gives identical DCR lines one driver and one cell (dco.driver_groups).
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -383,7 +383,7 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
     search that only needs a guide. f_guess_hz sizes the first code's
     segment where a caller knows its frequency better than the band's
     readings do. Readings at another step than MAX_STEP_PS are not kept for
-    other callers. grouped gives identical DCR lines one driver.
+    other callers. grouped gives identical DCR lines one driver and one cell.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -566,7 +566,7 @@ def ceiling_of(guess, band):
     return None if ceiling is None else int(ceiling)
 
 
-def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs=LOCK_RUNS):
+def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs=LOCK_RUNS, grouped=False):
     """Band and code whose settled frequency is nearest the target, refused beyond 1000 ppm.
 
     The static estimate gives the band, the first code and the gain. Each run
@@ -574,7 +574,8 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs
     settled slope of the readings. The gain returned is settled, so a lock
     code with no reading four codes away gets one at the far end of its
     column. estimate may be passed as a dict with band, code, kdco_hz and
-    ceilings, as lock_estimate() returns it.
+    ceilings, as lock_estimate() returns it. grouped gives identical DCR
+    lines one driver and one cell (dco.driver_groups, dco.folded_blocks).
     """
     name = corner_name(corner)
     if isinstance(f_target_hz, bool) or not isinstance(f_target_hz, (int, float)) or not f_target_hz > 0:
@@ -597,7 +598,7 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs
     def read(code):
         guess = GUESS_SHARE * f_target_hz if not points else None
         readings[code] = settled_codes(corner, workdir, band, [code], first_windows=SEARCH_WINDOWS,
-                                       f_guess_hz=guess)[0]
+                                       f_guess_hz=guess, grouped=grouped)[0]
         points[code] = readings[code]["f_hz"]
 
     # estimate's code, then secant runs on the estimate's gain until two

@@ -55,6 +55,11 @@ OFF_TIMING  = {"max_step": 4e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2
 RECORD_SPARE = 20e-12
 RECORD_VECTORS = ("dph", "v(vring)", "v(vg)", "i(vdcr)", "i(vshunt)")
 
+# Every transient folds the identical DCR and shunt cells on one line net
+# into one cell of their summed fins (dco.folded_blocks), which leaves about
+# 240 of the deck's 500 transistors.
+FOLDED = True
+
 # These decks stay on the default solver because with KLU the operating
 # point under the SSA presets failed both gmin steppings and fell back to
 # source stepping in six of the eight runs at ff_125c, which made each run
@@ -333,6 +338,17 @@ def line_nets(code):
     return nets
 
 
+def line_groups(text, nets):
+    """DCR and shunt lines on one net with identical cells, which carry the same waveform."""
+    cells = dco.line_cells(text)
+    groups = {}
+    for line in cells:
+        if line not in nets:
+            raise KeyError(f"line {line} has no bench net")
+        groups.setdefault((cells[line], nets[line]), []).append(line)
+    return list(groups.values())
+
+
 def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_hz=0.7 * F_TARGET_HZ, state=None,
              preset="held", record=None):
     """DCO at one code with the supply scaled and the shunt enabled or not.
@@ -355,6 +371,9 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
     nets.update(line_nets(code))
     if band not in range(dco.BANDS):
         raise ValueError(f"band {band} outside 0..{dco.BANDS - 1}")
+    blocks, folded = {}, ""
+    if FOLDED:
+        folded, blocks = dco.folded_blocks(text, line_groups(text, nets))
     band_bits = ["vdd" if band >> bit & 1 else "0" for bit in range(2)]
     if record is None:
         settle = timing["settle"]
@@ -378,10 +397,11 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
     shunt_nets = dict(nets, vss="vss_shunt")
     lines += ["Vdcr   vdd  vdd_dcr  0",
               "Vshunt vss_shunt  0  0",
-              dco.instance("Xdcr", "dcr", ports["dcr"], dcr_nets),
+              dco.instance("Xdcr", blocks.get("dcr", "dcr"), ports["dcr"], dcr_nets),
               dco.instance("Xring", "ring", ports["ring"], nets),
               dco.instance("Xssa", "ssa", ports["ssa"], nets),
-              dco.instance("Xshunt", "shunt", ports["shunt"], shunt_nets), ""]
+              dco.instance("Xshunt", blocks.get("shunt", "shunt"), ports["shunt"], shunt_nets), ""]
+    lines += [folded, ""] if folded else []
 
     # phase load: two mux inputs and one buffer on every phase
     for mux, select in (("clk", 0), ("strobe", 2)):
@@ -691,7 +711,7 @@ def measure(corner, workdir, at=None):
     state = ssa_state(corner, workdir)
     results = {}
     if at is None:
-        settled = settle.lock_code(spice.corner(corner), Path(workdir) / "settle")
+        settled = settle.lock_code(spice.corner(corner), Path(workdir) / "settle", grouped=FOLDED)
         band, code = settled["band"], settled["code"]
         results.update(f_lock_ghz=settled["f_hz"] / 1e9, lock_error_ppm=settled["error_ppm"])
 

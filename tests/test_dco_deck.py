@@ -336,3 +336,68 @@ def test_a_run_failing_outside_the_solver_is_not_repeated(monkeypatch, tmp_path)
     with pytest.raises(dco.spice.SimulationError):
         dco.run_deck(lambda klu: dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0, klu=klu), tmp_path, "c")
     assert calls == [True]
+
+
+# ---------------------------------------------------------------------------
+# Folded cells
+# ---------------------------------------------------------------------------
+
+def folded_body(deck, name):
+    body = re.search(rf"^\.subckt {name}_folded .*?^\.ends {name}_folded$", deck, re.M | re.S)
+    assert body, f"no folded {name}"
+    return [line for line in body.group(0).splitlines()[1:-1] if not line.startswith("+")]
+
+
+def test_grouped_deck_folds_each_group_into_one_cell_of_summed_fins():
+    deck = dco.dco_deck(256 * 3 + 8 * 2 + 5, 1, "tt_25c", cell_netlist(), 2.0, grouped=True)
+    dcr = folded_body(deck, "dcr")
+    assert dcr == ["Nd_row_n0 vring row_n0 vdd vdd pmos_rvt l=220n nfin=96",
+                   "Nd_row_n3 vring row_n3 vdd vdd pmos_rvt l=220n nfin=896",
+                   "Nd_col_n0 vring col_n0 vdd vdd pmos_rvt l=220n nfin=2",
+                   "Nd_col_n2 vring col_n2 vdd vdd pmos_rvt l=220n nfin=29",
+                   "Nd_fine_n0 vring fine_n0 vdd vdd pmos_rvt l=2.1u nfin=5",
+                   "Nd_fine_n5 vring fine_n5 vdd vdd pmos_rvt l=2.1u nfin=2"]
+    shunt = folded_body(deck, "shunt")
+    assert "Np0 g0 row_n0 vg vring pmos_rvt l=20n nfin=3" in shunt
+    assert "Nc3 vring g3 vss vss nmos_rvt l=80n nfin=896" in shunt and len(shunt) == 6
+    assert instance_nets(deck, "Xdcr")[2] == "ln_row_n0"
+    assert re.search(r"^Xdcr .* dcr_folded$", deck, re.M)
+    assert re.search(r"^Xshunt .* shunt_folded$", deck, re.M)
+
+
+def test_ungrouped_deck_keeps_the_cells_as_drawn():
+    deck = dco.dco_deck(256 * 3, 1, "tt_25c", cell_netlist(), 2.0)
+    assert "_folded" not in deck
+    assert re.search(r"^Xdcr .* dcr$", deck, re.M)
+
+
+def test_an_odd_cell_and_a_shared_node_are_not_folded():
+    text = cell_netlist(odd_row=5).replace("Np1 g1 row_n1", "Np1 g0 row_n1")
+    levels = {line: [True] for line in LINES}
+    groups = dco.driver_groups(levels, dco.line_cells(text))
+    folded, names = dco.folded_blocks(text, groups)
+    assert names == {"dcr": "dcr_folded", "shunt": "shunt_folded"}
+    assert "Nd_row_n5 vring row_n5 vdd vdd pmos_rvt l=220n nfin=33" in folded
+    # rows 0 and 1 share g0 in the shunt, so neither is folded into the others
+    assert "Np0 g0 row_n0 vg vring pmos_rvt l=20n nfin=1" in folded
+    assert "Np1 g0 row_n1 vg vring pmos_rvt l=20n nfin=1" in folded
+    assert "Nc2 vring g2 vss vss nmos_rvt l=80n nfin=896" in folded
+
+
+@pytest.mark.parametrize("fields, factor, expected", [
+    (["Rb", "a", "b", "{180*rscale}"], 4, ["Rb", "a", "b", "{(180*rscale)/4}"]),
+    (["Cw", "a", "0", "{cwire}"], 3, ["Cw", "a", "0", "{3*(cwire)}"]),
+    (["N1", "d", "g", "s", "b", "nmos_rvt", "l=20n", "nfin=2"], 5, ["N1", "d", "g", "s", "b", "nmos_rvt", "l=20n", "nfin=10"]),
+])
+def test_scaled_element_known_answers(fields, factor, expected):
+    assert dco.scaled_element(fields, factor) == expected
+
+
+@pytest.mark.parametrize("fields, factor", [
+    (["N1", "d", "g", "s", "b", "nmos_rvt", "l=20n"], 2),
+    (["L1", "a", "b", "1n"], 2),
+    (["Cw", "a", "0", "{cwire}"], 0),
+])
+def test_scaled_element_refuses_what_it_cannot_scale(fields, factor):
+    with pytest.raises(ValueError):
+        dco.scaled_element(fields, factor)

@@ -237,7 +237,7 @@ def fake_steps(monkeypatch, frequency=None, guesses=None):
     frequency = frequency or curve
 
     def fake(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, step_windows=settle.STEP_WINDOWS,
-             strict=True, f_guess_hz=None):
+             strict=True, f_guess_hz=None, grouped=False):
         runs.append(list(codes))
         guesses.append(f_guess_hz)
         readings = []
@@ -456,7 +456,7 @@ def test_search_runs_are_sized_for_two_windows(monkeypatch, tmp_path):
     sizes = []
 
     def fake(corner, workdir, band, codes, first_windows=settle.FIRST_WINDOWS, step_windows=settle.STEP_WINDOWS,
-             strict=True, f_guess_hz=None):
+             strict=True, f_guess_hz=None, grouped=False):
         sizes.append(first_windows)
         return [{"f_hz": curve(code), "vring_v": 0.5, "drop_v": 0.2, "vg_v": 0.3, "drift_ppm": 0.0,
                  "settled_ns": 5.0, "power_mw": 3.0} for code in codes]

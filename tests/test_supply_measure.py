@@ -168,12 +168,23 @@ def test_require_raises_on_garbled_figure():
 # Deck
 # ---------------------------------------------------------------------------
 
+SWITCHES = {"row": "l=220n nfin=32", "col": "l=220n nfin=1", "fine": "l=2.1u nfin=1"}
+FAKE_LINES = {kind: [f"{kind}_n{k}" for k in range(count)] for kind, count in (("row", 31), ("col", 31), ("fine", 15))}
+FAKE_DCR = "\n".join(f"N{line} vring {line} vdd vdd pmos_rvt {SWITCHES[kind]}"
+                      for kind, lines in FAKE_LINES.items() for line in lines)
+FAKE_SHUNT = "\n".join(f"Np{line} g{line} {line} vg vring pmos_rvt l=20n nfin=1\n"
+                        f"Nc{line} vring g{line} vss vss nmos_rvt l=80n nfin={32 if kind == 'row' else 1}\n"
+                        f"Cw{line} g{line} vss {{cwire}}"
+                        for kind in ("row", "col") for line in FAKE_LINES[kind])
+
 FAKE_NETLIST = """
 .subckt ring vring band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 .ends
 .subckt dcr vdd vring {rows} {cols} {fines}
+{dcr}
 .ends
 .subckt shunt vring vg en {rows} {cols} vss
+{shunt}
 .ends
 .subckt ssa vdd vg en vss
 .ends
@@ -181,9 +192,8 @@ FAKE_NETLIST = """
 .ends
 .subckt acbuf in out vdd vss
 .ends
-""".format(rows=" ".join(f"row_n{k}" for k in range(31)),
-           cols=" ".join(f"col_n{k}" for k in range(31)),
-           fines=" ".join(f"fine_n{k}" for k in range(15)))
+""".format(rows=" ".join(FAKE_LINES["row"]), cols=" ".join(FAKE_LINES["col"]), fines=" ".join(FAKE_LINES["fine"]),
+           dcr=FAKE_DCR, shunt=FAKE_SHUNT)
 
 
 @pytest.fixture
@@ -311,3 +321,16 @@ def test_failed_run_is_not_repeated_without_cause(fake_netlist, monkeypatch, tmp
     monkeypatch.setattr(supply.spice, "run", fake_spice_run)
     with pytest.raises(spice.SimulationError):
         supply.dco_run("tt_25c", tmp_path, 0, supply.CODE_MAX, timing=supply.SEARCH_TIMING)
+
+
+def test_deck_folds_the_cells_on_each_line_net(fake_netlist):
+    deck = supply.dco_deck("tt_25c", 1, 2 * 256 + 8 + 3, 1.0, True, supply.SEARCH_TIMING)
+    body = deck[deck.index(".subckt dcr_folded"):deck.index(".ends dcr_folded")].splitlines()[1:]
+    assert body == ["Nrow_n0 vring row_n0 vdd vdd pmos_rvt l=220n nfin=64",
+                    "Nrow_n2 vring row_n2 vdd vdd pmos_rvt l=220n nfin=928",
+                    "Ncol_n0 vring col_n0 vdd vdd pmos_rvt l=220n nfin=1",
+                    "Ncol_n1 vring col_n1 vdd vdd pmos_rvt l=220n nfin=30",
+                    "Nfine_n0 vring fine_n0 vdd vdd pmos_rvt l=2.1u nfin=3",
+                    "Nfine_n3 vring fine_n3 vdd vdd pmos_rvt l=2.1u nfin=12"]
+    assert "Cwrow_n2 grow_n2 vss {29*(cwire)}" in deck
+    assert instance_line(deck, "Xshunt").endswith(" shunt_folded")

@@ -126,8 +126,11 @@ def fake_measure(monkeypatch, lock_code, sensitivities, band=2):
         return point
 
     monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"p": 0.167, "vg": 0.334})
-    monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir: {
-        "band": band, "code": lock_code, "f_hz": 5.001e9, "error_ppm": 200.0})
+    def fake_search(corner, workdir, grouped=False):
+        assert grouped, "the supply bench's search runs on grouped decks"
+        return {"band": band, "code": lock_code, "f_hz": 5.001e9, "error_ppm": 200.0}
+
+    monkeypatch.setattr(supply.settle, "lock_code", fake_search)
     monkeypatch.setattr(supply, "rule_band", lambda corner, workdir, target=5e9: supply.band_rule.select(
         supply.band_rule.target_n(target), TOPS, FLOORS))
     monkeypatch.setattr(supply, "supply_point", fake_point)
@@ -242,7 +245,7 @@ def test_row_steps_refuse_a_missing_current(monkeypatch, tmp_path):
 
 def test_measure_at_a_given_code_skips_the_search(monkeypatch, tmp_path):
     points = fake_measure(monkeypatch, 7038, {7038: 0.03, 6912: 0.05, 7167: 0.02})
-    monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir: pytest.fail("searched"))
+    monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir, grouped=False: pytest.fail("searched"))
     results = supply.measure("tt_25c", tmp_path, at=(2, 7038))
     assert points == [(2, 7038, True), (2, 6912, False), (2, 7167, False)]
     assert results["band"] == 2 and "f_lock_ghz" not in results
