@@ -72,6 +72,11 @@ PROBE_GUESS    = {"top": 0.95, "floor": 0.90}
 # folded alike into one cell a group, which leaves about 265.
 GROUPED        = True
 
+# The drift runs keep every cell as drawn. Folded, the kick start's
+# operating point failed at ff_m40c (band 1, code 1909), and the forced start
+# that followed read the drift as -11.0 ppm against -29.8 ppm.
+DRIFT_FOLDED   = False
+
 # KLU took 18 % less CPU in a 3 ns drift run, but under the planted
 # replica-length fault its first time point failed at ff_m40c (band0). A run
 # that fails in the solver on KLU is therefore repeated on the default solver.
@@ -394,13 +399,13 @@ def line_pwl(times_ns, levels, vdd, edge_ps=LINE_EDGE_PS):
 
 
 def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=None,
-             periods=PERIODS, record=None, max_step_ps=1.0, schedule=None, klu=False, grouped=False):
+             periods=PERIODS, record=None, max_step_ps=1.0, schedule=None, klu=False, grouped=False, folded=None):
     """One DCO transient: DCR and ring with product load, lines held through kit cells.
 
     With a schedule [(t_ns, code), ...] the code steps during the run, and every
     line that changes gets its own kit inverter driven by a PWL source. With
-    grouped, identical lines share a driver (driver_groups) and their DCR and
-    shunt cells are folded into one (folded_blocks).
+    grouped, identical lines share a driver (driver_groups), and unless folded
+    is False their DCR and shunt cells are folded into one (folded_blocks).
     """
     if band not in range(BANDS):
         raise ValueError(f"band {band} outside 0..{BANDS - 1}")
@@ -425,7 +430,7 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
             if re.fullmatch(r"(row|col|fine)_n\d+", port) and port not in levels:
                 levels[port] = [False] * len(schedule)
     groups = driver_groups(levels, line_cells(netlist)) if grouped else [[line] for line in levels]
-    folded, blocks = folded_blocks(netlist, groups) if grouped else ("", {})
+    folded, blocks = folded_blocks(netlist, groups) if grouped and folded is not False else ("", {})
     nets.update({line: f"ln_{group[0]}" for group in groups for line in group})
 
     lines = [f"* dco bench, code {code}, band {band}", spice.header(corner), netlist, "",
@@ -1019,7 +1024,8 @@ def lock_rows(corner, workdir, edges):
         with cpu_part("drift"):
             reading = settle.settled_frequency(corner, workdir, band, code, tail_windows=settle.DRIFT_WINDOWS,
                                                first_windows=settle.LOCK_WINDOWS,
-                                               f_guess_hz=settle.GUESS_SHARE * 5.0e9, grouped=GROUPED)
+                                               f_guess_hz=settle.GUESS_SHARE * 5.0e9, grouped=GROUPED,
+                                               folded=DRIFT_FOLDED)
         settled[band] = reading
         print(f"drift_b{band}_code = {code}")
         print(f"drift_b{band}_f_ghz = {reading['f_hz'] / 1e9:.5f}")

@@ -173,11 +173,11 @@ def _cpu_seconds():
     return usage.children_user + usage.children_system
 
 
-def _deck(code, band, name, f_guess_hz, windows, start, klu=False, grouped=False):
+def _deck(code, band, name, f_guess_hz, windows, start, klu=False, grouped=False, folded=None):
     stop_ns = SKIP_NS + run_length_ns(windows, f_guess_hz)
     return dco.dco_deck(code, band, name, dco._netlist(), stop_ns, start=start,
                         vring_guess=dco._guess_vring(code, name), record="wave.txt", max_step_ps=MAX_STEP_PS,
-                        klu=klu, grouped=grouped)
+                        klu=klu, grouped=grouped, folded=folded)
 
 
 def drop_repeated_row(lines):
@@ -238,7 +238,7 @@ def _supply(values, run):
 
 
 def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=None, deck=None, tag="",
-                      first_windows=FIRST_WINDOWS, grouped=False):
+                      first_windows=FIRST_WINDOWS, grouped=False, folded=None):
     """Settled frequency, VRING and drop at one band and code.
 
     The run is sized for first_windows windows after the start. A run that has
@@ -246,7 +246,8 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
     and then the point is refused. Another bench can pass its own deck as
     deck(stop_ns, start, record), which must write dph, v(vring) and i(vdd)
     with wrdata to the file record; its readings are kept apart under tag.
-    grouped gives identical DCR lines one driver and one cell (dco.driver_groups).
+    grouped gives identical DCR lines one driver and one cell (dco.driver_groups),
+    and folded=False keeps their cells as drawn.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -271,7 +272,7 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
         started = _cpu_seconds()
         try:
             if deck is None:
-                dco.run_deck(lambda klu: _deck(code, band, name, guess, windows, start, klu, grouped).replace(
+                dco.run_deck(lambda klu: _deck(code, band, name, guess, windows, start, klu, grouped, folded).replace(
                     "wave.txt", f"{run}.txt"), workdir, run)
             else:
                 spice.run(deck(SKIP_NS + run_length_ns(windows, guess), start, f"{run}.txt"), workdir, run)

@@ -401,3 +401,9 @@ def test_scaled_element_known_answers(fields, factor, expected):
 def test_scaled_element_refuses_what_it_cannot_scale(fields, factor):
     with pytest.raises(ValueError):
         dco.scaled_element(fields, factor)
+
+
+def test_grouped_deck_can_keep_the_cells_as_drawn():
+    deck = dco.dco_deck(256 * 3 + 8 * 2 + 5, 1, "tt_25c", cell_netlist(), 2.0, grouped=True, folded=False)
+    assert "_folded" not in deck and re.search(r"^Xdcr .* dcr$", deck, re.M)
+    assert drivers(deck)["row_n3"] == ("0", "INVx1_ASAP7_75t_R_x28")

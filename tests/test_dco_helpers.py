@@ -283,9 +283,9 @@ def fake_rows(monkeypatch, drifts, excess, estimate_band=1, code_of=stand_in_cod
     runs, probes = [], []
 
     def settled_frequency(corner, workdir, band, code, tail_windows=0, first_windows=settle.FIRST_WINDOWS,
-                          f_guess_hz=None, grouped=False):
+                          f_guess_hz=None, grouped=False, folded=None):
         assert f_guess_hz == pytest.approx(settle.GUESS_SHARE * 5.0e9)
-        assert grouped
+        assert grouped and folded is False
         runs.append((band, code, tail_windows))
         return {"f_hz": 5.0e9 * (1 + 20e-6 * band), "drop_v": 0.2, "vring_v": 0.47, "vg_v": 0.33,
                 "drift_ppm": drifts[band]}

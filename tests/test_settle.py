@@ -117,7 +117,7 @@ def fake_run(frequency_of_time, calls):
 @pytest.fixture
 def quiet(monkeypatch, tmp_path):
     settle._cache.clear()
-    monkeypatch.setattr(settle, "_deck", lambda code, band, name, f, windows, start, klu=False, grouped=False:
+    monkeypatch.setattr(settle, "_deck", lambda code, band, name, f, windows, start, klu=False, grouped=False, folded=None:
                         f".tran 1p {settle.SKIP_NS + settle.run_length_ns(windows, 5e9):.4f}n 0 4p\nwave.txt\n")
     yield tmp_path
     settle._cache.clear()
