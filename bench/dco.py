@@ -69,7 +69,8 @@ PROBE_GUESS    = {"top": 0.95, "floor": 0.90}
 # driver, which leaves 509 of the deck's 651 transistors. On the same time
 # points a 3 ns drift run at tt_25c took 23 % less CPU, and the drift and
 # settled frequency read the same to 0.1 ppm. Their DCR and shunt cells are
-# folded alike into one cell a group, which leaves about 265.
+# folded alike into one cell a group, which leaves 308 of the grouped
+# deck's 553 (tt_25c, band 2, code 3449, counted through every subcircuit).
 GROUPED        = True
 
 # The drift runs keep every cell as drawn. Folded, the kick start's

@@ -56,8 +56,8 @@ RECORD_SPARE = 20e-12
 RECORD_VECTORS = ("dph", "v(vring)", "v(vg)", "i(vdcr)", "i(vshunt)")
 
 # Every transient folds the identical DCR and shunt cells on one line net
-# into one cell of their summed fins (dco.folded_blocks), which leaves about
-# 240 of the deck's 500 transistors.
+# into one cell of their summed fins (dco.folded_blocks), which leaves 296
+# of the deck's 541 transistors.
 FOLDED = True
 
 # These decks stay on the default solver because with KLU the operating

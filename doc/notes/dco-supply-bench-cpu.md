@@ -150,3 +150,42 @@ The testbench took 50 core-minutes at the five corners against 75 in the runs of
 - The 2 ps step and the shorter drift tail of section 4 stay rejected, since settle_drift reads 85 to 89 ppm at tt_25c and ss_m40c.
 
 What remains is set by the rows. Each band whose probe codes hold 5 GHz needs its 11 ns drift run at 1 ps, 118 to 159 s at these loads, and each probe near a threshold a settled run at 2 ps, 42 to 59 s. The static estimate takes 95 to 129 s and the eight edge runs 59 to 104 s, about a quarter of which is their operating points.
+
+## 9 Folded DCR and shunt cells
+
+Before this change the dco testbench took 432 s of CPU at tt_25c and 533 s at ff_m40c, and the supply testbench 430 s and 379 s, in `signoff sim` of 6bdbc9a (one corner at a time, eight-core machine at a load of 0.2 to 5.2). At tt_25c the dco testbench's start run alone took 57 s, because its operating point failed both gmin steppings and fell back to source stepping, and at ff_m40c every band-edge run failed on KLU and was repeated on the default solver (121 s for the eight).
+
+In every transient of both testbenches the DCR and shunt hold 268 transistors, and at any code those cells fall into a few sets whose lines carry one waveform (rows on and off, columns on and off, fine cells on and off). The cells of such a set are in parallel, with their internal nodes at one voltage, so one cell of the summed fins and capacitance stands for all of them (bench/dco.py, folded_blocks). A cell that differs from the set's first, or shares an element with another line's cell, keeps its own. Counted through every subcircuit, the dco testbench's deck at tt_25c (band 2, code 3449, lines grouped) holds 308 transistors folded against 553, and the supply testbench's 296 against 541. BSIM-CMG is linear in the fin count to this precision: five PMOS of one fin at l=220n against one of five fins, and three NMOS of 32 fins at l=80n against one of 96, drew the same DC current to 5e-8 and 2.7e-6.
+
+The cells are folded in the dco testbench's band-edge, start and probe runs, in every transient of the supply testbench, whose lines already share one driver a level, and in the supply testbench's settled search, which now also gives each set of lines one driver as the dco testbench does. The DC decks of both testbenches (row steps, DCR and shunt terms) keep every cell as drawn.
+
+The dco testbench's drift runs also keep every cell. Folded, the kick start of the drift run at ff_m40c (band 1, code 1909) failed its operating point on both solvers, and the forced start that followed settled with a drift of -11.0 ppm against -29.8 ppm, which moved settle_drift at that corner from 64.5 to 60.0 ppm. At tt_25c the folded drift runs read 87.9 ppm against 88.7 ppm.
+
+The table compares the CPU time of `signoff sim` before (6bdbc9a) and after, with the machine's load from `uptime` over each run and the bench's own account of its parts.
+
+| Testbench and corner | CPU before (s) | Load before | CPU after (s) | Load after | Parts after (s) |
+|---|---|---|---|---|---|
+| dco tt_25c | 432 | 2.3 to 5.2 | 363 | 3.9 to 6.7 | edges 35, start 3, estimate 95, probes 47, drift 171 (2 runs), rows 13 |
+| dco ff_m40c | 533 | 0.2 to 4.8 | 418 | 4.5 to 8.6 | edges 30, start 4, estimate 85, probes 36, drift 254 (3 runs), rows 11 |
+| dco ss_m40c | 317 | 5.8 to 8.6 | 296 | 4.9 to 6.7 | edges 39, start 3, estimate 86, probes 47, drift 109 (1 run), rows 11 |
+| supply tt_25c | 430 | 2.3 to 5.2 | 220 | 1.7 to 3.8 | state, estimate and search 139, pairs and DC decks 80 |
+| supply ff_m40c | 379 | 0.2 to 4.8 | 218 | 3.9 to 6.4 | state, estimate and search 127, pairs and DC decks 91 |
+
+The band-edge runs took 30 to 39 s against 53 to 121 s, and the start run 3 to 4 s against 8 to 57 s. The folded start run found its operating point without source stepping at all three corners, and at ff_m40c no edge run was repeated on the default solver, against four before. The drift runs are the same decks before and after, and took 177 and 171 s at tt_25c, 223 and 254 s at ff_m40c and 76 and 109 s at ss_m40c, which is the spread of CPU time on this machine under other work. With folded drift runs the dco testbench took 214 s at tt_25c and 301 s at ff_m40c.
+
+The judged figures are compared in the next table. Every other figure the dco testbench printed at the three corners is unchanged but for the fourth decimal of a few band edges, the third decimal of a few row and column steps, and the probes' readings at 2 ps (57 ppm at most, band 2's top code at ss_m40c), which moved band search's margins by 0.004 counts at most and no band choice. At ff_m40c band 2's top edge reads 10.8532 GHz against 10.8303 GHz, because before its kick start failed on both solvers and the forced start stood in, while the folded deck started from the kick as every other edge run does.
+
+| Figure and corner | Limit | Before | After |
+|---|---|---|---|
+| f_low_ghz, tt_25c, ff_m40c, ss_m40c | at most 3.125 | 1.9364, 2.5445, 1.3157 | the same |
+| f_high_ghz, tt_25c, ff_m40c, ss_m40c | at least 5.0 | 8.6068, 13.3521, 7.0793 | 8.6067, 13.3519, 7.0792 |
+| overlap_min_pct, tt_25c, ff_m40c, ss_m40c | at least 10 | 72.43, 84.01, 71.43 | 72.43, 84.06, 71.43 |
+| startup_swing_min, tt_25c, ff_m40c, ss_m40c | at least 1.0 | 2.0762, 2.0994, 2.0613 | 2.0762, 2.0992, 2.0613 |
+| settle_drift_ppm, tt_25c, ff_m40c, ss_m40c | at most 100 | 88.7, 64.5, 94.6 | the same |
+| row_step_error_fine, tt_25c, ff_m40c, ss_m40c | at most 2 | 0.002, 0.001, 0.003 | the same |
+| supply sensitivity, tt_25c (code 3476) | at most 0.15 %/% | 0.02944 | 0.03108 |
+| supply sensitivity, ff_m40c (code 2846) | at most 0.15 %/% | 0.09094 | 0.09205 |
+
+The supply sensitivity is a difference of two runs 2 % apart in supply, read 1.5 to 2 ns after the start, and it moved by 1.4 % of its margin at tt_25c and 1.9 % at ff_m40c, with the same lock code at both corners. The settled search's reading at that code moved by 2.4 ppm at tt_25c. The shunt-off and static figures moved by 0.4 % at most.
+
+What remains in the dco testbench is the static estimate (about 85 s), which the model and loop benches share, and the drift runs at 1 ps with every cell as drawn, 80 to 120 s a band at a load under 5. At the load of these runs the testbench takes 5 to 7 minutes a corner and the supply testbench under 4.
