@@ -186,6 +186,6 @@ The judged figures are compared in the next table. Every other figure the dco te
 | supply sensitivity, tt_25c (code 3476) | at most 0.15 %/% | 0.02944 | 0.03108 |
 | supply sensitivity, ff_m40c (code 2846) | at most 0.15 %/% | 0.09094 | 0.09205 |
 
-The supply sensitivity is a difference of two runs 2 % apart in supply, read 1.5 to 2 ns after the start, and it moved by 1.4 % of its margin at tt_25c and 1.9 % at ff_m40c, with the same lock code at both corners. The settled search's reading at that code moved by 2.4 ppm at tt_25c. The shunt-off and static figures moved by 0.4 % at most.
+The supply sensitivity is a difference of two runs 2 % apart in supply, read 1.5 to 2 ns after the start, and it moved by 1.4 % of its margin at tt_25c and 1.9 % at ff_m40c, with the same lock code at both corners. The settled search's reading at that code moved by 2.4 ppm at tt_25c. The shunt-off and static figures moved by 0.4 % at most. At ss_125c the supply testbench took 235 s against 368 s (load 2.4 to 4.0 after, 1.1 to 3.7 before), its search settled one code lower (5054 against 5055, in the same row) and the sensitivity, set at the row's last code, read 0.09061 against 0.08766 %/%, 4.7 % of its margin. The dco testbench at ff_125c, run after only, took 397 s at a load of 2.4 to 4.0 (drift 248 s in three runs) and read range 2.8177 to 9.9242 GHz, settle_drift 13.5 ppm and row_step_error 0.032.
 
 What remains in the dco testbench is the static estimate (about 85 s), which the model and loop benches share, and the drift runs at 1 ps with every cell as drawn, 80 to 120 s a band at a load under 5. At the load of these runs the testbench takes 5 to 7 minutes a corner and the supply testbench under 4.
