@@ -173,11 +173,11 @@ def _cpu_seconds():
     return usage.children_user + usage.children_system
 
 
-def _deck(code, band, name, f_guess_hz, windows, start, klu=False, grouped=False):
+def _deck(code, band, name, f_guess_hz, windows, start, klu=False, grouped=False, folded=None):
     stop_ns = SKIP_NS + run_length_ns(windows, f_guess_hz)
     return dco.dco_deck(code, band, name, dco._netlist(), stop_ns, start=start,
                         vring_guess=dco._guess_vring(code, name), record="wave.txt", max_step_ps=MAX_STEP_PS,
-                        klu=klu, grouped=grouped)
+                        klu=klu, grouped=grouped, folded=folded)
 
 
 def drop_repeated_row(lines):
@@ -238,7 +238,7 @@ def _supply(values, run):
 
 
 def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=None, deck=None, tag="",
-                      first_windows=FIRST_WINDOWS, grouped=False):
+                      first_windows=FIRST_WINDOWS, grouped=False, folded=None):
     """Settled frequency, VRING and drop at one band and code.
 
     The run is sized for first_windows windows after the start. A run that has
@@ -246,7 +246,8 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
     and then the point is refused. Another bench can pass its own deck as
     deck(stop_ns, start, record), which must write dph, v(vring) and i(vdd)
     with wrdata to the file record; its readings are kept apart under tag.
-    grouped gives identical DCR lines one driver (dco.driver_groups).
+    grouped gives identical DCR lines one driver and one cell (dco.driver_groups),
+    and folded=False keeps their cells as drawn.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -271,7 +272,7 @@ def settled_frequency(corner, workdir, band, code, tail_windows=0, f_guess_hz=No
         started = _cpu_seconds()
         try:
             if deck is None:
-                dco.run_deck(lambda klu: _deck(code, band, name, guess, windows, start, klu, grouped).replace(
+                dco.run_deck(lambda klu: _deck(code, band, name, guess, windows, start, klu, grouped, folded).replace(
                     "wave.txt", f"{run}.txt"), workdir, run)
             else:
                 spice.run(deck(SKIP_NS + run_length_ns(windows, guess), start, f"{run}.txt"), workdir, run)
@@ -383,7 +384,7 @@ def settled_codes(corner, workdir, band, codes, first_windows=FIRST_WINDOWS, ste
     search that only needs a guide. f_guess_hz sizes the first code's
     segment where a caller knows its frequency better than the band's
     readings do. Readings at another step than MAX_STEP_PS are not kept for
-    other callers. grouped gives identical DCR lines one driver.
+    other callers. grouped gives identical DCR lines one driver and one cell.
     """
     name = corner_name(corner)
     if band not in range(dco.BANDS):
@@ -566,7 +567,7 @@ def ceiling_of(guess, band):
     return None if ceiling is None else int(ceiling)
 
 
-def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs=LOCK_RUNS):
+def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs=LOCK_RUNS, grouped=False):
     """Band and code whose settled frequency is nearest the target, refused beyond 1000 ppm.
 
     The static estimate gives the band, the first code and the gain. Each run
@@ -574,7 +575,8 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs
     settled slope of the readings. The gain returned is settled, so a lock
     code with no reading four codes away gets one at the far end of its
     column. estimate may be passed as a dict with band, code, kdco_hz and
-    ceilings, as lock_estimate() returns it.
+    ceilings, as lock_estimate() returns it. grouped gives identical DCR
+    lines one driver and one cell (dco.driver_groups, dco.folded_blocks).
     """
     name = corner_name(corner)
     if isinstance(f_target_hz, bool) or not isinstance(f_target_hz, (int, float)) or not f_target_hz > 0:
@@ -597,7 +599,7 @@ def lock_code(corner, workdir, f_target_hz=5.0e9, band=None, estimate=None, runs
     def read(code):
         guess = GUESS_SHARE * f_target_hz if not points else None
         readings[code] = settled_codes(corner, workdir, band, [code], first_windows=SEARCH_WINDOWS,
-                                       f_guess_hz=guess)[0]
+                                       f_guess_hz=guess, grouped=grouped)[0]
         points[code] = readings[code]["f_hz"]
 
     # estimate's code, then secant runs on the estimate's gain until two
