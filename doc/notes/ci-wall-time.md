@@ -25,3 +25,9 @@ Sign-off runs the loop bench at every corner again, with `--corners` out of its 
 On the rebuilt TDC and SSA the loop took 60 to 68 core-minutes at tt_25c, ss_m40c, ss_125c and ff_125c (closed-loop bench document, section 10). At ff_m40c the 4 ps deck stopped at 0.16 ns and the deck at a chgtol of 5e-15 C stopped in its closed run at 70 ns, so the bench now starts that corner at 2 ps, where a closed cycle cost 81 s at a load near 9.
 
 A `.ci/run` of bc75aee on a fresh clone, with the loop at five corners, was stopped 16 minutes in. Its spec stage started the five dco jobs and three supply jobs first, and the loop jobs only as those ended, 11 to 13 minutes after the stage began, although the loop bench is listed first. With the ff_m40c loop at about 95 minutes on one thread, that run would have taken about 120 minutes (4 for build and tests, 12 before the loop starts, 95 for the loop and about 8 for the faults), which leaves no room for a slower machine. Sign-off therefore runs the loop at four corners again, with ff_m40c refused by `--corners` and run as `make loop CORNER=ff_m40c`. CI's 80 minutes with five loop corners stay unmet. They need the ff_m40c deck to run whole at 4 ps, or a closed cycle near 40 s at 2 ps.
+
+## 6 Time-outs as written
+
+The landing CI of 9cfbca1 did not finish within its 120 minutes. Its spec stage took 6953 s, because the model bench at ss_m40c ran until its time-out, and signoff's default patience of 3 had tripled that bench's 40 minutes to 120. The configuration now sets `patience = 1`, so each bench's `minutes` is its own wall-clock time-out, and a bench that cannot end costs CI at most that.
+
+Three changes cut the stage's length. The supply bench folds the DCR and shunt cells that carry one waveform into one cell of summed fins (note on the testbenches' CPU time, section 9), so the supply jobs end first and the loop at tt_25c starts about 4.5 minutes into the stage, against 12 to 16 before. The loop bench's first held pass now lands within 200 ppm at every corner (note on the loop preset's first guess), so one held pass serves. The input-capacitor fault is judged on the ssa bench's gain row, where it reads a gain error of −99.98 % at tt_25c, instead of on the model bench's ripple ratio at the slow corners, so the planted faults rerun only the ssa and logic benches.
