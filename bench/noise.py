@@ -315,12 +315,14 @@ def device_noise(corner, workdir, text, devices, snapshots, supplies):
 # VRING network: DCR, shunt and SSA at a code
 # ===========================================================================
 
-def network_deck(corner, text, code, ring_load, shunt_on=True, analysis="ac"):
+def network_deck(corner, text, code, ring_load, shunt_on=True, analysis="ac", nodeset=""):
     """DCR, shunt and SSA at one code, each line through its own kit inverter.
 
     The ring is its measured small-signal load, a noiseless conductance to a
     level that gives its current at the lock VRING, since .noise needs a DC
-    operating point that a running ring does not have.
+    operating point that a running ring does not have. The "op" analysis
+    solves on KLU and writes every node voltage to op_all.txt, for the
+    nodeset of a retry on the default solver.
     """
     found = ports(text, ["dcr", "shunt", "ssa"])
     levels = code_levels(code, found)
@@ -348,15 +350,18 @@ def network_deck(corner, text, code, ring_load, shunt_on=True, analysis="ac"):
     g_ring, i_ring, v_ring = ring_load["g_ring"], ring_load["i_ring"], ring_load["vring"]
     lines += [f"Rring  vring  vx  {1 / g_ring:.6g}  noisy=0",
               f"Vx     vx     0   {v_ring - i_ring / g_ring:.6f}",
-              f".nodeset v(vring)={v_ring:.4f}", ""]
+              nodeset or f".nodeset v(vring)={v_ring:.4f}", ""]
 
-    lines += [".control", "op", "let vring_dc = v(vring)", "print vring_dc"]
-    if analysis == "ac":
+    if analysis == "op":
+        lines += [".options klu", ".control", "op", "print all > op_all.txt"]
+    elif analysis == "ac":
+        lines += [".control", "op", "let vring_dc = v(vring)", "print vring_dc"]
         lines += [f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}",
                   "let h_re = real(v(vring))", "let h_im = imag(v(vring))",
                   "print h_re h_im"]
     elif analysis == "noise":
-        lines += [f"noise v(vring) Vsup dec 6 1e4 {VRING_STOP:g}",
+        lines += [".control", "op", "let vring_dc = v(vring)", "print vring_dc",
+                  f"noise v(vring) Vsup dec 6 1e4 {VRING_STOP:g}",
                   "set wr_vecnames", "setplot noise1", "wrdata vring_noise.txt onoise_spectrum"]
     else:
         raise ValueError(f"unknown analysis {analysis!r}")
@@ -364,10 +369,57 @@ def network_deck(corner, text, code, ring_load, shunt_on=True, analysis="ac"):
     return "\n".join(lines)
 
 
+def node_voltages(path):
+    """Node voltages of an `print all` listing, device-internal nodes and branch currents left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no operating point listing {path}")
+    voltages = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        name, sep, value = line.partition(" = ")
+        name = name.strip()
+        if not sep or not name or " " in name:
+            raise BenchError(f"{path.name}: unreadable line {line!r}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"{path.name}: unreadable value in {line!r}") from None
+        if not np.isfinite(number):
+            raise BenchError(f"{path.name}: {name} is {value.strip()}")
+        if "#" not in name:
+            voltages[name] = number
+    if "vring" not in voltages:
+        raise BenchError(f"{path.name} holds no vring")
+    return voltages
+
+
+def nodeset_line(voltages):
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(voltages.items()))
+
+
+def run_network(corner, workdir, text, code, ring_load, shunt_on, analysis, name):
+    """The network deck on the default solver, which .noise needs, and where its
+    operating point fails, once more from every node of a KLU operating point."""
+    deck = network_deck(corner, text, code, ring_load, shunt_on, analysis)
+    try:
+        return spice.run(deck, workdir, name)
+    except spice.SimulationError:
+        log = Path(workdir) / f"{name}.log"
+        if not log.is_file() or not spice.SOLVER_TROUBLE.search(log.read_text(errors="replace")):
+            raise
+        log.replace(Path(workdir) / f"{name}.try1.log")
+    (Path(workdir) / "op_all.txt").unlink(missing_ok=True)
+    spice.run(network_deck(corner, text, code, ring_load, shunt_on, "op"), workdir, f"{name}_op")
+    nodeset = nodeset_line(node_voltages(Path(workdir) / "op_all.txt"))
+    return spice.run(network_deck(corner, text, code, ring_load, shunt_on, analysis, nodeset), workdir, name)
+
+
 def network_transfer(corner, workdir, text, code, ring_load, shunt_on):
     """Complex VRING/VDD at RIPPLE_HZ and the VRING operating point."""
     name = f"network_{'on' if shunt_on else 'off'}"
-    log = spice.run(network_deck(corner, text, code, ring_load, shunt_on, "ac"), workdir, name)
+    log = run_network(corner, workdir, text, code, ring_load, shunt_on, "ac", name)
     values = spice.figures(log)
     for key in ("vring_dc", "h_re", "h_im"):
         if key not in values:
@@ -377,7 +429,7 @@ def network_transfer(corner, workdir, text, code, ring_load, shunt_on):
 
 def network_noise(corner, workdir, text, code, ring_load):
     """VRING noise (V^2/Hz) from the DCR, shunt and SSA with the shunt on."""
-    spice.run(network_deck(corner, text, code, ring_load, True, "noise"), workdir, "network_noise")
+    run_network(corner, workdir, text, code, ring_load, True, "noise", "network_noise")
     frequency, waves = measure.read_wrdata(Path(workdir) / "vring_noise.txt")
     return frequency, next(iter(waves.values())) ** 2
 

@@ -104,8 +104,8 @@ def worst_signed(values):
 def settle_time(time, value, t_start, target, band):
     """Time from t_start until value last leaves target +/- band.
 
-    A value still outside the band at the end of the record has not settled,
-    and raises.
+    A value still outside the band at the end of the record has not settled
+    within it, and gives None.
     """
     time, value = waveform.as_waveform(time, value)
     if not band > 0 or not math.isfinite(target):
@@ -115,7 +115,7 @@ def settle_time(time, value, t_start, target, band):
     after = time >= t_start
     outside = np.abs(value - target) > band
     if outside[-1]:
-        raise waveform.MeasurementError(f"still {(value[-1] - target) * 1e3:+.2f} mV from the target at the end")
+        return None
     late = np.flatnonzero(after & outside)
     if not late.size:
         return 0.0
@@ -240,13 +240,26 @@ def start(corner, workdir, vg_final):
         raise waveform.MeasurementError(f"the start record ends at {time[-1] * 1e6:.3f} us, not {t_stop * 1e6:.3f}")
     rises = waveform.crossings(time, vectors["v(en)"], 0.5 * figures["vdd_v"], "rising")
     settle = settle_time(time, vectors["v(vg)"], rises[0], vg_final, SETTLE_BAND_V)
-    return {
-        "settle_us":       settle * 1e6,
-        "wait_us":         wait * 1e6,
-        "settle_ratio":    settle / wait,
-        "start_offset_mv": (figures["vg_end_v"] - vg_final) * 1e3,
-        "start_p_v":       figures["p_end_v"],
-    }
+    results = settle_figures(settle, wait, time[-1] - rises[0])
+    results["start_offset_mv"] = (figures["vg_end_v"] - vg_final) * 1e3
+    results["start_p_v"] = figures["p_end_v"]
+    return results
+
+
+def settle_figures(settle, wait, record):
+    """Settling time against the logic's wait.
+
+    A vg that has not settled by the end of the record is given the
+    record's length after the enable, a lower bound, which the record makes
+    longer than the wait, and is flagged by settled = 0.
+    """
+    if not wait > 0 or not record > wait:
+        raise ValueError(f"a record of {record} s after the enable must outlast the wait of {wait} s")
+    if settle is not None and not 0 <= settle <= record:
+        raise ValueError(f"settling time {settle} s outside the record of {record} s")
+    bound = record if settle is None else settle
+    return {"settle_us": bound * 1e6, "wait_us": wait * 1e6, "settle_ratio": bound / wait,
+            "settled": 0 if settle is None else 1}
 
 
 def measure(corner, workdir):

@@ -140,3 +140,89 @@ def test_dc_currents_refuse_a_short_sweep(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(noise.BenchError):
         noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
+
+
+# network deck: operating point from KLU for a default-solver retry
+
+RING_LOAD = {"g_ring": 0.02, "i_ring": 4e-3, "vring": 0.48}
+OP_LISTING = """col_n0 = 4.474850e-09
+vring = 4.788490e-01
+xdcr.nrow3 = 6.500000e-01
+n.xdcr.nfine2#t = 2.330000e+02
+vsup#branch = -2.100000e-03
+"""
+
+
+def test_node_voltages_skip_internal_nodes_and_branches(tmp_path):
+    listing = tmp_path / "op_all.txt"
+    listing.write_text(OP_LISTING)
+    voltages = noise.node_voltages(listing)
+    assert voltages == {"col_n0": pytest.approx(4.47485e-9), "vring": pytest.approx(0.478849),
+                        "xdcr.nrow3": pytest.approx(0.65)}
+    line = noise.nodeset_line(voltages)
+    assert line.startswith(".nodeset ") and "v(vring)=0.478849" in line and "#" not in line
+
+
+def test_node_voltages_refuse_a_missing_or_garbled_listing(tmp_path):
+    with pytest.raises(noise.BenchError):
+        noise.node_voltages(tmp_path / "none.txt")
+    listing = tmp_path / "op_all.txt"
+    listing.write_text("col_n0 = 0.1\n")
+    with pytest.raises(noise.BenchError):
+        noise.node_voltages(listing)
+    listing.write_text(OP_LISTING + "vring2 = nan\n")
+    with pytest.raises(noise.BenchError):
+        noise.node_voltages(listing)
+    listing.write_text(OP_LISTING + "this line has no value\n")
+    with pytest.raises(noise.BenchError):
+        noise.node_voltages(listing)
+
+
+def test_network_noise_retries_from_a_klu_operating_point(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, workdir, name="deck", expect_end=True):
+        decks.append((name, deck))
+        if name == "network_noise_op":
+            (tmp_path / "op_all.txt").write_text(OP_LISTING)
+            return "run_done"
+        if ".nodeset v(col_n0)" not in deck:
+            (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise spice.SimulationError("op failed")
+        (tmp_path / "vring_noise.txt").write_text("frequency onoise_spectrum\n1e4 2e-8\n1e5 1e-8\n")
+        return "run_done"
+
+    monkeypatch.setattr(spice, "run", run)
+    frequency, psd = noise.network_noise("tt_25c", tmp_path, NETWORK_NETLIST, 4096, RING_LOAD)
+    assert [name for name, _ in decks] == ["network_noise", "network_noise_op", "network_noise"]
+    assert ".options klu" in decks[1][1] and "print all > op_all.txt" in decks[1][1]
+    assert ".options klu" not in decks[2][1] and "noise v(vring)" in decks[2][1]
+    assert psd == pytest.approx([4e-16, 1e-16])
+    assert (tmp_path / "network_noise.try1.log").exists()
+
+
+def test_network_noise_fails_when_the_retry_fails(monkeypatch, tmp_path):
+    def run(deck, workdir, name="deck", expect_end=True):
+        if name == "network_noise_op":
+            (tmp_path / "op_all.txt").write_text(OP_LISTING)
+            return "run_done"
+        (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+        raise spice.SimulationError("op failed")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        noise.network_noise("tt_25c", tmp_path, NETWORK_NETLIST, 4096, RING_LOAD)
+
+
+def test_network_deck_without_trouble_runs_once(monkeypatch, tmp_path):
+    names = []
+
+    def run(deck, workdir, name="deck", expect_end=True):
+        names.append(name)
+        return "vring_dc = 0.48\nh_re = 0.01\nh_im = -0.002\nrun_done"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "figures", lambda log: {"vring_dc": 0.48, "h_re": 0.01, "h_im": -0.002})
+    transfer, vring = noise.network_transfer("tt_25c", tmp_path, NETWORK_NETLIST, 4096, RING_LOAD, True)
+    assert names == ["network_on"]
+    assert transfer == complex(0.01, -0.002) and vring == pytest.approx(0.48)

@@ -116,11 +116,38 @@ def test_settle_time_is_zero_when_already_inside():
     assert ssa.settle_time(TIME, value, T_EN, 0.335, 1e-3) == 0.0
 
 
-def test_settle_time_refuses_a_value_still_outside_at_the_end():
+def test_settle_time_is_none_for_a_value_still_outside_at_the_end():
     value = approach(step=0.01)
     value[-10:] = 0.34
-    with pytest.raises(waveform.MeasurementError):
-        ssa.settle_time(TIME, value, T_EN, 0.335, 1e-3)
+    assert ssa.settle_time(TIME, value, T_EN, 0.335, 1e-3) is None
+    value[-10:] = 0.33
+    assert ssa.settle_time(TIME, value, T_EN, 0.335, 1e-3) is None
+
+
+def test_settle_figures_of_a_settled_start():
+    figures = ssa.settle_figures(1.0e-6, 4.0e-6, 4.5e-6)
+    assert figures["settle_ratio"] == pytest.approx(0.25)
+    assert figures["settle_us"] == pytest.approx(1.0)
+    assert figures["wait_us"] == pytest.approx(4.0)
+    assert figures["settled"] == 1
+
+
+def test_settle_figures_of_an_unsettled_start_exceed_the_wait():
+    figures = ssa.settle_figures(None, 4.0e-6, 4.5e-6)
+    assert figures["settle_ratio"] == pytest.approx(1.125)
+    assert figures["settle_us"] == pytest.approx(4.5)
+    assert figures["settled"] == 0
+
+
+def test_settle_figures_refuse_a_short_record_or_a_bad_time():
+    with pytest.raises(ValueError):
+        ssa.settle_figures(None, 4.0e-6, 3.0e-6)
+    with pytest.raises(ValueError):
+        ssa.settle_figures(5.0e-6, 4.0e-6, 4.5e-6)
+    with pytest.raises(ValueError):
+        ssa.settle_figures(-1e-9, 4.0e-6, 4.5e-6)
+    with pytest.raises(ValueError):
+        ssa.settle_figures(1e-6, 0.0, 4.5e-6)
 
 
 def test_settle_time_refuses_a_start_outside_the_record():
