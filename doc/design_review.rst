@@ -198,17 +198,17 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
      - The supply row read the ripple band only. Below about 1 kHz the shunt cancelled nothing, and nothing stated or checked it; the SSA had no source follower.
      - Major
      - The SSA rebuilt from an OTA, a resistor divider (gain 1 + Rf/Rg) and a source follower, with V0 trimmed by the replica loop through an integrator on its slow node. The supply row's figure is the DCO's sensitivity with the SSA's slow node held and its fast nodes settled; the supply bench prints the static figure beside it, and the model bench gives the slow supply change that the calibrated loop follows.
-     - Rows ssa_gain_error (within 2.2 % of 2 from 1 kHz to 10 MHz, worst −2.18 % at ff_125c) and supply_sensitivity (0.091 %/% at ff_m40c, 0.029 %/% at tt_25c in band 2) with the static figure printed (1.78 to 2.66 %/%, against 1.67 to 2.48 %/% with the shunt off), and the model's slow-supply figures (at ss_125c a slow supply rise of 5.8 % and fall of 4.7 % followed, at ff_125c 5.6 % and 2.2 %, not measured at tt_25c, ss_m40c and ff_m40c, where the model bench timed out (its reruns on b4d7b8b stopped at tt_25c and had not ended at the cold corners; pending list)), all in the sign-off run of the ``.ci/run`` of e743d3c. The replica match row ssa_match_error misses ±5 % at three corners after three recorded attempts (−7.2 % at ff_125c, +7.0 % at ss_125c, −6.8 % at ff_m40c; note on the SSA match over corners).
+     - Rows ssa_gain_error (within 2.2 % of 2 from 1 kHz to 10 MHz, worst −2.18 % at ff_125c) and supply_sensitivity (0.092 %/% at ff_m40c, 0.031 %/% at tt_25c in band 2) with the static figure beside it (1.77 to 2.67 %/% from the model bench, against 1.67 to 2.48 %/% with the shunt off), and the model's slow-supply figures at every corner (a slow fall of 1.90 % followed at tt_25c and 1.63 % at ss_m40c, under the plan's 2 %, 2.16 % at ff_125c, 4.70 % at ss_125c and 10.57 % at ff_m40c; pending list), all in the ``.ci/run`` of 7520856. The replica match row ssa_match_error misses ±5 % at three corners after three recorded attempts (−7.2 % at ff_125c, +7.0 % at ss_125c, −6.8 % at ff_m40c; note on the SSA match over corners).
    * - R25
      - After power-up the SSA held vg high for about 1 ms, and calibration failed for good inside that time.
      - Major
      - The SSA starts with its slow node held at 0.17·VDD and a fast trim pair for the first 0.8 to 2.1 µs after enable. The sequencer holds enable low 32 cycles, then waits 1024 reference cycles (3.28 µs), checks that band 0's count is steady, retries once through START and then raises cal_fail with its own step code; loss of lock re-enters calibration through the same wait.
-     - Row ssa_settle (settling time over the logic's wait, 0.03 to 1.67 µs against the 3.28 µs wait, a ratio of at most 0.51 at ss_m40c) from the ssa bench's start from a supply ramp at every corner; logic-bench cases for the SSA ready late, never ready and loss of lock while the SSA is disturbed (37 cases, 0 failures, sign-off run of the ``.ci/run`` of e743d3c).
+     - Row ssa_settle (settling time over the logic's wait, 0.03 to 1.67 µs against the 3.28 µs wait, a ratio of at most 0.51 at ss_m40c) from the ssa bench's start from a supply ramp at every corner; logic-bench cases for the SSA ready late, never ready and loss of lock while the SSA is disturbed (37 cases, 0 failures, the ``.ci/run`` of 7520856).
    * - R26
      - The TDC's centre was the small difference of unlike delays, and the loop's fit measured it with another driver.
      - Major
      - pfd_tdc rebuilt with identical input latches, lines running both ways from a centre pair of two identical paths, every stage one-fin l=20n inverters with the step set by gate load, a symmetric NOR arbiter per pair and static retiming flops (356 transistors). The reference enters through a copy of the divider's output stage. The tdc bench bisects the three central thresholds to 0.05 ps at the deck's step with the deck's drivers, and the loop and model benches take their thresholds from it.
-     - Rows tdc_centre (−0.032 to +0.081 LSB), tdc_lsb (2.36 to 3.80 ps) and tdc_central_bins (missed at three corners, +13.3 % at tt_25c, −11.7 % at ss_m40c and −11.6 % at ff_125c at the 4 ps step, after three recorded attempts), and the loop's lock, hold and model_agreement at four corners (lock in 9 to 38 cycles, hold 0.25 to 0.46 LSB, code agreement 0.50 to 0.60 LSB, model agreement 2.9 to 8.0 %; ff_m40c by ``make loop`` only, where it locked in 26 cycles and held 0.33 LSB at 2 ps), all in the sign-off run of the ``.ci/run`` of e743d3c.
+     - Rows tdc_centre (−0.032 to +0.081 LSB), tdc_lsb (2.36 to 3.80 ps) and tdc_central_bins (missed at three corners, +13.3 % at tt_25c, −11.7 % at ss_m40c and −11.6 % at ff_125c at the 4 ps step, after three recorded attempts), and the loop's lock, hold and model_agreement at four corners (lock in 9 to 18 cycles, hold 0.28 to 0.32 LSB, code agreement 0.49 to 0.71 LSB, model agreement 2.4 to 4.4 %; ff_m40c by ``make loop`` only, where it locked in 23 cycles and held 0.34 LSB at 2 ps), all in the ``.ci/run`` of 7520856.
    * - R27
      - At tt_25c the N = 16 figures were taken in band 1, 1150 to 1300 codes above its top probe code (K = 5764), a band that band search never selects there; the range targets were not the logic's acceptance rule.
      - Major
@@ -218,9 +218,9 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
      - The loop deck's rshunt of 1 GΩ on every node moved vg by 6 mV and the DCO by about 1 %.
      - Minor
      - No rshunt in the loop deck. The TDC carries 1 GΩ on its floating stack nodes and the divider 1 GΩ from each TSPC stack node to its own rail, with which the operating point converges at every corner (note on the divider's DC paths).
-     - Project row loop_ssa_levels: the deck's vg and SSA slow node against the ssa bench's operating point at the corner, 0.004 to 0.027 mV at four corners in the ``.ci/run`` of e743d3c, against 0.5 mV.
+     - Project row loop_ssa_levels: the deck's vg and SSA slow node against the ssa bench's operating point at the corner, 0.001 to 0.018 mV at four corners in the ``.ci/run`` of 7520856, against 0.5 mV.
    * - R29
      - CI could not hold the fifth loop corner, and its budget did not close.
      - Major
-     - Each preset code is one ngspice run that the bench pauses, judges and releases from its settled pause, so the closed run continues from the held state; the TDC thresholds come from bisection; the replica-length fault is aimed at the ssa bench's match row, where it cannot be shown caught while that row is missed without it (pending list), and the input-capacitor fault at the ssa bench's gain row, where it reads a gain error of −99.98 % at tt_25c (``signoff sim`` of the ssa bench on a patched copy, schematic). The ff_m40c deck runs at 2 ps, where every 4 ps run stopped.
-     - Not met. the ``.ci/run`` of e743d3c took 103 minutes on eight cores with the loop at four corners (loop CPU record, section 12). Sign-off starts the loop jobs 12 to 16 minutes into its spec stage, after the dco and supply jobs, and ff_m40c at 2 ps takes about 95 minutes on one thread, so with five loop corners CI would take about 120 minutes; ff_m40c runs as ``make loop CORNER=ff_m40c`` and its rows stay pending (note on CI's wall time).
+     - Each preset code is one ngspice run that the bench pauses, judges and releases from its settled pause, so the closed run continues from the held state; the TDC thresholds come from bisection; the replica-length fault is aimed at the ssa bench's match row, where it cannot be shown caught while that row is missed without it (pending list), and the input-capacitor fault at the ssa bench's gain row, where it reads a gain error of −99.98 % at tt_25c (``signoff sim`` of the ssa bench on a patched copy, schematic). The ff_m40c deck runs at 2 ps, where every 4 ps run stopped. The first held pass starts from the DCO deck loaded as the loop deck, so one pass serves at every corner; the supply bench folds the DCR and shunt cells that carry one waveform, so the loop jobs start about 4 minutes into the spec stage; every bench's time-out is its own (patience 1).
+     - Not met. The ``.ci/run`` of 7520856 took 42 minutes and about 217 core-minutes on eight cores with the loop at four corners (loop CPU record, section 13). A ``make loop CORNER=ff_m40c`` run beside it took 60.2 core-minutes at 2 ps, so with five loop corners CI would take about 70 minutes on this machine, but about twice that on a machine as slow as the landing machine of e743d3c; ff_m40c runs as ``make loop CORNER=ff_m40c`` and its rows stay pending (note on CI's wall time).

@@ -708,3 +708,98 @@ fault's row had no value at ss_m40c, where the model bench timed out.
 On a two-core machine, with the loop corners two at a time, the benches above
 alone would need about 240 minutes, over CI's 120, so the two-core budget
 stays open.
+
+13 The run of 7520856
+=====================
+
+``.ci/run`` of 7520856 on a fresh clone (empty HOME, eight cores) took 42.4
+minutes of wall time: about 1.2 for set-up, build and tests, 39.6 for the
+spec stage and 1.6 for the planted faults. It ended SIGNOFF OPEN with the loop
+at four corners and every model row met at all five. A ``make loop
+CORNER=ff_m40c`` run ran beside it, so the load was 6 to 9 for most of the
+stage. A closed cycle at tt_25c took 21.4 s, which is this machine's speed for
+the record. The landing machine of e743d3c took 40.1 s, 1.9 times as long.
+
+Three changes shortened the stage. The supply jobs now end about 4 minutes in,
+so the first loop job starts then, where it started 12 to 16 minutes in
+before. The first held pass lands within 200 ppm at every corner, so one pass
+serves, and lock comes sooner (13 cycles at tt_25c against 38). The
+input-capacitor fault now reruns the ssa bench rather than the model bench.
+
+The table gives each bench's core-minutes from its own record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 28.1
+     - 33.0
+     - 26.3
+     - not run
+     - 27.9
+     - 115.3
+   * - dco
+     - 5.3
+     - 4.5
+     - 4.1
+     - 7.0
+     - 6.5
+     - 27.3
+   * - supply
+     - 4.0
+     - 3.8
+     - 3.8
+     - 3.8
+     - 3.2
+     - 18.6
+   * - tdc
+     - 2.0
+     - 1.9
+     - 1.9
+     - 3.4
+     - 1.8
+     - 10.9
+   * - ssa
+     - 0.4
+     - 0.6
+     - 0.4
+     - 0.2
+     - 0.4
+     - 2.1
+   * - model
+     - 6.1
+     - 9.3
+     - 6.1
+     - 7.9
+     - 5.4
+     - 34.9
+
+The logic bench took 1.6 core-minutes and the planted faults about 6, so the
+run took about 217 core-minutes. The loop's parts, in CPU minutes, were as
+follows. The fit, which now includes one or two readings of the DCO deck
+loaded as the loop deck (1.1 to 1.3 minutes), took 4.2 to 4.6. The one held
+pass took 1.8 to 3.6, and the closed run 19.0 to 24.3 for 57 to 66 cycles at
+20.0 to 22.0 s each. Lock came at 13, 18, 9 and 12 cycles at tt_25c, ss_m40c,
+ss_125c and ff_125c, and the held passes landed at −168, +89, −1 and −42 ppm.
+
+The ``make loop CORNER=ff_m40c`` run of 7520856 beside it, at a 2 ps step,
+took 60.2 core-minutes: fit 7.2, one held pass 3.6 (+46 ppm) and the closed
+run 47.5 for 71 cycles, 40.1 s a closed cycle. It locked in 23 cycles, held
+0.34 LSB, agreed with the model within 1.3 % and its TDC code with the edge
+error within 0.57 LSB. With that corner in sign-off the stage would last about
+65 minutes here and CI about 70, within the 80 minutes on eight cores, but on
+a machine as slow as the landing machine of e743d3c that corner alone would
+take about 115 minutes, past CI's 120 with the rest of the run. Sign-off
+therefore keeps the loop at four corners until a closed cycle at ff_m40c costs
+about what one at 4 ps costs elsewhere.
+
+On two cores the 217 core-minutes alone need about 110 minutes on this
+machine, so the two-core budget stays open.

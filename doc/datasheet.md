@@ -27,7 +27,7 @@ spice/kavrel_top.sp joins them with 77 INVx1 and 14 BUFx2 kit cells, a reference
 
 The loop is type II with one reference cycle of latency. Its gains are set in the z-domain: with alpha = 0.197 and beta = 0.0095 (TDC LSB normalised) the model gives a crossover of 10.3 MHz, a closed-loop bandwidth of 19.4 MHz and a phase margin of 57.5 degrees, with a 300 MHz VRING pole (model/zdomain.py, pytest). The transistor benches set their register gains from the TDC LSB and DCO gain measured at their own corner, as gain normalisation would. A saturated TDC reaches the integrator only from the eighth saturated cycle of one sign, so a 20 ps start does not wind it up while a frequency error is never left standing, and the integrator holds at the code clamps.
 
-The transistor loop starts held in reset at a preset code. Its first guess is a DC estimate of the lock point from the ring's curves and the DCR network's currents (bench/estimate.py), and the deck's own held passes then correct it to within 200 ppm of 5 GHz, each read once two windows of two reference periods agree within 50 ppm. The held run is then released from its settled pause with a 20 ps error placed by edge times, so the closed run continues from the held state. In the `.ci/run` of e743d3c at tt_25c (bench loop, schematic, logic co-simulated, band 2, code 3449) the one held pass sat 198 ppm from 5 GHz, the loop locked in 38 cycles, held the edge error within 0.27 LSB over the next 16 cycles, and its TDC code agreed with the edge error within 0.60 LSB. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 4.4 % of the 20 ps step over 40 cycles. The deck's vg and SSA slow node lay within 0.004 mV of the ssa bench's operating point. The lock transient is doc/plots/lock_tt_25c.png, from an earlier run.
+The transistor loop starts held in reset at a preset code. Its first guess is a DC estimate of the lock point from the ring's curves and the DCR network's currents (bench/estimate.py), corrected by one or two readings of the DCO deck with the top's phase wire at the loop deck's step, which reads within 180 ppm of the held loop deck (doc/notes/loop-first-guess.md). The deck's own held passes then correct it to within 200 ppm of 5 GHz, each read once two windows of two reference periods agree within 50 ppm. The held run is then released from its settled pause with a 20 ps error placed by edge times, so the closed run continues from the held state. In the `.ci/run` of 7520856 at tt_25c (bench loop, schematic, logic co-simulated, band 2, code 3489) the one held pass sat 168 ppm under 5 GHz, the loop locked in 13 cycles, held the edge error within 0.28 LSB over the next 16 cycles, and its TDC code agreed with the edge error within 0.49 LSB. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 4.4 % of the 20 ps step over 40 cycles. The deck's vg and SSA slow node lay within 0.004 mV of the ssa bench's operating point. The lock transient is doc/plots/lock_tt_25c.png, from an earlier run.
 
 ## 4 Frequency plan
 
@@ -47,21 +47,21 @@ The range targets are stated in the rule's terms. At N = 16 band 3's top code mu
 
 Band 3's top code now clears 70 counts at ss_125c, and the band at N = 16 is unchanged at every corner. Two floor counts still miss the plan's margin. At ss_125c band 3's floor reads 1.35 under 60 at N = 12, where band 2 does not reach, and at ff_125c band 0's floor reads 0.75 under 60 at N = 10, so a misreading there fails band search. A floor of K = 12 gave 2.18 and 2.15, but it brought band 3 at ff_m40c, whose floor then ran under 5 GHz, into the dco bench's drift check at a code that drifted −102.9 ppm, over the settle_drift limit. Four top counts of bands 0 to 2 lie within 2 counts of 68, at tt_25c (N = 14 and 12), ss_m40c (N = 14) and ff_125c (N = 16). There either of two bands may be taken, both legal, and in the lower one the target lies 4.1 to 5.7 % under its top code's frequency, against the 5.9 % that 68 counts give (doc/notes/band-margins.md, pending list).
 
-After calibration the loop follows a slow supply change with its code, because the shunt cancels nothing at DC and the DCO then moves statically about as much as with the shunt off. The largest slow change each way from the corner's supply that the loop follows with its code between its band's floor and top codes is given below, the worst over N = 10 to 16 and over every band that band search may select for each N (bench model, `signoff sim`, schematic blocks, DC network estimate with every node at its own operating point, commit 56bc7b4). The table is at band 3's former top code, K = 6828. With K = 7404 the same bench at ss_125c (commit e2adce2, whose floor was K = 12) read a fall of 4.70 % followed at N = 16 in band 3. The static sensitivity is at the N = 16 lock code. The plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure.
+After calibration the loop follows a slow supply change with its code, because the shunt cancels nothing at DC and the DCO then moves statically about as much as with the shunt off. The largest slow change each way from the corner's supply that the loop follows with its code between its band's floor and top codes is given below, the worst over N = 10 to 16 and over every band that band search may select for each N (bench model, `.ci/run` of 7520856, model fed by schematic DC sweeps with every node at its own operating point). The static sensitivity is at the N = 16 lock code. The plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure.
 
 | Corner | Static sensitivity at N = 16 (%/%) | Supply rise followed (%) | Supply fall followed (%) |
 |---|---|---|---|
-| tt_25c | 2.21 | over 20, the sweep's end | 1.91 (N = 12, band 0) |
-| ss_125c | 1.95 | 5.87 (N = 12, band 3) | 3.79 (N = 16, band 3) |
-| ss_m40c | 2.64 | 17.60 (N = 14, band 3) | 1.70 (N = 14, band 2) |
-| ff_125c | 1.76 | 5.75 (N = 10, band 0) | 2.04 (N = 16, band 0) |
-| ff_m40c | 2.29 | 9.34 (N = 10, band 0) | 10.62 (N = 16, band 0) |
+| tt_25c | 2.23 | at least 20, the sweep's span | 1.90 (N = 12, band 0) |
+| ss_125c | 1.97 | 5.81 (N = 12, band 3) | 4.70 (N = 16, band 3) |
+| ss_m40c | 2.67 | 17.53 (N = 14, band 3) | 1.63 (N = 14, band 2) |
+| ff_125c | 1.77 | 5.55 (N = 10, band 0) | 2.16 (N = 16, band 0) |
+| ff_m40c | 2.31 | 9.21 (N = 10, band 0) | 10.57 (N = 16, band 0) |
 
-With the rebuilt SSA the model bench gives the slow supply change followed at ss_125c and ff_125c only, in the `.ci/run` of e743d3c (section 5). Before the rebuild a fall of 2 % was not followed at tt_25c (1.91 %) and ss_m40c (1.70 %) in the lower of two legal bands (bench model, `signoff sim`, commit 56bc7b4).
+At tt_25c and ss_m40c a slow fall of 2 % is not followed (1.90 % and 1.63 %), so there the plan's ±2 % of supply is not met in the lower of two legal bands, and at ff_125c a fall of 2.16 % only just is.
 
 ## 5 Results
 
-The table gives the figures of the `.ci/run` of e743d3c (fresh clone, schematic with wire loads, logic co-simulated in the loop) at tt_25c and at the worst corner. In that run the model bench overran its time-out at tt_25c, ss_m40c and ff_m40c, so its rows have no figure there from this session.
+The table gives the figures of the `.ci/run` of 7520856 (fresh clone, schematic with wire loads, logic co-simulated in the loop) at tt_25c and at the worst corner.
 
 | Quantity | tt_25c | Worst corner | Run |
 |---|---|---|---|
@@ -71,9 +71,9 @@ The table gives the figures of the `.ci/run` of e743d3c (fresh clone, schematic 
 | Ring swing after a latched start (V/V) | 2.08 | 2.05 (ss_125c) | bench dco, five corners |
 | Row step against a column step, each N's lock row (fine codes) | 0.002 | 0.038 (ss_125c), limit 2 | bench dco, five corners |
 | Drift after two-window settling, each band's 5 GHz code (ppm) | 88.7 | 94.6 (ss_m40c), limit 100 | bench dco, five corners |
-| 5 GHz band and code (supply bench's settled search) | 2, 3476 | 3, 3061 (ss_m40c); 3, 5055 (ss_125c); 0, 2846 (ff_m40c); 1, 3140 (ff_125c) | bench supply, five corners |
-| Supply sensitivity in the ripple band, SSA slow node held (%/%) | 0.029 | 0.091 (ff_m40c), limit 0.15 | bench supply, five corners |
-| Static supply sensitivity, every node at its own operating point (%/%) | 2.23 | 1.78 (ff_125c) to 2.66 (ss_m40c) | bench supply, five corners |
+| 5 GHz band and code (supply bench's settled search) | 2, 3476 | 3, 3061 (ss_m40c); 3, 5054 (ss_125c); 0, 2846 (ff_m40c); 1, 3140 (ff_125c) | bench supply, five corners |
+| Supply sensitivity in the ripple band, SSA slow node held (%/%) | 0.031 | 0.092 (ff_m40c), limit 0.15 | bench supply, five corners |
+| Static supply sensitivity, every node at its own operating point (%/%) | 2.23 | 1.77 (ff_125c) to 2.67 (ss_m40c) | bench model, five corners (DC sweeps of the schematic blocks) |
 | Supply sensitivity, shunt off (%/%) | 2.08 | 1.67 to 2.48 | bench supply, five corners |
 | Match A·g_m,sh·R_dcr at the 5 GHz code | 0.998 | 0.948 (ff_125c) to 1.033 (ss_125c) | bench supply, five corners |
 | SSA gain error, 1 kHz to 10 MHz | −0.38 % | −2.18 % (ff_125c), limit 3 % | bench ssa, five corners |
@@ -82,23 +82,23 @@ The table gives the figures of the `.ci/run` of e743d3c (fresh clone, schematic 
 | TDC LSB (ps) | 2.87 | 2.36 (ff_m40c) to 3.80 (ss_125c), limits 2 and 4.5 | bench tdc, five corners, 4 ps step, 2 ps at ff_m40c |
 | TDC centre (LSB) | +0.039 | +0.081 (ff_125c), limit 0.25 | bench tdc, five corners |
 | TDC central bins against the mean LSB | +13.3 % | +13.3 % (tt_25c), −11.7 % (ss_m40c), −11.6 % (ff_125c), limit 10 %, unmet | bench tdc, five corners |
-| Lock from a 20 ps error (cycles) | 38 | 38 (tt_25c); 11, 9 and 25 at ss_m40c, ss_125c and ff_125c; limit 40; 26 at ff_m40c by `make loop` (section 6) | bench loop, four corners |
-| Hold after lock (LSB) | 0.27 | 0.46 (ss_m40c), limit 1 | bench loop, four corners |
+| Lock from a 20 ps error (cycles) | 13 | 18 (ss_m40c); 9 and 12 at ss_125c and ff_125c; limit 40; 23 at ff_m40c by `make loop` (section 6) | bench loop, four corners |
+| Hold after lock (LSB) | 0.28 | 0.32 (ss_m40c, ss_125c), limit 1 | bench loop, four corners |
 | Power in lock, every analog block with the interface cells (mW) | 2.30 | 3.24 (ff_125c), limit 30 | bench loop, four corners |
-| Model against transistors, phase step (%) | 4.4 | 8.0 (ss_125c), limit 20 | bench loop, four corners |
-| Bandwidth after normalisation, N = 10 to 16 (MHz) | not measured | 19.38 (ss_125c) to 22.89 MHz (ff_125c), model bench in the `.ci/run` of e743d3c; at tt_25c not measured; at ss_m40c and ff_m40c not measured (timed out, rerun unfinished) | bench model, five corners (model) |
-| Phase margin (degrees) | not measured | 56.6 degrees (ff_125c); at ss_m40c and ff_m40c not measured | bench model, five corners (model) |
-| Cold starts failed, N = 10 to 16 | 0 | 0 at ss_125c and ff_125c; at ss_m40c and ff_m40c not measured | bench model, five corners (logic under Icarus around the model) |
-| Random jitter, 10 kHz to 40 MHz (ps, estimate) | not measured | 2.88 ps (ss_125c); at ss_m40c and ff_m40c not measured | bench model, five corners (estimate from .noise and the ISF) |
-| Ripple jitter, 10 mVpp at 1 MHz (ps) | not measured | 2.63 ps (ss_125c); at ss_m40c not measured | bench model (model) |
-| Ripple ratio, shunt on over off | not measured | 0.038 (ss_125c); at ss_m40c not measured | bench model (model) |
-| Slow supply change followed, rise and fall (%) | not measured | rise 5.81 % and fall 4.70 % at ss_125c, 5.55 % and 2.16 % at ff_125c; at tt_25c, ss_m40c and ff_m40c not measured | bench model, five corners (model fed by DC sweeps of the DCR, shunt and SSA) |
+| Model against transistors, phase step (%) | 4.4 | 4.4 (tt_25c), limit 20 | bench loop, four corners |
+| Bandwidth after normalisation, N = 10 to 16 (MHz) | 18.52 to 19.25 | 18.52 (tt_25c) to 22.89 (ff_125c), limits 16 and 24 | bench model, five corners (model) |
+| Phase margin (degrees) | 57.2 | 56.6 (ff_125c), limit 50 | bench model, five corners (model) |
+| Cold starts failed, N = 10 to 16 | 0 | 0 at every corner | bench model, five corners (logic under Icarus around the model) |
+| Random jitter, 10 kHz to 40 MHz (ps, estimate) | 2.32 | 2.88 (ss_125c), limit 5 | bench model, five corners (estimate from .noise and the ISF) |
+| Ripple jitter, 10 mVpp at 1 MHz (ps) | 0.83 | 2.63 (ss_125c), limit 8 | bench model (model) |
+| Ripple ratio, shunt on over off | 0.011 | 0.038 (ss_125c), limit 0.333 | bench model (model) |
+| Slow supply change followed, rise and fall (%) | at least 20 and 1.90 | fall 1.63 (ss_m40c), under the plan's 2; rise 5.55 (ff_125c) | bench model, five corners (model fed by DC sweeps of the DCR, shunt and SSA) |
 | Logic bench | 0 of 37 failed, 0 unknown bits | | bench logic (RTL under Icarus) |
 
-The supply row's figure holds in the ripple band only. Below about 1 kHz the SSA's replica loop takes the supply term out again, and the static figure, every node at its own operating point, is about that of the ring with the shunt off. Slow supply change is left to the loop, which follows it with its code, and the model's figure is the largest slow change each way that the calibrated loop follows with its code inside its band's probe codes. The frequency plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure. At ss_125c the loop follows a slow rise of 5.81 % and fall of 4.70 %, and at ff_125c 5.55 % and 2.16 % (model bench, `.ci/run` of e743d3c), so the fast hot corner keeps only just the 2 % of supply that the plan leaves for a fall; at tt_25c, ss_m40c and ff_m40c the figure was not measured in that run (section 6).
+The supply row's figure holds in the ripple band only. Below about 1 kHz the SSA's replica loop takes the supply term out again, and the static figure, every node at its own operating point, is about that of the ring with the shunt off. Slow supply change is left to the loop, which follows it with its code, and the model's figure is the largest slow change each way that the calibrated loop follows with its code inside its band's probe codes. The frequency plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure. The figure at every corner is in section 4 (model bench, `.ci/run` of 7520856). A slow fall of 2 % is not followed at tt_25c (1.90 %) and ss_m40c (1.63 %), and at ff_125c (2.16 %) only just.
 
 The random-jitter figures are estimates from .noise at the ring's bias points weighted by its impulse sensitivity function and from .noise of the DCR, shunt and SSA on VRING; the reference is taken as noiseless.
 
 ## 6 Known limits
 
-The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there (at 0.16 ns with the deck's own setting, and in the closed run at a chgtol of 5e-15 C), so it runs at 2 ps, about 95 minutes on one thread, and sign-off starts the loop jobs 12 to 16 minutes into its spec stage, so with it CI would take about 120 minutes (doc/notes/ci-wall-time.md). A `make loop CORNER=ff_m40c` run of e743d3c at 2 ps, beside the sign-off run, locked in 26 cycles, held 0.33 LSB, agreed with the model within 0.76 % and took 120.9 core-minutes in 128 minutes of wall time (77.8 s a closed cycle, load 5 to 9). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). The `.ci/run` of e743d3c took 103 minutes and 479 core-minutes (doc/loop_cpu.rst, section 12), over CI's 80-minute aim and the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there, after a fast edge of the divider's first stage whose place on the time grid decides the stop (doc/notes/loop-ff-m40c-step.md), so it runs at 2 ps, twice the CPU of a corner at 4 ps. A `make loop CORNER=ff_m40c` run of 7520856 at 2 ps, beside the sign-off run, locked in 23 cycles, held 0.34 LSB, agreed with the model within 1.3 % and took 60.2 core-minutes (40.1 s a closed cycle, load 6 to 9). With it CI would take about 70 minutes on this machine, but about twice that on a machine as slow as an earlier landing machine, past CI's 120 (doc/notes/ci-wall-time.md). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). A slow supply fall of 2 % is not followed at tt_25c and ss_m40c (section 4). The `.ci/run` of 7520856 took 42 minutes and about 217 core-minutes on eight cores (doc/loop_cpu.rst, section 13), over the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.

@@ -31,3 +31,5 @@ A `.ci/run` of bc75aee on a fresh clone, with the loop at five corners, was stop
 The landing CI of 9cfbca1 did not finish within its 120 minutes. Its spec stage took 6953 s, because the model bench at ss_m40c ran until its time-out, and signoff's default patience of 3 had tripled that bench's 40 minutes to 120. The configuration now sets `patience = 1`, so each bench's `minutes` is its own wall-clock time-out, and a bench that cannot end costs CI at most that.
 
 Three changes cut the stage's length. The supply bench folds the DCR and shunt cells that carry one waveform into one cell of summed fins (note on the testbenches' CPU time, section 9), so the supply jobs end first and the loop at tt_25c starts about 4.5 minutes into the stage, against 12 to 16 before. The loop bench's first held pass now lands within 200 ppm at every corner (note on the loop preset's first guess), so one held pass serves. The input-capacitor fault is judged on the ssa bench's gain row, where it reads a gain error of −99.98 % at tt_25c, instead of on the model bench's ripple ratio at the slow corners, so the planted faults rerun only the ssa and logic benches.
+
+`.ci/run` of 7520856 on a fresh clone, with the loop at four corners, took 42.4 minutes on eight cores (spec stage 39.6, planted faults 1.6) and about 217 core-minutes, ending SIGNOFF OPEN; a closed cycle at tt_25c took 21.4 s there, against 40.1 s on the landing machine of e743d3c. A `make loop CORNER=ff_m40c` run beside it took 60.2 core-minutes at 2 ps (40.1 s a closed cycle), so with ff_m40c in sign-off CI would take about 70 minutes on this machine. On a machine 1.9 times slower that corner alone would take about 115 minutes, past CI's 120 with the rest of the run, and sign-off would have to list the corner's rows as pending on one machine and not on the other. Sign-off therefore keeps the loop at four corners (closed-loop bench document, section 13).

@@ -43,3 +43,7 @@ The loop bench was run at five corners with the new first guess (schematic, nomi
 | ff_m40c (2 ps) | 2827 | 2827 −3614, 2853 +16 | 2853 | +46 | 1 | 2.39 | 212 |
 
 Every corner now needs one held pass, where it needed two or three. At ff_m40c the first pass was not rerun at the estimate's code, and its operating point was found from the lines of code 2851 after three neighbours failed, as before this change. The readings cost about 1.3 CPU-minutes against 2 to 5 minutes a pass, and the estimate and readings together took 2.4 to 2.8 CPU-minutes. At tt_25c the loaded DCO deck reads about 150 ppm above the held deck, so a reading within 200 ppm can still leave the held pass near the 200 ppm limit, and the search therefore aims at 100 ppm.
+
+## 5 In sign-off
+
+In the `.ci/run` of 7520856 (schematic, logic co-simulated, load up to 9) every corner ran one held pass, at −168, +89, −1 and −42 ppm at tt_25c, ss_m40c, ss_125c and ff_125c, and the loop locked in 13, 18, 9 and 12 cycles. At tt_25c lock came at cycle 13 against 38 with the +198 ppm preset of the run of e743d3c. The fit with its DCO readings took 4.2 to 4.6 CPU-minutes and the held pass 1.8 to 3.6.
