@@ -803,3 +803,9 @@ about what one at 4 ps costs elsewhere.
 
 On two cores the 217 core-minutes alone need about 110 minutes on this
 machine, so the two-core budget stays open.
+
+``.ci/run`` of c3a72e0, which differs from 7520856 in documents, the pending
+list and a comment only, ran on a fresh clone with nothing beside it and took
+40.2 minutes (spec stage 37.5, planted faults 1.5). It ended SIGNOFF OPEN with
+the same judged figures, and the loop took 26.1 to 33.3 core-minutes a corner,
+19.6 to 22.4 s a closed cycle.
