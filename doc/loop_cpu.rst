@@ -805,7 +805,66 @@ On two cores the 217 core-minutes alone need about 110 minutes on this
 machine, so the two-core budget stays open.
 
 ``.ci/run`` of c3a72e0, which differs from 7520856 in documents, the pending
-list and a comment only, ran on a fresh clone with nothing beside it and took
+list and a comment only, is the final sign-off run. It ran on a fresh clone
+with nothing beside it, at a load near 8 in the two readings taken, and took
 40.2 minutes (spec stage 37.5, planted faults 1.5). It ended SIGNOFF OPEN with
-the same judged figures, and the loop took 26.1 to 33.3 core-minutes a corner,
-19.6 to 22.4 s a closed cycle.
+the same judged figures. The table gives each bench's core-minutes from its own
+record in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 27.7
+     - 33.3
+     - 26.1
+     - not run
+     - 27.6
+     - 114.7
+   * - dco
+     - 5.4
+     - 4.5
+     - 4.0
+     - 7.4
+     - 6.9
+     - 28.2
+   * - supply
+     - 4.0
+     - 3.8
+     - 3.8
+     - 4.2
+     - 3.5
+     - 19.3
+   * - tdc
+     - 1.7
+     - 1.7
+     - 1.8
+     - 3.3
+     - 1.8
+     - 10.3
+   * - ssa
+     - 0.4
+     - 0.7
+     - 0.4
+     - 0.2
+     - 0.4
+     - 2.1
+   * - model
+     - 5.7
+     - 8.7
+     - 5.9
+     - 7.5
+     - 4.9
+     - 32.7
+
+The logic bench took 1.5 core-minutes and the planted faults about 6, about
+215 core-minutes in all. The loop's closed run took 18.6 to 24.6 CPU minutes
+for 57 to 66 cycles, 19.6 to 22.4 s a closed cycle (21.5 s at tt_25c).
