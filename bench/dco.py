@@ -355,15 +355,12 @@ def scaled_cell(text, cell, factor):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
-        kind = fields[0][0].upper()
-        if kind in ("N", "M"):
-            if not re.search(r"\bnfin=\d+\b", line):
-                raise ValueError(f"{cell}: no fin count in {line!r}")
-            out.append(re.sub(r"\bnfin=(\d+)\b", lambda match: f"nfin={factor * int(match.group(1))}", line))
-        elif kind == "C" and len(fields) == 4:
-            out.append(" ".join(fields[:3] + [f"{{{factor}*({fields[3].strip('{}')})}}"]))
-        else:
+        if fields[0][0].upper() == "R":
             raise ValueError(f"{cell}: cannot scale {line!r}")
+        try:
+            out.append(" ".join(scaled_element(fields, factor)))
+        except ValueError as error:
+            raise ValueError(f"{cell}: {error}") from None
     return name, "\n".join(out + [lines[-1]])
 
 
