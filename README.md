@@ -24,10 +24,10 @@ The table gives each row of the specification that has a bench, with its figure 
 | range_high | at least 5.0 GHz | 5.670 GHz (ss_125c) | bench dco, five corners, `.ci/run` of 7520856, schematic |
 | band_overlap | at least 10 % | 49.0 % (ss_125c) | bench dco, five corners, `.ci/run` of 7520856, schematic |
 | supply_sensitivity | at most 0.15 %/% | 0.092 %/% (ff_m40c, band 0), 0.031 at tt_25c (band 2, code 3476), SSA slow node held; shunt off 1.67 to 2.48; static figure beside it, every node at its own operating point, 1.77 to 2.67 %/% (2.23 at tt_25c) | bench supply, five corners, `.ci/run` of 7520856, schematic; static figure from the model bench's DC sweeps in the same run |
-| lock_typical | at most 40 cycles | 13 cycles (tt_25c) | bench loop, tt_25c, `.ci/run` of 7520856, schematic with the logic co-simulated |
+| lock_typical | at most 40 cycles | 13 cycles (tt_25c), counted to the first of 32 cycles in a row with the TDC in its two central bins (the lock flag rises with the 32nd, 31 cycles later) | bench loop, tt_25c, `.ci/run` of 7520856, schematic with the logic co-simulated |
 | hold_typical | at most 1 LSB | 0.28 LSB (tt_25c) | bench loop, tt_25c, `.ci/run` of 7520856, schematic with the logic co-simulated |
 | power | at most 30 mW | 2.30 mW (tt_25c, every analog block, the interface cells and the reference input stage) | bench loop, tt_25c, `.ci/run` of 7520856, schematic |
-| lock, hold | every corner | 13, 18, 9 and 12 cycles and 0.28, 0.32, 0.32 and 0.29 LSB at tt_25c, ss_m40c, ss_125c and ff_125c, code agreement at most 0.71 LSB; ff_m40c not run in sign-off (a `make loop CORNER=ff_m40c` run of 7520856 at 2 ps beside the sign-off run locked in 23 cycles and held 0.34 LSB, code agreement 0.57 LSB, 60.2 core-minutes); unmet at ff_m40c in sign-off | bench loop, four corners, `.ci/run` of 7520856; ff_m40c by `make loop CORNER=ff_m40c`, schematic with the logic co-simulated |
+| lock, hold | every corner | 13, 18, 9 and 12 cycles and 0.28, 0.32, 0.32 and 0.29 LSB at tt_25c, ss_m40c, ss_125c and ff_125c, code agreement at most 0.71 LSB; ff_m40c not run in sign-off (a `make loop CORNER=ff_m40c` run of 7520856 at 2 ps beside the sign-off run locked in 23 cycles and held 0.34 LSB, code agreement 0.57 LSB, 60.2 core-minutes, but a transistor run of the whole top with the logic co-simulated at a 2 ps step, from a settled preset of band 0, code 2853, and a 20 ps error, did not lock within 55 cycles); not met at ff_m40c | bench loop, four corners, `.ci/run` of 7520856; ff_m40c by `make loop CORNER=ff_m40c`, schematic with the logic co-simulated |
 | model_agreement | at most 20 % | 4.4 % (tt_25c); 2.4 to 3.6 % at the other three; 1.3 % at ff_m40c by `make loop` | bench loop against model/loop.py from the same start, `.ci/run` of 7520856 |
 | bandwidth_low, bandwidth_high | 16 to 24 MHz | 18.52 (tt_25c) to 22.89 MHz (ff_125c) | bench model, five corners, `.ci/run` of 7520856, model fed by schematic block runs |
 | phase_margin | at least 50 degrees | 56.6 degrees (ff_125c) | bench model, five corners, `.ci/run` of 7520856, model |
@@ -69,7 +69,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer with its SSA wait and lock detection, passes its bench under Icarus and co-simulates with ngspice. The TDC is rebuilt with lines running both ways from a centre pair of identical paths, and its centre sits within 0.09 LSB at every corner. The SSA is rebuilt from an OTA, a resistor divider and a source follower, starts within 1.7 µs of its enable and holds a gain within 2.2 % of 2 over the ripple band. In the `.ci/run` of 7520856 the whole transistor loop locks and holds at tt_25c, ss_m40c, ss_125c and ff_125c, with no rshunt on the deck, and every model row is met at all five corners. ff_m40c runs only as `make loop CORNER=ff_m40c`, where a run of 7520856 locked in 23 cycles; its deck needs a 2 ps step there, twice the cost of a corner at 4 ps, and on a machine as slow as an earlier landing machine it would take CI past its 120 minutes (doc/notes/ci-wall-time.md). The run ended SIGNOFF OPEN in 42 minutes on eight cores and about 217 core-minutes (doc/loop_cpu.rst, section 13). The TDC's central bins and the SSA's replica match miss their project rows after three recorded attempts each. Of the three planted faults the logic's and the input-capacitor fault were caught; the replica-length fault cannot be shown caught while the match row it aims at is missed without it. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer with its SSA wait and lock detection, passes its bench under Icarus and co-simulates with ngspice. The TDC is rebuilt with lines running both ways from a centre pair of identical paths, and its centre sits within 0.09 LSB at every corner. The SSA is rebuilt from an OTA, a resistor divider and a source follower, starts within 1.7 µs of its enable and holds a gain within 2.2 % of 2 over the ripple band. In the `.ci/run` of 7520856 the whole transistor loop locks and holds at tt_25c, ss_m40c, ss_125c and ff_125c, with no rshunt on the deck, and every model row is met at all five corners. ff_m40c runs only as `make loop CORNER=ff_m40c`, where a run of 7520856 locked in 23 cycles. A transistor run of the whole top there with the logic co-simulated at a 2 ps step, from a settled preset of band 0, code 2853, and a 20 ps error, did not lock within 55 cycles, and lock and hold at ff_m40c are not met (datasheet, section 6). The deck needs a 2 ps step at ff_m40c, twice the cost of a corner at 4 ps, and on a machine as slow as an earlier landing machine it would take CI past its 120 minutes (doc/notes/ci-wall-time.md). The run ended SIGNOFF OPEN in 42 minutes on eight cores and about 217 core-minutes (doc/loop_cpu.rst, section 13). The TDC's central bins and the SSA's replica match miss their project rows after three recorded attempts each. Of the three planted faults the logic's and the input-capacitor fault were caught; the replica-length fault cannot be shown caught while the match row it aims at is missed without it. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 

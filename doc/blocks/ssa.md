@@ -37,14 +37,13 @@ p is the one slow node of normal running. A transient that starts from the opera
 
 ## 4 Performance
 
-The figures below come from the ssa bench (`signoff sim signoff/kavrel.toml ssa --corner C`, schematic). The bench drives vg into the shunt array with every row on below the given row and VRING held 0.2 V below VDD, and holds a DCR at the same code and drop on its own VRING source. The gain is vg over VDD, and the match is the ratio of the shunt's current to the DCR's at 1 MHz, which is A·g_m,sh·R_dcr. The unit match is the same ratio for one shunt unit and one DCR column fin, as the blocks size them.
+The figures below come from the ssa bench (`signoff sim signoff/kavrel.toml ssa --corner C`, schematic). ff_m40c is not given, because its figures from these runs were not recorded apart from the match, which the note on the match over corners gives. The bench drives vg into the shunt array with every row on below the given row and VRING held 0.2 V below VDD, and holds a DCR at the same code and drop on its own VRING source. The gain is vg over VDD, and the match is the ratio of the shunt's current to the DCR's at 1 MHz, which is A·g_m,sh·R_dcr. The unit match is the same ratio for one shunt unit and one DCR column fin, as the blocks size them.
 
 | Corner | V0 (V) | p (V) | Gain at 1 kHz, 1 MHz, 10 MHz | Worst gain error | Match at rows 11, 19, 27 | Unit match | Supply current (µA) | Power (µW) |
 |---|---|---|---|---|---|---|---|---|
 | tt_25c | 0.3359 | 0.1672 | 1.993, 2.006, 2.003 | −0.38 % | 0.993, 0.997, 0.999 | 1.005 | 241 | 168 |
 | ss_m40c | 0.3597 | 0.1789 | 1.995, 2.002, 1.996 | −0.23 % | 1.029, 1.033, 1.036 | 1.046 | 174 | 116 |
 | ss_125c | 0.3124 | 0.1555 | 1.983, 1.991, 1.984 | −0.84 % | 0.970, 1.033, 1.070 | 1.216 | 235 | 156 |
-| ff_m40c | FF_M40C_ROW |
 | ff_125c | 0.3015 | 0.1501 | 1.956, 2.002, 2.000 | −2.18 % | 0.928, 0.929, 0.929 | 0.930 | 356 | 262 |
 
 The gain stays within 2.2 % of 2 from 1 kHz to 10 MHz at every corner, and its largest error is the trim loop's at 1 kHz at ff_125c. The block holds 69 transistors.
@@ -53,18 +52,21 @@ The match misses ±5 % at ss_125c (row 27, +7.0 %), ff_m40c (row 27, −6.8 %) a
 
 ## 5 Start
 
-The start deck ramps VDD from zero in 1 µs with the line inverters on it and raises en through a kit buffer as VDD reaches its level, the earliest the logic can raise it, with every row of the shunt on. The settling time runs from en's mid-point to the last time vg leaves 1 mV of the operating point of section 4, and the row ssa_settle judges it against the logic's wait with a quarter of the wait to spare. The table gives the figures of the same runs.
+The start deck ramps VDD from zero in 1 µs with the line inverters on it and raises en through a kit buffer as VDD reaches its level, the earliest the logic can raise it, with every row of the shunt on. The settling time runs from en's mid-point to the last time vg leaves 1 mV of the operating point of section 4, and the row ssa_settle judges it against the logic's wait with a quarter of the wait to spare. The table gives the figures of the same runs, without ff_m40c, whose start figures were not recorded.
 
 | Corner | Settling (µs) | Share of the 3.28 µs wait | vg at the end less V0 (mV) |
 |---|---|---|---|
 | tt_25c | 0.53 | 0.16 | −0.52 |
 | ss_m40c | 1.67 | 0.51 | −0.61 |
 | ss_125c | 0.92 | 0.28 | −0.35 |
-| ff_m40c | FF_M40C_START |
 | ff_125c | 0.03 | 0.01 | +0.04 |
 
 The wait of 1024 cycles holds at every corner. The last column is the fast pair's level against the slow pair's, which the trim loop removes in milliseconds.
 
-SUPPLY_SECTION
+## 6 Supply sensitivity
 
-NOISE_SECTION
+The Kavrel datasheet gives the DCO's sensitivity to supply ripple with this SSA driving the shunt (supply bench, section 5) and the slow supply change that the loop follows with its code (model bench, section 4).
+
+## 7 Noise
+
+The SSA's output noise reaches VRING through the shunt, and the model bench includes it in its random-jitter estimate from .noise of the DCR, shunt and SSA on VRING (Kavrel datasheet, section 5).
