@@ -693,7 +693,7 @@ def analyse(time_s, waves, corner, ref_first, lsb, supplies=tuple(SUPPLIES)):
     flag = np.flatnonzero(cycle_samples(time_s, waves["lock"], ref) > 0.5)
 
     # lock, hold and the agreement of code and edge
-    lock = measure.lock_start(e_lsb, 1, LOCK_STAY)
+    lock = measure.lock_kept(e_lsb, 1, LOCK_STAY)
     hold = measure.edge_hold(dt, lsb, lock, LOCK_STAY, HOLD_WINDOW)
     agreement = measure.code_agreement(e_lsb, dt, lsb)
 

@@ -117,7 +117,8 @@ count of the seven TDC outputs just before the next reference edge, less 3.5.
      - Definition
    * - lock_cycles
      - First cycle after which the TDC code stays within ±1 LSB (the two
-       central bins) for 32 cycles
+       central bins) for 32 cycles; the bench fails if the code leaves them
+       again before the end of the record
    * - tdc_hold_lsb
      - Largest edge error, in measured LSB, over the 16 cycles after those 32
    * - code_agreement_lsb

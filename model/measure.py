@@ -178,6 +178,16 @@ def lock_start(e_lsb_sequence, tolerance=1, stay=32):
     raise NotLocked(f"no {stay} cycles in a row within +-{tolerance} LSB in {len(e_lsb)} cycles")
 
 
+def lock_kept(e_lsb_sequence, tolerance=1, stay=32):
+    """lock_start, refused where the TDC leaves +-tolerance LSB at any later cycle of the run."""
+    lock = lock_start(e_lsb_sequence, tolerance, stay)
+    e_lsb = as_vector(e_lsb_sequence, "e_lsb_sequence")
+    outside = np.flatnonzero(np.abs(e_lsb[lock:]) > tolerance)
+    if len(outside):
+        raise NotLocked(f"locked at cycle {lock} but outside +-{tolerance} LSB again at cycle {lock + int(outside[0])}")
+    return lock
+
+
 def edge_hold(dt, lsb, lock, stay=32, window=16):
     """Worst edge error in LSB over the window that follows the lock's stay."""
     dt = as_vector(dt, "dt")

@@ -479,3 +479,22 @@ def test_settled_window_compares_windows_a_gap_apart():
         measure.settled_window(values[:2], gap=2)
     with pytest.raises(MeasurementError):
         measure.settled_window(values, gap=0)
+
+
+def test_lock_kept_is_lock_start_when_the_tdc_stays():
+    e = [3, -2, 2, 0.5, -0.5] + [0.5, -0.5] * 30
+    assert measure.lock_kept(e) == 3
+    assert measure.lock_kept(e, stay=10) == 3
+
+
+def test_lock_kept_refuses_a_later_excursion_of_either_sign():
+    for sign in (1, -1):
+        e = [3, 0.5] + [0.5] * 40 + [sign * 1.5] + [0.5] * 5
+        with pytest.raises(measure.NotLocked, match="cycle 42"):
+            measure.lock_kept(e)
+
+
+@pytest.mark.parametrize("sequence", [[], [np.nan] * 40, "garbled"])
+def test_lock_kept_refuses_garbled_input(sequence):
+    with pytest.raises((measure.MeasurementError, measure.NotLocked)):
+        measure.lock_kept(sequence)

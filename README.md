@@ -24,7 +24,7 @@ The table gives each row of the specification that has a bench, with its figure 
 | range_high | at least 5.0 GHz | 5.670 GHz (ss_125c) | bench dco, five corners, `.ci/run` of 7520856, schematic |
 | band_overlap | at least 10 % | 49.0 % (ss_125c) | bench dco, five corners, `.ci/run` of 7520856, schematic |
 | supply_sensitivity | at most 0.15 %/% | 0.092 %/% (ff_m40c, band 0), 0.031 at tt_25c (band 2, code 3476), SSA slow node held; shunt off 1.67 to 2.48; static figure beside it, every node at its own operating point, 1.77 to 2.67 %/% (2.23 at tt_25c) | bench supply, five corners, `.ci/run` of 7520856, schematic; static figure from the model bench's DC sweeps in the same run |
-| lock_typical | at most 40 cycles | 13 cycles (tt_25c), counted to the first of 32 cycles in a row with the TDC in its two central bins (the lock flag rises with the 32nd, 31 cycles later) | bench loop, tt_25c, `.ci/run` of 7520856, schematic with the logic co-simulated |
+| lock_typical | at most 40 cycles | 13 cycles (tt_25c), counted to the first of 32 cycles in a row with the TDC in its two central bins, which it must not leave again before the run ends 48 cycles later (the lock flag rises with the 32nd, 31 cycles after the counted cycle) | bench loop, tt_25c, `.ci/run` of 7520856, schematic with the logic co-simulated |
 | hold_typical | at most 1 LSB | 0.28 LSB (tt_25c) | bench loop, tt_25c, `.ci/run` of 7520856, schematic with the logic co-simulated |
 | power | at most 30 mW | 2.30 mW (tt_25c, every analog block, the interface cells and the reference input stage) | bench loop, tt_25c, `.ci/run` of 7520856, schematic |
 | lock, hold | every corner | 13, 18, 9 and 12 cycles and 0.28, 0.32, 0.32 and 0.29 LSB at tt_25c, ss_m40c, ss_125c and ff_125c, code agreement at most 0.71 LSB; ff_m40c not run in sign-off (a `make loop CORNER=ff_m40c` run of 7520856 at 2 ps beside the sign-off run locked in 23 cycles and held 0.34 LSB, code agreement 0.57 LSB, 60.2 core-minutes, but a transistor run of the whole top with the logic co-simulated at a 2 ps step, from a settled preset of band 0, code 2853, and a 20 ps error, did not lock within 55 cycles); not met at ff_m40c | bench loop, four corners, `.ci/run` of 7520856; ff_m40c by `make loop CORNER=ff_m40c`, schematic with the logic co-simulated |

@@ -82,7 +82,7 @@ The table gives the figures of the `.ci/run` of 7520856 (fresh clone, schematic 
 | TDC LSB (ps) | 2.87 | 2.36 (ff_m40c) to 3.80 (ss_125c), limits 2 and 4.5 | bench tdc, five corners, 4 ps step, 2 ps at ff_m40c |
 | TDC centre (LSB) | +0.039 | +0.081 (ff_125c), limit 0.25 | bench tdc, five corners |
 | TDC central bins against the mean LSB | +13.3 % | +13.3 % (tt_25c), −11.7 % (ss_m40c), −11.6 % (ff_125c), limit 10 %, unmet | bench tdc, five corners |
-| Lock from a 20 ps error (cycles), counted to the first of 32 cycles in a row with the TDC in its two central bins (the lock flag rises with the 32nd, 31 cycles later) | 13 | 18 (ss_m40c); 9 and 12 at ss_125c and ff_125c; limit 40; 23 at ff_m40c by `make loop`, but no lock within 55 cycles there from a settled preset of band 0, code 2853 (section 6) | bench loop, four corners |
+| Lock from a 20 ps error (cycles), counted to the first of 32 cycles in a row with the TDC in its two central bins, which it must not leave again before the run ends 48 cycles later (the lock flag rises with the 32nd, 31 cycles after the counted cycle) | 13 | 18 (ss_m40c); 9 and 12 at ss_125c and ff_125c; limit 40; 23 at ff_m40c by `make loop`, but no lock within 55 cycles there from a settled preset of band 0, code 2853 (section 6) | bench loop, four corners |
 | Hold after lock (LSB) | 0.28 | 0.32 (ss_m40c, ss_125c), limit 1 | bench loop, four corners |
 | Power in lock, every analog block with the interface cells (mW) | 2.30 | 3.24 (ff_125c), limit 30 | bench loop, four corners |
 | Model against transistors, phase step (%) | 4.4 | 4.4 (tt_25c), limit 20 | bench loop, four corners |
