@@ -38,20 +38,25 @@ SEARCH_RUNS = 10
 BAND_TIMING    = {"max_step": 4e-12, "settle": 1.0e-9, "periods": 2, "reltol": 1e-3}
 SEARCH_TIMING  = {"max_step": 4e-12, "settle": 1.5e-9, "periods": 4, "reltol": 1e-3}
 
-# The ±1 % runs of a pair start alike, so their start transient cancels in
+# Runs that are compared start alike, so their start transient cancels in
 # the difference, which at tt_25c settles within 1.5 ns where the frequency
-# itself drifts for 6 ns. The difference is read in 0.5 ns windows from 1 ns
-# on, and a pair counts as settled once two windows agree within agree_ppm
-# or agree_share of the difference, whichever is larger. At 1 ps and cubic
-# edges the windows of a settled 0.01 %/% pair scatter by under 5 ppm,
-# against 50 ppm at 2 ps, but a pair near 1.6 %/% scatters by 200 ppm. The
-# shunt-off pair is read at 4 ps, which adds a few hundred ppm of scatter.
-# At ss_m40c and ff_m40c the first two windows of a pair still differ by 60
-# to 90 ppm, so the shunt-on runs are sized for three.
+# itself drifts for 6 ns. The shunt-on runs at VDD -1 %, nominal and +1 %
+# give two differences, each side against the nominal run, because an
+# even-order term of the DCO's supply response moves the frequency alike
+# for either sign and cancels in a -1 % to +1 % difference. The shunt-off
+# and static pairs give one, +1 % against -1 %. Differences are read in 0.5 ns windows from 1 ns on, and a
+# window counts once every difference agrees with the window before within
+# agree_ppm or agree_share of the difference, whichever is larger. At 1 ps
+# and cubic edges the windows of a settled 0.01 %/% pair scatter by under
+# 5 ppm, against 50 ppm at 2 ps, but a pair near 1.6 %/% scatters by
+# 200 ppm. The shunt-off pair is read at 4 ps, which adds a few hundred ppm
+# of scatter. At ss_m40c and ff_m40c the first two windows of a pair still
+# differ by 60 to 90 ppm, so the shunt-on runs are sized for three.
 PAIR_TIMING = {"max_step": 1e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 3, "max_windows": 6,
                "agree_ppm": 50.0, "agree_share": 0.02, "reltol": 1e-3}
 OFF_TIMING  = {"max_step": 4e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2, "max_windows": 4,
                "agree_ppm": 500.0, "agree_share": 0.02, "reltol": 1e-3}
+SIDE_SCALES = (1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP)
 RECORD_SPARE = 20e-12
 RECORD_VECTORS = ("dph", "v(vring)", "v(vg)", "i(vdcr)", "i(vshunt)")
 
@@ -223,6 +228,29 @@ def window_frequencies(edges, skip, window, count):
     return frequencies
 
 
+def side_differences(f_nominal, f_side):
+    """Fractional frequency change of each window of a side run from the same window at nominal supply."""
+    if len(f_nominal) != len(f_side) or not len(f_nominal):
+        raise ValueError(f"{len(f_nominal)} nominal and {len(f_side)} side windows")
+    for value in list(f_nominal) + list(f_side):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"bad window frequency {value!r}")
+    return [(side - nominal) / nominal for nominal, side in zip(f_nominal, f_side)]
+
+
+def side_sensitivity(f_nominal, f_side, step=SUPPLY_STEP):
+    """Frequency change from nominal supply per unit of supply change (%/%), with the sign of the change.
+
+    The sign is that of the frequency change whichever way the supply
+    moved, so a DCO that follows the supply reads negative on the low side.
+    """
+    for value in (f_nominal, f_side, step):
+        if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                or value <= 0):
+            raise ValueError(f"frequencies and step must be positive and finite, got {value!r}")
+    return (f_side - f_nominal) / f_nominal / step
+
+
 def pair_differences(f_low, f_high):
     """Fractional frequency difference, high less low, of each window of a pair."""
     if len(f_low) != len(f_high) or not len(f_low):
@@ -245,12 +273,33 @@ def settled_window(differences, agree_ppm, agree_share=0.0):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"bad difference {value!r}")
     for index in range(1, len(differences)):
-        before, after = differences[index - 1], differences[index]
-        tolerance = max(agree_ppm * 1e-6, agree_share * abs(0.5 * (before + after)))
-        if abs(after - before) <= tolerance:
+        if agree(differences[index - 1], differences[index], agree_ppm, agree_share):
             return index
     raise settle.NotSettled(f"no two of {len(differences)} windows agree within {agree_ppm:g} ppm"
                             f" or {agree_share:g} of the difference: {[round(d * 1e6) for d in differences]} ppm")
+
+
+def agree(before, after, agree_ppm, agree_share):
+    tolerance = max(agree_ppm * 1e-6, agree_share * abs(0.5 * (before + after)))
+    return abs(after - before) <= tolerance
+
+
+def settled_windows(series, agree_ppm, agree_share=0.0):
+    """First window at which every series of differences agrees with its window before, as in settled_window."""
+    series = [list(differences) for differences in series]
+    if not series or len({len(differences) for differences in series}) != 1:
+        raise ValueError(f"series of {[len(differences) for differences in series]} windows")
+    if not agree_ppm > 0 or not 0 <= agree_share < 1:
+        raise ValueError(f"tolerance of {agree_ppm} ppm and {agree_share} of the difference")
+    for value in (value for differences in series for value in differences):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"bad difference {value!r}")
+    for index in range(1, len(series[0])):
+        if all(agree(differences[index - 1], differences[index], agree_ppm, agree_share) for differences in series):
+            return index
+    shown = [[round(d * 1e6) for d in differences] for differences in series]
+    raise settle.NotSettled(f"no window of {len(series[0])} agrees with the one before in every series within"
+                            f" {agree_ppm:g} ppm or {agree_share:g} of the difference: {shown} ppm")
 
 
 def window_mean(time, value, begin, end):
@@ -618,6 +667,12 @@ def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR
                 raise
             windows = min(2 * windows, timing["max_windows"])
 
+    readings, end = window_readings(records, frequencies, index, timing)
+    return readings[0], readings[1], {"settled_ns": end * 1e9, "windows": windows}
+
+
+def window_readings(records, frequencies, index, timing):
+    """Frequency and averaged bias of each record in one window, and the window's end."""
     begin = timing["skip"] + index * timing["window"]
     end = begin + timing["window"]
     readings = []
@@ -627,7 +682,35 @@ def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR
                              ("i_shunt_a", "i(vshunt)")):
             reading[name] = window_mean(time, values[vector], begin, end)
         readings.append(reading)
-    return readings[0], readings[1], {"settled_ns": end * 1e9, "windows": windows}
+    return readings, end
+
+
+def side_readings(corner, workdir, band, code, state, timing=PAIR_TIMING):
+    """Readings of the shunt-on runs at VDD -1 %, nominal and +1 % over the window where both sides settle.
+
+    Each side is read against the nominal run in the same window, and a
+    window counts once both sides agree with the window before. Runs that
+    have not settled are repeated as in pair_readings.
+    """
+    windows = timing["windows"]
+    while True:
+        now = dict(timing, windows=windows)
+        records = dco_runs(corner, workdir, band, code, [(scale, True, now) for scale in SIDE_SCALES], state,
+                           run=record_run)
+        frequencies = [window_frequencies(rising_edges(time, values["dph"]), timing["skip"], timing["window"], windows)
+                       for time, values in records]
+        low, nominal, high = frequencies
+        try:
+            index = settled_windows([side_differences(nominal, low), side_differences(nominal, high)],
+                                    timing["agree_ppm"], timing["agree_share"])
+            break
+        except settle.NotSettled:
+            if windows >= timing["max_windows"]:
+                raise
+            windows = min(2 * windows, timing["max_windows"])
+
+    readings, end = window_readings(records, frequencies, index, timing)
+    return (*readings, {"settled_ns": end * 1e9, "windows": windows})
 
 
 def rule_band(corner, workdir, target=F_TARGET_HZ):
@@ -659,11 +742,15 @@ def find_code(corner, workdir, state=None, target=F_TARGET_HZ):
 
 
 def supply_point(corner, workdir, band, code, state, shunt_off=False):
-    """Sensitivity, drop, match and shunt share at one code, from a pair of runs at VDD -1 % and +1 %."""
+    """Sensitivities, drop, match and shunt share at one code, from runs at VDD -1 %, nominal and +1 %."""
     vdd = spice.corner(corner)["vdd"]
     low, high = 1 - SUPPLY_STEP, 1 + SUPPLY_STEP
 
-    on_low, on_high, pair = pair_readings(corner, workdir, band, code, state)
+    # The SSA gain is the slope between the two sides, so the drop, vg and
+    # currents, and the static deck's bias, are the means of the two sides.
+    # At the nominal run's bias (VRING 0.5 mV higher) the static deck's vg
+    # sweep found no operating point at ss_m40c, code 2816.
+    on_low, on_nominal, on_high, runs = side_readings(corner, workdir, band, code, state)
     vring = 0.5 * (on_low["vring_v"] + on_high["vring_v"])
     vg = 0.5 * (on_low["vg_v"] + on_high["vg_v"])
     gain = slope(vdd * low, on_low["vg_v"], vdd * high, on_high["vg_v"])
@@ -674,17 +761,19 @@ def supply_point(corner, workdir, band, code, state, shunt_off=False):
     static = require(spice.figures(log), ("r_dcr_ohm", "gm_shunt_s"), "static")
 
     point = {
-        "f_ghz":       0.5 * (on_low["f_hz"] + on_high["f_hz"]) / 1e9,
-        "sensitivity": sensitivity(on_low["f_hz"], on_high["f_hz"]),
-        "settled_ns":  pair["settled_ns"],
-        "drop_v":      vdd - vring,
-        "vg_v":        vg,
-        "ssa_gain":    gain,
-        "gm_shunt_ms": static["gm_shunt_s"] * 1e3,
-        "r_dcr_ohm":   static["r_dcr_ohm"],
-        "match":       match(gain, static["gm_shunt_s"], static["r_dcr_ohm"]),
-        "shunt_share": i_shunt / i_dcr,
-        "i_dcr_ma":    i_dcr * 1e3,
+        "f_ghz":               on_nominal["f_hz"] / 1e9,
+        "sensitivity_low":     side_sensitivity(on_nominal["f_hz"], on_low["f_hz"]),
+        "sensitivity_high":    side_sensitivity(on_nominal["f_hz"], on_high["f_hz"]),
+        "sensitivity_centred": sensitivity(on_low["f_hz"], on_high["f_hz"]),
+        "settled_ns":          runs["settled_ns"],
+        "drop_v":              vdd - vring,
+        "vg_v":                vg,
+        "ssa_gain":            gain,
+        "gm_shunt_ms":         static["gm_shunt_s"] * 1e3,
+        "r_dcr_ohm":           static["r_dcr_ohm"],
+        "match":               match(gain, static["gm_shunt_s"], static["r_dcr_ohm"]),
+        "shunt_share":         i_shunt / i_dcr,
+        "i_dcr_ma":            i_dcr * 1e3,
     }
     if shunt_off:
         # With the shunt off vg is held at ground and no slow node reaches
@@ -735,15 +824,16 @@ def measure(corner, workdir, at=None):
     for label, end in (("first", first), ("last", last)):
         ends[label] = lock if end == code else supply_point(corner, workdir, band, end, state)
 
-    worst = worst_sensitivity([lock["sensitivity"]] + [point["sensitivity"] for point in ends.values()])
-    results = {"sensitivity": worst, "band": band, "code": code, **results}
-    results.update({("sensitivity_code" if name == "sensitivity" else name): value for name, value in lock.items()})
+    sides = [point[f"sensitivity_{side}"] for point in (lock, *ends.values()) for side in ("low", "high")]
+    results = {"sensitivity": worst_sensitivity(sides), "band": band, "code": code, **results}
+    results.update(lock)
     results["p_v"] = state[COUPLED_NODE]
     results["ssa_vg_v"] = state["vg"]
     results["sensitivity_static_off"] = lock["sensitivity_off"]
     for label, end in (("first", first), ("last", last)):
         results[f"{label}_code"] = end
-        for name in ("sensitivity", "drop_v", "match", "shunt_share", "f_ghz"):
+        for name in ("sensitivity_low", "sensitivity_high", "sensitivity_centred", "drop_v", "match", "shunt_share",
+                     "f_ghz"):
             results[f"{label}_{name}"] = ends[label][name]
     results["search_cpu_s"] = search_cpu_s
     results["cpu_s"] = cpu_seconds()

@@ -114,11 +114,14 @@ FLOORS = {0: 2.0e9, 1: 2.37e9, 2: 3.09e9, 3: 4.12e9}
 
 
 def fake_measure(monkeypatch, lock_code, sensitivities, band=2):
+    """Measure with stand-in points whose low and high sides are given by code."""
     points = []
 
     def fake_point(corner, workdir, band, code, state, shunt_off=False):
         points.append((band, code, shunt_off))
-        point = {"f_ghz": 5.0, "sensitivity": sensitivities[code], "drop_v": 0.18, "vg_v": 0.336,
+        low, high = sensitivities[code]
+        point = {"f_ghz": 5.0, "sensitivity_low": low, "sensitivity_high": high,
+                 "sensitivity_centred": 0.5 * (high - low), "drop_v": 0.18, "vg_v": 0.336,
                  "ssa_gain": 2.0, "gm_shunt_ms": 12.0, "r_dcr_ohm": 40.0, "match": 0.96, "shunt_share": 0.12,
                  "i_dcr_ma": 4.0}
         if shunt_off:
@@ -138,12 +141,16 @@ def fake_measure(monkeypatch, lock_code, sensitivities, band=2):
 
 
 def test_measure_judges_the_worst_of_the_row(monkeypatch, tmp_path):
-    points = fake_measure(monkeypatch, 3400, {3400: 0.03, 3328: -0.09, 3583: 0.05})
+    points = fake_measure(monkeypatch, 3400, {3400: (-0.03, 0.02), 3328: (-0.09, 0.05), 3583: (0.05, -0.04)})
     results = supply.measure("tt_25c", tmp_path)
     assert points == [(2, 3400, True), (2, 3328, False), (2, 3583, False)]
     assert results["sensitivity"] == pytest.approx(0.09)
-    assert results["sensitivity_code"] == pytest.approx(0.03)
-    assert results["first_sensitivity"] == pytest.approx(-0.09)
+    assert (results["sensitivity_low"], results["sensitivity_high"]) == pytest.approx((-0.03, 0.02))
+    assert results["sensitivity_centred"] == pytest.approx(0.025)
+    assert (results["first_sensitivity_low"], results["first_sensitivity_high"]) == pytest.approx((-0.09, 0.05))
+    assert (results["last_sensitivity_low"], results["last_sensitivity_high"]) == pytest.approx((0.05, -0.04))
+    assert results["last_sensitivity_centred"] == pytest.approx(-0.045)
+    assert "sensitivity_code" not in results and "first_sensitivity" not in results
     assert (results["first_code"], results["last_code"]) == (3328, 3583)
     assert results["f_lock_ghz"] == pytest.approx(5.001)
     assert results["n16_rule_band"] == 2 and results["n16_rule_ambiguous"] == 0
@@ -153,26 +160,44 @@ def test_measure_judges_the_worst_of_the_row(monkeypatch, tmp_path):
 
 
 def test_measure_worst_at_the_last_column(monkeypatch, tmp_path):
-    fake_measure(monkeypatch, 3400, {3400: 0.03, 3328: 0.05, 3583: 0.16})
+    fake_measure(monkeypatch, 3400, {3400: (-0.03, 0.03), 3328: (-0.05, 0.05), 3583: (-0.02, 0.16)})
     assert supply.measure("tt_25c", tmp_path)["sensitivity"] == pytest.approx(0.16)
 
 
+# A fall on both sides, as the shunt's even-order term gives, centres near
+# zero, and the judged figure must still take the larger side.
+@pytest.mark.parametrize("sides, worst", [
+    ({3400: (-0.289, -0.346), 3328: (-0.20, -0.25), 3583: (-0.21, -0.26)}, 0.346),
+    ({3400: (-0.346, -0.289), 3328: (-0.20, -0.25), 3583: (-0.21, -0.26)}, 0.346),
+    ({3400: (0.10, 0.12), 3328: (0.31, -0.05), 3583: (0.02, 0.03)}, 0.31),
+    ({3400: (0.10, 0.12), 3328: (-0.05, 0.31), 3583: (0.02, 0.03)}, 0.31),
+    ({3400: (0.10, 0.12), 3328: (0.02, 0.03), 3583: (-0.05, -0.31)}, 0.31),
+    ({3400: (0.10, 0.12), 3328: (0.02, 0.03), 3583: (-0.31, -0.05)}, 0.31),
+])
+def test_measure_takes_the_larger_side_of_every_code(monkeypatch, tmp_path, sides, worst):
+    fake_measure(monkeypatch, 3400, sides)
+    results = supply.measure("tt_25c", tmp_path)
+    assert results["sensitivity"] == pytest.approx(worst)
+    assert abs(results["sensitivity_centred"]) < 0.05
+
+
 def test_measure_runs_a_row_end_once(monkeypatch, tmp_path):
-    points = fake_measure(monkeypatch, 3328, {3328: 0.04, 3583: 0.02})
+    points = fake_measure(monkeypatch, 3328, {3328: (0.01, 0.04), 3583: (-0.02, 0.02)})
     results = supply.measure("tt_25c", tmp_path)
     assert points == [(2, 3328, True), (2, 3583, False)]
     assert results["sensitivity"] == pytest.approx(0.04)
+    assert results["first_sensitivity_high"] == results["sensitivity_high"]
 
 
 def test_measure_refuses_a_band_that_band_search_does_not_take(monkeypatch, tmp_path):
-    points = fake_measure(monkeypatch, 3400, {3400: 0.03}, band=1)
+    points = fake_measure(monkeypatch, 3400, {3400: (0.03, 0.03)}, band=1)
     with pytest.raises(supply.band_rule.BandRuleError, match="band 1"):
         supply.measure("tt_25c", tmp_path)
     assert points == []
 
 
 def test_measure_refuses_a_code_above_the_band_s_top(monkeypatch, tmp_path):
-    points = fake_measure(monkeypatch, 7038, {7038: 0.03}, band=2)
+    points = fake_measure(monkeypatch, 7038, {7038: (0.03, 0.03)}, band=2)
     with pytest.raises(supply.settle.SearchError, match="legal codes"):
         supply.measure("tt_25c", tmp_path)
     assert points == []
@@ -244,7 +269,7 @@ def test_row_steps_refuse_a_missing_current(monkeypatch, tmp_path):
 
 
 def test_measure_at_a_given_code_skips_the_search(monkeypatch, tmp_path):
-    points = fake_measure(monkeypatch, 7038, {7038: 0.03, 6912: 0.05, 7167: 0.02})
+    points = fake_measure(monkeypatch, 7038, {7038: (-0.03, 0.03), 6912: (-0.05, 0.05), 7167: (-0.02, 0.02)})
     monkeypatch.setattr(supply.settle, "lock_code", lambda corner, workdir, grouped=False: pytest.fail("searched"))
     results = supply.measure("tt_25c", tmp_path, at=(2, 7038))
     assert points == [(2, 7038, True), (2, 6912, False), (2, 7167, False)]
