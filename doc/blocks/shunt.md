@@ -44,23 +44,52 @@ The block contains 191 transistors. The closed-loop deck (spice/kavrel_top.sp) h
 
 ## 4 Supply testbench
 
-The supply testbench (bench/supply.py) takes the 5 GHz band and code from the shared settled search and measures the DCO at VDD −1 % and +1 % with the shunt on, at that code and at the first and last codes of its row. The largest magnitude of the three is the sensitivity that is judged, because the loop may sit anywhere in the row. The shunt-off runs are made at the 5 GHz code only.
+The supply testbench (bench/supply.py) takes the 5 GHz band and code from the shared settled search. At that code and at the first and last codes of its row it runs the DCO with the shunt on at VDD −1 %, at nominal VDD and at +1 %. The figure of a side is the frequency change from the nominal run per 1 % of supply, with its sign, so a DCO that follows the supply reads negative on the low side and positive on the high side. The judged sensitivity is the largest magnitude of the six side figures, because the loop may sit anywhere in the row and a frequency that falls for a supply change of either sign misses the limit as surely as one that follows the supply. The centred figure, f(+1 %) less f(−1 %) over their mean and the 2 % span, is printed beside it but not judged, because it cancels every even-order term of the response. The shunt-off and static runs are made at the 5 GHz code only, as a pair at −1 % and +1 % read by the centred figure.
 
-The two runs of a pair start alike, with the SSA's slow nodes preset, so their start transient cancels in the frequency difference. Each run is recorded at a 1 ps step (4 ps with the shunt off), its edges are placed by a cubic through the samples, and the difference is read in 0.5 ns windows from 1 ns on. The pair is read at the first window that agrees with the one before it within 50 ppm of frequency difference or 2 % of it, whichever is larger. A pair that has not settled in two windows is run once more with four, and is refused if it still has not. VRING, vg and the DCR and shunt currents are averaged over the same window.
+The three shunt-on runs of a code start alike, with the SSA's slow node p preset to its level at nominal VDD moved by the supply step through C1, so their start transient cancels in each side's difference from the nominal run. Each run is recorded at a 1 ps step (4 ps for the shunt-off and static pairs), its edges are placed by a cubic through the samples, and the differences are read in 0.5 ns windows from 1 ns on. The runs are read at the first window in which both side differences agree with the window before within 50 ppm of frequency or 2 % of the difference, whichever is larger. Runs that have not settled in three windows are run once more with six, and are refused if they still have not. VRING, vg and the DCR and shunt currents are averaged over the same window. The drop, match and shunt share are taken at the mean of the two sides, because the SSA gain in the match is the slope of vg between them.
 
-The table gives the figures from `signoff sim signoff/kavrel.toml supply --corner C` on the schematic with the low-noise SSA, with three entries listed as code, first, last.
+The sensitivity figures that the testbench prints are listed below, in %/%.
 
-| Quantity | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
-|---|---|---|---|---|---|
-| Band, code | 1, 7063 | 3, 3045 | 3, 5060 | 0, 2848 | 0, 5103 |
-| Sensitivity, shunt on, worst (%/%) | 0.013 | 0.054 | 0.083 | 0.107 | 0.034 |
-| Sensitivity at code, first, last (%/%) | 0.011, 0.006, 0.013 | −0.048, −0.054, −0.047 | −0.082, −0.077, −0.083 | −0.104, −0.107, −0.078 | 0.034, 0.030, 0.034 |
-| Sensitivity, shunt off (%/%) | 2.22 | 2.49 | 1.80 | 2.20 | 1.75 |
-| DCR drop (V) | 0.180, 0.182, 0.180 | 0.186, 0.189, 0.186 | 0.201, 0.202, 0.200 | 0.235, 0.236, 0.231 | 0.239, 0.242, 0.239 |
-| Match A·g_m,sh·R_dcr | 0.986, 0.988, 0.980 | 1.003, 1.006, 1.010 | 1.036, 1.028, 1.032 | 1.028, 1.029, 1.016 | 0.970, 0.971, 0.970 |
-| Shunt share of DCR current (%) | 12.1 | 10.2 | 14.3 | 8.5 | 11.7 |
-| SSA gain in the ±1 % runs | 2.007 | 2.011 | 1.980 | 2.009 | 1.985 |
+| Figure | Meaning |
+|---|---|
+| sensitivity | Judged figure, the largest magnitude of the side figures at the three codes |
+| sensitivity_low, sensitivity_high | Side figures at the 5 GHz code, VDD −1 % and +1 % against nominal |
+| sensitivity_centred | Centred figure at the 5 GHz code |
+| first_sensitivity_low, first_sensitivity_high, first_sensitivity_centred | The same at the first code of the row |
+| last_sensitivity_low, last_sensitivity_high, last_sensitivity_centred | The same at the last code of the row |
+| sensitivity_off | Centred figure with the shunt off |
+| sensitivity_static | Centred figure with the shunt on and every node at its own operating point |
 
-The match no longer moves across a row, since every column carries its own shunt unit. It spreads from 0.970 to 1.036 over the corners, set by how closely the replica's four DCR fins and 13.3 kΩ resistor follow the DCR at each corner's drop.
+The table gives the figures from `signoff sim signoff/kavrel.toml supply --corner C` on the schematic, with the testbench of commit 8888691 on the circuit of commit cb806d6, with three entries listed as code, first, last. ss_125c, ff_m40c and ff_125c were not run with this method. Both corners miss the limit of 0.15 %/%, since the frequency falls for a supply change of either sign.
+
+| Quantity | tt_25c | ss_m40c |
+|---|---|---|
+| Band, code | 2, 3476 | 3, 3061 |
+| First and last codes of the row | 3328, 3583 | 2816, 3071 |
+| Sensitivity, judged (%/%) | 0.348 | 0.512 |
+| Low side (%/%) | −0.289, −0.286, −0.291 | −0.338, −0.333, −0.339 |
+| High side (%/%) | −0.346, −0.348, −0.345 | −0.509, −0.512, −0.508 |
+| Centred figure (%/%) | −0.029, −0.031, −0.027 | −0.086, −0.090, −0.085 |
+| Sensitivity, shunt off (%/%) | 2.08 | 2.48 |
+| Static sensitivity, shunt on (%/%) | 2.23 | 2.66 |
+| DCR drop (V) | 0.218, 0.220, 0.217 | 0.186, 0.189, 0.186 |
+| Match A·g_m,sh·R_dcr | 0.999, 1.005, 0.998 | 1.023, 1.019, 1.016 |
+| Shunt share of DCR current (%) | 10.3 | 10.4 |
+| SSA gain in the ±1 % runs | 2.006 | 2.001 |
+
+The figures of the other three corners below are from the earlier centred method alone, recorded in commit 214a385 on the circuit of that time, and have not been rerun. Their sensitivity rows cannot show an even-order term.
+
+| Quantity | ss_125c | ff_m40c | ff_125c |
+|---|---|---|---|
+| Band, code | 3, 5060 | 0, 2848 | 0, 5103 |
+| Centred figure, worst of code, first, last (%/%) | 0.083 | 0.107 | 0.034 |
+| Centred figure at code, first, last (%/%) | −0.082, −0.077, −0.083 | −0.104, −0.107, −0.078 | 0.034, 0.030, 0.034 |
+| Sensitivity, shunt off (%/%) | 1.80 | 2.20 | 1.75 |
+| DCR drop (V) | 0.201, 0.202, 0.200 | 0.235, 0.236, 0.231 | 0.239, 0.242, 0.239 |
+| Match A·g_m,sh·R_dcr | 1.036, 1.028, 1.032 | 1.028, 1.029, 1.016 | 0.970, 0.971, 0.970 |
+| Shunt share of DCR current (%) | 14.3 | 8.5 | 11.7 |
+| SSA gain in the ±1 % runs | 1.980 | 2.009 | 1.985 |
+
+The match does not move across a row, since every column carries its own shunt unit. Over the five corners it spreads from 0.970 to 1.036, set by how closely the replica's four DCR fins and 13.3 kΩ resistor follow the DCR at each corner's drop. A match near 1 cancels only the linear term of the supply response (note on the even-order supply response of the shunted DCO).
 
 The long units put about eleven times the former gate area on vg. The SSA's gain from VDD to vg was therefore checked by an AC analysis with the DCR and shunt as load at a 5 GHz code of the bench's earlier short search and VRING held at its running level. It was within 2.3 % of 2 from 100 kHz to 10 MHz at tt_25c, ss_m40c, ss_125c and ff_m40c (schematic). ff_125c was not run.
