@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import dco, estimate, noise, spice, tdc  # noqa: E402
+from bench import dco, estimate, noise, settle, spice, supply, tdc  # noqa: E402
 from model import band_rule, calibration, jitter, measure, zdomain  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 
 ROOT           = spice.ROOT
 
@@ -29,6 +30,17 @@ TOLERANCE_PPM  = 1000.0
 # ripple
 RIPPLE_VPP     = 0.010
 RIPPLE_HZ      = noise.RIPPLE_HZ
+RIPPLE_CORNERS = ("ss_m40c", "ss_125c")
+RIPPLE_FIRST   = loop_model.RIPPLE_FIRST
+RIPPLE_CYCLES  = loop_model.RIPPLE_CYCLES
+
+# The DCO runs at the ripple's peaks are read as the supply bench reads its
+# pairs: 1 ps with the shunt on, 4 ps with it off, 0.5 ns windows from 1 ns.
+PEAK_TIMING     = {"max_step": 1e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 3, "max_windows": 6,
+                   "agree_ppm": 50.0, "agree_share": 0.02, "reltol": 1e-3}
+PEAK_OFF_TIMING = {"max_step": 4e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2, "max_windows": 4,
+                   "agree_ppm": 500.0, "agree_share": 0.02, "reltol": 1e-3}
+PEAK_STARTS     = ("kick", "latched")
 
 OFFSETS        = np.geomspace(jitter.F_LOW, jitter.F_HIGH, 400)
 
@@ -133,8 +145,6 @@ def lock_points(corner, workdir, text, figures):
 
 def settled_check(corner, workdir, band, code, k_dco):
     """Settled frequency at the 5 GHz code, the code moved by k_dco until within AIM_PPM."""
-    from bench import settle
-
     readings = []
     for _ in range(SETTLE_RUNS):
         reading = settle.settled_frequency(corner, workdir, band, code)
@@ -232,6 +242,7 @@ def loop_at_every_n(points, lsb_mean, lsb_central, figures):
         k_seen = calibration.loop_gain_lsb(point["kdco_hz"], f_n, n_div, lsb_mean)
         k_true = calibration.loop_gain_lsb(point["kdco_hz"], f_n, n_div, lsb_central)
         loops[n_div] = calibration.loop_figures(k_seen, k_true)
+        loops[n_div]["kp"], loops[n_div]["ki"] = calibration.normalised_gains(k_seen)
         figures[f"n{n_div}_band"] = point["band"]
         figures[f"n{n_div}_code"] = point["code"]
         figures[f"n{n_div}_kdco_mhz"] = point["kdco_hz"] / 1e6
@@ -310,24 +321,127 @@ def random_jitter(corner, workdir, text, local, loop, lsb_mean, figures):
 # Ripple
 # ===========================================================================
 
-def ripple(corner, workdir, text, local, loop, figures):
-    """Ripple jitter with the shunt on and off, through the loop's error transfer at RIPPLE_HZ."""
+def ripple_linear(corner, workdir, text, local, loop, figures):
+    """Small-signal ripple jitter, shunt on and off, through the loop's error transfer at RIPPLE_HZ."""
     vdd = spice.corner(corner)["vdd"]
     error_gain = float(np.abs(zdomain.error_transfer(RIPPLE_HZ, loop["alpha"], loop["beta"])))
-    jitters = {}
+    linear = {}
     for state, shunt_on in (("on", True), ("off", False)):
         transfer, vring_dc = noise.network_transfer(corner, Path(workdir) / f"network_{state}", text,
                                                     local["code"], local, shunt_on)
         df_dvdd = abs(local["k_vring"] * transfer + local["df_dvdd_held"])
-        jitters[state] = jitter.ripple_jitter(df_dvdd, RIPPLE_VPP, local["f_hz"], RIPPLE_HZ, error_gain)
+        linear[state] = jitter.ripple_jitter(df_dvdd, RIPPLE_VPP, local["f_hz"], RIPPLE_HZ, error_gain)
         figures[f"supply_sens_{state}"] = df_dvdd * vdd / local["f_hz"]
         figures[f"vring_transfer_{state}"] = abs(transfer)
         if shunt_on:
             figures["vring_network_error_mv"] = (vring_dc - local["vring"]) * 1e3
+    figures["ripple_jitter_linear_ps"] = linear["on"] * 1e12
+    figures["ripple_jitter_linear_off_ps"] = linear["off"] * 1e12
+    figures["ripple_ratio_linear"] = linear["on"] / linear["off"]
+    figures["error_transfer_1mhz"] = error_gain
+
+
+def ripple(corner, workdir, local, loop, thresholds, lsb_mean, figures):
+    """Ripple jitter, shunt on and off, from the edge model fed the DCO's response at the ripple's peaks.
+
+    The DCO about its preset code runs with the corner's TDC thresholds and
+    normalised gains, so a saturated TDC and the integrator's persistence
+    act as in the logic.
+    """
+    workdir = Path(workdir) / "ripple_peaks"
+    state = supply.ssa_state(corner, workdir)
+    amplitude_pct = 100 * RIPPLE_VPP / 2 / spice.corner(corner)["vdd"]
+    window = slice(RIPPLE_FIRST, RIPPLE_CYCLES)
+    jitters = {}
+    for label, shunt_on, timing in (("on", True, PEAK_TIMING), ("off", False, PEAK_OFF_TIMING)):
+        peak = peak_response(corner, workdir, local["band"], local["code"], state, shunt_on, timing)
+        figures[f"ripple_a_{label}"] = peak["a"]
+        figures[f"ripple_b_{label}"] = peak["b"]
+        figures[f"ripple_low_{label}_pct"] = peak["low_pct"]
+        figures[f"ripple_high_{label}_pct"] = peak["high_pct"]
+        figures[f"ripple_settled_{label}_ns"] = peak["settled_ns"]
+
+        response = jitter.ripple_supply(peak["a"], peak["b"], amplitude_pct, RIPPLE_HZ, T_REF)
+        run = loop_model.ripple_edges(local["kdco_hz"], local["code"], loop["kp"], loop["ki"], response,
+                                      cycles=RIPPLE_CYCLES, lsb=lsb_mean, thresholds=thresholds)
+        jitters[label], mean, departure = jitter.edge_jitter(run.dt, RIPPLE_FIRST, RIPPLE_CYCLES)
+        figures[f"ripple_saturated_{label}"] = int(np.sum(run.saturated[window]))
+        figures[f"ripple_mean_{label}_ps"] = mean * 1e12
+        figures[f"ripple_peak_{label}_ps"] = departure * 1e12
+        figures[f"ripple_code_span_{label}"] = float(np.ptp(run.code[window]))
+    if not jitters["off"] > 0:
+        raise ModelBenchError("the edge model gives no ripple jitter with the shunt off")
+    figures["ripple_cycles"] = RIPPLE_CYCLES - RIPPLE_FIRST
     figures["ripple_jitter_ps"] = jitters["on"] * 1e12
     figures["ripple_jitter_off_ps"] = jitters["off"] * 1e12
     figures["ripple_ratio"] = jitters["on"] / jitters["off"]
-    figures["error_transfer_1mhz"] = error_gain
+
+
+def side_differences(f_low, f_nominal, f_high):
+    """Fractional frequency change of each window, supply low and high, against the nominal run."""
+    if not len(f_nominal) or len(f_low) != len(f_nominal) or len(f_high) != len(f_nominal):
+        raise ModelBenchError(f"{len(f_low)}, {len(f_nominal)} and {len(f_high)} windows in the peak runs")
+    for value in [*f_low, *f_nominal, *f_high]:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            raise ModelBenchError(f"bad window frequency {value!r}")
+    return ([(low - nominal) / nominal for low, nominal in zip(f_low, f_nominal)],
+            [(high - nominal) / nominal for high, nominal in zip(f_high, f_nominal)])
+
+
+def common_window(low, high, agree_ppm, agree_share):
+    """First window in which both sides agree with their window before, as the supply bench judges a pair."""
+    if len(low) != len(high):
+        raise ModelBenchError(f"{len(low)} low and {len(high)} high differences")
+    for index in range(1, len(low)):
+        try:
+            for side in (low, high):
+                supply.settled_window(side[index - 1:index + 1], agree_ppm, agree_share)
+        except settle.NotSettled:
+            continue
+        return index
+    raise settle.NotSettled(f"no window of {len(low)} settles on both sides: low"
+                            f" {[round(d * 1e6) for d in low]} ppm, high {[round(d * 1e6) for d in high]} ppm")
+
+
+def peak_runs(corner, workdir, band, code, scales, shunt_on, timing, state):
+    """Records of the runs at each supply scale, all from one start, the latched start where the kick fails."""
+    for plan, start in enumerate(PEAK_STARTS):
+        try:
+            return [supply.record_run(corner, workdir, band, code, scale, shunt_on, timing, start=start,
+                                      state=state, preset="held") for scale in scales]
+        except spice.SimulationError:
+            if plan == len(PEAK_STARTS) - 1:
+                raise
+
+
+def peak_response(corner, workdir, band, code, state, shunt_on, timing):
+    """a and b of the DCO's response at the ripple's peaks, VDD -5 mV and +5 mV read against nominal.
+
+    The SSA's slow node is held as in the supply bench's ripple-band pairs.
+    Runs whose windows have not settled on both sides are made again with
+    twice the windows, up to the timing's max_windows, and are then refused.
+    """
+    step = RIPPLE_VPP / 2 / spice.corner(corner)["vdd"]
+    scales = (1 - step, 1.0, 1 + step)
+    windows = timing["windows"]
+    while True:
+        now = dict(timing, windows=windows)
+        records = peak_runs(corner, workdir, band, code, scales, shunt_on, now, state)
+        frequencies = [supply.window_frequencies(supply.rising_edges(time, values["dph"]), timing["skip"],
+                                                 timing["window"], windows) for time, values in records]
+        low, high = side_differences(*frequencies)
+        try:
+            index = common_window(low, high, timing["agree_ppm"], timing["agree_share"])
+            break
+        except settle.NotSettled as error:
+            if windows >= timing["max_windows"]:
+                raise ModelBenchError(f"peak runs, shunt {'on' if shunt_on else 'off'}: {error}") from None
+            windows = min(2 * windows, timing["max_windows"])
+
+    u = 100 * step
+    a, b = jitter.ripple_response([(-u, 100 * low[index]), (u, 100 * high[index])])
+    return {"a": a, "b": b, "low_pct": 100 * low[index], "high_pct": 100 * high[index],
+            "settled_ns": (timing["skip"] + (index + 1) * timing["window"]) * 1e9, "windows": windows}
 
 
 # ===========================================================================
@@ -450,8 +564,20 @@ def measure_corner(corner, workdir, figures, cpu, settled=False):
     cpu["noise"] = cpu_seconds() - started
 
     started = cpu_seconds()
-    ripple(corner, workdir, text, local, loops[16], figures)
-    cpu["ripple"] = cpu_seconds() - started
+    ripple_linear(corner, workdir, text, local, loops[16], figures)
+    cpu["ripple_linear"] = cpu_seconds() - started
+
+    # The DCO runs at the ripple's peaks take a few minutes, so they are made
+    # where the ripple rows hold and nowhere else.
+    figures["n16_kp"], figures["n16_ki"] = loops[16]["kp"], loops[16]["ki"]
+    if corner in RIPPLE_CORNERS:
+        started = cpu_seconds()
+        ripple(corner, workdir, local, loops[16], thresholds, lsb_mean, figures)
+        cpu["ripple"] = cpu_seconds() - started
+    else:
+        print(f"note: the ripple rows hold at {' and '.join(RIPPLE_CORNERS)} only, so the DCO runs at the"
+              f" ripple's peaks and the edge model are not run at {corner}; ripple_jitter_linear_ps is the"
+              " small-signal figure", file=sys.stderr)
 
     # Band search on the corner's plant must take a band the rule allows.
     if misses:
@@ -472,7 +598,7 @@ def main(argv=None):
     try:
         measure_corner(args.corner, workdir, figures, cpu, settled=args.settled_check)
     except (spice.SimulationError, tdc.TdcBenchError, ModelBenchError, estimate.EstimateError, band_rule.BandRuleError,
-            calibration.CalibrationError, jitter.JitterError,
+            calibration.CalibrationError, jitter.JitterError, loop_model.ModelError, settle.NotSettled,
             measure.MeasurementError, zdomain.LoopError, noise.BenchError, KeyError, ValueError,
             OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

@@ -257,3 +257,64 @@ def ripple_jitter(df_dvdd, amplitude_vpp, f0, f_ripple, error_gain):
     error_gain = _positive(error_gain, "error_gain")
     peak = abs(df_dvdd) * amplitude_vpp / 2 / f0 / (2 * np.pi * f_ripple)
     return peak * error_gain / np.sqrt(2)
+
+
+# -----------------------------------------------------------------------------
+# Ripple at its own peaks
+# -----------------------------------------------------------------------------
+
+# The DCO's response to the supply is read at the ripple's own peaks and
+# taken as y(u) = a*u + b*u^2, u the supply change and y the frequency
+# change, both in %. A shunt that cancels only the linear term leaves b,
+# which rectifies a sine on the supply into a frequency swing at twice its
+# rate and a shift of its mean.
+
+def _reading(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise JitterError(f"{name} must be a number, not {value!r}")
+    if not np.isfinite(value):
+        raise JitterError(f"{name} must be finite, not {value!r}")
+    return float(value)
+
+
+def ripple_response(points):
+    """a (per %) and b (per %^2) of y = a*u + b*u^2 through two (u, y) points in %."""
+    try:
+        points = [tuple(point) for point in points]
+    except TypeError:
+        raise JitterError(f"two (u, y) points are needed, not {points!r}") from None
+    if len(points) != 2 or any(len(point) != 2 for point in points):
+        raise JitterError(f"two (u, y) points are needed, not {points!r}")
+    (u1, y1), (u2, y2) = [(_reading(u, "supply change"), _reading(y, "frequency change")) for u, y in points]
+    if u1 == 0 or u2 == 0 or u1 == u2:
+        raise JitterError(f"the supply changes {u1:g} and {u2:g} % must differ and be non-zero")
+    determinant = u1 * u2 * (u2 - u1)
+    a = (y1 * u2 ** 2 - y2 * u1 ** 2) / determinant
+    b = (y2 * u1 - y1 * u2) / determinant
+    return a, b
+
+
+def ripple_supply(a, b, amplitude_pct, f_ripple, t_ref):
+    """Relative DCO frequency change at each reference cycle k under a sine of amplitude_pct % on the supply."""
+    a, b = _reading(a, "a"), _reading(b, "b")
+    amplitude_pct = _positive(amplitude_pct, "amplitude_pct")
+    f_ripple, t_ref = _positive(f_ripple, "f_ripple"), _positive(t_ref, "t_ref")
+
+    def supply(k):
+        u = amplitude_pct * np.sin(2 * np.pi * f_ripple * k * t_ref)
+        return (a * u + b * u * u) / 100
+
+    return supply
+
+
+def edge_jitter(dt, first, last):
+    """rms about their mean, mean and largest departure (s) of the edge errors dt[first:last]."""
+    dt = _vector(dt, "edge errors", minimum=2)
+    for name, value in (("first", first), ("last", last)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise JitterError(f"{name} must be a whole cycle, not {value!r}")
+    if not 0 <= first < last - 1 or last > dt.size:
+        raise JitterError(f"cycles {first} to {last} do not lie within the {dt.size} edges")
+    window = dt[first:last]
+    mean = float(np.mean(window))
+    return float(np.sqrt(np.mean((window - mean) ** 2))), mean, float(np.max(np.abs(window - mean)))

@@ -374,3 +374,26 @@ def phase_step(k_dco, lsb, kp, ki, phase_error=20e-12, preset_error_ppm=0.0, cyc
     dco = linear_dco(f_dco, k_dco, lock_code)
     return simulate(dco, n_div, preset_code, kp, ki, cycles=cycles, phase_error=phase_error,
                     lsb=lsb, **options)
+
+
+# -----------------------------------------------------------------------------
+# Supply ripple, edge by edge
+# -----------------------------------------------------------------------------
+
+RIPPLE_CYCLES = 6000
+RIPPLE_FIRST  = 1000
+
+
+def ripple_edges(k_dco, preset_code, kp, ki, supply, n_div=16, cycles=RIPPLE_CYCLES, t_ref=T_REF, **options):
+    """Closed loop on a linear DCO (k_dco in Hz a fine code) that runs at N
+    times the reference at its preset code, under a relative supply term
+    supply(k) applied at full sensitivity. The divided edges are never
+    wrapped, so a slip stays in the edge errors."""
+    if not callable(supply):
+        raise ModelError(f"supply must give the DCO's relative change of each cycle, not {supply!r}")
+    dco = linear_dco(n_div / t_ref, k_dco, preset_code)
+    run = simulate(dco, n_div, preset_code, kp, ki, cycles=cycles, phase_error=0.0, t_ref=t_ref,
+                   supply=supply, sensitivity=1.0, **options)
+    if not np.all(np.isfinite(run.dt)):
+        raise ModelError("the ripple run left an edge error that is not finite")
+    return run

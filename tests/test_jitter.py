@@ -76,6 +76,93 @@ def test_ripple_refuses_bad_input(args):
 
 
 # -----------------------------------------------------------------------------
+# Response at the ripple's peaks
+# -----------------------------------------------------------------------------
+
+# y = -0.0765 u - 0.4235 u^2 at u = -+0.752 % gives -0.182 and -0.297 %
+PEAK_U = 0.005 / 0.665 * 100
+
+
+def peak_points(a, b, u=PEAK_U):
+    return [(-u, a * -u + b * u * u), (u, a * u + b * u * u)]
+
+
+def test_response_through_the_peaks_in_either_order():
+    points = peak_points(-0.0765, -0.4235)
+    assert points[0][1] == pytest.approx(-0.1820, abs=2e-4) and points[1][1] == pytest.approx(-0.2970, abs=2e-4)
+    for ordered in (points, points[::-1]):
+        a, b = jitter.ripple_response(ordered)
+        assert a == pytest.approx(-0.0765, rel=1e-12) and b == pytest.approx(-0.4235, rel=1e-12)
+
+
+def test_response_of_unequal_sides():
+    # 0.3 % and 1.2 % either side of 0, y = 2 u + 5 u^2
+    points = [(-0.3, -0.6 + 0.45), (1.2, 2.4 + 7.2)]
+    assert jitter.ripple_response(points) == pytest.approx((2.0, 5.0), rel=1e-12)
+    assert jitter.ripple_response(points[::-1]) == pytest.approx((2.0, 5.0), rel=1e-12)
+
+
+def test_response_swapped_sides_swap_the_sign_of_a_only():
+    (low_u, low_y), (high_u, high_y) = peak_points(0.08, -0.4)
+    a, b = jitter.ripple_response([(low_u, high_y), (high_u, low_y)])
+    assert a == pytest.approx(-0.08, rel=1e-12) and b == pytest.approx(-0.4, rel=1e-12)
+
+
+@pytest.mark.parametrize("points", [
+    None, [], [(-0.75, -0.18)], [(-0.75, -0.18), (0.75, -0.30), (1.0, 0.0)],
+    [(-0.75, np.nan), (0.75, -0.30)], [(-0.75, -0.18), (np.inf, -0.30)], [(-0.75, "-0.18"), (0.75, -0.30)],
+    [(-0.75, -0.18), (0.75, None)], [(-0.75, -0.18), (0.75,)], [(-0.75, True), (0.75, -0.30)],
+    [(0.0, -0.18), (0.75, -0.30)], [(0.75, -0.18), (0.75, -0.30)], "ab",
+])
+def test_response_refuses_missing_or_garbled_points(points):
+    with pytest.raises(jitter.JitterError):
+        jitter.ripple_response(points)
+
+
+def test_ripple_supply_of_a_pure_b_term_is_rectified():
+    # 312.5 reference cycles a ripple period; a b term alone repeats every half period
+    supply = jitter.ripple_supply(0.0, -0.4, PEAK_U, 1e6, T_REF)
+    k = np.arange(3125)
+    values = np.array([supply(n) for n in k])
+    assert np.mean(values) == pytest.approx(-0.4 * PEAK_U ** 2 / 2 / 100, rel=1e-6)
+    spectrum = np.abs(np.fft.rfft(values - values.mean())) / len(k) * 2
+    assert spectrum[10] < 1e-12
+    assert spectrum[20] == pytest.approx(0.4 * PEAK_U ** 2 / 2 / 100, rel=1e-6)
+
+
+def test_ripple_supply_of_a_linear_term_follows_the_sine():
+    supply = jitter.ripple_supply(2.0, 0.0, PEAK_U, 1e6, T_REF)
+    assert supply(0) == 0.0
+    assert supply(78.125) == pytest.approx(2.0 * PEAK_U / 100, rel=1e-12)
+    assert supply(3 * 78.125) == pytest.approx(-2.0 * PEAK_U / 100, rel=1e-12)
+
+
+@pytest.mark.parametrize("args", [
+    (np.nan, 0.0, PEAK_U, 1e6, T_REF), (0.1, None, PEAK_U, 1e6, T_REF), (0.1, 0.0, 0.0, 1e6, T_REF),
+    (0.1, 0.0, PEAK_U, -1e6, T_REF), (0.1, 0.0, PEAK_U, 1e6, "3.2n"),
+])
+def test_ripple_supply_refuses_bad_input(args):
+    with pytest.raises(jitter.JitterError):
+        jitter.ripple_supply(*args)
+
+
+def test_edge_jitter_about_the_window_mean():
+    dt = np.concatenate([np.full(10, 1e-9), 5e-12 + 3e-12 * np.tile([1.0, -1.0], 50)])
+    rms, mean, departure = jitter.edge_jitter(dt, 10, 110)
+    assert rms == pytest.approx(3e-12, rel=1e-12)
+    assert mean == pytest.approx(5e-12, rel=1e-12) and departure == pytest.approx(3e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("dt, first, last", [
+    (np.zeros(100), 10, 101), (np.zeros(100), -1, 50), (np.zeros(100), 50, 50), (np.zeros(100), 10.0, 50),
+    (np.r_[np.zeros(99), np.nan], 10, 100), (None, 0, 10),
+])
+def test_edge_jitter_refuses_a_bad_window(dt, first, last):
+    with pytest.raises(jitter.JitterError):
+        jitter.edge_jitter(dt, first, last)
+
+
+# -----------------------------------------------------------------------------
 # Phase noise of a free oscillator
 # -----------------------------------------------------------------------------
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from model import loop, measure, zdomain
+from model import jitter, loop, measure, zdomain
 
 F_DCO     = 5e9
 K_DCO     = 1.5e6
@@ -438,3 +438,88 @@ def test_refused_settings():
         loop.simulate(dco, 16, 5000.5, 0.6, 0.03)
     with pytest.raises(loop.ModelError):
         loop.Tdc(thresholds=[3, 2, 1, 0, -1, -2, -3])
+
+
+# -----------------------------------------------------------------------------
+# Supply ripple, edge by edge
+# -----------------------------------------------------------------------------
+
+# ss_m40c: K_DCO 0.522 MHz a fine code, TDC LSB 3.41 ps, 5 mV peaks on 0.665 V
+K_DCO_SS  = 0.522e6
+LSB_SS    = 3.41e-12
+RIPPLE_U  = 0.005 / 0.665 * 100
+WINDOW    = slice(loop.RIPPLE_FIRST, loop.RIPPLE_CYCLES)
+
+
+def ripple_run(a, b, linear=False, lsb=LSB_SS):
+    kp, ki = loop.register_gains(**DESIGN, k_dco=K_DCO_SS, f_dco=F_DCO, lsb=lsb)
+    supply = jitter.ripple_supply(a, b, RIPPLE_U, 1e6, loop.T_REF)
+    options = {"ideal_tdc": True, "dsm": False} if linear else {}
+    return loop.ripple_edges(K_DCO_SS, 3061, kp, ki, supply, lsb=lsb, **options)
+
+
+def ripple_rms(run):
+    return jitter.edge_jitter(run.dt, loop.RIPPLE_FIRST, loop.RIPPLE_CYCLES)[0]
+
+
+def linear_ripple(a, lsb=LSB_SS):
+    """|E(1 MHz)| times the open-loop edge swing of a linear response, rms."""
+    kp, ki = loop.register_gains(**DESIGN, k_dco=K_DCO_SS, f_dco=F_DCO, lsb=lsb)
+    gain = loop.code_gain(K_DCO_SS, F_DCO, lsb)
+    error = abs(zdomain.error_transfer(1e6, kp * gain, ki * gain))
+    return abs(a) * RIPPLE_U / 100 / (2 * np.pi * 1e6) * error / np.sqrt(2)
+
+
+def test_linear_ripple_matches_the_error_transfer():
+    run = ripple_run(0.15, 0.0, linear=True)
+    assert ripple_rms(run) == pytest.approx(linear_ripple(0.15), rel=0.02)
+    assert linear_ripple(0.15) == pytest.approx(5.13e-12, rel=0.01)
+
+
+def test_linear_ripple_through_the_tdc_and_modulator_stays_near_the_error_transfer():
+    # the 7-level TDC and the modulator move the figure by up to about 10 % here
+    run = ripple_run(0.15, 0.0)
+    assert not run.saturated[WINDOW].any()
+    assert ripple_rms(run) == pytest.approx(linear_ripple(0.15), rel=0.1)
+
+
+def test_twice_the_linear_term_gives_twice_the_jitter():
+    once, twice = ripple_rms(ripple_run(0.08, 0.0, linear=True)), ripple_rms(ripple_run(0.16, 0.0, linear=True))
+    assert twice / once == pytest.approx(2.0, rel=0.01)
+
+
+def test_a_pure_square_term_is_rectified_to_twice_the_ripple_rate():
+    run = ripple_run(0.0, -0.4, linear=True)
+    dt = run.dt[WINDOW]
+
+    # 5000 cycles are 16 ripple periods: 1 MHz is bin 16, 2 MHz bin 32
+    spectrum = np.abs(np.fft.rfft(dt - dt.mean()))
+    assert np.argmax(spectrum) == 32
+    assert spectrum[16] < 1e-3 * spectrum[32]
+
+    # the mean frequency falls by 0.4 u^2 / 2 %, which the integrator makes up
+    shift = 0.4 * RIPPLE_U ** 2 / 2 / 100 * F_DCO / K_DCO_SS
+    assert np.mean(run.integrator[WINDOW]) - 3061 == pytest.approx(shift, rel=0.02)
+
+
+def test_ripple_of_the_cold_slow_corner_saturates_the_tdc():
+    # a hand run of model.loop.phase_step with these terms gave 129 ps rms,
+    # the TDC saturated in 4758 of 5000 cycles, and 2.7 ps for a alone
+    run = ripple_run(-0.0765, -0.4235)
+    assert ripple_rms(run) == pytest.approx(129e-12, rel=0.05)
+    assert np.sum(run.saturated[WINDOW]) == pytest.approx(4758, abs=100)
+    assert ripple_rms(ripple_run(-0.0765, 0.0)) == pytest.approx(2.7e-12, rel=0.05)
+
+
+def test_slipping_loop_keeps_its_whole_edge_error():
+    # shunt off: the edges slip past a reference period, and nothing wraps them
+    run = ripple_run(2.49, 0.0)
+    rms, mean, departure = jitter.edge_jitter(run.dt, loop.RIPPLE_FIRST, loop.RIPPLE_CYCLES)
+    assert departure > loop.T_REF
+    assert rms > 1e-9
+
+
+def test_ripple_edges_refuse_a_supply_that_is_not_a_function():
+    kp, ki = loop.register_gains(**DESIGN, k_dco=K_DCO_SS, f_dco=F_DCO, lsb=LSB_SS)
+    with pytest.raises(loop.ModelError):
+        loop.ripple_edges(K_DCO_SS, 3061, kp, ki, [0.0] * 6000, lsb=LSB_SS)

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from bench import model as bench
-from bench import spice, tdc
-from model import band_rule
+from bench import settle, spice, supply, tdc
+from model import band_rule, calibration, measure
+from model import loop as loop_model
 
 
 # -----------------------------------------------------------------------------
@@ -210,3 +211,183 @@ def test_slow_supply_refuses_a_lock_code_outside_its_band(monkeypatch, tmp_path)
              "slopes": {"base": {"f_hz": 5e9, "i_ring": 4e-3}, "supply": {"f_hz": 5e9, "i_ring": 4e-3}}}
     with pytest.raises(bench.ModelBenchError, match="N = 16"):
         bench.slow_supply("tt_25c", tmp_path, "", {(16, 0): {"vring": v}}, local, {})
+
+
+# -----------------------------------------------------------------------------
+# DCO response at the ripple's peaks
+# -----------------------------------------------------------------------------
+
+F_NOMINAL = 5.0e9
+
+
+def test_side_differences_against_the_nominal_run():
+    low, high = bench.side_differences([4.99e9, 4.995e9], [5.0e9, 5.0e9], [5.02e9, 4.99e9])
+    assert low == pytest.approx([-0.002, -0.001], rel=1e-12)
+    assert high == pytest.approx([0.004, -0.002], rel=1e-12)
+
+
+@pytest.mark.parametrize("frequencies", [
+    ([5e9], [5e9, 5e9], [5e9, 5e9]), ([5e9, 5e9], [5e9, 5e9], [5e9]), ([], [], []),
+    ([5e9, np.nan], [5e9, 5e9], [5e9, 5e9]), ([5e9, 5e9], [5e9, 0.0], [5e9, 5e9]),
+    ([5e9, 5e9], [5e9, 5e9], [5e9, "5e9"]), ([5e9, True], [5e9, 5e9], [5e9, 5e9]),
+])
+def test_side_differences_refuse_missing_or_garbled_windows(frequencies):
+    with pytest.raises(bench.ModelBenchError):
+        bench.side_differences(*frequencies)
+
+
+def test_common_window_waits_for_the_later_side_in_either_order():
+    early = [-0.0030, -0.0018, -0.00181, -0.00181]
+    late = [-0.0040, -0.0034, -0.0030, -0.00297]
+    assert bench.common_window(early, late, 50.0, 0.02) == 3
+    assert bench.common_window(late, early, 50.0, 0.02) == 3
+    assert bench.common_window(early, early, 50.0, 0.02) == 2
+
+
+def test_common_window_refuses_sides_that_never_agree_together():
+    with pytest.raises(settle.NotSettled):
+        bench.common_window([-0.003, -0.0018, -0.0030], [-0.004, -0.002, -0.002], 50.0, 0.02)
+    with pytest.raises(bench.ModelBenchError):
+        bench.common_window([-0.003, -0.0018], [-0.004], 50.0, 0.02)
+
+
+def peak_record(scale, vdd, a, b, timing, transient=0.0):
+    """dph of a DCO whose frequency follows y = a*u + b*u^2 in %, u = (scale - 1) * 100,
+    with a transient that dies within the first window."""
+    u = 100 * (scale - 1)
+    f_hz = F_NOMINAL * (1 + (a * u + b * u * u) / 100)
+    stop = timing["skip"] + timing["windows"] * timing["window"] + 20e-12
+    time = np.arange(0.0, stop, 1e-12)
+    tau = 0.2e-9
+    phase = f_hz * time + transient * u * f_hz * tau * (1 - np.exp(-time / tau))
+    values = {name: np.zeros(len(time)) for name in supply.RECORD_VECTORS}
+    values["dph"] = np.sin(2 * np.pi * phase + 0.3)
+    return time, values
+
+
+def test_peak_response_recovers_a_and_b(monkeypatch, tmp_path):
+    vdd = spice.corner("ss_m40c")["vdd"]
+    calls = []
+
+    def record_run(corner, workdir, band, code, scale, shunt_on, timing, start, state, preset):
+        calls.append((corner, band, code, scale, shunt_on, start, state["p"], preset))
+        return peak_record(scale, vdd, -0.0765, -0.4235, timing, transient=0.01)
+
+    monkeypatch.setattr(supply, "record_run", record_run)
+    peak = bench.peak_response("ss_m40c", tmp_path, 3, 3061, {"p": 0.18, "vg": 0.36}, True, bench.PEAK_TIMING)
+    assert peak["a"] == pytest.approx(-0.0765, abs=0.002)
+    assert peak["b"] == pytest.approx(-0.4235, abs=0.004)
+    assert peak["low_pct"] == pytest.approx(-0.182, abs=0.001)
+    assert peak["high_pct"] == pytest.approx(-0.297, abs=0.001)
+    step = 0.005 / vdd
+    assert [call[3] for call in calls] == pytest.approx([1 - step, 1.0, 1 + step], rel=1e-12)
+    assert {call[:3] + call[4:] for call in calls} == {("ss_m40c", 3, 3061, True, "kick", 0.18, "held")}
+
+
+def test_peak_response_of_a_rising_linear_term(monkeypatch, tmp_path):
+    vdd = spice.corner("ss_125c")["vdd"]
+    monkeypatch.setattr(supply, "record_run", lambda corner, workdir, band, code, scale, shunt_on, timing, start,
+                        state, preset: peak_record(scale, vdd, 1.82, 0.0, timing))
+    peak = bench.peak_response("ss_125c", tmp_path, 3, 5054, {"p": 0.18, "vg": 0.36}, False,
+                               bench.PEAK_OFF_TIMING)
+    assert peak["a"] == pytest.approx(1.82, abs=0.02)
+    assert peak["b"] == pytest.approx(0.0, abs=0.03)
+    assert peak["low_pct"] < 0 < peak["high_pct"]
+
+
+def test_peak_response_takes_the_latched_start_where_the_kick_fails(monkeypatch, tmp_path):
+    vdd = spice.corner("ss_m40c")["vdd"]
+    starts = []
+
+    def record_run(corner, workdir, band, code, scale, shunt_on, timing, start, state, preset):
+        starts.append(start)
+        if start == "kick" and scale > 1:
+            raise spice.SimulationError("gmin stepping failed")
+        return peak_record(scale, vdd, 0.1, -0.3, timing)
+
+    monkeypatch.setattr(supply, "record_run", record_run)
+    peak = bench.peak_response("ss_m40c", tmp_path, 3, 3061, {"p": 0.18, "vg": 0.36}, True, bench.PEAK_TIMING)
+    assert starts == ["kick"] * 3 + ["latched"] * 3
+    assert peak["a"] == pytest.approx(0.1, abs=0.002) and peak["b"] == pytest.approx(-0.3, abs=0.004)
+
+
+def test_peak_response_reruns_longer_then_refuses(monkeypatch, tmp_path):
+    vdd = spice.corner("ss_m40c")["vdd"]
+    windows = []
+
+    def record_run(corner, workdir, band, code, scale, shunt_on, timing, start, state, preset):
+        windows.append(timing["windows"])
+        time, values = peak_record(scale, vdd, 0.1, -0.3, timing)
+        # the high run drifts 400 ppm a nanosecond against the others
+        if scale > 1:
+            values["dph"] = np.sin(2 * np.pi * F_NOMINAL * (time + 0.5 * 4e5 * time ** 2) + 0.3)
+        return time, values
+
+    monkeypatch.setattr(supply, "record_run", record_run)
+    with pytest.raises(bench.ModelBenchError, match="shunt on"):
+        bench.peak_response("ss_m40c", tmp_path, 3, 3061, {"p": 0.18, "vg": 0.36}, True, bench.PEAK_TIMING)
+    assert windows == [3, 3, 3, 6, 6, 6]
+
+
+def test_peak_response_refuses_a_garbled_record(monkeypatch, tmp_path):
+    vdd = spice.corner("ss_m40c")["vdd"]
+
+    def record_run(corner, workdir, band, code, scale, shunt_on, timing, start, state, preset):
+        time, values = peak_record(scale, vdd, 0.1, -0.3, timing)
+        values["dph"][100] = np.nan
+        return time, values
+
+    monkeypatch.setattr(supply, "record_run", record_run)
+    with pytest.raises(measure.MeasurementError):
+        bench.peak_response("ss_m40c", tmp_path, 3, 3061, {"p": 0.18, "vg": 0.36}, True, bench.PEAK_TIMING)
+
+
+# -----------------------------------------------------------------------------
+# Ripple rows from the edge model
+# -----------------------------------------------------------------------------
+
+def test_loop_gains_are_the_registers_that_the_loop_model_takes():
+    figures = {}
+    points = {16: {"kdco_hz": 0.522e6, "band": 3, "code": 3061}}
+    loops = bench.loop_at_every_n(points, 3.41e-12, 3.0e-12, figures)
+    kp, ki = loop_model.register_gains(calibration.ALPHA, calibration.BETA, 0.522e6, 5e9, 3.41e-12)
+    assert (loops[16]["kp"], loops[16]["ki"]) == (kp, ki)
+    assert loops[16]["alpha"] == pytest.approx(kp * loop_model.code_gain(0.522e6, 5e9, 3.0e-12), rel=1e-12)
+
+
+def ripple_figures(monkeypatch, tmp_path, responses, corner="ss_m40c"):
+    monkeypatch.setattr(supply, "ssa_state", lambda corner, workdir: {"p": 0.18, "vg": 0.36})
+    seen = []
+
+    def peak_response(corner, workdir, band, code, state, shunt_on, timing):
+        seen.append((band, code, shunt_on, timing["max_step"]))
+        a, b = responses[shunt_on]
+        return {"a": a, "b": b, "low_pct": 0.0, "high_pct": 0.0, "settled_ns": 2.0, "windows": 3}
+
+    monkeypatch.setattr(bench, "peak_response", peak_response)
+    lsb = 3.41e-12
+    kp, ki = loop_model.register_gains(calibration.ALPHA, calibration.BETA, 0.522e6, 5e9, lsb)
+    local = {"band": 3, "code": 3061, "kdco_hz": 0.522e6}
+    figures = {}
+    bench.ripple(corner, tmp_path, local, {"kp": kp, "ki": ki}, (np.arange(7) - 3) * lsb, lsb, figures)
+    assert seen == [(3, 3061, True, 1e-12), (3, 3061, False, 4e-12)]
+    return figures
+
+
+def test_ripple_rows_of_the_cold_slow_corner(monkeypatch, tmp_path):
+    # the DCO's response at ss_m40c as measured by hand: 129 ps, 4758 saturated cycles
+    figures = ripple_figures(monkeypatch, tmp_path, {True: (-0.0765, -0.4235), False: (2.49, 0.0)})
+    assert figures["ripple_jitter_ps"] == pytest.approx(129, rel=0.05)
+    assert figures["ripple_saturated_on"] == pytest.approx(4758, abs=100)
+    assert figures["ripple_jitter_off_ps"] > 1000
+    assert figures["ripple_ratio"] == pytest.approx(figures["ripple_jitter_ps"] / figures["ripple_jitter_off_ps"])
+    assert figures["ripple_cycles"] == 5000
+    assert (figures["ripple_a_on"], figures["ripple_b_off"]) == (-0.0765, 0.0)
+
+
+def test_ripple_rows_of_a_linear_response_in_either_state(monkeypatch, tmp_path):
+    # 0.15 %/% on 5 mV peaks at 0.665 V is 5.13 ps through the error transfer at 1 MHz
+    figures = ripple_figures(monkeypatch, tmp_path, {True: (0.075, 0.0), False: (0.15, 0.0)}, corner="ss_125c")
+    assert figures["ripple_jitter_off_ps"] == pytest.approx(5.13, rel=0.1)
+    assert figures["ripple_ratio"] == pytest.approx(0.5, rel=0.15)
+    assert figures["ripple_saturated_on"] == 0 and figures["ripple_saturated_off"] == 0
