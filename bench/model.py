@@ -377,6 +377,18 @@ def ripple(corner, workdir, local, loop, thresholds, lsb_mean, figures):
     figures["ripple_ratio"] = jitters["on"] / jitters["off"]
 
 
+def ripple_rows(corner, workdir, local, loop, thresholds, lsb_mean, figures, cpu):
+    """The ripple rows where they hold, and a note that they are not run elsewhere."""
+    if corner not in RIPPLE_CORNERS:
+        print(f"note: the ripple rows hold at {' and '.join(RIPPLE_CORNERS)} only, so the DCO runs at the"
+              f" ripple's peaks and the edge model are not run at {corner}; ripple_jitter_linear_ps is the"
+              " small-signal figure", file=sys.stderr)
+        return
+    started = cpu_seconds()
+    ripple(corner, workdir, local, loop, thresholds, lsb_mean, figures)
+    cpu["ripple"] = cpu_seconds() - started
+
+
 def side_differences(f_low, f_nominal, f_high):
     """Fractional frequency change of each window, supply low and high, against the nominal run."""
     if not len(f_nominal) or len(f_low) != len(f_nominal) or len(f_high) != len(f_nominal):
@@ -567,17 +579,8 @@ def measure_corner(corner, workdir, figures, cpu, settled=False):
     ripple_linear(corner, workdir, text, local, loops[16], figures)
     cpu["ripple_linear"] = cpu_seconds() - started
 
-    # The DCO runs at the ripple's peaks take a few minutes, so they are made
-    # where the ripple rows hold and nowhere else.
     figures["n16_kp"], figures["n16_ki"] = loops[16]["kp"], loops[16]["ki"]
-    if corner in RIPPLE_CORNERS:
-        started = cpu_seconds()
-        ripple(corner, workdir, local, loops[16], thresholds, lsb_mean, figures)
-        cpu["ripple"] = cpu_seconds() - started
-    else:
-        print(f"note: the ripple rows hold at {' and '.join(RIPPLE_CORNERS)} only, so the DCO runs at the"
-              f" ripple's peaks and the edge model are not run at {corner}; ripple_jitter_linear_ps is the"
-              " small-signal figure", file=sys.stderr)
+    ripple_rows(corner, workdir, local, loops[16], thresholds, lsb_mean, figures, cpu)
 
     # Band search on the corner's plant must take a band the rule allows.
     if misses:

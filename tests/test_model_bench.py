@@ -391,3 +391,16 @@ def test_ripple_rows_of_a_linear_response_in_either_state(monkeypatch, tmp_path)
     assert figures["ripple_jitter_off_ps"] == pytest.approx(5.13, rel=0.1)
     assert figures["ripple_ratio"] == pytest.approx(0.5, rel=0.15)
     assert figures["ripple_saturated_on"] == 0 and figures["ripple_saturated_off"] == 0
+
+
+def test_ripple_rows_run_only_where_they_hold(monkeypatch, tmp_path, capsys):
+    calls = []
+    monkeypatch.setattr(bench, "ripple", lambda corner, *args: calls.append(corner))
+    for corner in ("tt_25c", "ff_m40c", "ss_125c", "ss_m40c"):
+        cpu = {}
+        bench.ripple_rows(corner, tmp_path, {}, {}, None, 3e-12, {}, cpu)
+        assert ("ripple" in cpu) == (corner in ("ss_125c", "ss_m40c"))
+    assert calls == ["ss_125c", "ss_m40c"]
+    notes = capsys.readouterr().err.splitlines()
+    assert len(notes) == 2 and all(line.startswith("note: ") for line in notes)
+    assert "tt_25c" in notes[0] and "ff_m40c" in notes[1]

@@ -33,8 +33,8 @@ The table gives each row of the specification that has a bench, with its figure 
 | phase_margin | at least 50 degrees | 56.6 degrees (ff_125c) | bench model, five corners, `.ci/run` of 7520856, model |
 | cold_start | 0 failed runs | 0 at every corner | bench model, five corners, `.ci/run` of 7520856, logic under Icarus around the model |
 | random_jitter | at most 5 ps | 2.88 ps (ss_125c) | bench model, five corners, `.ci/run` of 7520856, estimate from .noise and the ISF |
-| ripple_jitter | at most 8 ps | 2.63 ps (ss_125c) | bench model, ss_m40c and ss_125c, `.ci/run` of 7520856, model |
-| ripple_ratio | at most 0.333 | 0.038 (ss_125c) | bench model, ss_m40c and ss_125c, `.ci/run` of 7520856, model |
+| ripple_jitter | at most 8 ps | 2.63 ps (ss_125c) | bench model, ss_m40c and ss_125c, `.ci/run` of 7520856, model, small-signal figure; the row now takes the edge-by-edge figure (datasheet, section 5) |
+| ripple_ratio | at most 0.333 | 0.038 (ss_125c) | bench model, ss_m40c and ss_125c, `.ci/run` of 7520856, model, small-signal figure; the row now takes the edge-by-edge figure (datasheet, section 5) |
 | logic_failures, logic_cases, logic_reset | 0, at least 6, 0 | 0 of 37 cases, 0 unknown bits | bench logic, `.ci/run` of 7520856, RTL under Icarus |
 | (project) startup_latched | at least 1.0 | 2.05 (ss_125c) | bench dco, five corners, `.ci/run` of 7520856, schematic |
 | (project) row_step_match | at most 2 fine codes | 0.038 (ss_125c) | bench dco, five corners, `.ci/run` of 7520856, schematic, DC reading at the settled operating point |

@@ -90,15 +90,24 @@ The table gives the figures of the `.ci/run` of 7520856 (fresh clone, schematic 
 | Phase margin (degrees) | 57.2 | 56.6 (ff_125c), limit 50 | bench model, five corners (model) |
 | Cold starts failed, N = 10 to 16 | 0 | 0 at every corner | bench model, five corners (logic under Icarus around the model) |
 | Random jitter, 10 kHz to 40 MHz (ps, estimate) | 2.32 | 2.88 (ss_125c), limit 5 | bench model, five corners (estimate from .noise and the ISF) |
-| Ripple jitter, 10 mVpp at 1 MHz (ps) | 0.83 | 2.63 (ss_125c), limit 8 | bench model (model) |
-| Ripple ratio, shunt on over off | 0.011 | 0.038 (ss_125c), limit 0.333 | bench model (model) |
+| Ripple jitter, 10 mVpp at 1 MHz, small-signal figure (ps) | 0.83 | 2.63 (ss_125c) | bench model (model); the rows now take the edge-by-edge figure below |
+| Ripple ratio, shunt on over off, small-signal figure | 0.011 | 0.038 (ss_125c) | bench model (model); the rows now take the edge-by-edge figure below |
 | Slow supply change followed, rise and fall (%) | at least 20 and 1.90 | fall 1.63 (ss_m40c), under the plan's 2; rise 5.55 (ff_125c) | bench model, five corners (model fed by DC sweeps of the DCR, shunt and SSA) |
 | Logic bench | 0 of 37 failed, 0 unknown bits | | bench logic (RTL under Icarus) |
 
 The supply row's figure holds in the ripple band only. Below about 1 kHz the SSA's replica loop takes the supply term out again, and the static figure, every node at its own operating point, is about that of the ring with the shunt off. Slow supply change is left to the loop, which follows it with its code, and the model's figure is the largest slow change each way that the calibrated loop follows with its code inside its band's probe codes. The frequency plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure. The figure at every corner is in section 4 (model bench, `.ci/run` of 7520856). A slow fall of 2 % is not followed at tt_25c (1.90 %) and ss_m40c (1.63 %), and at ff_125c (2.16 %) only just.
 
+The ripple rows are judged at ss_m40c and ss_125c by the edge-by-edge model fed the DCO's response at the ripple's own peaks. The model bench runs the supply bench's DCO deck, with the SSA's slow node held, at VDD − 5 mV, nominal and VDD + 5 mV from one start, and reads each side against nominal, which gives y = a·u + b·u² with u the supply change and y the frequency change in %. The loop model then runs 6000 reference cycles with that response under a 10 mVpp, 1 MHz sine, the corner's TDC thresholds, its N = 16 gains as normalisation sets them, the filter with its persistence and the modulator. The figure is the rms edge error about its mean over cycles 1000 to 6000. The small-signal figure, the supply transfer at 1 MHz times the loop's error transfer, has no square term and no TDC saturation, and is printed beside it as ripple_jitter_linear_ps. The other corners print the small-signal figure only. With the shunt enabled the frequency falls for a supply change of either sign, and at ss_m40c the square term rectifies the ripple into a swing at 2 MHz that saturates the TDC. The table gives the figures of `signoff sim signoff/kavrel.toml model` at commit 2f06526 (model fed by schematic DCO runs).
+
+| Corner | a, b with the shunt on (per %, per %²) | Ripple jitter (ps) | TDC saturated (of 5000 cycles) | a with the shunt off | Jitter with the shunt off (ps) | Ratio |
+|---|---|---|---|---|---|---|
+| ss_m40c | −0.080, −0.424 | 128.8, limit 8, unmet | 4714 | 2.50 | 2711 | 0.048, limit 0.333 |
+| ss_125c | −0.083, −0.222 | 6.12, limit 8 | 92 | 1.80 | 3087 | 0.0020, limit 0.333 |
+
+With the shunt off the loop slips at both corners.
+
 The random-jitter figures are estimates from .noise at the ring's bias points weighted by its impulse sensitivity function and from .noise of the DCR, shunt and SSA on VRING; the reference is taken as noiseless.
 
 ## 6 Known limits
 
-The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there, after a fast edge of the divider's first stage whose place on the time grid decides the stop (doc/notes/loop-ff-m40c-step.md), so it runs at 2 ps, twice the CPU of a corner at 4 ps. A `make loop CORNER=ff_m40c` run of 7520856 at 2 ps, beside the sign-off run, locked in 23 cycles, held 0.34 LSB, agreed with the model within 1.3 % and took 60.2 core-minutes (40.1 s a closed cycle, load 6 to 9). With it CI would take about 70 minutes on this machine, but about twice that on a machine as slow as an earlier landing machine, past CI's 120 (doc/notes/ci-wall-time.md). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). A slow supply fall of 2 % is not followed at tt_25c and ss_m40c (section 4). The `.ci/run` of 7520856 took 42 minutes and about 217 core-minutes on eight cores (doc/loop_cpu.rst, section 13), over the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there, after a fast edge of the divider's first stage whose place on the time grid decides the stop (doc/notes/loop-ff-m40c-step.md), so it runs at 2 ps, twice the CPU of a corner at 4 ps. A `make loop CORNER=ff_m40c` run of 7520856 at 2 ps, beside the sign-off run, locked in 23 cycles, held 0.34 LSB, agreed with the model within 1.3 % and took 60.2 core-minutes (40.1 s a closed cycle, load 6 to 9). With it CI would take about 70 minutes on this machine, but about twice that on a machine as slow as an earlier landing machine, past CI's 120 (doc/notes/ci-wall-time.md). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). A slow supply fall of 2 % is not followed at tt_25c and ss_m40c (section 4). Ripple jitter at ss_m40c is 128.8 ps against 8 ps, because the shunt cancels the linear supply term only (section 5). The `.ci/run` of 7520856 took 42 minutes and about 217 core-minutes on eight cores (doc/loop_cpu.rst, section 13), over the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
