@@ -224,3 +224,8 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
      - Major
      - Each preset code is one ngspice run that the bench pauses, judges and releases from its settled pause, so the closed run continues from the held state; the TDC thresholds come from bisection; the replica-length fault is aimed at the ssa bench's match row, where it cannot be shown caught while that row is missed without it (pending list), and the input-capacitor fault at the ssa bench's gain row, where it reads a gain error of −99.98 % at tt_25c (``signoff sim`` of the ssa bench on a patched copy, schematic). The ff_m40c deck runs at 2 ps, where every 4 ps run stopped. The first held pass starts from the DCO deck loaded as the loop deck, so one pass serves at every corner; the supply bench folds the DCR and shunt cells that carry one waveform, so the loop jobs start about 4 minutes into the spec stage; every bench's time-out is its own (patience 1).
      - Not met. The ``.ci/run`` of 7520856 took 42 minutes and about 217 core-minutes on eight cores with the loop at four corners (loop CPU record, section 13). A ``make loop CORNER=ff_m40c`` run beside it took 60.2 core-minutes at 2 ps, so with five loop corners CI would take about 70 minutes on this machine, but about twice that on a machine as slow as the landing machine of e743d3c; ff_m40c runs as ``make loop CORNER=ff_m40c`` and its rows stay pending (note on CI's wall time).
+   * - R30
+     - Weak-inversion shunt units left an even supply term of −0.32 to −0.42 %/%.
+     - Major
+     - Degenerated units reached 0.027 to 0.088 %/% but flattened the SSA replica's slope; reverted.
+     - Pending list; note on shunt linearity.
