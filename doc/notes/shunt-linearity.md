@@ -1,0 +1,75 @@
+# Shunt linearity, strong-inversion units
+
+## 1 What was seen
+
+With the shunt on, a 1 % supply change of either sign lowers the frequency at the 5 GHz code. Each side was read against a run at nominal supply from the same start: the supply bench's DCO deck (`dco_deck` of bench/supply.py through `record_run`, PAIR_TIMING with four 0.5 ns windows from 1 ns, SSA slow node p preset as the bench presets it) at VDD ×0.99, ×1.00 and ×1.01, each side read in the first window that agrees with the one before it. The blocks are those of commit cb806d6 (schematic, one ngspice thread a run, 34 to 41 CPU-seconds a trio at a machine load of 1.4 to 4.8 on eight cores). The even part is the mean of the two sides and the odd part half their difference.
+
+| Corner | Band, code | −1 % (%/%) | +1 % (%/%) | Even | Odd | Worst |
+|---|---|---|---|---|---|---|
+| tt_25c | 2, 3476 | −0.289 | −0.346 | −0.318 | −0.029 | 0.346 |
+| ss_m40c | 3, 3061 | −0.338 | −0.509 | −0.424 | −0.086 | 0.509 |
+| ss_125c | 3, 5054 | −0.134 | −0.310 | −0.222 | −0.088 | 0.310 |
+| ff_m40c | 0, 2846 | −0.320 | −0.492 | −0.406 | −0.086 | 0.492 |
+| ff_125c | 1, 3140 | −0.276 | −0.133 | −0.204 | +0.071 | 0.276 |
+
+The specification allows 0.15 %/% at every corner.
+
+## 2 Cause
+
+Write the DCR's supply current at a held VRING as I = a·ΔV + (a′/2)·ΔV² and a shunt unit's as g·(2ΔV) + (g′/2)·(2ΔV)², with g = a/2. The even current left in the ring is then a·ΔV²·((a′/a)/2 − g′/g). The units run in weak inversion (g_m/I_D near 26 S/A at tt_25c), so g′/g is 16 to 24 /V against (a′/a)/2 of −0.1 to 0.6 /V. The odd part comes from the cubic term of the exponential (about 0.07 %/% at ss_m40c) and from the match, whose error multiplies the shunt-off figure of 1.7 to 2.5 %/%.
+
+DC sweeps of one unit beside one DCR fin at each corner's lock drop show that g′/g falls with g_m/I_D along one curve for every flavour, length and series stack, roughly g′/g ≈ g_m/I_D − 5 /V between 7 and 12 S/A. The unit's standing current is a share of the fin's current of about (a/2I)/(g_m/I_D), with a/I near 1/drop, so a linear unit takes 30 to 45 % of the DCR current where the present one takes 8 to 14 %. A series stack of short fins behaved as one long fin.
+
+## 3 Attempts
+
+All three attempts use nmos_slvt units of one fin at a length of several hundred nanometres, in strong inversion. Every DCR row and column fin was shortened from l=220n to l=150n (1.37 to 1.41 times the current over the corners) to give back the range that the larger shunt current takes. The SSA needed three changes to drive the higher vg (up to 0.45 V):
+
+- The NMOS follower became a p-channel follower (pmos_slvt) under a pmos_rvt pull-up on pbf, because o had to sit 0.2 V above vgi and left under 0.1 V at ss_m40c. Attempt 1 used 48 follower fins and 110 pull-up fins. With 48 fins o sat 0.17 V above ground at ss_125c and the gain fell 3.5 %, so attempts 2 and 3 use 192 and 120 fins, which leave o 0.20 to 0.32 V above ground.
+- The enable pass gate became a CMOS pair (pmos_slvt, 16 fins, gate enb), because the NMOS alone has only 0.2 V of gate drive at ss_m40c.
+- Rc went from 55 kΩ to 440 kΩ. The replica's error per millivolt of vg falls with g′, and with 55 kΩ the fast trim left vg 11 mV short when fast fell.
+
+The figures below come from the DCO trio of section 1 and the ssa bench (`python3 bench/ssa.py --corner C`, schematic, 19 to 31 CPU-seconds a corner at a load of 1.8 to 3.6), on the blocks of cb806d6 with each attempt's changes, none of which is committed. Attempt 1's codes come from the static proxy below, and those of attempts 2 and 3 from short runs of the same deck (SEARCH_TIMING). Each table gives the frequency that the trio read at nominal supply.
+
+**Attempt 1, resistor base.** Units nmos_slvt l=480n, base cell of 243 units, DCR base 128 Ω, replica of four DCR fins at l=150n, 9.5 kΩ and fifteen units. A static DC proxy (DCR and shunt at the lock code with VRING held, vg moved by 2ΔV, scaled to the present figures) gave even terms of 0.04 to 0.09 %/% over the corners. The ssa bench read the match as 0.999 to 1.007 at tt_25c, 1.011 to 1.116 at ss_125c (rows 11 to 27), 0.999 to 0.933 at ff_m40c and 0.956 to 0.959 at ff_125c. At ss_m40c the row-19 deck found no operating point.
+
+| Corner | Band, code, frequency | −1 % | +1 % | Even | Odd | Worst |
+|---|---|---|---|---|---|---|
+| tt_25c | 2, 3063, 4.982 GHz | −0.033 | −0.092 | −0.062 | −0.030 | 0.092 |
+| ss_125c | 3, 5084, 4.724 GHz | +0.195 | −0.288 | −0.047 | −0.241 | 0.288 |
+
+The even term fell about five times, as the proxy gave. The odd term at ss_125c is the match: the shunt's 243-unit base follows a resistor that stands for 394 fins there, so the match rises with the rows, and the replica's level was 1.27 for one unit.
+
+**Attempt 2, DCR base of fins.** The 128 Ω base became 200 fins of the DCR's own device (pmos_rvt l=150n) with the gate on a new vss port, and the shunt's base cell became 200 units, so the base and the rows track at every corner. The units went to l=420n to keep a margin to their g_m peak at ff_m40c. The replica became eight DCR fins against eight units with the shunt's gate step twice the DCR's (Rq1 and Rq2 at 15 kΩ), so it carries a unit's share of current and no resistor, and the cascode gates went to 0.2·VDD. The ssa bench then read the same match at rows 11, 19 and 27 within 0.0001 at every corner, but its level read 0.980 (tt_25c), 1.024 (ss_m40c), 0.917 (ss_125c) and 0.919 (ff_125c), and at ff_m40c the AC deck found no operating point. With the cascode gates at 0.3·VDD it read 0.968 to 1.088 at all five corners. Its gain error at ss_125c was −2.3 % with either divider, against −0.84 % before. The level follows the replica's drop (about 1.3 % per 10 mV) and temperature.
+
+| Corner | Band, code, frequency | −1 % | +1 % | Even | Odd | Worst |
+|---|---|---|---|---|---|---|
+| tt_25c | 2, 3749, 5.000 GHz | −0.107 | −0.098 | −0.102 | +0.004 | 0.107 |
+| ss_125c | 3, 5995, 5.019 GHz | −0.299 | +0.126 | −0.086 | +0.212 | 0.299 |
+
+The base of fins moved the band ends. Short unsettled runs of the same deck gave band 3 at K = 7404 at 5.414 GHz and at K = 132 at 1.832 GHz at ss_125c, and band 0 at K = 132 at 2.057 GHz and at K = 5764 at 5.201 GHz at ff_125c, against 5.525, 3.436, 2.893 and 5.201 GHz settled before.
+
+**Attempt 3, attempt 2 at the ideal level.** To find what the unit gives with a perfect replica, p was preset so that vg gives a match of exactly 1 at each corner's lock code (static deck of the supply bench, 2·g_m,sh·R_dcr at the lock VRING), and the trio was run from there.
+
+| Corner | Band, code, frequency | vg shift (mV) | −1 % | +1 % | Even | Odd | Worst |
+|---|---|---|---|---|---|---|---|
+| tt_25c | 2, 3749, 4.989 GHz | +1.0 | −0.090 | −0.114 | −0.102 | −0.012 | 0.114 |
+| ss_m40c | 3, 3566, 5.026 GHz | −2.0 | −0.101 | −0.154 | −0.127 | −0.027 | 0.154 |
+| ss_125c | 3, 5995, 4.901 GHz | +12.0 | −0.119 | −0.057 | −0.088 | +0.031 | 0.119 |
+| ff_m40c | 0, 2582, 5.115 GHz | −11.1 | −0.080 | −0.110 | −0.095 | −0.015 | 0.110 |
+| ff_125c | 1, 3529, 4.940 GHz | +8.6 | −0.066 | −0.070 | −0.068 | −0.002 | 0.070 |
+
+With units at l=480n and the same base and replica, ss_m40c at its ideal level (code 3984, 5.055 GHz) read −0.087 and −0.114, even −0.101. At ff_m40c, however, the array's match at the lock drop peaks at 1.08 near vg = 0.50 V, so the replica, whose smaller drop asks for 3 to 4 % more g_m, has little left, and the supply bench's SSA operating-point deck found no operating point there (the ssa bench's found vg = 0.455 V).
+
+## 4 Result
+
+No attempt meets the row, and none is kept. The unit's length sets a trade that no replica can remove. The table gives the projection of the device sweeps for three lengths (one unit, one DCR fin at l=150n, each corner's lock drop).
+
+| Unit | g_m/I_D at ss_m40c | Share at ss_m40c | Even at ss_m40c, projected (%/%) | g_m peak over the need at ff_m40c, lock drop and 0.15 V |
+|---|---|---|---|---|
+| nmos_slvt l=480n | 9.7 | 35 % | 0.091 | 1.08 and none |
+| nmos_slvt l=420n | 11.3 | 30 % | 0.113 | 1.22 and 1.10 |
+| nmos_slvt l=380n | 12.4 | 27 % | 0.128 | 1.33 and 1.20 |
+
+The DCR fin's supply transconductance spans 3.2 times over the corners (12 µS at ss_125c to 40 µS at ff_m40c for the l=220n fin), more than a long unit's g_m can follow, so a unit linear enough at ss_m40c has almost no margin to its g_m peak at ff_m40c, and one that keeps a margin leaves ss_m40c at 0.154 %/% even at the ideal level. The replica's level must also hold within about 1 % of the ideal at every corner, where it spread by ±6 % with its drop and temperature.
+
+Two parts of the attempts work and may serve another fix. A DCR base of fins beside a shunt base of the same count makes the match flat over the rows at every corner, which removes the base limit on the SSA's match row. The p-channel follower with its pull-up and the CMOS enable gate let vg reach 0.416 V at ss_m40c with the gain within 0.4 % of 2 there, though the gain at the hot corners needs the second stage's headroom looked at again.
