@@ -1,37 +1,94 @@
-# Shunt linearity: source-degenerated units
+# Shunt linearity
 
 ## 1 What was seen
 
-With the shunt on, a 1 % supply change of either sign lowers the frequency at the 5 GHz code, against the specification's limit of 0.15 % per 1 %. A trio of DCO runs (the supply bench's deck at VDD ×0.99, ×1.00 and ×1.01 from one start, SSA slow node p preset, kick start, 1 ps step, each side read against the nominal run in the same 0.5 ns window from 1 ns, the sixth window taken, schematic, commit cb806d6) gave the figures below. The supply bench reads only the centred difference, which cancels the even part.
+With the shunt on, a 1 % supply change of either sign lowers the frequency at the 5 GHz code. Each side was read against a run at nominal supply from the same start: the supply bench's DCO deck (`dco_deck` of bench/supply.py through `record_run`, PAIR_TIMING with four 0.5 ns windows from 1 ns, SSA slow node p preset as the bench presets it) at VDD ×0.99, ×1.00 and ×1.01, each side read in the first window that agrees with the one before it. The blocks are those of commit cb806d6 (schematic, one ngspice thread a run, 34 to 41 CPU-seconds a trio at a machine load of 1.4 to 4.8 on eight cores). The even part is the mean of the two sides and the odd part half their difference.
 
-| Corner | Band, code | −1 % | +1 % | Even part | Odd part |
-|---|---|---|---|---|---|
-| tt_25c | 2, 3476 | −0.289 % | −0.346 % | −0.317 %/% | −0.029 %/% |
-| ss_m40c | 3, 3061 | −0.339 % | −0.508 % | −0.423 %/% | −0.085 %/% |
+| Corner | Band, code | −1 % (%/%) | +1 % (%/%) | Even | Odd | Worst |
+|---|---|---|---|---|---|---|
+| tt_25c | 2, 3476 | −0.289 | −0.346 | −0.318 | −0.029 | 0.346 |
+| ss_m40c | 3, 3061 | −0.338 | −0.509 | −0.424 | −0.086 | 0.509 |
+| ss_125c | 3, 5054 | −0.134 | −0.310 | −0.222 | −0.088 | 0.310 |
+| ff_m40c | 0, 2846 | −0.320 | −0.492 | −0.406 | −0.086 | 0.492 |
+| ff_125c | 1, 3140 | −0.276 | −0.133 | −0.204 | +0.071 | 0.276 |
 
-Each trio took about 1 CPU-minute at a load of 1.3.
+The specification allows 0.15 %/% at every corner.
 
 ## 2 Cause
 
-The shunt units (nmos_rvt, l=80n, one fin) run in weak inversion at g_m/I_D near 26 S/A, and the SSA moves vg by 2·ΔVDD, so the shunt current follows vg exponentially. Written per DCR fin, the even residual into VRING is a·ΔV²·(g′/g − a′/(2a)), with a the fin's supply transconductance and g the unit's g_m. Per-device DC sweeps put g′/g at 16 to 24 /V over the corners and a′/a at −0.1 to 1.2 /V, while a figure within 0.15 %/% needs g′/g − a′/(2a) near 4 /V or less.
+Write the DCR's supply current at a held VRING as I = a·ΔV + (a′/2)·ΔV² and a shunt unit's as g·(2ΔV) + (g′/2)·(2ΔV)², with g = a/2. The even current left in the ring is then a·ΔV²·((a′/a)/2 − g′/g). The units run in weak inversion (g_m/I_D near 26 S/A at tt_25c), so g′/g is 16 to 24 /V against (a′/a)/2 of −0.1 to 0.6 /V. The odd part comes from the cubic term of the exponential (about 0.07 %/% at ss_m40c) and from the match, whose error multiplies the shunt-off figure of 1.7 to 2.5 %/%.
 
-A unit with its own source resistor Rs has g = g_m/(1 + g_m·Rs) and g′/g = (g_m′/g_m)/(1 + g_m·Rs)², at a standing current that rises by the same factor 1 + g_m·Rs.
+DC sweeps of one unit beside one DCR fin at each corner's lock drop show that g′/g falls with g_m/I_D along one curve for every flavour, length and series stack, roughly g′/g ≈ g_m/I_D − 5 /V between 7 and 12 S/A. The unit's standing current is a share of the fin's current of about (a/2I)/(g_m/I_D), with a/I near 1/drop, so a linear unit takes 30 to 45 % of the DCR current where the present one takes 8 to 14 %. A series stack of short fins behaved as one long fin.
 
 ## 3 Estimates
 
 Two cheap estimates were used before any transient. The first is a per-device sweep: one DCR column fin at the corner's drop, and one shunt unit whose vg is found where g equals half the fin's a, both at ±1 % of supply with vg = V0 ± 2·ΔVDD. The second is a static proxy: the DCR and shunt blocks at the 5 GHz code with VRING held, vg taken from the SSA's own operating point, and the even and odd parts of the net current scaled by the shunt-off sensitivity. On the shipped design the proxy gave −0.300 %/% (tt_25c) and −0.389 %/% (ss_m40c) for the even part, against −0.317 and −0.423 from the trios.
 
-## 4 Attempts
+## 4 Strong-inversion units
 
-The even and odd parts are the half sum and half difference of the two sides, and the worse side is the sum of their magnitudes. Attempt 1 kept the unit (rvt, lvt or slvt at l=80n) and added an ideal resistor of fixed value. It was judged on the per-device sweeps only. The fin's a spans 12.2 µS (ss_125c) to 39.5 µS (ff_m40c), 3.2 times, while rscale spans 1.35 times, so one resistor cannot hold g·Rs alike at every corner. With 30 kΩ the estimated even part was −0.048 to −0.124 %/%. With 40 kΩ it was −0.086 %/% at ss_125c, while ff_m40c needed vg = 0.61 V and a shunt current of 60 % of the fin's. With 45 kΩ no vg gave the needed g at ff_m40c. The attempt was abandoned.
+Attempts S1 to S3 use nmos_slvt units of one fin at a length of several hundred nanometres, in strong inversion. Every DCR row and column fin was shortened from l=220n to l=150n (1.37 to 1.41 times the current over the corners) to give back the range that the larger shunt current takes. The SSA needed three changes to drive the higher vg (up to 0.45 V):
 
-Attempt 2 took a longer unit in moderate inversion and degenerated it: nmos_slvt at l=200n over 20 kΩ, with the DCR fins shortened to l=155n and the base to 145 Ω so that the ring keeps its current, and the SSA replica at 14 units against 4 fins and 13 kΩ. A trio of DCO runs (the supply bench's deck at VDD ×0.99, ×1.00 and ×1.01 from one start, p preset, 1 ps step, each side read against the nominal run in the same 0.5 ns window, schematic) at ss_m40c, band 3, code 2885, read an even part of −0.080 and an odd part of −0.067 %/%, so −0.147 %/% on the high side in the eighth window (0.9 CPU-minutes at a load of 2.6).
+- The NMOS follower became a p-channel follower (pmos_slvt) under a pmos_rvt pull-up on pbf, because o had to sit 0.2 V above vgi and left under 0.1 V at ss_m40c. Attempt S1 used 48 follower fins and 110 pull-up fins. With 48 fins o sat 0.17 V above ground at ss_125c and the gain fell 3.5 %, so attempts S2 and S3 use 192 and 120 fins, which leave o 0.20 to 0.32 V above ground.
+- The enable pass gate became a CMOS pair (pmos_slvt, 16 fins, gate enb), because the NMOS alone has only 0.2 V of gate drive at ss_m40c.
+- Rc went from 55 kΩ to 440 kΩ. The replica's error per millivolt of vg falls with g′, and with 55 kΩ the fast trim left vg 11 mV short when fast fell.
 
-Attempt 3 used nmos_slvt at l=250n over 20 kΩ, DCR fins at l=147n and a 150 Ω base. The trios read 0.146 (tt_25c), 0.146 (ss_m40c), 0.120 (ss_125c), 0.063 (ff_m40c) and 0.141 %/% (ff_125c) on the worse side. The even part was −0.035 to −0.058 %/% at every corner, and the odd part reached +0.106 %/% at ff_125c, set by the replica match, which the proxy read at 0.949 (ff_125c) to 1.032 (ss_125c). The ssa bench at tt_25c then missed ssa_settle (ratio 1.15, the fast trim level 6.3 mV from the slow one).
+The figures below come from the DCO trio of section 1 and the ssa bench (`python3 bench/ssa.py --corner C`, schematic, 19 to 31 CPU-seconds a corner at a load of 1.8 to 3.6), on the blocks of cb806d6 with each attempt's changes, none of which is committed. Attempt S1's codes come from the static proxy below, and those of attempts S2 and S3 from short runs of the same deck (SEARCH_TIMING). Each table gives the frequency that the trio read at nominal supply.
+
+**Attempt S1, resistor base.** Units nmos_slvt l=480n, base cell of 243 units, DCR base 128 Ω, replica of four DCR fins at l=150n, 9.5 kΩ and fifteen units. A static DC proxy (DCR and shunt at the lock code with VRING held, vg moved by 2ΔV, scaled to the present figures) gave even terms of 0.04 to 0.09 %/% over the corners. The ssa bench read the match as 0.999 to 1.007 at tt_25c, 1.011 to 1.116 at ss_125c (rows 11 to 27), 0.999 to 0.933 at ff_m40c and 0.956 to 0.959 at ff_125c. At ss_m40c the row-19 deck found no operating point.
+
+| Corner | Band, code, frequency | −1 % | +1 % | Even | Odd | Worst |
+|---|---|---|---|---|---|---|
+| tt_25c | 2, 3063, 4.982 GHz | −0.033 | −0.092 | −0.062 | −0.030 | 0.092 |
+| ss_125c | 3, 5084, 4.724 GHz | +0.195 | −0.288 | −0.047 | −0.241 | 0.288 |
+
+The even term fell about five times, as the proxy gave. The odd term at ss_125c is the match: the shunt's 243-unit base follows a resistor that stands for 394 fins there, so the match rises with the rows, and the replica's level was 1.27 for one unit.
+
+**Attempt S2, DCR base of fins.** The 128 Ω base became 200 fins of the DCR's own device (pmos_rvt l=150n) with the gate on a new vss port, and the shunt's base cell became 200 units, so the base and the rows track at every corner. The units went to l=420n to keep a margin to their g_m peak at ff_m40c. The replica became eight DCR fins against eight units with the shunt's gate step twice the DCR's (Rq1 and Rq2 at 15 kΩ), so it carries a unit's share of current and no resistor, and the cascode gates went to 0.2·VDD. The ssa bench then read the same match at rows 11, 19 and 27 within 0.0001 at every corner, but its level read 0.980 (tt_25c), 1.024 (ss_m40c), 0.917 (ss_125c) and 0.919 (ff_125c), and at ff_m40c the AC deck found no operating point. With the cascode gates at 0.3·VDD it read 0.968 to 1.088 at all five corners. Its gain error at ss_125c was −2.3 % with either divider, against −0.84 % before. The level follows the replica's drop (about 1.3 % per 10 mV) and temperature.
+
+| Corner | Band, code, frequency | −1 % | +1 % | Even | Odd | Worst |
+|---|---|---|---|---|---|---|
+| tt_25c | 2, 3749, 5.000 GHz | −0.107 | −0.098 | −0.102 | +0.004 | 0.107 |
+| ss_125c | 3, 5995, 5.019 GHz | −0.299 | +0.126 | −0.086 | +0.212 | 0.299 |
+
+The base of fins moved the band ends. Short unsettled runs of the same deck gave band 3 at K = 7404 at 5.414 GHz and at K = 132 at 1.832 GHz at ss_125c, and band 0 at K = 132 at 2.057 GHz and at K = 5764 at 5.201 GHz at ff_125c, against 5.525, 3.436, 2.893 and 5.201 GHz settled before.
+
+**Attempt S3, attempt S2 at the ideal level.** To find what the unit gives with a perfect replica, p was preset so that vg gives a match of exactly 1 at each corner's lock code (static deck of the supply bench, 2·g_m,sh·R_dcr at the lock VRING), and the trio was run from there.
+
+| Corner | Band, code, frequency | vg shift (mV) | −1 % | +1 % | Even | Odd | Worst |
+|---|---|---|---|---|---|---|---|
+| tt_25c | 2, 3749, 4.989 GHz | +1.0 | −0.090 | −0.114 | −0.102 | −0.012 | 0.114 |
+| ss_m40c | 3, 3566, 5.026 GHz | −2.0 | −0.101 | −0.154 | −0.127 | −0.027 | 0.154 |
+| ss_125c | 3, 5995, 4.901 GHz | +12.0 | −0.119 | −0.057 | −0.088 | +0.031 | 0.119 |
+| ff_m40c | 0, 2582, 5.115 GHz | −11.1 | −0.080 | −0.110 | −0.095 | −0.015 | 0.110 |
+| ff_125c | 1, 3529, 4.940 GHz | +8.6 | −0.066 | −0.070 | −0.068 | −0.002 | 0.070 |
+
+With units at l=480n and the same base and replica, ss_m40c at its ideal level (code 3984, 5.055 GHz) read −0.087 and −0.114, even −0.101. At ff_m40c, however, the array's match at the lock drop peaks at 1.08 near vg = 0.50 V, so the replica, whose smaller drop asks for 3 to 4 % more g_m, has little left, and the supply bench's SSA operating-point deck found no operating point there (the ssa bench's found vg = 0.455 V).
+
+**Result.**
+
+No strong-inversion attempt meets the row, and none is kept. The unit's length sets a trade that no replica can remove. The table gives the projection of the device sweeps for three lengths (one unit, one DCR fin at l=150n, each corner's lock drop).
+
+| Unit | g_m/I_D at ss_m40c | Share at ss_m40c | Even at ss_m40c, projected (%/%) | g_m peak over the need at ff_m40c, lock drop and 0.15 V |
+|---|---|---|---|---|
+| nmos_slvt l=480n | 9.7 | 35 % | 0.091 | 1.08 and none |
+| nmos_slvt l=420n | 11.3 | 30 % | 0.113 | 1.22 and 1.10 |
+| nmos_slvt l=380n | 12.4 | 27 % | 0.128 | 1.33 and 1.20 |
+
+The DCR fin's supply transconductance spans 3.2 times over the corners (12 µS at ss_125c to 40 µS at ff_m40c for the l=220n fin), more than a long unit's g_m can follow, so a unit linear enough at ss_m40c has almost no margin to its g_m peak at ff_m40c, and one that keeps a margin leaves ss_m40c at 0.154 %/% even at the ideal level. The replica's level must also hold within about 1 % of the ideal at every corner, where it spread by ±6 % with its drop and temperature.
+
+Two parts of the attempts work and may serve another fix. A DCR base of fins beside a shunt base of the same count makes the match flat over the rows at every corner, which removes the base limit on the SSA's match row. The p-channel follower with its pull-up and the CMOS enable gate let vg reach 0.416 V at ss_m40c with the gain within 0.4 % of 2 there, though the gain at the hot corners needs the second stage's headroom looked at again.
+
+## 5 Source-degenerated units
+
+Attempt D1 kept the unit (rvt, lvt or slvt at l=80n) and added an ideal resistor of fixed value. It was judged on the per-device sweeps only. The fin's a spans 12.2 µS (ss_125c) to 39.5 µS (ff_m40c), 3.2 times, while rscale spans 1.35 times, so one resistor cannot hold g·Rs alike at every corner. With 30 kΩ the estimated even part was −0.048 to −0.124 %/%. With 40 kΩ it was −0.086 %/% at ss_125c, while ff_m40c needed vg = 0.61 V and a shunt current of 60 % of the fin's. With 45 kΩ no vg gave the needed g at ff_m40c. The attempt was abandoned.
+
+Attempt D2 took a longer unit in moderate inversion and degenerated it: nmos_slvt at l=200n over 20 kΩ, with the DCR fins shortened to l=155n and the base to 145 Ω so that the ring keeps its current, and the SSA replica at 14 units against 4 fins and 13 kΩ. A trio of DCO runs (the supply bench's deck at VDD ×0.99, ×1.00 and ×1.01 from one start, p preset, 1 ps step, each side read against the nominal run in the same 0.5 ns window, schematic) at ss_m40c, band 3, code 2885, read an even part of −0.080 and an odd part of −0.067 %/%, so −0.147 %/% on the high side in the eighth window (0.9 CPU-minutes at a load of 2.6).
+
+Attempt D3 used nmos_slvt at l=250n over 20 kΩ, DCR fins at l=147n and a 150 Ω base. The trios read 0.146 (tt_25c), 0.146 (ss_m40c), 0.120 (ss_125c), 0.063 (ff_m40c) and 0.141 %/% (ff_125c) on the worse side. The even part was −0.035 to −0.058 %/% at every corner, and the odd part reached +0.106 %/% at ff_125c, set by the replica match, which the proxy read at 0.949 (ff_125c) to 1.032 (ss_125c). The ssa bench at tt_25c then missed ssa_settle (ratio 1.15, the fast trim level 6.3 mV from the slow one).
 
 The replica's error signal is the difference of the shunt replicas' currents at vgi ± δ/2, so its slope against vg is n·g′·δ. Linear units remove most of it: with Rc at 55 kΩ, cmp − dy moved 0.19 to 0.27 mV a mV of vg against 1.4 to 1.9 before. The fast and slow trim pairs balance at slightly different cmp − dy, and that difference reaches vg divided by the slope.
 
-Attempt 4 is the design of commit 4973cce: nmos_slvt at l=235n over 18.8 kΩ, DCR fins at l=138n (1.45 times the current of the l=220n fin), a 141 Ω base, the shunt base cell cut from 243 to 205 units, the replica at 12 units against 4 fins and 15.65 kΩ, Rc at 1 MΩ and the follower at 1536 fins. The base cell and the replica's resistor share were fitted together to the five corners' 5 GHz codes, because the DCR base is 145 to 333 column fins in supply transconductance over the corners, which 243 units cannot follow. The table gives the trios at the proxy's 5 GHz codes, on that design with l=1.88u fine cells and a 768-fin follower, which leave the SSA's levels unchanged (0.7 to 0.8 CPU-minutes a trio at a load of 0.8 to 1.6).
+Attempt D4 is the design of commit 4973cce: nmos_slvt at l=235n over 18.8 kΩ, DCR fins at l=138n (1.45 times the current of the l=220n fin), a 141 Ω base, the shunt base cell cut from 243 to 205 units, the replica at 12 units against 4 fins and 15.65 kΩ, Rc at 1 MΩ and the follower at 1536 fins. The base cell and the replica's resistor share were fitted together to the five corners' 5 GHz codes, because the DCR base is 145 to 333 column fins in supply transconductance over the corners, which 243 units cannot follow. The table gives the trios at the proxy's 5 GHz codes, on that design with l=1.88u fine cells and a 768-fin follower, which leave the SSA's levels unchanged (0.7 to 0.8 CPU-minutes a trio at a load of 0.8 to 1.6).
 
 | Corner | Band, code | Even (%/%) | Odd (%/%) | Worse side (%/%) | Shunt share of DCR current |
 |---|---|---|---|---|---|
@@ -45,6 +102,6 @@ On 4973cce itself the supply bench's settled search chose band 2, code 3521 at t
 
 Several SSA changes were tried on the start offset with the ssa bench at the five corners. The fast mirror moved it 2 to 5 mV a fin, and a longer mirror made it worse (+3 to +10 mV). A replica of four times the devices with Rc at 300 kΩ left −1.5 mV at ff_m40c. Doubling δ as well put every corner within 0.65 mV, but the match fell 2 to 3 % and the SSA's operating point failed at ss_m40c. With 47 units and Rc at 400 kΩ the offset returned (−1.95 mV at ff_m40c) and the gain error at 1 kHz reached −2.97 %. Whether the operating point converges changed from run to run with Rc (55 kΩ, 150 kΩ, 300 kΩ and 1 MΩ each failed in one or two of the three AC decks at ss_m40c).
 
-## 5 Status
+## 6 Status
 
-The degenerated unit brings the even part to −0.024 to −0.051 %/% and the worse side to 0.027 to 0.088 %/% at the 5 GHz codes. The unit's linearity takes the slope out of the replica's error signal, and neither the fast and slow trim levels nor the SSA's operating point hold at every corner with the changes tried, so the design does not land. It needs a gain stage ahead of both trim pairs, so that their offsets are divided alike, and a trim loop retuned for it, and a DCR base that keeps band search's floor counts at ss_125c. The circuit stays as it was, and the row supply_sensitivity is on the pending list.
+Seven attempts are recorded, and none lands. Strong-inversion units cut the even part about five times, but a unit linear enough at ss_m40c has almost no g_m margin at ff_m40c, and one that keeps a margin leaves ss_m40c at 0.154 %/% even at the ideal level. Degenerated units bring every corner's worse side to 0.027 to 0.088 %/%, but the same linearity takes the slope out of the SSA replica's error signal, so the trim levels, the SSA's operating point and band search's floor at ss_125c fail. A fix needs a trim whose authority does not come from the unit's curvature (a gain stage ahead of both trim pairs, or a trim of the units' count or resistor), a DCR base of fins beside a shunt base of the same count, which flattens the match over the rows, and a DCR base that keeps band search's floor counts at ss_125c. That is a change of the SSA's architecture, so it goes through the design review before it is built. The circuit stays as it was, and the rows supply_sensitivity and ripple_jitter are on the pending list.
