@@ -227,5 +227,5 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
    * - R30
      - Weak-inversion shunt units left an even supply term of −0.32 to −0.42 %/%.
      - Major
-     - Seven attempts; degenerated units reached 0.027 to 0.088 %/% but flattened the SSA replica's slope, so reverted; the trim needs another knob.
+     - Seven attempts; degenerated units reached 0.027 to 0.088 %/% but flattened the replica's slope; reverted.
      - Pending list; note on shunt linearity.
