@@ -228,14 +228,20 @@ def window_frequencies(edges, skip, window, count):
     return frequencies
 
 
-def side_differences(f_nominal, f_side):
-    """Fractional frequency change of each window of a side run from the same window at nominal supply."""
-    if len(f_nominal) != len(f_side) or not len(f_nominal):
-        raise ValueError(f"{len(f_nominal)} nominal and {len(f_side)} side windows")
-    for value in list(f_nominal) + list(f_side):
+def window_pairs(first, second, names):
+    """Two runs' window frequencies, refused unless they match in count and are positive and finite."""
+    if len(first) != len(second) or not len(first):
+        raise ValueError(f"{len(first)} {names[0]} and {len(second)} {names[1]} windows")
+    for value in list(first) + list(second):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"bad window frequency {value!r}")
-    return [(side - nominal) / nominal for nominal, side in zip(f_nominal, f_side)]
+    return zip(first, second)
+
+
+def side_differences(f_nominal, f_side):
+    """Fractional frequency change of each window of a side run from the same window at nominal supply."""
+    pairs = window_pairs(f_nominal, f_side, ("nominal", "side"))
+    return [(side - nominal) / nominal for nominal, side in pairs]
 
 
 def side_sensitivity(f_nominal, f_side, step=SUPPLY_STEP):
@@ -253,12 +259,7 @@ def side_sensitivity(f_nominal, f_side, step=SUPPLY_STEP):
 
 def pair_differences(f_low, f_high):
     """Fractional frequency difference, high less low, of each window of a pair."""
-    if len(f_low) != len(f_high) or not len(f_low):
-        raise ValueError(f"{len(f_low)} low and {len(f_high)} high windows")
-    for value in list(f_low) + list(f_high):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"bad window frequency {value!r}")
-    return [(high - low) / (0.5 * (high + low)) for low, high in zip(f_low, f_high)]
+    return [(high - low) / (0.5 * (high + low)) for low, high in window_pairs(f_low, f_high, ("low", "high"))]
 
 
 def settled_window(differences, agree_ppm, agree_share=0.0):
@@ -651,6 +652,20 @@ def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR
     pair presets nothing.
     """
     scales = (1 - SUPPLY_STEP, 1 + SUPPLY_STEP)
+
+    def settled(frequencies):
+        return settled_window(pair_differences(*frequencies), timing["agree_ppm"], timing["agree_share"])
+
+    readings, pair = settled_runs(corner, workdir, band, code, scales, shunt_on, state, timing, settled, static)
+    return readings[0], readings[1], pair
+
+
+def settled_runs(corner, workdir, band, code, scales, shunt_on, state, timing, settled, static=False):
+    """Readings of runs from one start at each supply scale, in the window that settled() picks.
+
+    Runs whose windows have not settled are repeated with twice the
+    windows, up to the timing's max_windows, and are then refused.
+    """
     windows = timing["windows"]
     while True:
         now = dict(timing, windows=windows)
@@ -658,9 +673,8 @@ def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR
                            run=record_run, static=static)
         frequencies = [window_frequencies(rising_edges(time, values["dph"]), timing["skip"], timing["window"], windows)
                        for time, values in records]
-        differences = pair_differences(*frequencies)
         try:
-            index = settled_window(differences, timing["agree_ppm"], timing["agree_share"])
+            index = settled(frequencies)
             break
         except settle.NotSettled:
             if windows >= timing["max_windows"]:
@@ -668,7 +682,7 @@ def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR
             windows = min(2 * windows, timing["max_windows"])
 
     readings, end = window_readings(records, frequencies, index, timing)
-    return readings[0], readings[1], {"settled_ns": end * 1e9, "windows": windows}
+    return readings, {"settled_ns": end * 1e9, "windows": windows}
 
 
 def window_readings(records, frequencies, index, timing):
@@ -692,25 +706,13 @@ def side_readings(corner, workdir, band, code, state, timing=PAIR_TIMING):
     window counts once both sides agree with the window before. Runs that
     have not settled are repeated as in pair_readings.
     """
-    windows = timing["windows"]
-    while True:
-        now = dict(timing, windows=windows)
-        records = dco_runs(corner, workdir, band, code, [(scale, True, now) for scale in SIDE_SCALES], state,
-                           run=record_run)
-        frequencies = [window_frequencies(rising_edges(time, values["dph"]), timing["skip"], timing["window"], windows)
-                       for time, values in records]
+    def settled(frequencies):
         low, nominal, high = frequencies
-        try:
-            index = settled_windows([side_differences(nominal, low), side_differences(nominal, high)],
-                                    timing["agree_ppm"], timing["agree_share"])
-            break
-        except settle.NotSettled:
-            if windows >= timing["max_windows"]:
-                raise
-            windows = min(2 * windows, timing["max_windows"])
+        return settled_windows([side_differences(nominal, low), side_differences(nominal, high)],
+                               timing["agree_ppm"], timing["agree_share"])
 
-    readings, end = window_readings(records, frequencies, index, timing)
-    return (*readings, {"settled_ns": end * 1e9, "windows": windows})
+    readings, pair = settled_runs(corner, workdir, band, code, SIDE_SCALES, True, state, timing, settled)
+    return (*readings, pair)
 
 
 def rule_band(corner, workdir, target=F_TARGET_HZ):
