@@ -869,3 +869,79 @@ record in that run.
 The logic bench took 1.5 core-minutes and the planted faults about 6, about
 215 core-minutes in all. The loop's closed run took 18.6 to 24.6 CPU minutes
 for 57 to 66 cycles, 19.6 to 22.4 s a closed cycle (21.5 s at tt_25c).
+
+
+14 The run of e4b9f5b
+=====================
+
+``.ci/run`` of e4b9f5b on a fresh clone (empty HOME, eight cores, nothing
+else running on the machine) took 44.1 minutes of wall time: about 0.9 for
+set-up, build and tests, 41.9 for the spec stage and 1.3 for the planted
+faults. It ended SIGNOFF OPEN with the loop at four corners. The blocks are
+those of 7520856, and every figure of the loop, dco, tdc and ssa benches
+repeats that run's. The supply bench now runs a third transient at nominal
+supply at each of its three codes, and the model bench runs the DCO at the
+ripple's peaks at ss_m40c and ss_125c. A closed cycle at tt_25c took 23.2 s.
+
+The table gives each bench's core-minutes from its own record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 30.7
+     - 37.0
+     - 28.9
+     - not run
+     - 30.5
+     - 127.1
+   * - dco
+     - 5.6
+     - 4.7
+     - 4.1
+     - 7.4
+     - 6.9
+     - 28.7
+   * - supply
+     - 4.7
+     - 4.3
+     - 4.5
+     - 4.8
+     - 4.1
+     - 22.4
+   * - tdc
+     - 1.8
+     - 1.7
+     - 1.7
+     - 3.3
+     - 1.8
+     - 10.3
+   * - ssa
+     - 0.5
+     - 0.6
+     - 0.4
+     - 0.2
+     - 0.4
+     - 2.1
+   * - model
+     - 6.5
+     - 10.3
+     - 7.4
+     - 8.4
+     - 5.4
+     - 38.0
+
+The logic bench took 1.4 core-minutes and the planted faults about 4.5, so the
+run took about 234 core-minutes, 17 more than the run of 7520856: about 4 in
+the supply bench's nominal runs, about 3 in the model bench's ripple runs, and
+about 12 in the loop, whose closed cycles ran 21.5 to 24.8 s against 20.0 to
+22.0 s with the same blocks, so this run's machine was about 10 % slower. On a two-core machine that is about 117 minutes, within CI's 120 only
+on a machine as fast as this one, so the two-core budget stays open.

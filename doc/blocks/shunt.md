@@ -60,36 +60,23 @@ The sensitivity figures that the testbench prints are listed below, in %/%.
 | sensitivity_off | Centred figure with the shunt off |
 | sensitivity_static | Centred figure with the shunt on and every node at its own operating point |
 
-The table gives the figures from `signoff sim signoff/kavrel.toml supply --corner C` on the schematic, with the testbench of commit 8888691 on the circuit of commit cb806d6, with three entries listed as code, first, last. ss_125c, ff_m40c and ff_125c were not run with this method. Both corners miss the limit of 0.15 %/%, since the frequency falls for a supply change of either sign.
+The table gives the figures of the supply testbench in the `.ci/run` of e4b9f5b (schematic), with three entries listed as code, first, last. Every corner misses the limit of 0.15 %/%, since the frequency falls for a supply change of either sign.
 
-| Quantity | tt_25c | ss_m40c |
-|---|---|---|
-| Band, code | 2, 3476 | 3, 3061 |
-| First and last codes of the row | 3328, 3583 | 2816, 3071 |
-| Sensitivity, judged (%/%) | 0.348 | 0.512 |
-| Low side (%/%) | −0.289, −0.286, −0.291 | −0.338, −0.333, −0.339 |
-| High side (%/%) | −0.346, −0.348, −0.345 | −0.509, −0.512, −0.508 |
-| Centred figure (%/%) | −0.029, −0.031, −0.027 | −0.086, −0.090, −0.085 |
-| Sensitivity, shunt off (%/%) | 2.08 | 2.48 |
-| Static sensitivity, shunt on (%/%) | 2.23 | 2.66 |
-| DCR drop (V) | 0.218, 0.220, 0.217 | 0.186, 0.189, 0.186 |
-| Match A·g_m,sh·R_dcr | 0.999, 1.005, 0.998 | 1.023, 1.019, 1.016 |
-| Shunt share of DCR current (%) | 10.3 | 10.4 |
-| SSA gain in the ±1 % runs | 2.006 | 2.001 |
+| Quantity | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
+|---|---|---|---|---|---|
+| Band, code | 2, 3476 | 3, 3061 | 3, 5054 | 0, 2846 | 1, 3140 |
+| First and last codes of the row | 3328, 3583 | 2816, 3071 | 4864, 5119 | 2816, 3071 | 3072, 3327 |
+| Sensitivity, judged (%/%) | 0.348 | 0.512 | 0.313 | 0.498 | 0.277 |
+| Low side (%/%) | −0.289, −0.286, −0.291 | −0.338, −0.333, −0.339 | −0.134, −0.139, −0.132 | −0.320, −0.315, −0.339 | −0.276, −0.274, −0.277 |
+| High side (%/%) | −0.346, −0.348, −0.345 | −0.509, −0.512, −0.508 | −0.310, −0.303, −0.313 | −0.492, −0.498, −0.467 | −0.133, −0.134, −0.133 |
+| Centred figure (%/%) | −0.029, −0.031, −0.027 | −0.086, −0.090, −0.085 | −0.088, −0.083, −0.091 | −0.086, −0.092, −0.064 | 0.071, 0.070, 0.072 |
+| Sensitivity, shunt off (%/%) | 2.08 | 2.48 | 1.80 | 2.18 | 1.67 |
+| Static sensitivity, shunt on (%/%) | 2.23 | 2.66 | 1.97 | 2.31 | 1.78 |
+| DCR drop (V) | 0.218, 0.220, 0.217 | 0.186, 0.189, 0.186 | 0.201, 0.202, 0.200 | 0.235, 0.235, 0.231 | 0.266, 0.267, 0.263 |
+| Match A·g_m,sh·R_dcr | 0.999, 1.005, 0.998 | 1.023, 1.019, 1.016 | 1.034, 1.031, 1.035 | 1.026, 1.022, 1.016 | 0.948, 0.949, 0.948 |
+| Shunt share of DCR current (%) | 10.3 | 10.4 | 14.3 | 8.5 | 10.1 |
+| SSA gain in the ±1 % runs | 2.006 | 2.001 | 1.991 | 2.009 | 2.002 |
 
-The figures of the other three corners below are from the earlier centred method alone, recorded in commit 214a385 on the circuit of that time, and have not been rerun. Their sensitivity rows cannot show an even-order term.
-
-| Quantity | ss_125c | ff_m40c | ff_125c |
-|---|---|---|---|
-| Band, code | 3, 5060 | 0, 2848 | 0, 5103 |
-| Centred figure, worst of code, first, last (%/%) | 0.083 | 0.107 | 0.034 |
-| Centred figure at code, first, last (%/%) | −0.082, −0.077, −0.083 | −0.104, −0.107, −0.078 | 0.034, 0.030, 0.034 |
-| Sensitivity, shunt off (%/%) | 1.80 | 2.20 | 1.75 |
-| DCR drop (V) | 0.201, 0.202, 0.200 | 0.235, 0.236, 0.231 | 0.239, 0.242, 0.239 |
-| Match A·g_m,sh·R_dcr | 1.036, 1.028, 1.032 | 1.028, 1.029, 1.016 | 0.970, 0.971, 0.970 |
-| Shunt share of DCR current (%) | 14.3 | 8.5 | 11.7 |
-| SSA gain in the ±1 % runs | 1.980 | 2.009 | 1.985 |
-
-The match does not move across a row, since every column carries its own shunt unit. Over the five corners it spreads from 0.970 to 1.036, set by how closely the replica's four DCR fins and 13.3 kΩ resistor follow the DCR at each corner's drop. A match near 1 cancels only the linear term of the supply response (note on the even-order supply response of the shunted DCO).
+The match does not move across a row, since every column carries its own shunt unit. Over the five corners it spreads from 0.948 to 1.035, set by how closely the replica's four DCR fins and 13.3 kΩ resistor follow the DCR at each corner's drop. A match near 1 cancels only the linear term of the supply response (note on the even-order supply response of the shunted DCO), and no unit tried so far is linear enough while leaving the SSA replica a slope to trim on (note on shunt linearity).
 
 The long units put about eleven times the former gate area on vg. The SSA's gain from VDD to vg was therefore checked by an AC analysis with the DCR and shunt as load at a 5 GHz code of the bench's earlier short search and VRING held at its running level. It was within 2.3 % of 2 from 100 kHz to 10 MHz at tt_25c, ss_m40c, ss_125c and ff_m40c (schematic). ff_125c was not run.
