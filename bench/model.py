@@ -35,12 +35,9 @@ RIPPLE_FIRST   = loop_model.RIPPLE_FIRST
 RIPPLE_CYCLES  = loop_model.RIPPLE_CYCLES
 
 # The DCO runs at the ripple's peaks are read as the supply bench reads its
-# pairs: 1 ps with the shunt on, 4 ps with it off, 0.5 ns windows from 1 ns.
-PEAK_TIMING     = {"max_step": 1e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 3, "max_windows": 6,
-                   "agree_ppm": 50.0, "agree_share": 0.02, "reltol": 1e-3}
-PEAK_OFF_TIMING = {"max_step": 4e-12, "skip": 1.0e-9, "window": 0.5e-9, "windows": 2, "max_windows": 4,
-                   "agree_ppm": 500.0, "agree_share": 0.02, "reltol": 1e-3}
-PEAK_STARTS     = ("kick", "latched")
+# runs: 1 ps with the shunt on, 4 ps with it off, 0.5 ns windows from 1 ns.
+PEAK_TIMING     = supply.PAIR_TIMING
+PEAK_OFF_TIMING = supply.OFF_TIMING
 
 OFFSETS        = np.geomspace(jitter.F_LOW, jitter.F_HIGH, 400)
 
@@ -389,71 +386,31 @@ def ripple_rows(corner, workdir, local, loop, thresholds, lsb_mean, figures, cpu
     cpu["ripple"] = cpu_seconds() - started
 
 
-def side_differences(f_low, f_nominal, f_high):
-    """Fractional frequency change of each window, supply low and high, against the nominal run."""
-    if not len(f_nominal) or len(f_low) != len(f_nominal) or len(f_high) != len(f_nominal):
-        raise ModelBenchError(f"{len(f_low)}, {len(f_nominal)} and {len(f_high)} windows in the peak runs")
-    for value in [*f_low, *f_nominal, *f_high]:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
-            raise ModelBenchError(f"bad window frequency {value!r}")
-    return ([(low - nominal) / nominal for low, nominal in zip(f_low, f_nominal)],
-            [(high - nominal) / nominal for high, nominal in zip(f_high, f_nominal)])
-
-
-def common_window(low, high, agree_ppm, agree_share):
-    """First window in which both sides agree with their window before, as the supply bench judges a pair."""
-    if len(low) != len(high):
-        raise ModelBenchError(f"{len(low)} low and {len(high)} high differences")
-    for index in range(1, len(low)):
-        try:
-            for side in (low, high):
-                supply.settled_window(side[index - 1:index + 1], agree_ppm, agree_share)
-        except settle.NotSettled:
-            continue
-        return index
-    raise settle.NotSettled(f"no window of {len(low)} settles on both sides: low"
-                            f" {[round(d * 1e6) for d in low]} ppm, high {[round(d * 1e6) for d in high]} ppm")
-
-
-def peak_runs(corner, workdir, band, code, scales, shunt_on, timing, state):
-    """Records of the runs at each supply scale, all from one start, the latched start where the kick fails."""
-    for plan, start in enumerate(PEAK_STARTS):
-        try:
-            return [supply.record_run(corner, workdir, band, code, scale, shunt_on, timing, start=start,
-                                      state=state, preset="held") for scale in scales]
-        except spice.SimulationError:
-            if plan == len(PEAK_STARTS) - 1:
-                raise
-
-
 def peak_response(corner, workdir, band, code, state, shunt_on, timing):
     """a and b of the DCO's response at the ripple's peaks, VDD -5 mV and +5 mV read against nominal.
 
-    The SSA's slow node is held as in the supply bench's ripple-band pairs.
-    Runs whose windows have not settled on both sides are made again with
-    twice the windows, up to the timing's max_windows, and are then refused.
+    The runs are the supply bench's side trio at the ripple's peaks, with the
+    SSA's slow node held, its kick and latched starts, and its settling and
+    rerun rules.
     """
     step = RIPPLE_VPP / 2 / spice.corner(corner)["vdd"]
-    scales = (1 - step, 1.0, 1 + step)
-    windows = timing["windows"]
-    while True:
-        now = dict(timing, windows=windows)
-        records = peak_runs(corner, workdir, band, code, scales, shunt_on, now, state)
-        frequencies = [supply.window_frequencies(supply.rising_edges(time, values["dph"]), timing["skip"],
-                                                 timing["window"], windows) for time, values in records]
-        low, high = side_differences(*frequencies)
-        try:
-            index = common_window(low, high, timing["agree_ppm"], timing["agree_share"])
-            break
-        except settle.NotSettled as error:
-            if windows >= timing["max_windows"]:
-                raise ModelBenchError(f"peak runs, shunt {'on' if shunt_on else 'off'}: {error}") from None
-            windows = min(2 * windows, timing["max_windows"])
 
+    def settled(frequencies):
+        low, nominal, high = frequencies
+        return supply.settled_windows([supply.side_differences(nominal, low), supply.side_differences(nominal, high)],
+                                      timing["agree_ppm"], timing["agree_share"])
+
+    try:
+        readings, run = supply.settled_runs(corner, workdir, band, code, (1 - step, 1.0, 1 + step), shunt_on, state,
+                                            timing, settled)
+    except settle.NotSettled as error:
+        raise ModelBenchError(f"peak runs, shunt {'on' if shunt_on else 'off'}: {error}") from None
+
+    low, nominal, high = (reading["f_hz"] for reading in readings)
+    low_pct, high_pct = 100 * (low - nominal) / nominal, 100 * (high - nominal) / nominal
     u = 100 * step
-    a, b = jitter.ripple_response([(-u, 100 * low[index]), (u, 100 * high[index])])
-    return {"a": a, "b": b, "low_pct": 100 * low[index], "high_pct": 100 * high[index],
-            "settled_ns": (timing["skip"] + (index + 1) * timing["window"]) * 1e9, "windows": windows}
+    a, b = jitter.ripple_response([(-u, low_pct), (u, high_pct)])
+    return {"a": a, "b": b, "low_pct": low_pct, "high_pct": high_pct, **run}
 
 
 # ===========================================================================

@@ -220,37 +220,6 @@ def test_slow_supply_refuses_a_lock_code_outside_its_band(monkeypatch, tmp_path)
 F_NOMINAL = 5.0e9
 
 
-def test_side_differences_against_the_nominal_run():
-    low, high = bench.side_differences([4.99e9, 4.995e9], [5.0e9, 5.0e9], [5.02e9, 4.99e9])
-    assert low == pytest.approx([-0.002, -0.001], rel=1e-12)
-    assert high == pytest.approx([0.004, -0.002], rel=1e-12)
-
-
-@pytest.mark.parametrize("frequencies", [
-    ([5e9], [5e9, 5e9], [5e9, 5e9]), ([5e9, 5e9], [5e9, 5e9], [5e9]), ([], [], []),
-    ([5e9, np.nan], [5e9, 5e9], [5e9, 5e9]), ([5e9, 5e9], [5e9, 0.0], [5e9, 5e9]),
-    ([5e9, 5e9], [5e9, 5e9], [5e9, "5e9"]), ([5e9, True], [5e9, 5e9], [5e9, 5e9]),
-])
-def test_side_differences_refuse_missing_or_garbled_windows(frequencies):
-    with pytest.raises(bench.ModelBenchError):
-        bench.side_differences(*frequencies)
-
-
-def test_common_window_waits_for_the_later_side_in_either_order():
-    early = [-0.0030, -0.0018, -0.00181, -0.00181]
-    late = [-0.0040, -0.0034, -0.0030, -0.00297]
-    assert bench.common_window(early, late, 50.0, 0.02) == 3
-    assert bench.common_window(late, early, 50.0, 0.02) == 3
-    assert bench.common_window(early, early, 50.0, 0.02) == 2
-
-
-def test_common_window_refuses_sides_that_never_agree_together():
-    with pytest.raises(settle.NotSettled):
-        bench.common_window([-0.003, -0.0018, -0.0030], [-0.004, -0.002, -0.002], 50.0, 0.02)
-    with pytest.raises(bench.ModelBenchError):
-        bench.common_window([-0.003, -0.0018], [-0.004], 50.0, 0.02)
-
-
 def peak_record(scale, vdd, a, b, timing, transient=0.0):
     """dph of a DCO whose frequency follows y = a*u + b*u^2 in %, u = (scale - 1) * 100,
     with a transient that dies within the first window."""
