@@ -198,7 +198,7 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
      - The supply row read the ripple band only. Below about 1 kHz the shunt cancelled nothing, and nothing stated or checked it; the SSA had no source follower.
      - Major
      - The SSA rebuilt from an OTA, a resistor divider (gain 1 + Rf/Rg) and a source follower, with V0 trimmed by the replica loop through an integrator on its slow node. The supply row's figure is the DCO's sensitivity with the SSA's slow node held and its fast nodes settled; the supply bench prints the static figure beside it, and the model bench gives the slow supply change that the calibrated loop follows.
-     - Rows ssa_gain_error (within 2.2 % of 2 from 1 kHz to 10 MHz, worst −2.18 % at ff_125c) and supply_sensitivity (centred figure 0.029 to 0.088 %/%, but 0.28 to 0.51 %/% with each side read against nominal supply, unmet, R30) with the static figure beside it (1.78 to 2.66 %/%, against 1.67 to 2.48 %/% with the shunt off), and the model's slow-supply figures at every corner (a slow fall of 1.90 % followed at tt_25c and 1.63 % at ss_m40c, under the plan's 2 %, 2.16 % at ff_125c, 4.70 % at ss_125c and 10.57 % at ff_m40c; pending list), all in the ``.ci/run`` of e4b9f5b. The replica match row ssa_match_error misses ±5 % at three corners after three recorded attempts (−7.2 % at ff_125c, +7.0 % at ss_125c, −6.8 % at ff_m40c; note on the SSA match over corners).
+     - Rows ssa_gain_error (within 2.2 % of 2 from 1 kHz to 10 MHz, worst −2.18 % at ff_125c) and supply_sensitivity (centred figure 0.029 to 0.088 %/%, but 0.28 to 0.51 %/% with each side read against nominal supply, unmet, R30) with the static figure beside it (1.78 to 2.66 %/%, against 1.67 to 2.48 %/% with the shunt off), and the model's slow-supply figures at every corner (a slow fall of 1.90 % followed at tt_25c and 1.63 % at ss_m40c, under the plan's 2 %, 2.16 % at ff_125c, 4.70 % at ss_125c and 10.57 % at ff_m40c; pending list), all in the ``.ci/run`` of 5861d5d. The replica match row ssa_match_error misses ±5 % at three corners after three recorded attempts (−7.2 % at ff_125c, +7.0 % at ss_125c, −6.8 % at ff_m40c; note on the SSA match over corners).
    * - R25
      - After power-up the SSA held vg high for about 1 ms, and calibration failed for good inside that time.
      - Major

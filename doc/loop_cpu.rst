@@ -871,19 +871,26 @@ The logic bench took 1.5 core-minutes and the planted faults about 6, about
 for 57 to 66 cycles, 19.6 to 22.4 s a closed cycle (21.5 s at tt_25c).
 
 
-14 The run of e4b9f5b
-=====================
+14 The runs of e4b9f5b and 5861d5d
+===================================
 
-``.ci/run`` of e4b9f5b on a fresh clone (empty HOME, eight cores, nothing
-else running on the machine) took 44.1 minutes of wall time: about 0.9 for
-set-up, build and tests, 41.9 for the spec stage and 1.3 for the planted
-faults. It ended SIGNOFF OPEN with the loop at four corners. The blocks are
-those of 7520856, and every figure of the loop, dco, tdc and ssa benches
-repeats that run's. The supply bench now runs a third transient at nominal
-supply at each of its three codes, and the model bench runs the DCO at the
-ripple's peaks at ss_m40c and ss_125c. A closed cycle at tt_25c took 23.2 s.
+``.ci/run`` of 5861d5d on a fresh clone beside the shared folder (empty HOME,
+eight cores, nothing else running, load up to 8.3) took 59.3 minutes of wall
+time: about 1.2 for set-up, build and tests, 56.3 for the spec stage and 1.8
+for the planted faults. It ended SIGNOFF OPEN with the loop at four corners.
+The blocks are those of 7520856, and every figure of the loop, dco, tdc and
+ssa benches repeats that run's. The supply bench now runs a third transient
+at nominal supply at each of its three codes, and the model bench runs the
+DCO at the ripple's peaks at ss_m40c and ss_125c.
 
-The table gives each bench's core-minutes from its own record.
+An hour before, ``.ci/run`` of e4b9f5b on the same machine, whose benches do
+the same work and gave the same figures to the last digit, took 44.1 minutes
+and about 234 core-minutes. A closed cycle at tt_25c took 23.2 s then and
+32.0 s in the run of 5861d5d, so the machine's own speed moved by 1.4 times
+within the hour, and every bench's CPU time moved with it.
+
+The table gives each bench's core-minutes in the run of 5861d5d from its own
+record.
 
 .. list-table::
    :header-rows: 1
@@ -897,51 +904,54 @@ The table gives each bench's core-minutes from its own record.
      - ff_125c
      - Sum
    * - loop
-     - 30.7
-     - 37.0
-     - 28.9
+     - 42.8
+     - 49.8
+     - 39.3
      - not run
-     - 30.5
-     - 127.1
+     - 42.7
+     - 174.6
    * - dco
-     - 5.6
-     - 4.7
-     - 4.1
-     - 7.4
-     - 6.9
-     - 28.7
+     - 7.8
+     - 6.2
+     - 5.7
+     - 10.6
+     - 9.9
+     - 40.2
    * - supply
-     - 4.7
-     - 4.3
-     - 4.5
-     - 4.8
-     - 4.1
-     - 22.4
+     - 6.6
+     - 6.1
+     - 6.2
+     - 7.1
+     - 5.3
+     - 31.3
    * - tdc
-     - 1.8
-     - 1.7
-     - 1.7
-     - 3.3
-     - 1.8
-     - 10.3
+     - 2.6
+     - 2.3
+     - 2.3
+     - 4.1
+     - 2.2
+     - 13.6
    * - ssa
-     - 0.5
      - 0.6
-     - 0.4
-     - 0.2
-     - 0.4
-     - 2.1
+     - 0.7
+     - 0.5
+     - 0.3
+     - 0.5
+     - 2.6
    * - model
-     - 6.5
      - 10.3
-     - 7.4
-     - 8.4
-     - 5.4
-     - 38.0
+     - 15.6
+     - 11.9
+     - 12.6
+     - 8.0
+     - 58.3
 
-The logic bench took 1.4 core-minutes and the planted faults about 4.5, so the
-run took about 234 core-minutes, 17 more than the run of 7520856: about 4 in
-the supply bench's nominal runs, about 3 in the model bench's ripple runs, and
-about 12 in the loop, whose closed cycles ran 21.5 to 24.8 s against 20.0 to
-22.0 s with the same blocks, so this run's machine was about 10 % slower. On a two-core machine that is about 117 minutes, within CI's 120 only
-on a machine as fast as this one, so the two-core budget stays open.
+The logic bench took 1.9 core-minutes and the planted faults about 6.9, so the
+run took about 330 core-minutes. In the run of e4b9f5b the sums were 127.1
+(loop), 28.7 (dco), 22.4 (supply), 10.3 (tdc), 2.1 (ssa) and 38.0 (model),
+about 234 in all. Against the run of 7520856 at its speed, the supply bench's
+nominal runs add about 4 core-minutes and the model bench's ripple runs about
+3. Neither run fits the 200 core-minutes of a two-core machine, and the loop
+at five corners within 80 minutes on eight cores is not shown: ff_m40c alone
+would take about 83 core-minutes at this run's speed, against 49.8 for its
+longest job.

@@ -27,7 +27,7 @@ spice/kavrel_top.sp joins them with 77 INVx1 and 14 BUFx2 kit cells, a reference
 
 The loop is type II with one reference cycle of latency. Its gains are set in the z-domain: with alpha = 0.197 and beta = 0.0095 (TDC LSB normalised) the model gives a crossover of 10.3 MHz, a closed-loop bandwidth of 19.4 MHz and a phase margin of 57.5 degrees, with a 300 MHz VRING pole (model/zdomain.py, pytest). The transistor benches set their register gains from the TDC LSB and DCO gain measured at their own corner, as gain normalisation would. A saturated TDC reaches the integrator only from the eighth saturated cycle of one sign, so a 20 ps start does not wind it up while a frequency error is never left standing, and the integrator holds at the code clamps.
 
-The transistor loop starts held in reset at a preset code. Its first guess is a DC estimate of the lock point from the ring's curves and the DCR network's currents (bench/estimate.py), corrected by one or two readings of the DCO deck with the top's phase wire at the loop deck's step, which reads within 180 ppm of the held loop deck (doc/notes/loop-first-guess.md). The deck's own held passes then correct it to within 200 ppm of 5 GHz, each read once two windows of two reference periods agree within 50 ppm. The held run is then released from its settled pause with a 20 ps error placed by edge times, so the closed run continues from the held state. In the `.ci/run` of e4b9f5b at tt_25c (bench loop, schematic, logic co-simulated, band 2, code 3489) the one held pass sat 168 ppm under 5 GHz, the loop locked in 13 cycles, held the edge error within 0.28 LSB over the next 16 cycles, and its TDC code agreed with the edge error within 0.49 LSB. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 4.4 % of the 20 ps step over 40 cycles. The deck's vg and SSA slow node lay within 0.004 mV of the ssa bench's operating point. The lock transient is doc/plots/lock_tt_25c.png, from an earlier run.
+The transistor loop starts held in reset at a preset code. Its first guess is a DC estimate of the lock point from the ring's curves and the DCR network's currents (bench/estimate.py), corrected by one or two readings of the DCO deck with the top's phase wire at the loop deck's step, which reads within 180 ppm of the held loop deck (doc/notes/loop-first-guess.md). The deck's own held passes then correct it to within 200 ppm of 5 GHz, each read once two windows of two reference periods agree within 50 ppm. The held run is then released from its settled pause with a 20 ps error placed by edge times, so the closed run continues from the held state. In the `.ci/run` of 5861d5d at tt_25c (bench loop, schematic, logic co-simulated, band 2, code 3489) the one held pass sat 168 ppm under 5 GHz, the loop locked in 13 cycles, held the edge error within 0.28 LSB over the next 16 cycles, and its TDC code agreed with the edge error within 0.49 LSB. The edge-by-edge model, started from the same code, gains and error, followed the transistor run within 4.4 % of the 20 ps step over 40 cycles. The deck's vg and SSA slow node lay within 0.004 mV of the ssa bench's operating point. The lock transient is doc/plots/lock_tt_25c.png, from an earlier run.
 
 ## 4 Frequency plan
 
@@ -47,7 +47,7 @@ The range targets are stated in the rule's terms. At N = 16 band 3's top code mu
 
 Band 3's top code now clears 70 counts at ss_125c, and the band at N = 16 is unchanged at every corner. Two floor counts still miss the plan's margin. At ss_125c band 3's floor reads 1.35 under 60 at N = 12, where band 2 does not reach, and at ff_125c band 0's floor reads 0.75 under 60 at N = 10, so a misreading there fails band search. A floor of K = 12 gave 2.18 and 2.15, but it brought band 3 at ff_m40c, whose floor then ran under 5 GHz, into the dco bench's drift check at a code that drifted −102.9 ppm, over the settle_drift limit. Four top counts of bands 0 to 2 lie within 2 counts of 68, at tt_25c (N = 14 and 12), ss_m40c (N = 14) and ff_125c (N = 16). There either of two bands may be taken, both legal, and in the lower one the target lies 4.1 to 5.7 % under its top code's frequency, against the 5.9 % that 68 counts give (doc/notes/band-margins.md, pending list).
 
-After calibration the loop follows a slow supply change with its code, because the shunt cancels nothing at DC and the DCO then moves statically about as much as with the shunt off. The largest slow change each way from the corner's supply that the loop follows with its code between its band's floor and top codes is given below, the worst over N = 10 to 16 and over every band that band search may select for each N (bench model, `.ci/run` of e4b9f5b, model fed by schematic DC sweeps with every node at its own operating point). The static sensitivity is at the N = 16 lock code. The plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure.
+After calibration the loop follows a slow supply change with its code, because the shunt cancels nothing at DC and the DCO then moves statically about as much as with the shunt off. The largest slow change each way from the corner's supply that the loop follows with its code between its band's floor and top codes is given below, the worst over N = 10 to 16 and over every band that band search may select for each N (bench model, `.ci/run` of 5861d5d, model fed by schematic DC sweeps with every node at its own operating point). The static sensitivity is at the N = 16 lock code. The plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure.
 
 | Corner | Static sensitivity at N = 16 (%/%) | Supply rise followed (%) | Supply fall followed (%) |
 |---|---|---|---|
@@ -61,7 +61,7 @@ At tt_25c and ss_m40c a slow fall of 2 % is not followed (1.90 % and 1.63 %), so
 
 ## 5 Results
 
-The table gives the figures of the `.ci/run` of e4b9f5b (fresh clone, schematic with wire loads, logic co-simulated in the loop) at tt_25c and at the worst corner.
+The table gives the figures of the `.ci/run` of 5861d5d (fresh clone, schematic with wire loads, logic co-simulated in the loop) at tt_25c and at the worst corner.
 
 | Quantity | tt_25c | Worst corner | Run |
 |---|---|---|---|
@@ -96,9 +96,9 @@ The table gives the figures of the `.ci/run` of e4b9f5b (fresh clone, schematic 
 | Slow supply change followed, rise and fall (%) | at least 20 and 1.90 | fall 1.63 (ss_m40c), under the plan's 2; rise 5.55 (ff_125c) | bench model, five corners (model fed by DC sweeps of the DCR, shunt and SSA) |
 | Logic bench | 0 of 37 failed, 0 unknown bits | | bench logic (RTL under Icarus) |
 
-The supply row reads each side of a 1 % supply step against a run at nominal supply from the same start, at the 5 GHz code and the first and last codes of its row. With the shunt enabled the frequency falls for a change of either sign. The shunt units run in weak inversion, so the shunt current follows vg exponentially and cancels only the linear term, and the even part left is −0.20 (ff_125c) to −0.42 %/% (ss_m40c), against a centred figure of 0.029 to 0.088 %/% (doc/notes/shunt-linearity.md). The figure holds in the ripple band only. Below about 1 kHz the SSA's replica loop takes the supply term out again, and the static figure, every node at its own operating point, is about that of the ring with the shunt off. Slow supply change is left to the loop, which follows it with its code, and the model's figure is the largest slow change each way that the calibrated loop follows with its code inside its band's probe codes. The frequency plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure. The figure at every corner is in section 4 (model bench, `.ci/run` of e4b9f5b). A slow fall of 2 % is not followed at tt_25c (1.90 %) and ss_m40c (1.63 %), and at ff_125c (2.16 %) only just.
+The supply row reads each side of a 1 % supply step against a run at nominal supply from the same start, at the 5 GHz code and the first and last codes of its row. With the shunt enabled the frequency falls for a change of either sign. The shunt units run in weak inversion, so the shunt current follows vg exponentially and cancels only the linear term, and the even part left is −0.20 (ff_125c) to −0.42 %/% (ss_m40c), against a centred figure of 0.029 to 0.088 %/% (doc/notes/shunt-linearity.md). The figure holds in the ripple band only. Below about 1 kHz the SSA's replica loop takes the supply term out again, and the static figure, every node at its own operating point, is about that of the ring with the shunt off. Slow supply change is left to the loop, which follows it with its code, and the model's figure is the largest slow change each way that the calibrated loop follows with its code inside its band's probe codes. The frequency plan leaves 5 % of frequency for drift after calibration, about ±2 % of supply at the static figure. The figure at every corner is in section 4 (model bench, `.ci/run` of 5861d5d). A slow fall of 2 % is not followed at tt_25c (1.90 %) and ss_m40c (1.63 %), and at ff_125c (2.16 %) only just.
 
-The ripple rows are judged at ss_m40c and ss_125c by the edge-by-edge model fed the DCO's response at the ripple's own peaks. The model bench runs the supply bench's DCO deck, with the SSA's slow node held, at VDD − 5 mV, nominal and VDD + 5 mV from one start, and reads each side against nominal, which gives y = a·u + b·u² with u the supply change and y the frequency change in %. The loop model then runs 6000 reference cycles with that response under a 10 mVpp, 1 MHz sine, the corner's TDC thresholds, its N = 16 gains as normalisation sets them, the filter with its persistence and the modulator. The figure is the rms edge error about its mean over cycles 1000 to 6000. The small-signal figure, the supply transfer at 1 MHz times the loop's error transfer, has no square term and no TDC saturation, and is printed beside it as ripple_jitter_linear_ps. The other corners print the small-signal figure only. With the shunt enabled the frequency falls for a supply change of either sign, and at ss_m40c the square term rectifies the ripple into a swing at 2 MHz that saturates the TDC. The table gives the figures of the `.ci/run` of e4b9f5b (model fed by schematic DCO runs).
+The ripple rows are judged at ss_m40c and ss_125c by the edge-by-edge model fed the DCO's response at the ripple's own peaks. The model bench runs the supply bench's DCO deck, with the SSA's slow node held, at VDD − 5 mV, nominal and VDD + 5 mV from one start, and reads each side against nominal, which gives y = a·u + b·u² with u the supply change and y the frequency change in %. The loop model then runs 6000 reference cycles with that response under a 10 mVpp, 1 MHz sine, the corner's TDC thresholds, its N = 16 gains as normalisation sets them, the filter with its persistence and the modulator. The figure is the rms edge error about its mean over cycles 1000 to 6000. The small-signal figure, the supply transfer at 1 MHz times the loop's error transfer, has no square term and no TDC saturation, and is printed beside it as ripple_jitter_linear_ps. The other corners print the small-signal figure only. With the shunt enabled the frequency falls for a supply change of either sign, and at ss_m40c the square term rectifies the ripple into a swing at 2 MHz that saturates the TDC. The table gives the figures of the `.ci/run` of 5861d5d (model fed by schematic DCO runs).
 
 | Corner | a, b with the shunt on (per %, per %²) | Ripple jitter (ps) | TDC saturated (of 5000 cycles) | a with the shunt off | Jitter with the shunt off (ps) | Ratio |
 |---|---|---|---|---|---|---|
@@ -111,4 +111,4 @@ The random-jitter figures are estimates from .noise at the ring's bias points we
 
 ## 6 Known limits
 
-The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there, after a fast edge of the divider's first stage whose place on the time grid decides the stop (doc/notes/loop-ff-m40c-step.md), so it runs at 2 ps, twice the CPU of a corner at 4 ps. A `make loop CORNER=ff_m40c` run of 7520856 at 2 ps, beside the sign-off run, locked in 23 cycles, held 0.34 LSB, agreed with the model within 1.3 % and took 60.2 core-minutes (40.1 s a closed cycle, load 6 to 9). A transistor run of the whole top at ff_m40c with the logic co-simulated at a 2 ps step did not lock. It was held 16 reference cycles at a preset of band 0, code 2853 (integrator 2852.68, kp 1.0, ki 0.0488), where it ran within 24 ppm of 5 GHz, and released with a 20 ps error (div 20.9 ps late). The TDC left its central bins at cycle 12 and read 0 or 1 ones from cycle 14 to the end of the 55 cycles, the edge error reached −13.7 ps, and the lock flag never rose. Once the code fell below 2851, the DCO ran up to six fine codes faster than the static DCO at the same code. Lock and hold at ff_m40c are therefore not met. With the `make loop` run CI would take about 70 minutes on this machine, but about twice that on a machine as slow as an earlier landing machine, past CI's 120 (doc/notes/ci-wall-time.md). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). A slow supply fall of 2 % is not followed at tt_25c and ss_m40c (section 4). The supply sensitivity misses 0.15 %/% at every corner (0.28 to 0.51 %/%), and ripple jitter at ss_m40c is 128.8 ps against 8 ps, because the shunt cancels the linear supply term only (section 5). Seven attempts at a linear shunt are recorded, and none holds the SSA's replica trim (doc/notes/shunt-linearity.md). The `.ci/run` of e4b9f5b took 44 minutes and about 234 core-minutes on eight cores (doc/loop_cpu.rst, section 14), over the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there, after a fast edge of the divider's first stage whose place on the time grid decides the stop (doc/notes/loop-ff-m40c-step.md), so it runs at 2 ps, twice the CPU of a corner at 4 ps. A `make loop CORNER=ff_m40c` run of 7520856 at 2 ps, beside the sign-off run, locked in 23 cycles, held 0.34 LSB, agreed with the model within 1.3 % and took 60.2 core-minutes (40.1 s a closed cycle, load 6 to 9). A transistor run of the whole top at ff_m40c with the logic co-simulated at a 2 ps step did not lock. It was held 16 reference cycles at a preset of band 0, code 2853 (integrator 2852.68, kp 1.0, ki 0.0488), where it ran within 24 ppm of 5 GHz, and released with a 20 ps error (div 20.9 ps late). The TDC left its central bins at cycle 12 and read 0 or 1 ones from cycle 14 to the end of the 55 cycles, the edge error reached −13.7 ps, and the lock flag never rose. Once the code fell below 2851, the DCO ran up to six fine codes faster than the static DCO at the same code. Lock and hold at ff_m40c are therefore not met. With the `make loop` run CI would take about 70 minutes on this machine, but about twice that on a machine as slow as an earlier landing machine, past CI's 120 (doc/notes/ci-wall-time.md). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). A slow supply fall of 2 % is not followed at tt_25c and ss_m40c (section 4). The supply sensitivity misses 0.15 %/% at every corner (0.28 to 0.51 %/%), and ripple jitter at ss_m40c is 128.8 ps against 8 ps, because the shunt cancels the linear supply term only (section 5). Seven attempts at a linear shunt are recorded, and none holds the SSA's replica trim (doc/notes/shunt-linearity.md). The `.ci/run` of 5861d5d took 59 minutes and about 330 core-minutes on eight cores (doc/loop_cpu.rst, section 14), over the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.

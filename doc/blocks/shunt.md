@@ -60,7 +60,7 @@ The sensitivity figures that the testbench prints are listed below, in %/%.
 | sensitivity_off | Centred figure with the shunt off |
 | sensitivity_static | Centred figure with the shunt on and every node at its own operating point |
 
-The table gives the figures of the supply testbench in the `.ci/run` of e4b9f5b (schematic), with three entries listed as code, first, last. Every corner misses the limit of 0.15 %/%, since the frequency falls for a supply change of either sign.
+The table gives the figures of the supply testbench in the `.ci/run` of 5861d5d (schematic), with three entries listed as code, first, last. Every corner misses the limit of 0.15 %/%, since the frequency falls for a supply change of either sign.
 
 | Quantity | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
 |---|---|---|---|---|---|

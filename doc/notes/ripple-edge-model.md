@@ -12,7 +12,7 @@ The former figure was the supply transfer to VRING at 1 MHz from an ac analysis 
 
 At ss_m40c and ss_125c, where the ripple rows hold, the model bench runs the supply bench's DCO deck at VDD − 5 mV, nominal and VDD + 5 mV, all from one start, and reads each side against nominal in the first 0.5 ns window from 1 ns in which both sides agree with the window before. The shunt-on runs take a 1 ps step and the shunt-off runs 4 ps, as the supply bench reads its pairs. The fit through the two sides gives a and b. The edge model (model.loop.ripple_edges) then runs 6000 reference cycles on a DCO linear about its lock code with the corner's K_DCO, moved each cycle by (a·u + b·u²)/100, with u the 10 mVpp, 1 MHz sine in % of VDD. It uses the corner's TDC thresholds, the N = 16 gains as normalisation sets them, the loop filter with its persistence and the modulator. The figure is the rms edge error about its mean over cycles 1000 to 6000, with nothing wrapped or capped. The small-signal figure is still printed, as ripple_jitter_linear_ps, at every corner.
 
-The table gives the figures of `signoff sim signoff/kavrel.toml model` at commit 2f06526 (model fed by schematic DCO runs, eight-core machine at a load of 2.3 to 4.8). The circuit is unchanged, so the ripple row is missed at ss_m40c.
+The table gives the figures of `signoff sim signoff/kavrel.toml model` at commit 2f06526 (model fed by schematic DCO runs, eight-core machine at a load of 2.3 to 4.8). The circuit is unchanged, so the ripple row is missed at ss_m40c, and the attempts at a linear shunt are in the note on shunt linearity.
 
 | Quantity | ss_m40c | ss_125c |
 |---|---|---|

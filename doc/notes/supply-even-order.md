@@ -21,4 +21,4 @@ The earlier testbench ran only VDD −1 % and +1 % and judged (f(+1 %) − f(−
 
 The testbench now also runs the nominal supply at each judged code, from the same start and slow-node preset as the two sides, and reads each side against it in the same window. The judged figure is the largest magnitude of the two sides at the 5 GHz code and at the first and last codes of its row. The centred figure is still printed, as sensitivity_centred, but is not judged. The extra nominal run at each code costs about 10 s of CPU, about 29 s a corner, and each corner took 225 to 238 s of CPU in all, at a load of 3.4 to 4.6.
 
-The testbench now shows the fault. The circuit itself is unchanged, and the supply row misses at both corners that were run.
+The testbench now shows the fault. The circuit itself is unchanged, the supply row misses at every corner, and the attempts at a linear shunt are in the note on shunt linearity.
