@@ -227,5 +227,5 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
    * - R30
      - Weak-inversion shunt units left an even supply term of −0.32 to −0.42 %/%.
      - Major
-     - Seven attempts; degenerated units reached 0.027 to 0.088 %/% but flattened the replica's slope; reverted.
+     - Eight attempts; degenerated units reached 0.057 to 0.084 %/% and 1.76 ps ripple jitter; ff_m40c drift and the loop not yet shown; reverted.
      - Pending list; note on shunt linearity.

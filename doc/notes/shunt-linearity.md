@@ -102,6 +102,32 @@ On 4973cce itself the supply bench's settled search chose band 2, code 3521 at t
 
 Several SSA changes were tried on the start offset with the ssa bench at the five corners. The fast mirror moved it 2 to 5 mV a fin, and a longer mirror made it worse (+3 to +10 mV). A replica of four times the devices with Rc at 300 kΩ left −1.5 mV at ff_m40c. Doubling δ as well put every corner within 0.65 mV, but the match fell 2 to 3 % and the SSA's operating point failed at ss_m40c. With 47 units and Rc at 400 kΩ the offset returned (−1.95 mV at ff_m40c) and the gain error at 1 kHz reached −2.97 %. Whether the operating point converges changed from run to run with Rc (55 kΩ, 150 kΩ, 300 kΩ and 1 MΩ each failed in one or two of the three AC decks at ss_m40c).
 
-## 6 Status
+## 6 Attempt D5
 
-Seven attempts are recorded, and none lands. Strong-inversion units cut the even part about five times, but a unit linear enough at ss_m40c has almost no g_m margin at ff_m40c, and one that keeps a margin leaves ss_m40c at 0.154 %/% even at the ideal level. Degenerated units bring every corner's worse side to 0.027 to 0.088 %/%, but the same linearity takes the slope out of the SSA replica's error signal, so the trim levels, the SSA's operating point and band search's floor at ss_125c fail. A fix needs a trim whose authority does not come from the unit's curvature (a gain stage ahead of both trim pairs, or a trim of the units' count or resistor), a DCR base of fins beside a shunt base of the same count, which flattens the match over the rows, and a DCR base that keeps band search's floor counts at ss_125c. That is a change of the SSA's architecture, so it goes through the design review before it is built. The circuit stays as it was, and the rows supply_sensitivity and ripple_jitter are on the pending list.
+Attempt D5 is the design of D4 with its failures taken one at a time. It is kept as commit 716aef6 and reverted in the commit after it. Its figures come from the bench scripts (`python3 bench/X.py --corner C`, schematic, one ngspice thread, eight cores at a load of 1 to 8) on three states of it: state A is D4 with numerical fallbacks in the ssa bench (the 141 Ω DCR base and 205-unit shunt base of D4), state B adds the 158 Ω base and 183-unit shunt base (its later runs also with a pivot threshold of 1e-2), and state C, commit 716aef6, adds Rc at 3 MΩ and the pivot threshold of 0.1.
+
+Most of D4's failures were operating points. The decks that hold the SSA with the shunt and DCR failed at ss_m40c and ff_m40c after Newton's 100 iterations, with trouble reported at a kit cell's output, and the same decks converged with `.option pivrel=0.1`, with a start guess of p, fb and vgi, or from gmin stepping (`.option noopiter`). The SSA subcircuit therefore carries `.option itl1=1000 pivrel=0.1` and the start guess, and the ssa bench, the supply bench's SSA state deck and the dco bench's decks rerun with noopiter after a solver failure. A pivot threshold of 1e-2 also broke the SSA-alone deck at ss_m40c, and the network DC sweep scattered its one-fine-cell step (−6.3e-7 to +9.5e-7 A where the step is near 3e-7 A), so the sweep reruns with vg held at the SSA-alone level at a reltol of 1e-5 once both solvers fail. The supply bench's static pair carries the other side's initial solution as a nodeset to a side that fails from every start. None of these moves a converged answer.
+
+The band floors at K = 132 read 62.3 counts at ss_125c (band 3, N = 12) and 60.4 at ff_125c (band 0, N = 10), over band search's 60, so no band held those N. The DCR base went from 141 to 158 Ω and the shunt base cell from 205 to 183 units, which keeps its share of the base current.
+
+The fast trim level landed 1.72 mV under vg's operating point at ff_m40c with Rc at 1 MΩ, so ssa_settle missed (ratio 1.15). The fast pair balanced cmp − dy at +1.14 mV and the slow pair at −0.30 mV there, and the replica moves cmp − dy only 0.83 mV a mV of vg. Rc at 2 MΩ left 1.08 mV, and 3 MΩ left 0.86 mV. A preamplifier of gain 8 ahead of both pairs was tried and dropped, because the fast tail that kept the fast loop's bandwidth slewed C1 too slowly (start offsets of up to 59 mV) and the full tail made the operating points fail.
+
+The table gives the figures of each bench at each corner, with the state it ran on.
+
+| Bench and figure | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
+|---|---|---|---|---|---|
+| ssa, state C: settle ratio | 0.18 | 0.40 | 0.20 | 0.26 | 0.17 |
+| ssa, state C: gain error (%) | −0.75 | −0.62 | −0.88 | −0.42 | −0.95 |
+| ssa, state C: match error (%) | −0.96 | +2.35 | +5.34 | −6.46 | −3.99 |
+| supply: worst side (%/%) | 0.0665 (B) | did not finish | 0.0842 (A) | 0.0568 (B) | 0.0578 (A) |
+| supply: shunt share of DCR current | 0.37 | | 0.38 | 0.47 | 0.36 |
+| model: ripple jitter (ps) | | 1.76 (A) | 2.92 (B) | | |
+| dco: settle drift (ppm) | 75.3 (B) | did not finish | 28.3 (B) | 104.6 (B) | 13.2 (B) |
+
+At ss_m40c the supply trio at the lock code alone read −0.019 and −0.083 %/% (state A), which is not a bench figure because the row ends were not run. The model bench at ss_m40c (state A, with a per-code solver retry in the network sweep) read a = −0.0330 per % and b = −0.0509 per %², the TDC saturated in none of the 5000 cycles, the ripple ratio 0.00067, random jitter 3.30 ps, bandwidth 20.5 to 21.5 MHz and phase margin 56.6 degrees. At ss_125c (state B) it read random jitter 3.50 ps, bandwidth 19.2 to 20.2 MHz and phase margin 57.1 degrees. The dco bench passed at tt_25c, ss_125c and ff_125c on state B (range 1.54 to 9.52 GHz there, overlap at least 45.4 %, start-up swing at least 2.05). At ff_m40c it read 1.98 to 11.69 GHz and 86.1 % overlap, but band 3's 5 GHz code (877) drifted 104.6 ppm after two agreeing windows, against settle_drift's 100. At ss_m40c the supply and dco benches stopped in the static estimate, where the held-vg table's fine step was not settled. A loop bench run at tt_25c was started on state B with Rc at 1 MΩ and a pivot threshold of 1e-2, and the loop bench has not run on state C.
+
+Band search's margins at ss_125c fell to 0.98 counts at N = 16 and 1.38 at N = 12 on state B, which the band rule reads as two legal bands.
+
+## 7 Status
+
+Eight attempts are recorded, and none lands. Strong-inversion units cut the even part about five times, but a unit linear enough at ss_m40c has almost no g_m margin at ff_m40c. Degenerated units bring the worse side to 0.057 to 0.084 %/% at the four corners where the supply bench finished (attempt D5), and the ripple row to 1.76 ps at ss_m40c, with the SSA's rows held at every corner but the replica match. What stands between D5 and a landing is the settle drift of band 3 at ff_m40c, the static estimate at ss_m40c, and the loop bench at every corner. The circuit stays as it was, and the rows supply_sensitivity and ripple_jitter are on the pending list.
