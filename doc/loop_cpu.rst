@@ -955,3 +955,77 @@ nominal runs add about 4 core-minutes and the model bench's ripple runs about
 at five corners within 80 minutes on eight cores is not shown: ff_m40c alone
 would take about 83 core-minutes at this run's speed, against 49.8 for its
 longest job.
+
+15 The run of e339fd7
+=====================
+
+``.ci/run`` of e339fd7 on a fresh clone beside the shared folder (empty HOME,
+eight cores) took 73 minutes of wall time and ended SIGNOFF OPEN with the
+loop at four corners. The blocks are those of 5861d5d, and every figure
+repeats that run's. For its first 20 minutes it shared the machine with a
+loop bench run and bench runs of a reverted design attempt (load 8 to 9),
+and later the load was 3 to 8, so its CPU figures are those of a loaded
+machine. A closed cycle at tt_25c took 35.4 s.
+
+The table gives each bench's core-minutes in the run of e339fd7 from its own
+record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 48.1
+     - 57.6
+     - 45.1
+     - not run
+     - 46.5
+     - 197.3
+   * - dco
+     - 10.6
+     - 8.9
+     - 7.8
+     - 14.4
+     - 13.4
+     - 55.1
+   * - supply
+     - 9.0
+     - 8.4
+     - 8.6
+     - 9.6
+     - 9.3
+     - 44.8
+   * - tdc
+     - 3.9
+     - 3.4
+     - 3.8
+     - 6.6
+     - 3.6
+     - 21.4
+   * - ssa
+     - 0.8
+     - 1.3
+     - 0.6
+     - 0.3
+     - 0.7
+     - 3.9
+   * - model
+     - 11.6
+     - 17.9
+     - 12.4
+     - 13.9
+     - 9.5
+     - 65.3
+
+The logic bench took 3.3 core-minutes, so the benches of the spec stage took
+about 391 core-minutes, and the planted faults 2.7 minutes of wall time more,
+whose CPU was not summed. It does not fit the
+200 core-minutes of a two-core machine, and the loop at five corners within
+80 minutes on eight cores is not shown.

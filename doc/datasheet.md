@@ -111,4 +111,4 @@ The random-jitter figures are estimates from .noise at the ring's bias points we
 
 ## 6 Known limits
 
-The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there, after a fast edge of the divider's first stage whose place on the time grid decides the stop (doc/notes/loop-ff-m40c-step.md), so it runs at 2 ps, twice the CPU of a corner at 4 ps. A `make loop CORNER=ff_m40c` run of 7520856 at 2 ps, beside the sign-off run, locked in 23 cycles, held 0.34 LSB, agreed with the model within 1.3 % and took 60.2 core-minutes (40.1 s a closed cycle, load 6 to 9). A transistor run of the whole top at ff_m40c with the logic co-simulated at a 2 ps step did not lock. It was held 16 reference cycles at a preset of band 0, code 2853 (integrator 2852.68, kp 1.0, ki 0.0488), where it ran within 24 ppm of 5 GHz, and released with a 20 ps error (div 20.9 ps late). The TDC left its central bins at cycle 12 and read 0 or 1 ones from cycle 14 to the end of the 55 cycles, the edge error reached −13.7 ps, and the lock flag never rose. Once the code fell below 2851, the DCO ran up to six fine codes faster than the static DCO at the same code. Lock and hold at ff_m40c are therefore not met. With the `make loop` run CI would take about 70 minutes on this machine, but about twice that on a machine as slow as an earlier landing machine, past CI's 120 (doc/notes/ci-wall-time.md). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). A slow supply fall of 2 % is not followed at tt_25c and ss_m40c (section 4). The supply sensitivity misses 0.15 %/% at every corner (0.28 to 0.51 %/%), and ripple jitter at ss_m40c is 128.8 ps against 8 ps, because the shunt cancels the linear supply term only (section 5). Eight attempts at a linear shunt are recorded, and none lands. The last, source-degenerated units with the SSA's trim and the benches' operating points mended, read 0.057 to 0.084 %/% where the supply bench finished and 1.76 ps of ripple jitter at ss_m40c, but missed settle_drift at ff_m40c and has not run in the loop at every corner (doc/notes/shunt-linearity.md). The `.ci/run` of 5861d5d took 59 minutes and about 330 core-minutes on eight cores (doc/loop_cpu.rst, section 14), over the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there, after a fast edge of the divider's first stage whose place on the time grid decides the stop (doc/notes/loop-ff-m40c-step.md), so it runs at 2 ps, twice the CPU of a corner at 4 ps. A `make loop CORNER=ff_m40c` run of 7520856 at 2 ps, beside the sign-off run, locked in 23 cycles, held 0.34 LSB, agreed with the model within 1.3 % and took 60.2 core-minutes (40.1 s a closed cycle, load 6 to 9). A transistor run of the whole top at ff_m40c with the logic co-simulated at a 2 ps step did not lock. It was held 16 reference cycles at a preset of band 0, code 2853 (integrator 2852.68, kp 1.0, ki 0.0488), where it ran within 24 ppm of 5 GHz, and released with a 20 ps error (div 20.9 ps late). The TDC left its central bins at cycle 12 and read 0 or 1 ones from cycle 14 to the end of the 55 cycles, the edge error reached −13.7 ps, and the lock flag never rose. Once the code fell below 2851, the DCO ran up to six fine codes faster than the static DCO at the same code. Lock and hold at ff_m40c are therefore not met. With the `make loop` run CI would take about 70 minutes on this machine, but about twice that on a machine as slow as an earlier landing machine, past CI's 120 (doc/notes/ci-wall-time.md). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ss_125c, ff_m40c and ff_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). Two of band search's floor counts lie within 2 counts of their threshold (section 4). A slow supply fall of 2 % is not followed at tt_25c and ss_m40c (section 4). The supply sensitivity misses 0.15 %/% at every corner (0.28 to 0.51 %/%), and ripple jitter at ss_m40c is 128.8 ps against 8 ps, because the shunt cancels the linear supply term only (section 5). Eight attempts at a linear shunt are recorded, and none lands. The last, source-degenerated units with the SSA's trim and the benches' operating points mended, read 0.057 to 0.084 %/% where the supply bench finished and 1.76 ps of ripple jitter at ss_m40c (supply and model bench scripts on the reverted commit 716aef6 and earlier states of it, schematic), but missed settle_drift at ff_m40c and has not run in the loop at every corner (doc/notes/shunt-linearity.md). The `.ci/run` of 5861d5d took 59 minutes and about 330 core-minutes on eight cores (doc/loop_cpu.rst, section 14), over the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
