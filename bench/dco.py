@@ -543,8 +543,16 @@ def dco_deck(code, band, corner, netlist, tstop_ns, start="run", vring_guess=Non
 
 
 def run_deck(deck_for, workdir, name):
-    """Run a deck built by deck_for(klu) on KLU, and on the default solver where KLU fails in the solver."""
-    return spice.run_first([deck_for(True), deck_for(False)], workdir, name)
+    """Run a deck built by deck_for(klu) on KLU, and on the default solver where KLU fails in the solver.
+
+    Where both fail, the default solver's deck runs once more from gmin
+    stepping. At ss_m40c band 0's top code found no initial time point on
+    either solver (trouble at band0's driver), and with noopiter it ran to
+    its end.
+    """
+    plain = deck_for(False)
+    return spice.run_first([deck_for(True), plain, plain.replace("\n.control", "\n.option noopiter\n.control", 1)],
+                           workdir, name)
 
 
 # ---------------------------------------------------------------------------

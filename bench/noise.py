@@ -434,9 +434,15 @@ def network_noise(corner, workdir, text, code, ring_load):
     return frequency, next(iter(waves.values())) ** 2
 
 
-def dc_deck(corner, text, codes, vring_levels, klu=False):
-    """Current the DCR and shunt deliver into a held VRING, for a list of codes."""
-    found = ports(text, ["dcr", "shunt", "ssa"])
+DC_RELTOL = 1e-5
+
+
+def dc_deck(corner, text, codes, vring_levels, klu=False, vg=None):
+    """Current the DCR and shunt deliver into a held VRING, for a list of codes.
+
+    With vg given, the shunt gates take it from a source in place of the SSA.
+    """
+    found = ports(text, ["dcr", "shunt"] + ([] if vg is not None else ["ssa"]))
     nets = {"vdd": "vdd", "vss": "0", "vring": "vring", "vg": "vg", "en": "en"}
     first = code_levels(codes[0], found)
     lines = ["* DCR and shunt current into a held VRING", spice.header(corner), text, "",
@@ -448,10 +454,17 @@ def dc_deck(corner, text, codes, vring_levels, klu=False):
                   f"Xd_{line} 0 vdd i_{line} {line} INVx1_ASAP7_75t_R"]
     lines += ["Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R",
               dco.instance("Xdcr", "dcr", found["dcr"], nets),
-              dco.instance("Xssa", "ssa", found["ssa"], nets),
+              dco.instance("Xssa", "ssa", found["ssa"], nets) if vg is None else f"Vvg    vg     0  {vg:.6f}",
               dco.instance("Xshunt", "shunt", found["shunt"], nets), ""]
 
+    # The fine step is read as the difference of two codes' sweeps, about
+    # 1e-4 of the current, and at reltol 1e-3 the held sweep stopped Newton up
+    # to 9e-4 off, so the step came out negative at ss_m40c. The held sweep
+    # takes a tighter reltol. With the SSA in the deck it slowed the default
+    # solver at ss_m40c to no code in 10 minutes, so those decks keep 1e-3.
     vdd = spice.corner(corner)["vdd"]
+    if vg is not None:
+        lines.append(f".option reltol={DC_RELTOL:g}")
     if klu:
         lines.append(".options klu")
     lines += [".control", "set wr_vecnames"]
@@ -468,6 +481,37 @@ def dc_deck(corner, text, codes, vring_levels, klu=False):
     return "\n".join(lines)
 
 
+def ssa_vg_deck(corner, text):
+    """Operating point of the SSA alone at the corner's supply."""
+    found = ports(text, ["ssa"])
+    nets = {"vdd": "vdd", "vss": "0", "vg": "vg", "en": "en"}
+    return "\n".join(["* SSA alone, operating point", spice.header(corner), text, "",
+                      "Vsup   vdd    0  {vdd}",
+                      "Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R",
+                      dco.instance("Xssa", "ssa", found["ssa"], nets), "",
+                      ".control", "op", "let vg_v = v(vg)", "print vg_v", "echo run_done", ".endc", ".end", ""])
+
+
+def held_vg_currents(corner, workdir, text, codes, vring_levels):
+    """The network sweep again with vg held at the SSA-alone level, after both solvers failed.
+
+    At ff_m40c code 0's first point found no operating point on either
+    solver (singular matrix in the SSA's trim loop, then a failed transient
+    op at a line driver), while the SSA alone converges at every corner.
+    At DC the shunt gates draw only gate leakage, so the SSA alone gives the
+    same vg. Only a sweep that both solvers fail is rerun this way.
+    """
+    workdir = Path(workdir)
+    (workdir / "dc.log").replace(workdir / "dc.try2.log")
+    for code in codes:
+        (workdir / f"dc_{code}.txt").unlink(missing_ok=True)
+    values = spice.figures(spice.run(ssa_vg_deck(corner, text), workdir, "ssa_vg"))
+    if "vg_v" not in values or not np.isfinite(values["vg_v"]):
+        raise BenchError(f"vg_v missing from {workdir / 'ssa_vg.log'}")
+    decks = [dc_deck(corner, text, list(codes), vring_levels, klu, vg=values["vg_v"]) for klu in (False, True)]
+    spice.run_first(decks, workdir, "dc_held")
+
+
 def dc_currents(corner, workdir, text, codes, vring_levels):
     """I_net[code index, level index]: current into VRING from DCR less shunt."""
     vring_levels = np.asarray(vring_levels, float)
@@ -477,7 +521,13 @@ def dc_currents(corner, workdir, text, codes, vring_levels):
     # KLU converged at every code. The default solver stays first so that the
     # corners it serves keep their tables, and KLU is the one retry.
     decks = [dc_deck(corner, text, list(codes), vring_levels, klu) for klu in (False, True)]
-    spice.run_first(decks, workdir, "dc")
+    try:
+        spice.run_first(decks, workdir, "dc")
+    except spice.SimulationError:
+        log = Path(workdir) / "dc.log"
+        if not spice.SOLVER_TROUBLE.search(log.read_text(errors="replace") if log.exists() else ""):
+            raise
+        held_vg_currents(corner, workdir, text, codes, vring_levels)
     table = np.zeros((len(codes), len(vring_levels)))
     for k, code in enumerate(codes):
         sweep, waves = measure.read_wrdata(Path(workdir) / f"dc_{code}.txt")

@@ -161,7 +161,14 @@ def prepare(workdir, corner):
 
 
 def run(deck_path, workdir, name, values):
-    log = spice.run(set_params(Path(deck_path).read_text(), values), workdir, name)
+    """Run a deck, and once more without the first Newton pass after a solver failure.
+
+    From ngspice's own start the operating point of the shunt decks failed at
+    ss_m40c or ff_m40c by row, with the degenerated units, while gmin stepping
+    from the outset found it.
+    """
+    deck = set_params(Path(deck_path).read_text(), values)
+    log = spice.run_first([deck, deck.replace("\n.control", "\n.option noopiter\n.control", 1)], workdir, name)
     return spice.figures(log)
 
 

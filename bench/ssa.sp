@@ -117,9 +117,11 @@ Vrd    vring_d  0  {vdd - drop}
 
 * one shunt unit and one DCR column fin, as the blocks size them, for the
 * match of a unit against a fin
-Nunit  vring_u  vg    0    0    nmos_rvt  l=80n   nfin=1
+Nunit  vring_u  vg    su   0    nmos_slvt l=235n  nfin=1
+Rsu    su       0  {18.8k*rscale}
+Csu    su       0  {cwire}
 Vru    vring_u  0  {vdd - drop}
-Nfin   vring_f  0     vdd  vdd  pmos_rvt  l=220n  nfin=1
+Nfin   vring_f  0     vdd  vdd  pmos_rvt  l=138n  nfin=1
 Vrf    vring_f  0  {vdd - drop}
 
 * ---------------------------------------------------------------------------

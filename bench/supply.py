@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -29,6 +30,9 @@ VRING_DROP_GUESS = 0.2
 # The operating point with forced nodes fails at a few codes and corners, so
 # the two starts are tried in turn.
 START_PLANS = (("kick", "held"), ("latched", "held"))
+
+# nodeset lines of a carried initial solution
+NODESET_PER_LINE = 6
 KICK_A = 100e-6
 
 SEARCH_TOLERANCE = 0.005
@@ -352,6 +356,38 @@ def require(values, names, run):
     return {n: values[n] for n in names}
 
 
+def initial_solution(log):
+    """Node voltages of the table that ngspice prints as a transient run's initial solution.
+
+    Branch currents are left out. A log without the table, or with a row
+    that is not one name and one finite number, raises.
+    """
+    lines = log.splitlines()
+    try:
+        title = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+        header = next(k for k in range(title + 1, len(lines)) if lines[k].split() == ["Node", "Voltage"])
+    except StopIteration:
+        raise spice.SimulationError("no initial transient solution in the log") from None
+    if not lines[header + 1:header + 2] or set(lines[header + 1].replace(" ", "")) != {"-"}:
+        raise spice.SimulationError("initial transient solution without its rule line")
+    solution = {}
+    for line in lines[header + 2:]:
+        words = line.split()
+        if not words:
+            break
+        try:
+            value = float(words[1]) if len(words) == 2 else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise spice.SimulationError(f"unreadable row {line.strip()!r} in the initial transient solution")
+        if "#" not in words[0]:
+            solution[words[0].lower()] = value
+    if not solution:
+        raise spice.SimulationError("initial transient solution holds no node")
+    return solution
+
+
 def slow_presets(state, vdd, scale):
     """.ic value of the SSA's slow node for a run at vdd*scale.
 
@@ -399,14 +435,48 @@ def line_groups(text, nets):
     return list(groups.values())
 
 
+def set_nodes(deck):
+    """Nodes of a deck that ground, a top-level voltage source, or a top-level .ic or .nodeset already sets."""
+    nodes, depth = {"0"}, 0
+    for line in deck.splitlines():
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt":
+            depth += 1
+        elif first == ".ends":
+            depth -= 1
+        elif depth == 0 and first.startswith("v") and len(words) >= 3:
+            nodes.update(word.lower() for word in words[1:3])
+        elif depth == 0 and first in (".ic", ".nodeset"):
+            nodes.update(node.lower() for node in re.findall(r"v\(([^)]+)\)", line))
+    return nodes
+
+
+def carried_nodeset(deck, solution):
+    """.nodeset lines that carry a solution to every node that the deck does not set itself."""
+    if not isinstance(solution, dict):
+        raise ValueError(f"a nodeset needs node voltages by name, not {solution!r}")
+    for node, value in solution.items():
+        if (not isinstance(node, str) or not re.fullmatch(r"[a-z0-9_.]+", node) or isinstance(value, bool)
+                or not isinstance(value, (int, float)) or not math.isfinite(value)):
+            raise ValueError(f"bad nodeset entry {node!r} = {value!r}")
+    fixed = set_nodes(deck)
+    carried = [(node, value) for node, value in solution.items() if node not in fixed]
+    if not carried:
+        raise ValueError("the solution holds no node that the deck leaves free")
+    return [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in carried[k:k + NODESET_PER_LINE])
+            for k in range(0, len(carried), NODESET_PER_LINE)]
+
+
 def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_hz=0.7 * F_TARGET_HZ, state=None,
-             preset="held", record=None):
+             preset="held", record=None, nodeset=None):
     """DCO at one code with the supply scaled and the shunt enabled or not.
 
     With record, the run writes RECORD_VECTORS to that file for the pair
     windows of the timing and measures nothing itself. With preset="static"
     no node is preset, and with the shunt on no rshunt is set either, so
-    every node takes its own operating point.
+    every node takes its own operating point. A nodeset, node voltages by
+    name, is a start guess for every node that the deck does not set itself.
     """
     if preset not in ("held", "static"):
         raise ValueError(f"unknown preset {preset!r}")
@@ -505,6 +575,8 @@ def dco_deck(corner, band, code, scale, shunt_on, timing, start="kick", f_floor_
                     "print f_hz", "print vring_v", "print vg_v", "print i_dcr_a", "print i_shunt_a"]
     lines += [f".nodeset v(line_on)=0 v(line_off)={vdd:.4g}",
               f".options method=trap reltol={timing['reltol']:g}" + ("" if static_on else " rshunt=1e9")]
+    if nodeset is not None:
+        lines += carried_nodeset("\n".join(lines), nodeset)
     lines += spice.saves(control)
     lines += [f".tran 1p {stop * 1e9:.4f}n 0 {timing['max_step'] * 1e12:g}p", ".control"] + control
     lines += ["echo run_done", ".endc", ".end", ""]
@@ -532,7 +604,12 @@ def ssa_state_deck(corner):
 
 
 def ssa_state(corner, workdir):
-    log = spice.run(ssa_state_deck(corner), workdir, "ssa_state")
+    # With the SSA's pivot threshold at 1e-2 this operating point failed
+    # gmin and source stepping at ss_m40c, and converged from gmin stepping
+    # alone (.option noopiter), so that deck is the fallback.
+    deck = ssa_state_deck(corner)
+    log = spice.run_first([deck, deck.replace("\n.control", "\n.option noopiter\n.control", 1)], workdir,
+                          "ssa_state")
     figures = require(spice.figures(log), ("p_v", "vg_v"), "ssa_state")
     return {COUPLED_NODE: figures["p_v"], "vg": figures["vg_v"]}
 
@@ -634,14 +711,62 @@ def dco_runs(corner, workdir, band, code, cases, state=None, run=None, static=Fa
                 raise
 
 
-def record_run(corner, workdir, band, code, scale, shunt_on, timing, start="kick", state=None, preset="held"):
-    """Time and RECORD_VECTORS of one run."""
+def record_name(band, code, scale, shunt_on, timing, start, preset, carried=False):
     name = (f"pair_b{band}_c{code}_{'on' if shunt_on else 'off'}_{scale:g}_w{timing['windows']}"
-            f"_{start}_{preset}").replace(".", "p")
+            f"_{start}_{preset}" + ("_nodeset" if carried else ""))
+    return name.replace(".", "p")
+
+
+def record_run(corner, workdir, band, code, scale, shunt_on, timing, start="kick", state=None, preset="held",
+               nodeset=None):
+    """Time and RECORD_VECTORS of one run."""
+    name = record_name(band, code, scale, shunt_on, timing, start, preset, nodeset is not None)
     deck = dco_deck(corner, band, code, scale, shunt_on, timing, start, state=state, preset=preset,
-                    record=f"{name}.txt")
+                    record=f"{name}.txt", nodeset=nodeset)
     spice.run(deck, workdir, name)
     return read_record(Path(workdir) / f"{name}.txt")
+
+
+def static_records(corner, workdir, band, code, cases):
+    """Records of static runs that are compared with each other, all from one start.
+
+    Every case is tried from each start in turn. Where a case fails from
+    every start, it is run once more under a start from which another case
+    converged, with a nodeset of every node from that case's initial
+    solution. Newton releases a nodeset once it converges, so the answer is
+    still the circuit's own. At ss_m40c the shunt-on run at VDD -1 % failed
+    from both starts where the one at +1 % converged. A case that fails from
+    the nodeset as well fails the pair.
+    """
+    tried = []
+    for start, _ in START_PLANS:
+        records, failed = {}, []
+        for index, case in enumerate(cases):
+            try:
+                records[index] = record_run(corner, workdir, band, code, *case, start=start, preset="static")
+            except spice.SimulationError:
+                failed.append(index)
+        if not failed:
+            return [records[index] for index in range(len(cases))]
+        tried.append((start, records, failed))
+
+    error = spice.SimulationError(f"static runs at code {code} fail from every start")
+    for start, records, failed in tried:
+        if not records:
+            continue
+        source = min(records)
+        log = Path(workdir) / f"{record_name(band, code, *cases[source], start, 'static')}.log"
+        solution = initial_solution(log.read_text(errors="replace"))
+        try:
+            for index in failed:
+                records[index] = record_run(corner, workdir, band, code, *cases[index], start=start,
+                                            preset="static", nodeset=solution)
+        except spice.SimulationError as failure:
+            error = spice.SimulationError(f"static runs at code {code} fail from every start and from the"
+                                          f" initial solution at VDD x{cases[source][0]:g}: {failure}")
+            continue
+        return [records[index] for index in range(len(cases))]
+    raise error
 
 
 def pair_readings(corner, workdir, band, code, state, shunt_on=True, timing=PAIR_TIMING, static=False):
@@ -669,8 +794,11 @@ def settled_runs(corner, workdir, band, code, scales, shunt_on, state, timing, s
     windows = timing["windows"]
     while True:
         now = dict(timing, windows=windows)
-        records = dco_runs(corner, workdir, band, code, [(scale, shunt_on, now) for scale in scales], state,
-                           run=record_run, static=static)
+        cases = [(scale, shunt_on, now) for scale in scales]
+        if static:
+            records = static_records(corner, workdir, band, code, cases)
+        else:
+            records = dco_runs(corner, workdir, band, code, cases, state, run=record_run)
         frequencies = [window_frequencies(rising_edges(time, values["dph"]), timing["skip"], timing["window"], windows)
                        for time, values in records]
         try:

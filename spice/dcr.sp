@@ -13,7 +13,7 @@
 + fine_n0 fine_n1 fine_n2 fine_n3 fine_n4 fine_n5 fine_n6 fine_n7
 + fine_n8 fine_n9 fine_n10 fine_n11 fine_n12 fine_n13 fine_n14
 
-* The kit's devices are drawn at l=20n, so the figures of these 220 nm and
+* The kit's devices are drawn at l=20n, so the figures of these 138 nm and
 * 2.1 um switches are extrapolations of the models.
 
 * ---------------------------------------------------------------------------
@@ -21,84 +21,87 @@
 * ---------------------------------------------------------------------------
 * The block has no ground pin to hold a PMOS gate low, so the always-on
 * base is a resistor.
-Rbase  vdd  vring  {180*rscale}    $ code 0 at VRING 0.43 V, 2 GHz in band 0
+* At 141 ohm band search's floor code ran 62.3 counts (band 3, N = 12) at
+* ss_125c and 60.4 (band 0, N = 10) at ff_125c, over the floor threshold of
+* 60, so the base is raised and the shunt base cell shrunk with it.
+Rbase  vdd  vring  {158*rscale}    $ floors under band search's floor count at ss_125c and ff_125c
 
 * ---------------------------------------------------------------------------
 * Row cells
 * ---------------------------------------------------------------------------
 * A row cell is exactly 32 column fins, and its shunt cell exactly 32 column
 * shunt units, so a row step equals 32 column steps at every drop.
-Nrow0   vring  row_n0   vdd  vdd  pmos_rvt  l=220n  nfin=32  $ 32 column units
-Nrow1   vring  row_n1   vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow2   vring  row_n2   vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow3   vring  row_n3   vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow4   vring  row_n4   vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow5   vring  row_n5   vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow6   vring  row_n6   vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow7   vring  row_n7   vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow8   vring  row_n8   vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow9   vring  row_n9   vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow10  vring  row_n10  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow11  vring  row_n11  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow12  vring  row_n12  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow13  vring  row_n13  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow14  vring  row_n14  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow15  vring  row_n15  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow16  vring  row_n16  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow17  vring  row_n17  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow18  vring  row_n18  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow19  vring  row_n19  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow20  vring  row_n20  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow21  vring  row_n21  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow22  vring  row_n22  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow23  vring  row_n23  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow24  vring  row_n24  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow25  vring  row_n25  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow26  vring  row_n26  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow27  vring  row_n27  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow28  vring  row_n28  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow29  vring  row_n29  vdd  vdd  pmos_rvt  l=220n  nfin=32
-Nrow30  vring  row_n30  vdd  vdd  pmos_rvt  l=220n  nfin=32
+Nrow0   vring  row_n0   vdd  vdd  pmos_rvt  l=138n  nfin=32  $ 32 column units
+Nrow1   vring  row_n1   vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow2   vring  row_n2   vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow3   vring  row_n3   vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow4   vring  row_n4   vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow5   vring  row_n5   vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow6   vring  row_n6   vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow7   vring  row_n7   vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow8   vring  row_n8   vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow9   vring  row_n9   vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow10  vring  row_n10  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow11  vring  row_n11  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow12  vring  row_n12  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow13  vring  row_n13  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow14  vring  row_n14  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow15  vring  row_n15  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow16  vring  row_n16  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow17  vring  row_n17  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow18  vring  row_n18  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow19  vring  row_n19  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow20  vring  row_n20  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow21  vring  row_n21  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow22  vring  row_n22  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow23  vring  row_n23  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow24  vring  row_n24  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow25  vring  row_n25  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow26  vring  row_n26  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow27  vring  row_n27  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow28  vring  row_n28  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow29  vring  row_n29  vdd  vdd  pmos_rvt  l=138n  nfin=32
+Nrow30  vring  row_n30  vdd  vdd  pmos_rvt  l=138n  nfin=32
 
 * ---------------------------------------------------------------------------
 * Column cells
 * ---------------------------------------------------------------------------
-Ncol0   vring  col_n0   vdd  vdd  pmos_rvt  l=220n  nfin=1  $ 18 uS at a 0.2 V drop, code max near a 0.17 V drop at tt_25c
-Ncol1   vring  col_n1   vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol2   vring  col_n2   vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol3   vring  col_n3   vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol4   vring  col_n4   vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol5   vring  col_n5   vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol6   vring  col_n6   vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol7   vring  col_n7   vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol8   vring  col_n8   vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol9   vring  col_n9   vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol10  vring  col_n10  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol11  vring  col_n11  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol12  vring  col_n12  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol13  vring  col_n13  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol14  vring  col_n14  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol15  vring  col_n15  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol16  vring  col_n16  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol17  vring  col_n17  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol18  vring  col_n18  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol19  vring  col_n19  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol20  vring  col_n20  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol21  vring  col_n21  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol22  vring  col_n22  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol23  vring  col_n23  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol24  vring  col_n24  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol25  vring  col_n25  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol26  vring  col_n26  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol27  vring  col_n27  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol28  vring  col_n28  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol29  vring  col_n29  vdd  vdd  pmos_rvt  l=220n  nfin=1
-Ncol30  vring  col_n30  vdd  vdd  pmos_rvt  l=220n  nfin=1
+Ncol0   vring  col_n0   vdd  vdd  pmos_rvt  l=138n  nfin=1  $ 34 uS of supply transconductance at a 0.18 V drop at tt_25c, for the ring plus a shunt of 38 to 48 %
+Ncol1   vring  col_n1   vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol2   vring  col_n2   vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol3   vring  col_n3   vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol4   vring  col_n4   vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol5   vring  col_n5   vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol6   vring  col_n6   vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol7   vring  col_n7   vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol8   vring  col_n8   vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol9   vring  col_n9   vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol10  vring  col_n10  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol11  vring  col_n11  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol12  vring  col_n12  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol13  vring  col_n13  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol14  vring  col_n14  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol15  vring  col_n15  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol16  vring  col_n16  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol17  vring  col_n17  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol18  vring  col_n18  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol19  vring  col_n19  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol20  vring  col_n20  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol21  vring  col_n21  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol22  vring  col_n22  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol23  vring  col_n23  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol24  vring  col_n24  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol25  vring  col_n25  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol26  vring  col_n26  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol27  vring  col_n27  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol28  vring  col_n28  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol29  vring  col_n29  vdd  vdd  pmos_rvt  l=138n  nfin=1
+Ncol30  vring  col_n30  vdd  vdd  pmos_rvt  l=138n  nfin=1
 
 * ---------------------------------------------------------------------------
 * Fine cells
 * ---------------------------------------------------------------------------
-Nfine0  vring  fine_n0  vdd  vdd  pmos_rvt  l=2.1u  nfin=1  $ 0.113 to 0.120 of a column over corners
+Nfine0  vring  fine_n0  vdd  vdd  pmos_rvt  l=2.1u  nfin=1  $ 0.074 to 0.081 of a column fin, about 1/8 of a column less its shunt unit
 Nfine1  vring  fine_n1  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
 Nfine2  vring  fine_n2  vdd  vdd  pmos_rvt  l=2.1u  nfin=1
 Nfine3  vring  fine_n3  vdd  vdd  pmos_rvt  l=2.1u  nfin=1

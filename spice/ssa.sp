@@ -47,7 +47,7 @@ Rz        comp   vgi    {1k*rscale}
 
 * The follower drives the divider and the shunt gates, and the divider is
 * its only pull-down.
-Nmsf      vdd    o      vgi    vss  nmos_slvt  l=20n   nfin=96   $ 55 uA in weak inversion, o within 0.2 V of vgi
+Nmsf      vdd    o      vgi    vss  nmos_slvt  l=20n   nfin=1536 $ deep weak inversion, o 0.109 V under vdd at ss_m40c and ff_m40c
 
 Rf        vgi    fb     {3.04k*rscale}                            $ gain of 2 after the OTA loss
 Rg        fb     vss    {3k*rscale}
@@ -80,18 +80,20 @@ Nmnq2     gcx    nbias  vss    vss  nmos_rvt   l=40n   nfin=1
 * side y the DCR at VDD. The shunt replica on x sits delta above the one on
 * y. The two cascode currents meet at cmp, which is balanced where the shunt
 * fins' g_m equals the DCR replica's supply transconductance.
-Nmrpx     x      vss    vdd    vdd  pmos_rvt   l=220n  nfin=4    $ DCR row cell device, gate at ground
-Rrx       vdd    x      {13.3k*rscale}                            $ base share, a DCR with 8 rows on
-Nmrnx     x      vgh    vss    vss  nmos_rvt   l=80n   nfin=15   $ shunt units of 15 DCR fins
-Nmrpy     y      gstep  vdd    vdd  pmos_rvt   l=220n  nfin=4
-Rry       vdd    y      {13.3k*rscale}
-Nmrny     y      vgl    vss    vss  nmos_rvt   l=80n   nfin=15
+Nmrpx     x      vss    vdd    vdd  pmos_rvt   l=138n  nfin=4    $ DCR row cell device, gate at ground
+Rrx       vdd    x      {15.65k*rscale}                           $ base share, with the shunt's 205-unit base centres the match at the 5 GHz codes
+Nmrnx     x      vgh    sx     vss  nmos_slvt  l=235n  nfin=12   $ shunt units, each with its own source resistor
+Rrnx      sx     vss    {18.8k/12*rscale}
+Nmrpy     y      gstep  vdd    vdd  pmos_rvt   l=138n  nfin=4
+Rry       vdd    y      {15.65k*rscale}
+Nmrny     y      vgl    sy     vss  nmos_slvt  l=235n  nfin=12
+Rrny      sy     vss    {18.8k/12*rscale}
 
 Nmcasx    cmp    gcx    x      vdd  pmos_lvt   l=40n   nfin=20   $ source-gate 0.23 to 0.33 V over corners
 Nmcasy    dy     gcy    y      vdd  pmos_lvt   l=40n   nfin=20
 Nmcmpy    dy     dy     vss    vss  nmos_rvt   l=100n  nfin=40   $ diode near V0
 Nmcmpx    cmp    dy     vss    vss  nmos_rvt   l=100n  nfin=40
-Rc        cmp    dy     {55k*rscale}                              $ gain near 5 from vgi to cmp
+Rc        cmp    dy     {3meg*rscale}                             $ the linear units leave little slope, so the fast and slow levels meet within 0.9 mV of vg
 
 * ---------------------------------------------------------------------------
 * Trim integrator
@@ -247,4 +249,16 @@ Cw40      fast0  vss    {cwire}
 Cw41      colb   vss    {cwire}
 Cw42      fsl    vss    {cwire}
 Cw43      fbsl   vss    {cwire}
+Cw44      sx     vss    {cwire}
+Cw45      sy     vss    {cwire}
+* ---------------------------------------------------------------------------
+* Start guess
+* ---------------------------------------------------------------------------
+* The trim loop's level is found through a 1 Gohm node beside millisiemens
+* of shunt and DCR, and the operating point of decks with both failed at
+* ss_m40c and ff_m40c, on poor pivots and once Newton's 100 iterations ran
+* out. The guess, the pivot threshold and the longer limit do not move the
+* solution.
+.nodeset v(p)=0.2 v(fb)=0.2 v(vgi)=0.4
+.option itl1=1000 pivrel=0.1
 .ends

@@ -339,6 +339,37 @@ def test_a_run_failing_in_klu_is_repeated_on_the_default_solver(monkeypatch, tmp
     assert (tmp_path / "b.log").read_text() == "run_done\n"
 
 
+def test_a_run_failing_on_both_solvers_is_repeated_from_gmin_stepping(monkeypatch, tmp_path):
+    decks = []
+
+    def fake(deck, workdir, name="deck", expect_end=True):
+        decks.append(deck)
+        passes = ".option noopiter" in deck
+        (workdir / f"{name}.log").write_text("run_done\n" if passes else
+                                             "doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+        if not passes:
+            raise dco.spice.SimulationError("Timestep too small")
+        return "run_done\n"
+
+    monkeypatch.setattr(dco.spice, "run", fake)
+    make = lambda klu: dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0, klu=klu)
+    assert dco.run_deck(make, tmp_path, "d") == "run_done\n"
+    assert ["klu" in options(deck) for deck in decks] == [True, False, False]
+    assert decks[2].replace(".option noopiter\n", "") == decks[1] == make(False)
+    assert decks[2].index(".option noopiter") < decks[2].index(".control")
+    assert (tmp_path / "d.try1.log").exists() and (tmp_path / "d.try2.log").exists()
+
+
+def test_a_run_failing_on_every_deck_fails(monkeypatch, tmp_path):
+    def fake(deck, workdir, name="deck", expect_end=True):
+        (workdir / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+        raise dco.spice.SimulationError("op failed")
+
+    monkeypatch.setattr(dco.spice, "run", fake)
+    with pytest.raises(dco.spice.SimulationError):
+        dco.run_deck(lambda klu: dco.dco_deck(0, 0, "tt_25c", NETLIST, 2.0, klu=klu), tmp_path, "e")
+
+
 def test_a_run_failing_outside_the_solver_is_not_repeated(monkeypatch, tmp_path):
     calls = fake_solver(monkeypatch, "Error: measure t_last out of interval")
     with pytest.raises(dco.spice.SimulationError):

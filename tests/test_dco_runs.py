@@ -77,19 +77,20 @@ def test_missing_figure_raises(fake, tmp_path):
 def test_op_failure_retries_from_one_path_low(fake, tmp_path, monkeypatch):
     calls = []
 
-    # the kick start fails on KLU and on the default solver alike
-    def failing_twice(deck, workdir, name="deck", expect_end=True):
+    # the kick start fails on KLU, on the default solver and from gmin stepping alike
+    def failing_thrice(deck, workdir, name="deck", expect_end=True):
         calls.append(deck)
-        if len(calls) <= 2:
+        if len(calls) <= 3:
             (Path(workdir) / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
             raise spice.SimulationError("'^Error' in the log")
         return fake(deck, workdir, name)
 
-    monkeypatch.setattr(spice, "run", failing_twice)
+    monkeypatch.setattr(spice, "run", failing_thrice)
     result = dco.dco_run(2000, 0, "tt_25c", tmp_path)
-    assert "Ikick" in calls[0] and "Ikick" in calls[1]
-    assert " klu" in calls[0] and " klu" not in calls[1] and " klu" in calls[2]
-    assert re.search(r"^\.ic v\(ph0\)=0 v\(ph4\)=\S+$", calls[2], re.M)
+    assert all("Ikick" in deck for deck in calls[:3])
+    assert " klu" in calls[0] and " klu" not in calls[1] and " klu" not in calls[2] and " klu" in calls[3]
+    assert ".option noopiter" in calls[2] and ".option noopiter" not in calls[1] + calls[3]
+    assert re.search(r"^\.ic v\(ph0\)=0 v\(ph4\)=\S+$", calls[3], re.M)
     assert result["start"][1] == "edge"
 
 

@@ -100,6 +100,14 @@ def test_dc_deck_takes_klu_only_when_asked():
     assert plain.count("dc Vring 0.35000 0.36000 0.00500") == 2
 
 
+def test_held_dc_deck_settles_under_the_fine_step():
+    for klu in (False, True):
+        held = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS, klu=klu, vg=0.3)
+        assert held.count(".option reltol=1e-05") == 1
+        assert held.index(".option reltol=1e-05") < held.index(".control")
+        assert "reltol" not in noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS, klu=klu)
+
+
 def test_dc_currents_retry_once_on_klu(monkeypatch, tmp_path):
     decks = []
 
@@ -129,6 +137,73 @@ def test_dc_currents_fail_when_klu_fails_too(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
+
+
+def test_dc_deck_holds_vg_in_place_of_the_ssa():
+    plain = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS)
+    held = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS, vg=0.3125)
+    assert "Xssa" in plain and "Vvg" not in plain
+    assert "Xssa" not in held and held.count("Vvg    vg     0  0.312500") == 1
+    assert noise.dc_deck("tt_25c", NETWORK_NETLIST.split(".subckt ssa")[0], [0], LEVELS, vg=0.3)
+
+
+def _failing_network(tmp_path, held_fails=False, vg_line="vg_v = 2.750000e-01"):
+    decks = []
+
+    def run(deck, workdir, name="deck", expect_end=True):
+        decks.append((name, deck))
+        if name == "ssa_vg":
+            (tmp_path / "ssa_vg.log").write_text(vg_line + "\nrun_done\n")
+            return vg_line + "\nrun_done\n"
+        (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+        (tmp_path / "dc_0.txt").write_text("v-sweep i(vring)\n0.35 9.9\n0.355 9.9\n0.36 9.9\n")
+        if "Xssa" in deck or held_fails:
+            raise spice.SimulationError("op failed")
+        for code, scale in ((0, 1.0), (4096, 3.0)):
+            rows = "\n".join(f"{v:.3f} {scale * v * 1e-3:.6e}" for v in LEVELS)
+            (tmp_path / f"dc_{code}.txt").write_text("v-sweep i(vring)\n" + rows + "\n")
+        return "run_done"
+    return decks, run
+
+
+def test_dc_currents_hold_vg_after_both_solvers_fail(monkeypatch, tmp_path):
+    decks, run = _failing_network(tmp_path)
+    monkeypatch.setattr(spice, "run", run)
+    table = noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
+    assert [name for name, _ in decks] == ["dc", "dc", "ssa_vg", "dc_held"]
+    assert "Vvg    vg     0  0.275000" in decks[-1][1] and "Xssa" not in decks[-1][1]
+    assert table[0] == pytest.approx(LEVELS * 1e-3)
+    assert table[1] == pytest.approx(3 * LEVELS * 1e-3)
+    assert (tmp_path / "dc.try1.log").exists() and (tmp_path / "dc.try2.log").exists()
+
+
+def test_dc_currents_fail_when_the_held_sweep_fails(monkeypatch, tmp_path):
+    decks, run = _failing_network(tmp_path, held_fails=True)
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
+    assert [name for name, _ in decks] == ["dc", "dc", "ssa_vg", "dc_held", "dc_held"]
+
+
+def test_dc_currents_refuse_a_missing_vg(monkeypatch, tmp_path):
+    decks, run = _failing_network(tmp_path, vg_line="vg_x = 0.3")
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(noise.BenchError):
+        noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
+
+
+def test_dc_currents_keep_other_failures(monkeypatch, tmp_path):
+    calls = []
+
+    def run(deck, workdir, name="deck", expect_end=True):
+        calls.append(name)
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise spice.SimulationError("Error")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
+    assert calls == ["dc"]
 
 
 def test_dc_currents_refuse_a_short_sweep(monkeypatch, tmp_path):

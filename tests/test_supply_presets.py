@@ -119,14 +119,39 @@ def test_state_deck_refuses_a_netlist_without_ssa(monkeypatch):
 # ---------------------------------------------------------------------------
 
 def test_state_reads_both_levels(fake_netlist, monkeypatch, tmp_path):
-    monkeypatch.setattr(supply.spice, "run", lambda deck, workdir, name: "p_v = 0.1521\nvg_v = 0.3041\nrun_done\n")
+    monkeypatch.setattr(supply.spice, "run", lambda deck, *args: "p_v = 0.1521\nvg_v = 0.3041\nrun_done\n")
     assert supply.ssa_state("ff_125c", tmp_path) == {"p": 0.1521, "vg": 0.3041}
+
+
+def test_state_falls_back_to_gmin_stepping_after_a_solver_failure(fake_netlist, monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, workdir, name, expect_end=True):
+        decks.append(deck)
+        if ".option noopiter" not in deck:
+            (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise spice.SimulationError("op failed")
+        return "p_v = 0.2019\nvg_v = 0.4063\nrun_done\n"
+
+    monkeypatch.setattr(supply.spice, "run", run)
+    assert supply.ssa_state("ss_m40c", tmp_path) == {"p": 0.2019, "vg": 0.4063}
+    assert len(decks) == 2 and decks[1].index(".option noopiter") < decks[1].index(".control")
+
+
+def test_state_raises_when_both_solvers_fail(fake_netlist, monkeypatch, tmp_path):
+    def run(deck, workdir, name, expect_end=True):
+        (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+        raise spice.SimulationError("op failed")
+
+    monkeypatch.setattr(supply.spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        supply.ssa_state("ss_m40c", tmp_path)
 
 
 @pytest.mark.parametrize("log", ["vg_v = 0.3041\nrun_done\n", "p_v = 0.15\nrun_done\n",
                                  "vg_v = 0.30x\np_v = 0.15\nrun_done\n"])
 def test_state_raises_on_a_missing_level(fake_netlist, monkeypatch, tmp_path, log):
-    monkeypatch.setattr(supply.spice, "run", lambda deck, workdir, name: log)
+    monkeypatch.setattr(supply.spice, "run", lambda deck, *args: log)
     with pytest.raises(spice.SimulationError):
         supply.ssa_state("ff_125c", tmp_path)
 
