@@ -368,7 +368,9 @@ def instance(name, subckt, ports, nets):
     missing = [port for port in ports if port not in nets]
     if missing:
         raise KeyError(f"{subckt} port(s) {missing} have no bench net")
-    return f"{name} " + " ".join(nets[port] for port in ports) + f" {subckt}"
+    line = f"{name} " + " ".join(nets[port] for port in ports) + f" {subckt}"
+    # a deck that holds the SSA takes its solver options at the top level
+    return line + "\n" + spice.SSA_OPTIONS if subckt == "ssa" else line
 
 
 # ---------------------------------------------------------------------------
@@ -551,8 +553,7 @@ def run_deck(deck_for, workdir, name):
     its end.
     """
     plain = deck_for(False)
-    return spice.run_first([deck_for(True), plain, plain.replace("\n.control", "\n.option noopiter\n.control", 1)],
-                           workdir, name)
+    return spice.run_first([deck_for(True), plain, spice.from_gmin(plain)], workdir, name)
 
 
 # ---------------------------------------------------------------------------

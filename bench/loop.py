@@ -437,7 +437,7 @@ def deck(corner, netlist, vvp, held_edges, closed_count, behavioural_params, ini
     # The kit cells' resting nodes carry only leakage, and the default abstol of
     # 1 pA held them to 25 Newton iterations a step, so it is relaxed to 100 pA.
     # KLU saves about a tenth of the CPU time here, and the deck runs no .noise.
-    lines += [f".options method=trap {DECK_OPTIONS} {options}".rstrip(), ".end", ""]
+    lines += [f".options method=trap {DECK_OPTIONS} {options}".rstrip(), spice.SSA_OPTIONS, ".end", ""]
     return "\n".join(lines)
 
 

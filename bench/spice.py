@@ -119,7 +119,11 @@ SAVED = re.compile(r"\b([vi])\(([^()\s]+)\)")
 # only these failures count. Warnings of a singular matrix or a failed gmin
 # stepping are left out, because they come before most operating points
 # that then converge.
-SOLVER_TROUBLE = re.compile(r"[Tt]imestep too small|op failed")
+SOLVER_TROUBLE = re.compile(r"[Tt]imestep too small|op failed|[Tt]ransient solution failed")
+
+# Any of these in a log fails the run.
+FAILED = [r"^Error", r"[Tt]imestep too small", r"simulation\(s\) aborted", r"[Tt]ransient op failed",
+          r"[Tt]ransient solution failed"]
 
 
 def saves(control):
@@ -148,12 +152,41 @@ def run(deck, workdir, name="deck", expect_end=True):
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exit {result.returncode}, see {log_path}")
-    for pattern in (r"^Error", r"[Tt]imestep too small", r"simulation\(s\) aborted", r"[Tt]ransient op failed"):
+    for pattern in FAILED:
         if re.search(pattern, text, re.M):
             raise SimulationError(f"{pattern!r} in {log_path}")
     if expect_end and "run_done" not in text:
         raise SimulationError(f"no run_done marker in {log_path}: analysis did not finish")
     return text
+
+
+# Decks that hold the SSA beside the shunt and the DCR find the trim loop's
+# level through a 1 Gohm node next to millisiemens of shunt and DCR. At
+# ss_m40c and ff_m40c their operating points failed on poor pivots and once
+# Newton's 100 iterations ran out; a pivot threshold of 0.1 and a longer
+# limit found them, and move no converged answer.
+SSA_OPTIONS = ".option itl1=1000 pivrel=0.1"
+
+
+def with_ssa_options(deck):
+    """A deck with SSA_OPTIONS at its top level, ahead of its control block."""
+    return _before_control(deck, SSA_OPTIONS)
+
+
+def from_gmin(deck):
+    """The same deck started by gmin stepping (.option noopiter) instead of plain Newton."""
+    return _before_control(deck, ".option noopiter")
+
+
+def _before_control(deck, line):
+    if "\n.control" not in deck:
+        raise ValueError("the deck has no .control block")
+    return deck.replace("\n.control", f"\n{line}\n.control", 1)
+
+
+def run_or_from_gmin(deck, workdir, name="deck", expect_end=True):
+    """Run a deck, and once more from gmin stepping if it fails in the solver."""
+    return run_first([deck, from_gmin(deck)], workdir, name, expect_end)
 
 
 def run_first(decks, workdir, name="deck", expect_end=True, trouble=SOLVER_TROUBLE):
@@ -179,7 +212,6 @@ def run_first(decks, workdir, name="deck", expect_end=True, trouble=SOLVER_TROUB
 # Paused run
 # ---------------------------------------------------------------------------
 
-FAILED = [r"^Error", r"[Tt]imestep too small", r"simulation\(s\) aborted", r"[Tt]ransient op failed"]
 LAST_TIME = re.compile(r"^now\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 

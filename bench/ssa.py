@@ -161,14 +161,14 @@ def prepare(workdir, corner):
 
 
 def run(deck_path, workdir, name, values):
-    """Run a deck, and once more without the first Newton pass after a solver failure.
+    """Run a deck with the solver options of a deck that holds the SSA, and once more from gmin stepping after a solver failure.
 
     From ngspice's own start the operating point of the shunt decks failed at
     ss_m40c or ff_m40c by row, with the degenerated units, while gmin stepping
     from the outset found it.
     """
-    deck = set_params(Path(deck_path).read_text(), values)
-    log = spice.run_first([deck, deck.replace("\n.control", "\n.option noopiter\n.control", 1)], workdir, name)
+    deck = spice.with_ssa_options(set_params(Path(deck_path).read_text(), values))
+    log = spice.run_or_from_gmin(deck, workdir, name)
     return spice.figures(log)
 
 

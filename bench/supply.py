@@ -608,8 +608,7 @@ def ssa_state(corner, workdir):
     # gmin and source stepping at ss_m40c, and converged from gmin stepping
     # alone (.option noopiter), so that deck is the fallback.
     deck = ssa_state_deck(corner)
-    log = spice.run_first([deck, deck.replace("\n.control", "\n.option noopiter\n.control", 1)], workdir,
-                          "ssa_state")
+    log = spice.run_or_from_gmin(deck, workdir, "ssa_state")
     figures = require(spice.figures(log), ("p_v", "vg_v"), "ssa_state")
     return {COUPLED_NODE: figures["p_v"], "vg": figures["vg_v"]}
 

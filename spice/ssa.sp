@@ -255,10 +255,8 @@ Cw45      sy     vss    {cwire}
 * Start guess
 * ---------------------------------------------------------------------------
 * The trim loop's level is found through a 1 Gohm node beside millisiemens
-* of shunt and DCR, and the operating point of decks with both failed at
-* ss_m40c and ff_m40c, on poor pivots and once Newton's 100 iterations ran
-* out. The guess, the pivot threshold and the longer limit do not move the
-* solution.
+* of shunt and DCR. The guess of p, fb and vgi lies near the operating point
+* at every corner and does not move the solution; the benches' solver
+* options for decks that hold this block are at their top level.
 .nodeset v(p)=0.2 v(fb)=0.2 v(vgi)=0.4
-.option itl1=1000 pivrel=0.1
 .ends

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from bench import dco
+from bench import dco, spice
 
 DCR_PORTS = (["vdd", "vring"] + [f"row_n{k}" for k in range(31)] + [f"col_n{k}" for k in range(31)]
              + [f"fine_n{k}" for k in range(7)])
@@ -446,3 +446,10 @@ def test_grouped_deck_can_keep_the_cells_as_drawn():
     deck = dco.dco_deck(256 * 3 + 8 * 2 + 5, 1, "tt_25c", cell_netlist(), 2.0, grouped=True, folded=False)
     assert "_folded" not in deck and re.search(r"^Xdcr .* dcr$", deck, re.M)
     assert drivers(deck)["row_n3"] == ("0", "INVx1_ASAP7_75t_R_x28")
+
+
+def test_an_ssa_instance_brings_the_solver_options_and_no_other_block_does():
+    nets = {"vdd": "vdd", "vg": "vg", "vss": "0"}
+    line = dco.instance("Xssa", "ssa", ["vdd", "vg", "vss"], nets)
+    assert line.splitlines() == ["Xssa vdd vg 0 ssa", spice.SSA_OPTIONS]
+    assert dco.instance("Xr", "ring", ["vdd", "vss"], nets) == "Xr vdd 0 ring"

@@ -118,7 +118,7 @@ def fake_run(frequency_of_time, calls):
 def quiet(monkeypatch, tmp_path):
     settle._cache.clear()
     monkeypatch.setattr(settle, "_deck", lambda code, band, name, f, windows, start, klu=False, grouped=False, folded=None:
-                        f".tran 1p {settle.SKIP_NS + settle.run_length_ns(windows, 5e9):.4f}n 0 4p\nwave.txt\n")
+                        f".tran 1p {settle.SKIP_NS + settle.run_length_ns(windows, 5e9):.4f}n 0 4p\nwave.txt\n.control\n")
     yield tmp_path
     settle._cache.clear()
 
@@ -438,7 +438,7 @@ def test_a_bench_deck_is_kept_apart_under_its_tag(monkeypatch, quiet):
 
     def deck(stop_ns, start, record):
         decks.append((stop_ns, start, record))
-        return f".tran 1p {stop_ns:.4f}n 0 1p\n{record}\n"
+        return f".tran 1p {stop_ns:.4f}n 0 1p\n{record}\n.control\n"
 
     reading = settle.settled_frequency(CORNER, quiet, 1, 6000, deck=deck, tag="low")
     assert reading["f_hz"] == pytest.approx(5.0e9, rel=20e-6)

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_spice_saves.py    save lists and solver fallback of the runner
 # ---------------------------------------------------------------------------
+import re
+
 import pytest
 
 from bench import spice
@@ -65,3 +67,31 @@ def test_run_first_raises_on_other_failures_and_on_the_last_deck(monkeypatch, tm
     assert calls == ["a", "b"]
     with pytest.raises(ValueError):
         spice.run_first([], tmp_path, "z")
+
+
+DECK = "* d\nR1 a 0 1k\n.control\nop\necho run_done\n.endc\n.end\n"
+
+
+def test_from_gmin_and_ssa_options_go_before_the_control_block_once():
+    for make, line in ((spice.from_gmin, ".option noopiter"), (spice.with_ssa_options, spice.SSA_OPTIONS)):
+        deck = make(DECK)
+        assert deck.count(line) == 1 and deck.index(line) < deck.index(".control")
+        assert deck.replace(line + "\n", "") == DECK
+    with pytest.raises(ValueError):
+        spice.from_gmin("* d\nR1 a 0 1k\n.end\n")
+
+
+def test_run_or_from_gmin_reruns_from_gmin_only_after_a_solver_failure(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["Transient solution failed", "run_done"])
+    assert spice.run_or_from_gmin(DECK, tmp_path, "x") == "run_done"
+    assert calls == [DECK, spice.from_gmin(DECK)]
+    calls = fake_runs(monkeypatch, ["Error: measure out of interval"])
+    with pytest.raises(spice.SimulationError):
+        spice.run_or_from_gmin(DECK, tmp_path, "y")
+    assert calls == [DECK]
+
+
+def test_a_failed_transient_solution_fails_the_run():
+    assert any(re.search(p, "\nTransient solution failed -\n") for p in spice.FAILED)
+    assert spice.SOLVER_TROUBLE.search("Transient solution failed")
+    assert not any(re.search(p, "Initial Transient Solution\nrun_done\n") for p in spice.FAILED)
