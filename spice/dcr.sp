@@ -21,9 +21,6 @@
 * ---------------------------------------------------------------------------
 * The block has no ground pin to hold a PMOS gate low, so the always-on
 * base is a resistor.
-* At 141 ohm band search's floor code ran 62.3 counts (band 3, N = 12) at
-* ss_125c and 60.4 (band 0, N = 10) at ff_125c, over the floor threshold of
-* 60, so the base is raised and the shunt base cell shrunk with it.
 Rbase  vdd  vring  {158*rscale}    $ floors under band search's floor count at ss_125c and ff_125c
 
 * ---------------------------------------------------------------------------

@@ -30,7 +30,7 @@ Nmpen    enb      en       vring  vring  pmos_rvt  l=20n  nfin=1
 Nmnen    enb      en       vss    vss    nmos_rvt  l=20n  nfin=1
 Nmpbase  gbase    enb      vg     vring  pmos_rvt  l=20n  nfin=4    $ pass gate for the largest gate on vg
 Nmnbase  gbase    enb      vss    vss    nmos_rvt  l=20n  nfin=1
-Nmbase    vring    gbase    sbase  vss    nmos_slvt l=235n nfin=183  $ 205 units against 141 ohm, scaled to the 158 ohm base
+Nmbase    vring    gbase    sbase  vss    nmos_slvt l=235n nfin=183  $ one unit for each fin's worth of the 158 ohm base
 Rsbase    sbase    vss      {18.8k/183*rscale}
 Cwsbase   sbase    vss      {cwire}
 Cwbase   gbase    vss      {cwire}

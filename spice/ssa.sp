@@ -81,7 +81,7 @@ Nmnq2     gcx    nbias  vss    vss  nmos_rvt   l=40n   nfin=1
 * y. The two cascode currents meet at cmp, which is balanced where the shunt
 * fins' g_m equals the DCR replica's supply transconductance.
 Nmrpx     x      vss    vdd    vdd  pmos_rvt   l=138n  nfin=4    $ DCR row cell device, gate at ground
-Rrx       vdd    x      {15.65k*rscale}                           $ base share, with the shunt's 205-unit base centres the match at the 5 GHz codes
+Rrx       vdd    x      {15.65k*rscale}                           $ base share, centres the match at the 5 GHz codes
 Nmrnx     x      vgh    sx     vss  nmos_slvt  l=235n  nfin=12   $ shunt units, each with its own source resistor
 Rrnx      sx     vss    {18.8k/12*rscale}
 Nmrpy     y      gstep  vdd    vdd  pmos_rvt   l=138n  nfin=4
