@@ -336,20 +336,24 @@ def static_sensitivity(dnet_ddelta, dnet_dv, ring_current, dring_dv, f_log_slope
 # ===========================================================================
 
 def network_sweep(corner, workdir, text):
-    """Network current at every fourth row's first code and at a fine step, against VRING.
+    """Network current at every fourth row's first code and a fine step, against VRING.
 
     Each code costs a dc analysis whose operating point starts from rest
     (about 2 s of gmin stepping), while the rows' currents agree within 0.3 %,
     so codes between the swept ones are interpolated to within a code.
+
+    The fine step is near 1e-4 of the network's current, under what Newton
+    leaves in a code's sweep, and read as two codes' difference there it
+    scattered by up to 28 % at tt_25c and changed sign at ss_m40c. It is
+    read instead in a deck of two DCR copies, the only block its line reaches.
     """
     vdd = spice.corner(corner)["vdd"]
     sweep = np.arange(SWEEP_LOW * vdd, vdd - SWEEP_TOP_V + SWEEP_STEP_V / 2, SWEEP_STEP_V)
     grid = sorted(set(range(0, dco.CODE_MAX, SWEEP_CODES)) | {dco.CODE_MAX})
+    table = noise.dc_currents(corner, Path(workdir) / "network_dc", text, grid, sweep)
     pair = fine_code_pair(grid[len(grid) // 2])
-    codes = sorted(set(grid) | set(pair))
-    table = noise.dc_currents(corner, Path(workdir) / "network_dc", text, codes, sweep)
-    fine = table[codes.index(pair[1])] - table[codes.index(pair[0])]
-    return Network(grid, sweep, [table[codes.index(c)] for c in grid], fine_current=fine)
+    fine = noise.fine_currents(corner, Path(workdir) / "network_fine", text, pair, sweep)
+    return Network(grid, sweep, table, fine_current=fine)
 
 
 def ssa_deck(corner, text, span=SUPPLY_SPAN, grid=SUPPLY_GRID):

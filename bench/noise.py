@@ -457,11 +457,10 @@ def dc_deck(corner, text, codes, vring_levels, klu=False, vg=None):
               dco.instance("Xssa", "ssa", found["ssa"], nets) if vg is None else f"Vvg    vg     0  {vg:.6f}",
               dco.instance("Xshunt", "shunt", found["shunt"], nets), ""]
 
-    # The fine step is read as the difference of two codes' sweeps, about
-    # 1e-4 of the current, and at reltol 1e-3 the held sweep stopped Newton up
-    # to 9e-4 off, so the step came out negative at ss_m40c. The held sweep
-    # takes a tighter reltol. With the SSA in the deck it slowed the default
-    # solver at ss_m40c to no code in 10 minutes, so those decks keep 1e-3.
+    # At reltol 1e-3 Newton stops up to about 1e-6 A off the current, up to a few
+    # percent of the table's step between two levels, so the held sweep takes
+    # a tighter reltol. With the SSA in the deck it slowed the default solver
+    # at ss_m40c to no code in 10 minutes, so those decks keep 1e-3.
     vdd = spice.corner(corner)["vdd"]
     if vg is not None:
         lines.append(f".option reltol={DC_RELTOL:g}")
@@ -479,6 +478,69 @@ def dc_deck(corner, text, codes, vring_levels, klu=False, vg=None):
         lines += [sweep, f"wrdata dc_{code}.txt i(vring)", "destroy all"]
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+FINE_RELTOL = 1e-6
+
+
+def fine_lines(text, pair):
+    """Lines that differ between two codes, refused unless every one reaches the DCR alone."""
+    found = ports(text, ["dcr", "shunt", "ssa"])
+    low, high = (code_levels(code, found) for code in pair)
+    changed = sorted(line for line in low if low[line] != high[line])
+    if not changed:
+        raise BenchError(f"codes {pair[0]} and {pair[1]} switch no line")
+    if any(line not in found["dcr"] or line in found["shunt"] or line in found["ssa"] for line in changed):
+        raise BenchError(f"lines {changed} of codes {pair[0]} and {pair[1]} reach more than the DCR")
+    return changed
+
+
+def fine_deck(corner, text, pair, vring_levels, klu=False):
+    """Two DCR copies at two codes, each into its own ammeter on one held VRING.
+
+    Only the DCR takes the lines that differ, and with VDD and VRING held the
+    shunt and the SSA do not move with them, so the step between the two
+    ammeters is the network's own code step.
+    """
+    fine_lines(text, pair)
+    found = ports(text, ["dcr"])
+    lines = ["* DCR copies at two codes into one held VRING", spice.header(corner), text, "",
+             "Vsup   vdd    0  {vdd}",
+             f"Vring  vring  0  {vring_levels[0]:.6f}", ""]
+    for copy, code in enumerate(pair):
+        nets = {"vdd": "vdd", "vring": f"vr{copy}"}
+        for line, on in code_levels(code, found).items():
+            nets[line] = f"l{copy}_{line}"
+            lines.append(f"Xd{copy}_{line} 0 vdd {'vdd' if on else '0'} l{copy}_{line} INVx1_ASAP7_75t_R")
+        lines += [dco.instance(f"Xdcr{copy}", "dcr", found["dcr"], nets),
+                  f"Vamm{copy} vr{copy} vring 0", ""]
+
+    # The step is near 1e-4 of either copy's current, so Newton must stop far under that.
+    lines.append(f".option reltol={FINE_RELTOL:g}")
+    if klu:
+        lines.append(".options klu")
+    sweep = f"dc Vring {vring_levels[0]:.5f} {vring_levels[-1]:.5f} {vring_levels[1] - vring_levels[0]:.5f}"
+    lines += [".control", "set wr_vecnames", sweep, "let fine_step = i(vamm1) - i(vamm0)",
+              "wrdata fine.txt fine_step i(vamm0)",
+              "echo run_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def fine_currents(corner, workdir, text, pair, vring_levels):
+    """Current that the higher code of a pair adds into VRING over the lower, at each level."""
+    vring_levels = np.asarray(vring_levels, float)
+    decks = [fine_deck(corner, text, pair, vring_levels, klu) for klu in (False, True)]
+    spice.run_first(decks, workdir, "fine")
+    sweep, waves = measure.read_wrdata(Path(workdir) / "fine.txt")
+    names = {name.lower(): name for name in waves}
+    if "fine_step" not in names:
+        raise BenchError("fine.txt holds no fine_step")
+    if len(sweep) != vring_levels.size or not np.allclose(sweep, vring_levels, atol=1e-6):
+        raise BenchError(f"fine.txt swept {len(sweep)} levels, not the {vring_levels.size} asked for")
+    step = np.asarray(waves[names["fine_step"]], float)
+    if not np.all(np.isfinite(step)):
+        raise BenchError("fine.txt holds a step that is not a number")
+    return step
 
 
 def ssa_vg_deck(corner, text):

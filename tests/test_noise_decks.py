@@ -100,7 +100,7 @@ def test_dc_deck_takes_klu_only_when_asked():
     assert plain.count("dc Vring 0.35000 0.36000 0.00500") == 2
 
 
-def test_held_dc_deck_settles_under_the_fine_step():
+def test_held_dc_deck_takes_a_tighter_reltol():
     for klu in (False, True):
         held = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS, klu=klu, vg=0.3)
         assert held.count(".option reltol=1e-05") == 1
