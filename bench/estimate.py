@@ -338,9 +338,8 @@ def static_sensitivity(dnet_ddelta, dnet_dv, ring_current, dring_dv, f_log_slope
 def network_sweep(corner, workdir, text):
     """Network current at every fourth row's first code and a fine step, against VRING.
 
-    Each code costs a dc analysis whose operating point starts from rest
-    (about 2 s of gmin stepping), while the rows' currents agree within 0.3 %,
-    so codes between the swept ones are interpolated to within a code.
+    Each code costs a deck of its own, while the rows' currents agree within
+    0.3 %, so codes between the swept ones are interpolated to within a code.
 
     The fine step is near 1e-4 of the network's current, under what Newton
     leaves in a code's sweep, and read as two codes' difference there it

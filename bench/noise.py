@@ -369,8 +369,8 @@ def network_deck(corner, text, code, ring_load, shunt_on=True, analysis="ac", no
     return "\n".join(lines)
 
 
-def node_voltages(path):
-    """Node voltages of an `print all` listing, device-internal nodes and branch currents left out."""
+def node_voltages(path, required="vring"):
+    """Node voltages of a `print all` listing, device-internal nodes and branch currents left out."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no operating point listing {path}")
@@ -390,13 +390,14 @@ def node_voltages(path):
             raise BenchError(f"{path.name}: {name} is {value.strip()}")
         if "#" not in name:
             voltages[name] = number
-    if "vring" not in voltages:
-        raise BenchError(f"{path.name} holds no vring")
+    if required not in voltages:
+        raise BenchError(f"{path.name} holds no {required}")
     return voltages
 
 
-def nodeset_line(voltages):
-    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(voltages.items()))
+def nodeset_line(voltages, per_line=8):
+    words = [f"v({name})={value:.6g}" for name, value in sorted(voltages.items())]
+    return "\n".join(".nodeset " + " ".join(words[k:k + per_line]) for k in range(0, len(words), per_line))
 
 
 def run_network(corner, workdir, text, code, ring_load, shunt_on, analysis, name):
@@ -434,13 +435,12 @@ def network_noise(corner, workdir, text, code, ring_load):
     return frequency, next(iter(waves.values())) ** 2
 
 
-DC_RELTOL = 1e-5
-
-
-def dc_deck(corner, text, codes, vring_levels, klu=False, vg=None):
+def dc_deck(corner, text, codes, vring_levels, klu=False, vg=None, nodeset="", analysis="dc"):
     """Current the DCR and shunt deliver into a held VRING, for a list of codes.
 
     With vg given, the shunt gates take it from a source in place of the SSA.
+    The "op" analysis writes each code's node voltages at the first level to
+    start_<code>.txt in place of the sweep.
     """
     found = ports(text, ["dcr", "shunt"] + ([] if vg is not None else ["ssa"]))
     nets = {"vdd": "vdd", "vss": "0", "vring": "vring", "vg": "vg", "en": "en"}
@@ -456,18 +456,21 @@ def dc_deck(corner, text, codes, vring_levels, klu=False, vg=None):
               dco.instance("Xdcr", "dcr", found["dcr"], nets),
               dco.instance("Xssa", "ssa", found["ssa"], nets) if vg is None else f"Vvg    vg     0  {vg:.6f}",
               dco.instance("Xshunt", "shunt", found["shunt"], nets), ""]
+    if nodeset:
+        lines += [nodeset, ""]
 
-    # At reltol 1e-3 Newton stops up to about 1e-6 A off the current, up to a few
-    # percent of the table's step between two levels, so the held sweep takes
-    # a tighter reltol. With the SSA in the deck it slowed the default solver
-    # at ss_m40c to no code in 10 minutes, so those decks keep 1e-3.
     vdd = spice.corner(corner)["vdd"]
-    if vg is not None:
-        lines.append(f".option reltol={DC_RELTOL:g}")
     if klu:
         lines.append(".options klu")
     lines += [".control", "set wr_vecnames"]
-    sweep = f"dc Vring {vring_levels[0]:.5f} {vring_levels[-1]:.5f} {vring_levels[1] - vring_levels[0]:.5f}"
+    if analysis == "dc":
+        step = vring_levels[1] - vring_levels[0]
+        measure_lines = lambda code: [f"dc Vring {vring_levels[0]:.5f} {vring_levels[-1]:.5f} {step:.5f}",
+                                      f"wrdata dc_{code}.txt i(vring)", "destroy all"]
+    elif analysis == "op":
+        measure_lines = lambda code: ["op", f"print all > start_{code}.txt", "destroy all"]
+    else:
+        raise ValueError(f"unknown analysis {analysis!r}")
     state = dict(first)
     for code in codes:
         target = code_levels(code, found)
@@ -475,7 +478,7 @@ def dc_deck(corner, text, codes, vring_levels, klu=False, vg=None):
             if state[line] != on:
                 lines.append(f"alter Vi_{line} dc = {vdd if on else 0:g}")
         state = target
-        lines += [sweep, f"wrdata dc_{code}.txt i(vring)", "destroy all"]
+        lines += measure_lines(code)
     lines += ["echo run_done", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -543,56 +546,67 @@ def fine_currents(corner, workdir, text, pair, vring_levels):
     return step
 
 
-def ssa_vg_deck(corner, text):
-    """Operating point of the SSA alone at the corner's supply."""
+def ssa_op_deck(corner, text):
+    """Operating point of the SSA alone at the corner's supply, every node written to ssa_op.txt."""
     found = ports(text, ["ssa"])
     nets = {"vdd": "vdd", "vss": "0", "vg": "vg", "en": "en"}
     return "\n".join(["* SSA alone, operating point", spice.header(corner), text, "",
                       "Vsup   vdd    0  {vdd}",
                       "Xen    0  vdd  vdd  en  BUFx2_ASAP7_75t_R",
                       dco.instance("Xssa", "ssa", found["ssa"], nets), "",
-                      ".control", "op", "let vg_v = v(vg)", "print vg_v", "echo run_done", ".endc", ".end", ""])
+                      ".control", "op", "print all > ssa_op.txt", "echo run_done", ".endc", ".end", ""])
 
 
-def held_vg_currents(corner, workdir, text, codes, vring_levels):
-    """The network sweep again with vg held at the SSA-alone level, after both solvers failed.
+def start_levels(corner, workdir, text, codes, vring_levels):
+    """Each code's node voltages at the first level, from the SSA alone and a deck with vg held at its level.
 
-    At ff_m40c code 0's first point found no operating point on either
-    solver (singular matrix in the SSA's trim loop, then a failed transient
-    op at a line driver), while the SSA alone converges at every corner.
-    At DC the shunt gates draw only gate leakage, so the SSA alone gives the
-    same vg. Only a sweep that both solvers fail is rerun this way.
+    At DC the shunt gates draw only gate leakage, so the SSA alone and the
+    held deck together give the whole network's operating point.
     """
     workdir = Path(workdir)
-    (workdir / "dc.log").replace(workdir / "dc.try2.log")
+    (workdir / "ssa_op.txt").unlink(missing_ok=True)
+    spice.run(ssa_op_deck(corner, text), workdir, "ssa_op")
+    ssa = {name: value for name, value in node_voltages(workdir / "ssa_op.txt", required="vg").items()
+           if name == "vg" or name.startswith("xssa.")}
     for code in codes:
-        (workdir / f"dc_{code}.txt").unlink(missing_ok=True)
-    values = spice.figures(spice.run(ssa_vg_deck(corner, text), workdir, "ssa_vg"))
-    if "vg_v" not in values or not np.isfinite(values["vg_v"]):
-        raise BenchError(f"vg_v missing from {workdir / 'ssa_vg.log'}")
-    decks = [dc_deck(corner, text, list(codes), vring_levels, klu, vg=values["vg_v"]) for klu in (False, True)]
-    spice.run_first(decks, workdir, "dc_held")
+        (workdir / f"start_{code}.txt").unlink(missing_ok=True)
+    decks = [dc_deck(corner, text, list(codes), vring_levels, klu, vg=ssa["vg"], analysis="op")
+             for klu in (False, True)]
+    spice.run_first(decks, workdir, "start")
+    levels = {}
+    for code in codes:
+        levels[code] = node_voltages(workdir / f"start_{code}.txt")
+        levels[code].update(ssa)
+    return levels
 
 
 def dc_currents(corner, workdir, text, codes, vring_levels):
-    """I_net[code index, level index]: current into VRING from DCR less shunt."""
+    """I_net[code index, level index]: current into VRING from DCR less shunt.
+
+    Each code runs in its own deck, started from its own operating point.
+    """
+    workdir = Path(workdir)
     vring_levels = np.asarray(vring_levels, float)
 
+    # At ss_m40c the sweep's first point found no operating point from rest
+    # at six of nine codes on the default solver and four on KLU, each
+    # failure about a minute of gmin and source stepping ending in a failed
+    # transient op at row_n0. A guess of the SSA's nodes alone did not cure
+    # it, while a guess of every node converged at the first Newton try, so
+    # each code starts from the SSA's and the held deck's levels.
+    starts = start_levels(corner, workdir, text, codes, vring_levels)
+
     # At ff_m40c the default solver found no operating point at some codes
-    # (singular matrix at the kit inverters' and the shunt's inner nodes), where
-    # KLU converged at every code. The default solver stays first so that the
-    # corners it serves keep their tables, and KLU is the one retry.
-    decks = [dc_deck(corner, text, list(codes), vring_levels, klu) for klu in (False, True)]
-    try:
-        spice.run_first(decks, workdir, "dc")
-    except spice.SimulationError:
-        log = Path(workdir) / "dc.log"
-        if not spice.SOLVER_TROUBLE.search(log.read_text(errors="replace") if log.exists() else ""):
-            raise
-        held_vg_currents(corner, workdir, text, codes, vring_levels)
+    # (singular matrix at the kit inverters' and the shunt's inner nodes),
+    # where KLU converged at every code. The default solver stays first so
+    # that the corners it serves keep their tables, and KLU is the one retry.
     table = np.zeros((len(codes), len(vring_levels)))
     for k, code in enumerate(codes):
-        sweep, waves = measure.read_wrdata(Path(workdir) / f"dc_{code}.txt")
+        (workdir / f"dc_{code}.txt").unlink(missing_ok=True)
+        nodeset = nodeset_line(starts[code])
+        decks = [dc_deck(corner, text, [code], vring_levels, klu, nodeset=nodeset) for klu in (False, True)]
+        spice.run_first(decks, workdir, f"dc_{code}")
+        sweep, waves = measure.read_wrdata(workdir / f"dc_{code}.txt")
         current = next(iter(waves.values()))
         if len(sweep) != len(vring_levels):
             raise BenchError(f"dc_{code}.txt has {len(sweep)} points, not {len(vring_levels)}")

@@ -100,45 +100,6 @@ def test_dc_deck_takes_klu_only_when_asked():
     assert plain.count("dc Vring 0.35000 0.36000 0.00500") == 2
 
 
-def test_held_dc_deck_takes_a_tighter_reltol():
-    for klu in (False, True):
-        held = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS, klu=klu, vg=0.3)
-        assert held.count(".option reltol=1e-05") == 1
-        assert held.index(".option reltol=1e-05") < held.index(".control")
-        assert "reltol" not in noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS, klu=klu)
-
-
-def test_dc_currents_retry_once_on_klu(monkeypatch, tmp_path):
-    decks = []
-
-    def run(deck, workdir, name="deck", expect_end=True):
-        decks.append(deck)
-        (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
-        if ".options klu" not in deck:
-            raise spice.SimulationError("op failed")
-        for code, scale in ((0, 1.0), (4096, 2.0)):
-            rows = "\n".join(f"{v:.3f} {scale * v * 1e-3:.6e}" for v in LEVELS)
-            (tmp_path / f"dc_{code}.txt").write_text("v-sweep i(vring)\n" + rows + "\n")
-        return "run_done"
-
-    monkeypatch.setattr(spice, "run", run)
-    table = noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
-    assert len(decks) == 2 and ".options klu" in decks[1]
-    assert table.shape == (2, 3)
-    assert table[1] == pytest.approx(2 * LEVELS * 1e-3)
-    assert (tmp_path / "dc.try1.log").exists()
-
-
-def test_dc_currents_fail_when_klu_fails_too(monkeypatch, tmp_path):
-    def run(deck, workdir, name="deck", expect_end=True):
-        (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
-        raise spice.SimulationError("op failed")
-
-    monkeypatch.setattr(spice, "run", run)
-    with pytest.raises(spice.SimulationError):
-        noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
-
-
 def test_dc_deck_holds_vg_in_place_of_the_ssa():
     plain = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS)
     held = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 4096], LEVELS, vg=0.3125)
@@ -147,49 +108,101 @@ def test_dc_deck_holds_vg_in_place_of_the_ssa():
     assert noise.dc_deck("tt_25c", NETWORK_NETLIST.split(".subckt ssa")[0], [0], LEVELS, vg=0.3)
 
 
-def _failing_network(tmp_path, held_fails=False, vg_line="vg_v = 2.750000e-01"):
+def test_dc_deck_op_lists_each_code_in_place_of_the_sweep():
+    deck = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0, 1024], LEVELS, vg=0.3, analysis="op")
+    assert "dc Vring" not in deck and deck.count("\nop\n") == 2
+    control = deck[deck.index(".control"):]
+    assert control.index("print all > start_0.txt") < control.index("alter Vi_row_n0 dc = 0.7")
+    assert control.index("alter Vi_row_n3 dc = 0.7") < control.index("print all > start_1024.txt")
+    with pytest.raises(ValueError):
+        noise.dc_deck("tt_25c", NETWORK_NETLIST, [0], LEVELS, analysis="tran")
+
+
+def test_dc_deck_puts_the_nodeset_ahead_of_the_control_block():
+    deck = noise.dc_deck("tt_25c", NETWORK_NETLIST, [0], LEVELS, nodeset=".nodeset v(vg)=0.31")
+    assert deck.count(".nodeset v(vg)=0.31") == 1 and deck.index(".nodeset v(vg)") < deck.index(".control")
+    assert ".nodeset v(vg)" not in noise.dc_deck("tt_25c", NETWORK_NETLIST, [0], LEVELS)
+
+
+def test_nodeset_line_wraps_and_keeps_every_level():
+    voltages = {f"n{k}": 0.1 * k for k in range(11)}
+    lines = noise.nodeset_line(voltages, per_line=4).splitlines()
+    assert len(lines) == 3 and all(line.startswith(".nodeset v(") for line in lines)
+    assert " ".join(lines).count("v(") == 11 and "v(n10)=1" in lines[0] and "v(n9)=0.9" in lines[-1]
+
+
+SSA_LISTING = "vdd = 7.0e-01\nvg = 3.1e-01\nen = 7.0e-01\nxssa.p = 2.0e-01\nn.xssa.nmsf#t = 2.3e+02\n"
+
+
+def _start_listing(code):
+    """A held deck's listing at one code: row_n0 low once row 0 is on, vg as the SSA's."""
+    row = 0.0 if code >= 256 else 0.7
+    return f"vring = 3.5e-01\nvg = 3.1e-01\nrow_n0 = {row}\nxshunt.grow0 = {0.31 - row / 2}\n"
+
+
+def _network(tmp_path, fail=lambda name, deck: False, scales=None, listing=SSA_LISTING, rows=None):
     decks = []
+    scales = scales or {0: 1.0, 4096: 3.0}
 
     def run(deck, workdir, name="deck", expect_end=True):
         decks.append((name, deck))
-        if name == "ssa_vg":
-            (tmp_path / "ssa_vg.log").write_text(vg_line + "\nrun_done\n")
-            return vg_line + "\nrun_done\n"
-        (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
-        (tmp_path / "dc_0.txt").write_text("v-sweep i(vring)\n0.35 9.9\n0.355 9.9\n0.36 9.9\n")
-        if "Xssa" in deck or held_fails:
+        if fail(name, deck):
+            (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
             raise spice.SimulationError("op failed")
-        for code, scale in ((0, 1.0), (4096, 3.0)):
-            rows = "\n".join(f"{v:.3f} {scale * v * 1e-3:.6e}" for v in LEVELS)
-            (tmp_path / f"dc_{code}.txt").write_text("v-sweep i(vring)\n" + rows + "\n")
+        if name == "ssa_op":
+            (tmp_path / "ssa_op.txt").write_text(listing)
+        elif name == "start":
+            for code in scales:
+                (tmp_path / f"start_{code}.txt").write_text(_start_listing(code))
+        else:
+            code = int(name.split("_")[1])
+            points = LEVELS if rows is None else LEVELS[:rows]
+            data = "\n".join(f"{v:.3f} {scales[code] * v * 1e-3:.6e}" for v in points)
+            (tmp_path / f"dc_{code}.txt").write_text("v-sweep i(vring)\n" + data + "\n")
         return "run_done"
     return decks, run
 
 
-def test_dc_currents_hold_vg_after_both_solvers_fail(monkeypatch, tmp_path):
-    decks, run = _failing_network(tmp_path)
+def test_dc_currents_start_each_code_from_its_own_levels(monkeypatch, tmp_path):
+    decks, run = _network(tmp_path)
     monkeypatch.setattr(spice, "run", run)
     table = noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
-    assert [name for name, _ in decks] == ["dc", "dc", "ssa_vg", "dc_held"]
-    assert "Vvg    vg     0  0.275000" in decks[-1][1] and "Xssa" not in decks[-1][1]
+    assert [name for name, _ in decks] == ["ssa_op", "start", "dc_0", "dc_4096"]
+    assert "Vvg    vg     0  0.310000" in decks[1][1] and "Xssa" not in decks[1][1]
+    assert "Xssa" in decks[2][1] and "Vvg" not in decks[2][1]
+    assert "v(row_n0)=0.7" in decks[2][1] and "v(row_n0)=0 " in decks[3][1]
+    assert "v(xshunt.grow0)=-0.04" in decks[2][1] and "v(xshunt.grow0)=0.31" in decks[3][1]
+    for _, deck in decks[2:]:
+        assert "v(xssa.p)=0.2" in deck and "v(vg)=0.31" in deck and "#" not in deck.split(".control")[0][-2000:]
     assert table[0] == pytest.approx(LEVELS * 1e-3)
     assert table[1] == pytest.approx(3 * LEVELS * 1e-3)
-    assert (tmp_path / "dc.try1.log").exists() and (tmp_path / "dc.try2.log").exists()
+    assert not list(tmp_path.glob("*.try*.log"))
 
 
-def test_dc_currents_fail_when_the_held_sweep_fails(monkeypatch, tmp_path):
-    decks, run = _failing_network(tmp_path, held_fails=True)
+def test_dc_currents_retry_a_code_once_on_klu(monkeypatch, tmp_path):
+    decks, run = _network(tmp_path, fail=lambda name, deck: name == "dc_4096" and ".options klu" not in deck)
+    monkeypatch.setattr(spice, "run", run)
+    table = noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
+    assert [name for name, _ in decks] == ["ssa_op", "start", "dc_0", "dc_4096", "dc_4096"]
+    assert ".options klu" in decks[-1][1] and ".options klu" not in decks[2][1]
+    assert table[1] == pytest.approx(3 * LEVELS * 1e-3)
+    assert (tmp_path / "dc_4096.try1.log").exists()
+
+
+def test_dc_currents_fail_when_klu_fails_too(monkeypatch, tmp_path):
+    decks, run = _network(tmp_path, fail=lambda name, deck: name == "dc_0")
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
-    assert [name for name, _ in decks] == ["dc", "dc", "ssa_vg", "dc_held", "dc_held"]
+    assert [name for name, _ in decks] == ["ssa_op", "start", "dc_0", "dc_0"]
 
 
-def test_dc_currents_refuse_a_missing_vg(monkeypatch, tmp_path):
-    decks, run = _failing_network(tmp_path, vg_line="vg_x = 0.3")
+def test_dc_currents_refuse_an_ssa_listing_without_vg(monkeypatch, tmp_path):
+    decks, run = _network(tmp_path, listing="vdd = 0.7\nxssa.p = 0.2\n")
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(noise.BenchError):
         noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
+    assert [name for name, _ in decks] == ["ssa_op"]
 
 
 def test_dc_currents_keep_other_failures(monkeypatch, tmp_path):
@@ -203,15 +216,11 @@ def test_dc_currents_keep_other_failures(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(spice.SimulationError):
         noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
-    assert calls == ["dc"]
+    assert calls == ["ssa_op"]
 
 
 def test_dc_currents_refuse_a_short_sweep(monkeypatch, tmp_path):
-    def run(deck, workdir, name="deck", expect_end=True):
-        for code in (0, 4096):
-            (tmp_path / f"dc_{code}.txt").write_text("v-sweep i(vring)\n0.35 1e-3\n0.355 2e-3\n")
-        return "run_done"
-
+    decks, run = _network(tmp_path, rows=2)
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(noise.BenchError):
         noise.dc_currents("tt_25c", tmp_path, NETWORK_NETLIST, [0, 4096], LEVELS)
