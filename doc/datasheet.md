@@ -21,7 +21,7 @@ The table lists the analog blocks, each one hand-written SPICE subcircuit, with 
 | AC-coupled buffer | spice/acbuf.sp | 4 | doc/blocks/acbuf.md |
 | Phase mux | spice/phase_mux.sp | 52 | doc/blocks/phase_mux.md |
 
-spice/kavrel_top.sp joins them with 77 INVx1 and 14 BUFx2 kit cells, a reference input stage that copies the divider's output stage (6 transistors), ten acbufs (one for the divider clock, two after the muxes, seven as dummies so that every phase carries the same load) and two muxes, 1240 transistors in all. The DCR's switches use gate lengths of 220 nm and 2.1 µm and the shunt's units 80 nm, outside the kit's fixed 20 nm, so their figures are extrapolations of the kit's models. The logic is described in doc/logic.rst.
+spice/kavrel_top.sp joins them with 77 INVx1 and 14 BUFx2 kit cells, a reference input stage that copies the divider's output stage (6 transistors), ten acbufs (one for the divider clock, two after the muxes, seven as dummies so that every phase carries the same load) and two muxes, 1240 transistors in all. The DCR's switches use gate lengths of 138 nm and 2.1 µm and the shunt's units 235 nm, outside the kit's fixed 20 nm, so their figures are extrapolations of the kit's models. The logic is described in doc/logic.rst.
 
 ## 3 Loop
 

@@ -6,7 +6,7 @@ The oscillator is a four-stage pseudo-differential ring supplied from VRING. Eac
 
 The band switch loads every ring node with a fixed 16 fF and two switched capacitors of 24 fF (band0) and 53 fF (band1), grounded through lvt switches of 32 and 64 fins. Band 3 (both bits high) is the fastest. At a fixed VRING the lower bands are about 1.25, 1.6 and 1.9 times slower than band 3. The bottom plate of every switched capacitor is held through 100 kΩ at 0.55 of its band line, from an 18 kΩ over 22 kΩ divider on that line. While a switch is off, its plate then swings between the rails and no switch conducts, and while it is on, the line is low and the resistors carry no current. A floating plate was pulled 0.25 V below ground by the ring and crept for tens of nanoseconds.
 
-The DCR feeds VRING from VDD through a base resistor (180 Ω, so code 0 still runs the ring) and PMOS switches at l=220n: 31 row cells of exactly 32 column fins, 31 column cells of one fin, and 15 fine cells of one fin at l=2.1u, each 0.11 to 0.12 of a column unit over the corners. The shunt carries one unit beside every column fin, so a row step equals 32 column steps at every drop. The static benches use the code K = 256·row + 8·column + fine with fine 0 to 7, and hold fine_n7 to fine_n14 off.
+The DCR feeds VRING from VDD through a base resistor (158 Ω, so code 0 still runs the ring) and PMOS switches at l=138n: 31 row cells of exactly 32 column fins, 31 column cells of one fin, and 15 fine cells of one fin at l=2.1u, each 0.074 to 0.081 of a column fin over the corners, about an eighth of a column less its shunt unit. The shunt carries one unit beside every column fin, so a row step equals 32 column steps at every drop. The static benches use the code K = 256·row + 8·column + fine with fine 0 to 7, and hold fine_n7 to fine_n14 off.
 
 ## 2 Ports
 

@@ -2,11 +2,11 @@
 
 ## 1 Design
 
-The shunt is a set of NMOS devices from VRING to ground with their gates at vg from the SSA. It is built from one unit, an nmos_rvt fin at l=80n, placed beside every DCR fin. Every DCR column line switches one unit, every row line a cell of exactly 32 units, and the base cell has 243 units against the DCR's 180 Ω base resistor. Each unit's g_m is half the supply transconductance (∂I/∂VDD at fixed VRING) of the DCR fin it follows, so that with the SSA's gain of 2 the extra DCR current from a supply step flows through the shunt and not the ring. A row of the DCR and the shunt therefore equals 32 columns of both at every drop and corner, and a step into a row differs from a column step only by the fine cells, which carry no shunt.
+The shunt is a set of NMOS devices from VRING to ground with their gates at vg from the SSA. It is built from one unit, an nmos_slvt fin at l=235n over its own 18.8 kΩ source resistor, placed beside every DCR fin. Every DCR column line switches one unit, every row line a cell of exactly 32 units over 18.8k/32, and the base cell has 183 units, one for each fin's worth of the DCR's 158 Ω base resistor. Each unit's g_m is half the supply transconductance (∂I/∂VDD at fixed VRING) of the DCR fin it follows, so that with the SSA's gain of 2 the extra DCR current from a supply step flows through the shunt and not the ring. A row of the DCR and the shunt therefore equals 32 columns of both at every drop and corner, and a step into a row differs from a column step only by the fine cells, which carry no shunt.
 
-A unit gives 11.1 µS at vg = 0.336 V and tt_25c, at a gm/ID near 26 S/A, against the 23 µS supply transconductance of a DCR fin at a 0.18 V drop. The 80 nm length sets that ratio with one fin. The kit's devices are drawn at 20 nm, so the unit's model figures are an extrapolation. The SSA's replica is built from the same unit, so the match depends on the unit's ratio to itself and not on the extrapolated level.
+A unit gives 16.6 µS at vg = 0.403 V and tt_25c, against the 33 µS supply transconductance of a DCR fin at a 0.18 V drop. The unit runs in moderate inversion (its device's g_m/I_D near 10 S/A, against 26 for a short unit in weak inversion), and its source resistor takes about a third of any gate swing (g_m·Rs near 0.45), so the shunt current follows vg, which moves by 2·ΔVDD, almost linearly. A unit in weak inversion without it follows exp(vg/nVt), and its square term makes the ring's frequency fall for a supply change of either sign (note on shunt linearity). The kit's devices are drawn at 20 nm, so the unit's model figures are an extrapolation. The SSA's replica is built from the same unit, so the match depends on the unit's ratio to itself and not on the extrapolated level.
 
-The SSA sets vg's DC level with a replica loop, so that a unit's g_m follows the DCR over process, supply and temperature. The level is 0.336 V at tt_25c.
+The SSA sets vg's DC level with a replica loop, so that a unit's g_m follows the DCR over process, supply and temperature. The level is 0.403 V at tt_25c.
 
 A row or column cell is switched at its gate. When its line is low, a one-fin PMOS passes vg to the cell, and when the line is high a one-fin NMOS grounds the cell gate. The base cell is switched the same way by en, inverted inside the block from vring, so the block needs no vdd pin. Its pass gate has four fins, because the base cell's gate is the largest on vg.
 
@@ -25,22 +25,22 @@ The table lists the ports in subcircuit order.
 
 ## 3 Performance
 
-The shunt current and g_m below come from the schematic at tt_25c with VRING at 0.52 V and vg at 0.336 V.
+The shunt current and g_m below come from operating points of the block alone at tt_25c, with VRING at 0.52 V and vg at 0.4033 V, the ssa bench's level there (g_m from vg ± 1 mV, schematic).
 
 | Rows on | Columns on | Current (µA) | g_m (mS) |
 |---|---|---|---|
-| 0 | 0 | 102 | 2.71 |
-| 0 | 1 | 103 | 2.72 |
-| 1 | 0 | 116 | 3.06 |
-| 8 | 0 | 210 | 5.56 |
-| 16 | 0 | 318 | 8.41 |
-| 24 | 0 | 425 | 11.26 |
-| 31 | 0 | 520 | 13.75 |
-| 31 | 31 | 533 | 14.10 |
+| 0 | 0 | 424.5 | 3.040 |
+| 0 | 1 | 426.9 | 3.057 |
+| 1 | 0 | 498.8 | 3.572 |
+| 8 | 0 | 1018.3 | 7.293 |
+| 16 | 0 | 1612.0 | 11.546 |
+| 24 | 0 | 2205.8 | 15.798 |
+| 31 | 0 | 2725.3 | 19.520 |
+| 31 | 31 | 2797.2 | 20.034 |
 
-Each row cell adds 13.4 µA and 0.356 mS, exactly 32 times a column unit's 0.42 µA and 11.1 µS.
+Each row cell adds 74.2 µA and 0.532 mS, 32 times a column unit's 2.32 µA and 16.6 µS. The shunt carries 37 % of the DCR's current at the 5 GHz code at tt_25c, against about 10 % for a unit in weak inversion, and this is the price of its linearity in power (Kavrel datasheet, section 6).
 
-The block contains 191 transistors. The closed-loop deck (spice/kavrel_top.sp) holds 1074.
+The block contains 191 transistors and 63 resistors. The closed-loop deck (spice/kavrel_top.sp) holds 1074 transistors.
 
 ## 4 Supply testbench
 

@@ -2,11 +2,11 @@
 
 ## 1 Design
 
-The SSA drives the gates of the shunt array with vg = V0 + 2·ΔVDD over the ripple band, 1 kHz to 10 MHz. It is built from an OTA, a resistor divider and a source follower. The supply reaches the OTA's non-inverting input p through C1 (40 pF), and the OTA closes its loop through the divider Rf and Rg, so the ripple gain is the ratio 1 + Rf/Rg. Rf is 3.04 kΩ against 3 kΩ to make up the OTA's own loss. The OTA's second stage drives an NMOS source follower, and the follower drives the divider, the replica's gate step and, through the enable pass gate, the shunt gates. The divider is the follower's only pull-down. Nothing in the ripple path depends on a bias current, so the gain holds over corners.
+The SSA drives the gates of the shunt array with vg = V0 + 2·ΔVDD over the ripple band, 1 kHz to 10 MHz. It is built from an OTA, a resistor divider and a source follower. The supply reaches the OTA's non-inverting input p through C1 (40 pF), and the OTA closes its loop through the divider Rf and Rg, so the ripple gain is the ratio 1 + Rf/Rg. Rf is 3.04 kΩ against 3 kΩ to make up the OTA's own loss. The OTA's second stage drives an NMOS source follower of 1536 fins in deep weak inversion, which leaves the second stage's output 0.11 V under VDD at the cold corners, and the follower drives the divider, the replica's gate step and, through the enable pass gate, the shunt gates. The divider is the follower's only pull-down. Nothing in the ripple path depends on a bias current, so the gain holds over corners.
 
 The OTA's first stage is the low-noise stage of the former SSA: a p-channel pair of 32 fins at 55 µA a side (tt_25c), an slvt mirror, and tail and output sources that mirror 50 times the reference current through a 40 kHz filter on their gate line pbf. The divider uses 3 kΩ resistors, which keeps its noise on vg under 9 nV/√Hz.
 
-The level V0 is set by a trim loop around a replica. The replica is that of the former SSA: it compares the transconductance of fifteen shunt units (nmos_rvt, l = 80 nm) with the supply transconductance of four DCR row fins and a 13.3 kΩ share of the base resistor, by finite differences over a step δ = 2·Iq·Rq (34 mV at tt_25c). Its two cascode currents meet at the node cmp, which has 55 kΩ to the mirror diode dy, so cmp − dy moves about 5 mV per mV of vg at tt_25c. A p-channel pair at 0.3 nA compares cmp with dy and charges C1, so p integrates until the two cascode currents are equal. C1 therefore both couples the ripple into p and holds the trim level, and the loop takes the supply term out of vg only below its crossover, which lies between about 80 Hz (ss_m40c) and 220 Hz (ff_125c). Below that, slow supply change is the DCO loop's to follow (section 6).
+The level V0 is set by a trim loop around a replica. It compares the transconductance of twelve shunt units (nmos_slvt, l = 235 nm, each over its own 18.8 kΩ source resistor, as in the shunt) with the supply transconductance of four DCR row fins (l = 138 nm) and a 15.65 kΩ share of the base resistor, by finite differences over a step δ = 2·Iq·Rq (35 mV at tt_25c). Its two cascode currents meet at the node cmp, which has 3 MΩ to the mirror diode dy. The degenerated units leave the replica little slope, so Rc is large enough that the offsets of the fast and slow pairs below move vg by under 0.9 mV between their levels at every corner. A p-channel pair at 0.3 nA compares cmp with dy and charges C1, so p integrates until the two cascode currents are equal. C1 therefore both couples the ripple into p and holds the trim level, and the loop takes the supply term out of vg only far below the ripple band, where the gain at 1 kHz is still within 1 % of 2 (section 4). Below that, slow supply change is the DCO loop's to follow (section 6).
 
 The trim pair is slow for the ripple band and would need milliseconds to reach V0 from power-up. A second pair at 8 µA therefore drives p through the switch Nms1 while the signal fast is high, a loop bandwidth near 2 MHz, and the 40 kHz filter on pbf is bypassed then. fast is high while en is low and for 0.8 to 2.1 µs after it rises, while a copy of the reference current charges 1 pF. While en is low a 1 kΩ divider also holds p at 0.17·VDD, below V0/2 at every corner, which carries the supply ramp's current through C1 and leaves vg below V0, where the replica has its gain. When vg lies far above V0 the replica loses its error signal, because both cascodes cut off, and a detector on dy then steers both pairs' tails as a large error of the right sign would.
 
