@@ -57,7 +57,7 @@ covers it, or the part that will when it is not built yet.
      - The ripple budget was three to six times optimistic.
      - Major
      - Budget restated; design target 0.08 %/% for the supply sensitivity.
-     - Rows ripple_jitter and ripple_ratio (bench model, edge-by-edge model); ripple_jitter unmet at ss_m40c (R30).
+     - Rows ripple_jitter and ripple_ratio (bench model, edge-by-edge model), met at ss_m40c and ss_125c (R30).
    * - R8
      - A 20 ps start at ff saturates the TDC for ten cycles and winds up the integrator.
      - Major
@@ -156,7 +156,7 @@ The table gives each finding, its fix and the test or run that now covers it.
      - The supply row was judged at another code than the loop's.
      - Major
      - supply.sensitivity is the worst of the settled 5 GHz code and the first and last columns of its row.
-     - Row supply_sensitivity at every corner, each side now read against nominal supply (unmet, 0.28 to 0.51 %/%, R30), and the planted fault ssa_replica_length on the match row.
+     - Row supply_sensitivity at every corner, each side now read against nominal supply (0.048 to 0.140 %/%, R30), and the planted fault ssa_replica_length on the match row.
    * - R20
      - The dco bench's lock-code figures were not at the lock frequency.
      - Major
@@ -198,7 +198,7 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
      - The supply row read the ripple band only. Below about 1 kHz the shunt cancelled nothing, and nothing stated or checked it; the SSA had no source follower.
      - Major
      - The SSA rebuilt from an OTA, a resistor divider (gain 1 + Rf/Rg) and a source follower, with V0 trimmed by the replica loop through an integrator on its slow node. The supply row's figure is the DCO's sensitivity with the SSA's slow node held and its fast nodes settled; the supply bench prints the static figure beside it, and the model bench gives the slow supply change that the calibrated loop follows.
-     - Rows ssa_gain_error (within 2.2 % of 2 from 1 kHz to 10 MHz, worst −2.18 % at ff_125c) and supply_sensitivity (centred figure 0.029 to 0.088 %/%, but 0.28 to 0.51 %/% with each side read against nominal supply, unmet, R30) with the static figure beside it (1.78 to 2.66 %/%, against 1.67 to 2.48 %/% with the shunt off), and the model's slow-supply figures at every corner (a slow fall of 1.90 % followed at tt_25c and 1.63 % at ss_m40c, under the plan's 2 %, 2.16 % at ff_125c, 4.70 % at ss_125c and 10.57 % at ff_m40c; pending list), all in the ``.ci/run`` of 5861d5d. The replica match row ssa_match_error misses ±5 % at three corners after three recorded attempts (−7.2 % at ff_125c, +7.0 % at ss_125c, −6.8 % at ff_m40c; note on the SSA match over corners).
+     - Rows ssa_gain_error (within 1 % of 2 from 1 kHz to 10 MHz, worst −0.95 % at ff_125c) and supply_sensitivity (0.048 to 0.140 %/% with each side read against nominal supply, R30) with the static figure beside it (2.00 to 2.92 %/%, against 1.67 to 2.44 %/% with the shunt off), and the model's slow-supply figures at every corner (a slow fall of 1.80 % followed at ss_m40c, under the plan's 2 %, and 3.11 to 4.95 % at the others; pending list), all in the ``.ci/run`` of b72d145. The replica match row ssa_match_error misses ±5 % at two corners after three recorded attempts (−6.5 % at ff_m40c, +5.3 % at ss_125c; note on the SSA match over corners).
    * - R25
      - After power-up the SSA held vg high for about 1 ms, and calibration failed for good inside that time.
      - Major
@@ -213,7 +213,7 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
      - At tt_25c the N = 16 figures were taken in band 1, 1150 to 1300 codes above its top probe code (K = 5764), a band that band search never selects there; the range targets were not the logic's acceptance rule.
      - Major
      - One band rule, band search's own, read from the logic (model/band_rule.py); every bench that picks a band applies it to its own curve and fails where its band is not legal, a count within 1.5 of its threshold allowing both outcomes; the range targets restated as 2 counts over the thresholds.
-     - RTL under Icarus against the rule on synthetic curves (tests/test_rtl_band_search.py); the check in the dco, supply, model (with the logic's own band search in the cold starts) and loop benches; the tt_25c rows rerun in band 2 (datasheet, sections 4 and 5). With the rebuilt SSA band 3's top code moved to K = 7404, which clears 68 by 2.72 counts at ss_125c, N = 16. Two floor counts stay under 2 counts of margin (1.35 at ss_125c, N = 12, and 0.75 at ff_125c, N = 10), because a lower floor put band 3's floor at ff_m40c under 5 GHz and its drift over 100 ppm; they are on the pending list with three recorded attempts.
+     - RTL under Icarus against the rule on synthetic curves (tests/test_rtl_band_search.py); the check in the dco, supply, model (with the logic's own band search in the cold starts) and loop benches; the tt_25c rows rerun in band 2 (datasheet, sections 4 and 5). Band 3's top code is K = 7404. With the linear shunt it clears 68 by 0.98 counts at ss_125c, N = 16, and band 3's floor there lies 1.38 counts under 60 at N = 12, both where a misreading fails band search (``.ci/run`` of b72d145); they are on the pending list with three recorded attempts.
    * - R28
      - The loop deck's rshunt of 1 GΩ on every node moved vg by 6 mV and the DCO by about 1 %.
      - Minor
@@ -227,5 +227,5 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
    * - R30
      - Weak-inversion shunt units left an even supply term of −0.32 to −0.42 %/%.
      - Major
-     - Eight attempts; degenerated units reached 0.057 to 0.084 %/% and 1.76 ps ripple jitter; ff_m40c drift and the loop not yet shown; reverted.
-     - Pending list; note on shunt linearity.
+     - Units of nmos_slvt at l=235n over 18.8 kΩ each, the SSA replica alike, its Rc 3 MΩ: 0.048 to 0.140 %/%, ripple jitter 1.82 ps. Band 3's settle drift at ff_m40c reads 104.4 ppm, unmet.
+     - Rows supply_sensitivity and ripple_jitter in the ``.ci/run`` of b72d145; pending list; note on shunt linearity.

@@ -1029,3 +1029,81 @@ about 391 core-minutes, and the planted faults 2.7 minutes of wall time more,
 whose CPU was not summed. It does not fit the
 200 core-minutes of a two-core machine, and the loop at five corners within
 80 minutes on eight cores is not shown.
+
+
+16 The run of b72d145
+=====================
+
+``.ci/run`` of b72d145 on a fresh clone beside the shared folder (empty HOME,
+eight cores) took 62 minutes of wall time (spec stage 56.2, planted faults
+4.2) and ended SIGNOFF OPEN with the loop at four corners. It is the first
+run with the linear shunt. For its whole length it shared the machine with a
+loop bench run at ff_m40c, so the load was 8 to 9 and its CPU figures are
+those of a loaded machine. A closed cycle at tt_25c took 27.1 s.
+
+The table gives each bench's core-minutes in the run of b72d145 from its own
+record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 38.0
+     - 46.5
+     - 34.1
+     - not run
+     - 35.8
+     - 154.4
+   * - dco
+     - 7.0
+     - 6.3
+     - 4.6
+     - 12.6
+     - 7.9
+     - 38.3
+   * - supply
+     - 5.1
+     - 5.9
+     - 4.0
+     - 6.5
+     - 4.2
+     - 25.7
+   * - tdc
+     - 2.6
+     - 2.5
+     - 2.3
+     - 4.3
+     - 2.2
+     - 13.9
+   * - ssa
+     - 1.0
+     - 4.2
+     - 0.9
+     - 1.2
+     - 0.3
+     - 7.6
+   * - model
+     - 7.1
+     - 9.3
+     - 8.4
+     - 10.0
+     - 6.6
+     - 41.4
+
+The logic bench took 1.9 core-minutes, so the benches of the spec stage took
+about 283 core-minutes. The static estimate at ss_m40c now starts each code
+of its network sweep from its own operating point, which took the estimate
+there from 782.7 to 57.9 CPU-s in a bench run beside this one (note on shunt
+linearity, section 7). The loop bench at ff_m40c beside it, at a 2 ps step,
+took 74.3 core-minutes (51.3 s a closed cycle), against 46.5 for the longest
+job of the run, the loop at ss_m40c. The run does not fit the 200
+core-minutes of a two-core machine, and the loop at five corners within 80
+minutes on eight cores is not shown.

@@ -63,38 +63,28 @@ The bench prints the following figures.
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/kavrel.toml dco --corner C` (schematic) on commit 703d70c, one corner at a time on an eight-core machine at a load of 4 to 7 from other work. The same command on commit a744660, with the grouped line drivers, gave every figure of the table again at all five corners, in the CPU time of the last column (load 3.5 to 6.9). The settled runs take most of the CPU, 118 to 159 s for each band whose probe codes hold 5 GHz and 42 to 59 s for each probe read settled (one to three a corner), and the estimate (95 to 129 s), the edge runs (59 to 104 s) and the DC row steps take the rest.
+The figures below come from the dco bench in the `.ci/run` of b72d145 (schematic, one ngspice thread a corner, eight cores at a load of 5 to 9). The settled runs and the static estimate take most of the CPU.
 
-| Corner | Lowest (GHz) | Highest (GHz) | Least overlap | Start swing | N = 16 band, code, settled error | Settle drift (ppm) | Row step error (fine codes) | CPU at 703d70c (s) | CPU at a744660 (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_25c | 1.936 | 8.610 | 72.5 % | 2.08 | 2, 3449, −2531 ppm | 89.4 (band 3) | 0.002 | 1073 | 543 |
-| ss_125c | 1.539 | 5.668 | 49.0 % | 2.05 | 3, 5036, −1167 ppm | 29.1 (band 3) | 0.039 | 728 | 545 |
-| ss_m40c | 1.318 | 7.096 | 71.5 % | 2.06 | 3, 3016, −3157 ppm | 84.8 (band 3) | 0.003 | 777 | 537 |
-| ff_125c | 2.812 | 9.900 | 73.2 % | 2.08 | 1, 3176, +549 ppm | 23.1 (band 2) | 0.031 | 1025 | 779 |
-| ff_m40c | 2.543 | 13.357 | 84.1 % | 2.10 | 0, 2830, −2548 ppm | 59.7 (band 2) | 0.001 | 903 | 600 |
+| Corner | Lowest (GHz) | Highest (GHz) | Least overlap | Start swing | N = 16 band, settled error | Settle drift (ppm) | Row step error (fine codes) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_25c | 1.838 | 8.266 | 72.7 % | 2.07 | 2, −2431 ppm | 77.0 (band 3) | 0.002 | 419 |
+| ss_125c | 1.539 | 5.512 | 45.4 % | 2.05 | 3, −1089 ppm | 29.3 (band 3) | 0.040 | 274 |
+| ss_m40c | 1.215 | 6.598 | 71.5 % | 2.06 | 3, −2990 ppm | 68.9 (band 3) | 0.003 | 377 |
+| ff_125c | 2.689 | 9.516 | 73.1 % | 2.08 | 1, +802 ppm | 16.8 (band 2) | 0.034 | 474 |
+| ff_m40c | 1.980 | 11.693 | 86.1 % | 2.09 | 0, −2247 ppm | 104.4 (band 3), over the limit of 100 | 0.002 | 755 |
 
-Band search's choice at every N, the probe readings and the margins of the frequency plan from the same runs are in the datasheet (section 4). At ff_125c the counts allow band 0 as well as band 1 at N = 16, since band 0's top code reads 5.201 GHz settled, 66.6 counts.
+Band search's choice at every N, the probe readings and the margins of the frequency plan from the same runs are in the datasheet (section 4).
 
-The drift is read at the estimate's 5 GHz code of each band whose probe codes hold 5 GHz, which is not a searched code. The following table gives each band's settled frequency at that code and its drift.
-
-| Corner | Band 0 | Band 1 | Band 2 | Band 3 |
-|---|---|---|---|---|
-| tt_25c | top code at 3.93 GHz | top code at 4.64 GHz | 4.987 GHz, −33.2 ppm | 5.027 GHz, −89.4 ppm |
-| ss_125c | top code under 5 GHz | top code under 5 GHz | top code under 5 GHz | 4.994 GHz, −29.1 ppm |
-| ss_m40c | top code under 5 GHz | top code under 5 GHz | top code at 4.58 GHz | 4.984 GHz, −84.8 ppm |
-| ff_125c | 5.001 GHz, −8.7 ppm | 5.003 GHz, −15.8 ppm | 5.022 GHz, −23.1 ppm | floor code at 5.33 GHz |
-| ff_m40c | 4.987 GHz, −9.1 ppm | 5.016 GHz, −38.6 ppm | 5.098 GHz, −59.7 ppm | floor code at 5.16 GHz |
-
-The drift is the largest change from the settled window to any later window of the run, so a longer run can read more. It is largest in band 3 at tt_25c and ss_m40c (−89.4 and −84.8 ppm), at codes where the DCR drop is 0.19 to 0.25 V, and it leaves 10.6 ppm of margin to the 100 ppm limit. The estimate's VRING at the N = 16 code agreed with the settled VRING within 0.2 mV at every corner, while its frequency there was −0.32 to +0.05 % off.
-
-The ceiling codes below come from the estimate in the same runs. A band whose drop stays above 0.15 V at code 8191 has the ceiling 8191.
+The drift is read at the estimate's 5 GHz code of each band whose probe codes hold 5 GHz, which is not a searched code. The following table gives each band's code, its settled frequency and its drift.
 
 | Corner | Band 0 | Band 1 | Band 2 | Band 3 |
 |---|---|---|---|---|
-| tt_25c | 8191 | 8191 | 8191 | 8191 |
-| ss_125c | 8191 | 8191 | 8191 | 8191 |
-| ss_m40c | 7114 | 7142 | 7052 | 6845 |
-| ff_125c | 8191 | 8191 | 8191 | 8191 |
-| ff_m40c | 8191 | 8191 | 8191 | 8191 |
+| tt_25c | top code under 5 GHz | top code under 5 GHz | 3755, 4.988 GHz, −27.6 ppm | 1415, 5.035 GHz, −77.0 ppm |
+| ss_125c | top code under 5 GHz | top code under 5 GHz | top code under 5 GHz | 5352, 4.995 GHz, −29.3 ppm |
+| ss_m40c | top code under 5 GHz | top code under 5 GHz | top code under 5 GHz | 3589, 4.985 GHz, −68.9 ppm |
+| ff_125c | 5692, 5.003 GHz, +6.5 ppm | 3500, 5.004 GHz, −12.1 ppm | 1445, 5.024 GHz, −16.8 ppm | floor code over 5 GHz |
+| ff_m40c | 4030, 4.989 GHz, −9.2 ppm | 2876, 5.038 GHz, −27.1 ppm | 1720, 5.196 GHz, −35.1 ppm | 876, 5.407 GHz, −104.4 ppm |
 
-Only ss_m40c holds a ceiling under code 8191, so it sets every band's ceiling in the logic. One settled run at ss_m40c band 3 code 6837 (6.638 GHz) read a drop of 0.14999 V, so the settled ceiling lies just under code 6837, a few codes under the estimate's 6845. With one coarse code of margin for that, the ceilings in coarse codes (the code divided by eight, rounded down) are 888, 891, 880 and 854 for bands 0 to 3.
+The drift is the largest change from the settled window to any later window of the run, so a longer run can read more. It is largest in band 3, where the floating band plates start about 24 mV under their bias in a ring started from rest and return through their resistors over about 5 ns. At ff_m40c band 3's estimated 5 GHz code lies near its floor at a DCR drop of 0.292 V, and it misses the limit (note on shunt linearity, section 8).
+
+No band's DCR drop falls under 0.15 V at code 8191 at any corner in the estimate of the same runs, because the shunt's standing current keeps the drop up, so every band's estimated ceiling is code 8191. The logic's own ceilings (coarse codes 720 in bands 0 to 2 and 925 in band 3, rtl/band_search.sv) lie under code 8191 in every band.

@@ -60,23 +60,23 @@ The sensitivity figures that the testbench prints are listed below, in %/%.
 | sensitivity_off | Centred figure with the shunt off |
 | sensitivity_static | Centred figure with the shunt on and every node at its own operating point |
 
-The table gives the figures of the supply testbench in the `.ci/run` of 5861d5d (schematic), with three entries listed as code, first, last. Every corner misses the limit of 0.15 %/%, since the frequency falls for a supply change of either sign.
+The table gives the figures of the supply testbench in the `.ci/run` of b72d145 (schematic), with three entries listed as code, first, last. Every corner meets the limit of 0.15 %/%.
 
 | Quantity | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
 |---|---|---|---|---|---|
-| Band, code | 2, 3476 | 3, 3061 | 3, 5054 | 0, 2846 | 1, 3140 |
-| First and last codes of the row | 3328, 3583 | 2816, 3071 | 4864, 5119 | 2816, 3071 | 3072, 3327 |
-| Sensitivity, judged (%/%) | 0.348 | 0.512 | 0.313 | 0.498 | 0.277 |
-| Low side (%/%) | −0.289, −0.286, −0.291 | −0.338, −0.333, −0.339 | −0.134, −0.139, −0.132 | −0.320, −0.315, −0.339 | −0.276, −0.274, −0.277 |
-| High side (%/%) | −0.346, −0.348, −0.345 | −0.509, −0.512, −0.508 | −0.310, −0.303, −0.313 | −0.492, −0.498, −0.467 | −0.133, −0.134, −0.133 |
-| Centred figure (%/%) | −0.029, −0.031, −0.027 | −0.086, −0.090, −0.085 | −0.088, −0.083, −0.091 | −0.086, −0.092, −0.064 | 0.071, 0.070, 0.072 |
-| Sensitivity, shunt off (%/%) | 2.08 | 2.48 | 1.80 | 2.18 | 1.67 |
-| Static sensitivity, shunt on (%/%) | 2.23 | 2.66 | 1.97 | 2.31 | 1.78 |
-| DCR drop (V) | 0.218, 0.220, 0.217 | 0.186, 0.189, 0.186 | 0.201, 0.202, 0.200 | 0.235, 0.235, 0.231 | 0.266, 0.267, 0.263 |
-| Match A·g_m,sh·R_dcr | 0.999, 1.005, 0.998 | 1.023, 1.019, 1.016 | 1.034, 1.031, 1.035 | 1.026, 1.022, 1.016 | 0.948, 0.949, 0.948 |
-| Shunt share of DCR current (%) | 10.3 | 10.4 | 14.3 | 8.5 | 10.1 |
-| SSA gain in the ±1 % runs | 2.006 | 2.001 | 1.991 | 2.009 | 2.002 |
+| Band, code | 2, 3784 | 3, 3621 | 3, 5376 | 0, 4053 | 1, 3490 |
+| First and last codes of the row | 3584, 3839 | 3584, 3839 | 5376, 5631 | 3840, 4095 | 3328, 3583 |
+| Sensitivity, judged (%/%) | 0.065 | 0.093 | 0.140 | 0.057 | 0.048 |
+| Low side (%/%) | −0.024, −0.023, −0.027 | −0.014, −0.012, −0.017 | +0.039, +0.039, +0.046 | −0.053, −0.032, −0.057 | −0.047, −0.047, −0.048 |
+| High side (%/%) | −0.064, −0.065, −0.061 | −0.090, −0.093, −0.087 | −0.132, −0.132, −0.140 | +0.003, −0.018, +0.008 | −0.012, −0.012, −0.011 |
+| Centred figure (%/%) | −0.020 | −0.038 | −0.085 | +0.028 | +0.017 |
+| Sensitivity, shunt off (%/%) | 2.08 | 2.44 | 1.80 | 2.15 | 1.67 |
+| Static sensitivity, shunt on (%/%) | 2.47 | 2.84 | 2.21 | 2.92 | 2.00 |
+| DCR drop at the code (V) | 0.218 | 0.186 | 0.200 | 0.234 | 0.266 |
+| Match A·g_m,sh·R_dcr at the code | 1.004 | 1.010 | 1.033 | 0.990 | 0.990 |
+| Shunt share of DCR current (%) | 36.9 | 39.4 | 39.0 | 47.4 | 36.9 |
+| SSA gain in the ±1 % runs | 2.006 | 2.005 | 1.996 | 2.004 | 2.007 |
 
-The match does not move across a row, since every column carries its own shunt unit. Over the five corners it spreads from 0.948 to 1.035, set by how closely the replica's four DCR fins and 13.3 kΩ resistor follow the DCR at each corner's drop. A match near 1 cancels only the linear term of the supply response (note on the even-order supply response of the shunted DCO), and no unit tried so far is linear enough while leaving the SSA replica a slope to trim on (note on shunt linearity).
+The even part left, the mean of the two sides at the code, is −0.025 to −0.052 %/%, against −0.20 to −0.42 %/% with units in weak inversion. The largest figure is at ss_125c, where the match of 1.033 over-cancels the linear term, and the high side at the row's last code reads 0.140 %/%. The shunt's share of the DCR's current, 37 to 47 %, is the cost of the units' linearity in supply current.
 
-The long units put about eleven times the former gate area on vg. The SSA's gain from VDD to vg was therefore checked by an AC analysis with the DCR and shunt as load at a 5 GHz code of the bench's earlier short search and VRING held at its running level. It was within 2.3 % of 2 from 100 kHz to 10 MHz at tt_25c, ss_m40c, ss_125c and ff_m40c (schematic). ff_125c was not run.
+The SSA's gain from VDD to vg with the DCR and shunt as load is within 1 % of 2 from 1 kHz to 10 MHz at every corner in the ssa bench.

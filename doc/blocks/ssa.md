@@ -33,33 +33,35 @@ The logic holds en low in reset and raises it as it enters its SSA wait, and it 
 | pbf | 4 µs (2 MΩ, 2 pF to vdd) | bypassed to pbias |
 | ed (timer) | 1 pF charged at about 0.2 µA | discharged while en is low |
 
-p is the one slow node of normal running. A transient that starts from the operating point gets it right. A deck that measures the ripple response presets p with .ic at the level of the SSA's own operating point at nominal VDD, moved by the supply step, because p holds its charge on C1 from vdd. At the hand-over from the fast to the slow pair, vg moves by up to 0.6 mV (start runs, section 5) and then returns to its operating point at the trim loop's rate, in milliseconds.
+p is the one slow node of normal running. A transient that starts from the operating point gets it right. A deck that measures the ripple response presets p with .ic at the level of the SSA's own operating point at nominal VDD, moved by the supply step, because p holds its charge on C1 from vdd. At the hand-over from the fast to the slow pair, vg moves by up to 0.9 mV (start runs, section 5) and then returns to its operating point at the trim loop's rate, in milliseconds.
 
 ## 4 Performance
 
-The figures below come from the ssa bench (`signoff sim signoff/kavrel.toml ssa --corner C`, schematic). ff_m40c is not given, because its figures from these runs were not recorded apart from the match, which the note on the match over corners gives. The bench drives vg into the shunt array with every row on below the given row and VRING held 0.2 V below VDD, and holds a DCR at the same code and drop on its own VRING source. The gain is vg over VDD, and the match is the ratio of the shunt's current to the DCR's at 1 MHz, which is A·g_m,sh·R_dcr. The unit match is the same ratio for one shunt unit and one DCR column fin, as the blocks size them.
+The figures below come from the ssa bench in the `.ci/run` of b72d145 (schematic). The bench drives vg into the shunt array with every row on below the given row and VRING held 0.2 V below VDD, and holds a DCR at the same code and drop on its own VRING source. The gain is vg over VDD, and the match is the ratio of the shunt's current to the DCR's at 1 MHz, which is A·g_m,sh·R_dcr. The unit match is the same ratio for one shunt unit and one DCR column fin, as the blocks size them.
 
 | Corner | V0 (V) | p (V) | Gain at 1 kHz, 1 MHz, 10 MHz | Worst gain error | Match at rows 11, 19, 27 | Unit match | Supply current (µA) | Power (µW) |
 |---|---|---|---|---|---|---|---|---|
-| tt_25c | 0.3359 | 0.1672 | 1.993, 2.006, 2.003 | −0.38 % | 0.993, 0.997, 0.999 | 1.005 | 241 | 168 |
-| ss_m40c | 0.3597 | 0.1789 | 1.995, 2.002, 1.996 | −0.23 % | 1.029, 1.033, 1.036 | 1.046 | 174 | 116 |
-| ss_125c | 0.3124 | 0.1555 | 1.983, 1.991, 1.984 | −0.84 % | 0.970, 1.033, 1.070 | 1.216 | 235 | 156 |
-| ff_125c | 0.3015 | 0.1501 | 1.956, 2.002, 2.000 | −2.18 % | 0.928, 0.929, 0.929 | 0.930 | 356 | 262 |
+| tt_25c | 0.4033 | 0.2005 | 1.985, 2.006, 2.003 | −0.75 % | 0.990, 0.996, 0.998 | 1.006 | 269 | 188 |
+| ss_m40c | 0.4060 | 0.2018 | 1.988, 2.005, 1.999 | −0.62 % | 1.013, 1.020, 1.024 | 1.034 | 195 | 130 |
+| ss_125c | 0.3676 | 0.1823 | 1.982, 1.995, 1.988 | −0.88 % | 0.963, 1.021, 1.053 | 1.168 | 250 | 166 |
+| ff_m40c | 0.4871 | 0.2423 | 1.992, 2.005, 2.003 | −0.42 % | 0.992, 0.954, 0.935 | 0.883 | 343 | 252 |
+| ff_125c | 0.4148 | 0.2061 | 1.981, 2.007, 2.005 | −0.95 % | 0.960, 0.963, 0.964 | 0.968 | 400 | 294 |
 
-The gain stays within 2.2 % of 2 from 1 kHz to 10 MHz at every corner, and its largest error is the trim loop's at 1 kHz at ff_125c. The block holds 69 transistors.
+The gain stays within 1 % of 2 from 1 kHz to 10 MHz at every corner, and its largest error is the trim loop's at 1 kHz. The block holds 69 transistors.
 
-The match misses ±5 % at ss_125c (row 27, +7.0 %), ff_m40c (row 27, −6.8 %) and ff_125c (every row, −7.2 %), against the specification's requirement of ±5 % at each lock code and corner. The replica is unchanged from the former SSA, which gave 0.970 to 1.036 at the supply bench's lock codes because its finite comparator gain left vg 2 to 7 mV from the replica's balance. The trim integrator now holds the balance itself, so the replica's own tracking shows. A replica fitted to the five corners, and one whose drop follows the supply, came no closer within the bench's reach, as the note on the match over corners records. The match at n rows on is U·(32n + 243)/(32n + b), with U the unit match and b the DCR base's conductance in DCR fins (158 at ff_m40c to 394 at ss_125c, against the shunt base's 243 units), so at ss_125c no level of vg brings rows 11 to 27 within ±4.9 %. A margin needs a DCR base and a shunt base that track each other.
+The match misses ±5 % at ff_m40c (row 27, −6.5 %) and ss_125c (row 27, +5.3 %), against the specification's requirement of ±5 % at each lock code and corner. At the supply bench's 5 GHz codes it reads 0.990 to 1.033 (Kavrel datasheet, section 5). The match at n rows on is U·(32n + 183)/(32n + b), with U the unit match and b the DCR base's conductance in DCR fins, against the shunt base's 183 units. So the match moves across the rows where the bases differ, and a margin needs a DCR base and a shunt base that track each other (note on the SSA match over corners).
 
 ## 5 Start
 
-The start deck ramps VDD from zero in 1 µs with the line inverters on it and raises en through a kit buffer as VDD reaches its level, the earliest the logic can raise it, with every row of the shunt on. The settling time runs from en's mid-point to the last time vg leaves 1 mV of the operating point of section 4, and the row ssa_settle judges it against the logic's wait with a quarter of the wait to spare. The table gives the figures of the same runs, without ff_m40c, whose start figures were not recorded.
+The start deck ramps VDD from zero in 1 µs with the line inverters on it and raises en through a kit buffer as VDD reaches its level, the earliest the logic can raise it, with every row of the shunt on. The settling time runs from en's mid-point to the last time vg leaves 1 mV of the operating point of section 4, and the row ssa_settle judges it against the logic's wait with a quarter of the wait to spare. The table gives the figures of the same runs.
 
 | Corner | Settling (µs) | Share of the 3.28 µs wait | vg at the end less V0 (mV) |
 |---|---|---|---|
-| tt_25c | 0.53 | 0.16 | −0.52 |
-| ss_m40c | 1.67 | 0.51 | −0.61 |
-| ss_125c | 0.92 | 0.28 | −0.35 |
-| ff_125c | 0.03 | 0.01 | +0.04 |
+| tt_25c | 0.59 | 0.18 | −0.49 |
+| ss_m40c | 1.32 | 0.40 | −0.37 |
+| ss_125c | 0.65 | 0.20 | −0.23 |
+| ff_m40c | 0.87 | 0.26 | −0.86 |
+| ff_125c | 0.54 | 0.17 | +0.61 |
 
 The wait of 1024 cycles holds at every corner. The last column is the fast pair's level against the slow pair's, which the trim loop removes in milliseconds.
 

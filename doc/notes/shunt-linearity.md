@@ -128,6 +128,43 @@ At ss_m40c the supply trio at the lock code alone read −0.019 and −0.083 %/%
 
 Band search's margins at ss_125c fell to 0.98 counts at N = 16 and 1.38 at N = 12 on state B, which the band rule reads as two legal bands.
 
-## 7 Status
+## 7 Landing of D5
 
-Eight attempts are recorded, and none lands. Strong-inversion units cut the even part about five times, but a unit linear enough at ss_m40c has almost no g_m margin at ff_m40c. Degenerated units bring the worse side to 0.057 to 0.084 %/% at the four corners where the supply bench finished (attempt D5), and the ripple row to 1.76 ps at ss_m40c, with the SSA's rows held at every corner but the replica match. What stands between D5 and a landing is the settle drift of band 3 at ff_m40c, the static estimate at ss_m40c, and the loop bench at every corner. The circuit stays as it was, and the rows supply_sensitivity and ripple_jitter are on the pending list.
+D5 lands with its circuit as in section 6, state C, and four changes to the benches (commits e8573a0, 4f43e28 and 83f7858):
+
+- The solver options `.option itl1=1000 pivrel=0.1` left the SSA subcircuit. Inside it, ngspice applied them to every deck whose netlist held the subcircuit, also decks that do not instance it. They now stand at the top level of each deck that instances the SSA, and the ssa bench's figures at tt_25c did not move.
+- The network sweep read the one-fine-cell step (about 3e-7 A) as the difference of two codes' sweeps of the whole network, at a reltol of 1e-3 on currents of milliamperes. Against a clean reading that scattered by −30 to +32 % (rms 10 to 13 %) at every corner. The step now comes from its own deck of two DCR copies at codes 4096 and 4097 on one held VRING, at a reltol of 1e-6, which is exact because the fine lines reach only the DCR.
+- The network sweep that holds the SSA found no operating point from rest at several codes at ss_m40c, on either solver. Each code now starts from a `.nodeset` of every node, taken from the SSA alone and from a deck with vg held at that level. The estimate at ss_m40c took 57.9 CPU-s against 782.7, the held-vg fallback sweep is gone, and at tt_25c the tables moved by at most 1.6 µA, within Newton's own scatter at that reltol.
+- The gmin-stepping rerun after a solver failure is one helper, and a log with "Transient solution failed" fails its run.
+
+The figures below come from the bench scripts (`python3 bench/X.py --corner C`, schematic, one ngspice thread, eight cores at a load of 2 to 9) on e8573a0 or on a later commit before 83f7858. The loop bench ran from preset codes with the logic co-simulated.
+
+| Bench and figure | tt_25c | ss_m40c | ss_125c | ff_m40c | ff_125c |
+|---|---|---|---|---|---|
+| loop: band, code | 2, 3798 | 3, 3630 | 3, 5446 | | 1, 3516 |
+| loop: lock (cycles), hold (LSB) | 11, 0.34 | 21, 0.28 | 11, 0.20 | | 13, 0.29 |
+| loop: code agreement (LSB), model error | 0.53, 3.2 % | 0.52, 4.3 % | 0.53, 4.2 % | | 0.49, 3.7 % |
+| loop: SSA level error (mV), power (mW) | 0.002, 3.18 | 0.004, 2.20 | 0.013, 2.38 | | 0.043, 4.49 |
+| loop: CPU-s a closed cycle, CPU-min | 22.7, 31.5 | 22.8, 49.7 | 21.0, 28.7 | | 22.8, 29.8 |
+| supply: worst side (%/%) | 0.0652 | 0.0931 | | | |
+| dco: settle drift (ppm) | | 71.8 | | 104.4 | |
+
+The ssa bench gave the figures of section 6, state C, at every corner again. At ss_125c the model bench gave a ripple jitter of 2.93 ps (a = −0.084 per %, b = −0.047 per %², the TDC never saturated), random jitter 3.47 ps, bandwidth 19.4 to 20.2 MHz and phase margin 56.9 degrees. With the shunt off the ring at tt_25c, band 2, code 3787 runs at 6.390 GHz against 5.003 GHz with it on (supply bench deck), a factor of 1.28 against the 1.08 of the weak-inversion shunt that the logic bench's plant assumes.
+
+The `.ci/run` of b72d145 (fresh clone, eight cores, load 8 to 9) ended SIGNOFF OPEN in 62 minutes. The supply bench's worst side read 0.065 (tt_25c), 0.093 (ss_m40c), 0.140 (ss_125c), 0.057 (ff_m40c) and 0.048 %/% (ff_125c), the model bench's ripple jitter 1.82 ps at ss_m40c and 2.93 ps at ss_125c, and the loop locked in 12, 21, 10 and 13 cycles at tt_25c, ss_m40c, ss_125c and ff_125c with model errors of 2.9 to 4.8 %. At ss_125c the lock code moved to row 21 (code 5376) with the 158 Ω base, where the match of 1.033 over-cancels, so that corner holds the least margin. The dco bench missed settle_drift at ff_m40c only (section 8). Random jitter reads 2.40 to 3.43 ps (3.43 at ss_125c, against 2.88 ps in the .ci/run of 5861d5d), and at ss_125c the DCR, shunt and SSA on VRING give 3.31 ps of it; the split of that term between the three was not read. A loop bench script run at ff_m40c beside it (commit 06f1204, the same blocks) locked in 13 cycles and held 0.26 LSB.
+
+## 8 Settle drift at ff_m40c
+
+With the linear shunt band 3's floor reaches under 5 GHz at ff_m40c (estimate 3.67 GHz), so the dco bench reads band 3's drift there, at code 876 with a DCR drop of 0.292 V. That code settled at 5.407 GHz and drifted −104.4 ppm after two agreeing windows, against 100. The SSA's nodes stay within about 1 µV from 3 ns on, and with VRING from an ideal source the run drifts −7 ppm, so the drift is the ring's. A ring started from rest drops its nodes' mean by about 24 mV (0.243 to 0.219 V), and the floating band plates follow it to about 24 mV below their bias and return through 100 kΩ each and the shared 18 kΩ and 22 kΩ divider over about 5 ns. Their current moves VRING by 19 µV, and at this cold, low-VRING point the frequency moves five times as much as VRING in relative terms. The same deck with every plate started 24 mV above its bias (`.ic`) drifted −2.4 ppm.
+
+Three remedies were tried, and none is kept:
+
+1. Lower plate and divider resistors. 50 kΩ plates with a 4.5 kΩ and 5.5 kΩ divider read −59 ppm at ff_m40c in the drift deck (30 kΩ and 1.8 kΩ/2.2 kΩ read −53 ppm, at 0.95 % lower frequency). In the dco bench the first read −117.8 ppm at tt_25c band 3, and its ff_m40c run stopped on band 3's top code without an operating point, so it was reverted.
+2. The operating point solved with the ring nodes held at half of VRING's running level (0.2215 V, `.ic`) was not found at ff_m40c, with or without gmin stepping from the outset.
+3. The operating point solved with VRING held at its running level (0.4432 V, `.ic`), started by the kick or by a split of ph0 and ph4, was not found either.
+
+A bench start that puts the plates at their running level needs that level before the run, and is not built. Band search takes band 0 for N = 16 at ff_m40c, so the loop never presets band 3 there, but the row reads every band whose probe codes hold 5 GHz, and it stays on the pending list.
+
+## 9 Status
+
+Of the eight recorded attempts, the eighth (D5) lands. The rows supply_sensitivity and ripple_jitter are met at every corner where they are read, and settle_drift misses at ff_m40c (section 8).
