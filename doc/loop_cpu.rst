@@ -1107,3 +1107,78 @@ took 74.3 core-minutes (51.3 s a closed cycle), against 46.5 for the longest
 job of the run, the loop at ss_m40c. The run does not fit the 200
 core-minutes of a two-core machine, and the loop at five corners within 80
 minutes on eight cores is not shown.
+
+17 The run of 73da624
+=====================
+
+``.ci/run`` of 73da624 on a fresh clone beside the shared folder (empty HOME,
+eight cores) took 69 minutes of wall time (spec stage 63.0, planted faults
+4.1) and ended SIGNOFF FAIL, because the ssa bench at ss_m40c passed its own
+time-out of 5 minutes (note on the SSA bench time-out). Its blocks and
+benches are those of b72d145. For its first 20 minutes a tuning-curve run of
+two ngspice threads shared the machine, and the load was 8 to 10. A closed
+cycle at tt_25c took 30.5 s.
+
+The table gives each bench's core-minutes in the run of 73da624 from its own
+record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 42.7
+     - 52.3
+     - 39.6
+     - not run
+     - 41.3
+     - 176.0
+   * - dco
+     - 7.7
+     - 6.9
+     - 4.8
+     - 14.5
+     - 8.8
+     - 42.7
+   * - supply
+     - 5.3
+     - 6.5
+     - 4.3
+     - 7.8
+     - 5.5
+     - 29.4
+   * - tdc
+     - 2.6
+     - 2.8
+     - 3.3
+     - 6.1
+     - 3.3
+     - 18.1
+   * - ssa
+     - 1.4
+     - timed out at 5 minutes
+     - 1.5
+     - 1.6
+     - 0.4
+     - 4.9 and the time-out
+   * - model
+     - 7.7
+     - 9.9
+     - 9.0
+     - 11.3
+     - 6.9
+     - 44.8
+
+The logic bench took 1.9 core-minutes, so the benches that finished took
+about 318 core-minutes. The run does not fit the 200 core-minutes of a
+two-core machine. With the loop at ff_m40c, whose bench script run took 74.3
+core-minutes beside the run of b72d145, the longest job would be 74 minutes
+against 52 here, so the loop at five corners within 80 minutes on eight cores
+is not shown.
