@@ -229,3 +229,8 @@ by short runs at tt_25c and the fast corners. The table lists its findings.
      - Major
      - Units of nmos_slvt at l=235n over 18.8 kΩ each, the SSA replica alike, its Rc 3 MΩ: 0.048 to 0.140 %/%, ripple jitter 1.82 ps. Band 3's settle drift at ff_m40c reads 104.4 ppm, unmet.
      - Rows supply_sensitivity and ripple_jitter in the ``.ci/run`` of b72d145; pending list; note on shunt linearity.
+   * - R31
+     - From a settled preset of band 0, code 4062, and a 20 ps error, ff_m40c does not lock within 55 cycles.
+     - Major
+     - Not found yet.
+     - Rows lock and hold, pending list.
