@@ -10,4 +10,4 @@ With the degenerated shunt units, the operating point of the row-27 AC deck at s
 
 ## Fix
 
-The ssa bench's time-out is 10 minutes, which leaves twice the slowest run seen. The failed start itself is not mended. With gmin stepping first, the gain and match errors at tt_25c, ss_125c, ff_m40c and ff_125c agreed with those of the `.ci/run` of b72d145 within 0.001 percentage points (bench script runs, schematic). CI was not repeated after the change.
+The ssa bench's time-out is 10 minutes, which leaves twice the slowest run seen. The failed start itself is not mended. With gmin stepping first, the gain and match errors at tt_25c, ss_125c, ff_m40c and ff_125c agreed with those of the `.ci/run` of b72d145 within 0.001 percentage points (bench script runs, schematic). The `.ci/run` of 2b3b63b, with this time-out and no other job beside it, ended SIGNOFF OPEN, exit 0; its ssa bench at ss_m40c took 203 CPU-s and met its three rows.
