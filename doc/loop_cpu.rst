@@ -1182,3 +1182,79 @@ two-core machine. With the loop at ff_m40c, whose bench script run took 74.3
 core-minutes beside the run of b72d145, the longest job would be 74 minutes
 against 52 here, so the loop at five corners within 80 minutes on eight cores
 is not shown.
+
+18 The run of 2b3b63b
+=====================
+
+``.ci/run`` of 2b3b63b on a fresh clone beside the shared folder (empty HOME,
+eight cores, no other job on the machine) took 57 minutes of wall time (spec
+stage 52.4, planted faults 3.7) and ended SIGNOFF OPEN, exit 0. Its blocks
+and benches are those of b72d145 with the ssa bench's time-out of 10 minutes.
+The load average, read twice, was 4.3 (one minute) and 6.1 (five minutes)
+31 minutes into the run, and 1.0 and 1.6 at 51 minutes, when only the loop
+at ss_m40c still ran. A closed cycle took 25.5 s at tt_25c, 24.0 at
+ss_m40c, 27.8 at ss_125c and 25.9 at ff_125c.
+
+The table gives each bench's core-minutes in the run of 2b3b63b from its own
+record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt_25c
+     - ss_m40c
+     - ss_125c
+     - ff_m40c
+     - ff_125c
+     - Sum
+   * - loop
+     - 37.6
+     - 46.3
+     - 33.4
+     - not run
+     - 35.0
+     - 152.3
+   * - dco
+     - 7.3
+     - 6.5
+     - 4.9
+     - 14.2
+     - 8.6
+     - 41.5
+   * - supply
+     - 5.4
+     - 5.9
+     - 3.9
+     - 7.2
+     - 5.1
+     - 27.5
+   * - tdc
+     - 2.5
+     - 2.3
+     - 2.3
+     - 3.9
+     - 2.0
+     - 12.9
+   * - ssa
+     - 0.9
+     - 3.4
+     - 0.8
+     - 1.0
+     - 0.3
+     - 6.4
+   * - model
+     - 7.3
+     - 9.2
+     - 8.6
+     - 9.3
+     - 6.2
+     - 40.6
+
+The logic bench took 1.8 core-minutes, so the benches took about 283
+core-minutes, over the 200 core-minutes of a two-core machine. The longest
+job was the loop at ss_m40c, 46.3 core-minutes. The loop at ff_m40c, whose
+bench script run took 74.3 core-minutes beside the run of b72d145, would be
+the longest job by about 28 minutes, so the loop at five corners within 80
+minutes on eight cores is not shown.

@@ -27,7 +27,7 @@ The table gives each row of the specification that has a bench, with its figure 
 | lock_typical | at most 40 cycles | 12 cycles (tt_25c), counted to the first of 32 cycles in a row with the TDC in its two central bins, which it must not leave again before the run ends 48 cycles later (the lock flag rises with the 32nd, 31 cycles after the counted cycle) | bench loop, tt_25c, `.ci/run` of b72d145, schematic with the logic co-simulated |
 | hold_typical | at most 1 LSB | 0.27 LSB (tt_25c) | bench loop, tt_25c, `.ci/run` of b72d145, schematic with the logic co-simulated |
 | power | at most 30 mW | 3.18 mW (tt_25c, every analog block, the interface cells and the reference input stage) | bench loop, tt_25c, `.ci/run` of b72d145, schematic |
-| lock, hold | every corner | 12, 21, 10 and 13 cycles and 0.27, 0.28, 0.36 and 0.24 LSB at tt_25c, ss_m40c, ss_125c and ff_125c, code agreement at most 0.67 LSB; ff_m40c not run in sign-off: a run from a settled preset of band 0, code 4062, and a 20 ps error did not lock within 55 cycles, so lock and hold at ff_m40c are not met | bench loop, four corners, `.ci/run` of b72d145; ff_m40c by a run of the whole top at 2 ps, N = 16; schematic with the logic co-simulated |
+| lock, hold | every corner | 12, 21, 10 and 13 cycles and 0.27, 0.28, 0.36 and 0.24 LSB at tt_25c, ss_m40c, ss_125c and ff_125c, code agreement at most 0.67 LSB; ff_m40c not run in sign-off: a run from a settled preset of band 0, code 4062, and a 20 ps error did not lock within 55 cycles, so lock and hold at ff_m40c are not met | bench loop, four corners, `.ci/run` of b72d145; ff_m40c by a run of the whole top on the blocks of 017059c at 2 ps, N = 16; schematic with the logic co-simulated |
 | model_agreement | at most 20 % | 4.8 % (tt_25c); 2.9 to 4.3 % at the other three; 2.3 % at ff_m40c by the bench script | bench loop against model/loop.py from the same start, `.ci/run` of b72d145 |
 | bandwidth_low, bandwidth_high | 16 to 24 MHz | 18.40 (ff_m40c) to 22.92 MHz (ff_125c) | bench model, five corners, `.ci/run` of b72d145, model fed by schematic block runs |
 | phase_margin | at least 50 degrees | 56.5 degrees (ff_125c) | bench model, five corners, `.ci/run` of b72d145, model |
@@ -69,7 +69,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer with its SSA wait and lock detection, passes its bench under Icarus and co-simulates with ngspice. The TDC is rebuilt with lines running both ways from a centre pair of identical paths, and its centre sits within 0.09 LSB at every corner. The SSA is built from an OTA, a resistor divider and a source follower, starts within 1.4 µs of its enable and holds a gain within 1 % of 2 over the ripple band. The shunt's units are source-degenerated, so the shunt current follows vg almost linearly: read against nominal supply, a 1 % change of either sign moves the 5 GHz code's frequency by at most 0.140 % (ss_125c), and a 10 mVpp ripple at 1 MHz gives 1.82 ps at ss_m40c and 2.93 ps at ss_125c in the edge-by-edge model. The shunt then carries 37 to 47 % of the DCR's current, and the loop takes 3.18 mW at tt_25c. In the `.ci/run` of b72d145 the whole transistor loop locks and holds at tt_25c, ss_m40c, ss_125c and ff_125c, and every model row is met at all five corners. ff_m40c runs only as `make loop CORNER=ff_m40c`, because its deck needs a 2 ps step, twice the cost of a corner at 4 ps, and on a machine 1.5 times slower it would take CI past its 120 minutes (doc/notes/ci-wall-time.md). There a run from a settled preset of band 0, code 4062, and a 20 ps error did not lock within 55 cycles, so lock and hold at ff_m40c are not met. The run ended SIGNOFF OPEN in 62 minutes on eight cores and about 283 core-minutes, with a loop run beside it (doc/loop_cpu.rst, section 16). A `.ci/run` of 73da624, with the same blocks and benches, ended SIGNOFF FAIL, because the ssa bench at ss_m40c, which took 240 to 253 CPU-s in other runs, passed its own 5-minute time-out at a load of 8 to 10. That time-out is now 10 minutes (doc/notes/ssa-bench-time-out.md). A `.ci/run` of 2b3b63b, with the same blocks and that time-out, ended SIGNOFF OPEN, exit 0, in 57 minutes on eight cores with no other job beside it and about 283 core-minutes in the spec stage; every figure it gave repeats that of the run of b72d145, and its ssa bench at ss_m40c took 203 CPU-s. The dco bench's settle drift misses at ff_m40c (104.4 ppm against 100), in band 3, which the linear shunt brings under 5 GHz there, because the band plates return to their bias for about 5 ns after a start from rest (doc/notes/shunt-linearity.md, section 8). Band 3's top code at ss_125c clears band search's threshold at N = 16 by only 0.98 counts (datasheet, section 4). The TDC's central bins and the SSA's replica match miss their project rows after three recorded attempts each. Of the three planted faults the logic's and the input-capacitor fault were caught; the replica-length fault cannot be shown caught while the match row it aims at is missed without it. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer with its SSA wait and lock detection, passes its bench under Icarus and co-simulates with ngspice. The TDC is rebuilt with lines running both ways from a centre pair of identical paths, and its centre sits within 0.09 LSB at every corner. The SSA is built from an OTA, a resistor divider and a source follower, starts within 1.4 µs of its enable and holds a gain within 1 % of 2 over the ripple band. The shunt's units are source-degenerated, so the shunt current follows vg almost linearly: read against nominal supply, a 1 % change of either sign moves the 5 GHz code's frequency by at most 0.140 % (ss_125c), and a 10 mVpp ripple at 1 MHz gives 1.82 ps at ss_m40c and 2.93 ps at ss_125c in the edge-by-edge model. The shunt then carries 37 to 47 % of the DCR's current, and the loop takes 3.18 mW at tt_25c. In the `.ci/run` of b72d145 the whole transistor loop locks and holds at tt_25c, ss_m40c, ss_125c and ff_125c, and every model row is met at all five corners. ff_m40c runs only as `make loop CORNER=ff_m40c`, because its deck needs a 2 ps step, twice the cost of a corner at 4 ps, and on a machine 1.5 times slower it would take CI past its 120 minutes (doc/notes/ci-wall-time.md). There a run from a settled preset of band 0, code 4062, and a 20 ps error did not lock within 55 cycles, so lock and hold at ff_m40c are not met. The run ended SIGNOFF OPEN in 62 minutes on eight cores and about 283 core-minutes, with a loop run beside it (doc/loop_cpu.rst, section 16). A `.ci/run` of 73da624, with the same blocks and benches, ended SIGNOFF FAIL, because the ssa bench at ss_m40c, which took 240 to 253 CPU-s in other runs, passed its own 5-minute time-out at a load of 8 to 10. That time-out is now 10 minutes (doc/notes/ssa-bench-time-out.md). A `.ci/run` of 2b3b63b, with the same blocks and that time-out, ended SIGNOFF OPEN, exit 0, in 57 minutes on eight cores with no other job beside it and about 283 core-minutes in the spec stage (doc/loop_cpu.rst, section 18); every figure it gave repeats that of the run of b72d145, and its ssa bench at ss_m40c took 203 CPU-s. The dco bench's settle drift misses at ff_m40c (104.4 ppm against 100), in band 3, which the linear shunt brings under 5 GHz there, because the band plates return to their bias for about 5 ns after a start from rest (doc/notes/shunt-linearity.md, section 8). Band 3's top code at ss_125c clears band search's threshold at N = 16 by only 0.98 counts (datasheet, section 4). The TDC's central bins and the SSA's replica match miss their project rows after three recorded attempts each. Of the three planted faults the logic's and the input-capacitor fault were caught; the replica-length fault cannot be shown caught while the match row it aims at is missed without it. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 

@@ -84,7 +84,7 @@ The table gives the figures of the `.ci/run` of b72d145 (fresh clone, schematic 
 | TDC LSB (ps) | 2.87 | 2.36 (ff_m40c) to 3.80 (ss_125c), limits 2 and 4.5 | bench tdc, five corners, 4 ps step, 2 ps at ff_m40c |
 | TDC centre (LSB) | +0.039 | +0.081 (ff_125c), limit 0.25 | bench tdc, five corners |
 | TDC central bins against the mean LSB | +13.3 % | +13.3 % (tt_25c), −11.7 % (ss_m40c), −11.6 % (ff_125c), limit 10 %, unmet | bench tdc, five corners |
-| Lock from a 20 ps error (cycles), counted to the first of 32 cycles in a row with the TDC in its two central bins, which it must not leave again before the run ends 48 cycles later (the lock flag rises with the 32nd, 31 cycles after the counted cycle) | 12 | 21 (ss_m40c); 10 and 13 at ss_125c and ff_125c; limit 40; not met at ff_m40c: from a settled preset of band 0, code 4062, and a 20 ps error no lock within 55 cycles, at 2 ps | bench loop, four corners; ff_m40c by a run of the whole top |
+| Lock from a 20 ps error (cycles), counted to the first of 32 cycles in a row with the TDC in its two central bins, which it must not leave again before the run ends 48 cycles later (the lock flag rises with the 32nd, 31 cycles after the counted cycle) | 12 | 21 (ss_m40c); 10 and 13 at ss_125c and ff_125c; limit 40; not met at ff_m40c: from a settled preset of band 0, code 4062, and a 20 ps error no lock within 55 cycles, at 2 ps | bench loop, four corners; ff_m40c by a run of the whole top on the blocks of 017059c, schematic with the logic co-simulated |
 | Hold after lock (LSB) | 0.27 | 0.36 (ss_125c), limit 1; not met at ff_m40c, where that start does not lock | bench loop, four corners |
 | Power in lock, every analog block with the interface cells (mW) | 3.18 | 4.49 (ff_125c), limit 30; 5.87 at ff_m40c by the bench script | bench loop, four corners |
 | Model against transistors, phase step (%) | 4.8 | 4.8 (tt_25c), limit 20 | bench loop, four corners |
@@ -112,4 +112,4 @@ The random-jitter figures are estimates from .noise at the ring's bias points we
 
 ## 6 Known limits
 
-The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there, after a fast edge of the divider's first stage whose place on the time grid decides the stop (doc/notes/loop-ff-m40c-step.md), so it runs at 2 ps, twice the CPU of a corner at 4 ps. A bench script run there (`python3 bench/loop.py --corner ff_m40c`, commit 06f1204 with the blocks of b72d145), beside the `.ci/run` of b72d145, locked from the bench's own preset in 13 cycles, held 0.26 LSB, agreed with the model within 2.3 % and took 74.3 core-minutes (51.3 s a closed cycle, load 8 to 9), but a run from a settled preset of band 0, code 4062, and a 20 ps error did not lock within 55 cycles, so lock and hold at ff_m40c are not met (a run of the whole top at 2 ps, N = 16, schematic with the logic co-simulated). With it CI would take past its 120 minutes on a machine 1.5 times slower (doc/notes/ci-wall-time.md). The dco bench's settle drift misses at ff_m40c, 104.4 ppm against 100, at band 3's estimated 5 GHz code, where the floating band plates return to their bias for about 5 ns after the deck's start from rest. Band search takes band 0 there for N = 16, and three recorded remedies did not hold every corner (doc/notes/shunt-linearity.md, section 8). Band 3's top code at ss_125c clears band search's threshold at N = 16 by only 0.98 counts, where a misreading fails band search (section 4). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ff_m40c and ss_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). A slow supply fall of 2 % is not followed at ss_m40c (section 4). The model's SSA start and the logic bench's plant still describe the weak-inversion shunt, whose ring ran 1.08 times faster with the shunt off against 1.28 now (pending list). The `.ci/run` of b72d145 took 62 minutes and about 283 core-minutes on eight cores (doc/loop_cpu.rst, section 16), over the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
+The loop at ff_m40c is not in sign-off. Its deck stops at the 4 ps step there, after a fast edge of the divider's first stage whose place on the time grid decides the stop (doc/notes/loop-ff-m40c-step.md), so it runs at 2 ps, twice the CPU of a corner at 4 ps. A bench script run there (`python3 bench/loop.py --corner ff_m40c`, commit 06f1204 with the blocks of b72d145), beside the `.ci/run` of b72d145, locked from the bench's own preset in 13 cycles, held 0.26 LSB, agreed with the model within 2.3 % and took 74.3 core-minutes (51.3 s a closed cycle, load 8 to 9). With it CI would take past its 120 minutes on a machine 1.5 times slower (doc/notes/ci-wall-time.md). A run from a settled preset of band 0, code 4062, and a 20 ps error did not lock within 55 cycles, so lock and hold at ff_m40c are not met (a run of the whole top on the blocks of 017059c at 2 ps, N = 16, schematic with the logic co-simulated). The dco bench's settle drift misses at ff_m40c, 104.4 ppm against 100, at band 3's estimated 5 GHz code, where the floating band plates return to their bias for about 5 ns after the deck's start from rest. Band search takes band 0 there for N = 16, and three recorded remedies did not hold every corner (doc/notes/shunt-linearity.md, section 8). Band 3's top code at ss_125c clears band search's threshold at N = 16 by only 0.98 counts, where a misreading fails band search (section 4). The TDC's two central bins miss ±10 % of the mean LSB at tt_25c, ss_m40c and ff_125c at the loop deck's 4 ps step, whose fixed time grid moves each threshold by up to 0.4 ps (doc/notes/tdc-time-grid.md). The SSA's replica match misses ±5 % at ff_m40c and ss_125c, because the shunt's base and the DCR's base do not track over corners (doc/notes/ssa-match-corners.md). A slow supply fall of 2 % is not followed at ss_m40c (section 4). The model's SSA start and the logic bench's plant still describe the weak-inversion shunt, whose ring ran 1.08 times faster with the shunt off against 1.28 now (pending list). The `.ci/run` of b72d145 took 62 minutes and about 283 core-minutes on eight cores (doc/loop_cpu.rst, section 16), over the 200 core-minutes of a two-core machine. The mismatch bench, the logic's OpenROAD flow, the wire-load report and the crossing runs are not built yet. `signoff/pending` lists each open item with its reason.
