@@ -1183,19 +1183,23 @@ core-minutes beside the run of b72d145, the longest job would be 74 minutes
 against 52 here, so the loop at five corners within 80 minutes on eight cores
 is not shown.
 
-18 The run of 2b3b63b
-=====================
+18 The runs of 2b3b63b and 4426c57
+==================================
 
-``.ci/run`` of 2b3b63b on a fresh clone beside the shared folder (empty HOME,
-eight cores, no other job on the machine) took 57 minutes of wall time (spec
-stage 52.4, planted faults 3.7) and ended SIGNOFF OPEN, exit 0. Its blocks
-and benches are those of b72d145 with the ssa bench's time-out of 10 minutes.
-The load average, read twice, was 4.3 (one minute) and 6.1 (five minutes)
-31 minutes into the run, and 1.0 and 1.6 at 51 minutes, when only the loop
-at ss_m40c still ran. A closed cycle took 25.5 s at tt_25c, 24.0 at
-ss_m40c, 27.8 at ss_125c and 25.9 at ff_125c.
+``.ci/run`` of 4426c57 on a fresh clone beside the shared folder (empty HOME,
+eight cores, no other job on the machine) took 52 minutes of wall time (spec
+stage 48.0, planted faults 3.1) and ended SIGNOFF OPEN, exit 0. Its blocks
+and benches are those of b72d145 with the ssa bench's time-out of 10 minutes;
+it differs from 2b3b63b only in documents and in the text of pending reasons.
+The load average, read twice, was 4.1 (one minute) and 5.7 (five minutes)
+30 minutes into the run, and 3.3 and 2.2 at 50 minutes, when only the loop
+at ss_m40c still ran. A closed cycle took 26.9 s at tt_25c, 26.2 at
+ss_m40c, 24.8 at ss_125c and 26.7 at ff_125c. The ``.ci/run`` of 2b3b63b,
+also with no other job beside it, gave the same figures in 57 minutes
+(spec stage 52.4, planted faults 3.7) and about 283 core-minutes, 46.3 of
+them the loop at ss_m40c.
 
-The table gives each bench's core-minutes in the run of 2b3b63b from its own
+The table gives each bench's core-minutes in the run of 4426c57 from its own
 record.
 
 .. list-table::
@@ -1210,51 +1214,51 @@ record.
      - ff_125c
      - Sum
    * - loop
-     - 37.6
-     - 46.3
-     - 33.4
+     - 36.5
+     - 42.0
+     - 32.4
      - not run
-     - 35.0
-     - 152.3
+     - 33.7
+     - 144.7
    * - dco
-     - 7.3
-     - 6.5
-     - 4.9
-     - 14.2
-     - 8.6
-     - 41.5
-   * - supply
-     - 5.4
+     - 6.7
      - 5.9
-     - 3.9
-     - 7.2
-     - 5.1
-     - 27.5
+     - 4.3
+     - 11.8
+     - 7.6
+     - 36.2
+   * - supply
+     - 4.9
+     - 5.7
+     - 3.8
+     - 6.1
+     - 4.1
+     - 24.6
    * - tdc
-     - 2.5
-     - 2.3
-     - 2.3
-     - 3.9
-     - 2.0
-     - 12.9
+     - 2.4
+     - 2.1
+     - 2.4
+     - 4.2
+     - 2.4
+     - 13.4
    * - ssa
+     - 1.1
+     - 3.8
      - 0.9
-     - 3.4
-     - 0.8
-     - 1.0
+     - 1.2
      - 0.3
-     - 6.4
-   * - model
      - 7.3
-     - 9.2
-     - 8.6
-     - 9.3
-     - 6.2
-     - 40.6
+   * - model
+     - 5.7
+     - 7.7
+     - 7.6
+     - 8.9
+     - 6.1
+     - 36.1
 
-The logic bench took 1.8 core-minutes, so the benches took about 283
+The logic bench took 1.7 core-minutes, so the benches took about 264
 core-minutes, over the 200 core-minutes of a two-core machine. The longest
-job was the loop at ss_m40c, 46.3 core-minutes. The loop at ff_m40c, whose
+job was the loop at ss_m40c, 42.0 core-minutes. The loop at ff_m40c, whose
 bench script run took 74.3 core-minutes beside the run of b72d145, would be
-the longest job by about 28 minutes, so the loop at five corners within 80
+the longest job by about 32 minutes, so the loop at five corners within 80
 minutes on eight cores is not shown.

@@ -69,7 +69,7 @@ The project needs these tools on the machine: ngspice 45 with OSDI and d_cosim, 
 
 ## 3 Status
 
-Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer with its SSA wait and lock detection, passes its bench under Icarus and co-simulates with ngspice. The TDC is rebuilt with lines running both ways from a centre pair of identical paths, and its centre sits within 0.09 LSB at every corner. The SSA is built from an OTA, a resistor divider and a source follower, starts within 1.4 µs of its enable and holds a gain within 1 % of 2 over the ripple band. The shunt's units are source-degenerated, so the shunt current follows vg almost linearly: read against nominal supply, a 1 % change of either sign moves the 5 GHz code's frequency by at most 0.140 % (ss_125c), and a 10 mVpp ripple at 1 MHz gives 1.82 ps at ss_m40c and 2.93 ps at ss_125c in the edge-by-edge model. The shunt then carries 37 to 47 % of the DCR's current, and the loop takes 3.18 mW at tt_25c. In the `.ci/run` of b72d145 the whole transistor loop locks and holds at tt_25c, ss_m40c, ss_125c and ff_125c, and every model row is met at all five corners. ff_m40c runs only as `make loop CORNER=ff_m40c`, because its deck needs a 2 ps step, twice the cost of a corner at 4 ps, and on a machine 1.5 times slower it would take CI past its 120 minutes (doc/notes/ci-wall-time.md). There a run from a settled preset of band 0, code 4062, and a 20 ps error did not lock within 55 cycles, so lock and hold at ff_m40c are not met. The run ended SIGNOFF OPEN in 62 minutes on eight cores and about 283 core-minutes, with a loop run beside it (doc/loop_cpu.rst, section 16). A `.ci/run` of 73da624, with the same blocks and benches, ended SIGNOFF FAIL, because the ssa bench at ss_m40c, which took 240 to 253 CPU-s in other runs, passed its own 5-minute time-out at a load of 8 to 10. That time-out is now 10 minutes (doc/notes/ssa-bench-time-out.md). A `.ci/run` of 2b3b63b, with the same blocks and that time-out, ended SIGNOFF OPEN, exit 0, in 57 minutes on eight cores with no other job beside it and about 283 core-minutes in the spec stage (doc/loop_cpu.rst, section 18); every figure it gave repeats that of the run of b72d145, and its ssa bench at ss_m40c took 203 CPU-s. The dco bench's settle drift misses at ff_m40c (104.4 ppm against 100), in band 3, which the linear shunt brings under 5 GHz there, because the band plates return to their bias for about 5 ns after a start from rest (doc/notes/shunt-linearity.md, section 8). Band 3's top code at ss_125c clears band search's threshold at N = 16 by only 0.98 counts (datasheet, section 4). The TDC's central bins and the SSA's replica match miss their project rows after three recorded attempts each. Of the three planted faults the logic's and the input-capacitor fault were caught; the replica-length fault cannot be shown caught while the match row it aims at is missed without it. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
+Every analog block is transistors, and the logic, with band search, gain normalisation, the sequencer with its SSA wait and lock detection, passes its bench under Icarus and co-simulates with ngspice. The TDC is rebuilt with lines running both ways from a centre pair of identical paths, and its centre sits within 0.09 LSB at every corner. The SSA is built from an OTA, a resistor divider and a source follower, starts within 1.4 µs of its enable and holds a gain within 1 % of 2 over the ripple band. The shunt's units are source-degenerated, so the shunt current follows vg almost linearly: read against nominal supply, a 1 % change of either sign moves the 5 GHz code's frequency by at most 0.140 % (ss_125c), and a 10 mVpp ripple at 1 MHz gives 1.82 ps at ss_m40c and 2.93 ps at ss_125c in the edge-by-edge model. The shunt then carries 37 to 47 % of the DCR's current, and the loop takes 3.18 mW at tt_25c. In the `.ci/run` of b72d145 the whole transistor loop locks and holds at tt_25c, ss_m40c, ss_125c and ff_125c, and every model row is met at all five corners. ff_m40c runs only as `make loop CORNER=ff_m40c`, because its deck needs a 2 ps step, twice the cost of a corner at 4 ps, and on a machine 1.5 times slower it would take CI past its 120 minutes (doc/notes/ci-wall-time.md). There a run from a settled preset of band 0, code 4062, and a 20 ps error did not lock within 55 cycles, so lock and hold at ff_m40c are not met. The run ended SIGNOFF OPEN in 62 minutes on eight cores and about 283 core-minutes, with a loop run beside it (doc/loop_cpu.rst, section 16). A `.ci/run` of 73da624, with the same blocks and benches, ended SIGNOFF FAIL, because the ssa bench at ss_m40c, which took 240 to 253 CPU-s in other runs, passed its own 5-minute time-out at a load of 8 to 10. That time-out is now 10 minutes (doc/notes/ssa-bench-time-out.md). A `.ci/run` of 2b3b63b, with the same blocks and that time-out, ended SIGNOFF OPEN, exit 0, in 57 minutes on eight cores with no other job beside it and about 283 core-minutes in the spec stage (doc/loop_cpu.rst, section 18); every figure it gave repeats that of the run of b72d145, and its ssa bench at ss_m40c took 203 CPU-s. A `.ci/run` of 4426c57, which differs only in documents, gave the same figures in 52 minutes and about 264 core-minutes. The dco bench's settle drift misses at ff_m40c (104.4 ppm against 100), in band 3, which the linear shunt brings under 5 GHz there, because the band plates return to their bias for about 5 ns after a start from rest (doc/notes/shunt-linearity.md, section 8). Band 3's top code at ss_125c clears band search's threshold at N = 16 by only 0.98 counts (datasheet, section 4). The TDC's central bins and the SSA's replica match miss their project rows after three recorded attempts each. Of the three planted faults the logic's and the input-capacitor fault were caught; the replica-length fault cannot be shown caught while the match row it aims at is missed without it. The datasheet (doc/datasheet.md) gives the figures, doc/design_review.rst the review findings and where each is covered, doc/loop_cpu.rst the closed-loop bench and its CPU record, and doc/notes the design failures met, each with its cause and fix.
 
 ## 4 Layout of the repository
 
